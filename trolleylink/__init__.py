@@ -1,0 +1,1 @@
+"""trolleylink: benches, channel builder and measurements of the die-to-die data slice."""

@@ -1,0 +1,112 @@
+"""ngspice runs for the project's own benches: one thread, one folder a run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import corners
+
+ROOT = corners.ROOT
+NETLISTS = ROOT / "build" / "netlists"
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open|Undefined parameter|no such (vector|command)|can't find", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def init_folder():
+    """A start-up file with the compact model and one thread, unless signoff has given its own."""
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and os.environ.get("SIGNOFF_DIR"):
+        return Path(given)
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+        f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi",
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
+    ]) + "\n"
+    path = folder / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return folder
+
+
+def header_text(corner=None):
+    """The corner's header: signoff's when it runs us, else one written from the limits."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and corner is None:
+        return Path(given).read_text()
+    return corners.header(corner or "tt")
+
+
+def netlist_path():
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given)
+    path = NETLISTS / "cells.spice"
+    if not path.exists():
+        raise SimulationError(f"{path} is missing; run 'make netlists' first")
+    return path
+
+
+def run(deck_text, folder, name="run", minutes=60):
+    """Write the deck into its folder, run ngspice there in batch mode, and return the log.
+
+    ngspice often exits 0 after an error, so the log is read as well."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init_folder()), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran out of its {minutes} minutes on {deck}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    faults = [line.strip() for line in text.split("\n") if FATAL.search(line)]
+    if done.returncode != 0 or faults:
+        raise SimulationError(f"ngspice failed on {deck}: {faults[:3] or ['exit code %d' % done.returncode]}")
+    return text
+
+
+def compose(body, corner=None, title="trolleylink bench"):
+    """A whole deck: title, corner header, the cells' netlist, then the bench body."""
+    return f"* {title}\n{header_text(corner)}.include {netlist_path()}\n{body}\n.end\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a plain ngspice deck at one corner with the cells' netlists.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder (default build/runs/DECK/CORNER)")
+    args = parser.parse_args()
+    deck = Path(args.deck).resolve()
+    lines = deck.read_text().split("\n")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    folder = Path(args.out) if args.out else ROOT / "build" / "runs" / deck.stem / args.corner
+    try:
+        text = run(compose(body, args.corner, lines[0].lstrip("* ")), folder, deck.stem)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for line in text.split("\n"):
+        if re.match(r"^\s*\w+\s*=\s*[-+0-9.]", line):
+            print(line.strip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
