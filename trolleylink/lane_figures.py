@@ -1,0 +1,100 @@
+"""Lane figures from its waveforms: bit errors, eye at the integrators, latency and energy."""
+
+import math
+
+import numpy as np
+
+from . import measure
+
+UI = 62.5e-12
+
+
+def pad_alignment(time, pad, vref, sent, after, max_lag=100):
+    """Start time at the RX pad of sent bit 0, from the pad's own crossings and bits.
+
+    The crossings of pad - vref give the bit boundaries modulo one UI; the pad read at the middle
+    of each bit and compared with the sent bits gives the whole number of UI."""
+    difference = np.asarray(pad) - np.asarray(vref)
+    edges = np.concatenate([measure.crossings(time, difference, 0.0, "rise"),
+                            measure.crossings(time, difference, 0.0, "fall")])
+    edges = edges[edges >= after]
+    if edges.size < 16:
+        raise ValueError(f"the pad crosses vref only {edges.size} times after {after:.3e} s")
+    angle = 2 * math.pi * (edges % UI) / UI
+    boundary = (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * UI / (2 * math.pi)
+    first = math.ceil((after - boundary) / UI)
+    count = int((time[-1] - boundary) / UI) - first - 1
+    if count < 16:
+        raise ValueError("the run holds too few bits after the pad settles")
+    middles = boundary + (first + np.arange(count) + 0.5) * UI
+    bits = [int(value > 0) for value in measure.sample(time, difference, middles)]
+    base = max(0, first - max_lag)
+    errors, compared, lag = measure.compare_bits(bits, sent[base:], max_lag)
+    offset = base + lag
+    return boundary + (first - offset) * UI, errors, compared
+
+
+def received_stream(time, clock, outputs, vdd, after, before=math.inf):
+    """rd0..rd7 read at each falling edge of the retimer's 2 GHz clock, in serial order, with the edge times."""
+    if len(outputs) != 8:
+        raise ValueError(f"the retimer has 8 outputs, not {len(outputs)}")
+    edges = [t for t in measure.crossings(time, clock, vdd / 2, "fall") if after <= t < before]
+    if len(edges) < 2:
+        raise ValueError("the retimer's 2 GHz clock has fewer than two falling edges in the span")
+    columns = [measure.sample(time, values, edges) for values in outputs]
+    bits = [int(columns[i][m] > vdd / 2) for m in range(len(edges)) for i in range(8)]
+    return bits, edges
+
+
+def compare_stream(sent, received, first_time, start, max_lag=100):
+    """Errors and bits compared for a received stream whose first bit was read at first_time."""
+    newest = int((first_time - start) / UI)
+    base = max(0, newest - max_lag)
+    errors, compared, lag = measure.compare_bits(received, sent[base:], max_lag)
+    return errors, compared, base + lag
+
+
+def window_samples(time, closing, plus, minus, decision, vdd, after, before=math.inf):
+    """Integrator difference at each window end, and the slicer's decision 2 UI later."""
+    ends = [t for t in measure.window_ends(time, closing, vdd) if after <= t < before and t + 2 * UI <= time[-1]]
+    if len(ends) < 4:
+        raise ValueError(f"only {len(ends)} window ends in the span")
+    values = measure.sample(time, plus, ends) - measure.sample(time, minus, ends)
+    decided = [int(v > vdd / 2) for v in measure.sample(time, decision, [t + 2 * UI for t in ends])]
+    return np.asarray(ends), values, decided
+
+
+def window_bits(ends, bit0_start, count):
+    """Index of the sent bit that each window integrated: the one at the pad through the UI before its end."""
+    indices = [round((end - UI - bit0_start) / UI) for end in ends]
+    if min(indices) < 0 or max(indices) >= count:
+        raise ValueError("a window lies outside the bits that were sent")
+    return indices
+
+
+def slicer_eye(values, labels):
+    return measure.eye_height(values, labels)
+
+
+def decision_errors(decided, labels):
+    if len(decided) != len(labels) or not decided:
+        raise ValueError("decisions and labels differ in length or are empty")
+    return sum(int(a != b) for a, b in zip(decided, labels))
+
+
+def latency_pairs(time, pad, vref, decision, vdd, ends, indices, sent, bit0_start):
+    """Pad crossing and decision crossing of each bit whose decision toggles the slicer's output."""
+    difference = np.asarray(pad) - np.asarray(vref)
+    pad_edges = np.sort(np.concatenate([measure.crossings(time, difference, 0.0, edge) for edge in ("rise", "fall")]))
+    out_edges = np.sort(np.concatenate([measure.crossings(time, decision, vdd / 2, edge) for edge in ("rise", "fall")]))
+    pads, decisions = [], []
+    for end, index in zip(ends, indices):
+        if index < 4 or sent[index] == sent[index - 1] or sent[index] == sent[index - 4]:
+            continue
+        expected = bit0_start + index * UI
+        near = pad_edges[np.abs(pad_edges - expected) < 0.5 * UI]
+        after = out_edges[(out_edges > end) & (out_edges < end + 2 * UI)]
+        if near.size == 1 and after.size == 1:
+            pads.append(float(near[0]))
+            decisions.append(float(after[0]))
+    return pads, decisions
