@@ -2,12 +2,13 @@
 
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CORNER ?= tt
+SHELL = /bin/bash
 XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists channel sim test clean
+.PHONY: all netlists channel sim test lane figures clean
 
 all: netlists channel
 
@@ -22,9 +23,29 @@ build/netlists/%.spice: cells/%.sch $(wildcard cells/symbols/*.sym) cells/xschem
 build/netlists/cells.spice: $(NETLISTS)
 	cat $(NETLISTS) > $@
 
+# RLGC ladders of both traces
+channel: build/channel/channel_long.sp
+
+build/channel/channel_long.sp: trolleylink/channel.py
+	$(PYTHON) -m trolleylink.channel --out build/channel --figure none
+
 # one deck at one corner while designing: make sim DECK=benches/x.sp CORNER=ss
 sim: netlists
 	$(PYTHON) -m trolleylink.sim $(DECK) --corner $(CORNER)
+
+# committed plots, each made by its own run
+figures: all
+	$(PYTHON) -m trolleylink.channel --out build/channel --figure doc/figures/channel_loss.png
+
+# the main job: the lane on the long trace at typical, with its eye
+lane: all
+	$(PYTHON) benches/lane/lane.py --trace long --corner tt --plot doc/figures/eye_long_tt.png
+
+# the project's tests, then the whole sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/trolleylink.toml 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 clean:
 	rm -rf build/netlists build/runs build/channel
