@@ -20,6 +20,11 @@ def pad_alignment(time, pad, vref, sent, after, max_lag=100):
     edges = edges[edges >= after]
     if edges.size < 16:
         raise ValueError(f"the pad crosses vref only {edges.size} times after {after:.3e} s")
+
+    # read from the first crossing on, so that the first bit read was sent
+    after = float(edges.min())
+    if edges.size < 16:
+        raise ValueError(f"the pad crosses vref only {edges.size} times after {after:.3e} s")
     angle = 2 * math.pi * (edges % UI) / UI
     boundary = (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * UI / (2 * math.pi)
     first = math.ceil((after - boundary) / UI)

@@ -82,9 +82,10 @@ def run(deck_text, folder, name="run", minutes=60):
     return text
 
 
-def compose(body, corner=None, title="trolleylink bench"):
-    """A whole deck: title, corner header, the cells' netlist, then the bench body."""
-    return f"* {title}\n{header_text(corner)}.include {netlist_path()}\n{body}\n.end\n"
+def compose(body, corner=None, title="trolleylink bench", netlist=True):
+    """A whole deck: title, corner header, the cells' netlist unless the body brings its own, then the body."""
+    cells = f".include {netlist_path()}\n" if netlist else ""
+    return f"* {title}\n{header_text(corner)}{cells}{body}\n.end\n"
 
 
 def main():

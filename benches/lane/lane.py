@@ -1,0 +1,412 @@
+"""Lane bench: PRBS7 through the transistor lane, pads and channel, compared with what was sent."""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from trolleylink import lane_figures, measure, sim, stimulus  # noqa: E402
+
+UI = 62.5e-12
+FRAME = 8 * UI
+START = 100e-12            # first rising edge of the TX 2 GHz clock
+RESET_END = 0.6e-9         # rx_reset request released
+SETTLE = 3.0e-9            # clock receiver, bias and dividers settled
+CLOCK_EDGE = 10e-12
+DATA_EDGE = 15e-12
+DATA_LAUNCH = 20e-12       # RTL clock to output after the rising 2 GHz edge
+AGGRESSOR_SEEDS = (0x15, 0x6A)
+VICTIM_SEED = 0x7F
+
+MODES = {
+    # trace: channel, termination, swing code, vref, aggressor far-end load
+    "long": {"channel": "channel_long", "mode_long": 1, "swing": (1, 1, 1, 1), "vref": 0.10, "far_load": "50"},
+    "short": {"channel": "channel_short", "mode_long": 0, "swing": (1, 1, 0, 0), "vref": 0.20, "far_load": None},
+}
+
+SWEEP_CODES = tuple(range(16, 16 + 12 * 6, 6))
+SWEEP_HOLD_UI = 48
+SWEEP_SKIP_UI = 16
+FINAL_BITS = 160
+
+
+def env_corner():
+    return os.environ.get("SIGNOFF_CORNER")
+
+
+def delay_ties(code):
+    """b0, b1 binary and t1..t31 thermometer of a 7-bit delay code, as 0/1 by port name."""
+    if not 0 <= code <= 127:
+        raise ValueError(f"delay code {code} is outside 0..127")
+    ties = {"dl_b0": code & 1, "dl_b1": (code >> 1) & 1}
+    ties |= {f"dl_t{j}": int((code >> 2) >= j) for j in range(1, 32)}
+    return ties
+
+
+def code_sources(schedule, vdd):
+    """Register outputs for the delay code: each line a PWL tie that follows the (time, code) schedule."""
+    lines = []
+    for port in delay_ties(0):
+        points, last = [], None
+        for when, code in schedule:
+            level = delay_ties(code)[port]
+            if last is None:
+                points.append((0.0, level))
+            elif level != last:
+                points += [(when, last), (when + 20e-12, level)]
+            last = level
+        if len(points) == 1:
+            lines.append(f"R{port} {port} {'vctl' if points[0][1] else '0'} 1k")
+        else:
+            text = " ".join(f"{t:.4e} {vdd * v:.4g}" for t, v in points)
+            lines.append(f"V{port} {port}_src 0 pwl({text})")
+            lines.append(f"R{port} {port}_src {port} 1k")
+    return lines
+
+
+class Lane:
+    """One lane deck: stimulus, blocks and what is saved."""
+
+    def __init__(self, trace, total_bits, schedule, folder, probes, vdd):
+        self.trace = trace
+        self.vdd = vdd
+        self.mode = MODES[trace]
+        self.total_bits = total_bits
+        self.schedule = schedule
+        self.folder = Path(folder)
+        self.probes = probes
+        self.sent = stimulus.prbs7(total_bits, VICTIM_SEED)
+        self.stop = START + total_bits * UI
+
+    def sources(self):
+        mode = self.mode
+        lines = ["* supplies, one a block for energy"]
+        for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck", "vctl"):
+            lines.append(f"V{name} {name} 0 {{vdd}}")
+
+        lines.append("* TX clocks: 2 GHz and quarter-rate phases from the bench")
+        period4, period2 = 4 * UI, 8 * UI
+        for k in range(4):
+            delay = START + k * UI - CLOCK_EDGE / 2
+            lines.append(f"Vc4_{k} c4_{k}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                         f"{2 * UI - CLOCK_EDGE:.4e} {period4:.4e})")
+            lines.append(f"Rc4_{k} c4_{k}_src c4_{k} 100")
+        for name, offset in (("c2", 0.0), ("c2b", 4 * UI)):
+            delay = START + offset - CLOCK_EDGE / 2
+            lines.append(f"V{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                         f"{4 * UI - CLOCK_EDGE:.4e} {period2:.4e})")
+            lines.append(f"R{name} {name}_src {name} 100")
+
+        lines.append("* TX data from the RTL: frame n on d0..d7 after the rising 2 GHz edge")
+        frames = stimulus.word_frames(self.sent[: len(self.sent) // 8 * 8])
+        for bit in range(8):
+            levels = [frame[bit] for frame in frames]
+            points = stimulus.pwl_points(levels, FRAME, START + DATA_LAUNCH, DATA_EDGE, 0.0, self.vdd)
+            lines.append(stimulus.pwl_source(f"d{bit}", f"d{bit}_src", "0", points))
+            lines.append(f"Rd{bit} d{bit}_src d{bit} 100")
+
+        lines.append("* aggressors on both neighbours, PRBS7 from other seeds, driver-like 50 ohm source")
+        for name, seed in zip(("agl", "agr"), AGGRESSOR_SEEDS):
+            bits = stimulus.prbs7(self.total_bits, seed)
+            points = stimulus.pwl_points(bits, UI, START + 0.5 * UI, DATA_EDGE, 0.0, 0.4)
+            lines.append(stimulus.pwl_source(name, f"{name}_src", "0", points))
+            lines.append(f"R{name} {name}_src {name}_tx 50")
+            if mode["far_load"]:
+                lines.append(f"R{name}_far {name}_rx 0 {mode['far_load']}")
+
+        lines.append("* reference, reset request and register ties")
+        lines.append(f"Vvref vref_src 0 {mode['vref']}")
+        lines.append("Rvref vref_src vref 200")
+        lines.append("Cvref vref 0 1p")
+        lines.append(f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)")
+        lines.append("Rrst rst_src rst 1k")
+        lines.append("Rcal cal 0 1k")
+        lines.append(f"Rmode mode_long {'vctl' if mode['mode_long'] else '0'} 1k")
+        for index, level in enumerate(mode["swing"]):
+            lines.append(f"Rswing{index} swing{index} {'vctl' if level else '0'} 1k")
+        for slicer in range(4):
+            for bit in range(6):
+                lines.append(f"Rtrim{slicer}_{bit} trim{slicer}_{bit} 0 1k")
+        lines += code_sources(self.schedule, self.vdd)
+        return lines
+
+    def blocks(self):
+        trim = " ".join(f"trim{k}_{j}" for k in range(4) for j in range(6))
+        code = " ".join(delay_ties(0))
+        received = " ".join(f"rd{i}" for i in range(8))
+        lines = [
+            "* the lane",
+            "Xtx d0 d1 d2 d3 d4 d5 d6 d7 c2 c2b c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 tx_pad txck_pad "
+            "vdd_tx vdd_txck 0 lane_tx",
+            f"Xchannel tx_pad rx_pad agl_tx agl_rx agr_tx agr_rx txck_pad rxck_pad {self.mode['channel']}",
+            f"Xrx rx_pad rxck_pad vref cal rst mode_long {trim} {code} {received} rc2 rw500 vdd_rx vdd_ck 0 lane_rx",
+            "* RTL inputs behind the retimer",
+        ]
+        lines += [f"Cload_rd{i} rd{i} 0 1f" for i in range(8)]
+        lines += ["Cload_rc2 rc2 0 2f", "Cload_rw500 rw500 0 2f"]
+        return lines
+
+    def control(self, measure_from):
+        frames = math.floor((self.stop - measure_from) / FRAME)
+        measure_to = measure_from + frames * FRAME
+        lines = [f".tran 0.5p {self.stop:.4e} 0 1p"]
+        for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck"):
+            lines.append(f".meas tran i_{name} avg i(v{name}) from={measure_from:.4e} to={measure_to:.4e}")
+        lines.append(f".meas tran v_supply avg v(vdd_tx) from={measure_from:.4e} to={measure_to:.4e}")
+        vectors = " ".join(self.probes.values())
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+                  f"wrdata lane.dat {vectors}", ".endc"]
+        return lines
+
+    def deck(self, includes, measure_from):
+        body = [f".include {path}" for path in includes]
+        body += self.sources() + self.blocks() + self.control(measure_from)
+        return "\n".join(body)
+
+
+# blocks that a behavioural view can stand in for, and the files that hold their transistor views
+LEVELS = {
+    "tx_serialiser": "spice/tx_serialiser.sp",
+    "tx_clock": "spice/tx_clock.sp",
+    "rx_slicers": "spice/rx_slicers.sp",
+    "delay_line": "spice/delay_line.sp",
+}
+LEAVES = ("rx_termination", "clock_receiver", "divider2", "phase_buffer", "word_divider", "rx_retimer")
+BIT = "xrx.xbit"
+INTEGRATOR = {
+    # slicer: (plus, minus) of the integrator's capacitor pair
+    "transistor": [(f"{BIT}.xslicers.xint{k}.outp", f"{BIT}.xslicers.xint{k}.outn") for k in range(4)],
+    "standin": [(f"{BIT}.xslicers.x{k}.outp", f"{BIT}.xslicers.x{k}.outn") for k in range(4)],
+}
+
+
+def subcircuits(text):
+    """{name: text} of the .subckt blocks in a netlist."""
+    found, current, lines = {}, None, []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current, lines = words[1].lower(), [line]
+        elif current is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                found[current] = "\n".join(lines)
+                current = None
+    return found
+
+
+def without(text, names):
+    """The netlist less the subcircuits that a behavioural view replaces."""
+    blocks = subcircuits(text)
+    for name in names:
+        if name in blocks:
+            text = text.replace(blocks[name], "")
+    return text
+
+
+def probes(standins):
+    kind = "standin" if "rx_slicers" in standins else "transistor"
+    vectors = {"rx_pad": "v(rx_pad)", "vref": "v(vref)", "rc2": "v(rc2)"}
+    vectors |= {f"rd{i}": f"v(rd{i})" for i in range(8)}
+    vectors |= {f"ph{k}": f"v({BIT}.ph{k})" for k in range(4)}
+    vectors |= {f"q{k}": f"v({BIT}.q{k})" for k in range(4)}
+    for k, (plus, minus) in enumerate(INTEGRATOR[kind]):
+        vectors[f"int{k}p"], vectors[f"int{k}n"] = f"v({plus})", f"v({minus})"
+    return vectors
+
+
+def prepare(folder, trace, standins):
+    """Write the run folder's netlist and stand-ins, and return the include lines in order."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = sim.netlist_path().read_text()
+    (folder / "cells.spice").write_text(without(cells, standins))
+    includes = [str(folder / "cells.spice")]
+    if standins:
+        views = subcircuits((ROOT / "benches/lane/standins.sp").read_text())
+        models = [line for line in (ROOT / "benches/lane/standins.sp").read_text().split("\n") if line.startswith(".model")]
+        wanted = set(standins) | ({"standin_slice"} if "rx_slicers" in standins else set())
+        text = "\n".join(models + [views[name] for name in views if name in wanted])
+        (folder / "standins.sp").write_text(text.replace(".include standin_", f".include {folder}/standin_") + "\n")
+        includes.append(str(folder / "standins.sp"))
+    includes += [str(ROOT / path) for name, path in LEVELS.items() if name not in standins]
+    includes += [str(ROOT / "spice/rx_bit.sp"), str(ROOT / "spice/lane.sp"), str(ROOT / f"build/channel/{MODES[trace]['channel']}.sp")]
+    for path in includes:
+        if not Path(path).exists():
+            raise SystemExit(f"lane: {path} is missing")
+    return includes
+
+
+def standin_sources(folder, lane, vdd):
+    """Serial streams that the behavioural TX views play, with the latency that the transistor TX has."""
+    latency = START + 2 * FRAME
+    data = stimulus.pwl_points(lane.sent, UI, latency, DATA_EDGE, 0.0, 0.45)
+    (folder / "standin_tx_data.sp").write_text(stimulus.pwl_source("stream", "open", "vss", data) + "\n")
+    clock = stimulus.pwl_points([1, 0] * (lane.total_bits // 2), UI, latency, DATA_EDGE, 0.0, 0.45)
+    (folder / "standin_tx_clock.sp").write_text(stimulus.pwl_source("stream", "open", "vss", clock) + "\n")
+
+
+def simulate(trace, folder, total_bits, schedule, standins, corner, vdd):
+    vectors = probes(standins)
+    lane = Lane(trace, total_bits, schedule, folder, vectors, vdd)
+    includes = prepare(folder, trace, standins)
+    if standins:
+        standin_sources(folder, lane, 0.7)
+    body = lane.deck(includes, SETTLE)
+    if "delay_line" in standins:
+        body = f".param standin_code={schedule[-1][1]}\n" + body
+    log = sim.run(sim.compose(body, corner, f"lane {trace}", netlist=False), folder, "lane", minutes=120)
+    data = measure.read_wrdata(folder / "lane.dat", list(vectors.values()))
+    named = {"time": data["time"]} | {key: data[vector] for key, vector in vectors.items()}
+    currents = {}
+    for line in log.split("\n"):
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[1] == "=" and words[0].startswith("i_vdd"):
+            currents[words[0][2:]] = float(words[2])
+        if len(words) >= 3 and words[1] == "=" and words[0] == "v_supply":
+            named["supply"] = float(words[2])
+    if set(currents) != {"vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck"} or "supply" not in named:
+        raise SystemExit(f"lane: the supply measures are missing from {folder}/lane.log")
+    return lane, named, currents
+
+
+def figures(lane, data, currents, vdd, after, before=math.inf):
+    """errors, bits compared, eyes, slicer errors and latency over one span of a run."""
+    time = data["time"]
+    bit0, pad_errors, _ = lane_figures.pad_alignment(time, data["rx_pad"], data["vref"], lane.sent, after=1e-9)
+    received, edges = lane_figures.received_stream(time, data["rc2"], [data[f"rd{i}"] for i in range(8)], vdd, after, before)
+    errors, compared, _ = lane_figures.compare_stream(lane.sent, received, edges[0], START)
+    eyes, slicer_errors, latencies = {}, 0, []
+    for k in range(4):
+        ends, values, decided = lane_figures.window_samples(time, data[f"ph{(k + 1) % 4}"], data[f"int{k}p"], data[f"int{k}n"],
+                                                             data[f"q{k}"], vdd, after, before)
+        indices = lane_figures.window_bits(ends, bit0, len(lane.sent))
+        labels = [lane.sent[i] for i in indices]
+        eyes[k] = measure.eye_height(values, labels)
+        slicer_errors += lane_figures.decision_errors(decided, labels)
+        pads, decisions = lane_figures.latency_pairs(time, data["rx_pad"], data["vref"], data[f"q{k}"], vdd, ends, indices,
+                                                     lane.sent, bit0)
+        latencies.append(measure.latency_ui(pads, decisions, UI)[0])
+    return {"errors": errors, "bits": compared, "eyes": eyes, "slicer_errors": slicer_errors, "pad_errors": pad_errors,
+            "latency": max(latencies), "bit0": bit0}
+
+
+def corner_vdd(header):
+    for line in header.split("\n"):
+        words = line.replace("=", " = ").split()
+        if words[:4] == [".param", "vdd", "=", words[3] if len(words) > 3 else ""] and len(words) > 3:
+            return float(words[3])
+    raise SystemExit("lane: the corner header sets no vdd")
+
+
+def sweep(trace, folder, codes, standins, corner, vdd):
+    """Short segments of one run, a delay code each; the code with the widest error-free eye wins."""
+    hold = SWEEP_HOLD_UI * UI
+    schedule = [(0.0, codes[0])] + [(SETTLE + index * hold, code) for index, code in enumerate(codes) if index]
+    total_bits = int((SETTLE + len(codes) * hold - START) / UI) + 8
+    lane, data, currents = simulate(trace, folder, total_bits, schedule, standins, corner, vdd)
+    results = []
+    for index, code in enumerate(codes):
+        begin = SETTLE + index * hold + SWEEP_SKIP_UI * UI
+        try:
+            found = figures(lane, data, currents, vdd, begin, SETTLE + (index + 1) * hold)
+            worst = min(found["eyes"].values())
+            clean = found["errors"] == 0 and found["slicer_errors"] == 0
+            print(f"sweep: code {code} errors {found['errors']} of {found['bits']}, slicer errors "
+                  f"{found['slicer_errors']}, worst eye {worst * 1e3:.1f} mV")
+        except ValueError as error:
+            worst, clean = -math.inf, False
+            print(f"sweep: code {code} unreadable ({error})")
+        results.append((clean, worst, code))
+    best = max(results)
+    if best[1] == -math.inf:
+        raise SystemExit("lane: no code of the sweep gave a readable lane")
+    return best[2], results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PRBS7 through the one-bit lane in ngspice")
+    parser.add_argument("--trace", choices=sorted(MODES), required=True)
+    parser.add_argument("--corner", default="tt", help="corner while designing; signoff's header wins when it runs the bench")
+    parser.add_argument("--code", type=int, help="delay code; without it a short sweep chooses one")
+    parser.add_argument("--standins", default="", help="blocks run as behavioural views, with commas between them")
+    parser.add_argument("--plot", help="write an eye PNG of the final run here")
+    args = parser.parse_args()
+
+    signed = bool(os.environ.get("SIGNOFF_HEADER"))
+    corner = None if signed else args.corner
+    folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build/runs" / f"lane_{args.trace}" / args.corner
+    vdd = corner_vdd(sim.header_text(corner))
+    standins = [name for name in args.standins.split(",") if name]
+    unknown = [name for name in standins if name not in LEVELS and name not in LEAVES]
+    if unknown:
+        raise SystemExit(f"lane: no behavioural view of {', '.join(unknown)}")
+    began = time.process_time()
+
+    if args.code is None:
+        code, _ = sweep(args.trace, folder / "sweep", SWEEP_CODES, standins, corner, vdd)
+        source = "the bench's own transistor sweep"
+    else:
+        code, source = args.code, "the command line"
+
+    total_bits = int((SETTLE - START) / UI) + FINAL_BITS + 64
+    lane, data, currents = simulate(args.trace, folder / "final", total_bits, [(0.0, code)], standins, corner, vdd)
+    found = figures(lane, data, currents, vdd, SETTLE)
+    energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
+
+    print(f"note: delay code {code} from {source}; trim codes 0; mismatch off"
+          + (f"; behavioural views of {', '.join(standins)}" if standins else ""))
+    print(f"delay_code = {code}")
+    print(f"errors = {found['errors']}")
+    print(f"bits = {found['bits']}")
+    print(f"eye_mv = {min(found['eyes'].values()) * 1e3:.3f}")
+    for k, value in found["eyes"].items():
+        print(f"eye{k}_mv = {value * 1e3:.3f}")
+    print(f"slicer_errors = {found['slicer_errors']}")
+    print(f"energy_pj = {energy:.4f}")
+    for name, value in parts.items():
+        print(f"energy_{name[4:]}_pj = {value:.4f}")
+    print(f"latency_ui = {found['latency']:.3f}")
+    print(f"cpu_s = {time.process_time() - began + child_seconds():.0f}")
+    if args.plot:
+        plot_eye(lane, data, found, vdd, Path(args.plot), args.trace, corner or os.environ.get("SIGNOFF_CORNER", ""))
+    return 0
+
+
+def child_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def plot_eye(lane, data, found, vdd, path, trace, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time_axis = data["time"]
+    keep = time_axis >= SETTLE
+    figure, (pad_axis, int_axis) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
+    folded = (time_axis[keep] - found["bit0"]) % (2 * UI)
+    pad_axis.plot(folded * 1e12, data["rx_pad"][keep] * 1e3, ",", color="tab:blue", alpha=0.5)
+    pad_axis.set_xlabel("time in 2 UI (ps)")
+    pad_axis.set_ylabel("RX pad (mV)")
+    pad_axis.set_title("pad")
+    for k in range(4):
+        folded = (time_axis[keep] - found["bit0"]) % (4 * UI)
+        difference = (data[f"int{k}p"] - data[f"int{k}n"])[keep] * 1e3
+        int_axis.plot(folded * 1e12, difference, ",", alpha=0.4, label=f"integrator {k}")
+    int_axis.set_xlabel("time in 4 UI (ps)")
+    int_axis.set_ylabel("integrator difference (mV)")
+    int_axis.set_title(f"worst eye {min(found['eyes'].values()) * 1e3:.1f} mV at window end")
+    figure.suptitle(f"lane, {trace} trace, {corner}: schematic, benches/lane/lane.py --trace {trace}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
