@@ -43,7 +43,7 @@ lane: all
 
 # the project's tests, then the whole sign-off
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests benches
 	signoff run signoff/trolleylink.toml 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$'
 
