@@ -10,11 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from trolleylink import lane_figures, measure, sim, stimulus  # noqa: E402
 
 UI = 62.5e-12
 FRAME = 8 * UI
 START = 100e-12            # first rising edge of the TX 2 GHz clock
+RAMP = 50e-12              # supplies ramp up from 0 V
 RESET_END = 0.6e-9         # rx_reset request released
 SETTLE = 3.0e-9            # clock receiver, bias and dividers settled
 CLOCK_EDGE = 10e-12
@@ -25,13 +28,16 @@ VICTIM_SEED = 0x7F
 
 MODES = {
     # trace: channel, termination, swing code, vref, aggressor far-end load
-    "long": {"channel": "channel_long", "mode_long": 1, "swing": (1, 1, 1, 1), "vref": 0.10, "far_load": "50"},
-    "short": {"channel": "channel_short", "mode_long": 0, "swing": (1, 1, 0, 0), "vref": 0.20, "far_load": None},
+    "long": {"channel": "channel_long", "mode_long": 1, "swing": {"tt": 11, "ss": 15, "ff": 9}, "vref": 0.10, "far_load": "50"},
+    "short": {"channel": "channel_short", "mode_long": 0, "swing": {"tt": 8, "ss": 12, "ff": 6}, "vref": 0.20, "far_load": None},
 }
 
-SWEEP_CODES = tuple(range(16, 16 + 12 * 6, 6))
-SWEEP_HOLD_UI = 48
-SWEEP_SKIP_UI = 16
+SWEEP_CODES = tuple(range(0, 128, 9)) + (127,)
+SWEEP_HOLD_UI = 12
+SWEEP_SKIP_UI = 4
+CLOCK_SETTLE = 2.5e-9      # clock receiver's coupling settled
+PHASE_LOAD = 8e-15         # slicers, retimer and word divider on each phase
+WINDOW_TARGET = 0.0        # window opens at the data's crossing: the forwarded clock's edges are the data's
 FINAL_BITS = 160
 
 
@@ -46,6 +52,21 @@ def delay_ties(code):
     ties = {"dl_b0": code & 1, "dl_b1": (code >> 1) & 1}
     ties |= {f"dl_t{j}": int((code >> 2) >= j) for j in range(1, 32)}
     return ties
+
+
+def supplies(names):
+    """Supplies ramp up from 0 V, so that the operating point of the latches is trivial."""
+    return [f"V{name} {name} 0 pwl(0 0 {RAMP:.4e} {{vdd}})" for name in names]
+
+
+def tx_phases():
+    lines = []
+    for k in range(4):
+        delay = START + k * UI - CLOCK_EDGE / 2
+        lines.append(f"Vc4_{k} c4_{k}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
+                     f"{2 * UI - CLOCK_EDGE:.4e} {4 * UI:.4e})")
+        lines.append(f"Rc4_{k} c4_{k}_src c4_{k} 100")
+    return lines
 
 
 def code_sources(schedule, vdd):
@@ -72,8 +93,9 @@ def code_sources(schedule, vdd):
 class Lane:
     """One lane deck: stimulus, blocks and what is saved."""
 
-    def __init__(self, trace, total_bits, schedule, folder, probes, vdd):
+    def __init__(self, trace, total_bits, schedule, folder, probes, vdd, corner_name):
         self.trace = trace
+        self.swing = MODES[trace]["swing"][corner_name]
         self.vdd = vdd
         self.mode = MODES[trace]
         self.total_bits = total_bits
@@ -86,16 +108,11 @@ class Lane:
     def sources(self):
         mode = self.mode
         lines = ["* supplies, one a block for energy"]
-        for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck", "vctl"):
-            lines.append(f"V{name} {name} 0 {{vdd}}")
+        lines += supplies(("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck", "vctl"))
 
         lines.append("* TX clocks: 2 GHz and quarter-rate phases from the bench")
-        period4, period2 = 4 * UI, 8 * UI
-        for k in range(4):
-            delay = START + k * UI - CLOCK_EDGE / 2
-            lines.append(f"Vc4_{k} c4_{k}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                         f"{2 * UI - CLOCK_EDGE:.4e} {period4:.4e})")
-            lines.append(f"Rc4_{k} c4_{k}_src c4_{k} 100")
+        lines += tx_phases()
+        period2 = 8 * UI
         for name, offset in (("c2", 0.0), ("c2b", 4 * UI)):
             delay = START + offset - CLOCK_EDGE / 2
             lines.append(f"V{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
@@ -127,7 +144,8 @@ class Lane:
         lines.append("Rrst rst_src rst 1k")
         lines.append("Rcal cal 0 1k")
         lines.append(f"Rmode mode_long {'vctl' if mode['mode_long'] else '0'} 1k")
-        for index, level in enumerate(mode["swing"]):
+        for index in range(4):
+            level = self.swing >> index & 1
             lines.append(f"Rswing{index} swing{index} {'vctl' if level else '0'} 1k")
         for slicer in range(4):
             for bit in range(6):
@@ -252,7 +270,7 @@ def standin_sources(folder, lane, vdd):
 
 def simulate(trace, folder, total_bits, schedule, standins, corner, vdd):
     vectors = probes(standins)
-    lane = Lane(trace, total_bits, schedule, folder, vectors, vdd)
+    lane = Lane(trace, total_bits, schedule, folder, vectors, vdd, corner or os.environ["SIGNOFF_CORNER"])
     includes = prepare(folder, trace, standins)
     if standins:
         standin_sources(folder, lane, 0.7)
@@ -280,19 +298,20 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
     bit0, pad_errors, _ = lane_figures.pad_alignment(time, data["rx_pad"], data["vref"], lane.sent, after=1e-9)
     received, edges = lane_figures.received_stream(time, data["rc2"], [data[f"rd{i}"] for i in range(8)], vdd, after, before)
     errors, compared, _ = lane_figures.compare_stream(lane.sent, received, edges[0], START)
-    eyes, slicer_errors, latencies = {}, 0, []
+    eyes, slicer_errors, latencies, offsets = {}, 0, [], []
     for k in range(4):
         ends, values, decided = lane_figures.window_samples(time, data[f"ph{(k + 1) % 4}"], data[f"int{k}p"], data[f"int{k}n"],
                                                              data[f"q{k}"], vdd, after, before)
         indices = lane_figures.window_bits(ends, bit0, len(lane.sent))
         labels = [lane.sent[i] for i in indices]
+        offsets += [end - UI - (bit0 + index * UI) for end, index in zip(ends, indices)]
         eyes[k] = measure.eye_height(values, labels)
         slicer_errors += lane_figures.decision_errors(decided, labels)
         pads, decisions = lane_figures.latency_pairs(time, data["rx_pad"], data["vref"], data[f"q{k}"], vdd, ends, indices,
                                                      lane.sent, bit0)
         latencies.append(measure.latency_ui(pads, decisions, UI)[0])
     return {"errors": errors, "bits": compared, "eyes": eyes, "slicer_errors": slicer_errors, "pad_errors": pad_errors,
-            "latency": max(latencies), "bit0": bit0}
+            "latency": max(latencies), "bit0": bit0, "window_offset": float(np.mean(offsets))}
 
 
 def corner_vdd(header):
@@ -303,29 +322,93 @@ def corner_vdd(header):
     raise SystemExit("lane: the corner header sets no vdd")
 
 
-def sweep(trace, folder, codes, standins, corner, vdd):
-    """Short segments of one run, a delay code each; the code with the widest error-free eye wins."""
+def clock_path_deck(trace, corner_name, schedule, stop, vdd):
+    """The forwarded clock alone: TX copy, clock trace, clock receiver, delay line, divider and phase buffer."""
+    mode = MODES[trace]
+    code = " ".join(delay_ties(0))
+    swing = MODES[trace]["swing"][corner_name]
+    lines = ["* supplies and TX phases"] + supplies(("vdd_txck", "vdd_ck", "vctl")) + tx_phases()
+    lines += [f"Rswing{index} swing{index} {'vctl' if swing >> index & 1 else '0'} 1k" for index in range(4)]
+    lines += [f"Rmode mode_long {'vctl' if mode['mode_long'] else '0'} 1k", "Rrst rst 0 1k"]
+    lines += code_sources(schedule, vdd)
+    lines += [
+        "* forwarded clock; the data lines are quiet",
+        "Xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 txck_pad vdd_txck 0 tx_clock",
+        f"Xchannel quiet_tx quiet_rx agl_tx agl_rx agr_tx agr_rx txck_pad rxck_pad {mode['channel']}",
+        "Rquiet quiet_tx 0 50", "Ragl agl_tx 0 50", "Ragr agr_tx 0 50",
+        "Xclock_term rxck_pad mode_long 0 rx_termination",
+        "Xclock_rx rxck_pad ck8 vdd_ck 0 clock_receiver",
+        f"Xdelay ck8 ck8d {code.replace('dl_', 'dl_')} vdd_ck 0 delay_line",
+        "Xdivide ck8d rst p0 p1 p2 p3 rst_sync vdd_ck 0 divider2",
+        "Xbuffer p0 p1 p2 p3 ph0 ph1 ph2 ph3 vdd_ck 0 phase_buffer",
+        "* slicers, retimer and word divider as their input capacitance",
+    ]
+    if mode["far_load"]:
+        lines += [f"Rquiet_far quiet_rx 0 {mode['far_load']}", f"Ragl_far agl_rx 0 {mode['far_load']}",
+                  f"Ragr_far agr_rx 0 {mode['far_load']}"]
+    lines += [f"Cphase{k} ph{k} 0 {PHASE_LOAD:.4g}" for k in range(4)] + ["Crst_sync rst_sync 0 1f"]
+    lines += [f".tran 0.5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              "wrdata clock.dat v(rxck_pad) v(ph0) v(ph1) v(ph2) v(ph3)", ".endc"]
+    return "\n".join(lines)
+
+
+def window_phases(time, pad, phases, vdd, begin, end):
+    """Start of each window after the clock pad's nearest crossing, modulo one UI, for one span."""
+    keep = (time >= begin) & (time < end)
+    level = float(np.mean(pad[keep]))
+    crossings = np.sort(np.concatenate([measure.crossings(time, pad, level, edge) for edge in ("rise", "fall")]))
+    crossings = crossings[(crossings >= begin - UI) & (crossings < end)]
+    starts = []
+    for values in phases:
+        for start in measure.crossings(time, values, vdd / 2, "rise"):
+            if begin <= start < end:
+                before = crossings[crossings <= start]
+                if before.size:
+                    starts.append((start - before[-1]) % UI)
+    if len(starts) < 4:
+        raise ValueError(f"only {len(starts)} window starts between {begin:.3e} and {end:.3e} s")
+    angle = 2 * math.pi * np.asarray(starts) / UI
+    return (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * UI / (2 * math.pi)
+
+
+def choose_code(codes, phases, target):
+    """The code whose window start lies at the target after the clock pad's crossing, nearest mid-range.
+
+    The phase against code is unwrapped, so a range of more than one UI gives several candidates."""
+    unwrapped = np.unwrap(2 * math.pi * np.asarray(phases) / UI) * UI / (2 * math.pi)
+    if np.any(np.diff(unwrapped) < -2e-12):
+        raise ValueError("the window start moves back as the code rises")
+    candidates = []
+    for turn in range(-3, 8):
+        wanted = target + turn * UI
+        if unwrapped[0] <= wanted <= unwrapped[-1]:
+            candidates.append(float(np.interp(wanted, unwrapped, codes)))
+    if not candidates:
+        raise ValueError("the swept codes do not reach the target window start")
+    return int(round(min(candidates, key=lambda code: abs(code - 63.5))))
+
+
+def code_sweep(trace, folder, corner, vdd):
+    """Transistor run of the clock path through SWEEP_CODES; returns the chosen code and the table."""
+    corner_name = corner or os.environ["SIGNOFF_CORNER"]
     hold = SWEEP_HOLD_UI * UI
-    schedule = [(0.0, codes[0])] + [(SETTLE + index * hold, code) for index, code in enumerate(codes) if index]
-    total_bits = int((SETTLE + len(codes) * hold - START) / UI) + 8
-    lane, data, currents = simulate(trace, folder, total_bits, schedule, standins, corner, vdd)
-    results = []
-    for index, code in enumerate(codes):
-        begin = SETTLE + index * hold + SWEEP_SKIP_UI * UI
-        try:
-            found = figures(lane, data, currents, vdd, begin, SETTLE + (index + 1) * hold)
-            worst = min(found["eyes"].values())
-            clean = found["errors"] == 0 and found["slicer_errors"] == 0
-            print(f"sweep: code {code} errors {found['errors']} of {found['bits']}, slicer errors "
-                  f"{found['slicer_errors']}, worst eye {worst * 1e3:.1f} mV")
-        except ValueError as error:
-            worst, clean = -math.inf, False
-            print(f"sweep: code {code} unreadable ({error})")
-        results.append((clean, worst, code))
-    best = max(results)
-    if best[1] == -math.inf:
-        raise SystemExit("lane: no code of the sweep gave a readable lane")
-    return best[2], results
+    schedule = [(0.0, SWEEP_CODES[0])] + [(CLOCK_SETTLE + index * hold, code) for index, code in enumerate(SWEEP_CODES) if index]
+    stop = CLOCK_SETTLE + len(SWEEP_CODES) * hold
+    folder.mkdir(parents=True, exist_ok=True)
+    includes = [str(sim.netlist_path())] + [str(ROOT / path) for path in (LEVELS["tx_clock"], LEVELS["delay_line"])]
+    includes.append(str(ROOT / f"build/channel/{MODES[trace]['channel']}.sp"))
+    body = "\n".join(f".include {path}" for path in includes) + "\n" + clock_path_deck(trace, corner_name, schedule, stop, vdd)
+    sim.run(sim.compose(body, corner, f"clock path code sweep, {trace} trace", netlist=False), folder, "clock", minutes=60)
+    names = ["v(rxck_pad)"] + [f"v(ph{k})" for k in range(4)]
+    data = measure.read_wrdata(folder / "clock.dat", names)
+    phases = []
+    for index, code in enumerate(SWEEP_CODES):
+        begin = CLOCK_SETTLE + index * hold + SWEEP_SKIP_UI * UI
+        phase = window_phases(data["time"], data["v(rxck_pad)"], [data[f"v(ph{k})"] for k in range(4)], vdd,
+                              begin, CLOCK_SETTLE + (index + 1) * hold)
+        phases.append(phase)
+        print(f"sweep: code {code} window start {phase * 1e12:.1f} ps after the clock pad's crossing")
+    return choose_code(SWEEP_CODES, phases, WINDOW_TARGET), phases
 
 
 def main():
@@ -348,8 +431,10 @@ def main():
     began = time.process_time()
 
     if args.code is None:
-        code, _ = sweep(args.trace, folder / "sweep", SWEEP_CODES, standins, corner, vdd)
-        source = "the bench's own transistor sweep"
+        if "delay_line" in standins:
+            raise SystemExit("lane: the code sweep needs the transistor delay line; give --code")
+        code, _ = code_sweep(args.trace, folder / "sweep", corner, vdd)
+        source = f"the bench's transistor sweep of the clock path over {len(SWEEP_CODES)} codes"
     else:
         code, source = args.code, "the command line"
 
@@ -371,6 +456,7 @@ def main():
     for name, value in parts.items():
         print(f"energy_{name[4:]}_pj = {value:.4f}")
     print(f"latency_ui = {found['latency']:.3f}")
+    print(f"window_offset_ps = {found['window_offset'] * 1e12:.1f}")
     print(f"cpu_s = {time.process_time() - began + child_seconds():.0f}")
     if args.plot:
         plot_eye(lane, data, found, vdd, Path(args.plot), args.trace, corner or os.environ.get("SIGNOFF_CORNER", ""))

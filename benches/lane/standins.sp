@@ -67,6 +67,7 @@ Adac [q2 q2b q8] [c2 c2b w500] sb_dac
 Bint outp vss i = -(v(phk) > 0.35 && v(phk1) < 0.35 ? 2m*(v(pad) - v(vref)) : 0) + (v(phk) < 0.35 ? v(outp)/100 : 0)
 Cint outp vss 20f
 Rminus outn vss 1
+Rleak outp vss 10meg
 Bdiff diff vss v = v(outp) > 0 ? 0.7 : 0
 Aadc [diff phk1] [ddiff dclk] sb_adc
 Adec ddiff dclk NULL NULL dq NULL sb_dff
