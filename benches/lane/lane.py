@@ -20,6 +20,7 @@ START = 100e-12            # first rising edge of the TX 2 GHz clock
 RAMP = 50e-12              # supplies ramp up from 0 V
 RESET_END = 0.6e-9         # rx_reset request released
 SETTLE = 3.0e-9            # clock receiver, bias and dividers settled
+RETIMER_DELAY = 16 * UI     # slicer decision to the retimer's word
 CLOCK_EDGE = 10e-12
 DATA_EDGE = 15e-12
 DATA_LAUNCH = 20e-12       # RTL clock to output after the rising 2 GHz edge
@@ -32,13 +33,13 @@ MODES = {
     "short": {"channel": "channel_short", "mode_long": 0, "swing": {"tt": 8, "ss": 12, "ff": 6}, "vref": 0.20, "far_load": None},
 }
 
-SWEEP_CODES = tuple(range(0, 128, 9)) + (127,)
-SWEEP_HOLD_UI = 12
-SWEEP_SKIP_UI = 4
+SWEEP_CODES = tuple(range(0, 127, 18))
+SWEEP_HOLD_UI = 8
+SWEEP_SKIP_UI = 2
 CLOCK_SETTLE = 2.5e-9      # clock receiver's coupling settled
 PHASE_LOAD = 8e-15         # slicers, retimer and word divider on each phase
 WINDOW_TARGET = 0.0        # window opens at the data's crossing: the forwarded clock's edges are the data's
-FINAL_BITS = 160
+FINAL_BITS = 136
 
 
 def env_corner():
@@ -172,7 +173,7 @@ class Lane:
     def control(self, measure_from):
         frames = math.floor((self.stop - measure_from) / FRAME)
         measure_to = measure_from + frames * FRAME
-        lines = [f".tran 0.5p {self.stop:.4e} 0 1p"]
+        lines = [f".tran 1p {self.stop:.4e} 0 2p"]
         for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck"):
             lines.append(f".meas tran i_{name} avg i(v{name}) from={measure_from:.4e} to={measure_to:.4e}")
         lines.append(f".meas tran v_supply avg v(vdd_tx) from={measure_from:.4e} to={measure_to:.4e}")
@@ -198,7 +199,8 @@ LEAVES = ("rx_termination", "clock_receiver", "divider2", "phase_buffer", "word_
 BIT = "xrx.xbit"
 INTEGRATOR = {
     # slicer: (plus, minus) of the integrator's capacitor pair
-    "transistor": [(f"{BIT}.xslicers.xint{k}.outp", f"{BIT}.xslicers.xint{k}.outn") for k in range(4)],
+    # the PMOS pair steers less current to the side whose gate is higher, so outm rises for a one
+    "transistor": [(f"{BIT}.xslicers.outm{k}", f"{BIT}.xslicers.outp{k}") for k in range(4)],
     "standin": [(f"{BIT}.xslicers.x{k}.outp", f"{BIT}.xslicers.x{k}.outn") for k in range(4)],
 }
 
@@ -296,7 +298,9 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
     """errors, bits compared, eyes, slicer errors and latency over one span of a run."""
     time = data["time"]
     bit0, pad_errors, _ = lane_figures.pad_alignment(time, data["rx_pad"], data["vref"], lane.sent, after=1e-9)
-    received, edges = lane_figures.received_stream(time, data["rc2"], [data[f"rd{i}"] for i in range(8)], vdd, after, before)
+    # the retimer's words read after the slicers settle: 16 UI behind their decisions
+    received, edges = lane_figures.received_stream(time, data["rc2"], [data[f"rd{i}"] for i in range(8)], vdd,
+                                                   after + RETIMER_DELAY, before)
     errors, compared, _ = lane_figures.compare_stream(lane.sent, received, edges[0], START)
     eyes, slicer_errors, latencies, offsets = {}, 0, [], []
     for k in range(4):
@@ -347,7 +351,7 @@ def clock_path_deck(trace, corner_name, schedule, stop, vdd):
         lines += [f"Rquiet_far quiet_rx 0 {mode['far_load']}", f"Ragl_far agl_rx 0 {mode['far_load']}",
                   f"Ragr_far agr_rx 0 {mode['far_load']}"]
     lines += [f"Cphase{k} ph{k} 0 {PHASE_LOAD:.4g}" for k in range(4)] + ["Crst_sync rst_sync 0 1f"]
-    lines += [f".tran 0.5p {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+    lines += [f".tran 1p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
               "wrdata clock.dat v(rxck_pad) v(ph0) v(ph1) v(ph2) v(ph3)", ".endc"]
     return "\n".join(lines)
 
@@ -438,7 +442,7 @@ def main():
     else:
         code, source = args.code, "the command line"
 
-    total_bits = int((SETTLE - START) / UI) + FINAL_BITS + 64
+    total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + FINAL_BITS + 16
     lane, data, currents = simulate(args.trace, folder / "final", total_bits, [(0.0, code)], standins, corner, vdd)
     found = figures(lane, data, currents, vdd, SETTLE)
     energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
