@@ -1,0 +1,487 @@
+#!/usr/bin/env python3
+"""Delay bench: the receiver clock path swept over all 128 delay codes."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from trolleylink import sim  # noqa: E402
+from trolleylink.measure import crossings, read_wrdata  # noqa: E402
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+# At 1.5 ps a delay carries up to about 0.04 ps of integration error. That is small against the
+# steps and the duty, but reads as up to about 13 % in the rise-fall step mismatch, where runs of
+# single codes at 0.75 ps find under 2 %.
+TIME_STEP = 1.5e-12
+CALIBRATION_STEP = 4e-12
+CODES = 128
+PHASE_LOAD = 8e-15
+CODE_RESISTANCE = 1e3
+CODE_RAMP = 5e-12          # code edges, through the code resistance
+GUARD = 5e-12              # kept free after an edge leaves a cell, before its code moves
+# After a code edge starts, a clock edge through its cell is slowed or sped up for a while by the
+# charge that the switches couple in. These are the times after which the error is under 0.03 ps at ss.
+SETTLE = {"b0": 22e-12, "b1": 22e-12, "thermometer": 55e-12}
+SUPPLY_RAMP = 50e-12       # from 0 V, so that the operating point is trivial
+RESET_END = 300e-12
+DIVIDER_START = 150e-12    # after rst_sync falls, before the first edge that counts
+INPUT_SETTLE = 1.8e-9      # coupling and bias of the clock receiver settled to 0.1 ps of duty at ss
+CALIBRATION_SWITCH = 1.45e-9
+CALIBRATION_END = 2.3e-9
+TAIL = 250e-12
+LINE = ROOT / "spice" / "delay_line.sp"
+PATH = ROOT / "spice" / "clock_path.sp"
+BITS = ["b0", "b1"] + [f"t{j}" for j in range(1, 32)]
+PHASES = ["ph0", "ph1", "ph2", "ph3"]
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# Code and line structure
+
+def code_bits(code):
+    """Port values of a 7-bit code: b0 and b1 binary, t1..t31 thermometer of code div 4."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"delay code {code!r} is not an integer in 0..127")
+    bits = {"b0": code & 1, "b1": (code >> 1) & 1}
+    bits.update({f"t{j}": int((code >> 2) >= j) for j in range(1, 32)})
+    return bits
+
+
+def sweep_order():
+    """Codes level by level, the binary part up and down in turn, so each step moves one cell."""
+    order = []
+    for level in range(32):
+        binary = range(4) if level % 2 == 0 else range(3, -1, -1)
+        order += [4 * level + b for b in binary]
+    return order
+
+
+def line_cells(text):
+    """Cells of the delay line in order: input node, output node and the code ports on its loads."""
+    cells = []
+    for line in text.split("\n"):
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X") and fields[-1] == "delay_cell":
+            if len(fields) != 10:
+                raise MeasurementError(f"delay_cell instance with {len(fields) - 2} ports: {line.strip()}")
+            loads = [(port, weight) for port, weight in zip(fields[3:7], (1, 1, 2, 4))]
+            cells.append({"name": fields[0], "in": fields[1], "out": fields[2], "loads": loads})
+    if not cells:
+        raise MeasurementError("no delay_cell instance in the delay line")
+    for before, after in zip(cells, cells[1:]):
+        if before["out"] != after["in"]:
+            raise MeasurementError(f"{after['name']} does not follow {before['name']}")
+    if cells[0]["in"] != "in" or cells[-1]["out"] != "out":
+        raise MeasurementError("the delay line does not run from in to out")
+    return cells
+
+
+def cell_units(cell, code):
+    """Units of load switched in on one cell at a code (a tied-off load counts as off)."""
+    bits = code_bits(code)
+    return sum(weight for port, weight in cell["loads"] if bits.get(port, 0))
+
+
+def bit_cells(cells):
+    """Index of the one cell that each code bit switches."""
+    owners = {}
+    for index, cell in enumerate(cells):
+        for port, _ in cell["loads"]:
+            if port in BITS:
+                if owners.get(port, index) != index:
+                    raise MeasurementError(f"{port} switches more than one cell, so a step can't be timed")
+                owners[port] = index
+    missing = [bit for bit in BITS if bit not in owners]
+    if missing:
+        raise MeasurementError(f"code bits that switch no cell: {missing}")
+    return owners
+
+
+# Edges through the line
+
+def trace_edges(time_axis, nodes, vdd, start, stop):
+    """Each line input edge in [start, stop), followed node by node to the output.
+
+    nodes are the waveforms at the line input, after each cell, and at the output. An edge at
+    one node is the first crossing of the same sense at the next node, as a cell never inverts
+    and its delay is under half a period. Returns (sense, times at every node) in input order."""
+    if len(nodes) < 2:
+        raise MeasurementError("an edge needs at least an input and an output node")
+    level = vdd / 2
+    found = [{sense: crossings(time_axis, values, level, sense) for sense in ("rise", "fall")} for values in nodes]
+    edges = []
+    for sense in ("rise", "fall"):
+        for first in found[0][sense]:
+            if not start <= first < stop:
+                continue
+            times = [first]
+            for node in found[1:]:
+                later = node[sense][node[sense] > times[-1]]
+                if later.size == 0 or later[0] - times[-1] > UI:
+                    break
+                times.append(later[0])
+            if len(times) == len(nodes):
+                edges.append((sense, np.array(times)))
+    if not edges:
+        raise MeasurementError(f"no edge crossed the line between {start:.3e} and {stop:.3e} s")
+    edges.sort(key=lambda edge: edge[1][0])
+    return edges
+
+
+def settle_time(bit):
+    return SETTLE.get(bit, SETTLE["thermometer"])
+
+
+def code_seen(edge_times, owners, changes, guard=GUARD):
+    """The code that an edge met in every cell, or None when a code step came too close to it.
+
+    changes maps each bit to its (start time, new value) list, sorted, with the value before the
+    first step under the key (bit, 'initial')."""
+    bits = {}
+    for bit, cell in owners.items():
+        enter, leave = edge_times[cell], edge_times[cell + 1] + guard
+        value = changes[(bit, "initial")]
+        for start, new in changes[bit]:
+            if start + settle_time(bit) <= enter:
+                value = new
+            elif start < leave:
+                return None
+        bits[bit] = value
+    code = bits["b0"] + 2 * bits["b1"]
+    level = sum(bits[f"t{j}"] for j in range(1, 32))
+    if any(bits[f"t{j}"] != int(j <= level) for j in range(1, 32)):
+        raise MeasurementError(f"an edge met thermometer bits that are not a thermometer: {bits}")
+    return code + 4 * level
+
+
+def phase_events(time_axis, phases, vdd, out_edges):
+    """The divider event that each output edge starts: (rising phase index, its time, complement's fall).
+
+    A rising ck raises ph0 or ph2 and a falling ck raises ph1 or ph3, within half a period."""
+    level = vdd / 2
+    rises = [crossings(time_axis, values, level, "rise") for values in phases]
+    falls = [crossings(time_axis, values, level, "fall") for values in phases]
+    events = []
+    for sense, when in out_edges:
+        candidates = (0, 2) if sense == "rise" else (1, 3)
+        best = None
+        for k in candidates:
+            later = rises[k][(rises[k] > when) & (rises[k] < when + PERIOD)]
+            if later.size and (best is None or later[0] < best[1]):
+                best = (k, later[0])
+        if best is None:
+            raise MeasurementError(f"no phase rose after the ck edge at {when:.4e} s")
+        k, rise = best
+        opposite = (k + 2) % 4
+        fall = falls[opposite][(falls[opposite] > when) & (falls[opposite] < when + PERIOD)]
+        if fall.size == 0:
+            raise MeasurementError(f"ph{opposite} did not fall after the ck edge at {when:.4e} s")
+        events.append((k, rise, fall[0]))
+    return events
+
+
+# Figures
+
+def code_table(records):
+    """Mean rising and falling delay of every code from (code, sense, delay) records."""
+    rise, fall = np.full(CODES, np.nan), np.full(CODES, np.nan)
+    for table, sense in ((rise, "rise"), (fall, "fall")):
+        for code in range(CODES):
+            values = [delay for c, s, delay in records if c == code and s == sense]
+            if values:
+                table[code] = np.mean(values)
+    missing = [code for code in range(CODES) if np.isnan(rise[code]) or np.isnan(fall[code])]
+    if missing:
+        raise MeasurementError(f"codes without a clean rising and falling edge: {missing[:12]}")
+    return rise, fall
+
+
+def step_figures(rise, fall):
+    """Largest step, range, reversals and the worst rising-to-falling step difference."""
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if rise.shape != (CODES,) or fall.shape != (CODES,):
+        raise MeasurementError(f"delays of {CODES} codes are needed, not {rise.shape} and {fall.shape}")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasurementError("a delay is not a finite number")
+    rise_steps, fall_steps = np.diff(rise), np.diff(fall)
+    mean_steps = (rise_steps + fall_steps) / 2
+
+    # a reversed step counts as a reversal, not as a mismatch
+    forward = mean_steps > 0
+    if not np.any(forward):
+        raise MeasurementError("no code step adds delay")
+    mismatch = float(np.max(np.abs(rise_steps - fall_steps)[forward] / mean_steps[forward])) * 100
+    return {
+        "step_ps": float(max(rise_steps.max(), fall_steps.max())) * 1e12,
+        "range_ps": float(min(rise[-1] - rise[0], fall[-1] - fall[0])) * 1e12,
+        "reversals": int(np.count_nonzero((rise_steps < 0) | (fall_steps < 0))),
+        "rise_fall_step_mismatch_pct": mismatch,
+    }
+
+
+def pair_errors(pairs):
+    """Worst |spacing - UI| over (earlier, later) time pairs, in ps."""
+    if not pairs:
+        raise MeasurementError("no pair of edges to measure a spacing")
+    spacing = np.array([later - earlier for earlier, later in pairs])
+    if not np.all(np.isfinite(spacing)) or np.any(spacing <= 0):
+        raise MeasurementError("a spacing is not a positive finite time")
+    return float(np.max(np.abs(spacing - UI))) * 1e12
+
+
+# Decks
+
+def vdd_of(header):
+    found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
+    if not found:
+        raise MeasurementError("the corner header sets no vdd")
+    return float(found.group(1))
+
+
+def probe_names(cells):
+    return (["xpath.received"] + [f"xpath.xline.{cell['out']}" for cell in cells[:-1]] + ["xpath.delayed"]
+            + PHASES + ["rst_sync"])
+
+
+def logic_level(value):
+    return "{vdd}" if value else "0"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def deck_body(cells, changes, stop, wave_name, step):
+    """Clock pad source, the clock path with its code and reset sources and phase loads."""
+    ports = " ".join(BITS)
+    lines = [
+        f".include {LINE}",
+        f".include {PATH}",
+        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})",
+        "* clock pad in long mode: 0 to 0.2 V at 8 GHz behind 50 ohm, pad capacitance and termination",
+        "vsource source 0 sin(0.2 0.2 8g 0 0 0)",
+        "rsource source pad 50",
+        "cpad pad 0 150f",
+        "rtermination pad 0 50",
+        f"vrequest request 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 10e-12:.4e} 0)",
+        f"rrequest request rst {CODE_RESISTANCE:g}",
+    ]
+    for bit in BITS:
+        points = [(0.0, logic_level(changes[(bit, "initial")]))]
+        for start, new in changes[bit]:
+            points += [(start, points[-1][1]), (start + CODE_RAMP, logic_level(new))]
+        lines.append(f"v{bit} {bit}_source 0 {pwl(points)}")
+        lines.append(f"r{bit} {bit}_source {bit} {CODE_RESISTANCE:g}")
+    lines.append(f"Xpath pad {ports} rst {' '.join(PHASES)} rst_sync vdd 0 clock_path")
+    lines += [f"cload{k} {phase} 0 {PHASE_LOAD:g}" for k, phase in enumerate(PHASES)]
+    lines += [
+        f".tran {step:g} {stop:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "* steps just after a code edge can be under 1e-18 s, so time needs more digits",
+        "set numdgt=15",
+        "run",
+        f"wrdata {wave_name} " + " ".join(f"v({name})" for name in probe_names(cells)),
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP):
+    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step), corner, f"delay bench, {name}")
+    sim.run(text, folder, name)
+    names = probe_names(cells)
+    vectors = [f"v({n})" for n in names]
+    table = read_wrdata(Path(folder) / f"{name}.txt", vectors)
+    return table["time"], [table[vector] for vector in vectors]
+
+
+def static_changes(initial_code, switches):
+    """Code edges as {bit: [(start, value)]} with the initial values, for (time, code) switches."""
+    state = code_bits(initial_code)
+    changes = {(bit, "initial"): value for bit, value in state.items()}
+    changes.update({bit: [] for bit in BITS})
+    for when, code in switches:
+        for bit, value in code_bits(code).items():
+            if value != state[bit]:
+                changes[bit].append((when, value))
+        state = code_bits(code)
+    return changes
+
+
+# Cell delays with every load off and every load on
+
+def calibrate(cells, folder, corner, vdd):
+    changes = static_changes(0, [(CALIBRATION_SWITCH, CODES - 1)])
+    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, "calibration", corner, CALIBRATION_STEP)
+    nodes, release = waves[:len(cells) + 1], crossings(time_axis, waves[-1], vdd / 2, "fall")
+    if release.size == 0:
+        raise MeasurementError("rst_sync never fell in the calibration run")
+    delays = {}
+    windows = {"off": (CALIBRATION_SWITCH - 0.6e-9, CALIBRATION_SWITCH - UI),
+               "on": (CALIBRATION_SWITCH + SETTLE["thermometer"], CALIBRATION_END)}
+    for state, (start, stop) in windows.items():
+        edges = [e for e in trace_edges(time_axis, nodes, vdd, start, stop) if e[1][-1] < stop
+                 and (state == "on" or e[1][-1] < CALIBRATION_SWITCH)]
+        for sense in ("rise", "fall"):
+            chosen = [times for s, times in edges if s == sense]
+            if len(chosen) < 2:
+                raise MeasurementError(f"calibration: fewer than two {sense} edges with every load {state}")
+            delays[(state, sense)] = np.mean([np.diff(times) for times in chosen[-2:]], axis=0)
+    inputs = {sense: crossings(time_axis, waves[0], vdd / 2, sense) for sense in ("rise", "fall")}
+    for sense, found in inputs.items():
+        if found.size < 4:
+            raise MeasurementError(f"calibration: the line input has too few {sense} edges")
+    return delays, inputs, float(release[-1])
+
+
+def predicted_passage(cells, delays, start, sense, code):
+    """Times at which an edge entering the line at start reaches each node, at a code."""
+    times = [start]
+    full = [max(cell_units(cell, CODES - 1), 1) for cell in cells]
+    for index, cell in enumerate(cells):
+        share = cell_units(cell, code) / full[index]
+        off, on = delays[("off", sense)][index], delays[("on", sense)][index]
+        times.append(times[-1] + off + share * (on - off))
+    return np.array(times)
+
+
+# Three edges a code, each step timed just behind the code before
+
+def schedule(cells, owners, delays, inputs, release, order):
+    """Code steps and the time span to analyse, from the calibrated cell delays.
+
+    Each code gets three clock edges. Its step starts once the last edge of the previous code has
+    left the cell that the step moves and the cell after it, whose input the step disturbs. The
+    first edge then carries the step's transient, and the other two are measured."""
+    rises = inputs["rise"][inputs["rise"] > INPUT_SETTLE]
+    falls = inputs["fall"][inputs["fall"] > rises[0]]
+
+    def input_edge(n):
+        if n % 2 == 0:
+            return rises[0] + (n // 2) * PERIOD, "rise"
+        return falls[0] + (n // 2) * PERIOD, "fall"
+
+    def passage(n, code):
+        start, sense = input_edge(n)
+        return predicted_passage(cells, delays, start, sense, code)
+
+    # first edge of the first code: its ck edge comes after the divider runs
+    edge = 0
+    while passage(edge, order[0])[-1] < release + DIVIDER_START:
+        edge += 1
+    start_time = input_edge(edge)[0] - GUARD
+    edge += 3
+
+    switches = []
+    for before, after in zip(order, order[1:]):
+        moved = [bit for bit, value in code_bits(after).items() if value != code_bits(before)[bit]]
+        cell = {owners[bit] for bit in moved}
+        if len(cell) != 1:
+            raise MeasurementError(f"the step from {before} to {after} moves {len(cell)} cells")
+        cell = cell.pop()
+        switches.append((passage(edge - 1, before)[min(cell + 2, len(cells))] + GUARD, after))
+        edge += 3
+    stop = passage(edge, order[-1])[-1] + TAIL
+    return static_changes(order[0], switches), start_time, stop
+
+
+def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd):
+    """Delay records, ck high or low times and phase spacings of the clean edges of one run.
+
+    waves holds the nodes of the line from input to output, then ph0 to ph3. Two neighbouring
+    clean edges of one code give a high or a low time of ck and one spacing of rising and one of
+    falling phases. Under a steady code ck repeats every period, so a low time is as far from a
+    UI as the high time is."""
+    nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
+    edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
+    events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
+    records, duty, rising, falling = [], [], [], []
+    previous = None
+    for (sense, times), event in zip(edges, events):
+        code = code_seen(times, owners, changes)
+        if code is None:
+            previous = None
+            continue
+        records.append((code, sense, times[-1] - times[0]))
+        if previous is not None and previous[0] == code and times[-1] - previous[1] < PERIOD * 0.75:
+            duty.append((previous[1], times[-1]))
+            if event[0] == (previous[2][0] + 1) % 4:
+                rising.append((previous[2][1], event[1]))
+                falling.append((previous[2][2], event[2]))
+        previous = (code, times[-1], event)
+    return records, duty, rising, falling
+
+
+def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd):
+    changes, start, stop = schedule(cells, owners, delays, inputs, release, order)
+    time_axis, waves = simulate(cells, changes, stop, folder, name, corner)
+    return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd)
+
+
+def sweep(folder, corner, workers):
+    cells = line_cells(LINE.read_text())
+    owners = bit_cells(cells)
+    header = sim.header_text(corner)
+    vdd = vdd_of(header)
+    delays, inputs, release = calibrate(cells, folder, corner, vdd)
+    order = sweep_order()
+    parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
+                for k, part in enumerate(parts)]
+        results = [job.result() for job in jobs]
+    records = [r for result in results for r in result[0]]
+    rise, fall = code_table(records)
+    figures = step_figures(rise, fall)
+    figures["duty_error_ps"] = pair_errors([pair for result in results for pair in result[1]])
+    figures["quadrature_error_ps"] = max(pair_errors([p for result in results for p in result[2]]),
+                                         pair_errors([p for result in results for p in result[3]]))
+    with open(Path(folder) / "codes.csv", "w") as table:
+        table.write("code,rise_ps,fall_ps\n")
+        for code in range(CODES):
+            table.write(f"{code},{rise[code] * 1e12:.3f},{fall[code] * 1e12:.3f}\n")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sweep the clock path over every delay code at one corner.")
+    parser.add_argument("--corner", default="tt", help="corner while designing; signoff gives its own header")
+    parser.add_argument("--workers", type=int, default=1, choices=range(1, 5), help="ngspice processes, one thread each")
+    args = parser.parse_args()
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    corner = None if signoff else args.corner
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / "delay" / args.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = sweep(folder, corner, args.workers)
+    except (sim.SimulationError, MeasurementError, ValueError) as error:
+        print(f"delay bench failed: {error}", file=sys.stderr)
+        return 1
+    for name in ("step_ps", "range_ps", "reversals", "duty_error_ps", "quadrature_error_ps", "rise_fall_step_mismatch_pct"):
+        value = figures[name]
+        if not np.isfinite(value):
+            print(f"delay bench failed: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.4g}")
+    used = os.times()
+    print(f"delay bench: {used.children_user + used.children_system + used.user + used.system:.0f} CPU seconds",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

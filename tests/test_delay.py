@@ -1,0 +1,264 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = importlib.util.spec_from_file_location("delay_bench", ROOT / "benches" / "delay" / "delay.py")
+delay = importlib.util.module_from_spec(BENCH)
+BENCH.loader.exec_module(delay)
+
+UI = delay.UI
+PS = 1e-12
+VDD = 0.7
+
+
+def square(time_axis, first_rise, high, period, edge=4 * PS):
+    """A clock from 0 to VDD with linear edges, its first rise crossing mid level at first_rise."""
+    phase = np.mod(time_axis - first_rise + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - high) / edge, 0, 1)
+    return VDD * (rising - falling)
+
+
+def two_cell_line():
+    return delay.line_cells("X0 in mid b0 vss b1 t1 vdd vss delay_cell\nX1 mid out vss vss vss vss vdd vss delay_cell\n")
+
+
+# Codes and the line
+
+def test_code_bits_known_codes():
+    bits = delay.code_bits(0b1011110)
+    assert (bits["b0"], bits["b1"]) == (0, 1)
+    assert [bits[f"t{j}"] for j in range(1, 32)] == [1] * 23 + [0] * 8
+
+
+@pytest.mark.parametrize("code", [-1, 128, 3.0, True, "5"])
+def test_code_bits_rejects_bad_codes(code):
+    with pytest.raises(ValueError):
+        delay.code_bits(code)
+
+
+def test_sweep_order_moves_one_cell_a_step():
+    order = delay.sweep_order()
+    assert sorted(order) == list(range(128))
+    owners = delay.bit_cells(delay.line_cells(delay.LINE.read_text()))
+    for before, after in zip(order, order[1:]):
+        moved = {owners[bit] for bit, value in delay.code_bits(after).items() if value != delay.code_bits(before)[bit]}
+        assert len(moved) == 1
+
+
+def test_line_cells_of_the_delay_line():
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    assert owners["b0"] == owners["b1"] == owners["t1"]
+    assert delay.cell_units(cells[owners["b0"]], 3) == 3
+    assert delay.cell_units(cells[owners["t2"]], 8) == 4
+    assert sum(delay.cell_units(cell, 127) for cell in cells) == 127
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "X0 in out b0 b1 vdd vss delay_cell\n",
+    "X0 in mid b0 vss b1 t1 vdd vss delay_cell\nX1 other out vss vss vss vss vdd vss delay_cell\n",
+])
+def test_line_cells_rejects_a_garbled_line(text):
+    with pytest.raises(delay.MeasurementError):
+        delay.line_cells(text)
+
+
+def test_bit_cells_needs_every_bit_once():
+    with pytest.raises(delay.MeasurementError):
+        delay.bit_cells(two_cell_line())
+
+
+def test_vdd_of_header():
+    assert delay.vdd_of(".temp 25\n.param vdd=0.665\n.param cscale=1.2\n") == pytest.approx(0.665)
+    with pytest.raises(delay.MeasurementError):
+        delay.vdd_of(".temp 25\n.param cscale=1.2\n")
+
+
+# Edges through the line
+
+def line_waves(rise_delays, fall_delays, first_rise=100 * PS, high=60 * PS, stop=600 * PS):
+    """Input and node clocks of a line whose cells delay rising and falling edges as given."""
+    time_axis = np.arange(0, stop, 0.25 * PS)
+    waves = [square(time_axis, first_rise, high, 2 * UI)]
+    rise_at, high_now = first_rise, high
+    for rise_delay, fall_delay in zip(rise_delays, fall_delays):
+        rise_at += rise_delay
+        high_now += fall_delay - rise_delay
+        waves.append(square(time_axis, rise_at, high_now, 2 * UI))
+    return time_axis, waves
+
+
+def test_trace_edges_follows_each_sense():
+    time_axis, waves = line_waves([10 * PS, 12 * PS], [14 * PS, 9 * PS])
+    edges = delay.trace_edges(time_axis, waves, VDD, 50 * PS, 450 * PS)
+    senses = [sense for sense, _ in edges]
+    assert senses[:4] == ["rise", "fall", "rise", "fall"]
+    for sense, times in edges:
+        expected = [10, 12] if sense == "rise" else [14, 9]
+        assert np.diff(times) / PS == pytest.approx(expected, abs=0.01)
+
+
+def test_trace_edges_drops_an_edge_that_dies():
+    time_axis, waves = line_waves([10 * PS], [14 * PS])
+    waves[1][time_axis > 300 * PS] = 0.0
+    edges = delay.trace_edges(time_axis, waves, VDD, 50 * PS, 450 * PS)
+    assert all(times[1] < 300 * PS for _, times in edges)
+
+
+def test_trace_edges_without_edges_raises():
+    time_axis = np.arange(0, 200 * PS, PS)
+    with pytest.raises(delay.MeasurementError):
+        delay.trace_edges(time_axis, [np.zeros_like(time_axis)] * 2, VDD, 0, 200 * PS)
+
+
+def test_code_seen_clean_and_dirty():
+    owners = {bit: 0 for bit in delay.BITS}
+    changes = delay.static_changes(0, [(100 * PS, 1)])
+    settle = delay.settle_time("b0")
+    # passage through cell 0 from 'enter' to 'enter + 15 ps'
+    assert delay.code_seen(np.array([60, 75]) * PS, owners, changes) == 0
+    assert delay.code_seen(np.array([100, 115]) * PS + settle, owners, changes) == 1
+    assert delay.code_seen(np.array([90, 105]) * PS, owners, changes) is None
+    assert delay.code_seen(np.array([100, 115]) * PS + settle / 2, owners, changes) is None
+
+
+def test_code_seen_reads_each_bit_in_its_own_cell():
+    owners = {bit: (1 if bit.startswith("t") else 0) for bit in delay.BITS}
+    changes = delay.static_changes(2, [(100 * PS, 6)])
+    # t1 moves at 100 ps in cell 1, whose passage runs from the second to the third time
+    assert delay.code_seen(np.array([20, 40, 90]) * PS, owners, changes) == 2
+    assert delay.code_seen(np.array([50, 160, 200]) * PS, owners, changes) == 6
+    assert delay.code_seen(np.array([50, 130, 170]) * PS, owners, changes) is None
+
+
+def test_phase_events_pairs_each_ck_edge():
+    time_axis = np.arange(0, 800 * PS, 0.25 * PS)
+    offset = 30 * PS
+    phases = [square(time_axis, 100 * PS + offset + k * UI, 2 * UI, 4 * UI) for k in range(4)]
+    out_edges = [("rise", 100 * PS + 4 * UI), ("fall", 100 * PS + 5 * UI), ("rise", 100 * PS + 6 * UI)]
+    events = delay.phase_events(time_axis, phases, VDD, out_edges)
+    assert [k for k, _, _ in events] == [0, 1, 2]
+    for (sense, when), (k, rise, fall) in zip(out_edges, events):
+        assert (rise - when) / PS == pytest.approx(30, abs=0.01)
+        assert (fall - when) / PS == pytest.approx(30, abs=0.01)
+    with pytest.raises(delay.MeasurementError):
+        delay.phase_events(time_axis, [np.zeros_like(time_axis)] * 4, VDD, out_edges)
+
+
+# Figures
+
+def test_step_figures_known_line():
+    codes = np.arange(128)
+    rise = 200 * PS + codes * 1.0 * PS
+    fall = 201 * PS + codes * 1.1 * PS
+    rise[60] += 2.5 * PS      # a big step into 60 and a reversal after it, on the rising edge only
+    figures = delay.step_figures(rise, fall)
+    assert figures["step_ps"] == pytest.approx(3.5)
+    assert figures["range_ps"] == pytest.approx(127.0)
+    assert figures["reversals"] == 1
+    assert figures["rise_fall_step_mismatch_pct"] == pytest.approx(100 * 2.4 / 2.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("bigger", ["rise", "fall"])
+def test_step_figures_worst_in_either_order(bigger):
+    codes = np.arange(128)
+    slow, fast = 100 * PS + codes * 2.0 * PS, 100 * PS + codes * 1.5 * PS
+    rise, fall = (slow, fast) if bigger == "rise" else (fast, slow)
+    figures = delay.step_figures(rise, fall)
+    assert figures["step_ps"] == pytest.approx(2.0)
+    assert figures["range_ps"] == pytest.approx(127 * 1.5)
+    assert figures["rise_fall_step_mismatch_pct"] == pytest.approx(100 * 0.5 / 1.75)
+    assert figures["reversals"] == 0
+
+
+def test_step_figures_rejects_missing_or_garbled_delays():
+    good = np.arange(128) * PS
+    with pytest.raises(delay.MeasurementError):
+        delay.step_figures(good[:127], good[:127])
+    broken = good.copy()
+    broken[5] = np.nan
+    with pytest.raises(delay.MeasurementError):
+        delay.step_figures(good, broken)
+
+
+def test_code_table_needs_both_edges_of_every_code():
+    records = [(code, sense, 100 * PS + code * PS) for code in range(128) for sense in ("rise", "fall")]
+    rise, fall = delay.code_table(records + [(7, "rise", 109 * PS)])
+    assert rise[7] == pytest.approx(108 * PS)
+    assert fall[127] == pytest.approx(227 * PS)
+    with pytest.raises(delay.MeasurementError):
+        delay.code_table([r for r in records if not (r[0] == 90 and r[1] == "fall")])
+
+
+def test_pair_errors_worst_either_side():
+    assert delay.pair_errors([(0, 62 * PS), (100 * PS, 164.5 * PS)]) == pytest.approx(2.0)
+    assert delay.pair_errors([(0, 64 * PS), (100 * PS, 160 * PS)]) == pytest.approx(2.5)
+    with pytest.raises(delay.MeasurementError):
+        delay.pair_errors([])
+    with pytest.raises(delay.MeasurementError):
+        delay.pair_errors([(10 * PS, 5 * PS)])
+
+
+def test_analyse_known_clock_path():
+    """Two-cell line, 4 ps on rising and 5 ps on falling edges, so ck is high for 61 ps; ph1 and ph3 1.5 ps late."""
+    cells = two_cell_line()
+    owners = {bit: 0 for bit in delay.BITS}
+    changes = delay.static_changes(5, [])
+    time_axis, waves = line_waves([2 * PS, 2 * PS], [2.5 * PS, 2.5 * PS], first_rise=100 * PS,
+                                  high=60 * PS, stop=900 * PS)
+    out_rise = 104 * PS
+    late = [0, 1.5 * PS, 0, 1.5 * PS]
+    phases = [square(time_axis, out_rise + 30 * PS + k * UI + late[k], 2 * UI, 4 * UI) for k in range(4)]
+    records, duty, rising, falling = delay.analyse(time_axis, waves + phases, cells, owners, changes,
+                                                   90 * PS, 700 * PS, VDD)
+    assert {code for code, _, _ in records} == {5}
+    assert sorted({round(d / PS, 3) for _, s, d in records if s == "rise"}) == [4.0]
+    assert sorted({round(d / PS, 3) for _, s, d in records if s == "fall"}) == [5.0]
+    assert delay.pair_errors(duty) == pytest.approx(1.5, abs=0.01)
+    assert delay.pair_errors(rising) == pytest.approx(1.5, abs=0.01)
+    assert delay.pair_errors(falling) == pytest.approx(1.5, abs=0.01)
+
+
+def test_schedule_gives_every_code_two_clean_edges():
+    """With cell delays as at ss, every code has two edges that pass clear of its steps."""
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    count = len(cells)
+    delays = {("off", sense): np.full(count, 16 * PS) for sense in ("rise", "fall")}
+    delays.update({("on", sense): np.full(count, 27 * PS) for sense in ("rise", "fall")})
+    inputs = {"rise": 3 * PS + np.arange(40) * 2 * UI, "fall": 3 * PS + UI + np.arange(40) * 2 * UI}
+    order = delay.sweep_order()
+    changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)
+
+    # an edge's code is the one under which its own predicted passage meets that code
+    seen, index = {}, 0
+    entry, sense = start + delay.GUARD, "rise"
+    while entry < stop - delay.PERIOD:
+        for code in order[index:index + 2]:
+            if delay.code_seen(delay.predicted_passage(cells, delays, entry, sense, code), owners, changes) == code:
+                seen[code] = seen.get(code, 0) + 1
+                index = order.index(code)
+                break
+        entry, sense = entry + UI, "fall" if sense == "rise" else "rise"
+    assert sorted(seen) == list(range(128))
+    assert min(seen.values()) >= 2
+
+
+def test_main_fails_when_a_figure_is_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["delay.py"])
+
+    def broken(folder, corner, workers):
+        raise delay.MeasurementError("codes without a clean rising and falling edge: [17]")
+
+    monkeypatch.setattr(delay, "sweep", broken)
+    assert delay.main() == 1
+    figures = {"step_ps": 2.0, "range_ps": 130.0, "reversals": 0, "duty_error_ps": float("nan"),
+               "quadrature_error_ps": 1.0, "rise_fall_step_mismatch_pct": 5.0}
+    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers: figures)
+    assert delay.main() == 1
