@@ -1,0 +1,248 @@
+"""Known-answer checks of the rx decks' measurements, run on stand-ins for the rx cells."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from trolleylink import sim  # noqa: E402
+
+UI = 62.5e-12
+
+
+def figures(log):
+    """The 'name = number' lines of a log, the last of each name."""
+    found = {}
+    for line in log.split("\n"):
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def figure(found, name):
+    if name not in found:
+        raise KeyError(f"the deck printed no {name}")
+    return found[name]
+
+
+def run_deck(deck, stand_in, folder):
+    """The deck's body after its title, with the slicer netlist swapped for the stand-in."""
+    lines = (ROOT / "benches" / "rx" / deck).read_text().split("\n")[1:]
+    body = "\n".join(line for line in lines if not line.startswith(".include spice/"))
+    text = f"* {deck} against a stand-in\n{sim.header_text('tt')}{stand_in}\n{body}\n.end\n"
+    return figures(sim.run(text, folder, Path(deck).stem))
+
+
+# termination
+
+TERMINATION = """
+.subckt rx_termination pad en vss
+Rterm pad foot 47
+Sswitch foot vss en vss switch
+.model switch sw vt=0.35 vh=0 ron=3.3 roff=1e12
+Cpad pad vss 20f
+.ends
+"""
+
+
+def test_termination_share_and_off_load(tmp_path):
+    found = run_deck("rx_termination.sp", TERMINATION, tmp_path)
+    assert figure(found, "resistor_ohm") == pytest.approx(47, rel=0.01)
+    assert figure(found, "switch_ohm") == pytest.approx(3.3, rel=0.01)
+    assert figure(found, "switch_share_pct") == pytest.approx(100 * 3.3 / 47, rel=0.01)
+    assert figure(found, "off_capacitance_ff") == pytest.approx(20, rel=0.02)
+
+
+def test_termination_missing_node_fails(tmp_path):
+    broken = TERMINATION.replace("Rterm pad foot 47", "Rterm pad node 47").replace("Sswitch foot", "Sswitch node")
+    with pytest.raises(sim.SimulationError):
+        run_deck("rx_termination.sp", broken, tmp_path)
+
+
+# trim search: a comparator whose threshold is offset + step * signed code
+
+def comparator(offset_mv, step_mv):
+    return f"""
+.subckt rx_bias vref ph0 ph1 ph2 ph3 bias vdd vss
+Rbias bias vss 1k
+.ends
+.subckt rx_integrator pad vref cal bias phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3 trim4 trim5 outp outm vdd vss
+Bcode code vss v = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / v(vdd) * (v(trim5) > v(vdd) / 2 ? -1 : 1)
+Bshift shift vss v = v(pad) - v(vref) - ({offset_mv}e-3 + {step_mv}e-3 * v(code))
+Boutp outp vss v = 0.15 - v(shift) / 2
+Boutm outm vss v = 0.15 + v(shift) / 2
+.ends
+.subckt rx_strongarm inp inm clock_bar q vdd vss
+Bq q vss v = v(inm) > v(inp) ? v(vdd) : 0
+.ends
+"""
+
+
+@pytest.mark.parametrize("offset, step", [(-1.5, 2.5), (2.0, 1.2)])
+def test_trim_search_finds_known_thresholds(tmp_path, offset, step):
+    found = run_deck("rx_trim.sp", comparator(offset, step), tmp_path)
+    assert figure(found, "offset_untrimmed_mv") == pytest.approx(offset, abs=0.1)
+    assert figure(found, "trim_step_plus_mv") == pytest.approx(step, abs=0.1)
+    assert figure(found, "trim_step_minus_mv") == pytest.approx(step, abs=0.1)
+    assert figure(found, "trim_carry_step_plus_mv") == pytest.approx(step, abs=0.1)
+    assert figure(found, "trim_code24_minus_mv") == pytest.approx(24 * step, abs=0.1)
+    assert figure(found, "trim_code31_plus_mv") == pytest.approx(31 * step, abs=0.1)
+
+
+def test_trim_search_reports_its_bound(tmp_path):
+    found = run_deck("rx_trim.sp", comparator(0, 8), tmp_path)
+    assert figure(found, "trim_code31_plus_mv") == pytest.approx(200, abs=0.2)
+
+
+# StrongARM timing: outputs delayed from the clock by transmission lines
+
+def strongarm(decide_a, decide_b, rise, fall):
+    """Fixed waveforms on the deck's timing: ph1 rises at 2.5 UI and every 4 UI, side b
+    wins the decisions at 2.5 + 8m UI and side a those at 6.5 + 8m UI. Side a's output
+    crosses half of vdd decide_a after its edge and side b's decide_b after; q falls
+    fall after a b decision and rises rise after an a decision."""
+    edge = 5e-12
+
+    def pulse(low, high, start, width):
+        return f"pulse({low} {high} {start - edge / 2} {edge} {edge} {width - edge} {8 * UI})"
+
+    out_b = pulse(0, 0.7, (2.5 + decide_b) * UI, 1.2 * UI)
+    out_a = pulse(0, 0.7, (6.5 + decide_a) * UI, 1.2 * UI)
+    q = pulse(0.7, 0, (2.5 + fall) * UI, (4 + rise - fall) * UI)
+    return f"""
+.subckt rx_strongarm inp inm clock_bar q vdd vss
+Vout_a out_a vss {out_a}
+Vout_b out_b vss {out_b}
+Vq q_source vss {q}
+Rq q_source q 10
+Ninput_a vss inp vdd vdd pmos_lvt l=21n nfin=12 asej=10.8e-15 adej=10.8e-15 psej=390e-9 pdej=390e-9
+.ends
+"""
+
+
+def input_threshold(folder):
+    """|Vth| of the stand-in's input device at the bench's bias, from an operating point."""
+    text = f"""* input threshold
+{sim.header_text('tt')}
+Vsource source 0 0.7
+Vgate gate 0 0.18
+Ninput_a 0 gate source source pmos_lvt l=21n nfin=12 asej=10.8e-15 adej=10.8e-15 psej=390e-9 pdej=390e-9
+.control
+op
+let value = abs(@ninput_a[vth])
+echo "threshold = $&value"
+.endc
+.end
+"""
+    return figure(figures(sim.run(text, folder, "threshold")), "threshold")
+
+
+@pytest.mark.parametrize("decide_a, decide_b", [(0.3, 0.5), (0.5, 0.3)])
+def test_strongarm_decision_is_the_slower_side(tmp_path, decide_a, decide_b):
+    found = run_deck("rx_strongarm.sp", strongarm(decide_a, decide_b, 0.6, 0.6), tmp_path)
+    assert figure(found, "decision_5mv_ui") == pytest.approx(0.5, abs=0.08)
+
+
+def test_strongarm_cutoff_margin(tmp_path):
+    found = run_deck("rx_strongarm.sp", strongarm(0.3, 0.3, 0.5, 0.5), tmp_path)
+    expected = 1000 * (0.7 - input_threshold(tmp_path) - 0.18)
+    assert figure(found, "cutoff_margin_5mv_mv") == pytest.approx(expected, abs=4)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.4, 0.7), (0.7, 0.4)])
+def test_strongarm_q_delay_range(tmp_path, rise, fall):
+    found = run_deck("rx_strongarm.sp", strongarm(0.3, 0.3, rise, fall), tmp_path)
+    assert figure(found, "q_delay_min_20mv_ui") == pytest.approx(0.4, abs=0.08)
+    assert figure(found, "q_delay_max_20mv_ui") == pytest.approx(0.7, abs=0.08)
+
+
+# integrator: known gain, common mode, headroom, supply current, output timing and load
+
+def slicers(gain, middle, drain_a, drain_b, delays):
+    """The common mode is 50 mV high until 3 ns, so the bias settles at the first window
+    end after it (2.5 UI + 48 UI). q_k rises delays[k] after each rising edge of phase
+    k+1, at (k + 2.5) UI mod 4 UI, and falls 2 UI later."""
+    ports = " ".join(f"t{k}_{j}" for k in range(4) for j in range(6))
+    edge = 5e-12
+    outputs = []
+    for k, delay in enumerate(delays):
+        start = ((k + 2.5) % 4 + delay) * UI - edge / 2
+        outputs.append(f"Vq{k} q{k} vss pulse(0 0.7 {start} {edge} {edge} {2 * UI - edge} {4 * UI})")
+    joined = "\n".join(outputs)
+    return f"""
+.subckt headroom vdd vss
+Vcommon common vss 0.5
+Vdrain_a drain_a vss {drain_a}
+Vdrain_b drain_b vss {drain_b}
+Vgate gate vss 0.2
+Ninput_a drain_a gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
+Ninput_b drain_b gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
+.ends
+.subckt rx_slicers pad vref cal ph0 ph1 ph2 ph3 {ports} q0 q1 q2 q3 vdd vss
+Xintegrator0 vdd vss headroom
+Bmiddle middle vss v = {middle} + (time < 3e-9 ? 0.05 : 0)
+Boutp0 outp0 vss v = v(middle) - {gain} / 2 * (v(pad) - v(vref))
+Boutm0 outm0 vss v = v(middle) + {gain} / 2 * (v(pad) - v(vref))
+Rsupply vdd vss 1k
+Cinput pad vss 12f
+{joined}
+.ends
+"""
+
+
+def saturation_voltages(folder, drain_a, drain_b):
+    """Vdsat of the stand-in's pair at its fixed bias, from an operating point."""
+    text = f"""* pair saturation voltage
+{sim.header_text('tt')}
+vsupply vdd 0 0.7
+Vcommon common 0 0.5
+Vdrain_a drain_a 0 {drain_a}
+Vdrain_b drain_b 0 {drain_b}
+Vgate gate 0 0.2
+Ninput_a drain_a gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
+Ninput_b drain_b gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
+.control
+op
+let a = @ninput_a[vdssat]
+let b = @ninput_b[vdssat]
+echo "vdssat_a = $&a"
+echo "vdssat_b = $&b"
+.endc
+.end
+"""
+    found = figures(sim.run(text, folder, "vdsat"))
+    return figure(found, "vdssat_a"), figure(found, "vdssat_b")
+
+
+@pytest.mark.parametrize("drain_a, drain_b", [(0.2, 0.25), (0.25, 0.2)])
+def test_integrator_figures(tmp_path, drain_a, drain_b):
+    delays = [0.35, 0.5, 0.45, 0.6]
+    found = run_deck("rx_integrator.sp", slicers(2.5, 0.14, drain_a, drain_b, delays), tmp_path)
+    saturation_a, saturation_b = saturation_voltages(tmp_path, drain_a, drain_b)
+    worst = 1000 * min(0.5 - drain_a - saturation_a, 0.5 - drain_b - saturation_b)
+    for mode in ("long", "short"):
+        assert figure(found, f"gain_{mode}_v_per_v") == pytest.approx(2.5, rel=0.02)
+        assert figure(found, f"cm_end_{mode}_mv") == pytest.approx(140, abs=1)
+        assert figure(found, f"bias_settle_{mode}_ns") == pytest.approx(1e9 * 50.5 * UI, abs=0.02)
+        assert figure(found, f"transfer_{mode}_minus100_mv") == pytest.approx(-250, abs=3)
+        assert figure(found, f"saturation_margin_{mode}_mv") == pytest.approx(worst, abs=1)
+        assert figure(found, f"energy_{mode}_pj_per_bit") == pytest.approx(1e12 * 0.7 ** 2 / 1e3 / 16e9, rel=0.02)
+        assert figure(found, f"q_changes_{mode}") == 32
+        assert figure(found, f"q_delay_min_{mode}_ui") == pytest.approx(0.35, abs=0.05)
+        assert figure(found, f"q_delay_max_{mode}_ui") == pytest.approx(0.6, abs=0.05)
+    assert figure(found, "input_load_per_slicer_ff") == pytest.approx(3, rel=0.03)
+
+
+def test_integrator_without_its_pair_fails(tmp_path):
+    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4).replace("Xintegrator0 vdd vss headroom", "")
+    with pytest.raises(sim.SimulationError):
+        run_deck("rx_integrator.sp", stand_in, tmp_path)
+
+
+def test_figures_refuse_a_missing_name():
+    with pytest.raises(KeyError):
+        figure(figures("gain_long_v_per_v = 2.5\ngarbled line"), "cm_end_long_mv")
