@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from trolleylink.measure import (compare_bits, crossings, energy_per_bit, eye_height, latency_ui,
-                                 read_wrdata, sample, window_ends, worst_eye)
+                                 read_wrdata, sample, smallest, window_ends, worst_eye)
 from trolleylink.stimulus import prbs7
 
 UI = 62.5e-12
@@ -268,6 +268,18 @@ def test_worst_eye_bad_input(eyes):
     with pytest.raises(ValueError):
         worst_eye(eyes)
 
+
+
+def test_smallest_margin_both_orders():
+    assert smallest({"rank1_setup_ps": 52.0, "rank1_hold_ps": 61.0}) == ("rank1_setup_ps", 52.0)
+    assert smallest({"rank1_setup_ps": 61.0, "rank1_hold_ps": 52.0}) == ("rank1_hold_ps", 52.0)
+    assert smallest({"setup0_ps": 90.0, "hold2_ps": -3.0, "hold3_ps": 84.0}) == ("hold2_ps", -3.0)
+
+
+@pytest.mark.parametrize("figures", [{}, [("setup0_ps", 1.0)], {"hold0_ps": float("inf")}, {"hold0_ps": "52"}])
+def test_smallest_bad_input(figures):
+    with pytest.raises(ValueError):
+        smallest(figures, "margin")
 
 # Energy
 

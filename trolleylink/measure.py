@@ -200,14 +200,19 @@ def eye_height(values, bits):
     return float(ones.min() - zeros.max())
 
 
+def smallest(figures, what="figure"):
+    """The smallest of several named figures (eye heights, timing margins), as (name, value)."""
+    if not isinstance(figures, dict) or not figures:
+        raise ValueError(f"the worst {what} needs a non-empty dict of name to {what}")
+    for name, value in figures.items():
+        _finite(f"{what} {name!r}", value)
+    name = min(figures, key=lambda key: figures[key])
+    return name, float(figures[name])
+
+
 def worst_eye(eyes):
     """The smallest of several eye heights, as (name, value)."""
-    if not isinstance(eyes, dict) or not eyes:
-        raise ValueError("worst_eye needs a non-empty dict of name to eye height")
-    for name, value in eyes.items():
-        _finite(f"eye {name!r}", value)
-    name = min(eyes, key=lambda key: eyes[key])
-    return name, float(eyes[name])
+    return smallest(eyes, "eye height")
 
 
 def energy_per_bit(supplies, bitrate):

@@ -88,18 +88,37 @@ def compose(body, corner=None, title="trolleylink bench", netlist=True):
     return f"* {title}\n{header_text(corner)}{cells}{body}\n.end\n"
 
 
+def absolute_includes(lines):
+    """A deck's .include and .lib paths made absolute from the project's root, for runs in any folder."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc", ".lib") and not words[1].startswith(("/", "$")):
+            words[1] = str(ROOT / words[1])
+            line = " ".join(words)
+        out.append(line)
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a plain ngspice deck at one corner with the cells' netlists.")
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's header when it runs us, else tt)")
     parser.add_argument("--out", default=None, help="run folder (default build/runs/DECK/CORNER)")
     args = parser.parse_args()
+    signed = bool(os.environ.get("SIGNOFF_HEADER")) and args.corner is None
+    corner = None if signed else (args.corner or "tt")
     deck = Path(args.deck).resolve()
     lines = deck.read_text().split("\n")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    folder = Path(args.out) if args.out else ROOT / "build" / "runs" / deck.stem / args.corner
+    body = "\n".join(line for line in absolute_includes(lines[1:]) if line.strip().lower() != ".end")
+    if args.out:
+        folder = Path(args.out)
+    elif signed:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "runs" / deck.stem / corner
     try:
-        text = run(compose(body, args.corner, lines[0].lstrip("* ")), folder, deck.stem)
+        text = run(compose(body, corner, lines[0].lstrip("* ")), folder, deck.stem)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1
@@ -107,7 +126,6 @@ def main():
         if re.match(r"^\s*\w+\s*=\s*[-+0-9.]", line):
             print(line.strip())
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

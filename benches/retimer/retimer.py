@@ -189,9 +189,18 @@ def main():
     text = f"* retimer bench\n{header}.include {sim.netlist_path()}\n{body}\n.end\n"
     sim.run(text, folder, "retimer")
     waves = measure.read_wrdata(folder / "retimer.dat", probes())
+    found = {}
     for lane in TIMINGS:
-        for name, value in lane_figures(waves, lane, vdd, bits, stop).items():
-            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        found.update(lane_figures(waves, lane, vdd, bits, stop))
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    # the figures that the sign-off rows judge: the worst margin of any rank, edge and slicer timing
+    worst, margin = measure.smallest({name: value for name, value in found.items()
+                                      if "_setup_" in name or "_hold_" in name}, "margin")
+    print(f"note: worst margin is {worst}")
+    print(f"margin_ps = {margin:.4g}")
+    print(f"capture_errors = {sum(value for name, value in found.items() if '_capture_errors_' in name)}")
+    print(f"word_errors = {sum(value for name, value in found.items() if name.startswith('word_errors_'))}")
     return 0
 
 

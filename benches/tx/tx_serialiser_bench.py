@@ -201,8 +201,14 @@ def main():
     sim.run(sim.compose(body, corner, "transmit serialiser bench"), folder, "serialiser")
     waves = measure.read_wrdata(folder / "serialiser.dat", probes())
     print(f"swing_code = {code}")
-    for key, value in figures(waves, vdd, bits, stop).items():
+    found = figures(waves, vdd, bits, stop)
+    for key, value in found.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    # the figure that the sign-off row judges: each tx_mux4 input's worst margin to its window
+    worst, margin = measure.smallest({f"{side}{k}_ps": found[f"{side}{k}_ps"]
+                                      for side in ("setup", "hold") for k in range(4)}, "margin")
+    print(f"note: worst window margin is {worst}")
+    print(f"window_margin_ps = {margin:.4g}")
     return 0
 
 
