@@ -146,9 +146,90 @@ def test_latency_pairs_give_the_known_delay():
     assert abs(mean - 1.6) < 0.02 and spread < 0.05
 
 
+
+def pairs_of(latencies_ui, start=1e-9):
+    pads = [start + 8 * index * UI for index in range(len(latencies_ui))]
+    return pads, [pad + latency * UI for pad, latency in zip(pads, latencies_ui)]
+
+
+def test_slowest_latency_joins_short_runs():
+    # two pairs a run, too few for one run alone
+    runs = [({0: pairs_of([1.4, 1.4])}, 2e-9), ({0: pairs_of([1.4, 1.4])}, 2e-9)]
+    slicer, latency = lane_figures.slowest_latency(runs)
+    assert slicer == 0 and latency == pytest.approx(1.4, abs=1e-9)
+    with pytest.raises(ValueError):
+        lane_figures.slowest_latency(runs[:1])
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.6), (1.6, 1.3)])
+def test_slowest_latency_takes_the_slower_slicer_in_either_order(first, second):
+    runs = [({0: pairs_of([first] * 4), 1: pairs_of([second] * 4)}, 4e-9)]
+    slicer, latency = lane_figures.slowest_latency(runs)
+    assert latency == pytest.approx(1.6, abs=1e-9)
+    assert slicer == (0 if first > second else 1)
+
+
+@pytest.mark.parametrize("runs", [[], [({}, 1e-9)], [({0: pairs_of([1.4] * 4)}, 4e-9), ({1: pairs_of([1.4] * 4)}, 4e-9)]])
+def test_slowest_latency_refuses_missing_slicers(runs):
+    with pytest.raises(ValueError):
+        lane_figures.slowest_latency(runs)
+
 def test_latency_pairs_skip_bits_that_do_not_toggle_the_slicer():
     sent = [0, 1, 0, 1, 0, 1, 1, 1, 0, 0]
     time = np.arange(0.0, 2e-9, 1e-12)
     flat = np.zeros(time.size)
     pads, decisions = lane_figures.latency_pairs(time, flat, flat + 0.1, flat, VDD, [0.5e-9], [6], sent, 0.1e-9)
     assert pads == [] and decisions == []
+
+
+# code sweep of the clock path
+
+def clock_path(offset, stop=4e-9, step=0.25e-12):
+    """8 GHz clock pad and four phases whose rising edges lie offset after the pad's crossings."""
+    time = np.arange(0.0, stop, step)
+    pad = 0.1 + 0.08 * np.sin(2 * np.pi * 8e9 * time)
+    phases = [VDD * (((time - offset - k * UI) % (4 * UI)) < 2 * UI) for k in range(4)]
+    return time, pad, phases
+
+
+@pytest.mark.parametrize("offset", [5e-12, 23e-12, 51e-12])
+def test_window_phases_finds_the_offset(offset):
+    time, pad, phases = clock_path(offset)
+    found = lane_figures.window_phases(time, pad, phases, VDD, 1e-9, 3e-9)
+    assert abs(found - offset) < 0.5e-12
+
+
+def test_window_phases_wraps_past_one_ui():
+    time, pad, phases = clock_path(UI + 10e-12)
+    found = lane_figures.window_phases(time, pad, phases, VDD, 1e-9, 3e-9)
+    assert abs(found - 10e-12) < 0.5e-12
+
+
+def test_window_phases_needs_window_starts():
+    time, pad, phases = clock_path(10e-12)
+    with pytest.raises(ValueError):
+        lane_figures.window_phases(time, pad, [np.zeros(time.size)] * 4, VDD, 1e-9, 3e-9)
+
+
+def test_choose_code_interpolates_to_the_target():
+    codes = [0, 18, 36, 54, 72, 90, 108, 126]
+    step = 1.5e-12
+    phases = [(10e-12 + code * step) % UI for code in codes]
+    chosen = lane_figures.choose_code(codes, phases, 40e-12)
+    # 10 + 1.5 code = 40 + 62.5 n; n = 1 gives code 61.7, nearest mid-range
+    assert chosen == 62
+
+
+def test_choose_code_takes_steps_forward_past_half_a_ui():
+    codes = [0, 18, 36, 54]
+    step = 2.0e-12
+    phases = [(5e-12 + code * step) % UI for code in codes]
+    # unwrapped 5, 41, 77, 113 ps: 41 + 62.5 is reached at code 49.25, nearer mid-range than 18
+    assert lane_figures.choose_code(codes, phases, 41e-12) == 49
+
+
+def test_choose_code_refuses_an_unreachable_target():
+    codes = [0, 18]
+    phases = [5e-12, 10e-12]
+    with pytest.raises(ValueError):
+        lane_figures.choose_code(codes, phases, 40e-12)

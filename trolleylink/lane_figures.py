@@ -103,3 +103,63 @@ def latency_pairs(time, pad, vref, decision, vdd, ends, indices, sent, bit0_star
             pads.append(float(near[0]))
             decisions.append(float(after[0]))
     return pads, decisions
+
+
+
+def slowest_latency(runs, ui=UI):
+    """The slowest slicer's pad-to-decision latency in UI over several runs, as (slicer, latency).
+
+    runs holds one (pairs, span) a run, where pairs maps each slicer to its (pad times, decision
+    times) and span is the run's length. A short run gives a slicer only a few bits that toggle its
+    output, so each slicer's pairs of every run are put on one time axis, each run after the one
+    before, and paired in one call."""
+    if not runs:
+        raise ValueError("no run to take the latency from")
+    slicers = set(runs[0][0])
+    if not slicers or any(set(pairs) != slicers for pairs, _ in runs):
+        raise ValueError("every run must give pairs for the same slicers")
+    latencies = {}
+    for k in sorted(slicers):
+        pads, decisions, shift = [], [], 0.0
+        for pairs, span in runs:
+            pads += [t + shift for t in pairs[k][0]]
+            decisions += [t + shift for t in pairs[k][1]]
+            shift += span + 8 * ui
+        latencies[k] = measure.latency_ui(pads, decisions, ui)[0]
+    worst = max(latencies, key=lambda k: latencies[k])
+    return worst, latencies[worst]
+
+def window_phases(time, pad, phases, vdd, begin, end):
+    """Start of each window after the clock pad's nearest crossing, modulo one UI, for one span."""
+    keep = (time >= begin) & (time < end)
+    level = float(np.mean(pad[keep]))
+    crossings = np.sort(np.concatenate([measure.crossings(time, pad, level, edge) for edge in ("rise", "fall")]))
+    crossings = crossings[(crossings >= begin - UI) & (crossings < end)]
+    starts = []
+    for values in phases:
+        for start in measure.crossings(time, values, vdd / 2, "rise"):
+            if begin <= start < end:
+                before = crossings[crossings <= start]
+                if before.size:
+                    starts.append((start - before[-1]) % UI)
+    if len(starts) < 4:
+        raise ValueError(f"only {len(starts)} window starts between {begin:.3e} and {end:.3e} s")
+    angle = 2 * math.pi * np.asarray(starts) / UI
+    return (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * UI / (2 * math.pi)
+
+
+def choose_code(codes, phases, target):
+    """The code whose window start lies at the target after the clock pad's crossing, nearest mid-range.
+
+    Adjacent swept codes lie less than one UI of delay apart, so each step of the phase is taken as
+    the forward distance modulo one UI. A range of more than one UI gives several candidates."""
+    steps = np.diff(np.asarray(phases)) % UI
+    unwrapped = phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    candidates = []
+    for turn in range(-3, 8):
+        wanted = target + turn * UI
+        if unwrapped[0] <= wanted <= unwrapped[-1]:
+            candidates.append(float(np.interp(wanted, unwrapped, codes)))
+    if not candidates:
+        raise ValueError("the swept codes do not reach the target window start")
+    return int(round(min(candidates, key=lambda code: abs(code - 63.5))))

@@ -5,6 +5,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,7 +20,7 @@ FRAME = 8 * UI
 START = 100e-12            # first rising edge of the TX 2 GHz clock
 RAMP = 50e-12              # supplies ramp up from 0 V
 RESET_END = 0.6e-9         # rx_reset request released
-SETTLE = 3.0e-9            # clock receiver, bias and dividers settled
+SETTLE = 5.5e-9            # slicer bias settled: 5.4 ns at ss from the supply ramp
 RETIMER_DELAY = 16 * UI     # slicer decision to the retimer's word
 CLOCK_EDGE = 10e-12
 DATA_EDGE = 15e-12
@@ -29,17 +30,19 @@ VICTIM_SEED = 0x7F
 
 MODES = {
     # trace: channel, termination, swing code, vref, aggressor far-end load
-    "long": {"channel": "channel_long", "mode_long": 1, "swing": {"tt": 11, "ss": 15, "ff": 9}, "vref": 0.10, "far_load": "50"},
+    "long": {"channel": "channel_long", "mode_long": 1, "swing": {"tt": 11, "ss": 15, "ff": 9}, "vref": 0.08, "far_load": "50"},
     "short": {"channel": "channel_short", "mode_long": 0, "swing": {"tt": 8, "ss": 12, "ff": 6}, "vref": 0.20, "far_load": None},
 }
 
 SWEEP_CODES = tuple(range(0, 127, 18))
-SWEEP_HOLD_UI = 8
-SWEEP_SKIP_UI = 2
+SWEEP_HOLD_UI = 12
+SWEEP_SKIP_UI = 7          # edges already inside the delay line keep the old code for up to 5 UI at ss
 CLOCK_SETTLE = 2.5e-9      # clock receiver's coupling settled
 PHASE_LOAD = 8e-15         # slicers, retimer and word divider on each phase
 WINDOW_TARGET = 0.0        # window opens at the data's crossing: the forwarded clock's edges are the data's
-FINAL_BITS = 136
+PARTS = (0, 1)
+PART_BITS = 68             # compared bits of each part, so that both hold a PRBS7 period
+PART_SKIP = 64
 
 
 def env_corner():
@@ -94,8 +97,9 @@ def code_sources(schedule, vdd):
 class Lane:
     """One lane deck: stimulus, blocks and what is saved."""
 
-    def __init__(self, trace, total_bits, schedule, folder, probes, vdd, corner_name):
+    def __init__(self, trace, total_bits, schedule, folder, probes, vdd, corner_name, skip=0):
         self.trace = trace
+        self.skip = skip
         self.swing = MODES[trace]["swing"][corner_name]
         self.vdd = vdd
         self.mode = MODES[trace]
@@ -103,7 +107,7 @@ class Lane:
         self.schedule = schedule
         self.folder = Path(folder)
         self.probes = probes
-        self.sent = stimulus.prbs7(total_bits, VICTIM_SEED)
+        self.sent = stimulus.prbs7(skip + total_bits, VICTIM_SEED)[skip:]
         self.stop = START + total_bits * UI
 
     def sources(self):
@@ -270,9 +274,9 @@ def standin_sources(folder, lane, vdd):
     (folder / "standin_tx_clock.sp").write_text(stimulus.pwl_source("stream", "open", "vss", clock) + "\n")
 
 
-def simulate(trace, folder, total_bits, schedule, standins, corner, vdd):
+def simulate(trace, folder, total_bits, schedule, standins, corner, vdd, skip=0):
     vectors = probes(standins)
-    lane = Lane(trace, total_bits, schedule, folder, vectors, vdd, corner or os.environ["SIGNOFF_CORNER"])
+    lane = Lane(trace, total_bits, schedule, folder, vectors, vdd, corner or os.environ["SIGNOFF_CORNER"], skip)
     includes = prepare(folder, trace, standins)
     if standins:
         standin_sources(folder, lane, 0.7)
@@ -301,8 +305,9 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
     # the retimer's words read after the slicers settle: 16 UI behind their decisions
     received, edges = lane_figures.received_stream(time, data["rc2"], [data[f"rd{i}"] for i in range(8)], vdd,
                                                    after + RETIMER_DELAY, before)
-    errors, compared, _ = lane_figures.compare_stream(lane.sent, received, edges[0], START)
-    eyes, slicer_errors, latencies, offsets = {}, 0, [], []
+    errors, compared, offset = lane_figures.compare_stream(lane.sent, received, edges[0], START)
+    positions = {(lane.skip + offset + i) % 127 for i in range(compared)}
+    eyes, slicer_errors, pairs, offsets = {}, 0, {}, []
     for k in range(4):
         ends, values, decided = lane_figures.window_samples(time, data[f"ph{(k + 1) % 4}"], data[f"int{k}p"], data[f"int{k}n"],
                                                              data[f"q{k}"], vdd, after, before)
@@ -313,9 +318,10 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
         slicer_errors += lane_figures.decision_errors(decided, labels)
         pads, decisions = lane_figures.latency_pairs(time, data["rx_pad"], data["vref"], data[f"q{k}"], vdd, ends, indices,
                                                      lane.sent, bit0)
-        latencies.append(measure.latency_ui(pads, decisions, UI)[0])
+        pairs[k] = (pads, decisions)
     return {"errors": errors, "bits": compared, "eyes": eyes, "slicer_errors": slicer_errors, "pad_errors": pad_errors,
-            "latency": max(latencies), "bit0": bit0, "window_offset": float(np.mean(offsets))}
+            "pairs": pairs, "span": float(time[-1]), "bit0": bit0, "window_offset": float(np.mean(offsets)),
+            "positions": positions}
 
 
 def corner_vdd(header):
@@ -356,42 +362,6 @@ def clock_path_deck(trace, corner_name, schedule, stop, vdd):
     return "\n".join(lines)
 
 
-def window_phases(time, pad, phases, vdd, begin, end):
-    """Start of each window after the clock pad's nearest crossing, modulo one UI, for one span."""
-    keep = (time >= begin) & (time < end)
-    level = float(np.mean(pad[keep]))
-    crossings = np.sort(np.concatenate([measure.crossings(time, pad, level, edge) for edge in ("rise", "fall")]))
-    crossings = crossings[(crossings >= begin - UI) & (crossings < end)]
-    starts = []
-    for values in phases:
-        for start in measure.crossings(time, values, vdd / 2, "rise"):
-            if begin <= start < end:
-                before = crossings[crossings <= start]
-                if before.size:
-                    starts.append((start - before[-1]) % UI)
-    if len(starts) < 4:
-        raise ValueError(f"only {len(starts)} window starts between {begin:.3e} and {end:.3e} s")
-    angle = 2 * math.pi * np.asarray(starts) / UI
-    return (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * UI / (2 * math.pi)
-
-
-def choose_code(codes, phases, target):
-    """The code whose window start lies at the target after the clock pad's crossing, nearest mid-range.
-
-    The phase against code is unwrapped, so a range of more than one UI gives several candidates."""
-    unwrapped = np.unwrap(2 * math.pi * np.asarray(phases) / UI) * UI / (2 * math.pi)
-    if np.any(np.diff(unwrapped) < -2e-12):
-        raise ValueError("the window start moves back as the code rises")
-    candidates = []
-    for turn in range(-3, 8):
-        wanted = target + turn * UI
-        if unwrapped[0] <= wanted <= unwrapped[-1]:
-            candidates.append(float(np.interp(wanted, unwrapped, codes)))
-    if not candidates:
-        raise ValueError("the swept codes do not reach the target window start")
-    return int(round(min(candidates, key=lambda code: abs(code - 63.5))))
-
-
 def code_sweep(trace, folder, corner, vdd):
     """Transistor run of the clock path through SWEEP_CODES; returns the chosen code and the table."""
     corner_name = corner or os.environ["SIGNOFF_CORNER"]
@@ -408,11 +378,11 @@ def code_sweep(trace, folder, corner, vdd):
     phases = []
     for index, code in enumerate(SWEEP_CODES):
         begin = CLOCK_SETTLE + index * hold + SWEEP_SKIP_UI * UI
-        phase = window_phases(data["time"], data["v(rxck_pad)"], [data[f"v(ph{k})"] for k in range(4)], vdd,
+        phase = lane_figures.window_phases(data["time"], data["v(rxck_pad)"], [data[f"v(ph{k})"] for k in range(4)], vdd,
                               begin, CLOCK_SETTLE + (index + 1) * hold)
         phases.append(phase)
         print(f"sweep: code {code} window start {phase * 1e12:.1f} ps after the clock pad's crossing")
-    return choose_code(SWEEP_CODES, phases, WINDOW_TARGET), phases
+    return lane_figures.choose_code(SWEEP_CODES, phases, WINDOW_TARGET), phases
 
 
 def main():
@@ -442,9 +412,16 @@ def main():
     else:
         code, source = args.code, "the command line"
 
-    total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + FINAL_BITS + 16
-    lane, data, currents = simulate(args.trace, folder / "final", total_bits, [(0.0, code)], standins, corner, vdd)
-    found = figures(lane, data, currents, vdd, SETTLE)
+    # two runs side by side, the second a half period further into the PRBS, so that together they
+    # compare a whole period in half the time
+    total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + PART_BITS + 16
+    def part(index):
+        return simulate(args.trace, folder / f"final{index}", total_bits, [(0.0, code)], standins, corner, vdd,
+                        skip=index * PART_SKIP)
+    with ThreadPoolExecutor(len(PARTS)) as pool:
+        runs = list(pool.map(part, PARTS))
+    found = combine([figures(lane, data, currents, vdd, SETTLE) for lane, data, currents in runs])
+    lane, data, currents = runs[0]
     energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
 
     print(f"note: delay code {code} from {source}; trim codes 0; mismatch off"
@@ -452,6 +429,7 @@ def main():
     print(f"delay_code = {code}")
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
+    print(f"prbs_positions = {len(found['positions'])}")
     print(f"eye_mv = {min(found['eyes'].values()) * 1e3:.3f}")
     for k, value in found["eyes"].items():
         print(f"eye{k}_mv = {value * 1e3:.3f}")
@@ -465,6 +443,20 @@ def main():
     if args.plot:
         plot_eye(lane, data, found, vdd, Path(args.plot), args.trace, corner or os.environ.get("SIGNOFF_CORNER", ""))
     return 0
+
+
+def combine(parts):
+    """One set of figures from the runs: errors and bits add up, the worst eye and latency stand."""
+    return {
+        "errors": sum(found["errors"] for found in parts),
+        "bits": sum(found["bits"] for found in parts),
+        "positions": set().union(*(found["positions"] for found in parts)),
+        "eyes": {k: min(found["eyes"][k] for found in parts) for k in parts[0]["eyes"]},
+        "slicer_errors": sum(found["slicer_errors"] for found in parts),
+        "latency": lane_figures.slowest_latency([(found["pairs"], found["span"]) for found in parts], UI)[1],
+        "window_offset": float(np.mean([found["window_offset"] for found in parts])),
+        "bit0": parts[0]["bit0"],
+    }
 
 
 def child_seconds():
