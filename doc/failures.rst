@@ -42,6 +42,67 @@ that puts the change 20 to 40 ps after c2 at every corner.
 **Stage 3 could not be wired like stages 0 to 2.** Its new bit reached the output about 1 UI after c2,
 just when its retiming flop samples. Stage 3 selects on c2 instead and presents both bits 4 UI later.
 
+Receiver slicers
+----------------
+
+**Integrator kept charging after its window.** With the tail switched in series with the window, the
+common node held charge and fed it to the capacitors from the next bit, so at ss the window-end common
+mode was half its settled value. The tail now runs all the time and the window is made at the pair's
+drains, which are steered to the capacitors during the window and dumped to ground otherwise.
+
+**Operating point failed with NaN or "timestep too small".** Bench devices without junction areas,
+deep-off rvt nodes in the static logic and floating hold nodes were the cause. The logic moved to lvt
+and slvt devices, bench devices got junction areas, and the block benches give every node a 10 Gohm
+shunt. The lane avoids the problem by ramping its supplies from 0 V.
+
+**Sampled bias amplifier sat 35 mV low.** Its control node leaked through the off pair. The replica's
+output is now held on a sample-and-hold that feeds a continuous amplifier.
+
+**Bias amplifier gain of about 3.** Its output sat near the pair's source. A stacked lvt pair with a
+stacked mirror, a sink sized to the mirror's gate voltage and a 2 Mohm resistor that puts the held
+node at its target at the operating point gave the loop its gain.
+
+**Bias loop rang.** A diode device one sixth of the tail raised the loop gain six times. The diode now
+equals one tail, with 75 fF of compensation.
+
+**Long-mode pair out of saturation at ss.** With vref at 0.1 V the slvt pair had too little headroom.
+The pair is lvt with 32 fins, with 12-fin switches and a window-end target of 0.2 vdd.
+
+**Trim range of +200/-40 mV and a reversed step.** Trim units with their gates at vref took tail
+current, and gate coupling through 1-fin pull-downs made code +16 smaller than +15. The trim is now a
+set of binary slices of the tail, steered to the common node at code 0 and to one drain otherwise, so
+the common mode does not move with the code.
+
+**StrongARM offset over 5 mV.** Unequal set and reset inverters, sized to balance the q edges, unbalanced
+the latch. The inverters are equal again, and an rvt pull-up speeds the rising q.
+
+**A 20 mohm resistor.** "20M" in SPICE is 20 milliohm. Megohms are written "meg".
+
+Receiver clock path
+-------------------
+
+**ss range 2.4 times the ff range, with 2 ps of duty drift.** NMOS-only load switches loaded only the
+rising edge, and slow edges compounded at ss. The loads are switched by transmission gates, and the
+stages have a P:N of 7:5.
+
+**Operating point failed at ff with NaN.** Load nodes and stacked divider nodes floated. Each load node
+has a 1-fin pull-up and the divider has no stacked gates.
+
+**Units in the last cell read 25 % small.** A coded last cell drives the divider, not a delay stage,
+and broke the carries. The last cell is idle.
+
+**Quadrature error of 3.5 to 4.5 ps.** divider2's slave input was gated by NOR and NAND gates. Both
+latches are symmetric now, and the reset devices are strong enough to win.
+
+**Clock receiver duty error of -1 ps.** Gain stages had equal P and N. They are 4:3, with a 6:4 output
+stage.
+
+**Delay bench steps off by up to 50 %.** Two edges per code at a 2 ps step were disturbed by the code
+change itself. The bench spends the first edge after each code step and measures three.
+
+**Repeated times in the waveform file at ff.** Steps under 1e-18 s after a code edge printed equal times.
+The delay bench writes time with 15 digits.
+
 Receiver retimer
 ----------------
 
@@ -68,6 +129,15 @@ Decks that bring their own netlist now tell the deck writer to leave it out.
 
 **No alignment of the pad bits.** The pad was read from 1 ns, before the first bit of the PRBS reached
 it, so the first bits read had no sent bit to match. Reading now starts at the pad's first crossing.
+
+**Code sweep went backwards at ss.** The sweep held each code for 8 UI and measured from the third UI,
+but edges already inside the delay line keep the old code for up to 5 UI at ss, and codes 18 apart are
+more than half a UI apart there, which broke the unwrapping of the phase. Each code is now held 12 UI
+and measured from the eighth, and every step of the phase is taken forward.
+
+**Lane too slow for CI.** The whole lane took 25 CPU minutes at tt for 152 compared bits, about
+90 CPU seconds a nanosecond. The final run is split into two runs side by side, each starting half a
+PRBS7 period apart, which together compare the whole period.
 
 **Singular matrix with the integrator stand-in.** Its capacitor had no DC path while the window was
 closed. A 10 Mohm leak was added to the stand-in.

@@ -1,0 +1,128 @@
+Design review
+=============
+
+Before design work the plan was reviewed against the specification, the locked limits and the kit
+notes. Each fault was shown with a concrete case worked through the plan by arithmetic. A second
+reading of the plan, again without simulation, added the cases S1 to S3. Every fault was taken into
+the design with no limit eased. Each one is covered by a bench, or stands in ``signoff/pending`` as not
+covered yet. The rows named ``review_*`` in ``signoff/trolleylink.toml`` run the covering benches at
+every corner in CI.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 4:8 retimer that samples all four slicers on one 2 GHz edge has a common valid window of
+       about 0.6 UI at ss, less than 20 ps of setup and hold need.
+     - PRBS rows at ss and ff
+     - Slicers 0 and 1 are captured on ph0 and slicers 2 and 3 on ph2. Two ranks still could not give
+       the last rank 2 UI, so q0 and q1 are captured again on ph2 and the earlier group is held on
+       c2b: four ranks in all.
+     - ``benches/retimer/retimer.py`` at tt, ss and ff prints the setup and hold of every rank at both
+       ends of the slicer's timing range. Worst at ss: 52 ps of hold at rank 1.
+   * - R2
+     - All four tx_mux2 outputs change together every 250 ps, so one always changes inside a tx_mux4
+       window and up to 18 ps of that window carries the wrong bit.
+     - model agreement, PRBS rows
+     - Each tx_mux4 input is retimed by a flop on the phase two UI from its window, so it changes
+       2 UI before the window opens and 1 UI after it closes.
+     - ``benches/tx/tx_serialiser_bench.py`` prints each input's setup and hold to its window. Worst:
+       90.0/84.1 ps at ss and 104.6/76.3 ps at ff.
+   * - R3
+     - With the tail switched by the window alone, the window-end common mode grows 2.5 to 4.6 times
+       from ss short to ff long, so the pair leaves saturation and the StrongARM's PMOS inputs cut off.
+     - PRBS row at ff, eye height
+     - rx_bias sets the tail current from a replica integrator clocked by the same phases, so the
+       window-end common mode holds over corners and modes. The trim current comes from the same bias.
+     - ``benches/rx/rx_integrator.sp`` prints the window-end common mode and the pair's saturation
+       margin for both modes. RESULTS_R3
+   * - R4
+     - An NMOS switch to a grounded capacitor loads only the rising clock edge, which shrinks the
+       8 GHz high time, gives reversals or large steps at the binary-to-thermometer carry, and moves
+       windows 1 and 3 against 0 and 2.
+     - delay rows, PRBS rows
+     - Every load unit is a transmission gate with its capacitance split over both outputs of its
+       stage, so both edges see it. Two binary bits, thermometer above them.
+     - The ``delay`` bench in signoff, at every corner: step, range, reversals, duty and quadrature
+       error on both edges. RESULTS_R4
+   * - R5
+     - The sequencer ran on the word clock that the RX dividers make, so resetting the dividers
+       stopped its own clock and bring-up could hang.
+     - training rows, logic
+     - A free-running control clock from the die's TX clocking, with an asynchronous power-on reset;
+       rx_reset is a fixed-length request.
+     - Not covered yet: the logic is not built (``review_r5`` in ``signoff/pending``).
+   * - R6
+     - Deskew waited for PRBS lock, which never comes when the window starts in the closed band.
+     - training rows
+     - Deskew by error counts per code with no lock; training counts only when every status bit is
+       clean.
+     - Not covered yet: the logic is not built (``review_r6``).
+   * - R7
+     - A model that places the window by the delay line alone leaves out 65 to 110 ps of clock
+       receiver, divider, phase buffer and window gate.
+     - PRBS rows, model agreement
+     - The model takes the window start against code from the clock pad to each window.
+     - Not covered yet: the model is not built (``review_r7``). The lane bench already chooses its
+       code from a transistor sweep of exactly that path and prints the window's offset from the
+       data at the pad.
+   * - R8
+     - PRBS7 has no word boundary, so two bits trained a UI apart pass their checkers with words
+       shifted by one bit.
+     - the slice carries no words
+     - A word-alignment stage with a fixed word whose 32 rotations all differ.
+     - Not covered yet: the logic is not built (``review_r8``).
+   * - R9
+     - The CI budget counted only the six lane runs and came to 36 to 58 minutes on 8 cores.
+     - CI time
+     - Place and route once in the build, short benches for faults, at most 16 delay codes in lane
+       and model benches.
+     - The table of measured bench times below.
+   * - R10
+     - A linear integrator model reads 11 to 25 % high on eye height because the PMOS pair
+       compresses large inputs.
+     - model agreement
+     - The model integrates the measured large-signal transfer of the integrator.
+     - Not covered yet: the model is not built (``review_r10``).
+   * - S1
+     - A 90 ps delay range does not always hold a whole error-free run. At ff an error-free run can be
+       45 ps wide and repeats every UI, so a whole run is certain only if the range exceeds
+       62.5 + 45 = 107.5 ps. With 90 ps about 28 % of lanes, by clock-path phase, would find none.
+     - deskew fails on good lanes
+     - The delay line is designed for at least 130 ps at ff (two UI plus margin) with a step of at
+       most 3 ps at ss. Load capacitance is gate capacitance, which does not follow the IP capacitor
+       spread, so the unit moves only 1.65 times from ff to ss.
+     - The ``delay`` bench prints the range at ff (131.3 ps) and the step at ss (2.07 ps). The logic
+       bench's sweep of the clock-to-data phase over one UI is not built yet (``review_s1``).
+   * - S2
+     - Nothing tells the far transmitter when to change its pattern. If die B leaves reset 300 word
+       clocks after die A, A stops sending PRBS7 while B is still in deskew, and A waits for an
+       alignment word that B sends too late for the 200-clock budget.
+     - training fails on a good link
+     - Rule for the sequencer: both dies send PRBS7 until both report lock, then the alignment word
+       until both report alignment, by a register handshake, and the alignment time-out starts at
+       that command.
+     - Not covered yet: the logic is not built (``review_s2``). Its bench needs a case with staggered
+       resets.
+   * - S3
+     - Per-bit word dividers and FIFOs can leave bits a whole word apart with every status clean,
+       because the repeated alignment word hides a delay of one word.
+     - corrupt parallel data
+     - Rule for word alignment: end with a single marker word, and adjust each bit's FIFO read
+       position until all 16 markers come out on the same control clock.
+     - Not covered yet: the logic is not built (``review_s3``). Its bench needs unequal word-clock
+       phases.
+
+Bench times
+-----------
+
+BENCH_TIMES
