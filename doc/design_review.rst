@@ -27,24 +27,27 @@ Findings
      - Slicers 0 and 1 are captured on ph0 and slicers 2 and 3 on ph2. Two ranks still could not give
        the last rank 2 UI, so q0 and q1 are captured again on ph2 and the earlier group is held on
        c2b: four ranks in all.
-     - ``benches/retimer/retimer.py`` at tt, ss and ff prints the setup and hold of every rank at both
-       ends of the slicer's timing range. Worst at ss: 52 ps of hold at rank 1.
+     - Rows ``review_r1_*`` run ``benches/retimer/retimer.py`` at tt, ss and ff, with the slicer
+       outputs at both ends of their timing range. Worst margin 52.4 ps at ss (rank 1 hold), no
+       capture or word errors.
    * - R2
      - All four tx_mux2 outputs change together every 250 ps, so one always changes inside a tx_mux4
        window and up to 18 ps of that window carries the wrong bit.
      - model agreement, PRBS rows
      - Each tx_mux4 input is retimed by a flop on the phase two UI from its window, so it changes
        2 UI before the window opens and 1 UI after it closes.
-     - ``benches/tx/tx_serialiser_bench.py`` prints each input's setup and hold to its window. Worst:
-       90.0/84.1 ps at ss and 104.6/76.3 ps at ff.
+     - Rows ``review_r2_*`` run ``benches/tx/tx_serialiser_bench.py`` at every corner. The worst input
+       margin to its window is 76.3 ps at ff, and the pad bits come out in order.
    * - R3
      - With the tail switched by the window alone, the window-end common mode grows 2.5 to 4.6 times
        from ss short to ff long, so the pair leaves saturation and the StrongARM's PMOS inputs cut off.
      - PRBS row at ff, eye height
      - rx_bias sets the tail current from a replica integrator clocked by the same phases, so the
        window-end common mode holds over corners and modes. The trim current comes from the same bias.
-     - ``benches/rx/rx_integrator.sp`` prints the window-end common mode and the pair's saturation
-       margin for both modes. RESULTS_R3
+     - Rows ``review_r3_*`` run ``benches/rx/rx_integrator.sp`` at every corner. The window-end common
+       mode stays within 126 to 158 mV over corners and modes, and the pair keeps 15.1 mV of headroom
+       at ss (long trace, 10 mV input). At the largest steps of the same run's sweep (150 mV)
+       the pair leaves saturation (136 mV short of it at tt), which the model must follow (R10).
    * - R4
      - An NMOS switch to a grounded capacitor loads only the rising clock edge, which shrinks the
        8 GHz high time, gives reversals or large steps at the binary-to-thermometer carry, and moves
@@ -52,8 +55,10 @@ Findings
      - delay rows, PRBS rows
      - Every load unit is a transmission gate with its capacitance split over both outputs of its
        stage, so both edges see it. Two binary bits, thermometer above them.
-     - The ``delay`` bench in signoff, at every corner: step, range, reversals, duty and quadrature
-       error on both edges. RESULTS_R4
+     - The ``delay`` bench at every corner, with the locked delay rows and rows ``review_r4_*``. Step
+       2.07 ps at ss, range 131.3 ps at ff, no reversals, duty error at most 0.43 ps and quadrature
+       error at most 1.33 ps. The rising and falling steps differ by 12.6 % at ff against the delay
+       cell's 10 %, which stands in ``signoff/pending`` (``delay_edge_steps``).
    * - R5
      - The sequencer ran on the word clock that the RX dividers make, so resetting the dividers
        stopped its own clock and bring-up could hang.
@@ -125,4 +130,49 @@ Findings
 Bench times
 -----------
 
-BENCH_TIMES
+These are the wall times of the CI run of ``make test`` on 8 cores, with every bench at every corner
+sharing the machine. A whole CI run took 27 minutes 53 seconds and 177 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - Note
+   * - ``lane_long``
+     - 24.6 min
+     - 23.0 min
+     - 25.4 min
+     - a code sweep, then two ngspice runs side by side, about 41 CPU minutes a corner
+   * - ``delay``
+     - 6.4 min
+     - 5.4 min
+     - 6.8 min
+     - all 128 codes, one ngspice process
+   * - ``rx_integrator``
+     - 8.4 min
+     - 8.1 min
+     - 8.4 min
+     - both modes
+   * - ``retimer``
+     - 3.0 min
+     - 3.2 min
+     - 4.1 min
+     -
+   * - ``tx_serialiser``
+     - 2.5 min
+     - 2.9 min
+     - 3.1 min
+     -
+   * - ``pytest`` on ``tests/`` and ``benches/``
+     - about 2 min
+     -
+     -
+     - measurement, channel and bench-code tests
+
+The lane is the longest run. Its time grows by about 90 CPU seconds for each simulated nanosecond, and
+the first 6.5 ns of every run settle the bias and the retimer. The short lane and the model will add
+to this budget, so the model must carry training and long runs.

@@ -141,3 +141,8 @@ PRBS7 period apart, which together compare the whole period.
 
 **Singular matrix with the integrator stand-in.** Its capacitor had no DC path while the window was
 closed. A 10 Mohm leak was added to the stand-in.
+
+**Latency not measured in the split runs.** Each of the two runs compares 68 bits, which gives a slicer
+only three bits that toggle its output, and the latency measure wants four pairs, so every corner
+stopped after its simulation. The pairs of both runs are now put on one time axis and paired in one
+call, which gives each slicer six to ten.

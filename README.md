@@ -41,7 +41,47 @@ takes its delay code from a short transistor sweep of the clock path, with the t
 no mismatch. A transient run is silent, so the bit count is a count of bits simulated, not an error
 rate.
 
-RESULTS_TABLE
+Lane on the long trace, both neighbours switching (bench `lane_long`, schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 |
+| bits compared (all 127 PRBS7 positions) | at least 127 | 176 | 176 | 176 |
+| eye height, worst integrator at the window end (mV) | at least 30 | 224.9 | 128.6 | 312.2 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.219 | 0.199 | 0.262 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.356 | 1.494 | 1.308 |
+| delay code chosen by the bench's sweep | | 53 | 66 | 59 |
+| TX swing code | | 11 | 15 | 9 |
+
+The energy at tt splits into 0.080 pJ for the data TX, 0.086 pJ for the forwarded clock's TX,
+0.017 pJ for the slicers, retimer and word divider, and 0.036 pJ for the receive clock path (clock
+receiver, delay line, divider2 and phase buffers).
+
+Clock path (bench `delay`, schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| largest delay-line step (ps) | at most 3 at ss | 1.47 | 2.07 | 1.29 |
+| delay-line range (ps) | at least 70 at ff | 164.4 | 216.9 | 131.3 |
+| reversals, both edges | 0 | 0 | 0 | 0 |
+| 8 GHz duty error over every code (ps) | at most 1 | 0.12 | 0.20 | 0.43 |
+| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.97 | 1.33 | 0.99 |
+| rising against falling step (%) | at most 10 (stretch) | 8.9 | 7.6 | 12.6 |
+
+Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| retimer, worst setup or hold of any rank (ps) | at least 20 | 59.7 | 52.4 | 64.5 |
+| tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.3 |
+| integrator window-end common mode, long (mV) | 100 to 250 | 148.5 | 127.9 | 158.4 |
+| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 59.9 | 15.1 | 76.8 |
+| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 157.8 | 113.5 | 174.3 |
+| integrator gain, long (V/V per UI) | at least 2 | 3.40 | 2.24 | 4.45 |
+
+The rising and falling steps of the delay line differ by 12.6 % at ff, over the delay cell's 10 %
+budget. That row is a stretch row and stands in `signoff/pending`. The short trace, the offset
+calibration, the logic and the model are not built yet, so their rows are open.
 
 The eye below is from `make lane` (schematic, long trace, tt).
 
@@ -66,7 +106,8 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 ```
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
-then `signoff run signoff/trolleylink.toml` whole, and prints the open items. CI_TIME
+then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run took 27 minutes 53 seconds on 8 cores (177 CPU minutes), most of it in the three
+lane runs, which take about 24 minutes each with two ngspice processes.
 
 Other runs:
 
