@@ -73,12 +73,6 @@ def test_bit_cells_needs_every_bit_once():
         delay.bit_cells(two_cell_line())
 
 
-def test_vdd_of_header():
-    assert delay.vdd_of(".temp 25\n.param vdd=0.665\n.param cscale=1.2\n") == pytest.approx(0.665)
-    with pytest.raises(delay.MeasurementError):
-        delay.vdd_of(".temp 25\n.param cscale=1.2\n")
-
-
 # Edges through the line
 
 def line_waves(rise_delays, fall_delays, first_rise=100 * PS, high=60 * PS, stop=600 * PS):

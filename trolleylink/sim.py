@@ -49,6 +49,14 @@ def header_text(corner=None):
     return corners.header(corner or "tt")
 
 
+def header_vdd(header):
+    """The supply voltage that a corner header sets."""
+    found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header, re.M | re.I)
+    if not found:
+        raise ValueError("the corner header sets no vdd")
+    return float(found.group(1))
+
+
 def netlist_path():
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:

@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -243,13 +242,6 @@ def pair_errors(pairs):
 
 # Decks
 
-def vdd_of(header):
-    found = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M)
-    if not found:
-        raise MeasurementError("the corner header sets no vdd")
-    return float(found.group(1))
-
-
 def probe_names(cells):
     return (["xpath.received"] + [f"xpath.xline.{cell['out']}" for cell in cells[:-1]] + ["xpath.delayed"]
             + PHASES + ["rst_sync"])
@@ -436,7 +428,7 @@ def sweep(folder, corner, workers):
     cells = line_cells(LINE.read_text())
     owners = bit_cells(cells)
     header = sim.header_text(corner)
-    vdd = vdd_of(header)
+    vdd = sim.header_vdd(header)
     delays, inputs, release = calibrate(cells, folder, corner, vdd)
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]

@@ -324,14 +324,6 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
             "positions": positions}
 
 
-def corner_vdd(header):
-    for line in header.split("\n"):
-        words = line.replace("=", " = ").split()
-        if words[:4] == [".param", "vdd", "=", words[3] if len(words) > 3 else ""] and len(words) > 3:
-            return float(words[3])
-    raise SystemExit("lane: the corner header sets no vdd")
-
-
 def clock_path_deck(trace, corner_name, schedule, stop, vdd):
     """The forwarded clock alone: TX copy, clock trace, clock receiver, delay line, divider and phase buffer."""
     mode = MODES[trace]
@@ -397,7 +389,7 @@ def main():
     signed = bool(os.environ.get("SIGNOFF_HEADER"))
     corner = None if signed else args.corner
     folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build/runs" / f"lane_{args.trace}" / args.corner
-    vdd = corner_vdd(sim.header_text(corner))
+    vdd = sim.header_vdd(sim.header_text(corner))
     standins = [name for name in args.standins.split(",") if name]
     unknown = [name for name in standins if name not in LEVELS and name not in LEAVES]
     if unknown:

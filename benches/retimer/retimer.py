@@ -42,14 +42,6 @@ RANKS = {
 }
 
 
-def supply(header):
-    for line in header.split("\n"):
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise ValueError("the corner header sets no vdd")
-
-
 def node(name, lane):
     """Vector of a retimer net in one lane: ports at the top level, the rest inside the instance."""
     if name in PORTS:
@@ -182,7 +174,7 @@ def main():
     args = parser.parse_args()
     corner = args.corner or ("tt" if not os.environ.get("SIGNOFF_HEADER") else None)
     header = sim.header_text(corner)
-    vdd = supply(header)
+    vdd = sim.header_vdd(header)
     stop = START + (BITS + 8) * UI
     body, bits = deck(vdd, stop)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "retimer" / (corner or "signoff"))

@@ -120,12 +120,6 @@ def test_word_errors_garbled_input_raises(words, firsts):
 
 # Bench helpers
 
-def test_supply_from_header():
-    assert retimer.supply(".temp 110\n.param vdd=0.665\n.param cwire=1.5e-16\n") == pytest.approx(0.665)
-    with pytest.raises(ValueError):
-        retimer.supply(".temp 110\n.param cwire=1.5e-16\n")
-
-
 def test_nodes_of_ports_and_internal_nets():
     assert retimer.node("q2", "late") == "v(q2_late)"
     assert retimer.node("c2b", "early") == "v(c2b_early)"

@@ -9,7 +9,7 @@ ROOT = HERE.parents[1]
 sys.path[:0] = [str(ROOT), str(HERE)]
 
 from trolleylink import measure, sim  # noqa: E402
-from retimer import PERIOD, PHASE_EDGE, SLICER_EDGE, SLICER_OHMS, START, UI, supply  # noqa: E402
+from retimer import PERIOD, PHASE_EDGE, SLICER_EDGE, SLICER_OHMS, START, UI  # noqa: E402
 
 EDGE = START + 4 * PERIOD      # the ph0 edge that the sweeps aim at
 STOP = EDGE + 2 * PERIOD
@@ -108,7 +108,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     header = sim.header_text(args.corner)
-    vdd = supply(header)
+    vdd = sim.header_vdd(header)
     folder = ROOT / "build" / "runs" / "retimer_timing" / args.corner
 
     brackets = {sweep: list(BRACKETS[SWEEPS[sweep][4]]) for sweep in SWEEPS}

@@ -7,7 +7,6 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parents[1]), str(HERE)]
 
-import tx_serialiser_bench  # noqa: E402
 import tx_timing  # noqa: E402
 
 
@@ -133,11 +132,3 @@ def test_skews_fail_when_the_pads_do_not_share_edges():
         tx_timing.skews([15.0], [10.0, 20.0], 4.0)
     with pytest.raises(ValueError):
         tx_timing.skews([], [10.0, 20.0], 4.0)
-
-
-# bench helpers
-
-def test_supply_is_read_from_the_header():
-    assert tx_serialiser_bench.supply(".temp 25\n.param vdd=0.665\n") == pytest.approx(0.665)
-    with pytest.raises(ValueError):
-        tx_serialiser_bench.supply(".temp 25\n")

@@ -34,14 +34,6 @@ SEED = 0x7F
 LONG_CODES = {"tt": 11, "ss": 15, "ff": 9}
 
 
-def supply(header):
-    for line in header.split("\n"):
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
-            return float(words[2])
-    raise ValueError("the corner header sets no vdd")
-
-
 def probes():
     names = ["v(c2)", "v(c2b)"] + [f"v(c4_{k})" for k in range(4)] + [f"v(d{k})" for k in range(8)]
     names += [f"v(xdata.pair{k})" for k in range(4)]
@@ -194,7 +186,7 @@ def main():
     if not 0 <= code <= 15:
         raise SystemExit(f"swing code {code} is outside 0..15")
     header = sim.header_text(corner)
-    vdd = supply(header)
+    vdd = sim.header_vdd(header)
     stop = START + FRAMES * FRAME + (FIRST_WINDOW_UI + 2) * UI
     body, bits = deck(vdd, code, stop)
     folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build" / "runs" / "tx_serialiser" / corner

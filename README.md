@@ -121,6 +121,7 @@ Other runs:
 
 ## Documents
 
+- `doc/datasheet.rst`: operating conditions, ports and block figures of the lane
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the runs that cover them
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: everything not met or not built yet
