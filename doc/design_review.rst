@@ -106,8 +106,9 @@ Findings
      - The delay line is designed for at least 130 ps at ff (two UI plus margin) with a step of at
        most 3 ps at ss. Load capacitance is gate capacitance, which does not follow the IP capacitor
        spread, so the unit moves only 1.65 times from ff to ss.
-     - The ``delay`` bench prints the range at ff (131.3 ps) and the step at ss (2.07 ps). The logic
-       bench's sweep of the clock-to-data phase over one UI is not built yet (``review_s1``).
+     - Row ``review_s1_range`` holds the ``delay`` bench's range at ff to 130 ps (131.3 ps), and the
+       locked step row holds 2.07 ps at ss. The logic bench's sweep of the clock-to-data phase over
+       one UI is not built yet (``review_s1``).
    * - S2
      - Nothing tells the far transmitter when to change its pattern. If die B leaves reset 300 word
        clocks after die A, A stops sending PRBS7 while B is still in deskew, and A waits for an
