@@ -132,7 +132,7 @@ Bench times
 -----------
 
 These are the wall times of the CI run of ``make test`` on 8 cores, with every bench at every corner
-sharing the machine. A whole CI run took 27 minutes 53 seconds and 177 CPU minutes.
+sharing the machine. A whole CI run took 26 minutes 58 seconds and 173 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -144,32 +144,32 @@ sharing the machine. A whole CI run took 27 minutes 53 seconds and 177 CPU minut
      - ff
      - Note
    * - ``lane_long``
-     - 24.6 min
-     - 23.0 min
-     - 25.4 min
+     - 23.6 min
+     - 22.1 min
+     - 24.5 min
      - a code sweep, then two ngspice runs side by side, about 41 CPU minutes a corner
    * - ``delay``
-     - 6.4 min
-     - 5.4 min
-     - 6.8 min
+     - 8.3 min
+     - 7.0 min
+     - 8.7 min
      - all 128 codes, one ngspice process
    * - ``rx_integrator``
-     - 8.4 min
-     - 8.1 min
-     - 8.4 min
+     - 6.8 min
+     - 6.7 min
+     - 6.8 min
      - both modes
    * - ``retimer``
-     - 3.0 min
-     - 3.2 min
-     - 4.1 min
+     - 4.2 min
+     - 4.2 min
+     - 4.8 min
      -
    * - ``tx_serialiser``
-     - 2.5 min
-     - 2.9 min
      - 3.1 min
+     - 2.8 min
+     - 2.9 min
      -
    * - ``pytest`` on ``tests/`` and ``benches/``
-     - about 2 min
+     - 1.8 min
      -
      -
      - measurement, channel and bench-code tests

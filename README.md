@@ -106,8 +106,8 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 ```
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
-then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run took 27 minutes 53 seconds on 8 cores (177 CPU minutes), most of it in the three
-lane runs, which take about 24 minutes each with two ngspice processes.
+then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run took 26 minutes 58 seconds on 8 cores (173 CPU minutes), most of it in the three
+lane runs, which take 22 to 25 minutes each with two ngspice processes.
 
 Other runs:
 
