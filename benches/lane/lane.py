@@ -426,6 +426,7 @@ def main():
     for k, value in found["eyes"].items():
         print(f"eye{k}_mv = {value * 1e3:.3f}")
     print(f"slicer_errors = {found['slicer_errors']}")
+    print(f"pad_errors = {found['pad_errors']}")
     print(f"energy_pj = {energy:.4f}")
     for name, value in parts.items():
         print(f"energy_{name[4:]}_pj = {value:.4f}")
@@ -445,6 +446,7 @@ def combine(parts):
         "positions": set().union(*(found["positions"] for found in parts)),
         "eyes": {k: min(found["eyes"][k] for found in parts) for k in parts[0]["eyes"]},
         "slicer_errors": sum(found["slicer_errors"] for found in parts),
+        "pad_errors": sum(found["pad_errors"] for found in parts),
         "latency": lane_figures.slowest_latency([(found["pairs"], found["span"]) for found in parts], UI)[1],
         "window_offset": float(np.mean([found["window_offset"] for found in parts])),
         "bit0": parts[0]["bit0"],
