@@ -233,3 +233,29 @@ def test_choose_code_refuses_an_unreachable_target():
     phases = [5e-12, 10e-12]
     with pytest.raises(ValueError):
         lane_figures.choose_code(codes, phases, 40e-12)
+
+
+# Eye at the threshold over the slicers
+
+def test_eye_figures_worst_slicer_both_orders():
+    halves = {0: (0.060, 0.050), 1: (0.020, 0.090)}
+    heights, worst = lane_figures.eye_figures(halves)
+    assert heights == pytest.approx({0: 100.0, 1: 40.0})
+    assert worst["eye_slicer"] == 1
+    assert worst["eye_mv"] == pytest.approx(40.0)
+    assert worst["eye_opening_mv"] == pytest.approx(110.0)
+    assert (worst["eye_ones_mv"], worst["eye_zeros_mv"]) == pytest.approx((20.0, 90.0))
+    swapped = {0: halves[1], 1: halves[0]}
+    assert lane_figures.eye_figures(swapped)[1]["eye_slicer"] == 0
+
+
+def test_eye_figures_closed_side():
+    heights, worst = lane_figures.eye_figures({0: (-0.010, 0.120), 1: (0.030, 0.030)})
+    assert worst["eye_slicer"] == 0
+    assert worst["eye_mv"] == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("halves", [{}, {0: (0.01,)}, {0: (0.01, float("nan"))}])
+def test_eye_figures_bad_input(halves):
+    with pytest.raises((ValueError, TypeError)):
+        lane_figures.eye_figures(halves)

@@ -4,7 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from trolleylink.measure import (compare_bits, crossings, energy_per_bit, eye_height, latency_ui,
+from trolleylink.measure import (compare_bits, crossings, energy_per_bit, eye_halves, eye_height, eye_opening,
+                                 latency_ui,
                                  read_wrdata, sample, smallest, window_ends, worst_eye)
 from trolleylink.stimulus import prbs7
 
@@ -240,8 +241,23 @@ def test_compare_bits_bad_input(sent, received, max_lag):
 def test_eye_height_open_and_closed():
     values = [0.05, -0.04, 0.08, -0.07, 0.06]
     bits = [1, 0, 1, 0, 1]
-    assert eye_height(values, bits) == pytest.approx(0.09, abs=1e-12)
-    assert eye_height(values, [1 - bit for bit in bits]) == pytest.approx(-0.15, abs=1e-12)
+    assert eye_halves(values, bits) == pytest.approx((0.05, 0.04), abs=1e-12)
+    assert eye_height(values, bits) == pytest.approx(0.08, abs=1e-12)
+    assert eye_opening(values, bits) == pytest.approx(0.09, abs=1e-12)
+    assert eye_height(values, [1 - bit for bit in bits]) == pytest.approx(-0.16, abs=1e-12)
+
+
+def test_eye_height_off_threshold():
+    # an eye 100 mV open that sits 40 mV above zero: the zeros' half sets the height
+    values = [0.14, 0.01, 0.15, 0.01, 0.11]
+    bits = [1, 0, 1, 0, 1]
+    assert eye_opening(values, bits) == pytest.approx(0.10, abs=1e-12)
+    assert eye_halves(values, bits) == pytest.approx((0.11, -0.01), abs=1e-12)
+    assert eye_height(values, bits) == pytest.approx(-0.02, abs=1e-12)
+    # the same eye below zero: the ones' half sets it
+    lowered = [value - 0.12 for value in values]
+    assert eye_height(lowered, bits) == pytest.approx(2 * (0.11 - 0.12), abs=1e-12)
+    assert eye_halves(lowered, bits)[1] == pytest.approx(0.11, abs=1e-12)
 
 
 @pytest.mark.parametrize("values, bits", [

@@ -77,8 +77,17 @@ def window_bits(ends, bit0_start, count):
     return indices
 
 
-def slicer_eye(values, labels):
-    return measure.eye_height(values, labels)
+def eye_figures(halves):
+    """Eye height at the threshold of each slicer, and the worst slicer's height, opening and half-eyes, in mV."""
+    if not halves:
+        raise ValueError("no slicer's half-eyes to judge")
+    if not all(np.isfinite(side) for pair in halves.values() for side in pair):
+        raise ValueError(f"a half-eye is not a finite number: {halves}")
+    heights = {k: 2e3 * min(ones, zeros) for k, (ones, zeros) in halves.items()}
+    worst = min(heights, key=lambda k: heights[k])
+    ones, zeros = halves[worst]
+    return heights, {"eye_mv": heights[worst], "eye_opening_mv": 1e3 * (ones + zeros),
+                     "eye_ones_mv": 1e3 * ones, "eye_zeros_mv": 1e3 * zeros, "eye_slicer": worst}
 
 
 def decision_errors(decided, labels):

@@ -186,10 +186,12 @@ def compare_bits(sent, received, max_lag):
     return errors, compared, lag
 
 
-def eye_height(values, bits):
-    """Vertical opening at the decision instant: lowest one minus highest zero, in volts.
+def eye_halves(values, bits):
+    """Half-eyes about the decision threshold at zero, as (ones, zeros) in volts.
 
-    values must carry the sign that makes a sent 1 positive. A closed eye gives a negative height."""
+    ones is the lowest value of a sent 1 and zeros the highest value of a sent 0 with its sign turned,
+    so both are positive when every bit lies on its own side of zero. values must carry the sign that
+    makes a sent 1 positive."""
     values = _array("values", values)
     bits = _bits("bits", bits)
     if values.size != bits.size:
@@ -197,7 +199,22 @@ def eye_height(values, bits):
     ones, zeros = values[bits == 1], values[bits == 0]
     if ones.size == 0 or zeros.size == 0:
         raise ValueError(f"the eye needs both ones and zeros ({ones.size} ones, {zeros.size} zeros)")
-    return float(ones.min() - zeros.max())
+    return float(ones.min()), float(-zeros.max())
+
+
+def eye_height(values, bits):
+    """Eye height at the decision threshold: twice the smaller half-eye about zero, in volts.
+
+    The StrongARM decides at zero difference, so an eye that sits off zero counts only its smaller
+    side. A closed eye gives a negative height."""
+    ones, zeros = eye_halves(values, bits)
+    return 2 * min(ones, zeros)
+
+
+def eye_opening(values, bits):
+    """Vertical opening wherever it sits: lowest one minus highest zero, in volts."""
+    ones, zeros = eye_halves(values, bits)
+    return ones + zeros
 
 
 def smallest(figures, what="figure"):

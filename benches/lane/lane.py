@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -40,9 +39,8 @@ SWEEP_SKIP_UI = 7          # edges already inside the delay line keep the old co
 CLOCK_SETTLE = 2.5e-9      # clock receiver's coupling settled
 PHASE_LOAD = 8e-15         # slicers, retimer and word divider on each phase
 WINDOW_TARGET = 0.0        # window opens at the data's crossing: the forwarded clock's edges are the data's
-PARTS = (0, 1)
-PART_BITS = 68             # compared bits of each part, so that both hold a PRBS7 period
-PART_SKIP = 64
+COMPARED_BITS = 127 + 9   # a whole PRBS7 period, and a few bits for the comparison's alignment
+SOLVER = {"max_step": 2e-12, "options": ""}
 
 
 def env_corner():
@@ -177,7 +175,9 @@ class Lane:
     def control(self, measure_from):
         frames = math.floor((self.stop - measure_from) / FRAME)
         measure_to = measure_from + frames * FRAME
-        lines = [f".tran 1p {self.stop:.4e} 0 2p"]
+        lines = [f".tran 1p {self.stop:.4e} 0 {SOLVER['max_step']:.4g}"]
+        if SOLVER["options"]:
+            lines.append(f".options {SOLVER['options']}")
         for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck"):
             lines.append(f".meas tran i_{name} avg i(v{name}) from={measure_from:.4e} to={measure_to:.4e}")
         lines.append(f".meas tran v_supply avg v(vdd_tx) from={measure_from:.4e} to={measure_to:.4e}")
@@ -314,7 +314,7 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
         indices = lane_figures.window_bits(ends, bit0, len(lane.sent))
         labels = [lane.sent[i] for i in indices]
         offsets += [end - UI - (bit0 + index * UI) for end, index in zip(ends, indices)]
-        eyes[k] = measure.eye_height(values, labels)
+        eyes[k] = measure.eye_halves(values, labels)
         slicer_errors += lane_figures.decision_errors(decided, labels)
         pads, decisions = lane_figures.latency_pairs(time, data["rx_pad"], data["vref"], data[f"q{k}"], vdd, ends, indices,
                                                      lane.sent, bit0)
@@ -384,11 +384,18 @@ def main():
     parser.add_argument("--code", type=int, help="delay code; without it a short sweep chooses one")
     parser.add_argument("--standins", default="", help="blocks run as behavioural views, with commas between them")
     parser.add_argument("--plot", help="write an eye PNG of the final run here")
+    parser.add_argument("--max-step", type=float, help="largest time step while designing (s)")
+    parser.add_argument("--options", help="ngspice .options of the final run while designing")
+    parser.add_argument("--folder", help="run folder while designing (default build/runs/lane_TRACE/CORNER)")
     args = parser.parse_args()
 
     signed = bool(os.environ.get("SIGNOFF_HEADER"))
     corner = None if signed else args.corner
-    folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build/runs" / f"lane_{args.trace}" / args.corner
+    if args.max_step:
+        SOLVER["max_step"] = args.max_step
+    if args.options is not None:
+        SOLVER["options"] = args.options
+    folder = Path(os.environ["SIGNOFF_DIR"]) if signed else Path(args.folder or ROOT / "build/runs" / f"lane_{args.trace}" / args.corner)
     vdd = sim.header_vdd(sim.header_text(corner))
     standins = [name for name in args.standins.split(",") if name]
     unknown = [name for name in standins if name not in LEVELS and name not in LEAVES]
@@ -404,14 +411,8 @@ def main():
     else:
         code, source = args.code, "the command line"
 
-    # two runs side by side, the second a half period further into the PRBS, so that together they
-    # compare a whole period in half the time
-    total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + PART_BITS + 16
-    def part(index):
-        return simulate(args.trace, folder / f"final{index}", total_bits, [(0.0, code)], standins, corner, vdd,
-                        skip=index * PART_SKIP)
-    with ThreadPoolExecutor(len(PARTS)) as pool:
-        runs = list(pool.map(part, PARTS))
+    total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + COMPARED_BITS
+    runs = [simulate(args.trace, folder / "final", total_bits, [(0.0, code)], standins, corner, vdd)]
     found = combine([figures(lane, data, currents, vdd, SETTLE) for lane, data, currents in runs])
     lane, data, currents = runs[0]
     energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
@@ -422,9 +423,11 @@ def main():
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"prbs_positions = {len(found['positions'])}")
-    print(f"eye_mv = {min(found['eyes'].values()) * 1e3:.3f}")
-    for k, value in found["eyes"].items():
-        print(f"eye{k}_mv = {value * 1e3:.3f}")
+    heights, worst = lane_figures.eye_figures(found["eyes"])
+    for name, value in worst.items():
+        print(f"{name} = {value:.3f}" if name != "eye_slicer" else f"{name} = {value}")
+    for k, value in heights.items():
+        print(f"eye{k}_mv = {value:.3f}")
     print(f"slicer_errors = {found['slicer_errors']}")
     print(f"pad_errors = {found['pad_errors']}")
     print(f"energy_pj = {energy:.4f}")
@@ -439,12 +442,12 @@ def main():
 
 
 def combine(parts):
-    """One set of figures from the runs: errors and bits add up, the worst eye and latency stand."""
+    """One set of figures from the runs: errors and bits add up, the worst half-eyes and latency stand."""
     return {
         "errors": sum(found["errors"] for found in parts),
         "bits": sum(found["bits"] for found in parts),
         "positions": set().union(*(found["positions"] for found in parts)),
-        "eyes": {k: min(found["eyes"][k] for found in parts) for k in parts[0]["eyes"]},
+        "eyes": {k: tuple(min(found["eyes"][k][side] for found in parts) for side in (0, 1)) for k in parts[0]["eyes"]},
         "slicer_errors": sum(found["slicer_errors"] for found in parts),
         "pad_errors": sum(found["pad_errors"] for found in parts),
         "latency": lane_figures.slowest_latency([(found["pairs"], found["span"]) for found in parts], UI)[1],
@@ -477,7 +480,7 @@ def plot_eye(lane, data, found, vdd, path, trace, corner):
         int_axis.plot(folded * 1e12, difference, ",", alpha=0.4, label=f"integrator {k}")
     int_axis.set_xlabel("time in 4 UI (ps)")
     int_axis.set_ylabel("integrator difference (mV)")
-    int_axis.set_title(f"worst eye {min(found['eyes'].values()) * 1e3:.1f} mV at window end")
+    int_axis.set_title(f"worst eye {lane_figures.eye_figures(found['eyes'])[1]['eye_mv']:.1f} mV at window end")
     figure.suptitle(f"lane, {trace} trace, {corner}: schematic, benches/lane/lane.py --trace {trace}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
