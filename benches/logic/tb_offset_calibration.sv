@@ -82,7 +82,7 @@ module tb_offset_calibration;
   task automatic check(string name, logic condition);
     checks++;
     if (!condition) failures++;
-    $display("%-58s %s", name, condition ? "pass" : "FAIL");
+    $display("check %-58s %s", name, condition ? "pass" : "FAIL");
   endtask
 
   task automatic expect_codes(string name, logic [SLICERS*6-1:0] trim, logic [SLICERS-1:0] failed,

@@ -89,8 +89,9 @@ module tb_slice;
 
     // power-on reset; a negative time keeps the die in reset
     initial begin
-      por_n[d] = 1'b0;
+      por_n[d] = 1'b1;
       #1;
+      por_n[d] = 1'b0;
       if (por_ns[d] >= 0.0) begin
         #(por_ns[d] * 1000.0);
         por_n[d] = 1'b1;
@@ -326,6 +327,8 @@ module tb_slice;
   task automatic expect_timeout(input int d, input logic [3:0] wanted, input int limit,
                                 input int status_bit, input string label);
     int in_stage;
+    while (!(por_n[d] == 1'b1 && $realtime > 10.0)) @(posedge ctl_clk[d]);
+    wait_cycles(d, 2);
     wait_stage(d, wanted, 4000);
     in_stage = 0;
     while (stage[d] == wanted && in_stage < 3 * limit + 100) begin
@@ -460,33 +463,33 @@ module tb_slice;
       end
 
       "rx_reset_running": begin
-        int          pulse;
-        int          ctl_edges;
+        int   pulse_clocks;
+        logic stopped;
+        int   waited;
         wait_finished(A, 2500);
         wait_finished(B, 2500);
         expect_clean(A, "rx_reset_running first training", done_time_a);
         register_write(A, ADDR_CONTROL, 32'h3);
         wait (rx_reset[A] == 1'b1);
-        pulse = 0;
-        ctl_edges = 0;
-        fork
-          begin
-            while (rx_reset[A] == 1'b1) begin
-              @(posedge ctl_clk[A]);
-              ctl_edges++;
-            end
+        pulse_clocks = 0;
+        stopped = 1'b1;
+        while (rx_reset[A] == 1'b1) begin
+          @(negedge ctl_clk[A]);
+          if (rx_reset[A] == 1'b1) begin
+            pulse_clocks++;
+            if (stage[A] != STAGE_DIVIDER || rx_word_clk[A] != '0) stopped = 1'b0;
           end
-          begin
-            while (rx_reset[A] == 1'b1) begin
-              #1000;
-              pulse++;
-            end
-          end
-        join
-        check("rx_reset_running: rx_reset lasts its fixed length while ctl_clk runs",
-              ctl_edges == RESET_LENGTH && pulse >= 2 * RESET_LENGTH - 1 && pulse <= 2 * RESET_LENGTH + 1);
-        check("rx_reset_running: the sequencer moves on while the word clocks are stopped",
-              stage[A] == STAGE_DIVIDER && rx_word_clk[A] == '0);
+        end
+        check("rx_reset_running: rx_reset lasts its fixed length, counted on ctl_clk",
+              pulse_clocks == RESET_LENGTH);
+        check("rx_reset_running: word clocks stopped throughout rx_reset", stopped);
+        waited = 0;
+        while (stage[A] == STAGE_DIVIDER && waited < 40) begin
+          @(posedge ctl_clk[A]);
+          waited++;
+        end
+        check("rx_reset_running: the sequencer moves on to calibration within its budget",
+              stage[A] == STAGE_CAL && waited < DIVIDER_TIMEOUT);
         wait_finished(A, 2500);
         wait_finished(B, 2500);
         wait_cycles(A, 4);
