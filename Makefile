@@ -49,3 +49,13 @@ test: all
 
 clean:
 	rm -rf build/netlists build/runs build/channel
+
+# the logic's benches: Verilator lint, Icarus module benches and reset test, closed-loop cases
+.PHONY: logic logic-synth
+logic:
+	$(PYTHON) benches/logic/logic.py
+
+# generic synthesis of rtl/ with Yosys and read_slang, ahead of the OpenROAD flow
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_slang rtl/trolleylink_pkg.sv $(filter-out rtl/trolleylink_pkg.sv,$(wildcard rtl/*.sv)); synth -top trolleylink_logic; stat"

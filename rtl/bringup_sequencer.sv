@@ -1,8 +1,8 @@
 // The bring-up sequencer runs on the free-running control clock and steps through clock present,
 // divider reset, offset calibration, deskew, lock and word alignment, each under a time-out that sets
-// its own status bit and stops training. Before deskew it waits for the far die to send PRBS7, and
-// after lock for the far die to report lock, both by link_in; the alignment time-out counts from the
-// command that follows. A die that is past lock restarts when the far die drops back to PRBS7.
+// its own status bit and stops training. Before deskew it waits until link_in shows the far die
+// sending PRBS7, and after lock until it shows the far die locked, and the alignment time-out counts
+// from that point. A die that is past lock restarts when the far die drops back to PRBS7.
 `timescale 1ns / 1ps
 
 module bringup_sequencer

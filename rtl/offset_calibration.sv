@@ -22,9 +22,9 @@ module offset_calibration #(
   output logic [SLICERS-1:0]           failed
 );
 
-  // SAMPLES decisions of each slicer arrive in one decision_valid, slicer s at [s*SAMPLES +: SAMPLES],
-  // and VOTES must be a multiple of SAMPLES. SETTLE decision_valid pulses are dropped after every code
-  // change, so that decisions still in the receive pipeline are not counted.
+  // SAMPLES decisions of each slicer arrive with one decision_valid, those of slicer s at bits
+  // s*SAMPLES and up, and VOTES must be a multiple of SAMPLES. SETTLE decision_valid pulses are dropped
+  // after every code change, so that decisions still in the receive pipeline are not counted.
   localparam int TALLY_BITS = $clog2(VOTES + SAMPLES + 1);
   localparam int SETTLE_BITS = $clog2(SETTLE + 2);
   localparam int LAST_STEP = 5;

@@ -1,5 +1,5 @@
-// Self-synchronising PRBS7 checker: each received bit is predicted from the bits received 6 and 7
-// before it, so the checker needs no seed and follows any phase of the sequence after 7 correct bits.
+// The self-synchronising PRBS7 checker predicts each received bit from the bits received 6 and 7
+// before it, so it needs no seed and follows any phase of the sequence after 7 correct bits.
 // A word of zeros counts as 32 errors, because a dead line would otherwise pass. After reseed the next
 // word is checked only where its own bits make the prediction. Errors of each word are given one clock
 // later, and a saturating counter keeps their sum until clear.

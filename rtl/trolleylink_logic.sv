@@ -1,6 +1,6 @@
-// Logic of one die of the slice: the transmit words and their serialiser, and per received bit a
-// deserialiser with bit slip, a FIFO into the control clock and a PRBS7 checker, with offset
-// calibration, deskew and word alignment under the bring-up sequencer. Everything but the
+// The logic of one die holds the transmit words and their serialiser, and for each received bit a
+// deserialiser with bit slip, a FIFO into the control clock and a PRBS7 checker. Offset calibration,
+// deskew and word alignment run under the bring-up sequencer. Everything but the
 // serialiser's and deserialisers' 2 GHz and word-clock sides runs on the control clock.
 `timescale 1ns / 1ps
 
@@ -61,8 +61,8 @@ module trolleylink_logic
   register_block #(.BITS(BITS)) registers (
     .clk(ctl_clk), .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .mode_long, .swing(tx_swing), .start, .trim_override, .delay_override, .trim_value,
-    .delay_value, .error_clear, .status, .trained, .busy({deskew_busy, cal_busy}), .stage, .link_in, .link_out, .lock_time,
-    .done_time, .cal_failed, .no_window, .lock_errors, .trim_in_use(rx_trim),
+    .delay_value, .error_clear, .status, .trained, .busy({deskew_busy, cal_busy}), .stage, .link_in,
+    .link_out, .lock_time, .done_time, .cal_failed, .no_window, .lock_errors, .trim_in_use(rx_trim),
     .delay_in_use(rx_delay), .error_count
   );
 
@@ -121,7 +121,7 @@ module trolleylink_logic
     assign result_error[b] = word_errors[b*6 +: 6] != '0;
   end
 
-  // offset calibration; slicer k of a bit decides word bits 4i + k while the slip is zero
+  // Slicer k of a bit decides word bits 4i + k, which holds because the slip is zero until alignment.
   logic            cal_start;
   logic            cal_done;
   logic [BITS*32-1:0] decision;

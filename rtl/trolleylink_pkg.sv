@@ -1,4 +1,4 @@
-// Constants of the slice logic: register defaults, fixed words, stage budgets and link states.
+// Register defaults, fixed words, stage budgets and link states of the slice logic.
 `timescale 1ns / 1ps
 
 package trolleylink_pkg;
@@ -7,8 +7,8 @@ package trolleylink_pkg;
   localparam logic [3:0] SWING_LONG = 4'd13;
   localparam logic [3:0] SWING_SHORT = 4'd8;
 
-  // fixed words; ALIGN_WORD differs from each of its rotations in at least 14 bits, and
-  // MARKER_WORD from every rotation of ALIGN_WORD in at least 12
+  // ALIGN_WORD differs from each of its rotations in at least 14 bits, and MARKER_WORD from every
+  // rotation of ALIGN_WORD in at least 12.
   localparam logic [31:0] ALIGN_WORD = 32'hC2CD_789A;
   localparam logic [31:0] MARKER_WORD = 32'hC8F5_436C;
 
@@ -30,7 +30,7 @@ package trolleylink_pkg;
   localparam int VERIFY_WORDS = 4;
   localparam int MARKER_WINDOW = 4;
 
-  // link_out[2:0] is Gray coded so that each step changes one wire; link_out[3] flags a failure
+  // link_out[2:0] is Gray coded so that each step changes one wire, and link_out[3] flags a failure.
   localparam logic [2:0] LINK_RESET = 3'b000;
   localparam logic [2:0] LINK_PRBS = 3'b001;
   localparam logic [2:0] LINK_LOCKED = 3'b011;

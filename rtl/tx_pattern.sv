@@ -1,5 +1,5 @@
-// Transmit words of every bit on the control clock: PRBS7 with a seed of its own per bit, the
-// alignment word, the marker word or the user's data.
+// Transmit words of every bit on the control clock, which are PRBS7 with a seed of its own per bit,
+// the alignment word, the marker word or the user's data.
 `timescale 1ns / 1ps
 
 module tx_pattern

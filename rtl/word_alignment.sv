@@ -1,8 +1,8 @@
 // Word alignment runs while the far transmitter sends ALIGN_WORD on every bit. Because the received
 // stream repeats every 32 bits, each received word is a rotation of ALIGN_WORD, and a bit finds its
 // rotation by comparing one candidate a word, then moves its word boundary by that many bits in one
-// slip and checks VERIFY_WORDS words. Once every bit is aligned the far side sends one MARKER_WORD;
-// the bits that see it early hold their FIFO reads until the latest, so all sixteen leave together.
+// slip and checks VERIFY_WORDS words. Once every bit is aligned the far side sends one MARKER_WORD,
+// and the bits that see it early hold their FIFO reads until the latest, so all sixteen leave together.
 `timescale 1ns / 1ps
 
 module word_alignment

@@ -1,6 +1,7 @@
-// Behavioural stand-in of die_analog for the logic bench only: same ports, no physics. The eye of each
-// bit is open over a band of window positions around the bit's centre and closed elsewhere, every
-// slicer has an offset in trim steps, and the dividers restart after rx_reset at set phases.
+// A behavioural stand-in of die_analog for the logic bench only, with its ports and no physics. The
+// eye of each bit is open over a band of window positions around the bit's centre and closed
+// elsewhere, every slicer has an offset in trim steps, and the dividers restart after rx_reset at set
+// phases.
 `timescale 1ps / 1fs
 
 module die_analog #(
@@ -131,7 +132,7 @@ module die_analog #(
            && (UI / 2.0 - fraction <= (long_mode ? open_long_ps : open_short_ps));
   endfunction
 
-  // transmit: each byte leaves launch_ps after its edge, bit 0 first, with the 1010 clock copy
+  // Each byte leaves launch_ps after its edge, bit 0 first, beside the 1010 clock copy.
   logic [BITS*8-1:0] tx_byte;
   logic              clock_running;
 
@@ -153,7 +154,7 @@ module die_analog #(
     end
   end
 
-  // receive: the bit of each forwarded-clock UI, taken half a UI after its clock edge
+  // The bit of each forwarded-clock UI is taken half a UI after its clock edge.
   logic [BITS-1:0] slot_bits [SLOTS];
   longint          slot_count = 0;
   logic            clock_seen = 1'b0;
@@ -201,7 +202,7 @@ module die_analog #(
     return next_random() % 2 == 1;
   endfunction
 
-  // dividers of each bit: the 2 GHz clock of byte j rises latency_ps after the byte's last window
+  // The 2 GHz clock of a bit's byte j rises latency_ps after the byte's last window.
   logic dividers_stuck = 1'b0;
 
   always @(posedge rx_reset) begin

@@ -20,7 +20,7 @@ RTL = ["rtl/trolleylink_pkg.sv"] + sorted(
     str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")
     if path.name != "trolleylink_pkg.sv")
 
-# module benches on Icarus: bench file, and the rtl it needs besides the package
+# module benches on Icarus, with the rtl each needs besides the package
 MODULE_BENCHES = {
     "offset_calibration": ["rtl/offset_calibration.sv"],
     "prbs7": ["rtl/prbs7_generator.sv", "rtl/prbs7_checker.sv"],
@@ -36,7 +36,7 @@ MODULE_BENCHES = {
     "bringup_sequencer": ["rtl/synchroniser.sv", "rtl/bringup_sequencer.sv"],
 }
 
-# slice cases: stand-in settings of die A and die B over the defaults, and bench arguments
+# slice cases, with stand-in settings of die A and die B over the defaults, and bench arguments
 UI_PS = 62.5
 CASES = {
     "long": ({}, {}, []),

@@ -54,8 +54,8 @@ module tb_bringup_sequencer;
     .fifo_error, .link_in, .link_out, .pattern, .stage, .status, .trained, .lock_time, .done_time
   );
 
-  // receiver: word clocks seen 6 clocks after a clear, gone 3 clocks into rx_reset; each step takes
-  // its time after its start unless the case stops it
+  // The scripted receiver sees word clocks 6 clocks after a clear, and each step finishes a set
+  // number of clocks after its start.
   logic clocks_running = 1'b1;
   logic restart_after_reset = 1'b1;
   logic stopped_after_reset = 1'b0;
@@ -169,7 +169,7 @@ module tb_bringup_sequencer;
     end
   endtask
 
-  // the far die: sends PRBS7, locks, aligns and sends its marker when asked
+  // far die sending PRBS7, locking, aligning and sending its marker
   task automatic far_die_follows();
     link_in = {1'b0, LINK_PRBS};
     wait_for(STAGE_FAR_LOCK, 3000);
@@ -233,10 +233,11 @@ module tb_bringup_sequencer;
           && int'(lock_time) >= cycle_locked - 2 && int'(lock_time) <= cycle_locked + 2
           && int'(done_time) - int'(lock_time) == cycle_done - cycle_locked);
 
-    // the far die drops back to PRBS7: this die trains again
+    // far die back to PRBS7
     link_in = {1'b0, LINK_PRBS};
     repeat (6) @(negedge clk);
-    check("far die back to PRBS7 after done: training restarts", stage == STAGE_CLOCK || stage == STAGE_DIVIDER);
+    check("far die back to PRBS7 after done: training restarts",
+          stage == STAGE_CLOCK || stage == STAGE_DIVIDER);
 
     // a one-clock change of link_in is not taken
     fresh_start();

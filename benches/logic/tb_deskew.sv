@@ -38,7 +38,7 @@ module tb_deskew;
     .done, .no_window, .check_done, .check_errors
   );
 
-  // error-free codes of each bit; results come LATENCY clocks after the code
+  // Each bit has its error-free codes, and results come LATENCY clocks after a code.
   logic [127:0]      open [BITS];
   logic [BITS*7-1:0] code_pipeline [LATENCY];
 

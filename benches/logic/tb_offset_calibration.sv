@@ -13,7 +13,7 @@ module tb_offset_calibration;
   int failures = 0;
   int checks = 0;
 
-  // offsets in trim steps; a side-1 trim subtracts its magnitude
+  // offsets in trim steps, from which a side-1 trim subtracts its magnitude
   real offset [SLICERS];
   real noise_amplitude = 0.0;
   logic [31:0] noise_seed = 32'd7;
@@ -32,7 +32,7 @@ module tb_offset_calibration;
     return noise_amplitude * (real'(noise_seed % 2001) / 1000.0 - 1.0);
   endfunction
 
-  // product use: 8 decisions a slicer a valid, a pipeline of DELAY valids
+  // product use, 8 decisions a slicer a valid behind a pipeline of DELAY valids
   logic                      start_product = 1'b0;
   logic [SLICERS*8-1:0]      decision_product;
   logic                      valid_product = 1'b0;
@@ -46,7 +46,7 @@ module tb_offset_calibration;
     .trim(trim_product), .busy(busy_product), .done(done_product), .failed(failed_product)
   );
 
-  // transistor bench use: one decision a valid, no pipeline
+  // transistor bench use, one decision a valid
   logic                      start_single = 1'b0;
   logic [SLICERS-1:0]        decision_single;
   logic                      valid_single = 1'b0;
@@ -158,12 +158,12 @@ module tb_offset_calibration;
                  8'b0011_0000);
     noise_amplitude = 0.0;
 
-    // valids every third clock: the count is in valids, not clocks
+    // valids every third clock
     run_product(3, 1200);
     expect_codes("product: same codes with a valid every third clock", trim_product, failed_product,
                  8'b0011_0000);
 
-    // no valids: the search must stay busy and never report done
+    // no valids
     run_product(0, 200);
     check("product: no decisions, still busy and not done", busy_product && !done_product);
 

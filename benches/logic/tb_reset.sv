@@ -1,5 +1,5 @@
-// Reset test of trolleylink_logic: no output may be unknown (x or z) once power-on reset is asserted,
-// first with no receive clocks, then with them running.
+// Reset test of trolleylink_logic, in which no output may be unknown (x or z) once power-on reset is
+// asserted, first with no receive clocks, then with them running.
 `timescale 1ps / 1fs
 
 module tb_reset;

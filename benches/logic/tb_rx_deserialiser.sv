@@ -1,4 +1,4 @@
-// Self-checking bench of the 8:32 deserialiser: every word must be 32 consecutive received bits, a
+// Self-checking bench of the 8:32 deserialiser. Every word must be 32 consecutive received bits, a
 // word clock later each time, at every word-clock phase, and a slip of s must move the cut s bits
 // earlier.
 `timescale 1ps / 1fs
@@ -40,7 +40,7 @@ module tb_rx_deserialiser;
 
   rx_deserialiser deserialiser (.rst_n, .rx_clk2g, .rx_word_clk, .rx_d8, .slip, .slip_toggle, .word);
 
-  // byte m is valid at the m-th rising edge; the word clock rises word_delay after edges m = phase mod 4
+  // Byte m is valid at the m-th rising edge, and the word clock rises word_delay after edges m = phase mod 4.
   int  byte_number = 0;
   int  phase = 0;
   real word_delay = 20.0;
@@ -109,7 +109,7 @@ module tb_rx_deserialiser;
       end
     end
 
-    // slips from the last setting: each moves the cut s bits earlier
+    // slips from the last setting
     for (int s = 1; s < 32; s += 10) begin
       collect(2, first, steady);
       slip = 5'(s);

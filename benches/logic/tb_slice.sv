@@ -1,5 +1,5 @@
-// Closed-loop bench of the slice: two dies, each trolleylink_logic with its die_analog, sending to
-// each other. The case comes from +case=NAME; die_analog reads die_a.params and die_b.params.
+// Closed-loop bench of two dies, each trolleylink_logic with its die_analog, sending to each other.
+// The case comes from +case=NAME, and each die_analog reads die_a.params or die_b.params.
 `timescale 1ps / 1fs
 
 module tb_slice;
@@ -70,7 +70,7 @@ module tb_slice;
 
     assign stage[d] = logic_die.stage;
 
-    // clocks: the control clock rises with every fourth tx_clk2g edge
+    // control clock rising with every fourth tx_clk2g edge
     initial begin
       tx_clk2g[d] = 1'b0;
       ctl_clk[d] = 1'b0;
@@ -87,7 +87,8 @@ module tb_slice;
       end
     end
 
-    // power-on reset; a negative time keeps the die in reset
+    // Power-on reset is asserted by an edge, so that every asynchronous reset sees it, and a
+    // negative time keeps the die in reset.
     initial begin
       por_n[d] = 1'b1;
       #1;
@@ -221,7 +222,7 @@ module tb_slice;
                     die_name(d), count, BITS), consistent && good == count);
   endtask
 
-  // trims against the stand-in's offsets: within one step and a little noise, or flagged
+  // trims within one step and a little noise of the stand-in's offsets, or flagged
   task automatic check_trims(input int d, input string label, input int expected_failed);
     logic [31:0] word;
     logic [5:0]  code;
@@ -257,7 +258,7 @@ module tb_slice;
                     expected_failed), failed_count == expected_failed);
   endtask
 
-  // delay codes against the stand-in's eye: centre of a widest run that touches neither end
+  // delay codes at the centre of a widest run of the stand-in's eye that touches neither end
   function automatic logic window_open(input int d, input int b, input int code);
     real position;
     real fraction;
@@ -312,7 +313,7 @@ module tb_slice;
           wrong == 0);
   endtask
 
-  // stalls one bit of a die's receiver: its word clock stops or its decisions turn random
+  // stalled bits
   task automatic stop_bit(input int d, input int b);
     if (d == A) die[0].analog.stop_word_clock[b] = 1'b1;
     else die[1].analog.stop_word_clock[b] = 1'b1;
@@ -323,7 +324,7 @@ module tb_slice;
     else die[1].analog.scramble[b] = 1'b1;
   endtask
 
-  // a time-out must fire at its budget: between limit and limit + slack clocks into its stage
+  // A time-out must fire between limit and limit + 12 clocks into its stage.
   task automatic expect_timeout(input int d, input logic [3:0] wanted, input int limit,
                                 input int status_bit, input string label);
     int in_stage;

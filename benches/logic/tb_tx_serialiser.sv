@@ -1,4 +1,4 @@
-// Self-checking bench of the 32:8 serialiser: the bytes on tx_clk2g must rebuild the words in order.
+// Self-checking bench of the 32:8 serialiser, whose bytes on tx_clk2g must rebuild the words in order.
 `timescale 1ps / 1fs
 
 module tb_tx_serialiser;
@@ -38,7 +38,7 @@ module tb_tx_serialiser;
 
   tx_serialiser #(.BITS(BITS)) serialiser (.ctl_clk, .ctl_rst_n, .word, .tx_clk2g, .tx_d8);
 
-  // a new word every control clock: bit 0 counts up, bit 1 counts down
+  // a new word every control clock, counting up on bit 0 and down on bit 1
   always @(posedge ctl_clk) begin
     if (ctl_rst_n) begin
       number <= number + 1;

@@ -1,4 +1,4 @@
-// Self-checking bench of word alignment: bits that arrive with their own bit and word delays must end
+// Self-checking bench of word alignment. Bits that arrive with their own bit and word delays must end
 // with every received word equal to the word sent, on the same control clock on all bits.
 `timescale 1ns / 1ps
 
@@ -38,7 +38,7 @@ module tb_word_alignment;
     .clk, .rst_n, .start, .word, .valid, .slip, .slip_toggle, .hold, .aligned, .done, .marker_failed
   );
 
-  // sent words, one a control clock: the alignment word, one marker when asked, then numbered data
+  // One word is sent a control clock, the alignment word until one marker is asked for, then data.
   logic [31:0] sent [CYCLES];
   int          cycle = 0;
   int          marker_cycle = -1;
@@ -51,7 +51,7 @@ module tb_word_alignment;
     return mixed[17];
   endfunction
 
-  // each bit: a bit delay, a word delay, its slip after SLIP_LATENCY clocks, and the holds so far
+  // Each bit has a bit delay and a word delay, takes its slip SLIP_LATENCY clocks late, and counts its holds.
   int   bit_delay [BITS] = '{5, 0, 31, 17};
   int   word_delay [BITS] = '{0, 2, 1, 0};
   int   holds [BITS] = '{0, 0, 0, 0};

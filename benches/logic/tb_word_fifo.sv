@@ -46,7 +46,7 @@ module tb_word_fifo;
   // the word written counts the write clocks
   always @(posedge write_clk) write_data <= write_data + 1;
 
-  // reads in sequence: no repeat, no gap, a valid every clock unless held
+  // Reads must come in sequence with no repeat or gap, one a clock unless held.
   task automatic watch(input int count, output logic in_sequence, output int valids, output int first);
     logic [31:0] previous;
     in_sequence = 1'b1;
@@ -90,7 +90,8 @@ module tb_word_fifo;
     repeat (3) @(negedge read_clk);
     hold = 1'b0;
     watch(1, in_sequence, valids, later_word);
-    check("hold: three clocks of hold, then the next word in order", later_word == earlier_word + 4 && !error);
+    check("hold: three clocks of hold, then the next word in order",
+          later_word == earlier_word + 4 && !error);
     watch(50, in_sequence, valids, first);
     check("hold: reads go on one a clock with the FIFO three deeper", in_sequence && valids == 50
           && !error);
