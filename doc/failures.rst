@@ -146,3 +146,34 @@ closed. A 10 Mohm leak was added to the stand-in.
 only three bits that toggle its output, and the latency measure wants four pairs, so every corner
 stopped after its simulation. The pairs of both runs are now put on one time axis and paired in one
 call, which gives each slicer six to ten.
+
+Logic
+-----
+
+**Calibration over its 100 word clocks.** With one decision of each slicer a word clock, six steps
+of 32 votes and an 8-word pipeline wait need about 240 word clocks. Each word holds 8 decisions of
+every slicer, so ``offset_calibration`` now takes them together (``SAMPLES``), and calibration takes
+79 word clocks on the stand-in.
+
+**Bit slip over its 200 word clocks.** Slipping one bit at a time and waiting for the pipeline after
+each slip needs up to 31 times 10 word clocks. Since each received alignment word is a rotation of
+the word sent, each bit now finds its rotation by comparison and slips once.
+
+**A dead line passed the PRBS7 checker.** A line stuck at zero satisfies the self-synchronising
+prediction, so a die deskewing against a far die still in reset saw no errors at any code. A word of
+zeros now counts as 32 errors, and deskew waits until ``link_in`` shows the far die sending PRBS7.
+
+**Lock could not meet a 16-word-clock budget.** Sixteen words take 16 word clocks after an 8-word
+pipeline wait. The lock budget now starts after the wait and the checker's latency.
+
+**Packed two-dimensional arrays in Icarus.** The first calibration RTL set single bits of a packed
+array with a variable index, which Icarus does not elaborate. Every per-slicer field is now a flat
+vector, and the next state is built in combinational logic.
+
+**Word-clock monitor unknown in simulation.** The toggle flops on the word clocks are reset only by an
+edge of the power-on reset. A bench that held ``por_n`` low from time zero and started the word
+clocks after its release left them unknown, and the clock-present stage timed out. The benches now
+assert ``por_n`` with an edge.
+
+**Clock time-out read 29 word clocks.** The bench counted the clock-present stage from time zero, while
+the sequencer counts from the release of power-on reset. The bench now counts from the release too.

@@ -528,6 +528,18 @@ module tb_slice;
     $finish;
   end
 
+  // stage changes with +stages
+  logic       print_stages;
+  logic [3:0] last_stage [2];
+
+  initial print_stages = $test$plusargs("stages");
+
+  always @(posedge ctl_clk[A]) begin
+    if (print_stages && por_n[A] && stage[A] != last_stage[A])
+      $display("stage die A %0d at word clock %0d", stage[A], die[0].logic_die.sequencer.elapsed);
+    last_stage[A] <= stage[A];
+  end
+
   // no unknown on the dies' outputs once out of reset
   always @(posedge ctl_clk[A]) begin
     if (por_n[A] && ($isunknown(tx_d8[A]) || $isunknown(rx_trim[A]) || $isunknown(rx_delay[A])

@@ -1,0 +1,245 @@
+Slice logic
+===========
+
+The logic of each die (``rtl/trolleylink_logic.sv``) sends sixteen bits of words to the far die and
+receives sixteen from it. On the transmit side it makes each bit's 32-bit word on the control clock
+and serialises it 32:8 onto the die's 2 GHz TX clock for the transistor 8:1 serialiser. On the
+receive side each bit has its own 2 GHz and 500 MHz clocks from its word divider, and its bytes go
+through an 8:32 deserialiser with bit slip and a small asynchronous FIFO into the control clock. A
+bring-up sequencer on the control clock trims the slicers' offsets, places each bit's window, and
+aligns the words of all sixteen bits, before user words pass.
+
+The RTL is synthesisable SystemVerilog, one module a file, and reads the same in Icarus, Verilator
+and Yosys with read_slang. Constants that may still change with the lane runs (the swing codes, the
+stage budgets and the fixed words) are kept in ``rtl/trolleylink_pkg.sv``.
+
+Clocks and resets
+-----------------
+
+The control clock ``ctl_clk`` runs at 500 MHz from the die's own TX clocking, so it never stops when
+the receive dividers are reset. It is ``tx_clk2g`` divided by four, and the serialiser takes each
+word on the second 2 GHz edge after a toggle from the control side changes. The receive clocks of the
+sixteen bits are asynchronous to the control clock, and every crossing goes through a two-flop
+synchroniser, a Gray-coded FIFO pointer, or a toggle with a value that has been stable for two
+cycles (the bit slip).
+
+``por_n`` resets the control logic asynchronously and is released through a two-flop synchroniser.
+The deserialisers and FIFOs are held in reset from the start of training until the word clocks are
+back after ``rx_reset``. ``rx_reset`` is a request of ``RESET_LENGTH`` (2) control clocks.
+
+Bring-up
+--------
+
+Training starts on its own when power-on reset is released, and again when 1 is written to the
+start bit of the control register. The stages run in order, and each has a time-out that sets its
+own status bit and stops training. Calibration failure and a bit with no window are reported and
+training goes on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 16 16
+
+   * - Stage
+     - Done when
+     - Budget (word clocks)
+     - Status bit
+   * - clock present
+     - every bit's word clock has given 3 edges
+     - 16
+     - 0
+   * - divider reset
+     - ``rx_reset`` sent, and 3 edges of every word clock seen again
+     - 16
+     - 1
+   * - offset calibration
+     - every slicer's trim found or failure flagged, with ``rx_cal`` asserted
+     - 100
+     - 2 (failure 3)
+   * - far die sends PRBS7
+     - ``link_in`` leaves the reset state
+     - 2000
+     - 8
+   * - deskew
+     - error counts taken at 31 delay codes, each bit's code set
+     - 1000
+     - 4 (no window 5)
+   * - lock
+     - 16 words with no error at the chosen codes
+     - 16 after the pipeline wait and the checker's latency (32 in all)
+     - 6 (errors 7)
+   * - far die locked
+     - ``link_in`` shows lock
+     - 2000
+     - 8
+   * - word alignment
+     - every bit slipped onto the alignment word, and all sixteen markers leave together
+     - 200, from the far die's lock
+     - 9 (marker 10)
+
+Bit 11 is set when a FIFO runs empty or full after calibration has started. Training counts as done
+only when the sequence has ended and every status bit is clear. A time-out is never reported as a
+training time.
+
+Calibration searches the 6-bit trim of all 64 slicers together. With the integrator inputs tied to
+vref, the majority of 32 decisions at code 0 sets the side bit to the value the slicer decides, and
+the five magnitude bits are then tried from the MSB. Each is kept while the slicer still decides as
+it did at code 0. A slicer that never flips ends at magnitude 31 and is flagged. Each word carries 8
+decisions of each slicer, so a step takes 4 words plus 8 words for the pipeline after each code
+change. ``offset_calibration`` takes these as the parameters ``SAMPLES`` and ``SETTLE``, which
+default to 1 and 0 for a transistor bench that gives one decision at a time.
+
+Deskew needs no lock. At each delay code it waits 8 word clocks for the receive pipeline, reseeds the
+PRBS7 checkers and counts errors over 8 words. It first takes the 17 coarse codes 0, 8, ..., 120 and
+127, and finds for each bit the widest error-free coarse run that touches neither end. It then steps
+one code at a time outward from both ends of that run until the first error, and sets the bit's
+code to the centre. For example, a bit that is error-free from code 20 to 45 and from 60 to 90 gets
+code 75, and one that is error-free only from 0 to 30 and from 100 to 127 is flagged and parked at
+64. An error-free band narrower than 8 codes can fall between coarse codes and is then not seen.
+The PRBS7 checker counts a word of zeros as 32 errors, because the self-synchronising check would
+pass a dead line.
+
+Word alignment runs while the far die sends the alignment word ``0xC2CD789A``, whose 32 rotations
+differ from each other in at least 14 bits. Each bit compares its received word with one rotation a
+word clock, slips its word boundary by the rotation found in one step, and checks 4 words. When both
+dies report alignment, each sends one marker word ``0xC8F5436C`` and then user data. The bits that
+see the marker early hold their FIFO reads until the latest, so all sixteen markers leave on the same
+control clock.
+
+Handshake
+---------
+
+Each die shows its state to the far die on ``link_out``, and reads the far die's on ``link_in``
+through a synchroniser, taking a value only when two samples agree. Both dies send PRBS7 until both
+report lock, then the alignment word until both report alignment. A die past lock that sees the far
+die drop back to PRBS7 or reset trains again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - ``link_out[2:0]``
+     - State
+     - Sent
+   * - 000
+     - reset
+     - nothing (the die is in reset)
+   * - 001
+     - PRBS7
+     - PRBS7
+   * - 011
+     - locked
+     - PRBS7
+   * - 010
+     - aligned
+     - the alignment word, then one marker word
+   * - 110
+     - done
+     - user words
+
+``link_out[3]`` is set while training has failed.
+
+Registers
+---------
+
+Addresses count 32-bit registers. Read data follows the address by one control clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Address
+     - Name
+     - Fields
+   * - 0x00
+     - control
+     - [0] ``mode_long`` (reset 1), [1] start training (write 1), [2] trim override, [3] delay override
+   * - 0x01
+     - swing
+     - [3:0] ``tx_swing``. A write that changes the mode loads ``SWING_LONG`` (13) or ``SWING_SHORT`` (8).
+   * - 0x02
+     - status
+     - [11:0] status bits, [12] sequence ended, [13] done and clean, [14] calibration busy, [15]
+       deskew busy, [19:16] stage, [23:20] ``link_in``, [27:24] ``link_out``
+   * - 0x03
+     - training time
+     - [15:0] word clocks to lock, [31:16] word clocks to done, from the start of training
+   * - 0x04, 0x05
+     - calibration failures
+     - one bit a slicer, slicer 4b + k of bit b
+   * - 0x06
+     - bit faults
+     - [15:0] bits with no window, [31:16] bits with errors at lock
+   * - 0x08 to 0x0B
+     - delay codes
+     - four bits a register, one byte each. Reads give the codes in use, writes set the override.
+   * - 0x10 to 0x1F
+     - trims
+     - one bit a register, its four slicers one byte each. Reads give the codes in use, writes set
+       the override.
+   * - 0x20 to 0x27
+     - error counts
+     - two bits a register, 16 bits each. A write clears them all.
+
+A short-trace run writes 0x2 to the control register (short mode and start), which also loads
+``SWING_SHORT``, and reads the training time at 0x03 once bit 13 of the status register is set.
+
+Benches
+-------
+
+``make logic`` runs ``benches/logic/logic.py``. It lints ``rtl/`` with Verilator ``-Wall``, runs a
+self-checking Icarus bench of each module and a reset test of the top that fails on any unknown
+output, and builds the closed-loop bench ``tb_slice`` once in Verilator to run every case. Each case
+has two dies, each ``trolleylink_logic`` with a ``die_analog``, sending to each other both ways.
+Until the real-number model is used there, ``die_analog`` is the behavioural stand-in
+``benches/logic/die_analog_standin.sv``, which has no physics. Its eye is open for windows within
+14 ps (long) or 18 ps (short) of a bit's centre and closed elsewhere, with 1.5 ps a delay code, and
+its slicers have offsets of 4 trim steps sigma from a fixed seed.
+
+The results below come from one run of ``make logic`` on the stand-in. The training times are those
+of cases that ended with every status bit clear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 52 20
+
+   * - Case
+     - What is checked
+     - Result
+   * - ``long``, ``short``
+     - both dies clean, trims within a step, codes at the centre of a widest interior run, 64 words
+       equal to those sent on all 16 bits, both ways
+     - pass, 756 and 755 word clocks
+   * - ``cal_beyond_trim``
+     - one slicer 40 steps off is flagged, the other 63 trimmed, training not clean
+     - pass
+   * - ``clock_absent``, ``timeout_*``
+     - each time-out fires at its budget with its own status bit, training not counted
+     - pass
+   * - ``clock_late_within``, ``clock_late_retrain``
+     - a clock 5 word clocks late trains, one 65 late times out and trains after a restart
+     - pass
+   * - ``reset_staggered``
+     - die B leaves reset 300 word clocks after die A, both clean
+     - pass, 1054 (A) and 751 (B)
+   * - ``word_phases``
+     - every bit with its own word-clock and byte phase, words equal on all bits
+     - pass
+   * - ``phase_sweep``
+     - clock-to-data phase in 8 steps over one UI, each step trained clean with words equal
+     - pass
+   * - ``rx_reset_running``
+     - ``rx_reset`` of 2 control clocks with the word clocks stopped, sequencer moving on, retrained
+     - pass
+   * - ``deskew_closed_start``, ``eye_centre_low``, ``eye_centre_high``
+     - the window starts in the closed band, or the eye centre sits near code 0 or 127
+     - pass
+   * - ``two_bits_ui_apart``
+     - two bits a UI apart, words equal on all 16 bits
+     - pass
+
+In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the divider reset, 79 for
+calibration, 560 for deskew, 28 for lock and 62 for word alignment. The ``reset_staggered`` time of
+die A includes the 300 word clocks it waited for die B.
+
+``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
+cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.
