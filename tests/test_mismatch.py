@@ -1,0 +1,136 @@
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from trolleylink import mismatch, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlists" / "cells.spice"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# pair list against the cells
+
+def test_every_listed_device_is_in_the_netlist():
+    assert NETLIST.exists(), "run 'make netlists' first"
+    assert mismatch.missing_devices(NETLIST) == []
+
+
+def test_every_sided_pair_of_the_netlist_is_listed():
+    assert mismatch.unlisted_pairs(NETLIST) == []
+
+
+def test_a_missing_device_is_found():
+    assert mismatch.missing_devices(CASES / "slicer_cells_missing.spice") == ["rx_strongarm.ninput_b"]
+
+
+def test_an_unlisted_pair_is_found():
+    assert mismatch.unlisted_pairs(CASES / "slicer_cells_missing.spice") == ["rx_integrator.nload_a"]
+
+
+def test_a_missing_cell_or_file_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rx_integrator a b\nNinput_a a b a a pmos_lvt l=21n nfin=1\n.ends\n")
+    with pytest.raises(ValueError):
+        mismatch.missing_devices(netlist)
+    with pytest.raises(FileNotFoundError):
+        mismatch.devices(tmp_path / "none.spice", "rx_integrator")
+
+
+# seeded values
+
+def test_values_are_fixed_by_name():
+    assert mismatch.gaussian("offset00/0/rx_integrator/ninput_a") == pytest.approx(
+        mismatch.gaussian("offset00/0/rx_integrator/ninput_a"), abs=0)
+    first = mismatch.offsets("offset00", 0)
+    assert first == mismatch.offsets("offset00", 0)
+    assert first != mismatch.offsets("offset01", 0)
+    assert first != mismatch.offsets("offset00", 1)
+    assert mismatch.offsets("lane", 2)["rx_strongarm"]["ninput_a"] == pytest.approx(9.4519e-3, abs=1e-7)
+
+
+def test_values_have_the_stated_sigma():
+    values = [mismatch.gaussian(f"spread/{n}") for n in range(20000)]
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / len(values))
+    assert abs(mean) < 0.0003
+    assert sigma == pytest.approx(0.010, rel=0.03)
+    assert sum(value > 0 for value in values) == pytest.approx(10000, rel=0.03)
+
+
+def test_a_bad_seed_fails():
+    for seed in ("", None, 7):
+        with pytest.raises(ValueError):
+            mismatch.offsets(seed, 0)
+
+
+def test_seed_names():
+    assert len(set(mismatch.OFFSET_SEEDS)) == 16
+    assert mismatch.LANE_SEED not in mismatch.OFFSET_SEEDS
+
+
+# deck lines
+
+def test_alter_lines_cover_every_pair_of_every_slicer():
+    paths = mismatch.slicer_paths("XRX.xslicers")
+    lines = mismatch.alter_lines("lane", paths)
+    pairs = sum(len(pairs) for pairs in mismatch.PAIRS.values())
+    assert len(lines) == 4 * pairs
+    value = mismatch.offsets("lane", 2)["rx_integrator"]["ninput_a"]
+    assert f"alter @n.xrx.xslicers.xintegrator2.ninput_a[delvtrand] = {value:.6e}" in lines
+    assert all(re.fullmatch(r"alter @n\.xrx\.xslicers\.x(integrator|strongarm)[0-3]\.n\w+\[delvtrand\] = "
+                            r"-?\d\.\d{6}e[-+]\d\d", line) for line in lines)
+
+
+# the kit's sign of delvtrand, from a run
+
+SIGN_DECK = """
+vsource source 0 0.7
+vgate gate 0 0.35
+vmore more 0 0.37
+vless less 0 0.33
+vdrain_p drain_p 0 0.35
+vdrain_q drain_q 0 0.35
+vdrain_r drain_r 0 0.35
+vdrain_n drain_n 0 0.35
+vdrain_m drain_m 0 0.35
+vdrain_o drain_o 0 0.35
+Np drain_p gate source source pmos_lvt l=21n nfin=2
+Nq drain_q less source source pmos_lvt l=21n nfin=2
+Nr drain_r gate source source pmos_lvt l=21n nfin=2
+Nn drain_n gate 0 0 nmos_rvt l=21n nfin=2
+Nm drain_m more 0 0 nmos_rvt l=21n nfin=2
+No drain_o gate 0 0 nmos_rvt l=21n nfin=2
+.control
+alter @np[delvtrand] = 0.02
+alter @nn[delvtrand] = 0.02
+op
+let ratio_p = i(vdrain_p) / i(vdrain_q)
+let ratio_n = i(vdrain_n) / i(vdrain_m)
+let gain_p = i(vdrain_p) / i(vdrain_r)
+let gain_n = i(vdrain_n) / i(vdrain_o)
+echo "ratio_p = $&ratio_p"
+echo "ratio_n = $&ratio_n"
+echo "gain_p = $&gain_p"
+echo "gain_n = $&gain_n"
+.endc
+"""
+
+
+def test_positive_delvtrand_lowers_the_threshold_of_both_types(tmp_path):
+    log = sim.run(sim.compose(SIGN_DECK, "tt", netlist=False), tmp_path, "sign")
+    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log, re.M))
+    assert float(found["ratio_p"]) == pytest.approx(1.0, abs=0.01)
+    assert float(found["ratio_n"]) == pytest.approx(1.0, abs=0.01)
+    assert float(found["gain_p"]) > 1.1
+    assert float(found["gain_n"]) > 1.1
+
+
+def test_a_wrong_device_path_fails_the_run(tmp_path):
+    deck = "vgate gate 0 0.35\nNn gate gate 0 0 nmos_rvt l=21n nfin=2\n.control\n" \
+           "alter @n.xnone.ninput_a[delvtrand] = 0.01\nop\n.endc\n"
+    with pytest.raises(sim.SimulationError):
+        sim.run(sim.compose(deck, "tt", netlist=False), tmp_path, "wrong")

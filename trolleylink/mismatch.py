@@ -1,0 +1,123 @@
+"""Threshold mismatch of the receiver slicers, drawn from named fixed seeds."""
+
+import hashlib
+import math
+import re
+from pathlib import Path
+
+# Threshold offset between the two devices of a matched pair (V, one sigma)
+SIGMA = 0.010
+
+# BSIM-CMG's delvtrand lowers the threshold magnitude by its value on nmos and
+# pmos alike. A run of single devices at Vgs 0.35 V and Vds 0.35 V found that a
+# pmos_lvt with delvtrand = 0.02 draws exactly the current of the same device
+# with 20 mV more gate drive, and an nmos_rvt draws more current as well. So a
+# positive value makes the device stronger, and the value is the pair's offset
+# in volts.
+
+# Matched pairs of each slicer cell. The first device of a pair carries the
+# offset, the second is its reference.
+PAIRS = {
+    "rx_integrator": (
+        ("ninput_a", "ninput_b"),
+        ("nopen_a", "nopen_b"),
+        ("nclose_a", "nclose_b"),
+        ("ndump_a", "ndump_b"),
+        ("nbleed_a", "nbleed_b"),
+        ("nreset_a", "nreset_b"),
+    ),
+    "rx_strongarm": (
+        ("ninput_a", "ninput_b"),
+        ("nlatch_p_a", "nlatch_p_b"),
+        ("nlatch_n_a", "nlatch_n_b"),
+        ("nclear_drain_a", "nclear_drain_b"),
+        ("nclear_out_a", "nclear_out_b"),
+        ("nset_inv_p", "nreset_inv_p"),
+        ("nset_inv_n", "nreset_inv_n"),
+    ),
+}
+
+# Devices that come in sides but carry no offset. The trim's steering switches
+# pass their unit's current whatever their threshold, and its decode is static
+# logic; the trim's own accuracy is measured by the offset bench.
+UNMATCHED = {
+    "rx_integrator": re.compile(r"^n(steer|select)\d"),
+}
+
+# Seeds of the offset bench, and the one seed the lane runs with
+OFFSET_SEEDS = tuple(f"offset{n:02d}" for n in range(16))
+LANE_SEED = "lane"
+
+SLICERS = 4
+
+
+def gaussian(key, sigma=SIGMA):
+    """One normal value for a text key, by Box-Muller on two hashed uniforms."""
+    digest = hashlib.sha256(key.encode()).digest()
+    first = (int.from_bytes(digest[:8], "big") + 0.5) / 2**64
+    second = int.from_bytes(digest[8:16], "big") / 2**64
+    return sigma * math.sqrt(-2.0 * math.log(first)) * math.cos(2.0 * math.pi * second)
+
+
+def offsets(seed, slicer, sigma=SIGMA):
+    """delvtrand of the offset device of every pair of one slicer, by cell and device."""
+    if not seed or not isinstance(seed, str):
+        raise ValueError(f"a seed is a non-empty name, not {seed!r}")
+    return {cell: {first: gaussian(f"{seed}/{slicer}/{cell}/{first}", sigma) for first, _ in pairs}
+            for cell, pairs in PAIRS.items()}
+
+
+def slicer_paths(instance):
+    """Integrator and StrongARM instance paths of the four slicers of an rx_slicers instance."""
+    return [(f"{instance}.xintegrator{k}", f"{instance}.xstrongarm{k}") for k in range(SLICERS)]
+
+
+def alter_lines(seed, paths, sigma=SIGMA):
+    """ngspice .control lines that set the seed's offsets; slicer k is the k-th pair of paths."""
+    lines = []
+    for slicer, (integrator, strongarm) in enumerate(paths):
+        values = offsets(seed, slicer, sigma)
+        for cell, path in (("rx_integrator", integrator), ("rx_strongarm", strongarm)):
+            for device, value in values[cell].items():
+                lines.append(f"alter @n.{path.lower()}.{device}[delvtrand] = {value:.6e}")
+    return lines
+
+
+def devices(netlist, cell):
+    """Lower-case device names of one subcircuit of an xschem netlist."""
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ValueError(f"{netlist} holds no subcircuit {cell}")
+    return {line.split()[0].lower() for line in found.group(0).split("\n")[1:]
+            if line[:1].lower() == "n"}
+
+
+def sided_pairs(names):
+    """Pairs of devices whose names differ only in a side, _a against _b."""
+    pairs = set()
+    for name in names:
+        twin = re.sub(r"_a(?=_|$)", "_b", name, count=1)
+        if twin != name and twin in names:
+            pairs.add((name, twin))
+    return pairs
+
+
+def missing_devices(netlist):
+    """Listed devices that a netlist's slicer cells do not hold."""
+    missing = []
+    for cell, pairs in PAIRS.items():
+        names = devices(netlist, cell)
+        missing += [f"{cell}.{device}" for pair in pairs for device in pair if device not in names]
+    return missing
+
+
+def unlisted_pairs(netlist):
+    """Pairs of sided devices in the slicer cells that are neither listed nor known to carry no offset."""
+    unlisted = []
+    for cell, pairs in PAIRS.items():
+        skip = UNMATCHED.get(cell)
+        for pair in sorted(sided_pairs(devices(netlist, cell))):
+            if pair not in pairs and not (skip and skip.match(pair[0])):
+                unlisted.append(f"{cell}.{pair[0]}")
+    return unlisted
