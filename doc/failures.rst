@@ -146,3 +146,28 @@ closed. A 10 Mohm leak was added to the stand-in.
 only three bits that toggle its output, and the latency measure wants four pairs, so every corner
 stopped after its simulation. The pairs of both runs are now put on one time axis and paired in one
 call, which gives each slicer six to ten.
+
+Offset bench
+------------
+
+**Calibration drove every slicer to magnitude 31 and flagged it failed.** The logic sets bit 5 to
+the slicer's decision at code 0, so a slicer that decides 1 with its inputs tied gets bit 5 set.
+In ``rx_integrator`` a set bit 5 steers the trim current to the Vref side, which lowers the
+threshold further, so the slicer never flips. A clear bit 5 is what moves a slicer that decides 1
+toward 0. The bench prints the convention it measures (``trim_side_for_ones``); the logic or the
+cell must change its side so that both agree, and until then the residual row fails.
+
+**A trial level leaked into the next slicer's threshold.** With a different pad level in every UI,
+a slicer read about 17 % of the level of the UI before its window (schematic, tt), because the
+pair's common node carries the previous input into the next window. Each trial now holds the pad
+for the slicer's own window and the one before it, which leaves under 0.2 % from earlier UIs, and
+the four slicers share one search two at a time.
+
+**The calibration logic saw no inputs.** d_cosim hands Icarus each port as one 32-bit word, and
+the harness had a 33-bit input. Its inputs are now a 9-bit control port and a 24-bit code port.
+d_cosim also delays every output by 1 ns unless told otherwise, so the harness runs with 1 ps.
+
+**delvtrand altered in a paused run looked wrong.** After the change the drain current through an
+ideal source alternated between two values on successive time points, trapezoidal ringing of the
+source's branch current. The node voltages were right and the average current equalled that of an
+operating point with the same value, so the bench changes the seed in a paused run.
