@@ -18,7 +18,7 @@ from trolleylink import mismatch, sim  # noqa: E402
 
 UI = 62.5e-12
 SETTLE = 5.5e-9            # rx_bias start-up from the supply ramp
-MAX_STEP = 4e-12
+MAX_STEP = 2e-12
 LEVEL = 0.1                # pad and vref, long mode
 LEVEL_DELAY = 0.3          # UI after a window's nominal end at which the pad level moves
 EDGE = 3.4                 # UI of the 4 UI cycle at which the logic's clock rises
@@ -26,10 +26,9 @@ CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
 STEP_SPACING = 8           # UI between counted decisions, so every slicer decides on the new code
 
 # searches: half span (V) and bisection steps
-UNTRIMMED = (0.064, 7)
+UNTRIMMED = (0.064, 6)
 RESIDUAL = (0.016, 6)
-RANGE = (0.16, 9)
-NEIGHBOUR = (0.008, 5)
+RANGE = (0.16, 6)
 GAIN_STEP = 0.01
 
 HARNESS = ROOT / "benches" / "offset" / "offset_harness.sv"
@@ -157,60 +156,67 @@ def neighbour_codes(seed):
     return lines + hold_codes([(slicer, f"next{slicer}") for slicer in range(mismatch.SLICERS)])
 
 
-def gain_windows(start):
-    """Pad at +GAIN_STEP from start, then at -GAIN_STEP: each level's time and the window ends read."""
-    levels = {}
-    for sign in ("plus", "minus"):
-        ends = [window_start(k, start + 0.7) + 1 for k in range(mismatch.SLICERS)]
-        levels[sign] = (start, ends)
-        start = max(ends) + LEVEL_DELAY
-    return levels, start
-
-
-def gain_measures(tag, levels):
-    """Integrator difference at each window end, both levels, and the gain."""
-    lines = []
+def window_reads(measures, tag, after):
+    """Read the integrator difference (outm - outp, mV) at the end of each slicer's first window that
+    opens at or after a time; returns the latest nominal window end."""
+    ends = []
     for slicer in range(mismatch.SLICERS):
+        end = window_start(slicer, after) + 1
         closing = (slicer + 3) % 4
-        for sign, (_, ends) in levels.items():
-            end = ends[slicer]
-            name = f"{sign}_{slicer}"
-            lines += [f"meas tran end_{name} when v(ph{closing})=$&half fall=1 from={(end - 0.4) * UI:.6e} "
-                      f"to={(end + 0.6) * UI:.6e}",
-                      f"meas tran outp_{name} find v(xslicers.outp{slicer}) at=end_{name}",
-                      f"meas tran outm_{name} find v(xslicers.outm{slicer}) at=end_{name}"]
-        lines += [f"let gain = ((outm_plus_{slicer} - outp_plus_{slicer}) - (outm_minus_{slicer} - outp_minus_{slicer}))"
-                  f" / {2 * GAIN_STEP}",
-                  f"echo \"result {tag} gain {slicer} = $&gain\""]
-    return lines
+        name = f"{tag.replace(' ', '_')}_{slicer}"
+        measures += [f"meas tran end_{name} when v(ph{closing})=$&half fall=1 from={(end - 0.4) * UI:.6e} "
+                     f"to={(end + 0.6) * UI:.6e}",
+                     f"meas tran outp_{name} find v(xslicers.outp{slicer}) at=end_{name}",
+                     f"meas tran outm_{name} find v(xslicers.outm{slicer}) at=end_{name}",
+                     f"let difference = 1000 * (outm_{name} - outp_{name})",
+                     f"echo \"result {tag} {slicer} = $&difference\""]
+        ends.append(end)
+    return max(ends)
 
 
-def seed_schedule(schedule, seed, start, measures):
-    """One seed: mismatch, the offset at code 0, calibration with cal asserted, then at the chosen code
-    the residual and the gain, and the threshold at the next code across the residual."""
+def gain_schedule(schedule, measures, tag, start):
+    """Pad at +GAIN_STEP, then at -GAIN_STEP, each read once every slicer has a window whose previous
+    UI was at the same level; returns the time after the last read."""
+    for sign, value in (("plus", GAIN_STEP), ("minus", -GAIN_STEP)):
+        schedule.at(start, f"alter voffset dc = {value}")
+        start = window_reads(measures, f"{tag}_{sign}", start + 0.7) + LEVEL_DELAY
+    return start
+
+
+def seed_schedule(schedule, seed, start, measures, searched=False):
+    """One seed: mismatch, the gain at code 0, calibration with cal asserted, then at the chosen code
+    the residual and the gain, and the tied integrator at the next code across the residual.
+
+    The offset at code 0 is the residual less the trim's shift, which the integrator's tied outputs at
+    code 0 and at the chosen code give through each code's gain. The StrongARM and the pad's path add
+    the same offset at both codes, so they drop out of the shift."""
     paths = mismatch.slicer_paths("xslicers")
     edge = next_edge(start + 2)
     schedule.at(edge - 2, *mismatch.alter_lines(seed, paths), "alter vstart dc = $&supply")
     schedule.at(edge + 1, "alter vstart dc = 0")
-    finish = search(schedule, edge + 1, edge + 0.6, f"{seed} untrimmed", *UNTRIMMED)
+    finish = edge + 1
+    if searched:
+        finish = search(schedule, finish, edge + 0.6, f"{seed} searched", *UNTRIMMED)
+    finish = gain_schedule(schedule, measures, f"{seed} zero", finish + LEVEL_DELAY)
 
+    # calibration, with the tied outputs at code 0 before it and at the chosen code after it
     schedule.at(finish, "alter vcal_source dc = $&supply", "alter voffset dc = 0")
-    first = next_edge(finish + 6)
+    last = window_reads(measures, f"{seed} tied_zero", finish + 1.5)
+    first = next_edge(max(finish + 6, last + LEVEL_DELAY))
     for step in range(CALIBRATION_STEPS):
         schedule.at(first + STEP_SPACING * step - 1, "alter vvalid dc = $&supply")
         schedule.at(first + STEP_SPACING * step + 1, "alter vvalid dc = 0")
-    read = first + STEP_SPACING * (CALIBRATION_STEPS - 1) + 1.5
-    schedule.at(read, *read_codes(seed), "alter vcal_source dc = 0")
-    finish = search(schedule, read, read + 1, f"{seed} residual", *RESIDUAL)
+    final = first + STEP_SPACING * (CALIBRATION_STEPS - 1)
+    schedule.at(final + 1.5, *read_codes(seed))
+    release = window_reads(measures, f"{seed} tied_chosen", final + 0.6) + LEVEL_DELAY
+    schedule.at(release, "alter vcal_source dc = 0")
 
-    levels, finish = gain_windows(math.floor(finish - 0.5) + 1.5 + LEVEL_DELAY)
-    for sign, value in (("plus", GAIN_STEP), ("minus", -GAIN_STEP)):
-        schedule.at(levels[sign][0], f"alter voffset dc = {value}")
-    measures += gain_measures(seed, levels)
+    finish = search(schedule, release, release + 1, f"{seed} residual", *RESIDUAL)
+    finish = gain_schedule(schedule, measures, f"{seed} chosen", finish + LEVEL_DELAY)
 
-    schedule.at(finish, *neighbour_codes(seed))
-    finish = search(schedule, finish, finish + 1, f"{seed} neighbour", *NEIGHBOUR, centred=True)
-    schedule.at(finish, "alter voverride dc = 0")
+    schedule.at(finish, *neighbour_codes(seed), "alter vcal_source dc = $&supply", "alter voffset dc = 0")
+    finish = window_reads(measures, f"{seed} tied_neighbour", finish + 1.5) + LEVEL_DELAY
+    schedule.at(finish, "alter voverride dc = 0", "alter vcal_source dc = 0")
     return finish
 
 
@@ -233,13 +239,14 @@ def trim_schedule(schedule, start, sides):
 
 # deck
 
-def bench_body(harness, seeds, sides, slicers=ROOT / "spice" / "rx_slicers.sp", settle=SETTLE, max_step=MAX_STEP):
+def bench_body(harness, seeds, sides, slicers=ROOT / "spice" / "rx_slicers.sp", settle=SETTLE, max_step=MAX_STEP,
+               searched=False):
     schedule = Schedule(max_step)
     measures = []
     schedule.at(4, "alter vreset_n dc = $&supply")
     start = trim_schedule(schedule, settle / UI, sides)
     for seed in seeds:
-        start = seed_schedule(schedule, seed, start, measures)
+        start = seed_schedule(schedule, seed, start, measures, searched)
 
     saved = ["q0 q1 q2 q3 ph0 ph1 ph2 ph3 done_drive"]
     saved += [" ".join(f"xslicers.outp{k} xslicers.outm{k} failed_drive{k}" for k in range(4))]
@@ -323,10 +330,11 @@ def circuit(harness, slicers):
 
 # results
 
-SEED_RESULTS = ("untrimmed", "code", "failed", "residual", "gain", "neighbour_code", "neighbour")
+SEED_RESULTS = ("code", "failed", "residual", "neighbour_code", "zero_plus", "zero_minus", "chosen_plus",
+                "chosen_minus", "tied_zero", "tied_chosen", "tied_neighbour")
 
 
-def parse(log, seeds, sides):
+def parse(log, seeds, sides, searched=False):
     """Every result line of a run's log, checked complete: {(name, quantity): [one value a slicer]}."""
     found = {}
     for line in log.split("\n"):
@@ -347,7 +355,8 @@ def parse(log, seeds, sides):
             raise ValueError(f"result given twice: {line.strip()!r}")
         values[int(slicer)] = number
 
-    wanted = [(seed, quantity) for seed in seeds for quantity in SEED_RESULTS]
+    quantities = SEED_RESULTS + (("searched",) if searched else ())
+    wanted = [(seed, quantity) for seed in seeds for quantity in quantities]
     wanted += [("nominal", "untrimmed")] + [(f"range{side}", "threshold") for side in sides]
     missing = [f"{name} {quantity}" for name, quantity in wanted
                if (name, quantity) not in found or None in found[(name, quantity)]]
@@ -372,36 +381,44 @@ def at_bound(value, search, centre=0.0):
     return abs(value - centre) >= 1000 * span * (1 - 2.0 ** (1 - steps))
 
 
+def slicer_row(found, seed, slicer, half):
+    """One slicer's figures: the gains from the two pad levels, and the offset at code 0 and the step to
+    the next code from the tied outputs, each referred to the pad through its code's gain (mV)."""
+    value = {quantity: found[(seed, quantity)][slicer] for quantity in SEED_RESULTS}
+    zero_gain = (value["zero_plus"] - value["zero_minus"]) / (2000 * GAIN_STEP)
+    gain = (value["chosen_plus"] - value["chosen_minus"]) / (2000 * GAIN_STEP)
+    if zero_gain <= 0 or gain <= 0:
+        raise ValueError(f"{seed} slicer {slicer}: no gain ({zero_gain:.3f} at code 0, {gain:.3f} at its code)")
+    code = signed_code(value["code"])
+    neighbour = signed_code(value["neighbour_code"])
+    step = abs(value["tied_neighbour"] - value["tied_chosen"]) / gain if neighbour != code else None
+    return {"seed": seed, "slicer": slicer, "code": code, "residual": value["residual"],
+            "untrimmed": value["residual"] + value["tied_chosen"] / gain - value["tied_zero"] / zero_gain,
+            "gain_zero": zero_gain, "gain": gain, "failed": int(value["failed"] > half),
+            "neighbour": neighbour, "step": step}
+
+
 def figures(results, supply):
     """The bench's figures from every worker's results: [(found, seeds, sides)]."""
     half = supply / 2
-    residual = untrimmed = step = 0.0
-    samples = failed = undone = bound = 0
-    largest = (-1, None)
-    gains = []
-    shifts = {0: [], 1: []}
     rows = []
+    shifts = {0: [], 1: []}
+    bound = undone = 0
+    checks = []
     for found, seeds, sides in results:
         for seed in seeds:
-            samples += 1
             if found[(seed, "done")][0] < half:
                 undone += 1
             for slicer in range(mismatch.SLICERS):
-                value = {quantity: found[(seed, quantity)][slicer] for quantity in SEED_RESULTS}
-                code = signed_code(value["code"])
-                row = (seed, slicer, value["untrimmed"], code, value["residual"], value["gain"],
-                       int(value["failed"] > half), signed_code(value["neighbour_code"]), value["neighbour"])
+                row = slicer_row(found, seed, slicer, half)
                 rows.append(row)
-                untrimmed = max(untrimmed, abs(row[2]))
-                residual = max(residual, abs(row[4]))
-                if row[7] != code:
-                    step = max(step, abs(row[8] - row[4]))
-                failed += row[6]
-                gains.append(row[5])
-                bound += at_bound(row[2], UNTRIMMED) + at_bound(row[4], RESIDUAL) + at_bound(row[8], NEIGHBOUR, row[4])
-                if abs(code) > largest[0] or (abs(code) == largest[0] and row[5] < largest[1]):
-                    largest = (abs(code), row[5])
+                bound += at_bound(row["residual"], RESIDUAL)
+                if (seed, "searched") in found:
+                    searched = found[(seed, "searched")][slicer]
+                    checks.append(abs(searched - row["untrimmed"]))
+                    bound += at_bound(searched, UNTRIMMED)
         reference = found[("nominal", "untrimmed")]
+        bound += sum(at_bound(value, UNTRIMMED) for value in reference)
         for side in sides:
             threshold = found[(f"range{side}", "threshold")]
             shifts[side] += [threshold[k] - reference[k] for k in range(mismatch.SLICERS)]
@@ -409,16 +426,19 @@ def figures(results, supply):
     if not rows:
         raise ValueError("no seed was run")
 
+    largest = max(rows, key=lambda row: (abs(row["code"]), -row["gain"]))
+    steps = [row["step"] for row in rows if row["step"] is not None]
     figures = {
-        "residual_mv": residual,
-        "untrimmed_mv": untrimmed,
-        "samples": samples,
-        "failed_slicers": failed,
+        "residual_mv": max(abs(row["residual"]) for row in rows),
+        "untrimmed_mv": max(abs(row["untrimmed"]) for row in rows),
+        "samples": len(rows) // mismatch.SLICERS,
+        "failed_slicers": sum(row["failed"] for row in rows),
         "calibrations_unfinished": undone,
-        "trim_step_max_mv": step,
-        "gain_trimmed_min_v_per_v": min(gains),
-        "largest_trim": largest[0],
-        "gain_largest_trim_v_per_v": largest[1],
+        "trim_step_max_mv": max(steps) if steps else 0.0,
+        "largest_trim": abs(largest["code"]),
+        "gain_largest_trim_v_per_v": largest["gain"],
+        "gain_trimmed_min_v_per_v": min(row["gain"] for row in rows),
+        "gain_untrimmed_min_v_per_v": min(row["gain_zero"] for row in rows),
     }
     if shifts[0] and shifts[1]:
         # the measured direction decides which side moves a slicer that decides 1 toward 0
@@ -427,6 +447,8 @@ def figures(results, supply):
                                        min(-shift * direction for shift in shifts[1]))
         figures["trim_side_for_ones"] = 0 if direction > 0 else 1
     figures["searches_at_bound"] = bound
+    if checks:
+        figures["untrimmed_check_mv"] = max(checks)
     return figures, rows
 
 
@@ -451,10 +473,10 @@ def build_harness(folder, calibration):
     return target
 
 
-def run_worker(folder, harness, seeds, sides, corner, max_step):
-    deck = sim.compose(bench_body(harness, seeds, sides, max_step=max_step), corner, "offset bench")
+def run_worker(folder, harness, seeds, sides, corner, max_step, searched):
+    deck = sim.compose(bench_body(harness, seeds, sides, max_step=max_step, searched=searched), corner, "offset bench")
     log = sim.run(deck, folder, "offset", minutes=120)
-    return parse(log, seeds, sides), seeds, sides
+    return parse(log, seeds, sides, searched), seeds, sides
 
 
 def main():
@@ -464,6 +486,8 @@ def main():
     parser.add_argument("--workers", type=int, choices=(1, 2), default=2)
     parser.add_argument("--calibration", default=str(CALIBRATION), help="the logic's offset calibration module")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step (s)")
+    parser.add_argument("--search-untrimmed", action="store_true",
+                        help="also search each slicer's offset at code 0 and print the largest difference")
     parser.add_argument("--out", default=None, help="run folder")
     args = parser.parse_args()
 
@@ -492,16 +516,18 @@ def main():
             jobs = [(jobs[0][0], jobs[0][1], [0, 1])]
     try:
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            results = list(pool.map(lambda job: run_worker(job[0], harness, job[1], job[2], corner, args.max_step), jobs))
+            results = list(pool.map(lambda job: run_worker(job[0], harness, job[1], job[2], corner, args.max_step,
+                                                           args.search_untrimmed), jobs))
         found, rows = figures(results, sim.header_vdd(sim.header_text(corner)))
     except (sim.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
 
+    columns = ("seed", "slicer", "untrimmed", "code", "residual", "gain_zero", "gain", "failed", "neighbour", "step")
     (folder / "offset_table.txt").write_text(
-        "seed slicer untrimmed_mv code residual_mv gain_v_per_v failed neighbour_code neighbour_mv\n"
-        + "".join(f"{row[0]} {row[1]} {row[2]:.2f} {row[3]} {row[4]:.2f} {row[5]:.3f} {row[6]} {row[7]} {row[8]:.2f}\n"
-                  for row in rows))
+        " ".join(columns) + "\n" + "".join(" ".join("-" if row[name] is None else f"{row[name]:.3f}"
+                                                       if isinstance(row[name], float) else str(row[name])
+                                                       for name in columns) + "\n" for row in rows))
     print(f"note: {len(rows)} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair; "
           f"long-mode levels; calibration by {Path(args.calibration).name} with one vote a step")
     if found["searches_at_bound"]:

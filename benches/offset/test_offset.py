@@ -85,17 +85,26 @@ def log_lines(seed_values, ranges=((0, [-70.0] * 4), (1, [60.0] * 4)), nominal=(
     return "\n".join(lines) + "\n"
 
 
-def seed_values(untrimmed, residual, codes=(3, 35, 0, 40), gains=(3.1, 3.0, 2.9, 2.5),
-                neighbour_codes=None, neighbours=None):
-    return {"untrimmed": untrimmed, "residual": residual, "code": codes, "failed": [0, 0, 0, 0.7], "gain": gains,
-            "neighbour_code": neighbour_codes or codes, "neighbour": neighbours or residual}
+def seed_values(untrimmed, residual, codes=(3, 35, 0, 40), gains=(3.1, 3.0, 2.9, 2.5), zero_gain=3.2,
+                neighbour_codes=None, steps=(2.0, 2.0, 2.0, 2.0)):
+    """Result lines of one seed whose integrator has no offset of its own beyond the pad's."""
+    tied = [-gain * value for gain, value in zip(gains, residual)]
+    return {"code": codes, "failed": [0, 0, 0, 0.7], "residual": residual,
+            "neighbour_code": neighbour_codes or codes,
+            "zero_plus": [zero_gain * (10 - value) for value in untrimmed],
+            "zero_minus": [zero_gain * (-10 - value) for value in untrimmed],
+            "chosen_plus": [gain * (10 - value) for gain, value in zip(gains, residual)],
+            "chosen_minus": [gain * (-10 - value) for gain, value in zip(gains, residual)],
+            "tied_zero": [-zero_gain * value for value in untrimmed],
+            "tied_chosen": tied,
+            "tied_neighbour": [value + gain * step for value, gain, step in zip(tied, gains, steps)]}
 
 
 def test_figures_known_answer():
     values = {SEED: seed_values([5.0, -12.5, 3.0, 1.0], [0.5, -2.25, 1.0, 0.25],
-                                neighbour_codes=(2, 36, 1, 40), neighbours=(-1.5, 1.75, -1.0, 9.9)),
+                                neighbour_codes=(2, 36, 1, 40), steps=(2.0, 4.0, 2.0, 9.0)),
               "offset01": seed_values([-20.0, 2.0, 0.0, 4.0], [-1.0, 0.5, 3.5, -0.25], codes=(9, 0, 1, 2),
-                                      neighbour_codes=(8, 1, 0, 3), neighbours=(1.0, -1.0, 0.5, 2.75))}
+                                      neighbour_codes=(8, 1, 0, 3), steps=(2.0, 1.5, 3.0, 3.0))}
     found = offset.parse(log_lines(values), [SEED, "offset01"], [0, 1])
     figures, rows = offset.figures([(found, [SEED, "offset01"], [0, 1])], 0.7)
     assert figures["residual_mv"] == pytest.approx(3.5)
@@ -105,14 +114,23 @@ def test_figures_known_answer():
     assert figures["largest_trim"] == 9
     assert figures["gain_largest_trim_v_per_v"] == pytest.approx(3.1)
     assert figures["gain_trimmed_min_v_per_v"] == pytest.approx(2.5)
+    assert figures["gain_untrimmed_min_v_per_v"] == pytest.approx(3.2)
     # a slicer held at its own code has no step to the next
     assert figures["trim_step_max_mv"] == pytest.approx(4.0)
     # the range is taken against the offsets at code 0 before any mismatch
     assert figures["trim_range_mv"] == pytest.approx(57.0)
     assert figures["trim_side_for_ones"] == 1
-    # 9.9 mV lies outside the neighbour search's 8 mV about its residual
-    assert figures["searches_at_bound"] == 1
+    assert figures["searches_at_bound"] == 0
     assert len(rows) == 8
+
+
+def test_untrimmed_keeps_an_offset_that_the_integrator_does_not_see():
+    # 3 mV of StrongARM offset moves the residual but not the tied outputs
+    values = seed_values([5.0, -12.5, 3.0, 1.0], [0.5, -2.25, 1.0, 0.25])
+    values["residual"] = [value + 3.0 for value in values["residual"]]
+    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
+    rows = offset.figures([(found, [SEED], [0, 1])], 0.7)[1]
+    assert [row["untrimmed"] for row in rows] == pytest.approx([8.0, -9.5, 6.0, 4.0])
 
 
 def test_worst_is_found_in_both_orders():
@@ -120,13 +138,17 @@ def test_worst_is_found_in_both_orders():
         values = {SEED: seed_values([1.0, 2.0, 3.0, 4.0], residual)}
         found = offset.parse(log_lines(values), [SEED], [0, 1])
         assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["residual_mv"] == pytest.approx(7.0)
+    for untrimmed in ([-30.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 30.0]):
+        values = {SEED: seed_values(untrimmed, [0.0] * 4)}
+        found = offset.parse(log_lines(values), [SEED], [0, 1])
+        assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["untrimmed_mv"] == pytest.approx(30.0)
     for codes, gain in (((40, 1, 0, 2), 3.1), ((1, 2, 0, 40), 2.5)):
         values = {SEED: seed_values([1.0, 2.0, 3.0, 4.0], [0.0] * 4, codes=codes)}
         found = offset.parse(log_lines(values), [SEED], [0, 1])
         assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["gain_largest_trim_v_per_v"] == pytest.approx(gain)
-    for neighbours in ((-3.0, 0.5, 0.5, 0.5), (0.5, 0.5, 0.5, 3.0)):
+    for steps in ((-3.0, 0.5, 0.5, 0.5), (0.5, 0.5, 0.5, 3.0)):
         values = {SEED: seed_values([1.0] * 4, [0.0] * 4, codes=(1, 1, 1, 1), neighbour_codes=(2, 2, 2, 2),
-                                    neighbours=neighbours)}
+                                    steps=steps)}
         found = offset.parse(log_lines(values), [SEED], [0, 1])
         assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["trim_step_max_mv"] == pytest.approx(3.0)
 
@@ -143,10 +165,17 @@ def test_results_at_the_end_of_a_search_are_counted():
     assert offset.at_bound(15.75, offset.RESIDUAL)
     assert offset.at_bound(-15.75, offset.RESIDUAL)
     assert not offset.at_bound(15.25, offset.RESIDUAL)
-    assert offset.at_bound(-4.0 + 7.75, offset.NEIGHBOUR, -4.0)
     values = {SEED: seed_values([1.0] * 4, [15.75, 0.0, 0.0, -15.75])}
-    found = offset.parse(log_lines(values, ((0, [-159.6875] * 4), (1, [60.0] * 4))), [SEED], [0, 1])
+    found = offset.parse(log_lines(values, ((0, [-157.5] * 4), (1, [60.0] * 4))), [SEED], [0, 1])
     assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["searches_at_bound"] == 6
+
+
+def test_a_slicer_with_no_gain_fails():
+    values = seed_values([1.0] * 4, [0.0] * 4)
+    values["chosen_plus"] = list(values["chosen_minus"])
+    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
+    with pytest.raises(ValueError, match="no gain"):
+        offset.figures([(found, [SEED], [0, 1])], 0.7)
 
 
 def test_signed_code():
@@ -159,22 +188,25 @@ def test_signed_code():
 
 def test_missing_garbled_or_repeated_results_fail():
     text = log_lines({SEED: seed_values([1.0] * 4, [0.0] * 4)})
+    assert f"result {SEED} tied_neighbour 3 = " in text
     with pytest.raises(ValueError, match="residual"):
         offset.parse(text.replace(f"result {SEED} residual 2 = 0.0\n", ""), [SEED], [0, 1])
     with pytest.raises(ValueError, match="range1"):
         offset.parse(text.replace("result range1 threshold 0 = 60.0\n", ""), [SEED], [0, 1])
     with pytest.raises(ValueError, match="garbled"):
-        offset.parse(text.replace(f"result {SEED} gain 1 = 3.0", f"result {SEED} gain 1 = x3"), [SEED], [0, 1])
+        offset.parse(text.replace(f"result {SEED} code 1 = 35", f"result {SEED} code 1 = x35"), [SEED], [0, 1])
     with pytest.raises(ValueError):
-        offset.parse(text.replace(f"result {SEED} gain 1 = 3.0", f"result {SEED} gain 1 = nan"), [SEED], [0, 1])
+        offset.parse(text.replace(f"result {SEED} code 1 = 35", f"result {SEED} code 1 = nan"), [SEED], [0, 1])
     with pytest.raises(ValueError, match="twice"):
-        offset.parse(text + f"result {SEED} untrimmed 0 = 2.0\n", [SEED], [0, 1])
+        offset.parse(text + f"result {SEED} residual 0 = 2.0\n", [SEED], [0, 1])
     with pytest.raises(ValueError, match="done"):
         offset.parse(text.replace(f"result {SEED} done 0 = 0.7\n", ""), [SEED], [0, 1])
     with pytest.raises(ValueError, match="direction"):
         offset.parse(text.replace("result trim direction 0 = -1\n", ""), [SEED], [0, 1])
-    with pytest.raises(ValueError, match="neighbour"):
-        offset.parse(text.replace(f"result {SEED} neighbour 3 = 0.0\n", ""), [SEED], [0, 1])
+    with pytest.raises(ValueError, match="tied_neighbour"):
+        offset.parse(re.sub(rf"result {SEED} tied_neighbour 3 = .*\n", "", text), [SEED], [0, 1])
+    with pytest.raises(ValueError, match="searched"):
+        offset.parse(text, [SEED], [0, 1], searched=True)
     with pytest.raises(ValueError):
         offset.parse("", [SEED], [0, 1])
 
@@ -195,18 +227,22 @@ def run_standin(tmp_path, direction):
 
 def test_standin_calibrates_to_the_known_codes(tmp_path):
     found, figures = run_standin(tmp_path, 1)
-    assert found[(SEED, "untrimmed")] == pytest.approx([-7.5, 3.5, 12.5, -0.5], abs=1e-6)
+    assert found[("nominal", "untrimmed")] == pytest.approx([-7.0, 3.0, 13.0, -1.0], abs=1e-6)
     assert found[(SEED, "code")] == pytest.approx([35, 1, 6, 32])
     assert found[(SEED, "residual")] == pytest.approx([-1.25, 1.25, 0.75, -0.25], abs=1e-6)
     assert found[(SEED, "failed")] == pytest.approx([0, 0, 0, 0])
-    assert found[(SEED, "gain")] == pytest.approx([3.0] * 4, rel=0.01)
+    assert found[(SEED, "neighbour_code")] == pytest.approx([36, 2, 7, 33])
+    rows = offset.figures([(found, [SEED], [0, 1])], 0.7)[1]
+    assert [row["gain"] for row in rows] == pytest.approx([3.0] * 4, rel=0.01)
+    assert [row["gain_zero"] for row in rows] == pytest.approx([3.0] * 4, rel=0.01)
+    assert [row["untrimmed"] for row in rows] == pytest.approx([-7.3, 3.1, 12.9, -0.4], abs=0.3)
+    assert [row["step"] for row in rows] == pytest.approx([2.0] * 4, abs=0.05)
     assert figures["residual_mv"] == pytest.approx(1.25)
-    assert figures["untrimmed_mv"] == pytest.approx(12.5)
-    assert figures["trim_range_mv"] == pytest.approx(62.0, abs=1.0)
+    assert figures["untrimmed_mv"] == pytest.approx(12.9, abs=0.3)
+    assert figures["trim_range_mv"] == pytest.approx(62.0, abs=3.0)
     assert figures["trim_side_for_ones"] == 1
     assert figures["largest_trim"] == 6
-    assert found[(SEED, "neighbour_code")] == pytest.approx([36, 2, 7, 33])
-    assert figures["trim_step_max_mv"] == pytest.approx(2.0, abs=0.5)
+    assert figures["trim_step_max_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["searches_at_bound"] == 0
 
 
