@@ -392,8 +392,12 @@ def slicer_row(found, seed, slicer, half):
     code = signed_code(value["code"])
     neighbour = signed_code(value["neighbour_code"])
     step = abs(value["tied_neighbour"] - value["tied_chosen"]) / gain if neighbour != code else None
-    return {"seed": seed, "slicer": slicer, "code": code, "residual": value["residual"],
-            "untrimmed": value["residual"] + value["tied_chosen"] / gain - value["tied_zero"] / zero_gain,
+    # a slicer left far from balance, one that calibration failed, drives its integrator out of the
+    # range where the gain holds, so its offset at code 0 is not taken
+    untrimmed = None
+    if abs(value["tied_chosen"] / gain) <= 1000 * RESIDUAL[0]:
+        untrimmed = value["residual"] + value["tied_chosen"] / gain - value["tied_zero"] / zero_gain
+    return {"seed": seed, "slicer": slicer, "code": code, "residual": value["residual"], "untrimmed": untrimmed,
             "gain_zero": zero_gain, "gain": gain, "failed": int(value["failed"] > half),
             "neighbour": neighbour, "step": step}
 
@@ -415,8 +419,9 @@ def figures(results, supply):
                 bound += at_bound(row["residual"], RESIDUAL)
                 if (seed, "searched") in found:
                     searched = found[(seed, "searched")][slicer]
-                    checks.append(abs(searched - row["untrimmed"]))
                     bound += at_bound(searched, UNTRIMMED)
+                    if row["untrimmed"] is not None:
+                        checks.append(abs(searched - row["untrimmed"]))
         reference = found[("nominal", "untrimmed")]
         bound += sum(at_bound(value, UNTRIMMED) for value in reference)
         for side in sides:
@@ -428,9 +433,12 @@ def figures(results, supply):
 
     largest = max(rows, key=lambda row: (abs(row["code"]), -row["gain"]))
     steps = [row["step"] for row in rows if row["step"] is not None]
-    figures = {
-        "residual_mv": max(abs(row["residual"]) for row in rows),
-        "untrimmed_mv": max(abs(row["untrimmed"]) for row in rows),
+    untrimmed = [abs(row["untrimmed"]) for row in rows if row["untrimmed"] is not None]
+    figures = {"residual_mv": max(abs(row["residual"]) for row in rows)}
+    if untrimmed:
+        figures["untrimmed_mv"] = max(untrimmed)
+    figures.update({
+        "untrimmed_unmeasured": len(rows) - len(untrimmed),
         "samples": len(rows) // mismatch.SLICERS,
         "failed_slicers": sum(row["failed"] for row in rows),
         "calibrations_unfinished": undone,
@@ -439,7 +447,7 @@ def figures(results, supply):
         "gain_largest_trim_v_per_v": largest["gain"],
         "gain_trimmed_min_v_per_v": min(row["gain"] for row in rows),
         "gain_untrimmed_min_v_per_v": min(row["gain_zero"] for row in rows),
-    }
+    })
     if shifts[0] and shifts[1]:
         # the measured direction decides which side moves a slicer that decides 1 toward 0
         direction = 1 if sum(shifts[0]) > 0 else -1
@@ -530,6 +538,9 @@ def main():
                                                        for name in columns) + "\n" for row in rows))
     print(f"note: {len(rows)} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair; "
           f"long-mode levels; calibration by {Path(args.calibration).name} with one vote a step")
+    if found["untrimmed_unmeasured"]:
+        print(f"note: {found['untrimmed_unmeasured']} slicers were left too far from balance to give their "
+              "offset at code 0")
     if found["searches_at_bound"]:
         print("note: searches that ended at their bound give a bound, not a value (offset_table.txt; "
               "a range at its bound is at least that)")

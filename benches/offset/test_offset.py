@@ -251,3 +251,19 @@ def test_standin_with_the_other_side_convention_fails_every_slicer(tmp_path):
     assert figures["failed_slicers"] == 4
     assert figures["residual_mv"] > 15
     assert figures["trim_side_for_ones"] == 0
+
+
+def test_a_slicer_left_far_from_balance_gives_no_offset_at_code_0():
+    values = seed_values([5.0, -12.5, 3.0, 40.0], [0.5, -2.25, 1.0, 0.25])
+    values["tied_chosen"][3] = -2.5 * 30.0
+    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
+    figures, rows = offset.figures([(found, [SEED], [0, 1])], 0.7)
+    assert rows[3]["untrimmed"] is None
+    assert figures["untrimmed_unmeasured"] == 1
+    assert figures["untrimmed_mv"] == pytest.approx(12.5)
+    for row in rows:
+        values["tied_chosen"][row["slicer"]] = -100.0
+    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
+    figures = offset.figures([(found, [SEED], [0, 1])], 0.7)[0]
+    assert "untrimmed_mv" not in figures
+    assert figures["untrimmed_unmeasured"] == 4
