@@ -171,3 +171,8 @@ d_cosim also delays every output by 1 ns unless told otherwise, so the harness r
 ideal source alternated between two values on successive time points, trapezoidal ringing of the
 source's branch current. The node voltages were right and the average current equalled that of an
 operating point with the same value, so the bench changes the seed in a paused run.
+
+**Residuals moved by up to 1.5 mV with the time step.** A largest step of 4 ps halved the bench's
+time, but against a 1 ps run two of eight residuals moved by 1.5 mV and one slicer chose another
+code. With 2 ps every code and residual matched the 1 ps run and the gains agreed within 1 %, so
+the bench runs with 2 ps. A 5 ps step stopped with "timestep too small" in the first 0.4 ns.
