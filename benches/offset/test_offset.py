@@ -219,7 +219,7 @@ def run_standin(tmp_path, direction):
     slicers = tmp_path / "slicers.sp"
     slicers.write_text(standin.replace("trim_direction=1", f"trim_direction={direction}"))
     harness = offset.build_harness(tmp_path, offset.CALIBRATION)
-    body = offset.bench_body(harness, [SEED], [0, 1], slicers=slicers, settle=0.5e-9)
+    body = offset.bench_body(harness, [SEED], [0, 1], slicers=slicers, settle=0.5e-9, max_step=10e-12)
     log = sim.run(sim.compose(body, "tt", "offset bench on a stand-in", netlist=False), tmp_path, "standin")
     found = offset.parse(log, [SEED], [0, 1])
     return found, offset.figures([(found, [SEED], [0, 1])], 0.7)[0]
