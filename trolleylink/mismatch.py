@@ -9,11 +9,11 @@ from pathlib import Path
 SIGMA = 0.010
 
 # BSIM-CMG's delvtrand lowers the threshold magnitude by its value on nmos and
-# pmos alike. A run of single devices at Vgs 0.35 V and Vds 0.35 V found that a
-# pmos_lvt with delvtrand = 0.02 draws exactly the current of the same device
-# with 20 mV more gate drive, and an nmos_rvt draws more current as well. So a
-# positive value makes the device stronger, and the value is the pair's offset
-# in volts.
+# pmos alike. In a run of single devices at 0.35 V of gate and drain drive, a
+# pmos_lvt and an nmos_rvt with delvtrand = 0.02 each drew the current of the
+# same device with 20 mV more gate drive (tests/test_mismatch.py repeats it).
+# So a positive value makes the device stronger, and the value is the pair's
+# offset in volts.
 
 # Matched pairs of each slicer cell. The first device of a pair carries the
 # offset, the second is its reference.
