@@ -403,3 +403,25 @@ def test_builder_command(tmp_path):
     assert image.size == (800, 500)
     assert figure.stat().st_size < 100e3
     assert "trolleylink.channel" in image.info["Software"]
+
+
+def test_loaded_response_matches_the_matched_response():
+    # with 50 ohm at every end, the far voltage is S21 times half the EMF and the near one (1 + S11) / 2
+    frequency = np.array([1e9, 8e9, 20e9])
+    chain = channel.with_pads(channel.ladder_chain(channel.LONG, frequency), frequency)
+    near, far = channel.loaded_response(chain, np.full(4, 50.0), np.full(4, 1 / 50.0))
+    matched = channel.terminated_response(chain)
+    assert np.allclose(far, matched[:, 1::2, :] / 2, atol=1e-9)
+    assert np.allclose(near, (matched[:, 0::2, :] + np.eye(4)) / 2, atol=1e-9)
+
+
+def test_loaded_response_of_an_open_end_doubles_at_low_frequency():
+    # a short line with an open far end and a matched source shows the whole EMF at its far pad
+    frequency = np.array([1e6])
+    chain = channel.with_pads(channel.ladder_chain(channel.SHORT, frequency), frequency)
+    _, far = channel.loaded_response(chain, np.full(4, 50.0), np.zeros(4))
+    assert abs(far[0, 0, 0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(far[0, 0, 1]) < 1e-3
+    _, terminated = channel.loaded_response(chain, np.full(4, 50.0), np.full(4, 1 / 50.0))
+    resistance = channel.SHORT.dc_resistance * channel.SHORT.length
+    assert abs(terminated[0, 0, 0]) == pytest.approx(50 / (100 + resistance), rel=1e-3)

@@ -288,6 +288,27 @@ def terminated_response(chain):
     return response
 
 
+def loaded_response(chain, source_impedance, load_admittance):
+    """Pad voltages of a chain with a source behind an impedance at every transmitter end and a load
+    at every receiver end, per volt of source EMF on each line.
+
+    source_impedance and load_admittance have shape (f, lines) or (lines,). Returns (near, far), each
+    of shape (f, lines, drives): the voltage at each line's transmitter and receiver end when the
+    source of one line steps by a volt and the others stay at zero."""
+    count = chain.shape[-1] // 2
+    source = np.broadcast_to(np.asarray(source_impedance, complex), (chain.shape[0], count))
+    load = np.broadcast_to(np.asarray(load_admittance, complex), (chain.shape[0], count))
+    a, b = chain[:, :count, :count], chain[:, :count, count:]
+    c, d = chain[:, count:, :count], chain[:, count:, count:]
+    admittance = load[:, :, None] * np.eye(count)
+    impedance = source[:, :, None] * np.eye(count)
+    # I(l) = Y V(l) at the load end gives I0 = M V0; V0 = E - Zs I0 at the source end
+    sending = np.linalg.solve(admittance @ b - d, c - admittance @ a)
+    near = np.linalg.inv(np.eye(count) + impedance @ sending)
+    far = (a + b @ sending) @ near
+    return near, far
+
+
 def analytic_response(trace, frequency, pads=False):
     frequency = np.atleast_1d(np.asarray(frequency, float))
     chain = analytic_chain(trace, frequency)

@@ -1,0 +1,363 @@
+"""Parameters of the real-number model at one corner, from transistor runs made here at that corner."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path[:0] = [str(ROOT), str(HERE)]
+
+import numpy as np  # noqa: E402
+
+from trolleylink import channel, measure, sim  # noqa: E402
+import extract  # noqa: E402
+import params  # noqa: E402
+import slicer_deck  # noqa: E402
+import strongarm_deck  # noqa: E402
+import tables  # noqa: E402
+import transmit_deck  # noqa: E402
+
+UI = 62.5e-12
+SWING_LONG = 13
+SWING_SHORT = 8
+VREF = {"long": 0.08, "short": 0.20}
+TRACES = {"long": channel.LONG, "short": channel.SHORT}
+# Largest time steps, each checked against a 1 ps run: the slicers' figures moved by under 0.1 mV and
+# 0.002 of the aperture at 4 ps, while the delay line's edges moved by up to 8 ps at 4 ps and under
+# 2 ps at 2 ps, as in the lane.
+SLICER_STEP = 4e-12
+TRANSMIT_STEP = 2e-12
+STEP_BEFORE = 4               # settled bits before a step that the model takes from the pad
+STEP_AFTER = 8
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def header_parameter(header, name):
+    found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", header, re.M | re.I)
+    if not found:
+        raise CharacterisationError(f"the corner header sets no {name}")
+    return float(found.group(1))
+
+
+def mismatch_lines(seed, paths):
+    """ngspice alter lines of a named mismatch seed for the given slicer instance paths."""
+    if seed is None:
+        return []
+    try:
+        from trolleylink import mismatch
+    except ImportError:
+        raise CharacterisationError("a mismatch seed was asked for, but trolleylink.mismatch is missing") from None
+    return mismatch.alter_lines(seed, paths)
+
+
+# Slicers
+
+def characterise_slicers(folder, corner, vdd, vrefs, seed):
+    schedule = slicer_deck.plan(vrefs)
+    paths = [f"{slicer_deck.SLICERS}.xintegrator{k}" for k in range(4)]
+    paths += [f"{slicer_deck.SLICERS}.xstrongarm{k}" for k in range(4)]
+    body = f".include {ROOT / 'spice' / 'rx_slicers.sp'}\n"
+    body += slicer_deck.deck(schedule, vdd, SLICER_STEP, mismatch_lines(seed, paths))
+    log = sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20)
+    waves = measure.read_wrdata(folder / "slicers.dat", slicer_deck.probes())
+    time_axis = waves["time"]
+    plus = [waves[f"v({slicer_deck.SLICERS}.outp{k})"] for k in range(4)]
+    minus = [waves[f"v({slicer_deck.SLICERS}.outm{k})"] for k in range(4)]
+    found = extract.windows(time_axis, [waves[f"v(ph{k})"] for k in range(4)], plus, minus, vdd)
+    difference = waves["v(pad)"] - waves["v(vref)"]
+
+    result = {"load": log_value(log, "slicer_load_f")}
+    if not 1e-15 < result["load"] < 100e-15:
+        raise CharacterisationError(f"the slicers' input load reads {result['load'] * 1e15:.3g} fF")
+    for mode in schedule.modes:
+        segments = [s for s in schedule.segments if s.mode == mode]
+        held = [s for s in segments if s.kind == "transfer"]
+        samples = extract.held_samples(found, time_axis, difference, held)
+        inputs, outputs = extract.transfer(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS)
+        small = [s for s in held if abs(s.level) <= max(slicer_deck.SMALL_LEVELS) + 1e-6]
+        lines = extract.slicer_lines(extract.held_samples(found, time_axis, difference, small),
+                                     min(slicer_deck.SMALL_LEVELS), max(slicer_deck.SMALL_LEVELS))
+        steps = [s for s in segments if s.kind == "aperture"]
+        times = extract.step_times(time_axis, waves["v(pad)"], waves["v(vref)"],
+                                   [(s.begin + slicer_deck.PAD_EDGE / 2, s.before, s.level) for s in steps])
+        points = extract.aperture_points(found, [(t, s.before, s.level) for t, s in zip(times, steps)], lines)
+        grid = tables.APERTURE_REACH[0] + np.arange(0, tables.APERTURE_REACH[1] - tables.APERTURE_REACH[0]
+                                                    + tables.GRID / 2, tables.GRID)
+        aperture = extract.aperture_table(points, grid)
+        fit, fit_rms = extract.aperture_fit(points)
+
+        # the mean transfer, and each slicer's input offset from it
+        gain = float(np.mean([g for _, g in lines]))
+        zero = float(np.interp(0.0, outputs, inputs))
+        offsets = [zero - (-offset / g) for offset, g in lines]
+        ends = [(k, end) for k, start, end, value in found if any(s.begin < start and end < s.end for s in held)]
+        common = [0.5 * (np.interp(end, time_axis, plus[k]) + np.interp(end, time_axis, minus[k])) for k, end in ends]
+        result[mode] = {"transfer_input": inputs, "transfer_output": outputs, "offset": offsets, "gain": gain,
+                        "aperture": aperture, "aperture_fit": fit, "aperture_fit_rms": fit_rms,
+                        "common_mode": float(np.mean(common)), "vref": vrefs[mode]}
+
+        trims = [s for s in segments if s.kind == "trim"]
+        if trims:
+            by_code = {}
+            for segment in trims:
+                for k, x, y in extract.held_samples(found, time_axis, difference, [segment]):
+                    by_code.setdefault(segment.codes[k], {}).setdefault(k, []).append((x, y))
+            result["trim"] = (mode, extract.trim_effect(by_code, lines))
+
+    result["decision_delay"] = decision_delay(waves, found, vdd)
+    return result
+
+
+def decision_delay(waves, found, vdd):
+    """Median time from a window's end to its slicer's output crossing vdd/2, over the decisions that flip it."""
+    delays = []
+    for k in range(4):
+        changes = np.sort(np.concatenate([measure.crossings(waves["time"], waves[f"v(q{k})"], vdd / 2, edge)
+                                          for edge in ("rise", "fall")]))
+        for slicer, start, end, value in found:
+            if slicer == k:
+                after = changes[(changes > end) & (changes < end + 2 * UI)]
+                if after.size:
+                    delays.append(after[0] - end)
+    if len(delays) < 8:
+        raise CharacterisationError(f"only {len(delays)} slicer decisions changed an output")
+    return float(np.median(delays))
+
+
+def log_value(log, name):
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if len(found) != 1:
+        raise CharacterisationError(f"the run printed {len(found)} values of {name}")
+    return float(found[0])
+
+
+def characterise_strongarm(folder, corner, common_mode, seed):
+    paths = [strongarm_deck.INSTANCE.format(k) for k in range(4)]
+    body = strongarm_deck.deck(common_mode, mismatch_lines(seed, paths))
+    log = sim.run(sim.compose(body, corner, "model characterisation: StrongARM thresholds"), folder, "strongarm",
+                  minutes=10)
+    thresholds = [log_value(log, f"threshold_{k}_mv") * 1e-3 for k in range(4)]
+    bound = strongarm_deck.SEARCH * (1 - 2 ** -strongarm_deck.STEPS)
+    if any(abs(value) >= bound * 0.999 for value in thresholds):
+        raise CharacterisationError(f"a StrongARM threshold reached the search bound: {thresholds}")
+    return thresholds
+
+
+# Transmitter and clock path
+
+def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, full_path):
+    schedule = transmit_deck.plan(mode, swing, vref, full_path=full_path)
+    cells = transmit_deck.line_cells((ROOT / "spice" / "delay_line.sp").read_text())
+    includes = [sim.netlist_path(), ROOT / "spice" / "tx_clock.sp", ROOT / "spice" / "delay_line.sp",
+                ROOT / "build" / "channel" / f"channel_{mode}.sp"]
+    for path in includes:
+        if not Path(path).exists():
+            raise CharacterisationError(f"{path} is missing; run 'make netlists channel' first")
+    body = "\n".join(f".include {path}" for path in includes) + "\n"
+    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells)
+    sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
+                        netlist=False), folder, "transmit", minutes=30)
+    waves = measure.read_wrdata(folder / "transmit.dat", transmit_deck.probes(full_path, cells))
+    time_axis = waves["time"]
+
+    def window_of(bit):
+        return transmit_deck.window_start(transmit_deck.DATA_FIRST_WINDOW + bit)
+
+    # data pad: levels, isolated steps and their crossings
+    bits = schedule.bits
+    pad = waves["v(rx_pad)"]
+    low, high = extract.settled_levels(time_axis, pad, bits, window_of)
+    result = {"low": low, "high": high, "data_delay": {}, "step": {}}
+    for bit in extract.isolated_steps(bits, STEP_BEFORE, STEP_AFTER):
+        sense = "rise" if bits[bit] else "fall"
+        run = next((n for n in range(bit, len(bits)) if bits[n] != bits[bit]), len(bits)) - bit
+        start = window_of(bit)
+        result["step"][sense] = extract.step_response(time_axis, pad, start, low, high, run * UI, tables.GRID,
+                                                      sense == "rise")
+        result["data_delay"][sense] = extract.crossing_after(time_axis, pad, (low + high) / 2, sense, start,
+                                                             3 * UI) - start
+    if set(result["step"]) != {"rise", "fall"}:
+        raise CharacterisationError(f"the {mode} pattern gave no isolated rising and falling step")
+
+    # clock pad: crossing of every TX window after the receiver has settled
+    clock = waves["v(rxck_pad)"]
+    settled = time_axis > transmit_deck.START + transmit_deck.RECEIVER_SETTLE / 2
+    level = float(np.mean(clock[settled]))
+    delays = {k: [] for k in range(4)}
+    for window in range(int(transmit_deck.RECEIVER_SETTLE / UI), int((time_axis[-1] - 3 * UI - transmit_deck.START) / UI)):
+        start = transmit_deck.window_start(window)
+        sense = "rise" if window % 2 == 0 else "fall"
+        delays[window % 4].append(extract.crossing_after(time_axis, clock, level, sense, start, 2 * UI) - start)
+    result["clock_delay"] = [float(np.median(delays[k])) for k in range(4)]
+    result["clock_level"] = level
+
+    # clock path: receiver, then line and divider when the whole path ran
+    if full_path:
+        nodes = [waves["v(ck8)"]] + [waves[f"v(xdelay.{node})"] for _, node in cells[:-1]] + [waves["v(ck8d)"]]
+        records = extract.trace_clock(time_axis, clock, level, nodes, [waves[f"v(ph{k})"] for k in range(4)], vdd,
+                                      [ports for ports, _ in cells], schedule.code_changes,
+                                      transmit_deck.START + transmit_deck.RECEIVER_SETTLE / 2)
+        receiver, line, divider, senses = extract.clock_delays(records)
+        result |= {"receiver": receiver, "line": line, "divider": divider, "senses": senses}
+    else:
+        receiver = {}
+        for sense in ("rise", "fall"):
+            found = []
+            for crossing in measure.crossings(time_axis, clock, level, sense):
+                if crossing > transmit_deck.START + transmit_deck.RECEIVER_SETTLE:
+                    found.append(extract.crossing_after(time_axis, waves["v(ck8)"], vdd / 2, sense, crossing, UI)
+                                 - crossing)
+            if not found:
+                raise CharacterisationError(f"no {sense} clock edge reached the receiver's output")
+            receiver[sense] = float(np.median(found))
+        result["receiver"] = receiver
+    return result
+
+
+# Tables
+
+def pad_tables(mode, transmit, slicers, rscale):
+    """Windowed victim and coupling tables of one mode."""
+    trace = TRACES[mode]
+    swing = transmit["high"] - transmit["low"]
+    load = slicers["load"]
+    termination = 1 / (50 * rscale) if mode == "long" else 0.0
+
+    def admittance(frequency):
+        return termination + 2j * math.pi * np.asarray(frequency)[:, None] * load * np.ones(4)
+
+    density, opening, opening_start, closing, closing_start = tables.aperture_edges(slicers[mode]["aperture_fit"])
+    edges = (("open", opening, opening_start, 1.0), ("close", closing, closing_start, -1.0))
+    # A fall's tables carry its sign and the closing edge's its own, so the model adds every value alike.
+    values = {f"{mode}_aperture_density": density}
+    for sense, sign in (("rise", 1.0), ("fall", -1.0)):
+        step = tables.settled_step(transmit["step"][sense])
+        coupled = tables.coupling_step(step, swing, trace, 50 * rscale, admittance)
+        for edge, shape, start, edge_sign in edges:
+            values[f"{mode}_victim_{sense}_{edge}"] = sign * edge_sign * tables.edge_table(
+                step * swing, swing, shape, start, density)
+            values[f"{mode}_fext_{sense}_{edge}"] = sign * edge_sign * tables.edge_table(
+                coupled, 0.0, shape, start, density)
+    return values
+
+
+def parameter_set(corner_name, transmit, slicers, thresholds, rscale):
+    values = {"ui": UI, "grid": tables.GRID, "tau_first": tables.table_taus()[0],
+              "decision_delay": slicers["decision_delay"], "slicer_load": slicers["load"],
+              "threshold": thresholds}
+    long_path = transmit["long"]
+    for sense in ("rise", "fall"):
+        codes, delays = long_path["line"][sense]
+        values[f"line_{sense}_code"] = codes
+        values[f"line_{sense}_delay"] = delays
+    values["divider"] = [long_path["divider"][k] for k in range(4)]
+    values["phase_sense"] = [1 if long_path["senses"][k] == "rise" else 0 for k in range(4)]
+    trim_mode, trim = slicers["trim"]
+    codes = sorted(trim)
+    for mode in ("long", "short"):
+        found, sent = slicers[mode], transmit[mode]
+        values[f"{mode}_vref"] = found["vref"]
+        values[f"{mode}_low"] = sent["low"]
+        values[f"{mode}_high"] = sent["high"]
+        values[f"{mode}_receiver"] = [sent["receiver"]["rise"], sent["receiver"]["fall"]]
+        values[f"{mode}_data_delay"] = [sent["data_delay"]["rise"], sent["data_delay"]["fall"]]
+        values[f"{mode}_clock_delay"] = sent["clock_delay"]
+        values[f"{mode}_transfer_input"] = found["transfer_input"]
+        values[f"{mode}_transfer_output"] = found["transfer_output"]
+        values[f"{mode}_offset"] = found["offset"]
+        values[f"{mode}_gain"] = found["gain"]
+        values[f"{mode}_common_mode"] = found["common_mode"]
+        # the trim adds a charge at one drain, so its shift at the output carries over between modes
+        scale = slicers[trim_mode]["gain"] / found["gain"]
+        values[f"{mode}_trim_code"] = codes
+        values[f"{mode}_trim_shift"] = [trim[code][0] * scale for code in codes]
+        values[f"{mode}_trim_ratio"] = [trim[code][1] for code in codes]
+        values[f"{mode}_aperture"] = found["aperture"]
+        values[f"{mode}_aperture_fit"] = found["aperture_fit"]
+        values |= pad_tables(mode, sent, slicers, rscale)
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's header, else tt)")
+    parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR, else build/runs/model/CORNER)")
+    parser.add_argument("--out", default=None, help="parameter file (default: model_params.txt in the run folder)")
+    parser.add_argument("--swing-long", type=int, default=SWING_LONG)
+    parser.add_argument("--swing-short", type=int, default=SWING_SHORT)
+    parser.add_argument("--vref-long", type=float, default=VREF["long"])
+    parser.add_argument("--vref-short", type=float, default=VREF["short"])
+    parser.add_argument("--mismatch-seed", default=None, help="named seed of trolleylink.mismatch for the slicers")
+    args = parser.parse_args(argv)
+    try:
+        path, figures = characterise(args)
+    except (CharacterisationError, sim.SimulationError, extract.ExtractionError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"note: parameters in {path}")
+    return 0
+
+
+def corner_and_folder(corner, folder):
+    signed = bool(os.environ.get("SIGNOFF_HEADER")) and corner is None
+    corner = None if signed else (corner or "tt")
+    name = os.environ.get("SIGNOFF_CORNER", "signoff") if signed else corner
+    if folder:
+        folder = Path(folder)
+    elif signed:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "runs" / "model" / corner
+    return corner, name, folder
+
+
+def characterise(args):
+    """Run every deck of one corner in series and write the parameter file; returns (path, figures)."""
+    began = time.process_time()
+    corner, name, folder = corner_and_folder(args.corner, args.folder)
+    header = sim.header_text(corner)
+    vdd = sim.header_vdd(header)
+    rscale = header_parameter(header, "rscale")
+    vrefs = {"long": args.vref_long, "short": args.vref_short}
+    swings = {"long": args.swing_long, "short": args.swing_short}
+    for mode, swing in swings.items():
+        if not 0 <= swing <= 15:
+            raise CharacterisationError(f"the {mode} swing code {swing} is not a 4-bit code")
+
+    slicers = characterise_slicers(folder / "slicers", corner, vdd, vrefs, args.mismatch_seed)
+    thresholds = characterise_strongarm(folder / "strongarm", corner, slicers["long"]["common_mode"],
+                                        args.mismatch_seed)
+    transmit = {}
+    for mode in ("long", "short"):
+        transmit[mode] = characterise_transmit(folder / f"transmit_{mode}", corner, vdd, mode, swings[mode],
+                                               vrefs[mode], slicers["load"], full_path=mode == "long")
+    values = parameter_set(name, transmit, slicers, thresholds, rscale)
+    values["swing"] = [swings["long"], swings["short"]]
+    values["vdd"] = vdd
+
+    path = Path(args.out) if args.out else folder / "model_params.txt"
+    params.write(path, values, f"# generated by benches/model/characterise.py: model parameters at corner {name}, "
+                               "from schematic runs")
+    usage = os.times()
+    figures = {
+        "long_high_mv": transmit["long"]["high"] * 1e3, "short_high_mv": transmit["short"]["high"] * 1e3,
+        "long_gain": slicers["long"]["gain"], "short_gain": slicers["short"]["gain"],
+        "line_range_ps": (values["line_rise_delay"][-1] - values["line_rise_delay"][0]) * 1e12,
+        "decision_delay_ps": slicers["decision_delay"] * 1e12,
+        "cpu_s": time.process_time() - began + usage.children_user + usage.children_system,
+    }
+    return path, figures
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+"""Model bench: characterise the corner, then the window-offset width at 1e-12 and the eye of both traces."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path[:0] = [str(ROOT), str(HERE)]
+
+from trolleylink import sim, stimulus  # noqa: E402
+import characterise  # noqa: E402
+import extract  # noqa: E402
+import params  # noqa: E402
+import sv  # noqa: E402
+import window  # noqa: E402
+
+NOISE = 1e-3             # input noise, V rms
+JITTER = 1.0             # each window edge, ps rms
+STEP = 0.5               # skew step, ps; 125 of them make a UI
+BITS = 4 * 127           # each slicer meets every PRBS7 position at each step
+MODES = {"long": 1, "short": 0}
+
+
+def sweep(executable, folder, values, mode, parameter_file):
+    """Run the window bench on one trace; returns (width in UI, eye figures)."""
+    ui = 1e12 * params.scalar(values, "ui")
+    steps = round(ui / STEP)
+    out = Path(folder).resolve() / f"windows_{mode}.txt"
+    sv.run(executable, [f"+params={parameter_file}", f"+out={out}", f"+mode={MODES[mode]}", f"+steps={steps}",
+                        f"+step={STEP}", f"+bits={BITS}"], folder, f"window_{mode}")
+    found = window.read_windows(out)
+    delay = 1e12 * float(values[f"{mode}_data_delay"].mean())
+    start = 16 * ui
+    sent = window.labels(found, stimulus.prbs7(127, 0x7F), start, ui, delay)
+    width, centre = window.window_width(found, sent, NOISE, JITTER, STEP, ui, expected=BITS - 4)
+    if centre is None:
+        centre = float(found["skew"][0])
+    eye = window.worst_slicer_eye(found, sent, centre)
+    return width, centre, eye
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's header, else tt)")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--params", default=None, help="use this parameter file instead of characterising")
+    arguments = parser.parse_args(argv)
+    began = time.process_time()
+    try:
+        corner, name, folder = characterise.corner_and_folder(arguments.corner, arguments.folder)
+        if arguments.params:
+            parameter_file = Path(arguments.params).resolve()
+        else:
+            settings = argparse.Namespace(corner=arguments.corner, folder=str(folder), out=None,
+                                          swing_long=characterise.SWING_LONG, swing_short=characterise.SWING_SHORT,
+                                          vref_long=characterise.VREF["long"], vref_short=characterise.VREF["short"],
+                                          mismatch_seed=None)
+            parameter_file, figures = characterise.characterise(settings)
+            print(f"characterise_cpu_s = {figures['cpu_s']:.0f}")
+        values = params.read(parameter_file)
+        executable = sv.build(folder / "window_bench", "window_bench", [HERE / "window_bench.sv"])
+        results = {mode: sweep(executable, folder / "window_bench", values, mode, parameter_file) for mode in MODES}
+    except (characterise.CharacterisationError, sim.SimulationError, extract.ExtractionError, sv.ModelRunError,
+            ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"note: corner {name}, model with parameters from schematic runs ({parameter_file}); "
+          f"{NOISE * 1e3:g} mV rms input noise, {JITTER:g} ps rms on each window edge, Q {window.Q_1E12} for 1e-12")
+    for mode, (width, centre, (eye, upper, lower, opening, slicer)) in results.items():
+        print(f"window_{mode}_ui = {width:.4f}")
+        print(f"eye_{mode}_mv = {eye * 1e3:.2f}")
+        print(f"eye_{mode}_upper_mv = {upper * 1e3:.2f}")
+        print(f"eye_{mode}_lower_mv = {lower * 1e3:.2f}")
+        print(f"eye_{mode}_opening_mv = {opening * 1e3:.2f}")
+        print(f"note: {mode} trace eye at skew {centre:.1f} ps, the centre of the window, slicer {slicer}")
+    print("note: training_long_cycles and training_short_cycles wait for the logic; the link top "
+          "model/trolleylink_link.sv is ready for it")
+    usage = os.times()
+    print(f"cpu_s = {time.process_time() - began + usage.children_user + usage.children_system:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,201 @@
+"""Slicer characterisation deck: rx_slicers with its bias, held and stepped pad inputs, trims."""
+
+from dataclasses import dataclass, field
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+PHASE_EDGE = 15e-12
+PHASE_START = 2.5 * UI        # ph0 source edge of the first cycle
+SLICER_SETTLE = 5.5e-9        # rx_bias settled from the supply ramp, 5.4 ns at ss
+MODE_SETTLE = 2.0e-9          # rx_bias settled again after vref moves to the next mode
+PAD_OHMS = 25                 # terminated line seen from the pad
+PAD_EDGE = 10e-12
+STEP_AMPLITUDE = 0.01         # aperture steps, inside the pair's linear range
+APERTURE_SHIFT = 4e-12        # step period is two UI plus this, so the steps walk across the windows
+APERTURE_WINDOWS = 32
+BIG_LEVELS = (-0.15, -0.1, -0.05, -0.025, 0.025, 0.05, 0.1, 0.15)
+SMALL_LEVELS = (-0.01, 0.0, 0.01)
+TRIM_CODES = (1, 8, 16, 31, 33, 40, 48, 63)   # bit 5 is the side, bits 4:0 the magnitude
+TRIM_LEVELS = (-0.01, 0.01)
+
+
+
+@dataclass
+class Segment:
+    """One held pad level (or a step) and the windows that judge it."""
+    kind: str               # transfer, aperture or trim
+    mode: str
+    begin: float            # time of the pad change that opens the segment
+    end: float
+    level: float = 0.0
+    before: float = 0.0
+    codes: tuple = (0, 0, 0, 0)
+
+
+@dataclass
+class Plan:
+    """Pad, vref and trim schedules of one run, with the segments to analyse."""
+    modes: tuple
+    vref: dict = field(default_factory=dict)
+    pad: list = field(default_factory=list)          # (time, offset from vref)
+    reference: list = field(default_factory=list)    # (time, vref)
+    trims: list = field(default_factory=list)        # (time, (code of slicer 0..3))
+    segments: list = field(default_factory=list)
+    stop: float = 0.0
+
+
+def window_start(index):
+    """Nominal start of window index (window index mod 4 belongs to slicer index mod 4)."""
+    return PHASE_START + PHASE_EDGE / 2 + index * UI
+
+
+def first_window_after(time):
+    return int((time - window_start(0)) // UI) + 1
+
+
+def plan(vrefs, trim=True):
+    """The schedule of a run that characterises each mode of {mode: vref} in turn after its bias settles.
+
+    The trim codes run in the first mode only."""
+    modes = tuple(vrefs)
+    result = Plan(modes)
+    now = SLICER_SETTLE
+    for number, mode in enumerate(modes):
+        vref = vrefs[mode]
+        result.vref[mode] = vref
+        if number:
+            result.reference.append((now, vref))
+            now += MODE_SETTLE
+        else:
+            result.reference.append((0.0, vref))
+        window = first_window_after(now)
+
+        def change(level, window, kind, hold, **extra):
+            # the pad moves in the middle of a window, so the hold-1 windows after it are clean
+            at = window_start(window) + UI / 2
+            result.pad.append((at, level))
+            result.segments.append(Segment(kind, mode, at, at + hold * UI, level=level, **extra))
+            return window + hold
+
+        for level in BIG_LEVELS:
+            window = change(level, window, "transfer", 2)
+        for level in SMALL_LEVELS:
+            window = change(level, window, "transfer", 5)
+
+        # aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT
+        at = window_start(window) + UI / 2
+        level = -STEP_AMPLITUDE
+        result.pad.append((at, level))
+        at += 2 * UI
+        for _ in range(APERTURE_WINDOWS // 2 + 1):
+            result.pad.append((at, -level))
+            result.segments.append(Segment("aperture", mode, at, at + 2 * UI + APERTURE_SHIFT, level=-level,
+                                           before=level))
+            level = -level
+            at += 2 * UI + APERTURE_SHIFT
+        window = first_window_after(at) + 1
+
+        if trim and mode == modes[0]:
+            for group in range(0, len(TRIM_CODES), 4):
+                codes = tuple(TRIM_CODES[group:group + 4])
+                result.trims.append((window_start(window) + UI / 2, codes))
+                window += 1
+                for level in TRIM_LEVELS:
+                    window = change(level, window, "trim", 5, codes=codes)
+            result.trims.append((window_start(window) + UI / 2, (0, 0, 0, 0)))
+            window += 1
+        now = window_start(window)
+    result.stop = now + UI
+    return result
+
+
+def pwl(points, edge, initial):
+    """PWL text of a staircase: each (time, value) starts a ramp of length edge."""
+    text = [f"0 {initial:.6g}"]
+    last = initial
+    for time, value in points:
+        if time <= 0:
+            last = value
+            text = [f"0 {value:.6g}"]
+            continue
+        text.append(f"{time:.6e} {last:.6g}")
+        text.append(f"{time + edge:.6e} {value:.6g}")
+        last = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+BENCH_CIRCUITS = """\
+* phase drivers sized like the phase buffer's output stage
+.subckt bench_inverter a y vdd vss
+Np y a vdd vdd pmos_lvt l=21n nfin=12 asej=10.8e-15 adej=10.8e-15 psej=390e-9 pdej=390e-9
+Nn y a vss vss nmos_lvt l=21n nfin=9 asej=8.1e-15 adej=8.1e-15 psej=309e-9 pdej=309e-9
+.ends
+* retimer sampling input on each slicer output
+.subckt bench_sample d vdd vss
+Np m vss d vdd pmos_rvt l=21n nfin=1 asej=0.9e-15 adej=0.9e-15 psej=93e-9 pdej=93e-9
+Nn m vdd d vss nmos_rvt l=21n nfin=1 asej=0.9e-15 adej=0.9e-15 psej=93e-9 pdej=93e-9
+Nip y m vdd vdd pmos_rvt l=21n nfin=2 asej=1.8e-15 adej=1.8e-15 psej=120e-9 pdej=120e-9
+Nin y m vss vss nmos_rvt l=21n nfin=1 asej=0.9e-15 adej=0.9e-15 psej=93e-9 pdej=93e-9
+Cm m vss 0.3f
+Cy y vss 0.15f
+.ends
+"""
+
+SLICERS = "xslicers"
+
+
+def probes():
+    names = ["v(pad)", "v(vref)"] + [f"v(ph{k})" for k in range(4)] + [f"v(q{k})" for k in range(4)]
+    names += [f"v({SLICERS}.outp{k})" for k in range(4)] + [f"v({SLICERS}.outm{k})" for k in range(4)]
+    return names
+
+
+def deck(schedule, vdd, time_step, mismatch=()):
+    """Deck body (no title or header) of one run of the plan; mismatch holds ngspice alter lines."""
+    lines = [".option rshunt=1e10", "* supplies ramp up from 0 V",
+             "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})", "vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})"]
+    lines.append(BENCH_CIRCUITS)
+
+    lines.append("* phases: ph_k rises at PHASE_START + k UI through the bench inverters")
+    for k in range(4):
+        delay = PHASE_START + k * UI - PHASE_EDGE / 2
+        lines.append(f"vsource{k} source{k} 0 pulse({{vdd}} 0 {delay:.6e} {PHASE_EDGE:.3e} {PHASE_EDGE:.3e} "
+                     f"{2 * UI - PHASE_EDGE:.6e} {PERIOD:.6e})")
+        lines.append(f"Xphase{k} source{k} ph{k} bench 0 bench_inverter")
+
+    lines.append("* pad: vref plus the held levels and steps, through the terminated line's impedance")
+    first = schedule.reference[0][1]
+    lines.append(f"vreference reference 0 {pwl(schedule.reference, 200e-12, first)}")
+    lines.append("vlevel level reference dc 0 ac 1 " + pwl(schedule.pad, PAD_EDGE, 0.0))
+    lines.append(f"rpad level pad {PAD_OHMS}")
+    lines.append("cpad pad 0 150f")
+    lines.append("rvref reference vref 200")
+    lines.append("cvref vref 0 1p")
+    lines.append("vcal cal 0 0")
+
+    lines.append("* trim codes as CMOS levels")
+    for k in range(4):
+        for bit in range(6):
+            points = [(time, codes[k] >> bit & 1) for time, codes in schedule.trims]
+            values = [(time, value * vdd) for time, value in points]
+            lines.append(f"vtrim{k}_{bit} trim{k}_{bit}_source 0 {pwl(values, 10e-12, 0.0)}")
+            lines.append(f"rtrim{k}_{bit} trim{k}_{bit}_source trim{k}_{bit} 1k")
+
+    trims = " ".join(f"trim{k}_{bit}" for k in range(4) for bit in range(6))
+    lines.append(f"X{SLICERS[1:]} pad vref cal ph0 ph1 ph2 ph3 {trims} q0 q1 q2 q3 vdd 0 rx_slicers")
+    lines += [f"Xload{k} q{k} bench 0 bench_sample" for k in range(4)]
+
+    lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=8"]
+    lines += list(mismatch)
+    lines += ["run", f"wrdata slicers.dat {' '.join(probes())}",
+              "* the four slicers' input load at 8 GHz, at the operating point of t=0",
+              "ac lin 1 8e9 8e9",
+              f"let admittance = (v(level) - v(pad)) / {PAD_OHMS} / v(pad) - j(2 * pi * 8e9 * 150e-15)",
+              "let load = imag(admittance) / (2 * pi * 8e9)",
+              'echo "slicer_load_f = $&load"', ".endc"]
+    return "\n".join(lines)

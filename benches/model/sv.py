@@ -1,0 +1,67 @@
+"""Builds and runs of the SystemVerilog model with Verilator, one thread."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL = ROOT / "model"
+# the package first, then the blocks from the lines up to the die
+SOURCES = ("model_parameters.sv", "model_serialiser.sv", "model_clock_receiver.sv", "model_delay_line.sv",
+           "model_channel.sv", "model_integrator.sv", "model_strongarm.sv", "model_retimer.sv", "model_rx_bit.sv",
+           "die_analog.sv")
+FAILED = re.compile(r"^%(Error|Fatal)|\$fatal|^\[\d+\] %Fatal|^FATAL|Assertion failed", re.M)
+
+
+class ModelRunError(RuntimeError):
+    pass
+
+
+def sources():
+    paths = [MODEL / name for name in SOURCES]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise ModelRunError(f"model sources missing: {', '.join(missing)}")
+    return paths
+
+
+def build(folder, top, bench_files, minutes=10):
+    """A Verilator binary of the model with the bench's files and top, built in folder/obj_dir."""
+    tool = shutil.which("verilator")
+    if tool is None:
+        raise ModelRunError("verilator is not on the PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [str(path) for path in sources()] + [str(Path(path)) for path in bench_files]
+    command = [tool, "--binary", "--timing", "-j", "1", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--top-module", top, "-o", top, "--Mdir", str(folder / "obj_dir")] + files
+    environment = dict(os.environ, MAKEFLAGS="-j1")
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60,
+                              env=environment)
+    except subprocess.TimeoutExpired:
+        raise ModelRunError(f"verilator did not finish within {minutes} minutes") from None
+    (folder / "build.log").write_text(done.stdout + done.stderr)
+    executable = folder / "obj_dir" / top
+    if done.returncode != 0 or not executable.exists():
+        errors = [line for line in (done.stdout + done.stderr).split("\n") if line.startswith("%Error")]
+        raise ModelRunError(f"verilator failed on {top}: {errors[:3] or ['exit code %d' % done.returncode]}")
+    return executable
+
+
+def run(executable, arguments, folder, name, minutes=20):
+    """Run a built bench; its output is the log, and a failed run or a fatal message raises."""
+    folder = Path(folder).resolve()
+    try:
+        done = subprocess.run([str(executable)] + list(arguments), cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise ModelRunError(f"{name} did not finish within {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or FAILED.search(text):
+        lines = [line for line in text.split("\n") if FAILED.search(line)]
+        raise ModelRunError(f"{name} failed: {lines[:3] or ['exit code %d' % done.returncode]}")
+    return text

@@ -1,0 +1,189 @@
+"""Transmit and clock-path characterisation deck: driver levels and edges, pad skew, window start against code."""
+
+from dataclasses import dataclass, field
+
+from trolleylink import stimulus
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+START = 100e-12               # first rising edge of c4_0
+CLOCK_EDGE = 10e-12
+RAMP = 50e-12
+RETIME_DELAY = 25e-12         # tx_retime clock to output after its phase, two UI before the window
+RETIME_OHMS = 500
+RETIME_EDGE = 15e-12
+CODE_OHMS = 1e3
+CODE_EDGE = 20e-12
+CODE_SETTLE = 55e-12          # a thermometer load switches within this after its code edge
+RECEIVER_SETTLE = 1.0e-9      # clock receiver's coupling near its bias before the first code
+CODE_HOLD_UI = 3.5            # a rising and a falling edge meet each code outside the cells it moves
+LAST_HOLD_UI = 12             # the last code is held until an edge has met it in every cell, at ss too
+PHASE_LOAD = 8e-15            # slicers, retimer and word divider on each phase, as in the lane
+DATA_FIRST_WINDOW = 4         # windows before it carry zeros
+SWEEP_CODES = (0, 4, 20, 36, 52, 68, 84, 100, 116, 127)   # each step moves one cell or two adjacent ones
+
+PATTERNS = {
+    # long runs give the levels and both edges, then PRBS7 checks the superposition
+    "long": [0] * 4 + [1] * 8 + [0] * 8 + stimulus.prbs7(16, 0x7F),
+    "short": [0] * 4 + [1] * 12 + [0] * 8 + stimulus.prbs7(12, 0x7F),
+}
+
+
+@dataclass
+class Plan:
+    mode: str
+    swing: int
+    vref: float
+    codes: tuple
+    bits: list
+    code_changes: list = field(default_factory=list)    # (time, code)
+    stop: float = 0.0
+    full_path: bool = True
+
+
+def window_start(index):
+    """Rising edge of c4_(index mod 4) that opens TX window index at the bench's phase source."""
+    return START + index * UI
+
+
+def plan(mode, swing, vref, codes=SWEEP_CODES, full_path=True):
+    """Bit pattern, code schedule and stop time of one mode's run.
+
+    With full_path the whole clock path runs and the codes are swept; otherwise the clock receiver
+    drives the first two cells of a delay line only, and the run ends with the pattern."""
+    bits = PATTERNS[mode]
+    result = Plan(mode, swing, vref, tuple(codes), bits, full_path=full_path)
+    data_end = window_start(DATA_FIRST_WINDOW + len(bits) + 4)
+    if full_path:
+        now = START + RECEIVER_SETTLE
+        result.code_changes.append((0.0, codes[0]))
+        for code in codes[1:]:
+            now += CODE_HOLD_UI * UI
+            result.code_changes.append((now, code))
+        result.stop = max(now + LAST_HOLD_UI * UI, data_end)
+    else:
+        result.stop = max(START + RECEIVER_SETTLE, data_end)
+    return result
+
+
+def delay_ties(code):
+    """b0, b1 binary and t1..t31 thermometer of a 7-bit delay code, by port name."""
+    if not 0 <= code <= 127:
+        raise ValueError(f"delay code {code} is outside 0..127")
+    ties = {"dl_b0": code & 1, "dl_b1": (code >> 1) & 1}
+    ties |= {f"dl_t{j}": int((code >> 2) >= j) for j in range(1, 32)}
+    return ties
+
+
+def line_cells(text):
+    """(code ports, output node) of each delay_cell of delay_line in order, checked to run from in to out."""
+    cells, node = [], "in"
+    inside = False
+    for line in text.split("\n"):
+        fields = line.split()
+        if fields[:2] == [".subckt", "delay_line"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and fields[0].upper().startswith("X") and fields[-1] == "delay_cell":
+            if len(fields) != 10 or fields[1] != node:
+                raise ValueError(f"delay_line: {line.strip()} does not follow node {node}")
+            cells.append((tuple(fields[3:7]), fields[2]))
+            node = fields[2]
+    if not cells or node != "out":
+        raise ValueError("delay_line does not run from in to out through delay cells")
+    return cells
+
+
+def code_sources(changes, vdd):
+    lines = []
+    for port in delay_ties(0):
+        levels = [(time, delay_ties(code)[port]) for time, code in changes]
+        points, last = [(0.0, levels[0][1])], levels[0][1]
+        for time, level in levels[1:]:
+            if level != last:
+                points += [(time, last), (time + CODE_EDGE, level)]
+                last = level
+        text = " ".join(f"{t:.6e} {vdd * v:.4g}" for t, v in points)
+        lines.append(f"V{port} {port}_src 0 pwl({text})")
+        lines.append(f"R{port} {port}_src {port} {CODE_OHMS:g}")
+    return lines
+
+
+def retime_sources(bits, vdd):
+    """The four tx_mux4 inputs and their complements as tx_retime drives them.
+
+    Window DATA_FIRST_WINDOW + n carries bits[n]; its input changes RETIME_DELAY after the phase two
+    UI before it."""
+    lines = []
+    for k in range(4):
+        levels = [0] + bits[k::4]
+        first = window_start(DATA_FIRST_WINDOW + k) - 2 * UI + RETIME_DELAY + RETIME_EDGE / 0.8 / 2
+        for name, high, low in ((f"bit{k}", vdd, 0.0), (f"bit{k}_b", 0.0, vdd)):
+            flip = [level if high else 1 - level for level in levels]
+            points = stimulus.pwl_points(flip, PERIOD, first - PERIOD, RETIME_EDGE, 0.0, vdd)
+            lines.append(stimulus.pwl_source(name, f"{name}_src", "0", points).rstrip())
+            lines.append(f"R{name} {name}_src {name} {RETIME_OHMS}")
+    return lines
+
+
+def probes(full_path, cells=()):
+    names = ["v(tx_pad)", "v(rx_pad)", "v(txck_pad)", "v(rxck_pad)", "v(ck8)"]
+    if full_path:
+        names += [f"v(xdelay.{node})" for _, node in cells[:-1]] + ["v(ck8d)"]
+        names += [f"v(ph{k})" for k in range(4)]
+    else:
+        names += ["v(first)"]
+    return names
+
+
+def deck(schedule, channel, vdd, time_step, slicer_load, cells=()):
+    """Deck body: TX phases, data and clock drivers, channel, pads and the receive clock path."""
+    long_mode = schedule.mode == "long"
+    lines = ["* supplies ramp up from 0 V"]
+    lines += [f"V{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("vdd_tx", "vdd_txck", "vdd_ck", "vctl")]
+
+    lines.append("* TX quarter-rate phases from the bench")
+    for k in range(4):
+        delay = START + k * UI - CLOCK_EDGE / 2
+        lines.append(f"Vc4_{k} c4_{k}_src 0 pulse(0 {{vdd}} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{2 * UI - CLOCK_EDGE:.6e} {PERIOD:.6e})")
+        lines.append(f"Rc4_{k} c4_{k}_src c4_{k} 100")
+    lines += [f"Rswing{bit} swing{bit} {'vctl' if schedule.swing >> bit & 1 else '0'} 1k" for bit in range(4)]
+    lines.append(f"Rmode mode_long {'vctl' if long_mode else '0'} 1k")
+
+    lines.append("* data: tx_mux4 and tx_driver behind the retiming flops' timing")
+    lines += retime_sources(schedule.bits, vdd)
+    lines.append("Xmux4 bit0 bit1 bit2 bit3 bit0_b bit1_b bit2_b bit3_b c4_0 c4_1 c4_2 c4_3 serial serial_b "
+                 "vdd_tx 0 tx_mux4")
+    lines.append("Xdriver serial serial_b swing0 swing1 swing2 swing3 tx_pad vdd_tx 0 tx_driver")
+    lines.append("Xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 txck_pad vdd_txck 0 tx_clock")
+
+    lines.append("* channel; the neighbours are quiet drivers at their low level")
+    lines.append(f"Xchannel tx_pad rx_pad agl_tx agl_rx agr_tx agr_rx txck_pad rxck_pad {channel}")
+    lines += ["Ragl agl_tx 0 50", "Ragr agr_tx 0 50"]
+    if long_mode:
+        lines += ["Xagl_term agl_rx mode_long 0 rx_termination", "Xagr_term agr_rx mode_long 0 rx_termination"]
+
+    lines.append("* receive pads: termination, and the four slicers' input load on the data pad")
+    lines.append("Xdata_term rx_pad mode_long 0 rx_termination")
+    lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
+    lines.append("Xclock_term rxck_pad mode_long 0 rx_termination")
+    lines.append("Xclock_rx rxck_pad ck8 vdd_ck 0 clock_receiver")
+    if schedule.full_path:
+        lines += code_sources(schedule.code_changes, vdd)
+        code = " ".join(delay_ties(0))
+        lines += [f"Xdelay ck8 ck8d {code} vdd_ck 0 delay_line",
+                  "Rrst rst 0 1k",
+                  "Xdivide ck8d rst p0 p1 p2 p3 rst_sync vdd_ck 0 divider2",
+                  "Xbuffer p0 p1 p2 p3 ph0 ph1 ph2 ph3 vdd_ck 0 phase_buffer",
+                  "* slicers, retimer and word divider as their input capacitance"]
+        lines += [f"Cphase{k} ph{k} 0 {PHASE_LOAD:.3e}" for k in range(4)] + ["Crst_sync rst_sync 0 1f"]
+    else:
+        lines.append("* the delay line's first two cells, as the receiver's load")
+        lines += ["Xfirst ck8 first 0 0 0 0 vdd_ck 0 delay_cell", "Xsecond first second 0 0 0 0 vdd_ck 0 delay_cell"]
+
+    lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=8", "run",
+              f"wrdata transmit.dat {' '.join(probes(schedule.full_path, cells))}", ".endc"]
+    return "\n".join(lines)

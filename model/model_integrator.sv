@@ -1,0 +1,40 @@
+// Integrator of one slicer: its measured large-signal transfer applied to the aperture-weighted input,
+// with the slicer's offset and the trim's shift added at the input and the trim's loss of gain. balance is
+// the input at which the slicer's decision turns over.
+`timescale 1ps / 1fs
+
+module model_integrator #(
+  parameter int SLICER = 0
+) (
+  input  real        average,
+  input  logic       ready,
+  input  logic       mode_long,
+  input  logic       cal,
+  input  logic [5:0] trim,
+  input  real        extra_offset,
+  output real        difference,
+  output real        balance,
+  output logic       done
+);
+  import model_parameters::*;
+
+  initial begin
+    difference = 0.0;
+    balance = 0.0;
+    done = 1'b0;
+  end
+
+  // with rx_cal both inputs are tied to vref, so only the offsets and the trim remain
+  always @(ready) begin
+    int mode;
+    real input_level;
+    mode = mode_long ? LONG : SHORT;
+    if ($isunknown(trim)) $error("model_integrator %0d: trim code %b is unknown", SLICER, trim);
+    input_level = (cal ? 0.0 : average) + offset[mode][SLICER] + extra_offset + trim_value(mode, trim, 0);
+    difference = trim_value(mode, trim, 1) * transfer(mode, input_level);
+    balance = input_balance(mode, threshold[SLICER] / trim_value(mode, trim, 1))
+              - offset[mode][SLICER] - extra_offset - trim_value(mode, trim, 0);
+    done = ~done;
+  end
+
+endmodule

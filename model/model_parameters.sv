@@ -1,0 +1,246 @@
+// Parameters of the slice's real-number model, read from the file that characterise.py writes at a corner.
+// Times are held in ps and voltages in V.
+`timescale 1ps / 1fs
+
+package model_parameters;
+
+  localparam int TABLE_POINTS = 4096;
+  localparam int LIST_POINTS = 32;
+  localparam int HISTORY = 24;           // transitions kept on each line
+  localparam int LATENCY_UI = 16;        // RTL frame at tx_clk2g to its first bit's TX window
+
+  localparam int LONG = 0;
+  localparam int SHORT = 1;
+  localparam int VICTIM = 0;
+  localparam int NEIGHBOUR = 1;
+  localparam int RISE = 0;
+  localparam int FALL = 1;
+  localparam int OPENING = 0;
+  localparam int CLOSING = 1;
+
+  real ui;
+  real grid;
+  real tau_first;
+  int  table_count;
+  real decision_delay;
+  real threshold [4];
+  int  swing [2];
+
+  // windowed pad tables by mode, line, sense and window boundary, one after another
+  real pad_table [16 * TABLE_POINTS];
+
+  real vref [2];
+  real low [2];
+  real high [2];
+  real receiver [2][2];
+  real clock_delay [2][4];
+  real gain [2];
+  real density [2];
+  real offset [2][4];
+  int  transfer_count [2];
+  real transfer_input [2][LIST_POINTS];
+  real transfer_output [2][LIST_POINTS];
+  int  trim_count [2];
+  int  trim_code [2][LIST_POINTS];
+  real trim_shift [2][LIST_POINTS];
+  real trim_ratio [2][LIST_POINTS];
+  int  line_count [2];
+  int  line_code [2][LIST_POINTS];
+  real line_delay [2][LIST_POINTS];
+  real divider [4];
+  int  phase_sense [4];
+
+  string loaded_path = "";
+  int    loaded = 0;
+  real   numbers [TABLE_POINTS];
+
+  localparam int NAMES = 54;            // names that the model reads; the file may hold more
+
+  // Reading: each name the model needs must be there, once
+  task automatic load(input string path);
+    int file;
+    int count;
+    int status;
+    int found;
+    string name;
+    string first;
+    real value;
+
+    if (loaded != 0) begin
+      if (path != loaded_path) $fatal(1, "model parameters: %0s read after %0s", path, loaded_path);
+      return;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model parameters: cannot open %0s", path);
+    status = $fgets(first, file);
+    if (status == 0 || first.substr(0, 0) != "#") $fatal(1, "model parameters: %0s does not begin with its comment line", path);
+    found = 0;
+    while ($fscanf(file, "%s %d", name, count) == 2) begin
+      if (count < 1 || count > TABLE_POINTS) $fatal(1, "model parameters: %0s has %0d numbers", name, count);
+      for (int i = 0; i < count; i++) begin
+        status = $fscanf(file, "%g", value);
+        if (status != 1) $fatal(1, "model parameters: %0s ends after %0d of %0d numbers", name, i, count);
+        numbers[i] = value;
+      end
+      found += store(name, count);
+    end
+    $fclose(file);
+    if (found != NAMES) $fatal(1, "model parameters: %0s holds %0d of the %0d names the model reads", path, found, NAMES);
+    loaded_path = path;
+    loaded = 1;
+  endtask
+
+  function automatic int store(input string name, input int count);
+    if (name == "ui") ui = 1e12 * numbers[0];
+    else if (name == "grid") grid = 1e12 * numbers[0];
+    else if (name == "tau_first") tau_first = 1e12 * numbers[0];
+    else if (name == "decision_delay") decision_delay = 1e12 * numbers[0];
+    else if (name == "threshold") for (int k = 0; k < 4; k++) threshold[k] = numbers[k];
+    else if (name == "swing") for (int m = 0; m < 2; m++) swing[m] = int'(numbers[m]);
+    else if (name == "divider") for (int k = 0; k < 4; k++) divider[k] = 1e12 * numbers[k];
+    else if (name == "phase_sense") for (int k = 0; k < 4; k++) phase_sense[k] = numbers[k] > 0.5 ? RISE : FALL;
+    else if (name == "line_rise_code") store_codes(RISE, count);
+    else if (name == "line_fall_code") store_codes(FALL, count);
+    else if (name == "line_rise_delay") for (int i = 0; i < count; i++) line_delay[RISE][i] = 1e12 * numbers[i];
+    else if (name == "line_fall_delay") for (int i = 0; i < count; i++) line_delay[FALL][i] = 1e12 * numbers[i];
+    else if (name.len() > 5 && name.substr(0, 4) == "long_") return store_mode(LONG, name.substr(5, name.len() - 1), count);
+    else if (name.len() > 6 && name.substr(0, 5) == "short_") return store_mode(SHORT, name.substr(6, name.len() - 1), count);
+    else return 0;
+    return 1;
+  endfunction
+
+  function automatic void store_codes(input int sense, input int count);
+    line_count[sense] = count;
+    for (int i = 0; i < count; i++) line_code[sense][i] = int'(numbers[i]);
+  endfunction
+
+  function automatic int table_start(input int mode, input int line, input int sense, input int boundary);
+    return (((mode * 2 + line) * 2 + sense) * 2 + boundary) * TABLE_POINTS;
+  endfunction
+
+  function automatic string table_name(input int line, input int sense, input int boundary);
+    string name;
+    name = line == VICTIM ? "victim_" : "fext_";
+    name = {name, sense == RISE ? "rise_" : "fall_"};
+    return {name, boundary == OPENING ? "open" : "close"};
+  endfunction
+
+  function automatic int store_mode(input int mode, input string name, input int count);
+    if (name == "vref") vref[mode] = numbers[0];
+    else if (name == "low") low[mode] = numbers[0];
+    else if (name == "high") high[mode] = numbers[0];
+    else if (name == "gain") gain[mode] = numbers[0];
+    else if (name == "aperture_density") density[mode] = 1e-12 * numbers[0];
+    else if (name == "receiver") for (int s = 0; s < 2; s++) receiver[mode][s] = 1e12 * numbers[s];
+    else if (name == "clock_delay") for (int k = 0; k < 4; k++) clock_delay[mode][k] = 1e12 * numbers[k];
+    else if (name == "offset") for (int k = 0; k < 4; k++) offset[mode][k] = numbers[k];
+    else if (name == "transfer_input") begin
+      transfer_count[mode] = count;
+      for (int i = 0; i < count; i++) transfer_input[mode][i] = numbers[i];
+    end
+    else if (name == "transfer_output") for (int i = 0; i < count; i++) transfer_output[mode][i] = numbers[i];
+    else if (name == "trim_code") begin
+      trim_count[mode] = count;
+      for (int i = 0; i < count; i++) trim_code[mode][i] = int'(numbers[i]);
+    end
+    else if (name == "trim_shift") for (int i = 0; i < count; i++) trim_shift[mode][i] = numbers[i];
+    else if (name == "trim_ratio") for (int i = 0; i < count; i++) trim_ratio[mode][i] = numbers[i];
+    else begin
+      int matched;
+      matched = -1;
+      for (int index = 0; index < 8; index++)
+        if (name == table_name(index / 4, (index / 2) % 2, index % 2)) matched = index;
+      if (matched < 0) return 0;
+      table_count = count;
+      for (int i = 0; i < count; i++)
+        pad_table[table_start(mode, matched / 4, (matched / 2) % 2, matched % 2) + i] = numbers[i];
+    end
+    return 1;
+  endfunction
+
+  // Lookups
+
+  // Windowed pad table at tau ps after a launch, linear between points and held beyond the ends.
+  function automatic real pad_value(input int mode, input int line, input int sense, input int boundary, input real tau);
+    real position;
+    int start;
+    int index;
+    start = table_start(mode, line, sense, boundary);
+    position = (tau - tau_first) / grid;
+    if (position <= 0.0) return pad_table[start];
+    index = int'($floor(position));
+    if (index >= table_count - 1) return pad_table[start + table_count - 1];
+    return pad_table[start + index] + (position - index) * (pad_table[start + index + 1] - pad_table[start + index]);
+  endfunction
+
+  // Its slope in V/ps, for the jitter of a window edge.
+  function automatic real pad_slope(input int mode, input int line, input int sense, input int boundary, input real tau);
+    return (pad_value(mode, line, sense, boundary, tau + 0.5 * grid) -
+            pad_value(mode, line, sense, boundary, tau - 0.5 * grid)) / grid;
+  endfunction
+
+  // Large-signal transfer: window-end difference against the aperture-weighted input, held at its ends.
+  function automatic real transfer(input int mode, input real x);
+    int last;
+    last = transfer_count[mode] - 1;
+    if (x <= transfer_input[mode][0]) return transfer_output[mode][0];
+    if (x >= transfer_input[mode][last]) return transfer_output[mode][last];
+    for (int i = 0; i < last; i++)
+      if (x < transfer_input[mode][i + 1])
+        return transfer_output[mode][i] + (x - transfer_input[mode][i]) *
+               (transfer_output[mode][i + 1] - transfer_output[mode][i]) /
+               (transfer_input[mode][i + 1] - transfer_input[mode][i]);
+    return transfer_output[mode][last];
+  endfunction
+
+  // The input at which the transfer gives a difference, found on the same straight pieces.
+  function automatic real input_balance(input int mode, input real difference);
+    int last;
+    last = transfer_count[mode] - 1;
+    if (difference <= transfer_output[mode][0]) return transfer_input[mode][0];
+    if (difference >= transfer_output[mode][last]) return transfer_input[mode][last];
+    for (int i = 0; i < last; i++)
+      if (difference < transfer_output[mode][i + 1])
+        return transfer_input[mode][i] + (difference - transfer_output[mode][i]) *
+               (transfer_input[mode][i + 1] - transfer_input[mode][i]) /
+               (transfer_output[mode][i + 1] - transfer_output[mode][i]);
+    return transfer_input[mode][last];
+  endfunction
+
+  // Trim: bit 5 is the side, bits 4:0 the magnitude; between the measured codes of a side the shift
+  // and the gain ratio are interpolated in magnitude, from 0 and 1 at code 0.
+  function automatic real trim_value(input int mode, input logic [5:0] code, input bit ratio);
+    real below_magnitude;
+    real below_value;
+    real magnitude;
+    real above;
+    below_magnitude = 0.0;
+    below_value = ratio ? 1.0 : 0.0;
+    if (code[4:0] == 0) return below_value;
+    magnitude = real'(code[4:0]);
+    for (int i = 0; i < trim_count[mode]; i++) begin
+      if (trim_code[mode][i] / 32 == int'(code[5])) begin
+        above = ratio ? trim_ratio[mode][i] : trim_shift[mode][i];
+        if (real'(trim_code[mode][i] % 32) >= magnitude)
+          return below_value + (magnitude - below_magnitude) * (above - below_value) /
+                 (real'(trim_code[mode][i] % 32) - below_magnitude);
+        below_magnitude = real'(trim_code[mode][i] % 32);
+        below_value = above;
+      end
+    end
+    return below_value;
+  endfunction
+
+  // Delay of the line at a code, interpolated between the measured codes of that edge.
+  function automatic real line_value(input int sense, input int code);
+    int last;
+    last = line_count[sense] - 1;
+    if (code <= line_code[sense][0]) return line_delay[sense][0];
+    for (int i = 0; i < last; i++)
+      if (code <= line_code[sense][i + 1])
+        return line_delay[sense][i] + real'(code - line_code[sense][i]) *
+               (line_delay[sense][i + 1] - line_delay[sense][i]) / real'(line_code[sense][i + 1] - line_code[sense][i]);
+    return line_delay[sense][last];
+  endfunction
+
+endpackage
