@@ -160,14 +160,15 @@ package model_parameters;
 
   // Lookups
 
-  // Windowed pad table at tau ps after a launch, linear between points and held beyond the ends.
+  // Windowed pad table at tau ps after a launch, linear between points and held after the end, where
+  // every transition has settled.
   function automatic real pad_value(input int mode, input int line, input int sense, input int boundary, input real tau);
     real position;
     int start;
     int index;
     start = table_start(mode, line, sense, boundary);
     position = (tau - tau_first) / grid;
-    if (position <= 0.0) return pad_table[start];
+    if (position < 0.0) $fatal(1, "model parameters: a window edge %0.3f ps after a launch lies before the tables", tau);
     index = int'($floor(position));
     if (index >= table_count - 1) return pad_table[start + table_count - 1];
     return pad_table[start + index] + (position - index) * (pad_table[start + index + 1] - pad_table[start + index]);

@@ -34,7 +34,7 @@ def build(folder, top, bench_files, minutes=10):
         raise ModelRunError("verilator is not on the PATH")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    files = [str(path) for path in sources()] + [str(Path(path)) for path in bench_files]
+    files = [str(path) for path in sources()] + [str(Path(path).resolve()) for path in bench_files]
     command = [tool, "--binary", "--timing", "-j", "1", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--top-module", top, "-o", top, "--Mdir", str(folder / "obj_dir")] + files
     environment = dict(os.environ, MAKEFLAGS="-j1")

@@ -80,7 +80,7 @@ def edge_table(response, settled, shape, start, density, grid=GRID, span=SPAN):
     taus = table_taus(grid, span)
     response = np.asarray(response, float)
     shape = np.asarray(shape, float)
-    times = np.arange(-2 * UI, span + 2 * UI, grid)
+    times = np.arange(-4 * UI, span + 2 * UI, grid)
     remainder = np.interp(times, np.arange(response.size) * grid, response, left=0.0, right=settled) - settled
     remainder[times >= span] = 0.0
     tail = np.cumsum(remainder[::-1])[::-1] * grid
@@ -95,5 +95,34 @@ def edge_table(response, settled, shape, start, density, grid=GRID, span=SPAN):
 
 
 def table_taus(grid=GRID, span=SPAN):
-    """The window-edge times after a launch at which every table is given."""
-    return np.arange(-1.5 * UI, span + 1.5 * UI + grid / 2, grid)
+    """The window-edge times after a launch at which every table is given.
+
+    They start three UI before the launch, so that a window can close up to two UI before a transition
+    that the bench has already launched but delays by a skew."""
+    return np.arange(-3 * UI, span + 1.5 * UI + grid / 2, grid)
+
+
+def bench_coupling(trace, amplitude, ohms, edge, far_admittance, victim_ohms, victim_admittance):
+    """Victim pad voltage after a bench source on the left neighbour steps up, from the ladder.
+
+    The source steps by amplitude behind ohms with a 10-90 % edge centred on time 0; far_admittance(f)
+    loads the neighbours' far ends, victim_ohms is the victim's driver and victim_admittance(f) its
+    receive load. Returns the response on GRID from 0 over SPAN."""
+    frequency = np.fft.rfftfreq(FFT_POINTS, FFT_STEP)
+    inside = (frequency > 0) & (frequency <= COUPLING_TOP)
+    chain = channel.with_pads(channel.ladder_chain(trace, frequency[inside]), frequency[inside])
+    victim, left = channel.line("vic"), channel.line("agl")
+    sources = np.full(4, float(ohms))
+    sources[victim] = victim_ohms
+    loads = np.asarray(far_admittance(frequency[inside]), complex) * np.ones((1, 4))
+    loads[:, victim] = victim_admittance(frequency[inside])[:, victim]
+    _, far = channel.loaded_response(chain, sources, loads)
+    ramp = edge / 0.8
+    times = np.arange(FFT_POINTS) * FFT_STEP - 2 * ramp
+    source = amplitude * np.clip((times + ramp / 2) / ramp, 0.0, 1.0)
+    slope = np.diff(source, prepend=0.0)
+    transfer = np.zeros(frequency.size, complex)
+    transfer[inside] = far[:, victim, left]
+    coupled = np.cumsum(np.fft.irfft(np.fft.rfft(slope) * transfer, FFT_POINTS))
+    count = int(round(SPAN / GRID))
+    return np.interp(np.arange(count) * GRID, times, coupled)

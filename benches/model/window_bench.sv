@@ -14,6 +14,7 @@ module window_bench;
   int    bits;
   int    code_value;
   real   step_ps;
+  real   first_ps;
   real   start_ps;
 
   logic       victim = 1'b0;
@@ -60,6 +61,7 @@ module window_bench;
     if (!$value$plusargs("steps=%d", steps)) $fatal(1, "window_bench: +steps= is missing");
     if (!$value$plusargs("step=%f", step_ps)) $fatal(1, "window_bench: +step= is missing");
     if (!$value$plusargs("bits=%d", bits)) bits = 127;
+    if (!$value$plusargs("first=%f", first_ps)) first_ps = 0.0;
     if (!$value$plusargs("code=%d", code_value)) code_value = 0;
     mode_long = mode_value != 0;
     code = code_value[6:0];
@@ -78,7 +80,7 @@ module window_bench;
     for (int n = 0; n < total; n++) begin
       if (n >= FLUSH_UI && (n - FLUSH_UI) % (bits + FLUSH_UI) == 0) begin
         segment++;
-        skew = segment * step_ps;
+        skew = first_ps + segment * step_ps;
         recording = 0;
       end
       if (n >= FLUSH_UI && (n - FLUSH_UI) % (bits + FLUSH_UI) == FLUSH_UI) recording = 1;

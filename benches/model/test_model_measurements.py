@@ -1,0 +1,323 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parents[1]), str(HERE)]
+
+import extract  # noqa: E402
+import lane_model  # noqa: E402
+import params  # noqa: E402
+import tables  # noqa: E402
+import window  # noqa: E402
+
+UI = 62.5e-12
+
+
+# Window-offset width and eye
+
+def window_rows(rows):
+    columns = np.array(rows, dtype=float)
+    return {name: columns[:, index] for index, name in enumerate(window.COLUMNS)}
+
+
+def one_window(average=0.05, crosstalk=0.01, bound=0.005, slope_open=0.0, slope_close=0.0, balance=0.0, skew=0.0,
+               slicer=0, difference=0.1):
+    return [0, skew, slicer, 0.0, 62.5, average, crosstalk, bound, slope_open, slope_close, balance, difference]
+
+
+def test_margin_over_noise_has_a_known_answer():
+    found = window_rows([one_window(), one_window(slope_open=2e-3), one_window()])
+    quality = window.margins(found, [1, 1, 0], noise=1e-3, jitter=1.0)
+    # own part 0.04 less the 0.005 bound, over 1 mV, and over sqrt(1 + 4) mV with a 2 mV/ps slope
+    assert quality[0] == pytest.approx(35.0)
+    assert quality[1] == pytest.approx(35.0 / np.sqrt(5.0))
+    # a zero sent where the victim's part is positive is a wrong decision
+    assert quality[2] == pytest.approx(-45.0)
+
+
+def test_margin_counts_both_edges_and_the_balance():
+    found = window_rows([one_window(slope_open=1e-3, slope_close=-1e-3, balance=0.02, crosstalk=0.0, bound=0.0)])
+    quality = window.margins(found, [1], noise=1e-3, jitter=2.0)
+    assert quality[0] == pytest.approx(0.03 / np.sqrt(1e-6 + 2 * 4e-6))
+    with pytest.raises(ValueError):
+        window.margins(found, [1], noise=0.0, jitter=1.0)
+
+
+def test_widest_run_goes_round_the_end():
+    assert window.widest_run([True, True, False, True, True, True, False]) == (3, 3)
+    assert window.widest_run([True, False, False, True]) == (2, 3)
+    assert window.widest_run([True, False, False, True], circular=False) == (1, 0)
+    assert window.widest_run([False, False]) == (0, 0)
+    assert window.widest_run([True, True, True]) == (3, 0)
+    with pytest.raises(ValueError):
+        window.widest_run([])
+
+
+def test_window_width_counts_the_passing_steps():
+    rows = []
+    for step in range(10):
+        good = step in (2, 3, 4, 5)
+        for slicer in range(2):
+            rows.append(one_window(skew=step * 6.25, slicer=slicer, average=0.05 if good else 0.0))
+    found = window_rows(rows)
+    width, centre = window.window_width(found, [1] * len(rows), 1e-3, 1.0, 6.25, 62.5, expected=2)
+    assert width == pytest.approx(0.4)
+    assert centre == pytest.approx(4 * 6.25)
+    with pytest.raises(ValueError):
+        window.window_width(found, [1] * len(rows), 1e-3, 1.0, 5.0, 62.5)
+    with pytest.raises(ValueError):
+        window.window_width(found, [1] * len(rows), 1e-3, 1.0, 6.25, 62.5, expected=3)
+
+
+def test_one_failing_window_fails_its_step():
+    rows = [one_window(skew=0.0), one_window(skew=0.0, slicer=1, average=0.0), one_window(skew=31.25)]
+    found = window_rows(rows)
+    _, passed = window.passing_steps(found, window.margins(found, [1, 1, 1], 1e-3, 1.0))
+    assert list(passed) == [False, True]
+
+
+def test_half_eyes_about_zero_and_the_opening():
+    assert window.half_eyes([0.1, 0.2, -0.05, -0.3], [1, 1, 0, 0]) == pytest.approx((0.1, 0.05, 0.15))
+    assert window.eye([-0.3, 0.2, -0.05, 0.1], [0, 1, 0, 1]) == pytest.approx(0.1)
+    # an eye off zero: open by 0.15, but the zeros lie above zero, so the project's eye is closed
+    assert window.half_eyes([0.3, 0.25, 0.1, 0.05], [1, 1, 0, 0]) == pytest.approx((0.25, -0.1, 0.15))
+    assert window.eye([0.3, 0.25, 0.1, 0.05], [1, 1, 0, 0]) == pytest.approx(-0.2)
+
+
+def test_half_eyes_refuse_bad_input():
+    for values, bits in (([0.1, 0.2], [1]), ([0.1, np.nan], [1, 0]), ([0.1, 0.2], [1, 2]), ([0.1, 0.2], [1, 1]),
+                         ([], [])):
+        with pytest.raises(ValueError):
+            window.half_eyes(values, bits)
+
+
+def test_worst_slicer_eye_in_both_orders():
+    rows = [one_window(slicer=0, difference=0.2), one_window(slicer=0, difference=-0.2),
+            one_window(slicer=1, difference=0.05), one_window(slicer=1, difference=-0.2)]
+    sent = [1, 0, 1, 0]
+    assert window.worst_slicer_eye(window_rows(rows), sent, 0.0)[::4] == pytest.approx((0.1, 1))
+    reordered = [rows[2], rows[3], rows[0], rows[1]]
+    assert window.worst_slicer_eye(window_rows(reordered), [1, 0, 1, 0], 0.0)[::4] == pytest.approx((0.1, 1))
+
+
+def test_labels_take_the_nearest_pad_crossing():
+    found = {"opened": np.array([10 + 2 * 62.5 + 20, 10 + 3 * 62.5 - 20]), "skew": np.array([0.0, 0.0])}
+    assert list(window.labels(found, [0, 1, 1, 0], 0.0, 62.5, 10.0)) == [1, 0]
+    found["skew"] = np.array([62.5, 62.5])
+    assert list(window.labels(found, [0, 1, 1, 0], 0.0, 62.5, 10.0)) == [1, 1]
+
+
+def test_window_file_must_be_whole(tmp_path):
+    good = tmp_path / "windows.txt"
+    good.write_text(" ".join(window.COLUMNS) + "\n" + " ".join(str(v) for v in one_window()) + "\n")
+    assert window.read_windows(good)["average"][0] == pytest.approx(0.05)
+    for name, text in (("header", "segment skew\n1 2\n"), ("short", " ".join(window.COLUMNS) + "\n1 2 3\n"),
+                       ("garbled", " ".join(window.COLUMNS) + "\n" + "x " * 12 + "\n"),
+                       ("empty", " ".join(window.COLUMNS) + "\n")):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            window.read_windows(path)
+    with pytest.raises(ValueError):
+        window.read_windows(tmp_path / "missing.txt")
+
+
+# Parameter file
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    params.write(path, {"ui": 62.5e-12, "long_offset": [1e-3, -2e-3]}, "# made by a test")
+    values = params.read(path)
+    assert params.scalar(values, "ui") == pytest.approx(62.5e-12)
+    assert list(values["long_offset"]) == pytest.approx([1e-3, -2e-3])
+    with pytest.raises(ValueError):
+        params.scalar(values, "long_offset")
+    with pytest.raises(ValueError):
+        params.scalar(values, "missing")
+
+
+@pytest.mark.parametrize("text", ["ui 1 6.25e-11\n", "# c\nui 2 6.25e-11\n", "# c\nui 1 x\n", "# c\nui 1 nan\n",
+                                  "# c\nUi 1 1\n", "# c\nui 1 1\nui 1 2\n", "# c\nui\n"])
+def test_parameters_refuse_a_garbled_file(tmp_path, text):
+    path = tmp_path / "p.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        params.read(path)
+
+
+def test_parameters_refuse_bad_values(tmp_path):
+    for values, first in (({"Ui": 1}, "# c"), ({"ui": float("inf")}, "# c"), ({"ui": []}, "# c"), ({"ui": 1}, "c")):
+        with pytest.raises(ValueError):
+            params.write(tmp_path / "p.txt", values, first)
+
+
+# Slicer extraction
+
+def square(time, rise, period, high=0.7):
+    return np.where(((time - rise) % period) < period / 2, high, 0.0)
+
+
+def test_windows_open_and_close_on_the_phases():
+    time = np.arange(0, 2e-9, 0.25e-12)
+    phases = [square(time, 100e-12 + k * UI, 4 * UI) for k in range(4)]
+    plus = [np.zeros_like(time) for _ in range(4)]
+    minus = [np.full_like(time, 0.01 * (k + 1)) for k in range(4)]
+    found = extract.windows(time, phases, plus, minus, 0.7)
+    first = [window for window in found if window[0] == 2][0]
+    assert first[1] == pytest.approx(100e-12 + 2 * UI, abs=0.3e-12)
+    assert first[2] - first[1] == pytest.approx(UI, abs=0.3e-12)
+    assert first[3] == pytest.approx(0.03)
+    with pytest.raises(extract.ExtractionError):
+        extract.windows(time, phases[:3], plus, minus, 0.7)
+
+
+def test_transfer_and_slicer_lines():
+    samples = [(k, x, 3.0 * x + 0.001 * k) for k in range(4) for x in (-0.01, 0.0, 0.01, 0.05)]
+    inputs, outputs = extract.transfer(samples, (-0.01, 0.0, 0.01, 0.05))
+    assert list(inputs) == pytest.approx([-0.01, 0.0, 0.01, 0.05])
+    assert outputs[3] == pytest.approx(0.15 + 0.0015)
+    lines = extract.slicer_lines(samples, -0.01, 0.01)
+    assert lines[2] == pytest.approx((0.002, 3.0))
+    falling = [(k, x, -x) for k in range(4) for x in (-0.01, 0.01)]
+    with pytest.raises(extract.ExtractionError):
+        extract.transfer(falling, (-0.01, 0.01))
+    with pytest.raises(extract.ExtractionError):
+        extract.transfer(samples, (0.1,))
+
+
+def aperture_fraction(times, opening=-5e-12, opening_width=4e-12, closing=58e-12, closing_width=6e-12):
+    from scipy.stats import norm
+
+    def integral(t, width):
+        z = t / width
+        return width * (z * norm.cdf(z) + norm.pdf(z))
+    return (integral(times - opening, opening_width) - integral(times - closing, closing_width)) / (closing - opening)
+
+
+def test_aperture_fit_finds_its_edges():
+    times = np.linspace(-30e-12, 90e-12, 40)
+    fit, rms = extract.aperture_fit(list(zip(times, aperture_fraction(times))))
+    assert np.array(fit) * 1e12 == pytest.approx([-5.0, 4.0, 58.0, 6.0], abs=0.05)
+    assert rms < 1e-3
+    noisy = list(zip(times, np.random.default_rng(1).uniform(0, 1, times.size)))
+    with pytest.raises(extract.ExtractionError):
+        extract.aperture_fit(noisy)
+
+
+def test_aperture_points_from_steps():
+    lines = [(0.0, 2.0)] * 4
+    # a step from -10 to +10 mV 20 ps after the window opened; the output shows a quarter of the weight before
+    found = [(0, 1e-9, 1e-9 + UI, 2.0 * (0.25 * -0.01 + 0.75 * 0.01))] * 8
+    points = extract.aperture_points(found, [(1e-9 + 20e-12, -0.01, 0.01)], lines)
+    assert points[0] == pytest.approx((20e-12, 0.25))
+
+
+def test_trim_effect_has_a_known_answer():
+    lines = [(0.004, 3.0)] * 2
+    # the code moves the zero crossing by +10 mV and the gain to 2.4
+    points = {k: [(x, 2.4 * (x + 0.004 / 3.0 + 0.01)) for x in (-0.01, 0.01)] for k in range(2)}
+    effect = extract.trim_effect({40: points}, lines)
+    assert effect[40] == pytest.approx((0.01, 0.8))
+
+
+# Transmit extraction
+
+def test_levels_and_steps_of_a_pad():
+    bits = [0] * 6 + [1] * 8 + [0] * 8 + [1, 0]
+    time = np.arange(0, 40 * UI, 0.5e-12)
+    pad = np.zeros_like(time)
+    for n, bit in enumerate(bits):
+        pad[(time >= (n + 1) * UI) & (time < (n + 2) * UI)] = 0.02 + 0.14 * bit
+
+    def start(n):
+        return n * UI
+
+    assert extract.settled_levels(time, pad, bits, start) == pytest.approx((0.02, 0.16))
+    assert extract.isolated_steps(bits, 4, 8) == [6, 14]
+    with pytest.raises(extract.ExtractionError):
+        extract.settled_levels(time, pad, [0, 1] * 12, start)
+
+
+def test_seen_code_notices_a_change_inside_a_cell():
+    cells = [(f"t{2 * i + 2}", f"t{2 * i + 2}", f"t{2 * i + 2}", f"t{2 * i + 3}") for i in range(15)]
+    cells += [("b0", "vss", "b1", "t1")]
+
+    def passing(enter):
+        return [(enter + 10e-12 * i, enter + 10e-12 * (i + 1)) for i in range(len(cells))]
+
+    # code 0 to 7 moves b0, b1 and t1, all in the last cell
+    changes = [(0.0, 0), (500e-12, 7)]
+    assert extract.seen_code(cells, passing(0.0), changes) == 0
+    assert extract.seen_code(cells, passing(600e-12), changes) == 7
+    assert extract.seen_code(cells, passing(350e-12), changes) is None
+    # the edge left the last cell before the change, so it met code 0 everywhere
+    assert extract.seen_code(cells, passing(300e-12), changes) == 0
+    with pytest.raises(extract.ExtractionError):
+        extract.seen_code(cells[:-1], passing(0.0)[:-1], changes)
+
+
+def test_clock_delays_by_sense_code_and_phase():
+    records = []
+    for code in (0, 24, 48, 72, 96, 120, 127):
+        line = 170e-12 + 1.25e-12 * code
+        for n, sense in enumerate(("rise", "fall", "rise", "fall")):
+            pad = n * UI
+            records.append((sense, pad, pad + 22e-12, pad + 22e-12 + line + (1e-12 if sense == "fall" else 0),
+                            n, pad + 22e-12 + line + 49e-12, code))
+    receiver, line, divider, senses = extract.clock_delays(records)
+    assert receiver == pytest.approx({"rise": 22e-12, "fall": 22e-12})
+    assert line["fall"][0] == [0, 24, 48, 72, 96, 120, 127]
+    assert line["fall"][1][-1] == pytest.approx(170e-12 + 1.25e-12 * 127 + 1e-12)
+    assert divider[1] == pytest.approx(48e-12) and divider[0] == pytest.approx(49e-12)
+    assert senses == {0: "rise", 1: "fall", 2: "rise", 3: "fall"}
+    assert extract.clock_delays(records[::-1])[1]["rise"][1][1] == pytest.approx(200e-12)
+    with pytest.raises(extract.ExtractionError):
+        extract.clock_delays([record for record in records if record[6] != 127])
+    with pytest.raises(extract.ExtractionError):
+        extract.clock_delays([record for record in records if record[6] not in (48, 72)])
+
+
+# Tables
+
+def test_edge_tables_integrate_a_ramp_exactly():
+    fit = (0.0, 2e-12, UI, 2e-12)
+    density, opening, opening_start, closing, closing_start = tables.aperture_edges(fit)
+    assert density == pytest.approx(1 / UI)
+    ramp = np.clip(np.arange(0, tables.SPAN, tables.GRID) / 50e-12, 0, 1) * 0.1
+    open_table = tables.edge_table(ramp, 0.1, opening, opening_start, density)
+    close_table = tables.edge_table(ramp, 0.1, closing, closing_start, density)
+    taus = tables.table_taus()
+    # a window opening 20 ps after the ramp starts: the mean of the ramp over 20..82.5 ps, less 0.1
+    at = np.argmin(np.abs(taus - 20e-12))
+    value = open_table[at] - close_table[np.argmin(np.abs(taus - 82.5e-12))]
+    t = np.linspace(20e-12, 82.5e-12, 2001)
+    expected = np.mean(np.clip(t / 50e-12, 0, 1) * 0.1) - 0.1
+    assert value == pytest.approx(expected, abs=3e-4)
+    assert open_table[-1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settled_step_ends_at_one():
+    step = tables.settled_step([0.0, 0.5, 0.9])
+    assert step[-1] == pytest.approx(1.0)
+    assert step[:3] == pytest.approx([0.0, 0.5, 0.9])
+    with pytest.raises(ValueError):
+        tables.settled_step([0.5])
+
+
+# Lane entry point
+
+def test_launches_and_eye_error():
+    assert lane_model.launches([0, 1, 1, 0], 1.0, 0.5) == [(1.5, 1), (2.5, 0)]
+    assert lane_model.eye_error_pct(0.12, 0.1) == pytest.approx(20.0)
+    assert lane_model.eye_error_pct(0.08, 0.1) == pytest.approx(-20.0)
+    with pytest.raises(ValueError):
+        lane_model.eye_error_pct(0.1, -0.01)
+
+
+def test_lane_entry_point_refuses_bad_codes(tmp_path):
+    for code, trims in ((128, [0] * 4), (10, [0] * 3), (10, [64, 0, 0, 0])):
+        with pytest.raises(ValueError):
+            lane_model.window_ends(tmp_path / "p.txt", "long", code, trims, [0, 1], [[0], [1]], 0.0, tmp_path, 1.0)
