@@ -177,3 +177,44 @@ assert ``por_n`` with an edge.
 
 **Clock time-out read 29 word clocks.** The bench counted the clock-present stage from time zero, while
 the sequencer counts from the release of power-on reset. The bench now counts from the release too.
+
+Model
+-----
+
+**Short-trace pad levels 15 mV off.** The levels were read in the UI after a run's last TX window, but
+the short trace's pad answers in under a UI, so the next bit's edge was read as well. Each level is now
+read over the UI before the run's last window opens.
+
+**Window-edge jitter read from the wrong term.** The aperture was first split at mid-window into two
+halves that each followed one edge, so moving an edge moved half the window without changing its
+length, and a settled level showed no jitter at all. The aperture is now a flat weight between two
+edges. The level of the last bit scales with the window's length, and each edge's jitter acts on the
+pad as that edge sees it.
+
+**Aperture 74.6 ps long.** The weight per ps was taken from the slope of the measured aperture points,
+which come from two interleaved step families and scatter by 30 %, so the level term read 20 % short.
+The aperture is now fitted with a normal step at each edge (opening -6.1 ps, closing 58.5 ps, widths
+5.7 and 5.3 ps at tt, long trace), which leaves 0.5 % rms of the weight.
+
+**Margins that jumped with the skew.** A window that closed more than half a UI before a transition the
+window bench had launched with a skew read its table below the table's start, where the value had been
+held. The tables now start three UI before a launch, and a lookup before the start stops the run.
+
+**Clock edges 15 ps late in the lane's entry point.** The bench drove its lines through an unpacked
+array written from an initial block, and Verilator passed those writes to the ports only at the next
+event. The bench drives four plain signals.
+
+**Launches piled up in Verilator.** Intra-assignment delays on nonblocking assignments in a loop waited
+one after the other. Each block that launches edges keeps its own queue of times.
+
+**Icarus crashed on the parameter file.** It does not take unpacked arrays as function arguments, its
+vvp stopped on a return from inside nested loops, and a case on strings printed operand errors. The
+tables are one flat array read by module code, and names are matched with if statements.
+
+**Ten CPU minutes to build the link.** Verilator gave each of the 128 window computations of the two
+dies its own copy, unrolled and inlined, 188 MB of C++. Loops stay rolled, each table lookup returns
+its slope as well, and the C++ is built at -O1: 20 MB, 85 CPU s.
+
+**Code 100 missed at ss.** The clock-path sweep keeps only edges that met one code in every cell, and
+at ss no rising edge met code 100 in 3.5 UI. Codes are now held 4 UI, and the line's delay may be
+interpolated over up to 40 codes, since it is straight to 0.3 ps between the codes met at tt.

@@ -1,7 +1,8 @@
 // Analog of one die in real numbers: sixteen TX lines and the forwarded clock, and sixteen receive bits on
 // the far die's lines. The lines lie across the slice as bits 0 to 7, the clock, bits 8 to 15, so each
-// bit's neighbours are the lines beside it there. Parameters come from PARAMS; SETTINGS, when given,
-// holds bench settings as "name index value" lines (restart, offset, skew, clock_start, clock_absent).
+// bit's neighbours are the lines beside it there. Parameters come from PARAMS, or from +model_params= when
+// the run gives it; SETTINGS, when given, holds bench settings as "name index value" lines (restart,
+// offset, skew, clock_start, clock_absent).
 `timescale 1ps / 1fs
 
 module die_analog #(
@@ -35,12 +36,15 @@ module die_analog #(
   logic clock_present = 1'b0;
 
   initial begin
+    string path;
     for (int b = 0; b < BITS; b++) begin
       restart[b] = 0;
       skew[b] = 0.0;
     end
     for (int s = 0; s < BITS * 4; s++) extra_offset[s] = 0.0;
-    load(PARAMS);
+    path = PARAMS;
+    if ($value$plusargs("model_params=%s", path)) ;
+    load(path);
     if (SETTINGS != "") read_settings(SETTINGS);
     if (clock_absent == 0) begin
       #(clock_start);
@@ -68,7 +72,7 @@ module die_analog #(
 
   // The pad tables hold the mode's register default swing only.
   always @(far_swing or tx_swing or mode_long or loaded) begin
-    if (loaded != 0 && !$isunknown({far_swing, tx_swing, mode_long})) begin
+    if (loaded != 0 && !$isunknown({far_swing, tx_swing, mode_long}) && far_swing != 4'd0 && tx_swing != 4'd0) begin
       if (int'(far_swing) != swing[mode_long ? LONG : SHORT] || int'(tx_swing) != swing[mode_long ? LONG : SHORT])
         $warning("die_analog: swing codes %0d sent and %0d received, but the %0s trace was characterised at %0d",
                  tx_swing, far_swing, mode_long ? "long" : "short", swing[mode_long ? LONG : SHORT]);

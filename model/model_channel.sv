@@ -57,8 +57,8 @@ module model_channel (
   function automatic real worst_crosstalk(input int mode);
     real grid_start;
     real slot;
-    real rise;
-    real fall;
+    real part [2];
+    real slope;
     real bound;
     if (count[0] == 0) return 0.0;
     grid_start = launch[0][(count[0] - 1) % HISTORY];
@@ -66,11 +66,15 @@ module model_channel (
     bound = 0.0;
     for (int back = 0; back < HISTORY; back++) begin
       slot = grid_start - back * ui;
-      rise = pad_value(mode, NEIGHBOUR, RISE, OPENING, opened - slot) + pad_value(mode, NEIGHBOUR, RISE, CLOSING, closed - slot);
-      fall = pad_value(mode, NEIGHBOUR, FALL, OPENING, opened - slot) + pad_value(mode, NEIGHBOUR, FALL, CLOSING, closed - slot);
-      rise = rise < 0.0 ? -rise : rise;
-      fall = fall < 0.0 ? -fall : fall;
-      bound += 2.0 * (rise > fall ? rise : fall);
+      for (int sense = 0; sense < 2; sense++) begin
+        part[sense] = 0.0;
+        for (int boundary = 0; boundary < 2; boundary++) begin
+          part[sense] += pad_value(mode, NEIGHBOUR, sense, boundary, (boundary == OPENING ? opened : closed) - slot,
+                                   slope);
+        end
+        if (part[sense] < 0.0) part[sense] = -part[sense];
+      end
+      bound += 2.0 * (part[RISE] > part[FALL] ? part[RISE] : part[FALL]);
     end
     return bound;
   endfunction
@@ -78,35 +82,31 @@ module model_channel (
   // window-end sums over every remembered transition
   always @(posedge window_close) begin
     int mode;
-    int kind;
     int index;
     real level;
-    real victim_part;
-    real neighbour_part;
+    real slope;
+    real parts [2];
     closed = $realtime;
     if (loaded != 0 && closed - opened < 2.0 * ui) begin
       mode = mode_long ? LONG : SHORT;
       level = (victim ? high[mode] : low[mode]) - vref[mode];
-      victim_part = level * (1.0 + density[mode] * (closed - opened - ui));
-      neighbour_part = 0.0;
+      parts[VICTIM] = level * (1.0 + density[mode] * (closed - opened - ui));
+      parts[NEIGHBOUR] = 0.0;
       slope_open = -density[mode] * level;
       slope_close = density[mode] * level;
       for (int line = 0; line < 3; line++) begin
-        kind = line == 0 ? VICTIM : NEIGHBOUR;
         for (int back = 1; back <= HISTORY && back <= count[line]; back++) begin
           index = (count[line] - back) % HISTORY;
-          if (line == 0)
-            victim_part += pad_value(mode, kind, sense[line][index], OPENING, opened - launch[line][index])
-                         + pad_value(mode, kind, sense[line][index], CLOSING, closed - launch[line][index]);
-          else
-            neighbour_part += pad_value(mode, kind, sense[line][index], OPENING, opened - launch[line][index])
-                            + pad_value(mode, kind, sense[line][index], CLOSING, closed - launch[line][index]);
-          slope_open += pad_slope(mode, kind, sense[line][index], OPENING, opened - launch[line][index]);
-          slope_close += pad_slope(mode, kind, sense[line][index], CLOSING, closed - launch[line][index]);
+          for (int boundary = 0; boundary < 2; boundary++) begin
+            parts[line == 0 ? VICTIM : NEIGHBOUR] += pad_value(mode, line == 0 ? VICTIM : NEIGHBOUR, sense[line][index],
+                boundary, (boundary == OPENING ? opened : closed) - launch[line][index], slope);
+            if (boundary == OPENING) slope_open += slope;
+            else slope_close += slope;
+          end
         end
       end
-      average = victim_part + neighbour_part;
-      crosstalk = neighbour_part;
+      average = parts[VICTIM] + parts[NEIGHBOUR];
+      crosstalk = parts[NEIGHBOUR];
       crosstalk_bound = worst_crosstalk(mode);
       ready = ~ready;
     end

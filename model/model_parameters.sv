@@ -161,8 +161,9 @@ package model_parameters;
   // Lookups
 
   // Windowed pad table at tau ps after a launch, linear between points and held after the end, where
-  // every transition has settled.
-  function automatic real pad_value(input int mode, input int line, input int sense, input int boundary, input real tau);
+  // every transition has settled; slope is its change per ps there.
+  function automatic real pad_value(input int mode, input int line, input int sense, input int boundary,
+                                    input real tau, output real slope);
     real position;
     int start;
     int index;
@@ -170,14 +171,12 @@ package model_parameters;
     position = (tau - tau_first) / grid;
     if (position < 0.0) $fatal(1, "model parameters: a window edge %0.3f ps after a launch lies before the tables", tau);
     index = int'($floor(position));
-    if (index >= table_count - 1) return pad_table[start + table_count - 1];
-    return pad_table[start + index] + (position - index) * (pad_table[start + index + 1] - pad_table[start + index]);
-  endfunction
-
-  // Its slope in V/ps, for the jitter of a window edge.
-  function automatic real pad_slope(input int mode, input int line, input int sense, input int boundary, input real tau);
-    return (pad_value(mode, line, sense, boundary, tau + 0.5 * grid) -
-            pad_value(mode, line, sense, boundary, tau - 0.5 * grid)) / grid;
+    if (index >= table_count - 1) begin
+      slope = 0.0;
+      return pad_table[start + table_count - 1];
+    end
+    slope = (pad_table[start + index + 1] - pad_table[start + index]) / grid;
+    return pad_table[start + index] + (position - index) * grid * slope;
   endfunction
 
   // Large-signal transfer: window-end difference against the aperture-weighted input, held at its ends.

@@ -52,11 +52,4 @@ module trolleylink_link #(
     );
   end
 
-  // both dies sit on one placement, so their modes must agree once they leave reset
-  always @(mode_long) begin
-    if (!$isunknown(mode_long) && mode_long[0] != mode_long[1])
-      $error("trolleylink_link: die A is in %0s mode and die B in %0s", mode_long[0] ? "long" : "short",
-             mode_long[1] ? "long" : "short");
-  end
-
 endmodule

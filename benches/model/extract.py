@@ -340,7 +340,7 @@ def trace_clock(time, pad, level, nodes, phases, vdd, cells, changes, begin):
     return records
 
 
-def clock_delays(records, largest_gap=24, most=16):
+def clock_delays(records, largest_gap=40, most=16):
     """Receiver delay by pad sense, line delay against code by sense, divider and buffer delay by phase.
 
     Every code that an edge met whole counts, including those between the scheduled codes. Returns

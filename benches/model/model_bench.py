@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -22,6 +23,23 @@ JITTER = 1.0             # each window edge, ps rms
 STEP = 0.5               # skew step, ps; 125 of them make a UI
 BITS = 4 * 127           # each slicer meets every PRBS7 position at each step
 MODES = {"long": 1, "short": 0}
+TRAINING_LIMIT = 8000    # control clocks the training bench waits for both sequences to end
+TRAINING_LINE = re.compile(r"^die (\d) ended (\d) clean (\d) status ([0-9a-f]{3}) stage (\d+) done_clocks (\d+) "
+                           r"lock_clocks (\d+) mode_long (\d)$", re.M)
+
+
+def training(executable, folder, parameter_file, mode):
+    """Word clocks from the start of training to clean status on both dies, or None with the statuses."""
+    text = sv.run(executable, [f"+model_params={parameter_file}", f"+mode={MODES[mode]}", f"+limit={TRAINING_LIMIT}"],
+                  folder, f"training_{mode}", minutes=30)
+    dies = TRAINING_LINE.findall(text)
+    if len(dies) != 2:
+        raise sv.ModelRunError(f"the training bench reported {len(dies)} dies, not 2")
+    statuses = [f"die {die}: ended {ended}, clean {clean}, status 0x{status}, stage {stage}"
+                for die, ended, clean, status, stage, *_ in dies]
+    if any(ended != "1" or clean != "1" or status != "000" for _, ended, clean, status, *_ in dies):
+        return None, statuses
+    return max(int(done) for *_, done, _, _ in dies), statuses
 
 
 def sweep(executable, folder, values, mode, parameter_file):
@@ -63,6 +81,8 @@ def main(argv=None):
         values = params.read(parameter_file)
         executable = sv.build(folder / "window_bench", "window_bench", [HERE / "window_bench.sv"])
         results = {mode: sweep(executable, folder / "window_bench", values, mode, parameter_file) for mode in MODES}
+        trainer = sv.build(folder / "training_bench", "training_bench", [HERE / "training_bench.sv"], logic=True)
+        trained = {mode: training(trainer, folder / "training_bench", parameter_file, mode) for mode in MODES}
     except (characterise.CharacterisationError, sim.SimulationError, extract.ExtractionError, sv.ModelRunError,
             ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -77,10 +97,19 @@ def main(argv=None):
         print(f"eye_{mode}_lower_mv = {lower * 1e3:.2f}")
         print(f"eye_{mode}_opening_mv = {opening * 1e3:.2f}")
         print(f"note: {mode} trace eye at skew {centre:.1f} ps, the centre of the window, slicer {slicer}")
-    print("note: training_long_cycles and training_short_cycles wait for the logic; the link top "
-          "model/trolleylink_link.sv is ready for it")
+    failed = []
+    for mode, (cycles, statuses) in trained.items():
+        if cycles is None:
+            failed.append(mode)
+            print(f"note: {mode} trace training did not end clean: " + "; ".join(statuses))
+        else:
+            print(f"training_{mode}_cycles = {cycles}")
     usage = os.times()
     print(f"cpu_s = {time.process_time() - began + usage.children_user + usage.children_system:.0f}")
+    if failed:
+        print(f"model: training on the {' and '.join(failed)} trace set a status bit, so no training time is given",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -17,6 +17,9 @@ BIG_LEVELS = (-0.15, -0.1, -0.05, -0.025, 0.025, 0.05, 0.1, 0.15)
 SMALL_LEVELS = (-0.01, 0.0, 0.01)
 TRIM_CODES = (1, 8, 16, 31, 33, 40, 48, 63)   # bit 5 is the side, bits 4:0 the magnitude
 TRIM_LEVELS = (-0.01, 0.01)
+# Pad and trim changes keep clear of the phase sources' breakpoints: where two fell within a rounding
+# error of each other, ngspice stopped with 'timestep too small' at ff.
+NUDGE = 0.37e-12
 
 
 
@@ -72,7 +75,7 @@ def plan(vrefs, trim=True):
 
         def change(level, window, kind, hold, **extra):
             # the pad moves in the middle of a window, so the hold-1 windows after it are clean
-            at = window_start(window) + UI / 2
+            at = window_start(window) + UI / 2 + NUDGE
             result.pad.append((at, level))
             result.segments.append(Segment(kind, mode, at, at + hold * UI, level=level, **extra))
             return window + hold
@@ -83,7 +86,7 @@ def plan(vrefs, trim=True):
             window = change(level, window, "transfer", 5)
 
         # aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT
-        at = window_start(window) + UI / 2
+        at = window_start(window) + UI / 2 + NUDGE
         level = -STEP_AMPLITUDE
         result.pad.append((at, level))
         at += 2 * UI
@@ -98,11 +101,11 @@ def plan(vrefs, trim=True):
         if trim and mode == modes[0]:
             for group in range(0, len(TRIM_CODES), 4):
                 codes = tuple(TRIM_CODES[group:group + 4])
-                result.trims.append((window_start(window) + UI / 2, codes))
+                result.trims.append((window_start(window) + UI / 2 + NUDGE, codes))
                 window += 1
                 for level in TRIM_LEVELS:
                     window = change(level, window, "trim", 5, codes=codes)
-            result.trims.append((window_start(window) + UI / 2, (0, 0, 0, 0)))
+            result.trims.append((window_start(window) + UI / 2 + NUDGE, (0, 0, 0, 0)))
             window += 1
         now = window_start(window)
     result.stop = now + UI

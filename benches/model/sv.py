@@ -27,15 +27,31 @@ def sources():
     return paths
 
 
-def build(folder, top, bench_files, minutes=10):
-    """A Verilator binary of the model with the bench's files and top, built in folder/obj_dir."""
+def logic_sources():
+    rtl = ROOT / "rtl"
+    package = rtl / "trolleylink_pkg.sv"
+    if not package.exists():
+        raise ModelRunError(f"{package} is missing, so the link cannot be built")
+    return [str(package)] + sorted(str(path) for path in rtl.glob("*.sv") if path != package)
+
+
+def build(folder, top, bench_files, minutes=10, logic=False):
+    """A Verilator binary of the model with the bench's files and top, built in folder/obj_dir.
+
+    With logic, the slice logic of rtl/ (its package first) and the link top come in as well."""
     tool = shutil.which("verilator")
     if tool is None:
         raise ModelRunError("verilator is not on the PATH")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    files = [str(path) for path in sources()] + [str(Path(path).resolve()) for path in bench_files]
-    command = [tool, "--binary", "--timing", "-j", "1", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    files = [str(path) for path in sources()]
+    if logic:
+        files = logic_sources() + files + [str(MODEL / "trolleylink_link.sv")]
+    files += [str(Path(path).resolve()) for path in bench_files]
+    # Loops stay rolled and the C++ is compiled at -O1: every one of the 128 windows of a die gets its own
+    # copy of the window code, and unrolled, optimised copies took ten CPU minutes to compile.
+    command = [tool, "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "1", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
                "--top-module", top, "-o", top, "--Mdir", str(folder / "obj_dir")] + files
     environment = dict(os.environ, MAKEFLAGS="-j1")
     try:

@@ -277,7 +277,7 @@ def test_clock_delays_by_sense_code_and_phase():
     with pytest.raises(extract.ExtractionError):
         extract.clock_delays([record for record in records if record[6] != 127])
     with pytest.raises(extract.ExtractionError):
-        extract.clock_delays([record for record in records if record[6] not in (48, 72)])
+        extract.clock_delays([record for record in records if record[6] not in (24, 48)])
 
 
 # Tables
@@ -321,3 +321,29 @@ def test_lane_entry_point_refuses_bad_codes(tmp_path):
     for code, trims in ((128, [0] * 4), (10, [0] * 3), (10, [64, 0, 0, 0])):
         with pytest.raises(ValueError):
             lane_model.window_ends(tmp_path / "p.txt", "long", code, trims, [0, 1], [[0], [1]], 0.0, tmp_path, 1.0)
+
+
+def test_trace_clock_follows_each_edge_to_its_phase():
+    time = np.arange(0, 1.2e-9, 0.25e-12)
+    vdd = 0.7
+
+    def delayed(delay, period=2 * UI, start=50e-12, high=vdd):
+        return high * (np.tanh(np.sin(2 * np.pi * (time - start - delay) / period) * 20) + 1) / 2
+
+    cells = [(f"t{2 * i + 2}", f"t{2 * i + 2}", f"t{2 * i + 2}", f"t{2 * i + 3}") for i in range(15)]
+    cells += [("b0", "vss", "b1", "t1")]
+    pad = delayed(0.0, high=0.2)
+    nodes = [delayed(20e-12 + 10e-12 * n) for n in range(len(cells) + 1)]
+    out = 20e-12 + 10e-12 * len(cells)
+    # ph0 and ph2 rise 40 ps after alternate rising outputs, ph1 and ph3 after the falling ones
+    phases = [delayed(out + 40e-12 + k * UI, period=4 * UI) for k in range(4)]
+    records = extract.trace_clock(time, pad, 0.1, nodes, phases, vdd, cells, [(0.0, 0)], 0.3e-9)
+    assert len(records) >= 8
+    for sense, pad_time, entered, left, phase, phase_time, code in records:
+        assert entered - pad_time == pytest.approx(20e-12, abs=0.5e-12)
+        assert left - entered == pytest.approx(160e-12, abs=0.5e-12)
+        assert phase_time - left == pytest.approx(40e-12, abs=0.5e-12)
+        assert (phase % 2 == 0) == (sense == "rise")
+        assert code == 0
+    with pytest.raises(extract.ExtractionError):
+        extract.trace_clock(time, pad, 0.1, nodes[:-1], phases, vdd, cells, [(0.0, 0)], 0.3e-9)
