@@ -59,3 +59,12 @@ logic:
 logic-synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/yosys.log -p "read_slang rtl/trolleylink_pkg.sv $(filter-out rtl/trolleylink_pkg.sv,$(wildcard rtl/*.sv)); synth -top trolleylink_logic; stat"
+
+# the model bench at one corner, then its budget and the bathtubs of both traces
+.PHONY: model bathtub
+model: all
+	$(PYTHON) benches/model/model_bench.py --corner $(CORNER)
+
+bathtub: all
+	$(PYTHON) benches/model/model_bench.py --corner tt --skip-training
+	$(PYTHON) model/budget.py build/runs/model/tt/model_params.txt --windows long=build/runs/model/tt/window_bench/windows_long.txt short=build/runs/model/tt/window_bench/windows_short.txt --plot doc/figures/bathtub_tt.png --title "window bathtubs at tt: model (schematic parameters, make bathtub) and budget"

@@ -31,6 +31,7 @@ TRACES = {"long": channel.LONG, "short": channel.SHORT}
 # 0.002 of the aperture at 4 ps, while the delay line's edges moved by up to 8 ps at 4 ps and under
 # 2 ps at 2 ps, as in the lane.
 SLICER_STEP = 4e-12
+SLICER_RETRY_STEP = 3e-12     # at ff the 4 ps run stopped at 10.29 ns with 'timestep too small'; 3 ps passed
 TRANSMIT_STEP = 2e-12
 STEP_BEFORE = 4               # settled bits before a step that the model takes from the pad
 STEP_AFTER = 8
@@ -64,9 +65,15 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
     schedule = slicer_deck.plan(vrefs)
     paths = [f"{slicer_deck.SLICERS}.xintegrator{k}" for k in range(4)]
     paths += [f"{slicer_deck.SLICERS}.xstrongarm{k}" for k in range(4)]
-    body = f".include {ROOT / 'spice' / 'rx_slicers.sp'}\n"
-    body += slicer_deck.deck(schedule, vdd, SLICER_STEP, mismatch_lines(seed, paths))
-    log = sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20)
+    lines = mismatch_lines(seed, paths)
+    try:
+        log = run_slicers(schedule, vdd, SLICER_STEP, lines, corner, folder)
+    except sim.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"note: the slicer run stopped at a {SLICER_STEP * 1e12:g} ps step ({error}); "
+              f"running it again at {SLICER_RETRY_STEP * 1e12:g} ps")
+        log = run_slicers(schedule, vdd, SLICER_RETRY_STEP, lines, corner, folder)
     waves = measure.read_wrdata(folder / "slicers.dat", slicer_deck.probes())
     time_axis = waves["time"]
     plus = [waves[f"v({slicer_deck.SLICERS}.outp{k})"] for k in range(4)]
@@ -114,6 +121,11 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
 
     result["decision_delay"] = decision_delay(waves, found, vdd)
     return result
+
+
+def run_slicers(schedule, vdd, step, lines, corner, folder):
+    body = f".include {ROOT / 'spice' / 'rx_slicers.sp'}\n" + slicer_deck.deck(schedule, vdd, step, lines)
+    return sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20)
 
 
 def decision_delay(waves, found, vdd):
@@ -217,7 +229,7 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
         for sense in ("rise", "fall"):
             found = []
             for crossing in measure.crossings(time_axis, clock, level, sense):
-                if crossing > transmit_deck.START + transmit_deck.RECEIVER_SETTLE:
+                if transmit_deck.START + transmit_deck.RECEIVER_SETTLE < crossing < time_axis[-1] - 2 * UI:
                     found.append(extract.crossing_after(time_axis, waves["v(ck8)"], vdd / 2, sense, crossing, UI)
                                  - crossing)
             if not found:

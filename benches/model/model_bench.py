@@ -23,7 +23,7 @@ JITTER = 1.0             # each window edge, ps rms
 STEP = 0.5               # skew step, ps; 125 of them make a UI
 BITS = 4 * 127           # each slicer meets every PRBS7 position at each step
 MODES = {"long": 1, "short": 0}
-TRAINING_LIMIT = 8000    # control clocks the training bench waits for both sequences to end
+TRAINING_LIMIT = 2500    # word clocks the training bench waits for both sequences to end: the row allows 2000
 TRAINING_LINE = re.compile(r"^die (\d) ended (\d) clean (\d) status ([0-9a-f]{3}) stage (\d+) done_clocks (\d+) "
                            r"lock_clocks (\d+) mode_long (\d)$", re.M)
 
@@ -65,6 +65,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's header, else tt)")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--params", default=None, help="use this parameter file instead of characterising")
+    parser.add_argument("--skip-training", action="store_true", help="leave out the link's training (no training figures)")
     arguments = parser.parse_args(argv)
     began = time.process_time()
     try:
@@ -81,8 +82,10 @@ def main(argv=None):
         values = params.read(parameter_file)
         executable = sv.build(folder / "window_bench", "window_bench", [HERE / "window_bench.sv"])
         results = {mode: sweep(executable, folder / "window_bench", values, mode, parameter_file) for mode in MODES}
-        trainer = sv.build(folder / "training_bench", "training_bench", [HERE / "training_bench.sv"], logic=True)
-        trained = {mode: training(trainer, folder / "training_bench", parameter_file, mode) for mode in MODES}
+        trained = {}
+        if not arguments.skip_training:
+            trainer = sv.build(folder / "training_bench", "training_bench", [HERE / "training_bench.sv"], logic=True)
+            trained = {mode: training(trainer, folder / "training_bench", parameter_file, mode) for mode in MODES}
     except (characterise.CharacterisationError, sim.SimulationError, extract.ExtractionError, sv.ModelRunError,
             ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -98,6 +101,8 @@ def main(argv=None):
         print(f"eye_{mode}_opening_mv = {opening * 1e3:.2f}")
         print(f"note: {mode} trace eye at skew {centre:.1f} ps, the centre of the window, slicer {slicer}")
     failed = []
+    if arguments.skip_training:
+        print("note: training left out at the command line")
     for mode, (cycles, statuses) in trained.items():
         if cycles is None:
             failed.append(mode)

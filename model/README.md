@@ -1,0 +1,109 @@
+# Real-number model of the slice
+
+The model stands in for the analog of one die: sixteen TX lines and the forwarded clock, and sixteen
+receive bits on the far die's lines. It works symbol by symbol. A line carries a logic level that
+changes as each TX window opens, and the receiver turns those launch times into the pad voltage that
+each integrator window sees, through tables measured in transistors at the corner being run. The
+logic (`rtl/`) runs on it unchanged, two dies to a link in `trolleylink_link.sv`.
+
+## Equations
+
+The pad of a line is the level of the last bit launched plus, for every transition of the last 16 UI,
+the part of its pad step that has not settled yet. The neighbours add their far-end coupling in the
+same way. An integrator window opens as its phase rises at t_o and closes as the next phase rises at
+t_c, and its input is
+
+    a = (V_last - vref) * (1 + d * (t_c - t_o - UI)) + sum over transitions j of [O(t_o - t_j) + C(t_c - t_j)]
+
+where d is the aperture's weight per ps between its two edges, and O and C are the unsettled step
+integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
+The integrator's window-end difference is
+
+    y_k = r(trim) * F(a + o_k + s(trim))
+
+with F the measured large-signal transfer of the mode, o_k the slicer's offset from the mean transfer,
+and s and r the trim's input shift and gain ratio. With `rx_cal` asserted a is zero. The StrongARM
+decides y_k above its threshold and shows it after the measured decision time. Window k opens at
+
+    t_o = t_pad + receiver(mode, sense) + line(sense, code) + divider(k)
+
+after the forwarded clock's pad crossing of the sense that raises phase k. The retimer takes the
+decisions rank by rank as the transistors do, so d0 of a word is the window that opened 12 UI before
+the ph0 edge that launches the word.
+
+| Module | File | Models |
+|---|---|---|
+| `model_parameters` | `model_parameters.sv` | the parameter file and its lookups (package) |
+| `model_serialiser` | `model_serialiser.sv` | RTL frame to the line, bit j in TX window 16 + j after the 2 GHz edge |
+| `model_clock_receiver` | `model_clock_receiver.sv` | forwarded clock to the receiver's output |
+| `model_delay_line` | `model_delay_line.sv` | delay line, divider2 and phase buffer, reset and restart |
+| `model_channel` | `model_channel.sv` | pad of one line and its neighbours, integrated over a window |
+| `model_integrator` | `model_integrator.sv` | large-signal transfer, offset and trim |
+| `model_strongarm` | `model_strongarm.sv` | decision against the threshold |
+| `model_retimer` | `model_retimer.sv` | the four ranks, the 2 GHz clock and the word clock |
+| `model_rx_bit` | `model_rx_bit.sv` | one receive bit |
+| `die_analog` | `die_analog.sv` | one die, ports as the logic expects |
+| `trolleylink_link` | `trolleylink_link.sv` | two dies with their logic |
+
+## Parameters
+
+`benches/model/characterise.py` writes the parameter file into the run folder at the corner being
+run. Its first line says what made it; each further line is a name, a count and the numbers, in SI
+units. The model reads the names below and ignores the others (the aperture table and its fit, the
+common mode, the data crossing delays, the slicers' load, the supply).
+
+| Names | Measured in | Meaning |
+|---|---|---|
+| `ui`, `grid`, `tau_first`, `swing` | | UI, table step and start, swing codes of the long and short mode |
+| `MODE_low`, `MODE_high`, `MODE_vref` | transmit deck | settled pad levels at the register default swing, and vref |
+| `MODE_victim_SENSE_EDGE` | transmit deck | a line's own step, integrated against the opening or closing edge |
+| `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
+| `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
+| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | window-end difference against a held input, -150 to +150 mV |
+| `MODE_offset`, `MODE_gain` | slicer deck | each slicer's offset from the mean transfer, small-signal gain |
+| `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | trim's input shift and gain ratio at the measured codes |
+| `threshold`, `decision_delay` | StrongARM deck, slicer deck | each StrongARM's threshold in the difference, output delay |
+| `MODE_receiver`, `MODE_clock_delay` | transmit deck | pad to receiver output, TX window to clock pad crossing |
+| `line_SENSE_code`, `line_SENSE_delay`, `divider`, `phase_sense` | transmit deck, long mode | the clock path |
+
+## Characterisation
+
+Each corner runs four decks in series, in one ngspice at a time:
+
+| Deck | Circuit | Measures |
+|---|---|---|
+| slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, trim, input load, in both modes after one settle each |
+| StrongARM | four `rx_strongarm` on held capacitors | each threshold, by bisection |
+| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder, terminations, clock receiver, delay line, divider2 and phase buffer | levels, steps, pad skew, the clock path at ten codes |
+| transmit, short | the same on the short ladder, the receiver loaded by the delay line's first two cells | levels, steps, pad skew, the receiver |
+
+The slicers run at a 4 ps largest step, which moved their figures by under 0.1 mV against a 1 ps run,
+and again at 3 ps where 4 ps stops with 'timestep too small' (ff). The transmit decks run at 2 ps, as the
+lane does. `SLICER_SETTLE` (5.5 ns) is the bias's start-up time.
+
+## Benches
+
+`benches/model/model_bench.py` is the model bench: it characterises the corner, sweeps the data
+against one bit's windows in 0.5 ps steps over a UI with each slicer meeting every PRBS7 position,
+and trains the link on both traces. The method of the window width is in `benches/model/window.py`.
+`benches/model/lane_model.py` gives the lane its entry point,
+`window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
+one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
+difference, slicer, bit and offset from the bit's pad crossing. `model/budget.py PARAMS` prints the
+link budget of both traces beside the model's figures and draws the bathtubs.
+
+`die_analog` takes bench settings from `SETTINGS`, lines of name, index and value: `restart` (a bit's
+8 GHz cycles before its divider restarts), `offset` (V added at slicer 4b + k's input), `skew` (s added
+to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
+
+## Limits of the model
+
+- The short trace's driver pulls up through source followers, slowly and not linearly. The model adds
+  the measured rising and falling steps, which reads a PRBS7 pad within 20 mV rms (48 mV at worst) of
+  the transistors at tt; on the long trace the error is 0.4 mV rms.
+- Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
+  Bits 0 and 15 have one neighbour.
+- The pad tables hold the mode's register default swing; another swing code gives a warning.
+- The trim is measured at codes 1, 8, 16 and 31 of each side and interpolated between them.
+- The clock path loads each phase with 8 fF, as the lane's sweep does, and the receiver with one
+  delay line; the slice's spine is not in yet.
