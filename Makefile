@@ -67,4 +67,4 @@ model: all
 
 bathtub: all
 	$(PYTHON) benches/model/model_bench.py --corner tt --skip-training
-	$(PYTHON) model/budget.py build/runs/model/tt/model_params.txt --windows long=build/runs/model/tt/window_bench/windows_long.txt short=build/runs/model/tt/window_bench/windows_short.txt --plot doc/figures/bathtub_tt.png --title "window bathtubs at tt: model (schematic parameters, make bathtub) and budget"
+	$(PYTHON) model/budget.py build/runs/model/tt/model_params.txt --windows long=build/runs/model/tt/window_bench/windows_long.txt short=build/runs/model/tt/window_bench/windows_short.txt --plot doc/figures/bathtub_tt.png --title "Bathtubs at tt: model on parameters from schematic runs (make bathtub), and budget"

@@ -124,7 +124,8 @@ def model_bathtub(path, values, mode):
 
 
 def error_rate(quality):
-    return 0.5 * np.array([math.erfc(q / math.sqrt(2)) if q > 0 else 0.5 for q in np.atleast_1d(quality)])
+    """Error rate of a Gaussian margin Q sigmas from the threshold, a half for a margin of zero or less."""
+    return np.array([0.5 * math.erfc(q / math.sqrt(2)) if q > 0 else 0.5 for q in np.atleast_1d(quality)])
 
 
 def plot(path, curves, title):

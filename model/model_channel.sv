@@ -54,36 +54,36 @@ module model_channel (
 
   // Worst crosstalk that both neighbours could add to this window: on each UI of the victim's launch
   // grid, the larger of a rise and a fall. It lets rises follow rises, so it bounds from above.
-  function automatic real worst_crosstalk(input int mode);
+  task automatic worst_crosstalk(input int mode, output real bound);
     real grid_start;
     real slot;
     real part [2];
+    real value;
     real slope;
-    real bound;
-    if (count[0] == 0) return 0.0;
+    bound = 0.0;
+    if (count[0] == 0) return;
     grid_start = launch[0][(count[0] - 1) % HISTORY];
     while (grid_start < closed) grid_start += ui;
-    bound = 0.0;
     for (int back = 0; back < HISTORY; back++) begin
       slot = grid_start - back * ui;
       for (int sense = 0; sense < 2; sense++) begin
         part[sense] = 0.0;
         for (int boundary = 0; boundary < 2; boundary++) begin
-          part[sense] += pad_value(mode, NEIGHBOUR, sense, boundary, (boundary == OPENING ? opened : closed) - slot,
-                                   slope);
+          pad_value(mode, NEIGHBOUR, sense, boundary, (boundary == OPENING ? opened : closed) - slot, value, slope);
+          part[sense] += value;
         end
         if (part[sense] < 0.0) part[sense] = -part[sense];
       end
       bound += 2.0 * (part[RISE] > part[FALL] ? part[RISE] : part[FALL]);
     end
-    return bound;
-  endfunction
+  endtask
 
   // window-end sums over every remembered transition
   always @(posedge window_close) begin
     int mode;
     int index;
     real level;
+    real value;
     real slope;
     real parts [2];
     closed = $realtime;
@@ -98,8 +98,9 @@ module model_channel (
         for (int back = 1; back <= HISTORY && back <= count[line]; back++) begin
           index = (count[line] - back) % HISTORY;
           for (int boundary = 0; boundary < 2; boundary++) begin
-            parts[line == 0 ? VICTIM : NEIGHBOUR] += pad_value(mode, line == 0 ? VICTIM : NEIGHBOUR, sense[line][index],
-                boundary, (boundary == OPENING ? opened : closed) - launch[line][index], slope);
+            pad_value(mode, line == 0 ? VICTIM : NEIGHBOUR, sense[line][index], boundary,
+                      (boundary == OPENING ? opened : closed) - launch[line][index], value, slope);
+            parts[line == 0 ? VICTIM : NEIGHBOUR] += value;
             if (boundary == OPENING) slope_open += slope;
             else slope_close += slope;
           end
@@ -107,7 +108,7 @@ module model_channel (
       end
       average = parts[VICTIM] + parts[NEIGHBOUR];
       crosstalk = parts[NEIGHBOUR];
-      crosstalk_bound = worst_crosstalk(mode);
+      worst_crosstalk(mode, crosstalk_bound);
       ready = ~ready;
     end
   end

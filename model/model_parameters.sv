@@ -162,8 +162,8 @@ package model_parameters;
 
   // Windowed pad table at tau ps after a launch, linear between points and held after the end, where
   // every transition has settled; slope is its change per ps there.
-  function automatic real pad_value(input int mode, input int line, input int sense, input int boundary,
-                                    input real tau, output real slope);
+  task automatic pad_value(input int mode, input int line, input int sense, input int boundary, input real tau,
+                           output real value, output real slope);
     real position;
     int start;
     int index;
@@ -173,11 +173,12 @@ package model_parameters;
     index = int'($floor(position));
     if (index >= table_count - 1) begin
       slope = 0.0;
-      return pad_table[start + table_count - 1];
+      value = pad_table[start + table_count - 1];
+    end else begin
+      slope = (pad_table[start + index + 1] - pad_table[start + index]) / grid;
+      value = pad_table[start + index] + (position - index) * grid * slope;
     end
-    slope = (pad_table[start + index + 1] - pad_table[start + index]) / grid;
-    return pad_table[start + index] + (position - index) * grid * slope;
-  endfunction
+  endtask
 
   // Large-signal transfer: window-end difference against the aperture-weighted input, held at its ends.
   function automatic real transfer(input int mode, input real x);

@@ -54,8 +54,6 @@ def sweep(executable, folder, values, mode, parameter_file):
     start = 16 * ui
     sent = window.labels(found, stimulus.prbs7(127, 0x7F), start, ui, delay)
     width, centre = window.window_width(found, sent, NOISE, JITTER, STEP, ui, expected=BITS - 4)
-    if centre is None:
-        centre = float(found["skew"][0])
     eye = window.worst_slicer_eye(found, sent, centre)
     return width, centre, eye
 
@@ -80,6 +78,8 @@ def main(argv=None):
             parameter_file, figures = characterise.characterise(settings)
             print(f"characterise_cpu_s = {figures['cpu_s']:.0f}")
         values = params.read(parameter_file)
+        named = re.search(r"corner (\w+)", Path(parameter_file).read_text().split("\n", 1)[0])
+        name = named.group(1) if named else name
         executable = sv.build(folder / "window_bench", "window_bench", [HERE / "window_bench.sv"])
         results = {mode: sweep(executable, folder / "window_bench", values, mode, parameter_file) for mode in MODES}
         trained = {}
@@ -99,7 +99,8 @@ def main(argv=None):
         print(f"eye_{mode}_upper_mv = {upper * 1e3:.2f}")
         print(f"eye_{mode}_lower_mv = {lower * 1e3:.2f}")
         print(f"eye_{mode}_opening_mv = {opening * 1e3:.2f}")
-        print(f"note: {mode} trace eye at skew {centre:.1f} ps, the centre of the window, slicer {slicer}")
+        where = "the centre of the window" if width > 0 else "where the worst window comes nearest"
+        print(f"note: {mode} trace eye at skew {centre:.1f} ps, {where}, slicer {slicer}")
     failed = []
     if arguments.skip_training:
         print("note: training left out at the command line")

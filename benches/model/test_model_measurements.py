@@ -68,6 +68,9 @@ def test_window_width_counts_the_passing_steps():
     assert centre == pytest.approx(4 * 6.25)
     with pytest.raises(ValueError):
         window.window_width(found, [1] * len(rows), 1e-3, 1.0, 5.0, 62.5)
+    # none passes: the step whose worst window comes nearest
+    rows = [one_window(skew=step * 31.25, average=0.01 * step - 0.05) for step in range(2)]
+    assert window.window_width(window_rows(rows), [1, 1], 1e-3, 1.0, 31.25, 62.5) == (0.0, 31.25)
     with pytest.raises(ValueError):
         window.window_width(found, [1] * len(rows), 1e-3, 1.0, 6.25, 62.5, expected=3)
 
@@ -347,3 +350,79 @@ def test_trace_clock_follows_each_edge_to_its_phase():
         assert code == 0
     with pytest.raises(extract.ExtractionError):
         extract.trace_clock(time, pad, 0.1, nodes[:-1], phases, vdd, cells, [(0.0, 0)], 0.3e-9)
+
+
+# The model's own equations, on a parameter set made here
+
+MODEL = HERE.parents[1] / "model"
+
+
+def synthetic_parameters(path, rise_open=0.0, rise_close=0.0):
+    """A parameter set whose every table is flat, so each window has a known answer."""
+    points = 8
+    values = {"ui": UI, "grid": 1e-12, "tau_first": -200e-12, "decision_delay": 30e-12, "threshold": [0.0] * 4,
+              "swing": [13, 8], "divider": [50e-12] * 4, "phase_sense": [1, 0, 1, 0],
+              "line_rise_code": [0, 127], "line_fall_code": [0, 127], "line_rise_delay": [170e-12, 330e-12],
+              "line_fall_delay": [170e-12, 330e-12]}
+    for mode in ("long", "short"):
+        values |= {f"{mode}_vref": 0.08, f"{mode}_low": 0.0, f"{mode}_high": 0.16, f"{mode}_gain": 3.0,
+                   f"{mode}_aperture_density": 1 / UI, f"{mode}_receiver": [20e-12, 20e-12],
+                   f"{mode}_clock_delay": [80e-12] * 4, f"{mode}_offset": [0.0, 0.002, 0.0, 0.0],
+                   f"{mode}_transfer_input": [-0.2, 0.2], f"{mode}_transfer_output": [-0.6, 0.6],
+                   f"{mode}_trim_code": [1, 33], f"{mode}_trim_shift": [-0.001, 0.001],
+                   f"{mode}_trim_ratio": [0.9, 0.9]}
+        for line in ("victim", "fext"):
+            for sense in ("rise", "fall"):
+                values[f"{mode}_{line}_{sense}_open"] = [rise_open if line == "victim" else 0.0] * points
+                values[f"{mode}_{line}_{sense}_close"] = [rise_close if line == "victim" else 0.0] * points
+    params.write(path, values, "# made by test_model_measurements.py")
+    return path
+
+
+def run_check(folder, parameter_file, *arguments):
+    import shutil
+    import subprocess
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on the PATH")
+    sources = [str(MODEL / name) for name in ("model_parameters.sv", "model_channel.sv", "model_integrator.sv",
+                                              "model_strongarm.sv")]
+    binary = folder / "check.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "model_check", *sources,
+                    str(HERE / "model_check.sv")], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={parameter_file}", *arguments], capture_output=True,
+                          text=True, cwd=folder)
+    lines = [line.split() for line in done.stdout.split("\n") if line.startswith("window")]
+    return done, [{line[i]: float(line[i + 1]) for i in range(1, len(line), 2)} for line in lines]
+
+
+def test_model_slicer_has_a_known_answer(tmp_path):
+    done, windows = run_check(tmp_path, synthetic_parameters(tmp_path / "p.txt", 0.01, 0.02), "+stretch=6.25",
+                              "+trim=1")
+    assert done.returncode == 0, done.stdout + done.stderr
+    # a window a tenth of a UI long reads the settled 80 mV a tenth higher, plus both edges' tables
+    assert windows[0]["average"] == pytest.approx(0.08 * 1.1 + 0.03, abs=1e-6)
+    assert windows[1]["average"] == pytest.approx(0.08 + 0.03, abs=1e-6)
+    # slicer 1: 2 mV offset, code 1 shifts -1 mV and keeps 0.9 of the gain of 3
+    assert windows[1]["difference"] == pytest.approx(0.9 * 3 * (0.11 + 0.002 - 0.001), abs=1e-6)
+    assert windows[1]["balance"] == pytest.approx(-0.001, abs=1e-6)
+    assert windows[1]["decision"] == 1
+    assert windows[1]["slope_open"] == pytest.approx(-0.08 / 62.5, rel=1e-6)
+    assert windows[1]["slope_close"] == pytest.approx(0.08 / 62.5, rel=1e-6)
+
+
+def test_model_refuses_an_incomplete_parameter_file(tmp_path):
+    path = synthetic_parameters(tmp_path / "p.txt")
+    path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("long_gain")))
+    done, windows = run_check(tmp_path, path)
+    assert not windows
+    assert "holds 53 of the 54 names" in done.stdout + done.stderr
+
+
+def test_budget_error_rate_and_loss():
+    sys.path.insert(0, str(MODEL))
+    import budget
+    assert budget.error_rate(7.034)[0] == pytest.approx(1e-12, rel=0.01)
+    assert budget.error_rate([0.0, -1.0]) == pytest.approx([0.5, 0.5])
+    # the traces' loss with pads, between 50 ohm ends: the long one about three times the short one
+    long_loss, short_loss = budget.loss_db(budget.TRACES["long"]), budget.loss_db(budget.TRACES["short"])
+    assert 3.0 < long_loss < 4.5 and 1.0 < short_loss < 2.0

@@ -71,7 +71,10 @@ module training_bench;
 
     #5000.0;
     por_n = 2'b11;
+
+    // the register block leaves reset through a two-flop synchroniser, so the mode waits a few clocks
     if (mode_value == 0) begin
+      repeat (8) @(posedge ctl_clk[0]);
       fork
         write_register(0, ADDR_CONTROL, 32'h2);
         write_register(1, ADDR_CONTROL, 32'h2);

@@ -102,7 +102,8 @@ def widest_run(passed, circular=True):
 
 
 def window_width(windows, sent, noise, jitter, step, ui, q_limit=Q_1E12, expected=None):
-    """Width in UI of the longest run of passing skews, and the skew at its centre.
+    """Width in UI of the longest run of passing skews, and the skew at its centre (or, when none passes,
+    the skew whose worst window comes nearest).
 
     The steps must cover one UI exactly, so that the run can be taken round its end."""
     quality = margins(windows, sent, noise, jitter)
@@ -111,7 +112,8 @@ def window_width(windows, sent, noise, jitter, step, ui, q_limit=Q_1E12, expecte
         raise ValueError(f"{skews.size} steps of {step:g} ps do not cover one UI of {ui:g} ps")
     length, first = widest_run(passed)
     if length == 0:
-        return 0.0, None
+        worst = [quality[windows["skew"] == skew].min() for skew in skews]
+        return 0.0, float(skews[int(np.argmax(worst))])
     centre = skews[(first + length // 2) % skews.size]
     return length * step / ui, float(centre)
 
