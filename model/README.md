@@ -107,3 +107,36 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 - The trim is measured at codes 1, 8, 16 and 31 of each side and interpolated between them.
 - The clock path loads each phase with 8 fF, as the lane's sweep does, and the receiver with one
   delay line; the slice's spine is not in yet.
+
+## Results
+
+The model bench ran at each corner on parameters from its own schematic runs, with 1 mV rms input
+noise and 1 ps rms on each window edge. The lane's transistor eye and the model's are compared on the
+lane's swing code, delay code and pattern (trims 0, no mismatch); the transistor figures are the
+lane's opening from the CI run in the README, so the comparison is a guide, not the agreement row.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| window, long trace (UI) | at least 0.35 | 0.640 | 0.616 | 0.648 |
+| window, short trace (UI) | at least 0.35 | 0.000 | 0.000 | 0.192 |
+| eye, long trace (mV) | | 281.6 | 174.1 | 362.7 |
+| half-eyes of ones and zeros, long (mV) | | 158.8, 140.8 | 97.0, 87.0 | 203.4, 181.4 |
+| eye, short trace (mV) | | -343.5 | -110.5 | 240.6 |
+| training, both traces | at most 2000 word clocks | status 0x0a8 | status 0x0a8 | status 0x0a8 |
+| model's opening at the lane's codes (mV) | | 253.6 | 169.7 | 332.6 |
+| lane's transistor opening (mV) | | 224.9 | 128.6 | 312.2 |
+| characterisation (CPU s) | 180 | 211 | 193 | 322 |
+| whole model bench (CPU s) | | 454 | 434 | 574 |
+
+Training stops with calibration failure (status bit 3) on every slicer. `offset_calibration` sets the
+trim's side to the value a slicer decides, but in the transistors a slicer that decides 1 moves
+towards 0 with bit 5 clear (code 1 shifts the input by -1.35 mV, code 33 by +1.38 mV at tt). With
+the side inverted in a copy of the module, not in `rtl/`, training ended clean in 756 word clocks on
+the long trace and 757 on the short one at tt.
+
+The short trace fails its window at tt and ss. Its pull-up is slow (the pad reaches 41 % of its swing
+one UI after the launch and 98 % after eight), so a zero after a run of ones stays near vref 0.2 V, and
+the 0.31 V between the high level and vref turns each ps of edge jitter into about 5 mV at the input. The budget (`model/budget.py`) agrees on the long trace (0.664 UI
+and 342 mV linear at tt) and finds the short trace closed as well.
+
+![bathtubs at tt](../doc/figures/bathtub_tt.png)
