@@ -1,8 +1,9 @@
 // Offset calibration finds the 6-bit trim of every slicer by one binary search that runs on all
 // slicers together, with the integrator inputs tied to vref. The majority of VOTES decisions at code 0
-// sets the side bit to the value the slicer decides, and the five magnitude bits are then tried from
-// the MSB, each kept while the slicer still decides as it did at code 0. A slicer that never flips ends
-// at magnitude 31 and is flagged as failed.
+// sets the side bit to the opposite of the value the slicer decides, because a clear side bit steers the
+// trim to the pad side and raises the threshold of a slicer that decides 1. The five magnitude bits are
+// then tried from the MSB, each kept while the slicer still decides as it did at code 0. A slicer that
+// never flips ends at magnitude 31 and is flagged as failed.
 `timescale 1ns / 1ps
 
 module offset_calibration #(
@@ -68,10 +69,10 @@ module offset_calibration #(
     flipped_next = flipped;
     for (int s = 0; s < SLICERS; s++) begin
       if (step == 3'd0) begin
-        side_next[s] = majority[s];
+        side_next[s] = !majority[s];
         magnitude_next[s*5 + 4] = 1'b1;
       end else begin
-        if (majority[s] != side[s]) begin
+        if (majority[s] == side[s]) begin
           magnitude_next[s*5 + LAST_STEP - 32'(step)] = 1'b0;
           flipped_next[s] = 1'b1;
         end

@@ -115,7 +115,7 @@ module die_analog #(
   endfunction
 
   function automatic real trim_shift(input logic [5:0] code);
-    return code[5] ? real'(code[4:0]) : -real'(code[4:0]);
+    return code[5] ? -real'(code[4:0]) : real'(code[4:0]);
   endfunction
 
   // window centre of a bit against its data bit, in ps from the bit's start

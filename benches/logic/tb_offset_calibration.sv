@@ -13,14 +13,14 @@ module tb_offset_calibration;
   int failures = 0;
   int checks = 0;
 
-  // offsets in trim steps, from which a side-1 trim subtracts its magnitude
+  // offsets in trim steps, from which a side-0 trim subtracts its magnitude
   real offset [SLICERS];
   real noise_amplitude = 0.0;
   logic [31:0] noise_seed = 32'd7;
 
   function automatic logic decide(real slicer_offset, logic [5:0] code, real noise);
     real shift;
-    shift = code[5] ? real'(code[4:0]) : -real'(code[4:0]);
+    shift = code[5] ? -real'(code[4:0]) : real'(code[4:0]);
     return (slicer_offset - shift + noise) > 0.0;
   endfunction
 
@@ -130,14 +130,14 @@ module tb_offset_calibration;
     for (int d = 0; d < DELAY; d++) trim_pipeline[d] = '0;
 
     // offsets of both signs, zero side, beyond trim on both sides
-    offset[0] = 10.3;  codes[0*6 +: 6] = {1'b1, 5'd10};
-    offset[1] = -7.6;  codes[1*6 +: 6] = {1'b0, 5'd7};
-    offset[2] = 0.4;   codes[2*6 +: 6] = {1'b1, 5'd0};
-    offset[3] = -0.4;  codes[3*6 +: 6] = {1'b0, 5'd0};
-    offset[4] = 40.0;  codes[4*6 +: 6] = {1'b1, 5'd31};
-    offset[5] = -33.0; codes[5*6 +: 6] = {1'b0, 5'd31};
-    offset[6] = 30.5;  codes[6*6 +: 6] = {1'b1, 5'd30};
-    offset[7] = -16.5; codes[7*6 +: 6] = {1'b0, 5'd16};
+    offset[0] = 10.3;  codes[0*6 +: 6] = {1'b0, 5'd10};
+    offset[1] = -7.6;  codes[1*6 +: 6] = {1'b1, 5'd7};
+    offset[2] = 0.4;   codes[2*6 +: 6] = {1'b0, 5'd0};
+    offset[3] = -0.4;  codes[3*6 +: 6] = {1'b1, 5'd0};
+    offset[4] = 40.0;  codes[4*6 +: 6] = {1'b0, 5'd31};
+    offset[5] = -33.0; codes[5*6 +: 6] = {1'b1, 5'd31};
+    offset[6] = 30.5;  codes[6*6 +: 6] = {1'b0, 5'd30};
+    offset[7] = -16.5; codes[7*6 +: 6] = {1'b1, 5'd16};
 
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
@@ -168,10 +168,10 @@ module tb_offset_calibration;
     check("product: no decisions, still busy and not done", busy_product && !done_product);
 
     // swapped offsets give swapped codes
-    offset[0] = -10.3; codes[0*6 +: 6] = {1'b0, 5'd10};
-    offset[1] = 7.6;   codes[1*6 +: 6] = {1'b1, 5'd7};
-    offset[4] = -40.0; codes[4*6 +: 6] = {1'b0, 5'd31};
-    offset[5] = 2.2;   codes[5*6 +: 6] = {1'b1, 5'd2};
+    offset[0] = -10.3; codes[0*6 +: 6] = {1'b1, 5'd10};
+    offset[1] = 7.6;   codes[1*6 +: 6] = {1'b0, 5'd7};
+    offset[4] = -40.0; codes[4*6 +: 6] = {1'b1, 5'd31};
+    offset[5] = 2.2;   codes[5*6 +: 6] = {1'b0, 5'd2};
     run_product(1, 400);
     expect_codes("product: offsets swapped in sign, codes follow", trim_product, failed_product,
                  8'b0001_0000);

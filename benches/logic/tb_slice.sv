@@ -244,7 +244,7 @@ module tb_slice;
         if (failed[b*4 + k]) begin
           failed_count++;
           if (offset <= 31.0 && offset >= -31.0) wrong++;
-        end else if ((offset > 0.35 && !code[5]) || (offset < -0.35 && code[5])
+        end else if ((offset > 0.35 && code[5]) || (offset < -0.35 && !code[5])
                      || (offset < 0.0 ? -offset : offset) - real'(code[4:0]) > 1.35
                      || (offset < 0.0 ? -offset : offset) - real'(code[4:0]) < -0.35) begin
           wrong++;

@@ -226,12 +226,12 @@ def run_standin(tmp_path, direction):
 
 
 def test_standin_calibrates_to_the_known_codes(tmp_path):
-    found, figures = run_standin(tmp_path, 1)
+    found, figures = run_standin(tmp_path, -1)
     assert found[("nominal", "untrimmed")] == pytest.approx([-7.0, 3.0, 13.0, -1.0], abs=1e-6)
-    assert found[(SEED, "code")] == pytest.approx([35, 1, 6, 32])
+    assert found[(SEED, "code")] == pytest.approx([3, 33, 38, 0])
     assert found[(SEED, "residual")] == pytest.approx([-1.25, 1.25, 0.75, -0.25], abs=1e-6)
     assert found[(SEED, "failed")] == pytest.approx([0, 0, 0, 0])
-    assert found[(SEED, "neighbour_code")] == pytest.approx([36, 2, 7, 33])
+    assert found[(SEED, "neighbour_code")] == pytest.approx([4, 34, 39, 1])
     rows = offset.figures([(found, [SEED], [0, 1])], 0.7)[1]
     assert [row["gain"] for row in rows] == pytest.approx([3.0] * 4, rel=0.01)
     assert [row["gain_zero"] for row in rows] == pytest.approx([3.0] * 4, rel=0.01)
@@ -240,17 +240,17 @@ def test_standin_calibrates_to_the_known_codes(tmp_path):
     assert figures["residual_mv"] == pytest.approx(1.25)
     assert figures["untrimmed_mv"] == pytest.approx(12.9, abs=0.3)
     assert figures["trim_range_mv"] == pytest.approx(62.0, abs=3.0)
-    assert figures["trim_side_for_ones"] == 1
+    assert figures["trim_side_for_ones"] == 0
     assert figures["largest_trim"] == 6
     assert figures["trim_step_max_mv"] == pytest.approx(2.0, abs=0.05)
     assert figures["searches_at_bound"] == 0
 
 
 def test_standin_with_the_other_side_convention_fails_every_slicer(tmp_path):
-    found, figures = run_standin(tmp_path, -1)
+    found, figures = run_standin(tmp_path, 1)
     assert figures["failed_slicers"] == 4
     assert figures["residual_mv"] > 15
-    assert figures["trim_side_for_ones"] == 0
+    assert figures["trim_side_for_ones"] == 1
 
 
 def test_a_slicer_left_far_from_balance_gives_no_offset_at_code_0():
