@@ -182,59 +182,6 @@ def test_latency_pairs_skip_bits_that_do_not_toggle_the_slicer():
     assert pads == [] and decisions == []
 
 
-# code sweep of the clock path
-
-def clock_path(offset, stop=4e-9, step=0.25e-12):
-    """8 GHz clock pad and four phases whose rising edges lie offset after the pad's crossings."""
-    time = np.arange(0.0, stop, step)
-    pad = 0.1 + 0.08 * np.sin(2 * np.pi * 8e9 * time)
-    phases = [VDD * (((time - offset - k * UI) % (4 * UI)) < 2 * UI) for k in range(4)]
-    return time, pad, phases
-
-
-@pytest.mark.parametrize("offset", [5e-12, 23e-12, 51e-12])
-def test_window_phases_finds_the_offset(offset):
-    time, pad, phases = clock_path(offset)
-    found = lane_figures.window_phases(time, pad, phases, VDD, 1e-9, 3e-9)
-    assert abs(found - offset) < 0.5e-12
-
-
-def test_window_phases_wraps_past_one_ui():
-    time, pad, phases = clock_path(UI + 10e-12)
-    found = lane_figures.window_phases(time, pad, phases, VDD, 1e-9, 3e-9)
-    assert abs(found - 10e-12) < 0.5e-12
-
-
-def test_window_phases_needs_window_starts():
-    time, pad, phases = clock_path(10e-12)
-    with pytest.raises(ValueError):
-        lane_figures.window_phases(time, pad, [np.zeros(time.size)] * 4, VDD, 1e-9, 3e-9)
-
-
-def test_choose_code_interpolates_to_the_target():
-    codes = [0, 18, 36, 54, 72, 90, 108, 126]
-    step = 1.5e-12
-    phases = [(10e-12 + code * step) % UI for code in codes]
-    chosen = lane_figures.choose_code(codes, phases, 40e-12)
-    # 10 + 1.5 code = 40 + 62.5 n; n = 1 gives code 61.7, nearest mid-range
-    assert chosen == 62
-
-
-def test_choose_code_takes_steps_forward_past_half_a_ui():
-    codes = [0, 18, 36, 54]
-    step = 2.0e-12
-    phases = [(5e-12 + code * step) % UI for code in codes]
-    # unwrapped 5, 41, 77, 113 ps: 41 + 62.5 is reached at code 49.25, nearer mid-range than 18
-    assert lane_figures.choose_code(codes, phases, 41e-12) == 49
-
-
-def test_choose_code_refuses_an_unreachable_target():
-    codes = [0, 18]
-    phases = [5e-12, 10e-12]
-    with pytest.raises(ValueError):
-        lane_figures.choose_code(codes, phases, 40e-12)
-
-
 # Eye at the threshold over the slicers
 
 def test_eye_figures_worst_slicer_both_orders():

@@ -134,3 +134,10 @@ def test_a_wrong_device_path_fails_the_run(tmp_path):
            "alter @n.xnone.ninput_a[delvtrand] = 0.01\nop\n.endc\n"
     with pytest.raises(sim.SimulationError):
         sim.run(sim.compose(deck, "tt", netlist=False), tmp_path, "wrong")
+
+
+def test_alter_lines_leave_out_a_missing_cell():
+    both = mismatch.alter_lines("lane", [("xa.xintegrator0", "xa.xstrongarm0")])
+    alone = mismatch.alter_lines("lane", [(None, "xa.xstrongarm0")])
+    assert alone and all("xstrongarm0" in line for line in alone)
+    assert set(alone) < set(both)

@@ -137,38 +137,3 @@ def slowest_latency(runs, ui=UI):
         latencies[k] = measure.latency_ui(pads, decisions, ui)[0]
     worst = max(latencies, key=lambda k: latencies[k])
     return worst, latencies[worst]
-
-def window_phases(time, pad, phases, vdd, begin, end):
-    """Start of each window after the clock pad's nearest crossing, modulo one UI, for one span."""
-    keep = (time >= begin) & (time < end)
-    level = float(np.mean(pad[keep]))
-    crossings = np.sort(np.concatenate([measure.crossings(time, pad, level, edge) for edge in ("rise", "fall")]))
-    crossings = crossings[(crossings >= begin - UI) & (crossings < end)]
-    starts = []
-    for values in phases:
-        for start in measure.crossings(time, values, vdd / 2, "rise"):
-            if begin <= start < end:
-                before = crossings[crossings <= start]
-                if before.size:
-                    starts.append((start - before[-1]) % UI)
-    if len(starts) < 4:
-        raise ValueError(f"only {len(starts)} window starts between {begin:.3e} and {end:.3e} s")
-    angle = 2 * math.pi * np.asarray(starts) / UI
-    return (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * UI / (2 * math.pi)
-
-
-def choose_code(codes, phases, target):
-    """The code whose window start lies at the target after the clock pad's crossing, nearest mid-range.
-
-    Adjacent swept codes lie less than one UI of delay apart, so each step of the phase is taken as
-    the forward distance modulo one UI. A range of more than one UI gives several candidates."""
-    steps = np.diff(np.asarray(phases)) % UI
-    unwrapped = phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
-    candidates = []
-    for turn in range(-3, 8):
-        wanted = target + turn * UI
-        if unwrapped[0] <= wanted <= unwrapped[-1]:
-            candidates.append(float(np.interp(wanted, unwrapped, codes)))
-    if not candidates:
-        raise ValueError("the swept codes do not reach the target window start")
-    return int(round(min(candidates, key=lambda code: abs(code - 63.5))))

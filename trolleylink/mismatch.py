@@ -73,11 +73,15 @@ def slicer_paths(instance):
 
 
 def alter_lines(seed, paths, sigma=SIGMA):
-    """ngspice .control lines that set the seed's offsets; slicer k is the k-th pair of paths."""
+    """ngspice .control lines that set the seed's offsets; slicer k is the k-th pair of paths.
+
+    A path given as None leaves that cell out, for decks that hold only one of the two."""
     lines = []
     for slicer, (integrator, strongarm) in enumerate(paths):
         values = offsets(seed, slicer, sigma)
         for cell, path in (("rx_integrator", integrator), ("rx_strongarm", strongarm)):
+            if path is None:
+                continue
             for device, value in values[cell].items():
                 lines.append(f"alter @n.{path.lower()}.{device}[delvtrand] = {value:.6e}")
     return lines

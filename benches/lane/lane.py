@@ -3,16 +3,22 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+MODEL_BENCHES = ROOT / "benches" / "model"
+sys.path[:0] = [str(ROOT), str(MODEL_BENCHES)]
 
 import numpy as np  # noqa: E402
 
-from trolleylink import lane_figures, measure, sim, stimulus  # noqa: E402
+from trolleylink import lane_figures, measure, mismatch, sim, stimulus  # noqa: E402
+import characterise  # noqa: E402
+import extract  # noqa: E402
+import lane_model  # noqa: E402
+import sv  # noqa: E402
 
 UI = 62.5e-12
 FRAME = 8 * UI
@@ -28,23 +34,18 @@ AGGRESSOR_SEEDS = (0x15, 0x6A)
 VICTIM_SEED = 0x7F
 
 MODES = {
-    # trace: channel, termination, swing code, vref, aggressor far-end load
-    "long": {"channel": "channel_long", "mode_long": 1, "swing": {"tt": 11, "ss": 15, "ff": 9}, "vref": 0.08, "far_load": "50"},
-    "short": {"channel": "channel_short", "mode_long": 0, "swing": {"tt": 8, "ss": 12, "ff": 6}, "vref": 0.20, "far_load": None},
+    # trace: channel, termination, vref of the mode, aggressor far-end load
+    "long": {"channel": "channel_long", "mode_long": 1, "vref": characterise.VREF["long"], "far_load": "50"},
+    "short": {"channel": "channel_short", "mode_long": 0, "vref": characterise.VREF["short"], "far_load": None},
 }
 
-SWEEP_CODES = tuple(range(0, 127, 18))
-SWEEP_HOLD_UI = 12
-SWEEP_SKIP_UI = 7          # edges already inside the delay line keep the old code for up to 5 UI at ss
-CLOCK_SETTLE = 2.5e-9      # clock receiver's coupling settled
-PHASE_LOAD = 8e-15         # slicers, retimer and word divider on each phase
-WINDOW_TARGET = 0.0        # window opens at the data's crossing: the forwarded clock's edges are the data's
+# The lane is bit 4 of the die that receives from die 0: two data neighbours, as the bench's aggressors.
+LANE_BIT = 4
+RX_DIE = 1
+TRAINING_LIMIT = 2500      # word clocks the training bench waits; the training rows allow 2000
+TRAINING_DIE = re.compile(r"^die (\d) ended (\d) clean (\d) status ([0-9a-f]{3}) ", re.M)
 COMPARED_BITS = 127 + 9   # a whole PRBS7 period, and a few bits for the comparison's alignment
 SOLVER = {"max_step": 2e-12, "options": ""}
-
-
-def env_corner():
-    return os.environ.get("SIGNOFF_CORNER")
 
 
 def delay_ties(code):
@@ -95,14 +96,16 @@ def code_sources(schedule, vdd):
 class Lane:
     """One lane deck: stimulus, blocks and what is saved."""
 
-    def __init__(self, trace, total_bits, schedule, folder, probes, vdd, corner_name, skip=0):
+    def __init__(self, trace, total_bits, codes, folder, probes, vdd, skip=0):
         self.trace = trace
         self.skip = skip
-        self.swing = MODES[trace]["swing"][corner_name]
+        self.swing = codes.swing
+        self.trims = codes.trims
+        self.mismatch = codes.mismatch
         self.vdd = vdd
         self.mode = MODES[trace]
         self.total_bits = total_bits
-        self.schedule = schedule
+        self.schedule = [(0.0, codes.delay)]
         self.folder = Path(folder)
         self.probes = probes
         self.sent = stimulus.prbs7(skip + total_bits, VICTIM_SEED)[skip:]
@@ -150,9 +153,9 @@ class Lane:
         for index in range(4):
             level = self.swing >> index & 1
             lines.append(f"Rswing{index} swing{index} {'vctl' if level else '0'} 1k")
-        for slicer in range(4):
+        for slicer, code in enumerate(self.trims):
             for bit in range(6):
-                lines.append(f"Rtrim{slicer}_{bit} trim{slicer}_{bit} 0 1k")
+                lines.append(f"Rtrim{slicer}_{bit} trim{slicer}_{bit} {'vctl' if code >> bit & 1 else '0'} 1k")
         lines += code_sources(self.schedule, self.vdd)
         return lines
 
@@ -182,8 +185,9 @@ class Lane:
             lines.append(f".meas tran i_{name} avg i(v{name}) from={measure_from:.4e} to={measure_to:.4e}")
         lines.append(f".meas tran v_supply avg v(vdd_tx) from={measure_from:.4e} to={measure_to:.4e}")
         vectors = " ".join(self.probes.values())
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-                  f"wrdata lane.dat {vectors}", ".endc"]
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+        lines += self.mismatch
+        lines += ["run", f"wrdata lane.dat {vectors}", ".endc"]
         return lines
 
     def deck(self, includes, measure_from):
@@ -274,15 +278,15 @@ def standin_sources(folder, lane, vdd):
     (folder / "standin_tx_clock.sp").write_text(stimulus.pwl_source("stream", "open", "vss", clock) + "\n")
 
 
-def simulate(trace, folder, total_bits, schedule, standins, corner, vdd, skip=0):
+def simulate(trace, folder, total_bits, codes, standins, corner, vdd, skip=0):
     vectors = probes(standins)
-    lane = Lane(trace, total_bits, schedule, folder, vectors, vdd, corner or os.environ["SIGNOFF_CORNER"], skip)
+    lane = Lane(trace, total_bits, codes, folder, vectors, vdd, skip)
     includes = prepare(folder, trace, standins)
     if standins:
         standin_sources(folder, lane, 0.7)
     body = lane.deck(includes, SETTLE)
     if "delay_line" in standins:
-        body = f".param standin_code={schedule[-1][1]}\n" + body
+        body = f".param standin_code={codes.delay}\n" + body
     log = sim.run(sim.compose(body, corner, f"lane {trace}", netlist=False), folder, "lane", minutes=120)
     data = measure.read_wrdata(folder / "lane.dat", list(vectors.values()))
     named = {"time": data["time"]} | {key: data[vector] for key, vector in vectors.items()}
@@ -307,12 +311,13 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
                                                    after + RETIMER_DELAY, before)
     errors, compared, offset = lane_figures.compare_stream(lane.sent, received, edges[0], START)
     positions = {(lane.skip + offset + i) % 127 for i in range(compared)}
-    eyes, slicer_errors, pairs, offsets = {}, 0, {}, []
+    eyes, slicer_errors, pairs, offsets, first_bit = {}, 0, {}, [], len(lane.sent)
     for k in range(4):
         ends, values, decided = lane_figures.window_samples(time, data[f"ph{(k + 1) % 4}"], data[f"int{k}p"], data[f"int{k}n"],
                                                              data[f"q{k}"], vdd, after, before)
         indices = lane_figures.window_bits(ends, bit0, len(lane.sent))
         labels = [lane.sent[i] for i in indices]
+        first_bit = min(first_bit, min(indices))
         offsets += [end - UI - (bit0 + index * UI) for end, index in zip(ends, indices)]
         eyes[k] = measure.eye_halves(values, labels)
         slicer_errors += lane_figures.decision_errors(decided, labels)
@@ -321,67 +326,81 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
         pairs[k] = (pads, decisions)
     return {"errors": errors, "bits": compared, "eyes": eyes, "slicer_errors": slicer_errors, "pad_errors": pad_errors,
             "pairs": pairs, "span": float(time[-1]), "bit0": bit0, "window_offset": float(np.mean(offsets)),
-            "positions": positions}
+            "positions": positions, "first_bit": first_bit}
 
 
-def clock_path_deck(trace, corner_name, schedule, stop, vdd):
-    """The forwarded clock alone: TX copy, clock trace, clock receiver, delay line, divider and phase buffer."""
-    mode = MODES[trace]
-    code = " ".join(delay_ties(0))
-    swing = MODES[trace]["swing"][corner_name]
-    lines = ["* supplies and TX phases"] + supplies(("vdd_txck", "vdd_ck", "vctl")) + tx_phases()
-    lines += [f"Rswing{index} swing{index} {'vctl' if swing >> index & 1 else '0'} 1k" for index in range(4)]
-    lines += [f"Rmode mode_long {'vctl' if mode['mode_long'] else '0'} 1k", "Rrst rst 0 1k"]
-    lines += code_sources(schedule, vdd)
-    lines += [
-        "* forwarded clock; the data lines are quiet",
-        "Xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 txck_pad vdd_txck 0 tx_clock",
-        f"Xchannel quiet_tx quiet_rx agl_tx agl_rx agr_tx agr_rx txck_pad rxck_pad {mode['channel']}",
-        "Rquiet quiet_tx 0 50", "Ragl agl_tx 0 50", "Ragr agr_tx 0 50",
-        "Xclock_term rxck_pad mode_long 0 rx_termination",
-        "Xclock_rx rxck_pad ck8 vdd_ck 0 clock_receiver",
-        f"Xdelay ck8 ck8d {code.replace('dl_', 'dl_')} vdd_ck 0 delay_line",
-        "Xdivide ck8d rst p0 p1 p2 p3 rst_sync vdd_ck 0 divider2",
-        "Xbuffer p0 p1 p2 p3 ph0 ph1 ph2 ph3 vdd_ck 0 phase_buffer",
-        "* slicers, retimer and word divider as their input capacitance",
-    ]
-    if mode["far_load"]:
-        lines += [f"Rquiet_far quiet_rx 0 {mode['far_load']}", f"Ragl_far agl_rx 0 {mode['far_load']}",
-                  f"Ragr_far agr_rx 0 {mode['far_load']}"]
-    lines += [f"Cphase{k} ph{k} 0 {PHASE_LOAD:.4g}" for k in range(4)] + ["Crst_sync rst_sync 0 1f"]
-    lines += [f".tran 1p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-              "wrdata clock.dat v(rxck_pad) v(ph0) v(ph1) v(ph2) v(ph3)", ".endc"]
-    return "\n".join(lines)
+class Codes:
+    """The lane's register settings: delay code, four trims, swing code and the mismatch it runs with."""
+
+    def __init__(self, delay, trims, swing, mismatch_lines, source):
+        if not 0 <= delay <= 127:
+            raise ValueError(f"delay code {delay} is outside 0..127")
+        if len(trims) != 4 or any(not 0 <= code <= 63 for code in trims):
+            raise ValueError(f"four 6-bit trim codes are needed, not {trims}")
+        if not 0 <= swing <= 15:
+            raise ValueError(f"swing code {swing} is not a 4-bit code")
+        self.delay, self.trims, self.swing = delay, list(trims), swing
+        self.mismatch, self.source = list(mismatch_lines), source
 
 
-def code_sweep(trace, folder, corner, vdd):
-    """Transistor run of the clock path through SWEEP_CODES; returns the chosen code and the table."""
-    corner_name = corner or os.environ["SIGNOFF_CORNER"]
-    hold = SWEEP_HOLD_UI * UI
-    schedule = [(0.0, SWEEP_CODES[0])] + [(CLOCK_SETTLE + index * hold, code) for index, code in enumerate(SWEEP_CODES) if index]
-    stop = CLOCK_SETTLE + len(SWEEP_CODES) * hold
-    folder.mkdir(parents=True, exist_ok=True)
-    includes = [str(sim.netlist_path())] + [str(ROOT / path) for path in (LEVELS["tx_clock"], LEVELS["delay_line"])]
-    includes.append(str(ROOT / f"build/channel/{MODES[trace]['channel']}.sp"))
-    body = "\n".join(f".include {path}" for path in includes) + "\n" + clock_path_deck(trace, corner_name, schedule, stop, vdd)
-    sim.run(sim.compose(body, corner, f"clock path code sweep, {trace} trace", netlist=False), folder, "clock", minutes=60)
-    names = ["v(rxck_pad)"] + [f"v(ph{k})" for k in range(4)]
-    data = measure.read_wrdata(folder / "clock.dat", names)
-    phases = []
-    for index, code in enumerate(SWEEP_CODES):
-        begin = CLOCK_SETTLE + index * hold + SWEEP_SKIP_UI * UI
-        phase = lane_figures.window_phases(data["time"], data["v(rxck_pad)"], [data[f"v(ph{k})"] for k in range(4)], vdd,
-                              begin, CLOCK_SETTLE + (index + 1) * hold)
-        phases.append(phase)
-        print(f"sweep: code {code} window start {phase * 1e12:.1f} ps after the clock pad's crossing")
-    return lane_figures.choose_code(SWEEP_CODES, phases, WINDOW_TARGET), phases
+def trained_codes(text, die, bit):
+    """The swing, delay code and four trims of one bit that the training bench read back after training.
+
+    Both dies must have ended their sequence with every status bit clean, or no code is taken."""
+    dies = TRAINING_DIE.findall(text)
+    if sorted(int(found[0]) for found in dies) != [0, 1]:
+        raise ValueError(f"the training bench reported dies {[found[0] for found in dies]}, not 0 and 1")
+    unclean = [f"die {d}: ended {e}, clean {c}, status 0x{st}" for d, e, c, st in dies if (e, c, st) != ("1", "1", "000")]
+    if unclean:
+        raise ValueError("training did not end clean: " + "; ".join(unclean))
+
+    def one(pattern):
+        found = re.findall(pattern, text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"the training bench printed {len(found)} lines of {pattern!r}")
+        return int(found[0])
+
+    swing = one(rf"^die {die} swing (\d+)$")
+    delay = one(rf"^die {die} bit {bit} delay (\d+)$")
+    trims = [one(rf"^die {die} bit {bit} slicer {k} trim (\d+)$") for k in range(4)]
+    return swing, delay, trims
+
+
+def train(trace, folder, corner):
+    """Characterise the corner with the lane's mismatch seed and train the link on the model.
+
+    Returns the parameter file, the lane bit's codes as the logic chose them, and the CPU split."""
+    settings = argparse.Namespace(corner=corner, folder=str(folder), out=None, swing_long=characterise.SWING_LONG,
+                                  swing_short=characterise.SWING_SHORT, vref_long=MODES["long"]["vref"],
+                                  vref_short=MODES["short"]["vref"], mismatch_seed=mismatch.LANE_SEED)
+    parameter_file, found = characterise.characterise(settings)
+    trainer = sv.build(folder / "training", "training_bench", [MODEL_BENCHES / "training_bench.sv"], logic=True)
+    text = sv.run(trainer, [f"+model_params={parameter_file}", f"+mode={MODES[trace]['mode_long']}",
+                            f"+limit={TRAINING_LIMIT}", f"+bit={LANE_BIT}"], folder / "training", "training", minutes=30)
+    swing, delay, trims = trained_codes(text, RX_DIE, LANE_BIT)
+    lines = mismatch.alter_lines(mismatch.LANE_SEED, mismatch.slicer_paths(f"{BIT}.xslicers"))
+    codes = Codes(delay, trims, swing, lines, f"training of the link on the model at this corner (die {RX_DIE}, "
+                                              f"bit {LANE_BIT}, mismatch seed {mismatch.LANE_SEED})")
+    return parameter_file, codes, found["cpu_s"]
+
+
+def model_eye(parameter_file, trace, codes, lane, first_bit, folder, rscale):
+    """The model's eye and window offset for the lane's own pattern, neighbours and codes."""
+    neighbours = [stimulus.prbs7(lane.total_bits, seed) for seed in AGGRESSOR_SEEDS]
+    found = lane_model.window_ends(parameter_file, trace, codes.delay, codes.trims, lane.sent, neighbours, START,
+                                   folder, rscale, restart=0)
+    eye, upper, lower, _ = lane_model.eye_of(found, lane.sent, skip=first_bit)
+    keep = found["bit"] >= first_bit
+    return eye, upper, lower, float(np.mean(found["offset"][keep]))
 
 
 def main():
-    parser = argparse.ArgumentParser(description="PRBS7 through the one-bit lane in ngspice")
+    parser = argparse.ArgumentParser(description="PRBS7 through the one-bit lane in ngspice, on the codes the logic found")
     parser.add_argument("--trace", choices=sorted(MODES), required=True)
     parser.add_argument("--corner", default="tt", help="corner while designing; signoff's header wins when it runs the bench")
-    parser.add_argument("--code", type=int, help="delay code; without it a short sweep chooses one")
+    parser.add_argument("--code", type=int, help="delay code while designing; with it no training runs")
+    parser.add_argument("--trims", default="0,0,0,0", help="the four trim codes that go with --code")
+    parser.add_argument("--swing", type=int, help="swing code that goes with --code (default: the mode's register default)")
     parser.add_argument("--standins", default="", help="blocks run as behavioural views, with commas between them")
     parser.add_argument("--plot", help="write an eye PNG of the final run here")
     parser.add_argument("--max-step", type=float, help="largest time step while designing (s)")
@@ -396,34 +415,47 @@ def main():
     if args.options is not None:
         SOLVER["options"] = args.options
     folder = Path(os.environ["SIGNOFF_DIR"]) if signed else Path(args.folder or ROOT / "build/runs" / f"lane_{args.trace}" / args.corner)
-    vdd = sim.header_vdd(sim.header_text(corner))
+    header = sim.header_text(corner)
+    vdd = sim.header_vdd(header)
+    rscale = characterise.header_parameter(header, "rscale")
     standins = [name for name in args.standins.split(",") if name]
     unknown = [name for name in standins if name not in LEVELS and name not in LEAVES]
     if unknown:
         raise SystemExit(f"lane: no behavioural view of {', '.join(unknown)}")
     began = time.process_time()
 
-    if args.code is None:
-        if "delay_line" in standins:
-            raise SystemExit("lane: the code sweep needs the transistor delay line; give --code")
-        code, _ = code_sweep(args.trace, folder / "sweep", corner, vdd)
-        source = f"the bench's transistor sweep of the clock path over {len(SWEEP_CODES)} codes"
-    else:
-        code, source = args.code, "the command line"
+    # codes: the logic trained on the model at this corner, or the command line while designing
+    parameter_file, characterise_cpu = None, 0.0
+    try:
+        if args.code is None:
+            parameter_file, codes, characterise_cpu = train(args.trace, folder / "model", corner)
+        else:
+            default = characterise.SWING_LONG if args.trace == "long" else characterise.SWING_SHORT
+            codes = Codes(args.code, [int(code) for code in args.trims.split(",")],
+                          default if args.swing is None else args.swing, [], "the command line, no mismatch")
+    except (characterise.CharacterisationError, extract.ExtractionError, sv.ModelRunError, sim.SimulationError,
+            ValueError) as error:
+        print(f"lane: no codes from the model: {error}", file=sys.stderr)
+        return 1
+    trained = time.process_time() - began + child_seconds()
 
     total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + COMPARED_BITS
-    runs = [simulate(args.trace, folder / "final", total_bits, [(0.0, code)], standins, corner, vdd)]
+    runs = [simulate(args.trace, folder / "final", total_bits, codes, standins, corner, vdd)]
     found = combine([figures(lane, data, currents, vdd, SETTLE) for lane, data, currents in runs])
     lane, data, currents = runs[0]
     energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
+    heights, worst = lane_figures.eye_figures(found["eyes"])
 
-    print(f"note: delay code {code} from {source}; trim codes 0; mismatch off"
+    print(f"note: codes from {codes.source}; delay {codes.delay}, trims {codes.trims}, swing {codes.swing}; "
+          f"mismatch {'on' if codes.mismatch else 'off'}"
           + (f"; behavioural views of {', '.join(standins)}" if standins else ""))
-    print(f"delay_code = {code}")
+    print(f"delay_code = {codes.delay}")
+    for k, code in enumerate(codes.trims):
+        print(f"trim{k}_code = {code}")
+    print(f"swing_code = {codes.swing}")
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"prbs_positions = {len(found['positions'])}")
-    heights, worst = lane_figures.eye_figures(found["eyes"])
     for name, value in worst.items():
         print(f"{name} = {value:.3f}" if name != "eye_slicer" else f"{name} = {value}")
     for k, value in heights.items():
@@ -435,6 +467,25 @@ def main():
         print(f"energy_{name[4:]}_pj = {value:.4f}")
     print(f"latency_ui = {found['latency']:.3f}")
     print(f"window_offset_ps = {found['window_offset'] * 1e12:.1f}")
+
+    # the model on the same codes, seed, pattern and windows
+    if parameter_file is not None:
+        try:
+            eye, upper, lower, offset = model_eye(parameter_file, args.trace, codes, lane, found["first_bit"],
+                                                  folder / "model" / "lane_model", rscale)
+            agreement = lane_model.eye_error_pct(eye, worst["eye_mv"] * 1e-3)
+        except (sv.ModelRunError, ValueError) as error:
+            print(f"lane: the model's eye could not be taken: {error}", file=sys.stderr)
+            return 1
+        print(f"model_eye_mv = {eye * 1e3:.3f}")
+        print(f"model_eye_ones_mv = {upper * 1e3:.3f}")
+        print(f"model_eye_zeros_mv = {lower * 1e3:.3f}")
+        print(f"eye_error_pct = {abs(agreement):.2f}")
+        print(f"eye_error_signed_pct = {agreement:.2f}")
+        print(f"model_window_offset_ps = {offset * 1e12:.1f}")
+        print(f"window_centre_error_ps = {(offset - found['window_offset']) * 1e12:.1f}")
+        print(f"characterise_cpu_s = {characterise_cpu:.0f}")
+        print(f"training_cpu_s = {trained - characterise_cpu:.0f}")
     print(f"cpu_s = {time.process_time() - began + child_seconds():.0f}")
     if args.plot:
         plot_eye(lane, data, found, vdd, Path(args.plot), args.trace, corner or os.environ.get("SIGNOFF_CORNER", ""))
@@ -453,6 +504,7 @@ def combine(parts):
         "latency": lane_figures.slowest_latency([(found["pairs"], found["span"]) for found in parts], UI)[1],
         "window_offset": float(np.mean([found["window_offset"] for found in parts])),
         "bit0": parts[0]["bit0"],
+        "first_bit": min(found["first_bit"] for found in parts),
     }
 
 

@@ -23,8 +23,7 @@ import tables  # noqa: E402
 import transmit_deck  # noqa: E402
 
 UI = 62.5e-12
-SWING_LONG = 13
-SWING_SHORT = 8
+
 VREF = {"long": 0.08, "short": 0.20}
 TRACES = {"long": channel.LONG, "short": channel.SHORT}
 # Largest time steps, each checked against a 1 ps run: the slicers' figures moved by under 0.1 mV and
@@ -41,6 +40,18 @@ class CharacterisationError(RuntimeError):
     pass
 
 
+def register_default(name, package=ROOT / "rtl" / "trolleylink_pkg.sv"):
+    """A swing code's reset value as the logic's package sets it, so the model runs the chip's default."""
+    found = re.findall(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", Path(package).read_text())
+    if len(found) != 1:
+        raise CharacterisationError(f"{package} sets {name} {len(found)} times, not once")
+    return int(found[0])
+
+
+SWING_LONG = register_default("SWING_LONG")
+SWING_SHORT = register_default("SWING_SHORT")
+
+
 def header_parameter(header, name):
     found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", header, re.M | re.I)
     if not found:
@@ -49,7 +60,7 @@ def header_parameter(header, name):
 
 
 def mismatch_lines(seed, paths):
-    """ngspice alter lines of a named mismatch seed for the given slicer instance paths."""
+    """ngspice alter lines of a named mismatch seed, one (integrator, StrongARM) path pair a slicer."""
     if seed is None:
         return []
     try:
@@ -63,8 +74,7 @@ def mismatch_lines(seed, paths):
 
 def characterise_slicers(folder, corner, vdd, vrefs, seed):
     schedule = slicer_deck.plan(vrefs)
-    paths = [f"{slicer_deck.SLICERS}.xintegrator{k}" for k in range(4)]
-    paths += [f"{slicer_deck.SLICERS}.xstrongarm{k}" for k in range(4)]
+    paths = [(f"{slicer_deck.SLICERS}.xintegrator{k}", f"{slicer_deck.SLICERS}.xstrongarm{k}") for k in range(4)]
     lines = mismatch_lines(seed, paths)
     try:
         log = run_slicers(schedule, vdd, SLICER_STEP, lines, corner, folder)
@@ -88,10 +98,12 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
         segments = [s for s in schedule.segments if s.mode == mode]
         held = [s for s in segments if s.kind == "transfer"]
         samples = extract.held_samples(found, time_axis, difference, held)
-        inputs, outputs = extract.transfer(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS)
         small = [s for s in held if abs(s.level) <= max(slicer_deck.SMALL_LEVELS) + 1e-6]
         lines = extract.slicer_lines(extract.held_samples(found, time_axis, difference, small),
                                      min(slicer_deck.SMALL_LEVELS), max(slicer_deck.SMALL_LEVELS))
+        mean_offset = float(np.mean([offset for offset, _ in lines]))
+        shifts = {k: offset - mean_offset for k, (offset, _) in enumerate(lines)}
+        inputs, outputs = extract.transfer(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS, shifts)
         steps = [s for s in segments if s.kind == "aperture"]
         times = extract.step_times(time_axis, waves["v(pad)"], waves["v(vref)"],
                                    [(s.begin + slicer_deck.PAD_EDGE / 2, s.before, s.level) for s in steps])
@@ -157,7 +169,7 @@ def log_value(log, name):
 
 
 def characterise_strongarm(folder, corner, common_mode, seed):
-    paths = [strongarm_deck.INSTANCE.format(k) for k in range(4)]
+    paths = [(None, strongarm_deck.INSTANCE.format(k)) for k in range(4)]
     body = strongarm_deck.deck(common_mode, mismatch_lines(seed, paths))
     log = sim.run(sim.compose(body, corner, "model characterisation: StrongARM thresholds"), folder, "strongarm",
                   minutes=10)

@@ -59,14 +59,17 @@ def held_samples(found, time, difference, segments, guard=0.2 * UI):
     return samples
 
 
-def transfer(samples, levels):
+def transfer(samples, levels, shifts=None):
     """Mean window-end difference at each held input level, from samples (slicer, input, output).
 
-    Each level's samples are those whose input lies within 3 mV of it. Returns (inputs, outputs),
-    the inputs being the measured means."""
+    Each level's samples are those whose input lies within 3 mV of it. shifts, by slicer, are taken
+    off each slicer's outputs first: with mismatch the slicers sit tens of mV apart, and a level that
+    happened to meet one slicer more than another would otherwise move the mean. Returns (inputs,
+    outputs), the inputs being the measured means."""
+    shifts = shifts or {}
     inputs, outputs = [], []
     for level in sorted(levels):
-        near = [(x, y) for _, x, y in samples if abs(x - level) < 3e-3]
+        near = [(x, y - shifts.get(k, 0.0)) for k, x, y in samples if abs(x - level) < 3e-3]
         if not near:
             raise ExtractionError(f"no window held the pad at {level * 1e3:+.0f} mV")
         inputs.append(float(np.mean([x for x, _ in near])))

@@ -191,6 +191,15 @@ def test_transfer_and_slicer_lines():
         extract.transfer(samples, (0.1,))
 
 
+def test_transfer_takes_off_each_slicer_shift():
+    # slicer 3 sits 90 mV high; a level that meets it more often reads high without the shifts
+    offsets = {0: 0.0, 1: 0.0, 2: 0.0, 3: 0.09}
+    samples = [(k, x, 3.0 * x + offsets[k]) for k in range(4) for x in (-0.02, -0.01)]
+    samples += [(3, -0.01, 3.0 * -0.01 + 0.09)] * 2
+    with pytest.raises(extract.ExtractionError, match="does not rise"):
+        extract.transfer(samples + [(3, -0.02, 3.0 * -0.02 + 0.09)] * 20, (-0.02, -0.01))
+    inputs, outputs = extract.transfer(samples, (-0.02, -0.01), shifts=offsets)
+    assert outputs == pytest.approx([-0.06, -0.03])
 def aperture_fraction(times, opening=-5e-12, opening_width=4e-12, closing=58e-12, closing_width=6e-12):
     from scipy.stats import norm
 
@@ -426,3 +435,18 @@ def test_budget_error_rate_and_loss():
     # the traces' loss with pads, between 50 ohm ends: the long one about three times the short one
     long_loss, short_loss = budget.loss_db(budget.TRACES["long"]), budget.loss_db(budget.TRACES["short"])
     assert 3.0 < long_loss < 4.5 and 1.0 < short_loss < 2.0
+
+
+# Register defaults read from the logic's package
+
+def test_register_default_reads_the_package(tmp_path):
+    import characterise
+    package = tmp_path / "pkg.sv"
+    package.write_text("  localparam logic [3:0] SWING_LONG = 4'd13;\n  localparam logic [3:0] SWING_SHORT = 4'd8;\n")
+    assert characterise.register_default("SWING_LONG", package) == 13
+    assert characterise.register_default("SWING_SHORT", package) == 8
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.register_default("SWING_MISSING", package)
+    package.write_text(package.read_text() * 2)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.register_default("SWING_LONG", package)

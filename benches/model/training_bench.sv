@@ -7,10 +7,14 @@ module training_bench;
   localparam logic [7:0] ADDR_CONTROL = 8'h00;
   localparam logic [7:0] ADDR_STATUS = 8'h02;
   localparam logic [7:0] ADDR_TIME = 8'h03;
+  localparam logic [7:0] ADDR_SWING = 8'h01;
+  localparam logic [7:0] ADDR_DELAY = 8'h08;
+  localparam logic [7:0] ADDR_TRIM = 8'h10;
   localparam int BITS = 16;
 
   int mode_value;
   int limit;
+  int report_bit;
 
   logic [1:0]           ctl_clk = 2'b00;
   logic [1:0]           por_n = 2'b00;
@@ -68,6 +72,7 @@ module training_bench;
     int ended;
     if (!$value$plusargs("mode=%d", mode_value)) $fatal(1, "training_bench: +mode= is missing");
     if (!$value$plusargs("limit=%d", limit)) limit = 6000;
+    if (!$value$plusargs("bit=%d", report_bit)) report_bit = -1;
 
     #5000.0;
     por_n = 2'b11;
@@ -99,6 +104,20 @@ module training_bench;
       $display("die %0d ended %0d clean %0d status %03h stage %0d done_clocks %0d lock_clocks %0d mode_long %0d",
                die, status[die][12], status[die][13], status[die][11:0], status[die][19:16], times[die][31:16],
                times[die][15:0], mode_long[die]);
+    end
+
+    // trained codes of one bit of each die, for the transistor lane
+    if (report_bit >= 0) begin
+      for (int die = 0; die < 2; die++) begin
+        logic [31:0] word;
+        read_register(die, ADDR_SWING, word);
+        $display("die %0d swing %0d", die, word[3:0]);
+        read_register(die, ADDR_DELAY + 8'(report_bit / 4), word);
+        $display("die %0d bit %0d delay %0d", die, report_bit, word[(report_bit % 4) * 8 +: 7]);
+        read_register(die, ADDR_TRIM + 8'(report_bit), word);
+        for (int k = 0; k < 4; k++)
+          $display("die %0d bit %0d slicer %0d trim %0d", die, report_bit, k, word[k * 8 +: 6]);
+      end
     end
     $finish;
   end

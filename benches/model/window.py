@@ -16,6 +16,8 @@ import math
 
 import numpy as np
 
+from trolleylink import measure
+
 Q_1E12 = 7.03
 COLUMNS = ("segment", "skew", "slicer", "opened", "closed", "average", "crosstalk", "bound", "slope_open",
            "slope_close", "balance", "difference")
@@ -119,22 +121,12 @@ def window_width(windows, sent, noise, jitter, step, ui, q_limit=Q_1E12, expecte
 
 
 def half_eyes(values, bits):
-    """(upper, lower, opening) of window-end differences about zero.
+    """(upper, lower, opening) of window-end differences about zero, by the lane's own measure.
 
     upper is the lowest difference of a sent one, lower the lowest negated difference of a sent zero,
     and the opening the lowest one less the highest zero. A negative half-eye means a wrong decision."""
-    values = np.asarray(values, dtype=float)
-    bits = np.asarray(bits)
-    if values.size != bits.size or values.size == 0:
-        raise ValueError("the eye needs as many differences as bits, and at least one")
-    if not np.all(np.isfinite(values)):
-        raise ValueError("a difference is not finite")
-    if not np.all((bits == 0) | (bits == 1)):
-        raise ValueError("a bit is neither 0 nor 1")
-    ones, zeros = values[bits == 1], values[bits == 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise ValueError("the eye needs both ones and zeros")
-    return float(ones.min()), float(-zeros.max()), float(ones.min() - zeros.max())
+    upper, lower = measure.eye_halves(values, bits)
+    return upper, lower, upper + lower
 
 
 def eye(values, bits):
