@@ -30,43 +30,43 @@ C {lab_pin.sym} 720 70 0 1 {name=l10 lab=stage1}
 C {lab_pin.sym} 720 130 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 720 100 0 1 {name=l12 lab=vss}
 T {3 fins lvt: gain at 8 GHz from a 0.1 V swing} 770 90 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1400 -100 0 0 {name=N3 model=pmos_lvt nfin=4}
+C {symbols/pfet.sym} 1400 -100 0 0 {name=N3 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1380 -100 0 0 {name=l13 lab=stage1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l14 lab=stage2}
 C {lab_pin.sym} 1420 -130 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1420 -100 0 1 {name=l16 lab=vdd}
-T {4 fins lvt: same ratio as the first stage, so it sits at its own trip point} 1470 -110 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1400 100 0 0 {name=N4 model=nmos_lvt nfin=3}
+T {8 fins lvt: same ratio as the first stage, so it sits at its own trip point; twice the first stage to drive the third at a fan-out near 4} 1470 -110 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1400 100 0 0 {name=N4 model=nmos_lvt nfin=6}
 C {lab_pin.sym} 1380 100 0 0 {name=l17 lab=stage1}
 C {lab_pin.sym} 1420 70 0 1 {name=l18 lab=stage2}
 C {lab_pin.sym} 1420 130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l20 lab=vss}
-T {3 fins lvt: same as the first stage} 1470 90 0 0 0.15 0.15 {}
-T {Buffer to CMOS levels} 2060 -260 0 0 0.3 0.3 {}
-C {symbols/pfet.sym} 2100 -100 0 0 {name=N5 model=pmos_lvt nfin=4}
+T {6 fins lvt: same ratio as the first stage} 1470 90 0 0 0.15 0.15 {}
+T {Spine driver} 2060 -260 0 0 0.3 0.3 {}
+C {symbols/pfet.sym} 2100 -100 0 0 {name=N5 model=pmos_lvt nfin=24}
 C {lab_pin.sym} 2080 -100 0 0 {name=l21 lab=stage2}
 C {lab_pin.sym} 2120 -70 0 1 {name=l22 lab=stage3}
 C {lab_pin.sym} 2120 -130 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 2120 -100 0 1 {name=l24 lab=vdd}
-T {4 fins lvt: squares the edges, same ratio} 2170 -110 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 2100 100 0 0 {name=N6 model=nmos_lvt nfin=3}
+T {24 fins lvt: squares the edges and drives the output stage at a fan-out near 4.5, same ratio} 2170 -110 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 2100 100 0 0 {name=N6 model=nmos_lvt nfin=18}
 C {lab_pin.sym} 2080 100 0 0 {name=l25 lab=stage2}
 C {lab_pin.sym} 2120 70 0 1 {name=l26 lab=stage3}
 C {lab_pin.sym} 2120 130 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2120 100 0 1 {name=l28 lab=vss}
-T {3 fins lvt: squares the edges} 2170 90 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 2800 -100 0 0 {name=N7 model=pmos_lvt nfin=6}
+T {18 fins lvt: squares the edges, same ratio} 2170 90 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 2800 -100 0 0 {name=N7 model=pmos_lvt nfin=108}
 C {lab_pin.sym} 2780 -100 0 0 {name=l29 lab=stage3}
 C {lab_pin.sym} 2820 -70 0 1 {name=l30 lab=out}
 C {lab_pin.sym} 2820 -130 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2820 -100 0 1 {name=l32 lab=vdd}
-T {6 fins lvt: drives the delay line's first stage with equal edges} 2870 -110 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 2800 100 0 0 {name=N8 model=nmos_lvt nfin=4}
+T {108 fins lvt: drives the clock spine, about 60 fF of wire and sixteen delay-line inputs. 108 to 80 puts the far bit's duty error at +0.5 ps at tt and ff and -0.4 ps at ss} 2870 -110 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 2800 100 0 0 {name=N8 model=nmos_lvt nfin=80}
 C {lab_pin.sym} 2780 100 0 0 {name=l33 lab=stage3}
 C {lab_pin.sym} 2820 70 0 1 {name=l34 lab=out}
 C {lab_pin.sym} 2820 130 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 2820 100 0 1 {name=l36 lab=vss}
-T {4 fins lvt: drives the delay line's first stage} 2870 90 0 0 0.15 0.15 {}
+T {80 fins lvt: 18 ps edges at the spine's centre at tt, 30 ps at ss} 2870 90 0 0 0.15 0.15 {}
 T {Wire loads} 0 260 0 0 0.3 0.3 {}
 C {symbols/wire.sym} 100 340 0 0 {name=CW1}
 C {lab_pin.sym} 100 340 0 0 {name=l37 lab=coupled}

@@ -14,12 +14,12 @@ C {opin.sym} -700 -160 0 0 {name=p7 lab=rst_sync}
 C {iopin.sym} -700 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -700 -80 0 0 {name=p9 lab=vss}
 T {Clock pair} 0 -480 0 0 0.3 0.3 {}
-C {symbols/pfet.sym} 0 -400 0 0 {name=N1 model=pmos_lvt nfin=3}
+C {symbols/pfet.sym} 0 -400 0 0 {name=N1 model=pmos_lvt nfin=4}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=ck}
 C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=clock_early}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {3 fins lvt: light load on the delay line, 3 to 2 for equal edges} 70 -410 0 0 0.15 0.15 {}
+T {4 fins lvt: a faster rising clock_early opens the master as early after a falling ck as the slave after a rising one} 70 -410 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 0 -300 0 0 {name=N2 model=nmos_lvt nfin=2}
 C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=ck}
 C {lab_pin.sym} 20 -330 0 1 {name=l6 lab=clock_early}

@@ -103,6 +103,34 @@ change itself. The bench spends the first edge after each code step and measures
 **Repeated times in the waveform file at ff.** Steps under 1e-18 s after a code edge printed equal times.
 The delay bench writes time with 15 digits.
 
+**Spine clock of 0.17 V at the far bit.** Loaded as the slice loads it (the spine's wire and sixteen
+delay-line inputs, about 60 fF), the receiver's 6P/4N output stage left a triangle wave between 0.33
+and 0.5 V at the far bit, and the delay line did not toggle. The last two stages now have 24/18 and
+108/80 fins, and the second stage 8/6 to drive them.
+
+**ngspice's m on a subcircuit did nothing.** With m=4 on an X line, the input charge of four delay
+cells was that of one, because the multiplier does not reach the OSDI devices. The fifteen other
+bits' inputs on the spine are fifteen instances of delay_input.
+
+**Far bit's duty error of +1.1 ps at tt and ff.** The forwarded clock from the TX copy lengthened the
+high time by about 0.6 ps against a sine at the pad, and a 116-fin P device in the output stage
+added to it. The P device has 108 fins. At ss the spine's slower edges and the delay line's first
+stage shorten the high time instead, so the ratio is a compromise: +0.45, -0.41 and +0.65 ps at tt,
+ss and ff at code 0. Doubling the output stage left that spread as it was.
+
+**Phases launched by a falling ck 0.85 ps late.** divider2's master latch opened about 0.6 ps later
+after a falling ck than the slave after a rising one, because clock_early rose slower than it fell.
+Its P device has 4 fins instead of 3, and the two launches now differ by 0.15 ps at tt.
+
+**ph0 drove 124 gate fins and ph1 92.** The bias replica, the retimer and the word divider hang on
+some phases only. rx_bit carries dummy gates, so that every phase drives 80 nmos_slvt, 24 nmos_rvt,
+16 pmos_slvt and 5 pmos_rvt fins. A dummy NMOS with its channel at ground holds its charge longer on
+a falling edge than a switch whose source sits above ground, so the falling edges of ph1 and ph2
+still come 0.3 to 0.5 ps late at tt.
+
+**Operating point failed with the code at 127.** The code sources and the reset request started at
+vdd while the supplies started at 0 V. They now follow the supply ramp.
+
 Receiver retimer
 ----------------
 

@@ -42,11 +42,32 @@ def test_code_bits_rejects_bad_codes(code):
 
 def test_sweep_order_moves_one_cell_a_step():
     order = delay.sweep_order()
-    assert sorted(order) == list(range(128))
+    assert len(order) == len(set(order)) == 68
     owners = delay.bit_cells(delay.line_cells(delay.LINE.read_text()))
     for before, after in zip(order, order[1:]):
         moved = {owners[bit] for bit, value in delay.code_bits(after).items() if value != delay.code_bits(before)[bit]}
         assert len(moved) == 1
+
+
+def test_sweep_order_holds_every_carry_and_the_binary_steps():
+    codes = sorted(delay.sweep_order())
+    assert list(delay.check_codes(codes)) == codes
+    for level in range(31):
+        assert {4 * level + 3, 4 * level + 4} <= set(codes)
+    assert {0, 1, 2, 3, 124, 125, 126, 127} <= set(codes)
+    assert 5 not in codes and 66 not in codes
+
+
+@pytest.mark.parametrize("codes", [
+    [0, 3, 4, 127],                                   # carries 7 to 8 and on are missing
+    [c for c in sorted(delay.sweep_order()) if c != 64],
+    [c for c in sorted(delay.sweep_order()) if c != 127],
+    sorted(delay.sweep_order())[::-1],
+    [],
+])
+def test_check_codes_rejects_a_sweep_that_misses_a_carry(codes):
+    with pytest.raises(delay.MeasurementError):
+        delay.check_codes(codes)
 
 
 def test_line_cells_of_the_delay_line():
@@ -146,24 +167,40 @@ def test_phase_events_pairs_each_ck_edge():
 
 # Figures
 
+ALL = np.arange(128)
+
+
 def test_step_figures_known_line():
-    codes = np.arange(128)
-    rise = 200 * PS + codes * 1.0 * PS
-    fall = 201 * PS + codes * 1.1 * PS
+    rise = 200 * PS + ALL * 1.0 * PS
+    fall = 201 * PS + ALL * 1.1 * PS
     rise[60] += 2.5 * PS      # a big step into 60 and a reversal after it, on the rising edge only
-    figures = delay.step_figures(rise, fall)
+    figures = delay.step_figures(ALL, rise, fall)
     assert figures["step_ps"] == pytest.approx(3.5)
     assert figures["range_ps"] == pytest.approx(127.0)
     assert figures["reversals"] == 1
     assert figures["rise_fall_step_mismatch_pct"] == pytest.approx(100 * 2.4 / 2.3, rel=1e-6)
 
 
+def test_step_figures_over_the_codes_taken():
+    """Steps only between neighbouring codes taken; a fall across a gap is still a reversal."""
+    codes = np.array(sorted(delay.sweep_order()))
+    rise = 100 * PS + codes * 1.0 * PS
+    fall = 100 * PS + codes * 1.2 * PS
+    index = {code: k for k, code in enumerate(codes)}
+    rise[index[20]:] += 1.5 * PS           # carry 19 to 20 is 2.5 ps on the rising edge
+    fall[index[43]:] -= 4.0 * PS           # 40 to 43 (three codes) falls 0.4 ps: a reversal, not a step
+    figures = delay.step_figures(codes, rise, fall)
+    assert figures["step_ps"] == pytest.approx(2.5)
+    assert figures["reversals"] == 1
+    assert figures["range_ps"] == pytest.approx(127 * 1.0 + 1.5)
+    assert figures["rise_fall_step_mismatch_pct"] == pytest.approx(100 * 1.3 / 1.85, rel=1e-6)
+
+
 @pytest.mark.parametrize("bigger", ["rise", "fall"])
 def test_step_figures_worst_in_either_order(bigger):
-    codes = np.arange(128)
-    slow, fast = 100 * PS + codes * 2.0 * PS, 100 * PS + codes * 1.5 * PS
+    slow, fast = 100 * PS + ALL * 2.0 * PS, 100 * PS + ALL * 1.5 * PS
     rise, fall = (slow, fast) if bigger == "rise" else (fast, slow)
-    figures = delay.step_figures(rise, fall)
+    figures = delay.step_figures(ALL, rise, fall)
     assert figures["step_ps"] == pytest.approx(2.0)
     assert figures["range_ps"] == pytest.approx(127 * 1.5)
     assert figures["rise_fall_step_mismatch_pct"] == pytest.approx(100 * 0.5 / 1.75)
@@ -171,22 +208,25 @@ def test_step_figures_worst_in_either_order(bigger):
 
 
 def test_step_figures_rejects_missing_or_garbled_delays():
-    good = np.arange(128) * PS
+    good = ALL * PS
     with pytest.raises(delay.MeasurementError):
-        delay.step_figures(good[:127], good[:127])
+        delay.step_figures(ALL, good[:127], good[:127])
+    with pytest.raises(delay.MeasurementError):
+        delay.step_figures(ALL[:127], good[:127], good[:127])
     broken = good.copy()
     broken[5] = np.nan
     with pytest.raises(delay.MeasurementError):
-        delay.step_figures(good, broken)
+        delay.step_figures(ALL, good, broken)
 
 
 def test_code_table_needs_both_edges_of_every_code():
-    records = [(code, sense, 100 * PS + code * PS) for code in range(128) for sense in ("rise", "fall")]
-    rise, fall = delay.code_table(records + [(7, "rise", 109 * PS)])
-    assert rise[7] == pytest.approx(108 * PS)
-    assert fall[127] == pytest.approx(227 * PS)
+    codes = sorted(delay.sweep_order())
+    records = [(code, sense, 100 * PS + code * PS) for code in codes for sense in ("rise", "fall")]
+    rise, fall = delay.code_table(records + [(7, "rise", 109 * PS)], codes)
+    assert rise[codes.index(7)] == pytest.approx(108 * PS)
+    assert fall[-1] == pytest.approx(227 * PS)
     with pytest.raises(delay.MeasurementError):
-        delay.code_table([r for r in records if not (r[0] == 90 and r[1] == "fall")])
+        delay.code_table([r for r in records if not (r[0] == 92 and r[1] == "fall")], codes)
 
 
 def test_pair_errors_worst_either_side():
@@ -239,7 +279,7 @@ def test_schedule_gives_every_code_two_clean_edges():
                 index = order.index(code)
                 break
         entry, sense = entry + UI, "fall" if sense == "rise" else "rise"
-    assert sorted(seen) == list(range(128))
+    assert sorted(seen) == sorted(order)
     assert min(seen.values()) >= 2
 
 
@@ -256,3 +296,90 @@ def test_main_fails_when_a_figure_is_missing(monkeypatch, tmp_path):
                "quadrature_error_ps": 1.0, "rise_fall_step_mismatch_pct": 5.0}
     monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers: figures)
     assert delay.main() == 1
+
+
+# Loads of the clock path in the lane's netlist
+
+NETLISTS = ROOT / "build" / "netlists"
+SPICE = ROOT / "spice"
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines)} of a netlist, continuation lines joined."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name:
+            found[name][1].append(words)
+    return found
+
+
+def gate_fins(subs, top, node):
+    """Gate fins by model on a net of a subcircuit, through every level below it."""
+    fins = {}
+
+    def visit(name, ports, path):
+        def net(local):
+            return ports.get(local, path + local)
+
+        for words in subs[name][1]:
+            if words[0][0] in "Nn" and net(words[2]) == node:
+                count = int(next(w for w in words if w.startswith("nfin=")).split("=")[1])
+                fins[words[5]] = fins.get(words[5], 0) + count
+            elif words[0][0] in "Xx":
+                args = [w for w in words[1:] if "=" not in w]
+                child = args.pop()
+                visit(child, {port: net(arg) for port, arg in zip(subs[child][0], args)}, f"{path}{words[0]}.")
+
+    visit(top, {}, "")
+    return fins
+
+
+def lane_netlist():
+    cells = NETLISTS / "cells.spice"
+    assert cells.exists(), "run 'make netlists' first"
+    text = cells.read_text()
+    for name in ("delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp"):
+        text += "\n" + (SPICE / name).read_text()
+    return subcircuits(text)
+
+
+def test_gate_fins_known_netlist():
+    subs = subcircuits(".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=21n nfin=3\n"
+                       "N2 b a vdd vdd pmos_lvt l=21n\n+ nfin=4\n.ends\n"
+                       ".subckt outer x vdd vss\nX1 x y vdd vss inner\nX2 y x vdd vss inner\n"
+                       "N3 vss x vss vss nmos_lvt l=21n nfin=2\n.ends\n")
+    assert gate_fins(subs, "outer", "x") == {"nmos_lvt": 5, "pmos_lvt": 4}
+    assert gate_fins(subs, "outer", "y") == {"nmos_lvt": 3, "pmos_lvt": 4}
+
+
+def test_every_phase_drives_the_same_gates():
+    subs = lane_netlist()
+    loads = [gate_fins(subs, "rx_bit", f"ph{k}") for k in range(4)]
+    assert loads[0] and all(load == loads[0] for load in loads), loads
+
+
+def test_spine_loads_are_delay_line_inputs():
+    subs = lane_netlist()
+    first = subs["delay_cell"][1]
+    dummy = subs["delay_input"][1]
+    stage = [(w[1], w[2], w[5], w[7]) for w in first if w[0] in ("N1", "N2", "N3", "N4")]
+    assert [(w[1], w[2], w[5], w[7]) for w in dummy[:4]] == stage
+    switches = sorted((w[5], w[7]) for w in first if w[0].startswith("N") and "mid" in (w[1], w[3]) and w[2] != "in")
+    assert sorted((w[5], w[7]) for w in dummy[4:] if w[0].startswith("N")) == [s for s in switches if s[0].endswith("slvt")]
+    spine = subs["clock_spine"][1]
+    assert sum(1 for w in spine if w[-1] == "delay_input") == 15
+    assert gate_fins(subs, "clock_spine", "ck8") == {}

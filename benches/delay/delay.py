@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay bench: the receiver clock path swept over all 128 delay codes."""
+"""Delay bench: the lane's receive clock path, fed by the TX clock copy through the long trace."""
 
 import argparse
 import concurrent.futures
@@ -23,7 +23,6 @@ PERIOD = 2 * UI
 TIME_STEP = 1.5e-12
 CALIBRATION_STEP = 4e-12
 CODES = 128
-PHASE_LOAD = 8e-15
 CODE_RESISTANCE = 1e3
 CODE_RAMP = 5e-12          # code edges, through the code resistance
 GUARD = 5e-12              # kept free after an edge leaves a cell, before its code moves
@@ -31,15 +30,25 @@ GUARD = 5e-12              # kept free after an edge leaves a cell, before its c
 # charge that the switches couple in. These are the times after which the error is under 0.03 ps at ss.
 SETTLE = {"b0": 22e-12, "b1": 22e-12, "thermometer": 55e-12}
 SUPPLY_RAMP = 50e-12       # from 0 V, so that the operating point is trivial
-RESET_END = 300e-12
+RESET_END = 600e-12        # after the forwarded clock reaches the delay line
 DIVIDER_START = 150e-12    # after rst_sync falls, before the first edge that counts
-INPUT_SETTLE = 1.8e-9      # coupling and bias of the clock receiver settled to 0.1 ps of duty at ss
+INPUT_SETTLE = 2.2e-9      # coupling and bias of the clock receiver settled to 0.05 ps of duty at ss
 CALIBRATION_SWITCH = 1.45e-9
 CALIBRATION_END = 2.3e-9
 TAIL = 250e-12
 LINE = ROOT / "spice" / "delay_line.sp"
-PATH = ROOT / "spice" / "clock_path.sp"
+LEVELS = [ROOT / "spice" / name for name in ("tx_clock.sp", "delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp")]
+CHANNEL = ROOT / "build" / "channel" / "channel_long.sp"
+RECEIVER = "xrx"
+BIT = "xrx.xbit"
+
+# TX clock copy and long-trace receiver as the lane runs them
+TX_START = 100e-12
+TX_EDGE = 10e-12
+SWING_CODE = 11            # one code at every corner, as a chip that does not know its corner
+VREF = 0.08
 BITS = ["b0", "b1"] + [f"t{j}" for j in range(1, 32)]
+BINARY_LEVELS = (0, 31)
 PHASES = ["ph0", "ph1", "ph2", "ph3"]
 
 
@@ -59,10 +68,17 @@ def code_bits(code):
 
 
 def sweep_order():
-    """Codes level by level, the binary part up and down in turn, so each step moves one cell."""
+    """The codes taken, level by level with the binary part up and down in turn, so each step moves one cell.
+
+    Every level gives its binary codes 0 and 3, so both sides of every carry into the thermometer
+    are taken. The levels in BINARY_LEVELS give all four binary codes, for the binary cell's own steps.
+    These 68 codes are all that the bench measures: the duty and quadrature errors too are taken
+    over their clean edges."""
     order = []
     for level in range(32):
-        binary = range(4) if level % 2 == 0 else range(3, -1, -1)
+        binary = range(4) if level in BINARY_LEVELS else (0, 3)
+        if level % 2:
+            binary = reversed(binary)
         order += [4 * level + b for b in binary]
     return order
 
@@ -193,37 +209,56 @@ def phase_events(time_axis, phases, vdd, out_edges):
 
 # Figures
 
-def code_table(records):
-    """Mean rising and falling delay of every code from (code, sense, delay) records."""
-    rise, fall = np.full(CODES, np.nan), np.full(CODES, np.nan)
+def code_table(records, codes):
+    """Mean rising and falling delay of each of the codes from (code, sense, delay) records."""
+    rise, fall = np.full(len(codes), np.nan), np.full(len(codes), np.nan)
     for table, sense in ((rise, "rise"), (fall, "fall")):
-        for code in range(CODES):
+        for index, code in enumerate(codes):
             values = [delay for c, s, delay in records if c == code and s == sense]
             if values:
-                table[code] = np.mean(values)
-    missing = [code for code in range(CODES) if np.isnan(rise[code]) or np.isnan(fall[code])]
+                table[index] = np.mean(values)
+    missing = [code for code, r, f in zip(codes, rise, fall) if np.isnan(r) or np.isnan(f)]
     if missing:
         raise MeasurementError(f"codes without a clean rising and falling edge: {missing[:12]}")
     return rise, fall
 
 
-def step_figures(rise, fall):
-    """Largest step, range, reversals and the worst rising-to-falling step difference."""
+def check_codes(codes):
+    """The codes must rise, span the range and hold both sides of every carry into the thermometer."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("the codes must be a rising list")
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        raise MeasurementError(f"the codes must run from 0 to {CODES - 1}")
+    taken = set(codes.tolist())
+    missing = [4 * level + 3 for level in range(31) if not {4 * level + 3, 4 * level + 4} <= taken]
+    if missing:
+        raise MeasurementError(f"carries without both of their codes, from: {missing[:8]}")
+    return codes
+
+
+def step_figures(codes, rise, fall):
+    """Largest step, range, reversals and the worst rising-to-falling step difference.
+
+    Steps and their mismatch come from neighbouring codes that were both taken; a reversal is any
+    fall in delay from one code taken to the next."""
+    codes = check_codes(codes)
     rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
-    if rise.shape != (CODES,) or fall.shape != (CODES,):
-        raise MeasurementError(f"delays of {CODES} codes are needed, not {rise.shape} and {fall.shape}")
+    if rise.shape != codes.shape or fall.shape != codes.shape:
+        raise MeasurementError(f"delays of {codes.size} codes are needed, not {rise.shape} and {fall.shape}")
     if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
         raise MeasurementError("a delay is not a finite number")
     rise_steps, fall_steps = np.diff(rise), np.diff(fall)
+    unit = np.diff(codes) == 1
     mean_steps = (rise_steps + fall_steps) / 2
 
     # a reversed step counts as a reversal, not as a mismatch
-    forward = mean_steps > 0
+    forward = unit & (mean_steps > 0)
     if not np.any(forward):
-        raise MeasurementError("no code step adds delay")
+        raise MeasurementError("no single-code step adds delay")
     mismatch = float(np.max(np.abs(rise_steps - fall_steps)[forward] / mean_steps[forward])) * 100
     return {
-        "step_ps": float(max(rise_steps.max(), fall_steps.max())) * 1e12,
+        "step_ps": float(max(rise_steps[unit].max(), fall_steps[unit].max())) * 1e12,
         "range_ps": float(min(rise[-1] - rise[0], fall[-1] - fall[0])) * 1e12,
         "reversals": int(np.count_nonzero((rise_steps < 0) | (fall_steps < 0))),
         "rise_fall_step_mismatch_pct": mismatch,
@@ -243,8 +278,8 @@ def pair_errors(pairs):
 # Decks
 
 def probe_names(cells):
-    return (["xpath.received"] + [f"xpath.xline.{cell['out']}" for cell in cells[:-1]] + ["xpath.delayed"]
-            + PHASES + ["rst_sync"])
+    return ([f"{RECEIVER}.ck8"] + [f"{BIT}.xdelay.{cell['out']}" for cell in cells[:-1]] + [f"{BIT}.ck8d"]
+            + [f"{BIT}.{phase}" for phase in PHASES] + [f"{BIT}.rst_sync"])
 
 
 def logic_level(value):
@@ -256,28 +291,47 @@ def pwl(points):
 
 
 def deck_body(cells, changes, stop, wave_name, step):
-    """Clock pad source, the clock path with its code and reset sources and phase loads."""
-    ports = " ".join(BITS)
-    lines = [
-        f".include {LINE}",
-        f".include {PATH}",
-        f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})",
-        "* clock pad in long mode: 0 to 0.2 V at 8 GHz behind 50 ohm, pad capacitance and termination",
-        "vsource source 0 sin(0.2 0.2 8g 0 0 0)",
-        "rsource source pad 50",
-        "cpad pad 0 150f",
-        "rtermination pad 0 50",
-        f"vrequest request 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 10e-12:.4e} 0)",
-        f"rrequest request rst {CODE_RESISTANCE:g}",
-    ]
+    """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
+    lines = [f".include {path}" for path in LEVELS + [CHANNEL]]
+    lines.append("* supplies")
+    lines += [f"v{name} {name} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})" for name in ("vdd_txck", "vdd_ck", "vdd_rx", "vctl")]
+
+    lines.append("* TX quarter-rate phases and register ties")
+    for k in range(4):
+        delay = TX_START + k * UI - TX_EDGE / 2
+        lines.append(f"vc4_{k} c4_{k}_source 0 pulse(0 {{vdd}} {delay:.4e} {TX_EDGE:g} {TX_EDGE:g} "
+                     f"{2 * UI - TX_EDGE:.4e} {4 * UI:.4e})")
+        lines.append(f"rc4_{k} c4_{k}_source c4_{k} 100")
+    lines += [f"rswing{k} swing{k} {'vctl' if SWING_CODE >> k & 1 else '0'} 1k" for k in range(4)]
+    lines.append("rmode mode_long vctl 1k")
+
+    lines.append("* forwarded clock on the long trace; the data lines are quiet and terminated")
+    lines.append("xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 txck_pad vdd_txck 0 tx_clock")
+    lines.append("xchannel quiet_tx data_pad agl_tx agl_rx agr_tx agr_rx txck_pad clock_pad channel_long")
+    lines += ["rquiet quiet_tx 0 50", "ragl agl_tx 0 50", "ragr agr_tx 0 50", "ragl_far agl_rx 0 50",
+              "ragr_far agr_rx 0 50"]
+
+    lines.append("* reference, calibration off, trims at zero, reset request")
+    lines += [f"vvref vref_source 0 {VREF:g}", "rvref vref_source vref 200", "cvref vref 0 1p", "rcal cal 0 1k"]
+    trims = [f"trim{k}_{j}" for k in range(4) for j in range(6)]
+    lines += [f"r{trim} {trim} 0 1k" for trim in trims]
+    lines.append(f"vrequest request 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}} {RESET_END:.4e} {{vdd}} "
+                 f"{RESET_END + 10e-12:.4e} 0)")
+    lines.append(f"rrequest request rst {CODE_RESISTANCE:g}")
+
+    lines.append("* delay code")
     for bit in BITS:
-        points = [(0.0, logic_level(changes[(bit, "initial")]))]
+        points = [(0.0, "0"), (SUPPLY_RAMP, logic_level(changes[(bit, "initial")]))]
         for start, new in changes[bit]:
             points += [(start, points[-1][1]), (start + CODE_RAMP, logic_level(new))]
         lines.append(f"v{bit} {bit}_source 0 {pwl(points)}")
         lines.append(f"r{bit} {bit}_source {bit} {CODE_RESISTANCE:g}")
-    lines.append(f"Xpath pad {ports} rst {' '.join(PHASES)} rst_sync vdd 0 clock_path")
-    lines += [f"cload{k} {phase} 0 {PHASE_LOAD:g}" for k, phase in enumerate(PHASES)]
+
+    outputs = [f"d{k}" for k in range(8)] + ["c2", "w500"]
+    lines.append("* the lane's receiver, its outputs loaded as the RTL's inputs")
+    lines.append(f"xrx data_pad clock_pad vref cal rst mode_long {' '.join(trims)} {' '.join(BITS)} "
+                 f"{' '.join(outputs)} vdd_rx vdd_ck 0 lane_rx")
+    lines += [f"cload_{name} {name} 0 {'2f' if name in ('c2', 'w500') else '1f'}" for name in outputs]
     lines += [
         f".tran {step:g} {stop:.4e}",
         ".control",
@@ -359,13 +413,14 @@ def schedule(cells, owners, delays, inputs, release, order):
     Each code gets three clock edges. Its step starts once the last edge of the previous code has
     left the cell that the step moves and the cell after it, whose input the step disturbs. The
     first edge then carries the step's transient, and the other two are measured."""
-    rises = inputs["rise"][inputs["rise"] > INPUT_SETTLE]
-    falls = inputs["fall"][inputs["fall"] > rises[0]]
+    # the calibration run may end before the input settles, so its last edges are carried forward
+    first_rise = inputs["rise"][-1] + max(np.ceil((INPUT_SETTLE - inputs["rise"][-1]) / PERIOD), 0) * PERIOD
+    first_fall = inputs["fall"][-1] + np.ceil((first_rise - inputs["fall"][-1]) / PERIOD) * PERIOD
 
     def input_edge(n):
         if n % 2 == 0:
-            return rises[0] + (n // 2) * PERIOD, "rise"
-        return falls[0] + (n // 2) * PERIOD, "fall"
+            return first_rise + (n // 2) * PERIOD, "rise"
+        return first_fall + (n // 2) * PERIOD, "fall"
 
     def passage(n, code):
         start, sense = input_edge(n)
@@ -437,20 +492,21 @@ def sweep(folder, corner, workers):
                 for k, part in enumerate(parts)]
         results = [job.result() for job in jobs]
     records = [r for result in results for r in result[0]]
-    rise, fall = code_table(records)
-    figures = step_figures(rise, fall)
+    codes = sorted(order)
+    rise, fall = code_table(records, codes)
+    figures = step_figures(codes, rise, fall)
     figures["duty_error_ps"] = pair_errors([pair for result in results for pair in result[1]])
     figures["quadrature_error_ps"] = max(pair_errors([p for result in results for p in result[2]]),
                                          pair_errors([p for result in results for p in result[3]]))
     with open(Path(folder) / "codes.csv", "w") as table:
         table.write("code,rise_ps,fall_ps\n")
-        for code in range(CODES):
-            table.write(f"{code},{rise[code] * 1e12:.3f},{fall[code] * 1e12:.3f}\n")
+        for code, rise_delay, fall_delay in zip(codes, rise, fall):
+            table.write(f"{code},{rise_delay * 1e12:.3f},{fall_delay * 1e12:.3f}\n")
     return figures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Sweep the clock path over every delay code at one corner.")
+    parser = argparse.ArgumentParser(description="Sweep the lane's clock path over the delay codes that matter, at one corner.")
     parser.add_argument("--corner", default="tt", help="corner while designing; signoff gives its own header")
     parser.add_argument("--workers", type=int, default=1, choices=range(1, 5), help="ngspice processes, one thread each")
     args = parser.parse_args()
@@ -470,8 +526,7 @@ def main():
             return 1
         print(f"{name} = {value:.4g}")
     used = os.times()
-    print(f"delay bench: {used.children_user + used.children_system + used.user + used.system:.0f} CPU seconds",
-          file=sys.stderr)
+    print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.0f}")
     return 0
 
 
