@@ -7,13 +7,13 @@ E {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=in}
 C {iopin.sym} -600 -260 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -600 -220 0 0 {name=p3 lab=vss}
-T {First stage of a delay cell} 0 -480 0 0 0.3 0.3 {}
+T {First stage of the delay line's idle input cell} 0 -480 0 0 0.3 0.3 {}
 C {symbols/pfet.sym} 0 -350 0 0 {name=N1 model=pmos_slvt nfin=7}
 C {lab_pin.sym} -20 -350 0 0 {name=l1 lab=in}
 C {lab_pin.sym} 20 -320 0 1 {name=l2 lab=mid}
 C {lab_pin.sym} 20 -380 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -350 0 1 {name=l4 lab=vdd}
-T {7 fins slvt: as the delay cell's first stage, which the spine drives} 70 -360 0 0 0.15 0.15 {}
+T {7 fins slvt: as the delay cell's first stage, which the spine drives for every other bit} 70 -360 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 0 -250 0 0 {name=N2 model=nmos_slvt nfin=5}
 C {lab_pin.sym} -20 -250 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 -280 0 1 {name=l6 lab=mid}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 1020 -280 0 1 {name=l14 lab=out}
 C {lab_pin.sym} 1020 -220 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1020 -250 0 1 {name=l16 lab=vss}
 T {5 fins slvt: the second stage} 1070 -260 0 0 0.15 0.15 {}
-T {Load switches on mid, off as at codes below 120} 0 -80 0 0 0.3 0.3 {}
+T {Load switches on mid, always off in the idle input cell} 0 -80 0 0 0.3 0.3 {}
 C {symbols/nfet.sym} 0 50 0 0 {name=N5 model=nmos_slvt nfin=1}
 C {lab_pin.sym} -20 50 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 20 0 1 {name=l18 lab=mid}

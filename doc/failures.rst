@@ -128,6 +128,11 @@ some phases only. rx_bit carries dummy gates, so that every phase drives 80 nmos
 a falling edge than a switch whose source sits above ground, so the falling edges of ph1 and ph2
 still come 0.3 to 0.5 ps late at tt.
 
+**Step of 3.04 ps at ss from the carry 119 to 120.** With the spine's 37 ps edges at ss, the first
+coded cell (t30 and t31) switched its loads while its input was still slewing, and its units read
+about 40 % large. An idle cell now takes the spine's edge and hands a sharp one to the coded cells,
+as the idle last cell does at the other end.
+
 **Operating point failed with the code at 127.** The code sources and the reset request started at
 vdd while the supplies started at 0 V. They now follow the supply ramp.
 

@@ -1,9 +1,13 @@
-* Delay line: sixteen coded delay cells and one idle cell
+* Delay line: sixteen coded delay cells between two idle cells
 
 .subckt delay_line in out b0 b1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vdd vss
 
+* The first cell carries no load. It restores the clock spine's slow edge, which in a coded cell
+* made the units about 40 % large at ss (the carry from 119 to 120 read 3.0 ps).
+Xinput in stage0 vss vss vss vss vdd vss delay_cell
+
 * two thermometer bits a cell, highest bits nearest the input
-X0 in stage1 t30 t30 t30 t31 vdd vss delay_cell
+X0 stage0 stage1 t30 t30 t30 t31 vdd vss delay_cell
 X1 stage1 stage2 t28 t28 t28 t29 vdd vss delay_cell
 X2 stage2 stage3 t26 t26 t26 t27 vdd vss delay_cell
 X3 stage3 stage4 t24 t24 t24 t25 vdd vss delay_cell

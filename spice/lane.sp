@@ -26,9 +26,11 @@ Xbit data_pad ck8 vref cal rst mode_long trim0_0 trim0_1 trim0_2 trim0_3 trim0_4
 .ends lane_rx
 
 * The receive bits sit in a row at a 10 um pitch, with the clock pad and its receiver at the centre.
-* The receiver drives a spine of two branches, each eight pitches long with a delay line at every
-* pitch. This bit is the far one of its branch, and each of the other fifteen bits loads the spine
-* with the first stage of its delay line (delay_input).
+* The receiver drives a spine of two branches of 75 um, with a delay line at every pitch from
+* half a pitch out. The spine is 150 um, 470 ohm and 22 fF a branch at tt. This bit is the far
+* one of its branch, and each of the other fifteen bits loads the spine with the first stage of
+* its delay line's idle input cell (delay_input). Those run from vdd_ck too, so the lane charges
+* their switching, about 0.013 pJ/bit at tt, to this bit along with the receiver and the spine.
 .subckt clock_spine pad ck8 vdd vss
 Xreceiver pad centre vdd vss clock_receiver
 

@@ -383,3 +383,48 @@ def test_spine_loads_are_delay_line_inputs():
     spine = subs["clock_spine"][1]
     assert sum(1 for w in spine if w[-1] == "delay_input") == 15
     assert gate_fins(subs, "clock_spine", "ck8") == {}
+
+
+CHANNEL = """* generated
+.subckt seg a b
+R1 a b 2
+.ends seg
+.subckt line_x vic_tx vic_rx clk_tx clk_rx
+Lvic1 vic_tx vic_1 1e-11
+Lclk1 clk_tx clk_1 1e-11
+Xclk1 clk_1 clk_rx seg
+Xgclk1 clk_rx 0 seg
+Kvic1 Lvic1 Lvic1 0.1
+.ends line_x
+.subckt channel_x vic_tx vic_rx clk_tx clk_rx
+Xline vic_tx vic_rx clk_tx clk_rx line_x
+Cpad_vic_tx vic_tx 0 1.5e-13
+Cpad_clk_rx clk_rx 0 1.5e-13
+.ends channel_x
+"""
+
+
+def test_clock_trace_keeps_the_clock_line_alone():
+    text = delay.clock_trace(CHANNEL)
+    body = text[text.index(".subckt clock_trace"):].split("\n")
+    assert [line.split()[0] for line in body[1:-1]] == ["Lclk1", "Xclk1", "Xgclk1", "Cpad_clk_rx"]
+    assert ".subckt seg a b" in text and "Lvic1" not in text
+
+
+@pytest.mark.parametrize("change", [
+    ("Kvic1 Lvic1 Lvic1 0.1", "Kvic1 Lvic1 Lclk1 0.1"),
+    ("Lvic1 vic_tx vic_1 1e-11", "Lvic1 vic_tx clk_1 1e-11"),
+    ("Xclk1 clk_1 clk_rx seg", "Xclk1 clk_1 vic_1 seg"),
+    ("Lclk1 clk_tx clk_1 1e-11", "* no clock line"),
+    (".subckt channel_x", ".subckt pads_x"),
+])
+def test_clock_trace_refuses_a_coupled_or_missing_clock_line(change):
+    with pytest.raises(delay.MeasurementError):
+        delay.clock_trace(CHANNEL.replace(*change))
+
+
+def test_clock_trace_of_the_built_channel():
+    if not delay.CHANNEL.exists():
+        pytest.fail("run 'make channel' first")
+    text = delay.clock_trace(delay.CHANNEL.read_text())
+    assert text.count("\nLclk") == 20

@@ -19,7 +19,8 @@ UI = 62.5e-12
 PERIOD = 2 * UI
 # At 1.5 ps a delay carries up to about 0.04 ps of integration error. That is small against the
 # steps and the duty, but reads as up to about 13 % in the rise-fall step mismatch, where runs of
-# single codes at 0.75 ps find under 2 %.
+# single codes at 0.75 ps find under 2 %. Against 0.25 ps steps, the whole line reads 2.4 % slow at
+# tt and the range at ff 0.9 ps short; a 3 ps step would read the line 9 % slow.
 TIME_STEP = 1.5e-12
 CALIBRATION_STEP = 4e-12
 CODES = 128
@@ -47,6 +48,7 @@ TX_START = 100e-12
 TX_EDGE = 10e-12
 SWING_CODE = 11            # one code at every corner, as a chip that does not know its corner
 VREF = 0.08
+PAD_CAPACITANCE = 150e-15
 BITS = ["b0", "b1"] + [f"t{j}" for j in range(1, 32)]
 BINARY_LEVELS = (0, 31)
 PHASES = ["ph0", "ph1", "ph2", "ph3"]
@@ -282,6 +284,53 @@ def probe_names(cells):
             + [f"{BIT}.{phase}" for phase in PHASES] + [f"{BIT}.rst_sync"])
 
 
+def clock_trace(text):
+    """The clock line of a channel file as a subcircuit of its own, clock_trace clk_tx clk_rx.
+
+    The generated channel couples the data lines to each other and leaves the clock line alone, so
+    the bench drops the quiet data lines, which would cost more to solve than the clock path."""
+    blocks, name, lines = {}, None, []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name, lines = words[1], [line]
+        elif name is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                blocks[name] = lines
+                name = None
+    lines_name = [key for key in blocks if key.startswith("line_")]
+    pads_name = [key for key in blocks if key.startswith("channel_")]
+    if len(lines_name) != 1 or len(pads_name) != 1:
+        raise MeasurementError("the channel file holds no single line_ and channel_ subcircuit")
+
+    def clock_part(block):
+        kept = []
+        for line in block[1:-1]:
+            words = line.split()
+            if not words or words[0].startswith("*") or words[-1] in lines_name:
+                continue
+            ours = "clk" in words[0].lower()
+            touches = any(word.startswith("clk") for word in words[1:]) or any(
+                word.lower().startswith("lclk") for word in words[1:] if words[0][0] in "Kk")
+            if touches and not ours:
+                raise MeasurementError(f"the clock line is coupled to another line: {line.strip()}")
+            if ours:
+                nodes = words[1:3]
+                if words[0][0] in "Xx":
+                    nodes = [word for word in words[1:] if "=" not in word and word != "params:"][:-1]
+                if not all(node.startswith("clk") or node == "0" for node in nodes):
+                    raise MeasurementError(f"a clock element reaches another line: {line.strip()}")
+                kept.append(line)
+        return kept
+
+    elements = clock_part(blocks[lines_name[0]]) + clock_part(blocks[pads_name[0]])
+    if not any(line.split()[0].lower().startswith("lclk") for line in elements):
+        raise MeasurementError("the channel file has no clock line")
+    parts = [line for key, block in blocks.items() if key not in lines_name + pads_name for line in block]
+    return "\n".join(parts + [".subckt clock_trace clk_tx clk_rx"] + elements + [".ends clock_trace"])
+
+
 def logic_level(value):
     return "{vdd}" if value else "0"
 
@@ -292,7 +341,8 @@ def pwl(points):
 
 def deck_body(cells, changes, stop, wave_name, step):
     """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
-    lines = [f".include {path}" for path in LEVELS + [CHANNEL]]
+    lines = [f".include {path}" for path in LEVELS]
+    lines.append(clock_trace(CHANNEL.read_text()))
     lines.append("* supplies")
     lines += [f"v{name} {name} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})" for name in ("vdd_txck", "vdd_ck", "vdd_rx", "vctl")]
 
@@ -305,11 +355,10 @@ def deck_body(cells, changes, stop, wave_name, step):
     lines += [f"rswing{k} swing{k} {'vctl' if SWING_CODE >> k & 1 else '0'} 1k" for k in range(4)]
     lines.append("rmode mode_long vctl 1k")
 
-    lines.append("* forwarded clock on the long trace; the data lines are quiet and terminated")
+    lines.append("* forwarded clock on the long trace; the data pad is quiet, behind its driver's 50 ohm")
     lines.append("xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 txck_pad vdd_txck 0 tx_clock")
-    lines.append("xchannel quiet_tx data_pad agl_tx agl_rx agr_tx agr_rx txck_pad clock_pad channel_long")
-    lines += ["rquiet quiet_tx 0 50", "ragl agl_tx 0 50", "ragr agr_tx 0 50", "ragl_far agl_rx 0 50",
-              "ragr_far agr_rx 0 50"]
+    lines.append("xtrace txck_pad clock_pad clock_trace")
+    lines += ["rquiet data_pad 0 50", f"cquiet data_pad 0 {PAD_CAPACITANCE:g}"]
 
     lines.append("* reference, calibration off, trims at zero, reset request")
     lines += [f"vvref vref_source 0 {VREF:g}", "rvref vref_source vref 200", "cvref vref 0 1p", "rcal cal 0 1k"]
