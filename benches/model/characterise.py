@@ -101,8 +101,8 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
         small = [s for s in held if abs(s.level) <= max(slicer_deck.SMALL_LEVELS) + 1e-6]
         lines = extract.slicer_lines(extract.held_samples(found, time_axis, difference, small),
                                      min(slicer_deck.SMALL_LEVELS), max(slicer_deck.SMALL_LEVELS))
-        mean_offset = float(np.mean([offset for offset, _ in lines]))
-        shifts = {k: offset - mean_offset for k, (offset, _) in enumerate(lines)}
+        balances = [-offset / g for offset, g in lines]
+        shifts = {k: float(np.mean(balances)) - balance for k, balance in enumerate(balances)}
         inputs, outputs = extract.transfer(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS, shifts)
         steps = [s for s in segments if s.kind == "aperture"]
         times = extract.step_times(time_axis, waves["v(pad)"], waves["v(vref)"],

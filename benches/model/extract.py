@@ -60,23 +60,25 @@ def held_samples(found, time, difference, segments, guard=0.2 * UI):
 
 
 def transfer(samples, levels, shifts=None):
-    """Mean window-end difference at each held input level, from samples (slicer, input, output).
+    """Mean window-end difference against input at each held level, from samples (slicer, input, output).
 
-    Each level's samples are those whose input lies within 3 mV of it. shifts, by slicer, are taken
-    off each slicer's outputs first: with mismatch the slicers sit tens of mV apart, and a level that
-    happened to meet one slicer more than another would otherwise move the mean. Returns (inputs,
-    outputs), the inputs being the measured means."""
+    Each level's samples are those whose input lies within 3 mV of it. shifts, by slicer, are input
+    shifts that put each slicer on the mean slicer's curve: with mismatch the slicers sit tens of mV
+    apart at the input, and a level held for one slicer's window alone would otherwise carry that
+    slicer's offset into the mean. Returns (inputs, outputs) in order of input."""
     shifts = shifts or {}
-    inputs, outputs = [], []
+    points = []
     for level in sorted(levels):
-        near = [(x, y - shifts.get(k, 0.0)) for k, x, y in samples if abs(x - level) < 3e-3]
+        near = [(x + shifts.get(k, 0.0), y) for k, x, y in samples if abs(x - level) < 3e-3]
         if not near:
             raise ExtractionError(f"no window held the pad at {level * 1e3:+.0f} mV")
-        inputs.append(float(np.mean([x for x, _ in near])))
-        outputs.append(float(np.mean([y for _, y in near])))
-    if np.any(np.diff(outputs) <= 0):
-        raise ExtractionError(f"the transfer does not rise with the input: {np.round(np.array(outputs) * 1e3, 2)} mV")
-    return np.array(inputs), np.array(outputs)
+        points.append((float(np.mean([x for x, _ in near])), float(np.mean([y for _, y in near]))))
+    points.sort()
+    inputs, outputs = (np.array(values) for values in zip(*points))
+    if np.any(np.diff(outputs) <= 0) or np.any(np.diff(inputs) <= 0):
+        raise ExtractionError(f"the transfer does not rise with the input: {np.round(outputs * 1e3, 2)} mV "
+                              f"at {np.round(inputs * 1e3, 2)} mV")
+    return inputs, outputs
 
 
 def slicer_lines(samples, low, high, slicers=4):

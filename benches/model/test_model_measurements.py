@@ -191,15 +191,23 @@ def test_transfer_and_slicer_lines():
         extract.transfer(samples, (0.1,))
 
 
-def test_transfer_takes_off_each_slicer_shift():
-    # slicer 3 sits 90 mV high; a level that meets it more often reads high without the shifts
-    offsets = {0: 0.0, 1: 0.0, 2: 0.0, 3: 0.09}
-    samples = [(k, x, 3.0 * x + offsets[k]) for k in range(4) for x in (-0.02, -0.01)]
-    samples += [(3, -0.01, 3.0 * -0.01 + 0.09)] * 2
+def test_transfer_shifts_each_slicer_onto_the_mean_curve():
+    # a compressing curve; slicer 3 sits 30 mV high at the input and alone meets the top level
+    def curve(x):
+        return 0.3 * np.tanh(x / 0.1)
+
+    shifts = {0: -0.01, 1: -0.01, 2: -0.01, 3: 0.03}
+    samples = [(k, x, curve(x + shifts[k])) for k in range(4) for x in (-0.01, 0.0, 0.01)]
+    samples += [(0, 0.1, curve(0.1 + shifts[0])), (3, 0.15, curve(0.15 + shifts[3]))]
+    inputs, outputs = extract.transfer(samples, (-0.01, 0.0, 0.01, 0.1, 0.15), shifts)
+    assert inputs == pytest.approx([-0.01, 0.0, 0.01, 0.09, 0.18])
+    assert outputs == pytest.approx(curve(inputs), abs=2e-3)
+    # an output shift in place of the input shift would fold the top back
+    folded = [(k, x, y - (curve(shifts[k]) if k == 3 else 0.0)) for k, x, y in samples]
     with pytest.raises(extract.ExtractionError, match="does not rise"):
-        extract.transfer(samples + [(3, -0.02, 3.0 * -0.02 + 0.09)] * 20, (-0.02, -0.01))
-    inputs, outputs = extract.transfer(samples, (-0.02, -0.01), shifts=offsets)
-    assert outputs == pytest.approx([-0.06, -0.03])
+        extract.transfer(folded, (0.1, 0.15))
+
+
 def aperture_fraction(times, opening=-5e-12, opening_width=4e-12, closing=58e-12, closing_width=6e-12):
     from scipy.stats import norm
 
