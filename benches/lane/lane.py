@@ -178,16 +178,18 @@ class Lane:
     def control(self, measure_from):
         frames = math.floor((self.stop - measure_from) / FRAME)
         measure_to = measure_from + frames * FRAME
-        lines = [f".tran 1p {self.stop:.4e} 0 {SOLVER['max_step']:.4g}"]
-        if SOLVER["options"]:
-            lines.append(f".options {SOLVER['options']}")
-        for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck"):
-            lines.append(f".meas tran i_{name} avg i(v{name}) from={measure_from:.4e} to={measure_to:.4e}")
-        lines.append(f".meas tran v_supply avg v(vdd_tx) from={measure_from:.4e} to={measure_to:.4e}")
+        lines = [f".tran 1p {self.stop:.4e} 0 {SOLVER['max_step']:.4g}", f".options klu {SOLVER['options']}"]
         vectors = " ".join(self.probes.values())
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
         lines += self.mismatch
-        lines += ["run", f"wrdata lane.dat {vectors}", ".endc"]
+        lines.append("run")
+
+        # The measures stay in the control block: a .meas line in the netlist makes a batch run repeat the
+        # whole transient after the control block, which doubled the lane's cost.
+        for name in ("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck"):
+            lines.append(f"meas tran i_{name} avg i(v{name}) from={measure_from:.4e} to={measure_to:.4e}")
+        lines.append(f"meas tran v_supply avg v(vdd_tx) from={measure_from:.4e} to={measure_to:.4e}")
+        lines += [f"wrdata lane.dat {vectors}", ".endc"]
         return lines
 
     def deck(self, includes, measure_from):
