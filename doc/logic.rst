@@ -81,8 +81,10 @@ only when the sequence has ended and every status bit is clear. A time-out is ne
 training time.
 
 Calibration searches the 6-bit trim of all 64 slicers together. With the integrator inputs tied to
-vref, the majority of 32 decisions at code 0 sets the side bit to the value the slicer decides, and
-the five magnitude bits are then tried from the MSB. Each is kept while the slicer still decides as
+vref, the majority of 32 decisions at code 0 sets the side bit to the opposite of the value the slicer
+decides, because a clear side bit steers the trim to the pad side and raises the threshold of a slicer
+that decides 1 (the offset bench measures this on the transistors). The five magnitude bits are then
+tried from the MSB. Each is kept while the slicer still decides as
 it did at code 0. A slicer that never flips ends at magnitude 31 and is flagged. Each word carries 8
 decisions of each slicer, so a step takes 4 words plus 8 words for the pipeline after each code
 change. ``offset_calibration`` takes these as the parameters ``SAMPLES`` and ``SETTLE``, which
