@@ -157,7 +157,7 @@ Addresses count 32-bit registers. Read data follows the address by one control c
      - [0] ``mode_long`` (reset 1), [1] start training (write 1), [2] trim override, [3] delay override
    * - 0x01
      - swing
-     - [3:0] ``tx_swing``. A write that changes the mode loads ``SWING_LONG`` (13) or ``SWING_SHORT`` (8).
+     - [3:0] ``tx_swing``. A write that changes the mode loads ``SWING_LONG`` (13) or ``SWING_SHORT`` (15).
    * - 0x02
      - status
      - [11:0] status bits, [12] sequence ended, [13] done and clean, [14] calibration busy, [15]

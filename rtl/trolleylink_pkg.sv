@@ -5,7 +5,7 @@ package trolleylink_pkg;
 
   // swing codes the register takes when the mode is set
   localparam logic [3:0] SWING_LONG = 4'd13;
-  localparam logic [3:0] SWING_SHORT = 4'd8;
+  localparam logic [3:0] SWING_SHORT = 4'd15;
 
   // ALIGN_WORD differs from each of its rotations in at least 14 bits, and MARKER_WORD from every
   // rotation of ALIGN_WORD in at least 12.

@@ -24,7 +24,7 @@ import transmit_deck  # noqa: E402
 
 UI = 62.5e-12
 
-VREF = {"long": 0.08, "short": 0.20}
+VREF = {"long": 0.08, "short": 0.23}
 TRACES = {"long": channel.LONG, "short": channel.SHORT}
 # Largest time steps, each checked against a 1 ps run: the slicers' figures moved by under 0.1 mV and
 # 0.002 of the aperture at 4 ps, while the delay line's edges moved by up to 8 ps at 4 ps and under
