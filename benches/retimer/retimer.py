@@ -25,6 +25,7 @@ RELEASE = START + 10 * UI + 20e-12
 BITS = 160
 SEED = 0x7F
 LATENCY_UI = 12            # d0 of a word opened its window 12 UI before the ph0 edge that launches the word
+MAX_STEP = 2e-12
 
 # slicer k's output changes this many UI after phase k rises
 TIMINGS = {"early": 1.3, "late": 1.8}
@@ -58,7 +59,7 @@ def probes():
     return names
 
 
-def deck(vdd, stop):
+def deck(vdd, stop, max_step=MAX_STEP):
     bits = stimulus.prbs7(BITS, SEED)
     # Supplies and sources all start from 0 V, because the operating point of the many latches
     # does not converge at ff.
@@ -93,7 +94,7 @@ def deck(vdd, stop):
         lines += [f"Cload_d{k}_{lane} d{k}_{lane} 0 1f" for k in range(8)]
         lines += [f"Cload_c2_{lane} c2_{lane} 0 2f", f"Cload_w500_{lane} w500_{lane} 0 2f"]
 
-    lines += [f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {max_step / 2:.4g} {stop:.4e} 0 {max_step:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "run", f"wrdata retimer.dat {' '.join(probes())}", ".endc"]
     return "\n".join(lines), bits
 
@@ -171,13 +172,15 @@ def lane_figures(waves, lane, vdd, bits, stop):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_HEADER, else tt)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
+    parser.add_argument("--folder", default=None, help="run folder (default build/runs/retimer/CORNER)")
     args = parser.parse_args()
     corner = args.corner or ("tt" if not os.environ.get("SIGNOFF_HEADER") else None)
     header = sim.header_text(corner)
     vdd = sim.header_vdd(header)
     stop = START + (BITS + 8) * UI
-    body, bits = deck(vdd, stop)
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "retimer" / (corner or "signoff"))
+    body, bits = deck(vdd, stop, args.max_step * 1e-12)
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "retimer" / (corner or "signoff"))
     text = f"* retimer bench\n{header}.include {sim.netlist_path()}\n{body}\n.end\n"
     sim.run(text, folder, "retimer")
     waves = measure.read_wrdata(folder / "retimer.dat", probes())

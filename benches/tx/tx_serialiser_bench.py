@@ -29,6 +29,7 @@ FIRST_WINDOW_UI = 4        # d0 of a frame leaves in the window that opens 4 UI 
 PAD_CAP = 150e-15
 TERMINATION = 50
 SEED = 0x7F
+MAX_STEP = 2e-12
 
 # long-mode swing code at each corner, the code that holds the output resistance nearest 50 ohm
 LONG_CODES = {"tt": 11, "ss": 15, "ff": 9}
@@ -43,7 +44,7 @@ def probes():
     return names
 
 
-def deck(vdd, code, stop):
+def deck(vdd, code, stop, max_step=MAX_STEP):
     bits = stimulus.prbs7(FRAMES * 8, SEED)
     lines = [f".include {ROOT}/spice/tx_serialiser.sp", f".include {ROOT}/spice/tx_clock.sp",
              "* supplies, one a block for energy",
@@ -81,7 +82,7 @@ def deck(vdd, code, stop):
     for pad in ("pad_data", "pad_clock"):
         lines += [f"C{pad} {pad} 0 {PAD_CAP:.4g}", f"R{pad} {pad} 0 {TERMINATION}"]
 
-    lines += [f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {max_step / 2:.4g} {stop:.4e} 0 {max_step:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "run", f"wrdata serialiser.dat {' '.join(probes())}", ".endc"]
     return "\n".join(lines), bits
 
@@ -178,6 +179,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_HEADER, else tt)")
     parser.add_argument("--code", type=int, default=None, help="swing code (default: the corner's long code)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
+    parser.add_argument("--folder", default=None, help="run folder (default build/runs/tx_serialiser/CORNER)")
     args = parser.parse_args()
     signed = bool(os.environ.get("SIGNOFF_HEADER")) and args.corner is None
     corner = None if signed else (args.corner or "tt")
@@ -188,8 +191,11 @@ def main():
     header = sim.header_text(corner)
     vdd = sim.header_vdd(header)
     stop = START + FRAMES * FRAME + (FIRST_WINDOW_UI + 2) * UI
-    body, bits = deck(vdd, code, stop)
-    folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build" / "runs" / "tx_serialiser" / corner
+    body, bits = deck(vdd, code, stop, args.max_step * 1e-12)
+    if args.folder:
+        folder = Path(args.folder)
+    else:
+        folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build" / "runs" / "tx_serialiser" / corner
     sim.run(sim.compose(body, corner, "transmit serialiser bench"), folder, "serialiser")
     waves = measure.read_wrdata(folder / "serialiser.dat", probes())
     print(f"swing_code = {code}")
