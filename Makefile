@@ -68,3 +68,9 @@ model: all
 bathtub: all
 	$(PYTHON) benches/model/model_bench.py --corner tt --skip-training
 	$(PYTHON) model/budget.py build/runs/model/tt/model_params.txt --windows long=build/runs/model/tt/window_bench/windows_long.txt short=build/runs/model/tt/window_bench/windows_short.txt --plot doc/figures/bathtub_tt.png --title "Bathtubs at tt: model on parameters from schematic runs (make bathtub), and budget"
+
+# block benches at the crossed corners, outside CI: make crossed CROSSED="tx_serialiser retimer"
+.PHONY: crossed
+CROSSED ?= tx_serialiser retimer
+crossed: all
+	$(PYTHON) benches/crossed/crossed.py $(CROSSED) | tee build/crossed.log; test $${PIPESTATUS[0]} -eq 0
