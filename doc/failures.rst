@@ -42,6 +42,11 @@ that puts the change 20 to 40 ps after c2 at every corner.
 **Stage 3 could not be wired like stages 0 to 2.** Its new bit reached the output about 1 UI after c2,
 just when its retiming flop samples. Stage 3 selects on c2 instead and presents both bits 4 UI later.
 
+**Serialiser bench operating point NaN at ss and -20 C.** The bench started with its supplies at
+full voltage, and at the cold slow crossing the operating point of the serialiser's latches did not
+converge. The supplies, the swing code and the RTL bits now rise from 0 V over 50 ps, before the first
+clock edge, as in the retimer bench and the lane. The figures at tt did not move.
+
 Receiver slicers
 ----------------
 

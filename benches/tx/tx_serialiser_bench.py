@@ -30,6 +30,7 @@ PAD_CAP = 150e-15
 TERMINATION = 50
 SEED = 0x7F
 MAX_STEP = 2e-12
+RAMP = 50e-12              # supplies and RTL bits rise from 0 V, ahead of the first clock edge
 
 # long-mode swing code at each corner, the code that holds the output resistance nearest 50 ohm
 LONG_CODES = {"tt": 11, "ss": 15, "ff": 9}
@@ -46,9 +47,12 @@ def probes():
 
 def deck(vdd, code, stop, max_step=MAX_STEP):
     bits = stimulus.prbs7(FRAMES * 8, SEED)
+    # Supplies and sources start from 0 V, because the operating point of the latches gives NaN
+    # at ss and -20 C.
     lines = [f".include {ROOT}/spice/tx_serialiser.sp", f".include {ROOT}/spice/tx_clock.sp",
-             "* supplies, one a block for energy",
-             "Vdata vdd_data 0 {vdd}", "Vclock vdd_clock 0 {vdd}", "Vbench vbench 0 {vdd}"]
+             "* supplies, one a block for energy"]
+    lines += [f"V{name} {node} 0 pwl(0 0 {RAMP:.4e} {{vdd}})"
+              for name, node in (("data", "vdd_data"), ("clock", "vdd_clock"), ("bench", "vbench"))]
 
     lines.append("* 2 GHz and quarter-rate phases")
     for k in range(4):
@@ -67,6 +71,7 @@ def deck(vdd, code, stop, max_step=MAX_STEP):
     for k in range(8):
         levels = [frame[k] for frame in frames]
         points = stimulus.pwl_points(levels, FRAME, START + DATA_LAUNCH, DATA_EDGE, 0.0, vdd)
+        points[:1] = [(0.0, 0.0), (RAMP, points[0][1])]
         lines.append(stimulus.pwl_source(f"d{k}", f"d{k}_src", "0", points).rstrip())
         lines.append(f"Rd{k} d{k}_src d{k} {DATA_OHMS}")
 
