@@ -173,7 +173,12 @@ From bench ``rx_integrator`` (one slicer row, phases from sized inverters):
      - 1.59
      - 2.15
 
-The retimer (bench ``retimer``) keeps at least 52.4 ps of setup and hold at every rank and corner.
+The retimer (bench ``retimer``) keeps at least 64.3 ps of setup and hold at every rank at tt,
+58.6 ps at ss and 68.1 ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one
+cell, ``rx_flop``, a pass-gate master and slave with no keepers, so they hold a bit only while ph0,
+ph2 and c2 run. When rx_reset or a missing forwarded clock stops those clocks, rx_d8 is not held, and
+the word clock that would sample it is stopped as well. The word divider's three flops
+(``rx_reset_flop``) are static, because its reset must hold c2 and the word clock.
 
 Clock path
 ----------

@@ -28,8 +28,9 @@ Findings
        the last rank 2 UI, so q0 and q1 are captured again on ph2 and the earlier group is held on
        c2b: four ranks in all.
      - Rows ``review_r1_*`` run ``benches/retimer/retimer.py`` at tt, ss and ff, with the slicer
-       outputs at both ends of their timing range. Worst margin 52.4 ps at ss (rank 1 hold), no
-       capture or word errors.
+       outputs at both ends of their timing range. Worst margin 58.6 ps at ss (rank 1 hold), no
+       capture or word errors, in the bench's own runs with the dynamic ``rx_flop``. The same rows
+       hold at the four crossed corners (``doc/crossed_corners.rst``).
    * - R2
      - All four tx_mux2 outputs change together every 250 ps, so one always changes inside a tx_mux4
        window and up to 18 ps of that window carries the wrong bit.

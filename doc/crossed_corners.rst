@@ -1,0 +1,130 @@
+Crossed corners
+===============
+
+The locked corners tie the slow process to the hot end, the low supply and the high resistors and
+capacitors, and the fast process to the cold end, the high supply and the low ones. The
+specification allows any supply from 0.665 to 0.735 V, any temperature from -20 to 110 C and any
+spread of the IP's resistors and capacitors within 20 %, in any combination. We run each block's
+shortest bench once at four crossings that the corners leave out. These runs are outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - From
+     - Changed
+   * - ss_cold
+     - ss
+     - -20 C
+   * - ff_hot_low_supply
+     - ff
+     - 110 C and 0.665 V
+   * - ss_rc_low
+     - ss
+     - rscale = cscale = 0.8
+   * - ff_rc_high
+     - ff
+     - rscale = cscale = 1.2
+
+``make crossed`` runs ``signoff sim`` once for each bench and crossing, two at a time, with the
+changes given as ``--at``. It prints each bench's figures and signoff's verdict on each of the
+bench's rows, and keeps the logs in ``build/crossed/BENCH/CROSSING/``. The benches are chosen by
+``CROSSED``, for example ``make crossed CROSSED="tx_serialiser retimer rx_integrator delay"``.
+
+Results
+-------
+
+The table comes from one run of ``make crossed`` with the benches ``tx_serialiser`` and
+``retimer`` (schematic). Every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row (limit)
+     - ss_cold
+     - ff_hot_low_supply
+     - ss_rc_low
+     - ff_rc_high
+   * - tx_mux2, tx_retime, tx_mux4 (``tx_serialiser``)
+     - review_r2_window (at least 20 ps)
+     - 83.52, met
+     - 78.63, met
+     - 84.07, met
+     - 76.31, met
+   * - tx_serialiser, tx_driver (``tx_serialiser``)
+     - review_r2_order (0 errors)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - rx_retimer, word_divider (``retimer``)
+     - review_r1_margin (at least 20 ps)
+     - 60.27, met
+     - 65.27, met
+     - 58.60, met
+     - 68.13, met
+   * - rx_retimer (``retimer``)
+     - review_r1_captures (0 errors)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - rx_retimer, word_divider (``retimer``)
+     - review_r1_words (0 errors)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+
+The same runs give these figures of the transmitter against the block budgets of the plan, which
+no row holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (budget)
+     - ss_cold
+     - ff_hot_low_supply
+     - ss_rc_low
+     - ff_rc_high
+   * - tx_mux2 clock to output, ps (at most 40)
+     - 33.5
+     - 28.5
+     - 37.7
+     - 23.8
+   * - worst tx_retime setup or hold, ps (at least 20)
+     - 29.2
+     - 27.1
+     - 25.0
+     - 23.2
+   * - tx_mux4 output edge, ps (at most 20)
+     - 9.6
+     - 8.6
+     - 12.4
+     - 6.5
+   * - tx_mux4 duty error of the clock copy, ps (at most 2)
+     - -0.99
+     - -1.51
+     - -0.40
+     - -1.81
+   * - pad high level, long code, mV
+     - 193.5
+     - 194.8
+     - 212.1
+     - 204.3
+
+The TX cells other than tx_driver and the whole retimer hold no IP resistor or capacitor, so the R
+and C crossings move only the pad level and the driver's edges. The retimer's figures at ss_rc_low
+and ff_rc_high equal those at ss and ff. The worst retimer margin at every crossing is the hold of
+rank 1 with the early slicer timing, as at the locked corners.
+
+At ss_cold the serialiser bench first stopped in its operating point, with NaN on every node. The
+bench now ramps its supplies and inputs from 0 V (``doc/failures.rst``, Transmitter), and the
+figures at tt did not move.
+
+Not run yet
+-----------
+
+The ``rx_integrator`` and ``delay`` benches have not been run at the crossings. Review finding L5
+names ss at -20 C with the full short-mode swing as the integrator's case.

@@ -118,10 +118,12 @@ Other runs:
 | `make sim DECK=benches/rx/rx_integrator.sp CORNER=ss` | one deck at one corner |
 | `make figures` | the channel loss plot |
 | `signoff sim signoff/trolleylink.toml delay --corner ff` | one sign-off bench at one corner |
+| `make crossed` | the TX and retimer benches at the four crossed corners, outside CI (`doc/crossed_corners.rst`) |
 
 ## Documents
 
 - `doc/datasheet.rst`: operating conditions, ports and block figures of the lane
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the runs that cover them
 - `doc/failures.rst`: design failures met on the way, with cause and fix
+- `doc/crossed_corners.rst`: the block benches at the crossings of supply, temperature and R and C that the corners leave out
 - `signoff/pending`: everything not met or not built yet
