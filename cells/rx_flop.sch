@@ -11,9 +11,9 @@ C {opin.sym} -900 120 0 0 {name=p4 lab=q}
 C {iopin.sym} -900 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -900 200 0 0 {name=p6 lab=vss}
 T {Retimer flop, rising edge of ck} -900 -300 0 0 0.4 0.4 {}
-T {Both latches are dynamic: the retimer's clocks run whenever its data are used, and the
-longest hold is one half period of c2 (250 ps). Clocks stopped by a reset leave q free to drift,
-which the word clock, stopped with them, never samples.} -900 300 0 0 0.2 0.2 {}
+T {Both latches are dynamic, because the retimer's clocks run whenever its data are used.
+The longest hold is half a period of c2 (250 ps). When a reset stops the clocks, q may drift,
+and the word clock that would sample it is stopped too.} -900 300 0 0 0.2 0.2 {}
 T {master, open while ck is low} 0 -120 0 0 0.3 0.3 {}
 C {symbols/nfet.sym} 0 0 0 0 {name=N1 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d}
