@@ -29,6 +29,8 @@ FIRST_WINDOW_UI = 4        # d0 of a frame leaves in the window that opens 4 UI 
 PAD_CAP = 150e-15
 TERMINATION = 50
 SEED = 0x7F
+MAX_STEP = 2e-12
+RAMP = 50e-12              # supplies and RTL bits rise from 0 V, ahead of the first clock edge
 
 # long-mode swing code at each corner, the code that holds the output resistance nearest 50 ohm
 LONG_CODES = {"tt": 11, "ss": 15, "ff": 9}
@@ -43,11 +45,14 @@ def probes():
     return names
 
 
-def deck(vdd, code, stop):
+def deck(vdd, code, stop, max_step=MAX_STEP):
     bits = stimulus.prbs7(FRAMES * 8, SEED)
+    # Supplies and sources start from 0 V, because the operating point of the latches gives NaN
+    # at ss and -20 C.
     lines = [f".include {ROOT}/spice/tx_serialiser.sp", f".include {ROOT}/spice/tx_clock.sp",
-             "* supplies, one a block for energy",
-             "Vdata vdd_data 0 {vdd}", "Vclock vdd_clock 0 {vdd}", "Vbench vbench 0 {vdd}"]
+             "* supplies, one a block for energy"]
+    lines += [f"V{name} {node} 0 pwl(0 0 {RAMP:.4e} {{vdd}})"
+              for name, node in (("data", "vdd_data"), ("clock", "vdd_clock"), ("bench", "vbench"))]
 
     lines.append("* 2 GHz and quarter-rate phases")
     for k in range(4):
@@ -66,6 +71,7 @@ def deck(vdd, code, stop):
     for k in range(8):
         levels = [frame[k] for frame in frames]
         points = stimulus.pwl_points(levels, FRAME, START + DATA_LAUNCH, DATA_EDGE, 0.0, vdd)
+        points[:1] = [(0.0, 0.0), (RAMP, points[0][1])]
         lines.append(stimulus.pwl_source(f"d{k}", f"d{k}_src", "0", points).rstrip())
         lines.append(f"Rd{k} d{k}_src d{k} {DATA_OHMS}")
 
@@ -81,7 +87,7 @@ def deck(vdd, code, stop):
     for pad in ("pad_data", "pad_clock"):
         lines += [f"C{pad} {pad} 0 {PAD_CAP:.4g}", f"R{pad} {pad} 0 {TERMINATION}"]
 
-    lines += [f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran {max_step / 2:.4g} {stop:.4e} 0 {max_step:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=7", "run", f"wrdata serialiser.dat {' '.join(probes())}", ".endc"]
     return "\n".join(lines), bits
 
@@ -178,6 +184,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_HEADER, else tt)")
     parser.add_argument("--code", type=int, default=None, help="swing code (default: the corner's long code)")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
+    parser.add_argument("--folder", default=None, help="run folder (default build/runs/tx_serialiser/CORNER)")
     args = parser.parse_args()
     signed = bool(os.environ.get("SIGNOFF_HEADER")) and args.corner is None
     corner = None if signed else (args.corner or "tt")
@@ -188,8 +196,11 @@ def main():
     header = sim.header_text(corner)
     vdd = sim.header_vdd(header)
     stop = START + FRAMES * FRAME + (FIRST_WINDOW_UI + 2) * UI
-    body, bits = deck(vdd, code, stop)
-    folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build" / "runs" / "tx_serialiser" / corner
+    body, bits = deck(vdd, code, stop, args.max_step * 1e-12)
+    if args.folder:
+        folder = Path(args.folder)
+    else:
+        folder = Path(os.environ["SIGNOFF_DIR"]) if signed else ROOT / "build" / "runs" / "tx_serialiser" / corner
     sim.run(sim.compose(body, corner, "transmit serialiser bench"), folder, "serialiser")
     waves = measure.read_wrdata(folder / "serialiser.dat", probes())
     print(f"swing_code = {code}")
