@@ -185,6 +185,18 @@ only three bits that toggle its output, and the latency measure wants four pairs
 stopped after its simulation. The pairs of both runs are now put on one time axis and paired in one
 call, which gives each slicer six to ten.
 
+**Every lane run simulated twice.** The supply currents were measured by ``.meas`` lines in the
+netlist, and a batch run of a deck whose control block runs the analysis repeats the whole transient
+after the control block when the netlist holds a ``.meas``. Every lane since the first had paid for a
+second, unread transient. The measures are now ``meas`` commands in the control block, after ``run``.
+
+**Coarser time steps moved the eye.** On the lane at tt a 5 ps largest step with ``trtol=20`` cut the
+CPU time by a third but opened the eye by 14 % and moved the windows by 5 ps; a 3 ps step moved the
+integrator outputs by 9 mV and 2 ps; a 5 ps step alone stopped with 'timestep too small'. ``reltol``,
+``trtol`` and ``vntol`` changed neither the time points nor the figures. Bench sources with smooth
+edges had a quarter fewer time points but cost more CPU time a point. The lane keeps its 2 ps step
+and uses KLU.
+
 Logic
 -----
 
