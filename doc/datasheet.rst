@@ -90,10 +90,12 @@ Ports
      - ties every integrator input to vref for offset calibration
    * - rst
      - in
-     - reset request for divider2 and word_divider, released on the delayed 8 GHz clock
+     - reset request for divider2 and word_divider, released on the delayed 8 GHz clock; while it is
+       high it also presets the slicers' bias loop
    * - trimK_0 to trimK_5
      - in
-     - offset trim code of slicer K
+     - offset trim code of slicer K: trimK_5 is the side, trimK_4 to trimK_0 the magnitude, inverted
+       while trimK_5 is set
    * - dl_b0, dl_b1, dl_t1 to dl_t31
      - in
      - delay code, two binary bits and a 31-step thermometer above them
@@ -174,6 +176,35 @@ From bench ``rx_integrator`` (one slicer row, phases from sized inverters):
      - 2.15
 
 The retimer (bench ``retimer``) keeps at least 52.4 ps of setup and hold at every rank and corner.
+
+The offset trim of each slicer moves its threshold by plus or minus (magnitude + 1/2) steps. With the
+inputs tied (cal high), a slicer that decides 1 is moved toward 0 by codes with trimK_5 low. These
+figures come from design-time runs of ``benches/rx/rx_trim.sp`` (schematic, one slicer with the bias
+and replica, long mode), which CI does not run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - range, smaller side (mV)
+     - 61.5
+     - 69.1
+     - 58.0
+   * - largest step (mV)
+     - 2.54
+     - 2.76
+     - 2.68
+   * - steps against the code's order
+     - 0
+     - 0
+     - 0
+   * - gain untrimmed and at the largest trim (V/V per UI, local slope)
+     - 4.31, 3.08
+     - 2.34, 1.84
+     - 7.77, 6.50
 
 Clock path
 ----------

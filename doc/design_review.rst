@@ -127,6 +127,27 @@ Findings
        position until all 16 markers come out on the same control clock.
      - Not covered yet: the logic is not built (``review_s3``). Its bench needs unequal word-clock
        phases.
+   * - L4
+     - The trim units were slices of the pair's 60-fin tail, so large codes left the pair too little
+       current: 2.7 to 4.2 mV steps at the carry from 15 to 16, 50 to 73 mV at code 24 and no balance
+       at code 31.
+     - offset residual, eye of a trimmed slicer, model agreement
+     - rx_trim adds a source current to one drain and a sink current to the other, every unit on a
+       drain and switched in its source, so the pair keeps its tail at every code. Bit 5 is the side,
+       bits 4 to 0 the magnitude, inverted while bit 5 is set.
+     - ``benches/rx/rx_trim.sp`` at tt, ss and ff (design-time, not in CI): range 58.0 mV at ff,
+       largest step 2.76 mV at ss, no step against the code's order. The offset bench is not built
+       yet (``offset``).
+   * - L5
+     - The pad input passed a 4-fin NMOS at cal_bar and the vref input had none, so at ss and -20 C
+       the pad side saw 1.4 kohm at 0 V and 5.3 kohm at 0.4 V.
+     - short-trace PRBS and window rows
+     - A transmission gate on the pad input and an equal one, always on, in series with vref: 1.4 to
+       2.1 kohm.
+     - ``rx_integrator`` prints the switch's delay into the gate at 20 GHz with the pad at vref and at
+       the short mode's high level, and their ratio (``pass_delay_ratio``). At ss and -20 C
+       (``signoff sim ... --at temp=-20``) the ratio is 1.09, against 2.18 with the NMOS alone; with a
+       25 ohm source the NMOS alone moved no other integrator figure by more than 0.5 mV.
 
 Bench times
 -----------

@@ -78,6 +78,60 @@ the latch. The inverters are equal again, and an rvt pull-up speeds the rising q
 
 **A 20 mohm resistor.** "20M" in SPICE is 20 milliohm. Megohms are written "meg".
 
+**Trim transfer broke at its top codes.** The trim units were slices of the pair's 60-fin tail, so a
+large code left the pair little current: steps of 2.7 to 4.2 mV at the carry from 15 to 16 and no
+balance at all at code 31. The trim is now its own cell, rx_trim, which adds a source current to one
+drain and a sink current to the other. The pair keeps its whole tail at every code.
+
+**Bias start-up of 5.5 ns.** The control node started at 0 V and slewed at about 0.14 V/ns through the
+sink's dead zone before any tail current flowed, and the loop then rang for 3 ns. While the reset
+request is high, control is now preset from a copy of the sink and held is tied to the target. Chold is
+1 fF, so held follows the replica within a cycle, and Ccontrol is 50 fF. The window-end common mode is
+within 10 mV of its settled value 0.6 to 1.3 ns after the request ends.
+
+**Common mode 12 mV high with the smaller hold cap.** The sample node is emptied during the copy's reset
+and takes a share of held for 1 UI of every cycle, and the amplifier regulates the mean of held. With
+1 fF that share grew fourfold. The target is now 0.177 of vdd, and Rstart is 10 Mohm so that it leaks no
+more a cycle than before.
+
+**Bias loop rang at ff through the trim bias.** 20 fF on the trim bias lines gave the replica's trim
+currents a lag of about 0.3 ns behind the tail. The caps are gone and the trim mirrors run at more
+current.
+
+**Operating point moved with the corner.** The replica was drawn by hand and had neither the input
+transmission gates nor the trim network. The replica is now an rx_integrator with its rx_trim at code 0,
+and the loop holds the mean of both of its outputs, because the trim at code 0 is not symmetric.
+
+**Trim carries short by half a step.** With the sign applied by a second row of switches after the bit
+switches, each unit's drain voltage followed the total current through the swap switch. Each bit's
+current now goes straight to a drain.
+
+**Trim carries up to a step too large or too small.** A switched node between a unit and the drains
+carries a fixed charge from drain to drain on every change of its bit (its wire load and the smallest
+switches), about 0.4 to 2 mV a bit on top of its binary weight. The units now sit on the drains and are
+switched in their sources, and their header and footer devices scale with their current, because a 1 mV
+drop moves a unit in weak inversion by 3 %.
+
+**Integrator gain down 12 % with the trim.** A sink on a drain that starts the window at 0 V delivers
+only about 30 % of its current, so the trim added net current to the caps and the loop took it from the
+pair. The sinks now run at three times the current of the sources, and bits 2 to 4 and the sign unit
+run on coarse lines at four times the current a fin, which keeps the drains light.
+
+**Common mode 11 mV low at ss.** The bias amplifier has little gain, so its offset follows the
+difference between control and the mirror's gate. The stronger trim sinks raised the tail current and
+control with it. Nsink is 12 fins, which puts control near the mirror's gate again.
+
+**Trim bench: first window after a code change off by up to 10 mV.** The bench spends one window after
+every change. Its Newton step with the slope of the code before diverged at the start of the second
+side, where the gain is twice as large, so it takes secant steps.
+
+**ngspice vectors.** ``vector(n)`` holds 0 to n-1, not zeros, and a missing vector in an ``if`` is only a
+warning. The benches start from ``0 * vector(n)`` and print an error line where a search fails.
+
+**Pad pass device high at the high level.** At ss, 0.665 V and -20 C the 4-fin NMOS passed 1.41 kohm at
+0 V and 5.29 kohm at 0.4 V. A 4-fin PMOS beside it gives 1.41 to 2.08 kohm, and a matching
+transmission gate, always on, feeds vref to the other input.
+
 Receiver clock path
 -------------------
 

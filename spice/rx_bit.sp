@@ -17,7 +17,7 @@ Xdivide ck8d rst p0 p1 p2 p3 rst_sync vdd_ck vss divider2
 Xbuffer p0 p1 p2 p3 ph0 ph1 ph2 ph3 vdd_ck vss phase_buffer
 
 * slicers and retiming
-Xslicers pad vref cal ph0 ph1 ph2 ph3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
+Xslicers pad vref cal rst ph0 ph1 ph2 ph3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 + trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 q0 q1 q2 q3 vdd_rx vss
 + rx_slicers

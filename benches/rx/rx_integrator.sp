@@ -11,7 +11,7 @@ vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})
 vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})
 
 * phases: pulse sources into inverters sized like the phase buffer's output
-* stage; t=0 sits in UI 2.5 of the 4 UI cycle, so phase k rises at (k+1.5) UI
+* stage; phase k rises at (k+1.5) UI
 .param ui=62.5p edge=15p
 vsource0 source0 0 pulse({vdd} 0 {1.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
 vsource1 source1 0 pulse(0 {vdd} {0.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})
@@ -26,27 +26,34 @@ Xphase1 source1 ph1 bench 0 bench_inverter
 Xphase2 source2 ph2 bench 0 bench_inverter
 Xphase3 source3 ph3 bench 0 bench_inverter
 
-* pad: the mode's level plus held steps of -150 to +150 mV, then 32 bits of
-* PRBS7 at +-100 mV, through the terminated line's 25 ohm and the pad capacitance
+* reset request from the supply ramp to 0.6 ns, as the lane sends it
+vrequest request 0 pwl(0 0 50p {vdd} 0.6n {vdd} 0.62n 0)
+rrequest request rst 1k
+
+* pad: the mode's level, then from 3 ns one held step a cycle (-150 to +150 mV,
+* then -200 and +200 mV, the short mode's full swing), each changed 0.25 UI
+* after window 0 closes, then 32 bits of PRBS7 at 0.1 V (long) or 0.2 V (short)
+* from 114.5 UI, all through the terminated line's 25 ohm and the pad capacitance
 vbase base 0 dc 0.1 ac 1
-vstep step base pwl(0.00p 0 8177.50p 0 8197.50p -0.15 8677.50p -0.15 8697.50p -0.1
-+ 9177.50p -0.1 9197.50p -0.05 9677.50p -0.05 9697.50p -0.02 10177.50p -0.02
-+ 10197.50p -0.01 10677.50p -0.01 10697.50p -0.005 11177.50p -0.005 11197.50p 0
-+ 11677.50p 0 11697.50p 0.005 12177.50p 0.005 12197.50p 0.01 12677.50p 0.01
-+ 12697.50p 0.02 13177.50p 0.02 13197.50p 0.05 13677.50p 0.05 13697.50p 0.1 14177.50p 0.1
-+ 14197.50p 0.15 14708.75p 0.15 14728.75p -0.1 15083.75p -0.1 15103.75p 0.1 15146.25p 0.1
-+ 15166.25p -0.1 15458.75p -0.1 15478.75p 0.1 15583.75p 0.1 15603.75p -0.1 15833.75p -0.1
-+ 15853.75p 0.1 15896.25p 0.1 15916.25p -0.1 15958.75p -0.1 15978.75p 0.1 16021.25p 0.1
-+ 16041.25p -0.1 16208.75p -0.1 16228.75p 0.1 16458.75p 0.1 16478.75p -0.1 16583.75p -0.1
-+ 16603.75p 0.1 16646.25p 0.1 16666.25p -0.1)
-rpad step pad 25
+vstep step base pwl(0.00p 0 3161.88p 0 3181.88p -0.15 3411.88p -0.15 3431.88p -0.1 3661.88p -0.1
++ 3681.88p -0.05 3911.88p -0.05 3931.88p -0.02 4161.88p -0.02 4181.88p -0.01
++ 4411.88p -0.01 4431.88p -0.005 4661.88p -0.005 4681.88p 0 4911.88p 0 4931.88p 0.005
++ 5161.88p 0.005 5181.88p 0.01 5411.88p 0.01 5431.88p 0.02 5661.88p 0.02 5681.88p 0.05
++ 5911.88p 0.05 5931.88p 0.1 6161.88p 0.1 6181.88p 0.15 6411.88p 0.15 6431.88p -0.2
++ 6661.88p -0.2 6681.88p 0.2 6911.88p 0.2 6931.88p 0)
+vprbs prbs 0 pwl(0.00p 0 7146.25p 0 7166.25p -1 7521.25p -1 7541.25p 1 7583.75p 1 7603.75p -1
++ 7896.25p -1 7916.25p 1 8021.25p 1 8041.25p -1 8271.25p -1 8291.25p 1 8333.75p 1
++ 8353.75p -1 8396.25p -1 8416.25p 1 8458.75p 1 8478.75p -1 8646.25p -1 8666.25p 1
++ 8896.25p 1 8916.25p -1 9021.25p -1 9041.25p 1 9083.75p 1 9103.75p -1)
+edata line step prbs 0 0.1
+rpad line pad 25
 cpad pad 0 150f
 vreference reference 0 dc 0.1
 rvref reference vref 200
 cvref vref 0 1p
 vcal cal 0 0
 
-Xslicers pad vref cal ph0 ph1 ph2 ph3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+Xslicers pad vref cal rst ph0 ph1 ph2 ph3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + q0 q1 q2 q3 vdd 0 rx_slicers
 
 * retimer sampling inputs on the slicer outputs
@@ -66,26 +73,30 @@ Xload3 q3 bench 0 bench_sample
 .control
 let half = @vsupply[dc] / 2
 let ui = 62.5e-12
-let first = 8e-9 + 3 * ui
-let data = first + 104 * ui + 0.5 * ui
-save ph0 ph1 ph2 ph3 q0 q1 q2 q3 step pad i(vsupply) xslicers.outp0 xslicers.outm0
-+ xslicers.xintegrator0.common xslicers.xintegrator0.drain_a xslicers.xintegrator0.drain_b
+let first = 48 * ui
+let data = 114.5 * ui
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0
+save ph0 ph1 ph2 ph3 q0 q1 q2 q3 step line pad i(vsupply) xslicers.outp0 xslicers.outm0
++ xslicers.outp1 xslicers.outm1 xslicers.outp2 xslicers.outm2 xslicers.outp3 xslicers.outm3
++ xslicers.xintegrator0.gate_a
++ xslicers.xintegrator0.common xslicers.drain_a0 xslicers.drain_b0
 + @n.xslicers.xintegrator0.ninput_a[vdssat] @n.xslicers.xintegrator0.ninput_b[vdssat]
 
-* long mode: pad and vref about 0.1 V; short mode: about 0.2 V
-let level = 0.1
+* long mode: pad and vref about 0.1 V, data at 0.1 V; short mode: about 0.2 V
+let mode_index = 0
 foreach mode long short
+  let level = 0.1 + 0.1 * mode_index
   alter vbase dc = $&level
   alter vreference dc = $&level
-  let level = level + 0.1
-  tran 1p 16.8n
+  alter edata gain = $&level
+  tran 1p 9.45n 0 3p
 
   * bias settling from power-up: the first window end after which window 0's
   * common mode stays within 10 mV of its value just before the steps
-  let window_cm = vector(31)
-  let window_time = vector(31)
+  let window_cm = 0 * vector(12)
+  let window_time = 0 * vector(12)
   let k = 0
-  while k < 31
+  while k < 12
     let count = k + 1
     meas tran window_end when v(ph3)=$&half fall=$&count
     meas tran plus find v(xslicers.outp0) at=window_end
@@ -96,8 +107,8 @@ foreach mode long short
   end
   let settled = window_time[0]
   let k = 0
-  while k < 30
-    if abs(window_cm[k] - window_cm[30]) > 0.01
+  while k < 11
+    if abs(window_cm[k] - window_cm[11]) > 0.01
       let settled = window_time[k + 1]
     end
     let k = k + 1
@@ -107,17 +118,17 @@ foreach mode long short
 
   * pair headroom: source-drain voltage above saturation, both devices
   let common = v(xslicers.xintegrator0.common)
-  let margin_a = common - v(xslicers.xintegrator0.drain_a) - @n.xslicers.xintegrator0.ninput_a[vdssat]
-  let margin_b = common - v(xslicers.xintegrator0.drain_b) - @n.xslicers.xintegrator0.ninput_b[vdssat]
-  let difference = vector(13)
-  let middle = vector(13)
-  let margin = vector(13)
+  let margin_a = common - v(xslicers.drain_a0) - @n.xslicers.xintegrator0.ninput_a[vdssat]
+  let margin_b = common - v(xslicers.drain_b0) - @n.xslicers.xintegrator0.ninput_b[vdssat]
+  let difference = 0 * vector(15)
+  let middle = 0 * vector(15)
+  let margin = 0 * vector(15)
 
-  * window 0 in the second 4 UI after each step
+  * window 0 of the cycle after each step change
   let n = 0
-  while n < 13
-    let begin = first + n * 8 * ui + 7 * ui
-    let finish = begin + ui
+  while n < 15
+    let begin = first + (n + 1) * 4 * ui + ui
+    let finish = begin + 2 * ui
     meas tran window_end when v(ph3)=$&half fall=1 from=$&begin to=$&finish
     meas tran plus find v(xslicers.outp0) at=window_end
     meas tran minus find v(xslicers.outm0) at=window_end
@@ -131,11 +142,11 @@ foreach mode long short
   end
 
   * gain and margin over the steps up to +-10 mV, common mode at 0 mV, and
-  * the worst margin of the whole sweep
+  * the worst margin of the +-150 mV sweep
   let gain = (difference[8] - difference[4]) / 0.02
   let cm_mv = middle[6] * 1000
   let small_mv = 1000 * vecmin(margin[4,8])
-  let sweep_mv = 1000 * vecmin(margin)
+  let sweep_mv = 1000 * vecmin(margin[0,12])
   echo "gain_{$mode}_v_per_v = $&gain"
   echo "cm_end_{$mode}_mv = $&cm_mv"
   echo "saturation_margin_{$mode}_mv = $&small_mv"
@@ -146,6 +157,39 @@ foreach mode long short
     echo "transfer_{$mode}_{$point}_mv = $&out_mv"
     let n = n + 1
   end
+  if mode_index = 1
+    let out_mv = 1000 * difference[13]
+    echo "transfer_short_minus200_mv = $&out_mv"
+    let out_mv = 1000 * difference[14]
+    echo "transfer_short_plus200_mv = $&out_mv"
+    let full_mv = 1000 * vecmin(margin[13,14])
+    echo "saturation_margin_full_swing_short_mv = $&full_mv"
+  end
+
+  * half eyes of the data bits: bit j is integrated by slicer (j + 1) mod 4,
+  * whose window ends at 115.5 + j UI; the smallest difference of the ones
+  * and of the zeros, negative for a wrong sign
+  let one_eye = 1
+  let zero_eye = 1
+  let j = 0
+  while j < 32
+    let k = j + 1 - 4 * floor((j + 1) / 4)
+    let at = data + (j + 1) * ui + 5e-12
+    meas tran plus find v(xslicers.outp$&k) at=$&at
+    meas tran minus find v(xslicers.outm$&k) at=$&at
+    if bits[j] > 0.5
+      let one_eye = min(one_eye, minus - plus)
+    else
+      let zero_eye = min(zero_eye, plus - minus)
+    end
+    let j = j + 1
+  end
+  let one_mv = 1000 * one_eye
+  let zero_mv = 1000 * zero_eye
+  let balance = 100 * one_eye / zero_eye
+  echo "half_eye_one_{$mode}_mv = $&one_mv"
+  echo "half_eye_zero_{$mode}_mv = $&zero_mv"
+  echo "eye_balance_{$mode}_pct = $&balance"
 
   * energy of the slicers while the 32 data bits arrive, 16 Gb/s
   let data_end = data + 32 * ui
@@ -184,12 +228,27 @@ foreach mode long short
   echo "q_changes_{$mode} = $&changes"
   echo "q_delay_min_{$mode}_ui = $&earliest"
   echo "q_delay_max_{$mode}_ui = $&latest"
+  let mode_index = mode_index + 1
 end
 
-* input load of the four slicers at 8 GHz, at the t=0 operating point
-ac lin 1 8e9 8e9
-let admittance = (v(step) - v(pad)) / 25 / v(pad) - j(2 * pi * 8e9 * 150e-15)
+* input load of the four slicers at 8 GHz, and the delay of the pad's input
+* switch into the pair's gate at 20 GHz, at the t=0 operating point with the
+* pad at vref (0.2 V) and at the short mode's high level (0.4 V); each ac run
+* starts a new plot, so the first delay is carried over in a variable
+ac lin 3 8e9 20e9
+let line_ac = v(line)
+let pad_ac = v(pad)
+let gate_ac = v(xslicers.xintegrator0.gate_a)
+let admittance = (line_ac[0] - pad_ac[0]) / 25 / pad_ac[0] - j(2 * pi * 8e9 * 150e-15)
 let load_ff = 1e15 * imag(admittance) / (2 * pi * 8e9) / 4
 echo "input_load_per_slicer_ff = $&load_ff"
+let middle_ps = -1e12 * phase(gate_ac[2] / pad_ac[2]) / (2 * pi * 20e9)
+echo "pass_delay_middle_ps = $&middle_ps"
+set middle_value = $&middle_ps
+alter vbase dc = 0.4
+ac lin 1 20e9 20e9
+let high_ps = -1e12 * phase(v(xslicers.xintegrator0.gate_a) / v(pad)) / (2 * pi * 20e9)
+echo "pass_delay_high_ps = $&high_ps"
+let ratio = high_ps / $middle_value
+echo "pass_delay_ratio = $&ratio"
 .endc
-

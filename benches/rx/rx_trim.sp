@@ -1,9 +1,10 @@
-* rx slicer offset trim: step and range referred to the pad
-* A 10 Gohm shunt on every node gives the floating hold nodes a DC path, so the
-* operating point converges at every corner.
+* rx slicer offset trim: threshold of every code, referred to the pad
+* A 10 Gohm shunt on every node gives the floating hold nodes a DC path.
 .option rshunt=1e10
 
-vsupply vdd 0 {vdd}
+* supplies ramp up from 0 V, as in the lane
+vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})
+vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})
 
 * phases: pulse sources into inverters sized like the phase buffer's output
 * stage; phase k rises at (k+1.5) UI
@@ -16,10 +17,14 @@ vsource3 source3 0 pulse({vdd} 0 {0.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui
 Np y a vdd vdd pmos_lvt l=21n nfin=12 asej=10.8e-15 adej=10.8e-15 psej=390e-9 pdej=390e-9
 Nn y a vss vss nmos_lvt l=21n nfin=9 asej=8.1e-15 adej=8.1e-15 psej=309e-9 pdej=309e-9
 .ends
-Xphase0 source0 ph0 vdd 0 bench_inverter
-Xphase1 source1 ph1 vdd 0 bench_inverter
-Xphase2 source2 ph2 vdd 0 bench_inverter
-Xphase3 source3 ph3 vdd 0 bench_inverter
+Xphase0 source0 ph0 bench 0 bench_inverter
+Xphase1 source1 ph1 bench 0 bench_inverter
+Xphase2 source2 ph2 bench 0 bench_inverter
+Xphase3 source3 ph3 bench 0 bench_inverter
+
+* reset request from the supply ramp to 0.6 ns, as the lane sends it
+vrequest request 0 pwl(0 0 50p {vdd} 0.6n {vdd} 0.62n 0)
+rrequest request rst 1k
 
 * pad: long-mode level plus the searched offset, through 25 ohm and the pad
 * capacitance; vref from the bench
@@ -30,7 +35,8 @@ cpad pad 0 150f
 vreference reference 0 dc 0.1
 rvref reference vref 200
 cvref vref 0 1p
-vcal cal 0 0
+vcal cal_source 0 dc 0
+rcal cal_source cal 1k
 
 * trim code as static CMOS levels
 vtrim0 trim0 0 dc 0
@@ -40,10 +46,12 @@ vtrim3 trim3 0 dc 0
 vtrim4 trim4 0 dc 0
 vtrim5 trim5 0 dc 0
 
-* one slicer: window 0, decided on the rising edge of ph1
-Xbias vref ph0 ph1 ph2 ph3 bias vdd 0 rx_bias
-Xintegrator pad vref cal bias ph0 ph1 ph2 ph3 trim0 trim1 trim2 trim3 trim4 trim5
-+ outp outm vdd 0 rx_integrator
+* one slicer on window 0 with the bias and replica of rx_slicers
+Xreplica vref vref 0 bias ph0 ph1 ph2 ph3 replica_a replica_b copy_a copy_b vdd 0 rx_integrator
+Xreplica_trim 0 0 0 0 0 0 trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse replica_a replica_b vdd 0 rx_trim
+Xbias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse vdd 0 rx_bias
+Xintegrator pad vref cal bias ph0 ph1 ph2 ph3 drain_a drain_b outp outm vdd 0 rx_integrator
+Xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse drain_a drain_b vdd 0 rx_trim
 Xstrongarm outp outm ph3 q vdd 0 rx_strongarm
 
 * retimer sampling input on the output
@@ -55,93 +63,224 @@ Nin y m vss vss nmos_rvt l=21n nfin=1 asej=0.9e-15 adej=0.9e-15 psej=93e-9 pdej=
 Cm m vss 0.3f
 Cy y vss 0.15f
 .ends
-Xload q vdd 0 bench_sample
+Xload q bench 0 bench_sample
 
 .control
 let supply = @vsupply[dc]
-let half = supply / 2
 let ui = 62.5e-12
-save q
+save outp outm q
 
-* The offset changes while the run is paused, every 4 UI at 0 UI of the
-* cycle, 1.5 UI before window 0 opens; q is read 1.5 UI after it decided.
-let settle = 8e-9
-let now = settle
-stop when time > $&settle
-tran 1p 60n
+* Each evaluation runs to 20 ps after window 0 closes (2.5 UI of the cycle),
+* reads the window-end difference and q, then sets the next offset and code,
+* 3 UI before the next window opens. The bias has settled 2 ns after the
+* reset request ends, at 44 UI.
+let now = 44 * ui + 2.5 * ui + 20e-12
+stop when time > $&now
+tran 1p 80n
 delete all
 
-* trim codes, sign and magnitude; bit 5 clear adds the trim to the pad side
-let threshold = vector(11)
-let index = 0
-foreach code 0 1 -1 15 -15 16 -16 24 -24 31 -31
-  let magnitude = abs($code)
-  let sign = 0
-  if $code < 0
-    let sign = supply
-  end
-  let level = vector(5)
-  let rest = magnitude
-  let bit = 0
-  while bit < 5
-    let level[bit] = supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  let bit0 = level[0]
-  let bit1 = level[1]
-  let bit2 = level[2]
-  let bit3 = level[3]
-  let bit4 = level[4]
-  alter vtrim0 dc = $&bit0
-  alter vtrim1 dc = $&bit1
-  alter vtrim2 dc = $&bit2
-  alter vtrim3 dc = $&bit3
-  alter vtrim4 dc = $&bit4
-  alter vtrim5 dc = $&sign
+* Magnitudes searched on each side: both ends, every carry of every bit and
+* the steps near the top, where the pair's tanh makes them largest. The cell
+* takes the side in trim5 and the magnitude, inverted when the side is set,
+* in trim4 to trim0.
+compose magnitudes values 0 1 2 3 4 5 6 7 8 15 16 23 24 27 28 29 30 31
+let count = length(magnitudes)
+let threshold = 0 * vector(2 * count)
+let gain = 0 * vector(2 * count)
+let slope = 3
+let previous_trial = 0
+let previous_difference = 0
+let latest = 0
+let before = 0
+let sign = 0
+while sign < 2
+  let index = 0
+  while index < count
+    let magnitude = magnitudes[index]
+    let position = sign * count + index
+    if index = 0
+      let estimate = 0
+    else
+      let estimate = latest
+    end
+    if index > 1
+      let spacing = magnitudes[index - 1] - magnitudes[index - 2]
+      let estimate = latest + (latest - before) * (magnitude - magnitudes[index - 1]) / spacing
+    end
 
-  * bisection over +-200 mV, thirteen steps
-  let low = -0.2
-  let high = 0.2
-  let step = 0
-  while step < 13
-    let trial = (low + high) / 2
-    alter voffset dc = $&trial
+    * port bits of the code
+    let rest = magnitude
+    if sign = 1
+      let rest = 31 - magnitude
+    end
+    let bit = 0
+    while bit < 5
+      let level = supply * (rest - 2 * floor(rest / 2))
+      alter vtrim$&bit dc = $&level
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    let level = supply * sign
+    alter vtrim5 dc = $&level
+
+    * The first window after a code change carries up to 10 mV of its
+    * switching, so it is spent; then secant steps on the window-end
+    * difference until one moves less than 0.3 mV, and a second point 2 mV
+    * away at both ends of each side for the gain.
+    alter voffset dc = $&estimate
     let now = now + 4 * ui
     stop when time > $&now
     resume
     delete all
-    let last = length(time) - 1
-    let decision = v(q)[last]
-    if decision > half
-      let high = trial
-    else
-      let low = trial
+    let trial = estimate
+    let move = 1
+    let rounds = 0
+    while abs(move) > 3e-4 & rounds < 5
+      alter voffset dc = $&trial
+      let now = now + 4 * ui
+      stop when time > $&now
+      resume
+      delete all
+      let last = length(time) - 1
+      let difference = v(outm)[last] - v(outp)[last]
+      if rounds > 0 & abs(trial - previous_trial) > 2e-4
+        let slope = (difference - previous_difference) / (trial - previous_trial)
+      end
+      let previous_trial = trial
+      let previous_difference = difference
+      let move = max(min(difference / slope, 0.03), -0.03)
+      let found = trial - move
+      let trial = found
+      let rounds = rounds + 1
     end
-    let step = step + 1
+    if abs(move) > 3e-4
+      echo "Error: the search did not settle at side $&sign magnitude $&magnitude"
+    end
+    if index = 0 | index = count - 1
+      let other = found + 0.002
+      alter voffset dc = $&other
+      let now = now + 4 * ui
+      stop when time > $&now
+      resume
+      delete all
+      let last = length(time) - 1
+      let other_difference = v(outm)[last] - v(outp)[last]
+      let slope = (other_difference - difference) / (other - (found + move))
+      let found = (found + move) - difference / slope
+    end
+    if abs(found) > 0.25
+      echo "Error: no balance within 250 mV at side $&sign magnitude $&magnitude"
+    end
+    let threshold[position] = found
+    let gain[position] = slope
+    let before = latest
+    let latest = found
+    let index = index + 1
   end
-  let threshold[index] = 1000 * (low + high) / 2
-  let index = index + 1
+  let latest = threshold[0]
+  let before = threshold[0]
+  let slope = gain[0]
+  let sign = sign + 1
 end
 
-* thresholds relative to code 0; one at the 200 mV bound means the code
-* cannot be balanced inside it
-let offset = threshold[0]
-let step_plus = threshold[1] - threshold[0]
-let step_minus = threshold[0] - threshold[2]
-let carry_plus = threshold[5] - threshold[3]
-let carry_minus = threshold[4] - threshold[6]
-let code24_plus = threshold[7] - threshold[0]
-let code24_minus = threshold[0] - threshold[8]
-let code31_plus = threshold[9] - threshold[0]
-let code31_minus = threshold[0] - threshold[10]
-echo "offset_untrimmed_mv = $&offset"
-echo "trim_step_plus_mv = $&step_plus"
-echo "trim_step_minus_mv = $&step_minus"
-echo "trim_carry_step_plus_mv = $&carry_plus"
-echo "trim_carry_step_minus_mv = $&carry_minus"
-echo "trim_code24_plus_mv = $&code24_plus"
-echo "trim_code24_minus_mv = $&code24_minus"
-echo "trim_code31_plus_mv = $&code31_plus"
-echo "trim_code31_minus_mv = $&code31_minus"
+* with the inputs tied, the decision at full magnitude on each side; q
+* changes after the sampling stop, so the second window shows the first one's
+let sided = 0 * vector(2)
+alter vcal dc = $&supply
+alter voffset dc = 0
+let side = 0
+while side < 2
+  let level = supply * (1 - side)
+  let bit = 0
+  while bit < 5
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
+  let level = supply * side
+  alter vtrim5 dc = $&level
+  let now = now + 4 * ui
+  stop when time > $&now
+  resume
+  delete all
+  let now = now + 4 * ui
+  stop when time > $&now
+  resume
+  delete all
+  let last = length(time) - 1
+  let sided[side] = v(q)[last] / supply
+  let side = side + 1
+end
+
+* figures: thresholds in mV along the trim's order, from side 1 at magnitude
+* 31 through the untrimmed point to side 0 at magnitude 31; only neighbouring
+* magnitudes count as a step, and every pair in the order for a reversal
+let millivolts = 1000 * threshold
+let untrimmed = (millivolts[0] + millivolts[count]) / 2
+let range_high = millivolts[count - 1] - untrimmed
+let range_low = untrimmed - millivolts[2 * count - 1]
+let direction = 1
+if range_high < 0
+  let direction = -1
+end
+let range = min(direction * range_high, direction * range_low)
+let largest = direction * (millivolts[0] - millivolts[count])
+let largest_code = 0
+let reversals = 0
+if largest < 0
+  let reversals = 1
+end
+let sign = 0
+while sign < 2
+  let side = 1 - 2 * sign
+  let index = 1
+  while index < count
+    let position = sign * count + index
+    let step = side * direction * (millivolts[position] - millivolts[position - 1])
+    if step < 0
+      let reversals = reversals + 1
+    end
+    if magnitudes[index] - magnitudes[index - 1] = 1 & abs(step) > largest
+      let largest = abs(step)
+      let largest_code = 32 * sign + magnitudes[index]
+    end
+    let index = index + 1
+  end
+  let sign = sign + 1
+end
+let gain_untrimmed = (gain[0] + gain[count]) / 2
+let gain_trimmed = min(gain[count - 1], gain[2 * count - 1])
+let toward_zero = -1
+if sided[0] < 0.5
+  let toward_zero = 0
+end
+if sided[1] < 0.5
+  let toward_zero = 1
+end
+if sided[0] < 0.5 & sided[1] < 0.5
+  let toward_zero = -1
+end
+if toward_zero < 0
+  echo "Error: both sides at full magnitude gave the same decision with the inputs tied"
+end
+echo "offset_untrimmed_mv = $&untrimmed"
+echo "trim_range_mv = $&range"
+echo "trim_range_high_mv = $&range_high"
+echo "trim_range_low_mv = $&range_low"
+echo "trim_step_max_mv = $&largest"
+echo "trim_step_max_code = $&largest_code"
+echo "trim_reversals = $&reversals"
+echo "trim_gain_untrimmed_v_per_v = $&gain_untrimmed"
+echo "trim_gain_v_per_v = $&gain_trimmed"
+echo "trim_sign_toward_zero = $&toward_zero"
+let sign = 0
+while sign < 2
+  let index = 0
+  while index < count
+    let code = 32 * sign + magnitudes[index]
+    let value = millivolts[sign * count + index]
+    echo "threshold $&code $&value"
+    let index = index + 1
+  end
+  let sign = sign + 1
+end
 .endc

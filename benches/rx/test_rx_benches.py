@@ -1,5 +1,6 @@
 """Known-answer checks of the rx decks' measurements, run on stand-ins for the rx cells."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -63,18 +64,38 @@ def test_termination_missing_node_fails(tmp_path):
         run_deck("rx_termination.sp", broken, tmp_path)
 
 
-# trim search: a comparator whose threshold is offset + step * signed code
+# trim search: an integrator whose threshold is offset + step * (magnitude + 1/2) on the
+# code's side, with steps planted where a case needs them, and a gain that falls with the
+# magnitude at its own rate on each side
 
-def comparator(offset_mv, step_mv):
+def comparator(offset_mv, step_mv, gain=2.5, droop=(0.01, 0.02), raised=None, lowered=None):
+    """raised = (side, magnitude, mV): that much more threshold from that magnitude up on that
+    side; lowered is the same with the opposite sign."""
+    def planted(extra, sign):
+        if extra is None:
+            return "0"
+        side, magnitude, millivolts = extra
+        return f"(abs(v(side) - {side}) < 0.5 && v(magnitude) > {magnitude - 0.5} ? {sign * millivolts}e-3 : 0)"
+
+    code = "(v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / v(vdd)"
     return f"""
-.subckt rx_bias vref ph0 ph1 ph2 ph3 bias vdd vss
+.subckt rx_bias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse vdd vss
 Rbias bias vss 1k
+Rfine_p trim_p_fine vss 1k
+Rfine_n trim_n_fine vss 1k
+Rcoarse_p trim_p_coarse vss 1k
+Rcoarse_n trim_n_coarse vss 1k
 .ends
-.subckt rx_integrator pad vref cal bias phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3 trim4 trim5 outp outm vdd vss
-Bcode code vss v = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / v(vdd) * (v(trim5) > v(vdd) / 2 ? -1 : 1)
-Bshift shift vss v = v(pad) - v(vref) - ({offset_mv}e-3 + {step_mv}e-3 * v(code))
-Boutp outp vss v = 0.15 - v(shift) / 2
-Boutm outm vss v = 0.15 + v(shift) / 2
+.subckt rx_trim trim0 trim1 trim2 trim3 trim4 trim5 trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse drain_a drain_b vdd vss
+Bside side vss v = v(trim5) > v(vdd) / 2 ? 1 : 0
+Bmagnitude magnitude vss v = v(side) > 0.5 ? 31 - {code} : {code}
+Bthreshold drain_a vss v = {offset_mv}e-3 + {step_mv}e-3 * (v(side) > 0.5 ? -1 : 1) * (v(magnitude) + 0.5) + {planted(raised, 1)} + {planted(lowered, -1)}
+Bgain drain_b vss v = {gain} * (1 - (v(side) > 0.5 ? {droop[1]} : {droop[0]}) * v(magnitude))
+.ends
+.subckt rx_integrator pad vref cal bias phase0 phase1 phase2 phase3 drain_a drain_b outp outm vdd vss
+Binput input vss v = v(cal) > v(vdd) / 2 ? 0 : v(pad) - v(vref)
+Boutp outp vss v = 0.15 - v(drain_b) / 2 * (v(input) - v(drain_a))
+Boutm outm vss v = 0.15 + v(drain_b) / 2 * (v(input) - v(drain_a))
 .ends
 .subckt rx_strongarm inp inm clock_bar q vdd vss
 Bq q vss v = v(inm) > v(inp) ? v(vdd) : 0
@@ -82,20 +103,52 @@ Bq q vss v = v(inm) > v(inp) ? v(vdd) : 0
 """
 
 
-@pytest.mark.parametrize("offset, step", [(-1.5, 2.5), (2.0, 1.2)])
-def test_trim_search_finds_known_thresholds(tmp_path, offset, step):
-    found = run_deck("rx_trim.sp", comparator(offset, step), tmp_path)
-    assert figure(found, "offset_untrimmed_mv") == pytest.approx(offset, abs=0.1)
-    assert figure(found, "trim_step_plus_mv") == pytest.approx(step, abs=0.1)
-    assert figure(found, "trim_step_minus_mv") == pytest.approx(step, abs=0.1)
-    assert figure(found, "trim_carry_step_plus_mv") == pytest.approx(step, abs=0.1)
-    assert figure(found, "trim_code24_minus_mv") == pytest.approx(24 * step, abs=0.1)
-    assert figure(found, "trim_code31_plus_mv") == pytest.approx(31 * step, abs=0.1)
+def test_trim_linear(tmp_path):
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0), tmp_path)
+    assert figure(found, "offset_untrimmed_mv") == pytest.approx(0.5, abs=0.05)
+    assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
+    assert figure(found, "trim_step_max_mv") == pytest.approx(2.0, abs=0.05)
+    assert figure(found, "trim_reversals") == 0
+    assert figure(found, "trim_gain_untrimmed_v_per_v") == pytest.approx(2.5, rel=0.02)
+    assert figure(found, "trim_gain_v_per_v") == pytest.approx(2.5 * (1 - 0.02 * 31), rel=0.02)
+    assert figure(found, "trim_sign_toward_zero") == 0
 
 
-def test_trim_search_reports_its_bound(tmp_path):
-    found = run_deck("rx_trim.sp", comparator(0, 8), tmp_path)
-    assert figure(found, "trim_code31_plus_mv") == pytest.approx(200, abs=0.2)
+@pytest.mark.parametrize("side, code, high, low", [(0, 28, 66, 63), (1, 60, 63, 66)])
+def test_trim_largest_step_and_smaller_side(tmp_path, side, code, high, low):
+    raised = (side, 28, 3) if side == 0 else None
+    lowered = (side, 28, 3) if side == 1 else None
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, droop=(0.02, 0.01), raised=raised, lowered=lowered),
+                     tmp_path)
+    assert figure(found, "trim_step_max_mv") == pytest.approx(5.0, abs=0.05)
+    assert figure(found, "trim_step_max_code") == code
+    assert figure(found, "trim_range_high_mv") == pytest.approx(high, abs=0.1)
+    assert figure(found, "trim_range_low_mv") == pytest.approx(low, abs=0.1)
+    assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
+    assert figure(found, "trim_gain_v_per_v") == pytest.approx(2.5 * (1 - 0.02 * 31), rel=0.02)
+
+
+def test_trim_counts_a_reversal_at_a_carry(tmp_path):
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, raised=(1, 16, 3)), tmp_path)
+    assert figure(found, "trim_reversals") == 1
+
+
+def test_trim_reversed_side_convention(tmp_path):
+    found = run_deck("rx_trim.sp", comparator(-0.5, -2.0), tmp_path)
+    assert figure(found, "trim_sign_toward_zero") == 1
+    assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
+    assert figure(found, "trim_reversals") == 0
+
+
+def test_trim_without_balance_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        run_deck("rx_trim.sp", comparator(0.5, 9.0), tmp_path)
+
+
+def test_trim_without_an_output_fails(tmp_path):
+    broken = comparator(0.5, 2.0).replace("Boutm outm vss", "Boutm outm_missing vss")
+    with pytest.raises(sim.SimulationError):
+        run_deck("rx_trim.sp", broken, tmp_path)
 
 
 # StrongARM timing: outputs delayed from the clock by transmission lines
@@ -162,19 +215,28 @@ def test_strongarm_q_delay_range(tmp_path, rise, fall):
 
 # integrator: known gain, common mode, headroom, supply current, output timing and load
 
-def slicers(gain, middle, drain_a, drain_b, delays):
-    """The common mode is 50 mV high until 3 ns, so the bias settles at the first window
-    end after it (2.5 UI + 48 UI). q_k rises delays[k] after each rising edge of phase
-    k+1, at (k + 2.5) UI mod 4 UI, and falls 2 UI later."""
+def slicers(gain, middle, drain_a, drain_b, delays, settle=1.5e-9, high_gain=None, isi=0.0, pass_low=1500,
+            pass_slope=5000):
+    """The common mode is 50 mV high until settle (from the supply ramp), and 90 mV high
+    until settle + 0.5 ns if the pad sits near 0.2 V (short mode). Every output holds the
+    pad as it was half a UI earlier, plus isi times the UI before that, with high_gain on
+    positive inputs. q_k rises delays[k] after each rising edge of phase k+1, at (k + 2.5)
+    UI mod 4 UI, and falls 2 UI later. The pad reaches the pair's gate through pass_low +
+    pass_slope * v(pad) ohm into 2 fF."""
     ports = " ".join(f"t{k}_{j}" for k in range(4) for j in range(6))
     edge = 5e-12
     outputs = []
     for k, delay in enumerate(delays):
         start = ((k + 2.5) % 4 + delay) * UI - edge / 2
         outputs.append(f"Vq{k} q{k} vss pulse(0 0.7 {start} {edge} {edge} {2 * UI - edge} {4 * UI})")
+        outputs.append(f"Boutp{k} outp{k} vss v = v(middle) - v(swing) / 2")
+        outputs.append(f"Boutm{k} outm{k} vss v = v(middle) + v(swing) / 2")
     joined = "\n".join(outputs)
+    positive = gain if high_gain is None else high_gain
     return f"""
-.subckt headroom vdd vss
+.subckt headroom pad drain_a drain_b vdd vss
+Bpass pad gate_a i = (v(pad) - v(gate_a)) / ({pass_low} + {pass_slope} * v(pad))
+Cgate gate_a vss 2f
 Vcommon common vss 0.5
 Vdrain_a drain_a vss {drain_a}
 Vdrain_b drain_b vss {drain_b}
@@ -182,11 +244,17 @@ Vgate gate vss 0.2
 Ninput_a drain_a gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
 Ninput_b drain_b gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
 .ends
-.subckt rx_slicers pad vref cal ph0 ph1 ph2 ph3 {ports} q0 q1 q2 q3 vdd vss
-Xintegrator0 vdd vss headroom
-Bmiddle middle vss v = {middle} + (time < 3e-9 ? 0.05 : 0)
-Boutp0 outp0 vss v = v(middle) - {gain} / 2 * (v(pad) - v(vref))
-Boutm0 outm0 vss v = v(middle) + {gain} / 2 * (v(pad) - v(vref))
+.subckt rx_slicers pad vref cal rst ph0 ph1 ph2 ph3 {ports} q0 q1 q2 q3 vdd vss
+Xintegrator0 pad drain_a0 drain_b0 vdd vss headroom
+Bmiddle middle vss v = {middle} + (v(vref) > 0.15 ? (time < {settle + 0.5e-9} ? 0.09 : 0) : (time < {settle} ? 0.05 : 0))
+Einput input vss pad vref 1
+Tlate input vss late vss z0=50 td={0.5 * UI}
+Rlate late vss 50
+Ecopy copy vss late vss 1
+Tearlier copy vss earlier vss z0=50 td={UI}
+Rearlier earlier vss 50
+Bsum sum vss v = v(late) + {isi} * v(earlier)
+Bswing swing vss v = v(sum) > 0 ? {positive} * v(sum) : {gain} * v(sum)
 Rsupply vdd vss 1k
 Cinput pad vss 12f
 {joined}
@@ -224,23 +292,75 @@ def test_integrator_figures(tmp_path, drain_a, drain_b):
     found = run_deck("rx_integrator.sp", slicers(2.5, 0.14, drain_a, drain_b, delays), tmp_path)
     saturation_a, saturation_b = saturation_voltages(tmp_path, drain_a, drain_b)
     worst = 1000 * min(0.5 - drain_a - saturation_a, 0.5 - drain_b - saturation_b)
+    settle = {"long": 1e9 * 26.5 * UI, "short": 1e9 * 34.5 * UI}
     for mode in ("long", "short"):
         assert figure(found, f"gain_{mode}_v_per_v") == pytest.approx(2.5, rel=0.02)
         assert figure(found, f"cm_end_{mode}_mv") == pytest.approx(140, abs=1)
-        assert figure(found, f"bias_settle_{mode}_ns") == pytest.approx(1e9 * 50.5 * UI, abs=0.02)
+        assert figure(found, f"bias_settle_{mode}_ns") == pytest.approx(settle[mode], abs=0.02)
         assert figure(found, f"transfer_{mode}_minus100_mv") == pytest.approx(-250, abs=3)
+        assert figure(found, f"transfer_{mode}_plus20_mv") == pytest.approx(50, abs=1)
         assert figure(found, f"saturation_margin_{mode}_mv") == pytest.approx(worst, abs=1)
         assert figure(found, f"energy_{mode}_pj_per_bit") == pytest.approx(1e12 * 0.7 ** 2 / 1e3 / 16e9, rel=0.02)
         assert figure(found, f"q_changes_{mode}") == 32
         assert figure(found, f"q_delay_min_{mode}_ui") == pytest.approx(0.35, abs=0.05)
         assert figure(found, f"q_delay_max_{mode}_ui") == pytest.approx(0.6, abs=0.05)
-    assert figure(found, "input_load_per_slicer_ff") == pytest.approx(3, rel=0.03)
+    assert figure(found, "transfer_short_plus200_mv") == pytest.approx(500, abs=3)
+    assert figure(found, "transfer_short_minus200_mv") == pytest.approx(-500, abs=3)
+    assert figure(found, "saturation_margin_full_swing_short_mv") == pytest.approx(worst, abs=1)
+    # the pad's own 12 fF and the gate's 2 fF behind 2.5 kohm, at the short mode's level
+    gate = 2 / (1 + (2 * math.pi * 8e9 * 2500 * 2e-15) ** 2)
+    assert figure(found, "input_load_per_slicer_ff") == pytest.approx((12 + gate) / 4, rel=0.01)
+    for mode, swing in (("long", 250), ("short", 500)):
+        assert figure(found, f"half_eye_one_{mode}_mv") == pytest.approx(swing, abs=3)
+        assert figure(found, f"half_eye_zero_{mode}_mv") == pytest.approx(swing, abs=3)
+        assert figure(found, f"eye_balance_{mode}_pct") == pytest.approx(100, abs=1)
+
+
+@pytest.mark.parametrize("pass_low, pass_slope", [(1500, 5000), (3000, -2500)])
+def test_integrator_pass_delay(tmp_path, pass_low, pass_slope):
+    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4, pass_low=pass_low, pass_slope=pass_slope)
+    found = run_deck("rx_integrator.sp", stand_in, tmp_path)
+    omega = 2 * math.pi * 20e9
+    middle, high = (math.atan(omega * (pass_low + level * pass_slope) * 2e-15) / omega for level in (0.2, 0.4))
+    assert figure(found, "pass_delay_middle_ps") == pytest.approx(1e12 * middle, rel=0.03)
+    assert figure(found, "pass_delay_high_ps") == pytest.approx(1e12 * high, rel=0.03)
+    assert figure(found, "pass_delay_ratio") == pytest.approx(high / middle, rel=0.03)
+
+
+@pytest.mark.parametrize("high_gain", [2.0, 3.0])
+def test_integrator_half_eyes(tmp_path, high_gain):
+    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4, high_gain=high_gain, isi=0.1)
+    found = run_deck("rx_integrator.sp", stand_in, tmp_path)
+    for mode, level in (("long", 100), ("short", 200)):
+        assert figure(found, f"half_eye_one_{mode}_mv") == pytest.approx(high_gain * 0.9 * level, abs=3)
+        assert figure(found, f"half_eye_zero_{mode}_mv") == pytest.approx(2.5 * 0.9 * level, abs=3)
+        assert figure(found, f"eye_balance_{mode}_pct") == pytest.approx(100 * high_gain / 2.5, abs=1)
 
 
 def test_integrator_without_its_pair_fails(tmp_path):
-    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4).replace("Xintegrator0 vdd vss headroom", "")
+    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4).replace("Xintegrator0 pad drain_a0 drain_b0 vdd vss headroom", "")
     with pytest.raises(sim.SimulationError):
         run_deck("rx_integrator.sp", stand_in, tmp_path)
+
+
+# start-up: the stand-in's common mode settles at a known time in each mode
+
+@pytest.mark.parametrize("settle", [1.5e-9, 2.3e-9])
+def test_startup_settle_times(tmp_path, settle):
+    found = run_deck("rx_startup.sp", slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4, settle), tmp_path)
+    windows = {"long": settle, "short": settle + 0.5e-9}
+    for mode, begins in windows.items():
+        first_end = (2.5 + 4 * math.ceil((begins / UI - 2.5) / 4)) * UI
+        assert figure(found, f"startup_{mode}_ns") == pytest.approx(1e9 * (first_end - 0.6e-9), abs=0.01)
+        assert figure(found, f"startup_{mode}_from_ramp_ns") == pytest.approx(1e9 * first_end, abs=0.01)
+        assert figure(found, f"cm_settled_{mode}_mv") == pytest.approx(140, abs=0.5)
+        assert figure(found, f"cm_drift_{mode}_mv") == pytest.approx(0, abs=0.1)
+
+
+def test_startup_without_an_output_fails(tmp_path):
+    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4).replace("Boutp0 outp0 vss", "Boutp0 outp_missing vss", 1)
+    with pytest.raises(sim.SimulationError):
+        run_deck("rx_startup.sp", stand_in, tmp_path)
 
 
 def test_figures_refuse_a_missing_name():
