@@ -53,6 +53,7 @@ module trolleylink_logic
   logic [BITS-1:0]        no_window;
   logic [BITS-1:0]        lock_errors;
   logic [BITS*24-1:0]     cal_trim;
+  logic [BITS*24-1:0]     trim_code;
   logic [BITS*7-1:0]      deskew_code;
   logic [BITS*16-1:0]     error_count;
   logic                   cal_busy;
@@ -62,11 +63,12 @@ module trolleylink_logic
     .clk(ctl_clk), .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .mode_long, .swing(tx_swing), .start, .trim_override, .delay_override, .trim_value,
     .delay_value, .error_clear, .status, .trained, .busy({deskew_busy, cal_busy}), .stage, .link_in,
-    .link_out, .lock_time, .done_time, .cal_failed, .no_window, .lock_errors, .trim_in_use(rx_trim),
+    .link_out, .lock_time, .done_time, .cal_failed, .no_window, .lock_errors, .trim_in_use(trim_code),
     .delay_in_use(rx_delay), .error_count
   );
 
-  assign rx_trim = trim_override ? trim_value : cal_trim;
+  assign trim_code = trim_override ? trim_value : cal_trim;
+  trim_encoder #(.SLICERS(BITS * 4)) trim_pins (.code(trim_code), .pins(rx_trim));
   assign rx_delay = delay_override ? delay_value : deskew_code;
 
   // transmit

@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(MODEL_BENCHES)]
 
 import numpy as np  # noqa: E402
 
-from trolleylink import lane_figures, measure, mismatch, sim, stimulus  # noqa: E402
+from trolleylink import codes, lane_figures, measure, mismatch, sim, stimulus  # noqa: E402
 import characterise  # noqa: E402
 import extract  # noqa: E402
 import lane_model  # noqa: E402
@@ -25,7 +25,7 @@ FRAME = 8 * UI
 START = 100e-12            # first rising edge of the TX 2 GHz clock
 RAMP = 50e-12              # supplies ramp up from 0 V
 RESET_END = 0.6e-9         # rx_reset request released
-SETTLE = 5.5e-9            # slicer bias settled: 5.4 ns at ss from the supply ramp
+SETTLE = 2.2e-9            # slicer bias (1.9 ns at ss from the supply ramp) and the clock receiver's coupling settled
 RETIMER_DELAY = 16 * UI     # slicer decision to the retimer's word
 CLOCK_EDGE = 10e-12
 DATA_EDGE = 15e-12
@@ -49,12 +49,8 @@ SOLVER = {"max_step": 2e-12, "options": ""}
 
 
 def delay_ties(code):
-    """b0, b1 binary and t1..t31 thermometer of a 7-bit delay code, as 0/1 by port name."""
-    if not 0 <= code <= 127:
-        raise ValueError(f"delay code {code} is outside 0..127")
-    ties = {"dl_b0": code & 1, "dl_b1": (code >> 1) & 1}
-    ties |= {f"dl_t{j}": int((code >> 2) >= j) for j in range(1, 32)}
-    return ties
+    """The delay line's code lines of a 7-bit delay code, as 0/1 by the lane's port name."""
+    return {f"dl_{line}": level for line, level in codes.delay_lines(code).items()}
 
 
 def supplies(names):
@@ -96,16 +92,16 @@ def code_sources(schedule, vdd):
 class Lane:
     """One lane deck: stimulus, blocks and what is saved."""
 
-    def __init__(self, trace, total_bits, codes, folder, probes, vdd, skip=0):
+    def __init__(self, trace, total_bits, settings, folder, probes, vdd, skip=0):
         self.trace = trace
         self.skip = skip
-        self.swing = codes.swing
-        self.trims = codes.trims
-        self.mismatch = codes.mismatch
+        self.swing = settings.swing
+        self.trims = settings.trims
+        self.mismatch = settings.mismatch
         self.vdd = vdd
         self.mode = MODES[trace]
         self.total_bits = total_bits
-        self.schedule = [(0.0, codes.delay)]
+        self.schedule = [(0.0, settings.delay)]
         self.folder = Path(folder)
         self.probes = probes
         self.sent = stimulus.prbs7(skip + total_bits, VICTIM_SEED)[skip:]
@@ -154,8 +150,8 @@ class Lane:
             level = self.swing >> index & 1
             lines.append(f"Rswing{index} swing{index} {'vctl' if level else '0'} 1k")
         for slicer, code in enumerate(self.trims):
-            for bit in range(6):
-                lines.append(f"Rtrim{slicer}_{bit} trim{slicer}_{bit} {'vctl' if code >> bit & 1 else '0'} 1k")
+            for bit, level in enumerate(codes.trim_pins(code)):
+                lines.append(f"Rtrim{slicer}_{bit} trim{slicer}_{bit} {'vctl' if level else '0'} 1k")
         lines += code_sources(self.schedule, self.vdd)
         return lines
 
@@ -280,15 +276,15 @@ def standin_sources(folder, lane, vdd):
     (folder / "standin_tx_clock.sp").write_text(stimulus.pwl_source("stream", "open", "vss", clock) + "\n")
 
 
-def simulate(trace, folder, total_bits, codes, standins, corner, vdd, skip=0):
+def simulate(trace, folder, total_bits, settings, standins, corner, vdd, skip=0):
     vectors = probes(standins)
-    lane = Lane(trace, total_bits, codes, folder, vectors, vdd, skip)
+    lane = Lane(trace, total_bits, settings, folder, vectors, vdd, skip)
     includes = prepare(folder, trace, standins)
     if standins:
         standin_sources(folder, lane, 0.7)
     body = lane.deck(includes, SETTLE)
     if "delay_line" in standins:
-        body = f".param standin_code={codes.delay}\n" + body
+        body = f".param standin_code={settings.delay}\n" + body
     log = sim.run(sim.compose(body, corner, f"lane {trace}", netlist=False), folder, "lane", minutes=120)
     data = measure.read_wrdata(folder / "lane.dat", list(vectors.values()))
     named = {"time": data["time"]} | {key: data[vector] for key, vector in vectors.items()}
@@ -371,25 +367,25 @@ def trained_codes(text, die, bit):
 def train(trace, folder, corner):
     """Characterise the corner with the lane's mismatch seed and train the link on the model.
 
-    Returns the parameter file, the lane bit's codes as the logic chose them, and the CPU split."""
-    settings = argparse.Namespace(corner=corner, folder=str(folder), out=None, swing_long=characterise.SWING_LONG,
-                                  swing_short=characterise.SWING_SHORT, vref_long=MODES["long"]["vref"],
-                                  vref_short=MODES["short"]["vref"], mismatch_seed=mismatch.LANE_SEED)
-    parameter_file, found = characterise.characterise(settings)
+    Returns the parameter file, the lane bit's settings as the logic chose them, and the CPU split."""
+    request = argparse.Namespace(corner=corner, folder=str(folder), out=None, swing_long=characterise.SWING_LONG,
+                                 swing_short=characterise.SWING_SHORT, vref_long=MODES["long"]["vref"],
+                                 vref_short=MODES["short"]["vref"], mismatch_seed=mismatch.LANE_SEED)
+    parameter_file, found = characterise.characterise(request)
     trainer = sv.build(folder / "training", "training_bench", [MODEL_BENCHES / "training_bench.sv"], logic=True)
     text = sv.run(trainer, [f"+model_params={parameter_file}", f"+mode={MODES[trace]['mode_long']}",
                             f"+limit={TRAINING_LIMIT}", f"+bit={LANE_BIT}"], folder / "training", "training", minutes=30)
     swing, delay, trims = trained_codes(text, RX_DIE, LANE_BIT)
     lines = mismatch.alter_lines(mismatch.LANE_SEED, mismatch.slicer_paths(f"{BIT}.xslicers"))
-    codes = Codes(delay, trims, swing, lines, f"training of the link on the model at this corner (die {RX_DIE}, "
-                                              f"bit {LANE_BIT}, mismatch seed {mismatch.LANE_SEED})")
-    return parameter_file, codes, found["cpu_s"]
+    settings = Codes(delay, trims, swing, lines, f"training of the link on the model at this corner (die {RX_DIE}, "
+                                                 f"bit {LANE_BIT}, mismatch seed {mismatch.LANE_SEED})")
+    return parameter_file, settings, found["cpu_s"]
 
 
-def model_eye(parameter_file, trace, codes, lane, first_bit, folder, rscale):
-    """The model's eye and window offset for the lane's own pattern, neighbours and codes."""
+def model_eye(parameter_file, trace, settings, lane, first_bit, folder, rscale):
+    """The model's eye and window offset for the lane's own pattern, neighbours and settings."""
     neighbours = [stimulus.prbs7(lane.total_bits, seed) for seed in AGGRESSOR_SEEDS]
-    found = lane_model.window_ends(parameter_file, trace, codes.delay, codes.trims, lane.sent, neighbours, START,
+    found = lane_model.window_ends(parameter_file, trace, settings.delay, settings.trims, lane.sent, neighbours, START,
                                    folder, rscale, restart=0)
     eye, upper, lower, _ = lane_model.eye_of(found, lane.sent, skip=first_bit)
     keep = found["bit"] >= first_bit
@@ -397,11 +393,11 @@ def model_eye(parameter_file, trace, codes, lane, first_bit, folder, rscale):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="PRBS7 through the one-bit lane in ngspice, on the codes the logic found")
+    parser = argparse.ArgumentParser(description="PRBS7 through the one-bit lane in ngspice, on the settings the logic found")
     parser.add_argument("--trace", choices=sorted(MODES), required=True)
     parser.add_argument("--corner", default="tt", help="corner while designing; signoff's header wins when it runs the bench")
     parser.add_argument("--code", type=int, help="delay code while designing; with it no training runs")
-    parser.add_argument("--trims", default="0,0,0,0", help="the four trim codes that go with --code")
+    parser.add_argument("--trims", default="0,0,0,0", help="the four trim settings that go with --code")
     parser.add_argument("--swing", type=int, help="swing code that goes with --code (default: the mode's register default)")
     parser.add_argument("--standins", default="", help="blocks run as behavioural views, with commas between them")
     parser.add_argument("--plot", help="write an eye PNG of the final run here")
@@ -426,35 +422,35 @@ def main():
         raise SystemExit(f"lane: no behavioural view of {', '.join(unknown)}")
     began = time.process_time()
 
-    # codes: the logic trained on the model at this corner, or the command line while designing
+    # settings: the logic trained on the model at this corner, or the command line while designing
     parameter_file, characterise_cpu = None, 0.0
     try:
         if args.code is None:
-            parameter_file, codes, characterise_cpu = train(args.trace, folder / "model", corner)
+            parameter_file, settings, characterise_cpu = train(args.trace, folder / "model", corner)
         else:
             default = characterise.SWING_LONG if args.trace == "long" else characterise.SWING_SHORT
-            codes = Codes(args.code, [int(code) for code in args.trims.split(",")],
+            settings = Codes(args.code, [int(code) for code in args.trims.split(",")],
                           default if args.swing is None else args.swing, [], "the command line, no mismatch")
     except (characterise.CharacterisationError, extract.ExtractionError, sv.ModelRunError, sim.SimulationError,
             ValueError) as error:
-        print(f"lane: no codes from the model: {error}", file=sys.stderr)
+        print(f"lane: no settings from the model: {error}", file=sys.stderr)
         return 1
     trained = time.process_time() - began + child_seconds()
 
     total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + COMPARED_BITS
-    runs = [simulate(args.trace, folder / "final", total_bits, codes, standins, corner, vdd)]
+    runs = [simulate(args.trace, folder / "final", total_bits, settings, standins, corner, vdd)]
     found = combine([figures(lane, data, currents, vdd, SETTLE) for lane, data, currents in runs])
     lane, data, currents = runs[0]
     energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
     heights, worst = lane_figures.eye_figures(found["eyes"])
 
-    print(f"note: codes from {codes.source}; delay {codes.delay}, trims {codes.trims}, swing {codes.swing}; "
-          f"mismatch {'on' if codes.mismatch else 'off'}"
+    print(f"note: settings from {settings.source}; delay {settings.delay}, trims {settings.trims}, swing {settings.swing}; "
+          f"mismatch {'on' if settings.mismatch else 'off'}"
           + (f"; behavioural views of {', '.join(standins)}" if standins else ""))
-    print(f"delay_code = {codes.delay}")
-    for k, code in enumerate(codes.trims):
+    print(f"delay_code = {settings.delay}")
+    for k, code in enumerate(settings.trims):
         print(f"trim{k}_code = {code}")
-    print(f"swing_code = {codes.swing}")
+    print(f"swing_code = {settings.swing}")
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"prbs_positions = {len(found['positions'])}")
@@ -470,10 +466,10 @@ def main():
     print(f"latency_ui = {found['latency']:.3f}")
     print(f"window_offset_ps = {found['window_offset'] * 1e12:.1f}")
 
-    # the model on the same codes, seed, pattern and windows
+    # the model on the same settings, seed, pattern and windows
     if parameter_file is not None:
         try:
-            eye, upper, lower, offset = model_eye(parameter_file, args.trace, codes, lane, found["first_bit"],
+            eye, upper, lower, offset = model_eye(parameter_file, args.trace, settings, lane, found["first_bit"],
                                                   folder / "model" / "lane_model", rscale)
             agreement = lane_model.eye_error_pct(eye, worst["eye_mv"] * 1e-3)
         except (sv.ModelRunError, ValueError) as error:

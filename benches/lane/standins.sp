@@ -74,7 +74,7 @@ Adec ddiff dclk NULL NULL dq NULL sb_dff
 Adac [dq] [q] sb_dac
 .ends standin_slice
 
-.subckt rx_slicers pad vref cal ph0 ph1 ph2 ph3 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 q0 q1 q2 q3 vdd vss
+.subckt rx_slicers pad vref cal rst ph0 ph1 ph2 ph3 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 q0 q1 q2 q3 vdd vss
 X0 pad vref ph0 ph1 q0 vdd vss standin_slice
 X1 pad vref ph1 ph2 q1 vdd vss standin_slice
 X2 pad vref ph2 ph3 q2 vdd vss standin_slice

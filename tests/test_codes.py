@@ -1,0 +1,29 @@
+import pytest
+
+from trolleylink import codes
+
+
+def test_delay_lines_binary_and_thermometer():
+    lines = codes.delay_lines(0)
+    assert len(lines) == 33 and not any(lines.values())
+    lines = codes.delay_lines(6)
+    assert (lines["b0"], lines["b1"]) == (0, 1)
+    assert lines["t1"] == 1 and lines["t2"] == 0
+    top = codes.delay_lines(127)
+    assert all(top.values())
+    assert sum(codes.delay_lines(41).values()) == 1 + 0 + 10
+
+
+def test_trim_pins_invert_the_magnitude_on_side_one():
+    assert codes.trim_pins(0) == [0, 0, 0, 0, 0, 0]
+    assert codes.trim_pins(5) == [1, 0, 1, 0, 0, 0]
+    assert codes.trim_pins(32) == [1, 1, 1, 1, 1, 1]
+    assert codes.trim_pins(32 + 5) == [0, 1, 0, 1, 1, 1]
+    assert codes.trim_pins(63) == [0, 0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("call, value", [(codes.delay_lines, 128), (codes.delay_lines, -1), (codes.delay_lines, 3.0),
+                                         (codes.trim_pins, 64), (codes.trim_pins, True), (codes.trim_pins, "5")])
+def test_codes_out_of_range_fail(call, value):
+    with pytest.raises(ValueError):
+        call(value)

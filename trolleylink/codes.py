@@ -1,0 +1,29 @@
+"""Register codes as the levels on the cells' pins: the delay line's code lines and the slicers' trim pins."""
+
+DELAY_CODES = 128
+TRIM_CODES = 64
+
+
+def _code(name, code, count):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < count:
+        raise ValueError(f"{name} code {code!r} is not an integer in 0..{count - 1}")
+    return code
+
+
+def delay_lines(code):
+    """b0 and b1 binary, t1..t31 thermometer of a 7-bit delay code, as 0 or 1 by line name."""
+    _code("delay", code, DELAY_CODES)
+    lines = {"b0": code & 1, "b1": (code >> 1) & 1}
+    lines |= {f"t{j}": int((code >> 2) >= j) for j in range(1, 32)}
+    return lines
+
+
+def trim_pins(code):
+    """The six trim pins of a slicer for a trim code, pin 0 first.
+
+    Bit 5 of the code is the side and bits 4:0 the magnitude; rx_trim takes the magnitude inverted
+    while the side bit is set, as the logic's trim_encoder drives it."""
+    _code("trim", code, TRIM_CODES)
+    side = code >> 5 & 1
+    pins = (code & 31) ^ (31 if side else 0) | side << 5
+    return [pins >> bit & 1 for bit in range(6)]
