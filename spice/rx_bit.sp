@@ -27,12 +27,10 @@ Xword ph0 rst_sync c2 c2b w500 vdd_rx vss word_divider
 * Dummy gates on the phases
 * Each phase then carries 80 nmos_slvt, 24 nmos_rvt, 16 pmos_slvt and 5 pmos_rvt gate fins, the
 * most of each kind that any phase drives. Unequal loads would skew the phase buffers' edges.
-* 1 fin: ph2 drives one nmos_rvt fin more than ph0 does
+* 1 fin: ph1 and ph2 drive one nmos_rvt fin more than ph0 does
 Nload_ph0_nmos_rvt vss ph0 vss vss nmos_rvt l=21n nfin=1 asej={ 1 * 0.9e-15 } adej={ 1 * 0.9e-15 } psej={ 1 * 27e-9 + 66e-9 } pdej={ 1 * 27e-9 + 66e-9 }
 * 24 fins: ph1 drives 24 fewer nmos_slvt fins than ph0
 Nload_ph1_nmos_slvt vss ph1 vss vss nmos_slvt l=21n nfin=24 asej={ 24 * 0.9e-15 } adej={ 24 * 0.9e-15 } psej={ 24 * 27e-9 + 66e-9 } pdej={ 24 * 27e-9 + 66e-9 }
-* 4 fins: ph1 drives 4 fewer nmos_rvt fins than ph0
-Nload_ph1_nmos_rvt vss ph1 vss vss nmos_rvt l=21n nfin=4 asej={ 4 * 0.9e-15 } adej={ 4 * 0.9e-15 } psej={ 4 * 27e-9 + 66e-9 } pdej={ 4 * 27e-9 + 66e-9 }
 * 5 fins: ph1 drives 5 fewer pmos_rvt fins than ph0
 Nload_ph1_pmos_rvt vdd_ck ph1 vdd_ck vdd_ck pmos_rvt l=21n nfin=5 asej={ 5 * 0.9e-15 } adej={ 5 * 0.9e-15 } psej={ 5 * 27e-9 + 66e-9 } pdej={ 5 * 27e-9 + 66e-9 }
 * 16 fins: ph2 drives 16 fewer nmos_slvt fins than ph0

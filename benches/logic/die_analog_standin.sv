@@ -186,6 +186,7 @@ module die_analog #(
 
     k = int'(slot % 4);
     code = rx_trim[(b*4 + k)*6 +: 6];
+    if (code[5]) code[4:0] = ~code[4:0];
     residual = offset[b*4 + k] - trim_shift(code);
     if (rx_cal) begin
       return residual + cal_noise * (real'(next_random() % 2001) / 1000.0 - 1.0) > 0.0;
