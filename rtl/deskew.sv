@@ -1,6 +1,6 @@
 // Deskew places each bit's window by error counts alone, so it needs no lock. At each delay code it
-// waits for the receive pipeline, reseeds the checkers and counts COUNT_WORDS words, first at 17
-// coarse codes (every eighth, and 127), then one code at a time outward from both ends of each bit's
+// waits for the receive pipeline, reseeds the checkers and counts COUNT_WORDS words, first at 33
+// coarse codes (every fourth, and 127), then one code at a time outward from both ends of each bit's
 // widest error-free coarse run that touches neither end of the range. The centre of the fine run is
 // the bit's code, and a bit with no such run is flagged and parked at code 64. A check counts
 // LOCK_WORDS words at the codes in use and reports the bits that saw errors.
@@ -26,8 +26,12 @@ module deskew
   output logic [BITS-1:0]   check_errors
 );
 
-  localparam int COARSE_POINTS = 17;
-  localparam int FINE_STEPS = 7;
+  // The closed band of an integrating receiver is narrow, about 5 codes at tt on the model, so a
+  // coarse step of 8 could miss it and merge two eyes into one run whose centre lies in the band.
+  localparam int COARSE_POINTS = 33;
+  localparam int COARSE_SHIFT = 2;
+  localparam int FINE_STEPS = (1 << COARSE_SHIFT) - 1;
+  localparam int INDEX = 6;
 
   localparam logic [2:0] PHASE_IDLE = 3'd0;
   localparam logic [2:0] PHASE_COARSE = 3'd1;
@@ -35,12 +39,12 @@ module deskew
   localparam logic [2:0] PHASE_RIGHT = 3'd3;
   localparam logic [2:0] PHASE_CHECK = 3'd4;
 
-  function automatic logic [6:0] coarse_code(input logic [4:0] index);
-    return (index == 5'd16) ? 7'd127 : 7'(index) << 3;
+  function automatic logic [6:0] coarse_code(input logic [INDEX-1:0] index);
+    return (index == INDEX'(COARSE_POINTS - 1)) ? 7'd127 : 7'(index) << COARSE_SHIFT;
   endfunction
 
   logic [2:0]        phase;
-  logic [4:0]        step;
+  logic [INDEX-1:0]  step;
   logic              waiting;
   logic [3:0]        wait_count;
   logic              counting;
@@ -48,13 +52,13 @@ module deskew
   logic [BITS-1:0]   errored;
   logic [4:0]        words;
 
-  logic [BITS*5-1:0] run_start;
-  logic [BITS*5-1:0] run_length;
-  logic [BITS*5-1:0] best_start;
-  logic [BITS*5-1:0] best_length;
-  logic [BITS*7-1:0] left;
-  logic [BITS*7-1:0] right;
-  logic [BITS-1:0]   scanning;
+  logic [BITS*INDEX-1:0] run_start;
+  logic [BITS*INDEX-1:0] run_length;
+  logic [BITS*INDEX-1:0] best_start;
+  logic [BITS*INDEX-1:0] best_length;
+  logic [BITS*7-1:0]     left;
+  logic [BITS*7-1:0]     right;
+  logic [BITS-1:0]       scanning;
 
   logic [BITS-1:0]   finished;
   logic              measured;
@@ -70,32 +74,32 @@ module deskew
   assign busy = phase != PHASE_IDLE;
 
   // codes of the next measurement
-  logic [4:0]        next_step;
+  logic [INDEX-1:0]  next_step;
   logic [2:0]        next_phase;
 
   always_comb begin
     next_phase = phase;
-    next_step = step + 5'd1;
-    if (phase == PHASE_COARSE && step == 5'(COARSE_POINTS - 1)) begin
+    next_step = step + INDEX'(1);
+    if (phase == PHASE_COARSE && step == INDEX'(COARSE_POINTS - 1)) begin
       next_phase = PHASE_LEFT;
-      next_step = 5'd1;
-    end else if (phase == PHASE_LEFT && step == 5'(FINE_STEPS)) begin
+      next_step = INDEX'(1);
+    end else if (phase == PHASE_LEFT && step == INDEX'(FINE_STEPS)) begin
       next_phase = PHASE_RIGHT;
-      next_step = 5'd1;
-    end else if (phase == PHASE_RIGHT && step == 5'(FINE_STEPS)) begin
+      next_step = INDEX'(1);
+    end else if (phase == PHASE_RIGHT && step == INDEX'(FINE_STEPS)) begin
       next_phase = PHASE_IDLE;
     end
   end
 
   // per-bit results of a finished measurement
-  logic [BITS*5-1:0] run_start_next;
-  logic [BITS*5-1:0] run_length_next;
-  logic [BITS*5-1:0] best_start_next;
-  logic [BITS*5-1:0] best_length_next;
-  logic [BITS*7-1:0] left_next;
-  logic [BITS*7-1:0] right_next;
-  logic [BITS-1:0]   scanning_next;
-  logic [BITS*7-1:0] code_next;
+  logic [BITS*INDEX-1:0] run_start_next;
+  logic [BITS*INDEX-1:0] run_length_next;
+  logic [BITS*INDEX-1:0] best_start_next;
+  logic [BITS*INDEX-1:0] best_length_next;
+  logic [BITS*7-1:0]     left_next;
+  logic [BITS*7-1:0]     right_next;
+  logic [BITS-1:0]       scanning_next;
+  logic [BITS*7-1:0]     code_next;
 
   always_comb begin
     run_start_next = run_start;
@@ -111,16 +115,16 @@ module deskew
       // coarse runs
       if (phase == PHASE_COARSE) begin
         if (!errored[b]) begin
-          if (run_length[b*5 +: 5] == '0)
-            run_start_next[b*5 +: 5] = step;
-          run_length_next[b*5 +: 5] = run_length[b*5 +: 5] + 5'd1;
+          if (run_length[b*INDEX +: INDEX] == '0)
+            run_start_next[b*INDEX +: INDEX] = step;
+          run_length_next[b*INDEX +: INDEX] = run_length[b*INDEX +: INDEX] + INDEX'(1);
         end else begin
-          if (run_length[b*5 +: 5] != '0 && run_start[b*5 +: 5] != '0
-              && run_length[b*5 +: 5] > best_length[b*5 +: 5]) begin
-            best_start_next[b*5 +: 5] = run_start[b*5 +: 5];
-            best_length_next[b*5 +: 5] = run_length[b*5 +: 5];
+          if (run_length[b*INDEX +: INDEX] != '0 && run_start[b*INDEX +: INDEX] != '0
+              && run_length[b*INDEX +: INDEX] > best_length[b*INDEX +: INDEX]) begin
+            best_start_next[b*INDEX +: INDEX] = run_start[b*INDEX +: INDEX];
+            best_length_next[b*INDEX +: INDEX] = run_length[b*INDEX +: INDEX];
           end
-          run_length_next[b*5 +: 5] = '0;
+          run_length_next[b*INDEX +: INDEX] = '0;
         end
       end
 
@@ -136,33 +140,36 @@ module deskew
 
       // fine scans start from the ends of the best coarse run
       if (phase == PHASE_COARSE && next_phase == PHASE_LEFT) begin
-        left_next[b*7 +: 7] = coarse_code(best_start_next[b*5 +: 5]);
-        right_next[b*7 +: 7] = coarse_code(best_start_next[b*5 +: 5] + best_length_next[b*5 +: 5] - 5'd1);
-        scanning_next[b] = best_length_next[b*5 +: 5] != '0;
+        left_next[b*7 +: 7] = coarse_code(best_start_next[b*INDEX +: INDEX]);
+        right_next[b*7 +: 7] = coarse_code(best_start_next[b*INDEX +: INDEX]
+                                           + best_length_next[b*INDEX +: INDEX] - INDEX'(1));
+        scanning_next[b] = best_length_next[b*INDEX +: INDEX] != '0;
       end
       if (phase == PHASE_LEFT && next_phase == PHASE_RIGHT)
-        scanning_next[b] = best_length[b*5 +: 5] != '0;
+        scanning_next[b] = best_length[b*INDEX +: INDEX] != '0;
 
       // next codes
       case (next_phase)
         PHASE_COARSE:
           code_next[b*7 +: 7] = coarse_code(next_step);
         PHASE_LEFT:
-          code_next[b*7 +: 7] = scanning_next[b] ? coarse_code(best_start_next[b*5 +: 5]) - 7'(next_step)
-                                                 : left_next[b*7 +: 7];
+          code_next[b*7 +: 7] = scanning_next[b]
+                                ? coarse_code(best_start_next[b*INDEX +: INDEX]) - 7'(next_step)
+                                : left_next[b*7 +: 7];
         PHASE_RIGHT: begin
           code_next[b*7 +: 7] = right_next[b*7 +: 7];
           if (scanning_next[b]) begin
-            code_next[b*7 +: 7] = coarse_code(best_start[b*5 +: 5] + best_length[b*5 +: 5] - 5'd1)
-                                  + 7'(next_step);
-            if (code_next[b*7 +: 7] >= coarse_code(best_start[b*5 +: 5] + best_length[b*5 +: 5])) begin
+            code_next[b*7 +: 7] = coarse_code(best_start[b*INDEX +: INDEX]
+                                              + best_length[b*INDEX +: INDEX] - INDEX'(1)) + 7'(next_step);
+            if (code_next[b*7 +: 7] >= coarse_code(best_start[b*INDEX +: INDEX]
+                                                   + best_length[b*INDEX +: INDEX])) begin
               scanning_next[b] = 1'b0;
               code_next[b*7 +: 7] = right_next[b*7 +: 7];
             end
           end
         end
         default:
-          if (best_length[b*5 +: 5] == '0)
+          if (best_length[b*INDEX +: INDEX] == '0)
             code_next[b*7 +: 7] = 7'd64;
           else
             code_next[b*7 +: 7] = 7'((8'(left_next[b*7 +: 7]) + 8'(right_next[b*7 +: 7])) >> 1);
@@ -242,7 +249,7 @@ module deskew
           if (next_phase == PHASE_IDLE) begin
             done <= 1'b1;
             for (int b = 0; b < BITS; b++)
-              no_window[b] <= best_length[b*5 +: 5] == '0;
+              no_window[b] <= best_length[b*INDEX +: INDEX] == '0;
           end else begin
             waiting <= 1'b1;
             wait_count <= 4'(PIPELINE_WAIT);

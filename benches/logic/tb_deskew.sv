@@ -114,16 +114,26 @@ module tb_deskew;
     sweep(cycles);
     expect_codes("widest run first, all open, run ending at 126, all closed", 5'b10100);
 
+    // closed bands of 5 codes, as an integrating receiver has them, which a coarse step of 8 misses
+    open[0] = band(0, 49) | band(55, 97) | band(103, 127);
+    open[1] = band(0, 33) | band(39, 81) | band(87, 127);
+    open[2] = '0;
+    open[3] = '0;
+    open[4] = '0;
+    expected = '{76, 60, 64, 64, 64};
+    sweep(cycles);
+    expect_codes("closed bands of 5 codes between eyes of 40 codes", 5'b11100);
+
     // lock check at the codes in use, then with one bit's band gone
     @(negedge clk) check_start = 1'b1;
     @(negedge clk) check_start = 1'b0;
     wait (check_done);
-    check("check: errors only on the bit that has no band", check_errors == 5'b10000);
+    check("check: errors only on the bits that have no band", check_errors == 5'b11100);
     open[0] = '0;
     @(negedge clk) check_start = 1'b1;
     @(negedge clk) check_start = 1'b0;
     wait (check_done);
-    check("check: a bit that lost its band is reported", check_errors == 5'b10001);
+    check("check: a bit that lost its band is reported", check_errors == 5'b11101);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
