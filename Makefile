@@ -52,7 +52,7 @@ clean:
 
 # the logic's benches: Verilator lint, Icarus module benches and reset test, closed-loop cases
 .PHONY: logic logic-synth
-logic:
+logic: all
 	$(PYTHON) benches/logic/logic.py
 
 # generic synthesis of rtl/ with Yosys and read_slang, ahead of the OpenROAD flow

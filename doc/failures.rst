@@ -211,6 +211,20 @@ assert ``por_n`` with an edge.
 **Clock time-out read 29 word clocks.** The bench counted the clock-present stage from time zero, while
 the sequencer counts from the release of power-on reset. The bench now counts from the release too.
 
+**Deskew put windows in the closed band on the model.** On the real-number model at tt the long trace's
+closed band is only 4 to 14 delay codes wide, because the integrating receiver's error-free run is most
+of a UI. Coarse codes every 8 codes stepped over it, so two eyes merged into one run whose centre lay
+in the hidden band (lock errors on die B), and on two bits every interior band was missed, which left
+no window. Deskew now takes coarse codes every 4 codes (33 points) and fine steps of up to 3, which
+takes 39 measurements instead of 31, about 145 word clocks more.
+
+**The short trace trained clean but lost user words.** On the model at tt with ``SWING_SHORT`` 8 and
+vref 0.20 V, training ended with every status bit clear, yet the lock-stage margins were 24 to 42 mV,
+and bits 8 to 11 of die A and 10 and 11 of die B received wrong user words. Those bits' words hold
+runs of 10 to 13 equal bits, where PRBS7 has at most 7, and the short trace's slow pull-up then leaves
+a zero near vref. The fix is in the short mode's swing code and vref, and until they change the bench
+lists the case as a miss.
+
 Offset bench
 ------------
 

@@ -60,7 +60,7 @@ training goes on.
      - 2000
      - 8
    * - deskew
-     - error counts taken at 31 delay codes, each bit's code set
+     - error counts taken at 39 delay codes, each bit's code set
      - 1000
      - 4 (no window 5)
    * - lock
@@ -91,12 +91,18 @@ change. ``offset_calibration`` takes these as the parameters ``SAMPLES`` and ``S
 default to 1 and 0 for a transistor bench that gives one decision at a time.
 
 Deskew needs no lock. At each delay code it waits 8 word clocks for the receive pipeline, reseeds the
-PRBS7 checkers and counts errors over 8 words. It first takes the 17 coarse codes 0, 8, ..., 120 and
+PRBS7 checkers and counts errors over 8 words. It first takes the 33 coarse codes 0, 4, ..., 124 and
 127, and finds for each bit the widest error-free coarse run that touches neither end. It then steps
-one code at a time outward from both ends of that run until the first error, and sets the bit's
-code to the centre. For example, a bit that is error-free from code 20 to 45 and from 60 to 90 gets
-code 75, and one that is error-free only from 0 to 30 and from 100 to 127 is flagged and parked at
-64. An error-free band narrower than 8 codes can fall between coarse codes and is then not seen.
+one code at a time, up to 3 codes, outward from both ends of that run until the first error, and sets
+the bit's code to the centre. For example, a bit that is error-free from code 20 to 45 and from 60 to
+90 gets code 75, and one that is error-free only from 0 to 30 and from 100 to 127 is flagged and
+parked at 64. A band narrower than 4 codes, error-free or closed, can fall between coarse codes and
+is then not seen.
+
+The coarse step is small because the closed band of an integrating receiver is narrow. Its window
+averages a whole UI, so a window that is off by most of half a UI still decides right, and on the
+model at tt the long trace's closed band is 4 to 14 codes wide. A missed closed band merges two eyes
+into one run whose centre falls into that band.
 The PRBS7 checker counts a word of zeros as 32 errors, because the self-synchronising check would
 pass a dead line.
 
@@ -190,58 +196,135 @@ Benches
 
 ``make logic`` runs ``benches/logic/logic.py``. It lints ``rtl/`` with Verilator ``-Wall``, runs a
 self-checking Icarus bench of each module and a reset test of the top that fails on any unknown
-output, and builds the closed-loop bench ``tb_slice`` once in Verilator to run every case. Each case
-has two dies, each ``trolleylink_logic`` with a ``die_analog``, sending to each other both ways.
-Until the real-number model is used there, ``die_analog`` is the behavioural stand-in
-``benches/logic/die_analog_standin.sv``, which has no physics. Its eye is open for windows within
-14 ps (long) or 18 ps (short) of a bit's centre and closed elsewhere, with 1.5 ps a delay code, and
-its slicers have offsets of 4 trim steps sigma from a fixed seed.
+output, and then closes the loops around the real-number model. The bench characterises the model at
+tt with ``benches/model/characterise.py`` (schematic runs of the slicers, StrongARMs, transmitter,
+channel and clock path), builds ``tb_slice`` once in Verilator with ``die_analog`` and the rest of
+``model/``, and runs the closed-loop cases on that one parameter file. The bench has no corner of its
+own. Each run has two dies, each ``trolleylink_logic`` on its ``die_analog``, sending to each other
+through the model's channel. ``--params FILE`` runs the cases on a parameter file made earlier.
 
-The results below come from one run of ``make logic`` on the stand-in. The training times are those
-of cases that ended with every status bit clear.
+The model takes the bench's settings per die. We give every slicer an input offset drawn from a fixed
+seed (10 mV sigma, clipped at 30 mV, seeds 11 and 12), so calibration has work on every slicer. Every
+bit gets its own skew, bit b of die A at 2b/32 UI and of die B at (2b + 1)/32 UI, so the 30 bits from
+0 to 14 sweep the clock-to-data phase over 29/32 UI in steps of 2 ps, and bit 15 of each die sits a
+UI after its bit 0. Each bit's divider restarts on its own 8 GHz cycle (``restart``), which gives the
+bits of a die 10 to 13 different word-clock phases. Faults that the model has no setting for are put
+between the model and the logic: a stopped bit holds its 2 GHz and word clocks low, and a scrambled
+bit takes noise for data. The dividers are kept from restarting after ``rx_reset`` by a restart count
+far beyond the budget.
+
+A case that needs the whole bring-up shares a training with others where their checks are per bit or
+come after it. The runs and their cases are below. In ``timeout_deskew`` and ``timeout_link`` the
+models stop receiving once the fault is in place, so that the 1000 or 2000 word clocks of the budget
+cost little. Die B of ``timeout_link`` never receives. A stopped word clock also sets status bit 11
+(FIFO error) beside the time-out's own bit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 52 20
+   :widths: 20 50 30
+
+   * - Run
+     - What it does
+     - Cases
+   * - ``long``
+     - trains the long trace, checks it, then sends ``rx_reset`` from die A, retrains to word alignment
+       and scrambles bit 3 of die A there
+     - ``long``, ``phase_sweep``, ``two_bits_ui_apart``, ``deskew_closed_start``, ``eye_centre_low``,
+       ``eye_centre_high``, ``word_phases``, ``rx_reset_running``, ``timeout_align``
+   * - ``short``
+     - writes short mode on both dies and trains
+     - ``short``
+   * - ``reset_staggered``
+     - die B leaves reset 300 word clocks after die A, and its model sees the forwarded clock from then on
+     - ``reset_staggered``
+   * - ``cal_beyond_trim``
+     - slicer 22 of die A has 100 mV of offset, beyond the trim's 79 mV at tt, and bit 3 of die A then
+       stops in lock
+     - ``cal_beyond_trim``, ``timeout_lock``
+   * - one run a case
+     - the forwarded clock absent, 5 or 65 word clocks late, and the divider, calibration, deskew and
+       link time-outs
+     - ``clock_absent``, ``clock_late_within``, ``clock_late_retrain``, ``timeout_divider``,
+       ``timeout_cal``, ``timeout_deskew``, ``timeout_link``
+
+The checks read the logic through its register port and the model through its probes. A slicer's
+residual offset is the input at which the model's decision turns over at its trained code, and it must
+be within one trim step, the step from that code to the next. A bit's window must clear its threshold
+on every decision of the lock stage by 30 % of the settled level (55 mV on the long trace at tt), which
+a window near either edge of its error-free run does not. A bit's eye centres lie a
+UI apart around its trained code, and one within 6 codes of code 0 or 127 counts as near that end.
+
+Results
+-------
+
+The results below come from one run of ``make logic``, on the model with its parameters from
+schematic runs at tt. Training times are those of good cases that ended with every status bit clear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
 
    * - Case
      - What is checked
      - Result
-   * - ``long``, ``short``
-     - both dies clean, trims within a step, codes at the centre of a widest interior run, 64 words
-       equal to those sent on all 16 bits, both ways
-     - pass, 756 and 755 word clocks
-   * - ``cal_beyond_trim``
-     - one slicer 40 steps off is flagged, the other 63 trimmed, training not clean
+   * - ``long``
+     - both dies clean, every trim within a step (worst residual 2.2 mV), every window's margin, 64
+       words equal to those sent on all 16 bits, both ways
+     - pass, 914 (A) and 915 (B) word clocks
+   * - ``short``
+     - the same on the short trace
+     - miss, see below
+   * - ``phase_sweep``
+     - each of the 32 bits at its skew trained with a window, no lock error, its margin and its words
+     - pass, margins 102 to 131 mV
+   * - ``two_bits_ui_apart``
+     - bits 0 and 15 of each die, a UI apart, carry their words
      - pass
-   * - ``clock_absent``, ``timeout_*``
-     - each time-out fires at its budget with its own status bit, training not counted
-     - pass
-   * - ``clock_late_within``, ``clock_late_retrain``
-     - a clock 5 word clocks late trains, one 65 late times out and trains after a restart
+   * - ``deskew_closed_start``
+     - the bits whose measurement at code 0 saw errors trained on an interior eye
+     - pass, 4 bits
+   * - ``eye_centre_low``, ``eye_centre_high``
+     - the bits with an eye centre within 6 codes of code 0 or 127 trained on an interior eye
+     - pass, 9 and 8 bits
+   * - ``word_phases``
+     - each die's bits on at least 8 word-clock phases, words equal on all bits
+     - pass, 10 and 13 phases
+   * - ``rx_reset_running``
+     - ``rx_reset`` of 2 control clocks with the word clocks stopped, the sequencer back in calibration
+       within its budget, retraining to word alignment with every status bit clear
      - pass
    * - ``reset_staggered``
-     - die B leaves reset 300 word clocks after die A, both clean
-     - pass, 1054 (A) and 751 (B)
-   * - ``word_phases``
-     - every bit with its own word-clock and byte phase, words equal on all bits
+     - die B leaves reset 300 word clocks after die A, both clean, trims, margins and words
+     - pass, 1210 (A) and 916 (B)
+   * - ``cal_beyond_trim``
+     - slicer 22 alone flagged at full trim, the other 63 within a step, status bit 3 set
      - pass
-   * - ``phase_sweep``
-     - clock-to-data phase in 8 steps over one UI, each step trained clean with words equal
+   * - ``clock_absent``, ``timeout_*``
+     - each time-out fires within 12 word clocks of its budget with its own status bit, training not
+       counted
      - pass
-   * - ``rx_reset_running``
-     - ``rx_reset`` of 2 control clocks with the word clocks stopped, sequencer moving on, retrained
-     - pass
-   * - ``deskew_closed_start``, ``eye_centre_low``, ``eye_centre_high``
-     - the window starts in the closed band, or the eye centre sits near code 0 or 127
-     - pass
-   * - ``two_bits_ui_apart``
-     - two bits a UI apart, words equal on all 16 bits
+   * - ``clock_late_within``, ``clock_late_retrain``
+     - a clock 5 word clocks late passes clock present, divider reset and calibration clean; one 65
+       late times out and passes them after a restart
      - pass
 
+The run reported ``failures = 0`` and ``cases = 34``, counting the lint and the 13 Icarus benches. The
+``short`` case is a listed miss that is printed but not counted. Its training ended with every status
+bit clear, but the lock-stage margins were 24 to 42 mV against the 80 mV that 30 % of its level asks,
+and bits 8 to 11 of die A and 10 and 11 of die B received wrong user words. Those bits' words hold runs
+of 10 to 13 equal bits, longer than PRBS7's 7, and the short trace's slow pull-up then leaves a zero
+near vref. The short mode's register default swing (``SWING_SHORT`` 8) and vref 0.20 V leave the short
+trace's eye closed on the model at tt, which the model bench shows as a window of 0 UI.
+
 In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the divider reset, 79 for
-calibration, 560 for deskew, 28 for lock and 62 for word alignment. The ``reset_staggered`` time of
-die A includes the 300 word clocks it waited for die B.
+calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
+The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
+
+The whole bench took 467 and 504 CPU s in two runs on the shared machine: about 180 for the
+characterisation, 100 for the Verilator build, 12 for the lint and the Icarus benches, and 165 to 180
+for the slice runs, two at a time. The ``long`` run takes about 62 CPU s, the
+``reset_staggered`` run 40, ``short`` 32 and ``cal_beyond_trim`` 21, and each of the others under
+5. The same bench on the behavioural stand-in that it replaced took 113 CPU s.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.
