@@ -320,7 +320,7 @@ In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the div
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 467 and 504 CPU s in two runs on the shared machine: about 180 for the
+The whole bench took 467 to 504 CPU s in three runs on the shared machine: about 180 for the
 characterisation, 100 for the Verilator build, 12 for the lint and the Icarus benches, and 165 to 180
 for the slice runs, two at a time. The ``long`` run takes about 62 CPU s, the
 ``reset_staggered`` run 40, ``short`` 32 and ``cal_beyond_trim`` 21, and each of the others under
