@@ -36,10 +36,10 @@ package model_parameters;
   real clock_delay [2][4];
   real gain [2];
   real density [2];
-  real offset [2][4];
   int  transfer_count [2];
+  int  transfer_outputs [2];
   real transfer_input [2][LIST_POINTS];
-  real transfer_output [2][LIST_POINTS];
+  real transfer_output [2][4][LIST_POINTS];
   int  trim_count [2];
   int  trim_code [2][LIST_POINTS];
   real trim_shift [2][LIST_POINTS];
@@ -54,7 +54,7 @@ package model_parameters;
   int    loaded = 0;
   real   numbers [TABLE_POINTS];
 
-  localparam int NAMES = 54;            // names that the model reads; the file may hold more
+  localparam int NAMES = 52;            // names that the model reads; the file may hold more
 
   // Reading: each name the model needs must be there, once
   task automatic load(input string path);
@@ -86,8 +86,36 @@ package model_parameters;
     end
     $fclose(file);
     if (found != NAMES) $fatal(1, "model parameters: %0s holds %0d of the %0d names the model reads", path, found, NAMES);
+    check_trim(path);
+    for (int mode = 0; mode < 2; mode++)
+      if (transfer_outputs[mode] != 4 * transfer_count[mode] || transfer_count[mode] > LIST_POINTS)
+        $fatal(1, "model parameters: %0s gives %0d transfer outputs for four slicers on %0d inputs", path,
+               transfer_outputs[mode], transfer_count[mode]);
     loaded_path = path;
     loaded = 1;
+  endtask
+
+  // Each side's trim table must reach from magnitude 0 to 31, in rising order.
+  task automatic check_trim(input string path);
+    for (int mode = 0; mode < 2; mode++) begin
+      for (int side = 0; side < 2; side++) begin
+        int lowest;
+        int highest;
+        lowest = 32;
+        highest = -1;
+        for (int i = 0; i < trim_count[mode]; i++) begin
+          if (i > 0 && trim_code[mode][i] <= trim_code[mode][i - 1])
+            $fatal(1, "model parameters: %0s lists its trim codes out of order", path);
+          if (trim_code[mode][i] / 32 == side) begin
+            if (trim_code[mode][i] % 32 < lowest) lowest = trim_code[mode][i] % 32;
+            if (trim_code[mode][i] % 32 > highest) highest = trim_code[mode][i] % 32;
+          end
+        end
+        if (lowest != 0 || highest != 31)
+          $fatal(1, "model parameters: %0s measures the trim's side %0d from magnitude %0d to %0d, not 0 to 31",
+                 path, side, lowest, highest);
+      end
+    end
   endtask
 
   function automatic int store(input string name, input int count);
@@ -133,12 +161,16 @@ package model_parameters;
     else if (name == "aperture_density") density[mode] = 1e-12 * numbers[0];
     else if (name == "receiver") for (int s = 0; s < 2; s++) receiver[mode][s] = 1e12 * numbers[s];
     else if (name == "clock_delay") for (int k = 0; k < 4; k++) clock_delay[mode][k] = 1e12 * numbers[k];
-    else if (name == "offset") for (int k = 0; k < 4; k++) offset[mode][k] = numbers[k];
     else if (name == "transfer_input") begin
       transfer_count[mode] = count;
       for (int i = 0; i < count; i++) transfer_input[mode][i] = numbers[i];
     end
-    else if (name == "transfer_output") for (int i = 0; i < count; i++) transfer_output[mode][i] = numbers[i];
+    else if (name == "transfer_output") begin
+      // one curve a slicer, each on the inputs' grid
+      if (count % 4 != 0 || count > 4 * LIST_POINTS) $fatal(1, "model parameters: %0d transfer outputs", count);
+      transfer_outputs[mode] = count;
+      for (int i = 0; i < count; i++) transfer_output[mode][i / (count / 4)][i % (count / 4)] = numbers[i];
+    end
     else if (name == "trim_code") begin
       trim_count[mode] = count;
       for (int i = 0; i < count; i++) trim_code[mode][i] = int'(numbers[i]);
@@ -180,56 +212,65 @@ package model_parameters;
     end
   endtask
 
-  // Large-signal transfer: window-end difference against the aperture-weighted input, held at its ends.
-  function automatic real transfer(input int mode, input real x);
+  // Large-signal transfer of one slicer: window-end difference against the aperture-weighted input, held at
+  // its ends.
+  function automatic real transfer(input int mode, input int slicer, input real x);
     int last;
     last = transfer_count[mode] - 1;
-    if (x <= transfer_input[mode][0]) return transfer_output[mode][0];
-    if (x >= transfer_input[mode][last]) return transfer_output[mode][last];
+    if (x <= transfer_input[mode][0]) return transfer_output[mode][slicer][0];
+    if (x >= transfer_input[mode][last]) return transfer_output[mode][slicer][last];
     for (int i = 0; i < last; i++)
       if (x < transfer_input[mode][i + 1])
-        return transfer_output[mode][i] + (x - transfer_input[mode][i]) *
-               (transfer_output[mode][i + 1] - transfer_output[mode][i]) /
+        return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) *
+               (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]) /
                (transfer_input[mode][i + 1] - transfer_input[mode][i]);
-    return transfer_output[mode][last];
+    return transfer_output[mode][slicer][last];
   endfunction
 
-  // The input at which the transfer gives a difference, found on the same straight pieces.
-  function automatic real input_balance(input int mode, input real difference);
+  // The input at which a slicer's transfer gives a difference, found on the same straight pieces.
+  function automatic real input_balance(input int mode, input int slicer, input real difference);
     int last;
     last = transfer_count[mode] - 1;
-    if (difference <= transfer_output[mode][0]) return transfer_input[mode][0];
-    if (difference >= transfer_output[mode][last]) return transfer_input[mode][last];
+    if (difference <= transfer_output[mode][slicer][0]) return transfer_input[mode][0];
+    if (difference >= transfer_output[mode][slicer][last]) return transfer_input[mode][last];
     for (int i = 0; i < last; i++)
-      if (difference < transfer_output[mode][i + 1])
-        return transfer_input[mode][i] + (difference - transfer_output[mode][i]) *
+      if (difference < transfer_output[mode][slicer][i + 1])
+        return transfer_input[mode][i] + (difference - transfer_output[mode][slicer][i]) *
                (transfer_input[mode][i + 1] - transfer_input[mode][i]) /
-               (transfer_output[mode][i + 1] - transfer_output[mode][i]);
+               (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]);
     return transfer_input[mode][last];
   endfunction
 
-  // Trim: bit 5 is the side, bits 4:0 the magnitude; between the measured codes of a side the shift
-  // and the gain ratio are interpolated in magnitude, from 0 and 1 at code 0.
+  // A slicer's trim code from its cell's pins, which carry the magnitude inverted while the side bit is set.
+  function automatic logic [5:0] trim_of_pins(input logic [5:0] pins);
+    return {pins[5], pins[4:0] ^ {5{pins[5]}}};
+  endfunction
+
+  // Trim: bit 5 is the side and bits 4:0 the magnitude, and magnitude 0 is half a step on its side. Between
+  // the measured codes of a side the shift and the gain ratio are interpolated in magnitude.
   function automatic real trim_value(input int mode, input logic [5:0] code, input bit ratio);
     real below_magnitude;
     real below_value;
     real magnitude;
-    real above;
-    below_magnitude = 0.0;
-    below_value = ratio ? 1.0 : 0.0;
-    if (code[4:0] == 0) return below_value;
+    real here;
+    real value;
+    int  found;
     magnitude = real'(code[4:0]);
+    found = 0;
     for (int i = 0; i < trim_count[mode]; i++) begin
       if (trim_code[mode][i] / 32 == int'(code[5])) begin
-        above = ratio ? trim_ratio[mode][i] : trim_shift[mode][i];
-        if (real'(trim_code[mode][i] % 32) >= magnitude)
-          return below_value + (magnitude - below_magnitude) * (above - below_value) /
-                 (real'(trim_code[mode][i] % 32) - below_magnitude);
-        below_magnitude = real'(trim_code[mode][i] % 32);
-        below_value = above;
+        here = real'(trim_code[mode][i] % 32);
+        value = ratio ? trim_ratio[mode][i] : trim_shift[mode][i];
+        if (here == magnitude) return value;
+        if (here > magnitude && found != 0)
+          return below_value + (magnitude - below_magnitude) * (value - below_value) / (here - below_magnitude);
+        below_magnitude = here;
+        below_value = value;
+        found = 1;
       end
     end
-    return below_value;
+    $fatal(1, "model parameters: trim code %0d lies outside the measured codes of its side", code);
+    return 0.0;
   endfunction
 
   // Delay of the line at a code, interpolated between the measured codes of that edge.

@@ -41,7 +41,7 @@ MODULE_BENCHES = {
 # Slice runs on the model: bench settings of die A and die B over the defaults, bench arguments, and
 # the cases each run checks. Skews are in seconds, offsets in volts at a slicer's input.
 UI = 62.5e-12
-BEYOND_TRIM = 0.10          # the trim reaches 79 mV at tt, so slicer 22 keeps 21 mV and still decides
+BEYOND_TRIM = 0.10          # the trim reaches 44 to 48 mV at tt, so slicer 22 keeps over 50 mV and still decides
 CLOCK_AFTER_RESET = {"clock_start": 620e-9}
 RUNS = {
     "long": ({}, {}, [], ["long", "phase_sweep", "two_bits_ui_apart", "deskew_closed_start", "eye_centre_low",
@@ -60,10 +60,7 @@ RUNS = {
 CASES = [case for *_, cases in RUNS.values() for case in cases]
 
 # Cases that fail for a known reason stay in the list and are printed, but are not counted as failures.
-MISSES = {
-    "short": "the short trace's eye is closed on the model at tt with the register default SWING_SHORT 8 and "
-             "vref 0.20 V, as the model bench's window_short_ui of 0 shows",
-}
+MISSES = {}
 
 # Bits 0 to 14 of both dies sit at skews a 32nd of a UI apart, from 0 to 29/32 UI, and bit 15 of each
 # die sits a UI after its bit 0. Each bit's divider restarts on its own 8 GHz cycle, which gives the

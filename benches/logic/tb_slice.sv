@@ -445,9 +445,15 @@ module tb_slice;
     no_window[d] = word[15:0];
     lock_errors[d] = word[31:16];
     mode = mode_long[d] ? model_parameters::LONG : model_parameters::SHORT;
-    level = model_parameters::transfer(mode, model_parameters::high[mode] - model_parameters::vref[mode]);
-    if (-model_parameters::transfer(mode, model_parameters::low[mode] - model_parameters::vref[mode]) < level)
-      level = -model_parameters::transfer(mode, model_parameters::low[mode] - model_parameters::vref[mode]);
+    level = model_parameters::transfer(mode, 0, model_parameters::high[mode] - model_parameters::vref[mode]);
+    for (int k = 0; k < 4; k++) begin
+      real high_side;
+      real low_side;
+      high_side = model_parameters::transfer(mode, k, model_parameters::high[mode] - model_parameters::vref[mode]);
+      low_side = -model_parameters::transfer(mode, k, model_parameters::low[mode] - model_parameters::vref[mode]);
+      if (high_side < level) level = high_side;
+      if (low_side < level) level = low_side;
+    end
     for (int b = 0; b < BITS; b++) begin
       register_read(d, ADDR_DELAY + 8'(b / 4), word);
       code[d][b] = int'(word[(b % 4)*8 +: 7]);

@@ -32,6 +32,8 @@ TRACES = {"long": channel.LONG, "short": channel.SHORT}
 SLICER_STEP = 4e-12
 SLICER_RETRY_STEP = 3e-12     # at ff the 4 ps run stopped at 10.29 ns with 'timestep too small'; 3 ps passed
 TRANSMIT_STEP = 2e-12
+# SPICE levels of the transmit decks: the clock copy, and the lane's receiver with its clock spine
+LEVELS = ("tx_clock.sp", "delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp")
 STEP_BEFORE = 4               # settled bits before a step that the model takes from the pad
 STEP_AFTER = 8
 
@@ -101,9 +103,8 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
         small = [s for s in held if abs(s.level) <= max(slicer_deck.SMALL_LEVELS) + 1e-6]
         lines = extract.slicer_lines(extract.held_samples(found, time_axis, difference, small),
                                      min(slicer_deck.SMALL_LEVELS), max(slicer_deck.SMALL_LEVELS))
-        balances = [-offset / g for offset, g in lines]
-        shifts = {k: float(np.mean(balances)) - balance for k, balance in enumerate(balances)}
-        inputs, outputs = extract.transfer(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS, shifts)
+        curves = extract.slicer_transfers(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS)
+        inputs, transfers = extract.slicer_tables(curves)
         steps = [s for s in segments if s.kind == "aperture"]
         times = extract.step_times(time_axis, waves["v(pad)"], waves["v(vref)"],
                                    [(s.begin + slicer_deck.PAD_EDGE / 2, s.before, s.level) for s in steps])
@@ -113,13 +114,14 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
         aperture = extract.aperture_table(points, grid)
         fit, fit_rms = extract.aperture_fit(points)
 
-        # the mean transfer, and each slicer's input offset from it
-        gain = float(np.mean([g for _, g in lines]))
-        zero = float(np.interp(0.0, outputs, inputs))
-        offsets = [zero - (-offset / g) for offset, g in lines]
+        # each slicer's input offset, and the small-signal gain of the mean slicer
+        small_step = max(slicer_deck.SMALL_LEVELS)
+        mean = np.mean([transfers[k] for k in range(4)], axis=0)
+        gain = float(np.diff(np.interp([-small_step, small_step], inputs, mean))[0] / (2 * small_step))
+        offsets = [-extract.balance(inputs, transfers[k]) for k in range(4)]
         ends = [(k, end) for k, start, end, value in found if any(s.begin < start and end < s.end for s in held)]
         common = [0.5 * (np.interp(end, time_axis, plus[k]) + np.interp(end, time_axis, minus[k])) for k, end in ends]
-        result[mode] = {"transfer_input": inputs, "transfer_output": outputs, "offset": offsets, "gain": gain,
+        result[mode] = {"transfer_input": inputs, "transfer_output": transfers, "offset": offsets, "gain": gain,
                         "aperture": aperture, "aperture_fit": fit, "aperture_fit_rms": fit_rms,
                         "common_mode": float(np.mean(common)), "vref": vrefs[mode]}
 
@@ -129,7 +131,7 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
             for segment in trims:
                 for k, x, y in extract.held_samples(found, time_axis, difference, [segment]):
                     by_code.setdefault(segment.codes[k], {}).setdefault(k, []).append((x, y))
-            result["trim"] = (mode, extract.trim_effect(by_code, lines))
+            result["trim"] = (mode, extract.trim_effect(by_code, inputs, transfers))
 
     result["decision_delay"] = decision_delay(waves, found, vdd)
     return result
@@ -185,8 +187,8 @@ def characterise_strongarm(folder, corner, common_mode, seed):
 def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, full_path):
     schedule = transmit_deck.plan(mode, swing, vref, full_path=full_path)
     cells = transmit_deck.line_cells((ROOT / "spice" / "delay_line.sp").read_text())
-    includes = [sim.netlist_path(), ROOT / "spice" / "tx_clock.sp", ROOT / "spice" / "delay_line.sp",
-                ROOT / "build" / "channel" / f"channel_{mode}.sp"]
+    includes = [sim.netlist_path()] + [ROOT / "spice" / name for name in LEVELS]
+    includes.append(ROOT / "build" / "channel" / f"channel_{mode}.sp")
     for path in includes:
         if not Path(path).exists():
             raise CharacterisationError(f"{path} is missing; run 'make netlists channel' first")
@@ -194,7 +196,9 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
     body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells)
     sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
                         netlist=False), folder, "transmit", minutes=30)
-    waves = measure.read_wrdata(folder / "transmit.dat", transmit_deck.probes(full_path, cells))
+    vectors = transmit_deck.probes(full_path, cells)
+    read = measure.read_wrdata(folder / "transmit.dat", list(vectors.values()))
+    waves = {"time": read["time"]} | {role: read[vector] for role, vector in vectors.items()}
     time_axis = waves["time"]
 
     def window_of(bit):
@@ -202,7 +206,7 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
 
     # data pad: levels, isolated steps and their crossings
     bits = schedule.bits
-    pad = waves["v(rx_pad)"]
+    pad = waves["rx_pad"]
     low, high = extract.settled_levels(time_axis, pad, bits, window_of)
     result = {"low": low, "high": high, "data_delay": {}, "step": {}}
     for bit in extract.isolated_steps(bits, STEP_BEFORE, STEP_AFTER):
@@ -216,8 +220,13 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
     if set(result["step"]) != {"rise", "fall"}:
         raise CharacterisationError(f"the {mode} pattern gave no isolated rising and falling step")
 
+    # the pad's crossings of vref, as the lane takes each bit's start from them
+    near = (result["data_delay"]["rise"] + result["data_delay"]["fall"]) / 2
+    result["data_crossing"] = extract.crossing_delay(time_axis, pad, vref, window_of(0), window_of(len(bits)) + near,
+                                                     window_of(0), near)
+
     # clock pad: crossing of every TX window after the receiver has settled
-    clock = waves["v(rxck_pad)"]
+    clock = waves["rxck_pad"]
     settled = time_axis > transmit_deck.START + transmit_deck.RECEIVER_SETTLE / 2
     level = float(np.mean(clock[settled]))
     delays = {k: [] for k in range(4)}
@@ -230,8 +239,8 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
 
     # clock path: receiver, then line and divider when the whole path ran
     if full_path:
-        nodes = [waves["v(ck8)"]] + [waves[f"v(xdelay.{node})"] for _, node in cells[:-1]] + [waves["v(ck8d)"]]
-        records = extract.trace_clock(time_axis, clock, level, nodes, [waves[f"v(ph{k})"] for k in range(4)], vdd,
+        nodes = [waves["ck8"]] + [waves[f"cell{index}"] for index in range(len(cells) - 1)] + [waves["ck8d"]]
+        records = extract.trace_clock(time_axis, clock, level, nodes, [waves[f"ph{k}"] for k in range(4)], vdd,
                                       [ports for ports, _ in cells], schedule.code_changes,
                                       transmit_deck.START + transmit_deck.RECEIVER_SETTLE / 2)
         receiver, line, divider, senses = extract.clock_delays(records)
@@ -242,7 +251,7 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
             found = []
             for crossing in measure.crossings(time_axis, clock, level, sense):
                 if transmit_deck.START + transmit_deck.RECEIVER_SETTLE < crossing < time_axis[-1] - 2 * UI:
-                    found.append(extract.crossing_after(time_axis, waves["v(ck8)"], vdd / 2, sense, crossing, UI)
+                    found.append(extract.crossing_after(time_axis, waves["ck8"], vdd / 2, sense, crossing, UI)
                                  - crossing)
             if not found:
                 raise CharacterisationError(f"no {sense} clock edge reached the receiver's output")
@@ -298,9 +307,10 @@ def parameter_set(corner_name, transmit, slicers, thresholds, rscale):
         values[f"{mode}_high"] = sent["high"]
         values[f"{mode}_receiver"] = [sent["receiver"]["rise"], sent["receiver"]["fall"]]
         values[f"{mode}_data_delay"] = [sent["data_delay"]["rise"], sent["data_delay"]["fall"]]
+        values[f"{mode}_data_crossing"] = sent["data_crossing"]
         values[f"{mode}_clock_delay"] = sent["clock_delay"]
         values[f"{mode}_transfer_input"] = found["transfer_input"]
-        values[f"{mode}_transfer_output"] = found["transfer_output"]
+        values[f"{mode}_transfer_output"] = np.concatenate([found["transfer_output"][k] for k in range(4)])
         values[f"{mode}_offset"] = found["offset"]
         values[f"{mode}_gain"] = found["gain"]
         values[f"{mode}_common_mode"] = found["common_mode"]

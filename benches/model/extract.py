@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from trolleylink import measure
+from trolleylink import codes, measure
 
 UI = 62.5e-12
 
@@ -59,26 +59,49 @@ def held_samples(found, time, difference, segments, guard=0.2 * UI):
     return samples
 
 
-def transfer(samples, levels, shifts=None):
-    """Mean window-end difference against input at each held level, from samples (slicer, input, output).
+def slicer_transfers(samples, levels, slicers=4):
+    """Each slicer's window-end difference against input at the held levels: {slicer: (inputs, outputs)}.
 
-    Each level's samples are those whose input lies within 3 mV of it. shifts, by slicer, are input
-    shifts that put each slicer on the mean slicer's curve: with mismatch the slicers sit tens of mV
-    apart at the input, and a level held for one slicer's window alone would otherwise carry that
-    slicer's offset into the mean. Returns (inputs, outputs) in order of input."""
-    shifts = shifts or {}
-    points = []
-    for level in sorted(levels):
-        near = [(x + shifts.get(k, 0.0), y) for k, x, y in samples if abs(x - level) < 3e-3]
-        if not near:
-            raise ExtractionError(f"no window held the pad at {level * 1e3:+.0f} mV")
-        points.append((float(np.mean([x for x, _ in near])), float(np.mean([y for _, y in near]))))
-    points.sort()
-    inputs, outputs = (np.array(values) for values in zip(*points))
-    if np.any(np.diff(outputs) <= 0) or np.any(np.diff(inputs) <= 0):
-        raise ExtractionError(f"the transfer does not rise with the input: {np.round(outputs * 1e3, 2)} mV "
-                              f"at {np.round(inputs * 1e3, 2)} mV")
-    return inputs, outputs
+    samples are (slicer, mean input, output); a level's sample is the one whose input lies within 3 mV
+    of it, and several are averaged. Every slicer must meet every level and rise through them."""
+    curves = {}
+    for k in range(slicers):
+        points = []
+        for level in sorted(levels):
+            near = [(x, y) for slicer, x, y in samples if slicer == k and abs(x - level) < 3e-3]
+            if not near:
+                raise ExtractionError(f"no window of slicer {k} held the pad at {level * 1e3:+.0f} mV")
+            points.append(tuple(np.mean(near, axis=0)))
+        inputs, outputs = (np.array(values) for values in zip(*points))
+        if np.any(np.diff(outputs) <= 0):
+            raise ExtractionError(f"slicer {k}'s transfer does not rise with the input: {np.round(outputs * 1e3, 2)} mV "
+                                  f"at {np.round(inputs * 1e3, 2)} mV")
+        curves[k] = (inputs, outputs)
+    return curves
+
+
+def slicer_tables(curves, points=25):
+    """Each slicer's transfer on one input grid: (inputs, {slicer: outputs}).
+
+    Between the held levels each curve follows a monotone cubic, because the levels lie 25 to 50 mV
+    apart where the pair compresses, and straight pieces there read 5 to 10 mV short of the curve. The
+    grid spans the inputs that every slicer met."""
+    from scipy.interpolate import PchipInterpolator
+
+    low = max(float(inputs[0]) for inputs, _ in curves.values())
+    high = min(float(inputs[-1]) for inputs, _ in curves.values())
+    if not high > low:
+        raise ExtractionError("the slicers' held inputs share no range")
+    grid = np.linspace(low, high, points)
+    return grid, {k: PchipInterpolator(inputs, outputs)(grid) for k, (inputs, outputs) in curves.items()}
+
+
+def balance(inputs, outputs):
+    """The input at which a rising transfer gives zero difference."""
+    if not outputs[0] < 0 < outputs[-1]:
+        raise ExtractionError(f"a transfer does not cross zero between {inputs[0] * 1e3:.0f} and "
+                              f"{inputs[-1] * 1e3:.0f} mV")
+    return float(np.interp(0.0, outputs, inputs))
 
 
 def slicer_lines(samples, low, high, slicers=4):
@@ -188,24 +211,55 @@ def aperture_table(points, grid, width=UI):
 
 # Trim
 
-def trim_effect(samples_by_code, lines):
-    """Input shift and gain ratio of each trim code, from windows at -10 and +10 mV.
+def trim_effect(samples_by_code, inputs, transfers, ratios=(0.3, 3.0)):
+    """Input shift and gain ratio of each trim code, in the model's terms.
 
-    samples_by_code maps each code to {slicer: [(input, output)]}. The shift is the input that the
-    code adds, referred through each slicer's own line at code 0, and the ratio its gain against
-    the gain at code 0. Returns {code: (shift, ratio)} averaged over the slicers that ran it."""
+    The model gives a trimmed slicer's window-end difference as ratio * F_k(x + shift), with F_k the
+    slicer's transfer at code 0 (inputs, transfers[k]). samples_by_code maps each code to
+    {slicer: [(input, output)]} at two or more held levels; the ratio is the one for which the lowest
+    and highest level give the same shift through F_k's inverse. A shift of tens of mV puts the held
+    levels on the curved part of F_k, where a straight line through the samples misreads it. Returns
+    {code: (shift, ratio)} averaged over the slicers that ran it."""
+    inputs = np.asarray(inputs, float)
     effect = {}
     for code, by_slicer in samples_by_code.items():
-        shifts, ratios = [], []
+        shifts, gains = [], []
         for k, points in by_slicer.items():
-            if len({round(x, 3) for x, _ in points}) < 2:
+            outputs = np.asarray(transfers[k], float)
+            if inputs.size < 2 or inputs.shape != outputs.shape or np.any(np.diff(outputs) <= 0):
+                raise ExtractionError(f"slicer {k}'s transfer must rise through at least two points")
+
+            def inverse(y):
+                if not outputs[0] <= y <= outputs[-1]:
+                    raise ExtractionError(f"a trimmed output of {y * 1e3:.1f} mV lies outside the transfer's "
+                                          f"{outputs[0] * 1e3:.1f} to {outputs[-1] * 1e3:.1f} mV")
+                return float(np.interp(y, outputs, inputs))
+
+            levels = sorted({round(x, 3) for x, _ in points})
+            if len(levels) < 2:
                 raise ExtractionError(f"trim code {code} on slicer {k} was held at fewer than two levels")
-            x, y = np.array(points).T
-            gain, offset = np.polyfit(x, y, 1)
-            base_offset, base_gain = lines[k]
-            shifts.append(offset / gain - base_offset / base_gain)
-            ratios.append(gain / base_gain)
-        effect[code] = (float(np.mean(shifts)), float(np.mean(ratios)))
+            low = [(x, y) for x, y in points if round(x, 3) == levels[0]]
+            high = [(x, y) for x, y in points if round(x, 3) == levels[-1]]
+            (x1, y1), (x2, y2) = np.mean(low, axis=0), np.mean(high, axis=0)
+            if not y2 > y1:
+                raise ExtractionError(f"trim code {code} on slicer {k} does not rise with the input")
+
+            def spread(ratio):
+                return (inverse(y2 / ratio) - x2) - (inverse(y1 / ratio) - x1)
+
+            # the inverse's span shrinks as the ratio grows, so the spread falls through zero once; below
+            # the lowest ratio tried, an output would lie beyond the transfer's ends
+            reach = max(y2 / outputs[-1] if y2 > 0 else 0.0, y1 / outputs[0] if y1 < 0 else 0.0)
+            lower, upper = max(ratios[0], reach * (1 + 1e-9)), ratios[1]
+            if not spread(lower) > 0 > spread(upper):
+                raise ExtractionError(f"trim code {code} on slicer {k} has no gain ratio within {ratios}")
+            for _ in range(60):
+                middle = (lower + upper) / 2
+                lower, upper = (middle, upper) if spread(middle) > 0 else (lower, middle)
+            ratio = (lower + upper) / 2
+            shifts.append((inverse(y1 / ratio) - x1 + inverse(y2 / ratio) - x2) / 2)
+            gains.append(ratio)
+        effect[code] = (float(np.mean(shifts)), float(np.mean(gains)))
     return effect
 
 
@@ -233,6 +287,20 @@ def settled_levels(time, pad, bits, window_start, settle=4):
     if not high > low:
         raise ExtractionError(f"the pad's high level {high:.4g} V is not above its low level {low:.4g} V")
     return low, high
+
+
+def crossing_delay(time, pad, vref, begin, end, first, near, ui=UI):
+    """Mean delay of the pad's crossings of vref in (begin, end) after a launch grid first + n ui.
+
+    The mean is taken round the UI, as the lane aligns its bits with the pad, and the delay returned
+    is the one of its UI-apart values that lies nearest near."""
+    found = np.concatenate([measure.crossings(time, np.asarray(pad) - vref, 0.0, edge) for edge in ("rise", "fall")])
+    found = found[(found > begin) & (found < end)]
+    if found.size < 4:
+        raise ExtractionError(f"the pad crosses vref {found.size} times between {begin:.4e} and {end:.4e} s")
+    angle = 2 * math.pi * ((found - first) % ui) / ui
+    phase = (math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) % (2 * math.pi)) * ui / (2 * math.pi)
+    return phase + round((near - phase) / ui) * ui
 
 
 def isolated_steps(bits, before=8, after=8):
@@ -264,15 +332,6 @@ def crossing_after(time, values, level, edge, after, reach):
 
 # Clock path
 
-def code_bits(code):
-    """b0, b1 binary and t1..t31 thermometer of a 7-bit delay code, by port name without its prefix."""
-    if not 0 <= code <= 127:
-        raise ExtractionError(f"delay code {code} is outside 0..127")
-    bits = {"b0": code & 1, "b1": (code >> 1) & 1}
-    bits |= {f"t{j}": int((code >> 2) >= j) for j in range(1, 32)}
-    return bits
-
-
 def seen_code(cells, passing, changes, settle=55e-12, guard=5e-12):
     """The code that an edge met, or None when a cell's bits changed while the edge was in it.
 
@@ -282,11 +341,11 @@ def seen_code(cells, passing, changes, settle=55e-12, guard=5e-12):
     bits = {}
     for ports, (enter, leave) in zip(cells, passing):
         for port in ports:
-            if port not in code_bits(0):
+            if port not in codes.delay_lines(0):
                 continue
-            value = code_bits(changes[0][1])[port]
+            value = codes.delay_lines(changes[0][1])[port]
             for at, code in changes[1:]:
-                new = code_bits(code)[port]
+                new = codes.delay_lines(code)[port]
                 if new == value:
                     continue
                 if at + settle <= enter:
@@ -294,7 +353,7 @@ def seen_code(cells, passing, changes, settle=55e-12, guard=5e-12):
                 elif at < leave + guard:
                     return None
             bits[port] = value
-    missing = set(code_bits(0)) - set(bits)
+    missing = set(codes.delay_lines(0)) - set(bits)
     if missing:
         raise ExtractionError(f"code bits that switch no cell of the line: {sorted(missing)[:4]}")
     level = sum(bits[f"t{j}"] for j in range(1, 32))

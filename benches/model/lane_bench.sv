@@ -39,13 +39,13 @@ module lane_bench;
     .difference3(difference[3]), .decided
   );
 
-  initial begin
+  initial if ($test$plusargs("bench=lane_bench")) begin
     int stimulus;
     int line;
     int value;
     real at;
 
-    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "lane_bench: +params= is missing");
+    if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "lane_bench: +model_params= is missing");
     if (!$value$plusargs("stimulus=%s", stimulus_path)) $fatal(1, "lane_bench: +stimulus= is missing");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "lane_bench: +out= is missing");
     if (!$value$plusargs("mode=%d", mode_value)) $fatal(1, "lane_bench: +mode= is missing");

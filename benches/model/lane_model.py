@@ -70,7 +70,7 @@ def window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, star
     sent are the victim's bits, sent from the RTL at the lane's first 2 GHz edge start (s); neighbours
     the two neighbours' bit streams, bit k centred on start + (k + 0.5) UI as the lane's PWL sources;
     trims the four 6-bit trim codes. Returns {slicer, end (s), difference (V), bit (index into sent),
-    offset (s, window opening after that bit's pad crossing)} as arrays, one entry per window."""
+    offset (s, window's end less a UI, after that bit's crossing of vref)} as arrays, one entry per window."""
     if trace not in ("long", "short"):
         raise ValueError(f"trace {trace!r} is neither long nor short")
     if not 0 <= delay_code <= 127:
@@ -102,20 +102,22 @@ def window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, star
     executable = sv.build(folder, "lane_bench", [HERE / "lane_bench.sv"])
     out = folder / "lane_windows.txt"
     trim_word = sum(code << (6 * k) for k, code in enumerate(trims))
-    sv.run(executable, [f"+params={lane_parameters}", f"+stimulus={stimulus}", f"+out={out}",
+    sv.run(executable, [f"+model_params={lane_parameters}", f"+stimulus={stimulus}", f"+out={out}",
                         f"+mode={1 if trace == 'long' else 0}", f"+code={delay_code}", f"+trim={trim_word:06x}",
                         f"+restart={restart}"], folder, "lane_bench")
     rows = [line.split() for line in out.read_text().strip().split("\n")[1:]]
     if not rows:
         raise sv.ModelRunError("the lane bench wrote no window")
     table = np.array([[float(field) for field in row] for row in rows])
-    delay = float(values[f"{trace}_data_delay"].mean())
+    # A bit starts where the pad crosses vref, and a window's place is its closing edge less a UI, as
+    # the lane reads both.
+    delay = params.scalar(values, f"{trace}_data_crossing")
     first = start + LATENCY_UI * UI
-    opened = table[:, 1] * 1e-12
-    index = np.round((opened - first - delay) / UI).astype(int)
+    placed = table[:, 2] * 1e-12 - UI
+    index = np.round((placed - first - delay) / UI).astype(int)
     keep = (index >= 0) & (index < len(sent))
     return {"slicer": table[keep, 0].astype(int), "end": table[keep, 2] * 1e-12, "difference": table[keep, 3],
-            "bit": index[keep], "offset": opened[keep] - (first + index[keep] * UI + delay),
+            "bit": index[keep], "offset": placed[keep] - (first + index[keep] * UI + delay),
             "decision": table[keep, 4].astype(int)}
 
 

@@ -46,8 +46,9 @@ module model_check;
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_check: +params= is missing");
     if (!$value$plusargs("stretch=%f", stretch)) stretch = 0.0;
-    if (!$value$plusargs("trim=%d", trim_value)) trim_value = 0;
-    trim = trim_value[5:0];
+    if ($value$plusargs("trim=%d", trim_value)) trim = trim_value[5:0];
+    else if ($value$plusargs("pins=%d", trim_value)) trim = trim_of_pins(trim_value[5:0]);
+    else trim = 6'd0;
     load(params_path);
     #1000.0;
     victim = 1'b1;

@@ -2,11 +2,14 @@
 
 from dataclasses import dataclass, field
 
+from trolleylink import codes
+
 UI = 62.5e-12
 PERIOD = 4 * UI
 PHASE_EDGE = 15e-12
 PHASE_START = 2.5 * UI        # ph0 source edge of the first cycle
-SLICER_SETTLE = 5.5e-9        # rx_bias settled from the supply ramp, 5.4 ns at ss
+RESET_END = 0.6e-9            # reset request released, as the lane sends it
+SLICER_SETTLE = 2.2e-9        # rx_bias settled from the supply ramp, 1.9 ns at ss
 MODE_SETTLE = 2.0e-9          # rx_bias settled again after vref moves to the next mode
 PAD_OHMS = 25                 # terminated line seen from the pad
 PAD_EDGE = 10e-12
@@ -15,7 +18,8 @@ APERTURE_SHIFT = 6.25e-12      # step period is two UI plus this, so the steps w
 APERTURE_WINDOWS = 20
 BIG_LEVELS = (-0.15, -0.1, -0.05, -0.025, 0.025, 0.05, 0.1, 0.15)
 SMALL_LEVELS = (-0.01, 0.0, 0.01)
-TRIM_CODES = (1, 8, 16, 31, 33, 40, 48, 63)   # bit 5 is the side, bits 4:0 the magnitude
+# logical codes: bit 5 is the side, bits 4:0 the magnitude, and magnitude 0 is half a step on its side
+TRIM_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 TRIM_LEVELS = (-0.01, 0.01)
 # Pad and trim changes keep clear of the phase sources' breakpoints: where two fell within a rounding
 # error of each other, ngspice stopped with 'timestep too small' at ff.
@@ -80,9 +84,8 @@ def plan(vrefs, trim=True):
             result.segments.append(Segment(kind, mode, at, at + hold * UI, level=level, **extra))
             return window + hold
 
-        for level in BIG_LEVELS:
-            window = change(level, window, "transfer", 2)
-        for level in SMALL_LEVELS:
+        # every slicer meets every level, because with mismatch their balances lie tens of mV apart
+        for level in BIG_LEVELS + SMALL_LEVELS:
             window = change(level, window, "transfer", 5)
 
         # aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT
@@ -100,11 +103,11 @@ def plan(vrefs, trim=True):
 
         if trim and mode == modes[0]:
             for group in range(0, len(TRIM_CODES), 4):
-                codes = tuple(TRIM_CODES[group:group + 4])
-                result.trims.append((window_start(window) + UI / 2 + NUDGE, codes))
+                trial = tuple(TRIM_CODES[group:group + 4])
+                result.trims.append((window_start(window) + UI / 2 + NUDGE, trial))
                 window += 1
                 for level in TRIM_LEVELS:
-                    window = change(level, window, "trim", 5, codes=codes)
+                    window = change(level, window, "trim", 5, codes=trial)
             result.trims.append((window_start(window) + UI / 2 + NUDGE, (0, 0, 0, 0)))
             window += 1
         now = window_start(window)
@@ -125,10 +128,6 @@ def pwl(points, edge, initial):
         text.append(f"{time + edge:.6e} {value:.6g}")
         last = value
     return "pwl(" + " ".join(text) + ")"
-
-
-def trim_bits(code):
-    return [(code >> bit) & 1 for bit in range(6)]
 
 
 BENCH_CIRCUITS = """\
@@ -179,17 +178,19 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines.append("rvref reference vref 200")
     lines.append("cvref vref 0 1p")
     lines.append("vcal cal 0 0")
+    lines.append(f"vrequest request 0 pwl(0 0 50p {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)")
+    lines.append("rrequest request rst 1k")
 
-    lines.append("* trim codes as CMOS levels")
+    lines.append("* trim pins of the logical codes, as CMOS levels")
     for k in range(4):
         for bit in range(6):
-            points = [(time, codes[k] >> bit & 1) for time, codes in schedule.trims]
+            points = [(time, codes.trim_pins(trims[k])[bit]) for time, trims in schedule.trims]
             values = [(time, value * vdd) for time, value in points]
             lines.append(f"vtrim{k}_{bit} trim{k}_{bit}_source 0 {pwl(values, 10e-12, 0.0)}")
             lines.append(f"rtrim{k}_{bit} trim{k}_{bit}_source trim{k}_{bit} 1k")
 
     trims = " ".join(f"trim{k}_{bit}" for k in range(4) for bit in range(6))
-    lines.append(f"X{SLICERS[1:]} pad vref cal ph0 ph1 ph2 ph3 {trims} q0 q1 q2 q3 vdd 0 rx_slicers")
+    lines.append(f"X{SLICERS[1:]} pad vref cal rst ph0 ph1 ph2 ph3 {trims} q0 q1 q2 q3 vdd 0 rx_slicers")
     lines += [f"Xload{k} q{k} bench 0 bench_sample" for k in range(4)]
 
     lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",

@@ -6,13 +6,17 @@ import shutil
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
 MODEL = ROOT / "model"
+BENCHES = ("window_bench", "lane_bench", "training_bench")
+TOP = "model_benches"
 # the package first, then the blocks from the lines up to the die
 SOURCES = ("model_parameters.sv", "model_serialiser.sv", "model_clock_receiver.sv", "model_delay_line.sv",
            "model_channel.sv", "model_integrator.sv", "model_strongarm.sv", "model_retimer.sv", "model_rx_bit.sv",
            "die_analog.sv")
 FAILED = re.compile(r"^%(Error|Fatal)|\$fatal|^\[\d+\] %Fatal|^FATAL|Assertion failed", re.M)
+built = {}
 
 
 class ModelRunError(RuntimeError):
@@ -35,24 +39,41 @@ def logic_sources():
     return [str(package)] + sorted(str(path) for path in rtl.glob("*.sv") if path != package)
 
 
-def build(folder, top, bench_files, minutes=10, logic=False):
-    """A Verilator binary of the model with the bench's files and top, built in folder/obj_dir.
+def build(folder, top, bench_files=(), minutes=10, logic=False):
+    """The bench top of the model, as a link in folder to the one binary that holds every bench.
 
-    With logic, the slice logic of rtl/ (its package first) and the link top come in as well."""
+    The binary holds the model, the slice logic of rtl/ (its package first), the link top and each bench,
+    and is built once in a process, in the folder of the first request; run() names the bench to start.
+    bench_files and logic are taken for callers that list a bench's own file."""
+    if top not in BENCHES:
+        raise ModelRunError(f"there is no model bench {top}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    files = logic_sources() + [str(path) for path in sources()] + [str(MODEL / "trolleylink_link.sv")]
+    files += [str(HERE / f"{name}.sv") for name in BENCHES + (TOP,)]
+    missing = [path for path in list(files) + [str(Path(path).resolve()) for path in bench_files]
+               if not Path(path).exists()]
+    if missing:
+        raise ModelRunError(f"bench sources missing: {', '.join(missing)}")
+    key = tuple(files)
+    if key not in built:
+        built[key] = compile_benches(folder, files, minutes)
+    link = folder / top
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(built[key])
+    return link
+
+
+def compile_benches(folder, files, minutes):
     tool = shutil.which("verilator")
     if tool is None:
         raise ModelRunError("verilator is not on the PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    files = [str(path) for path in sources()]
-    if logic:
-        files = logic_sources() + files + [str(MODEL / "trolleylink_link.sv")]
-    files += [str(Path(path).resolve()) for path in bench_files]
     # Loops stay rolled and the C++ is compiled at -O1: every one of the 128 windows of a die gets its own
     # copy of the window code, and unrolled, optimised copies took ten CPU minutes to compile.
     command = [tool, "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "1", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
-               "--top-module", top, "-o", top, "--Mdir", str(folder / "obj_dir")] + files
+               "--top-module", TOP, "-o", TOP, "--Mdir", str(folder / "obj_dir")] + files
     environment = dict(os.environ, MAKEFLAGS="-j1")
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60,
@@ -60,19 +81,19 @@ def build(folder, top, bench_files, minutes=10, logic=False):
     except subprocess.TimeoutExpired:
         raise ModelRunError(f"verilator did not finish within {minutes} minutes") from None
     (folder / "build.log").write_text(done.stdout + done.stderr)
-    executable = folder / "obj_dir" / top
+    executable = folder / "obj_dir" / TOP
     if done.returncode != 0 or not executable.exists():
         errors = [line for line in (done.stdout + done.stderr).split("\n") if line.startswith("%Error")]
-        raise ModelRunError(f"verilator failed on {top}: {errors[:3] or ['exit code %d' % done.returncode]}")
+        raise ModelRunError(f"verilator failed on the model's benches: {errors[:3] or ['exit code %d' % done.returncode]}")
     return executable
 
 
 def run(executable, arguments, folder, name, minutes=20):
-    """Run a built bench; its output is the log, and a failed run or a fatal message raises."""
+    """Run a bench that build() gave; its output is the log, and a failed run or a fatal message raises."""
     folder = Path(folder).resolve()
     try:
-        done = subprocess.run([str(executable)] + list(arguments), cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        done = subprocess.run([str(executable), f"+bench={Path(executable).name}"] + list(arguments), cwd=folder,
+                              capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise ModelRunError(f"{name} did not finish within {minutes} minutes") from None
     text = done.stdout + done.stderr

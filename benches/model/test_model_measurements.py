@@ -177,35 +177,44 @@ def test_windows_open_and_close_on_the_phases():
         extract.windows(time, phases[:3], plus, minus, 0.7)
 
 
-def test_transfer_and_slicer_lines():
-    samples = [(k, x, 3.0 * x + 0.001 * k) for k in range(4) for x in (-0.01, 0.0, 0.01, 0.05)]
-    inputs, outputs = extract.transfer(samples, (-0.01, 0.0, 0.01, 0.05))
-    assert list(inputs) == pytest.approx([-0.01, 0.0, 0.01, 0.05])
-    assert outputs[3] == pytest.approx(0.15 + 0.0015)
+def test_slicer_transfers_and_lines():
+    levels = (-0.05, -0.01, 0.0, 0.01, 0.05)
+    samples = [(k, x, 3.0 * x + 0.001 * k) for k in range(4) for x in levels]
+    samples += [(1, 0.0102, 3.0 * 0.0102 + 0.001)]
+    curves = extract.slicer_transfers(samples, levels)
+    assert list(curves[0][0]) == pytest.approx(levels)
+    assert curves[3][1][4] == pytest.approx(0.15 + 0.003)
+    # two samples of one level are averaged
+    assert curves[1][0][3] == pytest.approx(0.0101)
     lines = extract.slicer_lines(samples, -0.01, 0.01)
     assert lines[2] == pytest.approx((0.002, 3.0))
     falling = [(k, x, -x) for k in range(4) for x in (-0.01, 0.01)]
-    with pytest.raises(extract.ExtractionError):
-        extract.transfer(falling, (-0.01, 0.01))
-    with pytest.raises(extract.ExtractionError):
-        extract.transfer(samples, (0.1,))
-
-
-def test_transfer_shifts_each_slicer_onto_the_mean_curve():
-    # a compressing curve; slicer 3 sits 30 mV high at the input and alone meets the top level
-    def curve(x):
-        return 0.3 * np.tanh(x / 0.1)
-
-    shifts = {0: -0.01, 1: -0.01, 2: -0.01, 3: 0.03}
-    samples = [(k, x, curve(x + shifts[k])) for k in range(4) for x in (-0.01, 0.0, 0.01)]
-    samples += [(0, 0.1, curve(0.1 + shifts[0])), (3, 0.15, curve(0.15 + shifts[3]))]
-    inputs, outputs = extract.transfer(samples, (-0.01, 0.0, 0.01, 0.1, 0.15), shifts)
-    assert inputs == pytest.approx([-0.01, 0.0, 0.01, 0.09, 0.18])
-    assert outputs == pytest.approx(curve(inputs), abs=2e-3)
-    # an output shift in place of the input shift would fold the top back
-    folded = [(k, x, y - (curve(shifts[k]) if k == 3 else 0.0)) for k, x, y in samples]
     with pytest.raises(extract.ExtractionError, match="does not rise"):
-        extract.transfer(folded, (0.1, 0.15))
+        extract.slicer_transfers(falling, (-0.01, 0.01))
+    # slicer 2 never met the top level
+    with pytest.raises(extract.ExtractionError, match="slicer 2"):
+        extract.slicer_transfers([sample for sample in samples if sample[:2] != (2, 0.05)], levels)
+
+
+def test_slicer_tables_follow_a_compressing_curve():
+    def curve(x):
+        return 0.3 * np.tanh(x / 0.08)
+
+    levels = np.array([-0.15, -0.1, -0.05, -0.025, -0.01, 0.0, 0.01, 0.025, 0.05, 0.1, 0.15])
+    # slicer 3 sits 30 mV high at the input and its held levels read 1 mV low
+    offsets = {0: 0.0, 1: -0.004, 2: 0.002, 3: 0.03}
+    curves = {k: (levels - 0.001 * (k == 3), curve(levels - 0.001 * (k == 3) + offsets[k])) for k in range(4)}
+    inputs, transfers = extract.slicer_tables(curves, points=31)
+    assert inputs[0] == pytest.approx(-0.15) and inputs[-1] == pytest.approx(0.149)
+    # between the levels the cubic stays within 2 mV of the curve, where straight pieces miss by 5 mV
+    for k in range(4):
+        assert transfers[k] == pytest.approx(curve(inputs + offsets[k]), abs=2e-3)
+        assert extract.balance(inputs, transfers[k]) == pytest.approx(-offsets[k], abs=2e-4)
+    assert np.max(np.abs(np.interp(inputs, *curves[0]) - curve(inputs))) > 5e-3
+    with pytest.raises(extract.ExtractionError):
+        extract.balance(inputs, transfers[0] + 1.0)
+    with pytest.raises(extract.ExtractionError):
+        extract.slicer_tables({0: (levels, curve(levels)), 1: (levels + 0.4, curve(levels))})
 
 
 def aperture_fraction(times, opening=-5e-12, opening_width=4e-12, closing=58e-12, closing_width=6e-12):
@@ -235,12 +244,56 @@ def test_aperture_points_from_steps():
     assert points[0] == pytest.approx((20e-12, 0.25))
 
 
+def transfer_curve():
+    inputs = np.linspace(-0.15, 0.15, 13)
+    return inputs, 0.3 * np.tanh(inputs / 0.08)
+
+
 def test_trim_effect_has_a_known_answer():
-    lines = [(0.004, 3.0)] * 2
-    # the code moves the zero crossing by +10 mV and the gain to 2.4
-    points = {k: [(x, 2.4 * (x + 0.004 / 3.0 + 0.01)) for x in (-0.01, 0.01)] for k in range(2)}
-    effect = extract.trim_effect({40: points}, lines)
-    assert effect[40] == pytest.approx((0.01, 0.8))
+    inputs, outputs = transfer_curve()
+    # slicer 1 sits 5 mV high at the input, on its own curve
+    transfers = {0: outputs, 1: np.interp(inputs + 0.005, inputs, outputs)}
+
+    def curve(k, x):
+        return np.interp(x, inputs, transfers[k])
+
+    # the code moves the input by +40 mV and keeps 0.8 of the output, on the curved part of the transfer
+    points = {k: [(x, 0.8 * curve(k, x + 0.04)) for x in (-0.01, 0.01)] for k in range(2)}
+    effect = extract.trim_effect({40: points}, inputs, transfers)
+    assert effect[40] == pytest.approx((0.04, 0.8), abs=1e-6)
+    # the other side and a gain above one
+    points = {k: [(x, 1.15 * curve(k, x - 0.03)) for x in (-0.01, 0.01)] for k in range(2)}
+    assert extract.trim_effect({8: points}, inputs, transfers)[8] == pytest.approx((-0.03, 1.15), abs=1e-6)
+
+
+def test_trim_effect_refuses_what_it_cannot_read():
+    inputs, outputs = transfer_curve()
+    transfers = {0: outputs}
+    with pytest.raises(extract.ExtractionError):
+        extract.trim_effect({1: {0: [(0.01, 0.05), (0.01, 0.06)]}}, inputs, transfers)
+    with pytest.raises(extract.ExtractionError):
+        extract.trim_effect({1: {0: [(-0.01, 0.05), (0.01, 0.04)]}}, inputs, transfers)
+    with pytest.raises(extract.ExtractionError):
+        extract.trim_effect({1: {0: [(-0.01, -0.5), (0.01, 0.5)]}}, inputs, {0: outputs[::-1]})
+
+
+def test_crossing_delay_goes_round_the_ui():
+    time = np.arange(0, 40 * UI, 0.25e-12)
+    bits = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0]
+    first = 100e-12
+    # each crossing 70 ps after its launch, the falls 2 ps later than the rises
+    pad = np.zeros_like(time)
+    for n, bit in enumerate(bits):
+        late = 72e-12 if not bit else 70e-12
+        pad[time >= first + n * UI + late] = 0.16 * bit
+    pad = np.convolve(pad, np.ones(9) / 9, mode="same")
+    found = extract.crossing_delay(time, pad, 0.08, first, first + len(bits) * UI, first, 60e-12)
+    assert found == pytest.approx(71e-12, abs=0.3e-12)
+    # the same phase a UI later when the nominal delay says so
+    assert extract.crossing_delay(time, pad, 0.08, first, first + len(bits) * UI, first, 120e-12) == pytest.approx(
+        71e-12 + UI, abs=0.3e-12)
+    with pytest.raises(extract.ExtractionError):
+        extract.crossing_delay(time, pad, 0.5, first, first + len(bits) * UI, first, 60e-12)
 
 
 # Transmit extraction
@@ -384,10 +437,11 @@ def synthetic_parameters(path, rise_open=0.0, rise_close=0.0):
     for mode in ("long", "short"):
         values |= {f"{mode}_vref": 0.08, f"{mode}_low": 0.0, f"{mode}_high": 0.16, f"{mode}_gain": 3.0,
                    f"{mode}_aperture_density": 1 / UI, f"{mode}_receiver": [20e-12, 20e-12],
-                   f"{mode}_clock_delay": [80e-12] * 4, f"{mode}_offset": [0.0, 0.002, 0.0, 0.0],
-                   f"{mode}_transfer_input": [-0.2, 0.2], f"{mode}_transfer_output": [-0.6, 0.6],
-                   f"{mode}_trim_code": [1, 33], f"{mode}_trim_shift": [-0.001, 0.001],
-                   f"{mode}_trim_ratio": [0.9, 0.9]}
+                   f"{mode}_clock_delay": [80e-12] * 4,
+                   f"{mode}_transfer_input": [-0.2, 0.2],
+                   f"{mode}_transfer_output": [3.0 * (x + offset) for offset in (0.0, 0.002, 0.0, 0.0) for x in (-0.2, 0.2)],
+                   f"{mode}_trim_code": [0, 1, 31, 32, 63], f"{mode}_trim_shift": [0.0, -0.001, -0.031, 0.001, 0.032],
+                   f"{mode}_trim_ratio": [1.0, 0.9, 0.9, 1.0, 0.8]}
         for line in ("victim", "fext"):
             for sense in ("rise", "fall"):
                 values[f"{mode}_{line}_{sense}_open"] = [rise_open if line == "victim" else 0.0] * points
@@ -427,12 +481,41 @@ def test_model_slicer_has_a_known_answer(tmp_path):
     assert windows[1]["slope_close"] == pytest.approx(0.08 / 62.5, rel=1e-6)
 
 
+def test_model_trim_between_codes_and_from_pins(tmp_path):
+    path = synthetic_parameters(tmp_path / "p.txt")
+    # magnitude 16 lies halfway between the measured magnitudes 1 and 31 of side 0
+    done, windows = run_check(tmp_path, path, "+trim=16")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert windows[1]["balance"] == pytest.approx(-0.002 + 0.016, abs=1e-6)
+    # side 1, magnitude 15, as its pins carry it: 1 01111 inverted to 1 10000
+    done, windows = run_check(tmp_path, path, "+pins=48")
+    assert done.returncode == 0, done.stdout + done.stderr
+    shift, ratio = 0.001 + 15 / 31 * 0.031, 1.0 - 15 / 31 * 0.2
+    assert windows[1]["difference"] == pytest.approx(ratio * 3 * (0.08 + 0.002 + shift), abs=1e-6)
+    # magnitude 0 of side 1 is a measured code, not zero
+    done, windows = run_check(tmp_path, path, "+trim=32")
+    assert windows[1]["balance"] == pytest.approx(-0.002 - 0.001, abs=1e-6)
+
+
+def test_model_refuses_a_trim_table_without_both_ends(tmp_path):
+    path = synthetic_parameters(tmp_path / "p.txt")
+    text = path.read_text()
+    for name, numbers in (("trim_code", "4 1 31 32 63"), ("trim_shift", "4 -0.001 -0.031 0.001 0.032"),
+                          ("trim_ratio", "4 0.9 0.9 1 0.8")):
+        text = "\n".join(f"{line.split()[0]} {numbers}" if line.split()[:1] and line.split()[0].endswith(name)
+                         else line for line in text.split("\n"))
+    path.write_text(text)
+    done, windows = run_check(tmp_path, path)
+    assert not windows
+    assert "not 0 to 31" in done.stdout + done.stderr
+
+
 def test_model_refuses_an_incomplete_parameter_file(tmp_path):
     path = synthetic_parameters(tmp_path / "p.txt")
     path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("long_gain")))
     done, windows = run_check(tmp_path, path)
     assert not windows
-    assert "holds 53 of the 54 names" in done.stdout + done.stderr
+    assert "holds 51 of the 52 names" in done.stdout + done.stderr
 
 
 def test_budget_error_rate_and_loss():
@@ -458,3 +541,39 @@ def test_register_default_reads_the_package(tmp_path):
     package.write_text(package.read_text() * 2)
     with pytest.raises(characterise.CharacterisationError):
         characterise.register_default("SWING_LONG", package)
+
+
+# Training trace
+
+def trace_text(rows, die=1):
+    return "\n".join(f"trace die {die} clock {n} stage {stage} status {status} delay {delay} trim {trims}"
+                     for n, (stage, status, delay, trims) in enumerate(rows))
+
+
+def test_training_trace_reads_one_die_in_order():
+    import figures
+    text = "die 0 swing 13\n" + trace_text([(3, "000", 0, "0 0 0 0"), (5, "000", 64, "33 2 40 0")], die=0)
+    text += "\n" + trace_text([(3, "000", 0, "0 0 0 0"), (5, "004", 96, "1 63 32 31")], die=1)
+    found = figures.training_trace(text, 1)
+    assert list(found["clock"]) == [0, 1]
+    assert list(found["delay"]) == [0, 96]
+    assert found["status"][1] == 4
+    assert list(found["trim"][1]) == [1, 63, 32, 31]
+    assert list(figures.training_trace(text, 0)["delay"]) == [0, 64]
+
+
+def test_signed_trim_counts_side_one_up():
+    import figures
+    assert list(figures.signed_trim([1, 33, 63, 31, 0, 32])) == [-1, 1, 31, -31, 0, 0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "trace die 1 clock 0 stage 3 status 000 delay 0 trim 0 0 0",
+    trace_text([(3, "000", 0, "0 0 0 0"), (3, "000", 0, "0 0 0 0")]).replace("clock 1", "clock 2"),
+    trace_text([(3, "0x0", 0, "0 0 0 0")]),
+])
+def test_training_trace_refuses_a_garbled_or_missing_trace(text):
+    import figures
+    with pytest.raises(ValueError):
+        figures.training_trace(text, 1)

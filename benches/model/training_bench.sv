@@ -32,7 +32,7 @@ module training_bench;
 
   // TX 2 GHz clocks, die B a little later; the control clock rises with every fourth 2 GHz edge
   for (genvar die = 0; die < 2; die++) begin : clocks
-    initial begin
+    initial if ($test$plusargs("bench=training_bench")) begin
       #(100.0 + 37.0 * die);
       forever begin
         for (int i = 0; i < 4; i++) begin
@@ -66,13 +66,34 @@ module training_bench;
     reg_addr[die * 8 +: 8] = ADDR_STATUS;
   endtask
 
-  initial begin
+  // Training trace of the reported bit: one line a control clock with the sequencer's stage, the status
+  // and the codes that the logic drives, read from inside the logic because the registers take three
+  // clocks a read.
+  bit tracing;
+  int clocks [2] = '{0, 0};
+  for (genvar die = 0; die < 2; die++) begin : trace
+    always @(posedge ctl_clk[die]) begin
+      if (tracing && por_n[die]) begin
+        $display("trace die %0d clock %0d stage %0d status %03h delay %0d trim %0d %0d %0d %0d", die, clocks[die],
+                 link.side[die].logic_die.stage, link.side[die].logic_die.status[11:0],
+                 link.side[die].logic_die.rx_delay[report_bit * 7 +: 7],
+                 link.side[die].logic_die.trim_code[report_bit * 24 +: 6],
+                 link.side[die].logic_die.trim_code[report_bit * 24 + 6 +: 6],
+                 link.side[die].logic_die.trim_code[report_bit * 24 + 12 +: 6],
+                 link.side[die].logic_die.trim_code[report_bit * 24 + 18 +: 6]);
+        clocks[die]++;
+      end
+    end
+  end
+
+  initial if ($test$plusargs("bench=training_bench")) begin
     logic [31:0] status [2];
     logic [31:0] times [2];
     int ended;
     if (!$value$plusargs("mode=%d", mode_value)) $fatal(1, "training_bench: +mode= is missing");
     if (!$value$plusargs("limit=%d", limit)) limit = 6000;
     if (!$value$plusargs("bit=%d", report_bit)) report_bit = -1;
+    tracing = $test$plusargs("trace") && report_bit >= 0;
 
     #5000.0;
     por_n = 2'b11;
@@ -107,6 +128,7 @@ module training_bench;
     end
 
     // trained codes of one bit of each die, for the transistor lane
+    tracing = 1'b0;
     if (report_bit >= 0) begin
       for (int die = 0; die < 2; die++) begin
         logic [31:0] word;

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from trolleylink import stimulus
+from trolleylink import codes, stimulus
 
 UI = 62.5e-12
 PERIOD = 4 * UI
@@ -16,11 +16,12 @@ CODE_OHMS = 1e3
 CODE_EDGE = 20e-12
 CODE_SETTLE = 55e-12          # a thermometer load switches within this after its code edge
 RECEIVER_SETTLE = 1.0e-9      # clock receiver's coupling near its bias before the first code
+RESET_END = 0.6e-9            # reset request released, as the lane sends it
 CODE_HOLD_UI = 4              # a rising and a falling edge meet each code outside the cells it moves, at ss too
 LAST_HOLD_UI = 12             # the last code is held until an edge has met it in every cell, at ss too
-PHASE_LOAD = 8e-15            # slicers, retimer and word divider on each phase, as in the lane
 DATA_FIRST_WINDOW = 4         # windows before it carry zeros
-SWEEP_CODES = (0, 4, 20, 36, 52, 68, 84, 100, 116, 127)   # each step moves one cell or two adjacent ones
+# The line is straight to 0.15 ps between these codes at tt, and code 4 takes the binary cell's steps.
+SWEEP_CODES = (0, 4, 36, 68, 100, 127)
 
 PATTERNS = {
     # long runs give the levels and both edges, then PRBS7 checks the superposition
@@ -46,18 +47,18 @@ def window_start(index):
     return START + index * UI
 
 
-def plan(mode, swing, vref, codes=SWEEP_CODES, full_path=True):
+def plan(mode, swing, vref, sweep=SWEEP_CODES, full_path=True):
     """Bit pattern, code schedule and stop time of one mode's run.
 
-    With full_path the whole clock path runs and the codes are swept; otherwise the clock receiver
-    drives the first two cells of a delay line only, and the run ends with the pattern."""
+    With full_path the whole clock path runs and the codes of sweep are taken in turn; otherwise the
+    spine drives the first two cells of a delay line only, and the run ends with the pattern."""
     bits = PATTERNS[mode]
-    result = Plan(mode, swing, vref, tuple(codes), bits, full_path=full_path)
+    result = Plan(mode, swing, vref, tuple(sweep), bits, full_path=full_path)
     data_end = window_start(DATA_FIRST_WINDOW + len(bits) + 4)
     if full_path:
         now = START + RECEIVER_SETTLE
-        result.code_changes.append((0.0, codes[0]))
-        for code in codes[1:]:
+        result.code_changes.append((0.0, sweep[0]))
+        for code in sweep[1:]:
             now += CODE_HOLD_UI * UI
             result.code_changes.append((now, code))
         result.stop = max(now + LAST_HOLD_UI * UI, data_end)
@@ -67,12 +68,8 @@ def plan(mode, swing, vref, codes=SWEEP_CODES, full_path=True):
 
 
 def delay_ties(code):
-    """b0, b1 binary and t1..t31 thermometer of a 7-bit delay code, by port name."""
-    if not 0 <= code <= 127:
-        raise ValueError(f"delay code {code} is outside 0..127")
-    ties = {"dl_b0": code & 1, "dl_b1": (code >> 1) & 1}
-    ties |= {f"dl_t{j}": int((code >> 2) >= j) for j in range(1, 32)}
-    return ties
+    """The delay line's code lines of a 7-bit delay code, as 0/1 by the receiver's port name."""
+    return {f"dl_{line}": level for line, level in codes.delay_lines(code).items()}
 
 
 def line_cells(text):
@@ -127,21 +124,35 @@ def retime_sources(bits, vdd):
     return lines
 
 
+RECEIVER = "xrx"
+BIT = "xrx.xbit"
+
+
 def probes(full_path, cells=()):
-    names = ["v(tx_pad)", "v(rx_pad)", "v(txck_pad)", "v(rxck_pad)", "v(ck8)"]
+    """{role: vector} of a run: pads, the receiver's output at the bit, and with the whole path the
+    output of every delay cell but the last, the line's output and the four phases."""
+    names = {"tx_pad": "v(tx_pad)", "rx_pad": "v(rx_pad)", "txck_pad": "v(txck_pad)", "rxck_pad": "v(rxck_pad)"}
     if full_path:
-        names += [f"v(xdelay.{node})" for _, node in cells[:-1]] + ["v(ck8d)"]
-        names += [f"v(ph{k})" for k in range(4)]
+        names["ck8"] = f"v({RECEIVER}.ck8)"
+        names |= {f"cell{index}": f"v({BIT}.xdelay.{node})" for index, (_, node) in enumerate(cells[:-1])}
+        names["ck8d"] = f"v({BIT}.ck8d)"
+        names |= {f"ph{k}": f"v({BIT}.ph{k})" for k in range(4)}
     else:
-        names += ["v(first)"]
+        names |= {"ck8": "v(ck8)", "first": "v(first)"}
     return names
 
 
 def deck(schedule, channel, vdd, time_step, slicer_load, cells=()):
-    """Deck body: TX phases, data and clock drivers, channel, pads and the receive clock path."""
+    """Deck body: TX phases, data and clock drivers, channel, and the receive end.
+
+    With the whole path the receive end is the lane's receiver (lane_rx): the clock spine with its
+    sixteen loads, the bit's delay line, divider2, phase buffer and every block that its phases drive.
+    Otherwise it is the pads, the slicers' input load and the clock spine, whose far end drives the
+    first two cells of a delay line."""
     long_mode = schedule.mode == "long"
     lines = ["* supplies ramp up from 0 V"]
-    lines += [f"V{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})" for name in ("vdd_tx", "vdd_txck", "vdd_ck", "vctl")]
+    lines += [f"V{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})"
+              for name in ("vdd_tx", "vdd_txck", "vdd_ck", "vdd_rx", "vctl")]
 
     lines.append("* TX quarter-rate phases from the bench")
     for k in range(4):
@@ -165,25 +176,28 @@ def deck(schedule, channel, vdd, time_step, slicer_load, cells=()):
     if long_mode:
         lines += ["Xagl_term agl_rx mode_long 0 rx_termination", "Xagr_term agr_rx mode_long 0 rx_termination"]
 
-    lines.append("* receive pads: termination, and the four slicers' input load on the data pad")
-    lines.append("Xdata_term rx_pad mode_long 0 rx_termination")
-    lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
-    lines.append("Xclock_term rxck_pad mode_long 0 rx_termination")
-    lines.append("Xclock_rx rxck_pad ck8 vdd_ck 0 clock_receiver")
     if schedule.full_path:
+        lines.append("* the lane's receiver: reference, reset request, calibration off, trims at code 0")
+        lines += ["Vvref vref_src 0 {:.4g}".format(schedule.vref), "Rvref vref_src vref 200", "Cvref vref 0 1p",
+                  f"Vrst rst_src 0 pwl(0 0 {RAMP:.3e} {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
+                  "Rrst rst_src rst 1k", "Rcal cal 0 1k"]
+        trims = [f"trim{k}_{bit}" for k in range(4) for bit in range(6)]
+        lines += [f"R{trim} {trim} 0 1k" for trim in trims]
         lines += code_sources(schedule.code_changes, vdd)
-        code = " ".join(delay_ties(0))
-        lines += [f"Xdelay ck8 ck8d {code} vdd_ck 0 delay_line",
-                  "Rrst rst 0 1k",
-                  "Xdivide ck8d rst p0 p1 p2 p3 rst_sync vdd_ck 0 divider2",
-                  "Xbuffer p0 p1 p2 p3 ph0 ph1 ph2 ph3 vdd_ck 0 phase_buffer",
-                  "* slicers, retimer and word divider as their input capacitance"]
-        lines += [f"Cphase{k} ph{k} 0 {PHASE_LOAD:.3e}" for k in range(4)] + ["Crst_sync rst_sync 0 1f"]
+        outputs = [f"rd{i}" for i in range(8)] + ["rc2", "rw500"]
+        lines.append(f"X{RECEIVER[1:]} rx_pad rxck_pad vref cal rst mode_long {' '.join(trims)} "
+                     f"{' '.join(delay_ties(0))} {' '.join(outputs)} vdd_rx vdd_ck 0 lane_rx")
+        lines += [f"Cload_{name} {name} 0 {'2f' if name in ('rc2', 'rw500') else '1f'}" for name in outputs]
     else:
-        lines.append("* the delay line's first two cells, as the receiver's load")
+        lines.append("* receive pads: termination, and the four slicers' input load on the data pad")
+        lines.append("Xdata_term rx_pad mode_long 0 rx_termination")
+        lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
+        lines.append("Xclock_term rxck_pad mode_long 0 rx_termination")
+        lines.append("Xspine rxck_pad ck8 vdd_ck 0 clock_spine")
+        lines.append("* the bit's delay line: its idle input cell and the first coded cell, as the spine's load")
         lines += ["Xfirst ck8 first 0 0 0 0 vdd_ck 0 delay_cell", "Xsecond first second 0 0 0 0 vdd_ck 0 delay_cell"]
 
     lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8", "run",
-              f"wrdata transmit.dat {' '.join(probes(schedule.full_path, cells))}", ".endc"]
+              f"wrdata transmit.dat {' '.join(probes(schedule.full_path, cells).values())}", ".endc"]
     return "\n".join(lines)

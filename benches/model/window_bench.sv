@@ -49,13 +49,13 @@ module window_bench;
     return {state[5:0], state[6] ^ state[5]};
   endfunction
 
-  initial begin
+  initial if ($test$plusargs("bench=window_bench")) begin
     logic [6:0] victim_state;
     logic [6:0] left_state;
     logic [6:0] right_state;
     int total;
 
-    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "window_bench: +params= is missing");
+    if (!$value$plusargs("model_params=%s", params_path)) $fatal(1, "window_bench: +model_params= is missing");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "window_bench: +out= is missing");
     if (!$value$plusargs("mode=%d", mode_value)) $fatal(1, "window_bench: +mode= is missing");
     if (!$value$plusargs("steps=%d", steps)) $fatal(1, "window_bench: +steps= is missing");
