@@ -82,7 +82,8 @@ def test_case_rows_count_failed_checks_and_missing_cases():
     assert rows[2][3] == "did not run to its checks"
 
 
-def test_a_listed_miss_is_shown_but_not_counted():
+def test_a_listed_miss_is_shown_but_not_counted(monkeypatch):
+    monkeypatch.setattr(logic, "MISSES", {"short": "a known cause"})
     rows, failures = logic.case_rows(["short", "long"], {"short": (7, 11), "long": (9, 10)})
     assert failures == 1
     assert rows[0][2] is False and "listed miss" in rows[0][3]
