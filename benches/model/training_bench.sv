@@ -70,18 +70,18 @@ module training_bench;
   // and the codes that the logic drives, read from inside the logic because the registers take three
   // clocks a read.
   bit tracing;
-  int clocks [2] = '{0, 0};
+  int traced [2] = '{0, 0};
   for (genvar die = 0; die < 2; die++) begin : trace
     always @(posedge ctl_clk[die]) begin
       if (tracing && por_n[die]) begin
-        $display("trace die %0d clock %0d stage %0d status %03h delay %0d trim %0d %0d %0d %0d", die, clocks[die],
+        $display("trace die %0d clock %0d stage %0d status %03h delay %0d trim %0d %0d %0d %0d", die, traced[die],
                  link.side[die].logic_die.stage, link.side[die].logic_die.status[11:0],
                  link.side[die].logic_die.rx_delay[report_bit * 7 +: 7],
                  link.side[die].logic_die.trim_code[report_bit * 24 +: 6],
                  link.side[die].logic_die.trim_code[report_bit * 24 + 6 +: 6],
                  link.side[die].logic_die.trim_code[report_bit * 24 + 12 +: 6],
                  link.side[die].logic_die.trim_code[report_bit * 24 + 18 +: 6]);
-        clocks[die]++;
+        traced[die]++;
       end
     end
   end
