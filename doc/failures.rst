@@ -365,3 +365,28 @@ its slope as well, and the C++ is built at -O1: 20 MB, 85 CPU s.
 **Code 100 missed at ss.** The clock-path sweep keeps only edges that met one code in every cell, and
 at ss no rising edge met code 100 in 3.5 UI. Codes are now held 4 UI, and the line's delay may be
 interpolated over up to 40 codes, since it is straight to 0.3 ps between the codes met at tt.
+
+**Characterisation stopped on the slicers' reset port.** ``rx_slicers`` gained a ``rst`` port that
+presets the bias while the reset request is high, and the slicer deck still called it with the old
+ports, so the logic bench and every model run stopped before any simulation. The deck now drives
+``rst`` with the lane's request, released at 0.6 ns, which also lets the bias settle in 2.2 ns instead
+of 5.5 ns. Its trim sources go through ``trim_pins``, so the deck drives the same pins as the logic's
+``trim_encoder`` and the lane.
+
+**Model window start 11 ps early.** The transmit deck drove one delay line from the clock receiver and
+loaded each phase with 8 fF. In the lane the receiver drives the clock spine with fifteen idle delay
+inputs, and the phases drive the slicers, the retimer and the word divider, so the lane's windows
+opened about 11 ps later than the model's at tt. The deck now runs the lane's own ``lane_rx`` behind
+the clock trace, and the model takes the window start from it.
+
+**One mean transfer for four mismatched slicers.** With the lane's mismatch seed the slicers' balances
+lie tens of mV apart, and a level held for one slicer's window alone carried that slicer's offset into
+the mean curve. Each level is now held for five windows, so every slicer meets it, and the model keeps
+one transfer per slicer with its offset inside it.
+
+**Logic bench did not build on the per-slicer transfer.** ``tb_slice`` read the settled level through
+the old one-curve ``transfer``. It now takes the smallest of the four slicers' levels.
+
+**Characterisation over its CPU budget.** With ``lane_rx`` in the transmit deck one corner took 312 CPU s
+at tt against the 180 s planned. KLU, which the lane already uses, gave the same delays to the last
+digit in 131 instead of 159 s for the long deck.

@@ -96,6 +96,25 @@ def slicer_tables(curves, points=25):
     return grid, {k: PchipInterpolator(inputs, outputs)(grid) for k, (inputs, outputs) in curves.items()}
 
 
+def slicer_inverses(curves, points=601):
+    """Each slicer's held input against its output, as a function, on the same monotone cubic as
+    slicer_tables. Even the aperture's 10 mV steps meet a curve at ss: read through a straight line
+    the two step directions differed by 10 % of the weight."""
+    from scipy.interpolate import PchipInterpolator
+
+    inverses = {}
+    for k, (inputs, outputs) in curves.items():
+        grid = np.linspace(inputs[0], inputs[-1], points)
+        values = PchipInterpolator(inputs, outputs)(grid)
+
+        def inverse(y, grid=grid, values=values):
+            if not values[0] <= y <= values[-1]:
+                raise ExtractionError(f"an output of {y * 1e3:.1f} mV lies outside the held levels' outputs")
+            return float(np.interp(y, values, grid))
+        inverses[k] = inverse
+    return inverses
+
+
 def balance(inputs, outputs):
     """The input at which a rising transfer gives zero difference."""
     if not outputs[0] < 0 < outputs[-1]:
@@ -137,19 +156,18 @@ def step_times(time, pad, reference, changes, window=0.5 * UI):
     return np.array(found)
 
 
-def aperture_points(found, steps, lines, reach=(-0.5 * UI, 1.5 * UI)):
+def aperture_points(found, steps, inverses, reach=(-0.5 * UI, 1.5 * UI)):
     """Fraction of each window's weight that lies before the step it saw, against the step's time.
 
     steps are (time, level before, level after); a window takes the one step whose time from its
-    start lies in reach. Each slicer's straight line turns its output back into an input."""
+    start lies in reach. inverses[k] turns slicer k's output back into the held input that gives it."""
     points = []
     for k, start, end, value in found:
         seen = [(t, before, after) for t, before, after in steps if reach[0] <= t - start < reach[1]]
         if len(seen) != 1:
             continue
         t, before, after = seen[0]
-        offset, gain = lines[k]
-        level = (value - offset) / gain
+        level = inverses[k](value)
         points.append((t - start, (after - level) / (after - before)))
     if len(points) < 8:
         raise ExtractionError(f"only {len(points)} windows saw a single aperture step")

@@ -84,8 +84,9 @@ def plan(vrefs, trim=True):
             result.segments.append(Segment(kind, mode, at, at + hold * UI, level=level, **extra))
             return window + hold
 
-        # every slicer meets every level, because with mismatch their balances lie tens of mV apart
-        for level in BIG_LEVELS + SMALL_LEVELS:
+        # Every slicer meets every level, because with mismatch their balances lie tens of mV apart. The
+        # small levels come first: after +150 mV one slicer read -10 mV 2 mV low for several windows.
+        for level in SMALL_LEVELS + BIG_LEVELS:
             window = change(level, window, "transfer", 5)
 
         # aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT

@@ -237,11 +237,22 @@ def test_aperture_fit_finds_its_edges():
 
 
 def test_aperture_points_from_steps():
-    lines = [(0.0, 2.0)] * 4
+    inverses = [lambda y: y / 2.0] * 4
     # a step from -10 to +10 mV 20 ps after the window opened; the output shows a quarter of the weight before
     found = [(0, 1e-9, 1e-9 + UI, 2.0 * (0.25 * -0.01 + 0.75 * 0.01))] * 8
-    points = extract.aperture_points(found, [(1e-9 + 20e-12, -0.01, 0.01)], lines)
+    points = extract.aperture_points(found, [(1e-9 + 20e-12, -0.01, 0.01)], inverses)
     assert points[0] == pytest.approx((20e-12, 0.25))
+
+
+def test_slicer_inverses_undo_a_curved_transfer():
+    inputs = np.array([-0.15, -0.1, -0.05, -0.01, 0.0, 0.01, 0.05, 0.1, 0.15])
+    curves = {0: (inputs, 0.3 * np.tanh((inputs + 0.004) / 0.08)), 1: (inputs, 2.0 * inputs)}
+    inverses = extract.slicer_inverses(curves)
+    assert inverses[0](0.3 * np.tanh(0.014 / 0.08)) == pytest.approx(0.010, abs=2e-4)
+    assert inverses[0](0.3 * np.tanh(-0.006 / 0.08)) == pytest.approx(-0.010, abs=2e-4)
+    assert inverses[1](0.02) == pytest.approx(0.01, abs=1e-6)
+    with pytest.raises(extract.ExtractionError):
+        inverses[1](0.31)
 
 
 def transfer_curve():
@@ -577,3 +588,16 @@ def test_training_trace_refuses_a_garbled_or_missing_trace(text):
     import figures
     with pytest.raises(ValueError):
         figures.training_trace(text, 1)
+
+
+def test_trained_codes_of_the_traced_bit():
+    import model_bench
+    text = ("die 0 bit 4 delay 12\ndie 1 bit 4 delay 39\n"
+            + "".join(f"die 1 bit 4 slicer {k} trim {code}\n" for k, code in enumerate((32, 1, 40, 5)))
+            + "".join(f"die 0 bit 4 slicer {k} trim 0\n" for k in range(4)))
+    assert model_bench.trained_codes(text, 1, 4) == (39, [32, 1, 40, 5])
+    assert model_bench.trained_codes(text, 0, 4) == (12, [0, 0, 0, 0])
+    with pytest.raises(Exception):
+        model_bench.trained_codes(text.replace("slicer 2 trim 40", "slicer 2 trim x"), 1, 4)
+    with pytest.raises(Exception):
+        model_bench.trained_codes(text + "die 1 bit 4 delay 40\n", 1, 4)

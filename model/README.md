@@ -19,10 +19,12 @@ where d is the aperture's weight per ps between its two edges, and O and C are t
 integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
 The integrator's window-end difference is
 
-    y_k = r(trim) * F(a + o_k + s(trim))
+    y_k = r(trim) * F_k(a + s(trim))
 
-with F the measured large-signal transfer of the mode, o_k the slicer's offset from the mean transfer,
-and s and r the trim's input shift and gain ratio. With `rx_cal` asserted a is zero. The StrongARM
+with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and s and r the
+trim's input shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
+inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
+side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero. The StrongARM
 decides y_k above its threshold and shows it after the measured decision time. Window k opens at
 
     t_o = t_pad + receiver(mode, sense) + line(sense, code) + divider(k)
@@ -38,7 +40,7 @@ the ph0 edge that launches the word.
 | `model_clock_receiver` | `model_clock_receiver.sv` | forwarded clock to the receiver's output |
 | `model_delay_line` | `model_delay_line.sv` | delay line, divider2 and phase buffer, reset and restart |
 | `model_channel` | `model_channel.sv` | pad of one line and its neighbours, integrated over a window |
-| `model_integrator` | `model_integrator.sv` | large-signal transfer, offset and trim |
+| `model_integrator` | `model_integrator.sv` | the slicer's own large-signal transfer and the trim |
 | `model_strongarm` | `model_strongarm.sv` | decision against the threshold |
 | `model_retimer` | `model_retimer.sv` | the four ranks, the 2 GHz clock and the word clock |
 | `model_rx_bit` | `model_rx_bit.sv` | one receive bit |
@@ -50,7 +52,8 @@ the ph0 edge that launches the word.
 `benches/model/characterise.py` writes the parameter file into the run folder at the corner being
 run. Its first line says what made it; each further line is a name, a count and the numbers, in SI
 units. The model reads the names below and ignores the others (the aperture table and its fit, the
-common mode, the data crossing delays, the slicers' load, the supply).
+common mode, the slicers' offsets and load, the supply). The lane's entry point also reads the data
+crossing delay.
 
 | Names | Measured in | Meaning |
 |---|---|---|
@@ -59,9 +62,10 @@ common mode, the data crossing delays, the slicers' load, the supply).
 | `MODE_victim_SENSE_EDGE` | transmit deck | a line's own step, integrated against the opening or closing edge |
 | `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
 | `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
-| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | window-end difference against a held input, -150 to +150 mV |
-| `MODE_offset`, `MODE_gain` | slicer deck | each slicer's offset from the mean transfer, small-signal gain |
-| `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | trim's input shift and gain ratio at the measured codes |
+| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid of 25 inputs over the range every slicer met, -150 to +150 mV without mismatch; the outputs of slicers 0 to 3 follow each other |
+| `MODE_gain` | slicer deck | small-signal gain of the mean slicer |
+| `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | the trim's input shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
+| `MODE_data_crossing` | transmit deck | the data pad's mean crossing of vref after its TX window |
 | `threshold`, `decision_delay` | StrongARM deck, slicer deck | each StrongARM's threshold in the difference, output delay |
 | `MODE_receiver`, `MODE_clock_delay` | transmit deck | pad to receiver output, TX window to clock pad crossing |
 | `line_SENSE_code`, `line_SENSE_delay`, `divider`, `phase_sense` | transmit deck, long mode | the clock path |
@@ -74,12 +78,15 @@ Each corner runs four decks in series, in one ngspice at a time:
 |---|---|---|
 | slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, trim, input load, in both modes after one settle each |
 | StrongARM | four `rx_strongarm` on held capacitors | each threshold, by bisection |
-| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder, terminations, clock receiver, delay line, divider2 and phase buffer | levels, steps, pad skew, the clock path at ten codes |
-| transmit, short | the same on the short ladder, the receiver loaded by the delay line's first two cells | levels, steps, pad skew, the receiver |
+| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's own receiver `lane_rx`: the clock spine with its fifteen idle delay inputs, the bit's delay line, divider2, phase buffer, slicers, retimer and word divider | levels, steps, pad skew, the clock path at six codes on both edges |
+| transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
 
 The slicers run at a 4 ps largest step, which moved their figures by under 0.1 mV against a 1 ps run,
-and again at 3 ps where 4 ps stops with 'timestep too small' (ff). The transmit decks run at 2 ps, as the
-lane does. `SLICER_SETTLE` (5.5 ns) is the bias's start-up time.
+and again at 3 ps where 4 ps stops with 'timestep too small' (ff). The transmit decks run at 2 ps with
+KLU, as the lane does. The slicers' reset request is released at 0.6 ns as in the lane, and their bias
+has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
+it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
+the trim in magnitude between the measured codes of a side.
 
 ## Benches
 
@@ -104,9 +111,9 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 - Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
   Bits 0 and 15 have one neighbour.
 - The pad tables hold the mode's register default swing; another swing code gives a warning.
-- The trim is measured at codes 1, 8, 16 and 31 of each side and interpolated between them.
-- The clock path loads each phase with 8 fF, as the lane's sweep does, and the receiver with one
-  delay line; the slice's spine is not in yet.
+- Each trim code is measured on one slicer, and its shift and ratio are applied to all four.
+- The clock path is measured on one bit of the spine, the bit that the lane runs; the other fifteen
+  bits' delay lines are idle inputs.
 
 ## Results
 
