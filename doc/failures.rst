@@ -390,3 +390,11 @@ the old one-curve ``transfer``. It now takes the smallest of the four slicers' l
 **Characterisation over its CPU budget.** With ``lane_rx`` in the transmit deck one corner took 312 CPU s
 at tt against the 180 s planned. KLU, which the lane already uses, gave the same delays to the last
 digit in 131 instead of 159 s for the long deck.
+
+**Aperture fit failed at ss.** The held levels ran from -150 to +150 mV and then the small levels. At
+ss slicer 2's output at -10 mV, held right after +150 mV, read 4 mV above the same level between the
+aperture's steps, so its offset came out -0.16 mV against -1.1 mV for the other three, and the
+aperture's points split into two families 10 % apart (fit residual 0.052 against 0.03). The small
+levels now come first, straight after the bias settles. The four offsets then agree within 0.2 mV and
+the residual is 0.012. Each aperture point is also read through its slicer's own transfer instead of a
+straight line through the small levels.
