@@ -18,6 +18,7 @@ CODE_SETTLE = 55e-12          # a thermometer load switches within this after it
 RECEIVER_SETTLE = 1.0e-9      # clock receiver's coupling near its bias before the first code
 RESET_END = 0.6e-9            # reset request released, as the lane sends it
 CODE_HOLD_UI = 4              # a rising and a falling edge meet each code outside the cells it moves, at ss too
+FIRST_HOLD_UI = 8             # at ss the spine's first edges reach the phases 1.2 ns in, so code 0 waits longer
 LAST_HOLD_UI = 12             # the last code is held until an edge has met it in every cell, at ss too
 DATA_FIRST_WINDOW = 4         # windows before it carry zeros
 # The line is straight to 0.15 ps between these codes at tt, and code 4 takes the binary cell's steps.
@@ -58,8 +59,8 @@ def plan(mode, swing, vref, sweep=SWEEP_CODES, full_path=True):
     if full_path:
         now = START + RECEIVER_SETTLE
         result.code_changes.append((0.0, sweep[0]))
-        for code in sweep[1:]:
-            now += CODE_HOLD_UI * UI
+        for number, code in enumerate(sweep[1:]):
+            now += (FIRST_HOLD_UI if number == 0 else CODE_HOLD_UI) * UI
             result.code_changes.append((now, code))
         result.stop = max(now + LAST_HOLD_UI * UI, data_end)
     else:
