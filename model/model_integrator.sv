@@ -1,6 +1,6 @@
 // Integrator of one slicer: its own measured large-signal transfer, which carries its offset, applied to the
-// aperture-weighted input, with the trim's shift added at the input and the trim's gain ratio at the
-// output. balance is the input at which the slicer's decision turns over.
+// aperture-weighted input, scaled by the trim's gain ratio, with the trim's shift added at the output.
+// balance is the input at which the slicer's decision turns over.
 `timescale 1ps / 1fs
 
 module model_integrator #(
@@ -30,10 +30,10 @@ module model_integrator #(
     real input_level;
     mode = mode_long ? LONG : SHORT;
     if ($isunknown(trim)) $error("model_integrator %0d: trim code %b is unknown", SLICER, trim);
-    input_level = (cal ? 0.0 : average) + extra_offset + trim_value(mode, trim, 0);
-    difference = trim_value(mode, trim, 1) * transfer(mode, SLICER, input_level);
-    balance = input_balance(mode, SLICER, threshold[SLICER] / trim_value(mode, trim, 1))
-              - extra_offset - trim_value(mode, trim, 0);
+    input_level = (cal ? 0.0 : average) + extra_offset;
+    difference = trim_value(mode, trim, 1) * transfer(mode, SLICER, input_level) + trim_value(mode, trim, 0);
+    balance = input_balance(mode, SLICER, (threshold[SLICER] - trim_value(mode, trim, 0)) / trim_value(mode, trim, 1))
+              - extra_offset;
     done = ~done;
   end
 

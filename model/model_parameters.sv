@@ -42,7 +42,7 @@ package model_parameters;
   real transfer_output [2][4][LIST_POINTS];
   int  trim_count [2];
   int  trim_code [2][LIST_POINTS];
-  real trim_shift [2][LIST_POINTS];
+  real trim_output [2][LIST_POINTS];
   real trim_ratio [2][LIST_POINTS];
   int  line_count [2];
   int  line_code [2][LIST_POINTS];
@@ -175,7 +175,7 @@ package model_parameters;
       trim_count[mode] = count;
       for (int i = 0; i < count; i++) trim_code[mode][i] = int'(numbers[i]);
     end
-    else if (name == "trim_shift") for (int i = 0; i < count; i++) trim_shift[mode][i] = numbers[i];
+    else if (name == "trim_output") for (int i = 0; i < count; i++) trim_output[mode][i] = numbers[i];
     else if (name == "trim_ratio") for (int i = 0; i < count; i++) trim_ratio[mode][i] = numbers[i];
     else begin
       int matched;
@@ -260,7 +260,7 @@ package model_parameters;
     for (int i = 0; i < trim_count[mode]; i++) begin
       if (trim_code[mode][i] / 32 == int'(code[5])) begin
         here = real'(trim_code[mode][i] % 32);
-        value = ratio ? trim_ratio[mode][i] : trim_shift[mode][i];
+        value = ratio ? trim_ratio[mode][i] : trim_output[mode][i];
         if (here == magnitude) return value;
         if (here > magnitude && found != 0)
           return below_value + (magnitude - below_magnitude) * (value - below_value) / (here - below_magnitude);

@@ -414,7 +414,8 @@ module tb_slice;
           end
         end else begin
           next = trim[4:0] == 5'd31 ? {trim[5], 5'd30} : trim + 6'd1;
-          step = model_parameters::trim_value(mode, next, 0) - model_parameters::trim_value(mode, trim, 0);
+          step = (model_parameters::trim_value(mode, next, 0) - model_parameters::trim_value(mode, trim, 0))
+                 / model_parameters::gain[mode];
           if (step < 0.0) step = -step;
           if (residual > step + 0.2e-3) begin
             wrong++;

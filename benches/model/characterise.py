@@ -315,10 +315,9 @@ def parameter_set(corner_name, transmit, slicers, thresholds, rscale):
         values[f"{mode}_offset"] = found["offset"]
         values[f"{mode}_gain"] = found["gain"]
         values[f"{mode}_common_mode"] = found["common_mode"]
-        # the trim adds a charge at one drain, so its shift at the output carries over between modes
-        scale = slicers[trim_mode]["gain"] / found["gain"]
+        # the trim adds a charge at one output, so its shift there carries over between modes
         values[f"{mode}_trim_code"] = codes
-        values[f"{mode}_trim_shift"] = [trim[code][0] * scale for code in codes]
+        values[f"{mode}_trim_output"] = [trim[code][0] for code in codes]
         values[f"{mode}_trim_ratio"] = [trim[code][1] for code in codes]
         values[f"{mode}_aperture"] = found["aperture"]
         values[f"{mode}_aperture_fit"] = found["aperture_fit"]

@@ -229,15 +229,15 @@ def aperture_table(points, grid, width=UI):
 
 # Trim
 
-def trim_effect(samples_by_code, inputs, transfers, ratios=(0.3, 3.0)):
-    """Input shift and gain ratio of each trim code, in the model's terms.
+def trim_effect(samples_by_code, inputs, transfers):
+    """Output shift and gain ratio of each trim code, in the model's terms.
 
-    The model gives a trimmed slicer's window-end difference as ratio * F_k(x + shift), with F_k the
-    slicer's transfer at code 0 (inputs, transfers[k]). samples_by_code maps each code to
-    {slicer: [(input, output)]} at two or more held levels; the ratio is the one for which the lowest
-    and highest level give the same shift through F_k's inverse. A shift of tens of mV puts the held
-    levels on the curved part of F_k, where a straight line through the samples misreads it. Returns
-    {code: (shift, ratio)} averaged over the slicers that ran it."""
+    The trim's current lands on one integrator output, so the model gives a trimmed slicer's window-end
+    difference as ratio * F_k(x) + shift, with F_k the slicer's transfer at code 0 (inputs,
+    transfers[k]). Taken as an input shift instead, it read a slicer with a 25 mV pair offset 30 mV
+    wrong on one half of the lane's eye. samples_by_code maps each code to {slicer: [(input, output)]}
+    at two or more held levels, and the ratio and shift are the least-squares line of the outputs on
+    F_k. Returns {code: (shift, ratio)} averaged over the slicers that ran it."""
     inputs = np.asarray(inputs, float)
     effect = {}
     for code, by_slicer in samples_by_code.items():
@@ -246,36 +246,15 @@ def trim_effect(samples_by_code, inputs, transfers, ratios=(0.3, 3.0)):
             outputs = np.asarray(transfers[k], float)
             if inputs.size < 2 or inputs.shape != outputs.shape or np.any(np.diff(outputs) <= 0):
                 raise ExtractionError(f"slicer {k}'s transfer must rise through at least two points")
-
-            def inverse(y):
-                if not outputs[0] <= y <= outputs[-1]:
-                    raise ExtractionError(f"a trimmed output of {y * 1e3:.1f} mV lies outside the transfer's "
-                                          f"{outputs[0] * 1e3:.1f} to {outputs[-1] * 1e3:.1f} mV")
-                return float(np.interp(y, outputs, inputs))
-
-            levels = sorted({round(x, 3) for x, _ in points})
-            if len(levels) < 2:
+            if len({round(x, 3) for x, _ in points}) < 2:
                 raise ExtractionError(f"trim code {code} on slicer {k} was held at fewer than two levels")
-            low = [(x, y) for x, y in points if round(x, 3) == levels[0]]
-            high = [(x, y) for x, y in points if round(x, 3) == levels[-1]]
-            (x1, y1), (x2, y2) = np.mean(low, axis=0), np.mean(high, axis=0)
-            if not y2 > y1:
+            x, y = np.array(points, float).T
+            if np.any(x < inputs[0]) or np.any(x > inputs[-1]):
+                raise ExtractionError(f"trim code {code} on slicer {k} was held outside the transfer's inputs")
+            ratio, shift = np.polyfit(np.interp(x, inputs, outputs), y, 1)
+            if not ratio > 0:
                 raise ExtractionError(f"trim code {code} on slicer {k} does not rise with the input")
-
-            def spread(ratio):
-                return (inverse(y2 / ratio) - x2) - (inverse(y1 / ratio) - x1)
-
-            # the inverse's span shrinks as the ratio grows, so the spread falls through zero once; below
-            # the lowest ratio tried, an output would lie beyond the transfer's ends
-            reach = max(y2 / outputs[-1] if y2 > 0 else 0.0, y1 / outputs[0] if y1 < 0 else 0.0)
-            lower, upper = max(ratios[0], reach * (1 + 1e-9)), ratios[1]
-            if not spread(lower) > 0 > spread(upper):
-                raise ExtractionError(f"trim code {code} on slicer {k} has no gain ratio within {ratios}")
-            for _ in range(60):
-                middle = (lower + upper) / 2
-                lower, upper = (middle, upper) if spread(middle) > 0 else (lower, middle)
-            ratio = (lower + upper) / 2
-            shifts.append((inverse(y1 / ratio) - x1 + inverse(y2 / ratio) - x2) / 2)
+            shifts.append(shift)
             gains.append(ratio)
         effect[code] = (float(np.mean(shifts)), float(np.mean(gains)))
     return effect

@@ -268,13 +268,17 @@ def test_trim_effect_has_a_known_answer():
     def curve(k, x):
         return np.interp(x, inputs, transfers[k])
 
-    # the code moves the input by +40 mV and keeps 0.8 of the output, on the curved part of the transfer
-    points = {k: [(x, 0.8 * curve(k, x + 0.04)) for x in (-0.01, 0.01)] for k in range(2)}
+    # the code adds 120 mV at the output and keeps 0.8 of the swing, read at three levels
+    points = {k: [(x, 0.8 * curve(k, x) + 0.12) for x in (-0.01, 0.0, 0.01)] for k in range(2)}
     effect = extract.trim_effect({40: points}, inputs, transfers)
-    assert effect[40] == pytest.approx((0.04, 0.8), abs=1e-6)
+    assert effect[40] == pytest.approx((0.12, 0.8), abs=1e-6)
     # the other side and a gain above one
-    points = {k: [(x, 1.15 * curve(k, x - 0.03)) for x in (-0.01, 0.01)] for k in range(2)}
-    assert extract.trim_effect({8: points}, inputs, transfers)[8] == pytest.approx((-0.03, 1.15), abs=1e-6)
+    points = {k: [(x, 1.15 * curve(k, x) - 0.09) for x in (-0.01, 0.01)] for k in range(2)}
+    assert extract.trim_effect({8: points}, inputs, transfers)[8] == pytest.approx((-0.09, 1.15), abs=1e-6)
+    # an input shift of the same size reads differently: its output shift grows with the slope
+    points = {0: [(x, curve(0, x + 0.03)) for x in (-0.01, 0.01)]}
+    shift, ratio = extract.trim_effect({8: points}, inputs, {0: outputs})[8]
+    assert shift == pytest.approx(float(curve(0, 0.03)), rel=0.1) and ratio < 0.95
 
 
 def test_trim_effect_refuses_what_it_cannot_read():
@@ -451,7 +455,7 @@ def synthetic_parameters(path, rise_open=0.0, rise_close=0.0):
                    f"{mode}_clock_delay": [80e-12] * 4,
                    f"{mode}_transfer_input": [-0.2, 0.2],
                    f"{mode}_transfer_output": [3.0 * (x + offset) for offset in (0.0, 0.002, 0.0, 0.0) for x in (-0.2, 0.2)],
-                   f"{mode}_trim_code": [0, 1, 31, 32, 63], f"{mode}_trim_shift": [0.0, -0.001, -0.031, 0.001, 0.032],
+                   f"{mode}_trim_code": [0, 1, 31, 32, 63], f"{mode}_trim_output": [0.0, -0.003, -0.093, 0.003, 0.096],
                    f"{mode}_trim_ratio": [1.0, 0.9, 0.9, 1.0, 0.8]}
         for line in ("victim", "fext"):
             for sense in ("rise", "fall"):
@@ -484,9 +488,9 @@ def test_model_slicer_has_a_known_answer(tmp_path):
     # a window a tenth of a UI long reads the settled 80 mV a tenth higher, plus both edges' tables
     assert windows[0]["average"] == pytest.approx(0.08 * 1.1 + 0.03, abs=1e-6)
     assert windows[1]["average"] == pytest.approx(0.08 + 0.03, abs=1e-6)
-    # slicer 1: 2 mV offset, code 1 shifts -1 mV and keeps 0.9 of the gain of 3
-    assert windows[1]["difference"] == pytest.approx(0.9 * 3 * (0.11 + 0.002 - 0.001), abs=1e-6)
-    assert windows[1]["balance"] == pytest.approx(-0.001, abs=1e-6)
+    # slicer 1: 2 mV offset, code 1 keeps 0.9 of the gain of 3 and moves the output by -3 mV
+    assert windows[1]["difference"] == pytest.approx(0.9 * 3 * (0.11 + 0.002) - 0.003, abs=1e-6)
+    assert windows[1]["balance"] == pytest.approx(0.003 / 0.9 / 3 - 0.002, abs=1e-6)
     assert windows[1]["decision"] == 1
     assert windows[1]["slope_open"] == pytest.approx(-0.08 / 62.5, rel=1e-6)
     assert windows[1]["slope_close"] == pytest.approx(0.08 / 62.5, rel=1e-6)
@@ -497,12 +501,12 @@ def test_model_trim_between_codes_and_from_pins(tmp_path):
     # magnitude 16 lies halfway between the measured magnitudes 1 and 31 of side 0
     done, windows = run_check(tmp_path, path, "+trim=16")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert windows[1]["balance"] == pytest.approx(-0.002 + 0.016, abs=1e-6)
+    assert windows[1]["balance"] == pytest.approx(0.048 / 0.9 / 3 - 0.002, abs=1e-6)
     # side 1, magnitude 15, as its pins carry it: 1 01111 inverted to 1 10000
     done, windows = run_check(tmp_path, path, "+pins=48")
     assert done.returncode == 0, done.stdout + done.stderr
-    shift, ratio = 0.001 + 15 / 31 * 0.031, 1.0 - 15 / 31 * 0.2
-    assert windows[1]["difference"] == pytest.approx(ratio * 3 * (0.08 + 0.002 + shift), abs=1e-6)
+    shift, ratio = 0.003 + 15 / 31 * 0.093, 1.0 - 15 / 31 * 0.2
+    assert windows[1]["difference"] == pytest.approx(ratio * 3 * (0.08 + 0.002) + shift, abs=1e-6)
     # magnitude 0 of side 1 is a measured code, not zero
     done, windows = run_check(tmp_path, path, "+trim=32")
     assert windows[1]["balance"] == pytest.approx(-0.002 - 0.001, abs=1e-6)
@@ -511,7 +515,7 @@ def test_model_trim_between_codes_and_from_pins(tmp_path):
 def test_model_refuses_a_trim_table_without_both_ends(tmp_path):
     path = synthetic_parameters(tmp_path / "p.txt")
     text = path.read_text()
-    for name, numbers in (("trim_code", "4 1 31 32 63"), ("trim_shift", "4 -0.001 -0.031 0.001 0.032"),
+    for name, numbers in (("trim_code", "4 1 31 32 63"), ("trim_output", "4 -0.003 -0.093 0.003 0.096"),
                           ("trim_ratio", "4 0.9 0.9 1 0.8")):
         text = "\n".join(f"{line.split()[0]} {numbers}" if line.split()[:1] and line.split()[0].endswith(name)
                          else line for line in text.split("\n"))
