@@ -93,6 +93,10 @@ the trim in magnitude between the measured codes of a side.
 `benches/model/model_bench.py` is the model bench: it characterises the corner, sweeps the data
 against one bit's windows in 0.5 ps steps over a UI with each slicer meeting every PRBS7 position,
 and trains the link on both traces. The method of the window width is in `benches/model/window.py`.
+Its benches are one Verilator build a run (`benches/model/model_benches.sv`), and `+bench=` names the
+one that runs. The training bench prints each control clock's sequencer stage, status, delay code and
+trims of die 1's bit 4, the bit that the lane takes, and with `--figures DIR` the model bench draws
+that trace and the bathtubs of both traces into DIR.
 `benches/model/lane_model.py` gives the lane its entry point,
 `window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
 one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
