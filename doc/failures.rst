@@ -398,3 +398,11 @@ aperture's points split into two families 10 % apart (fit residual 0.052 against
 levels now come first, straight after the bias settles. The four offsets then agree within 0.2 mV and
 the residual is 0.012. Each aperture point is also read through its slicer's own transfer instead of a
 straight line through the small levels.
+
+**Model eye 27 % above the lane's.** With the lane's mismatch seed, slicer 2 has a 25 mV pair offset
+and trains to trim code 17 or 18. The model applied the trim as an input shift through the slicer's
+compressing transfer, which gave a nearly balanced eye (ones 167 mV, zeros 147 mV), while the
+transistors showed ones 115 mV and zeros 189 mV at tt. The trim's current lands on one integrator
+output, so it moves the output by the same amount at every input. The model now adds the trim's shift
+at the output with a gain ratio, both read by a least-squares line on the slicer's own transfer, and
+the lane's eye error fell to 4.6 %.
