@@ -238,8 +238,8 @@ cost little. Die B of ``timeout_link`` never receives. A stopped word clock also
      - die B leaves reset 300 word clocks after die A, and its model sees the forwarded clock from then on
      - ``reset_staggered``
    * - ``cal_beyond_trim``
-     - slicer 22 of die A has 100 mV of offset, beyond the trim's 79 mV at tt, and bit 3 of die A then
-       stops in lock
+     - slicer 22 of die A has 100 mV of offset, beyond the trim's 48 to 50 mV at tt, and bit 3 of die A
+       then stops in lock
      - ``cal_beyond_trim``, ``timeout_lock``
    * - one run a case
      - the forwarded clock absent, 5 or 65 word clocks late, and the divider, calibration, deskew and

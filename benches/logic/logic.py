@@ -41,7 +41,7 @@ MODULE_BENCHES = {
 # Slice runs on the model: bench settings of die A and die B over the defaults, bench arguments, and
 # the cases each run checks. Skews are in seconds, offsets in volts at a slicer's input.
 UI = 62.5e-12
-BEYOND_TRIM = 0.10          # the trim reaches 44 to 48 mV at tt, so slicer 22 keeps over 50 mV and still decides
+BEYOND_TRIM = 0.10          # the trim reaches 48 to 50 mV at tt, so slicer 22 keeps about 50 mV and still decides
 CLOCK_AFTER_RESET = {"clock_start": 620e-9}
 RUNS = {
     "long": ({}, {}, [], ["long", "phase_sweep", "two_bits_ui_apart", "deskew_closed_start", "eye_centre_low",

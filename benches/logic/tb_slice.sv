@@ -414,8 +414,9 @@ module tb_slice;
           end
         end else begin
           next = trim[4:0] == 5'd31 ? {trim[5], 5'd30} : trim + 6'd1;
-          step = (model_parameters::trim_value(mode, next, 0) - model_parameters::trim_value(mode, trim, 0))
-                 / model_parameters::gain[mode];
+          // The trim moves the output, so its step at the input follows the slicer's own transfer there,
+          // which a large offset puts on the compressed part.
+          step = trimmed_balance(mode, k, next) - trimmed_balance(mode, k, trim);
           if (step < 0.0) step = -step;
           if (residual > step + 0.2e-3) begin
             wrong++;
@@ -435,6 +436,12 @@ module tb_slice;
       check($sformatf("%s: die %s flags slicer %0d alone beyond trim", label, die_name(d), flagged_slicer),
             failed == expected);
   endtask
+
+  // The input at which a slicer of the model decides either way at a trim code, less its bench offset
+  function automatic real trimmed_balance(input int mode, input int k, input logic [5:0] code);
+    return model_parameters::input_balance(mode, k, (model_parameters::threshold[k]
+           - model_parameters::trim_value(mode, code, 0)) / model_parameters::trim_value(mode, code, 1));
+  endfunction
 
   // Codes and faults of every bit, and the bits whose lock-stage decisions came closer to their
   // thresholds than a share of the settled level, which a window near the edge of its run does.
