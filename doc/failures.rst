@@ -406,3 +406,10 @@ transistors showed ones 115 mV and zeros 189 mV at tt. The trim's current lands 
 output, so it moves the output by the same amount at every input. The model now adds the trim's shift
 at the output with a gain ratio, both read by a least-squares line on the slicer's own transfer, and
 the lane's eye error fell to 4.6 %.
+
+**Trim check failed on slicers far off balance.** Once the trim became an output shift, the logic
+bench took a trim step as the output step over the small-signal gain. A slicer with a large bench
+offset balances on the compressed part of its transfer, where the step at the input is larger, so
+slicer 36 of die A read 1.93 mV of residual against a 1.61 mV step at tt in the ``long``,
+``reset_staggered`` and ``cal_beyond_trim`` cases. The bench now takes the step as the difference of
+the model's balances at the two codes.
