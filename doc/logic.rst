@@ -268,15 +268,15 @@ schematic runs at tt. Training times are those of good cases that ended with eve
      - What is checked
      - Result
    * - ``long``
-     - both dies clean, every trim within a step (worst residual 2.2 mV), every window's margin, 64
+     - both dies clean, every trim within a step (worst residual 1.93 mV), every window's margin, 64
        words equal to those sent on all 16 bits, both ways
-     - pass, 914 (A) and 915 (B) word clocks
+     - pass, 914 (A) and 916 (B) word clocks
    * - ``short``
-     - the same on the short trace
-     - miss, see below
+     - the same on the short trace (worst residual 1.76 mV)
+     - pass, 915 (A) and 917 (B), margins 165 to 242 mV
    * - ``phase_sweep``
      - each of the 32 bits at its skew trained with a window, no lock error, its margin and its words
-     - pass, margins 102 to 131 mV
+     - pass, margins 114 to 155 mV
    * - ``two_bits_ui_apart``
      - bits 0 and 15 of each die, a UI apart, carry their words
      - pass
@@ -285,10 +285,10 @@ schematic runs at tt. Training times are those of good cases that ended with eve
      - pass, 4 bits
    * - ``eye_centre_low``, ``eye_centre_high``
      - the bits with an eye centre within 6 codes of code 0 or 127 trained on an interior eye
-     - pass, 9 and 8 bits
+     - pass, 8 and 6 bits
    * - ``word_phases``
      - each die's bits on at least 8 word-clock phases, words equal on all bits
-     - pass, 10 and 13 phases
+     - pass, 13 and 13 phases
    * - ``rx_reset_running``
      - ``rx_reset`` of 2 control clocks with the word clocks stopped, the sequencer back in calibration
        within its budget, retraining to word alignment with every status bit clear
@@ -308,23 +308,19 @@ schematic runs at tt. Training times are those of good cases that ended with eve
        late times out and passes them after a restart
      - pass
 
-The run reported ``failures = 0`` and ``cases = 34``, counting the lint and the 13 Icarus benches. The
-``short`` case is a listed miss that is printed but not counted. Its training ended with every status
-bit clear, but the lock-stage margins were 24 to 42 mV against the 80 mV that 30 % of its level asks,
-and bits 8 to 11 of die A and 10 and 11 of die B received wrong user words. Those bits' words hold runs
-of 10 to 13 equal bits, longer than PRBS7's 7, and the short trace's slow pull-up then leaves a zero
-near vref. The short mode's register default swing (``SWING_SHORT`` 8) and vref 0.20 V leave the short
-trace's eye closed on the model at tt, which the model bench shows as a window of 0 UI.
+The run reported ``failures = 0`` and ``cases = 34``, counting the lint and the 13 Icarus benches.
+The short trace runs at the register default ``SWING_SHORT`` 15 with vref 0.23 V, which the model
+bench finds open at tt with a window of 0.472 UI, so the ``short`` case is no longer a listed miss.
 
 In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the divider reset, 79 for
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 467 to 504 CPU s in three runs on the shared machine: about 180 for the
-characterisation, 100 for the Verilator build, 12 for the lint and the Icarus benches, and 165 to 180
-for the slice runs, two at a time. The ``long`` run takes about 62 CPU s, the
-``reset_staggered`` run 40, ``short`` 32 and ``cal_beyond_trim`` 21, and each of the others under
-5. The same bench on the behavioural stand-in that it replaced took 113 CPU s.
+The whole bench took 518 CPU s on the shared machine, against 467 to 504 CPU s before the
+characterisation ran the lane's receiver. The slice runs took 159 CPU s of it, two at a time, and the
+characterisation, the Verilator build, the lint and the Icarus benches the rest. The ``long``
+run took 61 CPU s, ``reset_staggered`` 36, ``short`` 31 and ``cal_beyond_trim`` 18, and each of the
+others under 5.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.
