@@ -121,33 +121,63 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Results
 
-The model bench ran at each corner on parameters from its own schematic runs, with 1 mV rms input
-noise and 1 ps rms on each window edge. The lane's transistor eye and the model's are compared on the
-lane's swing code, delay code and pattern (trims 0, no mismatch); the transistor figures are the
-lane's opening from the CI run in the README, so the comparison is a guide, not the agreement row.
+The model bench ran once at each corner on parameters from its own schematic runs, with no mismatch,
+1 mV rms input noise and 1 ps rms on each window edge. The short trace ran at the register default
+`SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13 with vref 0.08 V.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.640 | 0.616 | 0.648 |
-| window, short trace (UI) | at least 0.35 | 0.000 | 0.000 | 0.192 |
-| eye, long trace (mV) | | 281.6 | 174.1 | 362.7 |
-| half-eyes of ones and zeros, long (mV) | | 158.8, 140.8 | 97.0, 87.0 | 203.4, 181.4 |
-| eye, short trace (mV) | | -343.5 | -110.5 | 240.6 |
-| training, both traces | at most 2000 word clocks | status 0x0a8 | status 0x0a8 | status 0x0a8 |
-| model's opening at the lane's codes (mV) | | 253.6 | 169.7 | 332.6 |
-| lane's transistor opening (mV) | | 224.9 | 128.6 | 312.2 |
-| characterisation (CPU s) | 180 | 211 | 193 | 322 |
-| whole model bench (CPU s) | | 454 | 434 | 574 |
+| window, long trace (UI) | at least 0.35 | 0.640 | 0.640 | 0.672 |
+| window, short trace (UI) | at least 0.35 | 0.472 | 0.296 | 0.560 |
+| eye, long trace (mV) | | 321.6 | 195.0 | 411.7 |
+| half-eyes of ones and zeros, long (mV) | | 169.9, 160.8 | 97.5, 97.9 | 226.0, 205.9 |
+| eye, short trace (mV) | | 485.9 | 198.2 | 658.0 |
+| training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
+| delay code of die 1 bit 4, long and short | | 38, 42 | 86, 89 | 44, 48 |
+| characterisation (CPU s) | 180 | 228 | 210 | 268 |
+| whole model bench (CPU s) | | 385 | 383 | 431 |
 
-Training stops with calibration failure (status bit 3) on every slicer. `offset_calibration` sets the
-trim's side to the value a slicer decides, but in the transistors a slicer that decides 1 moves
-towards 0 with bit 5 clear (code 1 shifts the input by -1.35 mV, code 33 by +1.38 mV at tt). With
-the side inverted in a copy of the module, not in `rtl/`, training ended clean in 756 word clocks on
-the long trace and 757 on the short one at tt.
+Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
+characterisation misses its 180 CPU s at every corner, because the transmit deck now runs the lane's
+whole receiver (about 130 CPU s at tt). The earlier deck, with the phases loaded by 8 fF, took 193 to
+322 CPU s.
 
-The short trace fails its window at tt and ss. Its pull-up is slow (the pad reaches 41 % of its swing
-one UI after the launch and 98 % after eight), so a zero after a run of ones stays near vref 0.2 V, and
-the 0.31 V between the high level and vref turns each ps of edge jitter into about 5 mV at the input. The budget (`model/budget.py`) agrees on the long trace (0.664 UI
-and 342 mV linear at tt) and finds the short trace closed as well.
+The lane (`benches/lane/lane.py --trace long`, tt) characterised the corner with its mismatch seed,
+trained the link on the model and ran the transistor lane at the trained codes (delay 38, trims 0, 33,
+17 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
+
+| Figure | Transistors | Model | Error |
+|---|---|---|---|
+| eye, worst slicer (mV) | 243.2 (slicer 2) | 254.3 | 4.6 % |
+| half-eyes of ones and zeros (mV) | 121.6, 184.0 | 127.1, 142.5 | |
+| window offset after the pad crossing (ps) | 8.8 | 9.1 | 0.3 ps |
+
+The lane compared 128 bits with no error. Its whole run took 805 CPU s, of which 231 went to the
+characterisation and 104 to the training.
+
+The short trace misses its window at ss. Its pull-up is slow, and at ss the budget
+(`model/budget.py`) finds 187 mV of ISI against a main cursor of 331 mV, and 6.8 mV of noise and
+jitter sigma on the 512 mV swing. Vref was swept on the model's parameters of each corner (the
+slicers' transfer stays the one measured at 0.23 V):
+
+| Vref (V) | 0.20 | 0.21 | 0.215 | 0.22 | 0.225 | 0.23 | 0.24 | 0.25 |
+|---|---|---|---|---|---|---|---|---|
+| window at tt (UI) | 0.408 | 0.464 | | 0.472 | | 0.472 | 0.416 | 0.360 |
+| window at ss (UI) | 0.000 | 0.192 | 0.280 | 0.336 | 0.328 | 0.296 | 0.200 | |
+| window at ff (UI) | 0.472 | | | 0.560 | | 0.560 | | 0.488 |
+
+No single vref reaches 0.35 UI at ss. The swing code does not help either, because the unterminated
+pad at ss reaches 0.500 V at code 11 and 0.506 V at code 13 against 0.511 V at 15.
+
+The short trace with its receiver terminated, at the long mode's swing code 13 and vref 0.08 V, was
+run on the model in the same way: the transmit deck on the short ladder with the termination on, and
+the long mode's slicer figures, whose common mode it shares. Its window is 0.632 UI at tt, 0.664 at ss
+and 0.584 at ff (eyes 333, 205 and 423 mV), with the pad's high level at 193, 181 and 205 mV. So the
+long mode's settings carry the short placement at every corner on the model. The short trace was not
+run terminated in transistors, and the termination costs the current that the long trace's lane
+counts in its 0.272 pJ/bit at tt.
 
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
+
+![training of the long trace at tt](../doc/figures/training_long_tt.png)
