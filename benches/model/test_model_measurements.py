@@ -605,3 +605,27 @@ def test_trained_codes_of_the_traced_bit():
         model_bench.trained_codes(text.replace("slicer 2 trim 40", "slicer 2 trim x"), 1, 4)
     with pytest.raises(Exception):
         model_bench.trained_codes(text + "die 1 bit 4 delay 40\n", 1, 4)
+
+
+# Deck schedules
+
+def test_transmit_plan_holds_the_first_code_longer():
+    import transmit_deck
+    plan = transmit_deck.plan("long", 13, 0.08)
+    times = [at for at, _ in plan.code_changes]
+    assert [code for _, code in plan.code_changes] == list(transmit_deck.SWEEP_CODES)
+    assert times[0] == 0.0
+    assert times[1] == pytest.approx(transmit_deck.START + transmit_deck.RECEIVER_SETTLE + 8 * UI)
+    assert np.diff(times[1:]) == pytest.approx([4 * UI] * (len(times) - 2))
+    assert plan.stop >= times[-1] + 12 * UI - 1e-15
+
+
+def test_slicer_plan_holds_the_small_levels_first():
+    import slicer_deck
+    plan = slicer_deck.plan({"long": 0.08, "short": 0.23})
+    for mode in ("long", "short"):
+        levels = [s.level for s in plan.segments if s.mode == mode and s.kind == "transfer"]
+        assert levels[:3] == list(slicer_deck.SMALL_LEVELS)
+        assert sorted(levels[3:]) == sorted(slicer_deck.BIG_LEVELS)
+        assert all(s.end - s.begin == pytest.approx(5 * UI) for s in plan.segments
+                   if s.mode == mode and s.kind == "transfer")

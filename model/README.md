@@ -175,8 +175,8 @@ run on the model in the same way: the transmit deck on the short ladder with the
 the long mode's slicer figures, whose common mode it shares. Its window is 0.632 UI at tt, 0.664 at ss
 and 0.584 at ff (eyes 333, 205 and 423 mV), with the pad's high level at 193, 181 and 205 mV. So the
 long mode's settings carry the short placement at every corner on the model. The short trace was not
-run terminated in transistors, and the termination costs the current that the long trace's lane
-counts in its 0.272 pJ/bit at tt.
+run terminated in transistors. The termination draws the same current as on the long trace, whose
+lane measured 0.272 pJ/bit in all at tt.
 
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
 
