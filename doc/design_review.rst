@@ -66,27 +66,34 @@ Findings
      - training rows, logic
      - A free-running control clock from the die's TX clocking, with an asynchronous power-on reset;
        rx_reset is a fixed-length request.
-     - Not covered yet: the logic is not built (``review_r5`` in ``signoff/pending``).
+     - The ``logic`` bench's case ``rx_reset_running`` sends ``rx_reset`` with the word clocks
+       stopped and the control clock running, and the sequencer retrains to word alignment with every
+       status bit clear. The Icarus reset test of the top fails on any unknown output after
+       ``por_n`` (``doc/logic.rst``).
    * - R6
      - Deskew waited for PRBS lock, which never comes when the window starts in the closed band.
      - training rows
      - Deskew by error counts per code with no lock; training counts only when every status bit is
        clean.
-     - Not covered yet: the logic is not built (``review_r6``).
+     - The ``logic`` bench's case ``deskew_closed_start`` checks the bits whose window at code 0
+       lay in the closed band, and ``eye_centre_low`` and ``eye_centre_high`` those with an eye centre
+       near either end of the line. Training counts only when every status bit is clear.
    * - R7
      - A model that places the window by the delay line alone leaves out 65 to 110 ps of clock
        receiver, divider, phase buffer and window gate.
      - PRBS rows, model agreement
      - The model takes the window start against code from the clock pad to each window.
-     - Not covered yet: the model is not built (``review_r7``). The lane bench already chooses its
-       code from a transistor sweep of exactly that path and prints the window's offset from the
-       data at the pad.
+     - ``benches/model/characterise.py`` measures the window start against 16 codes from the clock
+       pad through the clock receiver with its spine, the delay line, divider2, the phase buffer and
+       the window gate, on both clock edges, with the TX data-to-clock skew at the pads. The lane
+       prints the model's window offset beside the transistors' (``window_centre_error_ps``).
    * - R8
      - PRBS7 has no word boundary, so two bits trained a UI apart pass their checkers with words
        shifted by one bit.
      - the slice carries no words
      - A word-alignment stage with a fixed word whose 32 rotations all differ.
-     - Not covered yet: the logic is not built (``review_r8``).
+     - The ``logic`` bench's case ``two_bits_ui_apart`` trains bits 0 and 15 a UI apart and checks
+       their words.
    * - R9
      - The CI budget counted only the six lane runs and came to 36 to 58 minutes on 8 cores.
      - CI time
@@ -98,7 +105,10 @@ Findings
        compresses large inputs.
      - model agreement
      - The model integrates the measured large-signal transfer of the integrator.
-     - Not covered yet: the model is not built (``review_r10``).
+     - ``benches/model/characterise.py`` measures each slicer's window-end difference against a held
+       input from -150 to +150 mV at both modes' common modes, and its gain and shift against trim
+       code, and the model integrates through that table. The lane's ``eye_error_pct`` compares it
+       with the transistors (row ``model_agreement``).
    * - S1
      - A 90 ps delay range does not always hold a whole error-free run. At ff an error-free run can be
        45 ps wide and repeats every UI, so a whole run is certain only if the range exceeds
@@ -108,8 +118,9 @@ Findings
        most 3 ps at ss. Load capacitance is gate capacitance, which does not follow the IP capacitor
        spread, so the unit moves only 1.65 times from ff to ss.
      - Row ``review_s1_range`` holds the ``delay`` bench's range at ff to 130 ps (131.3 ps), and the
-       locked step row holds 2.07 ps at ss. The logic bench's sweep of the clock-to-data phase over
-       one UI is not built yet (``review_s1``).
+       locked step row holds the step at ss. The ``logic`` bench's case ``phase_sweep`` trains 30
+       bits whose clock-to-data phases sweep 29/32 UI in steps of 2 ps, each with a window, no lock
+       error, its margin and its words.
    * - S2
      - Nothing tells the far transmitter when to change its pattern. If die B leaves reset 300 word
        clocks after die A, A stops sending PRBS7 while B is still in deskew, and A waits for an
@@ -118,16 +129,41 @@ Findings
      - Rule for the sequencer: both dies send PRBS7 until both report lock, then the alignment word
        until both report alignment, by a register handshake, and the alignment time-out starts at
        that command.
-     - Not covered yet: the logic is not built (``review_s2``). Its bench needs a case with staggered
-       resets.
+     - The ``logic`` bench's case ``reset_staggered`` releases die B 300 word clocks after die A, and
+       both train clean.
    * - S3
      - Per-bit word dividers and FIFOs can leave bits a whole word apart with every status clean,
        because the repeated alignment word hides a delay of one word.
      - corrupt parallel data
      - Rule for word alignment: end with a single marker word, and adjust each bit's FIFO read
        position until all 16 markers come out on the same control clock.
-     - Not covered yet: the logic is not built (``review_s3``). Its bench needs unequal word-clock
-       phases.
+     - The ``logic`` bench's case ``word_phases`` gives each die's bits at least 8 word-clock phases,
+       and the words of all bits must come out equal to those sent.
+   * - L1
+     - clock_receiver drove one delay line in the lane and the delay bench, but sixteen delay lines
+       and the clock spine in the slice, a fan-out near 19 at 8 GHz.
+     - duty and quadrature rows, window positions, energy
+     - ``lane_rx`` carries the clock spine (two branches of 150 um, 470 ohm and 22 fF each at tt,
+       written in ``spice/lane.sp``) with fifteen idle delay-line input stages (``delay_input``)
+       beside this bit's line. Their whole energy is charged to the one bit.
+     - The ``delay`` bench and ``lane_long`` at every corner run the receiver with the sixteen loads
+       and the spine. @@L1
+   * - L2
+     - The delay bench loaded each phase with 8 fF, but ph0 drives about 124 fins and ph1 about 92.
+     - quadrature row, window width
+     - ``rx_bit`` balances the phases with gate dummies, and the delay bench takes its clock pad from
+       ``tx_clock`` through the long clock trace, as the lane does.
+     - The ``delay`` bench judges quadrature on a run of the whole receiver, slicers, retimer and word
+       divider in transistors. @@L2
+   * - L3
+     - eye_mv was the lowest one minus the highest zero of the integrator difference, but the
+       StrongARM decides at zero.
+     - eye height, model agreement
+     - eye_mv is twice the smaller of the two half-eyes about zero, with the opening and both
+       half-eyes printed beside it, in the lane and the model alike.
+     - ``tests/test_measure.py`` holds an off-centre eye whose opening is wide and whose smaller
+       half-eye sets eye_mv. ``lane_long`` prints eye_mv, the opening and the half-eyes of each
+       slicer. @@L3
    * - L4
      - The trim units were slices of the pair's 60-fin tail, so large codes left the pair too little
        current: 2.7 to 4.2 mV steps at the carry from 15 to 16, 50 to 73 mV at code 24 and no balance
@@ -149,6 +185,20 @@ Findings
        the short mode's high level, and their ratio (``pass_delay_ratio``). At ss and -20 C
        (``signoff sim ... --at temp=-20``) the ratio is 1.09, against 2.18 with the NMOS alone; with a
        25 ohm source the NMOS alone moved no other integrator figure by more than 0.5 mV.
+   * - L6
+     - The lane picked swing code 11, 15 or 9 by corner, which a chip can't do.
+     - every lane row, energy
+     - One swing code a mode, the register block's default (``SWING_LONG`` 13 and ``SWING_SHORT`` 15
+       in ``rtl/trolleylink_pkg.sv``), and one Vref a mode (0.08 V long, 0.23 V short).
+     - ``lane_long`` takes the swing code from the register default at every corner. @@L6
+   * - L7
+     - A corner of ``lane_long`` cost 54 to 61 CPU minutes and the whole CI 266.
+     - CI lands at all
+     - The lane deck ran its transient twice (its ``.meas`` lines and the ``run`` of its control
+       block), so the measures moved into the control block after one run. The slicers' bias starts
+       from a preset, so the lane settles in 2.2 ns instead of 5.5 ns. Step and tolerance settings
+       were checked (``doc/failures.rst``). The block benches take fewer codes and one settle.
+     - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. @@L7
 
 Bench times
 -----------
