@@ -73,18 +73,18 @@ C {lab_pin.sym} 80 610 0 0 {name=l30 lab=bias}
 C {lab_pin.sym} 120 580 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 120 610 0 1 {name=l32 lab=vdd}
 T {60 fins: the whole loop current} 40 660 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 540 610 0 0 {name=Ninput_a model=pmos_lvt nfin=32}
+C {symbols/pfet.sym} 540 610 0 0 {name=Ninput_a model=pmos_rvt nfin=48}
 C {lab_pin.sym} 560 640 0 1 {name=l33 lab=drain_a}
 C {lab_pin.sym} 520 610 0 0 {name=l34 lab=gate_a}
 C {lab_pin.sym} 560 580 0 1 {name=l35 lab=common}
 C {lab_pin.sym} 560 610 0 1 {name=l36 lab=vdd}
-T {32 fins lvt: near weak inversion for gain, lvt for drain headroom} 480 660 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 980 610 0 0 {name=Ninput_b model=pmos_lvt nfin=32}
+T {48 fins rvt: drain headroom hot and fast, tail headroom at ss cold} 480 660 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 980 610 0 0 {name=Ninput_b model=pmos_rvt nfin=48}
 C {lab_pin.sym} 1000 640 0 1 {name=l37 lab=drain_b}
 C {lab_pin.sym} 960 610 0 0 {name=l38 lab=gate_b}
 C {lab_pin.sym} 1000 580 0 1 {name=l39 lab=common}
 C {lab_pin.sym} 1000 610 0 1 {name=l40 lab=vdd}
-T {32 fins: matched to Ninput_a} 920 660 0 0 0.15 0.15 {}
+T {48 fins: matched to Ninput_a} 920 660 0 0 0.15 0.15 {}
 T {window steering} 0 770 0 0 0.3 0.3 {}
 C {symbols/nfet.sym} 100 870 0 0 {name=Nopen_a model=nmos_slvt nfin=12}
 C {lab_pin.sym} 120 840 0 1 {name=l41 lab=drain_a}
