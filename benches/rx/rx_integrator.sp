@@ -81,6 +81,7 @@ save ph0 ph1 ph2 ph3 q0 q1 q2 q3 step line pad i(vsupply) xslicers.outp0 xslicer
 + xslicers.xintegrator0.gate_a
 + xslicers.xintegrator0.common xslicers.drain_a0 xslicers.drain_b0
 + @n.xslicers.xintegrator0.ninput_a[vdssat] @n.xslicers.xintegrator0.ninput_b[vdssat]
++ vdd @n.xslicers.xintegrator0.ntail[vdssat]
 
 * long mode: pad and vref about 0.1 V, data at 0.1 V; short mode: about 0.2 V
 let mode_index = 0
@@ -120,9 +121,13 @@ foreach mode long short
   let common = v(xslicers.xintegrator0.common)
   let margin_a = common - v(xslicers.drain_a0) - @n.xslicers.xintegrator0.ninput_a[vdssat]
   let margin_b = common - v(xslicers.drain_b0) - @n.xslicers.xintegrator0.ninput_b[vdssat]
+
+  * tail headroom above saturation
+  let margin_tail = v(vdd) - common - @n.xslicers.xintegrator0.ntail[vdssat]
   let difference = 0 * vector(15)
   let middle = 0 * vector(15)
   let margin = 0 * vector(15)
+  let tail_room = 0 * vector(15)
 
   * window 0 of the cycle after each step change
   let n = 0
@@ -135,22 +140,26 @@ foreach mode long short
     let window_start = window_end - ui
     meas tran worst_a min margin_a from=$&window_start to=$&window_end
     meas tran worst_b min margin_b from=$&window_start to=$&window_end
+    meas tran worst_tail min margin_tail from=$&window_start to=$&window_end
     let difference[n] = minus - plus
     let middle[n] = (plus + minus) / 2
     let margin[n] = min(worst_a, worst_b)
+    let tail_room[n] = worst_tail
     let n = n + 1
   end
 
-  * gain and margin over the steps up to +-10 mV, common mode at 0 mV, and
-  * the worst margin of the +-150 mV sweep
+  * gain and margins over the steps up to +-10 mV, common mode at 0 mV, and
+  * the worst pair margin of the +-150 mV sweep
   let gain = (difference[8] - difference[4]) / 0.02
   let cm_mv = middle[6] * 1000
   let small_mv = 1000 * vecmin(margin[4,8])
   let sweep_mv = 1000 * vecmin(margin[0,12])
+  let tail_mv = 1000 * vecmin(tail_room[4,8])
   echo "gain_{$mode}_v_per_v = $&gain"
   echo "cm_end_{$mode}_mv = $&cm_mv"
   echo "saturation_margin_{$mode}_mv = $&small_mv"
   echo "saturation_margin_sweep_{$mode}_mv = $&sweep_mv"
+  echo "tail_margin_{$mode}_mv = $&tail_mv"
   let n = 0
   foreach point minus150 minus100 minus50 minus20 minus10 minus5 zero plus5 plus10 plus20 plus50 plus100 plus150
     let out_mv = 1000 * difference[n]

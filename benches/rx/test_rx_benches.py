@@ -216,13 +216,14 @@ def test_strongarm_q_delay_range(tmp_path, rise, fall):
 # integrator: known gain, common mode, headroom, supply current, output timing and load
 
 def slicers(gain, middle, drain_a, drain_b, delays, settle=1.5e-9, high_gain=None, isi=0.0, pass_low=1500,
-            pass_slope=5000):
+            pass_slope=5000, tail_bias=0.45):
     """The common mode is 50 mV high until settle (from the supply ramp), and 90 mV high
     until settle + 0.5 ns if the pad sits near 0.2 V (short mode). Every output holds the
     pad as it was half a UI earlier, plus isi times the UI before that, with high_gain on
     positive inputs. q_k rises delays[k] after each rising edge of phase k+1, at (k + 2.5)
     UI mod 4 UI, and falls 2 UI later. The pad reaches the pair's gate through pass_low +
-    pass_slope * v(pad) ohm into 2 fF."""
+    pass_slope * v(pad) ohm into 2 fF. The tail's gate sits at tail_bias, and its source on a
+    0.7 V source of its own, so that the bench's supply current stays that of Rsupply."""
     ports = " ".join(f"t{k}_{j}" for k in range(4) for j in range(6))
     edge = 5e-12
     outputs = []
@@ -241,6 +242,9 @@ Vcommon common vss 0.5
 Vdrain_a drain_a vss {drain_a}
 Vdrain_b drain_b vss {drain_b}
 Vgate gate vss 0.2
+Vbias bias vss {tail_bias}
+Vtop top vss 0.7
+Ntail common bias top top pmos_slvt l=21n nfin=60 asej=54e-15 adej=54e-15 psej=1686e-9 pdej=1686e-9
 Ninput_a drain_a gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
 Ninput_b drain_b gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
 .ends
@@ -262,36 +266,41 @@ Cinput pad vss 12f
 """
 
 
-def saturation_voltages(folder, drain_a, drain_b):
-    """Vdsat of the stand-in's pair at its fixed bias, from an operating point."""
-    text = f"""* pair saturation voltage
+def saturation_voltages(folder, drain_a, drain_b, tail_bias=0.45):
+    """Vdsat of the stand-in's pair and tail at their fixed bias, from an operating point."""
+    text = f"""* pair and tail saturation voltages
 {sim.header_text('tt')}
 vsupply vdd 0 0.7
 Vcommon common 0 0.5
 Vdrain_a drain_a 0 {drain_a}
 Vdrain_b drain_b 0 {drain_b}
 Vgate gate 0 0.2
+Vbias bias 0 {tail_bias}
+Ntail common bias vdd vdd pmos_slvt l=21n nfin=60 asej=54e-15 adej=54e-15 psej=1686e-9 pdej=1686e-9
 Ninput_a drain_a gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
 Ninput_b drain_b gate common vdd pmos_lvt l=21n nfin=32 asej=28.8e-15 adej=28.8e-15 psej=930e-9 pdej=930e-9
 .control
 op
 let a = @ninput_a[vdssat]
 let b = @ninput_b[vdssat]
+let t = @ntail[vdssat]
 echo "vdssat_a = $&a"
 echo "vdssat_b = $&b"
+echo "vdssat_tail = $&t"
 .endc
 .end
 """
     found = figures(sim.run(text, folder, "vdsat"))
-    return figure(found, "vdssat_a"), figure(found, "vdssat_b")
+    return figure(found, "vdssat_a"), figure(found, "vdssat_b"), figure(found, "vdssat_tail")
 
 
-@pytest.mark.parametrize("drain_a, drain_b", [(0.2, 0.25), (0.25, 0.2)])
-def test_integrator_figures(tmp_path, drain_a, drain_b):
+@pytest.mark.parametrize("drain_a, drain_b, tail_bias", [(0.2, 0.25, 0.45), (0.25, 0.2, 0.35)])
+def test_integrator_figures(tmp_path, drain_a, drain_b, tail_bias):
     delays = [0.35, 0.5, 0.45, 0.6]
-    found = run_deck("rx_integrator.sp", slicers(2.5, 0.14, drain_a, drain_b, delays), tmp_path)
-    saturation_a, saturation_b = saturation_voltages(tmp_path, drain_a, drain_b)
+    found = run_deck("rx_integrator.sp", slicers(2.5, 0.14, drain_a, drain_b, delays, tail_bias=tail_bias), tmp_path)
+    saturation_a, saturation_b, saturation_tail = saturation_voltages(tmp_path, drain_a, drain_b, tail_bias)
     worst = 1000 * min(0.5 - drain_a - saturation_a, 0.5 - drain_b - saturation_b)
+    tail = 1000 * (0.7 - 0.5 - saturation_tail)
     settle = {"long": 1e9 * 26.5 * UI, "short": 1e9 * 34.5 * UI}
     for mode in ("long", "short"):
         assert figure(found, f"gain_{mode}_v_per_v") == pytest.approx(2.5, rel=0.02)
@@ -300,6 +309,7 @@ def test_integrator_figures(tmp_path, drain_a, drain_b):
         assert figure(found, f"transfer_{mode}_minus100_mv") == pytest.approx(-250, abs=3)
         assert figure(found, f"transfer_{mode}_plus20_mv") == pytest.approx(50, abs=1)
         assert figure(found, f"saturation_margin_{mode}_mv") == pytest.approx(worst, abs=1)
+        assert figure(found, f"tail_margin_{mode}_mv") == pytest.approx(tail, abs=1)
         assert figure(found, f"energy_{mode}_pj_per_bit") == pytest.approx(1e12 * 0.7 ** 2 / 1e3 / 16e9, rel=0.02)
         assert figure(found, f"q_changes_{mode}") == 32
         assert figure(found, f"q_delay_min_{mode}_ui") == pytest.approx(0.35, abs=0.05)
@@ -339,6 +349,12 @@ def test_integrator_half_eyes(tmp_path, high_gain):
 
 def test_integrator_without_its_pair_fails(tmp_path):
     stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4).replace("Xintegrator0 pad drain_a0 drain_b0 vdd vss headroom", "")
+    with pytest.raises(sim.SimulationError):
+        run_deck("rx_integrator.sp", stand_in, tmp_path)
+
+
+def test_integrator_without_its_tail_fails(tmp_path):
+    stand_in = slicers(2.5, 0.14, 0.2, 0.25, [0.4] * 4).replace("Ntail common bias top top", "Nother common bias top top")
     with pytest.raises(sim.SimulationError):
         run_deck("rx_integrator.sp", stand_in, tmp_path)
 
