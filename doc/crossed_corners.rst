@@ -34,8 +34,10 @@ bench's rows, and keeps the logs in ``build/crossed/BENCH/CROSSING/``. The bench
 Results
 -------
 
-The table comes from one run of ``make crossed`` with the benches ``tx_serialiser`` and
-``retimer`` (schematic). Every row was met.
+The table comes from runs of ``make crossed`` with the benches ``tx_serialiser``, ``retimer`` and
+``rx_integrator`` (schematic). The integrator's rows with its earlier pair of 32 lvt fins come from
+the same ``signoff sim`` commands, run before the pair changed. Every row is met with the present
+cells.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +78,66 @@ The table comes from one run of ``make crossed`` with the benches ``tx_serialise
      - 0, met
      - 0, met
      - 0, met
+   * - rx_integrator, rx_bias, pair of 32 lvt fins (``rx_integrator``)
+     - review_r3_saturation_long (at least 0 mV)
+     - 111.58, met
+     - -8.14, missed
+     - 3.63, met
+     - 88.72, met
+   * - rx_integrator, rx_bias, pair of 48 rvt fins (``rx_integrator``)
+     - review_r3_saturation_long (at least 0 mV)
+     - 161.44, met
+     - 36.65, met
+     - 51.32, met
+     - 137.86, met
+   * - rx_integrator, rx_bias, pair of 32 lvt fins (``rx_integrator``)
+     - review_r3_saturation_short (at least 0 mV)
+     - 210.77, met
+     - 87.27, met
+     - 101.42, met
+     - 186.45, met
+   * - rx_integrator, rx_bias, pair of 48 rvt fins (``rx_integrator``)
+     - review_r3_saturation_short (at least 0 mV)
+     - 261.63, met
+     - 134.24, met
+     - 150.96, met
+     - 236.01, met
+   * - rx_integrator, rx_bias, pair of 32 lvt fins (``rx_integrator``)
+     - review_r3_common_mode_long (100 to 250 mV)
+     - 134.65, met
+     - 151.06, met
+     - 141.17, met
+     - 154.73, met
+   * - rx_integrator, rx_bias, pair of 48 rvt fins (``rx_integrator``)
+     - review_r3_common_mode_long (100 to 250 mV)
+     - 133.50, met
+     - 149.71, met
+     - 139.10, met
+     - 154.05, met
+   * - rx_integrator, rx_bias, pair of 32 lvt fins (``rx_integrator``)
+     - review_r3_common_mode_short (100 to 250 mV)
+     - 133.20, met
+     - 149.69, met
+     - 139.10, met
+     - 153.98, met
+   * - rx_integrator, rx_bias, pair of 48 rvt fins (``rx_integrator``)
+     - review_r3_common_mode_short (100 to 250 mV)
+     - 131.27, met
+     - 148.06, met
+     - 136.43, met
+     - 153.21, met
+   * - rx_integrator, rx_bias, pair of 32 lvt fins (``rx_integrator``)
+     - review_l5_pass_delay (at most 1.5)
+     - 1.088, met
+     - 0.973, met
+     - 1.086, met
+     - 0.814, met
+   * - rx_integrator, rx_bias, pair of 48 rvt fins (``rx_integrator``)
+     - review_l5_pass_delay (at most 1.5)
+     - 1.079, met
+     - 0.973, met
+     - 1.078, met
+     - 0.816, met
 
 The same runs give these figures of the transmitter against the block budgets of the plan, which
 no row holds:
@@ -123,8 +185,51 @@ At ss_cold the serialiser bench first stopped in its operating point, with NaN o
 bench now ramps its supplies and inputs from 0 V (``doc/failures.rst``, Transmitter), and the
 figures at tt did not move.
 
+At ff_hot_low_supply the integrator's pair first left saturation in long mode. The fast process
+at 110 C gives the lvt pair so low a threshold that its common node sat below the drains' window-end
+level plus Vdsat. The pair is now rvt with 48 fins (``doc/failures.rst``, Receiver slicers), which
+raises the long mode's margin by 45 to 50 mV at every crossing and moves the window-end common mode
+by at most 3 mV. The L5 row keeps its own -20 C, so at ss_rc_low it was judged at ss, -20 C and R and
+C at 0.8.
+
+The same runs give these integrator figures, which no row holds. The tail's headroom is its
+source-drain voltage over its Vdsat, worst over the window at inputs up to 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pair)
+     - ss_cold
+     - ff_hot_low_supply
+     - ss_rc_low
+     - ff_rc_high
+   * - gain, long, V/V per UI (32 lvt)
+     - 3.59
+     - 2.94
+     - 2.58
+     - 4.36
+   * - gain, long, V/V per UI (48 rvt)
+     - 3.87
+     - 3.25
+     - 2.82
+     - 4.68
+   * - tail headroom, short, mV (48 rvt)
+     - 25.8
+     - 100.9
+     - 71.5
+     - 117.8
+   * - input load per slicer, fF (32 lvt)
+     - 1.89
+     - 2.36
+     - 1.89
+     - 2.46
+   * - input load per slicer, fF (48 rvt)
+     - 2.27
+     - 2.81
+     - 2.24
+     - 2.99
+
 Not run yet
 -----------
 
-The ``rx_integrator`` and ``delay`` benches have not been run at the crossings. Review finding L5
-names ss at -20 C with the full short-mode swing as the integrator's case.
+The ``delay`` bench has not been run at the crossings.

@@ -137,6 +137,17 @@ warning. The benches start from ``0 * vector(n)`` and print an error line where 
 0 V and 5.29 kohm at 0.4 V. A 4-fin PMOS beside it gives 1.41 to 2.08 kohm, and a matching
 transmission gate, always on, feeds vref to the other input.
 
+**Long-mode pair out of saturation at ff, 110 C and 0.665 V.** At this crossing, which the locked
+corners leave out, the pair kept -8.1 mV over its Vdsat at the window end (long mode, 10 mV input).
+Hot and fast, the lvt pair's threshold was about 235 mV, so the common node sat only 300 mV above
+ground, while the bias loop still held the window-end common mode at 151 mV and the fuller drain
+rose to 183 mV. The pair is now rvt, whose threshold is about 55 mV higher and lifts the common node
+by as much. Its 48 fins, up from 32, run it deeper in weak inversion and give about 15 mV of that
+lift back to the tail, which has the least room in short mode at ss and -20 C. There a shortened copy
+of the bench gave the tail 12 mV over its Vdsat with 32 rvt fins, and the bench gives 25.8 mV with 48.
+The pair's margin at the crossing is now 36.7 mV, and the window-end common mode moved by at most
+3 mV at tt, ss, ff and the four crossings.
+
 Receiver clock path
 -------------------
 
