@@ -23,12 +23,27 @@ def test_every_sided_pair_of_the_netlist_is_listed():
     assert mismatch.unlisted_pairs(NETLIST) == []
 
 
+def test_every_device_of_the_slicer_cells_is_paired_or_known_unpaired():
+    assert mismatch.unpaired_devices(NETLIST) == []
+
+
 def test_a_missing_device_is_found():
     assert mismatch.missing_devices(CASES / "slicer_cells_missing.spice") == ["rx_strongarm.ninput_b"]
 
 
 def test_an_unlisted_pair_is_found():
     assert mismatch.unlisted_pairs(CASES / "slicer_cells_missing.spice") == ["rx_integrator.nload_a"]
+
+
+def test_an_unpaired_device_is_found():
+    assert mismatch.unpaired_devices(CASES / "slicer_cells_missing.spice") == [
+        "rx_integrator.nkeeper", "rx_integrator.nload_a", "rx_integrator.nload_b"]
+
+
+def test_the_pad_switch_is_paired_with_the_reference_switch():
+    pairs = mismatch.PAIRS["rx_integrator"]
+    assert ("npass_n", "nreference_n") in pairs and ("npass_p", "nreference_p") in pairs
+    assert len(mismatch.PAIRS["rx_trim"]) == 24
 
 
 def test_a_missing_cell_or_file_fails(tmp_path):
@@ -75,13 +90,16 @@ def test_seed_names():
 # deck lines
 
 def test_alter_lines_cover_every_pair_of_every_slicer():
-    paths = mismatch.slicer_paths("XRX.xslicers")
+    paths = mismatch.slicer_paths("XRX.xslicers", trims=True)
     lines = mismatch.alter_lines("lane", paths)
     pairs = sum(len(pairs) for pairs in mismatch.PAIRS.values())
     assert len(lines) == 4 * pairs
+    assert sum(".xtrim3.nsource_sign_a[" in line for line in lines) == 1
+    without = mismatch.alter_lines("lane", mismatch.slicer_paths("XRX.xslicers"))
+    assert len(without) == 4 * (pairs - len(mismatch.PAIRS["rx_trim"]))
     value = mismatch.offsets("lane", 2)["rx_integrator"]["ninput_a"]
     assert f"alter @n.xrx.xslicers.xintegrator2.ninput_a[delvtrand] = {value:.6e}" in lines
-    assert all(re.fullmatch(r"alter @n\.xrx\.xslicers\.x(integrator|strongarm)[0-3]\.n\w+\[delvtrand\] = "
+    assert all(re.fullmatch(r"alter @n\.xrx\.xslicers\.x(integrator|strongarm|trim)[0-3]\.n\w+\[delvtrand\] = "
                             r"-?\d\.\d{6}e[-+]\d\d", line) for line in lines)
 
 

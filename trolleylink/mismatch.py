@@ -16,7 +16,11 @@ SIGMA = 0.010
 # offset in volts.
 
 # Matched pairs of each slicer cell. The first device of a pair carries the
-# offset, the second is its reference.
+# offset, the second is its reference. The integrator's pad switch is matched
+# by the always-on switch in series with vref, and every trim unit has a twin
+# on the other drain.
+TRIM_UNITS = ("0", "1", "2", "3", "4", "_sign")
+
 PAIRS = {
     "rx_integrator": (
         ("ninput_a", "ninput_b"),
@@ -25,7 +29,11 @@ PAIRS = {
         ("ndump_a", "ndump_b"),
         ("nbleed_a", "nbleed_b"),
         ("nreset_a", "nreset_b"),
+        ("npass_n", "nreference_n"),
+        ("npass_p", "nreference_p"),
     ),
+    "rx_trim": tuple((f"n{part}{unit}_a", f"n{part}{unit}_b")
+                     for unit in TRIM_UNITS for part in ("source", "head", "sink", "foot")),
     "rx_strongarm": (
         ("ninput_a", "ninput_b"),
         ("nlatch_p_a", "nlatch_p_b"),
@@ -37,11 +45,12 @@ PAIRS = {
     ),
 }
 
-# Devices that come in sides but carry no offset. The trim's steering switches
-# pass their unit's current whatever their threshold, and its decode is static
-# logic; the trim's own accuracy is measured by the offset bench.
+# Devices of the slicer cells that belong to no pair. Each has no twin, or
+# only switches the logic levels behind a decision already made.
 UNMATCHED = {
-    "rx_integrator": re.compile(r"^n(steer|select)\d"),
+    "rx_integrator": re.compile(r"^n(cal_inv_[pn]|tie|tail)$"),
+    "rx_trim": re.compile(r"^n(sign|bit\d)_inv_[pn]$"),
+    "rx_strongarm": re.compile(r"^n(tail|hold(_bar)?_[pn]\d)$"),
 }
 
 # Seeds of the offset bench, and the one seed the lane runs with
@@ -67,19 +76,27 @@ def offsets(seed, slicer, sigma=SIGMA):
             for cell, pairs in PAIRS.items()}
 
 
-def slicer_paths(instance):
-    """Integrator and StrongARM instance paths of the four slicers of an rx_slicers instance."""
+def slicer_paths(instance, trims=False):
+    """Integrator and StrongARM instance paths of the four slicers of an rx_slicers instance, and the
+    trim's path third when asked for."""
+    if trims:
+        return [(f"{instance}.xintegrator{k}", f"{instance}.xstrongarm{k}", f"{instance}.xtrim{k}")
+                for k in range(SLICERS)]
     return [(f"{instance}.xintegrator{k}", f"{instance}.xstrongarm{k}") for k in range(SLICERS)]
 
 
-def alter_lines(seed, paths, sigma=SIGMA):
-    """ngspice .control lines that set the seed's offsets; slicer k is the k-th pair of paths.
+CELL_ORDER = ("rx_integrator", "rx_strongarm", "rx_trim")
 
-    A path given as None leaves that cell out, for decks that hold only one of the two."""
+
+def alter_lines(seed, paths, sigma=SIGMA):
+    """ngspice .control lines that set the seed's offsets; slicer k is the k-th tuple of paths, the
+    integrator, the StrongARM and optionally the trim.
+
+    A path given as None leaves that cell out, for decks that hold only some of them."""
     lines = []
-    for slicer, (integrator, strongarm) in enumerate(paths):
+    for slicer, cells in enumerate(paths):
         values = offsets(seed, slicer, sigma)
-        for cell, path in (("rx_integrator", integrator), ("rx_strongarm", strongarm)):
+        for cell, path in zip(CELL_ORDER, cells):
             if path is None:
                 continue
             for device, value in values[cell].items():
@@ -125,3 +142,14 @@ def unlisted_pairs(netlist):
             if pair not in pairs and not (skip and skip.match(pair[0])):
                 unlisted.append(f"{cell}.{pair[0]}")
     return unlisted
+
+
+def unpaired_devices(netlist):
+    """Devices of the slicer cells that are neither in a listed pair nor known to belong to none."""
+    unpaired = []
+    for cell, pairs in PAIRS.items():
+        paired = {device for pair in pairs for device in pair}
+        skip = UNMATCHED[cell]
+        unpaired += [f"{cell}.{name}" for name in sorted(devices(netlist, cell))
+                     if name not in paired and not skip.match(name)]
+    return unpaired

@@ -10,6 +10,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,36 +18,77 @@ sys.path.insert(0, str(ROOT))
 from trolleylink import mismatch, sim  # noqa: E402
 
 UI = 62.5e-12
-SETTLE = 5.5e-9            # rx_bias start-up from the supply ramp
 MAX_STEP = 2e-12
 LEVEL = 0.1                # pad and vref, long mode
-LEVEL_DELAY = 0.3          # UI after a window's nominal end at which the pad level moves
-EDGE = 3.4                 # UI of the 4 UI cycle at which the logic's clock rises
+RESET_END = 0.6e-9         # the reset request falls here, as the lane drives it
+SETTLE = 2.0e-9            # first read; the bias settles within 1.3 ns of the request at ss
+CLOCK_LAG = 0.1            # UI from a slicer's read to its logic clock edge
 CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
-STEP_SPACING = 8           # UI between counted decisions, so every slicer decides on the new code
-
-# searches: half span (V) and bisection steps
-UNTRIMMED = (0.064, 6)
-RESIDUAL = (0.016, 6)
-RANGE = (0.16, 6)
-GAIN_STEP = 0.01
+TRIALS = 3                 # pad trials at the chosen code
+RANGE_CODES = (31, 0, 63, 32)
+RANGE_GUESS = {31: 60.0, 0: 1.4, 63: -60.0, 32: -1.4}   # mV, a clear side bit raising the threshold
+RANGE_READS = 3
+GAIN_GUESS = 3.0           # V/V, first slope of every search
+WIDEN = 8.0                # mV at the integrator output, first widening of a one-sided bracket
+PRECISION = 0.25           # mV, half the bracket at the pad that ends the search
+GAIN_SPREAD = 2.0          # mV at the pad between the trials that give the slope
+MIN_SPREAD = 0.5           # mV at the pad, the least spread of trials that gives a slope
+BALANCED = 0.01            # mV at the integrator output, a range search that needs no last step
+UNKNOWN = 1e6
 
 HARNESS = ROOT / "benches" / "offset" / "offset_harness.sv"
 CALIBRATION = ROOT / "rtl" / "offset_calibration.sv"
-RESULT = re.compile(r"^result (\S+) (\w+) (\d) = (\S+)\s*$")
+ENCODER = ROOT / "rtl" / "trim_encoder.sv"
+SLICERS = ROOT / "spice" / "rx_slicers.sp"
+READ = re.compile(r"^read (\S+) (cal|trial|range) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
-# window geometry, in UI from t = 0
+# Each slicer gets its own pad and cal pins, so that its trials and calibration follow its own
+# windows. Everything else of rx_slicers, the bias, its replica and every load, stays as drawn.
 
-def window_start(slicer, after):
-    """Nominal start of the first window of a slicer at or after a time; window k opens at k + 1.5."""
-    phase = (slicer + 1.5) % 4
-    return phase + 4 * math.ceil((after - phase - 1e-9) / 4)
+def split_pins(text, name="offset_slicers"):
+    """rx_slicers with a pad and a cal pin per slicer, each wired to the instances of its own slicer."""
+    header = re.search(r"^\.subckt\s+rx_slicers\s+pad\s+vref\s+cal\s+", text, re.M | re.I)
+    if not header:
+        raise ValueError("no rx_slicers subcircuit that starts with the pins pad, vref and cal")
+    pins = " ".join(f"pad{k}" for k in range(4)) + " vref " + " ".join(f"cal{k}" for k in range(4)) + " "
+    text = text[:header.start()] + f".subckt {name} {pins}" + text[header.end():]
+    text, ends = re.subn(r"^\.ends\s+rx_slicers\b", f".ends {name}", text, flags=re.M | re.I)
+    if ends != 1:
+        raise ValueError("rx_slicers has no closing .ends rx_slicers")
+
+    # continuation lines belong to the instance above them
+    lines = text.split("\n")
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {name}"))
+    stop = next(index for index, line in enumerate(lines) if line.lower().startswith(f".ends {name}"))
+    owner = None
+    for index in range(start + 1, stop):
+        line = lines[index]
+        if not line.strip() or line.startswith("*"):
+            continue
+        if not line.startswith("+"):
+            owner = line.split()[0]
+        if not re.search(r"\b(pad|cal)\b", line):
+            continue
+        slicer = re.search(r"([0-3])$", owner or "")
+        if not slicer:
+            raise ValueError(f"{owner} uses pad or cal but belongs to no slicer")
+        body = line if line.startswith("+") else line[len(owner):]
+        body = re.sub(r"\bpad\b", f"pad{slicer.group(1)}", body)
+        body = re.sub(r"\bcal\b", f"cal{slicer.group(1)}", body)
+        lines[index] = body if line.startswith("+") else owner + body
+    return "\n".join(lines)
 
 
-def next_edge(after):
-    """The logic's first clock edge at or after a time."""
-    return EDGE + 4 * math.ceil((after - EDGE - 1e-9) / 4)
+# timing, in UI from t = 0: slicer k's window opens at k + 1.5 and its read comes 1.5 UI after it
+# closes, at k modulo 4, with its logic clock CLOCK_LAG later
+
+def read_time(slicer, cycle):
+    return 4 * cycle + slicer
+
+
+def first_cycle(settle=SETTLE):
+    return math.ceil(settle / UI / 4)
 
 
 class Schedule:
@@ -61,7 +103,7 @@ class Schedule:
 
     def control(self):
         times = sorted(self.events)
-        stop = (times[-1] + 2) * UI
+        stop = (times[-1] + 0.5) * UI
         lines = []
         for index, when in enumerate(times):
             lines.append(f"stop when time > {when * UI:.6e}")
@@ -72,198 +114,208 @@ class Schedule:
         return lines
 
 
-def decision_update(slicer):
-    return [f"let decision = v(q{slicer})[length(time)-1]",
-            "if decision > half",
-            f"  let high{slicer} = trial{slicer}",
+# nutmeg snippets, one slicer at its read
+
+def read_lines(slicer, when, tag, kind):
+    """Window-end difference (outm - outp, mV) at the closing phase's falling crossing, the decision and
+    the trim pins, echoed as one read line."""
+    k = slicer
+    closing = (slicer + 3) % 4
+    lines = [f"let close{k} = -1",
+             f"meas tran close{k} when v(ph{closing})=$&half fall=1 from={(when - 2) * UI:.6e} "
+             f"to={(when - 1) * UI:.6e}",
+             f"if close{k} < 0", f"  echo \"Error: no window end of slicer {k} before {when * UI:.4e}\"", "end",
+             f"meas tran plus{k} find v(xslicers.outp{k}) at=close{k}",
+             f"meas tran minus{k} find v(xslicers.outm{k}) at=close{k}",
+             f"let d{k} = 1000 * (minus{k} - plus{k})",
+             f"let decision{k} = 0", f"if v(q{k})[length(time)-1] > half", f"  let decision{k} = 1", "end",
+             f"let finished{k} = 0", f"if v(done{k})[length(time)-1] > half", f"  let finished{k} = 1", "end",
+             f"let failure{k} = 0", f"if v(failed{k})[length(time)-1] > half", f"  let failure{k} = 1", "end",
+             f"let pins{k} = 0"]
+    for bit in range(6):
+        lines += [f"if v(t{k}_{bit})[length(time)-1] > half", f"  let pins{k} = pins{k} + {2 ** bit}", "end"]
+    lines.append(f"echo \"read {tag} {kind} {k} $&pins{k} $&x{k} $&d{k} $&decision{k} $&finished{k} $&failure{k}\"")
+    return lines
+
+
+def bound_lines(slicer):
+    """Tighten the bracket of the StrongARM's threshold at the integrator output: a decision of 1 puts it
+    below the read, a 0 above. A read that contradicts the bracket drops its other side."""
+    k = slicer
+    return [f"if decision{k} > 0.5",
+            f"  if d{k} < hi{k}", f"    let hi{k} = d{k}", f"    let hi_pins{k} = pins{k}", "  end",
+            f"  if d{k} < lo{k}", f"    let lo{k} = -{UNKNOWN}", "  end",
             "else",
-            f"  let low{slicer} = trial{slicer}",
+            f"  if d{k} > lo{k}", f"    let lo{k} = d{k}", f"    let lo_pins{k} = pins{k}", "  end",
+            f"  if d{k} > hi{k}", f"    let hi{k} = {UNKNOWN}", "  end",
             "end"]
 
 
-def search(schedule, start, clean, tag, span, steps, centred=False):
-    """Bisect the pad level of all four slicers at once; returns the time of the last read.
-
-    A trial holds the pad for the slicer's own window and the window before it, because about a
-    sixth of the level of the previous UI stays in the integrator. Slicers 0 and 2 go first, then
-    1 and 3, so every UI carries a trial or a filler. A centred search starts around each slicer's
-    last result."""
-    order = [0, 2] * steps + [1, 3] * steps
-    seen = set()
-    previous_end = start
-    last_end = {}
-    for slicer in order:
-        own = window_start(slicer, max(previous_end + 1, clean))
-        lines = []
-        if slicer in seen:
-            lines += decision_update(slicer)
-        else:
-            centre = f"last{slicer} / 1000" if centred else "0"
-            lines += [f"let low{slicer} = {centre} - {span}", f"let high{slicer} = {centre} + {span}"]
-            seen.add(slicer)
-        lines += [f"let trial{slicer} = (low{slicer} + high{slicer}) / 2", f"alter voffset dc = $&trial{slicer}"]
-        schedule.at(previous_end + LEVEL_DELAY, *lines)
-        previous_end = own + 1
-        last_end[slicer] = own + 1
-    finish = 0
-    for slicer, own_end in last_end.items():
-        when = own_end + 1.5
-        schedule.at(when, *decision_update(slicer),
-                    f"let last{slicer} = 500 * (low{slicer} + high{slicer})",
-                    f"echo \"result {tag} {slicer} = $&last{slicer}\"")
-        finish = max(finish, when)
-    return finish
+def set_pad(slicer):
+    return [f"let volts = x{slicer} / 1000", f"alter voffset{slicer} dc = $&volts"]
 
 
-def read_codes(seed):
-    lines = []
-    for slicer in range(mismatch.SLICERS):
-        lines.append(f"let code{slicer} = 0")
-        for bit in range(6):
-            lines += [f"let level = v(trim_drive{slicer}_{bit})[length(time)-1]",
-                      "if level > half", f"  let code{slicer} = code{slicer} + {2 ** bit}", "end"]
-        lines += [f"echo \"result {seed} code {slicer} = $&code{slicer}\"",
-                  f"let level = v(failed_drive{slicer})[length(time)-1]",
-                  f"echo \"result {seed} failed {slicer} = $&level\""]
-    lines += ["let level = v(done_drive)[length(time)-1]", f"echo \"result {seed} done 0 = $&level\""]
-    return lines
+def trial_lines(slicer, first, last=False):
+    """Place the next pad trial where the integrator output should reach the middle of the bracket, or
+    beyond a one-sided bracket by a width that doubles each time.
+
+    The first trial starts from the tied read at the chosen code, which bounds the bracket on the side
+    of the decision at code 0, shifted by the difference between a driven pad and tied inputs that the
+    slicer's last first trial showed. Later trials start from the last trial and refit the slope. When
+    the bracket is already within PRECISION and the trials lie close together, the last trial goes
+    GAIN_SPREAD away from them for the slope instead."""
+    k = slicer
+    known = f"lo{k} > -{UNKNOWN / 10} & hi{k} < {UNKNOWN / 10}"
+    lines = [f"let target = 0",
+             f"if {known}", f"  let target = (lo{k} + hi{k}) / 2", "else",
+             f"  if hi{k} < {UNKNOWN / 10}", f"    let target = hi{k} - w{k}", f"    let w{k} = 2 * w{k}", "  end",
+             f"  if lo{k} > -{UNKNOWN / 10}", f"    let target = lo{k} + w{k}", f"    let w{k} = 2 * w{k}", "  end",
+             "end"]
+    if first:
+        # A slicer that flipped at every magnitude of side 1 ends at code 32, which calibration never
+        # read, so its tied read is taken as the middle of the bracket.
+        lines += [f"let tied{k} = d{k}", f"let tied_pins{k} = -1",
+                  f"if zero{k} > 0.5 & hi{k} < {UNKNOWN / 10}", f"  let tied{k} = hi{k}",
+                  f"  let tied_pins{k} = hi_pins{k}", "end",
+                  f"if zero{k} < 0.5 & lo{k} > -{UNKNOWN / 10}", f"  let tied{k} = lo{k}",
+                  f"  let tied_pins{k} = lo_pins{k}", "end",
+                  f"if zero{k} < 0.5 & tied_pins{k} = 0", f"  let tied{k} = target", f"  let tied_pins{k} = -1", "end",
+                  f"let x{k} = (target - tied{k} - shift{k}) / g{k}",
+                  f"let previous_x{k} = x{k}", f"let previous_d{k} = 0"]
+    else:
+        lines += [f"let spread = abs(x{k} - previous_x{k})", f"let middle = (x{k} + previous_x{k}) / 2",
+                  "if spread > 0.05",
+                  f"  let slope = (d{k} - previous_d{k}) / (x{k} - previous_x{k})",
+                  f"  if slope > 0.3 * g{k} & slope < 3 * g{k}", f"    let g{k} = slope", "  end",
+                  "end",
+                  f"let previous_x{k} = x{k}", f"let previous_d{k} = d{k}",
+                  f"let x{k} = x{k} + (target - d{k}) / g{k}"]
+        if last:
+            lines += [f"if {known}",
+                      f"  if (hi{k} - lo{k}) / (2 * g{k}) < {PRECISION} & spread < {GAIN_SPREAD / 2}",
+                      f"    let x{k} = middle + {GAIN_SPREAD}", "  end",
+                      "end"]
+    lines += [f"if x{k} > 100", f"  let x{k} = 100", "end",
+              f"if x{k} < -100", f"  let x{k} = -100", "end"]
+    return lines + set_pad(k)
 
 
-def hold_codes(codes):
-    """Lines that hold each slicer at a code through the override: [(slicer, nutmeg expression)]."""
-    lines = ["alter voverride dc = $&supply"]
-    for slicer, code in codes:
-        lines.append(f"let rest = {code}")
-        for bit in range(6):
-            lines += ["let level = supply * (rest - 2 * floor(rest / 2))", "let rest = floor(rest / 2)",
-                      f"alter vcode{slicer}_{bit} dc = $&level"]
-    return lines
+def shift_lines(slicer):
+    """After the first trial: the pad's shift of the integrator output against tied inputs, where the
+    tied read was at the chosen code."""
+    k = slicer
+    return [f"if tied_pins{k} = pins{k}", f"  let shift{k} = d{k} - g{k} * x{k} - tied{k}", "end"]
 
 
-def neighbour_codes(seed):
-    """The code one step from each slicer's chosen code, on the other side of its residual."""
-    lines = []
-    for slicer in range(mismatch.SLICERS):
-        lines += [f"let signed = code{slicer}",
-                  f"if code{slicer} > 31.5", f"  let signed = 32 - code{slicer}", "end",
-                  f"if last{slicer} > 0", "  let signed = signed - direction", "else",
-                  "  let signed = signed + direction", "end",
-                  "if signed > 31", "  let signed = 31", "end",
-                  "if signed < -31", "  let signed = -31", "end",
-                  f"let next{slicer} = abs(signed)",
-                  "if signed < 0", f"  let next{slicer} = abs(signed) + 32", "end",
-                  f"echo \"result {seed} neighbour_code {slicer} = $&next{slicer}\""]
-    return lines + hold_codes([(slicer, f"next{slicer}") for slicer in range(mismatch.SLICERS)])
+def range_step_lines(slicer, first):
+    """Secant step of a range search toward a zero integrator output."""
+    k = slicer
+    lines = [f"let range_slope{k} = {GAIN_GUESS}"] if first else []
+    if not first:
+        lines += [f"if abs(x{k} - previous_x{k}) > 0.01",
+                  f"  let slope = (d{k} - previous_d{k}) / (x{k} - previous_x{k})",
+                  "  if slope > 0.3 & slope < 30", f"    let range_slope{k} = slope", "  end",
+                  "end"]
+    lines += [f"let previous_x{k} = x{k}", f"let previous_d{k} = d{k}", f"let x{k} = x{k} - d{k} / range_slope{k}"]
+    return lines + set_pad(k)
 
 
-def window_reads(measures, tag, after):
-    """Read the integrator difference (outm - outp, mV) at the end of each slicer's first window that
-    opens at or after a time; returns the latest nominal window end."""
-    ends = []
-    for slicer in range(mismatch.SLICERS):
-        end = window_start(slicer, after) + 1
-        closing = (slicer + 3) % 4
-        name = f"{tag.replace(' ', '_')}_{slicer}"
-        measures += [f"meas tran end_{name} when v(ph{closing})=$&half fall=1 from={(end - 0.4) * UI:.6e} "
-                     f"to={(end + 0.6) * UI:.6e}",
-                     f"meas tran outp_{name} find v(xslicers.outp{slicer}) at=end_{name}",
-                     f"meas tran outm_{name} find v(xslicers.outm{slicer}) at=end_{name}",
-                     f"let difference = 1000 * (outm_{name} - outp_{name})",
-                     f"echo \"result {tag} {slicer} = $&difference\""]
-        ends.append(end)
-    return max(ends)
+def code_lines(slicer, code):
+    """Hold a slicer at a code through the harness override."""
+    return [f"alter vcode{slicer}_{bit} dc = {'$&supply' if code >> bit & 1 else '0'}" for bit in range(6)]
 
 
-def gain_schedule(schedule, measures, tag, start):
-    """Pad at +GAIN_STEP, then at -GAIN_STEP, each read once every slicer has a window whose previous
-    UI was at the same level; returns the time after the last read."""
-    for sign, value in (("plus", GAIN_STEP), ("minus", -GAIN_STEP)):
-        schedule.at(start, f"alter voffset dc = {value}")
-        start = window_reads(measures, f"{tag}_{sign}", start + 0.7) + LEVEL_DELAY
-    return start
+# the run's plan
+
+def range_schedule(schedule, cycle, rounds):
+    """Each slicer searches its threshold at one range code a round, a round of RANGE_READS windows;
+    returns the cycle at which the seeds can start."""
+    schedule.at(read_time(0, cycle), "alter voverride dc = $&supply")
+    for number, round_index in enumerate(rounds):
+        start = cycle + number * RANGE_READS
+        for k in range(4):
+            code = RANGE_CODES[(k + round_index) % 4]
+            tag = f"range{round_index}"
+            if number:
+                schedule.at(read_time(k, start), *read_lines(k, read_time(k, start), f"range{rounds[number - 1]}",
+                                                             "range"))
+            schedule.at(read_time(k, start), *code_lines(k, code), f"let x{k} = {RANGE_GUESS[code]}", *set_pad(k))
+            for read in range(1, RANGE_READS):
+                when = read_time(k, start + read)
+                schedule.at(when, *read_lines(k, when, tag, "range"), *range_step_lines(k, read == 1))
+    last = cycle + len(rounds) * RANGE_READS
+    for k in range(4):
+        schedule.at(read_time(k, last), *read_lines(k, read_time(k, last), f"range{rounds[-1]}", "range"),
+                    *code_lines(k, 0), f"let x{k} = 0", *set_pad(k))
+    schedule.at(read_time(3, last), "alter voverride dc = 0")
+
+    # A window keeps a few percent of the input of the window before, and the last range windows ran
+    # with the pad up to 60 mV from vref, so one window is spent before calibration starts.
+    return last + 1
 
 
-def seed_schedule(schedule, seed, start, measures, searched=False):
-    """One seed: mismatch, the gain at code 0, calibration with cal asserted, then at the chosen code
-    the residual and the gain, and the tied integrator at the next code across the residual.
-
-    The offset at code 0 is the residual less the trim's shift, which the integrator's tied outputs at
-    code 0 and at the chosen code give through each code's gain. The StrongARM and the pad's path add
-    the same offset at both codes, so they drop out of the shift."""
-    paths = mismatch.slicer_paths("xslicers")
-    edge = next_edge(start + 2)
-    schedule.at(edge - 2, *mismatch.alter_lines(seed, paths), "alter vstart dc = $&supply")
-    schedule.at(edge + 1, "alter vstart dc = 0")
-    finish = edge + 1
-    if searched:
-        finish = search(schedule, finish, edge + 0.6, f"{seed} searched", *UNTRIMMED)
-    finish = gain_schedule(schedule, measures, f"{seed} zero", finish + LEVEL_DELAY)
-
-    # calibration, with the tied outputs at code 0 before it and at the chosen code after it
-    schedule.at(finish, "alter vcal_source dc = $&supply", "alter voffset dc = 0")
-    last = window_reads(measures, f"{seed} tied_zero", finish + 1.5)
-    first = next_edge(max(finish + 6, last + LEVEL_DELAY))
-    for step in range(CALIBRATION_STEPS):
-        schedule.at(first + STEP_SPACING * step - 1, "alter vvalid dc = $&supply")
-        schedule.at(first + STEP_SPACING * step + 1, "alter vvalid dc = 0")
-    final = first + STEP_SPACING * (CALIBRATION_STEPS - 1)
-    schedule.at(final + 1.5, *read_codes(seed))
-    release = window_reads(measures, f"{seed} tied_chosen", final + 0.6) + LEVEL_DELAY
-    schedule.at(release, "alter vcal_source dc = 0")
-
-    finish = search(schedule, release, release + 1, f"{seed} residual", *RESIDUAL)
-    finish = gain_schedule(schedule, measures, f"{seed} chosen", finish + LEVEL_DELAY)
-
-    schedule.at(finish, *neighbour_codes(seed), "alter vcal_source dc = $&supply", "alter voffset dc = 0")
-    finish = window_reads(measures, f"{seed} tied_neighbour", finish + 1.5) + LEVEL_DELAY
-    schedule.at(finish, "alter voverride dc = 0", "alter vcal_source dc = 0")
-    return finish
+def seed_schedule(schedule, seed, cycle, paths):
+    """One seed from cycle on: mismatch, calibration with cal asserted, then the pad trials at the chosen
+    code. Returns the cycle of the last read, where the next seed starts."""
+    for k in range(4):
+        own = [(None, None, None)] * 4
+        own[k] = paths[k]
+        begin = read_time(k, cycle)
+        schedule.at(begin, *mismatch.alter_lines(seed, own), f"alter vcal{k} dc = $&supply",
+                    f"alter vstart{k} dc = $&supply", f"let x{k} = 0", *set_pad(k),
+                    f"let lo{k} = -{UNKNOWN}", f"let hi{k} = {UNKNOWN}", f"let w{k} = {WIDEN}",
+                    f"let lo_pins{k} = -1", f"let hi_pins{k} = -1")
+        for step in range(CALIBRATION_STEPS):
+            when = read_time(k, cycle + 1 + step)
+            lines = read_lines(k, when, seed, "cal") + bound_lines(k)
+            if step == 0:
+                lines += [f"alter vstart{k} dc = 0", f"let zero{k} = decision{k}"]
+            if step == CALIBRATION_STEPS - 1:
+                lines += [f"alter vcal{k} dc = 0", *trial_lines(k, True)]
+            schedule.at(when, *lines)
+        for trial in range(TRIALS):
+            when = read_time(k, cycle + 1 + CALIBRATION_STEPS + trial)
+            lines = read_lines(k, when, seed, "trial") + bound_lines(k)
+            if trial == 0:
+                lines += shift_lines(k)
+            if trial < TRIALS - 1:
+                lines += trial_lines(k, False, last=trial == TRIALS - 2)
+            schedule.at(when, *lines)
+    return cycle + CALIBRATION_STEPS + TRIALS
 
 
-def trim_schedule(schedule, start, sides):
-    """Before any mismatch: the offset at code 0, then every slicer held at the largest code of each
-    side. The first side's shift gives the trim's direction, +1 when a clear bit 5 raises the threshold."""
-    finish = search(schedule, start, start + 1, "nominal untrimmed", *UNTRIMMED)
-    schedule.at(finish, *[f"let zero{k} = last{k}" for k in range(mismatch.SLICERS)])
-    for index, side in enumerate(sides):
-        schedule.at(finish, *hold_codes([(k, (side << 5) | 31) for k in range(mismatch.SLICERS)]))
-        finish = search(schedule, finish, finish + 1, f"range{side} threshold", *RANGE)
-        if index == 0:
-            schedule.at(finish, "let shift = " + " + ".join(f"last{k} - zero{k}" for k in range(mismatch.SLICERS)),
-                        f"let direction = {1 if side == 0 else -1}",
-                        "if shift < 0", "  let direction = -direction", "end",
-                        "echo \"result trim direction 0 = $&direction\"")
-    schedule.at(finish, "alter voverride dc = 0")
-    return finish
-
-
-# deck
-
-def bench_body(harness, seeds, sides, slicers=ROOT / "spice" / "rx_slicers.sp", settle=SETTLE, max_step=MAX_STEP,
-               searched=False):
+def bench_body(harness, seeds, rounds, slicers=SLICERS, settle=SETTLE, max_step=MAX_STEP):
     schedule = Schedule(max_step)
-    measures = []
-    schedule.at(4, "alter vreset_n dc = $&supply")
-    start = trim_schedule(schedule, settle / UI, sides)
+    cycle = first_cycle(settle)
+    if rounds:
+        cycle = range_schedule(schedule, cycle, rounds)
+    paths = mismatch.slicer_paths("xslicers", trims=True)
     for seed in seeds:
-        start = seed_schedule(schedule, seed, start, measures, searched)
+        cycle = seed_schedule(schedule, seed, cycle, paths)
 
-    saved = ["q0 q1 q2 q3 ph0 ph1 ph2 ph3 done_drive"]
-    saved += [" ".join(f"xslicers.outp{k} xslicers.outm{k} failed_drive{k}" for k in range(4))]
-    saved += [" ".join(f"trim_drive{k}_{bit}" for bit in range(6)) for k in range(4)]
+    saved = "ph0 ph1 ph2 ph3 " + " ".join(f"q{k} done{k} failed{k} xslicers.outp{k} xslicers.outm{k} "
+                                           + " ".join(f"t{k}_{bit}" for bit in range(6)) for k in range(4))
     control = [".control", "set xtrtol=7", "let supply = @vsupply[dc]", "let half = supply / 2",
-               *[f"save {line}" for line in saved], *schedule.control(), *measures, ".endc"]
-    return "\n".join(circuit(harness, slicers) + control)
+               *[f"let x{k} = 0" for k in range(4)], *[f"let g{k} = {GAIN_GUESS}" for k in range(4)],
+               *[f"let shift{k} = 0" for k in range(4)],
+               f"save {saved}", *schedule.control(), ".endc"]
+    return "\n".join(circuit(harness, Path(slicers)) + control)
 
 
 def circuit(harness, slicers):
-    controls = ["clock", "reset_n", "start", "valid", "override"]
-    codes = [f"code{k}_{bit}" for k in reversed(range(4)) for bit in reversed(range(6))]
-    trims = [f"trim_drive{k}_{bit}" for k in reversed(range(4)) for bit in reversed(range(6))]
-    outputs = trims + ["busy_drive", "done_drive"] + [f"failed_drive{k}" for k in reversed(range(4))]
-    lines = [
+    clocks = [f"clock{k}" for k in reversed(range(4))]
+    starts = [f"start{k}" for k in reversed(range(4))]
+    decisions = [f"q{k}" for k in reversed(range(4))]
+    controls = clocks + starts + decisions + ["reset_n", "valid", "override"]
+    code_nets = [f"code{k}_{bit}" for k in reversed(range(4)) for bit in reversed(range(6))]
+    inputs = controls + code_nets
+    drives = [f"trim_drive{k}_{bit}" for k in reversed(range(4)) for bit in reversed(range(6))]
+    outputs = drives + [f"done{k}" for k in reversed(range(4))] + [f"failed{k}" for k in reversed(range(4))]
+    trims = " ".join(f"t{k}_{bit}" for k in range(4) for bit in range(6))
+    return [
         ".option rshunt=1e10",
-        f".include {slicers}",
+        ".options klu",
+        split_pins(slicers.read_text()),
         "",
         "* supplies ramp up from 0 V, as in the lane",
         "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})",
@@ -281,20 +333,22 @@ def circuit(harness, slicers):
         ".ends",
         *[f"Xphase{k} source{k} ph{k} bench 0 bench_inverter" for k in range(4)],
         "",
-        "* pad: the long mode's level plus the searched offset, through 25 ohm and the pad capacitance",
+        "* reset request from the supply ramp to 0.6 ns, as the lane sends it",
+        f"vrequest request 0 pwl(0 0 50p {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
+        "rrequest request rst 1k",
+        "",
+        "* each slicer's pad at the long mode's level plus its own trial, through 25 ohm and the pad capacitance",
         f"vbase base 0 dc {LEVEL}",
-        "voffset offset base dc 0",
-        "rpad offset pad 25",
-        "cpad pad 0 150f",
+        *[line for k in range(4) for line in (f"voffset{k} offset{k} base dc 0", f"rpad{k} offset{k} pad{k} 25",
+                                              f"cpad{k} pad{k} 0 150f")],
         f"vreference reference 0 dc {LEVEL}",
         "rvref reference vref 200",
         "cvref vref 0 1p",
-        "vcal_source cal_source 0 dc 0",
-        "rcal cal_source cal 1k",
+        *[line for k in range(4) for line in (f"vcal{k} cal_source{k} 0 dc 0", f"rcal{k} cal_source{k} cal{k} 1k")],
         "",
-        "Xslicers pad vref cal ph0 ph1 ph2 ph3",
-        "+ " + " ".join(f"trim{k}_{bit}" for k in range(4) for bit in range(6)),
-        "+ q0 q1 q2 q3 vdd 0 rx_slicers",
+        "Xslicers pad0 pad1 pad2 pad3 vref cal0 cal1 cal2 cal3 rst ph0 ph1 ph2 ph3",
+        f"+ {trims}",
+        "+ q0 q1 q2 q3 vdd 0 offset_slicers",
         "",
         "* retimer sampling inputs on the slicer outputs",
         ".subckt bench_sample d vdd vss",
@@ -307,157 +361,270 @@ def circuit(harness, slicers):
         ".ends",
         *[f"Xload{k} q{k} bench 0 bench_sample" for k in range(4)],
         "",
-        "* logic clock, 4 UI, rising at 3.4 UI of the cycle; bench controls as static levels",
-        f"vclock clock 0 pulse(0 {{vdd}} {EDGE * UI - 5e-12:.4e} 10p 10p {2 * UI - 10e-12:.4e} {4 * UI:.4e})",
-        *[f"v{name} {name} 0 dc 0" for name in controls[1:]],
-        *[f"v{name} {name} 0 dc 0" for name in codes],
+        "* Each slicer's logic clock rises through vdd/2 just after its read, every 4 UI. The clocks are",
+        "* sines, which unlike pulses put no breakpoints into the analog time steps.",
+        *[f"vclock{k} clock{k} 0 sin({{vdd/2}} {{vdd/2}} {1 / (4 * UI):.6e} {(k + CLOCK_LAG) * UI:.6e})"
+          for k in range(4)],
+        "vreset_n reset_n 0 pwl(0 0 0.5n 0 0.52n {vdd})",
+        "vvalid valid 0 dc {vdd} pwl(0 0 50p {vdd})",
+        "voverride override 0 dc 0",
+        *[f"v{name} {name} 0 dc 0" for name in starts + code_nets],
         "",
-        "* the calibration logic in Icarus, its codes through 1 kohm into the trim inputs",
-        "ainputs [" + " ".join(controls + [f"q{k}" for k in reversed(range(4))] + codes) + "] ["
-        + " ".join(f"digital_{name}" for name in controls + [f"q{k}" for k in reversed(range(4))] + codes)
-        + "] bridge_in",
+        "* the calibration logic in Icarus, its pins through 1 kohm into the trim inputs",
+        f"ainputs [{' '.join(inputs)}] [{' '.join('digital_' + name for name in inputs)}] bridge_in",
         ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "aharness [" + " ".join(f"digital_{name}" for name in controls + [f"q{k}" for k in reversed(range(4))] + codes)
-        + "] [" + " ".join(f"digital_{name}" for name in outputs) + "] harness",
+        f"aharness [{' '.join('digital_' + name for name in inputs)}] "
+        f"[{' '.join('digital_' + name for name in outputs)}] harness",
         f".model harness d_cosim simulation=\"ivlng\" sim_args=[\"{harness}\"] delay=1p",
-        "aoutputs [" + " ".join(f"digital_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] bridge_out",
+        f"aoutputs [{' '.join('digital_' + name for name in outputs)}] [{' '.join(outputs)}] bridge_out",
         ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
-        *[f"rtrim{k}_{bit} trim_drive{k}_{bit} trim{k}_{bit} 1k" for k in range(4) for bit in range(6)],
+        *[f"rtrim{k}_{bit} trim_drive{k}_{bit} t{k}_{bit} 1k" for k in range(4) for bit in range(6)],
         "",
     ]
-    return lines
 
 
 # results
 
-SEED_RESULTS = ("code", "failed", "residual", "neighbour_code", "zero_plus", "zero_minus", "chosen_plus",
-                "chosen_minus", "tied_zero", "tied_chosen", "tied_neighbour")
+@dataclass
+class Read:
+    tag: str
+    kind: str
+    slicer: int
+    code: int
+    x: float
+    d: float
+    q: int
+    done: int
+    failed: int
 
 
-def parse(log, seeds, sides, searched=False):
-    """Every result line of a run's log, checked complete: {(name, quantity): [one value a slicer]}."""
-    found = {}
+def pins_code(pins):
+    """The trim code that a pin pattern encodes, the inverse of codes.trim_pins."""
+    pins = int(round(pins))
+    if not 0 <= pins < 64:
+        raise ValueError(f"trim pins {pins} out of range")
+    side = pins >> 5 & 1
+    return side << 5 | (pins & 31) ^ (31 if side else 0)
+
+
+def position(code):
+    """A code's place in the trim's order, in half steps: +1 for code 0 and -1 for code 32."""
+    magnitude = 2 * (code & 31) + 1
+    return -magnitude if code & 32 else magnitude
+
+
+def parse(log):
+    """Every read line of a run's log, in order."""
+    reads = []
     for line in log.split("\n"):
-        match = RESULT.match(line.strip())
-        if not match:
-            if line.strip().startswith("result "):
-                raise ValueError(f"garbled result line: {line.strip()!r}")
+        line = line.strip()
+        if not line.startswith("read "):
             continue
-        name, quantity, slicer, value = match.groups()
+        match = READ.match(line)
+        if not match:
+            raise ValueError(f"garbled read line: {line!r}")
+        tag, kind, slicer, *numbers = match.groups()
         try:
-            number = float(value)
+            pins, x, d, q, done, failed = (float(number) for number in numbers)
         except ValueError:
-            raise ValueError(f"garbled result line: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise ValueError(f"result is not a number: {line.strip()!r}")
-        values = found.setdefault((name, quantity), [None] * mismatch.SLICERS)
-        if values[int(slicer)] is not None:
-            raise ValueError(f"result given twice: {line.strip()!r}")
-        values[int(slicer)] = number
+            raise ValueError(f"garbled read line: {line!r}") from None
+        if not all(math.isfinite(value) for value in (pins, x, d, q, done, failed)):
+            raise ValueError(f"read is not a number: {line!r}")
+        reads.append(Read(tag, kind, int(slicer), pins_code(pins), x, d, int(q > 0.5), int(done > 0.5),
+                          int(failed > 0.5)))
+    return reads
 
-    quantities = SEED_RESULTS + (("searched",) if searched else ())
-    wanted = [(seed, quantity) for seed in seeds for quantity in quantities]
-    wanted += [("nominal", "untrimmed")] + [(f"range{side}", "threshold") for side in sides]
-    missing = [f"{name} {quantity}" for name, quantity in wanted
-               if (name, quantity) not in found or None in found[(name, quantity)]]
-    missing += [f"{name} {quantity}" for name, quantity in [(seed, "done") for seed in seeds] + [("trim", "direction")]
-                if (name, quantity) not in found or found[(name, quantity)][0] is None]
+
+def grouped(reads, seeds, rounds):
+    """Reads by (tag, slicer), checked complete: CALIBRATION_STEPS calibration reads and TRIALS trials
+    a seed, RANGE_READS a range round."""
+    groups = {}
+    for read in reads:
+        groups.setdefault((read.tag, read.slicer), []).append(read)
+    missing = []
+    for seed in seeds:
+        for k in range(4):
+            kinds = [read.kind for read in groups.get((seed, k), [])]
+            if kinds != ["cal"] * CALIBRATION_STEPS + ["trial"] * TRIALS:
+                missing.append(f"{seed} slicer {k}")
+    for round_index in rounds:
+        for k in range(4):
+            kinds = [read.kind for read in groups.get((f"range{round_index}", k), [])]
+            if kinds != ["range"] * RANGE_READS:
+                missing.append(f"range{round_index} slicer {k}")
     if missing:
-        raise ValueError(f"the run printed no result for {', '.join(missing[:6])}")
-    return found
+        raise ValueError(f"the run's reads are incomplete for {', '.join(missing[:6])}")
+    return groups
+
+
+def bracket(reads):
+    """The StrongARM's threshold at the integrator output lies between the highest read that decided 0
+    and the lowest that decided 1. Trials come first; a calibration read that contradicts them is
+    left out and counted."""
+    def bounds(chosen):
+        low = max((read.d for read in chosen if not read.q), default=-math.inf)
+        high = min((read.d for read in chosen if read.q), default=math.inf)
+        return low, high
+
+    low, high = bounds(reads)
+    if low < high:
+        return low, high, 0
+    trials = [read for read in reads if read.kind == "trial"]
+    low, high = bounds(trials)
+    kept = [read for read in reads if read.kind != "trial" and (read.d > low if read.q else read.d < high)]
+    low, high = bounds(trials + kept)
+    if low >= high:
+        low, high = bounds(trials)
+    return low, high, len(reads) - len(trials) - len(kept)
+
+
+def line_fit(points):
+    """Least-squares intercept and slope of (x, y) points."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if count < 2 or spread <= 0:
+        raise ValueError("the trials give no slope")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return mean_y - slope * mean_x, slope
 
 
 def signed_code(code):
-    """Trim code as a signed magnitude, bit 5 set counting negative."""
-    code = int(round(code))
-    if not 0 <= code < 64:
-        raise ValueError(f"trim code {code} out of range")
+    """A trim code as a signed magnitude, side 1 counting negative."""
     return -(code & 31) if code & 32 else code & 31
 
 
-def at_bound(value, search, centre=0.0):
-    """Whether a search result sits in the last bin at either end of its span (mV)."""
-    span, steps = search
-    return abs(value - centre) >= 1000 * span * (1 - 2.0 ** (1 - steps))
+def tied_read(calibration, code):
+    """The tied read at a code, or where calibration never read it, the line between the nearest reads on
+    either side of it in the trim's order (code 32 lies between code 0 and code 33)."""
+    for read in calibration:
+        if read.code == code:
+            return read.d
+    place = position(code)
+    below = [read for read in calibration if position(read.code) < place]
+    above = [read for read in calibration if position(read.code) > place]
+    if not below or not above:
+        return None
+    low = max(below, key=lambda read: position(read.code))
+    high = min(above, key=lambda read: position(read.code))
+    share = (place - position(low.code)) / (position(high.code) - position(low.code))
+    return low.d + share * (high.d - low.d)
 
 
-def slicer_row(found, seed, slicer, half):
-    """One slicer's figures: the gains from the two pad levels, and the offset at code 0 and the step to
-    the next code from the tied outputs, each referred to the pad through its code's gain (mV)."""
-    value = {quantity: found[(seed, quantity)][slicer] for quantity in SEED_RESULTS}
-    zero_gain = (value["zero_plus"] - value["zero_minus"]) / (2000 * GAIN_STEP)
-    gain = (value["chosen_plus"] - value["chosen_minus"]) / (2000 * GAIN_STEP)
-    if zero_gain <= 0 or gain <= 0:
-        raise ValueError(f"{seed} slicer {slicer}: no gain ({zero_gain:.3f} at code 0, {gain:.3f} at its code)")
-    code = signed_code(value["code"])
-    neighbour = signed_code(value["neighbour_code"])
-    step = abs(value["tied_neighbour"] - value["tied_chosen"]) / gain if neighbour != code else None
-    # a slicer left far from balance, one that calibration failed, drives its integrator out of the
-    # range where the gain holds, so its offset at code 0 is not taken
-    untrimmed = None
-    if abs(value["tied_chosen"] / gain) <= 1000 * RESIDUAL[0]:
-        untrimmed = value["residual"] + value["tied_chosen"] / gain - value["tied_zero"] / zero_gain
-    return {"seed": seed, "slicer": slicer, "code": code, "residual": value["residual"], "untrimmed": untrimmed,
-            "gain_zero": zero_gain, "gain": gain, "failed": int(value["failed"] > half),
-            "neighbour": neighbour, "step": step}
+def slicer_row(seed, slicer, reads):
+    """One slicer's figures for one seed (mV and V/V).
+
+    The residual is the pad level at which the trials' line reaches the middle of the bracket, and its
+    uncertainty half the bracket. The offset at code 0 adds the trim's shift between code 0 and the chosen
+    code, read with the inputs tied. A slope from trials less than MIN_SPREAD apart gives neither, nor a step."""
+    calibration = [read for read in reads if read.kind == "cal"]
+    trials = [read for read in reads if read.kind == "trial"]
+    chosen = trials[0].code
+    if any(read.code != chosen for read in trials):
+        raise ValueError(f"{seed} slicer {slicer}: the code moved during the trials")
+    if calibration[0].code != 0:
+        raise ValueError(f"{seed} slicer {slicer}: calibration did not start at code 0")
+    try:
+        intercept, gain = line_fit([(read.x, read.d) for read in trials])
+    except ValueError:
+        raise ValueError(f"{seed} slicer {slicer}: the trials give no slope") from None
+    if gain <= 0:
+        raise ValueError(f"{seed} slicer {slicer}: no gain ({gain:.3f} at code {chosen})")
+    spread = max(read.x for read in trials) - min(read.x for read in trials)
+    low, high, conflicts = bracket(reads)
+    row = {"seed": seed, "slicer": slicer, "code": signed_code(chosen), "gain": gain if spread >= MIN_SPREAD else None,
+           "failed": trials[-1].failed, "done": trials[0].done, "conflicts": conflicts,
+           "residual": None, "uncertainty": None, "untrimmed": None, "step": None}
+    if not (math.isfinite(low) and math.isfinite(high)):
+        return row
+    row["residual"] = ((low + high) / 2 - intercept) / gain
+    row["uncertainty"] = (high - low) / (2 * gain)
+    if row["gain"] is None:
+        return row
+    tied = tied_read(calibration, chosen)
+    if tied is not None:
+        row["untrimmed"] = row["residual"] + (tied - calibration[0].d) / gain
+
+    # A window keeps a few percent of the window before, so a step is taken only from two calibration
+    # reads at neighbouring codes that were each at most two codes from the read before them.
+    clean = [(position(read.code), read.d) for before, read in zip(calibration, calibration[1:])
+             if abs(position(read.code) - position(before.code)) <= 4]
+    steps = [abs(first_d - second_d) / gain for first, first_d in clean for second, second_d in clean
+             if second - first == 2]
+    if steps:
+        row["step"] = max(steps)
+    return row
 
 
-def figures(results, supply):
-    """The bench's figures from every worker's results: [(found, seeds, sides)]."""
-    half = supply / 2
-    rows = []
-    shifts = {0: [], 1: []}
-    bound = undone = 0
-    checks = []
-    for found, seeds, sides in results:
-        for seed in seeds:
-            if found[(seed, "done")][0] < half:
-                undone += 1
-            for slicer in range(mismatch.SLICERS):
-                row = slicer_row(found, seed, slicer, half)
-                rows.append(row)
-                bound += at_bound(row["residual"], RESIDUAL)
-                if (seed, "searched") in found:
-                    searched = found[(seed, "searched")][slicer]
-                    bound += at_bound(searched, UNTRIMMED)
-                    if row["untrimmed"] is not None:
-                        checks.append(abs(searched - row["untrimmed"]))
-        reference = found[("nominal", "untrimmed")]
-        bound += sum(at_bound(value, UNTRIMMED) for value in reference)
-        for side in sides:
-            threshold = found[(f"range{side}", "threshold")]
-            shifts[side] += [threshold[k] - reference[k] for k in range(mismatch.SLICERS)]
-            bound += sum(at_bound(value, RANGE) for value in threshold)
+def range_threshold(reads):
+    """Code and threshold (mV) of one range search: the secant through its last two reads, or the last
+    trial itself where it already balanced the integrator."""
+    code = reads[0].code
+    if any(read.code != code for read in reads):
+        raise ValueError("the code moved during a range search")
+    (x1, d1), (x2, d2) = [(read.x, read.d) for read in reads[-2:]]
+    if abs(d2) < BALANCED:
+        return code, x2
+    if x1 == x2 or (d2 - d1) / (x2 - x1) <= 0:
+        raise ValueError(f"the range search at code {code} gives no slope")
+    threshold = x2 - d2 * (x2 - x1) / (d2 - d1)
+    if abs(threshold - x2) > 2.0:
+        raise ValueError(f"the range search at code {code} did not settle ({threshold:.2f} mV against {x2:.2f})")
+    return code, threshold
+
+
+def range_figures(groups):
+    """Smaller side of the trim's range over the slicers, against the middle of codes 0 and 32, before any
+    mismatch, and the side that lowers the threshold of a slicer deciding 1."""
+    thresholds = {}
+    for (tag, slicer), reads in groups.items():
+        if tag.startswith("range"):
+            code, threshold = range_threshold(reads)
+            thresholds[(slicer, code)] = threshold
+    slicers = sorted({slicer for slicer, _ in thresholds})
+    incomplete = [k for k in slicers if any((k, code) not in thresholds for code in RANGE_CODES)]
+    if incomplete or not slicers:
+        raise ValueError(f"range searches are missing for slicers {incomplete or 'all'}")
+    high, low = [], []
+    for k in slicers:
+        middle = (thresholds[(k, 0)] + thresholds[(k, 32)]) / 2
+        high.append(thresholds[(k, 31)] - middle)
+        low.append(middle - thresholds[(k, 63)])
+    direction = 1 if sum(high) > 0 else -1
+    return {
+        "trim_range_mv": min(min(direction * value for value in high), min(direction * value for value in low)),
+        "trim_side_for_ones": 0 if direction > 0 else 1,
+    }
+
+
+def figures(groups, seeds):
+    """The bench's figures and one row a slicer and seed."""
+    rows = [slicer_row(seed, k, groups[(seed, k)]) for seed in seeds for k in range(4)]
     if not rows:
         raise ValueError("no seed was run")
-
-    largest = max(rows, key=lambda row: (abs(row["code"]), -row["gain"]))
-    steps = [row["step"] for row in rows if row["step"] is not None]
+    open_rows = [f"{row['seed']} slicer {row['slicer']}" for row in rows if row["residual"] is None]
+    measured = [row for row in rows if row["residual"] is not None]
+    sloped = [row for row in rows if row["gain"] is not None]
     untrimmed = [abs(row["untrimmed"]) for row in rows if row["untrimmed"] is not None]
-    figures = {"residual_mv": max(abs(row["residual"]) for row in rows)}
-    if untrimmed:
-        figures["untrimmed_mv"] = max(untrimmed)
-    figures.update({
-        "untrimmed_unmeasured": len(rows) - len(untrimmed),
-        "samples": len(rows) // mismatch.SLICERS,
-        "failed_slicers": sum(row["failed"] for row in rows),
-        "calibrations_unfinished": undone,
-        "trim_step_max_mv": max(steps) if steps else 0.0,
-        "largest_trim": abs(largest["code"]),
-        "gain_largest_trim_v_per_v": largest["gain"],
-        "gain_trimmed_min_v_per_v": min(row["gain"] for row in rows),
-        "gain_untrimmed_min_v_per_v": min(row["gain_zero"] for row in rows),
-    })
-    if shifts[0] and shifts[1]:
-        # the measured direction decides which side moves a slicer that decides 1 toward 0
-        direction = 1 if sum(shifts[0]) > 0 else -1
-        figures["trim_range_mv"] = min(min(shift * direction for shift in shifts[0]),
-                                       min(-shift * direction for shift in shifts[1]))
-        figures["trim_side_for_ones"] = 0 if direction > 0 else 1
-    figures["searches_at_bound"] = bound
-    if checks:
-        figures["untrimmed_check_mv"] = max(checks)
-    return figures, rows
+    steps = [row["step"] for row in rows if row["step"] is not None]
+    found = {"residual_mv": max(abs(row["residual"]) for row in measured) if measured else None,
+             "untrimmed_mv": max(untrimmed) if untrimmed else None,
+             "samples": len(rows) // 4,
+             "failed_slicers": sum(row["failed"] for row in rows),
+             "calibrations_unfinished": sum(1 - row["done"] for row in rows),
+             "residual_uncertainty_mv": max((row["uncertainty"] for row in measured), default=None),
+             "residuals_unbracketed": len(open_rows),
+             "untrimmed_unmeasured": len(rows) - len(untrimmed),
+             "bracket_conflicts": sum(row["conflicts"] for row in rows),
+             "trim_step_max_mv": max(steps) if steps else None,
+             "trim_steps_measured": len(steps)}
+    if sloped:
+        largest = max(sloped, key=lambda row: (abs(row["code"]), -row["gain"]))
+        found.update({"largest_trim": abs(largest["code"]), "gain_largest_trim_v_per_v": largest["gain"],
+                      "gain_trimmed_min_v_per_v": min(row["gain"] for row in sloped)})
+    found["slopes_unmeasured"] = len(rows) - len(sloped)
+    return found, rows, open_rows
 
 
 # runs
@@ -467,35 +634,52 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def build_harness(folder, calibration):
+def build_harness(folder, calibration, encoder=ENCODER):
     if not shutil.which("iverilog"):
         raise SystemExit("iverilog is not on the PATH; the offset bench needs Icarus Verilog for the calibration logic")
-    if not calibration.exists():
-        raise SystemExit(f"{calibration} is missing")
+    for source in (calibration, encoder):
+        if not Path(source).exists():
+            raise SystemExit(f"{source} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     target = (folder / "offset_harness.vvp").resolve()
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(HARNESS), str(calibration)],
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(HARNESS), str(calibration), str(encoder)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not target.exists():
         raise SystemExit(f"iverilog failed on the offset harness:\n{done.stdout}{done.stderr}")
     return target
 
 
-def run_worker(folder, harness, seeds, sides, corner, max_step, searched):
-    deck = sim.compose(bench_body(harness, seeds, sides, max_step=max_step, searched=searched), corner, "offset bench")
-    log = sim.run(deck, folder, "offset", minutes=120)
-    return parse(log, seeds, sides, searched), seeds, sides
+def run_worker(folder, harness, seeds, rounds, corner, max_step):
+    deck = sim.compose(bench_body(harness, seeds, rounds, max_step=max_step), corner, "offset bench")
+    log = sim.run(deck, folder, "offset", minutes=60)
+    return grouped(parse(log), seeds, rounds)
+
+
+def jobs_for(folder, seeds, workers):
+    """(folder, seeds, range rounds) of each worker; the range rounds are shared out like the seeds."""
+    if workers == 1:
+        return [(folder / "worker0", seeds, [0, 1, 2, 3])]
+    middle = (len(seeds) + 1) // 2
+    return [(folder / "worker0", seeds[:middle], [0, 1]), (folder / "worker1", seeds[middle:], [2, 3])]
+
+
+def table(rows):
+    columns = ("seed", "slicer", "untrimmed", "code", "residual", "uncertainty", "gain", "failed", "step",
+               "conflicts")
+    text = " ".join(columns) + "\n"
+    for row in rows:
+        text += " ".join("-" if row[name] is None else f"{row[name]:.3f}" if isinstance(row[name], float)
+                         else str(row[name]) for name in columns) + "\n"
+    return text
 
 
 def main():
     parser = argparse.ArgumentParser(description="Slicer offset with mismatch seeds, calibrated by the logic, in transistors.")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's header, else tt)")
     parser.add_argument("--seeds", type=int, default=len(mismatch.OFFSET_SEEDS), help="how many of the named seeds")
-    parser.add_argument("--workers", type=int, choices=(1, 2), default=2)
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=1)
     parser.add_argument("--calibration", default=str(CALIBRATION), help="the logic's offset calibration module")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step (s)")
-    parser.add_argument("--search-untrimmed", action="store_true",
-                        help="also search each slicer's offset at code 0 and print the largest difference")
     parser.add_argument("--out", default=None, help="run folder")
     args = parser.parse_args()
 
@@ -505,48 +689,42 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         folder = Path(args.out) if args.out else ROOT / "build" / "runs" / "offset" / corner
-    if not 1 <= args.seeds <= len(mismatch.OFFSET_SEEDS):
-        raise SystemExit(f"--seeds must be 1 to {len(mismatch.OFFSET_SEEDS)}")
-    missing = mismatch.missing_devices(sim.netlist_path())
+    if not 2 <= args.seeds <= len(mismatch.OFFSET_SEEDS):
+        raise SystemExit(f"--seeds must be 2 to {len(mismatch.OFFSET_SEEDS)}")
+    netlist = sim.netlist_path()
+    missing = mismatch.missing_devices(netlist)
     if missing:
         raise SystemExit(f"the netlist lacks the matched devices {', '.join(missing)}")
 
     began = time.process_time()
     harness = build_harness(folder, Path(args.calibration))
     seeds = list(mismatch.OFFSET_SEEDS[:args.seeds])
-    if args.workers == 1:
-        jobs = [(folder / "worker0", seeds, [0, 1])]
-    else:
-        middle = (len(seeds) + 1) // 2
-        jobs = [(folder / "worker0", seeds[:middle], [0]), (folder / "worker1", seeds[middle:], [1])]
-        jobs = [job for job in jobs if job[1]]
-        if len(jobs) == 1:
-            jobs = [(jobs[0][0], jobs[0][1], [0, 1])]
+    jobs = jobs_for(folder, seeds, args.workers)
     try:
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            results = list(pool.map(lambda job: run_worker(job[0], harness, job[1], job[2], corner, args.max_step,
-                                                           args.search_untrimmed), jobs))
-        found, rows = figures(results, sim.header_vdd(sim.header_text(corner)))
+            parts = list(pool.map(lambda job: run_worker(job[0], harness, job[1], job[2], corner, args.max_step),
+                                  jobs))
+        groups = {key: reads for part in parts for key, reads in part.items()}
+        found, rows, open_rows = figures(groups, seeds)
+        found.update(range_figures(groups))
     except (sim.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    columns = ("seed", "slicer", "untrimmed", "code", "residual", "gain_zero", "gain", "failed", "neighbour", "step")
-    (folder / "offset_table.txt").write_text(
-        " ".join(columns) + "\n" + "".join(" ".join("-" if row[name] is None else f"{row[name]:.3f}"
-                                                       if isinstance(row[name], float) else str(row[name])
-                                                       for name in columns) + "\n" for row in rows))
-    print(f"note: {len(rows)} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair; "
-          f"long-mode levels; calibration by {Path(args.calibration).name} with one vote a step")
+    (folder / "offset_table.txt").write_text(table(rows))
+    print(f"note: {len(rows)} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair of "
+          f"the integrator, trim and StrongARM; long-mode levels; calibration by {Path(args.calibration).name} "
+          "with one vote a step")
     if found["untrimmed_unmeasured"]:
-        print(f"note: {found['untrimmed_unmeasured']} slicers were left too far from balance to give their "
-              "offset at code 0")
-    if found["searches_at_bound"]:
-        print("note: searches that ended at their bound give a bound, not a value (offset_table.txt; "
-              "a range at its bound is at least that)")
+        print(f"note: {found['untrimmed_unmeasured']} slicers give no offset at code 0, for want of a slope or "
+              "of tied reads on both sides of their chosen code")
     for name, value in found.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+        if value is not None:
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {time.process_time() - began + child_seconds():.0f}")
+    if open_rows:
+        print(f"the pad trials did not bracket the threshold of {', '.join(open_rows[:8])}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -8,207 +8,332 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parents[1]), str(HERE)]
 
 import offset  # noqa: E402
-from trolleylink import sim  # noqa: E402
+from trolleylink import codes, mismatch, sim  # noqa: E402
 
 CASES = HERE.parents[1] / "tests" / "cases"
 SEED = "offset00"
 
 
-# window geometry
+# the bench's copy of rx_slicers
 
-def test_window_start_known_answers():
-    assert offset.window_start(0, 0) == pytest.approx(1.5)
-    assert offset.window_start(0, 1.6) == pytest.approx(5.5)
-    assert offset.window_start(3, 0) == pytest.approx(0.5)
-    assert offset.window_start(2, 3.5) == pytest.approx(3.5)
-    assert offset.next_edge(3.5) == pytest.approx(7.4)
-    assert offset.next_edge(3.4) == pytest.approx(3.4)
+def test_split_pins_gives_each_slicer_its_own_pad_and_cal():
+    original = offset.SLICERS.read_text()
+    split = offset.split_pins(original)
+    assert re.search(r"^\.subckt offset_slicers pad0 pad1 pad2 pad3 vref cal0 cal1 cal2 cal3 rst ph0", split, re.M)
+    for k in range(4):
+        assert re.search(rf"^Xintegrator{k} pad{k} vref cal{k} bias ", split, re.M)
+    assert "Xreplica vref vref vss bias" in split
+    assert not re.search(r"\b(pad|cal)\b", split.split(".subckt offset_slicers", 1)[1])
+    # nothing else moves
+    assert len(split.split("\n")) == len(original.split("\n"))
+    changed = [pair for pair in zip(original.split("\n"), split.split("\n")) if pair[0] != pair[1]]
+    assert len(changed) == 6
 
 
-def level_changes(schedule):
-    return sorted(when for when, lines in schedule.events.items() if any("alter voffset" in line for line in lines))
+def test_split_pins_refuses_what_it_cannot_place():
+    original = offset.SLICERS.read_text()
+    with pytest.raises(ValueError, match="belongs to no slicer"):
+        offset.split_pins(original.replace("Xreplica vref vref vss bias", "Xreplica pad vref vss bias"))
+    with pytest.raises(ValueError, match="pad, vref and cal"):
+        offset.split_pins(original.replace("rx_slicers pad vref cal", "rx_slicers vref pad cal"))
+    with pytest.raises(ValueError, match="ends"):
+        offset.split_pins(original.replace(".ends rx_slicers", ".ends"))
 
 
-def test_every_trial_holds_its_window_and_the_one_before():
+# timing of the run
+
+def events(schedule, pattern):
+    return sorted(when for when, lines in schedule.events.items() if any(re.search(pattern, line) for line in lines))
+
+
+def test_each_slicer_is_read_once_a_cycle_after_its_own_window():
     schedule = offset.Schedule()
-    finish = offset.search(schedule, 10.0, 10.6, "x", 0.016, 6)
-    changes = level_changes(schedule)
-    assert len(changes) == 4 * 6
-    for when, lines in schedule.events.items():
-        trial = [line for line in lines if line.startswith("alter voffset")]
-        if not trial:
+    cycle = offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
+    assert cycle == 20 + offset.CALIBRATION_STEPS + offset.TRIALS
+    for k in range(4):
+        reads = events(schedule, rf"^meas tran close{k} ")
+        assert len(reads) == offset.CALIBRATION_STEPS + offset.TRIALS
+        assert all(when % 4 == pytest.approx(k) for when in reads)
+        assert [b - a for a, b in zip(reads, reads[1:])] == [4] * (len(reads) - 1)
+        # the window read closes 1.5 UI before its read, the same slicer's next one opens 1.5 UI after
+        close = [line for line in schedule.events[reads[0]] if line.startswith(f"meas tran close{k}")][0]
+        start, stop = [float(value) / offset.UI for value in re.findall(r"(?:from|to)=(\S+)", close)]
+        assert start < reads[0] - 1.5 < stop
+        assert offset.CLOCK_LAG < 1.5
+
+
+def test_start_cal_and_trials_follow_the_logic_steps():
+    schedule = offset.Schedule()
+    offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
+    for k in range(4):
+        begin = offset.read_time(k, 20)
+        assert events(schedule, rf"alter vstart{k} dc = \$&supply") == [begin]
+        assert events(schedule, rf"alter vstart{k} dc = 0") == [begin + 4]
+        assert events(schedule, rf"alter vcal{k} dc = \$&supply") == [begin]
+        assert events(schedule, rf"alter vcal{k} dc = 0") == [begin + 4 * offset.CALIBRATION_STEPS]
+        assert len(events(schedule, rf"^echo \"read {SEED} trial {k} ")) == offset.TRIALS
+
+
+def test_mismatch_moves_each_slicer_at_its_own_start_only():
+    schedule = offset.Schedule()
+    offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
+    for k in range(4):
+        times = events(schedule, rf"^alter @n\.xslicers\.x(integrator|trim|strongarm){k}\.")
+        assert times == [offset.read_time(k, 20)]
+        lines = [line for line in schedule.events[times[0]] if line.startswith("alter @n")]
+        assert len(lines) == sum(len(pairs) for pairs in mismatch.PAIRS.values())
+        assert all(f"{k}." in line.split("xslicers.")[1][:14] for line in lines)
+
+
+def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after():
+    schedule = offset.Schedule()
+    start = offset.range_schedule(schedule, 8, [0, 1])
+    assert start == 8 + 2 * offset.RANGE_READS + 1
+    assert events(schedule, r"alter voverride dc = \$&supply") == [offset.read_time(0, 8)]
+    assert events(schedule, r"alter voverride dc = 0") == [offset.read_time(3, 8 + 2 * offset.RANGE_READS)]
+    for k in range(4):
+        assert len(events(schedule, rf"^echo \"read range0 range {k} ")) == offset.RANGE_READS
+        assert len(events(schedule, rf"^echo \"read range1 range {k} ")) == offset.RANGE_READS
+
+
+def test_the_control_block_pauses_in_order_and_runs_one_transient():
+    schedule = offset.Schedule()
+    schedule.at(12, "echo b")
+    schedule.at(8, "echo a")
+    lines = schedule.control()
+    assert lines[0] == f"stop when time > {8 * offset.UI:.6e}"
+    assert lines[1].startswith("tran 1p ")
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert lines.index("echo a") < lines.index("echo b")
+    assert lines[-1] == "resume"
+
+
+def test_worker_jobs_share_the_seeds_and_the_range_rounds():
+    seeds = list(mismatch.OFFSET_SEEDS)
+    one = offset.jobs_for(Path("x"), seeds, 1)
+    assert one == [(Path("x/worker0"), seeds, [0, 1, 2, 3])]
+    two = offset.jobs_for(Path("x"), seeds, 2)
+    assert two[0][1] + two[1][1] == seeds
+    assert sorted(two[0][2] + two[1][2]) == [0, 1, 2, 3]
+
+
+# codes
+
+def test_pins_decode_to_every_code():
+    for code in range(64):
+        pins = codes.trim_pins(code)
+        assert offset.pins_code(sum(level << bit for bit, level in enumerate(pins))) == code
+    with pytest.raises(ValueError):
+        offset.pins_code(64)
+
+
+def test_positions_follow_the_trim_order():
+    assert offset.position(0) == 1 and offset.position(32) == -1
+    assert offset.position(31) == 63 and offset.position(63) == -63
+    assert offset.signed_code(37) == -5 and offset.signed_code(5) == 5
+
+
+# results
+
+def read(kind, code, d, q, x=0.0, tag=SEED, slicer=0, done=0, failed=0):
+    return offset.Read(tag, kind, slicer, code, x, d, q, done, failed)
+
+
+def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=(-0.5, 0.25, 1.5)):
+    """Reads of a linear slicer through the logic's search: the tied output at a code is
+    gain * (-(offset) - step * place / 2), a driven pad adds gain * x plus shift, and the StrongARM
+    decides 1 above threshold (all mV)."""
+    reads = []
+    side, magnitude = 0, 0
+    for step_index in range(offset.CALIBRATION_STEPS):
+        if step_index == 1:
+            magnitude = 16
+        code = side << 5 | magnitude
+        d = gain * (-offset_mv - step * offset.position(code) / 2)
+        reads.append(read("cal", code, d, int(d > threshold)))
+        if step_index == 0:
+            zero = d > threshold
+            side = 0 if zero else 1
             continue
-        slicer = int(re.search(r"trial(\d)", trial[0]).group(1))
-        own = offset.window_start(slicer, when + 0.7)
-        later = [change for change in changes if change > when]
-        # the next change comes after the own window closes, and a whole UI ahead of it is held
-        assert not later or later[0] >= own + 1 + offset.LEVEL_DELAY - 1e-9
-        assert own - when >= 0.7 - 1e-9
-    assert finish > max(changes)
+        bit = 5 - step_index
+        if (d > threshold) != zero:
+            magnitude &= ~(1 << bit)
+        if bit:
+            magnitude |= 1 << (bit - 1)
+    final = side << 5 | magnitude
+    for x in trials:
+        d = gain * (-offset_mv - step * offset.position(final) / 2 + x) + shift
+        reads.append(read("trial", final, d, int(d > threshold), x=x, done=1))
+    return reads
 
 
-def test_decisions_are_read_after_the_window_and_before_the_next_one():
-    schedule = offset.Schedule()
-    offset.search(schedule, 10.0, 10.6, "x", 0.016, 6)
-    for when, lines in schedule.events.items():
-        for line in lines:
-            read = re.match(r"let decision = v\(q(\d)\)", line)
-            if read:
-                slicer = int(read.group(1))
-                last_end = offset.window_start(slicer, when - 4) + 1
-                if last_end > when:
-                    last_end -= 4
-                assert 1.0 <= when - last_end <= 3.0
+def test_slicer_row_known_answer():
+    reads = seed_reads(-7.3)
+    row = offset.slicer_row(SEED, 0, reads)
+    # 7.3 mV above zero is trimmed by three and a half steps of 2 mV
+    assert row["code"] == 3
+    assert row["gain"] == pytest.approx(3.0)
+    assert row["residual"] == pytest.approx(-0.3, abs=row["uncertainty"] + 1e-9)
+    assert row["uncertainty"] < 0.5
+    assert row["untrimmed"] == pytest.approx(-7.3 + 1.0, abs=row["uncertainty"] + 1e-9)
+    assert row["step"] == pytest.approx(2.0)
+    assert row["conflicts"] == 0
 
 
-def test_calibration_steps_are_eight_ui_apart_on_clock_edges():
-    schedule = offset.Schedule()
-    offset.seed_schedule(schedule, SEED, 100.0, [])
-    rises = sorted(when for when, lines in schedule.events.items() if "alter vvalid dc = $&supply" in lines)
-    assert len(rises) == offset.CALIBRATION_STEPS
-    for first, second in zip(rises, rises[1:]):
-        assert second - first == pytest.approx(offset.STEP_SPACING)
-    assert all((when + 1 - offset.EDGE) % 4 == pytest.approx(0, abs=1e-6) for when in rises)
+def test_slicer_row_other_side_and_the_pad_shift():
+    row = offset.slicer_row(SEED, 1, seed_reads(3.1, shift=-3.0, trials=(0.5, 1.0, 1.75)))
+    assert row["code"] == -1
+    # the pad's shift moves the residual by shift / gain
+    assert row["residual"] == pytest.approx(3.1 - 3.0 + 1.0, abs=row["uncertainty"] + 1e-9)
 
 
-# result lines
-
-def log_lines(seed_values, ranges=((0, [-70.0] * 4), (1, [60.0] * 4)), nominal=(-2.0, 1.0, 0.0, 3.0)):
-    lines = [f"result nominal untrimmed {k} = {value}" for k, value in enumerate(nominal)]
-    lines.append("result trim direction 0 = -1")
-    for seed, values in seed_values.items():
-        for quantity, numbers in values.items():
-            lines += [f"result {seed} {quantity} {k} = {number}" for k, number in enumerate(numbers)]
-        lines.append(f"result {seed} done 0 = 0.7")
-    for side, numbers in ranges:
-        lines += [f"result range{side} threshold {k} = {number}" for k, number in enumerate(numbers)]
-    return "\n".join(lines) + "\n"
+def test_a_strongarm_threshold_moves_the_residual_but_not_the_step():
+    plain = offset.slicer_row(SEED, 0, seed_reads(5.0, trials=(-3.0, -1.0, 1.0)))
+    moved = offset.slicer_row(SEED, 0, seed_reads(5.0, threshold=3.0, trials=(-3.0, -1.0, 1.0)))
+    assert moved["residual"] - plain["residual"] == pytest.approx(1.0, abs=plain["uncertainty"] + moved["uncertainty"])
+    assert moved["step"] == pytest.approx(plain["step"])
 
 
-def seed_values(untrimmed, residual, codes=(3, 35, 0, 40), gains=(3.1, 3.0, 2.9, 2.5), zero_gain=3.2,
-                neighbour_codes=None, steps=(2.0, 2.0, 2.0, 2.0)):
-    """Result lines of one seed whose integrator has no offset of its own beyond the pad's."""
-    tied = [-gain * value for gain, value in zip(gains, residual)]
-    return {"code": codes, "failed": [0, 0, 0, 0.7], "residual": residual,
-            "neighbour_code": neighbour_codes or codes,
-            "zero_plus": [zero_gain * (10 - value) for value in untrimmed],
-            "zero_minus": [zero_gain * (-10 - value) for value in untrimmed],
-            "chosen_plus": [gain * (10 - value) for gain, value in zip(gains, residual)],
-            "chosen_minus": [gain * (-10 - value) for gain, value in zip(gains, residual)],
-            "tied_zero": [-zero_gain * value for value in untrimmed],
-            "tied_chosen": tied,
-            "tied_neighbour": [value + gain * step for value, gain, step in zip(tied, gains, steps)]}
+def test_a_code_never_read_is_interpolated():
+    calibration = [read("cal", 0, -3.0, 0), read("cal", 33, 9.0, 1)]
+    # code 32 lies half way from code 0 to code 33 in the trim's order
+    assert offset.tied_read(calibration, 32) == pytest.approx(3.0)
+    assert offset.tied_read(calibration, 33) == pytest.approx(9.0)
+    assert offset.tied_read(calibration, 5) is None
 
 
-def test_figures_known_answer():
-    values = {SEED: seed_values([5.0, -12.5, 3.0, 1.0], [0.5, -2.25, 1.0, 0.25],
-                                neighbour_codes=(2, 36, 1, 40), steps=(2.0, 4.0, 2.0, 9.0)),
-              "offset01": seed_values([-20.0, 2.0, 0.0, 4.0], [-1.0, 0.5, 3.5, -0.25], codes=(9, 0, 1, 2),
-                                      neighbour_codes=(8, 1, 0, 3), steps=(2.0, 1.5, 3.0, 3.0))}
-    found = offset.parse(log_lines(values), [SEED, "offset01"], [0, 1])
-    figures, rows = offset.figures([(found, [SEED, "offset01"], [0, 1])], 0.7)
-    assert figures["residual_mv"] == pytest.approx(3.5)
-    assert figures["untrimmed_mv"] == pytest.approx(20.0)
-    assert figures["samples"] == 2
-    assert figures["failed_slicers"] == 2
-    assert figures["largest_trim"] == 9
-    assert figures["gain_largest_trim_v_per_v"] == pytest.approx(3.1)
-    assert figures["gain_trimmed_min_v_per_v"] == pytest.approx(2.5)
-    assert figures["gain_untrimmed_min_v_per_v"] == pytest.approx(3.2)
-    # a slicer held at its own code has no step to the next
-    assert figures["trim_step_max_mv"] == pytest.approx(4.0)
-    # the range is taken against the offsets at code 0 before any mismatch
-    assert figures["trim_range_mv"] == pytest.approx(57.0)
-    assert figures["trim_side_for_ones"] == 1
-    assert figures["searches_at_bound"] == 0
-    assert len(rows) == 8
+def test_bracket_of_the_strongarm_threshold():
+    reads = [read("cal", 0, -10.0, 0), read("cal", 16, 20.0, 1), read("trial", 3, 2.0, 1), read("trial", 3, -1.0, 0)]
+    assert offset.bracket(reads) == (-1.0, 2.0, 0)
+    assert offset.bracket(list(reversed(reads))) == (-1.0, 2.0, 0)
+    # a calibration read that contradicts the trials is left out and counted
+    contradicting = reads + [read("cal", 4, 4.0, 0)]
+    assert offset.bracket(contradicting) == (-1.0, 2.0, 1)
+    low, high, _ = offset.bracket([read("trial", 3, 2.0, 1)])
+    assert low == -float("inf") and high == 2.0
 
 
-def test_untrimmed_keeps_an_offset_that_the_integrator_does_not_see():
-    # 3 mV of StrongARM offset moves the residual but not the tied outputs
-    values = seed_values([5.0, -12.5, 3.0, 1.0], [0.5, -2.25, 1.0, 0.25])
-    values["residual"] = [value + 3.0 for value in values["residual"]]
-    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
-    rows = offset.figures([(found, [SEED], [0, 1])], 0.7)[1]
-    assert [row["untrimmed"] for row in rows] == pytest.approx([8.0, -9.5, 6.0, 4.0])
+def test_line_fit_known_answer_and_no_slope():
+    assert offset.line_fit([(0.0, 1.0), (2.0, 7.0), (1.0, 4.0)]) == pytest.approx((1.0, 3.0))
+    assert offset.line_fit([(2.0, -5.0), (0.0, 1.0)]) == pytest.approx((1.0, -3.0))
+    with pytest.raises(ValueError):
+        offset.line_fit([(1.0, 1.0), (1.0, 2.0)])
 
 
-def test_worst_is_found_in_both_orders():
-    for residual in ([7.0, 0.5, -1.0, 0.0], [0.0, -1.0, 0.5, -7.0]):
-        values = {SEED: seed_values([1.0, 2.0, 3.0, 4.0], residual)}
-        found = offset.parse(log_lines(values), [SEED], [0, 1])
-        assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["residual_mv"] == pytest.approx(7.0)
-    for untrimmed in ([-30.0, 2.0, 3.0, 4.0], [1.0, 2.0, 3.0, 30.0]):
-        values = {SEED: seed_values(untrimmed, [0.0] * 4)}
-        found = offset.parse(log_lines(values), [SEED], [0, 1])
-        assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["untrimmed_mv"] == pytest.approx(30.0)
-    for codes, gain in (((40, 1, 0, 2), 3.1), ((1, 2, 0, 40), 2.5)):
-        values = {SEED: seed_values([1.0, 2.0, 3.0, 4.0], [0.0] * 4, codes=codes)}
-        found = offset.parse(log_lines(values), [SEED], [0, 1])
-        assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["gain_largest_trim_v_per_v"] == pytest.approx(gain)
-    for steps in ((-3.0, 0.5, 0.5, 0.5), (0.5, 0.5, 0.5, 3.0)):
-        values = {SEED: seed_values([1.0] * 4, [0.0] * 4, codes=(1, 1, 1, 1), neighbour_codes=(2, 2, 2, 2),
-                                    steps=steps)}
-        found = offset.parse(log_lines(values), [SEED], [0, 1])
-        assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["trim_step_max_mv"] == pytest.approx(3.0)
+def test_trials_too_close_give_no_slope_figures():
+    row = offset.slicer_row(SEED, 0, seed_reads(-7.3, trials=(-0.1, 0.0, 0.1)))
+    assert row["gain"] is None and row["untrimmed"] is None and row["step"] is None
+    assert row["residual"] is not None
 
 
-def test_trim_sides_swapped_give_the_other_convention():
-    values = {SEED: seed_values([0.0] * 4, [0.0] * 4)}
-    found = offset.parse(log_lines(values, ((0, [55.0] * 4), (1, [-65.0] * 4)), nominal=(0.0,) * 4), [SEED], [0, 1])
-    figures = offset.figures([(found, [SEED], [0, 1])], 0.7)[0]
-    assert figures["trim_side_for_ones"] == 0
-    assert figures["trim_range_mv"] == pytest.approx(55.0)
-
-
-def test_results_at_the_end_of_a_search_are_counted():
-    assert offset.at_bound(15.75, offset.RESIDUAL)
-    assert offset.at_bound(-15.75, offset.RESIDUAL)
-    assert not offset.at_bound(15.25, offset.RESIDUAL)
-    values = {SEED: seed_values([1.0] * 4, [15.75, 0.0, 0.0, -15.75])}
-    found = offset.parse(log_lines(values, ((0, [-157.5] * 4), (1, [60.0] * 4))), [SEED], [0, 1])
-    assert offset.figures([(found, [SEED], [0, 1])], 0.7)[0]["searches_at_bound"] == 6
+def test_an_open_bracket_gives_no_residual():
+    reads = [r for r in seed_reads(-7.3) if r.kind == "cal"]
+    reads += [read("trial", 3, 5.0 + x, 1, x=x, done=1) for x in (0.0, 1.0, 2.0)]
+    reads = [r if r.kind == "trial" else offset.Read(r.tag, r.kind, r.slicer, r.code, r.x, r.d, 1, 0, 0) for r in reads]
+    row = offset.slicer_row(SEED, 0, reads)
+    assert row["residual"] is None
 
 
 def test_a_slicer_with_no_gain_fails():
-    values = seed_values([1.0] * 4, [0.0] * 4)
-    values["chosen_plus"] = list(values["chosen_minus"])
-    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
+    reads = [r for r in seed_reads(-7.3) if r.kind == "cal"]
+    reads += [read("trial", 3, 5.0 - x, 1, x=x, done=1) for x in (0.0, 1.0, 2.0)]
     with pytest.raises(ValueError, match="no gain"):
-        offset.figures([(found, [SEED], [0, 1])], 0.7)
+        offset.slicer_row(SEED, 0, reads)
 
 
-def test_signed_code():
-    assert offset.signed_code(5) == 5
-    assert offset.signed_code(32 + 5) == -5
-    assert offset.signed_code(63) == -31
-    with pytest.raises(ValueError):
-        offset.signed_code(64)
+def group(offsets, **kwargs):
+    groups = {}
+    for k, value in enumerate(offsets):
+        groups[(SEED, k)] = [offset.Read(r.tag, r.kind, k, r.code, r.x, r.d, r.q, r.done, r.failed)
+                             for r in seed_reads(value, **kwargs)]
+    return groups
 
 
-def test_missing_garbled_or_repeated_results_fail():
-    text = log_lines({SEED: seed_values([1.0] * 4, [0.0] * 4)})
-    assert f"result {SEED} tied_neighbour 3 = " in text
-    with pytest.raises(ValueError, match="residual"):
-        offset.parse(text.replace(f"result {SEED} residual 2 = 0.0\n", ""), [SEED], [0, 1])
-    with pytest.raises(ValueError, match="range1"):
-        offset.parse(text.replace("result range1 threshold 0 = 60.0\n", ""), [SEED], [0, 1])
+def test_figures_pick_the_worst_in_either_order():
+    for offsets in ((-7.3, 3.1, 12.9, -0.4), (-0.4, 12.9, 3.1, -7.3)):
+        found, rows, open_rows = offset.figures(group(offsets), [SEED])
+        assert open_rows == []
+        assert found["samples"] == 1
+        assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=0.5)
+        assert found["residual_mv"] == pytest.approx(1.9, abs=found["residual_uncertainty_mv"] + 1e-9)
+        assert found["largest_trim"] == 5
+        assert found["trim_step_max_mv"] == pytest.approx(2.0)
+        assert found["failed_slicers"] == 0
+
+
+def test_figures_count_failed_and_unfinished_slicers():
+    groups = group((-7.3, 3.1, 12.9, -0.4))
+    groups[(SEED, 2)] = [offset.Read(r.tag, r.kind, 2, r.code, r.x, r.d, r.q, 0 if r.kind == "trial" else r.done,
+                                     1 if r.kind == "trial" else 0) for r in groups[(SEED, 2)]]
+    found = offset.figures(groups, [SEED])[0]
+    assert found["failed_slicers"] == 1
+    assert found["calibrations_unfinished"] == 1
+
+
+def range_reads(slicer, code, threshold, gain=3.0, xs=None, tag="range0"):
+    xs = xs or (threshold - 3.0, threshold - 0.5, threshold + 0.25)
+    return [offset.Read(tag, "range", slicer, code, x, gain * (x - threshold), 0, 0, 0) for x in xs]
+
+
+def test_range_known_answer_and_smaller_side():
+    groups = {}
+    thresholds = {31: 62.0, 0: 1.0, 63: -58.0, 32: -1.0}
+    for k in range(4):
+        for number, code in enumerate(offset.RANGE_CODES):
+            groups[(f"range{number}", k)] = range_reads(k, code, thresholds[code] + k, tag=f"range{number}")
+    found = offset.range_figures(groups)
+    assert found["trim_range_mv"] == pytest.approx(58.0)
+    assert found["trim_side_for_ones"] == 0
+    # swapped sides read as the other convention
+    swapped = {key: [offset.Read(r.tag, r.kind, r.slicer, r.code, -r.x, r.d, r.q, 0, 0) for r in reads]
+               for key, reads in groups.items()}
+    swapped = {key: [offset.Read(r.tag, r.kind, r.slicer, r.code, r.x, -r.d, r.q, 0, 0) for r in reads]
+               for key, reads in swapped.items()}
+    found = offset.range_figures(swapped)
+    assert found["trim_range_mv"] == pytest.approx(58.0)
+    assert found["trim_side_for_ones"] == 1
+
+
+def test_range_search_that_never_settled_or_is_missing_fails():
+    with pytest.raises(ValueError, match="settle"):
+        offset.range_threshold(range_reads(0, 31, 60.0, xs=(0.0, 1.0, 2.0)))
+    with pytest.raises(ValueError, match="no slope"):
+        offset.range_threshold(range_reads(0, 31, 60.0, xs=(0.0, 2.0, 2.0)))
+    assert offset.range_threshold(range_reads(0, 31, 2.0, xs=(0.0, 1.0, 2.0))) == (31, pytest.approx(2.0))
+    with pytest.raises(ValueError, match="missing"):
+        offset.range_figures({("range0", 0): range_reads(0, 31, 1.0)})
+
+
+# the run's log
+
+def log_text(groups):
+    return "\n".join(f"read {r.tag} {r.kind} {r.slicer} {sum(b << i for i, b in enumerate(codes.trim_pins(r.code)))} "
+                     f"{r.x} {r.d} {r.q} {r.done} {r.failed}" for reads in groups.values() for r in reads) + "\n"
+
+
+def test_parse_and_group_a_whole_log():
+    groups = group((-7.3, 3.1, 12.9, -0.4))
+    parsed = offset.grouped(offset.parse("note\n" + log_text(groups)), [SEED], [])
+    assert parsed == groups
+
+
+def test_missing_or_garbled_reads_fail():
+    text = log_text(group((-7.3, 3.1, 12.9, -0.4)))
+    lines = text.split("\n")
+    with pytest.raises(ValueError, match="incomplete"):
+        offset.grouped(offset.parse("\n".join(lines[:5] + lines[6:])), [SEED], [])
+    with pytest.raises(ValueError, match="incomplete"):
+        offset.grouped(offset.parse(text), [SEED, "offset01"], [])
+    with pytest.raises(ValueError, match="incomplete"):
+        offset.grouped(offset.parse(text), [SEED], [0])
     with pytest.raises(ValueError, match="garbled"):
-        offset.parse(text.replace(f"result {SEED} code 1 = 35", f"result {SEED} code 1 = x35"), [SEED], [0, 1])
+        offset.parse(lines[0].replace(" cal ", " calibration ") + "\n")
+    with pytest.raises(ValueError, match="garbled"):
+        offset.parse(re.sub(r" 0 0$", " x 0", lines[0]) + "\n")
+    with pytest.raises(ValueError, match="not a number"):
+        offset.parse(lines[0].replace(f"read {SEED} cal 0 0 0.0 ", f"read {SEED} cal 0 0 nan ") + "\n")
     with pytest.raises(ValueError):
-        offset.parse(text.replace(f"result {SEED} code 1 = 35", f"result {SEED} code 1 = nan"), [SEED], [0, 1])
-    with pytest.raises(ValueError, match="twice"):
-        offset.parse(text + f"result {SEED} residual 0 = 2.0\n", [SEED], [0, 1])
-    with pytest.raises(ValueError, match="done"):
-        offset.parse(text.replace(f"result {SEED} done 0 = 0.7\n", ""), [SEED], [0, 1])
-    with pytest.raises(ValueError, match="direction"):
-        offset.parse(text.replace("result trim direction 0 = -1\n", ""), [SEED], [0, 1])
-    with pytest.raises(ValueError, match="tied_neighbour"):
-        offset.parse(re.sub(rf"result {SEED} tied_neighbour 3 = .*\n", "", text), [SEED], [0, 1])
-    with pytest.raises(ValueError, match="searched"):
-        offset.parse(text, [SEED], [0, 1], searched=True)
-    with pytest.raises(ValueError):
-        offset.parse("", [SEED], [0, 1])
+        offset.figures({}, [])
 
 
 # the whole bench on a stand-in with known offsets, trim and gain
@@ -219,51 +344,34 @@ def run_standin(tmp_path, direction):
     slicers = tmp_path / "slicers.sp"
     slicers.write_text(standin.replace("trim_direction=1", f"trim_direction={direction}"))
     harness = offset.build_harness(tmp_path, offset.CALIBRATION)
-    body = offset.bench_body(harness, [SEED], [0, 1], slicers=slicers, settle=0.5e-9, max_step=10e-12)
+    body = offset.bench_body(harness, [SEED], [0, 1, 2, 3], slicers=slicers, settle=0.5e-9, max_step=10e-12)
     log = sim.run(sim.compose(body, "tt", "offset bench on a stand-in", netlist=False), tmp_path, "standin")
-    found = offset.parse(log, [SEED], [0, 1])
-    return found, offset.figures([(found, [SEED], [0, 1])], 0.7)[0]
+    groups = offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3])
+    found, rows, open_rows = offset.figures(groups, [SEED])
+    found.update(offset.range_figures(groups))
+    return found, rows, open_rows
 
 
 def test_standin_calibrates_to_the_known_codes(tmp_path):
-    found, figures = run_standin(tmp_path, -1)
-    assert found[("nominal", "untrimmed")] == pytest.approx([-7.0, 3.0, 13.0, -1.0], abs=1e-6)
-    assert found[(SEED, "code")] == pytest.approx([3, 33, 38, 0])
-    assert found[(SEED, "residual")] == pytest.approx([-1.25, 1.25, 0.75, -0.25], abs=1e-6)
-    assert found[(SEED, "failed")] == pytest.approx([0, 0, 0, 0])
-    assert found[(SEED, "neighbour_code")] == pytest.approx([4, 34, 39, 1])
-    rows = offset.figures([(found, [SEED], [0, 1])], 0.7)[1]
-    assert [row["gain"] for row in rows] == pytest.approx([3.0] * 4, rel=0.01)
-    assert [row["gain_zero"] for row in rows] == pytest.approx([3.0] * 4, rel=0.01)
-    assert [row["untrimmed"] for row in rows] == pytest.approx([-7.3, 3.1, 12.9, -0.4], abs=0.3)
-    assert [row["step"] for row in rows] == pytest.approx([2.0] * 4, abs=0.05)
-    assert figures["residual_mv"] == pytest.approx(1.25)
-    assert figures["untrimmed_mv"] == pytest.approx(12.9, abs=0.3)
-    assert figures["trim_range_mv"] == pytest.approx(62.0, abs=3.0)
-    assert figures["trim_side_for_ones"] == 0
-    assert figures["largest_trim"] == 6
-    assert figures["trim_step_max_mv"] == pytest.approx(2.0, abs=0.05)
-    assert figures["searches_at_bound"] == 0
+    found, rows, open_rows = run_standin(tmp_path, 1)
+    assert open_rows == []
+    assert [row["code"] for row in rows] == [3, -1, -5, 0]
+    # offsets -7.3, 3.1, 12.9 and -0.4 mV less (code + 1/2) steps of 2 mV; the last ends at code 32
+    for row, residual in zip(rows, (-0.3, 0.1, 1.9, -1.4)):
+        assert row["residual"] == pytest.approx(residual, abs=row["uncertainty"] + 1e-6)
+        assert row["uncertainty"] <= 0.25
+        assert row["gain"] == pytest.approx(3.0, rel=0.01)
+        assert row["step"] == pytest.approx(2.0, abs=0.02)
+    for row, untrimmed in zip(rows, (-6.3, 4.1, 13.9, 0.6)):
+        assert row["untrimmed"] == pytest.approx(untrimmed, abs=row["uncertainty"] + 0.02)
+    assert found["trim_range_mv"] == pytest.approx(63.0, abs=0.1)
+    assert found["trim_side_for_ones"] == 0
+    assert found["failed_slicers"] == 0
+    assert found["calibrations_unfinished"] == 0
 
 
 def test_standin_with_the_other_side_convention_fails_every_slicer(tmp_path):
-    found, figures = run_standin(tmp_path, 1)
-    assert figures["failed_slicers"] == 4
-    assert figures["residual_mv"] > 15
-    assert figures["trim_side_for_ones"] == 1
-
-
-def test_a_slicer_left_far_from_balance_gives_no_offset_at_code_0():
-    values = seed_values([5.0, -12.5, 3.0, 40.0], [0.5, -2.25, 1.0, 0.25])
-    values["tied_chosen"][3] = -2.5 * 30.0
-    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
-    figures, rows = offset.figures([(found, [SEED], [0, 1])], 0.7)
-    assert rows[3]["untrimmed"] is None
-    assert figures["untrimmed_unmeasured"] == 1
-    assert figures["untrimmed_mv"] == pytest.approx(12.5)
-    for row in rows:
-        values["tied_chosen"][row["slicer"]] = -100.0
-    found = offset.parse(log_lines({SEED: values}), [SEED], [0, 1])
-    figures = offset.figures([(found, [SEED], [0, 1])], 0.7)[0]
-    assert "untrimmed_mv" not in figures
-    assert figures["untrimmed_unmeasured"] == 4
+    found, rows, open_rows = run_standin(tmp_path, -1)
+    assert found["failed_slicers"] == 4
+    assert found["residual_mv"] > 15
+    assert found["trim_side_for_ones"] == 1

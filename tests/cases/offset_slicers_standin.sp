@@ -1,6 +1,7 @@
-* Stand-in of rx_slicers for the offset bench's tests: known offsets, a linear 2 mV trim step and
-* an integrator gain of 3. trim_direction = 1 makes a set bit 5 raise the threshold, which is
-* the side convention of the calibration logic; -1 reverses it.
+* Stand-in of rx_slicers for the offset bench's tests: known offsets, a linear trim of 2 mV a step
+* with the trim pins' encoding, and an integrator gain of 3. With trim_direction = 1 a clear side bit
+* raises the threshold by (magnitude + 1/2) steps, the side convention of the calibration logic; -1
+* reverses it.
 .param trim_step=2m trim_gain=3 trim_direction=1
 .param offset0=-7.3m offset1=3.1m offset2=12.9m offset3=-0.4m
 
@@ -12,6 +13,34 @@ Nclose_a vss vss vss vss nmos_rvt l=21n nfin=1
 Ndump_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nbleed_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nreset_a vss vss vss vss nmos_rvt l=21n nfin=1
+Npass_n vss vss vss vss nmos_rvt l=21n nfin=1
+Npass_p vss vss vss vss nmos_rvt l=21n nfin=1
+.ends
+.subckt standin_trim vss
+Nsource0_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nhead0_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsink0_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nfoot0_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsource1_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nhead1_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsink1_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nfoot1_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsource2_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nhead2_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsink2_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nfoot2_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsource3_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nhead3_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsink3_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nfoot3_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsource4_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nhead4_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsink4_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nfoot4_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsource_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nhead_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nsink_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nfoot_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
 .ends
 .subckt standin_strongarm vss
 Ninput_a vss vss vss vss nmos_rvt l=21n nfin=1
@@ -23,7 +52,7 @@ Nset_inv_p vss vss vss vss nmos_rvt l=21n nfin=1
 Nset_inv_n vss vss vss vss nmos_rvt l=21n nfin=1
 .ends
 
-.subckt rx_slicers pad vref cal ph0 ph1 ph2 ph3 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1
+.subckt rx_slicers pad vref cal rst ph0 ph1 ph2 ph3 t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 t1_0 t1_1
 + t1_2 t1_3 t1_4 t1_5 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 q0 q1 q2
 + q3 vdd vss
 .model sample_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
@@ -34,8 +63,10 @@ Nset_inv_n vss vss vss vss nmos_rvt l=21n nfin=1
 
 * slicer 0: window 0, decided as ph3 falls
 Xintegrator0 vss standin_integrator
+Xtrim0 vss standin_trim
 Xstrongarm0 vss standin_strongarm
-Bcode0 code0 vss v=(1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2))*(v(t0_5)>v(vdd)/2 ? 1 : -1)
+Bside0 side0 vss v=(v(t0_5)>v(vdd)/2)
+Bcode0 code0 vss v=(v(side0) > 0.5 ? -(31-(1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2))+0.5) : (1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2))+0.5)
 Binput0 input0 vss v=(v(cal)>v(vdd)/2 ? 0 : v(pad)-v(vref))-offset0-trim_direction*trim_step*v(code0)
 Boutp0 outp0 vss v=0.15-trim_gain*v(input0)/2
 Boutm0 outm0 vss v=0.15+trim_gain*v(input0)/2
@@ -48,8 +79,10 @@ aout0 [digital_q0] [q0] decision_out
 
 * slicer 1: window 1, decided as ph0 falls
 Xintegrator1 vss standin_integrator
+Xtrim1 vss standin_trim
 Xstrongarm1 vss standin_strongarm
-Bcode1 code1 vss v=(1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2))*(v(t1_5)>v(vdd)/2 ? 1 : -1)
+Bside1 side1 vss v=(v(t1_5)>v(vdd)/2)
+Bcode1 code1 vss v=(v(side1) > 0.5 ? -(31-(1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2))+0.5) : (1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2))+0.5)
 Binput1 input1 vss v=(v(cal)>v(vdd)/2 ? 0 : v(pad)-v(vref))-offset1-trim_direction*trim_step*v(code1)
 Boutp1 outp1 vss v=0.15-trim_gain*v(input1)/2
 Boutm1 outm1 vss v=0.15+trim_gain*v(input1)/2
@@ -62,8 +95,10 @@ aout1 [digital_q1] [q1] decision_out
 
 * slicer 2: window 2, decided as ph1 falls
 Xintegrator2 vss standin_integrator
+Xtrim2 vss standin_trim
 Xstrongarm2 vss standin_strongarm
-Bcode2 code2 vss v=(1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2))*(v(t2_5)>v(vdd)/2 ? 1 : -1)
+Bside2 side2 vss v=(v(t2_5)>v(vdd)/2)
+Bcode2 code2 vss v=(v(side2) > 0.5 ? -(31-(1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2))+0.5) : (1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2))+0.5)
 Binput2 input2 vss v=(v(cal)>v(vdd)/2 ? 0 : v(pad)-v(vref))-offset2-trim_direction*trim_step*v(code2)
 Boutp2 outp2 vss v=0.15-trim_gain*v(input2)/2
 Boutm2 outm2 vss v=0.15+trim_gain*v(input2)/2
@@ -76,8 +111,10 @@ aout2 [digital_q2] [q2] decision_out
 
 * slicer 3: window 3, decided as ph2 falls
 Xintegrator3 vss standin_integrator
+Xtrim3 vss standin_trim
 Xstrongarm3 vss standin_strongarm
-Bcode3 code3 vss v=(1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2))*(v(t3_5)>v(vdd)/2 ? 1 : -1)
+Bside3 side3 vss v=(v(t3_5)>v(vdd)/2)
+Bcode3 code3 vss v=(v(side3) > 0.5 ? -(31-(1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2))+0.5) : (1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2))+0.5)
 Binput3 input3 vss v=(v(cal)>v(vdd)/2 ? 0 : v(pad)-v(vref))-offset3-trim_direction*trim_step*v(code3)
 Boutp3 outp3 vss v=0.15-trim_gain*v(input3)/2
 Boutm3 outm3 vss v=0.15+trim_gain*v(input3)/2
