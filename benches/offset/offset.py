@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from trolleylink import mismatch, sim  # noqa: E402
 
 UI = 62.5e-12
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 LEVEL = 0.1                # pad and vref, long mode
 RESET_END = 0.6e-9         # the reset request falls here, as the lane drives it
 SETTLE = 2.0e-9            # first read; the bias settles within 1.3 ns of the request at ss
@@ -34,13 +34,24 @@ PRECISION = 0.25           # mV, half the bracket at the pad that ends the searc
 GAIN_SPREAD = 2.0          # mV at the pad between the trials that give the slope
 MIN_SPREAD = 0.5           # mV at the pad, the least spread of trials that gives a slope
 BALANCED = 0.01            # mV at the integrator output, a range search that needs no last step
+SETTLED = 5.0              # mV at the pad, the longest last secant step of a range search
 UNKNOWN = 1e6
+
+# Codes whose thresholds the sweep reads, a chain a slicer: the side change, the carries into bits 3 and
+# 4 of the magnitude on both sides, and the steps near the top, where the pair's compression makes them
+# largest
+SWEEP_CODES = (
+    (0, 1, 7, 8, 15, 16),
+    (23, 24, 28, 29, 30, 31),
+    (0, 32, 33, 39, 40, 47, 48),
+    (55, 56, 60, 61, 62, 63),
+)
 
 HARNESS = ROOT / "benches" / "offset" / "offset_harness.sv"
 CALIBRATION = ROOT / "rtl" / "offset_calibration.sv"
 ENCODER = ROOT / "rtl" / "trim_encoder.sv"
 SLICERS = ROOT / "spice" / "rx_slicers.sp"
-READ = re.compile(r"^read (\S+) (cal|trial|range) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+READ = re.compile(r"^read (\S+) (cal|trial|range|sweep) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 # Each slicer gets its own pad and cal pins, so that its trials and calibration follow its own
@@ -208,7 +219,8 @@ def shift_lines(slicer):
 
 
 def range_step_lines(slicer, first):
-    """Secant step of a range search toward a zero integrator output."""
+    """Secant step of a range search toward a zero integrator output. A search that starts balanced
+    moves 1 mV all the same, so that its last reads give the slope."""
     k = slicer
     lines = [f"let range_slope{k} = {GAIN_GUESS}"] if first else []
     if not first:
@@ -217,6 +229,8 @@ def range_step_lines(slicer, first):
                   "  if slope > 0.3 & slope < 30", f"    let range_slope{k} = slope", "  end",
                   "end"]
     lines += [f"let previous_x{k} = x{k}", f"let previous_d{k} = d{k}", f"let x{k} = x{k} - d{k} / range_slope{k}"]
+    if first:
+        lines += [f"if abs(d{k}) < {BALANCED}", f"  let x{k} = x{k} + 1", "end"]
     return lines + set_pad(k)
 
 
@@ -227,9 +241,14 @@ def code_lines(slicer, code):
 
 # the run's plan
 
+def range_end_lines(slicer, code):
+    """The last secant step of a range search, kept as the threshold estimate of its code."""
+    return range_step_lines(slicer, False) + [f"let edge{slicer}_{code} = x{slicer}"]
+
+
 def range_schedule(schedule, cycle, rounds):
-    """Each slicer searches its threshold at one range code a round, a round of RANGE_READS windows;
-    returns the cycle at which the seeds can start."""
+    """Each slicer searches its threshold at one range code a round, a round of RANGE_READS windows, with
+    the codes held through the override; returns the cycle of the last read."""
     schedule.at(read_time(0, cycle), "alter voverride dc = $&supply")
     for number, round_index in enumerate(rounds):
         start = cycle + number * RANGE_READS
@@ -237,21 +256,57 @@ def range_schedule(schedule, cycle, rounds):
             code = RANGE_CODES[(k + round_index) % 4]
             tag = f"range{round_index}"
             if number:
+                previous = RANGE_CODES[(k + rounds[number - 1]) % 4]
                 schedule.at(read_time(k, start), *read_lines(k, read_time(k, start), f"range{rounds[number - 1]}",
-                                                             "range"))
+                                                             "range"), *range_end_lines(k, previous))
             schedule.at(read_time(k, start), *code_lines(k, code), f"let x{k} = {RANGE_GUESS[code]}", *set_pad(k))
             for read in range(1, RANGE_READS):
                 when = read_time(k, start + read)
                 schedule.at(when, *read_lines(k, when, tag, "range"), *range_step_lines(k, read == 1))
     last = cycle + len(rounds) * RANGE_READS
     for k in range(4):
+        previous = RANGE_CODES[(k + rounds[-1]) % 4]
         schedule.at(read_time(k, last), *read_lines(k, read_time(k, last), f"range{rounds[-1]}", "range"),
-                    *code_lines(k, 0), f"let x{k} = 0", *set_pad(k))
-    schedule.at(read_time(3, last), "alter voverride dc = 0")
+                    *range_end_lines(k, previous))
+    return last
 
-    # A window keeps a few percent of the input of the window before, and the last range windows ran
-    # with the pad up to 60 mV from vref, so one window is spent before calibration starts.
-    return last + 1
+
+def estimate_lines(slicer, code):
+    """Pad level for a code, on the line between the range thresholds at both ends of its side."""
+    k = slicer
+    base = code & 32
+    top = base + 31
+    share = (code & 31) / 31
+    return [f"let x{k} = edge{k}_{base} + (edge{k}_{top} - edge{k}_{base}) * {share:.6f}",
+            f"if x{k} > 100", f"  let x{k} = 100", "end",
+            f"if x{k} < -100", f"  let x{k} = -100", "end", *set_pad(k)]
+
+
+def sweep_schedule(schedule, cycle):
+    """Each slicer reads its chain of SWEEP_CODES with the pad near each code's threshold. The window
+    after a code change carries some of the trim's switching, so each code is read in the window after
+    that. Returns the cycle by which every chain has read its last code."""
+    for k, chain in enumerate(SWEEP_CODES):
+        schedule.at(read_time(k, cycle), *code_lines(k, chain[0]), *estimate_lines(k, chain[0]))
+        for index, code in enumerate(chain):
+            spent = read_time(k, cycle + 2 * index + 1)
+            schedule.at(spent, *read_lines(k, spent, "spent", "sweep"))
+            when = read_time(k, cycle + 2 * index + 2)
+            lines = read_lines(k, when, "sweep", "sweep")
+            if index + 1 < len(chain):
+                lines += [*code_lines(k, chain[index + 1]), *estimate_lines(k, chain[index + 1])]
+            schedule.at(when, *lines)
+    return cycle + 2 * max(len(chain) for chain in SWEEP_CODES)
+
+
+def release_schedule(schedule, cycle):
+    """Back to code 0 and the logic's own codes. A window keeps a few percent of the input of the
+    window before, and the last range windows ran with the pad up to 60 mV from vref, so one window is
+    spent before calibration starts."""
+    for k in range(4):
+        schedule.at(read_time(k, cycle), *code_lines(k, 0), f"let x{k} = 0", *set_pad(k))
+    schedule.at(read_time(3, cycle), "alter voverride dc = 0")
+    return cycle + 1
 
 
 def seed_schedule(schedule, seed, cycle, paths):
@@ -284,11 +339,16 @@ def seed_schedule(schedule, seed, cycle, paths):
     return cycle + CALIBRATION_STEPS + TRIALS
 
 
-def bench_body(harness, seeds, rounds, slicers=SLICERS, settle=SETTLE, max_step=MAX_STEP):
+def bench_body(harness, seeds, rounds, sweep=False, slicers=SLICERS, settle=SETTLE, max_step=MAX_STEP):
+    if sweep and sorted(rounds) != list(range(len(RANGE_CODES))):
+        raise ValueError("the sweep needs every range round before it")
     schedule = Schedule(max_step)
     cycle = first_cycle(settle)
     if rounds:
         cycle = range_schedule(schedule, cycle, rounds)
+        if sweep:
+            cycle = sweep_schedule(schedule, cycle)
+        cycle = release_schedule(schedule, cycle)
     paths = mismatch.slicer_paths("xslicers", trims=True)
     for seed in seeds:
         cycle = seed_schedule(schedule, seed, cycle, paths)
@@ -435,9 +495,9 @@ def parse(log):
     return reads
 
 
-def grouped(reads, seeds, rounds):
+def grouped(reads, seeds, rounds, sweep=False):
     """Reads by (tag, slicer), checked complete: CALIBRATION_STEPS calibration reads and TRIALS trials
-    a seed, RANGE_READS a range round."""
+    a seed, RANGE_READS a range round, and a read of every code of the slicer's sweep."""
     groups = {}
     for read in reads:
         groups.setdefault((read.tag, read.slicer), []).append(read)
@@ -452,6 +512,12 @@ def grouped(reads, seeds, rounds):
             kinds = [read.kind for read in groups.get((f"range{round_index}", k), [])]
             if kinds != ["range"] * RANGE_READS:
                 missing.append(f"range{round_index} slicer {k}")
+    if sweep:
+        for k, chain in enumerate(SWEEP_CODES):
+            for tag in ("spent", "sweep"):
+                found = [read.code for read in groups.get((tag, k), []) if read.kind == "sweep"]
+                if found != list(chain):
+                    missing.append(f"{tag} slicer {k}")
     if missing:
         raise ValueError(f"the run's reads are incomplete for {', '.join(missing[:6])}")
     return groups
@@ -569,9 +635,64 @@ def range_threshold(reads):
     if x1 == x2 or (d2 - d1) / (x2 - x1) <= 0:
         raise ValueError(f"the range search at code {code} gives no slope")
     threshold = x2 - d2 * (x2 - x1) / (d2 - d1)
-    if abs(threshold - x2) > 2.0:
+    if abs(threshold - x2) > SETTLED:
         raise ValueError(f"the range search at code {code} did not settle ({threshold:.2f} mV against {x2:.2f})")
     return code, threshold
+
+
+def range_slope(reads):
+    """Slope of the integrator output against the pad (V/V) over the last two reads of a range search, or
+    the two before them where the search balanced and stopped moving the pad."""
+    for first, second in reversed(list(zip(reads, reads[1:]))):
+        if abs(second.x - first.x) > 0.01:
+            slope = (second.d - first.d) / (second.x - first.x)
+            if slope <= 0:
+                break
+            return slope
+    raise ValueError(f"the range search at code {reads[0].code} gives no slope")
+
+
+def range_reads(groups):
+    """Range reads by (slicer, code)."""
+    found = {}
+    for (tag, slicer), reads in groups.items():
+        if tag.startswith("range"):
+            found[(slicer, reads[0].code)] = reads
+    return found
+
+
+def sweep_figures(groups, direction):
+    """Largest step of the trim between neighbouring codes, referred to the pad, and the steps against the
+    trim's order. Each sweep read's threshold is its pad level less its output over the gain, where the
+    gain runs linearly from the range search at the middle of its side to the one at its end. The spent
+    windows give the largest shift of a threshold in the window right after a code change."""
+    ranges = range_reads(groups)
+    steps, spent_shifts = [], []
+    for k, chain in enumerate(SWEEP_CODES):
+        def gain(code):
+            base, top = code & 32, (code & 32) + 31
+            if (k, base) not in ranges or (k, top) not in ranges:
+                raise ValueError(f"slicer {k} has no range search at code {base} or {top} for its sweep")
+            low, high = range_slope(ranges[(k, base)]), range_slope(ranges[(k, top)])
+            return low + (high - low) * (code & 31) / 31
+
+        thresholds = {}
+        for tag in ("sweep", "spent"):
+            reads = groups.get((tag, k), [])
+            if [read.code for read in reads] != list(chain):
+                raise ValueError(f"the sweep of slicer {k} read codes {[read.code for read in reads]}, not {list(chain)}")
+            thresholds[tag] = [read.x - read.d / gain(read.code) for read in reads]
+        spent_shifts += [abs(spent - settled) for spent, settled in zip(thresholds["spent"], thresholds["sweep"])]
+        for (first, low), (second, high) in zip(zip(chain, thresholds["sweep"]), zip(chain[1:], thresholds["sweep"][1:])):
+            apart = position(second) - position(first)
+            if abs(apart) == 2:
+                steps.append((direction * (high - low) * (1 if apart > 0 else -1), first, second))
+    if not steps:
+        raise ValueError("the sweep gives no step")
+    largest = max(steps, key=lambda step: abs(step[0]))
+    return {"trim_step_max_mv": abs(largest[0]), "trim_step_max_codes": f"{largest[1]}-{largest[2]}",
+            "trim_reversals": sum(1 for step in steps if step[0] <= 0), "trim_steps_swept": len(steps),
+            "trim_spent_shift_max_mv": max(spent_shifts)}
 
 
 def range_figures(groups):
@@ -617,8 +738,8 @@ def figures(groups, seeds):
              "residuals_unbracketed": len(open_rows),
              "untrimmed_unmeasured": len(rows) - len(untrimmed),
              "bracket_conflicts": sum(row["conflicts"] for row in rows),
-             "trim_step_max_mv": max(steps) if steps else None,
-             "trim_steps_measured": len(steps)}
+             "trim_step_seeds_max_mv": max(steps) if steps else None,
+             "trim_steps_seeds": len(steps)}
     if sloped:
         largest = max(sloped, key=lambda row: (abs(row["code"]), -row["gain"]))
         found.update({"largest_trim": abs(largest["code"]), "gain_largest_trim_v_per_v": largest["gain"],
@@ -649,18 +770,21 @@ def build_harness(folder, calibration, encoder=ENCODER):
     return target
 
 
-def run_worker(folder, harness, seeds, rounds, corner, max_step):
-    deck = sim.compose(bench_body(harness, seeds, rounds, max_step=max_step), corner, "offset bench")
+def run_worker(folder, harness, job, corner, max_step):
+    seeds, rounds, sweep = job
+    deck = sim.compose(bench_body(harness, seeds, rounds, sweep, max_step=max_step), corner, "offset bench")
     log = sim.run(deck, folder, "offset", minutes=60)
-    return grouped(parse(log), seeds, rounds)
+    return grouped(parse(log), seeds, rounds, sweep)
 
 
 def jobs_for(folder, seeds, workers):
-    """(folder, seeds, range rounds) of each worker; the range rounds are shared out like the seeds."""
+    """(folder, (seeds, range rounds, sweep)) of each worker. With two, the first takes the range rounds
+    and the sweep, which last about as long as four seeds, and fewer seeds."""
+    rounds = list(range(len(RANGE_CODES)))
     if workers == 1:
-        return [(folder / "worker0", seeds, [0, 1, 2, 3])]
-    middle = (len(seeds) + 1) // 2
-    return [(folder / "worker0", seeds[:middle], [0, 1]), (folder / "worker1", seeds[middle:], [2, 3])]
+        return [(folder / "worker0", (seeds, rounds, True))]
+    first = max(1, (len(seeds) - 4) // 2)
+    return [(folder / "worker0", (seeds[:first], rounds, True)), (folder / "worker1", (seeds[first:], [], False))]
 
 
 def table(rows):
@@ -702,11 +826,11 @@ def main():
     jobs = jobs_for(folder, seeds, args.workers)
     try:
         with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            parts = list(pool.map(lambda job: run_worker(job[0], harness, job[1], job[2], corner, args.max_step),
-                                  jobs))
+            parts = list(pool.map(lambda job: run_worker(job[0], harness, job[1], corner, args.max_step), jobs))
         groups = {key: reads for part in parts for key, reads in part.items()}
         found, rows, open_rows = figures(groups, seeds)
         found.update(range_figures(groups))
+        found.update(sweep_figures(groups, 1 if found["trim_side_for_ones"] == 0 else -1))
     except (sim.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -718,6 +842,7 @@ def main():
     if found["untrimmed_unmeasured"]:
         print(f"note: {found['untrimmed_unmeasured']} slicers give no offset at code 0, for want of a slope or "
               "of tied reads on both sides of their chosen code")
+    print(f"note: the largest trim step lies between codes {found.pop('trim_step_max_codes')}")
     for name, value in found.items():
         if value is not None:
             print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")

@@ -87,13 +87,35 @@ def test_mismatch_moves_each_slicer_at_its_own_start_only():
 
 def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after():
     schedule = offset.Schedule()
-    start = offset.range_schedule(schedule, 8, [0, 1])
-    assert start == 8 + 2 * offset.RANGE_READS + 1
+    last = offset.range_schedule(schedule, 8, [0, 1])
+    assert last == 8 + 2 * offset.RANGE_READS
+    assert offset.release_schedule(schedule, last) == last + 1
     assert events(schedule, r"alter voverride dc = \$&supply") == [offset.read_time(0, 8)]
-    assert events(schedule, r"alter voverride dc = 0") == [offset.read_time(3, 8 + 2 * offset.RANGE_READS)]
+    assert events(schedule, r"alter voverride dc = 0") == [offset.read_time(3, last)]
     for k in range(4):
         assert len(events(schedule, rf"^echo \"read range0 range {k} ")) == offset.RANGE_READS
         assert len(events(schedule, rf"^echo \"read range1 range {k} ")) == offset.RANGE_READS
+        # the end of each round keeps its threshold for the sweep
+        code = offset.RANGE_CODES[(k + 1) % 4]
+        assert events(schedule, rf"^let edge{k}_{code} = x{k}$") == [offset.read_time(k, last)]
+
+
+def test_sweep_reads_each_code_in_the_second_window_after_its_change():
+    schedule = offset.Schedule()
+    end = offset.sweep_schedule(schedule, 40)
+    assert end == 40 + 2 * max(len(chain) for chain in offset.SWEEP_CODES)
+    for k, chain in enumerate(offset.SWEEP_CODES):
+        reads = events(schedule, rf"^echo \"read sweep sweep {k} ")
+        spent = events(schedule, rf"^echo \"read spent sweep {k} ")
+        assert reads == [offset.read_time(k, 40 + 2 * index + 2) for index in range(len(chain))]
+        assert spent == [when - 4 for when in reads]
+        # the code read at each sweep read was set two windows earlier
+        changes = events(schedule, rf"^alter vcode{k}_0 ")
+        assert changes == [offset.read_time(k, 40 + 2 * index) for index in range(len(chain))]
+    lines = offset.estimate_lines(2, 40)
+    assert lines[0] == "let x2 = edge2_32 + (edge2_63 - edge2_32) * 0.258065"
+    with pytest.raises(ValueError, match="every range round"):
+        offset.bench_body(Path("x.vvp"), [SEED], [0, 1], sweep=True)
 
 
 def test_the_control_block_pauses_in_order_and_runs_one_transient():
@@ -111,10 +133,11 @@ def test_the_control_block_pauses_in_order_and_runs_one_transient():
 def test_worker_jobs_share_the_seeds_and_the_range_rounds():
     seeds = list(mismatch.OFFSET_SEEDS)
     one = offset.jobs_for(Path("x"), seeds, 1)
-    assert one == [(Path("x/worker0"), seeds, [0, 1, 2, 3])]
+    assert one == [(Path("x/worker0"), (seeds, [0, 1, 2, 3], True))]
     two = offset.jobs_for(Path("x"), seeds, 2)
-    assert two[0][1] + two[1][1] == seeds
-    assert sorted(two[0][2] + two[1][2]) == [0, 1, 2, 3]
+    assert two[0][1][0] + two[1][1][0] == seeds
+    assert two[0][1][1:] == ([0, 1, 2, 3], True) and two[1][1][1:] == ([], False)
+    assert len(two[0][1][0]) == 6
 
 
 # codes
@@ -257,7 +280,7 @@ def test_figures_pick_the_worst_in_either_order():
         assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=0.5)
         assert found["residual_mv"] == pytest.approx(1.9, abs=found["residual_uncertainty_mv"] + 1e-9)
         assert found["largest_trim"] == 5
-        assert found["trim_step_max_mv"] == pytest.approx(2.0)
+        assert found["trim_step_seeds_max_mv"] == pytest.approx(2.0)
         assert found["failed_slicers"] == 0
 
 
@@ -292,6 +315,93 @@ def test_range_known_answer_and_smaller_side():
     found = offset.range_figures(swapped)
     assert found["trim_range_mv"] == pytest.approx(58.0)
     assert found["trim_side_for_ones"] == 1
+
+
+def sweep_groups(thresholds, gain=3.0, miss=lambda code: 0.8, spent_shift=0.0):
+    """Range and sweep reads of four slicers whose threshold at a code is thresholds(code); each sweep
+    read stands miss(code) mV below its threshold, and each spent read spent_shift further."""
+    groups = {}
+    for k in range(4):
+        for number, code in enumerate(offset.RANGE_CODES):
+            groups[(f"range{number}", k)] = range_reads(k, code, thresholds(code), gain=gain, tag=f"range{number}")
+        for tag, shift in (("sweep", 0.0), ("spent", spent_shift)):
+            groups[(tag, k)] = [offset.Read(tag, "sweep", k, code, thresholds(code) - miss(code) - shift,
+                                            -gain * miss(code), 0, 0, 0) for code in offset.SWEEP_CODES[k]]
+    return groups
+
+
+def linear(step=2.0, direction=1):
+    return lambda code: direction * step * offset.position(code) / 2
+
+
+def test_sweep_known_answer():
+    found = offset.sweep_figures(sweep_groups(linear()), 1)
+    assert found["trim_step_max_mv"] == pytest.approx(2.0)
+    assert found["trim_reversals"] == 0
+    assert found["trim_steps_swept"] == 15
+    assert found["trim_spent_shift_max_mv"] == pytest.approx(0.0)
+    shifted = offset.sweep_figures(sweep_groups(linear(), spent_shift=1.5), 1)
+    assert shifted["trim_spent_shift_max_mv"] == pytest.approx(1.5)
+    # the other side convention
+    assert offset.sweep_figures(sweep_groups(linear(direction=-1)), -1)["trim_reversals"] == 0
+    assert offset.sweep_figures(sweep_groups(linear()), -1)["trim_reversals"] == 15
+
+
+def test_sweep_picks_the_largest_step_in_either_chain():
+    for wide in (16, 63):
+        def thresholds(code, wide=wide):
+            place, edge = offset.position(code), offset.position(wide)
+            extra = 1.6 if place * edge > 0 and abs(place) >= abs(edge) else 0.0
+            return place + (extra if place > 0 else -extra)
+        found = offset.sweep_figures(sweep_groups(thresholds), 1)
+        assert found["trim_step_max_mv"] == pytest.approx(3.6)
+        assert found["trim_step_max_codes"] == ("15-16" if wide == 16 else "62-63")
+
+
+def test_sweep_finds_a_reversal_and_corrects_each_read_by_the_gain():
+    def thresholds(code):
+        return -3.0 if code == 29 else linear()(code)
+    found = offset.sweep_figures(sweep_groups(thresholds), 1)
+    assert found["trim_reversals"] == 1
+    # reads that miss their thresholds by +-1 mV in turn give the exact step only through the right gain
+    found = offset.sweep_figures(sweep_groups(linear(), miss=lambda code: 1.0 if code % 2 else -1.0), 1)
+    assert found["trim_step_max_mv"] == pytest.approx(2.0)
+    groups = sweep_groups(linear(), miss=lambda code: 1.0 if code % 2 else -1.0)
+    for key in [key for key in groups if key[0].startswith("range")]:
+        groups[key] = [offset.Read(r.tag, r.kind, r.slicer, r.code, r.x, 2 * r.d, 0, 0, 0) for r in groups[key]]
+    assert offset.sweep_figures(groups, 1)["trim_step_max_mv"] == pytest.approx(3.0)
+
+
+def test_sweep_missing_or_garbled_fails():
+    groups = sweep_groups(linear())
+    del groups[("range1", 2)]
+    with pytest.raises(ValueError, match="no range search"):
+        offset.sweep_figures(groups, 1)
+    groups = sweep_groups(linear())
+    groups[("sweep", 1)] = groups[("sweep", 1)][:-1]
+    with pytest.raises(ValueError, match="the sweep of slicer 1"):
+        offset.sweep_figures(groups, 1)
+    reads = [read for reads in sweep_groups(linear()).values() for read in reads]
+    assert offset.grouped(reads, [], [0, 1, 2, 3], sweep=True)
+    with pytest.raises(ValueError, match="incomplete for spent slicer 3"):
+        offset.grouped([read for read in reads if not (read.tag == "spent" and read.slicer == 3)], [], [0, 1, 2, 3],
+                       sweep=True)
+
+
+def test_range_slope_from_the_last_reads_that_moved():
+    assert offset.range_slope(range_reads(0, 31, 60.0)) == pytest.approx(3.0)
+    balanced = range_reads(0, 31, 60.0, xs=(57.0, 60.0, 60.0))
+    assert offset.range_slope(balanced) == pytest.approx(3.0)
+    with pytest.raises(ValueError, match="no slope"):
+        offset.range_slope(range_reads(0, 31, 60.0, xs=(60.0, 60.0, 60.0)))
+    with pytest.raises(ValueError, match="no slope"):
+        offset.range_slope(range_reads(0, 31, 60.0, gain=-3.0))
+
+
+def test_a_range_search_that_starts_balanced_still_moves():
+    lines = offset.range_step_lines(1, True)
+    assert lines.index(f"if abs(d1) < {offset.BALANCED}") < lines.index("  let x1 = x1 + 1")
+    assert not any("x1 + 1" in line for line in offset.range_step_lines(1, False))
 
 
 def test_range_search_that_never_settled_or_is_missing_fails():
@@ -344,11 +454,12 @@ def run_standin(tmp_path, direction):
     slicers = tmp_path / "slicers.sp"
     slicers.write_text(standin.replace("trim_direction=1", f"trim_direction={direction}"))
     harness = offset.build_harness(tmp_path, offset.CALIBRATION)
-    body = offset.bench_body(harness, [SEED], [0, 1, 2, 3], slicers=slicers, settle=0.5e-9, max_step=10e-12)
+    body = offset.bench_body(harness, [SEED], [0, 1, 2, 3], True, slicers=slicers, settle=0.5e-9, max_step=10e-12)
     log = sim.run(sim.compose(body, "tt", "offset bench on a stand-in", netlist=False), tmp_path, "standin")
-    groups = offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3])
+    groups = offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3], True)
     found, rows, open_rows = offset.figures(groups, [SEED])
     found.update(offset.range_figures(groups))
+    found.update(offset.sweep_figures(groups, 1 if found["trim_side_for_ones"] == 0 else -1))
     return found, rows, open_rows
 
 
@@ -365,6 +476,8 @@ def test_standin_calibrates_to_the_known_codes(tmp_path):
     for row, untrimmed in zip(rows, (-6.3, 4.1, 13.9, 0.6)):
         assert row["untrimmed"] == pytest.approx(untrimmed, abs=row["uncertainty"] + 0.02)
     assert found["trim_range_mv"] == pytest.approx(63.0, abs=0.1)
+    assert found["trim_step_max_mv"] == pytest.approx(2.0, abs=0.01)
+    assert found["trim_reversals"] == 0
     assert found["trim_side_for_ones"] == 0
     assert found["failed_slicers"] == 0
     assert found["calibrations_unfinished"] == 0
