@@ -27,7 +27,7 @@ CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
 TRIALS = 3                 # pad trials at the chosen code
 RANGE_CODES = (31, 0, 63, 32)
 RANGE_GUESS = {31: 60.0, 0: 1.4, 63: -60.0, 32: -1.4}   # mV, a clear side bit raising the threshold
-RANGE_READS = 3
+RANGE_READS = 4
 GAIN_GUESS = 3.0           # V/V, first slope of every search
 WIDEN = 8.0                # mV at the integrator output, first widening of a one-sided bracket
 PRECISION = 0.25           # mV, half the bracket at the pad that ends the search
@@ -248,7 +248,9 @@ def range_end_lines(slicer, code):
 
 def range_schedule(schedule, cycle, rounds):
     """Each slicer searches its threshold at one range code a round, a round of RANGE_READS windows, with
-    the codes held through the override; returns the cycle of the last read."""
+    the codes held through the override; returns the cycle of the last read. The first window after a
+    change of code and pad can be off by several mV at the pad at ss, so a round's first read only goes
+    into the log."""
     schedule.at(read_time(0, cycle), "alter voverride dc = $&supply")
     for number, round_index in enumerate(rounds):
         start = cycle + number * RANGE_READS
@@ -262,7 +264,8 @@ def range_schedule(schedule, cycle, rounds):
             schedule.at(read_time(k, start), *code_lines(k, code), f"let x{k} = {RANGE_GUESS[code]}", *set_pad(k))
             for read in range(1, RANGE_READS):
                 when = read_time(k, start + read)
-                schedule.at(when, *read_lines(k, when, tag, "range"), *range_step_lines(k, read == 1))
+                steps = range_step_lines(k, read == 2) if read > 1 else []
+                schedule.at(when, *read_lines(k, when, tag, "range"), *steps)
     last = cycle + len(rounds) * RANGE_READS
     for k in range(4):
         previous = RANGE_CODES[(k + rounds[-1]) % 4]
@@ -561,29 +564,13 @@ def signed_code(code):
     return -(code & 31) if code & 32 else code & 31
 
 
-def tied_read(calibration, code):
-    """The tied read at a code, or where calibration never read it, the line between the nearest reads on
-    either side of it in the trim's order (code 32 lies between code 0 and code 33)."""
-    for read in calibration:
-        if read.code == code:
-            return read.d
-    place = position(code)
-    below = [read for read in calibration if position(read.code) < place]
-    above = [read for read in calibration if position(read.code) > place]
-    if not below or not above:
-        return None
-    low = max(below, key=lambda read: position(read.code))
-    high = min(above, key=lambda read: position(read.code))
-    share = (place - position(low.code)) / (position(high.code) - position(low.code))
-    return low.d + share * (high.d - low.d)
-
-
-def slicer_row(seed, slicer, reads):
+def slicer_row(seed, slicer, reads, edges=None):
     """One slicer's figures for one seed (mV and V/V).
 
     The residual is the pad level at which the trials' line reaches the middle of the bracket, and its
-    uncertainty half the bracket. The offset at code 0 adds the trim's shift between code 0 and the chosen
-    code, read with the inputs tied. A slope from trials less than MIN_SPREAD apart gives neither, nor a step."""
+    uncertainty half the bracket. The offset at code 0 takes off the trim's shift from code 0 to the
+    chosen code, on the line between the slicer's own range thresholds (edges, by slicer and code) on
+    that side. Trials less than MIN_SPREAD apart give no gain."""
     calibration = [read for read in reads if read.kind == "cal"]
     trials = [read for read in reads if read.kind == "trial"]
     chosen = trials[0].code
@@ -599,28 +586,24 @@ def slicer_row(seed, slicer, reads):
         raise ValueError(f"{seed} slicer {slicer}: no gain ({gain:.3f} at code {chosen})")
     spread = max(read.x for read in trials) - min(read.x for read in trials)
     low, high, conflicts = bracket(reads)
-    row = {"seed": seed, "slicer": slicer, "code": signed_code(chosen), "gain": gain if spread >= MIN_SPREAD else None,
-           "failed": trials[-1].failed, "done": trials[0].done, "conflicts": conflicts,
-           "residual": None, "uncertainty": None, "untrimmed": None, "step": None}
+    row = {"seed": seed, "slicer": slicer, "trim": chosen, "code": signed_code(chosen),
+           "gain": gain if spread >= MIN_SPREAD else None, "failed": trials[-1].failed, "done": trials[0].done,
+           "conflicts": conflicts, "residual": None, "uncertainty": None, "untrimmed": None}
     if not (math.isfinite(low) and math.isfinite(high)):
         return row
     row["residual"] = ((low + high) / 2 - intercept) / gain
     row["uncertainty"] = (high - low) / (2 * gain)
-    if row["gain"] is None:
-        return row
-    tied = tied_read(calibration, chosen)
-    if tied is not None:
-        row["untrimmed"] = row["residual"] + (tied - calibration[0].d) / gain
-
-    # A window keeps a few percent of the window before, so a step is taken only from two calibration
-    # reads at neighbouring codes that were each at most two codes from the read before them.
-    clean = [(position(read.code), read.d) for before, read in zip(calibration, calibration[1:])
-             if abs(position(read.code) - position(before.code)) <= 4]
-    steps = [abs(first_d - second_d) / gain for first, first_d in clean for second, second_d in clean
-             if second - first == 2]
-    if steps:
-        row["step"] = max(steps)
+    if edges:
+        row["untrimmed"] = row["residual"] - along_side(edges, slicer, chosen) + along_side(edges, slicer, 0)
     return row
+
+
+def along_side(values, slicer, code):
+    """A value at a code on the line between its side's values at magnitudes 0 and 31, by slicer and code."""
+    base, top = code & 32, (code & 32) + 31
+    if (slicer, base) not in values or (slicer, top) not in values:
+        raise ValueError(f"slicer {slicer} has no range search at code {base} or {top}")
+    return values[(slicer, base)] + (values[(slicer, top)] - values[(slicer, base)]) * (code & 31) / 31
 
 
 def range_threshold(reads):
@@ -642,8 +625,9 @@ def range_threshold(reads):
 
 def range_slope(reads):
     """Slope of the integrator output against the pad (V/V) over the last two reads of a range search, or
-    the two before them where the search balanced and stopped moving the pad."""
-    for first, second in reversed(list(zip(reads, reads[1:]))):
+    the two before them where the search balanced and stopped moving the pad. The first read is
+    never used."""
+    for first, second in reversed(list(zip(reads[1:], reads[2:]))):
         if abs(second.x - first.x) > 0.01:
             slope = (second.d - first.d) / (second.x - first.x)
             if slope <= 0:
@@ -666,22 +650,15 @@ def sweep_figures(groups, direction):
     trim's order. Each sweep read's threshold is its pad level less its output over the gain, where the
     gain runs linearly from the range search at the middle of its side to the one at its end. The spent
     windows give the largest shift of a threshold in the window right after a code change."""
-    ranges = range_reads(groups)
+    slopes = {key: range_slope(reads) for key, reads in range_reads(groups).items()}
     steps, spent_shifts = [], []
     for k, chain in enumerate(SWEEP_CODES):
-        def gain(code):
-            base, top = code & 32, (code & 32) + 31
-            if (k, base) not in ranges or (k, top) not in ranges:
-                raise ValueError(f"slicer {k} has no range search at code {base} or {top} for its sweep")
-            low, high = range_slope(ranges[(k, base)]), range_slope(ranges[(k, top)])
-            return low + (high - low) * (code & 31) / 31
-
         thresholds = {}
         for tag in ("sweep", "spent"):
             reads = groups.get((tag, k), [])
             if [read.code for read in reads] != list(chain):
                 raise ValueError(f"the sweep of slicer {k} read codes {[read.code for read in reads]}, not {list(chain)}")
-            thresholds[tag] = [read.x - read.d / gain(read.code) for read in reads]
+            thresholds[tag] = [read.x - read.d / along_side(slopes, k, read.code) for read in reads]
         spent_shifts += [abs(spent - settled) for spent, settled in zip(thresholds["spent"], thresholds["sweep"])]
         for (first, low), (second, high) in zip(zip(chain, thresholds["sweep"]), zip(chain[1:], thresholds["sweep"][1:])):
             apart = position(second) - position(first)
@@ -720,15 +697,17 @@ def range_figures(groups):
 
 
 def figures(groups, seeds):
-    """The bench's figures and one row a slicer and seed."""
-    rows = [slicer_row(seed, k, groups[(seed, k)]) for seed in seeds for k in range(4)]
+    """The bench's figures and one row a slicer and seed. The gains at the largest trim used and at code
+    0 come from the range searches, which run before any mismatch."""
+    ranges = range_reads(groups)
+    edges = {key: range_threshold(reads)[1] for key, reads in ranges.items()}
+    slopes = {key: range_slope(reads) for key, reads in ranges.items()}
+    rows = [slicer_row(seed, k, groups[(seed, k)], edges) for seed in seeds for k in range(4)]
     if not rows:
         raise ValueError("no seed was run")
     open_rows = [f"{row['seed']} slicer {row['slicer']}" for row in rows if row["residual"] is None]
     measured = [row for row in rows if row["residual"] is not None]
-    sloped = [row for row in rows if row["gain"] is not None]
     untrimmed = [abs(row["untrimmed"]) for row in rows if row["untrimmed"] is not None]
-    steps = [row["step"] for row in rows if row["step"] is not None]
     found = {"residual_mv": max(abs(row["residual"]) for row in measured) if measured else None,
              "untrimmed_mv": max(untrimmed) if untrimmed else None,
              "samples": len(rows) // 4,
@@ -736,15 +715,13 @@ def figures(groups, seeds):
              "calibrations_unfinished": sum(1 - row["done"] for row in rows),
              "residual_uncertainty_mv": max((row["uncertainty"] for row in measured), default=None),
              "residuals_unbracketed": len(open_rows),
-             "untrimmed_unmeasured": len(rows) - len(untrimmed),
              "bracket_conflicts": sum(row["conflicts"] for row in rows),
-             "trim_step_seeds_max_mv": max(steps) if steps else None,
-             "trim_steps_seeds": len(steps)}
-    if sloped:
-        largest = max(sloped, key=lambda row: (abs(row["code"]), -row["gain"]))
-        found.update({"largest_trim": abs(largest["code"]), "gain_largest_trim_v_per_v": largest["gain"],
-                      "gain_trimmed_min_v_per_v": min(row["gain"] for row in sloped)})
-    found["slopes_unmeasured"] = len(rows) - len(sloped)
+             "slopes_unmeasured": sum(row["gain"] is None for row in rows)}
+    if slopes:
+        largest = max(rows, key=lambda row: (abs(row["code"]), -along_side(slopes, row["slicer"], row["trim"])))
+        found.update({"largest_trim": abs(largest["code"]),
+                      "gain_largest_trim_v_per_v": along_side(slopes, largest["slicer"], largest["trim"]),
+                      "gain_untrimmed_v_per_v": min(along_side(slopes, k, 0) for k in range(4))})
     return found, rows, open_rows
 
 
@@ -788,8 +765,7 @@ def jobs_for(folder, seeds, workers):
 
 
 def table(rows):
-    columns = ("seed", "slicer", "untrimmed", "code", "residual", "uncertainty", "gain", "failed", "step",
-               "conflicts")
+    columns = ("seed", "slicer", "untrimmed", "code", "residual", "uncertainty", "gain", "failed", "conflicts")
     text = " ".join(columns) + "\n"
     for row in rows:
         text += " ".join("-" if row[name] is None else f"{row[name]:.3f}" if isinstance(row[name], float)
@@ -839,9 +815,6 @@ def main():
     print(f"note: {len(rows)} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair of "
           f"the integrator, trim and StrongARM; long-mode levels; calibration by {Path(args.calibration).name} "
           "with one vote a step")
-    if found["untrimmed_unmeasured"]:
-        print(f"note: {found['untrimmed_unmeasured']} slicers give no offset at code 0, for want of a slope or "
-              "of tied reads on both sides of their chosen code")
     print(f"note: the largest trim step lies between codes {found.pop('trim_step_max_codes')}")
     for name, value in found.items():
         if value is not None:

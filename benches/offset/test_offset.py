@@ -95,6 +95,9 @@ def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after()
     for k in range(4):
         assert len(events(schedule, rf"^echo \"read range0 range {k} ")) == offset.RANGE_READS
         assert len(events(schedule, rf"^echo \"read range1 range {k} ")) == offset.RANGE_READS
+        # a round's first read moves nothing
+        first = offset.read_time(k, 8 + 1)
+        assert not any(line.startswith(f"let previous_x{k}") for line in schedule.events[first])
         # the end of each round keeps its threshold for the sweep
         code = offset.RANGE_CODES[(k + 1) % 4]
         assert events(schedule, rf"^let edge{k}_{code} = x{k}$") == [offset.read_time(k, last)]
@@ -190,17 +193,34 @@ def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=(
     return reads
 
 
+def edges_of(step=2.0, slicers=range(4), bend=0.0):
+    """Range thresholds of a trim of step mV, by slicer and code; bend lifts both top codes."""
+    return {(k, code): step * offset.position(code) / 2 + (bend if code & 31 == 31 else 0.0) * (1 if code < 32 else -1)
+            for k in slicers for code in offset.RANGE_CODES}
+
+
 def test_slicer_row_known_answer():
     reads = seed_reads(-7.3)
-    row = offset.slicer_row(SEED, 0, reads)
+    row = offset.slicer_row(SEED, 0, reads, edges_of())
     # 7.3 mV above zero is trimmed by three and a half steps of 2 mV
     assert row["code"] == 3
     assert row["gain"] == pytest.approx(3.0)
     assert row["residual"] == pytest.approx(-0.3, abs=row["uncertainty"] + 1e-9)
     assert row["uncertainty"] < 0.5
     assert row["untrimmed"] == pytest.approx(-7.3 + 1.0, abs=row["uncertainty"] + 1e-9)
-    assert row["step"] == pytest.approx(2.0)
     assert row["conflicts"] == 0
+    assert offset.slicer_row(SEED, 0, reads)["untrimmed"] is None
+
+
+def test_untrimmed_takes_off_the_trim_shift_of_its_own_side():
+    row = offset.slicer_row(SEED, 1, seed_reads(3.1), edges_of())
+    assert row["code"] == -1
+    assert row["untrimmed"] == pytest.approx(3.1 + 1.0, abs=row["uncertainty"] + 1e-9)
+    # edges 3.1 mV further out at the top shift a code of magnitude 1 by a tenth of a mV
+    bent = offset.slicer_row(SEED, 1, seed_reads(3.1), edges_of(bend=3.1))
+    assert bent["untrimmed"] - row["untrimmed"] == pytest.approx(0.1)
+    with pytest.raises(ValueError, match="no range search"):
+        offset.slicer_row(SEED, 1, seed_reads(3.1), edges_of(slicers=[0]))
 
 
 def test_slicer_row_other_side_and_the_pad_shift():
@@ -210,19 +230,10 @@ def test_slicer_row_other_side_and_the_pad_shift():
     assert row["residual"] == pytest.approx(3.1 - 3.0 + 1.0, abs=row["uncertainty"] + 1e-9)
 
 
-def test_a_strongarm_threshold_moves_the_residual_but_not_the_step():
+def test_a_strongarm_threshold_moves_the_residual():
     plain = offset.slicer_row(SEED, 0, seed_reads(5.0, trials=(-3.0, -1.0, 1.0)))
     moved = offset.slicer_row(SEED, 0, seed_reads(5.0, threshold=3.0, trials=(-3.0, -1.0, 1.0)))
     assert moved["residual"] - plain["residual"] == pytest.approx(1.0, abs=plain["uncertainty"] + moved["uncertainty"])
-    assert moved["step"] == pytest.approx(plain["step"])
-
-
-def test_a_code_never_read_is_interpolated():
-    calibration = [read("cal", 0, -3.0, 0), read("cal", 33, 9.0, 1)]
-    # code 32 lies half way from code 0 to code 33 in the trim's order
-    assert offset.tied_read(calibration, 32) == pytest.approx(3.0)
-    assert offset.tied_read(calibration, 33) == pytest.approx(9.0)
-    assert offset.tied_read(calibration, 5) is None
 
 
 def test_bracket_of_the_strongarm_threshold():
@@ -245,7 +256,7 @@ def test_line_fit_known_answer_and_no_slope():
 
 def test_trials_too_close_give_no_slope_figures():
     row = offset.slicer_row(SEED, 0, seed_reads(-7.3, trials=(-0.1, 0.0, 0.1)))
-    assert row["gain"] is None and row["untrimmed"] is None and row["step"] is None
+    assert row["gain"] is None
     assert row["residual"] is not None
 
 
@@ -272,16 +283,35 @@ def group(offsets, **kwargs):
     return groups
 
 
+def ranged(groups, step=2.0):
+    """Range searches of a linear trim added to the groups; slicer k has a gain of 3 + k/10 at magnitude 0
+    and 2 + k/10 at magnitude 31."""
+    for k in range(4):
+        for number, code in enumerate(offset.RANGE_CODES):
+            gain = (3.0 if code & 31 == 0 else 2.0) + k / 10
+            groups[(f"range{number}", k)] = range_reads(k, code, step * offset.position(code) / 2, gain=gain,
+                                                        tag=f"range{number}")
+    return groups
+
+
 def test_figures_pick_the_worst_in_either_order():
-    for offsets in ((-7.3, 3.1, 12.9, -0.4), (-0.4, 12.9, 3.1, -7.3)):
-        found, rows, open_rows = offset.figures(group(offsets), [SEED])
+    for offsets, wide in (((-7.3, 3.1, 12.9, -0.4), 2), ((-0.4, 12.9, 3.1, -7.3), 1)):
+        found, rows, open_rows = offset.figures(ranged(group(offsets)), [SEED])
         assert open_rows == []
         assert found["samples"] == 1
-        assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=0.5)
+        assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=found["residual_uncertainty_mv"] + 1e-9)
         assert found["residual_mv"] == pytest.approx(1.9, abs=found["residual_uncertainty_mv"] + 1e-9)
         assert found["largest_trim"] == 5
-        assert found["trim_step_seeds_max_mv"] == pytest.approx(2.0)
+        # the gain of the slicer that took magnitude 5, a sixth of the way to its top
+        assert found["gain_largest_trim_v_per_v"] == pytest.approx(3.0 + wide / 10 - 5 / 31)
+        assert found["gain_untrimmed_v_per_v"] == pytest.approx(3.0)
         assert found["failed_slicers"] == 0
+
+
+def test_figures_without_range_searches_give_no_untrimmed_offset():
+    found, rows, open_rows = offset.figures(group((-7.3, 3.1, 12.9, -0.4)), [SEED])
+    assert found["untrimmed_mv"] is None and "gain_largest_trim_v_per_v" not in found
+    assert found["residual_mv"] == pytest.approx(1.9, abs=found["residual_uncertainty_mv"] + 1e-9)
 
 
 def test_figures_count_failed_and_unfinished_slicers():
@@ -294,7 +324,7 @@ def test_figures_count_failed_and_unfinished_slicers():
 
 
 def range_reads(slicer, code, threshold, gain=3.0, xs=None, tag="range0"):
-    xs = xs or (threshold - 3.0, threshold - 0.5, threshold + 0.25)
+    xs = xs or (threshold - 6.0, threshold - 3.0, threshold - 0.5, threshold + 0.25)
     return [offset.Read(tag, "range", slicer, code, x, gain * (x - threshold), 0, 0, 0) for x in xs]
 
 
@@ -390,10 +420,13 @@ def test_sweep_missing_or_garbled_fails():
 
 def test_range_slope_from_the_last_reads_that_moved():
     assert offset.range_slope(range_reads(0, 31, 60.0)) == pytest.approx(3.0)
-    balanced = range_reads(0, 31, 60.0, xs=(57.0, 60.0, 60.0))
+    balanced = range_reads(0, 31, 60.0, xs=(50.0, 57.0, 60.0, 60.0))
     assert offset.range_slope(balanced) == pytest.approx(3.0)
+    # the first read follows a change of code and is never used
+    spent = [offset.Read("range0", "range", 0, 31, 60.0, 40.0, 0, 0, 0)] + range_reads(0, 31, 60.0)[1:]
+    assert offset.range_slope(spent) == pytest.approx(3.0)
     with pytest.raises(ValueError, match="no slope"):
-        offset.range_slope(range_reads(0, 31, 60.0, xs=(60.0, 60.0, 60.0)))
+        offset.range_slope(range_reads(0, 31, 60.0, xs=(57.0, 60.0, 60.0, 60.0)))
     with pytest.raises(ValueError, match="no slope"):
         offset.range_slope(range_reads(0, 31, 60.0, gain=-3.0))
 
@@ -472,12 +505,12 @@ def test_standin_calibrates_to_the_known_codes(tmp_path):
         assert row["residual"] == pytest.approx(residual, abs=row["uncertainty"] + 1e-6)
         assert row["uncertainty"] <= 0.25
         assert row["gain"] == pytest.approx(3.0, rel=0.01)
-        assert row["step"] == pytest.approx(2.0, abs=0.02)
     for row, untrimmed in zip(rows, (-6.3, 4.1, 13.9, 0.6)):
         assert row["untrimmed"] == pytest.approx(untrimmed, abs=row["uncertainty"] + 0.02)
     assert found["trim_range_mv"] == pytest.approx(63.0, abs=0.1)
     assert found["trim_step_max_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["trim_reversals"] == 0
+    assert found["gain_largest_trim_v_per_v"] == pytest.approx(3.0, rel=0.01)
     assert found["trim_side_for_ones"] == 0
     assert found["failed_slicers"] == 0
     assert found["calibrations_unfinished"] == 0
