@@ -28,12 +28,13 @@ TRIALS = 3                 # pad trials at the chosen code
 RANGE_CODES = (31, 0, 63, 32)
 RANGE_GUESS = {31: 60.0, 0: 1.4, 63: -60.0, 32: -1.4}   # mV, a clear side bit raising the threshold
 RANGE_READS = 4
+RANGE_SPREAD = 3.0         # mV at the pad from the threshold estimate to a range search's last read
 GAIN_GUESS = 3.0           # V/V, first slope of every search
 WIDEN = 8.0                # mV at the integrator output, first widening of a one-sided bracket
 PRECISION = 0.25           # mV, half the bracket at the pad that ends the search
 GAIN_SPREAD = 2.0          # mV at the pad between the trials that give the slope
 MIN_SPREAD = 0.5           # mV at the pad, the least spread of trials that gives a slope
-BALANCED = 0.01            # mV at the integrator output, a range search that needs no last step
+BALANCED = 0.01            # mV at the integrator output, a range search that starts balanced
 SETTLED = 5.0              # mV at the pad, the longest last secant step of a range search
 UNKNOWN = 1e6
 
@@ -239,7 +240,7 @@ def code_lines(slicer, code):
     return [f"alter vcode{slicer}_{bit} dc = {'$&supply' if code >> bit & 1 else '0'}" for bit in range(6)]
 
 
-# the run's plan
+# run schedule
 
 def range_end_lines(slicer, code):
     """The last secant step of a range search, kept as the threshold estimate of its code."""
@@ -250,7 +251,8 @@ def range_schedule(schedule, cycle, rounds):
     """Each slicer searches its threshold at one range code a round, a round of RANGE_READS windows, with
     the codes held through the override; returns the cycle of the last read. The first window after a
     change of code and pad can be off by several mV at the pad at ss, so a round's first read only goes
-    into the log."""
+    into the log. The last read stands RANGE_SPREAD beyond the search's estimate, so that the reads
+    give the slope as well."""
     schedule.at(read_time(0, cycle), "alter voverride dc = $&supply")
     for number, round_index in enumerate(rounds):
         start = cycle + number * RANGE_READS
@@ -265,6 +267,8 @@ def range_schedule(schedule, cycle, rounds):
             for read in range(1, RANGE_READS):
                 when = read_time(k, start + read)
                 steps = range_step_lines(k, read == 2) if read > 1 else []
+                if read == RANGE_READS - 1:
+                    steps += [f"let x{k} = x{k} + {RANGE_SPREAD}", *set_pad(k)]
                 schedule.at(when, *read_lines(k, when, tag, "range"), *steps)
     last = cycle + len(rounds) * RANGE_READS
     for k in range(4):
@@ -607,33 +611,31 @@ def along_side(values, slicer, code):
 
 
 def range_threshold(reads):
-    """Code and threshold (mV) of one range search: the secant through its last two reads, or the last
-    trial itself where it already balanced the integrator."""
+    """Code and threshold (mV) of one range search: the zero of the line through every read but the
+    first. Successive windows scatter by about 1 mV at the output, so reads a fraction of a mV apart
+    give no slope of their own."""
     code = reads[0].code
     if any(read.code != code for read in reads):
         raise ValueError("the code moved during a range search")
-    (x1, d1), (x2, d2) = [(read.x, read.d) for read in reads[-2:]]
-    if abs(d2) < BALANCED:
-        return code, x2
-    if x1 == x2 or (d2 - d1) / (x2 - x1) <= 0:
-        raise ValueError(f"the range search at code {code} gives no slope")
-    threshold = x2 - d2 * (x2 - x1) / (d2 - d1)
-    if abs(threshold - x2) > SETTLED:
-        raise ValueError(f"the range search at code {code} did not settle ({threshold:.2f} mV against {x2:.2f})")
+    intercept, _ = line_fit([(read.x, read.d) for read in reads[1:]])
+    threshold = -intercept / range_slope(reads)
+    nearest = min(abs(threshold - read.x) for read in reads[1:])
+    if nearest > SETTLED:
+        raise ValueError(f"the range search at code {code} did not settle ({threshold:.2f} mV, {nearest:.2f} mV "
+                         "from its nearest read)")
     return code, threshold
 
 
 def range_slope(reads):
-    """Slope of the integrator output against the pad (V/V) over the last two reads of a range search, or
-    the two before them where the search balanced and stopped moving the pad. The first read is
-    never used."""
-    for first, second in reversed(list(zip(reads[1:], reads[2:]))):
-        if abs(second.x - first.x) > 0.01:
-            slope = (second.d - first.d) / (second.x - first.x)
-            if slope <= 0:
-                break
-            return slope
-    raise ValueError(f"the range search at code {reads[0].code} gives no slope")
+    """Slope of the integrator output against the pad (V/V), fitted to every read of a range search but
+    its first, which follows the change of code."""
+    try:
+        slope = line_fit([(read.x, read.d) for read in reads[1:]])[1]
+    except ValueError:
+        slope = 0
+    if slope <= 0:
+        raise ValueError(f"the range search at code {reads[0].code} gives no slope")
+    return slope
 
 
 def range_reads(groups):
@@ -649,7 +651,8 @@ def sweep_figures(groups, direction):
     """Largest step of the trim between neighbouring codes, referred to the pad, and the steps against the
     trim's order. Each sweep read's threshold is its pad level less its output over the gain, where the
     gain runs linearly from the range search at the middle of its side to the one at its end. The spent
-    windows give the largest shift of a threshold in the window right after a code change."""
+    windows give the largest shift of a threshold in the window right after a step of the sweep; the
+    first code of a chain follows the range searches' large pad levels and is left out of that."""
     slopes = {key: range_slope(reads) for key, reads in range_reads(groups).items()}
     steps, spent_shifts = [], []
     for k, chain in enumerate(SWEEP_CODES):
@@ -659,7 +662,7 @@ def sweep_figures(groups, direction):
             if [read.code for read in reads] != list(chain):
                 raise ValueError(f"the sweep of slicer {k} read codes {[read.code for read in reads]}, not {list(chain)}")
             thresholds[tag] = [read.x - read.d / along_side(slopes, k, read.code) for read in reads]
-        spent_shifts += [abs(spent - settled) for spent, settled in zip(thresholds["spent"], thresholds["sweep"])]
+        spent_shifts += [abs(spent - settled) for spent, settled in zip(thresholds["spent"][1:], thresholds["sweep"][1:])]
         for (first, low), (second, high) in zip(zip(chain, thresholds["sweep"]), zip(chain[1:], thresholds["sweep"][1:])):
             apart = position(second) - position(first)
             if abs(apart) == 2:

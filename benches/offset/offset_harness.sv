@@ -1,6 +1,6 @@
-// The offset bench's digital side: the logic's offset calibration with one vote a step, one instance a
-// slicer on that slicer's own clock, so that each trim moves just after its own slicer's decision. The
-// codes reach the pins through the logic's trim encoder. d_cosim passes each port as one 32-bit word.
+// Bench side of the offset calibration: one instance of the logic a slicer, each on its own slicer's
+// clock, so that a trim moves just after that slicer's decision. d_cosim hands over each port as one
+// 32-bit word, so no port is wider.
 `timescale 1ps / 1ps
 
 module offset_harness (

@@ -95,9 +95,11 @@ def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after()
     for k in range(4):
         assert len(events(schedule, rf"^echo \"read range0 range {k} ")) == offset.RANGE_READS
         assert len(events(schedule, rf"^echo \"read range1 range {k} ")) == offset.RANGE_READS
-        # a round's first read moves nothing
+        # a round's first read moves nothing, and its last stands aside for the slope
         first = offset.read_time(k, 8 + 1)
         assert not any(line.startswith(f"let previous_x{k}") for line in schedule.events[first])
+        aside = events(schedule, rf"^let x{k} = x{k} \+ {offset.RANGE_SPREAD}$")
+        assert aside == [offset.read_time(k, 8 + offset.RANGE_READS - 1), offset.read_time(k, 8 + 2 * offset.RANGE_READS - 1)]
         # the end of each round keeps its threshold for the sweep
         code = offset.RANGE_CODES[(k + 1) % 4]
         assert events(schedule, rf"^let edge{k}_{code} = x{k}$") == [offset.read_time(k, last)]
@@ -372,6 +374,10 @@ def test_sweep_known_answer():
     assert found["trim_spent_shift_max_mv"] == pytest.approx(0.0)
     shifted = offset.sweep_figures(sweep_groups(linear(), spent_shift=1.5), 1)
     assert shifted["trim_spent_shift_max_mv"] == pytest.approx(1.5)
+    groups = sweep_groups(linear())
+    first = groups[("spent", 2)][0]
+    groups[("spent", 2)][0] = offset.Read(first.tag, first.kind, 2, first.code, first.x - 9.0, first.d, 0, 0, 0)
+    assert offset.sweep_figures(groups, 1)["trim_spent_shift_max_mv"] == pytest.approx(0.0)
     # the other side convention
     assert offset.sweep_figures(sweep_groups(linear(direction=-1)), -1)["trim_reversals"] == 0
     assert offset.sweep_figures(sweep_groups(linear()), -1)["trim_reversals"] == 15
@@ -416,6 +422,15 @@ def test_sweep_missing_or_garbled_fails():
     with pytest.raises(ValueError, match="incomplete for spent slicer 3"):
         offset.grouped([read for read in reads if not (read.tag == "spent" and read.slicer == 3)], [], [0, 1, 2, 3],
                        sweep=True)
+
+
+def test_range_threshold_through_scattered_reads():
+    # the last two reads alone would give a negative slope
+    reads = [offset.Read("range1", "range", 3, 31, x, 3.0 * (x - 55.0) + noise, 0, 0, 0)
+             for x, noise in ((60.0, 9.0), (60.0, 0.0), (55.63, -1.1), (55.36, 1.0))]
+    code, threshold = offset.range_threshold(reads)
+    assert code == 31 and threshold == pytest.approx(55.0, abs=0.4)
+    assert offset.range_slope(reads) == pytest.approx(3.0, rel=0.1)
 
 
 def test_range_slope_from_the_last_reads_that_moved():
