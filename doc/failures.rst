@@ -332,17 +332,26 @@ points are set by the edges rather than by the largest step, so 4 ps saved only 
 four of 64 codes and moved a residual by 1.6 mV. With 3 ps every code matched the 2 ps run at tt and
 no residual moved by more than 0.5 mV, so the bench runs with 3 ps.
 
-**A range search at ss stopped on its own guard.** At ss the range reaches about 60 mV on the side of
-code 63, and the search's last secant step there was 2.1 mV, over the 2 mV that the bench allowed, so
-the whole run failed. Two secant steps from a first guess 60 mV out are not always closer than that.
-The guard is now 5 mV, and the threshold is still the secant through the last two reads.
+**A range search at ss stopped on its own guard.** At ss the search at code 63 ended with a last
+secant step of 2.1 mV, over the 2 mV that the bench allowed, so the whole run failed. The first window
+after a change of code and a 60 mV step of the pad read up to 16 mV off at the output, and the secant
+from it sent the search astray. A round now spends that window, takes one Newton step and one secant
+step, and sets its last read 3 mV beyond the estimate. The threshold is the zero of a line through the
+last three reads, because successive windows scatter by about 1 mV at the output, and a secant through
+two reads 0.3 mV apart once gave a negative slope at tt.
+
+**Offset before trim of 75 mV at ff.** The offset at code 0 was the residual plus the tied outputs'
+shift from code 0 to the chosen code, divided by the trials' slope. A few slicers' trials lay 1 to
+2 mV apart, and with the scatter between windows their slope came out at 0.5 to 1.6 V/V instead of
+about 4. The trim's shift is now taken on the line between the slicer's own range thresholds on that
+side, measured before any mismatch, and the printed gains come from the range searches.
 
 **Trim steps from the calibration reads jumped with the time step.** The largest step between
 neighbouring codes of the calibration reads was 2.9 mV with a 3 ps step and 5.9 mV with 4 ps at tt.
 Every calibration read is the first window after a code change, and the trim's switching shifts
-that window's threshold by up to 0.6 mV at the pad. The step is now swept on its own at the carries and
-the top codes, with each code read in the second window after its change, and the steps seen in the
-calibration reads are printed only beside it.
+that window's threshold by up to 0.5 mV at the pad at tt. The step is now swept on its own at the
+carries and the top codes, with each code read in the second window after its change, and the
+calibration reads give no step.
 
 Model
 -----
