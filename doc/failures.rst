@@ -330,7 +330,10 @@ the bench runs with 2 ps. A 5 ps step stopped with "timestep too small" in the f
 ``rx_slicers``, the bench took 483 CPU s at tt and 457 at ss with a 2 ps largest step. Most time
 points are set by the edges rather than by the largest step, so 4 ps saved only 8 %, and it changed
 four of 64 codes and moved a residual by 1.6 mV. With 3 ps every code matched the 2 ps run at tt and
-no residual moved by more than 0.5 mV, so the bench runs with 3 ps.
+no residual moved by more than 0.5 mV, so the bench runs with 3 ps. A corner now takes 311 to 364 CPU s
+at tt (two runs with equal figures, on a shared machine), 323 at ss and 329 at ff. The first version
+of the bench, on the cells before the fast start-up and the linear trim, took 1048 CPU s at tt on the
+same machine. About four fifths of the time goes to the seeds' nine windows each.
 
 **A range search at ss stopped on its own guard.** At ss the search at code 63 ended with a last
 secant step of 2.1 mV, over the 2 mV that the bench allowed, so the whole run failed. The first window
