@@ -137,6 +137,17 @@ warning. The benches start from ``0 * vector(n)`` and print an error line where 
 0 V and 5.29 kohm at 0.4 V. A 4-fin PMOS beside it gives 1.41 to 2.08 kohm, and a matching
 transmission gate, always on, feeds vref to the other input.
 
+**Long-mode pair out of saturation at ff, 110 C and 0.665 V.** At this crossing, which the locked
+corners leave out, the pair kept -8.1 mV over its Vdsat at the window end (long mode, 10 mV input).
+Hot and fast, the lvt pair's threshold was about 235 mV, so the common node sat only 300 mV above
+ground, while the bias loop still held the window-end common mode at 151 mV and the fuller drain
+rose to 183 mV. The pair is now rvt, whose threshold is about 55 mV higher and lifts the common node
+by as much. Its 48 fins, up from 32, run it deeper in weak inversion and give about 15 mV of that
+lift back to the tail, which has the least room in short mode at ss and -20 C. There a shortened copy
+of the bench gave the tail 12 mV over its Vdsat with 32 rvt fins, and the bench gives 25.8 mV with 48.
+The pair's margin at the crossing is now 36.7 mV, and the window-end common mode moved by at most
+3 mV at tt, ss, ff and the four crossings.
+
 Receiver clock path
 -------------------
 
@@ -303,8 +314,8 @@ Offset bench
 the slicer's decision at code 0, so a slicer that decides 1 with its inputs tied gets bit 5 set.
 In ``rx_integrator`` a set bit 5 steers the trim current to the Vref side, which lowers the
 threshold further, so the slicer never flips. A clear bit 5 is what moves a slicer that decides 1
-toward 0. The bench prints the convention it measures (``trim_side_for_ones``); the logic or the
-cell must change its side so that both agree, and until then the residual row fails.
+toward 0. ``offset_calibration`` now sets bit 5 to the opposite of the decision at code 0, and the
+bench prints the convention that its range searches measure on the cells (``trim_side_for_ones``).
 
 **A trial level leaked into the next slicer's threshold.** With a different pad level in every UI,
 a slicer read about 17 % of the level of the UI before its window (schematic, tt), because the
@@ -325,6 +336,37 @@ operating point with the same value, so the bench changes the seed in a paused r
 time, but against a 1 ps run two of eight residuals moved by 1.5 mV and one slicer chose another
 code. With 2 ps every code and residual matched the 1 ps run and the gains agreed within 1 %, so
 the bench runs with 2 ps. A 5 ps step stopped with "timestep too small" in the first 0.4 ns.
+
+**Eight CPU minutes a corner.** On the current cells, with the 16 seeds in turn on one copy of
+``rx_slicers``, the bench took 483 CPU s at tt and 457 at ss with a 2 ps largest step. Most time
+points are set by the edges rather than by the largest step, so 4 ps saved only 8 %, and it changed
+four of 64 codes and moved a residual by 1.6 mV. With 3 ps every code matched the 2 ps run at tt and
+no residual moved by more than 0.5 mV, so the bench runs with 3 ps. A corner now takes 311 to 364 CPU s
+at tt (two runs with equal figures, on a shared machine), 323 at ss and 329 at ff. The first version
+of the bench, on the cells before the fast start-up and the linear trim, took 1048 CPU s at tt on the
+same machine. About four fifths of the time goes to the seeds' nine windows each.
+
+**A range search at ss stopped on its own guard.** At ss the search at code 63 ended with a last
+secant step of 2.1 mV, over the 2 mV that the bench allowed, so the whole run failed. The first window
+after a change of code and a 60 mV step of the pad read up to 16 mV off at the output, and the secant
+from it sent the search astray. A round now spends that window, takes one Newton step and one secant
+step, and sets its last read 3 mV beyond the estimate. The threshold is the zero of a line through the
+last three reads, because successive windows scatter by about 1 mV at the output, and a secant through
+two reads 0.3 mV apart once gave a negative slope at tt.
+
+**Offset before trim of 75 mV at ff.** The offset at code 0 was the residual plus the tied outputs'
+shift from code 0 to the chosen code, divided by the trials' slope. A few slicers' trials lay 1 to
+2 mV apart, and with the scatter between windows their slope came out at 0.5 to 1.6 V/V instead of
+about 4. The trim's shift is now taken on the line between the slicer's own range thresholds on that
+side, measured before any mismatch, and the printed gains come from the range searches.
+
+**Trim steps from the calibration reads jumped with the time step.** The largest step between
+neighbouring codes of the calibration reads was 2.9 mV with a 3 ps step and 5.9 mV with 4 ps at tt.
+Every calibration read is the first window after a code change, and the trim's switching shifts
+that window's threshold by up to 0.5 mV at the pad at tt. The step is now swept on its own at the
+carries and the top codes, with each code read in the second window after its change, and the
+calibration reads give no step.
+
 Model
 -----
 
