@@ -455,3 +455,9 @@ offset balances on the compressed part of its transfer, where the step at the in
 slicer 36 of die A read 1.93 mV of residual against a 1.61 mV step at tt in the ``long``,
 ``reset_staggered`` and ``cal_beyond_trim`` cases. The bench now takes the step as the difference of
 the model's balances at the two codes.
+
+**Model bench stopped under signoff on the retimer.** Run through ``signoff sim``, the transmit deck
+stopped with 'unknown subckt' on ``xrx.xbit.xretime``, because the model bench's cell list names the
+cells of the old clock path only, and ``lane_rx`` also holds ``rx_retimer`` and ``word_divider``. The
+model bench needs the lane's cell list, as the logic bench already has it. That change to
+``signoff/trolleylink.toml`` is still to be made.
