@@ -268,27 +268,27 @@ schematic runs at tt. Training times are those of good cases that ended with eve
      - What is checked
      - Result
    * - ``long``
-     - both dies clean, every trim within a step (worst residual 1.93 mV), every window's margin, 64
+     - both dies clean, every trim within a step (worst residual 1.52 mV), every window's margin, 64
        words equal to those sent on all 16 bits, both ways
      - pass, 914 (A) and 916 (B) word clocks
    * - ``short``
-     - the same on the short trace (worst residual 1.76 mV)
-     - pass, 915 (A) and 917 (B), margins 165 to 242 mV
+     - the same on the short trace (worst residual 1.56 mV)
+     - pass, 915 (A) and 917 (B), margins 159 to 242 mV
    * - ``phase_sweep``
      - each of the 32 bits at its skew trained with a window, no lock error, its margin and its words
-     - pass, margins 114 to 155 mV
+     - pass, margins 127 to 165 mV
    * - ``two_bits_ui_apart``
      - bits 0 and 15 of each die, a UI apart, carry their words
      - pass
    * - ``deskew_closed_start``
      - the bits whose measurement at code 0 saw errors trained on an interior eye
-     - pass, 4 bits
+     - pass, 5 bits
    * - ``eye_centre_low``, ``eye_centre_high``
      - the bits with an eye centre within 6 codes of code 0 or 127 trained on an interior eye
-     - pass, 8 and 6 bits
+     - pass, 9 and 5 bits
    * - ``word_phases``
      - each die's bits on at least 8 word-clock phases, words equal on all bits
-     - pass, 13 and 13 phases
+     - pass, 12 and 15 phases
    * - ``rx_reset_running``
      - ``rx_reset`` of 2 control clocks with the word clocks stopped, the sequencer back in calibration
        within its budget, retraining to word alignment with every status bit clear
@@ -310,17 +310,17 @@ schematic runs at tt. Training times are those of good cases that ended with eve
 
 The run reported ``failures = 0`` and ``cases = 34``, counting the lint and the 13 Icarus benches.
 The short trace runs at the register default ``SWING_SHORT`` 15 with vref 0.23 V, which the model
-bench finds open at tt with a window of 0.472 UI, so the ``short`` case is no longer a listed miss.
+bench finds open at tt with a window of 0.456 UI, so the ``short`` case is no longer a listed miss.
 
 In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the divider reset, 79 for
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 518 CPU s on the shared machine, against 467 to 504 CPU s before the
-characterisation ran the lane's receiver. The slice runs took 159 CPU s of it, two at a time, and the
-characterisation, the Verilator build, the lint and the Icarus benches the rest. The ``long``
-run took 61 CPU s, ``reset_staggered`` 36, ``short`` 31 and ``cal_beyond_trim`` 18, and each of the
-others under 5.
+The whole bench took 594 CPU s on the shared machine. A run through ``signoff sim`` before the
+integrator pair moved to rvt took 479 CPU s, and the bench took 467 to 504 CPU s before the
+characterisation ran the lane's receiver. The slice runs took 184 CPU s of the 594, two at a time, and the characterisation, the Verilator build, the lint and the Icarus
+benches the rest. The ``long`` run took 75 CPU s, ``reset_staggered`` 43, ``short`` 31 and
+``cal_beyond_trim`` 19, and each of the others under 5.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.

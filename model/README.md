@@ -127,16 +127,16 @@ The model bench ran once at each corner on parameters from its own schematic run
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.640 | 0.640 | 0.672 |
-| window, short trace (UI) | at least 0.35 | 0.472 | 0.296 | 0.560 |
-| eye, long trace (mV) | | 321.6 | 195.0 | 411.7 |
-| half-eyes of ones and zeros, long (mV) | | 169.9, 160.8 | 97.5, 97.9 | 226.0, 205.9 |
-| eye, short trace (mV) | | 485.9 | 198.2 | 658.0 |
-| training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
+| window, long trace (UI) | at least 0.35 | 0.624 | 0.640 | 0.672 |
+| window, short trace (UI) | at least 0.35 | 0.456 | 0.280 | 0.544 |
+| eye, long trace (mV) | | 349.8 | 211.6 | 449.9 |
+| half-eyes of ones and zeros, long (mV) | | 178.6, 174.9 | 105.8, 111.2 | 234.1, 224.9 |
+| eye, short trace (mV) | | 484.8 | 199.8 | 653.8 |
+| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
 | training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
-| delay code of die 1 bit 4, long and short | | 38, 42 | 86, 89 | 44, 48 |
-| characterisation (CPU s) | 180 | 228 | 210 | 268 |
-| whole model bench (CPU s) | | 385 | 383 | 431 |
+| delay code of die 1 bit 4, long and short | | 38, 43 | 50, 19 | 44, 49 |
+| characterisation (CPU s) | 180 | 262 | 229 | 277 |
+| whole model bench (CPU s) | | 439 | 417 | 455 |
 
 Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
 characterisation misses its 180 CPU s at every corner, because the transmit deck now runs the lane's
@@ -145,26 +145,26 @@ whole receiver (about 130 CPU s at tt). The earlier deck, with the phases loaded
 
 The lane (`benches/lane/lane.py --trace long`, tt) characterised the corner with its mismatch seed,
 trained the link on the model and ran the transistor lane at the trained codes (delay 38, trims 0, 33,
-17 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
+18 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
 
 | Figure | Transistors | Model | Error |
 |---|---|---|---|
-| eye, worst slicer (mV) | 243.2 (slicer 2) | 254.3 | 4.6 % |
-| half-eyes of ones and zeros (mV) | 121.6, 184.0 | 127.1, 142.5 | |
+| eye, worst slicer (mV) | 246.2 (slicer 2) | 266.8 | 8.4 % |
+| half-eyes of ones and zeros (mV) | 123.1, 202.7 | 133.4, 159.3 | |
 | window offset after the pad crossing (ps) | 8.8 | 9.1 | 0.3 ps |
 
-The lane compared 128 bits with no error. Its whole run took 805 CPU s, of which 231 went to the
-characterisation and 104 to the training.
+The lane compared 128 bits with no error. Its whole run took 929 CPU s, of which 254 went to the
+characterisation and 97 to the training.
 
 The short trace misses its window at ss. Its pull-up is slow, and at ss the budget
-(`model/budget.py`) finds 187 mV of ISI against a main cursor of 331 mV, and 6.8 mV of noise and
+(`model/budget.py`) finds 189 mV of ISI against a main cursor of 329 mV, and 6.8 mV of noise and
 jitter sigma on the 512 mV swing. Vref was swept on the model's parameters of each corner (the
 slicers' transfer stays the one measured at 0.23 V):
 
 | Vref (V) | 0.20 | 0.21 | 0.215 | 0.22 | 0.225 | 0.23 | 0.24 | 0.25 |
 |---|---|---|---|---|---|---|---|---|
-| window at tt (UI) | 0.408 | 0.464 | | 0.472 | | 0.472 | 0.416 | 0.360 |
-| window at ss (UI) | 0.000 | 0.192 | 0.280 | 0.336 | 0.328 | 0.296 | 0.200 | |
+| window at tt (UI) | 0.392 | 0.456 | | 0.472 | | 0.456 | 0.400 | 0.344 |
+| window at ss (UI) | 0.000 | 0.136 | 0.256 | 0.312 | 0.320 | 0.280 | 0.184 | |
 | window at ff (UI) | 0.472 | | | 0.560 | | 0.560 | | 0.488 |
 
 No single vref reaches 0.35 UI at ss. The swing code does not help either, because the unterminated
