@@ -165,18 +165,20 @@ slicers' transfer stays the one measured at 0.23 V):
 |---|---|---|---|---|---|---|---|---|
 | window at tt (UI) | 0.392 | 0.456 | | 0.472 | | 0.456 | 0.400 | 0.344 |
 | window at ss (UI) | 0.000 | 0.136 | 0.256 | 0.312 | 0.320 | 0.280 | 0.184 | |
-| window at ff (UI) | 0.472 | | | 0.560 | | 0.560 | | 0.488 |
+| window at ff (UI) | 0.464 | | | 0.552 | | 0.544 | | 0.488 |
 
-No single vref reaches 0.35 UI at ss. The swing code does not help either, because the unterminated
-pad at ss reaches 0.500 V at code 11 and 0.506 V at code 13 against 0.511 V at 15.
+No single vref reaches 0.35 UI at ss. The best, 0.22 to 0.225 V, leaves 0.32 UI there. The swing
+code does not help either, because the unterminated pad at ss reaches 0.500 V at code 11 and 0.506 V
+at code 13 against 0.511 V at 15 (transmit deck runs before the integrator pair moved to rvt, which
+moved the high level at code 15 by 0.2 mV).
 
 The short trace with its receiver terminated, at the long mode's swing code 13 and vref 0.08 V, was
 run on the model in the same way: the transmit deck on the short ladder with the termination on, and
-the long mode's slicer figures, whose common mode it shares. Its window is 0.632 UI at tt, 0.664 at ss
-and 0.584 at ff (eyes 333, 205 and 423 mV), with the pad's high level at 193, 181 and 205 mV. So the
+the long mode's slicer figures, whose common mode it shares. Its window is 0.616 UI at tt, 0.664 at ss
+and 0.576 at ff (eyes 364, 233 and 461 mV), with the pad's high level at 193, 181 and 205 mV. So the
 long mode's settings carry the short placement at every corner on the model. The short trace was not
 run terminated in transistors. The termination draws the same current as on the long trace, whose
-lane measured 0.272 pJ/bit in all at tt.
+lane measured 0.273 pJ/bit in all at tt.
 
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
 
