@@ -431,7 +431,8 @@ the old one-curve ``transfer``. It now takes the smallest of the four slicers' l
 
 **Characterisation over its CPU budget.** With ``lane_rx`` in the transmit deck one corner took 312 CPU s
 at tt against the 180 s planned. KLU, which the lane already uses, gave the same delays to the last
-digit in 131 instead of 159 s for the long deck.
+digit in 131 instead of 159 s for the long deck. A corner still takes 229 to 277 CPU s, so the budget
+stays missed, and the logic bench that characterises tt took 594 CPU s against its 8 minutes.
 
 **Aperture fit failed at ss.** The held levels ran from -150 to +150 mV and then the small levels. At
 ss slicer 2's output at -10 mV, held right after +150 mV, read 4 mV above the same level between the
@@ -447,7 +448,7 @@ compressing transfer, which gave a nearly balanced eye (ones 167 mV, zeros 147 m
 transistors showed ones 115 mV and zeros 189 mV at tt. The trim's current lands on one integrator
 output, so it moves the output by the same amount at every input. The model now adds the trim's shift
 at the output with a gain ratio, both read by a least-squares line on the slicer's own transfer, and
-the lane's eye error fell to 4.6 %.
+the lane's eye error fell to 4.6 %. With the integrator pair on rvt it was 8.4 %.
 
 **Trim check failed on slicers far off balance.** Once the trim became an output shift, the logic
 bench took a trim step as the output step over the small-signal gain. A slicer with a large bench
