@@ -461,5 +461,6 @@ the model's balances at the two codes.
 **Model bench stopped under signoff on the retimer.** Run through ``signoff sim``, the transmit deck
 stopped with 'unknown subckt' on ``xrx.xbit.xretime``, because the model bench's cell list names the
 cells of the old clock path only, and ``lane_rx`` also holds ``rx_retimer`` and ``word_divider``. The
-model bench needs the lane's cell list, as the logic bench already has it. That change to
-``signoff/trolleylink.toml`` is still to be made.
+model bench needs the lane's cell list, as the logic bench already has it. With that list, in a copy
+of the configuration, the bench ran through ``signoff sim`` at tt with the figures of the direct run.
+The change to ``signoff/trolleylink.toml`` itself is still to be made.
