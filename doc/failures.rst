@@ -407,3 +407,60 @@ its slope as well, and the C++ is built at -O1: 20 MB, 85 CPU s.
 **Code 100 missed at ss.** The clock-path sweep keeps only edges that met one code in every cell, and
 at ss no rising edge met code 100 in 3.5 UI. Codes are now held 4 UI, and the line's delay may be
 interpolated over up to 40 codes, since it is straight to 0.3 ps between the codes met at tt.
+
+**Characterisation stopped on the slicers' reset port.** ``rx_slicers`` gained a ``rst`` port that
+presets the bias while the reset request is high, and the slicer deck still called it with the old
+ports, so the logic bench and every model run stopped before any simulation. The deck now drives
+``rst`` with the lane's request, released at 0.6 ns, which also lets the bias settle in 2.2 ns instead
+of 5.5 ns. Its trim sources go through ``trim_pins``, so the deck drives the same pins as the logic's
+``trim_encoder`` and the lane.
+
+**Model window start 11 ps early.** The transmit deck drove one delay line from the clock receiver and
+loaded each phase with 8 fF. In the lane the receiver drives the clock spine with fifteen idle delay
+inputs, and the phases drive the slicers, the retimer and the word divider, so the lane's windows
+opened about 11 ps later than the model's at tt. The deck now runs the lane's own ``lane_rx`` behind
+the clock trace, and the model takes the window start from it. The lane's window centres in the
+model and in the transistors now lie 0.3 ps apart at tt.
+
+**One mean transfer for four mismatched slicers.** With the lane's mismatch seed the slicers' balances
+lie tens of mV apart, and a level held for one slicer's window alone carried that slicer's offset into
+the mean curve. Each level is now held for five windows, so every slicer meets it, and the model keeps
+one transfer per slicer with its offset inside it.
+
+**Logic bench did not build on the per-slicer transfer.** ``tb_slice`` read the settled level through
+the old one-curve ``transfer``. It now takes the smallest of the four slicers' levels.
+
+**Characterisation over its CPU budget.** With ``lane_rx`` in the transmit deck one corner took 312 CPU s
+at tt against the 180 s planned. KLU, which the lane already uses, gave the same delays to the last
+digit in 131 instead of 159 s for the long deck. A corner still takes 229 to 277 CPU s, so the budget
+stays missed, and the logic bench that characterises tt took 594 CPU s against its 8 minutes.
+
+**Aperture fit failed at ss.** The held levels ran from -150 to +150 mV and then the small levels. At
+ss slicer 2's output at -10 mV, held right after +150 mV, read 4 mV above the same level between the
+aperture's steps, so its offset came out -0.16 mV against -1.1 mV for the other three, and the
+aperture's points split into two families 10 % apart (fit residual 0.052 against 0.03). The small
+levels now come first, straight after the bias settles. The four offsets then agree within 0.2 mV and
+the residual is 0.012. Each aperture point is also read through its slicer's own transfer instead of a
+straight line through the small levels.
+
+**Model eye 27 % above the lane's.** With the lane's mismatch seed, slicer 2 has a 25 mV pair offset
+and trains to trim code 17 or 18. The model applied the trim as an input shift through the slicer's
+compressing transfer, which gave a nearly balanced eye (ones 167 mV, zeros 147 mV), while the
+transistors showed ones 115 mV and zeros 189 mV at tt. The trim's current lands on one integrator
+output, so it moves the output by the same amount at every input. The model now adds the trim's shift
+at the output with a gain ratio, both read by a least-squares line on the slicer's own transfer, and
+the lane's eye error fell to 4.6 %. With the integrator pair on rvt it was 8.4 %.
+
+**Trim check failed on slicers far off balance.** Once the trim became an output shift, the logic
+bench took a trim step as the output step over the small-signal gain. A slicer with a large bench
+offset balances on the compressed part of its transfer, where the step at the input is larger, so
+slicer 36 of die A read 1.93 mV of residual against a 1.61 mV step at tt in the ``long``,
+``reset_staggered`` and ``cal_beyond_trim`` cases. The bench now takes the step as the difference of
+the model's balances at the two codes.
+
+**Model bench stopped under signoff on the retimer.** Run through ``signoff sim``, the transmit deck
+stopped with 'unknown subckt' on ``xrx.xbit.xretime``, because the model bench's cell list names the
+cells of the old clock path only, and ``lane_rx`` also holds ``rx_retimer`` and ``word_divider``. The
+model bench needs the lane's cell list, as the logic bench already has it. With that list, in a copy
+of the configuration, the bench ran through ``signoff sim`` at tt with the figures of the direct run.
+The change to ``signoff/trolleylink.toml`` itself is still to be made.

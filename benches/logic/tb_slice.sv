@@ -414,7 +414,9 @@ module tb_slice;
           end
         end else begin
           next = trim[4:0] == 5'd31 ? {trim[5], 5'd30} : trim + 6'd1;
-          step = model_parameters::trim_value(mode, next, 0) - model_parameters::trim_value(mode, trim, 0);
+          // The trim moves the output, so its step at the input follows the slicer's own transfer there,
+          // which a large offset puts on the compressed part.
+          step = trimmed_balance(mode, k, next) - trimmed_balance(mode, k, trim);
           if (step < 0.0) step = -step;
           if (residual > step + 0.2e-3) begin
             wrong++;
@@ -435,6 +437,12 @@ module tb_slice;
             failed == expected);
   endtask
 
+  // The input at which a slicer of the model decides either way at a trim code, less its bench offset
+  function automatic real trimmed_balance(input int mode, input int k, input logic [5:0] code);
+    return model_parameters::input_balance(mode, k, (model_parameters::threshold[k]
+           - model_parameters::trim_value(mode, code, 0)) / model_parameters::trim_value(mode, code, 1));
+  endfunction
+
   // Codes and faults of every bit, and the bits whose lock-stage decisions came closer to their
   // thresholds than a share of the settled level, which a window near the edge of its run does.
   task automatic read_bits(input int d);
@@ -445,9 +453,15 @@ module tb_slice;
     no_window[d] = word[15:0];
     lock_errors[d] = word[31:16];
     mode = mode_long[d] ? model_parameters::LONG : model_parameters::SHORT;
-    level = model_parameters::transfer(mode, model_parameters::high[mode] - model_parameters::vref[mode]);
-    if (-model_parameters::transfer(mode, model_parameters::low[mode] - model_parameters::vref[mode]) < level)
-      level = -model_parameters::transfer(mode, model_parameters::low[mode] - model_parameters::vref[mode]);
+    level = model_parameters::transfer(mode, 0, model_parameters::high[mode] - model_parameters::vref[mode]);
+    for (int k = 0; k < 4; k++) begin
+      real high_side;
+      real low_side;
+      high_side = model_parameters::transfer(mode, k, model_parameters::high[mode] - model_parameters::vref[mode]);
+      low_side = -model_parameters::transfer(mode, k, model_parameters::low[mode] - model_parameters::vref[mode]);
+      if (high_side < level) level = high_side;
+      if (low_side < level) level = low_side;
+    end
     for (int b = 0; b < BITS; b++) begin
       register_read(d, ADDR_DELAY + 8'(b / 4), word);
       code[d][b] = int'(word[(b % 4)*8 +: 7]);

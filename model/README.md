@@ -19,10 +19,12 @@ where d is the aperture's weight per ps between its two edges, and O and C are t
 integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
 The integrator's window-end difference is
 
-    y_k = r(trim) * F(a + o_k + s(trim))
+    y_k = r(trim) * F_k(a + s(trim))
 
-with F the measured large-signal transfer of the mode, o_k the slicer's offset from the mean transfer,
-and s and r the trim's input shift and gain ratio. With `rx_cal` asserted a is zero. The StrongARM
+with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and s and r the
+trim's input shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
+inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
+side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero. The StrongARM
 decides y_k above its threshold and shows it after the measured decision time. Window k opens at
 
     t_o = t_pad + receiver(mode, sense) + line(sense, code) + divider(k)
@@ -38,7 +40,7 @@ the ph0 edge that launches the word.
 | `model_clock_receiver` | `model_clock_receiver.sv` | forwarded clock to the receiver's output |
 | `model_delay_line` | `model_delay_line.sv` | delay line, divider2 and phase buffer, reset and restart |
 | `model_channel` | `model_channel.sv` | pad of one line and its neighbours, integrated over a window |
-| `model_integrator` | `model_integrator.sv` | large-signal transfer, offset and trim |
+| `model_integrator` | `model_integrator.sv` | the slicer's own large-signal transfer and the trim |
 | `model_strongarm` | `model_strongarm.sv` | decision against the threshold |
 | `model_retimer` | `model_retimer.sv` | the four ranks, the 2 GHz clock and the word clock |
 | `model_rx_bit` | `model_rx_bit.sv` | one receive bit |
@@ -50,7 +52,8 @@ the ph0 edge that launches the word.
 `benches/model/characterise.py` writes the parameter file into the run folder at the corner being
 run. Its first line says what made it; each further line is a name, a count and the numbers, in SI
 units. The model reads the names below and ignores the others (the aperture table and its fit, the
-common mode, the data crossing delays, the slicers' load, the supply).
+common mode, the slicers' offsets and load, the supply). The lane's entry point also reads the data
+crossing delay.
 
 | Names | Measured in | Meaning |
 |---|---|---|
@@ -59,9 +62,10 @@ common mode, the data crossing delays, the slicers' load, the supply).
 | `MODE_victim_SENSE_EDGE` | transmit deck | a line's own step, integrated against the opening or closing edge |
 | `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
 | `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
-| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | window-end difference against a held input, -150 to +150 mV |
-| `MODE_offset`, `MODE_gain` | slicer deck | each slicer's offset from the mean transfer, small-signal gain |
-| `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | trim's input shift and gain ratio at the measured codes |
+| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid of 25 inputs over the range every slicer met, -150 to +150 mV without mismatch; the outputs of slicers 0 to 3 follow each other |
+| `MODE_gain` | slicer deck | small-signal gain of the mean slicer |
+| `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | the trim's input shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
+| `MODE_data_crossing` | transmit deck | the data pad's mean crossing of vref after its TX window |
 | `threshold`, `decision_delay` | StrongARM deck, slicer deck | each StrongARM's threshold in the difference, output delay |
 | `MODE_receiver`, `MODE_clock_delay` | transmit deck | pad to receiver output, TX window to clock pad crossing |
 | `line_SENSE_code`, `line_SENSE_delay`, `divider`, `phase_sense` | transmit deck, long mode | the clock path |
@@ -74,18 +78,25 @@ Each corner runs four decks in series, in one ngspice at a time:
 |---|---|---|
 | slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, trim, input load, in both modes after one settle each |
 | StrongARM | four `rx_strongarm` on held capacitors | each threshold, by bisection |
-| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder, terminations, clock receiver, delay line, divider2 and phase buffer | levels, steps, pad skew, the clock path at ten codes |
-| transmit, short | the same on the short ladder, the receiver loaded by the delay line's first two cells | levels, steps, pad skew, the receiver |
+| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's own receiver `lane_rx`: the clock spine with its fifteen idle delay inputs, the bit's delay line, divider2, phase buffer, slicers, retimer and word divider | levels, steps, pad skew, the clock path at six codes on both edges |
+| transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
 
 The slicers run at a 4 ps largest step, which moved their figures by under 0.1 mV against a 1 ps run,
-and again at 3 ps where 4 ps stops with 'timestep too small' (ff). The transmit decks run at 2 ps, as the
-lane does. `SLICER_SETTLE` (5.5 ns) is the bias's start-up time.
+and again at 3 ps where 4 ps stops with 'timestep too small' (ff). The transmit decks run at 2 ps with
+KLU, as the lane does. The slicers' reset request is released at 0.6 ns as in the lane, and their bias
+has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
+it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
+the trim in magnitude between the measured codes of a side.
 
 ## Benches
 
 `benches/model/model_bench.py` is the model bench: it characterises the corner, sweeps the data
 against one bit's windows in 0.5 ps steps over a UI with each slicer meeting every PRBS7 position,
 and trains the link on both traces. The method of the window width is in `benches/model/window.py`.
+Its benches are one Verilator build a run (`benches/model/model_benches.sv`), and `+bench=` names the
+one that runs. The training bench prints each control clock's sequencer stage, status, delay code and
+trims of die 1's bit 4, the bit that the lane takes, and with `--figures DIR` the model bench draws
+that trace and the bathtubs of both traces into DIR.
 `benches/model/lane_model.py` gives the lane its entry point,
 `window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
 one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
@@ -104,39 +115,71 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 - Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
   Bits 0 and 15 have one neighbour.
 - The pad tables hold the mode's register default swing; another swing code gives a warning.
-- The trim is measured at codes 1, 8, 16 and 31 of each side and interpolated between them.
-- The clock path loads each phase with 8 fF, as the lane's sweep does, and the receiver with one
-  delay line; the slice's spine is not in yet.
+- Each trim code is measured on one slicer, and its shift and ratio are applied to all four.
+- The clock path is measured on one bit of the spine, the bit that the lane runs; the other fifteen
+  bits' delay lines are idle inputs.
 
 ## Results
 
-The model bench ran at each corner on parameters from its own schematic runs, with 1 mV rms input
-noise and 1 ps rms on each window edge. The lane's transistor eye and the model's are compared on the
-lane's swing code, delay code and pattern (trims 0, no mismatch); the transistor figures are the
-lane's opening from the CI run in the README, so the comparison is a guide, not the agreement row.
+The model bench ran once at each corner on parameters from its own schematic runs, with no mismatch,
+1 mV rms input noise and 1 ps rms on each window edge. The short trace ran at the register default
+`SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13 with vref 0.08 V.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.640 | 0.616 | 0.648 |
-| window, short trace (UI) | at least 0.35 | 0.000 | 0.000 | 0.192 |
-| eye, long trace (mV) | | 281.6 | 174.1 | 362.7 |
-| half-eyes of ones and zeros, long (mV) | | 158.8, 140.8 | 97.0, 87.0 | 203.4, 181.4 |
-| eye, short trace (mV) | | -343.5 | -110.5 | 240.6 |
-| training, both traces | at most 2000 word clocks | status 0x0a8 | status 0x0a8 | status 0x0a8 |
-| model's opening at the lane's codes (mV) | | 253.6 | 169.7 | 332.6 |
-| lane's transistor opening (mV) | | 224.9 | 128.6 | 312.2 |
-| characterisation (CPU s) | 180 | 211 | 193 | 322 |
-| whole model bench (CPU s) | | 454 | 434 | 574 |
+| window, long trace (UI) | at least 0.35 | 0.624 | 0.640 | 0.672 |
+| window, short trace (UI) | at least 0.35 | 0.456 | 0.280 | 0.544 |
+| eye, long trace (mV) | | 349.8 | 211.6 | 449.9 |
+| half-eyes of ones and zeros, long (mV) | | 178.6, 174.9 | 105.8, 111.2 | 234.1, 224.9 |
+| eye, short trace (mV) | | 484.8 | 199.8 | 653.8 |
+| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
+| delay code of die 1 bit 4, long and short | | 38, 43 | 50, 19 | 44, 49 |
+| characterisation (CPU s) | 180 | 262 | 229 | 277 |
+| whole model bench (CPU s) | | 439 | 417 | 455 |
 
-Training stops with calibration failure (status bit 3) on every slicer. `offset_calibration` sets the
-trim's side to the value a slicer decides, but in the transistors a slicer that decides 1 moves
-towards 0 with bit 5 clear (code 1 shifts the input by -1.35 mV, code 33 by +1.38 mV at tt). With
-the side inverted in a copy of the module, not in `rtl/`, training ended clean in 756 word clocks on
-the long trace and 757 on the short one at tt.
+Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
+characterisation misses its 180 CPU s at every corner, because the transmit deck now runs the lane's
+whole receiver (about 130 CPU s at tt). The earlier deck, with the phases loaded by 8 fF, took 193 to
+322 CPU s.
 
-The short trace fails its window at tt and ss. Its pull-up is slow (the pad reaches 41 % of its swing
-one UI after the launch and 98 % after eight), so a zero after a run of ones stays near vref 0.2 V, and
-the 0.31 V between the high level and vref turns each ps of edge jitter into about 5 mV at the input. The budget (`model/budget.py`) agrees on the long trace (0.664 UI
-and 342 mV linear at tt) and finds the short trace closed as well.
+The lane (`benches/lane/lane.py --trace long`, tt) characterised the corner with its mismatch seed,
+trained the link on the model and ran the transistor lane at the trained codes (delay 38, trims 0, 33,
+18 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
+
+| Figure | Transistors | Model | Error |
+|---|---|---|---|
+| eye, worst slicer (mV) | 246.2 (slicer 2) | 266.8 | 8.4 % |
+| half-eyes of ones and zeros (mV) | 123.1, 202.7 | 133.4, 159.3 | |
+| window offset after the pad crossing (ps) | 8.8 | 9.1 | 0.3 ps |
+
+The lane compared 128 bits with no error. Its whole run took 929 CPU s, of which 254 went to the
+characterisation and 97 to the training.
+
+The short trace misses its window at ss. Its pull-up is slow, and at ss the budget
+(`model/budget.py`) finds 189 mV of ISI against a main cursor of 329 mV, and 6.8 mV of noise and
+jitter sigma on the 512 mV swing. Vref was swept on the model's parameters of each corner (the
+slicers' transfer stays the one measured at 0.23 V):
+
+| Vref (V) | 0.20 | 0.21 | 0.215 | 0.22 | 0.225 | 0.23 | 0.24 | 0.25 |
+|---|---|---|---|---|---|---|---|---|
+| window at tt (UI) | 0.392 | 0.456 | | 0.472 | | 0.456 | 0.400 | 0.344 |
+| window at ss (UI) | 0.000 | 0.136 | 0.256 | 0.312 | 0.320 | 0.280 | 0.184 | |
+| window at ff (UI) | 0.464 | | | 0.552 | | 0.544 | | 0.488 |
+
+No single vref reaches 0.35 UI at ss. The best, 0.22 to 0.225 V, leaves 0.32 UI there. The swing
+code does not help either, because the unterminated pad at ss reaches 0.500 V at code 11 and 0.506 V
+at code 13 against 0.511 V at 15 (transmit deck runs before the integrator pair moved to rvt, which
+moved the high level at code 15 by 0.2 mV).
+
+The short trace with its receiver terminated, at the long mode's swing code 13 and vref 0.08 V, was
+run on the model in the same way: the transmit deck on the short ladder with the termination on, and
+the long mode's slicer figures, whose common mode it shares. Its window is 0.616 UI at tt, 0.664 at ss
+and 0.576 at ff (eyes 364, 233 and 461 mV), with the pad's high level at 193, 181 and 205 mV. So the
+long mode's settings carry the short placement at every corner on the model. The short trace was not
+run terminated in transistors. The termination draws the same current as on the long trace, whose
+lane measured 0.273 pJ/bit in all at tt.
 
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
+
+![training of the long trace at tt](../doc/figures/training_long_tt.png)
