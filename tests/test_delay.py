@@ -253,23 +253,56 @@ def test_analyse_known_clock_path():
     assert {code for code, _, _ in records} == {5}
     assert sorted({round(d / PS, 3) for _, s, d in records if s == "rise"}) == [4.0]
     assert sorted({round(d / PS, 3) for _, s, d in records if s == "fall"}) == [5.0]
-    assert delay.pair_errors(duty) == pytest.approx(1.5, abs=0.01)
-    assert delay.pair_errors(rising) == pytest.approx(1.5, abs=0.01)
-    assert delay.pair_errors(falling) == pytest.approx(1.5, abs=0.01)
+    assert delay.pair_errors(delay.every_code_paired(duty, [5])) == pytest.approx(1.5, abs=0.01)
+    assert delay.quadrature_error(rising, falling, [5]) == pytest.approx(1.5, abs=0.01)
+
+    # ph1 late lengthens the spacing after ph0 and shortens the one after ph1
+    spacing = {k: later - earlier for _, k, earlier, later in rising}
+    assert (spacing[0] - UI) / PS == pytest.approx(1.5, abs=0.01)
+    assert (spacing[1] - UI) / PS == pytest.approx(-1.5, abs=0.01)
 
 
-def test_schedule_gives_every_code_two_clean_edges():
-    """With cell delays as at ss, every code has two edges that pass clear of its steps."""
-    cells = delay.line_cells(delay.LINE.read_text())
-    owners = delay.bit_cells(cells)
+def test_every_code_paired_needs_each_code():
+    duty = [(0, 100 * PS, 162 * PS), (3, 300 * PS, 364 * PS)]
+    assert delay.pair_errors(delay.every_code_paired(duty, [0, 3])) == pytest.approx(1.5)
+    with pytest.raises(delay.MeasurementError):
+        delay.every_code_paired(duty, [0, 3, 4])
+
+
+def spacings(codes, errors):
+    """Spacings (code, k, earlier, later) of every phase at the given codes, UI plus errors[(code, k)]."""
+    return [(code, k, 1000 * PS * (n + 1), 1000 * PS * (n + 1) + UI + errors.get((code, k), 0.0))
+            for n, (code, k) in enumerate((code, k) for code in codes for k in range(4))]
+
+
+@pytest.mark.parametrize("worse", ["rising", "falling"])
+def test_quadrature_error_worst_of_both_edges(worse):
+    big = spacings([0, 64], {(64, 3): -1.25 * PS, (0, 1): 0.5 * PS})
+    small = spacings([0, 64], {(0, 2): 0.75 * PS})
+    rising, falling = (big, small) if worse == "rising" else (small, big)
+    assert delay.quadrature_error(rising, falling, [0, 64]) == pytest.approx(1.25)
+
+
+def test_quadrature_error_needs_all_four_spacings_at_every_code():
+    full = spacings([0, 64], {})
+    assert delay.quadrature_error(full, full, [0, 64]) == pytest.approx(0.0, abs=1e-9)
+    missing = [entry for entry in full if not (entry[0] == 64 and entry[1] == 2)]
+    with pytest.raises(delay.MeasurementError):
+        delay.quadrature_error(full, missing, [0, 64])
+    with pytest.raises(delay.MeasurementError):
+        delay.quadrature_error(full, full, [0, 64, 127])
+
+
+def ss_like_delays(cells):
     count = len(cells)
     delays = {("off", sense): np.full(count, 16 * PS) for sense in ("rise", "fall")}
     delays.update({("on", sense): np.full(count, 27 * PS) for sense in ("rise", "fall")})
     inputs = {"rise": 3 * PS + np.arange(40) * 2 * UI, "fall": 3 * PS + UI + np.arange(40) * 2 * UI}
-    order = delay.sweep_order()
-    changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)
+    return delays, inputs
 
-    # an edge's code is the one under which its own predicted passage meets that code
+
+def clean_edges(cells, owners, delays, order, changes, start, stop):
+    """Edges that each code gets, where an edge's code is the one its own predicted passage meets."""
     seen, index = {}, 0
     entry, sense = start + delay.GUARD, "rise"
     while entry < stop - delay.PERIOD:
@@ -279,8 +312,43 @@ def test_schedule_gives_every_code_two_clean_edges():
                 index = order.index(code)
                 break
         entry, sense = entry + UI, "fall" if sense == "rise" else "rise"
+    return seen
+
+
+def test_schedule_gives_every_code_two_clean_edges():
+    """With cell delays as at ss, every code has two edges that pass clear of its steps."""
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    delays, inputs = ss_like_delays(cells)
+    order = delay.sweep_order()
+    changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)
+    seen = clean_edges(cells, owners, delays, order, changes, start, stop)
     assert sorted(seen) == sorted(order)
     assert min(seen.values()) >= 2
+
+
+def test_schedule_of_the_quadrature_codes():
+    """Steps across many cells still leave every code its clean edges, and each bit moves behind the last old edge."""
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    delays, inputs = ss_like_delays(cells)
+    order = list(delay.QUADRATURE_CODES)
+    changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order, delay.QUADRATURE_EDGES)
+    seen = clean_edges(cells, owners, delays, order, changes, start, stop)
+    assert sorted(seen) == sorted(order)
+    assert min(seen.values()) >= delay.QUADRATURE_EDGES
+    # t31 moves in the first coded cell, b0 in the last, both behind the same edge at code 64
+    passage = delay.predicted_passage(cells, delays, 0.0, "rise", 64)
+    first, last = owners["t31"], owners["b0"]
+    assert changes["b0"][0][0] - changes["t31"][0][0] == pytest.approx(passage[last + 2] - passage[first + 2], abs=1e-15)
+
+
+def test_schedule_refuses_a_step_that_would_swallow_a_pulse():
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    delays, inputs = ss_like_delays(cells)
+    with pytest.raises(delay.MeasurementError):
+        delay.schedule(cells, owners, delays, inputs, 0.6e-9, [0, 127, 64], delay.QUADRATURE_EDGES)
 
 
 def test_main_fails_when_a_figure_is_missing(monkeypatch, tmp_path):
@@ -428,3 +496,79 @@ def test_clock_trace_of_the_built_channel():
         pytest.fail("run 'make channel' first")
     text = delay.clock_trace(delay.CHANNEL.read_text())
     assert text.count("\nLclk") == 20
+
+
+# The clock path without the data side
+
+def small_lane(slicer_extra=""):
+    """A bit whose buffers drive four phases into a data side of slicers, retimer and word divider."""
+    lines = [
+        ".subckt drv a y vdd vss", "N1 y a vss vss nmos_lvt l=21n nfin=2", "N2 y a vdd vdd pmos_lvt l=21n nfin=3", ".ends",
+        ".subckt rx_slicers ph0 ph1 ph2 ph3 vdd vss",
+        *[f"Ns{k} out{k} ph{k} vss vss nmos_slvt l=21n nfin=4\nNp{k} out{k} ph{k} vdd vdd pmos_slvt l=21n nfin=2"
+          for k in range(4)],
+        "CW1 out0 0 {cwire}", slicer_extra, ".ends",
+        ".subckt rx_retimer ph0 ph1 ph2 ph3 rs vdd vss", "X1 ph0 ph1 ph2 ph3 vdd vss rx_slicers",
+        "N1 q rs vss vss nmos_rvt l=21n\n+ nfin=1", ".ends",
+        ".subckt word_divider ph vdd vss", "N1 z ph vss vss nmos_slvt l=21n nfin=3", "Cload ph 0 1f", ".ends",
+        ".subckt rx_bit a d vdd_rx vdd_ck vss",
+        *[f"Xbuf{k} a ph{k} vdd_ck vss drv" for k in range(4)], "Xsync a rs vdd_ck vss drv",
+        "Xslicers ph0 ph1 ph2 ph3 vdd_rx vss rx_slicers", "Xretime ph0 ph1 ph2 ph3 rs vdd_rx vss rx_retimer",
+        "Xword ph0 vdd_rx vss word_divider", "Nload vss ph1 vss vss nmos_rvt l=21n nfin=2", ".ends",
+        ".subckt lane_rx a d vdd_rx vdd_ck vss", "Xbit a d vdd_rx vdd_ck vss rx_bit", ".ends",
+    ]
+    return "\n".join(lines)
+
+
+def test_without_data_side_stands_gates_in_for_the_data_side():
+    text, ports = delay.without_data_side(delay.netlist_blocks(small_lane()))
+    blocks = delay.netlist_blocks(text)
+    assert ports == ["a", "vdd_ck", "vss"]
+    assert blocks["rx_bit_clock"][0] == ["a", "vdd_ck", "vss"]
+    assert not any(words[-1] in delay.DATA_SIDE for words in blocks["rx_bit_clock"][1])
+    assert ["Xbit", "a", "vdd_ck", "vss", "rx_bit_clock"] in blocks["lane_rx_clock"][1]
+
+    subs = subcircuits(small_lane() + "\n" + text)
+    assert gate_fins(subs, "rx_bit_clock", "ph0") == {"nmos_slvt": 11, "pmos_slvt": 4}
+    assert gate_fins(subs, "rx_bit_clock", "ph1") == {"nmos_slvt": 8, "pmos_slvt": 4, "nmos_rvt": 2}
+    assert gate_fins(subs, "rx_bit_clock", "ph3") == {"nmos_slvt": 8, "pmos_slvt": 4}
+    assert gate_fins(subs, "rx_bit_clock", "rs") == {"nmos_rvt": 1}
+
+    # stand-ins sit on the rails of the buffer that drives the phase, and the capacitor comes along
+    standins = {words[0]: words for words in blocks["rx_bit_clock"][1] if "standin" in words[0].lower()}
+    assert standins["Nstandin_ph0_pmos_slvt"][1:5] == ["vdd_ck", "ph0", "vdd_ck", "vdd_ck"]
+    assert standins["Nstandin_ph2_nmos_slvt"][1:5] == ["vss", "ph2", "vss", "vss"]
+    assert [words[1:4] for name, words in standins.items() if name.startswith("C")] == [["ph0", "0", "1f"]]
+
+
+@pytest.mark.parametrize("extra", [
+    "Nd out0 ph2 ph1 vss nmos_slvt l=21n nfin=1",     # a phase on a source
+    "Rleak ph3 0 1meg",                                 # a resistor on a phase
+    "Cc ph1 out1 1f",                                   # a capacitor to an inner net
+])
+def test_without_data_side_refuses_what_gates_cannot_stand_in_for(extra):
+    with pytest.raises(delay.MeasurementError):
+        delay.without_data_side(delay.netlist_blocks(small_lane(extra)))
+
+
+@pytest.mark.parametrize("change", [
+    ("Xword ph0 vdd_rx vss word_divider", "* no word divider"),
+    ("Xsync a rs vdd_ck vss drv", "Xsync a ph1 vdd_ck vss drv"),    # ph1 with two drivers
+    (".subckt lane_rx", ".subckt lane_other"),
+])
+def test_without_data_side_refuses_a_garbled_bit(change):
+    with pytest.raises(delay.MeasurementError):
+        delay.without_data_side(delay.netlist_blocks(small_lane().replace(*change)))
+
+
+def test_stand_ins_of_the_lane_carry_the_data_side_gates():
+    """On the built netlist every phase and rst_sync drive the same gate fins with and without the data side."""
+    cells = NETLISTS / "cells.spice"
+    assert cells.exists(), "run 'make netlists' first"
+    text = cells.read_text() + "\n" + "\n".join(path.read_text() for path in delay.LEVELS)
+    reduced, ports = delay.without_data_side(delay.netlist_blocks(text))
+    subs = subcircuits(text + "\n" + reduced)
+    for net in [f"ph{k}" for k in range(4)] + ["rst_sync"]:
+        assert gate_fins(subs, "rx_bit_clock", net) == gate_fins(subs, "rx_bit", net), net
+    assert not any(words[-1] in delay.DATA_SIDE for words in subs["rx_bit_clock"][1])
+    assert "vref" not in ports and "clock_pad" in ports

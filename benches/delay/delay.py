@@ -36,7 +36,11 @@ DIVIDER_START = 150e-12    # after rst_sync falls, before the first edge that co
 INPUT_SETTLE = 2.2e-9      # coupling and bias of the clock receiver settled to 0.05 ps of duty at ss
 CALIBRATION_SWITCH = 1.45e-9
 CALIBRATION_END = 2.3e-9
-TAIL = 250e-12
+TAIL = 100e-12           # after the next edge, so that the last clean edge has launched its phases
+# The whole receiver runs only at these codes, the two ends and the middle of the line, in rising
+# order. Five clean edges a code give all four phase spacings on rising and on falling phases.
+QUADRATURE_CODES = (0, 64, 127)
+QUADRATURE_EDGES = 5
 LINE = ROOT / "spice" / "delay_line.sp"
 LEVELS = [ROOT / "spice" / name for name in ("tx_clock.sp", "delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp")]
 CHANNEL = ROOT / "build" / "channel" / "channel_long.sp"
@@ -52,6 +56,8 @@ PAD_CAPACITANCE = 150e-15
 BITS = ["b0", "b1"] + [f"t{j}" for j in range(1, 32)]
 BINARY_LEVELS = (0, 31)
 PHASES = ["ph0", "ph1", "ph2", "ph3"]
+# the phases' next stages in a bit, which only the quadrature run carries
+DATA_SIDE = ("rx_slicers", "rx_retimer", "word_divider")
 
 
 class MeasurementError(RuntimeError):
@@ -277,6 +283,174 @@ def pair_errors(pairs):
     return float(np.max(np.abs(spacing - UI))) * 1e12
 
 
+# The clock path without the data side
+
+def netlist_blocks(text):
+    """{name: (ports, element lines split into words)} of a netlist, continuation lines joined."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    blocks, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise MeasurementError(f"a .subckt line without a name: {line.strip()}")
+            name = words[1]
+            blocks[name] = ([word for word in words[2:] if "=" not in word and word != "params:"], [])
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name is not None and not words[0].startswith("."):
+            blocks[name][1].append(words)
+    return blocks
+
+
+def instance_nets(words):
+    """Nets and subcircuit of an X line, whose parameters follow the subcircuit's name."""
+    args = []
+    for word in words[1:]:
+        if "=" in word or word == "params:" or "{" in word:
+            break
+        args.append(word)
+    if len(args) < 2:
+        raise MeasurementError(f"an instance without nets: {' '.join(words)}")
+    return args[:-1], args[-1]
+
+
+def element_nets(words):
+    """Nets of a device, resistor or capacitor line."""
+    kind = words[0][0].upper()
+    count = {"N": 4, "R": 2, "C": 2, "L": 2}.get(kind)
+    if count is None or len(words) < count + 2:
+        raise MeasurementError(f"an element that the bench can't read: {' '.join(words)}")
+    return words[1:1 + count]
+
+
+def device_parameter(words, key):
+    for word in words[6:]:
+        if word.lower().startswith(key + "="):
+            return word.split("=", 1)[1]
+    raise MeasurementError(f"{words[0]} gives no {key}")
+
+
+def gate_loads(blocks, instances, boundary):
+    """Gate fins and capacitors that the given instances hang on the boundary nets of their parent.
+
+    Returns {(net, model, length, bulk): fins} and [(net, other node, value)]. Anything else that
+    touches a boundary net (a drain, a source, a resistor) can't be stood in for by gates, so it
+    raises."""
+    fins, capacitors = {}, []
+
+    def visit(name, nets, path):
+        if name not in blocks:
+            raise MeasurementError(f"subcircuit {name} is not in the netlist")
+        ports, elements = blocks[name]
+        if len(ports) != len(nets):
+            raise MeasurementError(f"{path.rstrip('.')} has {len(nets)} nets for the {len(ports)} ports of {name}")
+        mapping = dict(zip(ports, nets))
+
+        def net(local):
+            return mapping.get(local, local if local == "0" else path + local)
+
+        for words in elements:
+            kind = words[0][0].upper()
+            if kind == "X":
+                args, child = instance_nets(words)
+                visit(child, [net(arg) for arg in args], f"{path}{words[0]}.")
+                continue
+            nodes = [net(node) for node in element_nets(words)]
+            touched = [node for node in nodes if node in boundary]
+            if not touched:
+                continue
+            where = f"{path}{words[0]}"
+            if kind == "N":
+                drain, gate, source, bulk = nodes
+                if {drain, source, bulk} & boundary or gate not in boundary:
+                    raise MeasurementError(f"{where} reaches {touched[0]} through a drain, source or bulk")
+                if "." in bulk:
+                    raise MeasurementError(f"{where} has its bulk on an inner net, {bulk}")
+                key = (gate, words[5], device_parameter(words, "l"), bulk)
+                fins[key] = fins.get(key, 0) + int(device_parameter(words, "nfin"))
+            elif kind == "C" and len(touched) == 1:
+                other = nodes[1] if nodes[0] in boundary else nodes[0]
+                if "." in other:
+                    raise MeasurementError(f"{where} ties {touched[0]} to an inner net, {other}")
+                capacitors.append((touched[0], other, " ".join(words[3:])))
+            else:
+                raise MeasurementError(f"{where} on {touched[0]} is not a gate or a capacitor to a rail")
+
+    for words in instances:
+        args, child = instance_nets(words)
+        visit(child, args, f"{words[0]}.")
+    return fins, capacitors
+
+
+def without_data_side(blocks, bit="rx_bit", lane="lane_rx"):
+    """Subcircuits lane_rx_clock and rx_bit_clock: the lane's receiver with the data side of its bit
+    taken out and gate loads in its place, and the ports of lane_rx_clock."""
+    if bit not in blocks or lane not in blocks:
+        raise MeasurementError(f"the netlist has no {bit} or no {lane}")
+    bit_ports, bit_elements = blocks[bit]
+    dropped = [words for words in bit_elements if words[0][0] in "Xx" and instance_nets(words)[1] in DATA_SIDE]
+    kept = [words for words in bit_elements if words not in dropped]
+    if sorted(instance_nets(words)[1] for words in dropped) != sorted(DATA_SIDE):
+        raise MeasurementError(f"{bit} does not hold each of {', '.join(DATA_SIDE)} once")
+
+    def nets_of(elements):
+        found = set()
+        for words in elements:
+            found.update(instance_nets(words)[0] if words[0][0] in "Xx" else element_nets(words))
+        return found
+
+    kept_nets, dropped_nets = nets_of(kept), nets_of(dropped)
+    boundary = (kept_nets & dropped_nets) - set(bit_ports)
+    if not {f"ph{k}" for k in range(4)} <= boundary:
+        raise MeasurementError(f"the phases of {bit} do not reach its data side: {sorted(boundary)}")
+    fins, capacitors = gate_loads(blocks, dropped, boundary)
+
+    # Stand-ins sit on the rails of the block that drives their net. An ideal supply that carries
+    # nothing but their gate current (vdd_rx here) took four times the Newton iterations, and the
+    # gate load is the same on either rail.
+    rails = {}
+    for net in boundary:
+        drivers = [instance_nets(words)[0] for words in kept if words[0][0] in "Xx" and net in instance_nets(words)[0]]
+        if len(drivers) != 1:
+            raise MeasurementError(f"{net} of {bit} reaches {len(drivers)} blocks of the clock path, not one")
+        rails[net] = tuple(drivers[0][-2:])
+    merged = {}
+    for (net, model, length, bulk), count in fins.items():
+        rail = rails[net][0] if model.lower().startswith("p") else rails[net][1]
+        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
+    loads = []
+    for (net, model, length, rail), count in sorted(merged.items()):
+        loads.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
+    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+
+    body = [" ".join(words) for words in kept] + loads
+    used = nets_of(kept) | {word for line in loads for word in line.split()[1:5]}
+    ports = [port for port in bit_ports if port in used]
+    text = [f".subckt {bit}_clock {' '.join(ports)}"] + body + [f".ends {bit}_clock"]
+
+    lane_ports, lane_elements = blocks[lane]
+    lane_body = []
+    for words in lane_elements:
+        if words[0][0] in "Xx" and instance_nets(words)[1] == bit:
+            mapping = dict(zip(bit_ports, instance_nets(words)[0]))
+            words = [words[0]] + [mapping[port] for port in ports] + [f"{bit}_clock"]
+        lane_body.append(words)
+    lane_used = nets_of(lane_body)
+    outer = [port for port in lane_ports if port in lane_used]
+    text += [f".subckt {lane}_clock {' '.join(outer)}"] + [" ".join(words) for words in lane_body] + [f".ends {lane}_clock"]
+    return "\n".join(text), outer
+
+
 # Decks
 
 def probe_names(cells):
@@ -339,9 +513,24 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
-def deck_body(cells, changes, stop, wave_name, step):
+def receiver_levels(full):
+    """The receiver's subcircuit for a run and its definition where the bench makes it.
+
+    The whole lane_rx for the quadrature run, else lane_rx_clock, whose phases drive gates that
+    stand in for the data side."""
+    if full:
+        return "lane_rx", None, None
+    texts = [sim.netlist_path().read_text()] + [path.read_text() for path in LEVELS]
+    text, ports = without_data_side(netlist_blocks("\n".join(texts)))
+    return "lane_rx_clock", text, ports
+
+
+def deck_body(cells, changes, stop, wave_name, step, full=False):
     """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
+    receiver, definition, ports = receiver_levels(full)
     lines = [f".include {path}" for path in LEVELS]
+    if definition:
+        lines.append(definition)
     lines.append(clock_trace(CHANNEL.read_text()))
     lines.append("* supplies")
     lines += [f"v{name} {name} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})" for name in ("vdd_txck", "vdd_ck", "vdd_rx", "vctl")]
@@ -377,10 +566,17 @@ def deck_body(cells, changes, stop, wave_name, step):
         lines.append(f"r{bit} {bit}_source {bit} {CODE_RESISTANCE:g}")
 
     outputs = [f"d{k}" for k in range(8)] + ["c2", "w500"]
+    nets = (["data_pad", "clock_pad", "vref", "cal", "rst", "mode_long"] + trims + BITS + outputs
+            + ["vdd_rx", "vdd_ck", "0"])
+    if ports is not None:
+        lane_ports = netlist_blocks(LEVELS[-1].read_text())["lane_rx"][0]
+        if len(lane_ports) != len(nets):
+            raise MeasurementError(f"lane_rx has {len(lane_ports)} ports, the bench drives {len(nets)}")
+        by_port = dict(zip(lane_ports, nets))
+        nets = [by_port[port] for port in ports]
     lines.append("* the lane's receiver, its outputs loaded as the RTL's inputs")
-    lines.append(f"xrx data_pad clock_pad vref cal rst mode_long {' '.join(trims)} {' '.join(BITS)} "
-                 f"{' '.join(outputs)} vdd_rx vdd_ck 0 lane_rx")
-    lines += [f"cload_{name} {name} 0 {'2f' if name in ('c2', 'w500') else '1f'}" for name in outputs]
+    lines.append(f"xrx {' '.join(nets)} {receiver}")
+    lines += [f"cload_{name} {name} 0 {'2f' if name in ('c2', 'w500') else '1f'}" for name in outputs if name in nets]
     lines += [
         f".tran {step:g} {stop:.4e}",
         ".control",
@@ -395,8 +591,8 @@ def deck_body(cells, changes, stop, wave_name, step):
     return "\n".join(lines)
 
 
-def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP):
-    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step), corner, f"delay bench, {name}")
+def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP, full=False):
+    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, full), corner, f"delay bench, {name}")
     sim.run(text, folder, name)
     names = probe_names(cells)
     vectors = [f"v({n})" for n in names]
@@ -454,14 +650,14 @@ def predicted_passage(cells, delays, start, sense, code):
     return np.array(times)
 
 
-# Three edges a code, each step timed just behind the code before
+# One spare edge a step, each step timed just behind the code before
 
-def schedule(cells, owners, delays, inputs, release, order):
+def schedule(cells, owners, delays, inputs, release, order, clean=2):
     """Code steps and the time span to analyse, from the calibrated cell delays.
 
-    Each code gets three clock edges. Its step starts once the last edge of the previous code has
-    left the cell that the step moves and the cell after it, whose input the step disturbs. The
-    first edge then carries the step's transient, and the other two are measured."""
+    Each bit that a step moves switches once the last edge of the previous code has left its cell
+    and the cell after it, whose input the switch disturbs. The next edge then carries the step's
+    transient, and the code keeps the given number of clean edges after it."""
     # the calibration run may end before the input settles, so its last edges are carried forward
     first_rise = inputs["rise"][-1] + max(np.ceil((INPUT_SETTLE - inputs["rise"][-1]) / PERIOD), 0) * PERIOD
     first_fall = inputs["fall"][-1] + np.ceil((first_rise - inputs["fall"][-1]) / PERIOD) * PERIOD
@@ -480,28 +676,36 @@ def schedule(cells, owners, delays, inputs, release, order):
     while passage(edge, order[0])[-1] < release + DIVIDER_START:
         edge += 1
     start_time = input_edge(edge)[0] - GUARD
-    edge += 3
+    edge += clean + 1
 
-    switches = []
+    changes = {(bit, "initial"): value for bit, value in code_bits(order[0]).items()}
+    changes.update({bit: [] for bit in BITS})
     for before, after in zip(order, order[1:]):
-        moved = [bit for bit, value in code_bits(after).items() if value != code_bits(before)[bit]]
-        cell = {owners[bit] for bit in moved}
-        if len(cell) != 1:
-            raise MeasurementError(f"the step from {before} to {after} moves {len(cell)} cells")
-        cell = cell.pop()
-        switches.append((passage(edge - 1, before)[min(cell + 2, len(cells))] + GUARD, after))
-        edge += 3
+        old, new = code_bits(before), code_bits(after)
+        moved = [bit for bit in BITS if new[bit] != old[bit]]
+        if not moved:
+            raise MeasurementError(f"the step from {before} to {after} moves no bit")
+        last = passage(edge - 1, before)
+
+        # A step that cuts the line's delay shortens the half period behind it by as much, and a
+        # large one would swallow a clock pulse.
+        if last[-1] - passage(edge - 1, after)[-1] > UI / 4:
+            raise MeasurementError(f"the step from {before} to {after} shortens a half period too far")
+        for bit in moved:
+            changes[bit].append((last[min(owners[bit] + 2, len(cells))] + GUARD, new[bit]))
+        edge += clean + 1
     stop = passage(edge, order[-1])[-1] + TAIL
-    return static_changes(order[0], switches), start_time, stop
+    return changes, start_time, stop
 
 
 def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd):
-    """Delay records, ck high or low times and phase spacings of the clean edges of one run.
+    """Delay records, ck half periods and phase spacings of the clean edges of one run.
 
     waves holds the nodes of the line from input to output, then ph0 to ph3. Two neighbouring
-    clean edges of one code give a high or a low time of ck and one spacing of rising and one of
-    falling phases. Under a steady code ck repeats every period, so a low time is as far from a
-    UI as the high time is."""
+    clean edges of one code give a high or a low time of ck, (code, earlier, later), and the
+    spacing of the rising and of the falling phases that they launch, (code, k, earlier, later)
+    with k the earlier phase. Under a steady code ck repeats every period, so a low time is as
+    far from a UI as the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
     events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
@@ -514,17 +718,36 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd):
             continue
         records.append((code, sense, times[-1] - times[0]))
         if previous is not None and previous[0] == code and times[-1] - previous[1] < PERIOD * 0.75:
-            duty.append((previous[1], times[-1]))
-            if event[0] == (previous[2][0] + 1) % 4:
-                rising.append((previous[2][1], event[1]))
-                falling.append((previous[2][2], event[2]))
+            duty.append((code, previous[1], times[-1]))
+            k = previous[2][0]
+            if event[0] == (k + 1) % 4:
+                rising.append((code, k, previous[2][1], event[1]))
+                falling.append((code, k, previous[2][2], event[2]))
         previous = (code, times[-1], event)
     return records, duty, rising, falling
 
 
-def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd):
-    changes, start, stop = schedule(cells, owners, delays, inputs, release, order)
-    time_axis, waves = simulate(cells, changes, stop, folder, name, corner)
+def every_code_paired(duty, codes):
+    """Duty pairs as (earlier, later), once every code has at least one."""
+    missing = sorted(set(codes) - {code for code, _, _ in duty})
+    if missing:
+        raise MeasurementError(f"codes without two neighbouring clean edges: {missing[:12]}")
+    return [(earlier, later) for _, earlier, later in duty]
+
+
+def quadrature_error(rising, falling, codes):
+    """Worst phase spacing error, once each code has all four spacings on rising and on falling phases."""
+    for name, spacings in (("rising", rising), ("falling", falling)):
+        for code in codes:
+            seen = {k for c, k, _, _ in spacings if c == code}
+            if seen != set(range(4)):
+                raise MeasurementError(f"code {code} lacks {name} spacings after ph{sorted(set(range(4)) - seen)}")
+    return max(pair_errors([(earlier, later) for _, _, earlier, later in spacings]) for spacings in (rising, falling))
+
+
+def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, full=False):
+    changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean)
+    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, full=full)
     return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd)
 
 
@@ -534,19 +757,24 @@ def sweep(folder, corner, workers):
     header = sim.header_text(corner)
     vdd = sim.header_vdd(header)
     delays, inputs, release = calibrate(cells, folder, corner, vdd)
+
+    # every code on the clock path, and a few on the whole receiver for the phases' spacing
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
+    jobs = [(part, f"sweep{k}", 2, False) for k, part in enumerate(parts)]
+    jobs.append((list(QUADRATURE_CODES), "quadrature", QUADRATURE_EDGES, True))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
-                for k, part in enumerate(parts)]
-        results = [job.result() for job in jobs]
+        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, codes, folder, name, corner, vdd,
+                               clean, full) for codes, name, clean, full in jobs]
+        results = [future.result() for future in futures]
+    quadrature = results.pop()
+
     records = [r for result in results for r in result[0]]
     codes = sorted(order)
     rise, fall = code_table(records, codes)
     figures = step_figures(codes, rise, fall)
-    figures["duty_error_ps"] = pair_errors([pair for result in results for pair in result[1]])
-    figures["quadrature_error_ps"] = max(pair_errors([p for result in results for p in result[2]]),
-                                         pair_errors([p for result in results for p in result[3]]))
+    figures["duty_error_ps"] = pair_errors(every_code_paired([d for result in results for d in result[1]], codes))
+    figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], QUADRATURE_CODES)
     with open(Path(folder) / "codes.csv", "w") as table:
         table.write("code,rise_ps,fall_ps\n")
         for code, rise_delay, fall_delay in zip(codes, rise, fall):
