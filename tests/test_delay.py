@@ -396,7 +396,7 @@ def subcircuits(text):
 
 
 def gate_fins(subs, top, node):
-    """Gate fins by model on a net of a subcircuit, through every level below it."""
+    """Gate fins by model and length on a net of a subcircuit, through every level below it."""
     fins = {}
 
     def visit(name, ports, path):
@@ -406,7 +406,8 @@ def gate_fins(subs, top, node):
         for words in subs[name][1]:
             if words[0][0] in "Nn" and net(words[2]) == node:
                 count = int(next(w for w in words if w.startswith("nfin=")).split("=")[1])
-                fins[words[5]] = fins.get(words[5], 0) + count
+                length = next(w for w in words if w.startswith("l=")).split("=")[1]
+                fins[(words[5], length)] = fins.get((words[5], length), 0) + count
             elif words[0][0] in "Xx":
                 args = [w for w in words[1:] if "=" not in w]
                 child = args.pop()
@@ -429,9 +430,9 @@ def test_gate_fins_known_netlist():
     subs = subcircuits(".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=21n nfin=3\n"
                        "N2 b a vdd vdd pmos_lvt l=21n\n+ nfin=4\n.ends\n"
                        ".subckt outer x vdd vss\nX1 x y vdd vss inner\nX2 y x vdd vss inner\n"
-                       "N3 vss x vss vss nmos_lvt l=21n nfin=2\n.ends\n")
-    assert gate_fins(subs, "outer", "x") == {"nmos_lvt": 5, "pmos_lvt": 4}
-    assert gate_fins(subs, "outer", "y") == {"nmos_lvt": 3, "pmos_lvt": 4}
+                       "N3 vss x vss vss nmos_lvt l=30n nfin=2\n.ends\n")
+    assert gate_fins(subs, "outer", "x") == {("nmos_lvt", "21n"): 3, ("nmos_lvt", "30n"): 2, ("pmos_lvt", "21n"): 4}
+    assert gate_fins(subs, "outer", "y") == short({"nmos_lvt": 3, "pmos_lvt": 4})
 
 
 def test_every_phase_drives_the_same_gates():
@@ -520,6 +521,10 @@ def small_lane(slicer_extra=""):
     return "\n".join(lines)
 
 
+def short(fins):
+    return {(model, "21n"): count for model, count in fins.items()}
+
+
 def test_without_data_side_stands_gates_in_for_the_data_side():
     text, ports = delay.without_data_side(delay.netlist_blocks(small_lane()))
     blocks = delay.netlist_blocks(text)
@@ -529,10 +534,10 @@ def test_without_data_side_stands_gates_in_for_the_data_side():
     assert ["Xbit", "a", "vdd_ck", "vss", "rx_bit_clock"] in blocks["lane_rx_clock"][1]
 
     subs = subcircuits(small_lane() + "\n" + text)
-    assert gate_fins(subs, "rx_bit_clock", "ph0") == {"nmos_slvt": 11, "pmos_slvt": 4}
-    assert gate_fins(subs, "rx_bit_clock", "ph1") == {"nmos_slvt": 8, "pmos_slvt": 4, "nmos_rvt": 2}
-    assert gate_fins(subs, "rx_bit_clock", "ph3") == {"nmos_slvt": 8, "pmos_slvt": 4}
-    assert gate_fins(subs, "rx_bit_clock", "rs") == {"nmos_rvt": 1}
+    assert gate_fins(subs, "rx_bit_clock", "ph0") == short({"nmos_slvt": 11, "pmos_slvt": 4})
+    assert gate_fins(subs, "rx_bit_clock", "ph1") == short({"nmos_slvt": 8, "pmos_slvt": 4, "nmos_rvt": 2})
+    assert gate_fins(subs, "rx_bit_clock", "ph3") == short({"nmos_slvt": 8, "pmos_slvt": 4})
+    assert gate_fins(subs, "rx_bit_clock", "rs") == short({"nmos_rvt": 1})
 
     # stand-ins sit on the rails of the buffer that drives the phase, and the capacitor comes along
     standins = {words[0]: words for words in blocks["rx_bit_clock"][1] if "standin" in words[0].lower()}
@@ -561,14 +566,53 @@ def test_without_data_side_refuses_a_garbled_bit(change):
         delay.without_data_side(delay.netlist_blocks(small_lane().replace(*change)))
 
 
-def test_stand_ins_of_the_lane_carry_the_data_side_gates():
-    """On the built netlist every phase and rst_sync drive the same gate fins with and without the data side."""
+def test_without_data_side_stands_in_on_the_reset_port():
+    """rst is a port of the bit that the clock path also takes, so its data-side gates come along."""
+    text = (small_lane()
+            .replace(".subckt rx_bit a d vdd_rx", ".subckt rx_bit a d rst vdd_rx")
+            .replace("Xsync a rs", "Xsync rst rs")
+            .replace("Xword ph0 vdd_rx", "Xword ph0 rst vdd_rx")
+            .replace(".subckt word_divider ph vdd vss", ".subckt word_divider ph r vdd vss\nN2 y r vss vss nmos_lvt l=30n nfin=2")
+            .replace(".subckt lane_rx a d vdd_rx", ".subckt lane_rx a d rst vdd_rx")
+            .replace("Xbit a d vdd_rx", "Xbit a d rst vdd_rx"))
+    reduced, ports = delay.without_data_side(delay.netlist_blocks(text))
+    assert "rst" in ports
+    subs = subcircuits(text + "\n" + reduced)
+    assert gate_fins(subs, "rx_bit_clock", "rst") == gate_fins(subs, "rx_bit", "rst") == {
+        ("nmos_lvt", "21n"): 2, ("pmos_lvt", "21n"): 3, ("nmos_lvt", "30n"): 2}
+
+
+def built_lane_text():
     cells = NETLISTS / "cells.spice"
     assert cells.exists(), "run 'make netlists' first"
-    text = cells.read_text() + "\n" + "\n".join(path.read_text() for path in delay.LEVELS)
-    reduced, ports = delay.without_data_side(delay.netlist_blocks(text))
+    return cells.read_text() + "\n" + "\n".join(path.read_text() for path in delay.LEVELS)
+
+
+def unequal_gate_loads(text, reduced):
+    """Nets of the bit whose gate fins by model and length differ with and without the data side."""
     subs = subcircuits(text + "\n" + reduced)
-    for net in [f"ph{k}" for k in range(4)] + ["rst_sync"]:
-        assert gate_fins(subs, "rx_bit_clock", net) == gate_fins(subs, "rx_bit", net), net
+    nets = [f"ph{k}" for k in range(4)] + ["rst_sync", "rst"]
+    return [net for net in nets if gate_fins(subs, "rx_bit_clock", net) != gate_fins(subs, "rx_bit", net)]
+
+
+def test_stand_ins_of_the_lane_carry_the_data_side_gates():
+    """On the built netlist the phases, rst_sync and rst drive the same gate fins with and without the data side."""
+    text = built_lane_text()
+    reduced, ports = delay.without_data_side(delay.netlist_blocks(text))
+    assert unequal_gate_loads(text, reduced) == []
+    subs = subcircuits(text + "\n" + reduced)
     assert not any(words[-1] in delay.DATA_SIDE for words in subs["rx_bit_clock"][1])
-    assert "vref" not in ports and "clock_pad" in ports
+    assert "vref" not in ports and "clock_pad" in ports and "rst" in ports
+
+
+def test_a_missing_or_changed_stand_in_is_caught():
+    text = built_lane_text()
+    reduced, _ = delay.without_data_side(delay.netlist_blocks(text))
+    lines = reduced.split("\n")
+    standins = [line for line in lines if line.lower().startswith("nstandin")]
+    assert len(standins) >= 5
+    for line in standins:
+        net = line.split()[2]
+        assert unequal_gate_loads(text, "\n".join(other for other in lines if other != line)) == [net], line
+    longer = reduced.replace(standins[0], standins[0].replace(" l=21n ", " l=30n "))
+    assert unequal_gate_loads(text, longer) == [standins[0].split()[2]]

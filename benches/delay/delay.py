@@ -58,6 +58,8 @@ BINARY_LEVELS = (0, 31)
 PHASES = ["ph0", "ph1", "ph2", "ph3"]
 # the phases' next stages in a bit, which only the quadrature run carries
 DATA_SIDE = ("rx_slicers", "rx_retimer", "word_divider")
+# the bit's ports that the divider and the data side both take, whose data-side gates are stood in too
+SHARED_PORTS = ("rst",)
 
 
 class MeasurementError(RuntimeError):
@@ -408,12 +410,12 @@ def without_data_side(blocks, bit="rx_bit", lane="lane_rx"):
         return found
 
     kept_nets, dropped_nets = nets_of(kept), nets_of(dropped)
-    boundary = (kept_nets & dropped_nets) - set(bit_ports)
+    boundary = (kept_nets & dropped_nets) - (set(bit_ports) - set(SHARED_PORTS))
     if not {f"ph{k}" for k in range(4)} <= boundary:
         raise MeasurementError(f"the phases of {bit} do not reach its data side: {sorted(boundary)}")
     fins, capacitors = gate_loads(blocks, dropped, boundary)
 
-    # Stand-ins sit on the rails of the block that drives their net. An ideal supply that carries
+    # Stand-ins sit on the rails of the clock-path block on their net. An ideal supply that carries
     # nothing but their gate current (vdd_rx here) took four times the Newton iterations, and the
     # gate load is the same on either rail.
     rails = {}
