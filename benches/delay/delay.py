@@ -36,9 +36,11 @@ DIVIDER_START = 150e-12    # after rst_sync falls, before the first edge that co
 INPUT_SETTLE = 2.2e-9      # coupling and bias of the clock receiver settled to 0.05 ps of duty at ss
 CALIBRATION_SWITCH = 1.45e-9
 CALIBRATION_END = 2.3e-9
-TAIL = 100e-12           # after the next edge, so that the last clean edge has launched its phases
-# The whole receiver runs only at these codes, the two ends and the middle of the line, in rising
-# order. Five clean edges a code give all four phase spacings on rising and on falling phases.
+TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
+# The phases' spacing is the line's half period, which the clock-path runs take at every code, plus
+# the divider's and phase buffers' own skew, which the code does not move. So the whole receiver
+# runs only at the two ends and the middle of the line, in rising order, with five clean edges a
+# code for all four spacings on rising and on falling phases.
 QUADRATURE_CODES = (0, 64, 127)
 QUADRATURE_EDGES = 5
 LINE = ROOT / "spice" / "delay_line.sp"
@@ -82,8 +84,7 @@ def sweep_order():
 
     Every level gives its binary codes 0 and 3, so both sides of every carry into the thermometer
     are taken. The levels in BINARY_LEVELS give all four binary codes, for the binary cell's own steps.
-    These 68 codes are all that the bench measures: the duty and quadrature errors too are taken
-    over their clean edges."""
+    The clock-path runs take these 68 codes for the steps, the range, the reversals and the duty."""
     order = []
     for level in range(32):
         binary = range(4) if level in BINARY_LEVELS else (0, 3)
