@@ -616,3 +616,29 @@ def test_a_missing_or_changed_stand_in_is_caught():
         assert unequal_gate_loads(text, "\n".join(other for other in lines if other != line)) == [net], line
     longer = reduced.replace(standins[0], standins[0].replace(" l=21n ", " l=30n "))
     assert unequal_gate_loads(text, longer) == [standins[0].split()[2]]
+
+
+def test_netlist_blocks_known_netlist():
+    text = (".subckt cell a b vdd vss params: size=2\nN1 b a vss vss nmos_lvt l=21n\n+ nfin=3\n"
+            "* a comment\nX1 a b vdd vss inner microns=5\n.ends cell\nN9 x y z w nmos_lvt l=21n nfin=1\n")
+    blocks = delay.netlist_blocks(text)
+    assert list(blocks) == ["cell"]
+    ports, elements = blocks["cell"]
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert elements[0] == ["N1", "b", "a", "vss", "vss", "nmos_lvt", "l=21n", "nfin=3"]
+    assert delay.instance_nets(elements[1]) == (["a", "b", "vdd", "vss"], "inner")
+    assert delay.element_nets(elements[0]) == ["b", "a", "vss", "vss"]
+    assert delay.device_parameter(elements[0], "nfin") == "3"
+    assert delay.device_parameter(elements[0], "l") == "21n"
+
+
+@pytest.mark.parametrize("call", [
+    lambda: delay.netlist_blocks(".subckt\nN1 a b c d nmos_lvt l=21n nfin=1\n.ends"),
+    lambda: delay.instance_nets(["X1", "inner"]),
+    lambda: delay.element_nets(["V1", "a", "0", "1"]),
+    lambda: delay.element_nets(["N1", "a", "b", "c"]),
+    lambda: delay.device_parameter(["N1", "b", "a", "vss", "vss", "nmos_lvt", "l=21n"], "nfin"),
+])
+def test_netlist_readers_refuse_garbled_lines(call):
+    with pytest.raises(delay.MeasurementError):
+        call()
