@@ -275,6 +275,21 @@ def spacings(codes, errors):
             for n, (code, k) in enumerate((code, k) for code in codes for k in range(4))]
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quadrature_codes_add_the_worst_half_period(sign):
+    """A long high time and a short one count alike, whichever comes first."""
+    duty = [(3, 0.0, UI + 0.4 * PS), (124, 1000 * PS, 1000 * PS + UI + sign * 0.6 * PS), (64, 0.0, UI - 0.5 * PS)]
+    assert delay.quadrature_codes(duty) == [0, 64, 124, 127]
+    assert delay.quadrature_codes(list(reversed(duty))) == [0, 64, 124, 127]
+    assert delay.quadrature_codes(duty[:1]) == [0, 3, 64, 127]
+    assert delay.quadrature_codes([(127, 0.0, UI + PS), (5, 0.0, UI - 0.1 * PS)]) == [0, 64, 127]
+
+
+def test_quadrature_codes_need_half_periods():
+    with pytest.raises(delay.MeasurementError):
+        delay.quadrature_codes([])
+
+
 @pytest.mark.parametrize("worse", ["rising", "falling"])
 def test_quadrature_error_worst_of_both_edges(worse):
     big = spacings([0, 64], {(64, 3): -1.25 * PS, (0, 1): 0.5 * PS})
@@ -327,16 +342,24 @@ def test_schedule_gives_every_code_two_clean_edges():
     assert min(seen.values()) >= 2
 
 
-def test_schedule_of_the_quadrature_codes():
+@pytest.mark.parametrize("order", [[0, 64, 127], [0, 64, 124, 127], [0, 3, 64, 127]])
+def test_schedule_of_the_quadrature_codes(order):
     """Steps across many cells still leave every code its clean edges, and each bit moves behind the last old edge."""
     cells = delay.line_cells(delay.LINE.read_text())
     owners = delay.bit_cells(cells)
     delays, inputs = ss_like_delays(cells)
-    order = list(delay.QUADRATURE_CODES)
     changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order, delay.QUADRATURE_EDGES)
     seen = clean_edges(cells, owners, delays, order, changes, start, stop)
     assert sorted(seen) == sorted(order)
     assert min(seen.values()) >= delay.QUADRATURE_EDGES
+
+
+def test_schedule_moves_each_bit_behind_the_last_old_edge():
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    delays, inputs = ss_like_delays(cells)
+    changes, _, _ = delay.schedule(cells, owners, delays, inputs, 0.6e-9, [0, 64, 127], delay.QUADRATURE_EDGES)
+
     # t31 moves in the first coded cell, b0 in the last, both behind the same edge at code 64
     passage = delay.predicted_passage(cells, delays, 0.0, "rise", 64)
     first, last = owners["t31"], owners["b0"]

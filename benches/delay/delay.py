@@ -38,9 +38,9 @@ CALIBRATION_SWITCH = 1.45e-9
 CALIBRATION_END = 2.3e-9
 TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
 # The phases' spacing is the line's half period, which the clock-path runs take at every code, plus
-# the divider's and phase buffers' own skew, which the code does not move. So the whole receiver
-# runs only at the two ends and the middle of the line, in rising order, with five clean edges a
-# code for all four spacings on rising and on falling phases.
+# the divider's and phase buffers' own skew, which the code hardly moves. So the whole receiver runs
+# only at the two ends and the middle of the line and at the code with the worst half period, in
+# rising order, with five clean edges a code for all four spacings on rising and on falling phases.
 QUADRATURE_CODES = (0, 64, 127)
 QUADRATURE_EDGES = 5
 LINE = ROOT / "spice" / "delay_line.sp"
@@ -738,6 +738,14 @@ def every_code_paired(duty, codes):
     return [(earlier, later) for _, earlier, later in duty]
 
 
+def quadrature_codes(duty):
+    """QUADRATURE_CODES and the code whose half period is furthest from a UI, in rising order."""
+    if not duty:
+        raise MeasurementError("no half period to choose the quadrature codes by")
+    worst = max(duty, key=lambda entry: abs(entry[2] - entry[1] - UI))[0]
+    return sorted(set(QUADRATURE_CODES) | {worst})
+
+
 def quadrature_error(rising, falling, codes):
     """Worst phase spacing error, once each code has all four spacings on rising and on falling phases."""
     for name, spacings in (("rising", rising), ("falling", falling)):
@@ -761,27 +769,34 @@ def sweep(folder, corner, workers):
     vdd = sim.header_vdd(header)
     delays, inputs, release = calibrate(cells, folder, corner, vdd)
 
-    # every code on the clock path, and a few on the whole receiver for the phases' spacing
+    # every code on the clock path
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
-    jobs = [(part, f"sweep{k}", 2, False) for k, part in enumerate(parts)]
-    jobs.append((list(QUADRATURE_CODES), "quadrature", QUADRATURE_EDGES, True))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, codes, folder, name, corner, vdd,
-                               clean, full) for codes, name, clean, full in jobs]
+        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
+                   for k, part in enumerate(parts)]
         results = [future.result() for future in futures]
-    quadrature = results.pop()
-
     records = [r for result in results for r in result[0]]
+    duty = [d for result in results for d in result[1]]
     codes = sorted(order)
     rise, fall = code_table(records, codes)
     figures = step_figures(codes, rise, fall)
-    figures["duty_error_ps"] = pair_errors(every_code_paired([d for result in results for d in result[1]], codes))
-    figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], QUADRATURE_CODES)
+    figures["duty_error_ps"] = pair_errors(every_code_paired(duty, codes))
+
+    # a few codes on the whole receiver for the phases' spacing
+    chosen = quadrature_codes(duty)
+    quadrature = sweep_part(cells, owners, delays, inputs, release, chosen, folder, "quadrature", corner, vdd,
+                            QUADRATURE_EDGES, full=True)
+    figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], chosen)
     with open(Path(folder) / "codes.csv", "w") as table:
         table.write("code,rise_ps,fall_ps\n")
         for code, rise_delay, fall_delay in zip(codes, rise, fall):
             table.write(f"{code},{rise_delay * 1e12:.3f},{fall_delay * 1e12:.3f}\n")
+    with open(Path(folder) / "spacings.csv", "w") as table:
+        table.write("code,after,edge,error_ps\n")
+        for edge, spacings in (("rise", quadrature[2]), ("fall", quadrature[3])):
+            for code, k, earlier, later in spacings:
+                table.write(f"{code},ph{k},{edge},{(later - earlier - UI) * 1e12:.3f}\n")
     return figures
 
 
