@@ -261,6 +261,13 @@ def test_analyse_known_clock_path():
     assert (spacing[0] - UI) / PS == pytest.approx(1.5, abs=0.01)
     assert (spacing[1] - UI) / PS == pytest.approx(-1.5, abs=0.01)
 
+    # settle leaves out the spacings launched by a code's first clean edges, and only those
+    _, later_duty, later_rising, later_falling = delay.analyse(time_axis, waves + phases, cells, owners, changes,
+                                                               90 * PS, 700 * PS, VDD, settle=2)
+    assert later_duty == duty
+    assert later_rising == rising[2:] and later_falling == falling[2:]
+    assert len(rising) >= 4
+
 
 def test_every_code_paired_needs_each_code():
     duty = [(0, 100 * PS, 162 * PS), (3, 300 * PS, 364 * PS)]

@@ -40,9 +40,13 @@ TAIL = 100e-12             # after the next edge, so that the last clean edge ha
 # The phases' spacing is the line's half period, which the clock-path runs take at every code, plus
 # the divider's and phase buffers' own skew, which the code hardly moves. So the whole receiver runs
 # only at the two ends and the middle of the line and at the code with the worst half period, in
-# rising order, with five clean edges a code for all four spacings on rising and on falling phases.
+# rising order.
 QUADRATURE_CODES = (0, 64, 127)
-QUADRATURE_EDGES = 5
+# A large step stretches one half period by about 105 ps at ss, and the first phase spacing after
+# it read about 0.3 ps further from a UI than at a steady code. So the spacings start at a code's
+# third clean edge, and seven clean edges still give all four.
+QUADRATURE_EDGES = 7
+QUADRATURE_SETTLE = 2
 LINE = ROOT / "spice" / "delay_line.sp"
 LEVELS = [ROOT / "spice" / name for name in ("tx_clock.sp", "delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp")]
 CHANNEL = ROOT / "build" / "channel" / "channel_long.sp"
@@ -701,19 +705,20 @@ def schedule(cells, owners, delays, inputs, release, order, clean=2):
     return changes, start_time, stop
 
 
-def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd):
+def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0):
     """Delay records, ck half periods and phase spacings of the clean edges of one run.
 
     waves holds the nodes of the line from input to output, then ph0 to ph3. Two neighbouring
     clean edges of one code give a high or a low time of ck, (code, earlier, later), and the
     spacing of the rising and of the falling phases that they launch, (code, k, earlier, later)
-    with k the earlier phase. Under a steady code ck repeats every period, so a low time is as
-    far from a UI as the high time is."""
+    with k the earlier phase, once the earlier edge has at least settle clean edges of its code
+    before it. Under a steady code ck repeats every period, so a low time is as far from a UI as
+    the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
     events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
     records, duty, rising, falling = [], [], [], []
-    previous = None
+    previous, index = None, 0
     for (sense, times), event in zip(edges, events):
         code = code_seen(times, owners, changes)
         if code is None:
@@ -723,9 +728,12 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd):
         if previous is not None and previous[0] == code and times[-1] - previous[1] < PERIOD * 0.75:
             duty.append((code, previous[1], times[-1]))
             k = previous[2][0]
-            if event[0] == (k + 1) % 4:
+            if event[0] == (k + 1) % 4 and index >= settle:
                 rising.append((code, k, previous[2][1], event[1]))
                 falling.append((code, k, previous[2][2], event[2]))
+            index += 1
+        else:
+            index = 0
         previous = (code, times[-1], event)
     return records, duty, rising, falling
 
@@ -756,10 +764,10 @@ def quadrature_error(rising, falling, codes):
     return max(pair_errors([(earlier, later) for _, _, earlier, later in spacings]) for spacings in (rising, falling))
 
 
-def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, full=False):
+def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, full=False, settle=0):
     changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean)
     time_axis, waves = simulate(cells, changes, stop, folder, name, corner, full=full)
-    return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd)
+    return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle)
 
 
 def sweep(folder, corner, workers):
@@ -786,7 +794,7 @@ def sweep(folder, corner, workers):
     # a few codes on the whole receiver for the phases' spacing
     chosen = quadrature_codes(duty)
     quadrature = sweep_part(cells, owners, delays, inputs, release, chosen, folder, "quadrature", corner, vdd,
-                            QUADRATURE_EDGES, full=True)
+                            QUADRATURE_EDGES, full=True, settle=QUADRATURE_SETTLE)
     figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], chosen)
     with open(Path(folder) / "codes.csv", "w") as table:
         table.write("code,rise_ps,fall_ps\n")
