@@ -207,6 +207,12 @@ on it, the vdd_rx source carried only their gate current, and a 1.5 ns run took 
 and rejected 127 time points, against 4151 and none for the whole receiver. Each stand-in now sits
 on the rails of the clock-path block on its net, vdd_ck and vss, where its gate charge is the same.
 
+**Quadrature error of 1.06 ps at ss in the short run, against 0.72 ps over every code.** The short
+run steps from code 3 to 64 and from 64 to 127, and each step stretches one half period by about
+105 ps. The first phase spacing after it came out 0.28 and 0.37 ps longer than the same spacing at
+a steady code, while the line's delays were already clean. The spacings now start at a code's
+third clean edge, and each code keeps seven.
+
 Receiver retimer
 ----------------
 

@@ -62,9 +62,9 @@ PAD_CAPACITANCE = 150e-15
 BITS = ["b0", "b1"] + [f"t{j}" for j in range(1, 32)]
 BINARY_LEVELS = (0, 31)
 PHASES = ["ph0", "ph1", "ph2", "ph3"]
-# the phases' next stages in a bit, which only the quadrature run carries
+# a bit's data side, carried only by the quadrature run
 DATA_SIDE = ("rx_slicers", "rx_retimer", "word_divider")
-# the bit's ports that the divider and the data side both take, whose data-side gates are stood in too
+# bit ports shared by the divider and the data side
 SHARED_PORTS = ("rst",)
 
 
