@@ -200,7 +200,10 @@ slicers, retimer and word divider, about 730 of the receiver's 1691 devices, alt
 on the phases, rst_sync and rst reach the clock path. The runs over all 68 codes now leave the data
 side out and put in its place one gate for each net, model and length, with the same fins. A short
 run of the whole receiver takes the phase spacing at codes 0, 64 and 127 and at the code with the
-worst half period. The bench costs CPU_TT CPU s at tt and CPU_SS at ss.
+worst half period. In one run each on this machine (schematic), the bench took 657 CPU s at tt and
+532 at ss, against 902 and 822 with the data side at every code. Most of what remains is the delay
+line itself, 648 of the 960 devices in the clock-path runs, and the 2.2 ns that the clock receiver
+takes to settle at the start of each run.
 
 **Stand-in gates on vdd_rx took four times the Newton iterations.** With nothing but the stand-ins
 on it, the vdd_rx source carried only their gate current, and a 1.5 ns run took 18241 iterations
