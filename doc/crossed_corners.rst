@@ -35,7 +35,11 @@ Results
 -------
 
 The table comes from one run of ``make crossed`` with the benches ``tx_serialiser`` and
-``retimer`` (schematic). Every row was met.
+``retimer`` (schematic). The ``delay`` rows come from one run of the ``delay`` bench at each
+crossing through ``benches/crossed/crossed.py`` (schematic). Every row was met except
+``review_r4_edge_steps`` at ff_rc_high, a stretch row. There the binary step from code 1 to 2 is
+0.93 ps on rising edges and 0.80 ps on falling ones, while the worst step pair at ff differs by
+6.2 %. The cause has not been looked into.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +80,48 @@ The table comes from one run of ``make crossed`` with the benches ``tx_serialise
      - 0, met
      - 0, met
      - 0, met
+   * - delay_line (``delay``)
+     - delay_step (at most 3 ps)
+     - 1.763, met
+     - 1.502, met
+     - 2.042, met
+     - 1.268, met
+   * - delay_line (``delay``)
+     - delay_range (at least 70 ps)
+     - 191.8, met
+     - 159.4, met
+     - 217.1, met
+     - 131.4, met
+   * - delay_line (``delay``)
+     - delay_reversals (0 steps)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - clock_receiver, delay_line (``delay``)
+     - review_r4_duty (at most 1 ps)
+     - 0.5949, met
+     - 0.4833, met
+     - 0.2718, met
+     - 0.8399, met
+   * - divider2, phase_buffer (``delay``)
+     - review_r4_quadrature (at most 2 ps)
+     - 1.132, met
+     - 0.8499, met
+     - 0.4753, met
+     - 1.092, met
+   * - delay_line (``delay``)
+     - review_r4_edge_steps (at most 10 %, stretch)
+     - 7.829, met
+     - 4.399, met
+     - 7.289, met
+     - 15.22, missed
+   * - delay_line (``delay``)
+     - review_s1_range (at least 130 ps)
+     - 191.8, met
+     - 159.4, met
+     - 217.1, met
+     - 131.4, met
 
 The same runs give these figures of the transmitter against the block budgets of the plan, which
 no row holds:
@@ -126,5 +172,5 @@ figures at tt did not move.
 Not run yet
 -----------
 
-The ``rx_integrator`` and ``delay`` benches have not been run at the crossings. Review finding L5
+The ``rx_integrator`` bench has not been run at the crossings. Review finding L5
 names ss at -20 C with the full short-mode swing as the integrator's case.

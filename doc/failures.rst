@@ -216,6 +216,11 @@ run steps from code 3 to 64 and from 64 to 127, and each step stretches one half
 a steady code, while the line's delays were already clean. The spacings now start at a code's
 third clean edge, and each code keeps seven.
 
+**Rising and falling steps 15.2 % apart at ff_rc_high.** At ff with the IP's resistors and
+capacitors 20 % high, the binary step from code 1 to 2 is 0.93 ps on rising edges and 0.80 ps on
+falling ones, over the stretch row's 10 %. Every other row of the ``delay`` bench is met there. The
+cause has not been looked into, and nothing has been changed.
+
 Receiver retimer
 ----------------
 
