@@ -206,9 +206,9 @@ as the idle last cell does at the other end.
 **Operating point failed with the code at 127.** The code sources and the reset request started at
 vdd while the supplies started at 0 V. They now follow the supply ramp.
 
-**Delay bench at 822 to 902 CPU s a corner with the real phase loads.** Every code ran with the bit's
-slicers, retimer and word divider, about 730 of the receiver's 1691 devices, although only their gates
-on the phases, rst_sync and rst reach the clock path. The runs over all 68 codes now leave the data
+**Delay bench at 822 to 902 CPU s a corner with the real phase loads.** Every code ran with the
+bit's slicers, retimer and word divider, about 730 of the receiver's 1691 devices, although only
+their gates on the phases, rst_sync and rst reach the clock path. The runs over all 68 codes now leave the data
 side out and put in its place one gate for each net, model and length, with the same fins. A short
 run of the whole receiver takes the phase spacing at codes 0, 64 and 127 and at the code with the
 worst half period. In one run each on this machine (schematic), the bench took 657 CPU s at tt and
