@@ -211,8 +211,9 @@ bit's slicers, retimer and word divider, about 730 of the receiver's 1691 device
 their gates on the phases, rst_sync and rst reach the clock path. The runs over all 68 codes now leave the data
 side out and put in its place one gate for each net, model and length, with the same fins. A short
 run of the whole receiver takes the phase spacing at codes 0, 64 and 127 and at the code with the
-worst half period. In one run each on this machine (schematic), the bench took 657 CPU s at tt and
-532 at ss, against 902 and 822 with the data side at every code. Most of what remains is the delay
+worst half period. On this machine (schematic, shared with other runs), the bench took 657 and 714
+CPU s at tt and 532 and 664 at ss in two runs each, against 902 and 822 in one run each with the
+data side at every code. Most of what remains is the delay
 line itself, 648 of the 960 devices in the clock-path runs, and the 2.2 ns that the clock receiver
 takes to settle at the start of each run.
 
