@@ -36,8 +36,11 @@ Results
 
 The table comes from runs of ``make crossed`` with the benches ``tx_serialiser``, ``retimer`` and
 ``rx_integrator`` (schematic). The integrator's rows with its earlier pair of 32 lvt fins come from
-the same ``signoff sim`` commands, run before the pair changed. Every row is met with the present
-cells.
+the same ``signoff sim`` commands, run before the pair changed. The ``delay`` rows come from one run
+of the ``delay`` bench at each crossing through ``benches/crossed/crossed.py`` (schematic), also
+with the earlier pair. Every row is met with the present cells except ``review_r4_edge_steps`` at ff_rc_high, a stretch row. There the
+binary step from code 1 to 2 is 0.93 ps on rising edges and 0.80 ps on falling ones, while the
+worst step pair at ff differs by 6.2 %. The cause has not been looked into.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +81,48 @@ cells.
      - 0, met
      - 0, met
      - 0, met
+   * - delay_line (``delay``)
+     - delay_step (at most 3 ps)
+     - 1.763, met
+     - 1.502, met
+     - 2.042, met
+     - 1.268, met
+   * - delay_line (``delay``)
+     - delay_range (at least 70 ps)
+     - 191.8, met
+     - 159.4, met
+     - 217.1, met
+     - 131.4, met
+   * - delay_line (``delay``)
+     - delay_reversals (0 steps)
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - clock_receiver, delay_line (``delay``)
+     - review_r4_duty (at most 1 ps)
+     - 0.5949, met
+     - 0.4833, met
+     - 0.2718, met
+     - 0.8399, met
+   * - divider2, phase_buffer (``delay``)
+     - review_r4_quadrature (at most 2 ps)
+     - 1.132, met
+     - 0.8499, met
+     - 0.4753, met
+     - 1.092, met
+   * - delay_line (``delay``)
+     - review_r4_edge_steps (at most 10 %, stretch)
+     - 7.829, met
+     - 4.399, met
+     - 7.289, met
+     - 15.22, missed
+   * - delay_line (``delay``)
+     - review_s1_range (at least 130 ps)
+     - 191.8, met
+     - 159.4, met
+     - 217.1, met
+     - 131.4, met
    * - rx_integrator, rx_bias, pair of 32 lvt fins (``rx_integrator``)
      - review_r3_saturation_long (at least 0 mV)
      - 111.58, met
@@ -228,8 +273,3 @@ source-drain voltage over its Vdsat, worst over the window at inputs up to 10 mV
      - 2.81
      - 2.24
      - 2.99
-
-Not run yet
------------
-
-The ``delay`` bench has not been run at the crossings.

@@ -206,6 +206,33 @@ as the idle last cell does at the other end.
 **Operating point failed with the code at 127.** The code sources and the reset request started at
 vdd while the supplies started at 0 V. They now follow the supply ramp.
 
+**Delay bench at 822 to 902 CPU s a corner with the real phase loads.** Every code ran with the
+bit's slicers, retimer and word divider, about 730 of the receiver's 1691 devices, although only
+their gates on the phases, rst_sync and rst reach the clock path. The runs over all 68 codes now leave the data
+side out and put in its place one gate for each net, model and length, with the same fins. A short
+run of the whole receiver takes the phase spacing at codes 0, 64 and 127 and at the code with the
+worst half period. On this machine (schematic, shared with other runs), the bench took 657 and 714
+CPU s at tt and 532 and 664 at ss in two runs each, against 902 and 822 in one run each with the
+data side at every code. Most of what remains is the delay
+line itself, 648 of the 960 devices in the clock-path runs, and the 2.2 ns that the clock receiver
+takes to settle at the start of each run.
+
+**Stand-in gates on vdd_rx took four times the Newton iterations.** With nothing but the stand-ins
+on it, the vdd_rx source carried only their gate current, and a 1.5 ns run took 18241 iterations
+and rejected 127 time points, against 4151 and none for the whole receiver. Each stand-in now sits
+on the rails of the clock-path block on its net, vdd_ck and vss, where its gate charge is the same.
+
+**Quadrature error of 1.06 ps at ss in the short run, against 0.72 ps over every code.** The short
+run steps from code 3 to 64 and from 64 to 127, and each step stretches one half period by about
+105 ps. The first phase spacing after it came out 0.28 and 0.37 ps longer than the same spacing at
+a steady code, while the line's delays were already clean. The spacings now start at a code's
+third clean edge, and each code keeps seven.
+
+**Rising and falling steps 15.2 % apart at ff_rc_high.** At ff with the IP's resistors and
+capacitors 20 % high, the binary step from code 1 to 2 is 0.93 ps on rising edges and 0.80 ps on
+falling ones, over the stretch row's 10 %. Every other row of the ``delay`` bench is met there. The
+cause has not been looked into, and nothing has been changed.
+
 Receiver retimer
 ----------------
 
