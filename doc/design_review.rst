@@ -46,9 +46,11 @@ Findings
      - rx_bias sets the tail current from a replica integrator clocked by the same phases, so the
        window-end common mode holds over corners and modes. The trim current comes from the same bias.
      - Rows ``review_r3_*`` run ``benches/rx/rx_integrator.sp`` at every corner. The window-end common
-       mode stays within 126 to 158 mV over corners and modes, and the pair keeps 15.1 mV of headroom
-       at ss (long trace, 10 mV input). At the largest steps of the same run's sweep (150 mV)
-       the pair leaves saturation (136 mV short of it at tt), which the model must follow (R10).
+       mode stays within 125 to 160 mV over corners and modes, and the pair keeps 65.1 mV of headroom
+       at ss (long trace, 10 mV input). Row ``review_r3_saturation_long_hot`` holds the headroom at
+       ff with 110 C and 0.665 V, where the earlier lvt pair left saturation (36.7 mV now, from
+       -8.1 mV). At the largest steps of the same run's sweep (150 mV) the pair leaves saturation,
+       which the model follows through the measured transfer (R10).
    * - R4
      - An NMOS switch to a grounded capacitor loads only the rising clock edge, which shrinks the
        8 GHz high time, gives reversals or large steps at the binary-to-thermometer carry, and moves
@@ -57,9 +59,10 @@ Findings
      - Every load unit is a transmission gate with its capacitance split over both outputs of its
        stage, so both edges see it. Two binary bits, thermometer above them.
      - The ``delay`` bench at every corner, with the locked delay rows and rows ``review_r4_*``. Step
-       2.07 ps at ss, range 131.3 ps at ff, no reversals, duty error at most 0.43 ps and quadrature
-       error at most 1.33 ps. The rising and falling steps differ by 12.6 % at ff against the delay
-       cell's 10 %, which stands in ``signoff/pending`` (``delay_edge_steps``).
+       2.058 ps at ss, range 131.5 ps at ff, no reversals, duty error at most 0.652 ps and quadrature
+       error at most 0.968 ps. The rising and falling steps differ by at most 8.1 % at the corners.
+       At ff with R and C 20 % high, a crossing outside CI, they differ by 15.2 % at one binary step,
+       over the delay cell's 10 % (``delay_edge_steps`` in ``signoff/pending``).
    * - R5
      - The sequencer ran on the word clock that the RX dividers make, so resetting the dividers
        stopped its own clock and bring-up could hang.
@@ -147,14 +150,18 @@ Findings
        written in ``spice/lane.sp``) with fifteen idle delay-line input stages (``delay_input``)
        beside this bit's line. Their whole energy is charged to the one bit.
      - The ``delay`` bench and ``lane_long`` at every corner run the receiver with the sixteen loads
-       and the spine. @@L1
+       and the spine. The delay bench's duty error is at most 0.541, 0.492 and 0.652 ps at tt, ss and
+       ff over 68 codes (row at most 1 ps), with the step and range rows met.
    * - L2
      - The delay bench loaded each phase with 8 fF, but ph0 drives about 124 fins and ph1 about 92.
      - quadrature row, window width
      - ``rx_bit`` balances the phases with gate dummies, and the delay bench takes its clock pad from
        ``tx_clock`` through the long clock trace, as the lane does.
      - The ``delay`` bench judges quadrature on a run of the whole receiver, slicers, retimer and word
-       divider in transistors. @@L2
+       divider in transistors, at codes 0, 64 and 127 and the code with the worst half period:
+       0.886, 0.719 and 0.968 ps at tt, ss and ff (row at most 2 ps). Its sweep of 68 codes runs the
+       clock path with the data side replaced by gates of the same fins, models and lengths, which a
+       test checks against the netlist.
    * - L3
      - eye_mv was the lowest one minus the highest zero of the integrator difference, but the
        StrongARM decides at zero.
@@ -183,7 +190,7 @@ Findings
        2.1 kohm.
      - ``rx_integrator`` prints the switch's delay into the gate at 20 GHz with the pad at vref and at
        the short mode's high level, and their ratio (``pass_delay_ratio``). At ss and -20 C
-       (``signoff sim ... --at temp=-20``) the ratio is 1.09, against 2.18 with the NMOS alone; with a
+       (``signoff sim ... --at temp=-20``) the ratio is 1.08, against 2.18 with the NMOS alone; with a
        25 ohm source the NMOS alone moved no other integrator figure by more than 0.5 mV.
    * - L6
      - The lane picked swing code 11, 15 or 9 by corner, which a chip can't do.
