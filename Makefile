@@ -61,16 +61,38 @@ logic-synth:
 	yosys -q -l build/logic/yosys.log -p "read_slang rtl/trolleylink_pkg.sv $(filter-out rtl/trolleylink_pkg.sv,$(wildcard rtl/*.sv)); synth -top trolleylink_logic; stat"
 
 # the model bench at one corner, then its budget and the bathtubs of both traces
-.PHONY: model bathtub
+.PHONY: model bathtub budget
 model: all
 	$(PYTHON) benches/model/model_bench.py --corner $(CORNER)
 
 bathtub: all
-	$(PYTHON) benches/model/model_bench.py --corner tt --skip-training
-	$(PYTHON) model/budget.py build/runs/model/tt/model_params.txt --windows long=build/runs/model/tt/window_bench/windows_long.txt short=build/runs/model/tt/window_bench/windows_short.txt --plot doc/figures/bathtub_tt.png --title "Bathtubs at tt: model on parameters from schematic runs (make bathtub), and budget"
+	$(PYTHON) benches/model/model_bench.py --corner tt --figures doc/figures
 
 # block benches at the crossed corners, outside CI: make crossed CROSSED="tx_serialiser retimer"
 .PHONY: crossed
 CROSSED ?= tx_serialiser retimer
 crossed: all
 	$(PYTHON) benches/crossed/crossed.py $(CROSSED) | tee build/crossed.log; test $${PIPESTATUS[0]} -eq 0
+
+# the block benches at one corner, as signoff runs them: make delay CORNER=ss
+.PHONY: delay offset retimer serialiser integrator trim startup
+delay: all
+	$(PYTHON) benches/delay/delay.py --corner $(CORNER)
+
+offset: all
+	$(PYTHON) benches/offset/offset.py --corner $(CORNER)
+
+retimer: all
+	$(PYTHON) benches/retimer/retimer.py --corner $(CORNER)
+
+serialiser: all
+	$(PYTHON) benches/tx/tx_serialiser_bench.py --corner $(CORNER)
+
+integrator: all
+	$(PYTHON) -m trolleylink.sim benches/rx/rx_integrator.sp --corner $(CORNER)
+
+trim: all
+	$(PYTHON) -m trolleylink.sim benches/rx/rx_trim.sp --corner $(CORNER)
+
+startup: all
+	$(PYTHON) -m trolleylink.sim benches/rx/rx_startup.sp --corner $(CORNER)

@@ -27,3 +27,23 @@ def test_trim_pins_invert_the_magnitude_on_side_one():
 def test_codes_out_of_range_fail(call, value):
     with pytest.raises(ValueError):
         call(value)
+
+
+def test_register_default_reads_one_localparam(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("localparam logic [3:0] SWING_LONG = 4'd13;\nlocalparam logic [3:0] SWING_SHORT = 4'd6;\n")
+    assert codes.register_default("SWING_LONG", package) == 13
+    assert codes.register_default("SWING_SHORT", package) == 6
+
+
+def test_register_default_fails_when_missing_or_repeated(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("localparam logic [3:0] SWING_LONG = 4'd13;\nlocalparam logic [3:0] SWING_LONG = 4'd12;\n")
+    with pytest.raises(ValueError):
+        codes.register_default("SWING_LONG", package)
+    with pytest.raises(ValueError):
+        codes.register_default("SWING_SHORT", package)
+
+
+def test_register_default_of_the_product_package():
+    assert 0 <= codes.register_default("SWING_LONG") <= 15

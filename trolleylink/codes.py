@@ -1,6 +1,11 @@
-"""Register codes as the levels on the cells' pins: the delay line's code lines and the slicers' trim pins."""
+"""Register codes as the levels on the cells' pins: the delay line's code lines, the slicers' trim pins
+and the swing codes' reset values."""
+
+import re
+from pathlib import Path
 
 DELAY_CODES = 128
+PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "trolleylink_pkg.sv"
 TRIM_CODES = 64
 
 
@@ -27,3 +32,11 @@ def trim_pins(code):
     side = code >> 5 & 1
     pins = (code & 31) ^ (31 if side else 0) | side << 5
     return [pins >> bit & 1 for bit in range(6)]
+
+
+def register_default(name, package=PACKAGE):
+    """A swing code's reset value as the logic's package sets it, so that benches run the chip's default."""
+    found = re.findall(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", Path(package).read_text())
+    if len(found) != 1:
+        raise ValueError(f"{package} sets {name} {len(found)} times, not once")
+    return int(found[0])

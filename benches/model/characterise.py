@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 
 import numpy as np  # noqa: E402
 
-from trolleylink import channel, measure, sim  # noqa: E402
+from trolleylink import channel, codes, measure, sim  # noqa: E402
 import extract  # noqa: E402
 import params  # noqa: E402
 import slicer_deck  # noqa: E402
@@ -42,12 +42,12 @@ class CharacterisationError(RuntimeError):
     pass
 
 
-def register_default(name, package=ROOT / "rtl" / "trolleylink_pkg.sv"):
+def register_default(name, package=codes.PACKAGE):
     """A swing code's reset value as the logic's package sets it, so the model runs the chip's default."""
-    found = re.findall(rf"localparam\s+logic\s*\[3:0\]\s*{name}\s*=\s*4'd(\d+)\s*;", Path(package).read_text())
-    if len(found) != 1:
-        raise CharacterisationError(f"{package} sets {name} {len(found)} times, not once")
-    return int(found[0])
+    try:
+        return codes.register_default(name, package)
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from error
 
 
 SWING_LONG = register_default("SWING_LONG")

@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path[:0] = [str(ROOT), str(HERE)]
 
-from trolleylink import measure, sim, stimulus  # noqa: E402
+from trolleylink import codes, measure, sim, stimulus  # noqa: E402
 import tx_timing  # noqa: E402
 
 UI = 62.5e-12
@@ -32,8 +32,8 @@ SEED = 0x7F
 MAX_STEP = 2e-12
 RAMP = 50e-12              # supplies and RTL bits rise from 0 V, ahead of the first clock edge
 
-# long-mode swing code at each corner, the code that holds the output resistance nearest 50 ohm
-LONG_CODES = {"tt": 11, "ss": 15, "ff": 9}
+# the long mode's register default, the one code the chip uses at every corner
+LONG_CODE = codes.register_default("SWING_LONG")
 
 
 def probes():
@@ -183,14 +183,13 @@ def figures(waves, vdd, bits, stop):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: $SIGNOFF_HEADER, else tt)")
-    parser.add_argument("--code", type=int, default=None, help="swing code (default: the corner's long code)")
+    parser.add_argument("--code", type=int, default=None, help="swing code (default: the long mode's register default)")
     parser.add_argument("--max-step", type=float, default=MAX_STEP * 1e12, help="largest time step in ps")
     parser.add_argument("--folder", default=None, help="run folder (default build/runs/tx_serialiser/CORNER)")
     args = parser.parse_args()
     signed = bool(os.environ.get("SIGNOFF_HEADER")) and args.corner is None
     corner = None if signed else (args.corner or "tt")
-    name = os.environ.get("SIGNOFF_CORNER", "tt") if signed else corner
-    code = LONG_CODES[name] if args.code is None else args.code
+    code = LONG_CODE if args.code is None else args.code
     if not 0 <= code <= 15:
         raise SystemExit(f"swing code {code} is outside 0..15")
     header = sim.header_text(corner)
