@@ -148,6 +148,69 @@ of the bench gave the tail 12 mV over its Vdsat with 32 rvt fins, and the bench 
 The pair's margin at the crossing is now 36.7 mV, and the window-end common mode moved by at most
 3 mV at tt, ss, ff and the four crossings.
 
+**Trim range under 50 mV at ff on the rvt pair.** The rvt pair raised the integrator's gain by 7 to 9 %,
+which shrinks the trim's range at the pad by as much. The offset bench at ff then gave 47.7 mV on its
+worst slicer and side, against 53.0 mV on the lvt pair. Slicer 2 was short at every corner, 3.5 mV
+below slicer 0 at ff, while the slicers' gains agreed within 4 %. Its window opens just as slicer 0 and
+the replica, both on window 0, dump their drains to ground. That step reaches trim_n_coarse through the
+gate-drain capacitance of every coarse sink on those drains, and the line, a diode at a small current,
+has not recovered when window 2 integrates. In a transient of rx_slicers at ff with every code at 31,
+trim_n_coarse averaged 5.0 mV lower through window 2 than through window 0, so the coarse sinks of
+slicer 2 delivered less charge. The trim lines now take 15 tail fins of current instead of 13, which
+scales every unit alike, so the steps keep their binary weights. The coarse branch runs at twice the
+fine branch's current in devices twice as wide, which keeps its density and cuts the line's dip in
+window 2 to 3.0 mV. Slicer 2 is still the shortest, by 2.4 mV at ff.
+
+The offset bench (schematic, 16 seeds, one run a corner) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - trim_range_mv, before (13 fins, rvt pair, ff only)
+     -
+     -
+     - 47.7
+   * - trim_range_mv
+     - 59.3
+     - 65.8
+     - 57.3
+   * - trim_step_max_mv
+     - 2.95
+     - 3.04
+     - 3.31
+   * - trim_reversals
+     - 0
+     - 0
+     - 0
+   * - residual_mv
+     - 4.52
+     - 7.14
+     - 3.59
+   * - trim_range_mv of ``benches/rx/rx_trim.sp`` (one slicer on window 0)
+     - 64.5
+     - 71.5
+     - 62.3
+   * - trim_step_max_mv of ``benches/rx/rx_trim.sp``
+     - 3.06
+     - 3.13
+     - 3.58
+
+The range and the largest step do not scale alike, because the top codes put the pair into
+compression, where its gain falls by a third to a half. At ff, 15 and 16 tail fins on both lines, with
+the coarse branch as before, gave ranges of 56.6 and 61.7 mV with largest steps of 3.32 and 3.86 mV, so
+scaling the current alone cannot bring the range to 58 mV at ff with every step within 3.5 mV.
+
+The largest residual at ss belongs to one slicer (seed offset08, slicer 3) that calibration leaves at
+code 0 although its threshold at the pad is 7.1 mV. With the trim as it was, the same slicer stayed at
+code 0 with 6.5 mV, so its threshold with the inputs tied differs from the one with the pad driven, and
+the wider step only moves code 0 by a fraction of a millivolt. The integrator bench at ff moved by at most
+0.4 mV in window-end common mode and pair margin, and its gain by less than 0.1 %. The larger trim bias adds
+0.056 mA (9 %) to that bench's supply current at ff, where one slicer carries the whole bias.
+
 Receiver clock path
 -------------------
 
