@@ -179,9 +179,11 @@ Findings
      - rx_trim adds a source current to one drain and a sink current to the other, every unit on a
        drain and switched in its source, so the pair keeps its tail at every code. Bit 5 is the side,
        bits 4 to 0 the magnitude, inverted while bit 5 is set.
-     - ``benches/rx/rx_trim.sp`` at tt, ss and ff (design-time, not in CI): range 58.0 mV at ff,
-       largest step 2.76 mV at ss, no step against the code's order. The offset bench is not built
-       yet (``offset``).
+     - The ``offset`` bench at every corner, four slicers with 16 mismatch seeds, rows
+       ``review_l4_trim_range`` (at least 50 mV) and ``review_l4_trim_step`` (at most 4 mV): range
+       59.3, 65.8 and 57.3 mV and largest step 2.95, 3.04 and 3.31 mV at tt, ss and ff, with no
+       step against the code's order, in the bench's design runs on the schematic. The model
+       carries each slicer's gain and shift against trim code (``benches/model/characterise.py``).
    * - L5
      - The pad input passed a 4-fin NMOS at cal_bar and the vref input had none, so at ss and -20 C
        the pad side saw 1.4 kohm at 0 V and 5.3 kohm at 0.4 V.
