@@ -170,7 +170,8 @@ Findings
        half-eyes printed beside it, in the lane and the model alike.
      - ``tests/test_measure.py`` holds an off-centre eye whose opening is wide and whose smaller
        half-eye sets eye_mv. ``lane_long`` prints eye_mv, the opening and the half-eyes of each
-       slicer. @@L3
+       slicer. At tt its worst slicer has half-eyes of 120.8 and 202.3 mV, so eye_mv is 241.6 mV
+       where the opening is 323.1 mV (schematic, the lane's design run on the logic's codes).
    * - L4
      - The trim units were slices of the pair's 60-fin tail, so large codes left the pair too little
        current: 2.7 to 4.2 mV steps at the carry from 15 to 16, 50 to 73 mV at code 24 and no balance
@@ -199,7 +200,9 @@ Findings
      - every lane row, energy
      - One swing code a mode, the register block's default (``SWING_LONG`` 13 and ``SWING_SHORT`` 15
        in ``rtl/trolleylink_pkg.sv``), and one Vref a mode (0.08 V long, 0.23 V short).
-     - ``lane_long`` takes the swing code from the register default at every corner. @@L6
+     - ``lane_long`` takes the swing code from the register default at every corner, and the
+       ``tx_serialiser`` bench the long one. With code 13 the lane carries PRBS7 with no error at tt, ss
+       and ff, with eyes of 241.6, 121.1 and 292.4 mV (schematic, the lane's design runs).
    * - L7
      - A corner of ``lane_long`` cost 54 to 61 CPU minutes and the whole CI 266.
      - CI lands at all

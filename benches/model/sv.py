@@ -1,5 +1,7 @@
 """Builds and runs of the SystemVerilog model with Verilator, one thread."""
 
+import fcntl
+import hashlib
 import os
 import re
 import shutil
@@ -11,6 +13,7 @@ ROOT = HERE.parents[1]
 MODEL = ROOT / "model"
 BENCHES = ("window_bench", "lane_bench", "training_bench")
 TOP = "model_benches"
+CACHE = ROOT / "build" / "verilator"
 # the package first, then the blocks from the lines up to the die
 SOURCES = ("model_parameters.sv", "model_serialiser.sv", "model_clock_receiver.sv", "model_delay_line.sv",
            "model_channel.sv", "model_integrator.sv", "model_strongarm.sv", "model_retimer.sv", "model_rx_bit.sv",
@@ -43,7 +46,8 @@ def build(folder, top, bench_files=(), minutes=10, logic=False):
     """The bench top of the model, as a link in folder to the one binary that holds every bench.
 
     The binary holds the model, the slice logic of rtl/ (its package first), the link top and each bench,
-    and is built once in a process, in the folder of the first request; run() names the bench to start.
+    and is built once for its sources in build/verilator, shared by every bench and corner that asks;
+    run() names the bench to start.
     bench_files and logic are taken for callers that list a bench's own file."""
     if top not in BENCHES:
         raise ModelRunError(f"there is no model bench {top}")
@@ -57,12 +61,47 @@ def build(folder, top, bench_files=(), minutes=10, logic=False):
         raise ModelRunError(f"bench sources missing: {', '.join(missing)}")
     key = tuple(files)
     if key not in built:
-        built[key] = compile_benches(folder, files, minutes)
+        built[key] = shared_build(files, minutes)
     link = folder / top
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(built[key])
     return link
+
+
+def source_key(tool, files):
+    """Hash of the Verilator version and every source's name and text, which name one build."""
+    digest = hashlib.sha256()
+    version = subprocess.run([tool, "--version"], capture_output=True, text=True)
+    if version.returncode != 0 or not version.stdout.strip():
+        raise ModelRunError("verilator --version printed nothing")
+    digest.update(version.stdout.encode())
+    for path in files:
+        digest.update(Path(path).name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def shared_build(files, minutes, cache=CACHE):
+    """The executable of these sources, built once under build/ for every bench and corner that asks.
+
+    The benches of a sign-off run start side by side, so the first takes a lock and builds while the
+    others wait for it, and a changed source gives another folder."""
+    tool = shutil.which("verilator")
+    if tool is None:
+        raise ModelRunError("verilator is not on the PATH")
+    folder = Path(cache) / source_key(tool, files)
+    folder.mkdir(parents=True, exist_ok=True)
+    executable = folder / "obj_dir" / TOP
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (folder / "built").exists():
+            if (folder / "obj_dir").exists():
+                shutil.rmtree(folder / "obj_dir")
+            compile_benches(folder, files, minutes)
+            (folder / "built").write_text("\n".join(str(path) for path in files) + "\n")
+    if not executable.exists():
+        raise ModelRunError(f"the shared build in {folder} has no {TOP}")
+    return executable
 
 
 def compile_benches(folder, files, minutes):
