@@ -9,8 +9,9 @@ so the 4 mm trace needs no equaliser. One netlist serves a short placement (0.5 
 and a long one (4 mm, terminated by the receiver).
 
 This repository holds one bit lane in transistors with its whole receive clock path, the channel
-models, and the lane's benches. The control logic and the real-number model of the 16-bit slice
-are not built yet (see `signoff/pending`).
+models, the slice's control logic in SystemVerilog, and a real-number model of the whole 16-bit slice
+on which the logic trains. The logic has not been through the OpenROAD flow yet, and the short trace
+is not run in transistors yet (see `signoff/pending`).
 
 ```
  TX die                                                                   RX die
@@ -29,63 +30,100 @@ are not built yet (see `signoff/pending`).
 
 Leaf cells are xschem schematics in `cells/`, built on the kit's BSIM-CMG devices through our own
 symbols in `cells/symbols/`. The levels above them are SPICE subcircuits in `spice/`
-(`tx_serialiser`, `tx_clock`, `rx_slicers`, `delay_line`, `clock_path`, `rx_bit`, `lane`). The channel
-is a set of coupled RLGC ladders written by `trolleylink/channel.py`.
+(`tx_serialiser`, `tx_clock`, `rx_slicers`, `delay_line`, `rx_bit`, `lane`). The channel is a set of
+coupled RLGC ladders written by `trolleylink/channel.py`. The logic is in `rtl/` (`doc/logic.rst`) and
+the model in `model/` (`model/README.md`).
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn) in the CI run of
-`make test`, which runs `signoff run signoff/trolleylink.toml`. The lane feeds PRBS7 through pads and
-the long trace with both neighbours switching, and compares the received bits with those sent. It
-takes its delay code from a short transistor sweep of the clock path, with the trim codes at zero and
-no mismatch. A transient run is silent, so the bit count is a count of bits simulated, not an error
-rate.
+Every figure below comes from the CI run of `make test`, which runs `signoff run
+signoff/trolleylink.toml`. Transistor figures are from the schematic netlists (no layout is drawn).
+The lane characterises the model at its corner with its own mismatch seed, trains the link on the
+model with the logic, and then runs the transistor lane on the codes that the logic chose: the delay
+code from deskew, the four trim codes from offset calibration, and the long mode's register default
+swing code. It feeds PRBS7 through pads and the long trace with both neighbours switching, and
+compares the received bits with those sent. A transient run is silent, so the bit count is a count of
+bits simulated, not an error rate.
 
-Lane on the long trace, both neighbours switching (bench `lane_long`, schematic):
+Lane on the long trace, both neighbours switching, mismatch on (bench `lane_long`, schematic):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
-| bits compared (all 127 PRBS7 positions) | at least 127 | 176 | 176 | 176 |
-| eye height, worst integrator at the window end (mV) | at least 30 | 224.9 | 128.6 | 312.2 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.219 | 0.199 | 0.262 |
-| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.356 | 1.494 | 1.308 |
-| delay code chosen by the bench's sweep | | 53 | 66 | 59 |
-| TX swing code | | 11 | 15 | 9 |
+| bits compared | at least 127 | 128 | 136 | 136 |
+| PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 241.6 | 121.1 | 292.4 |
+| eye opening of the same slicer (mV) | | 323.1 | 165.8 | 400.3 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.275 | 0.233 | 0.342 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.573 | 1.794 | 1.444 |
+| model eye against the transistors' (%) | at most 20 | 6.80 | 14.85 | 6.83 |
+| delay code from deskew on the model | | 38 | 86 | 44 |
+| trim codes from calibration on the model | | 0, 33, 16, 3 | 32, 33, 15, 2 | 0, 33, 16, 3 |
+| TX swing code (register default) | | 13 | 13 | 13 |
 
-The energy at tt splits into 0.080 pJ for the data TX, 0.086 pJ for the forwarded clock's TX,
-0.017 pJ for the slicers, retimer and word divider, and 0.036 pJ for the receive clock path (clock
-receiver, delay line, divider2 and phase buffers).
+The energy at tt splits into 0.086 pJ for the data TX, 0.093 pJ for the forwarded clock's TX,
+0.028 pJ for the slicers, retimer and word divider, and 0.067 pJ for the receive clock path (clock
+receiver with its spine, delay line, divider2 and phase buffers).
 
-Clock path (bench `delay`, schematic):
+Model of the slice (bench `model`, model on parameters from schematic runs at the same corner, no
+mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| largest delay-line step (ps) | at most 3 at ss | 1.47 | 2.07 | 1.29 |
-| delay-line range (ps) | at least 70 at ff | 164.4 | 216.9 | 131.3 |
+| window width at 1e-12, long trace (UI) | at least 0.35 | 0.624 | 0.640 | 0.672 |
+| window width at 1e-12, short trace (UI) | at least 0.35 | 0.456 | 0.280 | 0.544 |
+| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
+
+The short trace misses its window at ss. Its unterminated pad rises slowly at ss, and no single Vref
+or swing code carries it there. The attempts are in `doc/attempts/window_short.rst`, and the row
+stands in `signoff/pending`.
+
+Offset calibration (bench `offset`, schematic, 16 mismatch seeds of 10 mV sigma, each with all four
+slicers, the trim found by the logic's calibration module):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| residual offset after trim, worst (mV) | at most 8 | 4.52 | 7.14 | 3.59 |
+| offset before trim, worst (mV) | | 34.8 | 34.2 | 31.1 |
+| trim range, smaller side (mV) | at least 50 | 59.3 | 65.8 | 57.3 |
+| largest trim step (mV) | at most 4 | 2.95 | 3.04 | 3.31 |
+
+Logic (bench `logic`, on the model at tt): 0 failures over 34 cases, with the long and short traces
+trained, the clock-to-data phase swept over a UI, staggered resets, unequal word-clock phases,
+calibration beyond the trim and every time-out (`doc/logic.rst`).
+
+Clock path (bench `delay`, schematic, the receiver loaded by the spine and fifteen more delay lines):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| largest delay-line step (ps) | at most 3 at ss | 1.44 | 2.06 | 1.28 |
+| delay-line range (ps) | at least 70 at ff | 164.5 | 217.1 | 131.5 |
 | reversals, both edges | 0 | 0 | 0 | 0 |
-| 8 GHz duty error over every code (ps) | at most 1 | 0.12 | 0.20 | 0.43 |
-| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.97 | 1.33 | 0.99 |
-| rising against falling step (%) | at most 10 (stretch) | 8.9 | 7.6 | 12.6 |
+| 8 GHz duty error over the swept codes (ps) | at most 1 | 0.54 | 0.49 | 0.65 |
+| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.89 | 0.72 | 0.97 |
+| rising against falling step (%) | at most 10 (stretch) | 4.7 | 8.1 | 6.2 |
 
 Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| retimer, worst setup or hold of any rank (ps) | at least 20 | 59.7 | 52.4 | 64.5 |
-| tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.3 |
-| integrator window-end common mode, long (mV) | 100 to 250 | 148.5 | 127.9 | 158.4 |
-| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 59.9 | 15.1 | 76.8 |
-| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 157.8 | 113.5 | 174.3 |
-| integrator gain, long (V/V per UI) | at least 2 | 3.40 | 2.24 | 4.45 |
-
-The rising and falling steps of the delay line differ by 12.6 % at ff, over the delay cell's 10 %
-budget. That row is a stretch row and stands in `signoff/pending`. The short trace, the offset
-calibration, the logic and the model are not built yet, so their rows are open.
+| retimer, worst setup or hold of any rank (ps) | at least 20 | @@ | @@ | @@ |
+| tx_mux4, worst input margin to its window (ps) | at least 20 | @@ | 84.1 | 76.3 |
+| integrator window-end common mode, long (mV) | 100 to 250 | 147.6 | 128.7 | 159.3 |
+| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 110.1 | 65.1 | 126.8 |
+| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 208.8 | 165.5 | 224.9 |
 
 The eye below is from `make lane` (schematic, long trace, tt).
 
 ![eye at the RX pad and at the integrator outputs](doc/figures/eye_long_tt.png)
+
+The bathtubs of both traces and the training trace of the long one come from `make bathtub` (the
+model at tt):
+
+![bathtubs at tt](doc/figures/bathtub_tt.png)
+
+![training of the long trace at tt](doc/figures/training_long_tt.png)
 
 The channel's loss and crosstalk (`make figures`, the RLGC model):
 
@@ -93,7 +131,8 @@ The channel's loss and crosstalk (`make figures`, the RLGC model):
 
 ## Getting started
 
-The machine needs ngspice, xschem, GNU make, Python 3.11 with venv, the ASAP7 kit under `$PDK_ROOT`
+The machine needs ngspice, xschem, Verilator, Icarus Verilog, GNU make, Python 3.11 with venv, the
+ASAP7 kit under `$PDK_ROOT`
 and `signoff`, the sign-off command. The project needs `signoff` to sign off; only a run whose last
 line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
@@ -106,8 +145,7 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 ```
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
-then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run took 26 minutes 58 seconds on 8 cores (173 CPU minutes), most of it in the three
-lane runs, which take 22 to 25 minutes each with two ngspice processes.
+then `signoff run signoff/trolleylink.toml` whole, and prints the open items. @@CI
 
 Other runs:
 
@@ -115,15 +153,26 @@ Other runs:
 |---|---|
 | `make netlists` | xschem netlists of every leaf cell into `build/netlists/` |
 | `make channel` | RLGC ladders of both traces into `build/channel/` |
+| `make lane` | the lane at tt on the long trace, with its eye plot |
+| `make model CORNER=ss` | the model bench at one corner: characterisation, windows, training |
+| `make bathtub` | the model bench at tt, with the bathtub and training-trace plots |
+| `make logic` | the logic's lint, module benches, reset test and closed-loop cases on the model |
+| `make logic-synth` | generic synthesis of `rtl/` with Yosys and read_slang |
+| `make delay CORNER=ss` | the clock-path bench at one corner |
+| `make offset CORNER=ss` | the offset bench at one corner |
+| `make retimer`, `make serialiser`, `make integrator`, `make trim`, `make startup` | the block benches at `CORNER` |
 | `make sim DECK=benches/rx/rx_integrator.sp CORNER=ss` | one deck at one corner |
 | `make figures` | the channel loss plot |
+| `make crossed CROSSED="delay"` | block benches at the four crossed corners, outside CI (`doc/crossed_corners.rst`) |
 | `signoff sim signoff/trolleylink.toml delay --corner ff` | one sign-off bench at one corner |
-| `make crossed` | the TX and retimer benches at the four crossed corners, outside CI (`doc/crossed_corners.rst`) |
 
 ## Documents
 
-- `doc/datasheet.rst`: operating conditions, ports and block figures of the lane
-- `doc/design_review.rst`: the findings of the plan's review, their fixes and the runs that cover them
+- `doc/datasheet.rst`: operating conditions, ports and figures of the lane and its blocks
+- `doc/logic.rst`: the slice logic, its bring-up sequence, registers and bench
+- `model/README.md`: the real-number model, its characterisation and its results
+- `doc/design_review.rst`: the findings of the reviews, their fixes and the runs that cover them
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `doc/crossed_corners.rst`: the block benches at the crossings of supply, temperature and R and C that the corners leave out
+- `doc/attempts/`: the recorded attempts on rows that stay open
 - `signoff/pending`: everything not met or not built yet
