@@ -132,10 +132,9 @@ The channel's loss and crosstalk (`make figures`, the RLGC model):
 ## Getting started
 
 The machine needs ngspice, xschem, Verilator, Icarus Verilog, GNU make, Python 3.11 with venv, the
-ASAP7 kit under `$PDK_ROOT`
-and `signoff`, the sign-off command. The project needs `signoff` to sign off; only a run whose last
-line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+ASAP7 kit under `$PDK_ROOT` and `signoff`, the sign-off command. The project needs `signoff` to sign
+off; only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything
+that failed stands in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine:
 
