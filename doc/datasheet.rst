@@ -6,10 +6,12 @@ clock. ``lane_tx`` serialises 8 bits at 2 GHz through a 4:1 quarter-rate mux int
 and a copy of the same path sends the 1010 clock. ``lane_rx`` terminates the pads in long mode,
 integrates the pad against Vref in four interleaved one-UI windows, and hands 8 bits back at 2 GHz
 with the bit's 500 MHz word clock. The window position comes from the bit's own delay line in the
-clock path.
+clock path. The slice's logic (``doc/logic.rst``) trims each slicer's offset, trains each bit's delay
+code and aligns the words, and it trains on the real-number model of the slice (``model/README.md``).
 
-Every figure here is from the schematic netlists (no layout is drawn). The run that made each one is
-named in its table, and the CI run of ``make test`` makes them all.
+Transistor figures here are from the schematic netlists (no layout is drawn), and model figures from
+the model on parameters that its bench measures on the schematic at the same corner. The run that
+made each one is named with its table, and the CI run of ``make test`` makes them all.
 
 Operating conditions
 --------------------
@@ -41,6 +43,31 @@ Operating conditions
 Every local net carries an estimated wire load of 0.15 fF. The long trace is 4 mm with 3.0 dB of
 loss at 8 GHz and the short trace 0.5 mm with 1.0 dB, each with 150 fF of pad and ESD capacitance
 at both ends (``make channel``, RLGC model).
+
+Modes
+-----
+
+The mode is a register of the logic (``mode_long``). Each mode has one swing code, the register's
+reset value, at every corner, and one Vref, which the benches set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Trace
+     - Termination
+     - Swing code
+     - Vref
+   * - long
+     - 4 mm
+     - 50 ohm at the receiver
+     - 13 (``SWING_LONG``)
+     - 0.08 V
+   * - short
+     - 0.5 mm
+     - none
+     - 15 (``SWING_SHORT``)
+     - 0.23 V
 
 Ports
 -----
@@ -112,7 +139,7 @@ Ports
 Transmitter
 -----------
 
-From bench ``tx_serialiser`` (long swing code of each corner, 50 ohm load):
+From bench ``tx_serialiser`` (the long mode's swing code 13 at every corner, 50 ohm load):
 
 .. list-table::
    :header-rows: 1
@@ -121,35 +148,31 @@ From bench ``tx_serialiser`` (long swing code of each corner, 50 ohm load):
      - tt
      - ss
      - ff
-   * - swing code
-     - 11
-     - 15
-     - 9
    * - pad high level (mV)
-     - 205.5
-     - 198.6
-     - 228.1
+     - @@
+     - 184.2
+     - 268.5
    * - pad rise and fall, 20 to 80 % (ps)
-     - 8.2, 10.3
-     - 9.4, 11.8
-     - 7.2, 9.1
+     - @@
+     - 9.8, 12.0
+     - 6.3, 8.5
    * - clock pad duty error (ps)
-     - -0.49
-     - 0.14
-     - -0.34
+     - @@
+     - 0.02
+     - -0.01
    * - worst data-to-clock skew (ps)
-     - -0.52
-     - 0.33
-     - -0.37
+     - @@
+     - 0.25
+     - -0.06
    * - worst tx_mux4 input margin to its window (ps)
-     - 79.6
+     - @@
      - 84.1
      - 76.3
 
 Receiver
 --------
 
-From bench ``rx_integrator`` (one slicer row, phases from sized inverters):
+From bench ``rx_integrator`` (one slicer row with its bias, phases from sized inverters):
 
 .. list-table::
    :header-rows: 1
@@ -159,33 +182,45 @@ From bench ``rx_integrator`` (one slicer row, phases from sized inverters):
      - ss
      - ff
    * - integrator gain, long and short (V/V per UI)
-     - 3.40, 3.44
-     - 2.24, 2.31
-     - 4.45, 4.48
-   * - window-end common mode, long (mV)
-     - 148.5
-     - 127.9
-     - 158.4
+     - @@
+     - @@
+     - @@
+   * - window-end common mode, long and short (mV)
+     - @@
+     - @@
+     - @@
+   * - pair headroom at 10 mV input, long and short (mV)
+     - @@
+     - @@
+     - @@
    * - slowest StrongARM output after its clock, long (UI)
-     - 0.45
-     - 0.61
-     - 0.36
+     - @@
+     - @@
+     - @@
    * - input load per slicer (fF)
-     - 1.82
-     - 1.59
-     - 2.15
+     - @@
+     - @@
+     - @@
 
-The retimer (bench ``retimer``) keeps at least 64.3 ps of setup and hold at every rank at tt,
-58.6 ps at ss and 68.1 ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one
-cell, ``rx_flop``, a pass-gate master and slave with no keepers, so they hold a bit only while ph0,
-ph2 and c2 run. When rx_reset or a missing forwarded clock stops those clocks, rx_d8 is not held, and
-the word clock that would sample it is stopped as well. The word divider's three flops
+The input pair's headroom also holds at ff with 110 C and 0.665 V (36.7 mV, long mode), a crossing
+that the locked corners leave out (``doc/crossed_corners.rst``).
+
+The retimer (bench ``retimer``) keeps at least @@ ps of setup and hold at every rank at tt, @@ ps at
+ss and @@ ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one cell,
+``rx_flop``, a pass-gate master and slave with no keepers, so they hold a bit only while ph0, ph2 and
+c2 run. When rx_reset or a missing forwarded clock stops those clocks, rx_d8 is not held, and the
+word clock that would sample it is stopped as well. The word divider's three flops
 (``rx_reset_flop``) are static, because its reset must hold c2 and the word clock.
 
+Offset trim and calibration
+---------------------------
+
 The offset trim of each slicer moves its threshold by plus or minus (magnitude + 1/2) steps. With the
-inputs tied (cal high), a slicer that decides 1 is moved toward 0 by codes with trimK_5 low. These
-figures come from design-time runs of ``benches/rx/rx_trim.sp`` (schematic, one slicer with the bias
-and replica, long mode), which CI does not run:
+inputs tied (cal high), a slicer that decides 1 is moved toward 0 by codes with trimK_5 low. The logic
+searches the code with the integrator inputs tied to Vref (``rtl/offset_calibration.sv``). From bench
+``offset`` (schematic, 16 named mismatch seeds of 10 mV sigma on one device of every matched pair,
+four slicers each, the trim found by the logic's calibration module, the residual measured at the
+chosen code):
 
 .. list-table::
    :header-rows: 1
@@ -194,27 +229,37 @@ and replica, long mode), which CI does not run:
      - tt
      - ss
      - ff
-   * - range, smaller side (mV)
-     - 61.5
-     - 69.1
-     - 58.0
-   * - largest step (mV)
-     - 2.54
-     - 2.76
-     - 2.68
+   * - residual offset after trim, worst (mV)
+     - 4.52
+     - 7.14
+     - 3.59
+   * - offset before trim, worst (mV)
+     - 34.8
+     - 34.2
+     - 31.1
+   * - trim range, smaller side, worst slicer (mV)
+     - 59.3
+     - 65.8
+     - 57.3
+   * - largest step between neighbouring codes (mV)
+     - 2.95
+     - 3.04
+     - 3.31
    * - steps against the code's order
      - 0
      - 0
      - 0
-   * - gain untrimmed and at the largest trim (V/V per UI, local slope)
-     - 4.31, 3.08
-     - 2.34, 1.84
-     - 7.77, 6.50
+   * - gain untrimmed and at the largest trim used (V/V per UI)
+     - 3.88, 3.28
+     - 2.44, 2.16
+     - 5.01, 3.87
 
 Clock path
 ----------
 
-From bench ``delay`` (clock receiver, delay line, divider2 and phase buffer, every code):
+From bench ``delay`` (clock pad from ``tx_clock`` through the long clock trace, clock receiver with
+its spine and fifteen more delay-line inputs, delay line, divider2 and phase buffer; 68 codes that
+see every carry, and quadrature from a run of the whole receiver at four codes):
 
 .. list-table::
    :header-rows: 1
@@ -224,28 +269,110 @@ From bench ``delay`` (clock receiver, delay line, divider2 and phase buffer, eve
      - ss
      - ff
    * - largest step (ps)
-     - 1.47
-     - 2.07
-     - 1.29
+     - 1.44
+     - 2.06
+     - 1.28
    * - range (ps)
-     - 164.4
-     - 216.9
-     - 131.3
+     - 164.5
+     - 217.1
+     - 131.5
    * - reversals
      - 0
      - 0
      - 0
-   * - 8 GHz duty error over every code (ps)
-     - 0.12
-     - 0.20
-     - 0.43
+   * - 8 GHz duty error over the swept codes (ps)
+     - 0.54
+     - 0.49
+     - 0.65
    * - quadrature error (ps)
+     - 0.89
+     - 0.72
      - 0.97
-     - 1.33
-     - 0.99
+   * - rising against falling step (%)
+     - 4.7
+     - 8.1
+     - 6.2
 
 Lane
 ----
 
-The lane's figures over PRBS7 on the long trace, with its energy per bit, are in the results table
-of ``README.md`` (bench ``lane_long``). The short trace is not run yet.
+From bench ``lane_long`` (schematic, PRBS7 over the long trace with both neighbours switching,
+mismatch seed ``lane``, on the codes that the logic chose on the model at the same corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - PRBS7 bit errors
+     - 0
+     - 0
+     - 0
+   * - bits compared, PRBS7 positions
+     - 128, 127
+     - 136, 127
+     - 136, 127
+   * - eye height, worst slicer (mV)
+     - 241.6
+     - 121.1
+     - 292.4
+   * - energy (pJ/bit)
+     - 0.275
+     - 0.233
+     - 0.342
+   * - data TX, clock TX, slicers and retimer, clock path (pJ/bit)
+     - 0.086, 0.093, 0.028, 0.067
+     - 0.068, 0.073, 0.023, 0.068
+     - 0.111, 0.119, 0.033, 0.079
+   * - pad-to-decision latency (UI)
+     - 1.573
+     - 1.794
+     - 1.444
+   * - model eye against the transistors' (%)
+     - 6.80
+     - 14.85
+     - 6.83
+   * - delay code, trim codes
+     - 38; 0, 33, 16, 3
+     - 86; 32, 33, 15, 2
+     - 44; 0, 33, 16, 3
+
+Training and windows
+--------------------
+
+From bench ``model`` (model of the 16-bit slice, two dies with their logic, parameters from schematic
+runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - window width at 1e-12, long trace (UI)
+     - 0.624
+     - 0.640
+     - 0.672
+   * - window width at 1e-12, short trace (UI)
+     - 0.456
+     - 0.280
+     - 0.544
+   * - training, long trace (word clocks)
+     - 901
+     - 902
+     - 897
+   * - training, short trace (word clocks)
+     - 900
+     - 903
+     - 899
+
+Not met
+-------
+
+The short trace's window at ss is 0.280 UI against the specification's 0.35 UI. The unterminated pad
+rises slowly at ss, and no Vref or swing code of the mode reaches 0.35 UI there
+(``doc/attempts/window_short.rst``). The short trace is not run in transistors yet, and the logic has
+not been through the OpenROAD flow. Everything open stands in ``signoff/pending``.
