@@ -381,6 +381,14 @@ C {lab_pin.sym} 3800 700 0 0 {name=l218 lab=down_gate3}
 C {lab_pin.sym} 3840 730 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 3840 700 0 1 {name=l220 lab=vss}
 T {160 fins: with its resistor, 560 ohm over the leg weight at tt} 3915 694 0 0 0.15 0.15 {}
+T {pad bleed} 4400 -160 0 0 0.3 0.3 {}
+C {symbols/res.sym} 4400 640 0 0 {name=R9 value=1500}
+C {lab_pin.sym} 4400 610 0 1 {name=l221 lab=pad}
+C {lab_pin.sym} 4400 670 0 1 {name=l222 lab=vss}
+T {1.5 kohm: takes 0.3 mA at the open pad's high level, where the follower still conducts well} 4475 634 0 0 0.15 0.15 {}
+T {The follower's current falls off exponentially as an open pad nears its high level, so the pad} 0 1060 0 0 0.15 0.15 {}
+T {creeps up for many UI and a lone one falls short. The bleed holds the pad where the follower is} 0 1080 0 0 0.15 0.15 {}
+T {still on, which ends the creep within a UI or two. In long mode it draws 0.1 mA beside the termination.} 0 1100 0 0 0.15 0.15 {}
 T {The pull-up side turns on fast and off slowly, and the pull-down side the other way round, because} 0 1000 0 0 0.15 0.15 {}
 T {the source-follower pull-up starts its edge later than the pull-down. This evens the pad's duty cycle.} 0 1020 0 0 0.15 0.15 {}
 C {symbols/wire.sym} 20 30 0 0 {name=CW9}

@@ -47,6 +47,12 @@ full voltage, and at the cold slow crossing the operating point of the serialise
 converge. The supplies, the swing code and the RTL bits now rise from 0 V over 50 ps, before the first
 clock edge, as in the retimer bench and the lane. The figures at tt did not move.
 
+**Short trace window 0.280 UI at ss.** The open pad is charged by source followers, whose current
+falls off exponentially near their cut-off, so the pad crept up for many UI and a lone one reached
+only three quarters of a long run's level. Neither vref, the swing code, slvt followers nor wider
+followers moved that ratio. A 1.5 kohm bleed from the pad to vss in the driver now ends the creep,
+and the model gives 0.688, 0.616 and 0.712 UI at tt, ss and ff (``doc/attempts/window_short.rst``).
+
 Receiver slicers
 ----------------
 
