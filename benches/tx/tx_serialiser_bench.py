@@ -33,7 +33,7 @@ MAX_STEP = 2e-12
 RAMP = 50e-12              # supplies and RTL bits rise from 0 V, ahead of the first clock edge
 
 # long-mode swing code at each corner, the code that holds the output resistance nearest 50 ohm
-LONG_CODES = {"tt": 11, "ss": 15, "ff": 9}
+LONG_CODES = {"tt": 11, "ss": 14, "ff": 8}
 
 
 def probes():

@@ -181,6 +181,11 @@ change. ``tx_serialiser`` runs the corner's long code (15 at ss, 9 at ff) into 5
      - 69
      - 62
 
+With the bleed, the code nearest 50 ohm moves from 15 to 14 at ss and from 9 to 8 at ff, and the
+serialiser bench now runs those codes. There it gives a pad high level of 188.9 and 209.4 mV, rise
+and fall times of 9.20 and 11.60 ps at ss and 7.08 and 8.98 ps at ff, no order error and the same
+window margins, in 64 and 55 CPU s.
+
 At tt ``tx_driver_bench.sp`` gives 50.9 and 50.9 ohm at code 11 before and 49.2 and 49.2 ohm after.
 The output resistance stays within 15 % of 50 ohm and the pad edges stay under 20 ps. In short mode
 the bleed draws about 0.3 mA while the pad is high, which is about 7 fJ a bit at 16 Gb/s against the
