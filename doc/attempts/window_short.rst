@@ -10,7 +10,8 @@ every corner) gave 0.456 UI at tt, 0.280 at ss and 0.544 at ff on the model, wit
 against a 329 mV main cursor at ss (``model/budget.py``).
 
 The short mode runs one swing code (``SWING_SHORT``, 15) and one vref (0.23 V) at every corner.
-Terminating the short trace was ruled out, because short mode is unterminated by definition.
+Terminating the short trace gave 0.664 UI at ss on the model, but it was ruled out, because short
+mode is unterminated by definition.
 
 Attempts
 --------
@@ -132,6 +133,10 @@ The 1.5 kohm bleed (``R9`` of ``cells/tx_driver.sch``, scaled by rscale) is the 
      - 412
      - 423
      - 429
+
+The model bench at ss was run once more on the committed netlist with the training. It gave the
+same windows, trained both traces in 902 word clocks (delay codes 50 long and 20 short) and took
+388 CPU s, against 417 CPU s before the change.
 
 The long mode's own benches were run again at ss and ff on the schematic, before and after the
 change. ``tx_serialiser`` runs the corner's long code (15 at ss, 9 at ff) into 50 ohm pads, and
