@@ -186,13 +186,15 @@ change. ``tx_serialiser`` runs the corner's long code (15 at ss, 9 at ff) into 5
      - 69
      - 62
 
-With the bleed, the code nearest 50 ohm moves from 15 to 14 at ss and from 9 to 8 at ff, and the
-serialiser bench now runs those codes. There it gives a pad high level of 188.9 and 209.4 mV, rise
-and fall times of 9.20 and 11.60 ps at ss and 7.08 and 8.98 ps at ff, no order error and the same
-window margins, in 64 and 55 CPU s.
+With the bleed, the code nearest 50 ohm moves from 15 to 14 at ss and from 9 to 8 at ff. A chip
+can't choose its code by corner, so the serialiser bench and the lane run the long mode's register
+default, code 13, at every corner. There ``tx_driver_bench.sp`` gives 41.8, 56.5 and 31.3 ohm pulling
+up at tt, ss and ff (schematic, with the bleed), which the pending list carries against the driver's
+budget of 50 ohm within 15 %.
 
 At tt ``tx_driver_bench.sp`` gives 50.9 and 50.9 ohm at code 11 before and 49.2 and 49.2 ohm after.
-The output resistance stays within 15 % of 50 ohm and the pad edges stay under 20 ps. In short mode
+At each corner's nearest code the output resistance stays within 15 % of 50 ohm, and the pad
+edges stay under 20 ps. In short mode
 the bleed draws about 0.3 mA while the pad is high, which is about 7 fJ a bit at 16 Gb/s against the
 0.9 pJ/bit of the whole slice. The lane was not run, so ``lane_short.energy_pj`` and the transistor
 PRBS on the short trace have not been remeasured with the bleed.
