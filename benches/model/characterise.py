@@ -29,8 +29,8 @@ TRACES = {"long": channel.LONG, "short": channel.SHORT}
 # Largest time steps, each checked against a 1 ps run: the slicers' figures moved by under 0.1 mV and
 # 0.002 of the aperture at 4 ps, while the delay line's edges moved by up to 8 ps at 4 ps and under
 # 2 ps at 2 ps, as in the lane.
-SLICER_STEP = 4e-12
-SLICER_RETRY_STEP = 3e-12     # at ff the 4 ps run stopped at 10.29 ns with 'timestep too small'; 3 ps passed
+# At ff the slicers' run stopped at 4 ps with 'timestep too small' on a phase edge, so they run at 3 ps.
+SLICER_STEP = 3e-12
 TRANSMIT_STEP = 2e-12
 # SPICE levels of the transmit decks: the clock copy, and the lane's receiver with its clock spine
 LEVELS = ("tx_clock.sp", "delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp")
@@ -78,14 +78,7 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
     schedule = slicer_deck.plan(vrefs)
     paths = [(f"{slicer_deck.SLICERS}.xintegrator{k}", f"{slicer_deck.SLICERS}.xstrongarm{k}") for k in range(4)]
     lines = mismatch_lines(seed, paths)
-    try:
-        log = run_slicers(schedule, vdd, SLICER_STEP, lines, corner, folder)
-    except sim.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"note: the slicer run stopped at a {SLICER_STEP * 1e12:g} ps step ({error}); "
-              f"running it again at {SLICER_RETRY_STEP * 1e12:g} ps")
-        log = run_slicers(schedule, vdd, SLICER_RETRY_STEP, lines, corner, folder)
+    log = run_slicers(schedule, vdd, SLICER_STEP, lines, corner, folder)
     waves = measure.read_wrdata(folder / "slicers.dat", slicer_deck.probes())
     time_axis = waves["time"]
     plus = [waves[f"v({slicer_deck.SLICERS}.outp{k})"] for k in range(4)]
@@ -140,7 +133,8 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
 
 def run_slicers(schedule, vdd, step, lines, corner, folder):
     body = f".include {ROOT / 'spice' / 'rx_slicers.sp'}\n" + slicer_deck.deck(schedule, vdd, step, lines)
-    return sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20)
+    return sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20,
+                   shared=True)
 
 
 def decision_delay(waves, found, vdd):
@@ -175,7 +169,7 @@ def characterise_strongarm(folder, corner, common_mode, seed):
     paths = [(None, strongarm_deck.INSTANCE.format(k)) for k in range(4)]
     body = strongarm_deck.deck(common_mode, mismatch_lines(seed, paths))
     log = sim.run(sim.compose(body, corner, "model characterisation: StrongARM thresholds"), folder, "strongarm",
-                  minutes=10)
+                  minutes=10, shared=True)
     thresholds = [log_value(log, f"threshold_{k}_mv") * 1e-3 for k in range(4)]
     bound = strongarm_deck.SEARCH * (1 - 2 ** -strongarm_deck.STEPS)
     if any(abs(value) >= bound * 0.999 for value in thresholds):
@@ -196,7 +190,7 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
     body = "\n".join(f".include {path}" for path in includes) + "\n"
     body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells)
     sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
-                        netlist=False), folder, "transmit", minutes=30)
+                        netlist=False), folder, "transmit", minutes=30, shared=True)
     vectors = transmit_deck.probes(full_path, cells)
     read = measure.read_wrdata(folder / "transmit.dat", list(vectors.values()))
     waves = {"time": read["time"]} | {role: read[vector] for role, vector in vectors.items()}

@@ -81,9 +81,12 @@ Each corner runs four decks in series, in one ngspice at a time:
 | transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's own receiver `lane_rx`: the clock spine with its fifteen idle delay inputs, the bit's delay line, divider2, phase buffer, slicers, retimer and word divider | levels, steps, pad skew, the clock path at six codes on both edges |
 | transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
 
-The slicers run at a 4 ps largest step, which moved their figures by under 0.1 mV against a 1 ps run,
-and again at 3 ps where 4 ps stops with 'timestep too small' (ff). The transmit decks run at 2 ps with
-KLU, as the lane does. The slicers' reset request is released at 0.6 ns as in the lane, and their bias
+The slicers run at a 3 ps largest step. At 4 ps their figures moved by under 0.1 mV against a 1 ps run,
+but the run stopped at ff with 'timestep too small' on a phase edge. The transmit decks run at 2 ps with
+KLU, as the lane does. Each deck of the characterisation is kept under `build/decks` by a hash of its
+text, its includes, ngspice and its start-up file, so the model, logic and lane benches of one corner
+share a run whose deck is the same (the transmitter decks, and everything of the logic's
+characterisation at tt), and the first bench to ask runs it while the others wait. The slicers' reset request is released at 0.6 ns as in the lane, and their bias
 has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
 it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
 the trim in magnitude between the measured codes of a side.
