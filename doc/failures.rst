@@ -77,7 +77,7 @@ node at its target at the operating point gave the loop its gain.
 equals one tail, with 75 fF of compensation.
 
 **Long-mode pair out of saturation at ss.** With vref at 0.1 V the slvt pair had too little headroom.
-The pair is lvt with 32 fins, with 12-fin switches and a window-end target of 0.2 vdd.
+The pair was made lvt with 32 fins, with 12-fin switches and a window-end target of 0.2 vdd.
 
 **Trim range of +200/-40 mV and a reversed step.** Trim units with their gates at vref took tail
 current, and gate coupling through 1-fin pull-downs made code +16 smaller than +15. The trim is now a
@@ -560,3 +560,14 @@ cells of the old clock path only, and ``lane_rx`` also holds ``rx_retimer`` and 
 model bench needs the lane's cell list, as the logic bench already has it. With that list, in a copy
 of the configuration, the bench ran through ``signoff sim`` at tt with the figures of the direct run.
 The change to ``signoff/trolleylink.toml`` itself is still to be made.
+
+**A retried slicer run voided the model bench at ff.** The slicers' run stopped at ff with 'timestep
+too small' on a phase edge at a 4 ps largest step, and the characterisation ran it again at 3 ps. The
+bench's figures were right, but the sign-off run read the first run's ngspice error and took no value
+from the bench at ff. The slicers now run at 3 ps at every corner, with no retry.
+
+**The characterisation ran three times a corner in CI.** The model, lane and logic benches each
+characterise their corner, and a whole CI run took 161.6 CPU minutes. Their transmitter decks are the
+same run, and so is all of the logic's characterisation at tt against the model bench's. Each deck of
+the characterisation is now kept under ``build/decks`` by the hash of its text and includes, and a
+bench that asks for the same deck copies the first run's files.
