@@ -149,23 +149,23 @@ From bench ``tx_serialiser`` (the long mode's swing code 13 at every corner, 50 
      - ss
      - ff
    * - pad high level (mV)
-     - @@
-     - 184.2
-     - 268.5
+     - 219.5
+     - 181.5
+     - 264.1
    * - pad rise and fall, 20 to 80 % (ps)
-     - @@
-     - 9.8, 12.0
-     - 6.3, 8.5
+     - 7.6, 9.9
+     - 9.8, 11.9
+     - 6.2, 8.4
    * - clock pad duty error (ps)
-     - @@
-     - 0.02
+     - -0.36
      - -0.01
+     - -0.08
    * - worst data-to-clock skew (ps)
-     - @@
-     - 0.25
-     - -0.06
+     - -0.41
+     - 0.26
+     - -0.12
    * - worst tx_mux4 input margin to its window (ps)
-     - @@
+     - 79.6
      - 84.1
      - 76.3
 
@@ -182,31 +182,31 @@ From bench ``rx_integrator`` (one slicer row with its bias, phases from sized in
      - ss
      - ff
    * - integrator gain, long and short (V/V per UI)
-     - @@
-     - @@
-     - @@
+     - 3.92, 3.94
+     - 2.49, 2.49
+     - 5.07, 5.10
    * - window-end common mode, long and short (mV)
-     - @@
-     - @@
-     - @@
+     - 147.3, 145.9
+     - 128.0, 124.7
+     - 159.3, 158.4
    * - pair headroom at 10 mV input, long and short (mV)
-     - @@
-     - @@
-     - @@
+     - 110.6, 209.5
+     - 66.1, 166.7
+     - 126.8, 224.9
    * - slowest StrongARM output after its clock, long (UI)
-     - @@
-     - @@
-     - @@
+     - 0.51
+     - 0.69
+     - 0.41
    * - input load per slicer (fF)
-     - @@
-     - @@
-     - @@
+     - 2.55
+     - 2.24
+     - 2.99
 
-The input pair's headroom also holds at ff with 110 C and 0.665 V (36.7 mV, long mode), a crossing
+The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV, long mode), a crossing
 that the locked corners leave out (``doc/crossed_corners.rst``).
 
-The retimer (bench ``retimer``) keeps at least @@ ps of setup and hold at every rank at tt, @@ ps at
-ss and @@ ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one cell,
+The retimer (bench ``retimer``) keeps at least 64.3 ps of setup and hold at every rank at tt, 58.6 ps
+at ss and 68.1 ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one cell,
 ``rx_flop``, a pass-gate master and slave with no keepers, so they hold a bit only while ph0, ph2 and
 c2 run. When rx_reset or a missing forwarded clock stops those clocks, rx_d8 is not held, and the
 word clock that would sample it is stopped as well. The word divider's three flops
@@ -231,8 +231,8 @@ chosen code):
      - ff
    * - residual offset after trim, worst (mV)
      - 4.52
-     - 7.14
-     - 3.59
+     - 7.00
+     - 3.52
    * - offset before trim, worst (mV)
      - 34.8
      - 34.2
@@ -281,17 +281,17 @@ see every carry, and quadrature from a run of the whole receiver at four codes):
      - 0
      - 0
    * - 8 GHz duty error over the swept codes (ps)
-     - 0.54
-     - 0.49
-     - 0.65
+     - 0.50
+     - 0.52
+     - 0.61
    * - quadrature error (ps)
-     - 0.89
-     - 0.72
-     - 0.97
+     - 0.84
+     - 0.77
+     - 0.90
    * - rising against falling step (%)
-     - 4.7
-     - 8.1
-     - 6.2
+     - 4.5
+     - 8.2
+     - 6.4
 
 Lane
 ----
@@ -315,27 +315,27 @@ mismatch seed ``lane``, on the codes that the logic chose on the model at the sa
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 241.6
-     - 121.1
-     - 292.4
+     - 224.7
+     - 113.6
+     - 284.9
    * - energy (pJ/bit)
-     - 0.275
-     - 0.233
-     - 0.342
+     - 0.279
+     - 0.235
+     - 0.349
    * - data TX, clock TX, slicers and retimer, clock path (pJ/bit)
-     - 0.086, 0.093, 0.028, 0.067
-     - 0.068, 0.073, 0.023, 0.068
-     - 0.111, 0.119, 0.033, 0.079
+     - 0.088, 0.095, 0.028, 0.068
+     - 0.069, 0.075, 0.023, 0.068
+     - 0.115, 0.122, 0.033, 0.079
    * - pad-to-decision latency (UI)
-     - 1.573
-     - 1.794
-     - 1.444
+     - 1.602
+     - 1.798
+     - 1.447
    * - model eye against the transistors' (%)
-     - 6.80
-     - 14.85
-     - 6.83
+     - 10.36
+     - 15.48
+     - 8.39
    * - delay code, trim codes
-     - 38; 0, 33, 16, 3
+     - 39; 0, 33, 16, 3
      - 86; 32, 33, 15, 2
      - 44; 0, 33, 16, 3
 
@@ -353,26 +353,31 @@ runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter o
      - ss
      - ff
    * - window width at 1e-12, long trace (UI)
-     - 0.624
-     - 0.640
-     - 0.672
+     - 0.656
+     - 0.616
+     - 0.696
    * - window width at 1e-12, short trace (UI)
-     - 0.456
-     - 0.280
-     - 0.544
+     - 0.688
+     - 0.616
+     - 0.712
    * - training, long trace (word clocks)
      - 901
      - 902
      - 897
    * - training, short trace (word clocks)
-     - 900
+     - 901
      - 903
      - 899
 
 Not met
 -------
 
-The short trace's window at ss is 0.280 UI against the specification's 0.35 UI. The unterminated pad
-rises slowly at ss, and no Vref or swing code of the mode reaches 0.35 UI there
-(``doc/attempts/window_short.rst``). The short trace is not run in transistors yet, and the logic has
-not been through the OpenROAD flow. Everything open stands in ``signoff/pending``.
+The short trace is not run in transistors yet, so its PRBS and energy rows are open, and the logic
+has not been through the OpenROAD flow. With one long swing code at every corner the driver's
+pull-up resistance is 41.8, 56.5 and 31.3 ohm at tt, ss and ff, outside the plan's 50 ohm within
+15 % at tt and ff, while every lane row is met. Everything open stands in ``signoff/pending``.
+
+The driver carries a 1.5 kohm bleed from its pad to ground. On the short trace it keeps the
+unterminated pad's pull-up in conduction, which lifted the short trace's window at ss from 0.280 to
+0.616 UI on the model (``doc/attempts/window_short.rst``). It draws about 0.3 mA while the short
+trace's pad is high, about 7 fJ a bit by estimate, not yet measured in a short-trace lane.

@@ -52,17 +52,17 @@ Lane on the long trace, both neighbours switching, mismatch on (bench `lane_long
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
 | bits compared | at least 127 | 128 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 241.6 | 121.1 | 292.4 |
-| eye opening of the same slicer (mV) | | 323.1 | 165.8 | 400.3 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.275 | 0.233 | 0.342 |
-| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.573 | 1.794 | 1.444 |
-| model eye against the transistors' (%) | at most 20 | 6.80 | 14.85 | 6.83 |
-| delay code from deskew on the model | | 38 | 86 | 44 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 224.7 | 113.6 | 284.9 |
+| eye opening of the same slicer (mV) | | 313.6 | 164.5 | 399.1 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.279 | 0.235 | 0.349 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.602 | 1.798 | 1.447 |
+| model eye against the transistors' (%) | at most 20 | 10.36 | 15.48 | 8.39 |
+| delay code from deskew on the model | | 39 | 86 | 44 |
 | trim codes from calibration on the model | | 0, 33, 16, 3 | 32, 33, 15, 2 | 0, 33, 16, 3 |
 | TX swing code (register default) | | 13 | 13 | 13 |
 
-The energy at tt splits into 0.086 pJ for the data TX, 0.093 pJ for the forwarded clock's TX,
-0.028 pJ for the slicers, retimer and word divider, and 0.067 pJ for the receive clock path (clock
+The energy at tt splits into 0.088 pJ for the data TX, 0.095 pJ for the forwarded clock's TX,
+0.028 pJ for the slicers, retimer and word divider, and 0.068 pJ for the receive clock path (clock
 receiver with its spine, delay line, divider2 and phase buffers).
 
 Model of the slice (bench `model`, model on parameters from schematic runs at the same corner, no
@@ -70,21 +70,21 @@ mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window width at 1e-12, long trace (UI) | at least 0.35 | 0.624 | 0.640 | 0.672 |
-| window width at 1e-12, short trace (UI) | at least 0.35 | 0.456 | 0.280 | 0.544 |
+| window width at 1e-12, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
+| window width at 1e-12, short trace (UI) | at least 0.35 | 0.688 | 0.616 | 0.712 |
 | training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
-| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
+| training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
 
-The short trace misses its window at ss. Its unterminated pad rises slowly at ss, and no single Vref
-or swing code carries it there. The attempts are in `doc/attempts/window_short.rst`, and the row
-stands in `signoff/pending`.
+The unterminated short-trace pad settled too slowly at ss for its window (0.280 UI) until the
+driver got a 1.5 kohm pad bleed, which holds the pull-up's source followers in conduction. The
+attempts that led there are in `doc/attempts/window_short.rst`.
 
 Offset calibration (bench `offset`, schematic, 16 mismatch seeds of 10 mV sigma, each with all four
 slicers, the trim found by the logic's calibration module):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| residual offset after trim, worst (mV) | at most 8 | 4.52 | 7.14 | 3.59 |
+| residual offset after trim, worst (mV) | at most 8 | 4.52 | 7.00 | 3.52 |
 | offset before trim, worst (mV) | | 34.8 | 34.2 | 31.1 |
 | trim range, smaller side (mV) | at least 50 | 59.3 | 65.8 | 57.3 |
 | largest trim step (mV) | at most 4 | 2.95 | 3.04 | 3.31 |
@@ -100,19 +100,19 @@ Clock path (bench `delay`, schematic, the receiver loaded by the spine and fifte
 | largest delay-line step (ps) | at most 3 at ss | 1.44 | 2.06 | 1.28 |
 | delay-line range (ps) | at least 70 at ff | 164.5 | 217.1 | 131.5 |
 | reversals, both edges | 0 | 0 | 0 | 0 |
-| 8 GHz duty error over the swept codes (ps) | at most 1 | 0.54 | 0.49 | 0.65 |
-| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.89 | 0.72 | 0.97 |
-| rising against falling step (%) | at most 10 (stretch) | 4.7 | 8.1 | 6.2 |
+| 8 GHz duty error over the swept codes (ps) | at most 1 | 0.50 | 0.52 | 0.61 |
+| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.84 | 0.77 | 0.90 |
+| rising against falling step (%) | at most 10 (stretch) | 4.5 | 8.2 | 6.4 |
 
 Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| retimer, worst setup or hold of any rank (ps) | at least 20 | @@ | @@ | @@ |
-| tx_mux4, worst input margin to its window (ps) | at least 20 | @@ | 84.1 | 76.3 |
-| integrator window-end common mode, long (mV) | 100 to 250 | 147.6 | 128.7 | 159.3 |
-| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 110.1 | 65.1 | 126.8 |
-| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 208.8 | 165.5 | 224.9 |
+| retimer, worst setup or hold of any rank (ps) | at least 20 | 64.3 | 58.6 | 68.1 |
+| tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.3 |
+| integrator window-end common mode, long (mV) | 100 to 250 | 147.3 | 128.0 | 159.3 |
+| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 110.6 | 66.1 | 126.8 |
+| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 209.5 | 166.7 | 224.9 |
 
 The eye below is from `make lane` (schematic, long trace, tt).
 
@@ -144,7 +144,9 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 ```
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
-then `signoff run signoff/trolleylink.toml` whole, and prints the open items. @@CI
+then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
+clean clone took 23.6 minutes on 8 cores and 154.4 CPU minutes, which `.ci/run` prints at its end.
+The three lane runs take about 15 minutes of that each, one ngspice process apiece.
 
 Other runs:
 
