@@ -210,17 +210,24 @@ Findings
        block), so the measures moved into the control block after one run. The slicers' bias starts
        from a preset, so the lane settles in 2.2 ns instead of 5.5 ns. Step and tolerance settings
        were checked (``doc/failures.rst``). The block benches take fewer codes and one settle.
-     - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. @@L7
+     - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. A clean-clone
+       CI run took 154.4 CPU minutes (266 before), and ``lane_long`` 909, 866 and 946 CPU s at tt, ss
+       and ff against the old 2562, 2159 and 3224 s (table below). The lane now also characterises
+       the model and trains the link, so tt and ss miss a third of the old lane (``lane_cpu`` in
+       ``signoff/pending``). The old lane's single run at its own code 53 at tt moved the eye by
+       +1.1 %, the energy by +0.7 % and the latency by -0.2 %, with no error.
 
 Bench times
 -----------
 
-These are the wall times of the CI run of ``make test`` on 8 cores, with every bench at every corner
-sharing the machine. A whole CI run took 26 minutes 58 seconds and 173 CPU minutes.
+These are the CPU seconds that each bench printed, and the wall minutes, in the clean-clone CI run of
+``make test`` on 8 cores with every bench at every corner sharing the machine. The whole run took
+23.6 minutes and 154.4 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
+the same machine, which ran its transient twice.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 26 14 14 14 32
 
    * - Run
      - tt
@@ -228,36 +235,46 @@ sharing the machine. A whole CI run took 26 minutes 58 seconds and 173 CPU minut
      - ff
      - Note
    * - ``lane_long``
-     - 23.6 min
-     - 22.1 min
-     - 24.5 min
-     - a code sweep, then two ngspice runs side by side, about 41 CPU minutes a corner
+     - 909 s, 16.7 min
+     - 866 s, 16.2 min
+     - 946 s, 17.4 min
+     - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and
+       3224 CPU s
    * - ``delay``
-     - 8.3 min
-     - 7.0 min
-     - 8.7 min
-     - all 128 codes, one ngspice process
+     - 713 s, 12.4 min
+     - 686 s, 11.9 min
+     - 750 s, 13.0 min
+     - 68 codes on the clock path, quadrature from the whole receiver at four codes
+   * - ``model``
+     - 368 s, 7.3 min
+     - 436 s, 7.3 min
+     - 373 s, 7.3 min
+     - characterisation shared with the other benches of the corner, windows, training
+   * - ``offset``
+     - 368 s, 6.2 min
+     - 348 s, 5.8 min
+     - 440 s, 7.7 min
+     - 16 seeds in one deck, calibration by the logic's module in d_cosim
+   * - ``logic``
+     - 656 s, 7.8 min
+     -
+     -
+     - lint, Icarus benches, characterisation at tt, one Verilator build, closed-loop cases
    * - ``rx_integrator``
-     - 6.8 min
-     - 6.7 min
-     - 6.8 min
-     - both modes
-   * - ``retimer``
-     - 4.2 min
-     - 4.2 min
-     - 4.8 min
-     -
+     - 2.4 min
+     - 2.2 min
+     - 2.3 min
+     - both modes; once more at ss -20 C and at ff 110 C 0.665 V
    * - ``tx_serialiser``
-     - 3.1 min
-     - 2.8 min
-     - 2.9 min
+     - 1.2 min
+     - 1.2 min
+     - 1.4 min
+     - once more at ss -20 C
+   * - ``retimer``
+     - 1.5 min
+     - 1.0 min
+     - 1.1 min
      -
-   * - ``pytest`` on ``tests/`` and ``benches/``
-     - 1.8 min
-     -
-     -
-     - measurement, channel and bench-code tests
 
-The lane is the longest run. Its time grows by about 90 CPU seconds for each simulated nanosecond, and
-the first 6.5 ns of every run settle the bias and the retimer. The short lane and the model will add
-to this budget, so the model must carry training and long runs.
+The lane is still the longest run. Its transistor run takes about 560 CPU s, and the model's
+characterisation and the link's training about 300 s before it.
