@@ -112,9 +112,8 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Limits of the model
 
-- The short trace's driver pulls up through source followers, slowly and not linearly. The model adds
-  the measured rising and falling steps, which reads a PRBS7 pad within 20 mV rms (48 mV at worst) of
-  the transistors at tt; on the long trace the error is 0.4 mV rms.
+- The short trace's driver pulls up through source followers and its pad settles through the driver's
+  bleed, not linearly. The model adds the measured rising and falling steps.
 - Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
   Bits 0 and 15 have one neighbour.
 - The pad tables hold the mode's register default swing; another swing code gives a warning.
@@ -124,64 +123,45 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Results
 
-The model bench ran once at each corner on parameters from its own schematic runs, with no mismatch,
-1 mV rms input noise and 1 ps rms on each window edge. The short trace ran at the register default
-`SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13 with vref 0.08 V.
+The model bench ran once at each corner in the clean-clone CI run, on parameters from its own
+schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The short
+trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13
+with vref 0.08 V.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.624 | 0.640 | 0.672 |
-| window, short trace (UI) | at least 0.35 | 0.456 | 0.280 | 0.544 |
-| eye, long trace (mV) | | 349.8 | 211.6 | 449.9 |
-| half-eyes of ones and zeros, long (mV) | | 178.6, 174.9 | 105.8, 111.2 | 234.1, 224.9 |
-| eye, short trace (mV) | | 484.8 | 199.8 | 653.8 |
+| window, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
+| window, short trace (UI) | at least 0.35 | 0.688 | 0.616 | 0.712 |
+| eye, long trace (mV) | | 342.4 | 202.1 | 450.0 |
+| half-eyes of ones and zeros, long (mV) | | 171.2, 177.0 | 101.0, 114.6 | 225.0, 228.0 |
+| eye, short trace (mV) | | 562.2 | 315.8 | 661.0 |
 | training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
-| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
-| delay code of die 1 bit 4, long and short | | 38, 43 | 50, 19 | 44, 49 |
-| characterisation (CPU s) | 180 | 262 | 229 | 277 |
-| whole model bench (CPU s) | | 439 | 417 | 455 |
+| training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
+| delay code of die 1 bit 4, long and short | | 38, 91 | 50, 56 | 44, 48 |
+| characterisation (CPU s) | 180 | 273 | 260 | 281 |
+| whole model bench (CPU s) | | 368 | 436 | 373 |
 
 Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
-characterisation misses its 180 CPU s at every corner, because the transmit deck now runs the lane's
-whole receiver (about 130 CPU s at tt). The earlier deck, with the phases loaded by 8 fF, took 193 to
-322 CPU s.
+characterisation misses its 180 CPU s at every corner, because the transmit deck runs the lane's whole
+receiver. The benches of a corner share its decks where they are the same, so each of these runs was
+paid once in CI.
 
-The lane (`benches/lane/lane.py --trace long`, tt) characterised the corner with its mismatch seed,
-trained the link on the model and ran the transistor lane at the trained codes (delay 38, trims 0, 33,
-18 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
+The lane (`lane_long` at tt in the same CI run) characterised the corner with its mismatch seed,
+trained the link on the model and ran the transistor lane at the trained codes (delay 39, trims 0, 33,
+16 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
 
 | Figure | Transistors | Model | Error |
 |---|---|---|---|
-| eye, worst slicer (mV) | 246.2 (slicer 2) | 266.8 | 8.4 % |
-| half-eyes of ones and zeros (mV) | 123.1, 202.7 | 133.4, 159.3 | |
-| window offset after the pad crossing (ps) | 8.8 | 9.1 | 0.3 ps |
+| eye, worst slicer (mV) | 224.7 (slicer 2) | 247.9 | 10.4 % |
+| half-eyes of ones and zeros (mV) | 112.3, 201.3 | 124.0, 155.8 | |
+| window offset after the pad crossing (ps) | 10.4 | 10.5 | 0.1 ps |
 
-The lane compared 128 bits with no error. Its whole run took 929 CPU s, of which 254 went to the
-characterisation and 97 to the training.
+At ss and ff the same comparison gave 15.5 % and 8.4 %, with the window offsets within 0.1 ps.
 
-The short trace misses its window at ss. Its pull-up is slow, and at ss the budget
-(`model/budget.py`) finds 189 mV of ISI against a main cursor of 329 mV, and 6.8 mV of noise and
-jitter sigma on the 512 mV swing. Vref was swept on the model's parameters of each corner (the
-slicers' transfer stays the one measured at 0.23 V):
-
-| Vref (V) | 0.20 | 0.21 | 0.215 | 0.22 | 0.225 | 0.23 | 0.24 | 0.25 |
-|---|---|---|---|---|---|---|---|---|
-| window at tt (UI) | 0.392 | 0.456 | | 0.472 | | 0.456 | 0.400 | 0.344 |
-| window at ss (UI) | 0.000 | 0.136 | 0.256 | 0.312 | 0.320 | 0.280 | 0.184 | |
-| window at ff (UI) | 0.464 | | | 0.552 | | 0.544 | | 0.488 |
-
-No single vref reaches 0.35 UI at ss. The best, 0.22 to 0.225 V, leaves 0.32 UI there. The swing
-code does not help either, because the unterminated pad at ss reaches 0.500 V at code 11 and 0.506 V
-at code 13 against 0.511 V at 15 (transmit deck runs before the integrator pair moved to rvt, which
-moved the high level at code 15 by 0.2 mV).
-
-The short trace with its receiver terminated, at the long mode's swing code 13 and vref 0.08 V, was
-run on the model in the same way: the transmit deck on the short ladder with the termination on, and
-the long mode's slicer figures, whose common mode it shares. Its window is 0.616 UI at tt, 0.664 at ss
-and 0.576 at ff (eyes 364, 233 and 461 mV), with the pad's high level at 193, 181 and 205 mV. So the
-long mode's settings carry the short placement at every corner on the model. The short trace was not
-run terminated in transistors. The termination draws the same current as on the long trace, whose
-lane measured 0.273 pJ/bit in all at tt.
+Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
+up as the pull-up's source followers cut off, and at ss the budget (`model/budget.py`) found 189 mV
+of ISI against a main cursor of 329 mV. No single vref and no swing code reached 0.35 UI there. The
+attempts, with the vref sweep, are in `doc/attempts/window_short.rst`.
 
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
 
