@@ -257,8 +257,8 @@ UI apart around its trained code, and one within 6 codes of code 0 or 127 counts
 Results
 -------
 
-The results below come from one run of ``make logic``, on the model with its parameters from
-schematic runs at tt. Training times are those of good cases that ended with every status bit clear.
+The results below come from the ``logic`` bench of the clean-clone CI run, on the model with its
+parameters from schematic runs at tt. Training times are those of good cases that ended with every status bit clear.
 
 .. list-table::
    :header-rows: 1
@@ -268,15 +268,15 @@ schematic runs at tt. Training times are those of good cases that ended with eve
      - What is checked
      - Result
    * - ``long``
-     - both dies clean, every trim within a step (worst residual 1.52 mV), every window's margin, 64
+     - both dies clean, every trim within a step (worst residual 1.94 mV), every window's margin, 64
        words equal to those sent on all 16 bits, both ways
      - pass, 914 (A) and 916 (B) word clocks
    * - ``short``
-     - the same on the short trace (worst residual 1.56 mV)
-     - pass, 915 (A) and 917 (B), margins 159 to 242 mV
+     - the same on the short trace (worst residual 1.88 mV)
+     - pass, 915 (A) and 917 (B), margins 183 to 280 mV
    * - ``phase_sweep``
      - each of the 32 bits at its skew trained with a window, no lock error, its margin and its words
-     - pass, margins 127 to 165 mV
+     - pass, margins 127 to 168 mV
    * - ``two_bits_ui_apart``
      - bits 0 and 15 of each die, a UI apart, carry their words
      - pass
@@ -316,11 +316,11 @@ In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the div
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 594 CPU s on the shared machine. A run through ``signoff sim`` before the
-integrator pair moved to rvt took 479 CPU s, and the bench took 467 to 504 CPU s before the
-characterisation ran the lane's receiver. The slice runs took 184 CPU s of the 594, two at a time, and the characterisation, the Verilator build, the lint and the Icarus
-benches the rest. The ``long`` run took 75 CPU s, ``reset_staggered`` 43, ``short`` 31 and
-``cal_beyond_trim`` 19, and each of the others under 5.
+The whole bench took 656 CPU s in that run. The slice runs took 206 CPU s of it, two at a time, and
+the characterisation at tt, the Verilator build, the lint and the Icarus benches the rest. The
+characterisation's decks are the same as the model bench's at tt, so whichever bench asks first runs
+them and the other copies them from ``build/decks``. The ``long`` run took 83 CPU s,
+``reset_staggered`` 46, ``short`` 41 and ``cal_beyond_trim`` 19, and each of the others under 5.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.
