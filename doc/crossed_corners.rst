@@ -42,6 +42,13 @@ with the earlier pair. Every row is met with the present cells except ``review_r
 binary step from code 1 to 2 is 0.93 ps on rising edges and 0.80 ps on falling ones, while the
 worst step pair at ff differs by 6.2 %. The cause has not been looked into.
 
+The transmitter's runs came before the driver's pad bleed and before its bench took the long mode's
+register default, code 13, at every corner, and the integrator's before the trim's lines were
+stiffened. Three crossings are kept as rows of the project's configuration and run in CI on the
+present cells. In the clean-clone CI run they gave 83.52 ps for ``review_r2_window_cold`` (ss_cold),
+37.3 mV for ``review_r3_saturation_long_hot`` (ff_hot_low_supply) and 1.08 for
+``review_l5_pass_delay`` (ss_cold).
+
 .. list-table::
    :header-rows: 1
 
