@@ -402,29 +402,6 @@ NETLISTS = ROOT / "build" / "netlists"
 SPICE = ROOT / "spice"
 
 
-def subcircuits(text):
-    """{name: (ports, instance lines)} of a netlist, continuation lines joined."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found, name = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1]
-            found[name] = ([w for w in words[2:] if "=" not in w], [])
-        elif words[0].lower().startswith(".ends"):
-            name = None
-        elif name:
-            found[name][1].append(words)
-    return found
-
-
 def gate_fins(subs, top, node):
     """Gate fins by model and length on a net of a subcircuit, through every level below it."""
     fins = {}
@@ -453,11 +430,11 @@ def lane_netlist():
     text = cells.read_text()
     for name in ("delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp"):
         text += "\n" + (SPICE / name).read_text()
-    return subcircuits(text)
+    return delay.netlist_blocks(text)
 
 
 def test_gate_fins_known_netlist():
-    subs = subcircuits(".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=21n nfin=3\n"
+    subs = delay.netlist_blocks(".subckt inner a b vdd vss\nN1 b a vss vss nmos_lvt l=21n nfin=3\n"
                        "N2 b a vdd vdd pmos_lvt l=21n\n+ nfin=4\n.ends\n"
                        ".subckt outer x vdd vss\nX1 x y vdd vss inner\nX2 y x vdd vss inner\n"
                        "N3 vss x vss vss nmos_lvt l=30n nfin=2\n.ends\n")
@@ -563,7 +540,7 @@ def test_without_data_side_stands_gates_in_for_the_data_side():
     assert not any(words[-1] in delay.DATA_SIDE for words in blocks["rx_bit_clock"][1])
     assert ["Xbit", "a", "vdd_ck", "vss", "rx_bit_clock"] in blocks["lane_rx_clock"][1]
 
-    subs = subcircuits(small_lane() + "\n" + text)
+    subs = delay.netlist_blocks(small_lane() + "\n" + text)
     assert gate_fins(subs, "rx_bit_clock", "ph0") == short({"nmos_slvt": 11, "pmos_slvt": 4})
     assert gate_fins(subs, "rx_bit_clock", "ph1") == short({"nmos_slvt": 8, "pmos_slvt": 4, "nmos_rvt": 2})
     assert gate_fins(subs, "rx_bit_clock", "ph3") == short({"nmos_slvt": 8, "pmos_slvt": 4})
@@ -607,7 +584,7 @@ def test_without_data_side_stands_in_on_the_reset_port():
             .replace("Xbit a d vdd_rx", "Xbit a d rst vdd_rx"))
     reduced, ports = delay.without_data_side(delay.netlist_blocks(text))
     assert "rst" in ports
-    subs = subcircuits(text + "\n" + reduced)
+    subs = delay.netlist_blocks(text + "\n" + reduced)
     assert gate_fins(subs, "rx_bit_clock", "rst") == gate_fins(subs, "rx_bit", "rst") == {
         ("nmos_lvt", "21n"): 2, ("pmos_lvt", "21n"): 3, ("nmos_lvt", "30n"): 2}
 
@@ -620,7 +597,7 @@ def built_lane_text():
 
 def unequal_gate_loads(text, reduced):
     """Nets of the bit whose gate fins by model and length differ with and without the data side."""
-    subs = subcircuits(text + "\n" + reduced)
+    subs = delay.netlist_blocks(text + "\n" + reduced)
     nets = [f"ph{k}" for k in range(4)] + ["rst_sync", "rst"]
     return [net for net in nets if gate_fins(subs, "rx_bit_clock", net) != gate_fins(subs, "rx_bit", net)]
 
@@ -630,7 +607,7 @@ def test_stand_ins_of_the_lane_carry_the_data_side_gates():
     text = built_lane_text()
     reduced, ports = delay.without_data_side(delay.netlist_blocks(text))
     assert unequal_gate_loads(text, reduced) == []
-    subs = subcircuits(text + "\n" + reduced)
+    subs = delay.netlist_blocks(text + "\n" + reduced)
     assert not any(words[-1] in delay.DATA_SIDE for words in subs["rx_bit_clock"][1])
     assert "vref" not in ports and "clock_pad" in ports and "rst" in ports
 
