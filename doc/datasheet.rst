@@ -11,7 +11,8 @@ code and aligns the words, and it trains on the real-number model of the slice (
 
 Transistor figures here are from the schematic netlists (no layout is drawn), and model figures from
 the model on parameters that its bench measures on the schematic at the same corner. The run that
-made each one is named with its table, and the CI run of ``make test`` makes them all.
+made each one is named with its table. The tables come from one clean-clone CI run of ``make
+test``, and the few figures from design-time runs outside CI say so where they stand.
 
 Operating conditions
 --------------------
@@ -139,7 +140,7 @@ Ports
 Transmitter
 -----------
 
-From bench ``tx_serialiser`` (the long mode's swing code 13 at every corner, 50 ohm load):
+From bench ``tx_serialiser`` (schematic, the long mode's swing code 13 at every corner, 50 ohm load):
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +173,7 @@ From bench ``tx_serialiser`` (the long mode's swing code 13 at every corner, 50 
 Receiver
 --------
 
-From bench ``rx_integrator`` (one slicer row with its bias, phases from sized inverters):
+From bench ``rx_integrator`` (schematic, one slicer row with its bias, phases from sized inverters):
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +203,8 @@ From bench ``rx_integrator`` (one slicer row with its bias, phases from sized in
      - 2.24
      - 2.99
 
-The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV, long mode), a crossing
+The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV in the long mode, bench
+``rx_integrator``, schematic), a crossing
 that the locked corners leave out (``doc/crossed_corners.rst``).
 
 The retimer (bench ``retimer``) keeps at least 64.3 ps of setup and hold at every rank at tt, 58.6 ps
@@ -257,9 +259,9 @@ chosen code):
 Clock path
 ----------
 
-From bench ``delay`` (clock pad from ``tx_clock`` through the long clock trace, clock receiver with
-its spine and fifteen more delay-line inputs, delay line, divider2 and phase buffer; 68 codes that
-see every carry, and quadrature from a run of the whole receiver at four codes):
+From bench ``delay`` (schematic, clock pad from ``tx_clock`` through the long clock trace, clock
+receiver with its spine and fifteen more delay-line inputs, delay line, divider2 and phase buffer; 68
+codes that see every carry, and quadrature from a run of the whole receiver at four codes):
 
 .. list-table::
    :header-rows: 1
@@ -374,10 +376,11 @@ Not met
 
 The short trace is not run in transistors yet, so its PRBS and energy rows are open, and the logic
 has not been through the OpenROAD flow. With one long swing code at every corner the driver's
-pull-up resistance is 41.8, 56.5 and 31.3 ohm at tt, ss and ff, outside the plan's 50 ohm within
-15 % at tt and ff, while every lane row is met. Everything open stands in ``signoff/pending``.
+pull-up resistance is 41.8, 56.5 and 31.3 ohm at tt, ss and ff (``benches/tx/tx_driver_bench.sp``,
+schematic, design-time runs outside CI), outside the plan's 50 ohm within 15 % at tt and ff, while
+every lane row is met. Everything open stands in ``signoff/pending``.
 
 The driver carries a 1.5 kohm bleed from its pad to ground. On the short trace it keeps the
 unterminated pad's pull-up in conduction, which lifted the short trace's window at ss from 0.280 to
 0.616 UI on the model (``doc/attempts/window_short.rst``). It draws about 0.3 mA while the short
-trace's pad is high, about 7 fJ a bit by estimate, not yet measured in a short-trace lane.
+trace's pad is high, about 7 fJ a bit by hand estimate, not yet simulated in a short-trace lane.
