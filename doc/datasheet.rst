@@ -204,8 +204,8 @@ From bench ``rx_integrator`` (schematic, one slicer row with its bias, phases fr
      - 2.99
 
 The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV in the long mode, bench
-``rx_integrator``, schematic), a crossing
-that the locked corners leave out (``doc/crossed_corners.rst``).
+``rx_integrator``, schematic), a crossing that the locked corners leave out
+(``doc/crossed_corners.rst``).
 
 The retimer (bench ``retimer``) keeps at least 64.3 ps of setup and hold at every rank at tt, 58.6 ps
 at ss and 68.1 ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one cell,

@@ -75,7 +75,7 @@ mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 | training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
 | training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
 
-The unterminated short-trace pad settled too slowly at ss for its window (0.280 UI) until the
+The unterminated short-trace pad settled too slowly at ss for its window (0.280 UI on the model) until the
 driver got a 1.5 kohm pad bleed, which holds the pull-up's source followers in conduction. The
 attempts that led there are in `doc/attempts/window_short.rst`.
 
