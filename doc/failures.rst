@@ -47,6 +47,12 @@ full voltage, and at the cold slow crossing the operating point of the serialise
 converge. The supplies, the swing code and the RTL bits now rise from 0 V over 50 ps, before the first
 clock edge, as in the retimer bench and the lane. The figures at tt did not move.
 
+**Serialiser bench on a swing code per corner.** The bench still chose the long swing code by
+corner (11, 15 and 9), the code nearest 50 ohm at each, which a chip that does not know its corner
+can't do. It now reads the long mode's register default from ``rtl/trolleylink_pkg.sv``, as the lane
+and the model do, and runs code 13 at every corner. Its rows hold there. The driver's resistance at
+that one code misses 50 ohm within 15 % at tt and ff, which ``signoff/pending`` carries.
+
 **Short trace window 0.280 UI at ss.** The open pad is charged by source followers, whose current
 falls off exponentially near their cut-off, so the pad crept up for many UI and a lone one reached
 only three quarters of a long run's level. Neither vref, the swing code, slvt followers nor wider
