@@ -211,9 +211,9 @@ Findings
        from a preset, so the lane settles in 2.2 ns instead of 5.5 ns. Step and tolerance settings
        were checked (``doc/failures.rst``). The block benches take fewer codes and one settle.
      - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. A clean-clone
-       CI run took 154.4 CPU minutes (266 before), and ``lane_long`` 909, 866 and 946 CPU s at tt, ss
+       CI run took 142.6 CPU minutes (266 before), and ``lane_long`` 833, 861 and 877 CPU s at tt, ss
        and ff against the old 2562, 2159 and 3224 s (table below). The lane now also characterises
-       the model and trains the link, so tt and ss miss a third of the old lane (``lane_cpu`` in
+       the model and trains the link, so ss misses a third of the old lane (``lane_cpu`` in
        ``signoff/pending``). The old lane's single run at its own code 53 at tt moved the eye by
        +1.1 %, the energy by +0.7 % and the latency by -0.2 %, with no error.
 
@@ -222,7 +222,7 @@ Bench times
 
 These are the CPU seconds that each bench printed, and the wall minutes, in the clean-clone CI run of
 ``make test`` on 8 cores with every bench at every corner sharing the machine. The whole run took
-23.6 minutes and 154.4 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
+21.0 minutes and 142.6 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
 the same machine, which ran its transient twice.
 
 .. list-table::
@@ -235,35 +235,35 @@ the same machine, which ran its transient twice.
      - ff
      - Note
    * - ``lane_long``
-     - 909 s, 16.7 min
-     - 866 s, 16.2 min
-     - 946 s, 17.4 min
+     - 833 s, 15.5 min
+     - 861 s, 14.9 min
+     - 877 s, 16.0 min
      - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and
        3224 CPU s
    * - ``delay``
-     - 713 s, 12.4 min
-     - 686 s, 11.9 min
-     - 750 s, 13.0 min
+     - 687 s, 11.9 min
+     - 649 s, 11.3 min
+     - 695 s, 12.0 min
      - 68 codes on the clock path, quadrature from the whole receiver at four codes
    * - ``model``
-     - 368 s, 7.3 min
-     - 436 s, 7.3 min
-     - 373 s, 7.3 min
+     - 336 s, 6.7 min
+     - 327 s, 6.6 min
+     - 335 s, 6.5 min
      - characterisation shared with the other benches of the corner, windows, training
    * - ``offset``
-     - 368 s, 6.2 min
-     - 348 s, 5.8 min
-     - 440 s, 7.7 min
+     - 314 s, 5.2 min
+     - 299 s, 5.0 min
+     - 429 s, 7.4 min
      - 16 seeds in one deck, calibration by the logic's module in d_cosim
    * - ``logic``
-     - 656 s, 7.8 min
+     - 616 s, 7.3 min
      -
      -
      - lint, Icarus benches, characterisation at tt, one Verilator build, closed-loop cases
    * - ``rx_integrator``
      - 2.4 min
      - 2.2 min
-     - 2.3 min
+     - 2.2 min
      - both modes; once more at ss -20 C and at ff 110 C 0.665 V
    * - ``tx_serialiser``
      - 1.2 min
@@ -271,9 +271,9 @@ the same machine, which ran its transient twice.
      - 1.4 min
      - once more at ss -20 C
    * - ``retimer``
-     - 1.5 min
-     - 1.0 min
      - 1.1 min
+     - 1.0 min
+     - 1.3 min
      -
 
 The lane is still the longest run. Its transistor run takes about 560 CPU s, and the model's

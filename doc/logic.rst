@@ -316,11 +316,11 @@ In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the div
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 656 CPU s in that run. The slice runs took 206 CPU s of it, two at a time, and
+The whole bench took 616 CPU s in that run. The slice runs took 174 CPU s of it, two at a time, and
 the characterisation at tt, the Verilator build, the lint and the Icarus benches the rest. The
 characterisation's decks are the same as the model bench's at tt, so whichever bench asks first runs
-them and the other copies them from ``build/decks``. The ``long`` run took 83 CPU s,
-``reset_staggered`` 46, ``short`` 41 and ``cal_beyond_trim`` 19, and each of the others under 5.
+them and the other copies them from ``build/decks``. The ``long`` run took 67 CPU s,
+``reset_staggered`` 39, ``short`` 34 and ``cal_beyond_trim`` 19, and each of the others under 5.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.

@@ -145,8 +145,8 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
 then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
-clean clone took 23.6 minutes on 8 cores and 154.4 CPU minutes, which `.ci/run` prints at its end.
-The three lane runs take 16 to 17 minutes of that each, one ngspice process apiece.
+clean clone took 21.0 minutes on 8 cores and 142.6 CPU minutes, which `.ci/run` prints at its end.
+The three lane runs take 15 to 16 minutes of that each, one ngspice process apiece.
 
 Other runs:
 

@@ -138,8 +138,8 @@ with vref 0.08 V.
 | training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
 | training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
 | delay code of die 1 bit 4, long and short | | 38, 91 | 50, 56 | 44, 48 |
-| characterisation (CPU s) | 180 | 273 | 260 | 281 |
-| whole model bench (CPU s) | | 368 | 436 | 373 |
+| characterisation (CPU s) | 180 | 242 | 237 | 251 |
+| whole model bench (CPU s) | | 336 | 327 | 335 |
 
 Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
 characterisation misses its 180 CPU s at every corner, because the transmit deck runs the lane's whole
