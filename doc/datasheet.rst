@@ -1,18 +1,25 @@
-trolleylink one-bit lane
-========================
+trolleylink data slice
+======================
 
-The lane carries one bit of the slice at 16 Gb/s, NRZ and single-ended, with the forwarded 8 GHz
-clock. ``lane_tx`` serialises 8 bits at 2 GHz through a 4:1 quarter-rate mux into an NMOS driver,
-and a copy of the same path sends the 1010 clock. ``lane_rx`` terminates the pads in long mode,
-integrates the pad against Vref in four interleaved one-UI windows, and hands 8 bits back at 2 GHz
-with the bit's 500 MHz word clock. The window position comes from the bit's own delay line in the
-clock path. The slice's logic (``doc/logic.rst``) trims each slicer's offset, trains each bit's delay
-code and aligns the words, and it trains on the real-number model of the slice (``model/README.md``).
+trolleylink is a die-to-die data slice for ASAP7 at 0.7 V. A slice carries sixteen single-ended NRZ
+bits at 16 Gb/s each over interposer traces, and forwards an 8 GHz clock beside them. Each bit's
+receiver is a clocked integrating receiver whose one-UI window is placed by a trained delay line, so
+the 4 mm trace needs no equaliser. One netlist serves a short placement (0.5 mm, unterminated) and a
+long one (4 mm, terminated), chosen by a register.
 
-Transistor figures here are from the schematic netlists (no layout is drawn), and model figures from
-the model on parameters that its bench measures on the schematic at the same corner. The run that
-made each one is named with its table. The tables come from one clean-clone CI run of ``make
-test``, and the few figures from design-time runs outside CI say so where they stand.
+The IP has three parts. The lane is one bit in transistors with the whole receive clock path:
+``lane_tx`` serialises 8 bits at 2 GHz through a 4:1 quarter-rate mux into an NMOS driver, and a copy
+of the same path sends the 1010 clock. ``lane_rx`` terminates the pads in long mode, integrates the
+pad against Vref in four interleaved one-UI windows, and hands 8 bits back at 2 GHz with the bit's
+500 MHz word clock. The logic (``rtl/``, ``doc/logic.rst``) serialises and deserialises the words,
+trims each slicer's offset, trains each bit's delay code and aligns the words of the sixteen bits. The
+real-number model of the slice (``model/README.md``) is what the logic trains on in the benches, with
+its parameters measured on the schematic at the same corner.
+
+Transistor figures here are from the schematic netlists (nothing analog is drawn), and model figures
+from the model. The run that made each one is named with its table. The tables come from one
+clean-clone CI run of ``make test`` (``signoff run signoff/trolleylink.toml``), and the few figures
+from design-time runs outside CI say so where they stand.
 
 Operating conditions
 --------------------
@@ -136,6 +143,148 @@ Ports
    * - vdd_rx, vdd_ck, vss
      - supply
      - slicers and retimer, clock path, ground
+
+.. list-table:: trolleylink_logic (``rtl/trolleylink_logic.sv``, one a die, BITS = 16)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ctl_clk
+     - in
+     - 500 MHz control clock, ``tx_clk2g`` divided by four
+   * - por_n
+     - in
+     - power-on reset, active low, released through a synchroniser
+   * - tx_clk2g
+     - in
+     - the die's 2 GHz TX clock
+   * - tx_d8
+     - out
+     - 8 bits a lane for the transistor serialiser, on ``tx_clk2g``
+   * - tx_swing, mode_long
+     - out
+     - driver swing code and mode, shared by every lane
+   * - rx_d8, rx_clk2g, rx_word_clk
+     - in
+     - each lane's received byte, its 2 GHz clock and its 500 MHz word clock
+   * - rx_trim, rx_cal, rx_delay, rx_reset
+     - out
+     - trim codes (6 bits a slicer), calibration, delay codes (7 bits a lane), divider reset
+   * - reg_write, reg_addr, reg_wdata, reg_rdata
+     - in, in, in, out
+     - register port on ``ctl_clk``
+   * - link_out, link_in
+     - out, in
+     - training state to and from the far die
+   * - tx_word, rx_word, rx_word_valid
+     - in, out, out
+     - 32-bit user words of every lane on ``ctl_clk``
+
+Registers
+---------
+
+Addresses count 32-bit registers on ``ctl_clk``, and read data follows the address by one clock.
+Every field resets to 0 unless the table gives another value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 55 15
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0x00
+     - control
+     - [0] ``mode_long``, [1] start training (write 1), [2] trim override, [3] delay override
+     - ``mode_long`` 1
+   * - 0x01
+     - swing
+     - [3:0] ``tx_swing``; a write that changes the mode loads ``SWING_LONG`` or ``SWING_SHORT``
+     - 13 (``SWING_LONG``)
+   * - 0x02
+     - status
+     - [11:0] status bits, [12] sequence ended, [13] done and clean, [14] calibration busy, [15]
+       deskew busy, [19:16] stage, [23:20] ``link_in``, [27:24] ``link_out``
+     - 0
+   * - 0x03
+     - training time
+     - [15:0] word clocks to lock, [31:16] word clocks to done
+     - 0
+   * - 0x04, 0x05
+     - calibration failures
+     - one bit a slicer, slicer 4b + k of bit b
+     - 0
+   * - 0x06
+     - bit faults
+     - [15:0] bits with no window, [31:16] bits with errors at lock
+     - 0
+   * - 0x08 to 0x0B
+     - delay codes
+     - one byte a bit; reads give the codes in use, writes set the override
+     - 0
+   * - 0x10 to 0x1F
+     - trims
+     - one register a bit, one byte a slicer; reads give the codes in use, writes set the override
+     - 0
+   * - 0x20 to 0x27
+     - error counts
+     - 16 bits a bit; a write clears them all
+     - 0
+
+Training
+--------
+
+Training starts when power-on reset is released, and again when 1 is written to the start bit. The
+stages run in order, each with its own budget and status bit, and training counts as done only when
+the sequence has ended with every status bit clear (``doc/logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 15 15
+
+   * - Stage
+     - Done when
+     - Budget (word clocks)
+     - Status bit
+   * - clock present
+     - every bit's word clock has given 3 edges
+     - 16
+     - 0
+   * - divider reset
+     - ``rx_reset`` sent, and 3 edges of every word clock seen again
+     - 16
+     - 1
+   * - offset calibration
+     - every slicer's trim found or failure flagged, with ``rx_cal`` asserted
+     - 100
+     - 2 (failure 3)
+   * - far die sends PRBS7
+     - ``link_in`` leaves the reset state
+     - 2000
+     - 8
+   * - deskew
+     - error counts taken at 39 delay codes, each bit's code set at the centre of its widest run
+     - 1000
+     - 4 (no window 5)
+   * - lock
+     - 16 words with no error at the chosen codes
+     - 32 with the pipeline wait
+     - 6 (errors 7)
+   * - far die locked
+     - ``link_in`` shows lock
+     - 2000
+     - 8
+   * - word alignment
+     - every bit slipped onto the alignment word, and all sixteen markers leave together
+     - 200
+     - 9 (marker 10)
+
+The whole training must end within 2000 word clocks (4 us at 500 MHz) on either trace. The model
+bench's training times at each corner are in the table of locked figures below. In the ``long``
+case of the logic bench at tt, die A took 10 word clocks to see its clocks, 10 for the divider reset,
+79 for calibration, 704 for deskew, 28 for lock, 5 waiting for the far die and 77 for word alignment.
 
 Transmitter
 -----------
