@@ -153,7 +153,9 @@ against its intended clock and compares the words with the bits sent.
      - 49
 
 The fault fails ``review_r1_margin`` and ``review_r1_captures`` as well. The entry names
-``review_r1_words``, the row that says the slice delivers wrong words.
+``review_r1_words``, the row that says the slice delivers wrong words. Sign-off's own fault run
+(``signoff run signoff/trolleylink.toml --only faults -j 2``, stopped before its clean pass of every
+row had ended) applied this patch, rebuilt the netlists and gave 12 word errors at tt, ss and ff.
 
 Calibration that never reports failure
 --------------------------------------
