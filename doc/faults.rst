@@ -29,7 +29,7 @@ simulate and print the row's figure.
    * - ``calibration_never_fails``
      - ``begin`` and ``end`` left out around the kept-bit branch of ``rtl/offset_calibration.sv``
      - ``logic_failures`` (``logic``)
-     - the bench's one run
+     - tt (the bench has no corners)
 
 Each fault was run once in a scratch copy of the project: the patch applied with ``patch -p1``,
 then ``make netlists channel``, then ``signoff sim signoff/trolleylink.toml BENCH --corner C``. The
@@ -40,12 +40,11 @@ the user time of the ``signoff sim`` command on this machine.
 Pad bleed left unconnected
 --------------------------
 
-In short mode the receiver is unterminated, and the driver's NMOS source followers creep up toward
-their cut-off for many UI. The 1.5 kohm bleed ``R9`` from the pad to vss ends that creep
-(``doc/attempts/window_short.rst``). If its lower pin carries the wrong label, xschem writes
-``R9 pad pad``, the netlist still simulates, and nothing in the transistor benches of CI looks at an
-open pad. The model bench does, because it takes the short trace's pad steps from the transmit deck at
-the corner. With the bleed gone, a lone one falls short of a run's level again and the short window
+In short mode the receiver is unterminated, and the open pad creeps up for many UI as the driver's
+NMOS source followers near their cut-off. The 1.5 kohm bleed ``R9`` from the pad to vss ends that
+creep (``doc/attempts/window_short.rst``). If its lower pin carries the wrong label, xschem writes
+``R9 pad pad`` and the netlist still simulates. The model bench sees the slip, because it takes the
+short trace's pad steps from the transmit deck at the corner. With the bleed gone, a lone one falls short of a run's level again and the short window
 closes at ss.
 
 .. list-table::
