@@ -41,6 +41,15 @@ figures: all
 lane: all
 	$(PYTHON) benches/lane/lane.py --trace long --corner tt --plot doc/figures/eye_long_tt.png
 
+# the lane on the short trace at typical, with its eye
+.PHONY: lane-short pad
+lane-short: all
+	$(PYTHON) benches/lane/lane.py --trace short --corner tt --plot doc/figures/eye_short_tt.png
+
+# the short trace's unterminated pad at the top swing code: make pad CORNER=ss
+pad: all
+	$(PYTHON) benches/pad/pad.py --corner $(CORNER)
+
 # the project's tests, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests benches

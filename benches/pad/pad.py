@@ -98,7 +98,7 @@ def deck(vdd, stop, max_step=MAX_STEP):
                      f"{2 * UI - CLOCK_EDGE:.4e} {4 * UI:.4e})")
         lines.append(f"Xph{k} ph{k}_src ph{k} vbench 0 pad_phase_inverter")
 
-    lines.append("* retimer sampling inputs on the slicer outputs")
+    lines.append("* slicer outputs loaded like the retimer's inputs")
     lines += [f"Cq{k} q{k} 0 1.5f" for k in SLICERS]
 
     saved = [f"@n.xslicers.xintegrator{k}.ninput_{side}[vdssat]" for k in SLICERS for side in "ab"]
