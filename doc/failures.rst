@@ -364,6 +364,12 @@ integrator outputs by 9 mV and 2 ps; a 5 ps step alone stopped with 'timestep to
 edges had a quarter fewer time points but cost more CPU time a point. The lane keeps its 2 ps step
 and uses KLU.
 
+**Short-trace pad bench at 139 CPU s a corner.** Its first version drove the driver through the
+retiming flops and the 4:1 mux and sent its pattern twice, 8.4 ns with all four slicers on the pad.
+The driver's pre-driver is now fed by two inverters sized like the 4:1's output stage, the bias request
+ends at 0.3 ns so that the pattern is read from 1.6 ns, and the largest step is 5 ps, which moved
+every figure by under 0.6 mV at tt. A corner now takes 27 to 44 CPU s.
+
 Logic
 -----
 
