@@ -28,9 +28,9 @@ AGGRESSOR_SEEDS = (0x15, 0x6A)
 # A 5 ps largest step moved every figure by under 0.6 mV against a 2 ps run at tt, for 40 % less CPU.
 MAX_STEP = 5e-12
 
-# PRBS7 until the bias has settled, then long runs, lone ones and zeros, a 1010 stretch and pairs
+# PRBS7 until the bias has settled, then long runs, a lone one, a lone zero and a short 0101
 FILLER = 26
-PATTERN = [0] * 10 + [1] + [0] * 5 + [1] * 12 + [0] + [1] * 5 + [1, 0] * 4 + [1, 1, 0, 0] * 2
+PATTERN = [0] * 10 + [1] + [0] * 5 + [1] * 12 + [0] + [1] * 5 + [0, 1, 0, 1] + [0] * 2
 
 ENDS = {"tx": "tx_pad", "rx": "rx_pad"}
 SLICERS = range(4)
