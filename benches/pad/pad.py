@@ -172,6 +172,9 @@ def figures(waves, vdd, after):
             found[f"{end}_{name}_mv"] = value * 1e3
 
     # integrator input range
+    # The pad-side device leaves saturation late in a window that integrates a full-swing bit, as the
+    # integrator bench's full-swing margin shows, but the output is then far past the StrongARM's
+    # threshold. We print that margin and judge the gates' excursions beyond the rails instead.
     gates = [waves[f"v(xslicers.xintegrator{k}.gate_a)"][time >= after] for k in SLICERS]
     found["gate_max_mv"] = max(float(np.max(gate)) for gate in gates) * 1e3
     found["gate_min_mv"] = min(float(np.min(gate)) for gate in gates) * 1e3
