@@ -189,7 +189,7 @@ def figures(waves, vdd, after):
 
 
 def worst(found, vdd):
-    """The judged figures: the larger overshoot of the two pads over their settled swing, and the furthest
+    """The judged figures: the larger overshoot of the two pads over their settled high level, and the furthest
     that either pad or any pair gate goes beyond the supply and below ground (mV)."""
     return {
         "overshoot_pct": max(100 * found[f"{end}_overshoot_mv"] / found[f"{end}_high_mv"] for end in ENDS),
@@ -209,7 +209,7 @@ def main():
     header = sim.header_text(corner)
     vdd = sim.header_vdd(header)
     stop = START + (len(bits()) + 2) * UI
-    body, sent = deck(vdd, stop)
+    body, _ = deck(vdd, stop)
     if args.folder:
         folder = Path(args.folder)
     else:
