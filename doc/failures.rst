@@ -370,6 +370,13 @@ The driver's pre-driver is now fed by two inverters sized like the 4:1's output 
 ends at 0.3 ns so that the pattern is read from 1.6 ns, and the largest step is 5 ps, which moved
 every figure by under 0.6 mV at tt. A corner now takes 27 to 44 CPU s.
 
+**Slicer 2 off-centre on the short trace.** In lane_short its ones half-eye is less than half its
+zeros half-eye at every corner (143 against 329 mV at tt), while the other three slicers' halves differ
+by 17 to 61 mV. At the short mode's gain of 3.9 V/V that is roughly 20 mV at the pad. The logic,
+trained on the model, picks the same four trims for both traces at each corner, and the offset bench
+calibrates at the long mode's level only, so nothing characterises the slicers' offsets and trim steps
+at the short mode's reference of 0.23 V. The PRBS rows hold with 0 errors. This is not fixed yet.
+
 Logic
 -----
 
