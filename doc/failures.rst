@@ -367,8 +367,9 @@ and uses KLU.
 **Short-trace pad bench at 139 CPU s a corner.** Its first version drove the driver through the
 retiming flops and the 4:1 mux and sent its pattern twice, 8.4 ns with all four slicers on the pad.
 The driver's pre-driver is now fed by two inverters sized like the 4:1's output stage, the bias request
-ends at 0.3 ns so that the pattern is read from 1.6 ns, and the largest step is 5 ps, which moved
-every figure by under 0.6 mV at tt. A corner now takes 27 to 44 CPU s.
+ends at 0.3 ns so that the pattern is read from 1.6 ns, and the pattern is 66 bits. A 5 ps largest step
+saved another fifth at ff but read the pair gate's dip below ground 2.8 mV short, so the bench keeps
+2 ps.
 
 **Slicer 2 off-centre on the short trace.** In lane_short its ones half-eye is less than half its
 zeros half-eye at every corner (143 against 329 mV at tt), while the other three slicers' halves differ

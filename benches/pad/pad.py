@@ -25,8 +25,8 @@ CLOCK_EDGE = 10e-12
 DATA_OHMS = 100
 TOP_CODE = 15
 AGGRESSOR_SEEDS = (0x15, 0x6A)
-# A 5 ps largest step moved every figure by under 0.6 mV against a 2 ps run at tt, for 40 % less CPU.
-MAX_STEP = 5e-12
+# A 5 ps largest step saved a fifth of the CPU time at ff but read the gate's dip 2.8 mV short.
+MAX_STEP = 2e-12
 
 # PRBS7 until the bias has settled, then long runs, a lone one, a lone zero and a short 0101
 FILLER = 26
