@@ -371,13 +371,6 @@ ends at 0.3 ns so that the pattern is read from 1.6 ns, and the pattern is 66 bi
 saved another fifth at ff but read the pair gate's dip below ground 2.8 mV short, so the bench keeps
 2 ps. A corner now takes 40 to 57 CPU s on the shared machine.
 
-**Slicer 2 off-centre on the short trace.** In lane_short its ones half-eye is about half its zeros
-half-eye or less at every corner (143 against 329 mV at tt, 83 against 157 mV at ss, 148 against
-417 mV at ff), while at tt the other three slicers' halves differ by 17 to 61 mV. At the short mode's gain of 3.9 V/V that is roughly 20 mV at the pad. The logic,
-trained on the model, picks the same four trims for both traces at each corner, and the offset bench
-calibrates at the long mode's level only, so nothing characterises the slicers' offsets and trim steps
-at the short mode's reference of 0.23 V. The PRBS rows hold with 0 errors. This is not fixed yet.
-
 Logic
 -----
 
