@@ -364,6 +364,13 @@ integrator outputs by 9 mV and 2 ps; a 5 ps step alone stopped with 'timestep to
 edges had a quarter fewer time points but cost more CPU time a point. The lane keeps its 2 ps step
 and uses KLU.
 
+**Short-trace pad bench at 139 CPU s at tt.** Its first version drove the driver through the
+retiming flops and the 4:1 mux and sent its pattern twice, 8.4 ns with all four slicers on the pad.
+The driver's pre-driver is now fed by two inverters sized like the 4:1's output stage, the bias request
+ends at 0.3 ns so that the pattern is read from 1.6 ns, and the pattern is 66 bits. A 5 ps largest step
+saved another fifth at ff but read the pair gate's dip below ground 2.8 mV short, so the bench keeps
+2 ps. A corner now takes 40 to 57 CPU s on the shared machine.
+
 Logic
 -----
 
