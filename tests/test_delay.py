@@ -392,7 +392,7 @@ def test_main_fails_when_a_figure_is_missing(monkeypatch, tmp_path):
     assert delay.main() == 1
     figures = {"step_ps": 2.0, "range_ps": 130.0, "reversals": 0, "duty_error_ps": float("nan"),
                "quadrature_error_ps": 1.0, "rise_fall_step_mismatch_pct": 5.0}
-    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers: figures)
+    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers: (figures, {"sweep": 1.0}))
     assert delay.main() == 1
 
 

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from trolleylink import sim
@@ -60,3 +62,39 @@ def test_a_failed_shared_run_is_not_kept(tmp_path, monkeypatch):
     with pytest.raises(sim.SimulationError):
         sim.run(broken, tmp_path / "one", "divider", minutes=1, shared=True)
     assert not list((tmp_path / "shared").glob("*/done"))
+
+
+def test_the_deck_key_ignores_comments_and_trailing_blanks(tmp_path):
+    values = tmp_path / "values.sp"
+    values.write_text("* The cells of bench model\n.param r=1k\n")
+    same = sim.deck_key(divider_deck(values), tmp_path)
+    values.write_text("* The cells of bench logic\n\n.param r=1k   \n")
+    commented = divider_deck(values).replace("* divider\n", "* divider, another bench\n* tt\n")
+    assert sim.deck_key(commented.replace("R2 mid 0 1k", "R2 mid 0 1k "), tmp_path) == same
+    assert sim.deck_key(commented.replace("R2 mid 0 1k", "*R2 mid 0 1k"), tmp_path) != same
+    values.write_text("* The cells of bench logic\n.param r=2k\n")
+    assert sim.deck_key(commented, tmp_path) != same
+
+
+def test_a_pulse_without_breakpoints_follows_the_pulse_source(tmp_path):
+    shape = (100e-12, 15e-12, 10e-12, 110e-12, 250e-12)
+    deck = ("* pulse\n.param vdd=0.7\n"
+            f"vpulse reference 0 pulse({{vdd}} 0 {' '.join(f'{value:g}' for value in shape)})\n"
+            f"bpulse drawn 0 {sim.pulse('{vdd}', 0, *shape)}\n"
+            "rreference reference 0 1k\nrdrawn drawn 0 1k\n.tran 1p 800p 0 1p\n"
+            ".control\nrun\nlet error = abs(v(drawn) - v(reference))\nmeas tran worst max error\n"
+            "meas tran low find v(drawn) at=180p\nmeas tran middle find v(drawn) at=107.5p\n"
+            "meas tran high find v(drawn) at=500p\n.endc\n.end\n")
+    log = sim.run(deck, tmp_path, "pulse", minutes=1)
+    values = dict((name, float(value)) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    assert values["worst"] < 1e-3
+    assert values["low"] == pytest.approx(0, abs=1e-6)
+    assert values["middle"] == pytest.approx(0.35, abs=1e-3)
+    assert values["high"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("shape", [(0, 15e-12, 10e-12, 110e-12, 125e-12), (-1e-12, 15e-12, 10e-12, 110e-12, 250e-12),
+                                   (0, 0, 10e-12, 110e-12, 250e-12)])
+def test_a_pulse_that_does_not_fit_its_period_is_refused(shape):
+    with pytest.raises(ValueError):
+        sim.pulse(0, "{vdd}", *shape)

@@ -72,6 +72,15 @@ def netlist_path():
     return path
 
 
+def significant(text):
+    """A deck's text without comment lines, blank lines and trailing blanks, which ngspice ignores.
+
+    signoff heads each bench's netlist and corner header with comment lines of its own, so the same
+    deck run by two benches differs only there."""
+    lines = (line.rstrip() for line in text.split("\n"))
+    return "\n".join(line for line in lines if line and not line.lstrip().startswith("*"))
+
+
 def file_key(path, digest, seen):
     """Feed a file's text and, in place of each include, the text of the file it names."""
     path = Path(path).resolve()
@@ -81,7 +90,8 @@ def file_key(path, digest, seen):
     if not path.is_file():
         raise SimulationError(f"{path} is included but missing")
     text = path.read_text(errors="replace")
-    digest.update(str(len(text)).encode() + b"\0" + text.encode())
+    kept = significant(text)
+    digest.update(str(len(kept)).encode() + b"\0" + kept.encode())
     for match in INCLUDE.finditer(text):
         file_key(path.parent / os.path.expandvars(match.group(2).strip("'\"")), digest, seen)
 
@@ -92,7 +102,7 @@ def deck_key(deck_text, folder):
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     digest.update(version.stdout.encode())
     digest.update((init_folder() / ".spiceinit").read_bytes())
-    body = INCLUDE.sub(lambda match: f".{match.group(1)} <file>", deck_text)
+    body = INCLUDE.sub(lambda match: f".{match.group(1)} <file>", significant(deck_text))
     digest.update(body.encode())
     seen = set()
     for match in INCLUDE.finditer(deck_text):
@@ -159,6 +169,18 @@ def compose(body, corner=None, title="trolleylink bench", netlist=True):
     """A whole deck: title, corner header, the cells' netlist unless the body brings its own, then the body."""
     cells = f".include {netlist_path()}\n" if netlist else ""
     return f"* {title}\n{header_text(corner)}{cells}{body}\n.end\n"
+
+
+def pulse(first, second, delay, rise, fall, width, period):
+    """The value of a B source that follows ngspice's pulse(first second delay rise fall width period).
+
+    A pulse source puts a breakpoint at each corner, where ngspice restarts at first order with a
+    tenth of its step. Clock phases drawn this way have the same edges without those restarts."""
+    if min(rise, fall, width) <= 0 or rise + width + fall > period or delay < 0:
+        raise ValueError(f"a pulse of rise {rise}, width {width} and fall {fall} does not fit its period {period}")
+    into = f"((time-{delay:.6e})-{period:.6e}*floor((time-{delay:.6e})/{period:.6e}))"
+    shape = f"max(0, min(1, min({into}/{rise:.6e}, ({rise + width + fall:.6e}-{into})/{fall:.6e})))"
+    return f"v = {first} + ({second} - ({first})) * (time < {delay:.6e} ? 0 : {shape})"
 
 
 def absolute_includes(lines):

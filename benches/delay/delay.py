@@ -585,12 +585,14 @@ def deck_body(cells, changes, stop, wave_name, step, full=False):
     lines.append(f"xrx {' '.join(nets)} {receiver}")
     lines += [f"cload_{name} {name} 0 {'2f' if name in ('c2', 'w500') else '1f'}" for name in outputs if name in nets]
     lines += [
+        ".options klu",
         f".tran {step:g} {stop:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "* steps just after a code edge can be under 1e-18 s, so time needs more digits",
         "set numdgt=15",
+        "save " + " ".join(probe_names(cells)),
         "run",
         f"wrdata {wave_name} " + " ".join(f"v({name})" for name in probe_names(cells)),
         ".endc",
@@ -775,7 +777,10 @@ def sweep(folder, corner, workers):
     owners = bit_cells(cells)
     header = sim.header_text(corner)
     vdd = sim.header_vdd(header)
+    seconds = {}
+    started = simulator_seconds()
     delays, inputs, release = calibrate(cells, folder, corner, vdd)
+    seconds["calibration"], started = simulator_seconds() - started, simulator_seconds()
 
     # every code on the clock path
     order = sweep_order()
@@ -784,6 +789,7 @@ def sweep(folder, corner, workers):
         futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
                    for k, part in enumerate(parts)]
         results = [future.result() for future in futures]
+    seconds["sweep"], started = simulator_seconds() - started, simulator_seconds()
     records = [r for result in results for r in result[0]]
     duty = [d for result in results for d in result[1]]
     codes = sorted(order)
@@ -795,6 +801,7 @@ def sweep(folder, corner, workers):
     chosen = quadrature_codes(duty)
     quadrature = sweep_part(cells, owners, delays, inputs, release, chosen, folder, "quadrature", corner, vdd,
                             QUADRATURE_EDGES, full=True, settle=QUADRATURE_SETTLE)
+    seconds["quadrature"] = simulator_seconds() - started
     figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], chosen)
     with open(Path(folder) / "codes.csv", "w") as table:
         table.write("code,rise_ps,fall_ps\n")
@@ -805,7 +812,12 @@ def sweep(folder, corner, workers):
         for edge, spacings in (("rise", quadrature[2]), ("fall", quadrature[3])):
             for code, k, earlier, later in spacings:
                 table.write(f"{code},ph{k},{edge},{(later - earlier - UI) * 1e12:.3f}\n")
-    return figures
+    return figures, seconds
+
+
+def simulator_seconds():
+    used = os.times()
+    return used.children_user + used.children_system
 
 
 def main():
@@ -818,7 +830,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / "delay" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        figures = sweep(folder, corner, args.workers)
+        figures, seconds = sweep(folder, corner, args.workers)
     except (sim.SimulationError, MeasurementError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
@@ -828,6 +840,7 @@ def main():
             print(f"delay bench failed: {name} is {value}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.4g}")
+    print("note: ngspice CPU s of the runs: " + ", ".join(f"{name} {value:.0f}" for name, value in seconds.items()))
     used = os.times()
     print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.0f}")
     return 0

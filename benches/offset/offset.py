@@ -20,6 +20,9 @@ from trolleylink import mismatch, sim  # noqa: E402
 UI = 62.5e-12
 MAX_STEP = 3e-12
 LEVEL = 0.1                # pad and vref, long mode
+PHASE_EDGE = 15e-12
+# levels and start in UI of the four phase sources, each of which an inverter turns over
+PHASE_SOURCES = ((("{vdd}", 0), 1.5), ((0, "{vdd}"), 0.5), ((0, "{vdd}"), 1.5), (("{vdd}", 0), 0.5))
 RESET_END = 0.6e-9         # the reset request falls here, as the lane drives it
 SETTLE = 2.0e-9            # first read; the bias settles within 1.3 ns of the request at ss
 CLOCK_LAG = 0.1            # UI from a slicer's read to its logic clock edge
@@ -389,11 +392,10 @@ def circuit(harness, slicers):
         "vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})",
         "",
         "* phases into inverters sized like the phase buffer's output stage; phase k rises at (k+1.5) UI",
-        ".param ui=62.5p edge=15p",
-        "vsource0 source0 0 pulse({vdd} 0 {1.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})",
-        "vsource1 source1 0 pulse(0 {vdd} {0.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})",
-        "vsource2 source2 0 pulse(0 {vdd} {1.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})",
-        "vsource3 source3 0 pulse({vdd} 0 {0.5*ui-edge/2} {edge} {edge} {2*ui-edge} {4*ui})",
+        "* B sources draw the pulses without breakpoints, which cost a fifth of the time points",
+        *[f"bsource{k} source{k} 0 " + sim.pulse(*levels, start * UI - PHASE_EDGE / 2, PHASE_EDGE, PHASE_EDGE,
+                                                 2 * UI - PHASE_EDGE, 4 * UI)
+          for k, (levels, start) in enumerate(PHASE_SOURCES)],
         ".subckt bench_inverter a y vdd vss",
         "Np y a vdd vdd pmos_lvt l=21n nfin=12 asej=10.8e-15 adej=10.8e-15 psej=390e-9 pdej=390e-9",
         "Nn y a vss vss nmos_lvt l=21n nfin=9 asej=8.1e-15 adej=8.1e-15 psej=309e-9 pdej=309e-9",
