@@ -308,6 +308,21 @@ capacitors 20 % high, the binary step from code 1 to 2 is 0.93 ps on rising edge
 falling ones, over the stretch row's 10 %. Every other row of the ``delay`` bench is met there. The
 cause has not been looked into, and nothing has been changed.
 
+**Delay bench at about 700 CPU s a corner.** At tt the bench took 698 CPU s. By the times of its
+files, about 30 s went to the calibration run, 444 s to the sweep of the 68 codes (12276 time
+points) and 234 s to the quadrature run on the whole receiver (3716 time points). Every one of its
+decks ran on ngspice's default sparse solver and kept every node and branch of the circuit. The
+decks now use KLU and save only the probed nodes, which gave the same figures to the last printed
+digit and 628 CPU s at tt. Two further cuts were tried and left out:
+
+- B sources in place of the TX phases' pulse sources take away the breakpoints at the pulses'
+  corners. The sweep took 13 % fewer time points, but the bench took only 3 % less CPU time, and the
+  rise-fall step mismatch moved from 4.5 to 6.9 % and the duty error from 0.500 to 0.510 ps.
+- The first 2.2 ns of the sweep and of the quadrature run are spent while the clock receiver
+  settles, 1840 time points or about 90 CPU s at tt. At ss, in a run with a 4 ps largest step, the coupling capacitor's charge is within
+  0.1 mV of its final value at 1.8 ns, but the 8 GHz duty still moves by 0.1 ps after that, so
+  precharging the capacitor would not let the runs start earlier.
+
 Receiver retimer
 ----------------
 
@@ -409,6 +424,15 @@ runs of 10 to 13 equal bits, where PRBS7 has at most 7, and the short trace's sl
 a zero near vref. The fix is in the short mode's swing code and vref, and until they change the bench
 lists the case as a miss.
 
+**The logic bench characterised tt a second time under sign-off.** signoff heads the netlist that
+it copies for each bench with a comment line that names the bench, and heads its corner header with
+a comment and ends one line with a blank. The logic bench's decks at tt therefore never had the
+hash of the model bench's decks, and each bench ran its own characterisation. The hash now skips
+comment lines, blank lines and trailing blanks, which ngspice ignores. Run through ``signoff sim``
+after the model bench at tt, the logic bench copied the characterisation, its parameter file was
+identical to the model bench's, and it took 330 CPU s against 530 with its own characterisation.
+The other 330 s are the Verilator build (about 110 s) and the slice runs (150 to 210 s).
+
 Offset bench
 ------------
 
@@ -468,6 +492,41 @@ Every calibration read is the first window after a code change, and the trim's s
 that window's threshold by up to 0.5 mV at the pad at tt. The step is now swept on its own at the
 carries and the top codes, with each code read in the second window after its change, and the
 calibration reads give no step.
+
+**Offset bench at 420 CPU s at tt.** Nine tenths of the run's time is spent in loading the devices.
+Over its first 8.25 ns a quarter of the 4005 time points came from the four phases' pulse sources,
+because ngspice restarts at first order with a tenth of its step at each of their 16 corners a
+cycle. The phase sources are now B sources with the same trapezoids, which set no breakpoints. Over
+those 8.25 ns the run took 3199 time points and 26 % less CPU time, and against a run with a 1 ps
+largest step the integrator outputs moved by 0.24 mV on average instead of 0.19 mV and the window
+ends by 0.10 ps instead of 0.05 ps. The whole bench at tt took 340 CPU s against 419, with these
+figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - pulse sources
+     - B sources
+   * - residual_mv
+     - 4.524
+     - 4.527
+   * - untrimmed_mv
+     - 34.831
+     - 34.847
+   * - trim_range_mv
+     - 59.342
+     - 59.351
+   * - trim_step_max_mv
+     - 2.949
+     - 2.943
+   * - gain_untrimmed_v_per_v
+     - 3.881
+     - 3.811
+
+One of the 64 codes moved (seed offset08, slicer 1, from -10 to -9), and that slicer's residual
+went from 1.37 to 3.43 mV. Its integrator output at the last calibration step lay 0.3 mV from its
+StrongARM's threshold (13.8 mV against 13.5 mV), within the step error of the 3 ps runs.
 
 Model
 -----
