@@ -312,16 +312,21 @@ cause has not been looked into, and nothing has been changed.
 files, about 30 s went to the calibration run, 444 s to the sweep of the 68 codes (12276 time
 points) and 234 s to the quadrature run on the whole receiver (3716 time points). Every one of its
 decks ran on ngspice's default sparse solver and kept every node and branch of the circuit. The
-decks now use KLU and save only the probed nodes, which gave the same figures to the last printed
-digit and 628 CPU s at tt. Two further cuts were tried and left out:
+decks now use KLU and save only the probed nodes. Run side by side with the bench as it was, at tt,
+the bench took 766 CPU s against 824, with the same figures to the last printed digit (sweep 485 s,
+quadrature 236 s). Under ``signoff sim`` it took 769, 735 and 781 CPU s at tt, ss and ff, and every
+figure agreed with the last CI run's to the digits that the README prints. The time of one run moves
+by up to a fifth with the load of the machine, so only runs side by side compare. Two further cuts
+were tried and left out:
 
 - B sources in place of the TX phases' pulse sources take away the breakpoints at the pulses'
   corners. The sweep took 13 % fewer time points, but the bench took only 3 % less CPU time, and the
   rise-fall step mismatch moved from 4.5 to 6.9 % and the duty error from 0.500 to 0.510 ps.
 - The first 2.2 ns of the sweep and of the quadrature run are spent while the clock receiver
-  settles, 1840 time points or about 90 CPU s at tt. At ss, in a run with a 4 ps largest step, the coupling capacitor's charge is within
-  0.1 mV of its final value at 1.8 ns, but the 8 GHz duty still moves by 0.1 ps after that, so
-  precharging the capacitor would not let the runs start earlier.
+  settles, 1840 time points or about 90 CPU s at tt. At ss, in a run with a 4 ps largest step, the
+  coupling capacitor's charge is within 0.1 mV of its final value at 1.8 ns, but the 8 GHz duty
+  still moves by 0.1 ps after that, so precharging the capacitor would not let the runs start
+  earlier.
 
 Receiver retimer
 ----------------
@@ -499,8 +504,11 @@ because ngspice restarts at first order with a tenth of its step at each of thei
 cycle. The phase sources are now B sources with the same trapezoids, which set no breakpoints. Over
 those 8.25 ns the run took 3199 time points and 26 % less CPU time, and against a run with a 1 ps
 largest step the integrator outputs moved by 0.24 mV on average instead of 0.19 mV and the window
-ends by 0.10 ps instead of 0.05 ps. The whole bench at tt took 340 CPU s against 419, with these
-figures:
+ends by 0.10 ps instead of 0.05 ps. Run side by side with the bench as it was, at tt, the whole
+bench took 442 CPU s against 505, 13 % less, against 26 % over the first 8.25 ns alone. Under
+``signoff sim`` it took 429, 410 and 395 CPU s at tt, ss and ff, where the residual, the offset
+before trim, the range and the largest step agreed with the last CI run's to the digits that the
+README prints. At tt the figures were:
 
 .. list-table::
    :header-rows: 1
