@@ -8,9 +8,9 @@ XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory;
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists channel sim test lane figures clean
+.PHONY: all netlists channel verilator sim test lane figures clean
 
-all: netlists channel
+all: netlists channel verilator
 
 # xschem writes one .subckt a leaf cell; cells.spice holds them all for design-time runs
 netlists: build/netlists/cells.spice
@@ -28,6 +28,10 @@ channel: build/channel/channel_long.sp
 
 build/channel/channel_long.sp: trolleylink/channel.py
 	$(PYTHON) -m trolleylink.channel --out build/channel --figure none
+
+# the Verilator binaries of the model benches and the slice bench, one folder per source key
+verilator:
+	$(PYTHON) benches/model/sv.py
 
 # one deck at one corner while designing: make sim DECK=benches/x.sp CORNER=ss
 sim: netlists
@@ -57,7 +61,7 @@ test: all
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^ *$$'
 
 clean:
-	rm -rf build/netlists build/runs build/channel
+	rm -rf build/netlists build/runs build/channel build/verilator
 
 # the logic's benches: Verilator lint, Icarus module benches and reset test, closed-loop cases
 .PHONY: logic logic-synth

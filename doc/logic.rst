@@ -198,8 +198,10 @@ Benches
 self-checking Icarus bench of each module and a reset test of the top that fails on any unknown
 output, and then closes the loops around the real-number model. The bench characterises the model at
 tt with ``benches/model/characterise.py`` (schematic runs of the slicers, StrongARMs, transmitter,
-channel and clock path), builds ``tb_slice`` once in Verilator with ``die_analog`` and the rest of
-``model/``, and runs the closed-loop cases on that one parameter file. The bench has no corner of its
+channel and clock path) and runs the closed-loop cases on that one parameter file in ``tb_slice``,
+the Verilator build of the slice bench with ``die_analog`` and the rest of ``model/``. ``make
+verilator`` builds ``tb_slice`` before the bench runs, and the bench fails with every case counted
+when it finds no binary for the current sources. The bench has no corner of its
 own. Each run has two dies, each ``trolleylink_logic`` on its ``die_analog``, sending to each other
 through the model's channel. ``--params FILE`` runs the cases on a parameter file made earlier.
 

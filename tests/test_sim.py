@@ -21,59 +21,19 @@ def test_supply_is_read_from_the_header():
             sim.header_vdd(header)
 
 
-def divider_deck(include):
-    return (f"* divider\n.include {include}\nV1 top 0 1\nR1 top mid {{r}}\nR2 mid 0 1k\n"
+def test_a_failed_run_raises_although_ngspice_exits_0(tmp_path):
+    deck = "* divider\nV1 top 0 1\nR1 top mid {q}\nR2 mid 0 1k\n.control\nop\nprint v(mid)\n.endc\n.end\n"
+    with pytest.raises(sim.SimulationError):
+        sim.run(deck, tmp_path, "divider", minutes=1)
+    assert (tmp_path / "divider.log").exists()
+
+
+def test_a_run_writes_only_into_its_own_folder(tmp_path):
+    deck = ("* divider\nV1 top 0 1\nR1 top mid 3k\nR2 mid 0 1k\n"
             ".control\nop\nprint v(mid)\nwrdata divider.dat v(mid)\n.endc\n.end\n")
-
-
-def test_the_deck_key_follows_included_text_not_its_path(tmp_path):
-    first = tmp_path / "a" / "values.sp"
-    second = tmp_path / "b" / "values.sp"
-    for path in (first, second):
-        path.parent.mkdir()
-        path.write_text(".param r=1k\n")
-    same = sim.deck_key(divider_deck(first), tmp_path)
-    assert sim.deck_key(divider_deck(second), tmp_path) == same
-    second.write_text(".param r=3k\n")
-    assert sim.deck_key(divider_deck(second), tmp_path) != same
-    assert sim.deck_key(divider_deck(first).replace("R2 mid 0 1k", "R2 mid 0 2k"), tmp_path) != same
-    with pytest.raises(sim.SimulationError):
-        sim.deck_key(divider_deck(tmp_path / "missing.sp"), tmp_path)
-
-
-def test_a_shared_run_is_made_once_and_copied(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "SHARED", tmp_path / "shared")
-    values = tmp_path / "values.sp"
-    values.write_text(".param r=3k\n")
-    first = sim.run(divider_deck(values), tmp_path / "one", "divider", minutes=1, shared=True)
-    assert "v(mid) = 2.5000000000e-01" in first
-    calls = []
-    monkeypatch.setattr(sim, "simulate", lambda *args: calls.append(args))
-    second = sim.run(divider_deck(values), tmp_path / "two", "divider", minutes=1, shared=True)
-    assert calls == [] and second == first
-    assert (tmp_path / "two" / "divider.dat").read_text() == (tmp_path / "one" / "divider.dat").read_text()
-
-
-def test_a_failed_shared_run_is_not_kept(tmp_path, monkeypatch):
-    monkeypatch.setattr(sim, "SHARED", tmp_path / "shared")
-    values = tmp_path / "values.sp"
-    values.write_text(".param r=3k\n")
-    broken = divider_deck(values).replace("R1 top mid {r}", "R1 top mid {q}")
-    with pytest.raises(sim.SimulationError):
-        sim.run(broken, tmp_path / "one", "divider", minutes=1, shared=True)
-    assert not list((tmp_path / "shared").glob("*/done"))
-
-
-def test_the_deck_key_ignores_comments_and_trailing_blanks(tmp_path):
-    values = tmp_path / "values.sp"
-    values.write_text("* The cells of bench model\n.param r=1k\n")
-    same = sim.deck_key(divider_deck(values), tmp_path)
-    values.write_text("* The cells of bench logic\n\n.param r=1k   \n")
-    commented = divider_deck(values).replace("* divider\n", "* divider, another bench\n* tt\n")
-    assert sim.deck_key(commented.replace("R2 mid 0 1k", "R2 mid 0 1k "), tmp_path) == same
-    assert sim.deck_key(commented.replace("R2 mid 0 1k", "*R2 mid 0 1k"), tmp_path) != same
-    values.write_text("* The cells of bench logic\n.param r=2k\n")
-    assert sim.deck_key(commented, tmp_path) != same
+    log = sim.run(deck, tmp_path / "one", "divider", minutes=1)
+    assert "v(mid) = 2.5000000000e-01" in log
+    assert sorted(path.name for path in (tmp_path / "one").iterdir()) == ["divider.dat", "divider.log", "divider.sp"]
 
 
 def test_a_pulse_without_breakpoints_follows_the_pulse_source(tmp_path):

@@ -1,11 +1,8 @@
 """ngspice runs for the project's own benches: one thread, one folder a run."""
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,8 +11,6 @@ from . import corners
 
 ROOT = corners.ROOT
 NETLISTS = ROOT / "build" / "netlists"
-SHARED = ROOT / "build" / "decks"
-INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.I | re.M)
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                    r"Unable to open|Undefined parameter|no such (vector|command)|can't find", re.M)
 
@@ -72,79 +67,13 @@ def netlist_path():
     return path
 
 
-def significant(text):
-    """A deck's text without comment lines, blank lines and trailing blanks, which ngspice ignores.
-
-    signoff heads each bench's netlist and corner header with comment lines of its own, so the same
-    deck run by two benches differs only there."""
-    lines = (line.rstrip() for line in text.split("\n"))
-    return "\n".join(line for line in lines if line and not line.lstrip().startswith("*"))
-
-
-def file_key(path, digest, seen):
-    """Feed a file's text and, in place of each include, the text of the file it names."""
-    path = Path(path).resolve()
-    if path in seen:
-        return
-    seen.add(path)
-    if not path.is_file():
-        raise SimulationError(f"{path} is included but missing")
-    text = path.read_text(errors="replace")
-    kept = significant(text)
-    digest.update(str(len(kept)).encode() + b"\0" + kept.encode())
-    for match in INCLUDE.finditer(text):
-        file_key(path.parent / os.path.expandvars(match.group(2).strip("'\"")), digest, seen)
-
-
-def deck_key(deck_text, folder):
-    """One hash of everything a run's result follows: ngspice, its start-up file, the deck and its includes."""
-    digest = hashlib.sha256()
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    digest.update(version.stdout.encode())
-    digest.update((init_folder() / ".spiceinit").read_bytes())
-    body = INCLUDE.sub(lambda match: f".{match.group(1)} <file>", significant(deck_text))
-    digest.update(body.encode())
-    seen = set()
-    for match in INCLUDE.finditer(deck_text):
-        file_key(Path(folder) / os.path.expandvars(match.group(2).strip("'\"")), digest, seen)
-    return digest.hexdigest()[:24]
-
-
-def run(deck_text, folder, name="run", minutes=60, shared=False):
+def run(deck_text, folder, name="run", minutes=60):
     """Write the deck into its folder, run ngspice there in batch mode, and return the log.
 
-    ngspice often exits 0 after an error, so the log is read as well. A shared run is kept under
-    build/decks by the hash of its deck and includes, and a bench that asks for the same run again
-    (the model's characterisation at one corner, from the model, logic and lane benches) copies it
-    from there; the benches of a sign-off run start side by side, so the first takes a lock and runs
-    while the others wait."""
+    ngspice often exits 0 after an error, so the log is read as well."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not shared:
-        return simulate(deck_text, folder, name, minutes)
-    key = deck_key(deck_text, folder)
-    store = SHARED / key
-    SHARED.mkdir(parents=True, exist_ok=True)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (store / "done").exists():
-            before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir()}
-            simulate(deck_text, folder, name, minutes)
-            written = [path for path in folder.iterdir() if path.is_file() and path.name != f"{name}.sp"
-                       and before.get(path.name) != path.stat().st_mtime_ns]
-            if store.exists():
-                shutil.rmtree(store)
-            store.mkdir()
-            for path in written:
-                shutil.copy2(path, store / path.name)
-            (store / "done").write_text("\n".join(path.name for path in written) + "\n")
-            return (folder / f"{name}.log").read_text()
-    (folder / f"{name}.sp").write_text(deck_text)
-    for kept in (store / "done").read_text().split():
-        if not (store / kept).is_file():
-            raise SimulationError(f"the shared run {store} has lost {kept}")
-        shutil.copy2(store / kept, folder / kept)
-    return (folder / f"{name}.log").read_text()
+    return simulate(deck_text, folder, name, minutes)
 
 
 def simulate(deck_text, folder, name, minutes):

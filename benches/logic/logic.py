@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Build and run every bench of the logic: Verilator lint, the Icarus module benches and reset test,
-and the closed-loop slice cases on the real-number model, characterised at tt, in one Verilator build."""
+and the closed-loop slice cases on the real-number model, characterised at tt, on the slice bench that
+'make verilator' built."""
 
 import argparse
 import os
@@ -159,30 +160,14 @@ def icarus(name, sources, work):
     return result.returncode, result.stdout + result.stderr
 
 
-def model_sources():
-    """The model's files in build order, as the model's own benches take them, or None."""
+def slice_binary():
+    """The slice bench that 'make verilator' built for the current sources, or None."""
     import sv
     try:
-        return [str(path) for path in sv.sources()]
+        return sv.binary(sv.SLICE)
     except sv.ModelRunError as error:
         print(f"logic: {error}")
         return None
-
-
-def verilator_build(work):
-    binary = work / "obj_slice" / "tb_slice"
-    model = model_sources()
-    if model is None:
-        return False, binary
-    sources = [str(ROOT / path) for path in RTL] + model + [str(BENCHES / "tb_slice.sv")]
-    # Loops stay rolled and the model's C++ is built at -O1, as for the model's own benches, because
-    # unrolled copies of the 128 window computations take minutes to compile. Verilator's scheduler is
-    # built at -O2, which halves the time of every run.
-    result = run(["verilator", "--binary", "--timing", "-j", "1", "-O2", "--unroll-count", "1", "-Wno-fatal",
-                  "-Wno-lint", "-Wno-style", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O2",
-                  "--top-module", "tb_slice", "-Mdir", str(work / "obj_slice"), "-o", "tb_slice", *sources],
-                 work, work / "verilator_build.log", {"MAKEFLAGS": "-j1"})
-    return result.returncode == 0 and binary.exists(), binary
 
 
 def characterise_tt(work):
@@ -291,17 +276,17 @@ def main():
                                            and not line.startswith("check ")]:
             print(f"  {name}: {line.strip()}")
 
-    # the model's parameters at tt and the slice build, side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        characterised = pool.submit(lambda: (Path(options.params).resolve(), "") if options.params
-                                    else characterise_tt(work))
-        built, binary = pool.submit(verilator_build, work).result()
-        parameters, reason = characterised.result()
-    ready = built and parameters is not None and parameters.exists()
+    # the slice build, then the model's parameters at tt
+    binary = slice_binary()
+    if binary is None:
+        parameters, reason = None, "the slice bench is not built"
+    elif options.params:
+        parameters, reason = Path(options.params).resolve(), ""
+    else:
+        parameters, reason = characterise_tt(work)
+    ready = binary is not None and parameters is not None and parameters.exists()
     if parameters is None or not parameters.exists():
         print(f"logic: no model parameters: {reason or parameters}")
-    if not built:
-        print("logic: the slice bench did not build, see verilator_build.log")
 
     # slice runs, two at a time, each case's checks counted under its name
     cases = [case for name in options.runs for case in RUNS[name][3]]

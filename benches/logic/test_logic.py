@@ -172,6 +172,7 @@ def test_crashed_runs_fail_the_run_and_count(monkeypatch, tmp_path, capsys):
     parameters.write_text("# parameters\n")
     monkeypatch.setattr(logic.shutil, "which", lambda tool: tool)
     monkeypatch.setattr(logic, "run", crash)
+    monkeypatch.setattr(logic, "slice_binary", lambda: tmp_path / "tb_slice")
     monkeypatch.setattr(sys, "argv", ["logic.py", "--work", str(tmp_path), "--params", str(parameters)])
     assert logic.main() == 1
     output = capsys.readouterr().out
@@ -183,7 +184,7 @@ def test_missing_parameter_file_fails_every_case(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(logic.shutil, "which", lambda tool: tool)
     monkeypatch.setattr(logic, "lint", lambda work: (True, []))
     monkeypatch.setattr(logic, "icarus", lambda name, sources, work: (0, "failures = 0\nchecks = 1\n"))
-    monkeypatch.setattr(logic, "verilator_build", lambda work: (True, tmp_path / "tb_slice"))
+    monkeypatch.setattr(logic, "slice_binary", lambda: tmp_path / "tb_slice")
     monkeypatch.setattr(sys, "argv", ["logic.py", "--work", str(tmp_path), "--params", str(tmp_path / "none.txt")])
     assert logic.main() == 1
     output = capsys.readouterr().out
@@ -191,13 +192,27 @@ def test_missing_parameter_file_fails_every_case(monkeypatch, tmp_path, capsys):
     assert int(output.split("failures = ")[1].split()[0]) == len(logic.CASES)
 
 
-def test_missing_model_sources_fail_the_build(monkeypatch, tmp_path, capsys):
+def test_missing_model_sources_fail_the_look_up(monkeypatch, capsys):
     import sv
 
     def missing():
         raise sv.ModelRunError("model sources missing: die_analog.sv")
 
     monkeypatch.setattr(sv, "sources", missing)
-    built, _ = logic.verilator_build(tmp_path)
-    assert not built
+    assert logic.slice_binary() is None
     assert "die_analog.sv" in capsys.readouterr().out
+
+
+def test_an_unbuilt_slice_bench_fails_every_case_and_characterises_nothing(monkeypatch, tmp_path, capsys):
+    import sv
+    monkeypatch.setattr(sv, "BUILDS", tmp_path / "verilator")
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: "/bin/true" if tool == "verilator" else tool)
+    monkeypatch.setattr(sv, "source_key", lambda tool, files, options=(): "nokey")
+    monkeypatch.setattr(logic, "lint", lambda work: (True, []))
+    monkeypatch.setattr(logic, "icarus", lambda name, sources, work: (0, "failures = 0\nchecks = 1\n"))
+    monkeypatch.setattr(logic, "characterise_tt", lambda work: pytest.fail("characterised without a slice bench"))
+    monkeypatch.setattr(sys, "argv", ["logic.py", "--work", str(tmp_path)])
+    assert logic.main() == 1
+    output = capsys.readouterr().out
+    assert "make verilator" in output
+    assert int(output.split("failures = ")[1].split()[0]) == len(logic.CASES)

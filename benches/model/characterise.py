@@ -133,8 +133,7 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
 
 def run_slicers(schedule, vdd, step, lines, corner, folder):
     body = f".include {ROOT / 'spice' / 'rx_slicers.sp'}\n" + slicer_deck.deck(schedule, vdd, step, lines)
-    return sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20,
-                   shared=True)
+    return sim.run(sim.compose(body, corner, "model characterisation: slicers"), folder, "slicers", minutes=20)
 
 
 def decision_delay(waves, found, vdd):
@@ -169,7 +168,7 @@ def characterise_strongarm(folder, corner, common_mode, seed):
     paths = [(None, strongarm_deck.INSTANCE.format(k)) for k in range(4)]
     body = strongarm_deck.deck(common_mode, mismatch_lines(seed, paths))
     log = sim.run(sim.compose(body, corner, "model characterisation: StrongARM thresholds"), folder, "strongarm",
-                  minutes=10, shared=True)
+                  minutes=10)
     thresholds = [log_value(log, f"threshold_{k}_mv") * 1e-3 for k in range(4)]
     bound = strongarm_deck.SEARCH * (1 - 2 ** -strongarm_deck.STEPS)
     if any(abs(value) >= bound * 0.999 for value in thresholds):
@@ -190,7 +189,7 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
     body = "\n".join(f".include {path}" for path in includes) + "\n"
     body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells)
     sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
-                        netlist=False), folder, "transmit", minutes=30, shared=True)
+                        netlist=False), folder, "transmit", minutes=30)
     vectors = transmit_deck.probes(full_path, cells)
     read = measure.read_wrdata(folder / "transmit.dat", list(vectors.values()))
     waves = {"time": read["time"]} | {role: read[vector] for role, vector in vectors.items()}

@@ -83,10 +83,9 @@ Each corner runs four decks in series, in one ngspice at a time:
 
 The slicers run at a 3 ps largest step. At 4 ps their figures moved by under 0.1 mV against a 1 ps run,
 but the run stopped at ff with 'timestep too small' on a phase edge. The transmit decks run at 2 ps with
-KLU, as the lane does. Each deck of the characterisation is kept under `build/decks` by a hash of its
-text, its includes, ngspice and its start-up file, so the model, logic and lane benches of one corner
-share a run whose deck is the same (the transmitter decks, and everything of the logic's
-characterisation at tt), and the first bench to ask runs it while the others wait. The slicers' reset request is released at 0.6 ns as in the lane, and their bias
+KLU, as the lane does. Every bench runs its own decks in its own run folder and keeps nothing for
+another bench, so the model, logic and lane benches each pay for the characterisation of their corner.
+The slicers' reset request is released at 0.6 ns as in the lane, and their bias
 has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
 it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
 the trim in magnitude between the measured codes of a side.
@@ -96,8 +95,11 @@ the trim in magnitude between the measured codes of a side.
 `benches/model/model_bench.py` is the model bench: it characterises the corner, sweeps the data
 against one bit's windows in 0.5 ps steps over a UI with each slicer meeting every PRBS7 position,
 and trains the link on both traces. The method of the window width is in `benches/model/window.py`.
-Its benches are one Verilator build a run (`benches/model/model_benches.sv`), and `+bench=` names the
-one that runs. The training bench prints each control clock's sequencer stage, status, delay code and
+Its benches are one Verilator binary (`benches/model/model_benches.sv`), and `+bench=` names the
+one that runs. `make verilator` builds it, and the logic's `tb_slice`, before any bench runs, each into
+`build/verilator/KEY/`, where KEY is a hash of Verilator's version, its options and the text of every
+source. The benches only look the binary up, so a bench whose sources have changed since the last
+`make verilator` fails and names the target. The training bench prints each control clock's sequencer stage, status, delay code and
 trims of die 1's bit 4, the bit that the lane takes, and with `--figures DIR` the model bench draws
 that trace and the bathtubs of both traces into DIR.
 `benches/model/lane_model.py` gives the lane its entry point,
