@@ -651,3 +651,14 @@ characterise their corner, and a whole CI run took 161.6 CPU minutes. Their tran
 same run, and so is all of the logic's characterisation at tt against the model bench's. Each deck of
 the characterisation is now kept under ``build/decks`` by the hash of its text and includes, and a
 bench that asks for the same deck copies the first run's files.
+
+**Shared decks and a shared Verilator build.** The deck store under ``build/decks`` let one bench take
+another bench's results, so a planted fault's copy could reuse the clean run's characterisation, and
+under signoff the decks of different benches did not match until comment lines were skipped. The
+Verilator binary was built inside whichever bench asked first, under a lock. Every bench now runs its
+own decks in its own run folder, and ``make verilator`` builds ``model_benches`` and ``tb_slice`` once
+for the current sources (189 CPU s for both) before any bench runs. The benches only look the binary
+up. The cost is the characterisation that the logic bench and the second lane bench of a corner no
+longer copy. With ``signoff sim`` at tt (schematic, on a loaded machine) the model bench took 534 CPU s
+with its own build and 426 without it. The logic bench took 313 CPU s when it copied the model bench's
+decks and built ``tb_slice`` itself, and 573 CPU s now.

@@ -319,10 +319,11 @@ calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 7
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
 The whole bench took 616 CPU s in that run. The slice runs took 174 CPU s of it, two at a time, and
-the characterisation at tt, the Verilator build, the lint and the Icarus benches the rest. The
-characterisation's decks are the same as the model bench's at tt, so whichever bench asks first runs
-them and the other copies them from ``build/decks``. The ``long`` run took 67 CPU s,
-``reset_staggered`` 39, ``short`` 34 and ``cal_beyond_trim`` 19, and each of the others under 5.
+the characterisation at tt, the Verilator build, the lint and the Icarus benches the rest. The ``long``
+run took 67 CPU s, ``reset_staggered`` 39, ``short`` 34 and ``cal_beyond_trim`` 19, and each of the
+others under 5. The bench runs its own characterisation at tt and takes nothing from the model bench,
+and ``tb_slice`` is now built by ``make verilator`` outside the bench. Under ``signoff sim`` on a
+loaded machine the bench took 573 CPU s, of which the slice runs took 239.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.
