@@ -278,15 +278,12 @@ def main():
 
     # the slice build, then the model's parameters at tt
     binary = slice_binary()
-    if binary is None:
-        parameters, reason = None, "the slice bench is not built"
-    elif options.params:
-        parameters, reason = Path(options.params).resolve(), ""
-    else:
-        parameters, reason = characterise_tt(work)
+    parameters = None
+    if binary is not None:
+        parameters, reason = (Path(options.params).resolve(), "") if options.params else characterise_tt(work)
+        if parameters is None or not parameters.exists():
+            print(f"logic: no model parameters: {reason or parameters}")
     ready = binary is not None and parameters is not None and parameters.exists()
-    if parameters is None or not parameters.exists():
-        print(f"logic: no model parameters: {reason or parameters}")
 
     # slice runs, two at a time, each case's checks counted under its name
     cases = [case for name in options.runs for case in RUNS[name][3]]
