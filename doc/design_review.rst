@@ -249,7 +249,7 @@ the same machine, which ran its transient twice.
      - 336 s, 6.7 min
      - 327 s, 6.6 min
      - 335 s, 6.5 min
-     - characterisation shared with the other benches of the corner, windows, training
+     - characterisation, windows, training
    * - ``offset``
      - 314 s, 5.2 min
      - 299 s, 5.0 min

@@ -199,9 +199,8 @@ tt afresh, so each paid the characterisation.
 Cost in CI
 ----------
 
-A fault reruns its row's bench at each corner of the row. The circuit faults change the netlists,
-so their copies can't reuse the clean run's characterisation. On this machine, shared with other
-runs at the time, the bench times above
-add up to about 1230 CPU s for ``tx_bleed_unconnected`` (three model runs), 180 CPU s for
-``retimer_align_on_ph0`` and 690 CPU s for ``calibration_never_fails`` (one logic run), about
-35 CPU minutes in all.
+A fault reruns its row's bench at each corner of the row, and every bench runs its own
+characterisation. On this machine, shared with other runs at the time, the bench times above add up
+to about 1230 CPU s for ``tx_bleed_unconnected`` (three model runs), 180 CPU s for
+``retimer_align_on_ph0`` and 690 CPU s for ``calibration_never_fails`` (one logic run, and its copy's
+``make verilator`` adds about 190 CPU s), about 38 CPU minutes in all.

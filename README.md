@@ -154,7 +154,10 @@ Other runs:
 |---|---|
 | `make netlists` | xschem netlists of every leaf cell into `build/netlists/` |
 | `make channel` | RLGC ladders of both traces into `build/channel/` |
+| `make verilator` | the Verilator builds of the model benches and the logic's slice bench into `build/verilator/`, which the benches look up |
 | `make lane` | the lane at tt on the long trace, with its eye plot |
+| `make lane-short` | the lane at tt on the short trace, with its eye plot |
+| `make pad CORNER=ss` | the short trace's pad and input-gate excursions at the top swing code |
 | `make model CORNER=ss` | the model bench at one corner: characterisation, windows, training |
 | `make bathtub` | the model bench at tt, with the bathtub and training-trace plots |
 | `make logic` | the logic's lint, module benches, reset test and closed-loop cases on the model |
