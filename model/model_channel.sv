@@ -2,10 +2,13 @@
 // the integrator's aperture, one for a nominal window held at one volt. The pad is the level of the last
 // bit launched plus, for every recent transition of the line and of its two neighbours, the unsettled
 // part of its pad step, so each window is the level times the window's length and a short sum of the
-// tables at its opening and closing edges.
+// tables at its opening and closing edges. The slicer's pair compresses the pad as it arrives, so the
+// window is then given as the held input that its own transfer turns into the same output.
 `timescale 1ps / 1fs
 
-module model_channel (
+module model_channel #(
+  parameter int SLICER = 0
+) (
   input  logic victim,
   input  logic left,
   input  logic right,
@@ -22,12 +25,18 @@ module model_channel (
 );
   import model_parameters::*;
 
+  localparam int SAMPLES = 256;
+  localparam real SAMPLE_PS = 1.0;
+  localparam int RECENT_UI = 6;
+
   // transitions of the victim (0), left (1) and right (2) lines: launch time and sense
   real launch [3][HISTORY];
   int  sense [3][HISTORY];
   int  count [3];
   real opened;
   real closed;
+  real samples [SAMPLES];
+  real weights [SAMPLES];
 
   initial begin
     ready = 1'b0;
@@ -78,6 +87,43 @@ module model_channel (
     end
   endtask
 
+  // Aperture-weighted mean of the slicer's transfer over the pad as it arrives: the level and the line's
+  // own transitions of the last RECENT_UI are sampled, and what the linear sum holds beyond them
+  // (neighbours, older tails) is spread evenly over the aperture.
+  task automatic compress(input int mode, input real level, input real linear, output real result);
+    real first;
+    real at;
+    real total;
+    real sampled;
+    real shift;
+    real output_sum;
+    int count_samples;
+    int index;
+    first = opened + aperture_fit[mode][0] - 4.0 * aperture_fit[mode][1];
+    count_samples = int'($ceil((closed + aperture_fit[mode][2] - ui + 4.0 * aperture_fit[mode][3] - first) / SAMPLE_PS));
+    if (count_samples > SAMPLES) count_samples = SAMPLES;
+    total = 0.0;
+    sampled = 0.0;
+    for (int i = 0; i < count_samples; i++) begin
+      at = first + (i + 0.5) * SAMPLE_PS;
+      weights[i] = density[mode] * SAMPLE_PS *
+                   (normal_edge((at - opened - aperture_fit[mode][0]) / aperture_fit[mode][1]) -
+                    normal_edge((at - closed - aperture_fit[mode][2] + ui) / aperture_fit[mode][3]));
+      samples[i] = level;
+      for (int back = 1; back <= HISTORY && back <= count[0]; back++) begin
+        index = (count[0] - back) % HISTORY;
+        if (closed - launch[0][index] < RECENT_UI * ui)
+          samples[i] += pad_remainder(mode, sense[0][index], at - launch[0][index]);
+      end
+      total += weights[i];
+      sampled += weights[i] * samples[i];
+    end
+    shift = (linear - sampled) / total;
+    output_sum = 0.0;
+    for (int i = 0; i < count_samples; i++) output_sum += weights[i] * transfer(mode, SLICER, samples[i] + shift);
+    result = total * input_balance(mode, SLICER, output_sum / total);
+  endtask
+
   // window-end sums over every remembered transition
   always @(posedge window_close) begin
     int mode;
@@ -106,7 +152,7 @@ module model_channel (
           end
         end
       end
-      average = parts[VICTIM] + parts[NEIGHBOUR];
+      compress(mode, level, parts[VICTIM] + parts[NEIGHBOUR], average);
       crosstalk = parts[NEIGHBOUR];
       worst_crosstalk(mode, crosstalk_bound);
       ready = ~ready;
