@@ -251,15 +251,20 @@ package model_parameters;
   // its ends.
   function automatic real transfer(input int mode, input int slicer, input real x);
     int last;
+    int i;
     last = transfer_count[mode] - 1;
     if (x <= transfer_input[mode][0]) return transfer_output[mode][slicer][0];
     if (x >= transfer_input[mode][last]) return transfer_output[mode][slicer][last];
-    for (int i = 0; i < last; i++)
-      if (x < transfer_input[mode][i + 1])
-        return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) *
-               (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]) /
-               (transfer_input[mode][i + 1] - transfer_input[mode][i]);
-    return transfer_output[mode][slicer][last];
+
+    // start where an even grid would put x, then step to the piece that holds it
+    i = int'($floor((x - transfer_input[mode][0]) / (transfer_input[mode][last] - transfer_input[mode][0]) * last));
+    if (i > last - 1) i = last - 1;
+    if (i < 0) i = 0;
+    while (i > 0 && x < transfer_input[mode][i]) i--;
+    while (i < last - 1 && x >= transfer_input[mode][i + 1]) i++;
+    return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) *
+           (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]) /
+           (transfer_input[mode][i + 1] - transfer_input[mode][i]);
   endfunction
 
   // The input at which a slicer's transfer gives a difference, found on the same straight pieces.
