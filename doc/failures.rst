@@ -584,3 +584,17 @@ characterise their corner, and a whole CI run took 161.6 CPU minutes. Their tran
 same run, and so is all of the logic's characterisation at tt against the model bench's. Each deck of
 the characterisation is now kept under ``build/decks`` by the hash of its text and includes, and a
 bench that asks for the same deck copies the first run's files.
+
+**Model eye on the short trace 28 to 49 % above the lane's.** At ss the lane's eye was 165.7 mV and
+the model's 246.7 mV. Compared bit by bit, the windows with a transition in them read 30 to 100 mV too
+large in the model, while settled windows agreed within 25 mV. The pad itself was not the cause,
+because the sum of the measured steps followed the lane's pad within 7 mV rms. The cause is the
+integrator pair, which compresses the pad as it arrives. On the short trace the pad swings from -230
+to +210 mV about vref, far past the pair's linear range, so averaging the pad over the window first
+and then compressing it overrates a window that holds a transition. Applied to the lane's own pad,
+the slicers' transfers sample by sample read the integrators within 14.6 mV rms against 36.1 mV for
+the window average. The model now samples the line's own pad every 2 ps over the aperture and takes
+the mean of each slicer's transfer. Besides, the model's divider started a cycle of the 8 GHz clock
+away from the transistors', so each model slicer met the bits of the slicer two along. The lane now
+restarts the model's divider a cycle later in that case. From the kept ss run, the model's eye is
+194.4 mV, 17.3 % above the lane's.

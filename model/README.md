@@ -17,12 +17,27 @@ t_c, and its input is
 
 where d is the aperture's weight per ps between its two edges, and O and C are the unsettled step
 integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
+
+The integrator's pair compresses the pad as it arrives, not the window's average, and on the short
+trace the pad swings from about -230 to +210 mV about vref, well past the pair's linear range. So
+each slicer k takes the held input that gives the same output as the pad it saw:
+
+    a_k = W * F_k^-1( (1/W) * sum over samples i of w_i * F_k(v_i + c) )
+
+The samples lie 2 ps apart across the aperture, out to three edge widths. v_i is the level of the last
+bit less vref plus the unsettled pad P of each of the line's own transitions of the last 6 UI, w_i
+the aperture's weight there (a normal step at each edge, with the fitted centres and widths), W the
+sum of the w_i, and c = (a - sum of w_i * v_i) / W spreads what the linear sum holds beyond the
+samples (the neighbours and older tails) evenly over the window. For a straight transfer a_k = a,
+and a window with no transition in the last 6 UI keeps a. For example, with a gain of 3 that clips
+at 150 mV and a rise from -80 to +80 mV a quarter into the window, a is 40 mV but a_k is 25 mV.
+
 The integrator's window-end difference is
 
-    y_k = r(trim) * F_k(a + s(trim))
+    y_k = r(trim) * F_k(a_k) + s(trim)
 
 with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and s and r the
-trim's input shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
+trim's output shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
 inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
 side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero. The StrongARM
 decides y_k above its threshold and shows it after the measured decision time. Window k opens at
@@ -51,8 +66,8 @@ the ph0 edge that launches the word.
 
 `benches/model/characterise.py` writes the parameter file into the run folder at the corner being
 run. Its first line says what made it; each further line is a name, a count and the numbers, in SI
-units. The model reads the names below and ignores the others (the aperture table and its fit, the
-common mode, the slicers' offsets and load, the supply). The lane's entry point also reads the data
+units. The model reads the names below and ignores the others (the aperture table, the common mode, the
+slicers' offsets and load, the supply). The lane's entry point also reads the data
 crossing delay.
 
 | Names | Measured in | Meaning |
@@ -61,7 +76,9 @@ crossing delay.
 | `MODE_low`, `MODE_high`, `MODE_vref` | transmit deck | settled pad levels at the register default swing, and vref |
 | `MODE_victim_SENSE_EDGE` | transmit deck | a line's own step, integrated against the opening or closing edge |
 | `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
+| `MODE_victim_SENSE_pad` | transmit deck | a line's own unsettled pad after a launch, in V on the table grid |
 | `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
+| `MODE_aperture_fit` | slicer deck | centre and width of the opening and the closing edge from the window's start |
 | `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid of 25 inputs over the range every slicer met, -150 to +150 mV without mismatch; the outputs of slicers 0 to 3 follow each other |
 | `MODE_gain` | slicer deck | small-signal gain of the mean slicer |
 | `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | the trim's input shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
@@ -103,7 +120,10 @@ that trace and the bathtubs of both traces into DIR.
 `benches/model/lane_model.py` gives the lane its entry point,
 `window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
 one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
-difference, slicer, bit and offset from the bit's pad crossing. `model/budget.py PARAMS` prints the
+difference, input, slicer, bit and offset from the bit's pad crossing. The model's divider can start a
+cycle of the 8 GHz clock away from the transistors', which hands each slicer, with its own offset and
+trim, the bits of the slicer two along (the short trace at ss). The lane then restarts the model's
+divider a cycle later, and it stops with an error if the slicers still take other bits. `model/budget.py PARAMS` prints the
 link budget of both traces beside the model's figures and draws the bathtubs.
 
 `die_analog` takes bench settings from `SETTINGS`, lines of name, index and value: `restart` (a bit's
@@ -113,7 +133,12 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 ## Limits of the model
 
 - The short trace's driver pulls up through source followers and its pad settles through the driver's
-  bleed, not linearly. The model adds the measured rising and falling steps.
+  bleed, not linearly. The model adds the measured rising and falling steps, which misses a lone one's
+  fall by up to 30 mV in its last 20 ps at ss.
+- The transfer is measured from -150 to +150 mV and held beyond, so a settled zero on the short trace
+  reads about 10 % small at the integrator.
+- The transfer is applied to the pad sample by sample as if the pair answered at once. At ss the
+  lane's windows still read 10 to 15 mV below that on their ones side.
 - Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
   Bits 0 and 15 have one neighbour.
 - The pad tables hold the mode's register default swing; another swing code gives a warning.
