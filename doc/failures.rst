@@ -597,4 +597,6 @@ the window average. The model now samples the line's own pad every 2 ps over the
 the mean of each slicer's transfer. Besides, the model's divider started a cycle of the 8 GHz clock
 away from the transistors', so each model slicer met the bits of the slicer two along. The lane now
 restarts the model's divider a cycle later in that case. From the kept ss run, the model's eye is
-194.4 mV, 17.3 % above the lane's.
+194.4 mV, 17.3 % above the lane's, and at tt the short trace's error fell from 23.4 to 0.4 %. The long
+trace's error at tt moved from +4.9 to -10.5 %, and the model bench's short-trace window fell from
+0.688 to 0.448 UI at tt and from 0.616 to 0.504 UI at ss.

@@ -148,40 +148,48 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Results
 
-The model bench ran once at each corner in the clean-clone CI run, on parameters from its own
-schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The short
-trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13
-with vref 0.08 V.
+The model bench ran at tt and ss in design-time runs on parameters from its own schematic runs, with no
+mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The short trace ran at the register
+default `SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13 with vref 0.08 V. The first
+figure of each pair is the window average compressed as a whole (the model before the pad was
+compressed sample by sample), the second the model as it stands, both on the same parameter file. The
+first figures equal those of the clean-clone CI run. ff was not run again.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
-| window, short trace (UI) | at least 0.35 | 0.688 | 0.616 | 0.712 |
-| eye, long trace (mV) | | 342.4 | 202.1 | 450.0 |
-| half-eyes of ones and zeros, long (mV) | | 171.2, 177.0 | 101.0, 114.6 | 225.0, 228.0 |
-| eye, short trace (mV) | | 562.2 | 315.8 | 661.0 |
-| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
-| training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
-| delay code of die 1 bit 4, long and short | | 38, 91 | 50, 56 | 44, 48 |
-| characterisation (CPU s) | 180 | 242 | 237 | 251 |
-| whole model bench (CPU s) | | 336 | 327 | 335 |
+| Figure | Limit | tt | ss |
+|---|---|---|---|
+| window, long trace (UI) | at least 0.35 | 0.656, 0.584 | 0.616, 0.592 |
+| window, short trace (UI) | at least 0.35 | 0.688, 0.448 | 0.616, 0.504 |
+| eye, long trace (mV) | | 342.4, 317.5 | 202.1, 195.8 |
+| eye, short trace (mV) | | 562.2, 409.9 | 315.8, 245.7 |
+| training, long trace (word clocks) | at most 2000 | 901, 901 | 902, 903 |
+| training, short trace (word clocks) | at most 2000 | 901, 900 | 903, 903 |
+| delay code of die 1 bit 4, long and short | | 38 and 91, 38 and 42 | 50 and 56, 50 and 55 |
+| window and training benches (CPU s) | | 99, 127 | 102, 127 |
 
 Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
-characterisation misses its 180 CPU s at every corner, because the transmit deck runs the lane's whole
-receiver. The benches of a corner share its decks where they are the same, so each of these runs was
-paid once in CI.
+characterisation's decks did not change. In the CI run it took 242, 237 and 251 CPU s at tt, ss and
+ff, so it still misses its 180 CPU s, because the transmit deck runs the lane's whole receiver. The
+unsettled pad tables add well under a CPU second. The benches of a corner share its decks where they
+are the same, so each of these runs was paid once in CI.
 
-The lane (`lane_long` at tt in the same CI run) characterised the corner with its mismatch seed,
-trained the link on the model and ran the transistor lane at the trained codes (delay 39, trims 0, 33,
-16 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
+The lane characterised each corner with its mismatch seed, trained the link on the model and ran the
+transistor lane at the trained codes. The model then ran the lane's own pattern and neighbours at the
+same codes. The short trace at ss was compared on the transistor run that the earlier model had
+trained (delay 56, trims 32, 33, 15 and 2). The earlier model's error is given on the same transistor
+run, with the slicers matched.
 
-| Figure | Transistors | Model | Error |
-|---|---|---|---|
-| eye, worst slicer (mV) | 224.7 (slicer 2) | 247.9 | 10.4 % |
-| half-eyes of ones and zeros (mV) | 112.3, 201.3 | 124.0, 155.8 | |
-| window offset after the pad crossing (ps) | 10.4 | 10.5 | 0.1 ps |
+| Trace, corner | Transistor eye (mV) | Model eye (mV) | Error | Earlier model's error |
+|---|---|---|---|---|
+| long, tt | 231.9 | 207.7 | -10.5 % | +4.9 % |
+| short, tt | 296.7 | 297.9 | +0.4 % | +23.4 % |
+| short, ss | 165.7 | 194.4 | +17.3 % | +46.4 % |
 
-At ss and ff the same comparison gave 15.5 % and 8.4 %, with the window offsets within 0.1 ps.
+The worst slicer was slicer 2 in every run. At tt its half-eyes of ones and zeros were 148.3 and
+338.0 mV on the short trace against the model's 148.9 and 210.1 mV, and 116.0 and 204.6 mV on the
+long trace against 103.8 and 147.1 mV. The windows' offsets from the pad crossing agreed within
+0.9 ps. On the long trace the window average compressed as a whole still reads the lane's integrators
+closer (7.9 against 12.0 mV rms over every window at tt), which suggests that part of the held
+transfer's compression comes from the integrator's outputs rather than from the pair's inputs.
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
 up as the pull-up's source followers cut off, and at ss the budget (`model/budget.py`) found 189 mV
