@@ -391,7 +391,6 @@ def model_eye(parameter_file, trace, settings, lane, first_bit, phases, folder, 
     offset and trim, the bits of the slicer two along. The model then restarts its divider a cycle
     later, so that each slicer meets the bits it met in the transistors."""
     neighbours = [stimulus.prbs7(lane.total_bits, seed) for seed in AGGRESSOR_SEEDS]
-    mismatched = None
     for restart in (0, 1):
         found = lane_model.window_ends(parameter_file, trace, settings.delay, settings.trims, lane.sent, neighbours,
                                        START, folder, rscale, restart=restart)
