@@ -196,6 +196,9 @@ up as the pull-up's source followers cut off, and at ss the budget (`model/budge
 of ISI against a main cursor of 329 mV. No single vref and no swing code reached 0.35 UI there. The
 attempts, with the vref sweep, are in `doc/attempts/window_short.rst`.
 
+The bathtubs and the training traces come from the model bench at tt in the design-time run above,
+with the pad compressed sample by sample.
+
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
 
 ![training of the long trace at tt](../doc/figures/training_long_tt.png)
