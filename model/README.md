@@ -181,6 +181,7 @@ run, with the slicers matched.
 | Trace, corner | Transistor eye (mV) | Model eye (mV) | Error | Earlier model's error |
 |---|---|---|---|---|
 | long, tt | 231.9 | 207.7 | -10.5 % | +4.9 % |
+| long, ss | 121.0 | 121.4 | +0.3 % | +12.1 % |
 | short, tt | 296.7 | 297.9 | +0.4 % | +23.4 % |
 | short, ss | 165.7 | 194.4 | +17.3 % | +46.4 % |
 
