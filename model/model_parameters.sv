@@ -221,7 +221,7 @@ package model_parameters;
     end
   endtask
 
-  // Unsettled pad tau ps after a line's own launch, linear between points and zero after the table.
+  // Unsettled pad tau ps after a line's own launch, linear between points and held at the last, which is zero.
   function automatic real pad_remainder(input int mode, input int sense, input real tau);
     real position;
     int start;
