@@ -184,6 +184,7 @@ run, with the slicers matched.
 | long, ss | 121.0 | 121.4 | +0.3 % | +12.1 % |
 | short, tt | 296.7 | 297.9 | +0.4 % | +23.4 % |
 | short, ss | 165.7 | 194.4 | +17.3 % | +46.4 % |
+| short, ff | 292.4 | 332.1 | +13.6 % | +38.4 % |
 
 The worst slicer was slicer 2 in every run. At tt its half-eyes of ones and zeros were 148.3 and
 338.0 mV on the short trace against the model's 148.9 and 210.1 mV, and 116.0 and 204.6 mV on the
