@@ -594,9 +594,10 @@ to +210 mV about vref, far past the pair's linear range, so averaging the pad ov
 and then compressing it overrates a window that holds a transition. Applied to the lane's own pad,
 the slicers' transfers sample by sample read the integrators within 14.6 mV rms against 36.1 mV for
 the window average. The model now samples the line's own pad every 2 ps over the aperture and takes
-the mean of each slicer's transfer. Besides, the model's divider started a cycle of the 8 GHz clock
-away from the transistors', so each model slicer met the bits of the slicer two along. The lane now
+the mean of each slicer's transfer. The model's divider also started a cycle of the 8 GHz clock away
+from the transistors', so each model slicer met the bits of the slicer two along. The lane now
 restarts the model's divider a cycle later in that case. From the kept ss run, the model's eye is
-194.4 mV, 17.3 % above the lane's, and the short trace's error fell from 23.4 to 0.4 % at tt and from 38.4 to 13.6 % at ff. The long
-trace's error moved from +4.9 to -10.5 % at tt and from +12.1 to +0.3 % at ss, and the model bench's short-trace window fell from
-0.688 to 0.448 UI at tt and from 0.616 to 0.504 UI at ss.
+194.4 mV, 17.3 % above the lane's. The short trace's error fell from 23.4 to 0.4 % at tt and from
+38.4 to 13.6 % at ff. The long trace's error moved from +4.9 to -10.5 % at tt and from +12.1 to
++0.3 % at ss. The model bench's short-trace window fell from 0.688 to 0.448 UI at tt and from 0.616
+to 0.504 UI at ss.
