@@ -96,3 +96,9 @@ trim: all
 
 startup: all
 	$(PYTHON) -m trolleylink.sim benches/rx/rx_startup.sp --corner $(CORNER)
+
+# margins at 1x, slicer nets 2x and all nets 2x wire load, outside CI; several CPU hours on 3 cores
+.PHONY: wireload
+wireload: all
+	$(PYTHON) benches/wireload/sweep.py --jobs 3 | tee build/wireload.log; test $${PIPESTATUS[0]} -eq 0
+	$(PYTHON) benches/wireload/tables.py build/wireload --figure doc/figures/wire_loads.png

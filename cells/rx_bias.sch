@@ -269,38 +269,38 @@ C {lab_pin.sym} 1000 2720 0 1 {name=l151 lab=target}
 C {lab_pin.sym} 1000 2690 0 1 {name=l152 lab=vss}
 T {2 fins: no error while preset} 920 2740 0 0 0.15 0.15 {}
 T {wire loads} 0 2850 0 0 0.3 0.3 {}
-T {one cwire on every local net} 0 2880 0 0 0.15 0.15 {}
-C {symbols/wire.sym} 100 2920 0 0 {name=CW1}
+T {one cwire*slicer_wire on every local net} 0 2880 0 0 0.15 0.15 {}
+C {symbols/slicer_wire.sym} 100 2920 0 0 {name=CW1}
 C {lab_pin.sym} 100 2920 0 0 {name=l153 lab=load_tail}
-C {symbols/wire.sym} 300 2920 0 0 {name=CW2}
+C {symbols/slicer_wire.sym} 300 2920 0 0 {name=CW2}
 C {lab_pin.sym} 300 2920 0 0 {name=l154 lab=sample}
-C {symbols/wire.sym} 500 2920 0 0 {name=CW3}
+C {symbols/slicer_wire.sym} 500 2920 0 0 {name=CW3}
 C {lab_pin.sym} 500 2920 0 0 {name=l155 lab=held}
-C {symbols/wire.sym} 700 2920 0 0 {name=CW4}
+C {symbols/slicer_wire.sym} 700 2920 0 0 {name=CW4}
 C {lab_pin.sym} 700 2920 0 0 {name=l156 lab=target}
-C {symbols/wire.sym} 900 2920 0 0 {name=CW5}
+C {symbols/slicer_wire.sym} 900 2920 0 0 {name=CW5}
 C {lab_pin.sym} 900 2920 0 0 {name=l157 lab=source_1}
-C {symbols/wire.sym} 1100 2920 0 0 {name=CW6}
+C {symbols/slicer_wire.sym} 1100 2920 0 0 {name=CW6}
 C {lab_pin.sym} 1100 2920 0 0 {name=l158 lab=sense}
-C {symbols/wire.sym} 1300 2920 0 0 {name=CW7}
+C {symbols/slicer_wire.sym} 1300 2920 0 0 {name=CW7}
 C {lab_pin.sym} 1300 2920 0 0 {name=l159 lab=sense_a}
-C {symbols/wire.sym} 1500 2920 0 0 {name=CW8}
+C {symbols/slicer_wire.sym} 1500 2920 0 0 {name=CW8}
 C {lab_pin.sym} 1500 2920 0 0 {name=l160 lab=control}
-C {symbols/wire.sym} 100 3000 0 0 {name=CW9}
+C {symbols/slicer_wire.sym} 100 3000 0 0 {name=CW9}
 C {lab_pin.sym} 100 3000 0 0 {name=l161 lab=sense_b}
-C {symbols/wire.sym} 300 3000 0 0 {name=CW10}
+C {symbols/slicer_wire.sym} 300 3000 0 0 {name=CW10}
 C {lab_pin.sym} 300 3000 0 0 {name=l162 lab=mirror}
-C {symbols/wire.sym} 500 3000 0 0 {name=CW11}
+C {symbols/slicer_wire.sym} 500 3000 0 0 {name=CW11}
 C {lab_pin.sym} 500 3000 0 0 {name=l163 lab=mirror_a}
-C {symbols/wire.sym} 700 3000 0 0 {name=CW12}
+C {symbols/slicer_wire.sym} 700 3000 0 0 {name=CW12}
 C {lab_pin.sym} 700 3000 0 0 {name=l164 lab=mirror_b}
-C {symbols/wire.sym} 900 3000 0 0 {name=CW13}
+C {symbols/slicer_wire.sym} 900 3000 0 0 {name=CW13}
 C {lab_pin.sym} 900 3000 0 0 {name=l165 lab=sink}
-C {symbols/wire.sym} 1100 3000 0 0 {name=CW14}
+C {symbols/slicer_wire.sym} 1100 3000 0 0 {name=CW14}
 C {lab_pin.sym} 1100 3000 0 0 {name=l166 lab=rst_bar}
-C {symbols/wire.sym} 1300 3000 0 0 {name=CW15}
+C {symbols/slicer_wire.sym} 1300 3000 0 0 {name=CW15}
 C {lab_pin.sym} 1300 3000 0 0 {name=l167 lab=preset_top}
-C {symbols/wire.sym} 1500 3000 0 0 {name=CW16}
+C {symbols/slicer_wire.sym} 1500 3000 0 0 {name=CW16}
 C {lab_pin.sym} 1500 3000 0 0 {name=l168 lab=preset}
-C {symbols/wire.sym} 100 3080 0 0 {name=CW17}
+C {symbols/slicer_wire.sym} 100 3080 0 0 {name=CW17}
 C {lab_pin.sym} 100 3080 0 0 {name=l169 lab=preset_middle}

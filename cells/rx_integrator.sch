@@ -156,16 +156,16 @@ C {lab_pin.sym} 1440 1420 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1440 1390 0 1 {name=l84 lab=vss}
 T {4 fins: matched to Nreset_a} 1360 1440 0 0 0.15 0.15 {}
 T {wire loads} 0 1550 0 0 0.3 0.3 {}
-T {one cwire on every local net} 0 1580 0 0 0.15 0.15 {}
-C {symbols/wire.sym} 100 1620 0 0 {name=CW1}
+T {one cwire*slicer_wire on every local net} 0 1580 0 0 0.15 0.15 {}
+C {symbols/slicer_wire.sym} 100 1620 0 0 {name=CW1}
 C {lab_pin.sym} 100 1620 0 0 {name=l85 lab=cal_bar}
-C {symbols/wire.sym} 300 1620 0 0 {name=CW2}
+C {symbols/slicer_wire.sym} 300 1620 0 0 {name=CW2}
 C {lab_pin.sym} 300 1620 0 0 {name=l86 lab=gate_a}
-C {symbols/wire.sym} 500 1620 0 0 {name=CW3}
+C {symbols/slicer_wire.sym} 500 1620 0 0 {name=CW3}
 C {lab_pin.sym} 500 1620 0 0 {name=l87 lab=gate_b}
-C {symbols/wire.sym} 700 1620 0 0 {name=CW4}
+C {symbols/slicer_wire.sym} 700 1620 0 0 {name=CW4}
 C {lab_pin.sym} 700 1620 0 0 {name=l88 lab=common}
-C {symbols/wire.sym} 900 1620 0 0 {name=CW5}
+C {symbols/slicer_wire.sym} 900 1620 0 0 {name=CW5}
 C {lab_pin.sym} 900 1620 0 0 {name=l89 lab=middle_a}
-C {symbols/wire.sym} 1100 1620 0 0 {name=CW6}
+C {symbols/slicer_wire.sym} 1100 1620 0 0 {name=CW6}
 C {lab_pin.sym} 1100 1620 0 0 {name=l90 lab=middle_b}

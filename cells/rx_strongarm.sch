@@ -155,26 +155,26 @@ C {lab_pin.sym} 560 1420 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 560 1390 0 1 {name=l92 lab=vss}
 T {5 fins: stacked} 480 1440 0 0 0.15 0.15 {}
 T {wire loads} 0 1550 0 0 0.3 0.3 {}
-T {one cwire on every local net} 0 1580 0 0 0.15 0.15 {}
-C {symbols/wire.sym} 100 1620 0 0 {name=CW1}
+T {one cwire*slicer_wire on every local net} 0 1580 0 0 0.15 0.15 {}
+C {symbols/slicer_wire.sym} 100 1620 0 0 {name=CW1}
 C {lab_pin.sym} 100 1620 0 0 {name=l93 lab=tail}
-C {symbols/wire.sym} 300 1620 0 0 {name=CW2}
+C {symbols/slicer_wire.sym} 300 1620 0 0 {name=CW2}
 C {lab_pin.sym} 300 1620 0 0 {name=l94 lab=drain_a}
-C {symbols/wire.sym} 500 1620 0 0 {name=CW3}
+C {symbols/slicer_wire.sym} 500 1620 0 0 {name=CW3}
 C {lab_pin.sym} 500 1620 0 0 {name=l95 lab=drain_b}
-C {symbols/wire.sym} 700 1620 0 0 {name=CW4}
+C {symbols/slicer_wire.sym} 700 1620 0 0 {name=CW4}
 C {lab_pin.sym} 700 1620 0 0 {name=l96 lab=out_a}
-C {symbols/wire.sym} 900 1620 0 0 {name=CW5}
+C {symbols/slicer_wire.sym} 900 1620 0 0 {name=CW5}
 C {lab_pin.sym} 900 1620 0 0 {name=l97 lab=out_b}
-C {symbols/wire.sym} 1100 1620 0 0 {name=CW6}
+C {symbols/slicer_wire.sym} 1100 1620 0 0 {name=CW6}
 C {lab_pin.sym} 1100 1620 0 0 {name=l98 lab=set_bar}
-C {symbols/wire.sym} 1300 1620 0 0 {name=CW7}
+C {symbols/slicer_wire.sym} 1300 1620 0 0 {name=CW7}
 C {lab_pin.sym} 1300 1620 0 0 {name=l99 lab=reset_bar}
-C {symbols/wire.sym} 1500 1620 0 0 {name=CW8}
+C {symbols/slicer_wire.sym} 1500 1620 0 0 {name=CW8}
 C {lab_pin.sym} 1500 1620 0 0 {name=l100 lab=hold_bar}
-C {symbols/wire.sym} 100 1700 0 0 {name=CW9}
+C {symbols/slicer_wire.sym} 100 1700 0 0 {name=CW9}
 C {lab_pin.sym} 100 1700 0 0 {name=l101 lab=hold_stack}
-C {symbols/wire.sym} 300 1700 0 0 {name=CW10}
+C {symbols/slicer_wire.sym} 300 1700 0 0 {name=CW10}
 C {lab_pin.sym} 300 1700 0 0 {name=l102 lab=hold_bar_stack}
-C {symbols/wire.sym} 500 1700 0 0 {name=CW11}
+C {symbols/slicer_wire.sym} 500 1700 0 0 {name=CW11}
 C {lab_pin.sym} 500 1700 0 0 {name=l103 lab=q}

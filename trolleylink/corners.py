@@ -7,6 +7,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "trolleylink.limits.toml"
 
+# project parameters that the locked corners leave out
+# slicer_wire scales the wire load of rx_integrator, rx_strongarm and rx_bias (1 is the corners' cwire)
+DEFAULTS = {"slicer_wire": 1}
+
 
 def corners():
     with open(LIMITS, "rb") as handle:

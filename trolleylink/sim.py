@@ -50,8 +50,20 @@ def header_text(corner=None):
     """The corner's header: signoff's when it runs us, else one written from the limits."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given and corner is None:
-        return Path(given).read_text()
-    return corners.header(corner or "tt")
+        return with_defaults(Path(given).read_text())
+    return with_defaults(corners.header(corner or "tt"))
+
+
+def with_defaults(header):
+    """The header with the project's own parameters added where it leaves them out.
+
+    A second .param of the same name overrides the first in ngspice, so a default is added only when
+    the header has none: `signoff sim ... --at slicer_wire=2` then reaches every deck."""
+    text = header if header.endswith("\n") or not header else header + "\n"
+    for name, value in corners.DEFAULTS.items():
+        if not re.search(rf"^\s*\.param\b.*\b{name}\s*=", text, re.M | re.I):
+            text += f".param {name}={value}\n"
+    return text
 
 
 def header_vdd(header):
