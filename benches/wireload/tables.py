@@ -32,7 +32,10 @@ MARGINS = [
     ("delay", "duty_error_ps", "8 GHz duty error", "ps"),
     ("delay", "quadrature_error_ps", "Quadrature error of the 4 GHz phases", "ps"),
     ("retimer", "margin_ps", "Retimer setup or hold margin", "ps"),
+    ("retimer", "capture_errors", "Retimer flops that captured a wrong value", "errors"),
+    ("retimer", "word_errors", "Retimed word bits out of order", "errors"),
     ("tx_serialiser", "window_margin_ps", "tx_mux4 input margin to its window", "ps"),
+    ("tx_serialiser", "order_errors", "Bits at the TX pad out of order", "errors"),
     ("rx_integrator", "cm_end_long_mv", "Window-end common mode, long trace", "mV"),
     ("rx_integrator", "cm_end_short_mv", "Window-end common mode, short trace", "mV"),
     ("rx_integrator", "saturation_margin_long_mv", "Pair headroom at 10 mV input, long trace", "mV"),
@@ -195,25 +198,33 @@ def change(value, reference):
     return f"{difference:+.3g}"
 
 
+def simple_table(header, body):
+    widths = [max(len(line[k]) for line in [header] + body) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    return lines + [rule]
+
+
 def rst_tables(table, limits, margins=MARGINS):
     lines = [".. Written by benches/wireload/tables.py from the runs of make wireload.", ""]
+    header = ["Corner", "1x", "Slicer nets 2x", "Change", "All nets 2x", "Change"]
     for bench, name, title, unit in margins:
         figure_rows = limits.get(f"{bench}.{name}", [])
         heading = f"{title} ({unit})"
         lines += [heading, "~" * len(heading), ""]
         limit = "; ".join(limit_text(row) for row in figure_rows) or "no row"
         lines += [f"``{bench}.{name}``, limit {limit}.", ""]
-        lines += [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - 1x",
-                  "     - Slicer nets 2x", "     - Change", "     - All nets 2x", "     - Change"]
+        body = []
         for corner, at in points(figure_rows):
             point = point_name(corner, at)
             reference = table.get((bench, name, point, "wire_1x"))
             slicer = table.get((bench, name, point, "slicer_2x"))
             every = table.get((bench, name, point, "all_2x"))
             label = corner if not at else f"{corner}, " + ", ".join(f"{key} {value}" for key, value in sorted(at.items()))
-            lines += [f"   * - {label}", f"     - {show(reference)}", f"     - {show(slicer)}",
-                      f"     - {change(slicer, reference)}", f"     - {show(every)}", f"     - {change(every, reference)}"]
-        lines.append("")
+            body.append([label, show(reference), show(slicer), change(slicer, reference), show(every),
+                         change(every, reference)])
+        lines += simple_table(header, body) + [""]
     return "\n".join(lines)
 
 
