@@ -114,23 +114,35 @@ def points(figure_rows):
     return found
 
 
-def collect(folder, margins=MARGINS, limits=None, problems=None):
+def reference_log(folder, bench, corner, at=None):
+    """The command log of a whole signoff run at the unchanged wire load (spec/BENCH/CORNER)."""
+    return Path(folder) / "spec" / bench / point_name(corner, at) / "command.log"
+
+
+def collect(folder, margins=MARGINS, limits=None, problems=None, reference=None):
     """Values by bench, figure, corner and case.
 
     A missing or garbled run raises, unless a list is given for the problems: the tables of a
-    sweep that is still running then show what has finished, and the caller fails on the list."""
+    sweep that is still running then show what has finished, and the caller fails on the list.
+    A 1x run that is missing is taken from the reference folder where one is given, and its key
+    is listed in the table's "reference" entry."""
     limits = rows() if limits is None else limits
-    table = {}
+    table = {"reference": set()}
     for bench, name, _, _ in margins:
         for corner, at in points(limits.get(f"{bench}.{name}", [])):
             for case in CASES:
+                key = (bench, name, point_name(corner, at), case)
                 try:
                     path = run_log(folder, case, bench, corner, at)
-                    table[(bench, name, point_name(corner, at), case)] = number(read_figures(path), name, path)
+                    table[key] = number(read_figures(path), name, path)
                 except SweepError as error:
                     if problems is None:
                         raise
                     problems.append(str(error))
+                    if case == "wire_1x" and reference:
+                        path = reference_log(reference, bench, corner, at)
+                        table[key] = number(read_figures(path), name, path)
+                        table["reference"].add(key)
     return table
 
 
@@ -222,6 +234,8 @@ def rst_tables(table, limits, margins=MARGINS):
             slicer = table.get((bench, name, point, "slicer_2x"))
             every = table.get((bench, name, point, "all_2x"))
             label = corner if not at else f"{corner}, " + ", ".join(f"{key} {value}" for key, value in sorted(at.items()))
+            if (bench, name, point, "wire_1x") in table["reference"]:
+                label += " (1x from CI)"
             body.append([label, show(reference), show(slicer), change(slicer, reference), show(every),
                          change(every, reference)])
         lines += simple_table(header, body) + [""]
@@ -259,10 +273,11 @@ def main():
     parser.add_argument("folder", help="the sweep's folder (build/wireload)")
     parser.add_argument("--rst", help="write the tables here (default FOLDER/tables.rst)")
     parser.add_argument("--figure", help="write the plot here")
+    parser.add_argument("--reference", help="a whole signoff run's folder for the 1x runs that are missing")
     args = parser.parse_args()
     limits = rows()
     problems = []
-    table = collect(args.folder, limits=limits, problems=problems)
+    table = collect(args.folder, limits=limits, problems=problems, reference=args.reference)
     Path(args.rst or Path(args.folder) / "tables.rst").write_text(rst_tables(table, limits))
     if args.figure:
         plot(table, limits, args.figure)

@@ -40,7 +40,7 @@ def test_last_value_of_a_figure(tmp_path):
     table = tables.collect(tmp_path, MARGINS, LIMITS)
     assert table[("retimer", "margin_ps", "ss", "all_2x")] == 15.0
     assert table[("retimer", "margin_ps", "tt", "slicer_2x")] == 50.0
-    assert len(table) == 9
+    assert len(table) == 10 and not table["reference"]
 
 
 @pytest.mark.parametrize("line", ["margin_ps = 1.2.3", "margin_ps = nan", "margin_ps = inf", "margin_ps = ps"])
@@ -68,7 +68,7 @@ def test_missing_run_fails(tmp_path):
         tables.collect(tmp_path, MARGINS, LIMITS)
     problems = []
     table = tables.collect(tmp_path, MARGINS, LIMITS, problems)
-    assert len(table) == 8 and len(problems) == 1
+    assert len(table) == 9 and len(problems) == 1
     assert "not run" in tables.rst_tables(table, LIMITS, MARGINS)
 
 
@@ -166,3 +166,20 @@ def test_slicer_wire_doubles_the_capacitor(tmp_path):
         currents.append(float(re.findall(r"^current\s*=\s*(\S+)", log, re.M)[-1]))
     assert currents[0] == pytest.approx(-2 * 3.141592653589793 * 1e9 * 1.5e-16, rel=1e-3)
     assert currents[1] == pytest.approx(2 * currents[0], rel=1e-3)
+
+
+def test_reference_stands_in_for_a_missing_1x_run(tmp_path):
+    values = {key: value for key, value in VALUES.items() if key != ("wire_1x", "ss")}
+    write_sweep(tmp_path / "sweep", values)
+    run = tables.reference_log(tmp_path / "ci", "retimer", "ss")
+    run.parent.mkdir(parents=True)
+    run.write_text("margin_ps = 58.6\n")
+    problems = []
+    table = tables.collect(tmp_path / "sweep", MARGINS, LIMITS, problems, tmp_path / "ci")
+    assert table[("retimer", "margin_ps", "ss", "wire_1x")] == 58.6
+    assert table["reference"] == {("retimer", "margin_ps", "ss", "wire_1x")}
+    assert len(problems) == 1
+    assert "ss (1x from CI)" in tables.rst_tables(table, LIMITS, MARGINS)
+    run.write_text("margin_ps = -\n")
+    with pytest.raises(tables.SweepError):
+        tables.collect(tmp_path / "sweep", MARGINS, LIMITS, [], tmp_path / "ci")
