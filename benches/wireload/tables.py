@@ -127,11 +127,12 @@ def collect(folder, margins=MARGINS, limits=None, problems=None, reference=None)
     A 1x run that is missing is taken from the reference folder where one is given, and its key
     is listed in the table's "reference" entry."""
     limits = rows() if limits is None else limits
-    table = {"reference": set()}
+    table = {"reference": set(), "failed": set()}
     for bench, name, _, _ in margins:
         for corner, at in points(limits.get(f"{bench}.{name}", [])):
             for case in CASES:
                 key = (bench, name, point_name(corner, at), case)
+                path = None
                 try:
                     path = run_log(folder, case, bench, corner, at)
                     table[key] = number(read_figures(path), name, path)
@@ -139,6 +140,8 @@ def collect(folder, margins=MARGINS, limits=None, problems=None, reference=None)
                     if problems is None:
                         raise
                     problems.append(str(error))
+                    if path is not None and path.is_file():
+                        table["failed"].add(key)
                     if case == "wire_1x" and reference:
                         path = reference_log(reference, bench, corner, at)
                         table[key] = number(read_figures(path), name, path)
@@ -197,8 +200,10 @@ def limit_text(row):
     return f"{' and '.join(parts)} ({where}{', stretch' if row.get('stretch') else ''})"
 
 
-def show(value):
-    return "not run" if value is None else f"{value:.4g}"
+def show(value, failed=False):
+    if value is None:
+        return "no figure" if failed else "not run"
+    return f"{value:.4g}"
 
 
 def change(value, reference):
@@ -236,8 +241,9 @@ def rst_tables(table, limits, margins=MARGINS):
             label = corner if not at else f"{corner}, " + ", ".join(f"{key} {value}" for key, value in sorted(at.items()))
             if (bench, name, point, "wire_1x") in table["reference"]:
                 label += " (1x from CI)"
-            body.append([label, show(reference), show(slicer), change(slicer, reference), show(every),
-                         change(every, reference)])
+            failed = [(bench, name, point, case) in table["failed"] for case in CASES]
+            body.append([label, show(reference, failed[0]), show(slicer, failed[1]), change(slicer, reference),
+                         show(every, failed[2]), change(every, reference)])
         lines += simple_table(header, body) + [""]
     return "\n".join(lines)
 
@@ -248,22 +254,32 @@ def plot(table, limits, path, margins=MARGINS):
     import matplotlib.pyplot as plt
 
     loads = [1, 2]
+    every_row = [(bench, name, row) for bench, name, _, _ in margins for row in limits.get(f"{bench}.{name}", [])]
+    colours = plt.get_cmap("tab20")
     figure, axes = plt.subplots(1, 2, figsize=(10, 5), sharey=True)
     for axis, case, title in ((axes[0], "slicer_2x", "slicer nets"), (axes[1], "all_2x", "all nets")):
-        for bench, name, _, _ in margins:
-            for row in limits.get(f"{bench}.{name}", []):
-                worst = worst_left(table, bench, name, row, case)
-                if worst is None:
-                    continue
-                axis.plot(loads, [1, worst[0]], marker="o", label=f"{row['name']} ({worst[1]})")
+        for index, (bench, name, row) in enumerate(every_row):
+            worst = worst_left(table, bench, name, row, case)
+            if worst is None:
+                continue
+            axis.plot(loads, [1, worst[0]], marker="o", color=colours(index % 20),
+                      label=f"{row['name']} ({worst[1]})")
+            if worst[0] < 0.95:
+                axis.annotate(row["name"], (2, worst[0]), fontsize=6, xytext=(4, 0), textcoords="offset points",
+                              va="center")
+        axis.text(1.0, 0.08, "unlabelled rows keep at least 95 % of their 1x margin", fontsize=7)
         axis.axhline(0, color="black", linewidth=0.8)
         axis.set_xticks(loads, ["1x", "2x"])
         axis.set_xlabel(f"wire load of the {title}")
         axis.set_title(f"{title} 2x, worst corner of each row")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("margin to the limit, fraction of the 1x margin")
-    axes[1].legend(fontsize=6, loc="center left", bbox_to_anchor=(1.0, 0.5))
-    figure.suptitle("make wireload, schematic netlists", fontsize=10)
+    for axis in axes:
+        axis.set_xlim(0.8, 2.6)
+    source = "make wireload, schematic netlists"
+    if table.get("reference"):
+        source += ", some 1x figures from a whole signoff run"
+    figure.suptitle(source, fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

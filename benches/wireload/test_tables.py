@@ -40,7 +40,7 @@ def test_last_value_of_a_figure(tmp_path):
     table = tables.collect(tmp_path, MARGINS, LIMITS)
     assert table[("retimer", "margin_ps", "ss", "all_2x")] == 15.0
     assert table[("retimer", "margin_ps", "tt", "slicer_2x")] == 50.0
-    assert len(table) == 10 and not table["reference"]
+    assert len(table) == 11 and not table["reference"] and not table["failed"]
 
 
 @pytest.mark.parametrize("line", ["margin_ps = 1.2.3", "margin_ps = nan", "margin_ps = inf", "margin_ps = ps"])
@@ -68,8 +68,19 @@ def test_missing_run_fails(tmp_path):
         tables.collect(tmp_path, MARGINS, LIMITS)
     problems = []
     table = tables.collect(tmp_path, MARGINS, LIMITS, problems)
-    assert len(table) == 9 and len(problems) == 1
+    assert len(table) == 10 and len(problems) == 1
     assert "not run" in tables.rst_tables(table, LIMITS, MARGINS)
+
+
+def test_failed_run_shows_no_figure(tmp_path):
+    values = dict(VALUES)
+    del values[("all_2x", "tt")]
+    write_sweep(tmp_path, values)
+    write_run(tmp_path, "all_2x", "retimer", "tt", "offset13 slicer 3: no gain\n")
+    problems = []
+    table = tables.collect(tmp_path, MARGINS, LIMITS, problems)
+    assert table["failed"] == {("retimer", "margin_ps", "tt", "all_2x")}
+    assert "no figure" in tables.rst_tables(table, LIMITS, MARGINS) and len(problems) == 1
 
 
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
