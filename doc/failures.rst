@@ -577,3 +577,27 @@ characterise their corner, and a whole CI run took 161.6 CPU minutes. Their tran
 same run, and so is all of the logic's characterisation at tt against the model bench's. Each deck of
 the characterisation is now kept under ``build/decks`` by the hash of its text and includes, and a
 bench that asks for the same deck copies the first run's files.
+
+Wire-load study
+---------------
+
+**Serialiser bits out of order at ss with every wire load doubled.** With ``cwire`` at 0.3 fF the
+serialiser bench sent 7 of 128 bits wrong at ss, and every one of them was bit 3 of a frame going high
+after bit 7 of the frame before was low. Stage 3 of ``tx_serialiser`` selects on c2 and is retimed on
+c4_1. Its output reached the ``tx_retime`` flop 18.4 ps before that edge (25.0 ps at 1x), and the
+``tx_mux2`` clock to output grew from 37.7 to 44.5 ps, so the flop kept the old value on a rising
+input. The mend belongs in ``tx_mux2`` or ``tx_retime`` and is not made here. The slicer-nets case
+and the -20 C crossing at ss are error-free.
+
+**Offset bench found no slope at tt with every wire load doubled.** For seeds offset07 and offset13
+the three pad trials of slicer 3 at the chosen trim code gave a falling integrator difference for a
+rising pad level (offset13 moved -0.12 mV for +0.55 mV), and the bench stopped with 'no gain'. At 1x
+the same slicer's slope is already 2.2 V/V against about 4 V/V at code 0, so the output drifts
+between the trials at a trimmed code. With every net doubled the drift outgrew the trials' spread. The slicer-nets case gives 2.2 V/V as at 1x. The cause of the drift has not
+been isolated.
+
+**Model characterisation traced no rising clock edge at ss with every wire load doubled.** The
+transmitter and clock-path deck ran, but the extraction found no rising pad edge that it could follow
+through every delay cell within a UI and on to a phase. The first cell of the line took up to
+126 ps on a rising edge (24 ps with the slicer nets doubled), about one 8 GHz period, so an edge was
+lost there at some codes. The model bench and the lane's training have no parameters at that point.
