@@ -598,6 +598,8 @@ been isolated.
 
 **Model characterisation traced no rising clock edge at ss with every wire load doubled.** The
 transmitter and clock-path deck ran, but the extraction found no rising pad edge that it could follow
-through every delay cell within a UI and on to a phase. The first cell of the line took up to
-126 ps on a rising edge (24 ps with the slicer nets doubled), about one 8 GHz period, so an edge was
-lost there at some codes. The model bench and the lane's training have no parameters at that point.
+to a phase. It looks for each node's edge within one UI of the node before, and the clock receiver
+took 64.3 ps from a rising pad edge to its output (61.6 ps with the slicer nets doubled), just over
+the 62.5 ps UI. The clock path itself kept toggling, so this is a limit of the extraction's search
+window in ``benches/model/extract.py``, which is not changed here. Until it is, the model and the
+lane's training have no parameters at that point.
