@@ -593,8 +593,8 @@ and the -20 C crossing at ss are error-free.
 the three pad trials of slicer 3 at the chosen trim code gave a falling integrator difference for a
 rising pad level (offset13 moved -0.12 mV for +0.55 mV), and the bench stopped with 'no gain'. At 1x
 the same slicer's slope is already 2.2 V/V against about 4 V/V at code 0, so the output drifts
-between the trials at a trimmed code. With every net doubled the drift outgrew the trials' spread. The slicer-nets case gives 2.2 V/V as at 1x. The cause of the drift has not
-been isolated.
+between the trials at a trimmed code. With every net doubled the drift outgrew the trials' spread.
+The slicer-nets case gives 2.2 V/V as at 1x. The cause of the drift has not been isolated.
 
 **Model characterisation traced no rising clock edge at ss with every wire load doubled.** The
 transmitter and clock-path deck ran, but the extraction found no rising pad edge that it could follow
