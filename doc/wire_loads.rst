@@ -61,3 +61,66 @@ Benches whose rows carry a crossing (``rx_integrator`` at ff 110 C 0.665 V and s
 place of each row's own corner. Only the crossing at the row's own corner goes into the tables.
 ``retimer`` and ``tx_serialiser`` contain none of the three slicer cells, so their slicer-nets runs
 must repeat the 1x figures exactly, which they do.
+
+What fails at 2x
+----------------
+
+Doubling the slicer's nets alone keeps every binding row. The lane stays error-free at every
+corner, and the figures of the integrator bench move by less than 5 %. The one row it misses is the
+stretch row on latency at ss, which gates nothing: the StrongARM decides later with the extra load
+on its regenerating nodes, and the pad-to-decision latency goes from 1.798 to 1.884 UI (1.8 UI
+limit). At 1x that row had 0.002 UI to spare, so any load on the StrongARM takes it out. A mend
+would resize the StrongARM's devices rather than its wire loads, and with the lane to rerun at every
+corner after it, it is not made in this study. The benches that contain none of the three cells
+(``retimer``, ``tx_serialiser``) repeat their 1x figures exactly.
+
+Doubling every net fails the rows below, at ss unless stated. None of them is set by the slicer
+cells, and each stands until its own block is looked at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 8 14 44
+
+   * - Row (limit)
+     - 1x
+     - Corner
+     - All nets 2x
+     - Block that sets it
+   * - ``delay_step`` (at most 3 ps at ss)
+     - 2.057 ps
+     - ss
+     - 3.06 ps
+     - ``delay_cell``: the switched-load unit grows with the wire on its nodes.
+   * - ``review_r4_duty`` (at most 1 ps)
+     - 0.516 ps
+     - ss
+     - 2.008 ps
+     - the delay line (``delay_input``, ``delay_cell``), whose rising and falling steps part
+       (``review_r4_edge_steps`` 23.4 % at ss and 12.7 % at tt, a stretch row)
+   * - ``review_r4_quadrature`` (at most 2 ps)
+     - 0.772 ps
+     - ss
+     - 2.48 ps
+     - ``divider2`` toggles on both edges of the delayed clock, so the line's duty error reaches
+       the phases' spacing.
+   * - ``review_r2_order`` (at most 0 errors)
+     - 0
+     - ss
+     - 7 of 128
+     - stage 3 of ``tx_serialiser``: ``tx_mux2`` into its ``tx_retime`` flop on c4_1, 18.4 ps of
+       setup at the bench's threshold against 25.0 ps at 1x
+   * - ``window_long``, ``window_short``, ``training_long``, ``training_short``
+     - 0.616 UI, 0.616 UI, 902, 903
+     - ss
+     - no value
+     - the model's clock-path extraction, which looks for each edge within one UI of the node before,
+       while the clock receiver takes 64.3 ps from the pad at this point
+   * - ``offset_residual``, ``offset_samples``, ``review_l4_trim_range``, ``review_l4_trim_step``
+     - 4.52 mV, 16, 59.3 mV, 2.95 mV
+     - tt
+     - no value
+     - the offset bench stops when the trials at a trimmed code give no slope, and two slicers drift
+       against their pad trials at tt (``doc/failures.rst``)
+
+A row that gives no value fails like a missed one. The 1x figures in this table are those of the
+last whole CI run, which ran the same netlist values.
