@@ -581,6 +581,12 @@ bench that asks for the same deck copies the first run's files.
 Wire-load study
 ---------------
 
+**Latency over its stretch limit at ss with the slicer nets doubled.** With ``slicer_wire`` at 2 the
+lane's pad-to-decision latency at ss rose from 1.798 to 1.884 UI, over the stretch row's 1.8 UI,
+because the StrongARM regenerates more slowly with twice the load on its internal nodes. The lane
+stayed error-free and its eye moved by less than 0.5 mV at ss. No mend is made, because it means
+resizing the StrongARM and rerunning the lane at every corner.
+
 **Serialiser bits out of order at ss with every wire load doubled.** With ``cwire`` at 0.3 fF the
 serialiser bench sent 7 of 128 bits wrong at ss, and every one of them was bit 3 of a frame going high
 after bit 7 of the frame before was low. Stage 3 of ``tx_serialiser`` selects on c2 and is retimed on
