@@ -74,8 +74,10 @@ would resize the StrongARM's devices rather than its wire loads, and with the la
 corner after it, it is not made in this study. The benches that contain none of the three cells
 (``retimer``, ``tx_serialiser``) repeat their 1x figures exactly.
 
-Doubling every net fails the rows below, at ss unless stated. None of them is set by the slicer
-cells, and each stands until its own block is looked at.
+Doubling every net leaves the lane error-free at tt and ff, with the eye within 5 % and the energy
+at tt up from 0.279 to 0.292 pJ/bit. At ss the lane gets no codes, because the model's
+characterisation stops there. The rows below fail, at ss unless stated. None of them is set by the
+slicer cells, and each stands until its own block is looked at.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +126,13 @@ cells, and each stands until its own block is looked at.
 
 A row that gives no value fails like a missed one. The 1x figures in this table are those of the
 last whole CI run, which ran the same netlist values.
+
+The plot shows, for each row, the margin to its limit at 2x as a fraction of the margin at 1x, at
+the row's worst corner. A row keeps 1 when the wire load doesn't touch it and reaches 0 at its limit.
+Rows with no margin at 1x (the error counts) and runs that gave no figure are left out.
+
+.. image:: figures/wire_loads.png
+
+Cost of the sweep
+-----------------
+
