@@ -165,27 +165,31 @@ def margin(row, value):
     return min(distances)
 
 
-def margin_left(row, value, reference):
-    """The margin at a wire load as a fraction of the 1x margin: 1 at 1x, 0 at the limit."""
-    base = margin(row, reference)
-    if base <= 0:
-        return None
-    return margin(row, value) / base
+def normalised(row, value):
+    """The margin over the size of the limit it is taken to, the nearer side of a band; None for a zero limit."""
+    parts = []
+    for side, sign in (("min", 1), ("max", -1)):
+        if side in row:
+            if row[side] == 0:
+                return None
+            parts.append(sign * (value - row[side]) / abs(row[side]))
+    if not parts:
+        raise SweepError(f"row {row['name']} has no limit")
+    return min(parts)
 
 
-def worst_left(table, bench, name, row, case):
-    """The smallest fraction of the 1x margin left over the corners where the row applies."""
-    left = []
+def worst_normalised(table, bench, name, row, case, among=None):
+    """The smallest normalised margin over the corners where the row applies, with its corner."""
+    found = []
     for corner, at in points([row]):
-        if not applies(row, corner, at):
-            continue
         point = point_name(corner, at)
-        if (bench, name, point, case) not in table or (bench, name, point, "wire_1x") not in table:
+        if among is not None and point not in among:
             continue
-        fraction = margin_left(row, table[(bench, name, point, case)], table[(bench, name, point, "wire_1x")])
-        if fraction is not None:
-            left.append((fraction, point))
-    return min(left) if left else None
+        if applies(row, corner, at) and (bench, name, point, case) in table:
+            value = normalised(row, table[(bench, name, point, case)])
+            if value is not None:
+                found.append((value, point))
+    return min(found) if found else None
 
 
 def limit_text(row):
@@ -253,33 +257,38 @@ def plot(table, limits, path, margins=MARGINS):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    loads = [1, 2]
     every_row = [(bench, name, row) for bench, name, _, _ in margins for row in limits.get(f"{bench}.{name}", [])]
     colours = plt.get_cmap("tab20")
-    figure, axes = plt.subplots(1, 2, figsize=(10, 5), sharey=True)
+    figure, axes = plt.subplots(1, 2, figsize=(10, 5.5), sharey=True)
     for axis, case, title in ((axes[0], "slicer_2x", "slicer nets"), (axes[1], "all_2x", "all nets")):
+        lost = []
         for index, (bench, name, row) in enumerate(every_row):
-            worst = worst_left(table, bench, name, row, case)
-            if worst is None:
+            applied = [point_name(corner, at) for corner, at in points([row]) if applies(row, corner, at)]
+            both = [point for point in applied if (bench, name, point, "wire_1x") in table
+                    and (bench, name, point, case) in table]
+            lost += [f"{row['name']} ({point})" for point in applied if (bench, name, point, case) in table["failed"]]
+            before = worst_normalised(table, bench, name, row, "wire_1x", both)
+            after = worst_normalised(table, bench, name, row, case, both)
+            if before is None or after is None:
                 continue
-            axis.plot(loads, [1, worst[0]], marker="o", color=colours(index % 20),
-                      label=f"{row['name']} ({worst[1]})")
-            if worst[0] < 0.95:
-                axis.annotate(row["name"], (2, worst[0]), fontsize=6, xytext=(4, 0), textcoords="offset points",
-                              va="center")
-        axis.text(1.0, 0.08, "unlabelled rows keep at least 95 % of their 1x margin", fontsize=7)
+            axis.plot([1, 2], [before[0], after[0]], marker="o", color=colours(index % 20))
+            if after[0] < 0.1 or abs(after[0] - before[0]) > 0.15:
+                axis.annotate(f"{row['name']} ({after[1]})", (2, after[0]), fontsize=6, xytext=(4, 0),
+                              textcoords="offset points", va="center")
+        if lost:
+            axis.text(0.02, 0.98, "no figure at 2x:\n" + "\n".join(lost), transform=axis.transAxes, fontsize=6,
+                      va="top", color="darkred")
         axis.axhline(0, color="black", linewidth=0.8)
-        axis.set_xticks(loads, ["1x", "2x"])
+        axis.set_xticks([1, 2], ["1x", "2x"])
+        axis.set_xlim(0.8, 2.9)
         axis.set_xlabel(f"wire load of the {title}")
         axis.set_title(f"{title} 2x, worst corner of each row")
         axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("margin to the limit, fraction of the 1x margin")
-    for axis in axes:
-        axis.set_xlim(0.8, 2.6)
-    source = "make wireload, schematic netlists"
+    axes[0].set_ylabel("margin over the limit")
+    source = "make wireload, schematic netlists; rows with a zero limit left out, corners with a figure at 1x and 2x"
     if table.get("reference"):
-        source += ", some 1x figures from a whole signoff run"
-    figure.suptitle(source, fontsize=10)
+        source += "\nsome 1x figures from a whole signoff run"
+    figure.suptitle(source, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

@@ -105,31 +105,37 @@ def test_crossing_and_plain_runs_apart(tmp_path):
 
 def test_margin_of_each_kind_of_row():
     assert tables.margin({"name": "a", "min": 20}, 30) == pytest.approx(10)
-    assert tables.margin({"name": "a", "max": 8}, 7) == pytest.approx(1)
     assert tables.margin({"name": "a", "max": 8}, 9) == pytest.approx(-1)
-    assert tables.margin({"name": "a", "min": 100, "max": 250}, 240) == pytest.approx(10)
     assert tables.margin({"name": "a", "min": 100, "max": 250}, 95) == pytest.approx(-5)
-    assert tables.margin_left({"name": "a", "min": 20}, 25, 30) == pytest.approx(0.5)
-    assert tables.margin_left({"name": "a", "max": 8}, 6, 4) == pytest.approx(0.5)
-    assert tables.margin_left({"name": "a", "max": 0}, 0, 0) is None
+    assert tables.normalised({"name": "a", "min": 20}, 30) == pytest.approx(0.5)
+    assert tables.normalised({"name": "a", "max": 8}, 7) == pytest.approx(0.125)
+    assert tables.normalised({"name": "a", "max": 8}, 10) == pytest.approx(-0.25)
+    assert tables.normalised({"name": "a", "min": 100, "max": 250}, 240) == pytest.approx(0.04)
+    assert tables.normalised({"name": "a", "min": 100, "max": 250}, 110) == pytest.approx(0.1)
+    assert tables.normalised({"name": "a", "min": 0}, 66) is None
+    with pytest.raises(tables.SweepError):
+        tables.normalised({"name": "a"}, 1)
 
 
 @pytest.mark.parametrize("tt, ss, worst", [(50.0, 35.0, "ss"), (35.0, 50.0, "tt")])
 def test_worst_corner_in_both_orders(tt, ss, worst):
-    table = {("retimer", "margin_ps", corner, case): value
-             for corner, values in {"tt": (60.0, tt), "ss": (60.0, ss), "ff": (60.0, 60.0)}.items()
-             for case, value in zip(("wire_1x", "slicer_2x"), values)}
-    fraction, point = tables.worst_left(table, "retimer", "margin_ps", ROW, "slicer_2x")
+    table = {("retimer", "margin_ps", corner, "slicer_2x"): value
+             for corner, value in {"tt": tt, "ss": ss, "ff": 60.0}.items()}
+    fraction, point = tables.worst_normalised(table, "retimer", "margin_ps", ROW, "slicer_2x")
     assert point == worst
-    assert fraction == pytest.approx(15 / 40)
+    assert fraction == pytest.approx(0.75)
 
 
 def test_row_at_one_corner_ignores_the_others():
     row = {"name": "s", "figure": "delay.step_ps", "max": 3, "corners": ["ss"]}
-    table = {("delay", "step_ps", corner, case): value
-             for corner, pair in {"tt": (1.0, 2.9), "ss": (2.0, 2.5), "ff": (1.0, 2.99)}.items()
-             for case, value in zip(("wire_1x", "all_2x"), pair)}
-    assert tables.worst_left(table, "delay", "step_ps", row, "all_2x") == (pytest.approx(0.5), "ss")
+    table = {("delay", "step_ps", corner, "all_2x"): value for corner, value in {"tt": 2.9, "ss": 1.5, "ff": 2.99}.items()}
+    assert tables.worst_normalised(table, "delay", "step_ps", row, "all_2x") == (pytest.approx(0.5), "ss")
+
+
+def test_plot_is_written(tmp_path):
+    write_sweep(tmp_path, VALUES)
+    tables.plot(tables.collect(tmp_path, MARGINS, LIMITS), LIMITS, tmp_path / "plot.png", MARGINS)
+    assert (tmp_path / "plot.png").stat().st_size > 1000
 
 
 def test_table_gives_the_change_with_its_sign(tmp_path):
