@@ -127,9 +127,10 @@ slicer cells, and each stands until its own block is looked at.
 A row that gives no value fails like a missed one. The 1x figures in this table are those of the
 last whole CI run, which ran the same netlist values.
 
-The plot shows, for each row, the margin to its limit at 2x as a fraction of the margin at 1x, at
-the row's worst corner. A row keeps 1 when the wire load doesn't touch it and reaches 0 at its limit.
-Rows with no margin at 1x (the error counts) and runs that gave no figure are left out.
+The plot shows each row's margin over the size of its limit, at 1x and at 2x, at the row's worst
+corner among those with a figure at both loads. For example, an eye of 113.6 mV against the 30 mV
+limit is a margin of 2.79, and a row fails below 0. Rows whose limit is zero (the error counts and
+the pair's headroom) are left out, and the runs that gave no figure are listed in the panel.
 
 .. image:: figures/wire_loads.png
 
