@@ -125,7 +125,11 @@ slicer cells, and each stands until its own block is looked at.
        against their pad trials at tt (``doc/failures.rst``)
 
 A row that gives no value fails like a missed one. The 1x figures in this table are those of the
-last whole CI run, which ran the same netlist values.
+last clean-clone CI run, which ran the same netlist values.
+
+Among the rows that hold, the residual offset at ss has the least left with the slicer nets doubled:
+7.61 mV against 7.00 mV at 1x and the 8 mV limit. It follows the trim's quantisation of each seed
+rather than the load, so a small shift of any slicer's threshold can move it either way.
 
 The plot shows each row's margin over the size of its limit, at 1x and at 2x, at the row's worst
 corner among those with a figure at both loads. For example, an eye of 113.6 mV against the 30 mV
