@@ -128,8 +128,9 @@ A row that gives no value fails like a missed one. The 1x figures in this table 
 last clean-clone CI run, which ran the same netlist values.
 
 Among the rows that hold, the residual offset at ss has the least left with the slicer nets doubled:
-7.61 mV against 7.00 mV at 1x and the 8 mV limit. It follows the trim's quantisation of each seed
-rather than the load, so a small shift of any slicer's threshold can move it either way.
+7.61 mV against 7.00 mV at 1x and the 8 mV limit. The same case lowered it at tt and ff (4.01 and
+3.50 mV against 4.52 and 3.52 mV), so it moves with where each seed's threshold falls between trim
+steps rather than steadily with the load.
 
 The plot shows each row's margin over the size of its limit, at 1x and at 2x, at the row's worst
 corner among those with a figure at both loads. For example, an eye of 113.6 mV against the 30 mV
