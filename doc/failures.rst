@@ -679,3 +679,35 @@ restarts the model's divider a cycle later in that case. From the kept ss run, t
 38.4 to 13.6 % at ff. The long trace's error moved from +4.9 to -10.5 % at tt and from +12.1 to
 +0.3 % at ss. The model bench's short-trace window fell from 0.688 to 0.448 UI at tt and from 0.616
 to 0.504 UI at ss.
+
+Wire-load study
+---------------
+
+**Latency over its stretch limit at ss with the slicer nets doubled.** With ``slicer_wire`` at 2 the
+lane's pad-to-decision latency at ss rose from 1.798 to 1.884 UI, over the stretch row's 1.8 UI,
+because the StrongARM regenerates more slowly with twice the load on its internal nodes. The lane
+stayed error-free and its eye moved by less than 0.5 mV at ss. No mend is made, because it means
+resizing the StrongARM and rerunning the lane at every corner.
+
+**Serialiser bits out of order at ss with every wire load doubled.** With ``cwire`` at 0.3 fF the
+serialiser bench sent 7 of 128 bits wrong at ss, and every one of them was bit 3 of a frame going high
+after bit 7 of the frame before was low. Stage 3 of ``tx_serialiser`` selects on c2 and is retimed on
+c4_1. Its output reached the ``tx_retime`` flop 18.4 ps before that edge (25.0 ps at 1x), and the
+``tx_mux2`` clock to output grew from 37.7 to 44.5 ps, so the flop kept the old value on a rising
+input. The mend belongs in ``tx_mux2`` or ``tx_retime`` and is not made here. The slicer-nets case
+and the -20 C crossing at ss are error-free.
+
+**Offset bench found no slope at tt with every wire load doubled.** For seeds offset07 and offset13
+the three pad trials of slicer 3 at the chosen trim code gave a falling integrator difference for a
+rising pad level (offset13 moved -0.12 mV for +0.55 mV), and the bench stopped with 'no gain'. At 1x
+the same slicer's slope is already 2.2 V/V against about 4 V/V at code 0, so the output drifts
+between the trials at a trimmed code. With every net doubled the drift outgrew the trials' spread.
+The slicer-nets case gives 2.2 V/V as at 1x. The cause of the drift has not been isolated.
+
+**Model characterisation traced no rising clock edge at ss with every wire load doubled.** The
+transmitter and clock-path deck ran, but the extraction found no rising pad edge that it could follow
+to a phase. It looks for each node's edge within one UI of the node before, and the clock receiver
+took 64.3 ps from a rising pad edge to its output (61.6 ps with the slicer nets doubled), just over
+the 62.5 ps UI. The clock path itself kept toggling, so this is a limit of the extraction's search
+window in ``benches/model/extract.py``, which is not changed here. Until it is, the model and the
+lane's training have no parameters at that point.
