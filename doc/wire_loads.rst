@@ -40,8 +40,7 @@ characterisation included, so a ``--at`` reaches all of them.
 At 1x the netlists differ from the earlier ones only in the 34 wire capacitors of the three cells,
 whose value reads ``{cwire*slicer_wire}`` in place of ``{cwire}``. The decks of a 2x run carry one
 ``.param slicer_wire=2.0`` and no default, and so do the model's characterisation decks (slicers,
-StrongARM thresholds, transmitter and clock path), whose shared runs under ``build/decks`` are keyed
-by a hash that includes the header. A test in ``benches/wireload/test_tables.py`` runs ngspice on a
+StrongARM thresholds, transmitter and clock path). A test in ``benches/wireload/test_tables.py`` runs ngspice on a
 capacitor written like the wire load and checks that its current doubles with ``slicer_wire=2``.
 
 How the study is run
@@ -55,6 +54,12 @@ seconds. The doubled cases run first and the lane last. ``benches/wireload/table
 figures that each bench printed in its ``command.log`` and writes one table a margin and the plot
 below. It fails when a run is missing or prints no number for a figure. A missing 1x run can be
 taken from the folder of a whole signoff run (``--reference``), and the table marks it.
+
+The sweep ran on the circuits of commit ``fb1af2d``, which are those of the release, with the model
+as it was before it sampled the short pad window by window (``model/README.md``). The model's rows
+below (windows and training) therefore come from the earlier model, whose short-trace window at 1x was
+0.688, 0.616 and 0.712 UI. The current model gives narrower short-trace windows at 1x (the datasheet
+has them), and its 2x figures have not been run.
 
 Benches whose rows carry a crossing (``rx_integrator`` at ff 110 C 0.665 V and ss -20 C,
 ``tx_serialiser`` at ss -20 C) run it at each corner that is asked for, because ``--corner`` takes the

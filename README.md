@@ -168,6 +168,7 @@ Other runs:
 | `make sim DECK=benches/rx/rx_integrator.sp CORNER=ss` | one deck at one corner |
 | `make figures` | the channel loss plot |
 | `make crossed CROSSED="delay"` | block benches at the four crossed corners, outside CI (`doc/crossed_corners.rst`) |
+| `make wireload` | every margin bench at tt, ss and ff with the slicer nets and then every net at twice its wire load, outside CI (`doc/wire_loads.rst`) |
 | `signoff sim signoff/trolleylink.toml delay --corner ff` | one sign-off bench at one corner |
 
 ## Documents
@@ -178,5 +179,7 @@ Other runs:
 - `doc/design_review.rst`: the findings of the reviews, their fixes and the runs that cover them
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `doc/crossed_corners.rst`: the block benches at the crossings of supply, temperature and R and C that the corners leave out
+- `doc/wire_loads.rst`: every margin with the slicer nets' and then every net's wire load doubled
+- `doc/faults.rst`: the planted faults and the rows that catch them
 - `doc/attempts/`: the recorded attempts on rows that stay open
 - `signoff/pending`: everything not met or not built yet
