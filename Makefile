@@ -114,4 +114,4 @@ startup: all
 .PHONY: wireload
 wireload: all
 	$(PYTHON) benches/wireload/sweep.py --jobs 3 | tee build/wireload.log; test $${PIPESTATUS[0]} -eq 0
-	$(PYTHON) benches/wireload/tables.py build/wireload --figure doc/figures/wire_loads.png
+	$(PYTHON) benches/wireload/wire_tables.py build/wireload --figure doc/figures/wire_loads.png

@@ -40,7 +40,7 @@ characterisation included, so a ``--at`` reaches all of them.
 At 1x the netlists differ from the earlier ones only in the 34 wire capacitors of the three cells,
 whose value reads ``{cwire*slicer_wire}`` in place of ``{cwire}``. The decks of a 2x run carry one
 ``.param slicer_wire=2.0`` and no default, and so do the model's characterisation decks (slicers,
-StrongARM thresholds, transmitter and clock path). A test in ``benches/wireload/test_tables.py`` runs ngspice on a
+StrongARM thresholds, transmitter and clock path). A test in ``benches/wireload/test_wire_tables.py`` runs ngspice on a
 capacitor written like the wire load and checks that its current doubles with ``slicer_wire=2``.
 
 How the study is run
@@ -50,7 +50,7 @@ How the study is run
 signoff/trolleylink.toml BENCH --corner CORNER -j 1`` for every bench that prints a margin, at tt, ss
 and ff, for each of the three cases, with three runs at a time. Each run has its own folder,
 ``build/wireload/CASE/BENCH/CORNER``, and ``build/wireload/runs.csv`` keeps its exit code and CPU
-seconds. The doubled cases run first and the lane last. ``benches/wireload/tables.py`` then reads the
+seconds. The doubled cases run first and the lane last. ``benches/wireload/wire_tables.py`` then reads the
 figures that each bench printed in its ``command.log`` and writes one table a margin and the plot
 below. It fails when a run is missing or prints no number for a figure. A missing 1x run can be
 taken from the folder of a whole signoff run (``--reference``), and the table marks it.

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 import sweep
-import tables
+import wire_tables as tables
 from trolleylink import sim
 
 ROW = {"name": "review_r1_margin", "figure": "retimer.margin_ps", "min": 20}
@@ -85,7 +85,7 @@ def test_failed_run_shows_no_figure(tmp_path):
 
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     write_sweep(tmp_path / "sweep", {key: value for key, value in VALUES.items() if key[0] != "slicer_2x"})
-    monkeypatch.setattr(sys, "argv", ["tables.py", str(tmp_path / "sweep"), "--rst", str(tmp_path / "t.rst")])
+    monkeypatch.setattr(sys, "argv", ["wire_tables.py", str(tmp_path / "sweep"), "--rst", str(tmp_path / "t.rst")])
     assert tables.main() == 1
     assert (tmp_path / "t.rst").exists()
 

@@ -228,7 +228,7 @@ def simple_table(header, body):
 
 
 def rst_tables(table, limits, margins=MARGINS):
-    lines = [".. Written by benches/wireload/tables.py from the runs of make wireload.", ""]
+    lines = [".. Written by benches/wireload/wire_tables.py from the runs of make wireload.", ""]
     header = ["Corner", "1x", "Slicer nets 2x", "Change", "All nets 2x", "Change"]
     for bench, name, title, unit in margins:
         figure_rows = limits.get(f"{bench}.{name}", [])
