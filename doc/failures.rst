@@ -671,14 +671,15 @@ integrator pair, which compresses the pad as it arrives. On the short trace the 
 to +210 mV about vref, far past the pair's linear range, so averaging the pad over the window first
 and then compressing it overrates a window that holds a transition. Applied to the lane's own pad,
 the slicers' transfers sample by sample read the integrators within 14.6 mV rms against 36.1 mV for
-the window average. The model now samples the line's own pad every 2 ps over the aperture and takes
-the mean of each slicer's transfer. The model's divider also started a cycle of the 8 GHz clock away
-from the transistors', so each model slicer met the bits of the slicer two along. The lane now
-restarts the model's divider a cycle later in that case. From the kept ss run, the model's eye is
-194.4 mV, 17.3 % above the lane's. The short trace's error fell from 23.4 to 0.4 % at tt and from
-38.4 to 13.6 % at ff. The long trace's error moved from +4.9 to -10.5 % at tt and from +12.1 to
-+0.3 % at ss. The model bench's short-trace window fell from 0.688 to 0.448 UI at tt and from 0.616
-to 0.504 UI at ss.
+the window average. A model that sampled the line's own pad every 2 ps over the aperture, with the
+model's divider restarted a cycle later where it met the bits of the slicer two along, brought the
+short trace's error to 0.4, 17.3 and 13.6 % at tt, ss and ff, and in one sign-off run ``lane_short``
+at ss read 13.3 %. In the clean-clone CI run, though, the logic bench's ``short`` case stopped on
+that model's assertion that a pad sample lay 189 ps before its launch, because the bench gives each
+bit its own skew of up to a UI and the pad tables start at the launch. That model was taken back
+out, so the short trace's agreement is open again (``signoff/pending``). The pad tables must cover a
+sample that comes before its launch (the whole step still to come) before the sampled model can
+return.
 
 Wire-load study
 ---------------

@@ -2,13 +2,10 @@
 // the integrator's aperture, one for a nominal window held at one volt. The pad is the level of the last
 // bit launched plus, for every recent transition of the line and of its two neighbours, the unsettled
 // part of its pad step, so each window is the level times the window's length and a short sum of the
-// tables at its opening and closing edges. The slicer's pair compresses the pad as it arrives, so the
-// window is then given as the held input that its own transfer turns into the same output.
+// tables at its opening and closing edges.
 `timescale 1ps / 1fs
 
-module model_channel #(
-  parameter int SLICER = 0
-) (
+module model_channel (
   input  logic victim,
   input  logic left,
   input  logic right,
@@ -25,21 +22,12 @@ module model_channel #(
 );
   import model_parameters::*;
 
-  localparam int SAMPLES = 128;
-  localparam real SAMPLE_PS = 2.0;
-  localparam real EDGE_WIDTHS = 3.0;
-  localparam int RECENT_UI = 6;
-
   // transitions of the victim (0), left (1) and right (2) lines: launch time and sense
   real launch [3][HISTORY];
   int  sense [3][HISTORY];
   int  count [3];
   real opened;
   real closed;
-  real samples [SAMPLES];
-  real weights [SAMPLES];
-  real recent_launch [HISTORY];
-  int  recent_sense [HISTORY];
 
   initial begin
     ready = 1'b0;
@@ -90,56 +78,6 @@ module model_channel #(
     end
   endtask
 
-  // Aperture-weighted mean of the slicer's transfer over the pad as it arrives: the level and the line's
-  // own transitions of the last RECENT_UI are sampled, and what the linear sum holds beyond them
-  // (neighbours, older tails) is spread evenly over the aperture. A window with no such transition
-  // keeps the linear sum.
-  task automatic compress(input int mode, input real level, input real linear, output real result);
-    real first;
-    real at;
-    real total;
-    real sampled;
-    real output_sum;
-    real shift;
-    int count_samples;
-    int recent;
-    int index;
-
-    recent = 0;
-    for (int back = 1; back <= HISTORY && back <= count[0]; back++) begin
-      index = (count[0] - back) % HISTORY;
-      if (closed - launch[0][index] < RECENT_UI * ui) begin
-        recent_launch[recent] = launch[0][index];
-        recent_sense[recent] = sense[0][index];
-        recent++;
-      end
-    end
-
-    result = linear;
-    if (recent > 0) begin
-      first = opened + aperture_fit[mode][0] - EDGE_WIDTHS * aperture_fit[mode][1];
-      count_samples = int'($ceil((closed + aperture_fit[mode][2] - ui + EDGE_WIDTHS * aperture_fit[mode][3] - first)
-                                 / SAMPLE_PS));
-      if (count_samples > SAMPLES) count_samples = SAMPLES;
-      total = 0.0;
-      sampled = 0.0;
-      for (int i = 0; i < count_samples; i++) begin
-        at = first + (i + 0.5) * SAMPLE_PS;
-        weights[i] = density[mode] * SAMPLE_PS *
-                     (normal_edge((at - opened - aperture_fit[mode][0]) / aperture_fit[mode][1]) -
-                      normal_edge((at - closed - aperture_fit[mode][2] + ui) / aperture_fit[mode][3]));
-        samples[i] = level;
-        for (int j = 0; j < recent; j++) samples[i] += pad_remainder(mode, recent_sense[j], at - recent_launch[j]);
-        total += weights[i];
-        sampled += weights[i] * samples[i];
-      end
-      shift = (linear - sampled) / total;
-      output_sum = 0.0;
-      for (int i = 0; i < count_samples; i++) output_sum += weights[i] * transfer(mode, SLICER, samples[i] + shift);
-      result = total * input_balance(mode, SLICER, output_sum / total);
-    end
-  endtask
-
   // window-end sums over every remembered transition
   always @(posedge window_close) begin
     int mode;
@@ -168,7 +106,7 @@ module model_channel #(
           end
         end
       end
-      compress(mode, level, parts[VICTIM] + parts[NEIGHBOUR], average);
+      average = parts[VICTIM] + parts[NEIGHBOUR];
       crosstalk = parts[NEIGHBOUR];
       worst_crosstalk(mode, crosstalk_bound);
       ready = ~ready;

@@ -22,15 +22,12 @@ package model_parameters;
   real grid;
   real tau_first;
   int  table_count;
-  int  wave_count;
   real decision_delay;
   real threshold [4];
   int  swing [2];
 
   // windowed pad tables by mode, line, sense and window boundary, one after another
   real pad_table [16 * TABLE_POINTS];
-  // unsettled pad of a line's own transition by mode and sense, one after another
-  real pad_wave [4 * TABLE_POINTS];
 
   real vref [2];
   real low [2];
@@ -39,7 +36,6 @@ package model_parameters;
   real clock_delay [2][4];
   real gain [2];
   real density [2];
-  real aperture_fit [2][4];
   int  transfer_count [2];
   int  transfer_outputs [2];
   real transfer_input [2][LIST_POINTS];
@@ -58,7 +54,7 @@ package model_parameters;
   int    loaded = 0;
   real   numbers [TABLE_POINTS];
 
-  localparam int NAMES = 58;            // names that the model reads; the file may hold more
+  localparam int NAMES = 52;            // names that the model reads; the file may hold more
 
   // Reading: each name the model needs must be there, once
   task automatic load(input string path);
@@ -175,11 +171,6 @@ package model_parameters;
       transfer_outputs[mode] = count;
       for (int i = 0; i < count; i++) transfer_output[mode][i / (count / 4)][i % (count / 4)] = numbers[i];
     end
-    else if (name == "aperture_fit") for (int i = 0; i < 4; i++) aperture_fit[mode][i] = 1e12 * numbers[i];
-    else if (name == "victim_rise_pad" || name == "victim_fall_pad") begin
-      wave_count = count;
-      for (int i = 0; i < count; i++) pad_wave[(mode * 2 + (name == "victim_rise_pad" ? RISE : FALL)) * TABLE_POINTS + i] = numbers[i];
-    end
     else if (name == "trim_code") begin
       trim_count[mode] = count;
       for (int i = 0; i < count; i++) trim_code[mode][i] = int'(numbers[i]);
@@ -221,50 +212,19 @@ package model_parameters;
     end
   endtask
 
-  // Unsettled pad tau ps after a line's own launch, linear between points and held at the last, which is zero.
-  function automatic real pad_remainder(input int mode, input int sense, input real tau);
-    real position;
-    int start;
-    int index;
-    start = (mode * 2 + sense) * TABLE_POINTS;
-    position = (tau - tau_first) / grid;
-    if (position < 0.0) $fatal(1, "model parameters: a pad sample %0.3f ps after a launch lies before the tables", tau);
-    index = int'($floor(position));
-    if (index >= wave_count - 1) return pad_wave[start + wave_count - 1];
-    return pad_wave[start + index] + (position - index) * (pad_wave[start + index + 1] - pad_wave[start + index]);
-  endfunction
-
-  // Normal distribution up to x, from the error function's rational fit (Abramowitz and Stegun 7.1.26),
-  // good to 1e-7, because neither simulator offers erf.
-  function automatic real normal_edge(input real x);
-    real z;
-    real t;
-    real tail;
-    z = (x < 0.0 ? -x : x) / 1.4142135623730951;
-    t = 1.0 / (1.0 + 0.3275911 * z);
-    tail = t * (0.254829592 + t * (-0.284496736 + t * (1.421413741 + t * (-1.453152027 + t * 1.061405429))));
-    tail = 0.5 * tail * $exp(-z * z);
-    return x < 0.0 ? tail : 1.0 - tail;
-  endfunction
-
   // Large-signal transfer of one slicer: window-end difference against the aperture-weighted input, held at
   // its ends.
   function automatic real transfer(input int mode, input int slicer, input real x);
     int last;
-    int i;
     last = transfer_count[mode] - 1;
     if (x <= transfer_input[mode][0]) return transfer_output[mode][slicer][0];
     if (x >= transfer_input[mode][last]) return transfer_output[mode][slicer][last];
-
-    // start where an even grid would put x, then step to the piece that holds it
-    i = int'($floor((x - transfer_input[mode][0]) / (transfer_input[mode][last] - transfer_input[mode][0]) * last));
-    if (i > last - 1) i = last - 1;
-    if (i < 0) i = 0;
-    while (i > 0 && x < transfer_input[mode][i]) i--;
-    while (i < last - 1 && x >= transfer_input[mode][i + 1]) i++;
-    return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) *
-           (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]) /
-           (transfer_input[mode][i + 1] - transfer_input[mode][i]);
+    for (int i = 0; i < last; i++)
+      if (x < transfer_input[mode][i + 1])
+        return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) *
+               (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]) /
+               (transfer_input[mode][i + 1] - transfer_input[mode][i]);
+    return transfer_output[mode][slicer][last];
   endfunction
 
   // The input at which a slicer's transfer gives a difference, found on the same straight pieces.

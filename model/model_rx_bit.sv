@@ -53,7 +53,7 @@ module model_rx_bit (
 
   // slicer k integrates from ph_k rising to ph_k+1 rising
   for (genvar k = 0; k < 4; k++) begin : slicer
-    model_channel #(.SLICER(k)) channel (
+    model_channel channel (
       .victim(line), .left, .right, .mode_long, .skew,
       .window_open(phase[k]), .window_close(phase[(k + 1) % 4]),
       .average(average[k]), .crosstalk(crosstalk[k]), .slope_open(slope_open[k]), .slope_close(slope_close[k]),

@@ -309,14 +309,13 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
                                                    after + RETIMER_DELAY, before)
     errors, compared, offset = lane_figures.compare_stream(lane.sent, received, edges[0], START)
     positions = {(lane.skip + offset + i) % 127 for i in range(compared)}
-    eyes, slicer_errors, pairs, offsets, first_bit, phases = {}, 0, {}, [], len(lane.sent), {}
+    eyes, slicer_errors, pairs, offsets, first_bit = {}, 0, {}, [], len(lane.sent)
     for k in range(4):
         ends, values, decided = lane_figures.window_samples(time, data[f"ph{(k + 1) % 4}"], data[f"int{k}p"], data[f"int{k}n"],
                                                              data[f"q{k}"], vdd, after, before)
         indices = lane_figures.window_bits(ends, bit0, len(lane.sent))
         labels = [lane.sent[i] for i in indices]
         first_bit = min(first_bit, min(indices))
-        phases[k] = sorted({index % 4 for index in indices})
         offsets += [end - UI - (bit0 + index * UI) for end, index in zip(ends, indices)]
         eyes[k] = measure.eye_halves(values, labels)
         slicer_errors += lane_figures.decision_errors(decided, labels)
@@ -325,7 +324,7 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
         pairs[k] = (pads, decisions)
     return {"errors": errors, "bits": compared, "eyes": eyes, "slicer_errors": slicer_errors, "pad_errors": pad_errors,
             "pairs": pairs, "span": float(time[-1]), "bit0": bit0, "window_offset": float(np.mean(offsets)),
-            "positions": positions, "first_bit": first_bit, "phases": phases}
+            "positions": positions, "first_bit": first_bit}
 
 
 class Codes:
@@ -383,23 +382,11 @@ def train(trace, folder, corner):
     return parameter_file, settings, found["cpu_s"]
 
 
-def model_eye(parameter_file, trace, settings, lane, first_bit, phases, folder, rscale):
-    """The model's eye and window offset for the lane's own pattern, neighbours and settings.
-
-    phases gives the bit positions modulo 4 that each transistor slicer took. The model's divider may
-    start a cycle of the 8 GHz clock away from the transistors', which hands every slicer, with its own
-    offset and trim, the bits of the slicer two along. The model then restarts its divider a cycle
-    later, so that each slicer meets the bits it met in the transistors."""
+def model_eye(parameter_file, trace, settings, lane, first_bit, folder, rscale):
+    """The model's eye and window offset for the lane's own pattern, neighbours and settings."""
     neighbours = [stimulus.prbs7(lane.total_bits, seed) for seed in AGGRESSOR_SEEDS]
-    for restart in (0, 1):
-        found = lane_model.window_ends(parameter_file, trace, settings.delay, settings.trims, lane.sent, neighbours,
-                                       START, folder, rscale, restart=restart)
-        mismatched = lane_model.phase_mismatch(found, phases)
-        if not mismatched:
-            break
-    if mismatched:
-        raise ValueError(f"the model's slicers take other bits than the transistors' at either divider start: "
-                         f"{mismatched}")
+    found = lane_model.window_ends(parameter_file, trace, settings.delay, settings.trims, lane.sent, neighbours, START,
+                                   folder, rscale, restart=0)
     eye, upper, lower, _ = lane_model.eye_of(found, lane.sent, skip=first_bit)
     keep = found["bit"] >= first_bit
     return eye, upper, lower, float(np.mean(found["offset"][keep]))
@@ -483,7 +470,6 @@ def main():
     if parameter_file is not None:
         try:
             eye, upper, lower, offset = model_eye(parameter_file, args.trace, settings, lane, found["first_bit"],
-                                                  found["phases"],
                                                   folder / "model" / "lane_model", rscale)
             agreement = lane_model.eye_error_pct(eye, worst["eye_mv"] * 1e-3)
         except (sv.ModelRunError, ValueError) as error:
@@ -517,7 +503,6 @@ def combine(parts):
         "window_offset": float(np.mean([found["window_offset"] for found in parts])),
         "bit0": parts[0]["bit0"],
         "first_bit": min(found["first_bit"] for found in parts),
-        "phases": parts[0]["phases"],
     }
 
 

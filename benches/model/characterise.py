@@ -278,7 +278,6 @@ def pad_tables(mode, transmit, slicers, rscale):
                 step * swing, swing, shape, start, density)
             values[f"{mode}_fext_{sense}_{edge}"] = sign * edge_sign * tables.edge_table(
                 coupled, 0.0, shape, start, density)
-        values[f"{mode}_victim_{sense}_pad"] = sign * tables.remainder_table(step * swing, swing)
     return values
 
 

@@ -58,7 +58,7 @@ module lane_bench;
     load(params_path);
     file = $fopen(out_path, "w");
     if (file == 0) $fatal(1, "lane_bench: cannot write %0s", out_path);
-    $fwrite(file, "slicer opened closed difference decision average\n");
+    $fwrite(file, "slicer opened closed difference decision\n");
 
     // launches in time order: line (0 victim, 1 and 2 neighbours, 3 clock), time in ps, level
     stimulus = $fopen(stimulus_path, "r");
@@ -83,8 +83,8 @@ module lane_bench;
   for (genvar k = 0; k < 4; k++) begin : record
     always @(decided[k]) begin
       #(decision_delay + 1.0);
-      $fwrite(file, "%0d %.6f %.6f %.9g %0d %.9g\n", k, bit_slice.slicer[k].channel.opened,
-              bit_slice.slicer[k].channel.closed, difference[k], bit_slice.q[k], bit_slice.average[k]);
+      $fwrite(file, "%0d %.6f %.6f %.9g %0d\n", k, bit_slice.slicer[k].channel.opened,
+              bit_slice.slicer[k].channel.closed, difference[k], bit_slice.q[k]);
     end
   end
 

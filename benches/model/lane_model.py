@@ -70,8 +70,7 @@ def window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, star
     sent are the victim's bits, sent from the RTL at the lane's first 2 GHz edge start (s); neighbours
     the two neighbours' bit streams, bit k centred on start + (k + 0.5) UI as the lane's PWL sources;
     trims the four 6-bit trim codes. Returns {slicer, end (s), difference (V), bit (index into sent),
-    offset (s, window's end less a UI, after that bit's crossing of vref), average (V, the integrator's
-    aperture-weighted input)} as arrays, one entry per window."""
+    offset (s, window's end less a UI, after that bit's crossing of vref)} as arrays, one entry per window."""
     if trace not in ("long", "short"):
         raise ValueError(f"trace {trace!r} is neither long nor short")
     if not 0 <= delay_code <= 127:
@@ -119,20 +118,7 @@ def window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, star
     keep = (index >= 0) & (index < len(sent))
     return {"slicer": table[keep, 0].astype(int), "end": table[keep, 2] * 1e-12, "difference": table[keep, 3],
             "bit": index[keep], "offset": placed[keep] - (first + index[keep] * UI + delay),
-            "decision": table[keep, 4].astype(int), "average": table[keep, 5]}
-
-
-def phase_mismatch(found, phases):
-    """Slicers whose bit positions modulo 4 in the model differ from phases ({slicer: [positions]}),
-    as {slicer: (model's, expected)}; empty when every slicer takes the bits it should."""
-    if sorted(phases) != [0, 1, 2, 3]:
-        raise ValueError(f"bit positions are needed for the four slicers, not {sorted(phases)}")
-    mismatched = {}
-    for k, expected in phases.items():
-        mine = sorted({int(index) % 4 for index in found["bit"][found["slicer"] == k]})
-        if mine != sorted(expected):
-            mismatched[k] = (mine, sorted(expected))
-    return mismatched
+            "decision": table[keep, 4].astype(int)}
 
 
 def eye_error_pct(model_eye, transistor_eye):

@@ -7,7 +7,6 @@ module model_check;
 
   string      params_path;
   real        stretch;
-  real        rise;
   int         trim_value;
   logic       victim = 1'b0;
   logic       quiet = 1'b0;
@@ -25,10 +24,9 @@ module model_check;
   logic       q;
   logic [5:0] trim;
 
-  model_channel #(.SLICER(1)) channel (
-    .victim, .left(quiet), .right(quiet), .mode_long(1'b1), .skew(0.0), .window_open(open_edge),
-    .window_close(close_edge), .average, .crosstalk, .slope_open, .slope_close, .crosstalk_bound(bound), .ready
-  );
+  model_channel channel (.victim, .left(quiet), .right(quiet), .mode_long(1'b1), .skew(0.0),
+                         .window_open(open_edge), .window_close(close_edge), .average, .crosstalk, .slope_open,
+                         .slope_close, .crosstalk_bound(bound), .ready);
   model_integrator #(.SLICER(1)) integrator (.average, .ready, .mode_long(1'b1), .cal(1'b0), .trim,
                                              .extra_offset(0.0), .difference, .balance, .done);
   model_strongarm #(.SLICER(1)) strongarm (.difference, .done, .q);
@@ -48,12 +46,11 @@ module model_check;
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model_check: +params= is missing");
     if (!$value$plusargs("stretch=%f", stretch)) stretch = 0.0;
-    if (!$value$plusargs("rise=%f", rise)) rise = 1000.0;
     if ($value$plusargs("trim=%d", trim_value)) trim = trim_value[5:0];
     else if ($value$plusargs("pins=%d", trim_value)) trim = trim_of_pins(trim_value[5:0]);
     else trim = 6'd0;
     load(params_path);
-    #(rise);
+    #1000.0;
     victim = 1'b1;
     window_at(5000.0, ui + stretch);
     window_at(6000.0, ui);

@@ -7,7 +7,6 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parents[1]), str(HERE)]
 
-import characterise  # noqa: E402
 import extract  # noqa: E402
 import lane_model  # noqa: E402
 import params  # noqa: E402
@@ -396,39 +395,7 @@ def test_settled_step_ends_at_one():
         tables.settled_step([0.5])
 
 
-def test_remainder_table_holds_the_unsettled_pad():
-    ramp = np.clip(np.arange(0, tables.SPAN, tables.GRID) / 50e-12, 0, 1) * 0.1
-    taus = tables.table_taus()
-    table = tables.remainder_table(ramp, 0.1)
-    assert table[np.argmin(np.abs(taus + 10e-12))] == pytest.approx(-0.1)
-    assert table[np.argmin(np.abs(taus - 20e-12))] == pytest.approx(-0.06, abs=1e-9)
-    assert table[np.argmin(np.abs(taus - 60e-12))] == pytest.approx(0.0, abs=1e-12)
-    assert table[-1] == 0.0
-
-
-def test_pad_tables_keep_each_sense_and_its_sign():
-    # a rise that is half done at 20 ps and a fall that is a fifth done there, on a 0.4 V swing
-    grid = np.arange(0, 8 * UI, tables.GRID)
-    rise = np.clip(grid / 40e-12, 0, 1)
-    fall = np.clip(grid / 100e-12, 0, 1)
-    transmit = {"low": 0.0, "high": 0.4, "step": {"rise": rise, "fall": fall}}
-    slicers = {"load": 10e-15, "short": {"aperture_fit": (0.0, 2e-12, UI, 2e-12)}}
-    values = characterise.pad_tables("short", transmit, slicers, 1.0)
-    at = np.argmin(np.abs(tables.table_taus() - 20e-12))
-    assert values["short_victim_rise_pad"][at] == pytest.approx(-0.2, abs=1e-9)
-    assert values["short_victim_fall_pad"][at] == pytest.approx(0.32, abs=1e-9)
-
-
 # Lane entry point
-
-def test_phase_mismatch_names_the_slicers_that_moved():
-    found = {"slicer": np.array([0, 1, 2, 3, 0, 1, 2, 3]), "bit": np.array([1, 2, 3, 4, 5, 6, 7, 8])}
-    assert lane_model.phase_mismatch(found, {0: [1], 1: [2], 2: [3], 3: [0]}) == {}
-    assert lane_model.phase_mismatch(found, {0: [3], 1: [0], 2: [1], 3: [2]}) == {
-        0: ([1], [3]), 1: ([2], [0]), 2: ([3], [1]), 3: ([0], [2])}
-    assert lane_model.phase_mismatch(found, {3: [0], 2: [3], 1: [2], 0: [1]}) == {}
-    with pytest.raises(ValueError):
-        lane_model.phase_mismatch(found, {0: [1], 1: [2], 2: [3]})
 
 def test_launches_and_eye_error():
     assert lane_model.launches([0, 1, 1, 0], 1.0, 0.5) == [(1.5, 1), (2.5, 0)]
@@ -475,11 +442,8 @@ def test_trace_clock_follows_each_edge_to_its_phase():
 MODEL = HERE.parents[1] / "model"
 
 
-def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, transfer=None, rise_pad=None, fall_pad=None):
-    """A parameter set whose every table is flat, so each window has a known answer.
-
-    transfer is (inputs, outputs) shared by the four slicers, and rise_pad and fall_pad are the line's own
-    unsettled pad after a launch, on the 1 ps grid from -200 ps."""
+def synthetic_parameters(path, rise_open=0.0, rise_close=0.0):
+    """A parameter set whose every table is flat, so each window has a known answer."""
     points = 8
     values = {"ui": UI, "grid": 1e-12, "tau_first": -200e-12, "decision_delay": 30e-12, "threshold": [0.0] * 4,
               "swing": [13, 8], "divider": [50e-12] * 4, "phase_sense": [1, 0, 1, 0],
@@ -492,13 +456,7 @@ def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, transfer=None, ris
                    f"{mode}_transfer_input": [-0.2, 0.2],
                    f"{mode}_transfer_output": [3.0 * (x + offset) for offset in (0.0, 0.002, 0.0, 0.0) for x in (-0.2, 0.2)],
                    f"{mode}_trim_code": [0, 1, 31, 32, 63], f"{mode}_trim_output": [0.0, -0.003, -0.093, 0.003, 0.096],
-                   f"{mode}_trim_ratio": [1.0, 0.9, 0.9, 1.0, 0.8],
-                   f"{mode}_aperture_fit": [0.0, 0.1e-12, UI, 0.1e-12],
-                   f"{mode}_victim_rise_pad": [0.0] * points if rise_pad is None else rise_pad,
-                   f"{mode}_victim_fall_pad": [0.0] * points if fall_pad is None else fall_pad}
-        if transfer is not None:
-            values[f"{mode}_transfer_input"] = transfer[0]
-            values[f"{mode}_transfer_output"] = list(transfer[1]) * 4
+                   f"{mode}_trim_ratio": [1.0, 0.9, 0.9, 1.0, 0.8]}
         for line in ("victim", "fext"):
             for sense in ("rise", "fall"):
                 values[f"{mode}_{line}_{sense}_open"] = [rise_open if line == "victim" else 0.0] * points
@@ -572,32 +530,7 @@ def test_model_refuses_an_incomplete_parameter_file(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("long_gain")))
     done, windows = run_check(tmp_path, path)
     assert not windows
-    assert "holds 57 of the 58 names" in done.stdout + done.stderr
-
-
-def test_model_compresses_the_pad_as_it_arrives(tmp_path):
-    # A rise a quarter into the window: the pad sits at -80 mV for a quarter and +80 mV after. The
-    # transfer has a gain of 3 up to 50 mV and clips at 150 mV, so the mean output is
-    # (-0.15 + 3 * 0.15) / 4 = 75 mV, the held input 25 mV, where a linear sum gives 40 mV.
-    step = [-0.16] * 200 + [0.0] * 200
-    garbled = [0.5] * 400
-    transfer = ([-0.2, -0.05, 0.05, 0.2], [-0.15, -0.15, 0.15, 0.15])
-    path = synthetic_parameters(tmp_path / "p.txt", -0.04, 0.0, transfer, step, garbled)
-    done, windows = run_check(tmp_path, path, f"+rise={5000.0 + UI * 1e12 / 4}")
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert windows[0]["average"] == pytest.approx(0.025, abs=1.5e-3)
-    assert windows[0]["difference"] == pytest.approx(0.075, abs=4.5e-3)
-    # the rise is older than the sampled span, so the sum stays linear and inside the gain of 3
-    assert windows[1]["average"] == pytest.approx(0.04, abs=1e-6)
-    assert windows[1]["difference"] == pytest.approx(0.12, abs=1e-6)
-
-
-def test_model_refuses_a_file_without_the_pad_tables(tmp_path):
-    path = synthetic_parameters(tmp_path / "p.txt")
-    path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("short_victim_fall_pad")))
-    done, windows = run_check(tmp_path, path)
-    assert not windows
-    assert "holds 57 of the 58 names" in done.stdout + done.stderr
+    assert "holds 51 of the 52 names" in done.stdout + done.stderr
 
 
 def test_budget_error_rate_and_loss():

@@ -17,27 +17,12 @@ t_c, and its input is
 
 where d is the aperture's weight per ps between its two edges, and O and C are the unsettled step
 integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
-
-The integrator's pair compresses the pad as it arrives, not the window's average, and on the short
-trace the pad swings from about -230 to +210 mV about vref, well past the pair's linear range. So
-each slicer k takes the held input that gives the same output as the pad it saw:
-
-    a_k = W * F_k^-1( (1/W) * sum over samples i of w_i * F_k(v_i + c) )
-
-The samples lie 2 ps apart across the aperture, out to three edge widths. v_i is the level of the last
-bit less vref plus the unsettled pad P of each of the line's own transitions of the last 6 UI, w_i
-the aperture's weight there (a normal step at each edge, with the fitted centres and widths), W the
-sum of the w_i, and c = (a - sum of w_i * v_i) / W spreads what the linear sum holds beyond the
-samples (the neighbours and older tails) evenly over the window. For a straight transfer a_k = a,
-and a window with no transition in the last 6 UI keeps a. For example, with a gain of 3 that clips
-at 150 mV and a rise from -80 to +80 mV a quarter into the window, a is 40 mV but a_k is 25 mV.
-
 The integrator's window-end difference is
 
-    y_k = r(trim) * F_k(a_k) + s(trim)
+    y_k = r(trim) * F_k(a + s(trim))
 
 with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and s and r the
-trim's output shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
+trim's input shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
 inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
 side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero. The StrongARM
 decides y_k above its threshold and shows it after the measured decision time. Window k opens at
@@ -66,8 +51,8 @@ the ph0 edge that launches the word.
 
 `benches/model/characterise.py` writes the parameter file into the run folder at the corner being
 run. Its first line says what made it; each further line is a name, a count and the numbers, in SI
-units. The model reads the names below and ignores the others (the aperture table, the common mode, the
-slicers' offsets and load, the supply). The lane's entry point also reads the data
+units. The model reads the names below and ignores the others (the aperture table and its fit, the
+common mode, the slicers' offsets and load, the supply). The lane's entry point also reads the data
 crossing delay.
 
 | Names | Measured in | Meaning |
@@ -76,9 +61,7 @@ crossing delay.
 | `MODE_low`, `MODE_high`, `MODE_vref` | transmit deck | settled pad levels at the register default swing, and vref |
 | `MODE_victim_SENSE_EDGE` | transmit deck | a line's own step, integrated against the opening or closing edge |
 | `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
-| `MODE_victim_SENSE_pad` | transmit deck | a line's own unsettled pad after a launch, in V on the table grid |
 | `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
-| `MODE_aperture_fit` | slicer deck | centre and width of the opening and the closing edge from the window's start |
 | `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid of 25 inputs over the range every slicer met, -150 to +150 mV without mismatch; the outputs of slicers 0 to 3 follow each other |
 | `MODE_gain` | slicer deck | small-signal gain of the mean slicer |
 | `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | the trim's input shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
@@ -122,10 +105,7 @@ that trace and the bathtubs of both traces into DIR.
 `benches/model/lane_model.py` gives the lane its entry point,
 `window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
 one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
-difference, input, slicer, bit and offset from the bit's pad crossing. The model's divider can start a
-cycle of the 8 GHz clock away from the transistors', which hands each slicer, with its own offset and
-trim, the bits of the slicer two along (the short trace at ss). The lane then restarts the model's
-divider a cycle later, and it stops with an error if the slicers still take other bits. `model/budget.py PARAMS` prints the
+difference, slicer, bit and offset from the bit's pad crossing. `model/budget.py PARAMS` prints the
 link budget of both traces beside the model's figures and draws the bathtubs.
 
 `die_analog` takes bench settings from `SETTINGS`, lines of name, index and value: `restart` (a bit's
@@ -135,12 +115,7 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 ## Limits of the model
 
 - The short trace's driver pulls up through source followers and its pad settles through the driver's
-  bleed, not linearly. The model adds the measured rising and falling steps, which misses a lone one's
-  fall by up to 30 mV in its last 20 ps at ss.
-- The transfer is measured from -150 to +150 mV and held beyond, so a settled zero on the short trace
-  reads about 10 % small at the integrator.
-- The transfer is applied to the pad sample by sample as if the pair answered at once. At ss the
-  lane's windows still read 10 to 15 mV below that on their ones side.
+  bleed, not linearly. The model adds the measured rising and falling steps.
 - Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
   Bits 0 and 15 have one neighbour.
 - The pad tables hold the mode's register default swing; another swing code gives a warning.
@@ -150,58 +125,45 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Results
 
-The model bench ran at tt and ss in design-time runs on parameters from its own schematic runs, with no
-mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The short trace ran at the register
-default `SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13 with vref 0.08 V. The first
-figure of each pair is the window average compressed as a whole (the model before the pad was
-compressed sample by sample), the second the model as it stands, both on the same parameter file. The
-first figures equal those of the clean-clone CI run. ff was not run again.
+The model bench ran once at each corner in the clean-clone CI run, on parameters from its own
+schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The short
+trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13
+with vref 0.08 V.
 
-| Figure | Limit | tt | ss |
-|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.656, 0.584 | 0.616, 0.592 |
-| window, short trace (UI) | at least 0.35 | 0.688, 0.448 | 0.616, 0.504 |
-| eye, long trace (mV) | | 342.4, 317.5 | 202.1, 195.8 |
-| eye, short trace (mV) | | 562.2, 409.9 | 315.8, 245.7 |
-| training, long trace (word clocks) | at most 2000 | 901, 901 | 902, 903 |
-| training, short trace (word clocks) | at most 2000 | 901, 900 | 903, 903 |
-| delay code of die 1 bit 4, long and short | | 38 and 91, 38 and 42 | 50 and 56, 50 and 55 |
-| window and training benches (CPU s) | | 99, 127 | 102, 127 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| window, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
+| window, short trace (UI) | at least 0.35 | 0.688 | 0.616 | 0.712 |
+| eye, long trace (mV) | | 342.4 | 202.1 | 450.0 |
+| half-eyes of ones and zeros, long (mV) | | 171.2, 177.0 | 101.0, 114.6 | 225.0, 228.0 |
+| eye, short trace (mV) | | 562.2 | 315.8 | 661.0 |
+| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
+| training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
+| delay code of die 1 bit 4, long and short | | 38, 91 | 50, 56 | 44, 48 |
+| characterisation (CPU s) | 180 | 242 | 237 | 251 |
+| whole model bench (CPU s) | | 336 | 327 | 335 |
 
 Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
-characterisation's decks did not change. In the CI run it took 242, 237 and 251 CPU s at tt, ss and
-ff, so it still misses its 180 CPU s, because the transmit deck runs the lane's whole receiver. The
-unsettled pad tables add well under a CPU second. The benches of a corner share its decks where they
-are the same, so each of these runs was paid once in CI.
+characterisation misses its 180 CPU s at every corner, because the transmit deck runs the lane's whole
+receiver. The benches of a corner share its decks where they are the same, so each of these runs was
+paid once in CI.
 
-The lane characterised each corner with its mismatch seed, trained the link on the model and ran the
-transistor lane at the trained codes. The model then ran the lane's own pattern and neighbours at the
-same codes. The short trace at ss was compared on the transistor run that the earlier model had
-trained (delay 56, trims 32, 33, 15 and 2). The earlier model's error is given on the same transistor
-run, with the slicers matched.
+The lane (`lane_long` at tt in the same CI run) characterised the corner with its mismatch seed,
+trained the link on the model and ran the transistor lane at the trained codes (delay 39, trims 0, 33,
+16 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
 
-| Trace, corner | Transistor eye (mV) | Model eye (mV) | Error | Earlier model's error |
-|---|---|---|---|---|
-| long, tt | 231.9 | 207.7 | -10.5 % | +4.9 % |
-| long, ss | 121.0 | 121.4 | +0.3 % | +12.1 % |
-| short, tt | 296.7 | 297.9 | +0.4 % | +23.4 % |
-| short, ss | 165.7 | 194.4 | +17.3 % | +46.4 % |
-| short, ff | 292.4 | 332.1 | +13.6 % | +38.4 % |
+| Figure | Transistors | Model | Error |
+|---|---|---|---|
+| eye, worst slicer (mV) | 224.7 (slicer 2) | 247.9 | 10.4 % |
+| half-eyes of ones and zeros (mV) | 112.3, 201.3 | 124.0, 155.8 | |
+| window offset after the pad crossing (ps) | 10.4 | 10.5 | 0.1 ps |
 
-The worst slicer was slicer 2 in every run. At tt its half-eyes of ones and zeros were 148.3 and
-338.0 mV on the short trace against the model's 148.9 and 210.1 mV, and 116.0 and 204.6 mV on the
-long trace against 103.8 and 147.1 mV. The windows' offsets from the pad crossing agreed within
-0.9 ps. On the long trace the window average compressed as a whole still reads the lane's integrators
-closer (7.9 against 12.0 mV rms over every window at tt), which suggests that part of the held
-transfer's compression comes from the integrator's outputs rather than from the pair's inputs.
+At ss and ff the same comparison gave 15.5 % and 8.4 %, with the window offsets within 0.1 ps.
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
 up as the pull-up's source followers cut off, and at ss the budget (`model/budget.py`) found 189 mV
 of ISI against a main cursor of 329 mV. No single vref and no swing code reached 0.35 UI there. The
 attempts, with the vref sweep, are in `doc/attempts/window_short.rst`.
-
-The bathtubs and the training traces come from the model bench at tt in the design-time run above,
-with the pad compressed sample by sample.
 
 ![bathtubs at tt](../doc/figures/bathtub_tt.png)
 
