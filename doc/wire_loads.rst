@@ -55,11 +55,7 @@ figures that each bench printed in its ``command.log`` and writes one table a ma
 below. It fails when a run is missing or prints no number for a figure. A missing 1x run can be
 taken from the folder of a whole signoff run (``--reference``), and the table marks it.
 
-The sweep ran on the circuits of commit ``fb1af2d``, which are those of the release, with the model
-as it was before it sampled the short pad window by window (``model/README.md``). The model's rows
-below (windows and training) therefore come from the earlier model, whose short-trace window at 1x was
-0.688, 0.616 and 0.712 UI. The current model gives narrower short-trace windows at 1x (the datasheet
-has them), and its 2x figures have not been run.
+The sweep ran on the circuits and the model of commit ``fb1af2d``, which are those of the release.
 
 Benches whose rows carry a crossing (``rx_integrator`` at ff 110 C 0.665 V and ss -20 C,
 ``tx_serialiser`` at ss -20 C) run it at each corner that is asked for, because ``--corner`` takes the
