@@ -381,29 +381,29 @@ chosen code):
      - ss
      - ff
    * - residual offset after trim, worst (mV)
-     - 4.52
+     - 4.53
      - 7.00
-     - 3.52
+     - 3.53
    * - offset before trim, worst (mV)
      - 34.8
      - 34.2
-     - 31.1
+     - 31.0
    * - trim range, smaller side, worst slicer (mV)
-     - 59.3
+     - 59.4
      - 65.8
      - 57.3
    * - largest step between neighbouring codes (mV)
-     - 2.95
+     - 2.94
      - 3.04
-     - 3.31
+     - 3.32
    * - steps against the code's order
      - 0
      - 0
      - 0
    * - gain untrimmed and at the largest trim used (V/V per UI)
-     - 3.88, 3.28
-     - 2.44, 2.16
-     - 5.01, 3.87
+     - 3.81, 3.24
+     - 2.43, 2.15
+     - 4.80, 3.81
 
 Clock path
 ----------

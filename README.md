@@ -10,8 +10,8 @@ and a long one (4 mm, terminated by the receiver).
 
 This repository holds one bit lane in transistors with its whole receive clock path, the channel
 models, the slice's control logic in SystemVerilog, and a real-number model of the whole 16-bit slice
-on which the logic trains. The logic has not been through the OpenROAD flow yet, and the short trace
-is not run in transistors yet (see `signoff/pending`).
+on which the logic trains. The logic has not been through the OpenROAD flow yet (see
+`signoff/pending`).
 
 ```
  TX die                                                                   RX die
@@ -84,10 +84,10 @@ slicers, the trim found by the logic's calibration module):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| residual offset after trim, worst (mV) | at most 8 | 4.52 | 7.00 | 3.52 |
-| offset before trim, worst (mV) | | 34.8 | 34.2 | 31.1 |
-| trim range, smaller side (mV) | at least 50 | 59.3 | 65.8 | 57.3 |
-| largest trim step (mV) | at most 4 | 2.95 | 3.04 | 3.31 |
+| residual offset after trim, worst (mV) | at most 8 | 4.53 | 7.00 | 3.53 |
+| offset before trim, worst (mV) | | 34.8 | 34.2 | 31.0 |
+| trim range, smaller side (mV) | at least 50 | 59.4 | 65.8 | 57.3 |
+| largest trim step (mV) | at most 4 | 2.94 | 3.04 | 3.32 |
 
 Logic (bench `logic`, on the model at tt): 0 failures over 34 cases, with the long and short traces
 trained, the clock-to-data phase swept over a UI, staggered resets, unequal word-clock phases,
@@ -114,9 +114,18 @@ Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 | integrator pair headroom at 10 mV input, long (mV) | at least 0 | 110.6 | 66.1 | 126.8 |
 | integrator pair headroom at 10 mV input, short (mV) | at least 0 | 209.5 | 166.7 | 224.9 |
 
+With the slicer's nets at twice their wire load every binding row holds, and with every net doubled
+the delay line's step, duty and quadrature and the serialiser's bit order miss at ss (`make wireload`,
+schematic, outside CI; `doc/wire_loads.rst`). Three planted faults, two in circuits and one in the
+logic, are each caught by a row of the same sign-off run (`doc/faults.rst`).
+
 The eye below is from `make lane` (schematic, long trace, tt).
 
 ![eye at the RX pad and at the integrator outputs](doc/figures/eye_long_tt.png)
+
+The short trace's eye at tt comes from `make lane-short` (schematic):
+
+![eye of the short trace at tt](doc/figures/eye_short_tt.png)
 
 The bathtubs of both traces and the training trace of the long one come from `make bathtub` (the
 model at tt):
