@@ -312,18 +312,17 @@ parameters from schematic runs at tt. Training times are those of good cases tha
 
 The run reported ``failures = 0`` and ``cases = 34``, counting the lint and the 13 Icarus benches.
 The short trace runs at the register default ``SWING_SHORT`` 15 with vref 0.23 V, which the model
-bench finds open at tt with a window of 0.456 UI, so the ``short`` case is no longer a listed miss.
+bench finds open at tt with a window of 0.688 UI, so the ``short`` case is no longer a listed miss.
 
 In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the divider reset, 79 for
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 616 CPU s in that run. The slice runs took 174 CPU s of it, two at a time, and
-the characterisation at tt, the Verilator build, the lint and the Icarus benches the rest. The ``long``
-run took 67 CPU s, ``reset_staggered`` 39, ``short`` 34 and ``cal_beyond_trim`` 19, and each of the
-others under 5. The bench runs its own characterisation at tt and takes nothing from the model bench,
-and ``tb_slice`` is now built by ``make verilator`` outside the bench. Under ``signoff sim`` on a
-loaded machine the bench took 573 CPU s, of which the slice runs took 239.
+The whole bench took 553 CPU s in that run. The slice runs took 201 CPU s of it, two at a time, and
+the characterisation at tt, the lint and the Icarus benches the rest. The ``long`` run took 77 CPU s,
+``reset_staggered`` 46, ``short`` 39 and ``cal_beyond_trim`` 21, and each of the others under 6. The
+bench runs its own characterisation at tt and takes nothing from the model bench, and ``tb_slice`` is
+built by ``make verilator`` before any bench runs.
 
 ``make logic-synth`` reads ``rtl/`` with Yosys and read_slang and synthesises it for Yosys's generic
 cells, with no error. The ASAP7 OpenROAD flow has not been run on it yet.
