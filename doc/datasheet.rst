@@ -444,8 +444,8 @@ codes that see every carry, and quadrature from a run of the whole receiver at f
      - 8.2
      - 6.4
 
-Lane
-----
+Lane on the long trace
+----------------------
 
 From bench ``lane_long`` (schematic, PRBS7 over the long trace with both neighbours switching,
 mismatch seed ``lane``, on the codes that the logic chose on the model at the same corner):
@@ -466,17 +466,13 @@ mismatch seed ``lane``, on the codes that the logic chose on the model at the sa
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 224.7
-     - 113.6
-     - 284.9
+     - 224.674
+     - 113.642
+     - 284.947
    * - energy (pJ/bit)
-     - 0.279
-     - 0.235
-     - 0.349
-   * - data TX, clock TX, slicers and retimer, clock path (pJ/bit)
-     - 0.088, 0.095, 0.028, 0.068
-     - 0.069, 0.075, 0.023, 0.068
-     - 0.115, 0.122, 0.033, 0.079
+     - 0.2792
+     - 0.2354
+     - 0.3488
    * - pad-to-decision latency (UI)
      - 1.602
      - 1.798
@@ -489,6 +485,162 @@ mismatch seed ``lane``, on the codes that the logic chose on the model at the sa
      - 39; 0, 33, 16, 3
      - 86; 32, 33, 15, 2
      - 44; 0, 33, 16, 3
+
+
+Lane on the short trace
+-----------------------
+
+From bench ``lane_short`` (schematic, the same netlist and script as ``lane_long`` with the mode
+register cleared, the short mode's swing code, the 0.5 mm trace and its Vref, mismatch seed ``lane``,
+on the codes that the logic chose on the model for the short trace at the same corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - PRBS7 bit errors
+     - 0
+     - 0
+     - 0
+   * - bits compared, PRBS7 positions
+     - 136, 127
+     - 136, 127
+     - 128, 127
+   * - eye height, worst slicer (mV)
+     - 286.081
+     - 165.678
+     - 296.921
+   * - energy (pJ/bit)
+     - 0.2270
+     - 0.1852
+     - 0.2640
+   * - pad-to-decision latency (UI)
+     - 1.602
+     - 1.869
+     - 1.474
+   * - model eye against the transistors' (%)
+     - 28.19
+     - 48.93
+     - 36.27
+   * - delay code, trim codes
+     - 91; 0, 33, 16, 3
+     - 56; 32, 33, 15, 2
+     - 48; 0, 33, 16, 3
+
+A test (``tests/test_lane_modes.py``) builds both lane decks without simulating them and checks that
+they include the same netlist files and differ only in the mode register, the swing code, the
+channel with its neighbours' far-end load, and Vref.
+
+Energy
+------
+
+Energy is charged to one bit of the lane, with the forwarded clock's TX and the receive clock path
+counted whole against the one bit (benches ``lane_long`` and ``lane_short``, schematic, pJ/bit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trace, corner
+     - data TX
+     - clock TX
+     - slicers and retimer
+     - clock path
+     - total
+   * - long, tt
+     - 0.0883
+     - 0.0950
+     - 0.0283
+     - 0.0676
+     - 0.2792
+   * - long, ss
+     - 0.0693
+     - 0.0747
+     - 0.0232
+     - 0.0682
+     - 0.2354
+   * - long, ff
+     - 0.1147
+     - 0.1222
+     - 0.0328
+     - 0.0792
+     - 0.3488
+   * - short, tt
+     - 0.0471
+     - 0.0745
+     - 0.0293
+     - 0.0761
+     - 0.2270
+   * - short, ss
+     - 0.0393
+     - 0.0586
+     - 0.0234
+     - 0.0639
+     - 0.1852
+   * - short, ff
+     - 0.0573
+     - 0.0921
+     - 0.0344
+     - 0.0801
+     - 0.2640
+
+Short trace at the top swing code
+---------------------------------
+
+The unterminated line is checked at the swing code's top value (15, the short mode's register
+default) by bench ``pad_short`` (schematic, ``tx_driver`` with its pre-driver through the 0.5 mm trace
+into the receiver with its termination off and four slicers on the pad, long runs and lone bits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - ss at -20 C
+   * - overshoot over the settled high level (%)
+     - at most 10
+     - 1.487
+     - 1.508
+     - 1.421
+     - 1.656
+   * - highest point above vdd (mV)
+     - at most 100
+     - -241.2
+     - -218.1
+     - -253.7
+     - -262
+   * - lowest point below ground (mV)
+     - at most 100
+     - 48.67
+     - 38.34
+     - 55.23
+     - 42.94
+   * - settled high level at the TX pad (mV)
+     - 
+     - 451.8
+     - 439.7
+     - 474.3
+     - 396.4
+   * - settled high level at the RX pad (mV)
+     - 
+     - 451.7
+     - 440.2
+     - 474.3
+     - 396.3
+   * - CPU s
+     - 
+     - 50.9
+     - 52.9
+     - 57.6
+     - 53.2
+
+The lowest point is always the input pair's gate, which the sampling switch kicks below the pad's own
+low level. Both pads stay within a few millivolts of ground.
 
 Training and windows
 --------------------
@@ -504,13 +656,13 @@ runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter o
      - ss
      - ff
    * - window width at 1e-12, long trace (UI)
-     - 0.656
-     - 0.616
-     - 0.696
+     - 0.6560
+     - 0.6160
+     - 0.6960
    * - window width at 1e-12, short trace (UI)
-     - 0.688
-     - 0.616
-     - 0.712
+     - 0.6880
+     - 0.6160
+     - 0.7120
    * - training, long trace (word clocks)
      - 901
      - 902
@@ -520,16 +672,296 @@ runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter o
      - 903
      - 899
 
+The logic bench (``logic``, on the model at tt) ran 34 cases with 0 failures
+(``doc/logic.rst``).
+
+Locked figures
+--------------
+
+Every row of the specification, with its figure at each corner in the same CI run. A row that holds
+at one corner only reports the others. The short trace's rows are those of ``lane_short`` and of the
+model's short-trace window and training.
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 12 12 12 12
+
+   * - Row
+     - Figure (bench)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``prbs_long_typical``
+     - errors (``lane_long``)
+     - at most 0
+     - 0
+     - 0 (reported)
+     - 0 (reported)
+   * - ``prbs_long_bits_typical``
+     - bits (``lane_long``)
+     - at least 127
+     - 128
+     - 136 (reported)
+     - 136 (reported)
+   * - ``prbs_long``
+     - errors (``lane_long``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - ``prbs_long_bits``
+     - bits (``lane_long``)
+     - at least 127
+     - 128
+     - 136
+     - 136
+   * - ``prbs_short``
+     - errors (``lane_short``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - ``prbs_short_bits``
+     - bits (``lane_short``)
+     - at least 127
+     - 136
+     - 136
+     - 128
+   * - ``eye_height``
+     - eye_mv (``lane_long``)
+     - at least 30
+     - 224.674
+     - 113.642
+     - 284.947
+   * - ``window_long``
+     - window_long_ui (``model``)
+     - at least 0.35
+     - 0.6560
+     - 0.6160
+     - 0.6960
+   * - ``window_short``
+     - window_short_ui (``model``)
+     - at least 0.35
+     - 0.6880
+     - 0.6160
+     - 0.7120
+   * - ``offset_residual``
+     - residual_mv (``offset``)
+     - at most 8
+     - 4.527
+     - 7.000
+     - 3.525
+   * - ``offset_samples``
+     - samples (``offset``)
+     - at least 16
+     - 16
+     - 16
+     - 16
+   * - ``offset_untrimmed``
+     - untrimmed_mv (``offset``)
+     - (stretch)
+     - 34.847
+     - 34.191
+     - 31.045
+   * - ``delay_step``
+     - step_ps (``delay``)
+     - at most 3
+     - 1.437 (reported)
+     - 2.057
+     - 1.281 (reported)
+   * - ``delay_reversals``
+     - reversals (``delay``)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - ``delay_range``
+     - range_ps (``delay``)
+     - at least 70
+     - 164.5 (reported)
+     - 217.1 (reported)
+     - 131.5
+   * - ``energy_long``
+     - energy_pj (``lane_long``)
+     - at most 0.9
+     - 0.2792
+     - 0.2354 (reported)
+     - 0.3488 (reported)
+   * - ``energy_short``
+     - energy_pj (``lane_short``)
+     - at most 0.9
+     - 0.2270
+     - 0.1852 (reported)
+     - 0.2640 (reported)
+   * - ``training_long``
+     - training_long_cycles (``model``)
+     - at most 2000
+     - 901
+     - 902
+     - 897
+   * - ``training_short``
+     - training_short_cycles (``model``)
+     - at most 2000
+     - 901
+     - 903
+     - 899
+   * - ``model_agreement``
+     - eye_error_pct (``lane_long``)
+     - at most 20
+     - 10.36
+     - 15.48
+     - 8.39
+   * - ``latency``
+     - latency_ui (``lane_long``)
+     - at most 1.8 (stretch)
+     - 1.602
+     - 1.798
+     - 1.447
+   * - ``logic_failures``
+     - failures (``logic``)
+     - at most 0
+     - 0
+     - 
+     - 
+   * - ``logic_cases``
+     - cases (``logic``)
+     - at least 4
+     - 34
+     - 
+     - 
+   * - ``flow_setup_slow``
+     - setup_slow_ns (``flow``)
+     - at least 0
+     - not built
+     - 
+     - 
+   * - ``flow_hold_slow``
+     - hold_slow_ns (``flow``)
+     - at least 0
+     - not built
+     - 
+     - 
+   * - ``flow_setup_fast``
+     - setup_fast_ns (``flow``)
+     - at least 0
+     - not built
+     - 
+     - 
+   * - ``flow_hold_fast``
+     - hold_fast_ns (``flow``)
+     - at least 0
+     - not built
+     - 
+     - 
+   * - ``flow_derate``
+     - derate_pct (``flow``)
+     - at least 5
+     - not built
+     - 
+     - 
+   * - ``flow_violations``
+     - route_violations (``flow``)
+     - at most 0
+     - not built
+     - 
+     - 
+
+Margins
+-------
+
+The bathtubs of both traces at tt come from ``make bathtub`` (the model at tt, parameters from
+schematic runs): the estimated BER against the window's offset from its trained position, with 1 mV
+rms input noise and 1 ps rms jitter on each window edge.
+
+.. image:: figures/bathtub_tt.png
+
+The wire loads of the schematic stand in for routing, at 0.15 fF on each local net.
+``doc/wire_loads.rst`` has every margin at tt, ss and ff with the slicer's nets and then every net at
+twice that load (``make wireload``, schematic and the model on parameters from those runs). With the
+slicer's nets doubled every binding row holds, and only the latency stretch row misses at ss (1.884
+UI). With every net doubled the rows below miss, and none of them is set by the slicer's cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1x
+     - All nets 2x
+     - Block that sets it
+   * - ``delay_step`` at ss (at most 3 ps)
+     - 2.057 ps
+     - 3.06 ps
+     - ``delay_cell``
+   * - ``review_r4_duty`` at ss (at most 1 ps)
+     - 0.516 ps
+     - 2.008 ps
+     - the delay line
+   * - ``review_r4_quadrature`` at ss (at most 2 ps)
+     - 0.772 ps
+     - 2.48 ps
+     - ``divider2`` passes the line's duty error on
+   * - ``review_r2_order`` at ss (0 errors)
+     - 0
+     - 7 of 128
+     - ``tx_mux2`` into ``tx_retime`` on c4_1
+   * - model rows at ss
+     - met
+     - no value
+     - the model's clock-path extraction searches one UI
+   * - offset rows at tt
+     - met
+     - no value
+     - the offset bench's slope at a trimmed code
+
+.. image:: figures/wire_loads.png
+
+Planted faults
+--------------
+
+Three slips that a designer could make are kept as patches in ``tests/faults/``, and sign-off applies
+each to a copy of the project and reruns the row that must catch it (``doc/faults.rst``). The fourth,
+in the layout, waits for the logic's layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``tx_bleed_unconnected``
+     - the pad bleed's lower pin carries the pad's label
+     - ``window_short`` (model bench), which falls at ss
+   * - ``retimer_align_on_ph0``
+     - the retimer's second rank left on ph0
+     - ``review_r1_words`` (retimer bench) at every corner
+   * - ``calibration_never_fails``
+     - ``begin`` and ``end`` left out around a branch of ``offset_calibration``
+     - ``logic_failures`` (logic bench)
+
 Not met
 -------
 
-The short trace is not run in transistors yet, so its PRBS and energy rows are open, and the logic
-has not been through the OpenROAD flow. With one long swing code at every corner the driver's
-pull-up resistance is 41.8, 56.5 and 31.3 ohm at tt, ss and ff (``benches/tx/tx_driver_bench.sp``,
-schematic, design-time runs outside CI), outside the plan's 50 ohm within 15 % at tt and ff, while
-every lane row is met. Everything open stands in ``signoff/pending``.
+Everything that is not met stands in ``signoff/pending`` with its reason. In short:
+
+- The logic has not been through the ASAP7 OpenROAD flow, so the six ``flow_*`` rows and the layout
+  fault are open.
+- The model reads the short trace's eye 28.19, 48.93
+  and 36.27 % away from the transistors' at tt, ss and ff (project row
+  ``model_agreement_short``, at most 20 %), because it compresses the pad's window average where the
+  integrator pair compresses the pad as it arrives (``doc/failures.rst``). The long trace's agreement,
+  the locked row, is met.
+- The short trace's pad-to-decision latency is 1.869 UI at ss. The locked
+  latency row (a stretch row of at most 1.8 UI) holds the long trace only.
+- With one long swing code at every corner the driver's pull-up resistance is 41.8, 56.5 and 31.3 ohm
+  at tt, ss and ff (``benches/tx/tx_driver_bench.sp``, schematic, design-time runs outside CI),
+  outside the plan's 50 ohm within 15 % at tt and ff, while every lane row is met.
+- With every wire load doubled, four rows miss at ss (above), and neither the delay line nor the
+  serialiser's retime stage is mended for it yet.
+- The CPU time of CI is over the plan's budget (``README.md`` gives the figure).
 
 The driver carries a 1.5 kohm bleed from its pad to ground. On the short trace it keeps the
 unterminated pad's pull-up in conduction, which lifted the short trace's window at ss from 0.280 to
 0.616 UI on the model (``doc/attempts/window_short.rst``). It draws about 0.3 mA while the short
-trace's pad is high, about 7 fJ a bit by hand estimate, not yet simulated in a short-trace lane.
+trace's pad is high, and the short lane's data TX energy above includes it.

@@ -211,10 +211,11 @@ Findings
        from a preset, so the lane settles in 2.2 ns instead of 5.5 ns. Step and tolerance settings
        were checked (``doc/failures.rst``). The block benches take fewer codes and one settle.
      - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. A clean-clone
-       CI run took 142.6 CPU minutes (266 before), and ``lane_long`` 833, 861 and 877 CPU s at tt, ss
-       and ff against the old 2562, 2159 and 3224 s (table below). The lane now also characterises
-       the model and trains the link, so ss misses a third of the old lane (``lane_cpu`` in
-       ``signoff/pending``). The old lane's single run at its own code 53 at tt moved the eye by
+       CI run took 246.3 CPU minutes with both lanes and the three planted faults (266 before the cuts),
+       and ``lane_long`` 927, 897 and 974 CPU s at tt, ss and ff against the old 2562, 2159 and
+       3224 s (table below). The lane also characterises the model and trains the link, and every bench
+       runs its own characterisation (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``). The old
+       lane's single run at its own code 53 at tt moved the eye by
        +1.1 %, the energy by +0.7 % and the latency by -0.2 %, with no error.
 
 Bench times
@@ -222,7 +223,7 @@ Bench times
 
 These are the CPU seconds that each bench printed, and the wall minutes, in the clean-clone CI run of
 ``make test`` on 8 cores with every bench at every corner sharing the machine. The whole run took
-21.0 minutes and 142.6 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
+48.6 minutes and 246.3 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
 the same machine, which ran its transient twice.
 
 .. list-table::
@@ -235,46 +236,56 @@ the same machine, which ran its transient twice.
      - ff
      - Note
    * - ``lane_long``
-     - 833 s, 15.5 min
-     - 861 s, 14.9 min
-     - 877 s, 16.0 min
+     - 927 s, 15.6 min
+     - 897 s, 15.1 min
+     - 974 s, 16.4 min
      - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and
        3224 CPU s
+   * - ``lane_short``
+     - 898 s, 15.2 min
+     - 861 s, 14.5 min
+     - 956 s, 16.1 min
+     - the same script on the short trace, with its own characterisation and training
    * - ``delay``
-     - 687 s, 11.9 min
-     - 649 s, 11.3 min
-     - 695 s, 12.0 min
+     - 740 s, 12.7 min
+     - 687 s, 11.8 min
+     - 771 s, 13.2 min
      - 68 codes on the clock path, quadrature from the whole receiver at four codes
    * - ``model``
-     - 336 s, 6.7 min
-     - 327 s, 6.6 min
-     - 335 s, 6.5 min
+     - 375 s, 6.3 min
+     - 373 s, 6.3 min
+     - 404 s, 6.8 min
      - characterisation, windows, training
    * - ``offset``
-     - 314 s, 5.2 min
-     - 299 s, 5.0 min
-     - 429 s, 7.4 min
+     - 360 s, 6.0 min
+     - 408 s, 7.0 min
+     - 437 s, 7.5 min
      - 16 seeds in one deck, calibration by the logic's module in d_cosim
    * - ``logic``
-     - 616 s, 7.3 min
+     - 553 s, 7.8 min
      -
      -
-     - lint, Icarus benches, characterisation at tt, one Verilator build, closed-loop cases
+     - lint, Icarus benches, characterisation at tt, closed-loop cases on the built slice
    * - ``rx_integrator``
      - 2.4 min
-     - 2.2 min
-     - 2.2 min
+     - 2.3 min
+     - 2.7 min
      - both modes; once more at ss -20 C and at ff 110 C 0.665 V
    * - ``tx_serialiser``
-     - 1.2 min
-     - 1.2 min
-     - 1.4 min
+     - 1.8 min
+     - 1.5 min
+     - 1.6 min
      - once more at ss -20 C
    * - ``retimer``
-     - 1.1 min
-     - 1.0 min
-     - 1.3 min
+     - 1.2 min
+     - 1.5 min
+     - 1.8 min
      -
+   * - ``pad_short``
+     - 51 s, 0.9 min
+     - 53 s, 0.9 min
+     - 58 s, 1.0 min
+     - once more at ss -20 C
 
 The lane is still the longest run. Its transistor run takes about 560 CPU s, and the model's
 characterisation and the link's training about 300 s before it.

@@ -204,3 +204,8 @@ characterisation. On this machine, shared with other runs at the time, the bench
 to about 1230 CPU s for ``tx_bleed_unconnected`` (three model runs), 180 CPU s for
 ``retimer_align_on_ph0`` and 690 CPU s for ``calibration_never_fails`` (one logic run, and its copy's
 ``make verilator`` adds about 190 CPU s), about 38 CPU minutes in all.
+
+In the clean-clone CI run of ``make test`` (48.6 minutes wall, 246.3 CPU minutes in all), sign-off
+caught all three: ``window_short`` fell to 0.280 UI at ss in the planted copy (0.456 at tt and 0.544
+at ff, the model on parameters from schematic runs), ``review_r1_words`` read 12 errors at every
+corner (schematic), and the logic bench reported 8 failures. The fault stage took 794 s of wall time.

@@ -65,6 +65,27 @@ The energy at tt splits into 0.088 pJ for the data TX, 0.095 pJ for the forwarde
 0.028 pJ for the slicers, retimer and word divider, and 0.068 pJ for the receive clock path (clock
 receiver with its spine, delay line, divider2 and phase buffers).
 
+Lane on the short trace, unterminated, the same netlist and script with the mode register cleared,
+the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`, schematic):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 |
+| bits compared | at least 127 | 136 | 136 | 128 |
+| PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | | 286.081 | 165.678 | 296.921 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.2270 | 0.1852 | 0.2640 |
+| pad-to-decision latency (UI) | | 1.602 | 1.869 | 1.474 |
+| model eye against the transistors' (%) | at most 20 (own row, open) | 28.19 | 48.93 | 36.27 |
+| delay code from deskew on the model | | 91 | 56 | 48 |
+
+At the short mode's top swing code the unterminated line rings by at most 1.487,
+1.508 and 1.421 % over its settled level at tt, ss and
+ff, and 1.656 % at ss and -20 C. The furthest that the pads or the
+pair's gates go below ground is 48.67, 38.34 and
+55.23 mV, and their highest point stays more than 200 mV under vdd (bench
+`pad_short`, schematic; rows at most 10 % and 100 mV).
+
 Model of the slice (bench `model`, model on parameters from schematic runs at the same corner, no
 mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 
@@ -154,8 +175,8 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
 then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
-clean clone took 21.0 minutes on 8 cores and 142.6 CPU minutes, which `.ci/run` prints at its end.
-The three lane runs take 15 to 16 minutes of that each, one ngspice process apiece.
+clean clone took 48.6 minutes on 8 cores and 246.3 CPU minutes, which `.ci/run` prints at its end.
+The six lane runs take 15 to 17 minutes of that each, one ngspice process apiece.
 
 Other runs:
 
