@@ -680,7 +680,9 @@ Locked figures
 
 Every row of the specification, with its figure at each corner in the same CI run. A row that holds
 at one corner only reports the others. The short trace's rows are those of ``lane_short`` and of the
-model's short-trace window and training.
+model's short-trace window and training. The ``lane_long``, ``lane_short``, ``offset`` and ``delay``
+figures come from the schematic, the ``model`` and ``logic`` figures from the model on parameters
+from schematic runs, and the ``flow`` rows are not built yet.
 
 
 .. list-table::

@@ -684,6 +684,11 @@ return.
 Wire-load study
 ---------------
 
+**The wire-load table tests failed in the whole test run.** Alone they passed, but run with every
+other test the module ``tables`` of ``benches/wireload`` was shadowed by the model's own
+``benches/model/tables.py``, which another test had imported first. The writer is now
+``benches/wireload/wire_tables.py``, a name no other bench uses.
+
 **Latency over its stretch limit at ss with the slicer nets doubled.** With ``slicer_wire`` at 2 the
 lane's pad-to-decision latency at ss rose from 1.798 to 1.884 UI, over the stretch row's 1.8 UI,
 because the StrongARM regenerates more slowly with twice the load on its internal nodes. The lane
