@@ -8,7 +8,7 @@ XSCHEM = xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory;
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists channel verilator sim test lane figures clean
+.PHONY: all netlists channel verilator verilator-slice sim test lane figures clean
 
 all: netlists channel verilator
 
@@ -32,6 +32,10 @@ build/channel/channel_long.sp: trolleylink/channel.py
 # the Verilator binaries of the model benches and the slice bench, one folder per source key
 verilator:
 	$(PYTHON) benches/model/sv.py
+
+# the slice bench alone, all that the logic bench runs
+verilator-slice:
+	$(PYTHON) benches/model/sv.py tb_slice
 
 # one deck at one corner while designing: make sim DECK=benches/x.sp CORNER=ss
 sim: netlists

@@ -185,6 +185,7 @@ Other runs:
 | `make netlists` | xschem netlists of every leaf cell into `build/netlists/` |
 | `make channel` | RLGC ladders of both traces into `build/channel/` |
 | `make verilator` | the Verilator builds of the model benches and the logic's slice bench into `build/verilator/`, which the benches look up |
+| `make verilator-slice` | the slice bench's Verilator build alone, which the planted logic fault's copy remakes |
 | `make lane` | the lane at tt on the long trace, with its eye plot |
 | `make lane-short` | the lane at tt on the short trace, with its eye plot |
 | `make pad CORNER=ss` | the short trace's pad and input-gate excursions at the top swing code |
