@@ -58,3 +58,24 @@ def test_a_pulse_without_breakpoints_follows_the_pulse_source(tmp_path):
 def test_a_pulse_that_does_not_fit_its_period_is_refused(shape):
     with pytest.raises(ValueError):
         sim.pulse(0, "{vdd}", *shape)
+
+
+def test_a_pwl_without_breakpoints_follows_the_pwl_source_and_holds_its_last_level(tmp_path):
+    points = [(0, 0), (100e-12, 0), (120e-12, 0.7), (300e-12, 0.7), (310e-12, -0.2)]
+    pairs = " ".join(f"{time:g} {volt:g}" for time, volt in points)
+    deck = (f"* pwl\nvpwl reference 0 pwl({pairs})\n{sim.pwl_source('pwl', 'drawn', '0', points)}"
+            "rreference reference 0 1k\nrdrawn drawn 0 1k\n.tran 1p 800p 0 1p\n"
+            ".control\nrun\nlet error = abs(v(drawn) - v(reference))\nmeas tran worst max error\n"
+            "meas tran rising find v(drawn) at=110p\nmeas tran late find v(drawn) at=790p\n.endc\n.end\n")
+    log = sim.run(deck, tmp_path, "pwl", minutes=1)
+    values = dict((name, float(value)) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    assert values["worst"] < 1e-3
+    assert values["rising"] == pytest.approx(0.35, abs=1e-3)
+    assert values["late"] == pytest.approx(-0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [[], [(1e-12, 0), (2e-12, 1)], [(0, 0), (2e-12, 1), (2e-12, 0)], [(0, 0), (1.5, 1)],
+                                    [(0, 0), ("x", 1)]])
+def test_a_pwl_that_is_not_a_waveform_is_refused(points):
+    with pytest.raises(ValueError):
+        sim.pwl_source("pwl", "drawn", "0", points)

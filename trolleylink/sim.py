@@ -124,6 +124,32 @@ def pulse(first, second, delay, rise, fall, width, period):
     return f"v = {first} + ({second} - ({first})) * (time < {delay:.6e} ? 0 : {shape})"
 
 
+def pwl_source(name, node_plus, node_minus, points, width=78):
+    """A B source B<name> through (time, volt) points, like a PWL voltage source but with no breakpoint at
+    each corner.
+
+    ngspice's pwl() function carries its last segment on past the last point, so a point one second later
+    holds the last level."""
+    if not re.fullmatch(r"\w+", str(name)):
+        raise ValueError(f"the source name must be letters, digits or underscores, not {name!r}")
+    points = [(float(time), float(volt)) for time, volt in points]
+    times = [time for time, _ in points]
+    if not points or times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("B source points must start at 0 and increase strictly in time")
+    if times[-1] >= 1:
+        raise ValueError("B source points must end within a second")
+    pairs = [f"{time:.9g}, {volt:.6g}" for time, volt in points + [(1.0, points[-1][1])]]
+    lines = []
+    line = f"B{name} {node_plus} {node_minus} v = pwl(time,"
+    for pair in pairs:
+        if len(line) + 2 + len(pair) > width and not line.endswith("+"):
+            lines.append(line)
+            line = "+"
+        line += " " + pair + ","
+    lines.append(line[:-1] + ")")
+    return "\n".join(lines) + "\n"
+
+
 def absolute_includes(lines):
     """A deck's .include and .lib paths made absolute from the project's root, for runs in any folder."""
     out = []

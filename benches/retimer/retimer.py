@@ -66,12 +66,13 @@ def deck(vdd, stop, max_step=MAX_STEP):
     lines = ["* supplies, one a lane"]
     lines += [f"V{lane} vdd_{lane} 0 pwl(0 0 100p {vdd})" for lane in TIMINGS]
 
+    # Phases and slicer outputs are B sources, which put no breakpoint at each corner as pulse and PWL
+    # sources do.
     lines.append("* phases 0 and 2 from the phase buffer")
     high = 2 * UI - PHASE_EDGE
-    lines.append(f"Vph0 ph0_src 0 pulse(0 {vdd} {START - PHASE_EDGE / 2:.4e} {PHASE_EDGE} {PHASE_EDGE} "
-                 f"{high:.4e} {PERIOD:.4e})")
-    lines.append(f"Vph2 ph2_src 0 pulse(0 {vdd} {START - 2 * UI - PHASE_EDGE / 2:.4e} {PHASE_EDGE} {PHASE_EDGE} "
-                 f"{high:.4e} {PERIOD:.4e})")
+    lines.append("Bph0 ph0_src 0 " + sim.pulse(0, vdd, START - PHASE_EDGE / 2, PHASE_EDGE, PHASE_EDGE, high, PERIOD))
+    lines.append("Bph2 ph2_src 0 "
+                 + sim.pulse(0, vdd, START - 2 * UI - PHASE_EDGE / 2, PHASE_EDGE, PHASE_EDGE, high, PERIOD))
     lines += ["Rph0 ph0_src ph0 50", "Rph2 ph2_src ph2 50"]
 
     lines.append("* reset from divider2's synchroniser, released after a rising edge of ph2")
@@ -84,7 +85,7 @@ def deck(vdd, stop, max_step=MAX_STEP):
             levels = [0] + bits[k::4]
             first = START + (k + delay) * UI
             points = stimulus.pwl_points(levels, PERIOD, first - PERIOD, SLICER_EDGE, 0.0, vdd)
-            lines.append(stimulus.pwl_source(f"q{k}_{lane}", f"q{k}_{lane}_src", "0", points).rstrip())
+            lines.append(sim.pwl_source(f"q{k}_{lane}", f"q{k}_{lane}_src", "0", points).rstrip())
             lines.append(f"Rq{k}_{lane} q{k}_{lane}_src q{k}_{lane} {SLICER_OHMS}")
         outputs = " ".join(f"d{k}_{lane}" for k in range(8))
         lines.append(f"X{lane} q0_{lane} q1_{lane} q2_{lane} q3_{lane} ph0 ph2 c2_{lane} c2b_{lane} {outputs} "
@@ -95,7 +96,8 @@ def deck(vdd, stop, max_step=MAX_STEP):
         lines += [f"Cload_c2_{lane} c2_{lane} 0 2f", f"Cload_w500_{lane} w500_{lane} 0 2f"]
 
     lines += [f".tran {max_step / 2:.4g} {stop:.4e} 0 {max_step:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "run", f"wrdata retimer.dat {' '.join(probes())}", ".endc"]
+              "option numdgt=7", f"save {' '.join(probes())}", "run",
+              f"wrdata retimer.dat {' '.join(probes())}", ".endc"]
     return "\n".join(lines), bits
 
 

@@ -54,16 +54,18 @@ def deck(vdd, code, stop, max_step=MAX_STEP):
     lines += [f"V{name} {node} 0 pwl(0 0 {RAMP:.4e} {{vdd}})"
               for name, node in (("data", "vdd_data"), ("clock", "vdd_clock"), ("bench", "vbench"))]
 
+    # Clocks and RTL bits are B sources, which put no breakpoint at each corner as pulse and PWL
+    # sources do.
     lines.append("* 2 GHz and quarter-rate phases")
     for k in range(4):
         delay = START + k * UI - CLOCK_EDGE / 2
-        lines.append(f"Vc4_{k} c4_{k}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                     f"{2 * UI - CLOCK_EDGE:.4e} {4 * UI:.4e})")
+        lines.append(f"Bc4_{k} c4_{k}_src 0 "
+                     + sim.pulse(0, "{vdd}", delay, CLOCK_EDGE, CLOCK_EDGE, 2 * UI - CLOCK_EDGE, 4 * UI))
         lines.append(f"Rc4_{k} c4_{k}_src c4_{k} {CLOCK_OHMS}")
     for name, offset in (("c2", 0.0), ("c2b", 4 * UI)):
         delay = START + offset - CLOCK_EDGE / 2
-        lines.append(f"V{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
-                     f"{4 * UI - CLOCK_EDGE:.4e} {FRAME:.4e})")
+        lines.append(f"B{name} {name}_src 0 "
+                     + sim.pulse(0, "{vdd}", delay, CLOCK_EDGE, CLOCK_EDGE, 4 * UI - CLOCK_EDGE, FRAME))
         lines.append(f"R{name} {name}_src {name} {CLOCK_OHMS}")
 
     lines.append("* RTL bits: frame n on d0..d7 after the rising c2 edge")
@@ -72,7 +74,7 @@ def deck(vdd, code, stop, max_step=MAX_STEP):
         levels = [frame[k] for frame in frames]
         points = stimulus.pwl_points(levels, FRAME, START + DATA_LAUNCH, DATA_EDGE, 0.0, vdd)
         points[:1] = [(0.0, 0.0), (RAMP, points[0][1])]
-        lines.append(stimulus.pwl_source(f"d{k}", f"d{k}_src", "0", points).rstrip())
+        lines.append(sim.pwl_source(f"d{k}", f"d{k}_src", "0", points).rstrip())
         lines.append(f"Rd{k} d{k}_src d{k} {DATA_OHMS}")
 
     lines.append(f"* swing code {code}")
@@ -88,7 +90,8 @@ def deck(vdd, code, stop, max_step=MAX_STEP):
         lines += [f"C{pad} {pad} 0 {PAD_CAP:.4g}", f"R{pad} {pad} 0 {TERMINATION}"]
 
     lines += [f".tran {max_step / 2:.4g} {stop:.4e} 0 {max_step:.4g}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", "run", f"wrdata serialiser.dat {' '.join(probes())}", ".endc"]
+              "option numdgt=7", f"save {' '.join(probes())}", "run",
+              f"wrdata serialiser.dat {' '.join(probes())}", ".endc"]
     return "\n".join(lines), bits
 
 
