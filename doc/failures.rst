@@ -59,6 +59,17 @@ only three quarters of a long run's level. Neither vref, the swing code, slvt fo
 followers moved that ratio. A 1.5 kohm bleed from the pad to vss in the driver now ends the creep,
 and the model gives 0.688, 0.616 and 0.712 UI at tt, ss and ff (``doc/attempts/window_short.rst``).
 
+**Serialiser bench at 60 to 80 CPU s a corner.** Its four phases and two 2 GHz clocks were pulse
+sources and its eight RTL bits PWL sources, and ngspice restarts at first order with a tenth of its
+step at every corner of either. They are now B sources of the same shapes, which set no breakpoints,
+and the bench saves only the nodes it probes. At ss and -20 C the deck took 4749 time points and
+17338 iterations against 5716 and 20391, and 77.5 CPU s against 96.2 with both decks side by side.
+Run side by side with the bench as it was, it took 59.7 CPU s against 67.5 at tt and 69.0 against
+76.5 at ff. Every timing figure moved by at most 0.2 ps, and the judged window margin by at most 0.05 ps
+(79.60, 84.10, 76.36 and 83.56 ps at tt, ss, ff and ss at -20 C, against 79.58, 84.07, 76.31 and
+83.52), with 128 bits in order at each. Against a run at ff with a 1 ps largest step the old bench
+was off by up to 0.25 ps and the new one by up to 0.26 ps.
+
 Receiver slicers
 ----------------
 
@@ -223,6 +234,23 @@ the wider step only moves code 0 by a fraction of a millivolt. The integrator be
 0.4 mV in window-end common mode and pair margin, and its gain by less than 0.1 %. The larger trim bias adds
 0.056 mA (9 %) to that bench's supply current at ff, where one slicer carries the whole bias.
 
+**Breakpoint-free phases moved the integrator bench at ff.** The four phase pulses of
+``benches/rx/rx_integrator.sp`` put 946 of the 4301 time points of each mode at tt, and as B sources
+of the same shape the deck took 19 % fewer iterations. At tt the window-end figures stayed as close to
+a run with a 1.5 ps largest step as before (common mode 0.2 mV off instead of 0.95 mV). At ff the
+same change read the gain 3.7 % low and the common mode 3.4 mV high against the 1.5 ps run, where the
+deck with pulses was within 0.9 % and 0.9 mV, because the fast phase edges are resolved only at the
+breakpoints. The deck keeps its pulse sources. Its other time points are set by its 3 ps largest step
+over the 9.45 ns that the bias settling, the 15 steps and the 32 data bits need, so no cut was found.
+
+**Stand-in runs of the rx decks at 5 to 8 s each.** The tests run each deck against stand-ins whose
+answers do not hang on a phase edge. They now draw the deck's phases, and the integrator stand-in's
+outputs, with B sources, which cut a stand-in run of the integrator deck from 8658 to 6784 time points
+and from 6.7 to 4.3 CPU s. A larger time step for those runs broke the known slicer delay (0.29 UI read
+against 0.35 at 6 ps), so the deck's 3 ps stays. The trim deck gives its transient no largest step, so
+ngspice takes the 1 ps print step as its largest. Its tests on the comparator stand-in run with a 4 ps
+print step, which took 6246 time points and 2.4 CPU s against 24196 and 7.6, with every figure the same.
+
 Receiver clock path
 -------------------
 
@@ -344,6 +372,14 @@ Supplies and bench sources now ramp up from 0 V, in the retimer bench and in the
 
 **c2 edge of 30 ps at ss.** The 4-fin drivers were too weak for eighteen flops. c2 and c2b now have
 8-fin and 6-fin drivers, with 13 to 17 ps edges.
+
+**Retimer bench at 60 to 90 CPU s a corner.** Its two phases were pulse sources and the eight slicer
+outputs PWL sources, whose corners ngspice steps into at a tenth of its step. They are now B sources
+of the same shapes. Run side by side with the bench as it was, it took 49.8 CPU s against 61.7 at tt,
+and alone 72.3 against 90.8 at ss and 51.3 against 83.5 at ff. The worst margin read 64.23, 58.5 and
+68.03 ps at tt, ss and ff against 64.33, 58.6 and 68.13, with no capture or word error. Every figure
+moved by at most 0.3 ps (hold of rank 4 at ff). Against a run at ff with a 1 ps largest step the old
+bench was off by up to 0.1 ps and the new one by up to 0.2 ps, the step of the printed digits.
 
 Lane bench
 ----------

@@ -30,9 +30,42 @@ def figure(found, name):
     return found[name]
 
 
-def run_deck(deck, stand_in, folder):
-    """The deck's body after its title, with the slicer netlist swapped for the stand-in."""
-    lines = (ROOT / "benches" / "rx" / deck).read_text().split("\n")[1:]
+PHASE = re.compile(r"^v(source\d) (source\d) 0 pulse\((.*)\)\s*$")
+
+
+def breakpoint_free(lines):
+    """The deck's phase pulses as B sources of the same shape, which set no breakpoints.
+
+    No stand-in's answer hangs on a phase edge within a time step, so the corners that the pulses put
+    into the time steps only cost time here."""
+    out = []
+    for line in lines:
+        found = PHASE.match(line)
+        if found:
+            terms = [term if term == "{vdd}" else eval(term.strip("{}"), {"ui": UI, "edge": 15e-12})
+                     for term in found.group(3).split()]
+            line = f"b{found.group(1)} {found.group(2)} 0 {sim.pulse(*terms)}"
+        out.append(line)
+    return out
+
+
+@pytest.mark.parametrize("deck, phases", [("rx_integrator.sp", 4), ("rx_trim.sp", 4), ("rx_startup.sp", 4),
+                                           ("rx_strongarm.sp", 2)])
+def test_every_phase_pulse_becomes_a_b_source(deck, phases):
+    lines = (ROOT / "benches" / "rx" / deck).read_text().split("\n")
+    drawn = breakpoint_free(lines)
+    assert sum(line.startswith("bsource") for line in drawn) == phases
+    assert not any(line.startswith("vsource") for line in drawn)
+    assert len(drawn) == len(lines)
+
+
+def run_deck(deck, stand_in, folder, step=None):
+    """The deck's body after its title, with the slicer netlist swapped for the stand-in and its phases
+    drawn without breakpoints. A step replaces the print step of a transient that gives no largest
+    step, which ngspice then takes as its largest."""
+    lines = breakpoint_free((ROOT / "benches" / "rx" / deck).read_text().split("\n")[1:])
+    if step:
+        lines = [re.sub(r"^(\s*tran )\S+ (\S+)\s*$", rf"\g<1>{step} \g<2>", line) for line in lines]
     body = "\n".join(line for line in lines if not line.startswith(".include spice/"))
     text = f"* {deck} against a stand-in\n{sim.header_text('tt')}{stand_in}\n{body}\n.end\n"
     return figures(sim.run(text, folder, Path(deck).stem))
@@ -103,8 +136,12 @@ Bq q vss v = v(inm) > v(inp) ? v(vdd) : 0
 """
 
 
+# The comparator answers alike at any step, and 4 ps took a quarter of the CPU time of the deck's 1 ps.
+TRIM_STEP = "4p"
+
+
 def test_trim_linear(tmp_path):
-    found = run_deck("rx_trim.sp", comparator(0.5, 2.0), tmp_path)
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0), tmp_path, TRIM_STEP)
     assert figure(found, "offset_untrimmed_mv") == pytest.approx(0.5, abs=0.05)
     assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
     assert figure(found, "trim_step_max_mv") == pytest.approx(2.0, abs=0.05)
@@ -119,7 +156,7 @@ def test_trim_largest_step_and_smaller_side(tmp_path, side, code, high, low):
     raised = (side, 28, 3) if side == 0 else None
     lowered = (side, 28, 3) if side == 1 else None
     found = run_deck("rx_trim.sp", comparator(0.5, 2.0, droop=(0.02, 0.01), raised=raised, lowered=lowered),
-                     tmp_path)
+                     tmp_path, TRIM_STEP)
     assert figure(found, "trim_step_max_mv") == pytest.approx(5.0, abs=0.05)
     assert figure(found, "trim_step_max_code") == code
     assert figure(found, "trim_range_high_mv") == pytest.approx(high, abs=0.1)
@@ -129,12 +166,12 @@ def test_trim_largest_step_and_smaller_side(tmp_path, side, code, high, low):
 
 
 def test_trim_counts_a_reversal_at_a_carry(tmp_path):
-    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, raised=(1, 16, 3)), tmp_path)
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, raised=(1, 16, 3)), tmp_path, TRIM_STEP)
     assert figure(found, "trim_reversals") == 1
 
 
 def test_trim_reversed_side_convention(tmp_path):
-    found = run_deck("rx_trim.sp", comparator(-0.5, -2.0), tmp_path)
+    found = run_deck("rx_trim.sp", comparator(-0.5, -2.0), tmp_path, TRIM_STEP)
     assert figure(found, "trim_sign_toward_zero") == 1
     assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
     assert figure(found, "trim_reversals") == 0
@@ -142,13 +179,13 @@ def test_trim_reversed_side_convention(tmp_path):
 
 def test_trim_without_balance_fails(tmp_path):
     with pytest.raises(sim.SimulationError):
-        run_deck("rx_trim.sp", comparator(0.5, 9.0), tmp_path)
+        run_deck("rx_trim.sp", comparator(0.5, 9.0), tmp_path, TRIM_STEP)
 
 
 def test_trim_without_an_output_fails(tmp_path):
     broken = comparator(0.5, 2.0).replace("Boutm outm vss", "Boutm outm_missing vss")
     with pytest.raises(sim.SimulationError):
-        run_deck("rx_trim.sp", broken, tmp_path)
+        run_deck("rx_trim.sp", broken, tmp_path, TRIM_STEP)
 
 
 # StrongARM timing: outputs delayed from the clock by transmission lines
@@ -229,7 +266,7 @@ def slicers(gain, middle, drain_a, drain_b, delays, settle=1.5e-9, high_gain=Non
     outputs = []
     for k, delay in enumerate(delays):
         start = ((k + 2.5) % 4 + delay) * UI - edge / 2
-        outputs.append(f"Vq{k} q{k} vss pulse(0 0.7 {start} {edge} {edge} {2 * UI - edge} {4 * UI})")
+        outputs.append(f"Bq{k} q{k} vss {sim.pulse(0, 0.7, start, edge, edge, 2 * UI - edge, 4 * UI)}")
         outputs.append(f"Boutp{k} outp{k} vss v = v(middle) - v(swing) / 2")
         outputs.append(f"Boutm{k} outm{k} vss v = v(middle) + v(swing) / 2")
     joined = "\n".join(outputs)
