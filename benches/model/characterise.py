@@ -11,10 +11,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path[:0] = [str(ROOT), str(HERE)]
+sys.path.append(str(ROOT / "benches" / "delay"))
 
 import numpy as np  # noqa: E402
 
 from trolleylink import channel, codes, measure, sim  # noqa: E402
+import delay  # noqa: E402
 import extract  # noqa: E402
 import params  # noqa: E402
 import slicer_deck  # noqa: E402
@@ -178,6 +180,17 @@ def characterise_strongarm(folder, corner, common_mode, seed):
 
 # Transmitter and clock path
 
+def clock_receiver(paths):
+    """lane_rx_clock, the lane's receiver with gates in place of its bit's data side, as the delay bench
+    builds it: (text, its ports, the ports of lane_rx)."""
+    try:
+        blocks = delay.netlist_blocks("\n".join(Path(path).read_text() for path in paths))
+        text, ports = delay.without_data_side(blocks)
+    except delay.MeasurementError as error:
+        raise CharacterisationError(f"the clock path's stand-ins: {error}") from None
+    return text, ports, blocks["lane_rx"][0]
+
+
 def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, full_path):
     schedule = transmit_deck.plan(mode, swing, vref, full_path=full_path)
     cells = transmit_deck.line_cells((ROOT / "spice" / "delay_line.sp").read_text())
@@ -187,7 +200,8 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
         if not Path(path).exists():
             raise CharacterisationError(f"{path} is missing; run 'make netlists channel' first")
     body = "\n".join(f".include {path}" for path in includes) + "\n"
-    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells)
+    receiver = clock_receiver(includes[:-1]) if full_path else None
+    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells, receiver)
     sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
                         netlist=False), folder, "transmit", minutes=30)
     vectors = transmit_deck.probes(full_path, cells)

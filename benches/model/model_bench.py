@@ -106,6 +106,9 @@ def main(argv=None):
                                           mismatch_seed=None)
             parameter_file, figures = characterise.characterise(settings)
             print(f"characterise_cpu_s = {figures['cpu_s']:.0f}")
+            decks = [name for name in figures if name.startswith("cpu_") and name != "cpu_s"]
+            print("note: characterisation CPU s by deck: "
+                  + ", ".join(f"{name[4:-2]} {figures[name]:.1f}" for name in decks))
         values = params.read(parameter_file)
         named = re.search(r"corner (\w+)", Path(parameter_file).read_text().split("\n", 1)[0])
         name = named.group(1) if named else name

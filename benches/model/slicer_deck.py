@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from trolleylink import codes
+from trolleylink import codes, sim
 
 UI = 62.5e-12
 PERIOD = 4 * UI
@@ -159,15 +159,16 @@ def probes():
 
 def deck(schedule, vdd, time_step, mismatch=()):
     """Deck body (no title or header) of one run of the plan; mismatch holds ngspice alter lines."""
-    lines = [".option rshunt=1e10", "* supplies ramp up from 0 V",
+    lines = [".option rshunt=1e10", ".options klu", "* supplies ramp up from 0 V",
              "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})", "vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})"]
     lines.append(BENCH_CIRCUITS)
 
     lines.append("* phases: ph_k rises at PHASE_START + k UI through the bench inverters")
+    lines.append("* B sources draw the pulses without breakpoints, where ngspice would restart at a tenth of its step")
     for k in range(4):
         delay = PHASE_START + k * UI - PHASE_EDGE / 2
-        lines.append(f"vsource{k} source{k} 0 pulse({{vdd}} 0 {delay:.6e} {PHASE_EDGE:.3e} {PHASE_EDGE:.3e} "
-                     f"{2 * UI - PHASE_EDGE:.6e} {PERIOD:.6e})")
+        lines.append(f"bsource{k} source{k} 0 "
+                     + sim.pulse("{vdd}", 0, delay, PHASE_EDGE, PHASE_EDGE, 2 * UI - PHASE_EDGE, PERIOD))
         lines.append(f"Xphase{k} source{k} ph{k} bench 0 bench_inverter")
 
     lines.append("* pad: vref plus the held levels and steps, through the terminated line's impedance")
@@ -195,7 +196,7 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines += [f"Xload{k} q{k} bench 0 bench_sample" for k in range(4)]
 
     lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8"]
+              "set wr_vecnames", "option numdgt=8", "save level " + " ".join(name[2:-1] for name in probes())]
     lines += list(mismatch)
     lines += ["run", f"wrdata slicers.dat {' '.join(probes())}",
               "* the four slicers' input load at 8 GHz, at the operating point of t=0",

@@ -629,3 +629,44 @@ def test_slicer_plan_holds_the_small_levels_first():
         assert sorted(levels[3:]) == sorted(slicer_deck.BIG_LEVELS)
         assert all(s.end - s.begin == pytest.approx(5 * UI) for s in plan.segments
                    if s.mode == mode and s.kind == "transfer")
+
+
+def lane_ports():
+    import transmit_deck
+    trims = [f"t{k}_{bit}" for k in range(4) for bit in range(6)]
+    return (["dpad", "cpad", "ref", "cal", "rst", "mode"] + trims + list(transmit_deck.delay_ties(0))
+            + [f"o{i}" for i in range(10)] + ["vrx", "vck", "gnd"])
+
+
+def test_receiver_nets_follow_the_stand_in_ports():
+    import transmit_deck
+    ports = lane_ports()
+    kept = ["cpad", "dpad", "rst", "mode", "dl_b0", "dl_t31", "vck", "gnd"]
+    nets = transmit_deck.receiver_nets(("", kept, ports))
+    assert nets == ["rxck_pad", "rx_pad", "rst", "mode_long", "dl_b0", "dl_t31", "vdd_ck", "0"]
+
+
+@pytest.mark.parametrize("kept, ports", [
+    (["cpad", "ref"], lane_ports()),                  # vref left open by the deck
+    (["cpad", "t2_5"], lane_ports()),                 # a trim pin left open
+    (["cpad", "spare"], lane_ports()),                # a port lane_rx lacks
+    (["cpad"], lane_ports()[:-1]),                    # lane_rx with a port less
+])
+def test_receiver_nets_refuse_open_or_unknown_ports(kept, ports):
+    import transmit_deck
+    with pytest.raises(ValueError):
+        transmit_deck.receiver_nets(("", kept, ports))
+
+
+def test_clock_receiver_of_the_built_lane_reaches_the_deck():
+    """lane_rx_clock of the built netlist keeps both pads, the reset and every code line, and nothing of the data side."""
+    import characterise
+    import transmit_deck
+    from trolleylink import sim
+    paths = [sim.netlist_path()] + [HERE.parents[1] / "spice" / name for name in characterise.LEVELS]
+    receiver = characterise.clock_receiver(paths)
+    nets = transmit_deck.receiver_nets(receiver)
+    assert {"rx_pad", "rxck_pad", "rst", "mode_long", "vdd_ck", "0"} <= set(nets)
+    assert set(transmit_deck.delay_ties(0)) <= set(nets)
+    assert not {"rc2", "rw500", "vdd_rx"} & set(nets)
+    assert "rx_slicers" not in receiver[0] and "lane_rx_clock" in receiver[0]

@@ -127,6 +127,29 @@ def retime_sources(bits, vdd):
 
 RECEIVER = "xrx"
 BIT = "xrx.xbit"
+OUTPUTS = [f"rd{i}" for i in range(8)] + ["rc2", "rw500"]
+
+
+def receiver_nets(receiver):
+    """The deck's nets on the ports of lane_rx_clock, in its order.
+
+    receiver holds the stand-in's text, its ports and the ports of lane_rx, whose order the deck's
+    nets follow; every net that a clock-path port needs must be one the deck drives."""
+    text, ports, lane_ports = receiver
+    trims = [f"trim{k}_{bit}" for k in range(4) for bit in range(6)]
+    nets = (["rx_pad", "rxck_pad", "vref", "cal", "rst", "mode_long"] + trims + list(delay_ties(0)) + OUTPUTS
+            + ["vdd_rx", "vdd_ck", "0"])
+    if len(lane_ports) != len(nets):
+        raise ValueError(f"lane_rx has {len(lane_ports)} ports, the deck drives {len(nets)}")
+    by_port = dict(zip(lane_ports, nets))
+    missing = [port for port in ports if port not in by_port]
+    if missing:
+        raise ValueError(f"lane_rx_clock has ports that lane_rx lacks: {missing}")
+    found = [by_port[port] for port in ports]
+    undriven = {"vref", "cal"} | set(trims)
+    if undriven & set(found):
+        raise ValueError(f"lane_rx_clock still reaches {sorted(undriven & set(found))}, which the deck leaves open")
+    return found
 
 
 def probes(full_path, cells=()):
@@ -143,13 +166,14 @@ def probes(full_path, cells=()):
     return names
 
 
-def deck(schedule, channel, vdd, time_step, slicer_load, cells=()):
+def deck(schedule, channel, vdd, time_step, slicer_load, cells=(), receiver=None):
     """Deck body: TX phases, data and clock drivers, channel, and the receive end.
 
-    With the whole path the receive end is the lane's receiver (lane_rx): the clock spine with its
-    sixteen loads, the bit's delay line, divider2, phase buffer and every block that its phases drive.
-    Otherwise it is the pads, the slicers' input load and the clock spine, whose far end drives the
-    first two cells of a delay line."""
+    With the whole path the receive end is the lane's receiver with gates in place of its bit's data
+    side (lane_rx_clock, given as receiver): the clock spine with its sixteen loads, the bit's delay
+    line, divider2 and phase buffer, and the slicers' input load on the data pad. Otherwise it is the
+    pads, the slicers' input load and the clock spine, whose far end drives the first two cells of a
+    delay line."""
     long_mode = schedule.mode == "long"
     lines = ["* supplies ramp up from 0 V"]
     lines += [f"V{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})"
@@ -178,17 +202,16 @@ def deck(schedule, channel, vdd, time_step, slicer_load, cells=()):
         lines += ["Xagl_term agl_rx mode_long 0 rx_termination", "Xagr_term agr_rx mode_long 0 rx_termination"]
 
     if schedule.full_path:
-        lines.append("* the lane's receiver: reference, reset request, calibration off, trims at code 0")
-        lines += ["Vvref vref_src 0 {:.4g}".format(schedule.vref), "Rvref vref_src vref 200", "Cvref vref 0 1p",
-                  f"Vrst rst_src 0 pwl(0 0 {RAMP:.3e} {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
-                  "Rrst rst_src rst 1k", "Rcal cal 0 1k"]
-        trims = [f"trim{k}_{bit}" for k in range(4) for bit in range(6)]
-        lines += [f"R{trim} {trim} 0 1k" for trim in trims]
+        nets = receiver_nets(receiver)
+        lines.append("* the lane's receiver: its clock path, with gates in place of the bit's data side")
+        lines.append(receiver[0])
+        lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
+        lines += [f"Vrst rst_src 0 pwl(0 0 {RAMP:.3e} {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
+                  "Rrst rst_src rst 1k"]
         lines += code_sources(schedule.code_changes, vdd)
-        outputs = [f"rd{i}" for i in range(8)] + ["rc2", "rw500"]
-        lines.append(f"X{RECEIVER[1:]} rx_pad rxck_pad vref cal rst mode_long {' '.join(trims)} "
-                     f"{' '.join(delay_ties(0))} {' '.join(outputs)} vdd_rx vdd_ck 0 lane_rx")
-        lines += [f"Cload_{name} {name} 0 {'2f' if name in ('rc2', 'rw500') else '1f'}" for name in outputs]
+        lines.append(f"X{RECEIVER[1:]} {' '.join(nets)} lane_rx_clock")
+        lines += [f"Cload_{name} {name} 0 {'2f' if name in ('rc2', 'rw500') else '1f'}" for name in OUTPUTS
+                  if name in nets]
     else:
         lines.append("* receive pads: termination, and the four slicers' input load on the data pad")
         lines.append("Xdata_term rx_pad mode_long 0 rx_termination")
@@ -199,7 +222,8 @@ def deck(schedule, channel, vdd, time_step, slicer_load, cells=()):
         lines += ["Xfirst ck8 first 0 0 0 0 vdd_ck 0 delay_cell", "Xsecond first second 0 0 0 0 vdd_ck 0 delay_cell"]
 
     # KLU, as the lane runs: the same delays to the last digit at tt, in 18 % less CPU
+    vectors = list(probes(schedule.full_path, cells).values())
     lines += [".options klu", f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8", "run",
-              f"wrdata transmit.dat {' '.join(probes(schedule.full_path, cells).values())}", ".endc"]
+              "set wr_vecnames", "option numdgt=8", "save " + " ".join(vector[2:-1] for vector in vectors), "run",
+              f"wrdata transmit.dat {' '.join(vectors)}", ".endc"]
     return "\n".join(lines)
