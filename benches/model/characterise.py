@@ -28,10 +28,10 @@ UI = 62.5e-12
 
 VREF = {"long": 0.08, "short": 0.23}
 TRACES = {"long": channel.LONG, "short": channel.SHORT}
-# Largest time steps, each checked against a 1 ps run: the slicers' figures moved by under 0.1 mV and
-# 0.002 of the aperture at 4 ps, while the delay line's edges moved by up to 8 ps at 4 ps and under
-# 2 ps at 2 ps, as in the lane.
-# At ff the slicers' run stopped at 4 ps with 'timestep too small' on a phase edge, so they run at 3 ps.
+# Largest time steps, each checked against a finer run: the slicers' transfer lies within 1.3 mV of a
+# 1.5 ps run at tt, while the delay line's edges moved by up to 8 ps at 4 ps and under 2 ps at 2 ps
+# against 1 ps, as in the lane. At 4 ps the slicers' run stopped at ff with 'timestep too small' on a
+# phase edge, and with breakpoint-free B sources for the phases it read the trim's gain 4.5 % off at ff.
 SLICER_STEP = 3e-12
 TRANSMIT_STEP = 2e-12
 # SPICE levels of the transmit decks: the clock copy, and the lane's receiver with its clock spine
@@ -181,14 +181,48 @@ def characterise_strongarm(folder, corner, common_mode, seed):
 # Transmitter and clock path
 
 def clock_receiver(paths):
-    """lane_rx_clock, the lane's receiver with gates in place of its bit's data side, as the delay bench
-    builds it: (text, its ports, the ports of lane_rx)."""
+    """The receive end of the transmit decks with gates in place of blocks that only load the clock path:
+    (text, ports of lane_rx_clock, ports of lane_rx).
+
+    lane_rx_clock is the lane's receiver without its bit's data side, as the delay bench builds it, and
+    clock_spine_gates, which both decks use, is the clock spine with the gate fins of the fifteen idle
+    delay inputs in their place."""
     try:
         blocks = delay.netlist_blocks("\n".join(Path(path).read_text() for path in paths))
         text, ports = delay.without_data_side(blocks)
+        spine = spine_with_gates(blocks)
     except delay.MeasurementError as error:
         raise CharacterisationError(f"the clock path's stand-ins: {error}") from None
-    return text, ports, blocks["lane_rx"][0]
+    lines = text.split("\n")
+    spines = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0][0] in "Xx"
+              and line.split()[-1] == "clock_spine"]
+    if len(spines) != 1:
+        raise CharacterisationError(f"lane_rx holds {len(spines)} clock spines, not one")
+    lines[spines[0]] = lines[spines[0]].rsplit(" ", 1)[0] + " clock_spine_gates"
+    return "\n".join(lines) + "\n" + spine, ports, blocks["lane_rx"][0]
+
+
+def spine_with_gates(blocks, name="clock_spine", load="delay_input"):
+    """Subcircuit clock_spine_gates: the spine with each idle delay input replaced by its input's gate fins.
+
+    Those inputs switch only their own inner nets, so the spine sees their gates, which the stand-ins
+    give by model, length and fins on the same rails."""
+    if name not in blocks:
+        raise delay.MeasurementError(f"the netlist has no {name}")
+    ports, elements = blocks[name]
+    loads = [words for words in elements if words[0][0] in "Xx" and delay.instance_nets(words)[1] == load]
+    if not loads:
+        raise delay.MeasurementError(f"{name} holds no {load}")
+    fins, capacitors = delay.gate_loads(blocks, loads, {delay.instance_nets(words)[0][0] for words in loads})
+    lines = [" ".join(words) for words in elements if words not in loads]
+    for (net, model, length, rail), count in sorted(fins.items()):
+        if rail not in ports:
+            raise delay.MeasurementError(f"a {load} on {net} has its bulk on {rail}, not on a rail of {name}")
+        lines.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
+    lines += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    return "\n".join([f".subckt {name}_gates {' '.join(ports)}"] + lines + [f".ends {name}_gates"])
 
 
 def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, full_path):
@@ -200,8 +234,8 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
         if not Path(path).exists():
             raise CharacterisationError(f"{path} is missing; run 'make netlists channel' first")
     body = "\n".join(f".include {path}" for path in includes) + "\n"
-    receiver = clock_receiver(includes[:-1]) if full_path else None
-    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells, receiver)
+    receiver = clock_receiver(includes[:-1])
+    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, receiver, cells)
     sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
                         netlist=False), folder, "transmit", minutes=30)
     vectors = transmit_deck.probes(full_path, cells)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from trolleylink import codes, sim
+from trolleylink import codes
 
 UI = 62.5e-12
 PERIOD = 4 * UI
@@ -164,11 +164,10 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines.append(BENCH_CIRCUITS)
 
     lines.append("* phases: ph_k rises at PHASE_START + k UI through the bench inverters")
-    lines.append("* B sources draw the pulses without breakpoints, where ngspice would restart at a tenth of its step")
     for k in range(4):
         delay = PHASE_START + k * UI - PHASE_EDGE / 2
-        lines.append(f"bsource{k} source{k} 0 "
-                     + sim.pulse("{vdd}", 0, delay, PHASE_EDGE, PHASE_EDGE, 2 * UI - PHASE_EDGE, PERIOD))
+        lines.append(f"vsource{k} source{k} 0 pulse({{vdd}} 0 {delay:.6e} {PHASE_EDGE:.3e} {PHASE_EDGE:.3e} "
+                     f"{2 * UI - PHASE_EDGE:.6e} {PERIOD:.6e})")
         lines.append(f"Xphase{k} source{k} ph{k} bench 0 bench_inverter")
 
     lines.append("* pad: vref plus the held levels and steps, through the terminated line's impedance")

@@ -670,3 +670,63 @@ def test_clock_receiver_of_the_built_lane_reaches_the_deck():
     assert set(transmit_deck.delay_ties(0)) <= set(nets)
     assert not {"rc2", "rw500", "vdd_rx"} & set(nets)
     assert "rx_slicers" not in receiver[0] and "lane_rx_clock" in receiver[0]
+
+
+def spine_gate_fins(blocks, block):
+    """{(net, model, length): fins} of the stand-in gates that a block holds on its own nets."""
+    import delay
+    found = {}
+    for words in blocks[block][1]:
+        if words[0].lower().startswith("nstandin"):
+            key = (words[2], words[5], delay.device_parameter(words, "l"))
+            found[key] = found.get(key, 0) + int(delay.device_parameter(words, "nfin"))
+    return found
+
+
+def small_spine(extra=""):
+    return "\n".join([
+        ".subckt delay_input in vdd vss", "N1 mid in vdd vdd pmos_slvt l=21n nfin=7",
+        "N2 mid in vss vss nmos_slvt l=21n nfin=5", "N3 out mid vss vss nmos_slvt l=21n nfin=5", extra, ".ends",
+        ".subckt clock_spine pad ck8 vdd vss", "Xreceiver pad centre vdd vss clock_receiver",
+        "Rwire centre ck8 10", "Xload1 centre vdd vss delay_input", "Xload2 ck8 vdd vss delay_input", ".ends"])
+
+
+def test_spine_stand_ins_carry_the_idle_inputs_gates():
+    import characterise
+    import delay
+    blocks = delay.netlist_blocks(small_spine())
+    text = characterise.spine_with_gates(blocks)
+    reduced = delay.netlist_blocks(text)
+    assert reduced["clock_spine_gates"][0] == ["pad", "ck8", "vdd", "vss"]
+    assert spine_gate_fins(reduced, "clock_spine_gates") == {
+        ("centre", "pmos_slvt", "21n"): 7, ("centre", "nmos_slvt", "21n"): 5,
+        ("ck8", "pmos_slvt", "21n"): 7, ("ck8", "nmos_slvt", "21n"): 5}
+    rails = {words[0]: words[1] for words in reduced["clock_spine_gates"][1] if words[0].startswith("N")}
+    assert rails["Nstandin_ck8_pmos_slvt"] == "vdd" and rails["Nstandin_ck8_nmos_slvt"] == "vss"
+    assert not any(words[-1] == "delay_input" for words in reduced["clock_spine_gates"][1])
+    assert ["Rwire", "centre", "ck8", "10"] in reduced["clock_spine_gates"][1]
+
+
+@pytest.mark.parametrize("extra", ["N4 in vss vss vss nmos_slvt l=21n nfin=1", "Rleak in 0 1meg"])
+def test_spine_stand_ins_refuse_an_input_that_is_not_only_gates(extra):
+    import characterise
+    import delay
+    with pytest.raises(delay.MeasurementError):
+        characterise.spine_with_gates(delay.netlist_blocks(small_spine(extra)))
+
+
+def test_spine_stand_ins_of_the_built_lane_match_its_gates():
+    """On the built netlist every spine node carries the same gate fins with the idle inputs and with their stand-ins."""
+    import characterise
+    import delay
+    from trolleylink import sim
+    paths = [sim.netlist_path()] + [HERE.parents[1] / "spice" / name for name in characterise.LEVELS]
+    blocks = delay.netlist_blocks("\n".join(Path(path).read_text() for path in paths))
+    loads = [words for words in blocks["clock_spine"][1] if delay.instance_nets(words)[1] == "delay_input"
+             if words[0][0] in "Xx"]
+    assert len(loads) == 15
+    fins, _ = delay.gate_loads(blocks, loads, {delay.instance_nets(words)[0][0] for words in loads})
+    reduced = delay.netlist_blocks(characterise.spine_with_gates(blocks))
+    assert spine_gate_fins(reduced, "clock_spine_gates") == {key[:3]: count for key, count in fins.items()}
+    text, _, _ = characterise.clock_receiver(paths)
+    assert " clock_spine_gates\n" in text and " clock_spine\n" not in text

@@ -166,14 +166,15 @@ def probes(full_path, cells=()):
     return names
 
 
-def deck(schedule, channel, vdd, time_step, slicer_load, cells=(), receiver=None):
+def deck(schedule, channel, vdd, time_step, slicer_load, receiver, cells=()):
     """Deck body: TX phases, data and clock drivers, channel, and the receive end.
 
-    With the whole path the receive end is the lane's receiver with gates in place of its bit's data
-    side (lane_rx_clock, given as receiver): the clock spine with its sixteen loads, the bit's delay
-    line, divider2 and phase buffer, and the slicers' input load on the data pad. Otherwise it is the
-    pads, the slicers' input load and the clock spine, whose far end drives the first two cells of a
-    delay line."""
+    receiver holds the stand-ins' text and ports (characterise.clock_receiver). With the whole path the
+    receive end is the lane's receiver with gates in place of its bit's data side (lane_rx_clock): the
+    clock spine, the bit's delay line, divider2 and phase buffer, and the slicers' input load on the
+    data pad. Otherwise it is the pads, the slicers' input load and the clock spine, whose far end
+    drives the first two cells of a delay line. Either spine carries the gates of its fifteen idle
+    delay inputs in their place (clock_spine_gates)."""
     long_mode = schedule.mode == "long"
     lines = ["* supplies ramp up from 0 V"]
     lines += [f"V{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})"
@@ -201,10 +202,11 @@ def deck(schedule, channel, vdd, time_step, slicer_load, cells=(), receiver=None
     if long_mode:
         lines += ["Xagl_term agl_rx mode_long 0 rx_termination", "Xagr_term agr_rx mode_long 0 rx_termination"]
 
+    lines.append("* stand-ins: the lane's receiver without its data side, the spine without its idle delay inputs")
+    lines.append(receiver[0])
     if schedule.full_path:
         nets = receiver_nets(receiver)
         lines.append("* the lane's receiver: its clock path, with gates in place of the bit's data side")
-        lines.append(receiver[0])
         lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
         lines += [f"Vrst rst_src 0 pwl(0 0 {RAMP:.3e} {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
                   "Rrst rst_src rst 1k"]
@@ -217,7 +219,7 @@ def deck(schedule, channel, vdd, time_step, slicer_load, cells=(), receiver=None
         lines.append("Xdata_term rx_pad mode_long 0 rx_termination")
         lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
         lines.append("Xclock_term rxck_pad mode_long 0 rx_termination")
-        lines.append("Xspine rxck_pad ck8 vdd_ck 0 clock_spine")
+        lines.append("Xspine rxck_pad ck8 vdd_ck 0 clock_spine_gates")
         lines.append("* the bit's delay line: its idle input cell and the first coded cell, as the spine's load")
         lines += ["Xfirst ck8 first 0 0 0 0 vdd_ck 0 delay_cell", "Xsecond first second 0 0 0 0 vdd_ck 0 delay_cell"]
 
