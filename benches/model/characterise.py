@@ -180,16 +180,22 @@ def characterise_strongarm(folder, corner, common_mode, seed):
 
 # Transmitter and clock path
 
+# Blocks of the bit that only load its clock path and slicers. The slicers stay, because a linear
+# load in their place moved the long pad's step tables by 0.7 % and the long window by 0.04 UI at tt.
+STANDING_IN = ("rx_retimer", "word_divider")
+SAMPLED = ("q0", "q1", "q2", "q3")
+
+
 def clock_receiver(paths):
     """The receive end of the transmit decks with gates in place of blocks that only load the clock path:
     (text, ports of lane_rx_clock, ports of lane_rx).
 
-    lane_rx_clock is the lane's receiver without its bit's data side, as the delay bench builds it, and
-    clock_spine_gates, which both decks use, is the clock spine with the gate fins of the fifteen idle
-    delay inputs in their place."""
+    lane_rx_clock is the lane's receiver with the retimer and word divider of its bit replaced by their
+    gates, as the delay bench builds its receiver without the data side, and clock_spine_gates, which
+    both decks use, is the clock spine with the gate fins of the fifteen idle delay inputs in their place."""
     try:
         blocks = delay.netlist_blocks("\n".join(Path(path).read_text() for path in paths))
-        text, ports = delay.without_data_side(blocks)
+        text, ports = receiver_with_gates(blocks)
         spine = spine_with_gates(blocks)
     except delay.MeasurementError as error:
         raise CharacterisationError(f"the clock path's stand-ins: {error}") from None
@@ -200,6 +206,66 @@ def clock_receiver(paths):
         raise CharacterisationError(f"lane_rx holds {len(spines)} clock spines, not one")
     lines[spines[0]] = lines[spines[0]].rsplit(" ", 1)[0] + " clock_spine_gates"
     return "\n".join(lines) + "\n" + spine, ports, blocks["lane_rx"][0]
+
+
+def receiver_with_gates(blocks, dropped=STANDING_IN, sampled=SAMPLED, bit="rx_bit", lane="lane_rx"):
+    """Subcircuits rx_bit_clock and lane_rx_clock, with gate loads in place of the bit's blocks named in
+    dropped, and the ports of lane_rx_clock. It follows delay.without_data_side, which drops the whole
+    data side. The slicer outputs in sampled, which the retimer samples through transmission gates,
+    drive the slicers deck's sampling load instead."""
+    if bit not in blocks or lane not in blocks:
+        raise delay.MeasurementError(f"the netlist has no {bit} or no {lane}")
+    bit_ports, bit_elements = blocks[bit]
+    gone = [words for words in bit_elements if words[0][0] in "Xx" and delay.instance_nets(words)[1] in dropped]
+    kept = [words for words in bit_elements if words not in gone]
+    if sorted(delay.instance_nets(words)[1] for words in gone) != sorted(dropped):
+        raise delay.MeasurementError(f"{bit} does not hold each of {', '.join(dropped)} once")
+
+    def nets_of(elements):
+        found = set()
+        for words in elements:
+            found.update(delay.instance_nets(words)[0] if words[0][0] in "Xx" else delay.element_nets(words))
+        return found
+
+    boundary = (nets_of(kept) & nets_of(gone)) - set(bit_ports)
+    if not set(sampled) <= boundary:
+        raise delay.MeasurementError(f"the blocks left out of {bit} sample none of {', '.join(sampled)}")
+    boundary -= set(sampled)
+    if not boundary:
+        raise delay.MeasurementError(f"the blocks left out of {bit} load none of its nets")
+    fins, capacitors = delay.gate_loads(blocks, gone, boundary)
+
+    # each stand-in sits on the rails of the block it stands in for
+    rails = {tuple(delay.instance_nets(words)[0][-2:]) for words in gone}
+    if len(rails) != 1:
+        raise delay.MeasurementError(f"the blocks left out of {bit} run from {len(rails)} pairs of rails, not one")
+    supply, ground = rails.pop()
+    merged = {}
+    for (net, model, length, bulk), count in fins.items():
+        rail = supply if model.lower().startswith("p") else ground
+        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
+    loads = [f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+             f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+             f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}"
+             for (net, model, length, rail), count in sorted(merged.items())]
+    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    loads += [f"Xstandin_{net} {net} {supply} {ground} bench_sample" for net in sampled]
+
+    used = nets_of(kept) | {word for line in loads for word in line.split()[1:5]}
+    ports = [port for port in bit_ports if port in used]
+    text = [f".subckt {bit}_clock {' '.join(ports)}"] + [" ".join(words) for words in kept] + loads
+    text.append(f".ends {bit}_clock")
+    lane_ports, lane_elements = blocks[lane]
+    lane_body = []
+    for words in lane_elements:
+        if words[0][0] in "Xx" and delay.instance_nets(words)[1] == bit:
+            mapping = dict(zip(bit_ports, delay.instance_nets(words)[0]))
+            words = [words[0]] + [mapping[port] for port in ports] + [f"{bit}_clock"]
+        lane_body.append(words)
+    outer = [port for port in lane_ports if port in nets_of(lane_body)]
+    text += [f".subckt {lane}_clock {' '.join(outer)}"] + [" ".join(words) for words in lane_body]
+    text.append(f".ends {lane}_clock")
+    return slicer_deck.BENCH_CIRCUITS + "\n".join(text), outer
 
 
 def spine_with_gates(blocks, name="clock_spine", load="delay_input"):

@@ -641,35 +641,66 @@ def lane_ports():
 def test_receiver_nets_follow_the_stand_in_ports():
     import transmit_deck
     ports = lane_ports()
-    kept = ["cpad", "dpad", "rst", "mode", "dl_b0", "dl_t31", "vck", "gnd"]
+    kept = ["cpad", "dpad", "ref", "cal", "rst", "mode"] + [f"t{k}_{bit}" for k in range(4) for bit in range(6)]
+    kept += ["dl_b0", "dl_t31", "vrx", "vck", "gnd"]
     nets = transmit_deck.receiver_nets(("", kept, ports))
-    assert nets == ["rxck_pad", "rx_pad", "rst", "mode_long", "dl_b0", "dl_t31", "vdd_ck", "0"]
+    assert nets[:6] == ["rxck_pad", "rx_pad", "vref", "cal", "rst", "mode_long"]
+    assert nets[6:8] == ["trim0_0", "trim0_1"] and nets[-5:] == ["dl_b0", "dl_t31", "vdd_rx", "vdd_ck", "0"]
 
 
-@pytest.mark.parametrize("kept, ports", [
-    (["cpad", "ref"], lane_ports()),                  # vref left open by the deck
-    (["cpad", "t2_5"], lane_ports()),                 # a trim pin left open
-    (["cpad", "spare"], lane_ports()),                # a port lane_rx lacks
-    (["cpad"], lane_ports()[:-1]),                    # lane_rx with a port less
+@pytest.mark.parametrize("drop, ports", [
+    ("ref", lane_ports()),                 # the slicers' reference gone
+    ("t2_5", lane_ports()),                # a trim pin gone
+    ("dpad", lane_ports()),                # the data pad gone
+    ("", lane_ports()[:-1]),               # lane_rx with a port less
 ])
-def test_receiver_nets_refuse_open_or_unknown_ports(kept, ports):
+def test_receiver_nets_refuse_a_receiver_without_its_slicers(drop, ports):
     import transmit_deck
+    kept = [port for port in lane_ports() if not port.startswith("o") and port != drop]
     with pytest.raises(ValueError):
         transmit_deck.receiver_nets(("", kept, ports))
+    with pytest.raises(ValueError):
+        transmit_deck.receiver_nets(("", kept + ["spare"], lane_ports()))
 
 
 def test_clock_receiver_of_the_built_lane_reaches_the_deck():
-    """lane_rx_clock of the built netlist keeps both pads, the reset and every code line, and nothing of the data side."""
+    """lane_rx_clock of the built netlist keeps both pads, the slicers' pins and every code line, and puts
+    gates and sampling loads in place of the retimer and word divider."""
     import characterise
+    import delay
     import transmit_deck
     from trolleylink import sim
     paths = [sim.netlist_path()] + [HERE.parents[1] / "spice" / name for name in characterise.LEVELS]
     receiver = characterise.clock_receiver(paths)
     nets = transmit_deck.receiver_nets(receiver)
-    assert {"rx_pad", "rxck_pad", "rst", "mode_long", "vdd_ck", "0"} <= set(nets)
+    assert {"rx_pad", "rxck_pad", "vref", "rst", "mode_long", "vdd_rx", "vdd_ck", "0"} <= set(nets)
     assert set(transmit_deck.delay_ties(0)) <= set(nets)
-    assert not {"rc2", "rw500", "vdd_rx"} & set(nets)
-    assert "rx_slicers" not in receiver[0] and "lane_rx_clock" in receiver[0]
+    assert not set(transmit_deck.OUTPUTS) & set(nets)
+    blocks = delay.netlist_blocks("\n".join(Path(path).read_text() for path in paths) + "\n" + receiver[0])
+    bit = blocks["rx_bit_clock"][1]
+    assert not any(words[-1] in characterise.STANDING_IN for words in bit if words[0][0] in "Xx")
+    assert sorted(words[1] for words in bit if words[-1] == "bench_sample") == list(characterise.SAMPLED)
+
+    # the phases, rst_sync and rst carry the same gate fins with and without the two blocks
+    def fins(block, net):
+        found = {}
+        for words in blocks[block][1]:
+            if words[0][0] in "Xx":
+                nets_in, child = delay.instance_nets(words)
+                if child == "bench_sample" or net not in nets_in:
+                    continue
+                if child in ("phase_buffer", "divider2"):
+                    continue
+                loads, _ = delay.gate_loads(blocks, [words], {net})
+                for (_, model, length, _), count in loads.items():
+                    found[(model, length)] = found.get((model, length), 0) + count
+            elif words[0][0] in "Nn" and words[2] == net and net not in (words[1], words[3]):
+                key = (words[5], delay.device_parameter(words, "l"))
+                found[key] = found.get(key, 0) + int(delay.device_parameter(words, "nfin"))
+        return found
+
+    for net in [f"ph{k}" for k in range(4)] + ["rst_sync"]:
+        assert fins("rx_bit_clock", net) == fins("rx_bit", net), net
 
 
 def spine_gate_fins(blocks, block):
@@ -730,3 +761,17 @@ def test_spine_stand_ins_of_the_built_lane_match_its_gates():
     assert spine_gate_fins(reduced, "clock_spine_gates") == {key[:3]: count for key, count in fins.items()}
     text, _, _ = characterise.clock_receiver(paths)
     assert " clock_spine_gates\n" in text and " clock_spine\n" not in text
+
+
+def test_receiver_stand_ins_refuse_a_garbled_bit():
+    import characterise
+    import delay
+    from trolleylink import sim
+    paths = [sim.netlist_path()] + [HERE.parents[1] / "spice" / name for name in characterise.LEVELS]
+    text = "\n".join(Path(path).read_text() for path in paths)
+    blocks = delay.netlist_blocks(text)
+    blocks["rx_bit"] = (blocks["rx_bit"][0], [words for words in blocks["rx_bit"][1] if words[0] != "Xword"])
+    with pytest.raises(delay.MeasurementError):
+        characterise.receiver_with_gates(blocks)
+    with pytest.raises(delay.MeasurementError):
+        characterise.receiver_with_gates(delay.netlist_blocks(text), sampled=("q0", "nowhere"))

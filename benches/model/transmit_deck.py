@@ -133,8 +133,8 @@ OUTPUTS = [f"rd{i}" for i in range(8)] + ["rc2", "rw500"]
 def receiver_nets(receiver):
     """The deck's nets on the ports of lane_rx_clock, in its order.
 
-    receiver holds the stand-in's text, its ports and the ports of lane_rx, whose order the deck's
-    nets follow; every net that a clock-path port needs must be one the deck drives."""
+    receiver holds the stand-ins' text, the ports of lane_rx_clock and those of lane_rx, whose order
+    the deck's nets follow. The data pad and the slicers' pins must still be there."""
     text, ports, lane_ports = receiver
     trims = [f"trim{k}_{bit}" for k in range(4) for bit in range(6)]
     nets = (["rx_pad", "rxck_pad", "vref", "cal", "rst", "mode_long"] + trims + list(delay_ties(0)) + OUTPUTS
@@ -146,9 +146,9 @@ def receiver_nets(receiver):
     if missing:
         raise ValueError(f"lane_rx_clock has ports that lane_rx lacks: {missing}")
     found = [by_port[port] for port in ports]
-    undriven = {"vref", "cal"} | set(trims)
-    if undriven & set(found):
-        raise ValueError(f"lane_rx_clock still reaches {sorted(undriven & set(found))}, which the deck leaves open")
+    lost = ({"rx_pad", "vref", "cal", "vdd_rx"} | set(trims)) - set(found)
+    if lost:
+        raise ValueError(f"lane_rx_clock no longer reaches {sorted(lost)}, so its slicers are gone")
     return found
 
 
@@ -170,11 +170,11 @@ def deck(schedule, channel, vdd, time_step, slicer_load, receiver, cells=()):
     """Deck body: TX phases, data and clock drivers, channel, and the receive end.
 
     receiver holds the stand-ins' text and ports (characterise.clock_receiver). With the whole path the
-    receive end is the lane's receiver with gates in place of its bit's data side (lane_rx_clock): the
-    clock spine, the bit's delay line, divider2 and phase buffer, and the slicers' input load on the
-    data pad. Otherwise it is the pads, the slicers' input load and the clock spine, whose far end
-    drives the first two cells of a delay line. Either spine carries the gates of its fifteen idle
-    delay inputs in their place (clock_spine_gates)."""
+    receive end is the lane's receiver with gates in place of its bit's retimer and word divider
+    (lane_rx_clock): the clock spine, the bit's delay line, divider2, phase buffer and slicers.
+    Otherwise it is the pads, the slicers' input load and the clock spine, whose far end drives the
+    first two cells of a delay line. Either spine carries the gates of its fifteen idle delay inputs
+    in their place (clock_spine_gates)."""
     long_mode = schedule.mode == "long"
     lines = ["* supplies ramp up from 0 V"]
     lines += [f"V{name} {name} 0 pwl(0 0 {RAMP:.3e} {{vdd}})"
@@ -202,14 +202,17 @@ def deck(schedule, channel, vdd, time_step, slicer_load, receiver, cells=()):
     if long_mode:
         lines += ["Xagl_term agl_rx mode_long 0 rx_termination", "Xagr_term agr_rx mode_long 0 rx_termination"]
 
-    lines.append("* stand-ins: the lane's receiver without its data side, the spine without its idle delay inputs")
+    lines.append("* stand-ins: the lane's receiver without its retimer and word divider, the spine without its")
+    lines.append("* idle delay inputs")
     lines.append(receiver[0])
     if schedule.full_path:
         nets = receiver_nets(receiver)
-        lines.append("* the lane's receiver: its clock path, with gates in place of the bit's data side")
-        lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
-        lines += [f"Vrst rst_src 0 pwl(0 0 {RAMP:.3e} {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
-                  "Rrst rst_src rst 1k"]
+        lines.append("* the lane's receiver with gates for its retimer and word divider: reference, reset request,")
+        lines.append("* calibration off, trims at code 0")
+        lines += ["Vvref vref_src 0 {:.4g}".format(schedule.vref), "Rvref vref_src vref 200", "Cvref vref 0 1p",
+                  f"Vrst rst_src 0 pwl(0 0 {RAMP:.3e} {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
+                  "Rrst rst_src rst 1k", "Rcal cal 0 1k"]
+        lines += [f"R{trim} {trim} 0 1k" for trim in [f"trim{k}_{bit}" for k in range(4) for bit in range(6)]]
         lines += code_sources(schedule.code_changes, vdd)
         lines.append(f"X{RECEIVER[1:]} {' '.join(nets)} lane_rx_clock")
         lines += [f"Cload_{name} {name} 0 {'2f' if name in ('rc2', 'rw500') else '1f'}" for name in OUTPUTS
