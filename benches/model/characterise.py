@@ -29,9 +29,10 @@ UI = 62.5e-12
 VREF = {"long": 0.08, "short": 0.23}
 TRACES = {"long": channel.LONG, "short": channel.SHORT}
 # Largest time steps, each checked against a finer run: the slicers' transfer lies within 1.3 mV of a
-# 1.5 ps run at tt, while the delay line's edges moved by up to 8 ps at 4 ps and under 2 ps at 2 ps
-# against 1 ps, as in the lane. At 4 ps the slicers' run stopped at ff with 'timestep too small' on a
-# phase edge, and with breakpoint-free B sources for the phases it read the trim's gain 4.5 % off at ff.
+# 1.5 ps run, while the delay line's edges moved by up to 8 ps at 4 ps and under 2 ps at 2 ps against
+# 1 ps, as in the lane. At 4 ps the slicers' run stopped at ff with 'timestep too small' on a phase
+# edge. Their phases stay pulse sources: B sources saved a quarter of the time points, but at ff they
+# moved the transfer by 4.6 mV and the trim's gain by 4 % from the 1.5 ps run.
 SLICER_STEP = 3e-12
 TRANSMIT_STEP = 2e-12
 # SPICE levels of the transmit decks: the clock copy, and the lane's receiver with its clock spine

@@ -78,20 +78,22 @@ Each corner runs four decks in series, in one ngspice at a time:
 |---|---|---|
 | slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, trim, input load, in both modes after one settle each |
 | StrongARM | four `rx_strongarm` on held capacitors | each threshold, by bisection |
-| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's receiver with gates in place of its bit's data side (`lane_rx_clock`): the clock spine, the bit's delay line, divider2 and phase buffer, with the slicers' input load on the data pad | levels, steps, pad skew, the clock path at six codes on both edges |
+| transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's receiver with stand-ins for its bit's retimer and word divider (`lane_rx_clock`): the clock spine, the bit's delay line, divider2, phase buffer and slicers | levels, steps, pad skew, the clock path at six codes on both edges |
 | transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
 
-Both transmit decks stand gates in for blocks that only load the clock path. `lane_rx_clock` is built
-from the netlist as the delay bench builds it (`without_data_side` in `benches/delay/delay.py`), so each
-phase, `rst_sync` and `rst` drive the same gate fins of the same models and lengths as the slicers,
-retimer and word divider present in the lane. Both decks' spine (`clock_spine_gates`) carries the gate fins
-of its fifteen idle delay inputs in their place. The tests in `benches/model` and `tests/test_delay.py`
-check both against the built netlist.
+Both transmit decks put stand-ins in place of blocks that only load the clock path and the slicers.
+In `lane_rx_clock` the bit's retimer and word divider are replaced by gates with the same fins, models
+and lengths on every phase and on `rst_sync`, and each slicer output drives the slicers deck's
+sampling load. Both decks' spine (`clock_spine_gates`) carries the gate fins of its fifteen idle delay
+inputs in their place. Tests in `benches/model` check both against the built netlist. The slicers stay
+in the long deck, because the data pad needs their switching load: with a fixed capacitor in their place
+the long pad's step tables moved by 0.7 % and the long window width by 0.04 UI at tt.
 
-The slicers run at a 3 ps largest step, where their transfer lies within 1.3 mV of a 1.5 ps run at tt.
-At 4 ps the run stopped at ff with 'timestep too small' on a phase edge. The transmit decks run at 2 ps,
-and every deck uses KLU and keeps only the vectors that it reads. Every bench runs its own decks in its own run folder and keeps nothing for
-another bench, so the model, logic and lane benches each pay for the characterisation of their corner.
+The slicers run at a 3 ps largest step, where their transfer lies within 1.3 mV of a 1.5 ps run at tt
+and 0.9 mV at ff. At 4 ps the run stopped at ff with 'timestep too small' on a phase edge. The transmit
+decks run at 2 ps. Every deck uses KLU and keeps only the vectors that it reads. Every bench runs its
+own decks in its own run folder and keeps nothing for another bench, so the model, logic and lane
+benches each pay for the characterisation of their corner.
 The slicers' reset request is released at 0.6 ns as in the lane, and their bias
 has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
 it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
