@@ -681,6 +681,33 @@ out, so the short trace's agreement is open again (``signoff/pending``). The pad
 sample that comes before its launch (the whole step still to come) before the sampled model can
 return.
 
+**Characterisation still over its CPU budget after trimming its decks.** At tt the slicers deck spent
+7604 time points on 16.7 ns, 4359 of them at its 3 ps largest step, and the long transmit deck 2087
+points on 3.35 ns with the lane's whole receiver (1691 devices). Nine tenths of each run is device
+load. The long deck now puts stand-ins in place of the bit's retimer and word divider (gates on the
+phases and ``rst_sync``, the slicers deck's sampling load on each slicer output), and both transmit
+decks in place of the spine's fifteen idle delay inputs (their gates). That takes 404 devices out of
+the long deck for 52. Every deck uses KLU and saves only the vectors it reads. Run side by side at tt, the characterisation took 278.5 CPU s against
+300.0 (slicers 141.4 against 132.5, within the 10 % that a run moves with the machine's load, long
+deck 109.7 against 140.6, short deck 22.0 against 22.7). The slicers' figures are unchanged to 1e-8,
+the line delays moved by at most 0.23 ps, the divider by 0.08 ps, the receiver by 0.09 ps and the pad
+figures by under 0.001 ps, against 0.7 to 1.5 ps, 0.15 ps and 0.1 ps between the old deck at a 2 ps
+and at a 1 ps step. These cuts were tried and left out:
+
+- Gates for the bit's whole data side, as the delay bench's sweep uses them, with the slicers' input
+  capacitance on the data pad, took the long deck to 85 CPU s against 134. The clock path moved by
+  under 0.5 ps, but the long pad's step tables moved by 0.7 % (0.03 % between the 2 and 1 ps steps),
+  and the model's long window at tt read 0.696 UI against 0.656 (0.648 from the old deck at 1 ps).
+- B sources for the slicers' phase sources cut the time points to 5892. Against a run at a 1.5 ps
+  step with pulse sources, their transfer read 2.5 mV off at tt and 4.6 to 7.9 mV off at ff, and the
+  trim's gain 4 % off at ff, where the pulse sources at 3 ps read 1.3, 0.6 to 0.9 mV and 0.5 %.
+  Smoothstep edges of the same mid-edge slope moved the gain by 1.2 % at ff.
+- Pulse sources at a 4 ps largest step stopped at ff with 'timestep too small' at 0.36 ns on ``ph0``,
+  and at 5 ps at tt.
+- B sources for the transmit decks' TX phases saved no time and moved the line's delays by 0.2 ps.
+- The slicers' two settles are not longer than their bias needs: at ss it is still 3 mV from its
+  final value at the first held level and moves 0.1 mV a cycle at the end of the mode change.
+
 Wire-load study
 ---------------
 

@@ -89,6 +89,12 @@ inputs in their place. Tests in `benches/model` check both against the built net
 in the long deck, because the data pad needs their switching load: with a fixed capacitor in their place
 the long pad's step tables moved by 0.7 % and the long window width by 0.04 UI at tt.
 
+Run side by side with the decks as they were, at tt on the shared 8-core machine, the
+characterisation took 278.5 CPU s against 300.0, of which the long deck 109.7 against 140.6. The
+slicers' figures did not move, and the clock path's delays moved by at most 0.23 ps (the old deck moved
+by up to 1.5 ps between a 2 ps and a 1 ps step). The cuts that were tried and left out are in
+`doc/failures.rst`.
+
 The slicers run at a 3 ps largest step, where their transfer lies within 1.3 mV of a 1.5 ps run at tt
 and 0.9 mV at ff. At 4 ps the run stopped at ff with 'timestep too small' on a phase edge. The transmit
 decks run at 2 ps. Every deck uses KLU and keeps only the vectors that it reads. Every bench runs its
