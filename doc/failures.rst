@@ -687,12 +687,21 @@ points on 3.35 ns with the lane's whole receiver (1691 devices). Nine tenths of 
 load. The long deck now puts stand-ins in place of the bit's retimer and word divider (gates on the
 phases and ``rst_sync``, the slicers deck's sampling load on each slicer output), and both transmit
 decks in place of the spine's fifteen idle delay inputs (their gates). That takes 404 devices out of
-the long deck for 52. Every deck uses KLU and saves only the vectors it reads. Run side by side at tt, the characterisation took 278.5 CPU s against
-300.0 (slicers 141.4 against 132.5, within the 10 % that a run moves with the machine's load, long
-deck 109.7 against 140.6, short deck 22.0 against 22.7). The slicers' figures are unchanged to 1e-8,
-the line delays moved by at most 0.23 ps, the divider by 0.08 ps, the receiver by 0.09 ps and the pad
-figures by under 0.001 ps, against 0.7 to 1.5 ps, 0.15 ps and 0.1 ps between the old deck at a 2 ps
-and at a 1 ps step. These cuts were tried and left out:
+the long deck for 52. Every deck uses KLU and saves only the vectors it reads. Run side by side with
+the old decks, the characterisation took 278.5, 237.3 and 219.4 CPU s at tt, ss and ff against 300.0,
+273.7 and 247.7. The long deck took 109.7, 114.0 and 95.7 s against 140.6, 143.9 and 119.8, the short
+deck 22.0, 17.9 and 12.9 against 22.7, 24.5 and 18.9, and the slicers deck 141.4, 100.6 and 107.1
+against 132.5, 100.0 and 103.8, which is within the 10 % that a run moves with the machine's load. The
+slicers' figures are unchanged to 1e-8, the line delays moved by at most 0.23 ps, the divider by 0.08 ps,
+the receiver by 0.09 ps and the pad figures by under 0.001 ps, against 0.7 to 1.5 ps, 0.15 ps and
+0.1 ps between the old deck at a 2 ps and at a 1 ps step. With these decks the model bench gave the
+same windows, eyes within 0.2 mV and the same training times at every corner, except the short window
+at tt (0.696 UI against 0.688, one 0.5 ps step). At ss the short trace trained to delay code 20 against
+56, one UI away on a line of 3.5 UI, in the same 903 word clocks, and at tt the long trace to 39
+against 38. ``lane_long`` at tt trained the same
+codes and read the same errors, eye and energy, with the model's eye 10.51 % above the transistors'
+against 10.36 %. The logic bench passed its 34 cases, and the planted ``tx_bleed_unconnected`` still fails
+``window_short`` at ss (0.288 UI). These cuts were tried and left out:
 
 - Gates for the bit's whole data side, as the delay bench's sweep uses them, with the slicers' input
   capacitance on the data pad, took the long deck to 85 CPU s against 134. The clock path moved by
@@ -701,7 +710,9 @@ and at a 1 ps step. These cuts were tried and left out:
 - B sources for the slicers' phase sources cut the time points to 5892. Against a run at a 1.5 ps
   step with pulse sources, their transfer read 2.5 mV off at tt and 4.6 to 7.9 mV off at ff, and the
   trim's gain 4 % off at ff, where the pulse sources at 3 ps read 1.3, 0.6 to 0.9 mV and 0.5 %.
-  Smoothstep edges of the same mid-edge slope moved the gain by 1.2 % at ff.
+  Trapezoids with corners rounded over 3 ps read the same at ff, so the accuracy comes from the
+  short steps that ngspice takes after each breakpoint, which resolve the phase edges. Smoothstep
+  edges of the same mid-edge slope moved the gain by 1.2 % at ff.
 - Pulse sources at a 4 ps largest step stopped at ff with 'timestep too small' at 0.36 ns on ``ph0``,
   and at 5 ps at tt.
 - B sources for the transmit decks' TX phases saved no time and moved the line's delays by 0.2 ps.

@@ -89,8 +89,9 @@ inputs in their place. Tests in `benches/model` check both against the built net
 in the long deck, because the data pad needs their switching load: with a fixed capacitor in their place
 the long pad's step tables moved by 0.7 % and the long window width by 0.04 UI at tt.
 
-Run side by side with the decks as they were, at tt on the shared 8-core machine, the
-characterisation took 278.5 CPU s against 300.0, of which the long deck 109.7 against 140.6. The
+Run side by side with the decks as they were, on the shared 8-core machine, the characterisation
+took 278.5, 237.3 and 219.4 CPU s at tt, ss and ff against 300.0, 273.7 and 247.7, so it still misses
+its 180 s (`signoff/pending`). The
 slicers' figures did not move, and the clock path's delays moved by at most 0.23 ps (the old deck moved
 by up to 1.5 ps between a 2 ps and a 1 ps step). The cuts that were tried and left out are in
 `doc/failures.rst`.
