@@ -692,16 +692,16 @@ the old decks, the characterisation took 278.5, 237.3 and 219.4 CPU s at tt, ss 
 273.7 and 247.7. The long deck took 109.7, 114.0 and 95.7 s against 140.6, 143.9 and 119.8, the short
 deck 22.0, 17.9 and 12.9 against 22.7, 24.5 and 18.9, and the slicers deck 141.4, 100.6 and 107.1
 against 132.5, 100.0 and 103.8, which is within the 10 % that a run moves with the machine's load. The
-slicers' figures are unchanged to 1e-8, the line delays moved by at most 0.23 ps, the divider by 0.08 ps,
-the receiver by 0.09 ps and the pad figures by under 0.001 ps, against 0.7 to 1.5 ps, 0.15 ps and
+slicers' figures are unchanged to 1e-8, the line delays moved by at most 0.23 ps, the divider by 0.08
+ps, the receiver by 0.09 ps and the pad figures by under 0.001 ps, against 0.7 to 1.5 ps, 0.15 ps and
 0.1 ps between the old deck at a 2 ps and at a 1 ps step. With these decks the model bench gave the
 same windows, eyes within 0.2 mV and the same training times at every corner, except the short window
 at tt (0.696 UI against 0.688, one 0.5 ps step). At ss the short trace trained to delay code 20 against
 56, one UI away on a line of 3.5 UI, in the same 903 word clocks, and at tt the long trace to 39
-against 38. ``lane_long`` at tt trained the same
-codes and read the same errors, eye and energy, with the model's eye 10.51 % above the transistors'
-against 10.36 %. The logic bench passed its 34 cases, and the planted ``tx_bleed_unconnected`` still fails
-``window_short`` at ss (0.288 UI). These cuts were tried and left out:
+against 38. ``lane_long`` at tt trained the same codes and read the same errors, eye and energy, with
+the model's eye 10.51 % above the transistors' against 10.36 %. The logic bench passed its 34 cases,
+and the planted ``tx_bleed_unconnected`` still fails ``window_short`` at ss (0.288 UI). These cuts were
+tried and left out:
 
 - Gates for the bit's whole data side, as the delay bench's sweep uses them, with the slicers' input
   capacitance on the data pad, took the long deck to 85 CPU s against 134. The clock path moved by
