@@ -11,10 +11,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path[:0] = [str(ROOT), str(HERE)]
+sys.path.append(str(ROOT / "benches" / "delay"))
 
 import numpy as np  # noqa: E402
 
 from trolleylink import channel, codes, measure, sim  # noqa: E402
+import delay  # noqa: E402
 import extract  # noqa: E402
 import params  # noqa: E402
 import slicer_deck  # noqa: E402
@@ -26,10 +28,11 @@ UI = 62.5e-12
 
 VREF = {"long": 0.08, "short": 0.23}
 TRACES = {"long": channel.LONG, "short": channel.SHORT}
-# Largest time steps, each checked against a 1 ps run: the slicers' figures moved by under 0.1 mV and
-# 0.002 of the aperture at 4 ps, while the delay line's edges moved by up to 8 ps at 4 ps and under
-# 2 ps at 2 ps, as in the lane.
-# At ff the slicers' run stopped at 4 ps with 'timestep too small' on a phase edge, so they run at 3 ps.
+# Largest time steps, each checked against a finer run: the slicers' transfer lies within 1.3 mV of a
+# 1.5 ps run, while the delay line's edges moved by up to 8 ps at 4 ps and under 2 ps at 2 ps against
+# 1 ps, as in the lane. At 4 ps the slicers' run stopped at ff with 'timestep too small' on a phase
+# edge. Their phases stay pulse sources: B sources saved a quarter of the time points, but at ff they
+# moved the transfer by 4.6 mV and the trim's gain by 4 % from the 1.5 ps run.
 SLICER_STEP = 3e-12
 TRANSMIT_STEP = 2e-12
 # SPICE levels of the transmit decks: the clock copy, and the lane's receiver with its clock spine
@@ -178,6 +181,117 @@ def characterise_strongarm(folder, corner, common_mode, seed):
 
 # Transmitter and clock path
 
+# Blocks of the bit that only load its clock path and slicers. The slicers stay, because a linear
+# load in their place moved the long pad's step tables by 0.7 % and the long window by 0.04 UI at tt.
+STANDING_IN = ("rx_retimer", "word_divider")
+SAMPLED = ("q0", "q1", "q2", "q3")
+
+
+def clock_receiver(paths):
+    """The receive end of the transmit decks with gates in place of blocks that only load the clock path:
+    (text, ports of lane_rx_clock, ports of lane_rx).
+
+    lane_rx_clock is the lane's receiver with the retimer and word divider of its bit replaced by their
+    gates, as the delay bench builds its receiver without the data side, and clock_spine_gates, which
+    both decks use, is the clock spine with the gate fins of the fifteen idle delay inputs in their place."""
+    try:
+        blocks = delay.netlist_blocks("\n".join(Path(path).read_text() for path in paths))
+        text, ports = receiver_with_gates(blocks)
+        spine = spine_with_gates(blocks)
+    except delay.MeasurementError as error:
+        raise CharacterisationError(f"the clock path's stand-ins: {error}") from None
+    lines = text.split("\n")
+    spines = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0][0] in "Xx"
+              and line.split()[-1] == "clock_spine"]
+    if len(spines) != 1:
+        raise CharacterisationError(f"lane_rx holds {len(spines)} clock spines, not one")
+    lines[spines[0]] = lines[spines[0]].rsplit(" ", 1)[0] + " clock_spine_gates"
+    return "\n".join(lines) + "\n" + spine, ports, blocks["lane_rx"][0]
+
+
+def receiver_with_gates(blocks, dropped=STANDING_IN, sampled=SAMPLED, bit="rx_bit", lane="lane_rx"):
+    """Subcircuits rx_bit_clock and lane_rx_clock, with gate loads in place of the bit's blocks named in
+    dropped, and the ports of lane_rx_clock. It follows delay.without_data_side, which drops the whole
+    data side. The slicer outputs in sampled, which the retimer samples through transmission gates,
+    drive the slicers deck's sampling load instead."""
+    if bit not in blocks or lane not in blocks:
+        raise delay.MeasurementError(f"the netlist has no {bit} or no {lane}")
+    bit_ports, bit_elements = blocks[bit]
+    gone = [words for words in bit_elements if words[0][0] in "Xx" and delay.instance_nets(words)[1] in dropped]
+    kept = [words for words in bit_elements if words not in gone]
+    if sorted(delay.instance_nets(words)[1] for words in gone) != sorted(dropped):
+        raise delay.MeasurementError(f"{bit} does not hold each of {', '.join(dropped)} once")
+
+    def nets_of(elements):
+        found = set()
+        for words in elements:
+            found.update(delay.instance_nets(words)[0] if words[0][0] in "Xx" else delay.element_nets(words))
+        return found
+
+    boundary = (nets_of(kept) & nets_of(gone)) - set(bit_ports)
+    if not set(sampled) <= boundary:
+        raise delay.MeasurementError(f"the blocks left out of {bit} sample none of {', '.join(sampled)}")
+    boundary -= set(sampled)
+    if not boundary:
+        raise delay.MeasurementError(f"the blocks left out of {bit} load none of its nets")
+    fins, capacitors = delay.gate_loads(blocks, gone, boundary)
+
+    # each stand-in sits on the rails of the block it stands in for
+    rails = {tuple(delay.instance_nets(words)[0][-2:]) for words in gone}
+    if len(rails) != 1:
+        raise delay.MeasurementError(f"the blocks left out of {bit} run from {len(rails)} pairs of rails, not one")
+    supply, ground = rails.pop()
+    merged = {}
+    for (net, model, length, bulk), count in fins.items():
+        rail = supply if model.lower().startswith("p") else ground
+        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
+    loads = [f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+             f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+             f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}"
+             for (net, model, length, rail), count in sorted(merged.items())]
+    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    loads += [f"Xstandin_{net} {net} {supply} {ground} bench_sample" for net in sampled]
+
+    used = nets_of(kept) | {word for line in loads for word in line.split()[1:5]}
+    ports = [port for port in bit_ports if port in used]
+    text = [f".subckt {bit}_clock {' '.join(ports)}"] + [" ".join(words) for words in kept] + loads
+    text.append(f".ends {bit}_clock")
+    lane_ports, lane_elements = blocks[lane]
+    lane_body = []
+    for words in lane_elements:
+        if words[0][0] in "Xx" and delay.instance_nets(words)[1] == bit:
+            mapping = dict(zip(bit_ports, delay.instance_nets(words)[0]))
+            words = [words[0]] + [mapping[port] for port in ports] + [f"{bit}_clock"]
+        lane_body.append(words)
+    outer = [port for port in lane_ports if port in nets_of(lane_body)]
+    text += [f".subckt {lane}_clock {' '.join(outer)}"] + [" ".join(words) for words in lane_body]
+    text.append(f".ends {lane}_clock")
+    return slicer_deck.BENCH_CIRCUITS + "\n".join(text), outer
+
+
+def spine_with_gates(blocks, name="clock_spine", load="delay_input"):
+    """Subcircuit clock_spine_gates: the spine with each idle delay input replaced by its input's gate fins.
+
+    Those inputs switch only their own inner nets, so the spine sees their gates, which the stand-ins
+    give by model, length and fins on the same rails."""
+    if name not in blocks:
+        raise delay.MeasurementError(f"the netlist has no {name}")
+    ports, elements = blocks[name]
+    loads = [words for words in elements if words[0][0] in "Xx" and delay.instance_nets(words)[1] == load]
+    if not loads:
+        raise delay.MeasurementError(f"{name} holds no {load}")
+    fins, capacitors = delay.gate_loads(blocks, loads, {delay.instance_nets(words)[0][0] for words in loads})
+    lines = [" ".join(words) for words in elements if words not in loads]
+    for (net, model, length, rail), count in sorted(fins.items()):
+        if rail not in ports:
+            raise delay.MeasurementError(f"a {load} on {net} has its bulk on {rail}, not on a rail of {name}")
+        lines.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
+    lines += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    return "\n".join([f".subckt {name}_gates {' '.join(ports)}"] + lines + [f".ends {name}_gates"])
+
+
 def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, full_path):
     schedule = transmit_deck.plan(mode, swing, vref, full_path=full_path)
     cells = transmit_deck.line_cells((ROOT / "spice" / "delay_line.sp").read_text())
@@ -187,7 +301,8 @@ def characterise_transmit(folder, corner, vdd, mode, swing, vref, slicer_load, f
         if not Path(path).exists():
             raise CharacterisationError(f"{path} is missing; run 'make netlists channel' first")
     body = "\n".join(f".include {path}" for path in includes) + "\n"
-    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, cells)
+    receiver = clock_receiver(includes[:-1])
+    body += transmit_deck.deck(schedule, f"channel_{mode}", vdd, TRANSMIT_STEP, slicer_load, receiver, cells)
     sim.run(sim.compose(body, corner, f"model characterisation: transmitter and clock path, {mode} trace",
                         netlist=False), folder, "transmit", minutes=30)
     vectors = transmit_deck.probes(full_path, cells)

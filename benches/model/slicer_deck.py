@@ -159,7 +159,7 @@ def probes():
 
 def deck(schedule, vdd, time_step, mismatch=()):
     """Deck body (no title or header) of one run of the plan; mismatch holds ngspice alter lines."""
-    lines = [".option rshunt=1e10", "* supplies ramp up from 0 V",
+    lines = [".option rshunt=1e10", ".options klu", "* supplies ramp up from 0 V",
              "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})", "vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})"]
     lines.append(BENCH_CIRCUITS)
 
@@ -195,7 +195,7 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines += [f"Xload{k} q{k} bench 0 bench_sample" for k in range(4)]
 
     lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8"]
+              "set wr_vecnames", "option numdgt=8", "save level " + " ".join(name[2:-1] for name in probes())]
     lines += list(mismatch)
     lines += ["run", f"wrdata slicers.dat {' '.join(probes())}",
               "* the four slicers' input load at 8 GHz, at the operating point of t=0",
