@@ -269,6 +269,29 @@ def test_analyse_known_clock_path():
     assert len(rising) >= 4
 
 
+def test_analyse_the_line_alone():
+    """Without phases the same delays and high times come out, and no spacing."""
+    cells = two_cell_line()
+    owners = {bit: 0 for bit in delay.BITS}
+    changes = delay.static_changes(5, [])
+    time_axis, waves = line_waves([2 * PS, 2 * PS], [2.5 * PS, 2.5 * PS], first_rise=100 * PS,
+                                  high=60 * PS, stop=900 * PS)
+    phases = [square(time_axis, 134 * PS + k * UI, 2 * UI, 4 * UI) for k in range(4)]
+    alone = delay.analyse(time_axis, waves, cells, owners, changes, 90 * PS, 700 * PS, VDD)
+    whole = delay.analyse(time_axis, waves + phases, cells, owners, changes, 90 * PS, 700 * PS, VDD)
+    assert alone[:2] == whole[:2] and whole[2]
+    assert alone[2] == alone[3] == []
+
+
+def test_receivers_and_their_probes():
+    cells = delay.line_cells(delay.LINE.read_text())
+    line = delay.probe_names(cells, "line")
+    assert line[0] == "xrx.ck8" and line[-1] == "xrx.xbit.ck8d" and len(line) == len(cells) + 1
+    assert delay.probe_names(cells, "whole") == line + [f"xrx.xbit.ph{k}" for k in range(4)] + ["xrx.xbit.rst_sync"]
+    with pytest.raises(ValueError):
+        delay.receiver_levels("half")
+
+
 def test_every_code_paired_needs_each_code():
     duty = [(0, 100 * PS, 162 * PS), (3, 300 * PS, 364 * PS)]
     assert delay.pair_errors(delay.every_code_paired(duty, [0, 3])) == pytest.approx(1.5)
@@ -649,3 +672,113 @@ def test_netlist_blocks_known_netlist():
 def test_netlist_readers_refuse_garbled_lines(call):
     with pytest.raises(delay.MeasurementError):
         call()
+
+
+# Spare edges and the settled input
+
+def tt_like_delays(cells):
+    count = len(cells)
+    delays = {("off", sense): np.full(count, 10 * PS) for sense in ("rise", "fall")}
+    delays.update({("on", sense): np.full(count, 20 * PS) for sense in ("rise", "fall")})
+    inputs = {"rise": 3 * PS + np.arange(40) * 2 * UI, "fall": 3 * PS + UI + np.arange(40) * 2 * UI}
+    return delays, inputs
+
+
+def test_schedule_drops_the_spare_edge_of_a_step_that_settles_in_time():
+    """With cells as fast as at tt the binary steps need no spare edge, and every code keeps two clean edges."""
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    delays, inputs = tt_like_delays(cells)
+    order = delay.sweep_order()
+    _, start, with_spares = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)
+    changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order, spare=False)
+    assert (with_spares - stop) / UI == pytest.approx(36, abs=0.01)
+    seen = clean_edges(cells, owners, delays, order, changes, start, stop)
+    assert sorted(seen) == sorted(order)
+    assert min(seen.values()) >= 2
+
+
+def test_schedule_keeps_the_spare_edge_where_the_cells_are_slow():
+    cells = delay.line_cells(delay.LINE.read_text())
+    owners = delay.bit_cells(cells)
+    delays, inputs = ss_like_delays(cells)
+    order = delay.sweep_order()
+    assert delay.schedule(cells, owners, delays, inputs, 0.6e-9, order, spare=False)[2] == pytest.approx(
+        delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)[2], abs=1e-15)
+
+
+def settling_clock(excess, ratio, periods=16, step=0.25 * PS):
+    """A clock whose high time starts excess over a UI and loses the given ratio of the rest each period."""
+    time_axis = np.arange(0, periods * 2 * UI, step)
+    wave = np.zeros_like(time_axis)
+    rises = []
+    for n in range(periods - 1):
+        rise = 20 * PS + n * 2 * UI
+        high = UI + excess * ratio ** n
+        wave += VDD * (np.clip((time_axis - rise) / (4 * PS) + 0.5, 0, 1) - np.clip((time_axis - rise - high) / (4 * PS) + 0.5, 0, 1))
+        rises.append(rise)
+    return time_axis, wave, rises
+
+
+def test_input_settled_known_clock():
+    """High time 2 ps over a UI, halving every period: the change falls under 0.02 ps from the seventh period."""
+    time_axis, wave, rises = settling_clock(2 * PS, 0.5)
+    assert delay.input_settled(time_axis, wave, VDD, time_axis[-1]) == pytest.approx(rises[6], abs=0.01 * PS)
+
+
+def test_input_settled_is_none_while_the_clock_still_moves():
+    time_axis, wave, rises = settling_clock(2 * PS, 0.9)
+    assert delay.input_settled(time_axis, wave, VDD, time_axis[-1]) is None
+    time_axis, wave, rises = settling_clock(2 * PS, 0.5)
+    assert delay.input_settled(time_axis, wave, VDD, rises[8]) is None
+
+
+def test_input_settled_refuses_a_dead_clock():
+    time_axis, wave, rises = settling_clock(2 * PS, 0.5)
+    with pytest.raises(delay.MeasurementError):
+        delay.input_settled(time_axis, np.zeros_like(wave), VDD, time_axis[-1])
+    with pytest.raises(delay.MeasurementError):
+        delay.input_settled(time_axis, wave, VDD, rises[2] + PS)
+
+
+# The delay line alone, for the sweep
+
+def line_gate_loads(text, reduced):
+    """Whether ck8d drives other gate fins by model and length behind the line alone than in the clock path."""
+    subs = delay.netlist_blocks(text + "\n" + reduced)
+    return gate_fins(subs, "rx_bit_clock", "ck8d") != gate_fins(subs, "rx_bit_line", "ck8d")
+
+
+def test_clock_line_carries_the_divider_gates():
+    text = built_lane_text()
+    clock, _ = delay.without_data_side(delay.netlist_blocks(text))
+    reduced, ports = delay.clock_line(delay.netlist_blocks(text + "\n" + clock))
+    assert not line_gate_loads(text + "\n" + clock, reduced)
+    subs = delay.netlist_blocks(text + "\n" + clock + "\n" + reduced)
+    assert gate_fins(subs, "rx_bit_line", "ck8d") == {("pmos_lvt", "21n"): 7, ("nmos_lvt", "21n"): 4}
+    kinds = {delay.instance_nets(words)[1] for words in subs["rx_bit_line"][1] if words[0][0] in "Xx"}
+    assert kinds == {"rx_termination", "delay_line"}
+    assert [words[-1] for words in subs["lane_rx_line"][1]] == ["rx_termination", "clock_spine", "rx_bit_line"]
+    assert "rst" not in ports and "clock_pad" in ports and "dl_t31" in ports
+
+
+def test_clock_line_catches_a_missing_or_changed_stand_in():
+    text = built_lane_text()
+    clock, _ = delay.without_data_side(delay.netlist_blocks(text))
+    reduced, _ = delay.clock_line(delay.netlist_blocks(text + "\n" + clock))
+    lines = reduced.split("\n")
+    standins = [line for line in lines if line.lower().startswith("nstandin")]
+    assert len(standins) == 2
+    for line in standins:
+        assert line_gate_loads(text + "\n" + clock, "\n".join(other for other in lines if other != line)), line
+        assert line_gate_loads(text + "\n" + clock, reduced.replace(line, line.replace("nfin=", "nfin=1"))), line
+
+
+@pytest.mark.parametrize("kinds", [{"drv"}, {"rx_slicers"}, {"nothing"}])
+def test_with_gate_loads_refuses_what_gates_cannot_stand_in_for(kinds):
+    """The buffers drive the phases through drains, and no rx_bit instance is a bare rx_slicers or a nothing."""
+    blocks = delay.netlist_blocks(small_lane())
+    if kinds == {"rx_slicers"}:
+        blocks["rx_bit"][1].append(["Rtap", "ph0", "0", "1k"])
+    with pytest.raises(delay.MeasurementError):
+        delay.with_gate_loads(blocks, "rx_bit", kinds, ("vdd_ck", "vss"), "rx_bit_light")

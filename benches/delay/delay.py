@@ -23,6 +23,9 @@ PERIOD = 2 * UI
 # tt and the range at ff 0.9 ps short; a 3 ps step would read the line 9 % slow.
 TIME_STEP = 1.5e-12
 CALIBRATION_STEP = 4e-12
+# With Newton's defaults of 1 uV and 1 pA, 3.4 ns of the sweep at ss took 44 % more CPU time, on
+# the same time points, for delays and high times that agree to 0.002 ps.
+SOLVER_OPTIONS = "klu vntol=1e-3 abstol=1e-9"
 CODES = 128
 CODE_RESISTANCE = 1e3
 CODE_RAMP = 5e-12          # code edges, through the code resistance
@@ -34,8 +37,14 @@ SUPPLY_RAMP = 50e-12       # from 0 V, so that the operating point is trivial
 RESET_END = 600e-12        # after the forwarded clock reaches the delay line
 DIVIDER_START = 150e-12    # after rst_sync falls, before the first edge that counts
 INPUT_SETTLE = 2.2e-9      # coupling and bias of the clock receiver settled to 0.05 ps of duty at ss
-CALIBRATION_SWITCH = 1.45e-9
-CALIBRATION_END = 2.3e-9
+# The receiver settles faster at tt and ff. The runs start as soon as the calibration run's ck8
+# high and low times move by less than SETTLED_CHANGE a period, over SETTLED_PERIODS periods
+# with code 0, and INPUT_SETTLE bounds that. Settled so, a 1.5 ps run at tt is 0.02 ps off its
+# final high time.
+SETTLED_CHANGE = 0.02e-12
+SETTLED_PERIODS = 2
+CALIBRATION_SWITCH = 1.7e-9
+CALIBRATION_END = 2.55e-9
 TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
 # The phases' spacing is the line's half period, which the clock-path runs take at every code, plus
 # the divider's and phase buffers' own skew, which the code hardly moves. So the whole receiver runs
@@ -458,11 +467,75 @@ def without_data_side(blocks, bit="rx_bit", lane="lane_rx"):
     return "\n".join(text), outer
 
 
+def with_gate_loads(blocks, parent, kinds, rails, name):
+    """Subcircuit name: parent with its instances of kinds taken out and gate stand-ins on the nets
+    that they share with the rest of parent, and the ports of name.
+
+    Loads that hung only on the outputs of the dropped instances go with them, and so do ports
+    that only they used. A pmos stand-in sits on rails[0], an nmos one on rails[1]."""
+    if parent not in blocks:
+        raise MeasurementError(f"the netlist has no {parent}")
+    ports, elements = blocks[parent]
+    dropped = [words for words in elements if words[0][0] in "Xx" and instance_nets(words)[1] in kinds]
+    if not dropped:
+        raise MeasurementError(f"{parent} holds none of {', '.join(sorted(kinds))}")
+
+    def nets_of(words):
+        return instance_nets(words)[0] if words[0][0] in "Xx" else element_nets(words)
+
+    dropped_nets = {net for words in dropped for net in nets_of(words)} - set(rails) - {"0"}
+    instances = [words for words in elements if words[0][0] in "Xx" and words not in dropped]
+    reached = {net for words in instances for net in nets_of(words)}
+    kept = [words for words in elements if words not in dropped
+            and (words[0][0] in "Xx" or not set(nets_of(words)) & (dropped_nets - reached))]
+    boundary = dropped_nets & reached
+    if not boundary:
+        raise MeasurementError(f"the {', '.join(sorted(kinds))} in {parent} load no net of the rest")
+    fins, capacitors = gate_loads(blocks, dropped, boundary)
+
+    loads = []
+    merged = {}
+    for (net, model, length, _), count in fins.items():
+        rail = rails[0] if model.lower().startswith("p") else rails[1]
+        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
+    for (net, model, length, rail), count in sorted(merged.items()):
+        loads.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
+    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    used = {net for words in kept for net in nets_of(words)} | {word for line in loads for word in line.split()[1:5]}
+    outer = [port for port in ports if port in used]
+    text = [f".subckt {name} {' '.join(outer)}"] + [" ".join(words) for words in kept] + loads + [f".ends {name}"]
+    return "\n".join(text), outer
+
+
+def clock_line(blocks, lane="lane_rx_clock", bit="rx_bit_clock"):
+    """lane_rx_line: lane_rx_clock with gates in place of the divider and phase buffer behind the
+    delay line, and its ports."""
+    bit_text, bit_ports = with_gate_loads(blocks, bit, {"divider2", "phase_buffer"}, ("vdd_ck", "vss"), "rx_bit_line")
+    if lane not in blocks:
+        raise MeasurementError(f"the netlist has no {lane}")
+    lane_ports, lane_elements = blocks[lane]
+    body = []
+    for words in lane_elements:
+        if words[0][0] in "Xx" and instance_nets(words)[1] == bit:
+            mapping = dict(zip(blocks[bit][0], instance_nets(words)[0]))
+            words = [words[0]] + [mapping[port] for port in bit_ports] + ["rx_bit_line"]
+        body.append(words)
+    used = {net for words in body for net in instance_nets(words)[0]}
+    outer = [port for port in lane_ports if port in used]
+    text = [bit_text, f".subckt lane_rx_line {' '.join(outer)}"] + [" ".join(words) for words in body]
+    return "\n".join(text + [".ends lane_rx_line"]), outer
+
+
 # Decks
 
-def probe_names(cells):
-    return ([f"{RECEIVER}.ck8"] + [f"{BIT}.xdelay.{cell['out']}" for cell in cells[:-1]] + [f"{BIT}.ck8d"]
-            + [f"{BIT}.{phase}" for phase in PHASES] + [f"{BIT}.rst_sync"])
+def probe_names(cells, receiver="clock"):
+    """The line's nodes from ck8 to ck8d, then the phases and rst_sync where the receiver has a divider."""
+    line = [f"{RECEIVER}.ck8"] + [f"{BIT}.xdelay.{cell['out']}" for cell in cells[:-1]] + [f"{BIT}.ck8d"]
+    if receiver == "line":
+        return line
+    return line + [f"{BIT}.{phase}" for phase in PHASES] + [f"{BIT}.rst_sync"]
 
 
 def clock_trace(text):
@@ -520,21 +593,31 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
 
 
-def receiver_levels(full):
+RECEIVERS = ("whole", "clock", "line")
+
+
+def receiver_levels(receiver):
     """The receiver's subcircuit for a run and its definition where the bench makes it.
 
-    The whole lane_rx for the quadrature run, else lane_rx_clock, whose phases drive gates that
-    stand in for the data side."""
-    if full:
+    The whole lane_rx for the quadrature run; lane_rx_clock, whose phases drive gates that stand in
+    for the data side, for the calibration; lane_rx_line, with gates for the divider as well, for
+    the sweep."""
+    if receiver not in RECEIVERS:
+        raise ValueError(f"receiver {receiver!r} is not one of {RECEIVERS}")
+    if receiver == "whole":
         return "lane_rx", None, None
     texts = [sim.netlist_path().read_text()] + [path.read_text() for path in LEVELS]
     text, ports = without_data_side(netlist_blocks("\n".join(texts)))
-    return "lane_rx_clock", text, ports
+    if receiver == "clock":
+        return "lane_rx_clock", text, ports
+    line_text, line_ports = clock_line(netlist_blocks("\n".join(texts + [text])))
+    return "lane_rx_line", text + "\n" + line_text, line_ports
 
 
-def deck_body(cells, changes, stop, wave_name, step, full=False):
+def deck_body(cells, changes, stop, wave_name, step, receiver="clock"):
     """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
-    receiver, definition, ports = receiver_levels(full)
+    kind = receiver
+    receiver, definition, ports = receiver_levels(kind)
     lines = [f".include {path}" for path in LEVELS]
     if definition:
         lines.append(definition)
@@ -585,25 +668,25 @@ def deck_body(cells, changes, stop, wave_name, step, full=False):
     lines.append(f"xrx {' '.join(nets)} {receiver}")
     lines += [f"cload_{name} {name} 0 {'2f' if name in ('c2', 'w500') else '1f'}" for name in outputs if name in nets]
     lines += [
-        ".options klu",
+        f".options {SOLVER_OPTIONS}",
         f".tran {step:g} {stop:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "* steps just after a code edge can be under 1e-18 s, so time needs more digits",
         "set numdgt=15",
-        "save " + " ".join(probe_names(cells)),
+        "save " + " ".join(probe_names(cells, kind)),
         "run",
-        f"wrdata {wave_name} " + " ".join(f"v({name})" for name in probe_names(cells)),
+        f"wrdata {wave_name} " + " ".join(f"v({name})" for name in probe_names(cells, kind)),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP, full=False):
-    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, full), corner, f"delay bench, {name}")
+def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP, receiver="clock"):
+    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, receiver), corner, f"delay bench, {name}")
     sim.run(text, folder, name)
-    names = probe_names(cells)
+    names = probe_names(cells, receiver)
     vectors = [f"v({n})" for n in names]
     table = read_wrdata(Path(folder) / f"{name}.txt", vectors)
     return table["time"], [table[vector] for vector in vectors]
@@ -645,7 +728,29 @@ def calibrate(cells, folder, corner, vdd):
     for sense, found in inputs.items():
         if found.size < 4:
             raise MeasurementError(f"calibration: the line input has too few {sense} edges")
+    settled = input_settled(time_axis, waves[0], vdd, CALIBRATION_SWITCH)
+    inputs["settled"] = INPUT_SETTLE if settled is None else min(settled, INPUT_SETTLE)
     return delays, inputs, float(release[-1])
+
+
+def input_settled(time_axis, wave, vdd, stop):
+    """The first rising edge of the clock from which its high and low times move by less than
+    SETTLED_CHANGE a period up to stop, over at least SETTLED_PERIODS periods, or None."""
+    rises = crossings(time_axis, wave, vdd / 2, "rise")
+    falls = crossings(time_axis, wave, vdd / 2, "fall")
+    rises = rises[rises < stop]
+    periods = []
+    for first, second in zip(rises, rises[1:]):
+        fall = falls[(falls > first) & (falls < second)][0]
+        periods.append((first, fall - first, second - fall))
+    if len(periods) <= SETTLED_PERIODS:
+        raise MeasurementError(f"the clock has {len(periods)} whole periods before {stop:.4e} s")
+    start = len(periods) - 1
+    while start > 0 and all(abs(periods[start][k] - periods[start - 1][k]) < SETTLED_CHANGE for k in (1, 2)):
+        start -= 1
+    if len(periods) - 1 - start < SETTLED_PERIODS:
+        return None
+    return float(periods[start][0])
 
 
 def predicted_passage(cells, delays, start, sense, code):
@@ -661,14 +766,21 @@ def predicted_passage(cells, delays, start, sense, code):
 
 # One spare edge a step, each step timed just behind the code before
 
-def schedule(cells, owners, delays, inputs, release, order, clean=2):
+def schedule(cells, owners, delays, inputs, release, order, clean=2, spare=True):
     """Code steps and the time span to analyse, from the calibrated cell delays.
 
     Each bit that a step moves switches once the last edge of the previous code has left its cell
     and the cell after it, whose input the switch disturbs. The next edge then carries the step's
-    transient, and the code keeps the given number of clean edges after it."""
+    transient, and the code keeps the given number of clean edges after it. With spare False, a
+    step whose bits settle, with GUARD to spare, before the next edge reaches their cell gives that
+    edge no transient to carry, and it counts as the first clean edge of the new code."""
     # the calibration run may end before the input settles, so its last edges are carried forward
-    first_rise = inputs["rise"][-1] + max(np.ceil((INPUT_SETTLE - inputs["rise"][-1]) / PERIOD), 0) * PERIOD
+    settled = inputs.get("settled", INPUT_SETTLE)
+    later = inputs["rise"][inputs["rise"] >= settled]
+    if later.size:
+        first_rise = later[0]
+    else:
+        first_rise = inputs["rise"][-1] + np.ceil((settled - inputs["rise"][-1]) / PERIOD) * PERIOD
     first_fall = inputs["fall"][-1] + np.ceil((first_rise - inputs["fall"][-1]) / PERIOD) * PERIOD
 
     def input_edge(n):
@@ -700,9 +812,12 @@ def schedule(cells, owners, delays, inputs, release, order, clean=2):
         # large one would swallow a clock pulse.
         if last[-1] - passage(edge - 1, after)[-1] > UI / 4:
             raise MeasurementError(f"the step from {before} to {after} shortens a half period too far")
+        starts = {bit: last[min(owners[bit] + 2, len(cells))] + GUARD for bit in moved}
         for bit in moved:
-            changes[bit].append((last[min(owners[bit] + 2, len(cells))] + GUARD, new[bit]))
-        edge += clean + 1
+            changes[bit].append((starts[bit], new[bit]))
+        following = passage(edge, after)
+        settled = all(starts[bit] + settle_time(bit) + GUARD <= following[owners[bit]] for bit in moved)
+        edge += clean + (0 if settled and not spare else 1)
     stop = passage(edge, order[-1])[-1] + TAIL
     return changes, start_time, stop
 
@@ -710,7 +825,8 @@ def schedule(cells, owners, delays, inputs, release, order, clean=2):
 def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0):
     """Delay records, ck half periods and phase spacings of the clean edges of one run.
 
-    waves holds the nodes of the line from input to output, then ph0 to ph3. Two neighbouring
+    waves holds the nodes of the line from input to output, then ph0 to ph3 if the run has a
+    divider. Two neighbouring
     clean edges of one code give a high or a low time of ck, (code, earlier, later), and the
     spacing of the rising and of the falling phases that they launch, (code, k, earlier, later)
     with k the earlier phase, once the earlier edge has at least settle clean edges of its code
@@ -718,7 +834,10 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
     the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
-    events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
+    if phases:
+        events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
+    else:
+        events = [None] * len(edges)
     records, duty, rising, falling = [], [], [], []
     previous, index = None, 0
     for (sense, times), event in zip(edges, events):
@@ -729,8 +848,8 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
         records.append((code, sense, times[-1] - times[0]))
         if previous is not None and previous[0] == code and times[-1] - previous[1] < PERIOD * 0.75:
             duty.append((code, previous[1], times[-1]))
-            k = previous[2][0]
-            if event[0] == (k + 1) % 4 and index >= settle:
+            if event is not None and event[0] == (previous[2][0] + 1) % 4 and index >= settle:
+                k = previous[2][0]
                 rising.append((code, k, previous[2][1], event[1]))
                 falling.append((code, k, previous[2][2], event[2]))
             index += 1
@@ -766,9 +885,10 @@ def quadrature_error(rising, falling, codes):
     return max(pair_errors([(earlier, later) for _, _, earlier, later in spacings]) for spacings in (rising, falling))
 
 
-def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, full=False, settle=0):
-    changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean)
-    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, full=full)
+def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, receiver="line",
+               settle=0, spare=True):
+    changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean, spare)
+    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, receiver=receiver)
     return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle)
 
 
@@ -786,7 +906,8 @@ def sweep(folder, corner, workers):
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
+        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd,
+                               spare=False)
                    for k, part in enumerate(parts)]
         results = [future.result() for future in futures]
     seconds["sweep"], started = simulator_seconds() - started, simulator_seconds()
@@ -800,7 +921,7 @@ def sweep(folder, corner, workers):
     # a few codes on the whole receiver for the phases' spacing
     chosen = quadrature_codes(duty)
     quadrature = sweep_part(cells, owners, delays, inputs, release, chosen, folder, "quadrature", corner, vdd,
-                            QUADRATURE_EDGES, full=True, settle=QUADRATURE_SETTLE)
+                            QUADRATURE_EDGES, "whole", QUADRATURE_SETTLE)
     seconds["quadrature"] = simulator_seconds() - started
     figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], chosen)
     with open(Path(folder) / "codes.csv", "w") as table:
