@@ -676,37 +676,6 @@ def test_netlist_readers_refuse_garbled_lines(call):
 
 # Spare edges and the settled input
 
-def tt_like_delays(cells):
-    count = len(cells)
-    delays = {("off", sense): np.full(count, 10 * PS) for sense in ("rise", "fall")}
-    delays.update({("on", sense): np.full(count, 20 * PS) for sense in ("rise", "fall")})
-    inputs = {"rise": 3 * PS + np.arange(40) * 2 * UI, "fall": 3 * PS + UI + np.arange(40) * 2 * UI}
-    return delays, inputs
-
-
-def test_schedule_drops_the_spare_edge_of_a_step_that_settles_in_time():
-    """With cells as fast as at tt the binary steps need no spare edge, and every code keeps two clean edges."""
-    cells = delay.line_cells(delay.LINE.read_text())
-    owners = delay.bit_cells(cells)
-    delays, inputs = tt_like_delays(cells)
-    order = delay.sweep_order()
-    _, start, with_spares = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)
-    changes, start, stop = delay.schedule(cells, owners, delays, inputs, 0.6e-9, order, spare=False)
-    assert (with_spares - stop) / UI == pytest.approx(36, abs=0.01)
-    seen = clean_edges(cells, owners, delays, order, changes, start, stop)
-    assert sorted(seen) == sorted(order)
-    assert min(seen.values()) >= 2
-
-
-def test_schedule_keeps_the_spare_edge_where_the_cells_are_slow():
-    cells = delay.line_cells(delay.LINE.read_text())
-    owners = delay.bit_cells(cells)
-    delays, inputs = ss_like_delays(cells)
-    order = delay.sweep_order()
-    assert delay.schedule(cells, owners, delays, inputs, 0.6e-9, order, spare=False)[2] == pytest.approx(
-        delay.schedule(cells, owners, delays, inputs, 0.6e-9, order)[2], abs=1e-15)
-
-
 def settling_clock(excess, ratio, periods=16, step=0.25 * PS):
     """A clock whose high time starts excess over a UI and loses the given ratio of the rest each period."""
     time_axis = np.arange(0, periods * 2 * UI, step)
@@ -721,7 +690,7 @@ def settling_clock(excess, ratio, periods=16, step=0.25 * PS):
 
 
 def test_input_settled_known_clock():
-    """High time 2 ps over a UI, halving every period: the change falls under 0.02 ps from the seventh period."""
+    """High time 2 ps over a UI, halving every period: the change falls under 0.03 ps from the seventh period."""
     time_axis, wave, rises = settling_clock(2 * PS, 0.5)
     assert delay.input_settled(time_axis, wave, VDD, time_axis[-1]) == pytest.approx(rises[6], abs=0.01 * PS)
 
@@ -739,6 +708,15 @@ def test_input_settled_refuses_a_dead_clock():
         delay.input_settled(time_axis, np.zeros_like(wave), VDD, time_axis[-1])
     with pytest.raises(delay.MeasurementError):
         delay.input_settled(time_axis, wave, VDD, rises[2] + PS)
+
+
+def test_input_steady_passes_a_steady_clock_and_fails_a_moving_one():
+    time_axis, wave, rises = settling_clock(2 * PS, 0.5, periods=20)
+    delay.input_steady(time_axis, wave, VDD, rises[9], time_axis[-1])
+    with pytest.raises(delay.MeasurementError):
+        delay.input_steady(time_axis, wave, VDD, rises[4], time_axis[-1])
+    with pytest.raises(delay.MeasurementError):
+        delay.input_steady(time_axis, np.zeros_like(wave), VDD, 0, time_axis[-1])
 
 
 # The delay line alone, for the sweep

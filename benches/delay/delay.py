@@ -39,10 +39,12 @@ DIVIDER_START = 150e-12    # after rst_sync falls, before the first edge that co
 INPUT_SETTLE = 2.2e-9      # coupling and bias of the clock receiver settled to 0.05 ps of duty at ss
 # The receiver settles faster at tt and ff. The runs start as soon as the calibration run's ck8
 # high and low times move by less than SETTLED_CHANGE a period, over SETTLED_PERIODS periods
-# with code 0, and INPUT_SETTLE bounds that. Settled so, a 1.5 ps run at tt is 0.02 ps off its
-# final high time.
-SETTLED_CHANGE = 0.02e-12
+# with code 0, and INPUT_SETTLE bounds that. The 4 ps calibration step leaves about 0.02 ps of
+# noise on them. Settled so, a 1.5 ps run at tt is 0.02 ps off its final high time, and every
+# run checks that ck8 then holds its high and low times to INPUT_TOLERANCE.
+SETTLED_CHANGE = 0.03e-12
 SETTLED_PERIODS = 2
+INPUT_TOLERANCE = 0.05e-12
 CALIBRATION_SWITCH = 1.7e-9
 CALIBRATION_END = 2.55e-9
 TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
@@ -738,7 +740,7 @@ def input_settled(time_axis, wave, vdd, stop):
     SETTLED_CHANGE a period up to stop, over at least SETTLED_PERIODS periods, or None."""
     rises = crossings(time_axis, wave, vdd / 2, "rise")
     falls = crossings(time_axis, wave, vdd / 2, "fall")
-    rises = rises[rises < stop]
+    rises = rises[rises < stop - GUARD]
     periods = []
     for first, second in zip(rises, rises[1:]):
         fall = falls[(falls > first) & (falls < second)][0]
@@ -766,14 +768,12 @@ def predicted_passage(cells, delays, start, sense, code):
 
 # One spare edge a step, each step timed just behind the code before
 
-def schedule(cells, owners, delays, inputs, release, order, clean=2, spare=True):
+def schedule(cells, owners, delays, inputs, release, order, clean=2):
     """Code steps and the time span to analyse, from the calibrated cell delays.
 
     Each bit that a step moves switches once the last edge of the previous code has left its cell
     and the cell after it, whose input the switch disturbs. The next edge then carries the step's
-    transient, and the code keeps the given number of clean edges after it. With spare False, a
-    step whose bits settle, with GUARD to spare, before the next edge reaches their cell gives that
-    edge no transient to carry, and it counts as the first clean edge of the new code."""
+    transient, and the code keeps the given number of clean edges after it."""
     # the calibration run may end before the input settles, so its last edges are carried forward
     settled = inputs.get("settled", INPUT_SETTLE)
     later = inputs["rise"][inputs["rise"] >= settled]
@@ -812,12 +812,9 @@ def schedule(cells, owners, delays, inputs, release, order, clean=2, spare=True)
         # large one would swallow a clock pulse.
         if last[-1] - passage(edge - 1, after)[-1] > UI / 4:
             raise MeasurementError(f"the step from {before} to {after} shortens a half period too far")
-        starts = {bit: last[min(owners[bit] + 2, len(cells))] + GUARD for bit in moved}
         for bit in moved:
-            changes[bit].append((starts[bit], new[bit]))
-        following = passage(edge, after)
-        settled = all(starts[bit] + settle_time(bit) + GUARD <= following[owners[bit]] for bit in moved)
-        edge += clean + (0 if settled and not spare else 1)
+            changes[bit].append((last[min(owners[bit] + 2, len(cells))] + GUARD, new[bit]))
+        edge += clean + 1
     stop = passage(edge, order[-1])[-1] + TAIL
     return changes, start_time, stop
 
@@ -833,6 +830,7 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
     before it. Under a steady code ck repeats every period, so a low time is as far from a UI as
     the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
+    input_steady(time_axis, nodes[0], vdd, start, stop - PERIOD)
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
     if phases:
         events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
@@ -857,6 +855,22 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
             index = 0
         previous = (code, times[-1], event)
     return records, duty, rising, falling
+
+
+def input_steady(time_axis, wave, vdd, start, stop):
+    """Check that the clock's high and low times stay within INPUT_TOLERANCE of their medians in [start, stop)."""
+    rises = crossings(time_axis, wave, vdd / 2, "rise")
+    falls = crossings(time_axis, wave, vdd / 2, "fall")
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size < 3:
+        raise MeasurementError(f"the line input has {rises.size} rising edges between {start:.4e} and {stop:.4e} s")
+    high = np.array([falls[falls > rise][0] - rise for rise in rises[:-1]])
+    low = np.diff(rises) - high
+    for name, times in (("high", high), ("low", low)):
+        worst = float(np.max(np.abs(times - np.median(times))))
+        if worst > INPUT_TOLERANCE:
+            raise MeasurementError(f"the line input's {name} time moved by {worst * 1e12:.3f} ps in the run, "
+                                   "so it had not settled")
 
 
 def every_code_paired(duty, codes):
@@ -886,8 +900,8 @@ def quadrature_error(rising, falling, codes):
 
 
 def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, receiver="line",
-               settle=0, spare=True):
-    changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean, spare)
+               settle=0):
+    changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean)
     time_axis, waves = simulate(cells, changes, stop, folder, name, corner, receiver=receiver)
     return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle)
 
@@ -906,8 +920,7 @@ def sweep(folder, corner, workers):
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd,
-                               spare=False)
+        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
                    for k, part in enumerate(parts)]
         results = [future.result() for future in futures]
     seconds["sweep"], started = simulator_seconds() - started, simulator_seconds()
