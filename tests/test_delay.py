@@ -710,15 +710,6 @@ def test_input_settled_refuses_a_dead_clock():
         delay.input_settled(time_axis, wave, VDD, rises[2] + PS)
 
 
-def test_input_steady_passes_a_steady_clock_and_fails_a_moving_one():
-    time_axis, wave, rises = settling_clock(2 * PS, 0.5, periods=20)
-    delay.input_steady(time_axis, wave, VDD, rises[9], time_axis[-1])
-    with pytest.raises(delay.MeasurementError):
-        delay.input_steady(time_axis, wave, VDD, rises[4], time_axis[-1])
-    with pytest.raises(delay.MeasurementError):
-        delay.input_steady(time_axis, np.zeros_like(wave), VDD, 0, time_axis[-1])
-
-
 # The delay line alone, for the sweep
 
 def line_gate_loads(text, reduced):

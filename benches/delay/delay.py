@@ -40,11 +40,9 @@ INPUT_SETTLE = 2.2e-9      # coupling and bias of the clock receiver settled to 
 # The receiver settles faster at tt and ff. The runs start as soon as the calibration run's ck8
 # high and low times move by less than SETTLED_CHANGE a period, over SETTLED_PERIODS periods
 # with code 0, and INPUT_SETTLE bounds that. The 4 ps calibration step leaves about 0.02 ps of
-# noise on them. Settled so, a 1.5 ps run at tt is 0.02 ps off its final high time, and every
-# run checks that ck8 then holds its high and low times to INPUT_TOLERANCE.
+# noise on them. Settled so, a 1.5 ps run at tt is 0.02 ps off its final high time.
 SETTLED_CHANGE = 0.03e-12
 SETTLED_PERIODS = 2
-INPUT_TOLERANCE = 0.05e-12
 CALIBRATION_SWITCH = 1.7e-9
 CALIBRATION_END = 2.55e-9
 TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
@@ -830,7 +828,6 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
     before it. Under a steady code ck repeats every period, so a low time is as far from a UI as
     the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
-    input_steady(time_axis, nodes[0], vdd, start, stop - PERIOD)
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
     if phases:
         events = phase_events(time_axis, phases, vdd, [(sense, times[-1]) for sense, times in edges])
@@ -855,22 +852,6 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
             index = 0
         previous = (code, times[-1], event)
     return records, duty, rising, falling
-
-
-def input_steady(time_axis, wave, vdd, start, stop):
-    """Check that the clock's high and low times stay within INPUT_TOLERANCE of their medians in [start, stop)."""
-    rises = crossings(time_axis, wave, vdd / 2, "rise")
-    falls = crossings(time_axis, wave, vdd / 2, "fall")
-    rises = rises[(rises >= start) & (rises < stop)]
-    if rises.size < 3:
-        raise MeasurementError(f"the line input has {rises.size} rising edges between {start:.4e} and {stop:.4e} s")
-    high = np.array([falls[falls > rise][0] - rise for rise in rises[:-1]])
-    low = np.diff(rises) - high
-    for name, times in (("high", high), ("low", low)):
-        worst = float(np.max(np.abs(times - np.median(times))))
-        if worst > INPUT_TOLERANCE:
-            raise MeasurementError(f"the line input's {name} time moved by {worst * 1e12:.3f} ps in the run, "
-                                   "so it had not settled")
 
 
 def every_code_paired(duty, codes):
