@@ -409,8 +409,9 @@ Clock path
 ----------
 
 From bench ``delay`` (schematic, clock pad from ``tx_clock`` through the long clock trace, clock
-receiver with its spine and fifteen more delay-line inputs, delay line, divider2 and phase buffer; 68
-codes that see every carry, and quadrature from a run of the whole receiver at four codes):
+receiver with its spine and fifteen more delay-line inputs, delay line, and the gates of divider2 on
+its output; 68 codes that see every carry, and quadrature from a run of the whole receiver at four
+codes):
 
 .. list-table::
    :header-rows: 1

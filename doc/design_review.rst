@@ -160,8 +160,8 @@ Findings
      - The ``delay`` bench judges quadrature on a run of the whole receiver, slicers, retimer and word
        divider in transistors, at codes 0, 64 and 127 and the code with the worst half period:
        0.886, 0.719 and 0.968 ps at tt, ss and ff (row at most 2 ps). Its sweep of 68 codes runs the
-       clock path with the data side replaced by gates of the same fins, models and lengths, which a
-       test checks against the netlist.
+       delay line with the data side, divider and phase buffer replaced by gates of the same fins,
+       models and lengths, which a test checks against the netlist.
    * - L3
      - eye_mv was the lowest one minus the highest zero of the integrator difference, but the
        StrongARM decides at zero.

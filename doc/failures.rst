@@ -328,6 +328,46 @@ were tried and left out:
   still moves by 0.1 ps after that, so precharging the capacitor would not let the runs start
   earlier.
 
+**Delay bench at 661 to 775 CPU s a corner, against about 300.** Run on this machine with
+``--workers 1`` as in CI (schematic, beside one other ngspice run), the bench took 775, 661 and 716
+CPU s at tt, ss and ff: the calibration 32, 32 and 52 s, the sweep 469, 403 and 454 s (12276 time
+points over 15.4 ns at tt) and the quadrature run 273, 226 and 210 s (3716 points over 4.7 ns). Nine
+tenths of each run is device evaluation, at about 3.5 Newton iterations a time point, and the time
+points are set by the 1.5 ps largest step. The step stays, because over 3.4 ns of the sweep a 3 ps
+step read every delay through the line about 3 ps longer, and a 0.5 ps step about 1 ps shorter. Three
+cuts went in:
+
+- Newton's tolerances are 1 mV and 1 nA in every deck, not 1 uV and 1 pA. On 3.4 ns of the sweep at
+  ss this took 31 % less CPU time on the same time points, with delays and high times within
+  0.002 ps.
+- The sweep runs the line with the divider and phase buffer behind it replaced by their gates on
+  ck8d (7 pmos_lvt and 4 nmos_lvt fins), which a test checks against the netlist. This took 7 % off,
+  and moved every delay by 0.03 to 0.07 ps alike. The calibration keeps the divider for its
+  rst_sync, and the quadrature run keeps the whole receiver.
+- The runs start as soon as the calibration finds the clock input settled, with INPUT_SETTLE as the
+  latest start. At tt that is 1.22 ns, where a 1.5 ps run is 0.02 ps off its final high time. At ss
+  the input settles after the calibration's code switch, and at ff the 4 ps calibration's own
+  noise of about 0.06 ps a period hides it, so both still start at 2.2 ns.
+
+The bench then took 484, 542 and 549 CPU s at tt, ss and ff (calibration 31, 22 and 37 s, sweep
+302, 315 and 339 s, quadrature 151, 203 and 171 s). Its figures at tt, ss and ff went from 1.437,
+2.057 and 1.281 ps to 1.436, 2.054 and 1.268 ps for the step, stayed at 164.5, 217.1 and 131.5 ps
+for the range, went from 0.500, 0.516 and 0.607 ps to 0.509, 0.516 and 0.561 ps for the duty error,
+from 0.839, 0.772 and 0.901 ps to 0.850, 0.770 and 0.881 ps for quadrature, and from 4.5, 8.2 and
+6.4 % to 4.4, 8.0 and 5.8 % for the rise-fall step mismatch. No single step moved by more than
+0.045 ps. The bench is still over its share, and these were tried and left out:
+
+- Gates in place of the fifteen delay_input loads on the spine took another 28 % off the sweep, but
+  lengthened ck8's high time by 0.085 ps at ss, because the gates lack the input stages' Miller
+  charge.
+- Dropping the spare edge of a binary step where the step settles before the next edge reaches the
+  binary cell. At tt the 4 ps calibration predicts that edge about 5 ps late, and codes 4, 12, 20 and
+  on lost a clean edge. At ss the gap is 17 ps against the cell's 22 ps of settling.
+- Settling at a 4 ps step and going on at 1.5 ps through ngspice's snapshots: snload crashed on the
+  OSDI devices.
+- Judging the settled input by the coupling capacitor's voltage, which moves about 1 ps of high time
+  per mV at ss. At ff its period average carries 0.05 mV of noise at a 4 ps step.
+
 Receiver retimer
 ----------------
 

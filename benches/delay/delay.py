@@ -616,8 +616,7 @@ def receiver_levels(receiver):
 
 def deck_body(cells, changes, stop, wave_name, step, receiver="clock"):
     """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
-    kind = receiver
-    receiver, definition, ports = receiver_levels(kind)
+    subckt, definition, ports = receiver_levels(receiver)
     lines = [f".include {path}" for path in LEVELS]
     if definition:
         lines.append(definition)
@@ -665,7 +664,7 @@ def deck_body(cells, changes, stop, wave_name, step, receiver="clock"):
         by_port = dict(zip(lane_ports, nets))
         nets = [by_port[port] for port in ports]
     lines.append("* the lane's receiver, its outputs loaded as the RTL's inputs")
-    lines.append(f"xrx {' '.join(nets)} {receiver}")
+    lines.append(f"xrx {' '.join(nets)} {subckt}")
     lines += [f"cload_{name} {name} 0 {'2f' if name in ('c2', 'w500') else '1f'}" for name in outputs if name in nets]
     lines += [
         f".options {SOLVER_OPTIONS}",
@@ -675,9 +674,9 @@ def deck_body(cells, changes, stop, wave_name, step, receiver="clock"):
         "set wr_vecnames",
         "* steps just after a code edge can be under 1e-18 s, so time needs more digits",
         "set numdgt=15",
-        "save " + " ".join(probe_names(cells, kind)),
+        "save " + " ".join(probe_names(cells, receiver)),
         "run",
-        f"wrdata {wave_name} " + " ".join(f"v({name})" for name in probe_names(cells, kind)),
+        f"wrdata {wave_name} " + " ".join(f"v({name})" for name in probe_names(cells, receiver)),
         ".endc",
     ]
     return "\n".join(lines)
@@ -709,7 +708,7 @@ def static_changes(initial_code, switches):
 
 def calibrate(cells, folder, corner, vdd):
     changes = static_changes(0, [(CALIBRATION_SWITCH, CODES - 1)])
-    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, "calibration", corner, CALIBRATION_STEP)
+    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, "calibration", corner, CALIBRATION_STEP, "clock")
     nodes, release = waves[:len(cells) + 1], crossings(time_axis, waves[-1], vdd / 2, "fall")
     if release.size == 0:
         raise MeasurementError("rst_sync never fell in the calibration run")
@@ -821,11 +820,10 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
     """Delay records, ck half periods and phase spacings of the clean edges of one run.
 
     waves holds the nodes of the line from input to output, then ph0 to ph3 if the run has a
-    divider. Two neighbouring
-    clean edges of one code give a high or a low time of ck, (code, earlier, later), and the
-    spacing of the rising and of the falling phases that they launch, (code, k, earlier, later)
-    with k the earlier phase, once the earlier edge has at least settle clean edges of its code
-    before it. Under a steady code ck repeats every period, so a low time is as far from a UI as
+    divider. Two neighbouring clean edges of one code give a high or a low time of ck, (code,
+    earlier, later), and the spacing of the rising and of the falling phases that they launch,
+    (code, k, earlier, later) with k the earlier phase, once the earlier edge has at least settle
+    clean edges of its code before it. Under a steady code ck repeats every period, so a low time is as far from a UI as
     the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
