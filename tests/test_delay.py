@@ -289,7 +289,9 @@ def test_receivers_and_their_probes():
     assert line[0] == "xrx.ck8" and line[-1] == "xrx.xbit.ck8d" and len(line) == len(cells) + 1
     assert delay.probe_names(cells, "whole") == line + [f"xrx.xbit.ph{k}" for k in range(4)] + ["xrx.xbit.rst_sync"]
     with pytest.raises(ValueError):
-        delay.receiver_levels("half")
+        delay.receiver_levels(receiver="half")
+    assert delay.receiver_levels(True) == ("lane_rx", None, None)
+    assert delay.receiver_kind(False, None) == "clock" and delay.receiver_kind(True, "line") == "line"
 
 
 def test_every_code_paired_needs_each_code():

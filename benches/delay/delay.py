@@ -596,12 +596,18 @@ def pwl(points):
 RECEIVERS = ("whole", "clock", "line")
 
 
-def receiver_levels(receiver):
+def receiver_kind(full, receiver):
+    """One of RECEIVERS, where full alone picks the whole receiver or the clock path."""
+    return receiver if receiver is not None else ("whole" if full else "clock")
+
+
+def receiver_levels(full=False, receiver=None):
     """The receiver's subcircuit for a run and its definition where the bench makes it.
 
     The whole lane_rx for the quadrature run; lane_rx_clock, whose phases drive gates that stand in
     for the data side, for the calibration; lane_rx_line, with gates for the divider as well, for
     the sweep."""
+    receiver = receiver_kind(full, receiver)
     if receiver not in RECEIVERS:
         raise ValueError(f"receiver {receiver!r} is not one of {RECEIVERS}")
     if receiver == "whole":
@@ -614,9 +620,10 @@ def receiver_levels(receiver):
     return "lane_rx_line", text + "\n" + line_text, line_ports
 
 
-def deck_body(cells, changes, stop, wave_name, step, receiver="clock"):
+def deck_body(cells, changes, stop, wave_name, step, full=False, receiver=None):
     """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
-    subckt, definition, ports = receiver_levels(receiver)
+    receiver = receiver_kind(full, receiver)
+    subckt, definition, ports = receiver_levels(receiver=receiver)
     lines = [f".include {path}" for path in LEVELS]
     if definition:
         lines.append(definition)
@@ -682,8 +689,10 @@ def deck_body(cells, changes, stop, wave_name, step, receiver="clock"):
     return "\n".join(lines)
 
 
-def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP, receiver="clock"):
-    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, receiver), corner, f"delay bench, {name}")
+def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP, full=False, receiver=None):
+    receiver = receiver_kind(full, receiver)
+    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, receiver=receiver), corner,
+                       f"delay bench, {name}")
     sim.run(text, folder, name)
     names = probe_names(cells, receiver)
     vectors = [f"v({n})" for n in names]
@@ -708,7 +717,8 @@ def static_changes(initial_code, switches):
 
 def calibrate(cells, folder, corner, vdd):
     changes = static_changes(0, [(CALIBRATION_SWITCH, CODES - 1)])
-    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, "calibration", corner, CALIBRATION_STEP, "clock")
+    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, "calibration", corner, CALIBRATION_STEP,
+                                receiver="clock")
     nodes, release = waves[:len(cells) + 1], crossings(time_axis, waves[-1], vdd / 2, "fall")
     if release.size == 0:
         raise MeasurementError("rst_sync never fell in the calibration run")
@@ -878,10 +888,10 @@ def quadrature_error(rising, falling, codes):
     return max(pair_errors([(earlier, later) for _, _, earlier, later in spacings]) for spacings in (rising, falling))
 
 
-def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, receiver="line",
-               settle=0):
+def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, full=False, settle=0,
+               receiver=None):
     changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean)
-    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, receiver=receiver)
+    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, full=full, receiver=receiver)
     return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle)
 
 
@@ -899,7 +909,8 @@ def sweep(folder, corner, workers):
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd)
+        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd,
+                               receiver="line")
                    for k, part in enumerate(parts)]
         results = [future.result() for future in futures]
     seconds["sweep"], started = simulator_seconds() - started, simulator_seconds()
@@ -913,7 +924,7 @@ def sweep(folder, corner, workers):
     # a few codes on the whole receiver for the phases' spacing
     chosen = quadrature_codes(duty)
     quadrature = sweep_part(cells, owners, delays, inputs, release, chosen, folder, "quadrature", corner, vdd,
-                            QUADRATURE_EDGES, "whole", QUADRATURE_SETTLE)
+                            QUADRATURE_EDGES, full=True, settle=QUADRATURE_SETTLE)
     seconds["quadrature"] = simulator_seconds() - started
     figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], chosen)
     with open(Path(folder) / "codes.csv", "w") as table:
