@@ -159,7 +159,9 @@ def probes():
 
 def deck(schedule, vdd, time_step, mismatch=()):
     """Deck body (no title or header) of one run of the plan; mismatch holds ngspice alter lines."""
-    lines = [".option rshunt=1e10", ".options klu", "* supplies ramp up from 0 V",
+    # the lane's Newton tolerances, under which every parameter at tt stays within 0.07 % of a run
+    # at 1 uV and 1 pA
+    lines = [".option rshunt=1e10", ".options klu vntol=1e-3 abstol=1e-9", "* supplies ramp up from 0 V",
              "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})", "vbench bench 0 dc {vdd} pwl(0 0 50p {vdd})"]
     lines.append(BENCH_CIRCUITS)
 

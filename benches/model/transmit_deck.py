@@ -226,9 +226,10 @@ def deck(schedule, channel, vdd, time_step, slicer_load, receiver, cells=()):
         lines.append("* the bit's delay line: its idle input cell and the first coded cell, as the spine's load")
         lines += ["Xfirst ck8 first 0 0 0 0 vdd_ck 0 delay_cell", "Xsecond first second 0 0 0 0 vdd_ck 0 delay_cell"]
 
-    # KLU, as the lane runs: the same delays to the last digit at tt, in 18 % less CPU
+    # KLU and the lane's Newton tolerances: the same delays to the last digit at tt, in 18 % and
+    # then about 10 % less CPU
     vectors = list(probes(schedule.full_path, cells).values())
-    lines += [".options klu", f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
+    lines += [".options klu vntol=1e-3 abstol=1e-9", f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8", "save " + " ".join(vector[2:-1] for vector in vectors), "run",
               f"wrdata transmit.dat {' '.join(vectors)}", ".endc"]
     return "\n".join(lines)
