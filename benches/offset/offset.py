@@ -384,7 +384,7 @@ def circuit(harness, slicers):
     trims = " ".join(f"t{k}_{bit}" for k in range(4) for bit in range(6))
     return [
         ".option rshunt=1e10",
-        ".options klu",
+        ".options klu vntol=1e-3 abstol=1e-9",
         split_pins(slicers.read_text()),
         "",
         "* supplies ramp up from 0 V, as in the lane",
