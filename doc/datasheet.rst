@@ -317,7 +317,7 @@ From bench ``tx_serialiser`` (schematic, the long mode's swing code 13 at every 
    * - worst tx_mux4 input margin to its window (ps)
      - 79.6
      - 84.1
-     - 76.3
+     - 76.4
 
 Receiver
 --------
@@ -356,8 +356,8 @@ The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV in th
 ``rx_integrator``, schematic), a crossing that the locked corners leave out
 (``doc/crossed_corners.rst``).
 
-The retimer (bench ``retimer``) keeps at least 64.3 ps of setup and hold at every rank at tt, 58.6 ps
-at ss and 68.1 ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one cell,
+The retimer (bench ``retimer``) keeps at least 64.2 ps of setup and hold at every rank at tt, 58.5 ps
+at ss and 68.0 ps at ff, in the bench's own runs on the schematic. Its eighteen flops are one cell,
 ``rx_flop``, a pass-gate master and slave with no keepers, so they hold a bit only while ph0, ph2 and
 c2 run. When rx_reset or a missing forwarded clock stops those clocks, rx_d8 is not held, and the
 word clock that would sample it is stopped as well. The word divider's three flops
@@ -422,8 +422,8 @@ codes):
      - ff
    * - largest step (ps)
      - 1.44
-     - 2.06
-     - 1.28
+     - 2.05
+     - 1.27
    * - range (ps)
      - 164.5
      - 217.1
@@ -433,17 +433,17 @@ codes):
      - 0
      - 0
    * - 8 GHz duty error over the swept codes (ps)
-     - 0.50
+     - 0.51
      - 0.52
-     - 0.61
+     - 0.56
    * - quadrature error (ps)
-     - 0.84
+     - 0.85
      - 0.77
-     - 0.90
+     - 0.88
    * - rising against falling step (%)
-     - 4.5
-     - 8.2
-     - 6.4
+     - 4.4
+     - 8.0
+     - 5.8
 
 Lane on the long trace
 ----------------------
@@ -467,9 +467,9 @@ mismatch seed ``lane``, on the codes that the logic chose on the model at the sa
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 224.674
-     - 113.642
-     - 284.947
+     - 224.868
+     - 113.652
+     - 285.048
    * - energy (pJ/bit)
      - 0.2792
      - 0.2354
@@ -477,11 +477,11 @@ mismatch seed ``lane``, on the codes that the logic chose on the model at the sa
    * - pad-to-decision latency (UI)
      - 1.602
      - 1.798
-     - 1.447
+     - 1.446
    * - model eye against the transistors' (%)
-     - 10.36
-     - 15.48
-     - 8.39
+     - 10.44
+     - 15.82
+     - 8.43
    * - delay code, trim codes
      - 39; 0, 33, 16, 3
      - 86; 32, 33, 15, 2
@@ -511,21 +511,21 @@ on the codes that the logic chose on the model for the short trace at the same c
      - 136, 127
      - 128, 127
    * - eye height, worst slicer (mV)
-     - 286.081
-     - 165.678
-     - 296.921
+     - 286.109
+     - 165.764
+     - 296.853
    * - energy (pJ/bit)
      - 0.2270
      - 0.1852
      - 0.2640
    * - pad-to-decision latency (UI)
      - 1.602
-     - 1.869
+     - 1.868
      - 1.474
    * - model eye against the transistors' (%)
-     - 28.19
-     - 48.93
-     - 36.27
+     - 28.21
+     - 49.16
+     - 36.31
    * - delay code, trim codes
      - 91; 0, 33, 16, 3
      - 56; 32, 33, 15, 2
@@ -635,10 +635,10 @@ into the receiver with its termination off and four slicers on the pad, long run
      - 396.3
    * - CPU s
      - 
-     - 50.9
-     - 52.9
-     - 57.6
-     - 53.2
+     - 41.0
+     - 35.6
+     - 42.3
+     - 41.5
 
 The lowest point is always the input pair's gate, which the sampling switch kicks below the pad's own
 low level. Both pads stay within a few millivolts of ground.
@@ -661,7 +661,7 @@ runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter o
      - 0.6160
      - 0.6960
    * - window width at 1e-12, short trace (UI)
-     - 0.6880
+     - 0.6960
      - 0.6160
      - 0.7120
    * - training, long trace (word clocks)
@@ -684,7 +684,6 @@ at one corner only reports the others. The short trace's rows are those of ``lan
 model's short-trace window and training. The ``lane_long``, ``lane_short``, ``offset`` and ``delay``
 figures come from the schematic, the ``model`` and ``logic`` figures from the model on parameters
 from schematic runs, and the ``flow`` rows are not built yet.
-
 
 .. list-table::
    :header-rows: 1
@@ -735,9 +734,9 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``eye_height``
      - eye_mv (``lane_long``)
      - at least 30
-     - 224.674
-     - 113.642
-     - 284.947
+     - 224.868
+     - 113.652
+     - 285.048
    * - ``window_long``
      - window_long_ui (``model``)
      - at least 0.35
@@ -747,15 +746,15 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``window_short``
      - window_short_ui (``model``)
      - at least 0.35
-     - 0.6880
+     - 0.6960
      - 0.6160
      - 0.7120
    * - ``offset_residual``
      - residual_mv (``offset``)
      - at most 8
-     - 4.527
+     - 4.529
      - 7.000
-     - 3.525
+     - 3.528
    * - ``offset_samples``
      - samples (``offset``)
      - at least 16
@@ -765,15 +764,15 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``offset_untrimmed``
      - untrimmed_mv (``offset``)
      - (stretch)
-     - 34.847
-     - 34.191
+     - 34.849
+     - 34.193
      - 31.045
    * - ``delay_step``
      - step_ps (``delay``)
      - at most 3
-     - 1.437 (reported)
-     - 2.057
-     - 1.281 (reported)
+     - 1.436 (reported)
+     - 2.054
+     - 1.268 (reported)
    * - ``delay_reversals``
      - reversals (``delay``)
      - at most 0
@@ -813,15 +812,15 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``model_agreement``
      - eye_error_pct (``lane_long``)
      - at most 20
-     - 10.36
-     - 15.48
-     - 8.39
+     - 10.44
+     - 15.82
+     - 8.43
    * - ``latency``
      - latency_ui (``lane_long``)
      - at most 1.8 (stretch)
      - 1.602
      - 1.798
-     - 1.447
+     - 1.446
    * - ``logic_failures``
      - failures (``logic``)
      - at most 0
@@ -950,19 +949,20 @@ Everything that is not met stands in ``signoff/pending`` with its reason. In sho
 
 - The logic has not been through the ASAP7 OpenROAD flow, so the six ``flow_*`` rows and the layout
   fault are open.
-- The model reads the short trace's eye 28.19, 48.93
-  and 36.27 % away from the transistors' at tt, ss and ff (project row
+- The model reads the short trace's eye 28.21, 49.16
+  and 36.31 % away from the transistors' at tt, ss and ff (project row
   ``model_agreement_short``, at most 20 %), because it compresses the pad's window average where the
   integrator pair compresses the pad as it arrives (``doc/failures.rst``). The long trace's agreement,
   the locked row, is met.
-- The short trace's pad-to-decision latency is 1.869 UI at ss. The locked
+- The short trace's pad-to-decision latency is 1.868 UI at ss. The locked
   latency row (a stretch row of at most 1.8 UI) holds the long trace only.
 - With one long swing code at every corner the driver's pull-up resistance is 41.8, 56.5 and 31.3 ohm
   at tt, ss and ff (``benches/tx/tx_driver_bench.sp``, schematic, design-time runs outside CI),
   outside the plan's 50 ohm within 15 % at tt and ff, while every lane row is met.
 - With every wire load doubled, four rows miss at ss (above), and neither the delay line nor the
   serialiser's retime stage is mended for it yet.
-- The CPU time of CI is over the plan's budget (``README.md`` gives the figure).
+- CI took 200.7 CPU minutes in its last clean-clone run, over the plan's 150 and its limit of 180
+  (``doc/attempts/ci_cpu.rst``).
 
 The driver carries a 1.5 kohm bleed from its pad to ground. On the short trace it keeps the
 unterminated pad's pull-up in conduction, which lifted the short trace's window at ss from 0.280 to

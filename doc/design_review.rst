@@ -211,9 +211,9 @@ Findings
        from a preset, so the lane settles in 2.2 ns instead of 5.5 ns. Step and tolerance settings
        were checked (``doc/failures.rst``). The block benches take fewer codes and one settle.
      - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. A clean-clone
-       CI run took 246.3 CPU minutes with both lanes and the three planted faults (266 before the cuts),
-       and ``lane_long`` 927, 897 and 974 CPU s at tt, ss and ff against the old 2562, 2159 and
-       3224 s (table below). The lane also characterises the model and trains the link, and every bench
+       CI run took 200.7 CPU minutes with both lanes and the three planted faults (266 before the cuts),
+       and ``lane_long`` 763, 729 and 791 CPU s at tt, ss and ff against the old 2562, 2159 and
+       3224 s (table below). ``doc/attempts/ci_cpu.rst`` has the attempts on the whole run's time. The lane also characterises the model and trains the link, and every bench
        runs its own characterisation (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``). The old
        lane's single run at its own code 53 at tt moved the eye by
        +1.1 %, the energy by +0.7 % and the latency by -0.2 %, with no error.
@@ -223,7 +223,7 @@ Bench times
 
 These are the CPU seconds that each bench printed, and the wall minutes, in the clean-clone CI run of
 ``make test`` on 8 cores with every bench at every corner sharing the machine. The whole run took
-48.6 minutes and 246.3 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
+39.8 minutes and 200.7 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
 the same machine, which ran its transient twice.
 
 .. list-table::
@@ -236,56 +236,56 @@ the same machine, which ran its transient twice.
      - ff
      - Note
    * - ``lane_long``
-     - 927 s, 15.6 min
-     - 897 s, 15.1 min
-     - 974 s, 16.4 min
+     - 763 s, 12.7 min
+     - 729 s, 12.2 min
+     - 791 s, 13.2 min
      - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and
        3224 CPU s
    * - ``lane_short``
-     - 898 s, 15.2 min
-     - 861 s, 14.5 min
-     - 956 s, 16.1 min
+     - 741 s, 12.5 min
+     - 705 s, 11.8 min
+     - 777 s, 13.0 min
      - the same script on the short trace, with its own characterisation and training
    * - ``delay``
-     - 740 s, 12.7 min
-     - 687 s, 11.8 min
-     - 771 s, 13.2 min
+     - 501 s, 8.6 min
+     - 554 s, 9.5 min
+     - 594 s, 10.2 min
      - 68 codes on the clock path, quadrature from the whole receiver at four codes
    * - ``model``
-     - 375 s, 6.3 min
-     - 373 s, 6.3 min
-     - 404 s, 6.8 min
+     - 313 s, 5.2 min
+     - 306 s, 5.1 min
+     - 328 s, 5.5 min
      - characterisation, windows, training
    * - ``offset``
-     - 360 s, 6.0 min
-     - 408 s, 7.0 min
-     - 437 s, 7.5 min
+     - 296 s, 5.0 min
+     - 258 s, 4.3 min
+     - 306 s, 5.1 min
      - 16 seeds in one deck, calibration by the logic's module in d_cosim
    * - ``logic``
-     - 553 s, 7.8 min
+     - 482 s, 6.5 min
      -
      -
      - lint, Icarus benches, characterisation at tt, closed-loop cases on the built slice
    * - ``rx_integrator``
-     - 2.4 min
-     - 2.3 min
+     - 3.0 min
      - 2.7 min
+     - 2.9 min
      - both modes; once more at ss -20 C and at ff 110 C 0.665 V
    * - ``tx_serialiser``
-     - 1.8 min
+     - 1.4 min
+     - 1.4 min
      - 1.5 min
-     - 1.6 min
      - once more at ss -20 C
    * - ``retimer``
+     - 1.0 min
      - 1.2 min
-     - 1.5 min
-     - 1.8 min
+     - 1.2 min
      -
    * - ``pad_short``
-     - 51 s, 0.9 min
-     - 53 s, 0.9 min
-     - 58 s, 1.0 min
+     - 41 s, 0.8 min
+     - 36 s, 0.7 min
+     - 42 s, 0.7 min
      - once more at ss -20 C
 
-The lane is still the longest run. Its transistor run takes about 560 CPU s, and the model's
-characterisation and the link's training about 300 s before it.
+The lane is still the longest run. Its transistor run takes about 500 CPU s, and the model's
+characterisation and the link's training about 230 to 280 s before it.

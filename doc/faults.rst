@@ -200,12 +200,13 @@ Cost in CI
 ----------
 
 A fault reruns its row's bench at each corner of the row, and every bench runs its own
-characterisation. On this machine, shared with other runs at the time, the bench times above add up
-to about 1230 CPU s for ``tx_bleed_unconnected`` (three model runs), 180 CPU s for
-``retimer_align_on_ph0`` and 690 CPU s for ``calibration_never_fails`` (one logic run, and its copy's
-``make verilator`` adds about 190 CPU s), about 38 CPU minutes in all.
+characterisation. The logic fault's copy rebuilds only the slice bench (``make verilator-slice``),
+the one Verilator top that the logic bench runs, in about 110 s of wall time.
 
-In the clean-clone CI run of ``make test`` (48.6 minutes wall, 246.3 CPU minutes in all), sign-off
-caught all three: ``window_short`` fell to 0.280 UI at ss in the planted copy (0.456 at tt and 0.544
+In the clean-clone CI run of ``make test`` (39.8 minutes wall, 200.7 CPU minutes in all), sign-off
+caught all three: ``window_short`` fell to 0.288 UI at ss in the planted copy (0.456 at tt and 0.552
 at ff, the model on parameters from schematic runs), ``review_r1_words`` read 12 errors at every
-corner (schematic), and the logic bench reported 8 failures. The fault stage took 794 s of wall time.
+corner (schematic), and the logic bench reported 8 failures. The three model runs of
+``tx_bleed_unconnected`` took 335, 346 and 353 CPU s, the logic run of ``calibration_never_fails``
+439 CPU s after its build, and the three retimer runs about a minute each. The fault stage took 691 s
+of wall time.

@@ -312,15 +312,15 @@ parameters from schematic runs at tt. Training times are those of good cases tha
 
 The run reported ``failures = 0`` and ``cases = 34``, counting the lint and the 13 Icarus benches.
 The short trace runs at the register default ``SWING_SHORT`` 15 with vref 0.23 V, which the model
-bench finds open at tt with a window of 0.688 UI, so the ``short`` case is no longer a listed miss.
+bench finds open at tt with a window of 0.696 UI, so the ``short`` case is no longer a listed miss.
 
 In the ``long`` case die A took 10 word clocks to see its clocks, 10 for the divider reset, 79 for
 calibration, 704 for deskew, 28 for lock, 5 waiting for the far die's lock and 77 for word alignment.
 The ``reset_staggered`` time of die A includes the 300 word clocks it waited for die B.
 
-The whole bench took 553 CPU s in that run. The slice runs took 201 CPU s of it, two at a time, and
-the characterisation at tt, the lint and the Icarus benches the rest. The ``long`` run took 77 CPU s,
-``reset_staggered`` 46, ``short`` 39 and ``cal_beyond_trim`` 21, and each of the others under 6. The
+The whole bench took 482 CPU s in that run. The slice runs took 203 CPU s of it, two at a time, and
+the characterisation at tt, the lint and the Icarus benches the rest. The ``long`` run took 83 CPU s,
+``reset_staggered`` 46, ``short`` 41 and ``cal_beyond_trim`` 19, and each of the others under 4. The
 bench runs its own characterisation at tt and takes nothing from the model bench, and ``tb_slice`` is
 built by ``make verilator`` before any bench runs.
 

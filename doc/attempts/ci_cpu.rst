@@ -1,0 +1,163 @@
+CPU time of CI
+==============
+
+The plan allows about 150 CPU minutes for the whole of ``.ci/run`` and at most 180, so that a
+machine with 2 cores finishes inside CI's 120 minutes. CI runs every bench at every corner under
+``signoff run`` on this 8-core machine, and then reruns the bench of each planted fault in a patched
+copy. The figure below is what ``.ci/run`` prints at its end: the user and system time of every
+process it waited for.
+
+Most of the time goes to transistor runs that the specification asks for. Six lane runs (both traces
+at three corners) compare at least 127 PRBS7 bits each, and each of them first characterises the
+model at its corner and trains the link on it, because benches share no results. The model bench,
+the logic bench and the planted model fault characterise again. The delay and offset benches run
+their whole sweeps at every corner.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 18 22
+
+   * - Attempt
+     - Change
+     - CI (CPU minutes)
+     - Outcome
+   * - 1
+     - Lane deck run once instead of twice (its ``.meas`` lines had repeated the transient), slicer
+       bias preset so that the lane settles in 2.2 ns instead of 5.5 ns, KLU, fewer codes and one
+       settle in the block benches
+     - 266 before, 142.6 after, with ``lane_long`` only and no planted fault
+     - met then; the short lane, the pad check and the three faults came after it
+   * - 2
+     - The offset bench's phases as breakpoint-free B sources (13 % less) and the delay bench on KLU
+       saving only its probes (7 % less). In the same change the benches stopped sharing decks, so
+       every bench now pays its own characterisation, and ``make verilator`` builds the Verilator tops
+       once before any bench runs
+     - 246.3, with both lanes, the pad check and three faults
+     - missed
+   * - 3
+     - Stand-ins for the blocks that only load the clock path in the characterisation's transmit
+       decks; the delay bench's sweep with gates for the divider and a settled start at tt; B sources
+       in the serialiser and retimer benches; cheaper decks in the pytest run; Newton's tolerances at
+       1 mV and 1 nA in the delay, lane, characterisation and offset decks; the planted logic fault
+       rebuilding only the slice bench
+     - 200.7, 39.8 minutes wall on 8 cores
+     - missed by 20.7
+
+Each cut of attempt 3 was run side by side with the bench as it was, on this machine, and kept only
+where the figures stayed within their noise. ``doc/failures.rst`` has the stand-ins, the delay
+bench's cuts and the block benches' cuts with their figures. Newton's tolerances were checked against
+runs at the defaults at tt. The lane (long trace, delay code 39, trims 0, 33, 16 and 3, no mismatch)
+kept 0 errors in 128 bits, 0.2792 pJ/bit and its latency within 0.001 UI, with the worst eye at
+100.19 mV against 99.92 mV. Every characterised parameter stayed within 0.07 % of its value, and the
+offset bench's residual read 4.529 mV against 4.527 mV and its trim range 59.354 mV against
+59.351 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (CPU s a corner, tt, ss, ff)
+     - Before
+     - After, side by side
+   * - characterisation
+     - 300.0, 273.7, 247.7
+     - 278.5, 237.3, 219.4 with the stand-ins; at tt 225.4 with the tolerances against 250.4
+   * - ``delay``
+     - 775, 661, 716
+     - 484, 542, 549
+   * - ``tx_serialiser``
+     - 67.5, 69.1, 76.5
+     - 59.7, 62.4, 69.0
+   * - ``retimer``
+     - 61.7, 90.8, 83.5
+     - 49.8, 72.3, 51.3
+   * - ``offset`` at tt
+     - 269
+     - 254
+   * - ``lane_long`` transistor run at tt
+     - 530
+     - 491
+   * - pytest of ``tests`` and ``benches`` (wall s)
+     - 156.6
+     - 111.9
+
+In the clean-clone CI runs before and after attempt 3 (CPU s over every run of the bench, all corners
+and crossings; where a bench prints no CPU time, its wall time under ``signoff run``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (runs)
+     - Attempt 2
+     - Attempt 3
+   * - ``lane_long`` (3)
+     - 2798
+     - 2283
+   * - ``lane_short`` (3)
+     - 2715
+     - 2223
+   * - ``delay`` (3)
+     - 2198
+     - 1649
+   * - ``model`` (3)
+     - 1152
+     - 947
+   * - ``offset`` (3)
+     - 1205
+     - 860
+   * - ``logic`` (1)
+     - 553
+     - 482
+   * - ``rx_integrator`` (5)
+     - 786
+     - 780
+   * - ``tx_serialiser`` (4)
+     - 372
+     - 336
+   * - ``retimer`` (3)
+     - 270
+     - 204
+   * - ``pad_short`` (4)
+     - 215
+     - 160
+   * - planted faults (wall s of the stage)
+     - 794
+     - 691
+   * - whole CI (CPU minutes)
+     - 246.3
+     - 200.7
+
+The benches add up to 165 CPU minutes. The three planted faults take about 29 more (three model
+runs of 335 to 353 CPU s, one logic run of 439 CPU s and its slice build, three retimer runs), and
+the tests, the netlists and the Verilator builds about 6.
+
+What was tried and left out
+---------------------------
+
+- Gates in place of the whole data side in the long transmit deck moved the long pad's step tables
+  by 0.7 % and the long window at tt from 0.656 to 0.696 UI, because the pad needs the real slicers
+  switching on it.
+- Breakpoint-free phases read the slicers deck's transfer 4.6 to 7.9 mV off and the integrator
+  bench's gain 3.7 % low at ff, and saved nothing in the pad bench.
+- Coarser steps in the lane moved the integrator outputs by 9 mV (3 ps) or opened the eye by 14 %
+  (5 ps with ``trtol=20``), and the delay bench at 3 ps read every delay 3 ps long.
+- The model's Verilator code at -O2 ran the model bench in 84 CPU s against 88, and took 25 CPU s
+  longer to compile.
+- Newton's tolerances at 1 mV and 1 nA in the integrator bench saved nothing that stood out of the
+  machine's noise (114 to 129 CPU s against 121 to 131).
+
+What is left
+------------
+
+The characterisation runs thirteen times in CI (the model bench, both lanes and the planted model
+fault at each corner, and the logic bench once) at 203 to 263 CPU s each, about 50 CPU minutes, and
+the six transistor lane runs take about 500 CPU s each, another 50. Neither can shrink much within
+its accuracy: the slicers deck needs its 3 ps step for 16.7 ns, the long transmit deck needs the real
+slicers on its pad, and the lane keeps its 2 ps step and its 2.2 ns settle.
+
+The next cut in view is a lane that characterises only the trace it trains on, which needs the
+model to read a parameter file of one mode. It would save about a third of the characterisation
+in each of the six lane runs, about 8 CPU minutes, and so would not reach 180 on its own. The row
+stays open in ``signoff/pending`` (``ci_cpu``) with this run's 200.7 CPU minutes.

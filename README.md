@@ -52,11 +52,11 @@ Lane on the long trace, both neighbours switching, mismatch on (bench `lane_long
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
 | bits compared | at least 127 | 128 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 224.7 | 113.6 | 284.9 |
-| eye opening of the same slicer (mV) | | 313.6 | 164.5 | 399.1 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 224.9 | 113.7 | 285.0 |
+| eye opening of the same slicer (mV) | | 313.8 | 164.5 | 399.2 |
 | energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.279 | 0.235 | 0.349 |
-| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.602 | 1.798 | 1.447 |
-| model eye against the transistors' (%) | at most 20 | 10.36 | 15.48 | 8.39 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.602 | 1.798 | 1.446 |
+| model eye against the transistors' (%) | at most 20 | 10.44 | 15.82 | 8.43 |
 | delay code from deskew on the model | | 39 | 86 | 44 |
 | trim codes from calibration on the model | | 0, 33, 16, 3 | 32, 33, 15, 2 | 0, 33, 16, 3 |
 | TX swing code (register default) | | 13 | 13 | 13 |
@@ -73,10 +73,10 @@ the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`,
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
 | bits compared | at least 127 | 136 | 136 | 128 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | | 286.081 | 165.678 | 296.921 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | | 286.109 | 165.764 | 296.853 |
 | energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.2270 | 0.1852 | 0.2640 |
-| pad-to-decision latency (UI) | | 1.602 | 1.869 | 1.474 |
-| model eye against the transistors' (%) | at most 20 (own row, open) | 28.19 | 48.93 | 36.27 |
+| pad-to-decision latency (UI) | | 1.602 | 1.868 | 1.474 |
+| model eye against the transistors' (%) | at most 20 (own row, open) | 28.21 | 49.16 | 36.31 |
 | delay code from deskew on the model | | 91 | 56 | 48 |
 
 At the short mode's top swing code the unterminated line rings by at most 1.487,
@@ -92,7 +92,7 @@ mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | window width at 1e-12, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
-| window width at 1e-12, short trace (UI) | at least 0.35 | 0.688 | 0.616 | 0.712 |
+| window width at 1e-12, short trace (UI) | at least 0.35 | 0.696 | 0.616 | 0.712 |
 | training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
 | training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
 
@@ -118,19 +118,19 @@ Clock path (bench `delay`, schematic, the receiver loaded by the spine and fifte
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| largest delay-line step (ps) | at most 3 at ss | 1.44 | 2.06 | 1.28 |
+| largest delay-line step (ps) | at most 3 at ss | 1.44 | 2.05 | 1.27 |
 | delay-line range (ps) | at least 70 at ff | 164.5 | 217.1 | 131.5 |
 | reversals, both edges | 0 | 0 | 0 | 0 |
-| 8 GHz duty error over the swept codes (ps) | at most 1 | 0.50 | 0.52 | 0.61 |
-| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.84 | 0.77 | 0.90 |
-| rising against falling step (%) | at most 10 (stretch) | 4.5 | 8.2 | 6.4 |
+| 8 GHz duty error over the swept codes (ps) | at most 1 | 0.51 | 0.52 | 0.56 |
+| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.85 | 0.77 | 0.88 |
+| rising against falling step (%) | at most 10 (stretch) | 4.4 | 8.0 | 5.8 |
 
 Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| retimer, worst setup or hold of any rank (ps) | at least 20 | 64.3 | 58.6 | 68.1 |
-| tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.3 |
+| retimer, worst setup or hold of any rank (ps) | at least 20 | 64.2 | 58.5 | 68.0 |
+| tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.4 |
 | integrator window-end common mode, long (mV) | 100 to 250 | 147.3 | 128.0 | 159.3 |
 | integrator pair headroom at 10 mV input, long (mV) | at least 0 | 110.6 | 66.1 | 126.8 |
 | integrator pair headroom at 10 mV input, short (mV) | at least 0 | 209.5 | 166.7 | 224.9 |
@@ -175,8 +175,9 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
 then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
-clean clone took 48.6 minutes on 8 cores and 246.3 CPU minutes, which `.ci/run` prints at its end.
-The six lane runs take 15 to 17 minutes of that each, one ngspice process apiece.
+clean clone took 39.8 minutes on 8 cores and 200.7 CPU minutes, which `.ci/run` prints at its end,
+against the plan's 150 and at most 180 (`doc/attempts/ci_cpu.rst`). The six lane runs take 12 to 13
+minutes of that each, one ngspice process apiece.
 
 Other runs:
 

@@ -149,20 +149,22 @@ with vref 0.08 V.
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | window, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
-| window, short trace (UI) | at least 0.35 | 0.688 | 0.616 | 0.712 |
+| window, short trace (UI) | at least 0.35 | 0.696 | 0.616 | 0.712 |
 | eye, long trace (mV) | | 342.4 | 202.1 | 450.0 |
-| half-eyes of ones and zeros, long (mV) | | 171.2, 177.0 | 101.0, 114.6 | 225.0, 228.0 |
-| eye, short trace (mV) | | 562.2 | 315.8 | 661.0 |
+| half-eyes of ones and zeros, long (mV) | | 171.2, 177.0 | 101.1, 114.6 | 225.0, 227.9 |
+| eye, short trace (mV) | | 562.2 | 316.0 | 660.9 |
 | training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
 | training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
-| delay code of die 1 bit 4, long and short | | 38, 91 | 50, 56 | 44, 48 |
-| characterisation (CPU s) | 180 | 242 | 237 | 251 |
-| whole model bench (CPU s) | | 336 | 327 | 335 |
+| delay code of die 1 bit 4, long and short | | 39, 91 | 50, 20 | 44, 48 |
+| characterisation (CPU s) | 180 | 220 | 207 | 243 |
+| whole model bench (CPU s) | | 313 | 306 | 328 |
 
 Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
-characterisation misses its 180 CPU s at every corner, because the transmit deck runs the lane's whole
-receiver. The benches of a corner share its decks where they are the same, so each of these runs was
-paid once in CI.
+characterisation misses its 180 CPU s at every corner, mostly in the slicers deck and the long
+transmit deck. Benches share no results, so the model bench, both lane benches and the logic bench
+each run it. At ss the short trace trains to delay code 20, one UI from the code 56 of the run before
+the transmit decks' stand-ins, in the same 903 word clocks, because deskew picks between two runs of
+nearly equal width there.
 
 The lane (`lane_long` at tt in the same CI run) characterised the corner with its mismatch seed,
 trained the link on the model and ran the transistor lane at the trained codes (delay 39, trims 0, 33,
@@ -170,11 +172,11 @@ trained the link on the model and ran the transistor lane at the trained codes (
 
 | Figure | Transistors | Model | Error |
 |---|---|---|---|
-| eye, worst slicer (mV) | 224.7 (slicer 2) | 247.9 | 10.4 % |
-| half-eyes of ones and zeros (mV) | 112.3, 201.3 | 124.0, 155.8 | |
-| window offset after the pad crossing (ps) | 10.4 | 10.5 | 0.1 ps |
+| eye, worst slicer (mV) | 224.9 (slicer 2) | 248.3 | 10.4 % |
+| half-eyes of ones and zeros (mV) | 112.4, 201.4 | 124.2, 156.2 | |
+| window offset after the pad crossing (ps) | 10.3 | 10.3 | 0.0 ps |
 
-At ss and ff the same comparison gave 15.5 % and 8.4 %, with the window offsets within 0.1 ps.
+At ss and ff the same comparison gave 15.8 % and 8.4 %, with the window offsets within 0.3 ps.
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
 up as the pull-up's source followers cut off, and at ss the budget (`model/budget.py`) found 189 mV
