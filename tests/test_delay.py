@@ -238,13 +238,19 @@ def test_pair_errors_worst_either_side():
         delay.pair_errors([(10 * PS, 5 * PS)])
 
 
-def test_analyse_known_clock_path():
-    """Two-cell line, 4 ps on rising and 5 ps on falling edges, so ck is high for 61 ps; ph1 and ph3 1.5 ps late."""
+def known_line():
+    """The two-cell line at code 5, 4 ps on rising and 5 ps on falling edges, its input high for 60 ps."""
     cells = two_cell_line()
     owners = {bit: 0 for bit in delay.BITS}
     changes = delay.static_changes(5, [])
     time_axis, waves = line_waves([2 * PS, 2 * PS], [2.5 * PS, 2.5 * PS], first_rise=100 * PS,
                                   high=60 * PS, stop=900 * PS)
+    return cells, owners, changes, time_axis, waves
+
+
+def test_analyse_known_clock_path():
+    """Two-cell line, 4 ps on rising and 5 ps on falling edges, so ck is high for 61 ps; ph1 and ph3 1.5 ps late."""
+    cells, owners, changes, time_axis, waves = known_line()
     out_rise = 104 * PS
     late = [0, 1.5 * PS, 0, 1.5 * PS]
     phases = [square(time_axis, out_rise + 30 * PS + k * UI + late[k], 2 * UI, 4 * UI) for k in range(4)]
@@ -271,11 +277,7 @@ def test_analyse_known_clock_path():
 
 def test_analyse_the_line_alone():
     """Without phases the same delays and high times come out, and no spacing."""
-    cells = two_cell_line()
-    owners = {bit: 0 for bit in delay.BITS}
-    changes = delay.static_changes(5, [])
-    time_axis, waves = line_waves([2 * PS, 2 * PS], [2.5 * PS, 2.5 * PS], first_rise=100 * PS,
-                                  high=60 * PS, stop=900 * PS)
+    cells, owners, changes, time_axis, waves = known_line()
     phases = [square(time_axis, 134 * PS + k * UI, 2 * UI, 4 * UI) for k in range(4)]
     alone = delay.analyse(time_axis, waves, cells, owners, changes, 90 * PS, 700 * PS, VDD)
     whole = delay.analyse(time_axis, waves + phases, cells, owners, changes, 90 * PS, 700 * PS, VDD)

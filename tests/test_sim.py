@@ -36,17 +36,23 @@ def test_a_run_writes_only_into_its_own_folder(tmp_path):
     assert sorted(path.name for path in (tmp_path / "one").iterdir()) == ["divider.dat", "divider.log", "divider.sp"]
 
 
-def test_a_pulse_without_breakpoints_follows_the_pulse_source(tmp_path):
-    shape = (100e-12, 15e-12, 10e-12, 110e-12, 250e-12)
-    deck = ("* pulse\n.param vdd=0.7\n"
-            f"vpulse reference 0 pulse({{vdd}} 0 {' '.join(f'{value:g}' for value in shape)})\n"
-            f"bpulse drawn 0 {sim.pulse('{vdd}', 0, *shape)}\n"
+def against_reference(folder, name, sources, measures):
+    """Run a reference source and its drawn copy into 1 kohm each; the worst difference and the measures."""
+    deck = (f"* {name}\n.param vdd=0.7\n{sources}"
             "rreference reference 0 1k\nrdrawn drawn 0 1k\n.tran 1p 800p 0 1p\n"
             ".control\nrun\nlet error = abs(v(drawn) - v(reference))\nmeas tran worst max error\n"
-            "meas tran low find v(drawn) at=180p\nmeas tran middle find v(drawn) at=107.5p\n"
-            "meas tran high find v(drawn) at=500p\n.endc\n.end\n")
-    log = sim.run(deck, tmp_path, "pulse", minutes=1)
-    values = dict((name, float(value)) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+            + "".join(f"meas tran {measure}\n" for measure in measures) + ".endc\n.end\n")
+    log = sim.run(deck, folder, name, minutes=1)
+    return {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+
+
+def test_a_pulse_without_breakpoints_follows_the_pulse_source(tmp_path):
+    shape = (100e-12, 15e-12, 10e-12, 110e-12, 250e-12)
+    sources = (f"vpulse reference 0 pulse({{vdd}} 0 {' '.join(f'{value:g}' for value in shape)})\n"
+               f"bpulse drawn 0 {sim.pulse('{vdd}', 0, *shape)}\n")
+    values = against_reference(tmp_path, "pulse", sources, ["low find v(drawn) at=180p",
+                                                            "middle find v(drawn) at=107.5p",
+                                                            "high find v(drawn) at=500p"])
     assert values["worst"] < 1e-3
     assert values["low"] == pytest.approx(0, abs=1e-6)
     assert values["middle"] == pytest.approx(0.35, abs=1e-3)
@@ -63,12 +69,9 @@ def test_a_pulse_that_does_not_fit_its_period_is_refused(shape):
 def test_a_pwl_without_breakpoints_follows_the_pwl_source_and_holds_its_last_level(tmp_path):
     points = [(0, 0), (100e-12, 0), (120e-12, 0.7), (300e-12, 0.7), (310e-12, -0.2)]
     pairs = " ".join(f"{time:g} {volt:g}" for time, volt in points)
-    deck = (f"* pwl\nvpwl reference 0 pwl({pairs})\n{sim.pwl_source('pwl', 'drawn', '0', points)}"
-            "rreference reference 0 1k\nrdrawn drawn 0 1k\n.tran 1p 800p 0 1p\n"
-            ".control\nrun\nlet error = abs(v(drawn) - v(reference))\nmeas tran worst max error\n"
-            "meas tran rising find v(drawn) at=110p\nmeas tran late find v(drawn) at=790p\n.endc\n.end\n")
-    log = sim.run(deck, tmp_path, "pwl", minutes=1)
-    values = dict((name, float(value)) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M))
+    sources = f"vpwl reference 0 pwl({pairs})\n{sim.pwl_source('pwl', 'drawn', '0', points)}"
+    values = against_reference(tmp_path, "pwl", sources, ["rising find v(drawn) at=110p",
+                                                          "late find v(drawn) at=790p"])
     assert values["worst"] < 1e-3
     assert values["rising"] == pytest.approx(0.35, abs=1e-3)
     assert values["late"] == pytest.approx(-0.2, abs=1e-6)

@@ -406,6 +406,36 @@ def gate_loads(blocks, instances, boundary):
     return fins, capacitors
 
 
+def standin_lines(fins, capacitors, rail_of):
+    """Gate stand-ins: one device for each net, model, length and rail with its fins summed, where
+    rail_of(net, model, bulk) gives the rail, and then the capacitors."""
+    merged = {}
+    for (net, model, length, bulk), count in fins.items():
+        key = (net, model, length, rail_of(net, model, bulk))
+        merged[key] = merged.get(key, 0) + count
+    lines = [f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
+             f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
+             f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}"
+             for (net, model, length, rail), count in sorted(merged.items())]
+    return lines + [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+
+
+def lane_with_bit(blocks, lane, bit, bit_ports, name, lane_name):
+    """Subcircuit lane_name: lane with its instance of bit taken from subcircuit name, whose ports are
+    bit_ports, and the ports of lane_name."""
+    lane_ports, lane_elements = blocks[lane]
+    body = []
+    for words in lane_elements:
+        if words[0][0] in "Xx" and instance_nets(words)[1] == bit:
+            mapping = dict(zip(blocks[bit][0], instance_nets(words)[0]))
+            words = [words[0]] + [mapping[port] for port in bit_ports] + [name]
+        body.append(words)
+    used = {net for words in body for net in (instance_nets(words)[0] if words[0][0] in "Xx" else element_nets(words))}
+    outer = [port for port in lane_ports if port in used]
+    text = [f".subckt {lane_name} {' '.join(outer)}"] + [" ".join(words) for words in body] + [f".ends {lane_name}"]
+    return "\n".join(text), outer
+
+
 def without_data_side(blocks, bit="rx_bit", lane="lane_rx"):
     """Subcircuits lane_rx_clock and rx_bit_clock: the lane's receiver with the data side of its bit
     taken out and gate loads in its place, and the ports of lane_rx_clock."""
@@ -438,33 +468,17 @@ def without_data_side(blocks, bit="rx_bit", lane="lane_rx"):
         if len(drivers) != 1:
             raise MeasurementError(f"{net} of {bit} reaches {len(drivers)} blocks of the clock path, not one")
         rails[net] = tuple(drivers[0][-2:])
-    merged = {}
-    for (net, model, length, bulk), count in fins.items():
-        rail = rails[net][0] if model.lower().startswith("p") else rails[net][1]
-        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
-    loads = []
-    for (net, model, length, rail), count in sorted(merged.items()):
-        loads.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
-                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
-                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
-    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    loads = standin_lines(fins, capacitors,
+                          lambda net, model, bulk: rails[net][0] if model.lower().startswith("p") else rails[net][1])
 
     body = [" ".join(words) for words in kept] + loads
     used = nets_of(kept) | {word for line in loads for word in line.split()[1:5]}
     ports = [port for port in bit_ports if port in used]
     text = [f".subckt {bit}_clock {' '.join(ports)}"] + body + [f".ends {bit}_clock"]
-
-    lane_ports, lane_elements = blocks[lane]
-    lane_body = []
-    for words in lane_elements:
-        if words[0][0] in "Xx" and instance_nets(words)[1] == bit:
-            mapping = dict(zip(bit_ports, instance_nets(words)[0]))
-            words = [words[0]] + [mapping[port] for port in ports] + [f"{bit}_clock"]
-        lane_body.append(words)
-    lane_used = nets_of(lane_body)
-    outer = [port for port in lane_ports if port in lane_used]
-    text += [f".subckt {lane}_clock {' '.join(outer)}"] + [" ".join(words) for words in lane_body] + [f".ends {lane}_clock"]
-    return "\n".join(text), outer
+    if lane not in blocks:
+        raise MeasurementError(f"the netlist has no {lane}")
+    lane_text, outer = lane_with_bit(blocks, lane, bit, ports, f"{bit}_clock", f"{lane}_clock")
+    return "\n".join(text + [lane_text]), outer
 
 
 def with_gate_loads(blocks, parent, kinds, rails, name):
@@ -493,16 +507,7 @@ def with_gate_loads(blocks, parent, kinds, rails, name):
         raise MeasurementError(f"the {', '.join(sorted(kinds))} in {parent} load no net of the rest")
     fins, capacitors = gate_loads(blocks, dropped, boundary)
 
-    loads = []
-    merged = {}
-    for (net, model, length, _), count in fins.items():
-        rail = rails[0] if model.lower().startswith("p") else rails[1]
-        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
-    for (net, model, length, rail), count in sorted(merged.items()):
-        loads.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
-                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
-                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
-    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    loads = standin_lines(fins, capacitors, lambda net, model, bulk: rails[0] if model.lower().startswith("p") else rails[1])
     used = {net for words in kept for net in nets_of(words)} | {word for line in loads for word in line.split()[1:5]}
     outer = [port for port in ports if port in used]
     text = [f".subckt {name} {' '.join(outer)}"] + [" ".join(words) for words in kept] + loads + [f".ends {name}"]
@@ -515,18 +520,8 @@ def clock_line(blocks, lane="lane_rx_clock", bit="rx_bit_clock"):
     bit_text, bit_ports = with_gate_loads(blocks, bit, {"divider2", "phase_buffer"}, ("vdd_ck", "vss"), "rx_bit_line")
     if lane not in blocks:
         raise MeasurementError(f"the netlist has no {lane}")
-    lane_ports, lane_elements = blocks[lane]
-    body = []
-    for words in lane_elements:
-        if words[0][0] in "Xx" and instance_nets(words)[1] == bit:
-            mapping = dict(zip(blocks[bit][0], instance_nets(words)[0]))
-            words = [words[0]] + [mapping[port] for port in bit_ports] + ["rx_bit_line"]
-        body.append(words)
-    used = {net for words in body for net in instance_nets(words)[0]}
-    outer = [port for port in lane_ports if port in used]
-    text = [bit_text, f".subckt lane_rx_line {' '.join(outer)}"] + [" ".join(words) for words in body]
-    return "\n".join(text + [".ends lane_rx_line"]), outer
-
+    lane_text, outer = lane_with_bit(blocks, lane, bit, bit_ports, "rx_bit_line", "lane_rx_line")
+    return bit_text + "\n" + lane_text, outer
 
 # Decks
 

@@ -241,31 +241,15 @@ def receiver_with_gates(blocks, dropped=STANDING_IN, sampled=SAMPLED, bit="rx_bi
     if len(rails) != 1:
         raise delay.MeasurementError(f"the blocks left out of {bit} run from {len(rails)} pairs of rails, not one")
     supply, ground = rails.pop()
-    merged = {}
-    for (net, model, length, bulk), count in fins.items():
-        rail = supply if model.lower().startswith("p") else ground
-        merged[(net, model, length, rail)] = merged.get((net, model, length, rail), 0) + count
-    loads = [f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
-             f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
-             f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}"
-             for (net, model, length, rail), count in sorted(merged.items())]
-    loads += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    loads = delay.standin_lines(fins, capacitors, lambda net, model, bulk: supply if model.lower().startswith("p") else ground)
     loads += [f"Xstandin_{net} {net} {supply} {ground} bench_sample" for net in sampled]
 
     used = nets_of(kept) | {word for line in loads for word in line.split()[1:5]}
     ports = [port for port in bit_ports if port in used]
     text = [f".subckt {bit}_clock {' '.join(ports)}"] + [" ".join(words) for words in kept] + loads
     text.append(f".ends {bit}_clock")
-    lane_ports, lane_elements = blocks[lane]
-    lane_body = []
-    for words in lane_elements:
-        if words[0][0] in "Xx" and delay.instance_nets(words)[1] == bit:
-            mapping = dict(zip(bit_ports, delay.instance_nets(words)[0]))
-            words = [words[0]] + [mapping[port] for port in ports] + [f"{bit}_clock"]
-        lane_body.append(words)
-    outer = [port for port in lane_ports if port in nets_of(lane_body)]
-    text += [f".subckt {lane}_clock {' '.join(outer)}"] + [" ".join(words) for words in lane_body]
-    text.append(f".ends {lane}_clock")
+    lane_text, outer = delay.lane_with_bit(blocks, lane, bit, ports, f"{bit}_clock", f"{lane}_clock")
+    text.append(lane_text)
     return slicer_deck.BENCH_CIRCUITS + "\n".join(text), outer
 
 
@@ -281,14 +265,11 @@ def spine_with_gates(blocks, name="clock_spine", load="delay_input"):
     if not loads:
         raise delay.MeasurementError(f"{name} holds no {load}")
     fins, capacitors = delay.gate_loads(blocks, loads, {delay.instance_nets(words)[0][0] for words in loads})
-    lines = [" ".join(words) for words in elements if words not in loads]
-    for (net, model, length, rail), count in sorted(fins.items()):
+    for net, model, length, rail in fins:
         if rail not in ports:
             raise delay.MeasurementError(f"a {load} on {net} has its bulk on {rail}, not on a rail of {name}")
-        lines.append(f"Nstandin_{net}_{model} {rail} {net} {rail} {rail} {model} l={length} nfin={count} "
-                     f"asej={{ {count} * 0.9e-15 }} adej={{ {count} * 0.9e-15 }} "
-                     f"psej={{ {count} * 27e-9 + 66e-9 }} pdej={{ {count} * 27e-9 + 66e-9 }}")
-    lines += [f"Cstandin_{net}_{k} {net} {other} {value}" for k, (net, other, value) in enumerate(capacitors)]
+    lines = [" ".join(words) for words in elements if words not in loads]
+    lines += delay.standin_lines(fins, capacitors, lambda net, model, bulk: bulk)
     return "\n".join([f".subckt {name}_gates {' '.join(ports)}"] + lines + [f".ends {name}_gates"])
 
 
