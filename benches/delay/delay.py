@@ -507,7 +507,8 @@ def with_gate_loads(blocks, parent, kinds, rails, name):
         raise MeasurementError(f"the {', '.join(sorted(kinds))} in {parent} load no net of the rest")
     fins, capacitors = gate_loads(blocks, dropped, boundary)
 
-    loads = standin_lines(fins, capacitors, lambda net, model, bulk: rails[0] if model.lower().startswith("p") else rails[1])
+    loads = standin_lines(fins, capacitors,
+                          lambda net, model, bulk: rails[0] if model.lower().startswith("p") else rails[1])
     used = {net for words in kept for net in nets_of(words)} | {word for line in loads for word in line.split()[1:5]}
     outer = [port for port in ports if port in used]
     text = [f".subckt {name} {' '.join(outer)}"] + [" ".join(words) for words in kept] + loads + [f".ends {name}"]

@@ -241,7 +241,8 @@ def receiver_with_gates(blocks, dropped=STANDING_IN, sampled=SAMPLED, bit="rx_bi
     if len(rails) != 1:
         raise delay.MeasurementError(f"the blocks left out of {bit} run from {len(rails)} pairs of rails, not one")
     supply, ground = rails.pop()
-    loads = delay.standin_lines(fins, capacitors, lambda net, model, bulk: supply if model.lower().startswith("p") else ground)
+    loads = delay.standin_lines(fins, capacitors,
+                                lambda net, model, bulk: supply if model.lower().startswith("p") else ground)
     loads += [f"Xstandin_{net} {net} {supply} {ground} bench_sample" for net in sampled]
 
     used = nets_of(kept) | {word for line in loads for word in line.split()[1:5]}
