@@ -129,6 +129,10 @@ and crossings; where a bench prints no CPU time, its wall time under ``signoff r
      - 246.3
      - 200.7
 
+A second clean-clone run, after a change that left the text of every deck the same, took 38.3
+minutes wall and 196.6 CPU minutes and gave every figure of the first to the last digit, so the
+machine's load moves the total by a few CPU minutes from run to run.
+
 The benches add up to 165 CPU minutes. The three planted faults take about 29 more (three model
 runs of 335 to 353 CPU s, one logic run of 439 CPU s and its slice build, three retimer runs), and
 the tests, the netlists and the Verilator builds about 6.

@@ -176,7 +176,8 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
 then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
 clean clone took 39.8 minutes on 8 cores and 200.7 CPU minutes, which `.ci/run` prints at its end,
-against the plan's 150 and at most 180 (`doc/attempts/ci_cpu.rst`). The six lane runs take 12 to 13
+against the plan's 150 and at most 180 (`doc/attempts/ci_cpu.rst`). A second run on the same decks
+took 38.3 minutes and 196.6 CPU minutes, with every figure the same. The six lane runs take 12 to 13
 minutes of that each, one ngspice process apiece.
 
 Other runs:
