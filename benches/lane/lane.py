@@ -366,21 +366,21 @@ def trained_codes(text, die, bit):
     return swing, delay, trims
 
 
-def train(trace, folder, corner):
-    """Characterise the corner with the lane's mismatch seed and train the link on the model.
+def train(trace, folder, corner, seed=mismatch.LANE_SEED):
+    """Characterise the corner with a named mismatch seed and train the link on the model.
 
     Returns the parameter file, the lane bit's settings as the logic chose them, and the CPU split."""
     request = argparse.Namespace(corner=corner, folder=str(folder), out=None, swing_long=characterise.SWING_LONG,
                                  swing_short=characterise.SWING_SHORT, vref_long=MODES["long"]["vref"],
-                                 vref_short=MODES["short"]["vref"], mismatch_seed=mismatch.LANE_SEED)
+                                 vref_short=MODES["short"]["vref"], mismatch_seed=seed)
     parameter_file, found = characterise.characterise(request)
     trainer = sv.build(folder / "training", "training_bench", [MODEL_BENCHES / "training_bench.sv"], logic=True)
     text = sv.run(trainer, [f"+model_params={parameter_file}", f"+mode={MODES[trace]['mode_long']}",
                             f"+limit={TRAINING_LIMIT}", f"+bit={LANE_BIT}"], folder / "training", "training", minutes=30)
     swing, delay, trims = trained_codes(text, RX_DIE, LANE_BIT)
-    lines = mismatch.alter_lines(mismatch.LANE_SEED, mismatch.slicer_paths(f"{BIT}.xslicers"))
+    lines = mismatch.alter_lines(seed, mismatch.slicer_paths(f"{BIT}.xslicers"))
     settings = Codes(delay, trims, swing, lines, f"training of the link on the model at this corner (die {RX_DIE}, "
-                                                 f"bit {LANE_BIT}, mismatch seed {mismatch.LANE_SEED})")
+                                                 f"bit {LANE_BIT}, mismatch seed {seed})")
     return parameter_file, settings, found["cpu_s"]
 
 
@@ -406,6 +406,7 @@ def main():
     parser.add_argument("--max-step", type=float, help="largest time step while designing (s)")
     parser.add_argument("--options", help="ngspice .options of the final run while designing")
     parser.add_argument("--folder", help="run folder while designing (default build/runs/lane_TRACE/CORNER)")
+    parser.add_argument("--mismatch-seed", default=mismatch.LANE_SEED, help="named mismatch seed of the slicers")
     args = parser.parse_args()
 
     signed = bool(os.environ.get("SIGNOFF_HEADER"))
@@ -428,7 +429,7 @@ def main():
     parameter_file, characterise_cpu = None, 0.0
     try:
         if args.code is None:
-            parameter_file, settings, characterise_cpu = train(args.trace, folder / "model", corner)
+            parameter_file, settings, characterise_cpu = train(args.trace, folder / "model", corner, args.mismatch_seed)
         else:
             default = characterise.SWING_LONG if args.trace == "long" else characterise.SWING_SHORT
             settings = Codes(args.code, [int(code) for code in args.trims.split(",")],
