@@ -43,6 +43,7 @@ def test_an_unpaired_device_is_found():
 def test_the_pad_switch_is_paired_with_the_reference_switch():
     pairs = mismatch.PAIRS["rx_integrator"]
     assert ("npass_n", "nreference_n") in pairs and ("npass_p", "nreference_p") in pairs
+    assert ("nisolate_n", "nfollow_n") in pairs and ("nisolate_p", "nfollow_p") in pairs
     assert len(mismatch.PAIRS["rx_trim"]) == 24
 
 

@@ -16,9 +16,10 @@ SIGMA = 0.010
 # offset in volts.
 
 # Matched pairs of each slicer cell. The first device of a pair carries the
-# offset, the second is its reference. The integrator's pad switch is matched
-# by the always-on switch in series with vref, and every trim unit has a twin
-# on the other drain.
+# offset, the second is its reference. The integrator's isolating switch and
+# pass gate on the pad side are matched by the always-on pair in series with
+# vref, and every trim unit has a twin on the other drain. The calibration tie
+# has no twin: it is off whenever data is sampled.
 TRIM_UNITS = ("0", "1", "2", "3", "4", "_sign")
 
 PAIRS = {
@@ -29,6 +30,8 @@ PAIRS = {
         ("ndump_a", "ndump_b"),
         ("nbleed_a", "nbleed_b"),
         ("nreset_a", "nreset_b"),
+        ("nisolate_n", "nfollow_n"),
+        ("nisolate_p", "nfollow_p"),
         ("npass_n", "nreference_n"),
         ("npass_p", "nreference_p"),
     ),
@@ -48,7 +51,7 @@ PAIRS = {
 # Devices of the slicer cells that belong to no pair. Each has no twin, or
 # only switches the logic levels behind a decision already made.
 UNMATCHED = {
-    "rx_integrator": re.compile(r"^n(cal_inv_[pn]|tie|tail)$"),
+    "rx_integrator": re.compile(r"^n(cal_inv_[pn]|tie_[pn]|tail)$"),
     "rx_trim": re.compile(r"^n(sign|bit\d)_inv_[pn]$"),
     "rx_strongarm": re.compile(r"^n(tail|hold(_bar)?_[pn]\d)$"),
 }

@@ -13,6 +13,8 @@ Nclose_a vss vss vss vss nmos_rvt l=21n nfin=1
 Ndump_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nbleed_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nreset_a vss vss vss vss nmos_rvt l=21n nfin=1
+Nisolate_n vss vss vss vss nmos_rvt l=21n nfin=1
+Nisolate_p vss vss vss vss nmos_rvt l=21n nfin=1
 Npass_n vss vss vss vss nmos_rvt l=21n nfin=1
 Npass_p vss vss vss vss nmos_rvt l=21n nfin=1
 .ends

@@ -3,11 +3,16 @@
 .subckt rx_integrator pad vref cal bias phase0 phase1 phase2 phase3 drain_a drain_b outp outm vdd vss
 Ncal_inv_p cal_bar cal vdd vdd pmos_lvt l=21n nfin=1
 Ncal_inv_n cal_bar cal vss vss nmos_lvt l=21n nfin=1
-Npass_n gate_a cal_bar pad vss nmos_slvt l=21n nfin=4
-Npass_p gate_a cal pad vdd pmos_slvt l=21n nfin=4
-Ntie gate_a cal vref vss nmos_slvt l=21n nfin=2
-Nreference_n gate_b vdd vref vss nmos_slvt l=21n nfin=4
-Nreference_p gate_b vss vref vdd pmos_slvt l=21n nfin=4
+Nisolate_n input_a cal_bar pad vss nmos_slvt l=21n nfin=8
+Nisolate_p input_a cal pad vdd pmos_slvt l=21n nfin=8
+Ntie_n input_a cal vref vss nmos_slvt l=21n nfin=8
+Ntie_p input_a cal_bar vref vdd pmos_slvt l=21n nfin=8
+Npass_n gate_a vdd input_a vss nmos_slvt l=21n nfin=4
+Npass_p gate_a vss input_a vdd pmos_slvt l=21n nfin=4
+Nfollow_n input_b vdd vref vss nmos_slvt l=21n nfin=8
+Nfollow_p input_b vss vref vdd pmos_slvt l=21n nfin=8
+Nreference_n gate_b vdd input_b vss nmos_slvt l=21n nfin=4
+Nreference_p gate_b vss input_b vdd pmos_slvt l=21n nfin=4
 Ntail common bias vdd vdd pmos_slvt l=21n nfin=60
 Ninput_a drain_a gate_a common vdd pmos_lvt l=21n nfin=32
 Ninput_b drain_b gate_b common vdd pmos_lvt l=21n nfin=32
