@@ -32,7 +32,8 @@ module model_integrator #(
     if ($isunknown(trim)) $error("model_integrator %0d: trim code %b is unknown", SLICER, trim);
     input_level = (cal ? 0.0 : average) + extra_offset;
     difference = trim_value(mode, trim, 1) * transfer(mode, SLICER, input_level) + trim_value(mode, trim, 0);
-    balance = input_balance(mode, SLICER, (threshold[SLICER] - trim_value(mode, trim, 0)) / trim_value(mode, trim, 1))
+    balance = input_balance(mode, SLICER,
+                            (threshold[mode][SLICER] - trim_value(mode, trim, 0)) / trim_value(mode, trim, 1))
               - extra_offset;
     done = ~done;
   end

@@ -23,7 +23,6 @@ package model_parameters;
   real tau_first;
   int  table_count;
   real decision_delay;
-  real threshold [4];
   int  swing [2];
 
   // windowed pad tables by mode, line, sense and window boundary, one after another
@@ -35,6 +34,7 @@ package model_parameters;
   real receiver [2][2];
   real clock_delay [2][4];
   real gain [2];
+  real threshold [2][4];
   real density [2];
   int  transfer_count [2];
   int  transfer_outputs [2];
@@ -54,7 +54,7 @@ package model_parameters;
   int    loaded = 0;
   real   numbers [TABLE_POINTS];
 
-  localparam int NAMES = 52;            // names that the model reads; the file may hold more
+  localparam int NAMES = 53;            // names that the model reads; the file may hold more
 
   // Reading: each name the model needs must be there, once
   task automatic load(input string path);
@@ -123,7 +123,6 @@ package model_parameters;
     else if (name == "grid") grid = 1e12 * numbers[0];
     else if (name == "tau_first") tau_first = 1e12 * numbers[0];
     else if (name == "decision_delay") decision_delay = 1e12 * numbers[0];
-    else if (name == "threshold") for (int k = 0; k < 4; k++) threshold[k] = numbers[k];
     else if (name == "swing") for (int m = 0; m < 2; m++) swing[m] = int'(numbers[m]);
     else if (name == "divider") for (int k = 0; k < 4; k++) divider[k] = 1e12 * numbers[k];
     else if (name == "phase_sense") for (int k = 0; k < 4; k++) phase_sense[k] = numbers[k] > 0.5 ? RISE : FALL;
@@ -158,6 +157,7 @@ package model_parameters;
     else if (name == "low") low[mode] = numbers[0];
     else if (name == "high") high[mode] = numbers[0];
     else if (name == "gain") gain[mode] = numbers[0];
+    else if (name == "threshold") for (int k = 0; k < 4; k++) threshold[mode][k] = numbers[k];
     else if (name == "aperture_density") density[mode] = 1e-12 * numbers[0];
     else if (name == "receiver") for (int s = 0; s < 2; s++) receiver[mode][s] = 1e12 * numbers[s];
     else if (name == "clock_delay") for (int k = 0; k < 4; k++) clock_delay[mode][k] = 1e12 * numbers[k];

@@ -63,7 +63,8 @@ module model_rx_bit (
       .average(average[k]), .ready(ready[k]), .mode_long, .cal, .trim(trim[k * 6 +: 6]),
       .extra_offset(offsets[k]), .difference(difference[k]), .balance(balance[k]), .done(decided[k])
     );
-    model_strongarm #(.SLICER(k)) strongarm (.difference(difference[k]), .done(decided[k]), .q(q[k]));
+    model_strongarm #(.SLICER(k)) strongarm (.difference(difference[k]), .done(decided[k]), .mode_long,
+                                          .q(q[k]));
   end
 
   model_retimer retimer (.q, .ph0(phase[0]), .ph2(phase[2]), .reset, .d8, .c2, .word_clk);

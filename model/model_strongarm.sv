@@ -1,5 +1,5 @@
-// StrongARM of one slicer: the sign of the window-end difference against its own threshold, on its
-// output after the measured decision time.
+// StrongARM of one slicer: the sign of the window-end difference against its own threshold in the mode,
+// on its output after the measured decision time.
 `timescale 1ps / 1fs
 
 module model_strongarm #(
@@ -7,6 +7,7 @@ module model_strongarm #(
 ) (
   input  real  difference,
   input  logic done,
+  input  logic mode_long,
   output logic q
 );
   import model_parameters::*;
@@ -16,7 +17,7 @@ module model_strongarm #(
   initial q = 1'b0;
 
   always @(done) begin
-    decision = difference > threshold[SLICER];
+    decision = difference > threshold[mode_long ? LONG : SHORT][SLICER];
     #(decision_delay);
     q = decision;
   end

@@ -167,16 +167,32 @@ def log_value(log, name):
     return float(found[0])
 
 
-def characterise_strongarm(folder, corner, common_mode, seed):
-    paths = [(None, strongarm_deck.INSTANCE.format(k)) for k in range(4)]
-    body = strongarm_deck.deck(common_mode, mismatch_lines(seed, paths))
+def characterise_strongarm(folder, corner, common_modes, seed):
+    """Each StrongARM's threshold at each mode's window-end common mode: {mode: [threshold of slicer k]}."""
+    modes = list(common_modes)
+    names = strongarm_deck.instances(len(modes))
+    lines = []
+    for group in names:
+        lines += mismatch_lines(seed, [(None, name) for name in group])
+    body = strongarm_deck.deck([common_modes[mode] for mode in modes], lines)
     log = sim.run(sim.compose(body, corner, "model characterisation: StrongARM thresholds"), folder, "strongarm",
                   minutes=10)
-    thresholds = [log_value(log, f"threshold_{k}_mv") * 1e-3 for k in range(4)]
+    return strongarm_thresholds(log, modes)
+
+
+def strongarm_thresholds(log, modes):
+    """The thresholds that the StrongARM deck printed, by mode, in V; one at the search's bound fails."""
     bound = strongarm_deck.SEARCH * (1 - 2 ** -strongarm_deck.STEPS)
-    if any(abs(value) >= bound * 0.999 for value in thresholds):
-        raise CharacterisationError(f"a StrongARM threshold reached the search bound: {thresholds}")
-    return thresholds
+    found = {}
+    for group, mode in enumerate(modes):
+        values = [log_value(log, f"threshold_{4 * group + k}_mv") * 1e-3 for k in range(4)]
+        stuck = [k for k, value in enumerate(values) if abs(value) >= bound * 0.999]
+        if stuck:
+            raise CharacterisationError(
+                f"StrongARM {stuck[0]} decides one way over the whole search of +-{strongarm_deck.SEARCH * 1e3:.0f} "
+                f"mV in the {mode} mode, far beyond any mismatch draw, so the cell or its bench is broken")
+        found[mode] = values
+    return found
 
 
 # Transmitter and clock path
@@ -380,8 +396,7 @@ def pad_tables(mode, transmit, slicers, rscale):
 
 def parameter_set(corner_name, transmit, slicers, thresholds, rscale):
     values = {"ui": UI, "grid": tables.GRID, "tau_first": tables.table_taus()[0],
-              "decision_delay": slicers["decision_delay"], "slicer_load": slicers["load"],
-              "threshold": thresholds}
+              "decision_delay": slicers["decision_delay"], "slicer_load": slicers["load"]}
     long_path = transmit["long"]
     for sense in ("rise", "fall"):
         codes, delays = long_path["line"][sense]
@@ -405,6 +420,7 @@ def parameter_set(corner_name, transmit, slicers, thresholds, rscale):
         values[f"{mode}_offset"] = found["offset"]
         values[f"{mode}_gain"] = found["gain"]
         values[f"{mode}_common_mode"] = found["common_mode"]
+        values[f"{mode}_threshold"] = thresholds[mode]
         # the trim adds a charge at one output, so its shift there carries over between modes
         values[f"{mode}_trim_code"] = codes
         values[f"{mode}_trim_output"] = [trim[code][0] for code in codes]
@@ -467,7 +483,8 @@ def characterise(args):
     before = children_seconds()
     slicers = characterise_slicers(folder / "slicers", corner, vdd, vrefs, args.mismatch_seed)
     seconds["slicers"], before = children_seconds() - before, children_seconds()
-    thresholds = characterise_strongarm(folder / "strongarm", corner, slicers["long"]["common_mode"],
+    thresholds = characterise_strongarm(folder / "strongarm", corner,
+                                        {mode: slicers[mode]["common_mode"] for mode in ("long", "short")},
                                         args.mismatch_seed)
     seconds["strongarm"], before = children_seconds() - before, children_seconds()
     transmit = {}

@@ -1,4 +1,4 @@
-"""StrongARM threshold deck: four rx_strongarm, each found by its own bisection of the input difference."""
+"""StrongARM threshold deck: rx_strongarm in groups of four, each found by its own bisection of the input difference."""
 
 UI = 62.5e-12
 PERIOD = 4 * UI
@@ -6,13 +6,30 @@ PHASE_EDGE = 15e-12
 FIRST_DECISION = 6 * UI       # first rising edge of the closing phase, after the supply ramp
 HOLD_OHMS = 5e3               # integrator capacitor as the StrongARM sees it once the window has closed
 HOLD_CAPACITANCE = 5e-15
-SEARCH = 0.016                # bisection from -SEARCH to +SEARCH in the difference outm - outp
-STEPS = 10
+# Bisection from -SEARCH to +SEARCH in the difference outm - outp, to a 31 uV bracket. At tt a 4-sigma
+# draw (40 mV) on one pair alone moved the threshold by 40.1 mV (input pair), 19.7 mV (PMOS latch),
+# 10.4 mV (NMOS latch) and at most 1.3 mV (each other pair), 72 mV if all of them add.
+SEARCH = 0.128
+STEPS = 13
+# The held inputs settle through HOLD_OHMS with a 25 ps time constant, and a trial still carries 0.7 %
+# of its jump when it is decided. Steps 1 to SETTLE_STEPS, whose trials jump by 8 to 64 mV, wait one
+# more period, so that no trial is off by more than 27 uV.
+SETTLE_STEPS = 4
 INSTANCE = "xstrongarm{}"
 
 
-def deck(common_mode, mismatch=()):
-    """Deck body; the control block prints threshold_k_mv for each StrongARM k."""
+def instances(groups):
+    """Instance names of the StrongARMs of each group, four a group: [[name of slicer k]]."""
+    return [[INSTANCE.format(4 * group + k) for k in range(4)] for group in range(groups)]
+
+
+def deck(common_modes, mismatch=()):
+    """Deck body with four StrongARMs at each common mode; the control block prints threshold_j_mv for
+    each StrongARM j, slicer j % 4 of group j // 4."""
+    count = 4 * len(common_modes)
+    if not count:
+        raise ValueError("the StrongARM deck needs at least one common mode")
+    levels = [common_modes[j // 4] for j in range(count)]
     lines = [".option rshunt=1e10", "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})",
              "* the closing phase, complement first: each StrongARM fires as its clock_bar falls",
              ".subckt bench_inverter a y vdd vss",
@@ -28,31 +45,33 @@ def deck(common_mode, mismatch=()):
     delay = FIRST_DECISION - PHASE_EDGE / 2
     lines.append(f"vsource source 0 pulse(0 {{vdd}} {delay:.6e} {PHASE_EDGE:.3e} {PHASE_EDGE:.3e} "
                  f"{2 * UI - PHASE_EDGE:.6e} {PERIOD:.6e})")
-    for k in range(4):
-        lines += [f"Xclock{k} source clock_bar{k} vdd 0 bench_inverter",
-                  f"vplus{k} plus{k} 0 dc {common_mode:.6g}", f"vminus{k} minus{k} 0 dc {common_mode:.6g}",
-                  f"rplus{k} plus{k} inp{k} {HOLD_OHMS:g}", f"rminus{k} minus{k} inm{k} {HOLD_OHMS:g}",
-                  f"cplus{k} inp{k} 0 {HOLD_CAPACITANCE:.3e}", f"cminus{k} inm{k} 0 {HOLD_CAPACITANCE:.3e}",
-                  f"X{INSTANCE.format(k)[1:]} inp{k} inm{k} clock_bar{k} q{k} vdd 0 rx_strongarm",
-                  f"Xload{k} q{k} vdd 0 bench_sample"]
-    stop = FIRST_DECISION + (STEPS + 2) * PERIOD
+    for j in range(count):
+        lines += [f"Xclock{j} source clock_bar{j} vdd 0 bench_inverter",
+                  f"vplus{j} plus{j} 0 dc {levels[j]:.6g}", f"vminus{j} minus{j} 0 dc {levels[j]:.6g}",
+                  f"rplus{j} plus{j} inp{j} {HOLD_OHMS:g}", f"rminus{j} minus{j} inm{j} {HOLD_OHMS:g}",
+                  f"cplus{j} inp{j} 0 {HOLD_CAPACITANCE:.3e}", f"cminus{j} inm{j} 0 {HOLD_CAPACITANCE:.3e}",
+                  f"X{INSTANCE.format(j)[1:]} inp{j} inm{j} clock_bar{j} q{j} vdd 0 rx_strongarm",
+                  f"Xload{j} q{j} vdd 0 bench_sample"]
+    stop = FIRST_DECISION + (STEPS + SETTLE_STEPS + 2) * PERIOD
     lines += [".control", "let half = @vsupply[dc] / 2", f"let period = {PERIOD:.6e}",
-              f"let now = {FIRST_DECISION - PERIOD / 2:.6e}", "save q0 q1 q2 q3"]
+              f"let now = {FIRST_DECISION - PERIOD / 2:.6e}", "save " + " ".join(f"q{j}" for j in range(count))]
     lines += list(mismatch)
     lines += ["stop when time > $&now", f"tran 1p {stop:.6e} 0 2p", "delete all"]
-    lines += [f"let low{k} = -{SEARCH}" for k in range(4)] + [f"let high{k} = {SEARCH}" for k in range(4)]
+    lines += [f"let low{j} = -{SEARCH}" for j in range(count)] + [f"let high{j} = {SEARCH}" for j in range(count)]
     lines += ["let step = 0", f"while step < {STEPS}"]
-    for k in range(4):
-        lines += [f"  let trial = (low{k} + high{k}) / 2",
-                  f"  let up = {common_mode:.6g} - trial / 2", f"  let down = {common_mode:.6g} + trial / 2",
-                  f"  alter vplus{k} dc = $&up", f"  alter vminus{k} dc = $&down"]
+    for j in range(count):
+        lines += [f"  let trial = (low{j} + high{j}) / 2",
+                  f"  let up = {levels[j]:.6g} - trial / 2", f"  let down = {levels[j]:.6g} + trial / 2",
+                  f"  alter vplus{j} dc = $&up", f"  alter vminus{j} dc = $&down"]
+    lines += ["  if step > 0", f"    if step <= {SETTLE_STEPS}", "      let now = now + period",
+              "      stop when time > $&now", "      resume", "      delete all", "    end", "  end"]
     lines += ["  let now = now + period", "  stop when time > $&now", "  resume", "  delete all",
               "  let last = length(time) - 1"]
-    for k in range(4):
-        lines += [f"  let trial = (low{k} + high{k}) / 2",
-                  f"  if v(q{k})[last] > half", f"    let high{k} = trial", "  else", f"    let low{k} = trial", "  end"]
+    for j in range(count):
+        lines += [f"  let trial = (low{j} + high{j}) / 2",
+                  f"  if v(q{j})[last] > half", f"    let high{j} = trial", "  else", f"    let low{j} = trial", "  end"]
     lines += ["  let step = step + 1", "end"]
-    for k in range(4):
-        lines += [f"let threshold = 1000 * (low{k} + high{k}) / 2", f'echo "threshold_{k}_mv = $&threshold"']
+    for j in range(count):
+        lines += [f"let threshold = 1000 * (low{j} + high{j}) / 2", f'echo "threshold_{j}_mv = $&threshold"']
     lines.append(".endc")
     return "\n".join(lines)

@@ -442,15 +442,16 @@ def test_trace_clock_follows_each_edge_to_its_phase():
 MODEL = HERE.parents[1] / "model"
 
 
-def synthetic_parameters(path, rise_open=0.0, rise_close=0.0):
+def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, thresholds=None):
     """A parameter set whose every table is flat, so each window has a known answer."""
     points = 8
-    values = {"ui": UI, "grid": 1e-12, "tau_first": -200e-12, "decision_delay": 30e-12, "threshold": [0.0] * 4,
-              "swing": [13, 8], "divider": [50e-12] * 4, "phase_sense": [1, 0, 1, 0],
+    thresholds = thresholds or {"long": [0.0] * 4, "short": [0.0] * 4}
+    values = {"ui": UI, "grid": 1e-12, "tau_first": -200e-12, "decision_delay": 30e-12, "swing": [13, 8], "divider": [50e-12] * 4, "phase_sense": [1, 0, 1, 0],
               "line_rise_code": [0, 127], "line_fall_code": [0, 127], "line_rise_delay": [170e-12, 330e-12],
               "line_fall_delay": [170e-12, 330e-12]}
     for mode in ("long", "short"):
         values |= {f"{mode}_vref": 0.08, f"{mode}_low": 0.0, f"{mode}_high": 0.16, f"{mode}_gain": 3.0,
+                   f"{mode}_threshold": thresholds[mode],
                    f"{mode}_aperture_density": 1 / UI, f"{mode}_receiver": [20e-12, 20e-12],
                    f"{mode}_clock_delay": [80e-12] * 4,
                    f"{mode}_transfer_input": [-0.2, 0.2],
@@ -496,6 +497,21 @@ def test_model_slicer_has_a_known_answer(tmp_path):
     assert windows[1]["slope_close"] == pytest.approx(0.08 / 62.5, rel=1e-6)
 
 
+@pytest.mark.parametrize("mode, threshold", [("long", -0.2), ("short", 0.5)])
+def test_model_strongarm_takes_the_threshold_of_its_mode(tmp_path, mode, threshold):
+    # slicer 1 of the other mode sits across the window's difference, so a mixed-up mode flips the decision
+    other = 0.5 if mode == "long" else -0.2
+    thresholds = {mode: [0.0, threshold, 0.0, 0.0], "long" if mode == "short" else "short": [0.0, other, 0.0, 0.0]}
+    path = synthetic_parameters(tmp_path / "p.txt", thresholds=thresholds)
+    done, windows = run_check(tmp_path, path, *(["+short"] if mode == "short" else []))
+    assert done.returncode == 0, done.stdout + done.stderr
+    # code 0 keeps the gain of 3 and moves the output by 0; slicer 1 has a 2 mV offset
+    difference = 3 * (0.08 + 0.002)
+    assert windows[1]["difference"] == pytest.approx(difference, abs=1e-6)
+    assert windows[1]["decision"] == int(difference > threshold)
+    assert windows[1]["balance"] == pytest.approx(threshold / 3 - 0.002, abs=1e-6)
+
+
 def test_model_trim_between_codes_and_from_pins(tmp_path):
     path = synthetic_parameters(tmp_path / "p.txt")
     # magnitude 16 lies halfway between the measured magnitudes 1 and 31 of side 0
@@ -530,7 +546,7 @@ def test_model_refuses_an_incomplete_parameter_file(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("long_gain")))
     done, windows = run_check(tmp_path, path)
     assert not windows
-    assert "holds 51 of the 52 names" in done.stdout + done.stderr
+    assert "holds 52 of the 53 names" in done.stdout + done.stderr
 
 
 def test_budget_error_rate_and_loss():
@@ -556,6 +572,54 @@ def test_register_default_reads_the_package(tmp_path):
     package.write_text(package.read_text() * 2)
     with pytest.raises(characterise.CharacterisationError):
         characterise.register_default("SWING_LONG", package)
+
+
+# StrongARM thresholds of both modes
+
+def strongarm_log(values):
+    return "\n".join(["Note: a line that is no threshold"] + [f"threshold_{j}_mv = {value}" for j, value in enumerate(values)])
+
+
+@pytest.mark.parametrize("modes", [("long", "short"), ("short", "long")])
+def test_strongarm_thresholds_by_mode_in_volts(modes):
+    import characterise
+    log = strongarm_log([1.5, -2.25, 40.0, -0.125, 1.75, -2.0, 41.5, 0.0625])
+    found = characterise.strongarm_thresholds(log, list(modes))
+    assert found[modes[0]] == pytest.approx([1.5e-3, -2.25e-3, 40e-3, -0.125e-3])
+    assert found[modes[1]] == pytest.approx([1.75e-3, -2e-3, 41.5e-3, 0.0625e-3])
+
+
+@pytest.mark.parametrize("values", [
+    [1.0] * 7,
+    [1.0] * 7 + ["nan?"],
+    [1.0] * 7 + [127.98],
+    [-127.98] + [1.0] * 7,
+])
+def test_strongarm_thresholds_refuse_a_missing_garbled_or_bound_value(values):
+    import characterise
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.strongarm_thresholds(strongarm_log(values), ["long", "short"])
+
+
+def test_strongarm_thresholds_refuse_a_value_printed_twice():
+    import characterise
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.strongarm_thresholds(strongarm_log([1.0] * 8) + "\nthreshold_3_mv = 2.0", ["long", "short"])
+
+
+def test_strongarm_deck_holds_each_group_at_its_common_mode():
+    import strongarm_deck
+    text = strongarm_deck.deck([0.15, 0.13], ["alter @n.xstrongarm5.ninput_a[delvtrand] = 1e-2"])
+    assert strongarm_deck.instances(2) == [[f"xstrongarm{k}" for k in range(4)], [f"xstrongarm{k}" for k in range(4, 8)]]
+    for j in range(8):
+        level = 0.15 if j < 4 else 0.13
+        assert f"vplus{j} plus{j} 0 dc {level:g}" in text and f"vminus{j} minus{j} 0 dc {level:g}" in text
+        assert f"  let up = {level:g} - trial / 2" in text
+        assert f'echo "threshold_{j}_mv = $&threshold"' in text
+    assert "xstrongarm8" not in text and "alter @n.xstrongarm5.ninput_a" in text
+    assert f"let low0 = -{strongarm_deck.SEARCH}" in text
+    with pytest.raises(ValueError):
+        strongarm_deck.deck([])
 
 
 # Training trace

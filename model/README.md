@@ -25,7 +25,7 @@ with F_k slicer k's own large-signal transfer in the mode, which carries its off
 trim's input shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
 inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
 side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero. The StrongARM
-decides y_k above its threshold and shows it after the measured decision time. Window k opens at
+decides y_k above its threshold in the mode and shows it after the measured decision time. Window k opens at
 
     t_o = t_pad + receiver(mode, sense) + line(sense, code) + divider(k)
 
@@ -41,7 +41,7 @@ the ph0 edge that launches the word.
 | `model_delay_line` | `model_delay_line.sv` | delay line, divider2 and phase buffer, reset and restart |
 | `model_channel` | `model_channel.sv` | pad of one line and its neighbours, integrated over a window |
 | `model_integrator` | `model_integrator.sv` | the slicer's own large-signal transfer and the trim |
-| `model_strongarm` | `model_strongarm.sv` | decision against the threshold |
+| `model_strongarm` | `model_strongarm.sv` | decision against the threshold of the mode |
 | `model_retimer` | `model_retimer.sv` | the four ranks, the 2 GHz clock and the word clock |
 | `model_rx_bit` | `model_rx_bit.sv` | one receive bit |
 | `die_analog` | `die_analog.sv` | one die, ports as the logic expects |
@@ -66,7 +66,8 @@ crossing delay.
 | `MODE_gain` | slicer deck | small-signal gain of the mean slicer |
 | `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | the trim's input shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
 | `MODE_data_crossing` | transmit deck | the data pad's mean crossing of vref after its TX window |
-| `threshold`, `decision_delay` | StrongARM deck, slicer deck | each StrongARM's threshold in the difference, output delay |
+| `MODE_threshold` | StrongARM deck | each StrongARM's threshold in the difference, at the mode's window-end common mode |
+| `decision_delay` | slicer deck | output delay |
 | `MODE_receiver`, `MODE_clock_delay` | transmit deck | pad to receiver output, TX window to clock pad crossing |
 | `line_SENSE_code`, `line_SENSE_delay`, `divider`, `phase_sense` | transmit deck, long mode | the clock path |
 
@@ -77,7 +78,7 @@ Each corner runs four decks in series, in one ngspice at a time:
 | Deck | Circuit | Measures |
 |---|---|---|
 | slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, trim, input load, in both modes after one settle each |
-| StrongARM | four `rx_strongarm` on held capacitors | each threshold, by bisection |
+| StrongARM | eight `rx_strongarm` on held capacitors, four at each mode's window-end common mode | each threshold, by bisection over ±128 mV |
 | transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's receiver with stand-ins for its bit's retimer and word divider (`lane_rx_clock`): the clock spine, the bit's delay line, divider2, phase buffer and slicers | levels, steps, pad skew, the clock path at six codes on both edges |
 | transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
 
