@@ -182,27 +182,197 @@ def test_latency_pairs_skip_bits_that_do_not_toggle_the_slicer():
     assert pads == [] and decisions == []
 
 
-# Eye at the threshold over the slicers
+# Eye at each slicer's threshold
+
+def test_eye_figures_about_thresholds_of_both_signs():
+    # slicer 0 sits 30 mV high with its threshold at +20 mV, slicer 1 30 mV low with its threshold at -20 mV
+    levels = {0: (0.130, -0.070), 1: (0.070, -0.130)}
+    heights, worst = lane_figures.eye_figures(levels, {0: 0.020, 1: -0.020})
+    assert heights == pytest.approx({0: 180.0, 1: 180.0})
+    heights, worst = lane_figures.eye_figures(levels, {0: -0.020, 1: 0.020})
+    assert heights == pytest.approx({0: 100.0, 1: 100.0})
+    assert (worst["eye_ones_mv"], worst["eye_zeros_mv"]) == pytest.approx((150.0, 50.0))
+    assert worst["eye_opening_mv"] == pytest.approx(200.0)
+
+
+def test_eye_figures_off_centre_eye():
+    # 200 mV open and centred 44.5 mV below zero, threshold at -14 mV: the ones' half sets the height
+    levels = {0: (0.0555, -0.1445)}
+    heights, worst = lane_figures.eye_figures(levels, {0: -0.014})
+    assert worst["eye_ones_mv"] == pytest.approx(69.5)
+    assert worst["eye_zeros_mv"] == pytest.approx(130.5)
+    assert worst["eye_mv"] == pytest.approx(139.0)
+    assert lane_figures.eye_figures(levels, {0: 0.0})[1]["eye_mv"] == pytest.approx(111.0)
+
 
 def test_eye_figures_worst_slicer_both_orders():
-    halves = {0: (0.060, 0.050), 1: (0.020, 0.090)}
-    heights, worst = lane_figures.eye_figures(halves)
+    levels = {0: (0.060, -0.050), 1: (0.030, -0.090)}
+    thresholds = {0: 0.0, 1: 0.010}
+    heights, worst = lane_figures.eye_figures(levels, thresholds)
     assert heights == pytest.approx({0: 100.0, 1: 40.0})
     assert worst["eye_slicer"] == 1
     assert worst["eye_mv"] == pytest.approx(40.0)
-    assert worst["eye_opening_mv"] == pytest.approx(110.0)
-    assert (worst["eye_ones_mv"], worst["eye_zeros_mv"]) == pytest.approx((20.0, 90.0))
-    swapped = {0: halves[1], 1: halves[0]}
-    assert lane_figures.eye_figures(swapped)[1]["eye_slicer"] == 0
+    assert worst["eye_opening_mv"] == pytest.approx(120.0)
+    assert (worst["eye_ones_mv"], worst["eye_zeros_mv"]) == pytest.approx((20.0, 100.0))
+    swapped = lane_figures.eye_figures({0: levels[1], 1: levels[0]}, {0: thresholds[1], 1: thresholds[0]})
+    assert swapped[1]["eye_slicer"] == 0 and swapped[1]["eye_mv"] == pytest.approx(40.0)
 
 
 def test_eye_figures_closed_side():
-    heights, worst = lane_figures.eye_figures({0: (-0.010, 0.120), 1: (0.030, 0.030)})
+    heights, worst = lane_figures.eye_figures({0: (-0.010, -0.120), 1: (0.030, -0.030)}, {0: 0.0, 1: 0.0})
     assert worst["eye_slicer"] == 0
     assert worst["eye_mv"] == pytest.approx(-20.0)
 
 
-@pytest.mark.parametrize("halves", [{}, {0: (0.01,)}, {0: (0.01, float("nan"))}])
-def test_eye_figures_bad_input(halves):
-    with pytest.raises((ValueError, TypeError)):
-        lane_figures.eye_figures(halves)
+@pytest.mark.parametrize("levels, thresholds", [
+    ({}, {}),
+    ({0: (0.01, -0.01)}, {}),
+    ({0: (0.01, -0.01), 1: (0.01, -0.01)}, {0: 0.0}),
+    ({0: (0.01, float("nan"))}, {0: 0.0}),
+    ({0: (0.01, -0.01)}, {0: float("nan")}),
+])
+def test_eye_figures_bad_input(levels, thresholds):
+    with pytest.raises(ValueError):
+        lane_figures.eye_figures(levels, thresholds)
+
+
+# Residual at the pad
+
+INPUTS = np.linspace(-0.15, 0.15, 25)
+
+
+def linear(gain=4.0):
+    return INPUTS, gain * INPUTS
+
+
+def compressive(full=0.28, knee=0.06, offset=0.025):
+    """A pair that leaves its linear range within tens of mV, its mismatch offset at its input."""
+    return INPUTS, full * np.tanh((INPUTS + offset) / knee)
+
+
+def at_output(transfer, pad, shift, ratio):
+    inputs, outputs = transfer
+    return ratio * np.interp(pad, inputs, outputs) + shift
+
+
+def test_residual_of_an_off_centre_eye():
+    # pad levels: worst one +40 mV, worst zero -50 mV, threshold +3 mV, so the centre is 8 mV below it
+    transfer, shift, ratio = linear(), -0.100, 0.9
+    slicer = lane_figures.Slicer(at_output(transfer, 0.003, shift, ratio), *transfer, shift, ratio)
+    one, zero = at_output(transfer, [0.040, -0.050], shift, ratio)
+    assert 1e3 * slicer.residual(one, zero) == pytest.approx(-8.0, abs=1e-6)
+    # the mirrored eye is centred 5 mV above zero, 2 mV above the threshold
+    one, zero = at_output(transfer, [0.050, -0.040], shift, ratio)
+    assert 1e3 * slicer.residual(one, zero) == pytest.approx(2.0, abs=1e-6)
+    assert slicer.pad(one) == pytest.approx([0.050])
+
+
+def test_residual_takes_the_trim_ratio_and_shift():
+    transfer = linear()
+    plain = lane_figures.Slicer(0.0, *transfer, 0.0, 1.0)
+    trimmed = lane_figures.Slicer(0.0, *transfer, -0.100, 0.8)
+    # the same output levels mean other pad levels once the trim has scaled and shifted the transfer
+    assert plain.pad(0.060) == pytest.approx([0.015])
+    assert trimmed.pad(0.060) == pytest.approx([(0.060 + 0.100) / 0.8 / 4.0])
+
+
+@pytest.mark.parametrize("threshold_pad", [0.004, -0.004])
+def test_compressive_transfer_parts_from_the_linear_referral(threshold_pad):
+    # The offset puts the pad's zero near the transfer's steep middle and its ones on the flat top, and the
+    # trim shifts the output back. The output eye then sits far off the threshold although the pad eye does not.
+    transfer = compressive()
+    shift, ratio = -float(np.interp(0.0, *transfer)), 0.98
+    threshold = at_output(transfer, threshold_pad, shift, ratio)
+    slicer = lane_figures.Slicer(threshold, *transfer, shift, ratio)
+    one, zero = at_output(transfer, [0.050, -0.045], shift, ratio)
+    residual = slicer.residual(one, zero)
+    assert 1e3 * residual == pytest.approx(2.5 - 1e3 * threshold_pad, abs=1e-6)
+    gain = float(np.interp(0.00625, *transfer) - np.interp(-0.00625, *transfer)) / 0.0125
+    linear_residual = ((one + zero) / 2 - threshold) / ratio / gain
+    assert linear_residual < residual - 0.008
+
+
+def test_residual_figures_worst_magnitude_both_orders():
+    transfer = linear()
+    slicers = {k: lane_figures.Slicer(0.0, *transfer, 0.0, 1.0) for k in range(2)}
+    # slicer 0: pad centre -6 mV, slicer 1: +4 mV
+    levels = {0: tuple(4.0 * np.array([0.044, -0.056])), 1: tuple(4.0 * np.array([0.054, -0.046]))}
+    residuals, worst = lane_figures.residual_figures(levels, slicers)
+    assert residuals == pytest.approx({0: -6.0, 1: 4.0})
+    assert worst == {"residual_mv": pytest.approx(6.0), "residual_slicer": 0}
+    residuals, worst = lane_figures.residual_figures({0: levels[1], 1: levels[0]}, slicers)
+    assert worst == {"residual_mv": pytest.approx(6.0), "residual_slicer": 1}
+
+
+def test_residual_outside_the_measured_transfer_fails():
+    slicer = lane_figures.Slicer(0.0, *linear(), 0.0, 1.0)
+    with pytest.raises(ValueError):
+        slicer.residual(0.7, -0.1)
+    with pytest.raises(ValueError):
+        lane_figures.residual_figures({0: (0.1, -0.1)}, {1: slicer})
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    (INPUTS, 4.0 * INPUTS[:-1]),
+    (INPUTS, np.where(INPUTS > 0.1, 0.4, 4.0 * INPUTS)),
+    (INPUTS, -4.0 * INPUTS),
+    (INPUTS, np.where(INPUTS > 0.1, np.nan, 4.0 * INPUTS)),
+    (INPUTS[:1], INPUTS[:1]),
+])
+def test_slicer_refuses_a_garbled_transfer(inputs, outputs):
+    with pytest.raises(ValueError):
+        lane_figures.Slicer(0.0, inputs, outputs, 0.0, 1.0)
+
+
+# Trim and the parameter file's names
+
+CODES = [0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63]
+SHIFTS = [0.0, -0.006, -0.050, -0.100, -0.150, -0.190, 0.007, 0.015, 0.060, 0.110, 0.160, 0.200]
+RATIOS = [1.0, 1.0, 1.0, 0.98, 0.92, 0.83, 1.0, 1.0, 0.98, 0.98, 0.84, 0.84]
+
+
+def test_trim_effect_interpolates_within_its_side():
+    assert lane_figures.trim_effect(16, CODES, SHIFTS, RATIOS) == pytest.approx((-0.100, 0.98))
+    assert lane_figures.trim_effect(20, CODES, SHIFTS, RATIOS) == pytest.approx((-0.125, 0.95))
+    # code 36 is magnitude 4 on the upper side, between codes 33 and 40, not between 32 and 40 of the other side
+    assert lane_figures.trim_effect(36, CODES, SHIFTS, RATIOS) == pytest.approx((0.015 + 3 / 7 * 0.045, 0.98 + 4 / 7 * 0.02))
+
+
+@pytest.mark.parametrize("code, codes", [(64, CODES), (-1, CODES), (0, CODES[1:]), (40, [0, 31, 63]), (3.0, CODES)])
+def test_trim_effect_refuses_codes_beyond_the_table(code, codes):
+    shifts, ratios = [0.0] * len(codes), [1.0] * len(codes)
+    with pytest.raises(ValueError):
+        lane_figures.trim_effect(code, codes, shifts, ratios)
+
+
+def parameter_values(mode="long"):
+    transfer = np.concatenate([4.0 * INPUTS + 0.001 * k for k in range(4)])
+    return {f"{mode}_threshold": np.array([0.004, -0.002, -0.014, 0.001]), f"{mode}_transfer_input": INPUTS,
+            f"{mode}_transfer_output": transfer, f"{mode}_trim_code": np.array(CODES, dtype=float),
+            f"{mode}_trim_output": np.array(SHIFTS), f"{mode}_trim_ratio": np.array(RATIOS)}
+
+
+def test_slicers_of_reads_each_slicer_on_its_own_trim():
+    slicers = lane_figures.slicers_of(parameter_values(), "long", [0, 33, 16, 3])
+    assert [slicers[k].threshold for k in range(4)] == pytest.approx([0.004, -0.002, -0.014, 0.001])
+    assert (slicers[2].shift, slicers[2].ratio) == pytest.approx((-0.100, 0.98))
+    assert slicers[3].outputs[0] == pytest.approx(4.0 * INPUTS[0] + 0.003)
+    with pytest.raises(ValueError):
+        lane_figures.slicers_of(parameter_values("short"), "long", [0, 0, 0, 0])
+
+
+@pytest.mark.parametrize("name, value", [
+    ("long_threshold", None),
+    ("long_threshold", np.array([0.004, -0.002, -0.014])),
+    ("long_transfer_output", np.zeros(99)),
+    ("long_trim_ratio", np.array(RATIOS[:-1])),
+    ("long_trim_code", np.array(CODES[::-1], dtype=float)),
+])
+def test_slicers_of_refuses_a_missing_threshold_or_garbled_table(name, value):
+    values = parameter_values()
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(ValueError):
+        lane_figures.slicers_of(values, "long", [0, 33, 16, 3])

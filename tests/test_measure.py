@@ -4,8 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from trolleylink.measure import (compare_bits, crossings, energy_per_bit, eye_halves, eye_height, eye_opening,
-                                 latency_ui,
+from trolleylink.measure import (compare_bits, crossings, energy_per_bit, eye_halves, eye_height, eye_levels,
+                                 eye_opening, latency_ui,
                                  read_wrdata, sample, smallest, window_ends, worst_eye)
 from trolleylink.stimulus import prbs7
 
@@ -258,6 +258,24 @@ def test_eye_height_off_threshold():
     lowered = [value - 0.12 for value in values]
     assert eye_height(lowered, bits) == pytest.approx(2 * (0.11 - 0.12), abs=1e-12)
     assert eye_halves(lowered, bits)[1] == pytest.approx(0.11, abs=1e-12)
+
+
+@pytest.mark.parametrize("threshold", [0.03, -0.03])
+def test_eye_about_a_threshold_of_either_sign(threshold):
+    # lowest one 110 mV, highest zero 10 mV: centred 60 mV, so a threshold 30 mV either side of zero moves
+    # each half by 30 mV in opposite directions and leaves the opening alone
+    values = [0.14, 0.01, 0.15, -0.02, 0.11]
+    bits = [1, 0, 1, 0, 1]
+    assert eye_levels(values, bits) == pytest.approx((0.11, 0.01), abs=1e-12)
+    assert eye_halves(values, bits, threshold) == pytest.approx((0.11 - threshold, threshold - 0.01), abs=1e-12)
+    assert eye_height(values, bits, threshold) == pytest.approx(2 * min(0.11 - threshold, threshold - 0.01), abs=1e-12)
+    assert eye_opening(values, bits) == pytest.approx(0.10, abs=1e-12)
+
+
+@pytest.mark.parametrize("threshold", [float("nan"), None, "0.01"])
+def test_eye_refuses_a_bad_threshold(threshold):
+    with pytest.raises(ValueError):
+        eye_halves([0.05, -0.05], [1, 0], threshold)
 
 
 @pytest.mark.parametrize("values, bits", [

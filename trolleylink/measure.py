@@ -186,12 +186,10 @@ def compare_bits(sent, received, max_lag):
     return errors, compared, lag
 
 
-def eye_halves(values, bits):
-    """Half-eyes about the decision threshold at zero, as (ones, zeros) in volts.
+def eye_levels(values, bits):
+    """The lowest value of a sent 1 and the highest value of a sent 0, as (lowest one, highest zero) in volts.
 
-    ones is the lowest value of a sent 1 and zeros the highest value of a sent 0 with its sign turned,
-    so both are positive when every bit lies on its own side of zero. values must carry the sign that
-    makes a sent 1 positive."""
+    values must carry the sign that makes a sent 1 the higher."""
     values = _array("values", values)
     bits = _bits("bits", bits)
     if values.size != bits.size:
@@ -199,22 +197,31 @@ def eye_halves(values, bits):
     ones, zeros = values[bits == 1], values[bits == 0]
     if ones.size == 0 or zeros.size == 0:
         raise ValueError(f"the eye needs both ones and zeros ({ones.size} ones, {zeros.size} zeros)")
-    return float(ones.min()), float(-zeros.max())
+    return float(ones.min()), float(zeros.max())
 
 
-def eye_height(values, bits):
-    """Eye height at the decision threshold: twice the smaller half-eye about zero, in volts.
+def eye_halves(values, bits, threshold=0.0):
+    """Half-eyes about a decision threshold, as (ones, zeros) in volts.
 
-    The StrongARM decides at zero difference, so an eye that sits off zero counts only its smaller
-    side. A closed eye gives a negative height."""
-    ones, zeros = eye_halves(values, bits)
+    ones is the lowest value of a sent 1 less the threshold and zeros the threshold less the highest
+    value of a sent 0, so both are positive when every bit lies on its own side of the threshold."""
+    threshold = _finite("threshold", threshold)
+    lowest_one, highest_zero = eye_levels(values, bits)
+    return lowest_one - threshold, threshold - highest_zero
+
+
+def eye_height(values, bits, threshold=0.0):
+    """Eye height at a decision threshold: twice the smaller half-eye about it, in volts.
+
+    An eye that sits off the threshold counts only its smaller side. A closed eye gives a negative height."""
+    ones, zeros = eye_halves(values, bits, threshold)
     return 2 * min(ones, zeros)
 
 
 def eye_opening(values, bits):
     """Vertical opening wherever it sits: lowest one minus highest zero, in volts."""
-    ones, zeros = eye_halves(values, bits)
-    return ones + zeros
+    lowest_one, highest_zero = eye_levels(values, bits)
+    return lowest_one - highest_zero
 
 
 def smallest(figures, what="figure"):

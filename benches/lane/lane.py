@@ -18,6 +18,7 @@ from trolleylink import codes, lane_figures, measure, mismatch, sim, stimulus  #
 import characterise  # noqa: E402
 import extract  # noqa: E402
 import lane_model  # noqa: E402
+import params  # noqa: E402
 import sv  # noqa: E402
 
 UI = 62.5e-12
@@ -303,7 +304,7 @@ def simulate(trace, folder, total_bits, settings, standins, corner, vdd, skip=0)
 
 
 def figures(lane, data, currents, vdd, after, before=math.inf):
-    """errors, bits compared, eyes, slicer errors and latency over one span of a run."""
+    """errors, bits compared, eye levels, slicer errors and latency over one span of a run."""
     time = data["time"]
     bit0, pad_errors, _ = lane_figures.pad_alignment(time, data["rx_pad"], data["vref"], lane.sent, after=1e-9)
     # the retimer's words read after the slicers settle: 16 UI behind their decisions
@@ -311,22 +312,22 @@ def figures(lane, data, currents, vdd, after, before=math.inf):
                                                    after + RETIMER_DELAY, before)
     errors, compared, offset = lane_figures.compare_stream(lane.sent, received, edges[0], START)
     positions = {(lane.skip + offset + i) % 127 for i in range(compared)}
-    eyes, slicer_errors, pairs, offsets, first_bit = {}, 0, {}, [], len(lane.sent)
+    levels, bits, slicer_errors, pairs, offsets = {}, {}, 0, {}, []
     for k in range(4):
         ends, values, decided = lane_figures.window_samples(time, data[f"ph{(k + 1) % 4}"], data[f"int{k}p"], data[f"int{k}n"],
                                                              data[f"q{k}"], vdd, after, before)
         indices = lane_figures.window_bits(ends, bit0, len(lane.sent))
         labels = [lane.sent[i] for i in indices]
-        first_bit = min(first_bit, min(indices))
+        bits[k] = indices
         offsets += [end - UI - (bit0 + index * UI) for end, index in zip(ends, indices)]
-        eyes[k] = measure.eye_halves(values, labels)
+        levels[k] = measure.eye_levels(values, labels)
         slicer_errors += lane_figures.decision_errors(decided, labels)
         pads, decisions = lane_figures.latency_pairs(time, data["rx_pad"], data["vref"], data[f"q{k}"], vdd, ends, indices,
                                                      lane.sent, bit0)
         pairs[k] = (pads, decisions)
-    return {"errors": errors, "bits": compared, "eyes": eyes, "slicer_errors": slicer_errors, "pad_errors": pad_errors,
-            "pairs": pairs, "span": float(time[-1]), "bit0": bit0, "window_offset": float(np.mean(offsets)),
-            "positions": positions, "first_bit": first_bit}
+    return {"errors": errors, "bits": compared, "levels": levels, "slicer_bits": bits, "slicer_errors": slicer_errors,
+            "pad_errors": pad_errors, "pairs": pairs, "span": float(time[-1]), "bit0": bit0,
+            "window_offset": float(np.mean(offsets)), "positions": positions}
 
 
 class Codes:
@@ -384,14 +385,32 @@ def train(trace, folder, corner, seed=mismatch.LANE_SEED):
     return parameter_file, settings, found["cpu_s"]
 
 
-def model_eye(parameter_file, trace, settings, lane, first_bit, folder, rscale):
-    """The model's eye and window offset for the lane's own pattern, neighbours and settings."""
+def model_levels(parameter_file, trace, settings, lane, bits, folder, rscale):
+    """The model's eye levels of each slicer and its mean window offset, for the lane's own pattern, neighbours
+    and settings, over the bits that each slicer of the lane integrated."""
     neighbours = [stimulus.prbs7(lane.total_bits, seed) for seed in AGGRESSOR_SEEDS]
-    found = lane_model.window_ends(parameter_file, trace, settings.delay, settings.trims, lane.sent, neighbours, START,
-                                   folder, rscale, restart=0)
-    eye, upper, lower, _ = lane_model.eye_of(found, lane.sent, skip=first_bit)
-    keep = found["bit"] >= first_bit
-    return eye, upper, lower, float(np.mean(found["offset"][keep]))
+    for restart in (0, 1):
+        found = lane_model.window_ends(parameter_file, trace, settings.delay, settings.trims, lane.sent, neighbours,
+                                       START, folder, rscale, restart=restart)
+        if lane_model.bit_shift(found, bits) == 0:
+            break
+    else:
+        raise ValueError("no divider restart of the model puts its slicers on the lane's bits")
+    keep = np.zeros(found["bit"].size, dtype=bool)
+    for k, indices in bits.items():
+        keep |= (found["slicer"] == k) & np.isin(found["bit"], indices)
+    return lane_model.eye_levels(found, lane.sent, bits), float(np.mean(found["offset"][keep]))
+
+
+def slicer_lines(prefix, heights, worst, residuals, worst_residual):
+    """Printed lines of the eye and residual of each slicer and of the worst."""
+    lines = [f"{prefix}{name} = {value}" if name == "eye_slicer" else f"{prefix}{name} = {value:.3f}"
+             for name, value in worst.items()]
+    lines += [f"{prefix}eye{k}_mv = {value:.3f}" for k, value in heights.items()]
+    lines += [f"{prefix}residual{k}_mv = {value:.3f}" for k, value in residuals.items()]
+    lines.append(f"{prefix}residual_mv = {worst_residual['residual_mv']:.3f}")
+    lines.append(f"{prefix}residual_slicer = {worst_residual['residual_slicer']}")
+    return lines
 
 
 def main():
@@ -400,6 +419,8 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner while designing; signoff's header wins when it runs the bench")
     parser.add_argument("--code", type=int, help="delay code while designing; with it no training runs")
     parser.add_argument("--trims", default="0,0,0,0", help="the four trim settings that go with --code")
+    parser.add_argument("--params", help="parameter file of the corner that goes with --code, for the slicers' "
+                                         "thresholds and transfers and the model")
     parser.add_argument("--swing", type=int, help="swing code that goes with --code (default: the mode's register default)")
     parser.add_argument("--standins", default="", help="blocks run as behavioural views, with commas between them")
     parser.add_argument("--plot", help="write an eye PNG of the final run here")
@@ -426,18 +447,23 @@ def main():
     began = time.process_time()
 
     # settings: the logic trained on the model at this corner, or the command line while designing
-    parameter_file, characterise_cpu = None, 0.0
+    characterise_cpu = 0.0
     try:
         if args.code is None:
             parameter_file, settings, characterise_cpu = train(args.trace, folder / "model", corner, args.mismatch_seed)
         else:
+            if not args.params:
+                raise ValueError("--code needs --params, for the slicers' thresholds and transfers")
             default = characterise.SWING_LONG if args.trace == "long" else characterise.SWING_SHORT
             settings = Codes(args.code, [int(code) for code in args.trims.split(",")],
                           default if args.swing is None else args.swing, [], "the command line, no mismatch")
+            parameter_file = Path(args.params).resolve()
+        slicers = lane_figures.slicers_of(params.read(parameter_file), args.trace, settings.trims)
     except (characterise.CharacterisationError, extract.ExtractionError, sv.ModelRunError, sim.SimulationError,
             ValueError) as error:
-        print(f"lane: no settings from the model: {error}", file=sys.stderr)
+        print(f"lane: no settings or slicer parameters from the model: {error}", file=sys.stderr)
         return 1
+    thresholds = {k: slicer.threshold for k, slicer in slicers.items()}
     trained = time.process_time() - began + child_seconds()
 
     total_bits = int((SETTLE + RETIMER_DELAY - START) / UI) + COMPARED_BITS
@@ -445,7 +471,7 @@ def main():
     found = combine([figures(lane, data, currents, vdd, SETTLE) for lane, data, currents in runs])
     lane, data, currents = runs[0]
     energy, parts = measure.energy_per_bit({name: (data["supply"], current) for name, current in currents.items()}, 1 / UI)
-    heights, worst = lane_figures.eye_figures(found["eyes"])
+    heights, worst = lane_figures.eye_figures(found["levels"], thresholds)
 
     print(f"note: settings from {settings.source}; delay {settings.delay}, trims {settings.trims}, swing {settings.swing}; "
           f"mismatch {'on' if settings.mismatch else 'off'}"
@@ -457,10 +483,12 @@ def main():
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"prbs_positions = {len(found['positions'])}")
-    for name, value in worst.items():
-        print(f"{name} = {value:.3f}" if name != "eye_slicer" else f"{name} = {value}")
-    for k, value in heights.items():
-        print(f"eye{k}_mv = {value:.3f}")
+    try:
+        residuals, worst_residual = lane_figures.residual_figures(found["levels"], slicers)
+    except ValueError as error:
+        print(f"lane: the residuals could not be referred to the pad: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(slicer_lines("", heights, worst, residuals, worst_residual)))
     print(f"slicer_errors = {found['slicer_errors']}")
     print(f"pad_errors = {found['pad_errors']}")
     print(f"energy_pj = {energy:.4f}")
@@ -470,42 +498,42 @@ def main():
     print(f"window_offset_ps = {found['window_offset'] * 1e12:.1f}")
 
     # the model on the same settings, seed, pattern and windows
-    if parameter_file is not None:
-        try:
-            eye, upper, lower, offset = model_eye(parameter_file, args.trace, settings, lane, found["first_bit"],
-                                                  folder / "model" / "lane_model", rscale)
-            agreement = lane_model.eye_error_pct(eye, worst["eye_mv"] * 1e-3)
-        except (sv.ModelRunError, ValueError) as error:
-            print(f"lane: the model's eye could not be taken: {error}", file=sys.stderr)
-            return 1
-        print(f"model_eye_mv = {eye * 1e3:.3f}")
-        print(f"model_eye_ones_mv = {upper * 1e3:.3f}")
-        print(f"model_eye_zeros_mv = {lower * 1e3:.3f}")
-        print(f"eye_error_pct = {abs(agreement):.2f}")
-        print(f"eye_error_signed_pct = {agreement:.2f}")
-        print(f"model_window_offset_ps = {offset * 1e12:.1f}")
-        print(f"window_centre_error_ps = {(offset - found['window_offset']) * 1e12:.1f}")
-        print(f"characterise_cpu_s = {characterise_cpu:.0f}")
-        print(f"training_cpu_s = {trained - characterise_cpu:.0f}")
+    try:
+        levels, offset = model_levels(parameter_file, args.trace, settings, lane, found["slicer_bits"],
+                                      folder / "model" / "lane_model", rscale)
+        model_heights, model_worst = lane_figures.eye_figures(levels, thresholds)
+        model_residuals, model_worst_residual = lane_figures.residual_figures(levels, slicers)
+        agreement = lane_model.eye_error_pct(model_worst["eye_mv"], worst["eye_mv"])
+    except (sv.ModelRunError, ValueError) as error:
+        print(f"lane: the model's eye could not be taken: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(slicer_lines("model_", model_heights, model_worst, model_residuals, model_worst_residual)))
+    print(f"eye_error_pct = {abs(agreement):.2f}")
+    print(f"eye_error_signed_pct = {agreement:.2f}")
+    print(f"model_window_offset_ps = {offset * 1e12:.1f}")
+    print(f"window_centre_error_ps = {(offset - found['window_offset']) * 1e12:.1f}")
+    print(f"characterise_cpu_s = {characterise_cpu:.0f}")
+    print(f"training_cpu_s = {trained - characterise_cpu:.0f}")
     print(f"cpu_s = {time.process_time() - began + child_seconds():.0f}")
     if args.plot:
-        plot_eye(lane, data, found, vdd, Path(args.plot), args.trace, corner or os.environ.get("SIGNOFF_CORNER", ""))
+        plot_eye(data, found, worst["eye_mv"], Path(args.plot), args.trace, corner or os.environ.get("SIGNOFF_CORNER", ""))
     return 0
 
 
 def combine(parts):
-    """One set of figures from the runs: errors and bits add up, the worst half-eyes and latency stand."""
+    """One set of figures from the runs: errors and bits add up, the worst eye levels and latency stand."""
     return {
         "errors": sum(found["errors"] for found in parts),
         "bits": sum(found["bits"] for found in parts),
         "positions": set().union(*(found["positions"] for found in parts)),
-        "eyes": {k: tuple(min(found["eyes"][k][side] for found in parts) for side in (0, 1)) for k in parts[0]["eyes"]},
+        "levels": {k: (min(found["levels"][k][0] for found in parts), max(found["levels"][k][1] for found in parts))
+                   for k in parts[0]["levels"]},
+        "slicer_bits": {k: sorted(set().union(*(found["slicer_bits"][k] for found in parts))) for k in parts[0]["levels"]},
         "slicer_errors": sum(found["slicer_errors"] for found in parts),
         "pad_errors": sum(found["pad_errors"] for found in parts),
         "latency": lane_figures.slowest_latency([(found["pairs"], found["span"]) for found in parts], UI)[1],
         "window_offset": float(np.mean([found["window_offset"] for found in parts])),
         "bit0": parts[0]["bit0"],
-        "first_bit": min(found["first_bit"] for found in parts),
     }
 
 
@@ -514,7 +542,7 @@ def child_seconds():
     return usage.children_user + usage.children_system
 
 
-def plot_eye(lane, data, found, vdd, path, trace, corner):
+def plot_eye(data, found, eye, path, trace, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -533,7 +561,7 @@ def plot_eye(lane, data, found, vdd, path, trace, corner):
         int_axis.plot(folded * 1e12, difference, ",", alpha=0.4, label=f"integrator {k}")
     int_axis.set_xlabel("time in 4 UI (ps)")
     int_axis.set_ylabel("integrator difference (mV)")
-    int_axis.set_title(f"worst eye {lane_figures.eye_figures(found['eyes'])[1]['eye_mv']:.1f} mV at window end")
+    int_axis.set_title(f"worst eye {eye:.1f} mV about its threshold")
     figure.suptitle(f"lane, {trace} trace, {corner}: schematic, benches/lane/lane.py --trace {trace}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)

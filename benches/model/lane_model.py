@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+from trolleylink import measure
 import characterise
 import params
 import sv
 import tables
-import window
 
 HERE = Path(__file__).resolve().parent
 UI = 62.5e-12
@@ -128,9 +128,36 @@ def eye_error_pct(model_eye, transistor_eye):
     return 100.0 * (model_eye - transistor_eye) / transistor_eye
 
 
-def eye_of(found, sent, skip=0):
-    """The project's eye over the model's windows of bits from skip on: (eye, upper, lower, opening)."""
-    mine = found["bit"] >= skip
-    labels = np.asarray(sent)[found["bit"][mine]]
-    upper, lower, opening = window.half_eyes(found["difference"][mine], labels)
-    return 2 * min(upper, lower), upper, lower, opening
+def bit_shift(found, bits):
+    """Bits (0 or 2, modulo four) by which the lane's windows of every slicer sit after the model's.
+
+    bits maps each slicer to the indices of the sent bits that the lane's slicer integrated. The two
+    dividers may start on either 8 GHz edge, so their slicers can meet bits two apart; a restart of one
+    holds the model's divider for one more cycle and moves all its windows by two bits."""
+    shifts = set()
+    for k, indices in bits.items():
+        mine = found["bit"][found["slicer"] == k]
+        if mine.size == 0 or len(indices) == 0:
+            raise ValueError(f"slicer {k} has no window in the model or in the lane")
+        if np.unique(mine % 4).size != 1 or np.unique(np.asarray(indices) % 4).size != 1:
+            raise ValueError(f"slicer {k} integrates bits of more than one position in four")
+        shifts.add(int(indices[0] - mine[0]) % 4)
+    if len(shifts) != 1 or not shifts <= {0, 2}:
+        raise ValueError(f"the lane's windows sit {sorted(shifts)} bits from the model's, not one even shift")
+    return shifts.pop()
+
+
+def eye_levels(found, sent, bits):
+    """(lowest one, highest zero) of each slicer's window-end differences over exactly the given bits.
+
+    bits maps each slicer to the indices of the sent bits it must judge; one with no model window raises."""
+    levels = {}
+    for k, indices in bits.items():
+        mine = found["slicer"] == k
+        by_bit = dict(zip(found["bit"][mine].tolist(), found["difference"][mine].tolist()))
+        missing = sorted(set(indices) - set(by_bit))
+        if missing:
+            raise ValueError(f"slicer {k} has no model window of bits {missing[:8]}")
+        values = [by_bit[index] for index in indices]
+        levels[k] = measure.eye_levels(values, [sent[index] for index in indices])
+    return levels

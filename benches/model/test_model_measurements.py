@@ -405,6 +405,39 @@ def test_launches_and_eye_error():
         lane_model.eye_error_pct(0.1, -0.01)
 
 
+def model_windows(first_bits, count=6):
+    """Windows as window_ends returns them: slicer k on bits first_bits[k], +4, +8 and so on."""
+    slicers = np.repeat(np.arange(4), count)
+    bits = np.concatenate([first + 4 * np.arange(count) for first in first_bits])
+    return {"slicer": slicers, "bit": bits, "difference": np.where(bits % 3 == 0, -0.1, 0.1) + 0.001 * bits}
+
+
+@pytest.mark.parametrize("model_first, lane_first, shift", [
+    ((1, 2, 3, 4), (1, 2, 3, 4), 0), ((1, 2, 3, 4), (3, 4, 5, 6), 2), ((3, 4, 5, 6), (9, 10, 11, 12), 2)])
+def test_bit_shift_between_model_and_lane_windows(model_first, lane_first, shift):
+    lane_bits = {k: list(first + 4 * np.arange(3)) for k, first in enumerate(lane_first)}
+    assert lane_model.bit_shift(model_windows(model_first), lane_bits) == shift
+
+
+@pytest.mark.parametrize("lane_first", [(2, 3, 4, 5), (1, 2, 5, 6), (1, 2, 3, 5)])
+def test_bit_shift_refuses_odd_or_mixed_shifts(lane_first):
+    lane_bits = {k: list(first + 4 * np.arange(3)) for k, first in enumerate(lane_first)}
+    with pytest.raises(ValueError):
+        lane_model.bit_shift(model_windows((1, 2, 3, 4)), lane_bits)
+
+
+def test_model_eye_levels_over_the_lane_bits_alone():
+    found = model_windows((1, 2, 3, 4))
+    sent = [int(bit % 3 != 0) for bit in range(40)]
+    # slicer 0 judges bits 5 and 13 (ones) and 9 (zero); bit 1 (a one at 0.101) and bit 21 (a zero) stay out
+    levels = lane_model.eye_levels(found, sent, {0: [5, 9, 13]})
+    assert levels == {0: pytest.approx((0.105, -0.091))}
+    with pytest.raises(ValueError):
+        lane_model.eye_levels(found, sent, {0: [5, 9, 13, 29]})
+    with pytest.raises(ValueError):
+        lane_model.eye_levels(found, sent, {0: [5, 13]})
+
+
 def test_lane_entry_point_refuses_bad_codes(tmp_path):
     for code, trims in ((128, [0] * 4), (10, [0] * 3), (10, [64, 0, 0, 0])):
         with pytest.raises(ValueError):
