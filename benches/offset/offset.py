@@ -14,12 +14,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "model")]
 from trolleylink import mismatch, sim  # noqa: E402
+import characterise  # noqa: E402
 
 UI = 62.5e-12
 MAX_STEP = 3e-12
-LEVEL = 0.1                # pad and vref, long mode
+MODES = ("long", "short")
+LEVELS = characterise.VREF   # pad and vref of each mode
 PHASE_EDGE = 15e-12
 # levels and start in UI of the four phase sources, each of which an inverter turns over
 PHASE_SOURCES = ((("{vdd}", 0), 1.5), ((0, "{vdd}"), 0.5), ((0, "{vdd}"), 1.5), (("{vdd}", 0), 0.5))
@@ -27,35 +29,42 @@ RESET_END = 0.6e-9         # the reset request falls here, as the lane drives it
 SETTLE = 2.0e-9            # first read; the bias settles within 1.3 ns of the request at ss
 CLOCK_LAG = 0.1            # UI from a slicer's read to its logic clock edge
 CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
+SEED_SPENT = 1             # windows spent at the start of each seed, before the logic's first step
 TRIALS = 3                 # pad trials at the chosen code
+PATH_READS = 4             # windows of each block of the calibration path check
 RANGE_CODES = (31, 0, 63, 32)
 RANGE_GUESS = {31: 60.0, 0: 1.4, 63: -60.0, 32: -1.4}   # mV, a clear side bit raising the threshold
 RANGE_READS = 4
 RANGE_SPREAD = 3.0         # mV at the pad from the threshold estimate to a range search's last read
-GAIN_GUESS = 3.0           # V/V, first slope of every search
+GAIN_GUESS = 3.0           # V/V, first slope of every search, and of the trials without range searches
 WIDEN = 8.0                # mV at the integrator output, first widening of a one-sided bracket
-PRECISION = 0.25           # mV, half the bracket at the pad that ends the search
-GAIN_SPREAD = 2.0          # mV at the pad between the trials that give the slope
-MIN_SPREAD = 0.5           # mV at the pad, the least spread of trials that gives a slope
 BALANCED = 0.01            # mV at the integrator output, a range search that starts balanced
 SETTLED = 5.0              # mV at the pad, the longest last secant step of a range search
 UNKNOWN = 1e6
 
 # Codes whose thresholds the sweep reads, a chain a slicer: the side change, the carries into bits 3 and
 # 4 of the magnitude on both sides, and the steps near the top, where the pair's compression makes them
-# largest
+# largest. The short mode's chains keep the side change, the carries into bit 4 and the top steps, and
+# take 12 windows fewer.
 SWEEP_CODES = (
     (0, 1, 7, 8, 15, 16),
     (23, 24, 28, 29, 30, 31),
     (0, 32, 33, 39, 40, 47, 48),
     (55, 56, 60, 61, 62, 63),
 )
+SHORT_SWEEP_CODES = (
+    (28, 29, 30, 31),
+    (60, 61, 62, 63),
+    (0, 32),
+    (15, 16, 47, 48),
+)
+SWEEPS = {"long": SWEEP_CODES, "short": SHORT_SWEEP_CODES}
 
 HARNESS = ROOT / "benches" / "offset" / "offset_harness.sv"
 CALIBRATION = ROOT / "rtl" / "offset_calibration.sv"
 ENCODER = ROOT / "rtl" / "trim_encoder.sv"
 SLICERS = ROOT / "spice" / "rx_slicers.sp"
-READ = re.compile(r"^read (\S+) (cal|trial|range|sweep) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+READ = re.compile(r"^read (\S+) (cal|trial|range|sweep|tied|driven) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 # Each slicer gets its own pad and cal pins, so that its trials and calibration follow its own
@@ -170,15 +179,13 @@ def set_pad(slicer):
     return [f"let volts = x{slicer} / 1000", f"alter voffset{slicer} dc = $&volts"]
 
 
-def trial_lines(slicer, first, last=False):
+def trial_lines(slicer, first):
     """Place the next pad trial where the integrator output should reach the middle of the bracket, or
-    beyond a one-sided bracket by a width that doubles each time.
+    beyond a one-sided bracket by a width that doubles each time, on the slope at code 0.
 
     The first trial starts from the tied read at the chosen code, which bounds the bracket on the side
     of the decision at code 0, shifted by the difference between a driven pad and tied inputs that the
-    slicer's last first trial showed. Later trials start from the last trial and refit the slope. When
-    the bracket is already within PRECISION and the trials lie close together, the last trial goes
-    GAIN_SPREAD away from them for the slope instead."""
+    slicer's last first trial showed. Later trials start from the last trial."""
     k = slicer
     known = f"lo{k} > -{UNKNOWN / 10} & hi{k} < {UNKNOWN / 10}"
     lines = [f"let target = 0",
@@ -195,21 +202,9 @@ def trial_lines(slicer, first, last=False):
                   f"if zero{k} < 0.5 & lo{k} > -{UNKNOWN / 10}", f"  let tied{k} = lo{k}",
                   f"  let tied_pins{k} = lo_pins{k}", "end",
                   f"if zero{k} < 0.5 & tied_pins{k} = 0", f"  let tied{k} = target", f"  let tied_pins{k} = -1", "end",
-                  f"let x{k} = (target - tied{k} - shift{k}) / g{k}",
-                  f"let previous_x{k} = x{k}", f"let previous_d{k} = 0"]
+                  f"let x{k} = (target - tied{k} - shift{k}) / g{k}"]
     else:
-        lines += [f"let spread = abs(x{k} - previous_x{k})", f"let middle = (x{k} + previous_x{k}) / 2",
-                  "if spread > 0.05",
-                  f"  let slope = (d{k} - previous_d{k}) / (x{k} - previous_x{k})",
-                  f"  if slope > 0.3 * g{k} & slope < 3 * g{k}", f"    let g{k} = slope", "  end",
-                  "end",
-                  f"let previous_x{k} = x{k}", f"let previous_d{k} = d{k}",
-                  f"let x{k} = x{k} + (target - d{k}) / g{k}"]
-        if last:
-            lines += [f"if {known}",
-                      f"  if (hi{k} - lo{k}) / (2 * g{k}) < {PRECISION} & spread < {GAIN_SPREAD / 2}",
-                      f"    let x{k} = middle + {GAIN_SPREAD}", "  end",
-                      "end"]
+        lines.append(f"let x{k} = x{k} + (target - d{k}) / g{k}")
     lines += [f"if x{k} > 100", f"  let x{k} = 100", "end",
               f"if x{k} < -100", f"  let x{k} = -100", "end"]
     return lines + set_pad(k)
@@ -246,8 +241,10 @@ def code_lines(slicer, code):
 # run schedule
 
 def range_end_lines(slicer, code):
-    """The last secant step of a range search, kept as the threshold estimate of its code."""
-    return range_step_lines(slicer, False) + [f"let edge{slicer}_{code} = x{slicer}"]
+    """The last secant step of a range search, kept with its slope as the threshold estimate and gain of
+    its code."""
+    return range_step_lines(slicer, False) + [f"let edge{slicer}_{code} = x{slicer}",
+                                              f"let slope{slicer}_{code} = range_slope{slicer}"]
 
 
 def range_schedule(schedule, cycle, rounds):
@@ -292,11 +289,11 @@ def estimate_lines(slicer, code):
             f"if x{k} < -100", f"  let x{k} = -100", "end", *set_pad(k)]
 
 
-def sweep_schedule(schedule, cycle):
-    """Each slicer reads its chain of SWEEP_CODES with the pad near each code's threshold. The window
-    after a code change carries some of the trim's switching, so each code is read in the window after
-    that. Returns the cycle by which every chain has read its last code."""
-    for k, chain in enumerate(SWEEP_CODES):
+def sweep_schedule(schedule, cycle, chains=SWEEP_CODES):
+    """Each slicer reads its chain of codes with the pad near each code's threshold. The window after a
+    code change carries some of the trim's switching, so each code is read in the window after that.
+    Returns the cycle by which every chain has read its last code."""
+    for k, chain in enumerate(chains):
         schedule.at(read_time(k, cycle), *code_lines(k, chain[0]), *estimate_lines(k, chain[0]))
         for index, code in enumerate(chain):
             spent = read_time(k, cycle + 2 * index + 1)
@@ -306,7 +303,7 @@ def sweep_schedule(schedule, cycle):
             if index + 1 < len(chain):
                 lines += [*code_lines(k, chain[index + 1]), *estimate_lines(k, chain[index + 1])]
             schedule.at(when, *lines)
-    return cycle + 2 * max(len(chain) for chain in SWEEP_CODES)
+    return cycle + 2 * max(len(chain) for chain in chains)
 
 
 def release_schedule(schedule, cycle):
@@ -319,19 +316,44 @@ def release_schedule(schedule, cycle):
     return cycle + 1
 
 
+def path_schedule(schedule, cycle):
+    """Calibration path against data path, with no mismatch, every slicer at code 0 and the pad at vref:
+    PATH_READS windows with cal asserted, then as many with the pad driven, each block after a spent
+    window. Cal is asserted with the release at cycle, whose spent window serves both. Returns the cycle
+    of the last read."""
+    for k in range(4):
+        schedule.at(read_time(k, cycle), f"alter vcal{k} dc = $&supply")
+        for read in range(PATH_READS):
+            when = read_time(k, cycle + 2 + read)
+            lines = read_lines(k, when, "path", "tied")
+            if read == PATH_READS - 1:
+                lines.append(f"alter vcal{k} dc = 0")
+            schedule.at(when, *lines)
+        for read in range(PATH_READS):
+            when = read_time(k, cycle + PATH_READS + 3 + read)
+            schedule.at(when, *read_lines(k, when, "path", "driven"))
+    return cycle + 2 * PATH_READS + 2
+
+
 def seed_schedule(schedule, seed, cycle, paths):
     """One seed from cycle on: mismatch, calibration with cal asserted, then the pad trials at the chosen
-    code. Returns the cycle of the last read, where the next seed starts."""
+    code. Returns the cycle of the last read, where the next seed starts.
+
+    Start stays asserted through the first SEED_SPENT windows, so that the logic's first step reads a
+    later one, as the logic's own settle count drops decisions after a code change. Where the seed
+    before ended on side 1, the first window read 15 to 18 mV higher at the integrator output than the
+    settled one at ss, which is enough to choose the side."""
+    first = cycle + 1 + SEED_SPENT
     for k in range(4):
         own = [(None, None, None)] * 4
         own[k] = paths[k]
         begin = read_time(k, cycle)
         schedule.at(begin, *mismatch.alter_lines(seed, own), f"alter vcal{k} dc = $&supply",
-                    f"alter vstart{k} dc = $&supply", f"let x{k} = 0", *set_pad(k),
+                    f"alter vstart{k} dc = $&supply", f"let x{k} = 0", *set_pad(k), f"let g{k} = slope{k}_0",
                     f"let lo{k} = -{UNKNOWN}", f"let hi{k} = {UNKNOWN}", f"let w{k} = {WIDEN}",
                     f"let lo_pins{k} = -1", f"let hi_pins{k} = -1")
         for step in range(CALIBRATION_STEPS):
-            when = read_time(k, cycle + 1 + step)
+            when = read_time(k, first + step)
             lines = read_lines(k, when, seed, "cal") + bound_lines(k)
             if step == 0:
                 lines += [f"alter vstart{k} dc = 0", f"let zero{k} = decision{k}"]
@@ -339,26 +361,32 @@ def seed_schedule(schedule, seed, cycle, paths):
                 lines += [f"alter vcal{k} dc = 0", *trial_lines(k, True)]
             schedule.at(when, *lines)
         for trial in range(TRIALS):
-            when = read_time(k, cycle + 1 + CALIBRATION_STEPS + trial)
+            when = read_time(k, first + CALIBRATION_STEPS + trial)
             lines = read_lines(k, when, seed, "trial") + bound_lines(k)
             if trial == 0:
                 lines += shift_lines(k)
             if trial < TRIALS - 1:
-                lines += trial_lines(k, False, last=trial == TRIALS - 2)
+                lines += trial_lines(k, False)
             schedule.at(when, *lines)
-    return cycle + CALIBRATION_STEPS + TRIALS
+    return cycle + SEED_SPENT + CALIBRATION_STEPS + TRIALS
 
 
-def bench_body(harness, seeds, rounds, sweep=False, slicers=SLICERS, settle=SETTLE, max_step=MAX_STEP):
-    if sweep and sorted(rounds) != list(range(len(RANGE_CODES))):
-        raise ValueError("the sweep needs every range round before it")
+def bench_body(harness, seeds, rounds, sweep=(), path=False, level=LEVELS["long"], slicers=SLICERS, settle=SETTLE,
+               max_step=MAX_STEP):
+    """The deck's body: sweep is the chains of codes to sweep, if any."""
+    full = sorted(rounds) == list(range(len(RANGE_CODES)))
+    if (sweep or path) and not full:
+        raise ValueError("the sweep and the calibration path check need every range round before them")
     schedule = Schedule(max_step)
     cycle = first_cycle(settle)
     if rounds:
         cycle = range_schedule(schedule, cycle, rounds)
         if sweep:
-            cycle = sweep_schedule(schedule, cycle)
+            cycle = sweep_schedule(schedule, cycle, sweep)
+        release = cycle
         cycle = release_schedule(schedule, cycle)
+        if path:
+            cycle = path_schedule(schedule, release)
     paths = mismatch.slicer_paths("xslicers", trims=True)
     for seed in seeds:
         cycle = seed_schedule(schedule, seed, cycle, paths)
@@ -366,13 +394,13 @@ def bench_body(harness, seeds, rounds, sweep=False, slicers=SLICERS, settle=SETT
     saved = "ph0 ph1 ph2 ph3 " + " ".join(f"q{k} done{k} failed{k} xslicers.outp{k} xslicers.outm{k} "
                                            + " ".join(f"t{k}_{bit}" for bit in range(6)) for k in range(4))
     control = [".control", "set xtrtol=7", "let supply = @vsupply[dc]", "let half = supply / 2",
-               *[f"let x{k} = 0" for k in range(4)], *[f"let g{k} = {GAIN_GUESS}" for k in range(4)],
+               *[f"let x{k} = 0" for k in range(4)], *[f"let slope{k}_0 = {GAIN_GUESS}" for k in range(4)],
                *[f"let shift{k} = 0" for k in range(4)],
                f"save {saved}", *schedule.control(), ".endc"]
-    return "\n".join(circuit(harness, Path(slicers)) + control)
+    return "\n".join(circuit(harness, Path(slicers), level) + control)
 
 
-def circuit(harness, slicers):
+def circuit(harness, slicers, level):
     clocks = [f"clock{k}" for k in reversed(range(4))]
     starts = [f"start{k}" for k in reversed(range(4))]
     decisions = [f"q{k}" for k in reversed(range(4))]
@@ -406,11 +434,11 @@ def circuit(harness, slicers):
         f"vrequest request 0 pwl(0 0 50p {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)",
         "rrequest request rst 1k",
         "",
-        "* each slicer's pad at the long mode's level plus its own trial, through 25 ohm and the pad capacitance",
-        f"vbase base 0 dc {LEVEL}",
+        "* each slicer's pad at the mode's level plus its own trial, through 25 ohm and the pad capacitance",
+        f"vbase base 0 dc {level}",
         *[line for k in range(4) for line in (f"voffset{k} offset{k} base dc 0", f"rpad{k} offset{k} pad{k} 25",
                                               f"cpad{k} pad{k} 0 150f")],
-        f"vreference reference 0 dc {LEVEL}",
+        f"vreference reference 0 dc {level}",
         "rvref reference vref 200",
         "cvref vref 0 1p",
         *[line for k in range(4) for line in (f"vcal{k} cal_source{k} 0 dc 0", f"rcal{k} cal_source{k} cal{k} 1k")],
@@ -504,9 +532,10 @@ def parse(log):
     return reads
 
 
-def grouped(reads, seeds, rounds, sweep=False):
+def grouped(reads, seeds, rounds, sweep=(), path=False):
     """Reads by (tag, slicer), checked complete: CALIBRATION_STEPS calibration reads and TRIALS trials
-    a seed, RANGE_READS a range round, and a read of every code of the slicer's sweep."""
+    a seed, RANGE_READS a range round, a read of every code of the slicer's sweep, and PATH_READS tied
+    and then PATH_READS driven reads of the calibration path check."""
     groups = {}
     for read in reads:
         groups.setdefault((read.tag, read.slicer), []).append(read)
@@ -522,11 +551,16 @@ def grouped(reads, seeds, rounds, sweep=False):
             if kinds != ["range"] * RANGE_READS:
                 missing.append(f"range{round_index} slicer {k}")
     if sweep:
-        for k, chain in enumerate(SWEEP_CODES):
+        for k, chain in enumerate(sweep):
             for tag in ("spent", "sweep"):
                 found = [read.code for read in groups.get((tag, k), []) if read.kind == "sweep"]
                 if found != list(chain):
                     missing.append(f"{tag} slicer {k}")
+    if path:
+        for k in range(4):
+            kinds = [read.kind for read in groups.get(("path", k), [])]
+            if kinds != ["tied"] * PATH_READS + ["driven"] * PATH_READS:
+                missing.append(f"path slicer {k}")
     if missing:
         raise ValueError(f"the run's reads are incomplete for {', '.join(missing[:6])}")
     return groups
@@ -570,37 +604,40 @@ def signed_code(code):
     return -(code & 31) if code & 32 else code & 31
 
 
-def slicer_row(seed, slicer, reads, edges=None):
+def slicer_row(seed, slicer, reads, slopes, edges=None):
     """One slicer's figures for one seed (mV and V/V).
 
-    The residual is the pad level at which the trials' line reaches the middle of the bracket, and its
-    uncertainty half the bracket. The offset at code 0 takes off the trim's shift from code 0 to the
-    chosen code, on the line between the slicer's own range thresholds (edges, by slicer and code) on
-    that side. Trials less than MIN_SPREAD apart give no gain."""
+    The trials after the first give the integrator output with the pad at vref, on the gain that the
+    range searches give at the chosen code (slopes, by slicer and code). The first trial follows the last
+    code change and the release of cal, which moved its output by 0.2 mV at the pad on average and by up
+    to 0.6 mV at ss, so it only bounds the bracket. The residual is the pad level at which the output reaches the end of the
+    bracket farther from zero, the middle the level at its middle, and the uncertainty half the bracket.
+    The offset at code 0 takes off the trim's shift from code 0 to the chosen code from the middle, on
+    the line between the slicer's own range thresholds (edges, by slicer and code) on that side."""
     calibration = [read for read in reads if read.kind == "cal"]
     trials = [read for read in reads if read.kind == "trial"]
+    if not calibration or len(trials) < 2:
+        raise ValueError(f"{seed} slicer {slicer}: too few calibration reads or trials")
     chosen = trials[0].code
     if any(read.code != chosen for read in trials):
         raise ValueError(f"{seed} slicer {slicer}: the code moved during the trials")
     if calibration[0].code != 0:
         raise ValueError(f"{seed} slicer {slicer}: calibration did not start at code 0")
-    try:
-        intercept, gain = line_fit([(read.x, read.d) for read in trials])
-    except ValueError:
-        raise ValueError(f"{seed} slicer {slicer}: the trials give no slope") from None
+    gain = along_side(slopes, slicer, chosen)
     if gain <= 0:
         raise ValueError(f"{seed} slicer {slicer}: no gain ({gain:.3f} at code {chosen})")
-    spread = max(read.x for read in trials) - min(read.x for read in trials)
+    intercept = mean([read.d - gain * read.x for read in trials[1:]])
     low, high, conflicts = bracket(reads)
-    row = {"seed": seed, "slicer": slicer, "trim": chosen, "code": signed_code(chosen),
-           "gain": gain if spread >= MIN_SPREAD else None, "failed": trials[-1].failed, "done": trials[0].done,
-           "conflicts": conflicts, "residual": None, "uncertainty": None, "untrimmed": None}
+    row = {"seed": seed, "slicer": slicer, "trim": chosen, "code": signed_code(chosen), "gain": gain,
+           "failed": trials[-1].failed, "done": trials[0].done, "conflicts": conflicts,
+           "residual": None, "middle": None, "uncertainty": None, "untrimmed": None}
     if not (math.isfinite(low) and math.isfinite(high)):
         return row
-    row["residual"] = ((low + high) / 2 - intercept) / gain
+    row["residual"] = max(((low - intercept) / gain, (high - intercept) / gain), key=abs)
+    row["middle"] = ((low + high) / 2 - intercept) / gain
     row["uncertainty"] = (high - low) / (2 * gain)
     if edges:
-        row["untrimmed"] = row["residual"] - along_side(edges, slicer, chosen) + along_side(edges, slicer, 0)
+        row["untrimmed"] = row["middle"] - along_side(edges, slicer, chosen) + along_side(edges, slicer, 0)
     return row
 
 
@@ -649,7 +686,7 @@ def range_reads(groups):
     return found
 
 
-def sweep_figures(groups, direction):
+def sweep_figures(groups, direction, chains=SWEEP_CODES):
     """Largest step of the trim between neighbouring codes, referred to the pad, and the steps against the
     trim's order. Each sweep read's threshold is its pad level less its output over the gain, where the
     gain runs linearly from the range search at the middle of its side to the one at its end. The spent
@@ -657,7 +694,7 @@ def sweep_figures(groups, direction):
     first code of a chain follows the range searches' large pad levels and is left out of that."""
     slopes = {key: range_slope(reads) for key, reads in range_reads(groups).items()}
     steps, spent_shifts = [], []
-    for k, chain in enumerate(SWEEP_CODES):
+    for k, chain in enumerate(chains):
         thresholds = {}
         for tag in ("sweep", "spent"):
             reads = groups.get((tag, k), [])
@@ -701,13 +738,53 @@ def range_figures(groups):
     }
 
 
+def path_errors(groups, slopes):
+    """Threshold with the pad driven at vref less the threshold with the inputs tied, referred to the pad
+    through the gain at code 0, of each slicer with no mismatch (mV, by slicer), with the standard error
+    of each from the scatter of its reads."""
+    errors = {}
+    for k in range(4):
+        reads = groups.get(("path", k), [])
+        tied = [read.d for read in reads if read.kind == "tied"]
+        driven = [read.d for read in reads if read.kind == "driven"]
+        if len(tied) < 2 or len(driven) < 2:
+            raise ValueError(f"slicer {k} has too few calibration path reads")
+        if any(read.code != 0 for read in reads):
+            raise ValueError(f"slicer {k} left code 0 during the calibration path reads")
+        if (k, 0) not in slopes:
+            raise ValueError(f"slicer {k} has no range search at code 0")
+        gain = slopes[(k, 0)]
+        spread = math.sqrt(variance(tied) / len(tied) + variance(driven) / len(driven))
+        errors[k] = ((mean(tied) - mean(driven)) / gain, spread / gain)
+    return errors
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def variance(values):
+    middle = mean(values)
+    return sum((value - middle) ** 2 for value in values) / (len(values) - 1)
+
+
+def path_figures(groups):
+    """The largest calibration path error of the slicers (mV) with its slicer and sign, and the largest
+    standard error."""
+    slopes = {key: range_slope(reads) for key, reads in range_reads(groups).items()}
+    errors = path_errors(groups, slopes)
+    worst = max(errors, key=lambda k: abs(errors[k][0]))
+    return {"cal_path_error_mv": abs(errors[worst][0]), "cal_path_uncertainty_mv": max(error for _, error in errors.values()),
+            "cal_path_slicer": worst, "cal_path_signed_mv": errors[worst][0]}
+
+
 def figures(groups, seeds):
-    """The bench's figures and one row a slicer and seed. The gains at the largest trim used and at code
-    0 come from the range searches, which run before any mismatch."""
+    """The bench's figures and one row a slicer and seed. Every gain comes from the range searches, which
+    run before any mismatch."""
     ranges = range_reads(groups)
     edges = {key: range_threshold(reads)[1] for key, reads in ranges.items()}
     slopes = {key: range_slope(reads) for key, reads in ranges.items()}
-    rows = [slicer_row(seed, k, groups[(seed, k)], edges) for seed in seeds for k in range(4)]
+    rows = [slicer_row(seed, k, groups[(seed, k)], slopes, edges) for seed in seeds for k in range(4)]
     if not rows:
         raise ValueError("no seed was run")
     open_rows = [f"{row['seed']} slicer {row['slicer']}" for row in rows if row["residual"] is None]
@@ -720,13 +797,10 @@ def figures(groups, seeds):
              "calibrations_unfinished": sum(1 - row["done"] for row in rows),
              "residual_uncertainty_mv": max((row["uncertainty"] for row in measured), default=None),
              "residuals_unbracketed": len(open_rows),
-             "bracket_conflicts": sum(row["conflicts"] for row in rows),
-             "slopes_unmeasured": sum(row["gain"] is None for row in rows)}
-    if slopes:
-        largest = max(rows, key=lambda row: (abs(row["code"]), -along_side(slopes, row["slicer"], row["trim"])))
-        found.update({"largest_trim": abs(largest["code"]),
-                      "gain_largest_trim_v_per_v": along_side(slopes, largest["slicer"], largest["trim"]),
-                      "gain_untrimmed_v_per_v": min(along_side(slopes, k, 0) for k in range(4))})
+             "bracket_conflicts": sum(row["conflicts"] for row in rows)}
+    largest = max(rows, key=lambda row: (abs(row["code"]), -row["gain"]))
+    found.update({"largest_trim": abs(largest["code"]), "gain_largest_trim_v_per_v": largest["gain"],
+                  "gain_untrimmed_v_per_v": min(along_side(slopes, k, 0) for k in range(4))})
     return found, rows, open_rows
 
 
@@ -752,25 +826,51 @@ def build_harness(folder, calibration, encoder=ENCODER):
     return target
 
 
-def run_worker(folder, harness, job, corner, max_step):
-    seeds, rounds, sweep = job
-    deck = sim.compose(bench_body(harness, seeds, rounds, sweep, max_step=max_step), corner, "offset bench")
-    log = sim.run(deck, folder, "offset", minutes=60)
-    return grouped(parse(log), seeds, rounds, sweep)
-
-
-def jobs_for(folder, seeds, workers):
-    """(folder, (seeds, range rounds, sweep)) of each worker. With two, the first takes the range rounds
-    and the sweep, which last about as long as four seeds, and fewer seeds."""
+def run_mode(folder, harness, mode, seeds, corner, max_step):
+    """One mode's whole run (range searches, sweep, calibration path check and seeds), its reads grouped."""
     rounds = list(range(len(RANGE_CODES)))
-    if workers == 1:
-        return [(folder / "worker0", (seeds, rounds, True))]
-    first = max(1, (len(seeds) - 4) // 2)
-    return [(folder / "worker0", (seeds[:first], rounds, True)), (folder / "worker1", (seeds[first:], [], False))]
+    body = bench_body(harness, seeds, rounds, SWEEPS[mode], path=True, level=LEVELS[mode], max_step=max_step)
+    log = sim.run(sim.compose(body, corner, f"offset bench, {mode} mode"), folder, "offset", minutes=60)
+    return grouped(parse(log), seeds, rounds, SWEEPS[mode], path=True)
+
+
+def mode_figures(groups, seeds, chains):
+    """Every figure of one mode's run, its rows and the slicers whose trials left the bracket open."""
+    found, rows, open_rows = figures(groups, seeds)
+    found.update(range_figures(groups))
+    found.update(sweep_figures(groups, 1 if found["trim_side_for_ones"] == 0 else -1, chains))
+    found.update(path_figures(groups))
+    return found, rows, open_rows
+
+
+# The figures judged in both modes, each with the choice that gives the worse mode
+WORSE = {"residual_mv": max, "untrimmed_mv": max, "trim_step_max_mv": max, "trim_range_mv": min, "samples": min,
+         "cal_path_error_mv": max}
+
+
+def worse_mode(by_mode):
+    """Each figure of WORSE from the worse mode, and that mode by figure."""
+    found, modes = {}, {}
+    for name, choose in WORSE.items():
+        missing = [mode for mode, figures in by_mode.items() if figures.get(name) is None]
+        if missing or not by_mode:
+            raise ValueError(f"{name} is missing in the {' and '.join(missing) or 'no'} mode run")
+        value, mode = choose((figures[name], mode) for mode, figures in by_mode.items())
+        found[name] = value
+        modes[name] = mode
+    return found, modes
+
+
+def mode_name(name, mode):
+    """A figure's name with its mode, before its unit: residual_mv in long mode is residual_long_mv."""
+    for unit in ("_mv", "_v_per_v"):
+        if name.endswith(unit):
+            return f"{name[:-len(unit)]}_{mode}{unit}"
+    return f"{name}_{mode}"
 
 
 def table(rows):
-    columns = ("seed", "slicer", "untrimmed", "code", "residual", "uncertainty", "gain", "failed", "conflicts")
+    columns = ("seed", "slicer", "untrimmed", "code", "residual", "middle", "uncertainty", "gain", "failed", "conflicts")
     text = " ".join(columns) + "\n"
     for row in rows:
         text += " ".join("-" if row[name] is None else f"{row[name]:.3f}" if isinstance(row[name], float)
@@ -782,7 +882,7 @@ def main():
     parser = argparse.ArgumentParser(description="Slicer offset with mismatch seeds, calibrated by the logic, in transistors.")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default: signoff's header, else tt)")
     parser.add_argument("--seeds", type=int, default=len(mismatch.OFFSET_SEEDS), help="how many of the named seeds")
-    parser.add_argument("--workers", type=int, choices=(1, 2), default=1)
+    parser.add_argument("--mode", choices=("both",) + MODES, default="both", help="the modes' levels to run at")
     parser.add_argument("--calibration", default=str(CALIBRATION), help="the logic's offset calibration module")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step (s)")
     parser.add_argument("--out", default=None, help="run folder")
@@ -804,27 +904,43 @@ def main():
     began = time.process_time()
     harness = build_harness(folder, Path(args.calibration))
     seeds = list(mismatch.OFFSET_SEEDS[:args.seeds])
-    jobs = jobs_for(folder, seeds, args.workers)
+    modes = MODES if args.mode == "both" else (args.mode,)
+
+    # one ngspice run a mode, side by side
     try:
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            parts = list(pool.map(lambda job: run_worker(job[0], harness, job[1], corner, args.max_step), jobs))
-        groups = {key: reads for part in parts for key, reads in part.items()}
-        found, rows, open_rows = figures(groups, seeds)
-        found.update(range_figures(groups))
-        found.update(sweep_figures(groups, 1 if found["trim_side_for_ones"] == 0 else -1))
+        with ThreadPoolExecutor(max_workers=len(modes)) as pool:
+            parts = list(pool.map(lambda mode: run_mode(folder / mode, harness, mode, seeds, corner, args.max_step),
+                                  modes))
+        results = {mode: mode_figures(groups, seeds, SWEEPS[mode]) for mode, groups in zip(modes, parts)}
+        by_mode = {mode: found for mode, (found, _, _) in results.items()}
+        worse, worse_modes = worse_mode(by_mode)
     except (sim.SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    (folder / "offset_table.txt").write_text(table(rows))
-    print(f"note: {len(rows)} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair of "
-          f"the integrator, trim and StrongARM; long-mode levels; calibration by {Path(args.calibration).name} "
-          "with one vote a step")
-    print(f"note: the largest trim step lies between codes {found.pop('trim_step_max_codes')}")
-    for name, value in found.items():
-        if value is not None:
-            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for mode, (_, rows, _) in results.items():
+        (folder / f"offset_table_{mode}.txt").write_text(table(rows))
+    slicers = sum(len(rows) for _, rows, _ in results.values())
+    print(f"note: {slicers} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair of the "
+          f"integrator, trim and StrongARM; {' and '.join(f'{mode} mode at {LEVELS[mode]} V' for mode in modes)}; "
+          f"calibration by {Path(args.calibration).name} with one vote a step")
+    worst_path = by_mode[worse_modes["cal_path_error_mv"]]
+    print(f"note: the largest calibration path error is {worst_path['cal_path_signed_mv']:+.3f} mV, "
+          f"{worse_modes['cal_path_error_mv']} mode, slicer {worst_path['cal_path_slicer']}")
+    for name in ("residual_mv", "trim_step_max_mv", "trim_range_mv"):
+        print(f"note: {name} from the {worse_modes[name]} mode")
+    for mode, found in by_mode.items():
+        print(f"note: the largest trim step of the {mode} mode lies between codes {found['trim_step_max_codes']}")
+    for name, value in worse.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for mode, found in by_mode.items():
+        for name, value in found.items():
+            if value is not None and name not in ("trim_step_max_codes", "cal_path_slicer", "cal_path_signed_mv"):
+                label = mode_name(name, mode)
+                print(f"{label} = {value:.3f}" if isinstance(value, float) else f"{label} = {value}")
     print(f"cpu_s = {time.process_time() - began + child_seconds():.0f}")
+
+    open_rows = [f"{mode} mode {row}" for mode, (_, _, rows) in results.items() for row in rows]
     if open_rows:
         print(f"the pad trials did not bracket the threshold of {', '.join(open_rows[:8])}", file=sys.stderr)
         return 1

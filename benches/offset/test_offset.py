@@ -49,7 +49,7 @@ def events(schedule, pattern):
 def test_each_slicer_is_read_once_a_cycle_after_its_own_window():
     schedule = offset.Schedule()
     cycle = offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
-    assert cycle == 20 + offset.CALIBRATION_STEPS + offset.TRIALS
+    assert cycle == 20 + offset.SEED_SPENT + offset.CALIBRATION_STEPS + offset.TRIALS
     for k in range(4):
         reads = events(schedule, rf"^meas tran close{k} ")
         assert len(reads) == offset.CALIBRATION_STEPS + offset.TRIALS
@@ -67,11 +67,16 @@ def test_start_cal_and_trials_follow_the_logic_steps():
     offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
     for k in range(4):
         begin = offset.read_time(k, 20)
+        first = begin + 4 * (1 + offset.SEED_SPENT)
         assert events(schedule, rf"alter vstart{k} dc = \$&supply") == [begin]
-        assert events(schedule, rf"alter vstart{k} dc = 0") == [begin + 4]
         assert events(schedule, rf"alter vcal{k} dc = \$&supply") == [begin]
-        assert events(schedule, rf"alter vcal{k} dc = 0") == [begin + 4 * offset.CALIBRATION_STEPS]
+        # start falls at the first step's read, after the logic clock of the spent window and before its own
+        assert events(schedule, rf"alter vstart{k} dc = 0") == [first]
+        assert events(schedule, rf"^echo \"read {SEED} cal {k} ")[0] == first
+        assert events(schedule, rf"alter vcal{k} dc = 0") == [first + 4 * (offset.CALIBRATION_STEPS - 1)]
         assert len(events(schedule, rf"^echo \"read {SEED} trial {k} ")) == offset.TRIALS
+        # every seed aims its trials on the slope that the range search found at code 0
+        assert events(schedule, rf"^let g{k} = slope{k}_0$") == [begin]
 
 
 def test_mismatch_moves_each_slicer_at_its_own_start_only():
@@ -103,6 +108,7 @@ def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after()
         # the end of each round keeps its threshold for the sweep
         code = offset.RANGE_CODES[(k + 1) % 4]
         assert events(schedule, rf"^let edge{k}_{code} = x{k}$") == [offset.read_time(k, last)]
+        assert events(schedule, rf"^let slope{k}_{code} = range_slope{k}$") == [offset.read_time(k, last)]
 
 
 def test_sweep_reads_each_code_in_the_second_window_after_its_change():
@@ -117,10 +123,13 @@ def test_sweep_reads_each_code_in_the_second_window_after_its_change():
         # the code read at each sweep read was set two windows earlier
         changes = events(schedule, rf"^alter vcode{k}_0 ")
         assert changes == [offset.read_time(k, 40 + 2 * index) for index in range(len(chain))]
+    assert offset.sweep_schedule(offset.Schedule(), 40, offset.SHORT_SWEEP_CODES) == 40 + 8
     lines = offset.estimate_lines(2, 40)
     assert lines[0] == "let x2 = edge2_32 + (edge2_63 - edge2_32) * 0.258065"
     with pytest.raises(ValueError, match="every range round"):
-        offset.bench_body(Path("x.vvp"), [SEED], [0, 1], sweep=True)
+        offset.bench_body(Path("x.vvp"), [SEED], [0, 1], sweep=offset.SWEEP_CODES)
+    with pytest.raises(ValueError, match="every range round"):
+        offset.bench_body(Path("x.vvp"), [SEED], [0, 1, 2], path=True)
 
 
 def test_the_control_block_pauses_in_order_and_runs_one_transient():
@@ -135,14 +144,34 @@ def test_the_control_block_pauses_in_order_and_runs_one_transient():
     assert lines[-1] == "resume"
 
 
-def test_worker_jobs_share_the_seeds_and_the_range_rounds():
-    seeds = list(mismatch.OFFSET_SEEDS)
-    one = offset.jobs_for(Path("x"), seeds, 1)
-    assert one == [(Path("x/worker0"), (seeds, [0, 1, 2, 3], True))]
-    two = offset.jobs_for(Path("x"), seeds, 2)
-    assert two[0][1][0] + two[1][1][0] == seeds
-    assert two[0][1][1:] == ([0, 1, 2, 3], True) and two[1][1][1:] == ([], False)
-    assert len(two[0][1][0]) == 6
+def test_path_check_ties_then_drives_every_slicer_at_code_0():
+    schedule = offset.Schedule()
+    last = offset.path_schedule(schedule, 30)
+    assert last == 30 + 2 * offset.PATH_READS + 2
+    for k in range(4):
+        tied = events(schedule, rf"^echo \"read path tied {k} ")
+        driven = events(schedule, rf"^echo \"read path driven {k} ")
+        # cal goes up with the release at cycle 30, whose spent window serves the tied block too
+        assert events(schedule, rf"alter vcal{k} dc = \$&supply") == [offset.read_time(k, 30)]
+        assert tied == [offset.read_time(k, 32 + read) for read in range(offset.PATH_READS)]
+        assert events(schedule, rf"alter vcal{k} dc = 0") == [tied[-1]]
+        assert driven == [tied[-1] + 8 + 4 * read for read in range(offset.PATH_READS)]
+        assert driven[-1] == offset.read_time(k, last)
+    assert not events(schedule, r"^alter vcode|^alter voffset")
+
+
+def test_bench_body_runs_at_the_mode_level_and_checks_the_path_before_the_seeds():
+    for mode in offset.MODES:
+        body = offset.bench_body(Path("x.vvp"), [SEED], [0, 1, 2, 3], offset.SWEEPS[mode], path=True,
+                                 level=offset.LEVELS[mode])
+        level = offset.LEVELS[mode]
+        assert f"vbase base 0 dc {level}" in body and f"vreference reference 0 dc {level}" in body
+        lines = body.split("\n")
+        path = max(index for index, line in enumerate(lines) if line.startswith('echo "read path driven'))
+        seed = min(index for index, line in enumerate(lines) if line.startswith(f'echo "read {SEED} '))
+        sweep = max(index for index, line in enumerate(lines) if line.startswith('echo "read sweep'))
+        assert sweep < path < seed
+    assert offset.LEVELS == {"long": 0.08, "short": 0.23}
 
 
 # codes
@@ -201,41 +230,85 @@ def edges_of(step=2.0, slicers=range(4), bend=0.0):
             for k in slicers for code in offset.RANGE_CODES}
 
 
+def slopes_of(gain=3.0, slicers=range(4)):
+    """Range gains of every slicer and range code."""
+    return {(k, code): gain for k in slicers for code in offset.RANGE_CODES}
+
+
 def test_slicer_row_known_answer():
     reads = seed_reads(-7.3)
-    row = offset.slicer_row(SEED, 0, reads, edges_of())
+    row = offset.slicer_row(SEED, 0, reads, slopes_of(), edges_of())
     # 7.3 mV above zero is trimmed by three and a half steps of 2 mV
     assert row["code"] == 3
     assert row["gain"] == pytest.approx(3.0)
-    assert row["residual"] == pytest.approx(-0.3, abs=row["uncertainty"] + 1e-9)
+    assert row["middle"] == pytest.approx(-0.3, abs=row["uncertainty"] + 1e-9)
+    assert row["residual"] == pytest.approx(row["middle"] - row["uncertainty"])
     assert row["uncertainty"] < 0.5
     assert row["untrimmed"] == pytest.approx(-7.3 + 1.0, abs=row["uncertainty"] + 1e-9)
     assert row["conflicts"] == 0
-    assert offset.slicer_row(SEED, 0, reads)["untrimmed"] is None
+    assert offset.slicer_row(SEED, 0, reads, slopes_of())["untrimmed"] is None
+
+
+def far_end_reads(intercept, xs, contamination=1.5, flip=1):
+    """Trials at code 3 of a slicer whose output is 3 * x + intercept (mV), the first moved by contamination,
+    deciding 1 above zero; flip = -1 mirrors pad, output and decisions."""
+    reads = [read("cal", 0, flip * 20.0, int(flip > 0))]
+    for index, x in enumerate(xs):
+        d = 3.0 * x + intercept + (contamination if index == 0 else 0.0)
+        reads.append(read("trial", 3, flip * d, int(flip * d > 0), x=flip * x, done=1))
+    return reads
+
+
+def test_residual_is_the_far_end_of_the_bracket():
+    # bracket (-3, 1.5) at the output, the settled trials on 3 * x - 6: ends at 1.0 and 2.5 mV at the pad
+    row = offset.slicer_row(SEED, 0, far_end_reads(-6.0, (0.0, 1.0, 2.5)), slopes_of())
+    assert (row["residual"], row["middle"], row["uncertainty"]) == pytest.approx((2.5, 1.75, 0.75))
+    mirrored = offset.slicer_row(SEED, 0, far_end_reads(-6.0, (0.0, 1.0, 2.5), flip=-1), slopes_of())
+    assert (mirrored["residual"], mirrored["middle"]) == pytest.approx((-2.5, -1.75))
+    # a bracket across zero is judged at its end of larger size, here the negative one
+    across = offset.slicer_row(SEED, 0, far_end_reads(1.0, (-2.0, -1.0, 0.5)), slopes_of())
+    assert (across["residual"], across["middle"]) == pytest.approx((-1.0, -0.25))
+    # the first trial is left out of the line, and the gain is the range search's
+    clean = offset.slicer_row(SEED, 0, far_end_reads(-6.0, (0.0, 1.0, 2.5), contamination=0.0), slopes_of())
+    assert clean["residual"] == pytest.approx(2.5)
+    doubled = offset.slicer_row(SEED, 0, far_end_reads(-6.0, (0.0, 1.0, 2.5)), slopes_of(6.0))
+    assert doubled["residual"] == pytest.approx(2.125)
+
+
+def test_the_gain_is_the_range_gain_at_the_chosen_code():
+    slopes = {(0, 0): 3.0, (0, 31): 2.0, (0, 32): 3.0, (0, 63): 2.0}
+    row = offset.slicer_row(SEED, 0, seed_reads(-7.3), slopes)
+    assert row["gain"] == pytest.approx(3.0 - 3 / 31)
+    with pytest.raises(ValueError, match="no range search"):
+        offset.slicer_row(SEED, 1, seed_reads(-7.3), slopes)
+    with pytest.raises(ValueError, match="no gain"):
+        offset.slicer_row(SEED, 0, seed_reads(-7.3), slopes_of(0.0))
+    with pytest.raises(ValueError, match="too few"):
+        offset.slicer_row(SEED, 0, [r for r in seed_reads(-7.3) if r.kind == "cal"], slopes)
 
 
 def test_untrimmed_takes_off_the_trim_shift_of_its_own_side():
-    row = offset.slicer_row(SEED, 1, seed_reads(3.1), edges_of())
+    row = offset.slicer_row(SEED, 1, seed_reads(3.1), slopes_of(), edges_of())
     assert row["code"] == -1
     assert row["untrimmed"] == pytest.approx(3.1 + 1.0, abs=row["uncertainty"] + 1e-9)
     # edges 3.1 mV further out at the top shift a code of magnitude 1 by a tenth of a mV
-    bent = offset.slicer_row(SEED, 1, seed_reads(3.1), edges_of(bend=3.1))
+    bent = offset.slicer_row(SEED, 1, seed_reads(3.1), slopes_of(), edges_of(bend=3.1))
     assert bent["untrimmed"] - row["untrimmed"] == pytest.approx(0.1)
     with pytest.raises(ValueError, match="no range search"):
-        offset.slicer_row(SEED, 1, seed_reads(3.1), edges_of(slicers=[0]))
+        offset.slicer_row(SEED, 1, seed_reads(3.1), slopes_of(), edges_of(slicers=[0]))
 
 
 def test_slicer_row_other_side_and_the_pad_shift():
-    row = offset.slicer_row(SEED, 1, seed_reads(3.1, shift=-3.0, trials=(0.5, 1.0, 1.75)))
+    row = offset.slicer_row(SEED, 1, seed_reads(3.1, shift=-3.0, trials=(0.5, 1.0, 1.75)), slopes_of())
     assert row["code"] == -1
     # the pad's shift moves the residual by shift / gain
-    assert row["residual"] == pytest.approx(3.1 - 3.0 + 1.0, abs=row["uncertainty"] + 1e-9)
+    assert row["middle"] == pytest.approx(3.1 - 3.0 + 1.0, abs=row["uncertainty"] + 1e-9)
 
 
 def test_a_strongarm_threshold_moves_the_residual():
-    plain = offset.slicer_row(SEED, 0, seed_reads(5.0, trials=(-3.0, -1.0, 1.0)))
-    moved = offset.slicer_row(SEED, 0, seed_reads(5.0, threshold=3.0, trials=(-3.0, -1.0, 1.0)))
-    assert moved["residual"] - plain["residual"] == pytest.approx(1.0, abs=plain["uncertainty"] + moved["uncertainty"])
+    plain = offset.slicer_row(SEED, 0, seed_reads(5.0, trials=(-3.0, -1.0, 1.0)), slopes_of())
+    moved = offset.slicer_row(SEED, 0, seed_reads(5.0, threshold=3.0, trials=(-3.0, -1.0, 1.0)), slopes_of())
+    assert moved["middle"] - plain["middle"] == pytest.approx(1.0, abs=plain["uncertainty"] + moved["uncertainty"])
 
 
 def test_bracket_of_the_strongarm_threshold():
@@ -256,25 +329,12 @@ def test_line_fit_known_answer_and_no_slope():
         offset.line_fit([(1.0, 1.0), (1.0, 2.0)])
 
 
-def test_trials_too_close_give_no_slope_figures():
-    row = offset.slicer_row(SEED, 0, seed_reads(-7.3, trials=(-0.1, 0.0, 0.1)))
-    assert row["gain"] is None
-    assert row["residual"] is not None
-
-
 def test_an_open_bracket_gives_no_residual():
     reads = [r for r in seed_reads(-7.3) if r.kind == "cal"]
     reads += [read("trial", 3, 5.0 + x, 1, x=x, done=1) for x in (0.0, 1.0, 2.0)]
     reads = [r if r.kind == "trial" else offset.Read(r.tag, r.kind, r.slicer, r.code, r.x, r.d, 1, 0, 0) for r in reads]
-    row = offset.slicer_row(SEED, 0, reads)
+    row = offset.slicer_row(SEED, 0, reads, slopes_of())
     assert row["residual"] is None
-
-
-def test_a_slicer_with_no_gain_fails():
-    reads = [r for r in seed_reads(-7.3) if r.kind == "cal"]
-    reads += [read("trial", 3, 5.0 - x, 1, x=x, done=1) for x in (0.0, 1.0, 2.0)]
-    with pytest.raises(ValueError, match="no gain"):
-        offset.slicer_row(SEED, 0, reads)
 
 
 def group(offsets, **kwargs):
@@ -301,8 +361,12 @@ def test_figures_pick_the_worst_in_either_order():
         found, rows, open_rows = offset.figures(ranged(group(offsets)), [SEED])
         assert open_rows == []
         assert found["samples"] == 1
-        assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=found["residual_uncertainty_mv"] + 1e-9)
-        assert found["residual_mv"] == pytest.approx(1.9, abs=found["residual_uncertainty_mv"] + 1e-9)
+        worst = rows[wide]
+        assert found["residual_mv"] == pytest.approx(abs(worst["residual"]))
+        assert all(abs(row["residual"]) < found["residual_mv"] for row in rows if row is not worst)
+        assert worst["middle"] == pytest.approx(1.9, abs=worst["uncertainty"] + 0.02)
+        assert found["residual_mv"] == pytest.approx(abs(worst["middle"]) + worst["uncertainty"])
+        assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=found["residual_uncertainty_mv"] + 0.02)
         assert found["largest_trim"] == 5
         # the gain of the slicer that took magnitude 5, a sixth of the way to its top
         assert found["gain_largest_trim_v_per_v"] == pytest.approx(3.0 + wide / 10 - 5 / 31)
@@ -310,14 +374,13 @@ def test_figures_pick_the_worst_in_either_order():
         assert found["failed_slicers"] == 0
 
 
-def test_figures_without_range_searches_give_no_untrimmed_offset():
-    found, rows, open_rows = offset.figures(group((-7.3, 3.1, 12.9, -0.4)), [SEED])
-    assert found["untrimmed_mv"] is None and "gain_largest_trim_v_per_v" not in found
-    assert found["residual_mv"] == pytest.approx(1.9, abs=found["residual_uncertainty_mv"] + 1e-9)
+def test_figures_without_range_searches_fail():
+    with pytest.raises(ValueError, match="no range search"):
+        offset.figures(group((-7.3, 3.1, 12.9, -0.4)), [SEED])
 
 
 def test_figures_count_failed_and_unfinished_slicers():
-    groups = group((-7.3, 3.1, 12.9, -0.4))
+    groups = ranged(group((-7.3, 3.1, 12.9, -0.4)))
     groups[(SEED, 2)] = [offset.Read(r.tag, r.kind, 2, r.code, r.x, r.d, r.q, 0 if r.kind == "trial" else r.done,
                                      1 if r.kind == "trial" else 0) for r in groups[(SEED, 2)]]
     found = offset.figures(groups, [SEED])[0]
@@ -349,7 +412,7 @@ def test_range_known_answer_and_smaller_side():
     assert found["trim_side_for_ones"] == 1
 
 
-def sweep_groups(thresholds, gain=3.0, miss=lambda code: 0.8, spent_shift=0.0):
+def sweep_groups(thresholds, gain=3.0, miss=lambda code: 0.8, spent_shift=0.0, chains=offset.SWEEP_CODES):
     """Range and sweep reads of four slicers whose threshold at a code is thresholds(code); each sweep
     read stands miss(code) mV below its threshold, and each spent read spent_shift further."""
     groups = {}
@@ -358,7 +421,7 @@ def sweep_groups(thresholds, gain=3.0, miss=lambda code: 0.8, spent_shift=0.0):
             groups[(f"range{number}", k)] = range_reads(k, code, thresholds(code), gain=gain, tag=f"range{number}")
         for tag, shift in (("sweep", 0.0), ("spent", spent_shift)):
             groups[(tag, k)] = [offset.Read(tag, "sweep", k, code, thresholds(code) - miss(code) - shift,
-                                            -gain * miss(code), 0, 0, 0) for code in offset.SWEEP_CODES[k]]
+                                            -gain * miss(code), 0, 0, 0) for code in chains[k]]
     return groups
 
 
@@ -381,6 +444,22 @@ def test_sweep_known_answer():
     # the other side convention
     assert offset.sweep_figures(sweep_groups(linear(direction=-1)), -1)["trim_reversals"] == 0
     assert offset.sweep_figures(sweep_groups(linear()), -1)["trim_reversals"] == 15
+
+
+def test_short_sweep_keeps_the_side_change_the_carries_into_bit_4_and_the_top():
+    found = offset.sweep_figures(sweep_groups(linear(), chains=offset.SHORT_SWEEP_CODES), 1, offset.SHORT_SWEEP_CODES)
+    assert found["trim_steps_swept"] == 9
+    assert found["trim_step_max_mv"] == pytest.approx(2.0)
+
+    # code 48 a millivolt and a half further out than a linear trim puts it
+    def thresholds(code):
+        return linear()(code) - (1.5 if code == 48 else 0.0)
+
+    found = offset.sweep_figures(sweep_groups(thresholds, chains=offset.SHORT_SWEEP_CODES), 1, offset.SHORT_SWEEP_CODES)
+    assert found["trim_step_max_mv"] == pytest.approx(3.5)
+    assert found["trim_step_max_codes"] == "47-48"
+    with pytest.raises(ValueError, match="the sweep of slicer 0"):
+        offset.sweep_figures(sweep_groups(linear(), chains=offset.SHORT_SWEEP_CODES), 1)
 
 
 def test_sweep_picks_the_largest_step_in_either_chain():
@@ -418,10 +497,10 @@ def test_sweep_missing_or_garbled_fails():
     with pytest.raises(ValueError, match="the sweep of slicer 1"):
         offset.sweep_figures(groups, 1)
     reads = [read for reads in sweep_groups(linear()).values() for read in reads]
-    assert offset.grouped(reads, [], [0, 1, 2, 3], sweep=True)
+    assert offset.grouped(reads, [], [0, 1, 2, 3], sweep=offset.SWEEP_CODES)
     with pytest.raises(ValueError, match="incomplete for spent slicer 3"):
         offset.grouped([read for read in reads if not (read.tag == "spent" and read.slicer == 3)], [], [0, 1, 2, 3],
-                       sweep=True)
+                       sweep=offset.SWEEP_CODES)
 
 
 def test_range_threshold_through_scattered_reads():
@@ -494,30 +573,135 @@ def test_missing_or_garbled_reads_fail():
         offset.figures({}, [])
 
 
+def test_path_reads_parse_and_must_be_whole():
+    groups = path_groups({k: 0.0 for k in range(4)})
+    text = log_text(groups)
+    assert offset.grouped(offset.parse(text), [], [0, 1, 2, 3], path=True) == groups
+    lines = [line for line in text.split("\n") if line and not line.startswith("read path driven 2 ")]
+    with pytest.raises(ValueError, match="incomplete for path slicer 2"):
+        offset.grouped(offset.parse("\n".join(lines)), [], [0, 1, 2, 3], path=True)
+    with pytest.raises(ValueError, match="garbled"):
+        offset.parse("read path tie 0 0 0.0 1.0 0 0 0\n")
+
+
+# the calibration path against the data path
+
+def path_groups(errors, gain=3.0, scatter=(0.3, -0.3)):
+    """Range searches and path reads of four slicers whose tied output stands errors[k] mV at the pad above
+    the driven one, at code 0 with the pad at vref; successive reads alternate by the scatter (mV at the output)."""
+    groups = {}
+    for k in range(4):
+        for number, code in enumerate(offset.RANGE_CODES):
+            groups[(f"range{number}", k)] = range_reads(k, code, 2.0 * offset.position(code) / 2, gain=gain,
+                                                        tag=f"range{number}")
+        driven = -gain * 1.0
+        groups[("path", k)] = (
+            [offset.Read("path", "tied", k, 0, 0.0, driven + gain * errors[k] + scatter[read % 2], 0, 0, 0)
+             for read in range(offset.PATH_READS)]
+            + [offset.Read("path", "driven", k, 0, 0.0, driven + scatter[read % 2], 0, 0, 0)
+               for read in range(offset.PATH_READS)])
+    return groups
+
+
+def test_path_error_known_answer_and_sign():
+    errors = offset.path_errors(path_groups({0: 0.2, 1: -0.4, 2: 0.0, 3: 0.1}), {(k, 0): 3.0 for k in range(4)})
+    assert [errors[k][0] for k in range(4)] == pytest.approx([0.2, -0.4, 0.0, 0.1])
+    # reads alternating by 0.3 mV at the output: variance 0.12 a block of four, so 0.1 mV at the pad
+    spread = (0.3 ** 2 * offset.PATH_READS / (offset.PATH_READS - 1) * 2 / offset.PATH_READS) ** 0.5 / 3.0
+    assert errors[1][1] == pytest.approx(spread)
+    # the gain at code 0 refers the output to the pad
+    halved = offset.path_errors(path_groups({0: 0.2, 1: -0.4, 2: 0.0, 3: 0.1}), {(k, 0): 6.0 for k in range(4)})
+    assert halved[1][0] == pytest.approx(-0.2)
+
+
+def test_path_figures_pick_the_largest_error_of_either_sign():
+    for errors, worst in (({0: 0.2, 1: -0.4, 2: 0.0, 3: 0.1}, 1), ({0: 0.1, 1: 0.0, 2: 0.2, 3: -0.45}, 3),
+                          ({0: 0.3, 1: 0.0, 2: -0.2, 3: 0.1}, 0)):
+        found = offset.path_figures(path_groups(errors))
+        assert found["cal_path_error_mv"] == pytest.approx(abs(errors[worst]))
+        assert found["cal_path_slicer"] == worst
+        assert found["cal_path_signed_mv"] == pytest.approx(errors[worst])
+
+
+def test_path_check_missing_or_moved_fails():
+    groups = path_groups({k: 0.0 for k in range(4)})
+    del groups[("path", 2)]
+    with pytest.raises(ValueError, match="slicer 2 has too few"):
+        offset.path_figures(groups)
+    groups = path_groups({k: 0.0 for k in range(4)})
+    groups[("path", 1)][-1] = offset.Read("path", "driven", 1, 5, 0.0, -3.0, 0, 0, 0)
+    with pytest.raises(ValueError, match="slicer 1 left code 0"):
+        offset.path_figures(groups)
+    groups = path_groups({k: 0.0 for k in range(4)})
+    del groups[("range1", 3)]
+    with pytest.raises(ValueError, match="slicer 3 has no range search at code 0"):
+        offset.path_figures(groups)
+
+
+# both modes
+
+def figure_set(residual, untrimmed, step, trim_range, samples, path):
+    return {"residual_mv": residual, "untrimmed_mv": untrimmed, "trim_step_max_mv": step, "trim_range_mv": trim_range,
+            "samples": samples, "cal_path_error_mv": path, "failed_slicers": 0}
+
+
+def test_worse_mode_in_either_order():
+    long = figure_set(4.0, 30.0, 3.0, 60.0, 16, 0.1)
+    short = figure_set(6.0, 20.0, 3.5, 55.0, 15, 0.2)
+    for by_mode in ({"long": long, "short": short}, {"short": short, "long": long}):
+        found, modes = offset.worse_mode(by_mode)
+        assert found == {"residual_mv": 6.0, "untrimmed_mv": 30.0, "trim_step_max_mv": 3.5, "trim_range_mv": 55.0,
+                         "samples": 15, "cal_path_error_mv": 0.2}
+        assert modes["residual_mv"] == "short" and modes["untrimmed_mv"] == "long"
+        assert modes["trim_range_mv"] == "short" and modes["trim_step_max_mv"] == "short"
+    # the same figures the other way round
+    found, modes = offset.worse_mode({"long": short, "short": long})
+    assert modes == {"residual_mv": "long", "untrimmed_mv": "short", "trim_step_max_mv": "long", "trim_range_mv": "long",
+                     "samples": "long", "cal_path_error_mv": "long"}
+
+
+def test_worse_mode_of_a_missing_figure_fails():
+    long = figure_set(4.0, 30.0, 3.0, 60.0, 16, 0.1)
+    short = dict(figure_set(6.0, 20.0, 3.5, 55.0, 16, 0.2), residual_mv=None)
+    with pytest.raises(ValueError, match="residual_mv is missing in the short mode"):
+        offset.worse_mode({"long": long, "short": short})
+    del long["trim_range_mv"]
+    with pytest.raises(ValueError, match="trim_range_mv is missing in the long mode"):
+        offset.worse_mode({"long": long})
+    with pytest.raises(ValueError, match="missing"):
+        offset.worse_mode({})
+
+
+def test_mode_names_keep_the_unit_last():
+    assert offset.mode_name("residual_mv", "long") == "residual_long_mv"
+    assert offset.mode_name("gain_untrimmed_v_per_v", "short") == "gain_untrimmed_short_v_per_v"
+    assert offset.mode_name("samples", "short") == "samples_short"
+
+
 # the whole bench on a stand-in with known offsets, trim and gain
 
-def run_standin(tmp_path, direction):
+def run_standin(tmp_path, direction, mode, cal_shift="0"):
     standin = (CASES / "offset_slicers_standin.sp").read_text()
-    assert "trim_direction=1" in standin
+    assert "trim_direction=1" in standin and ".param cal_shift=0\n" in standin
     slicers = tmp_path / "slicers.sp"
-    slicers.write_text(standin.replace("trim_direction=1", f"trim_direction={direction}"))
+    slicers.write_text(standin.replace("trim_direction=1", f"trim_direction={direction}")
+                       .replace(".param cal_shift=0\n", f".param cal_shift={cal_shift}\n"))
     harness = offset.build_harness(tmp_path, offset.CALIBRATION)
-    body = offset.bench_body(harness, [SEED], [0, 1, 2, 3], True, slicers=slicers, settle=0.5e-9, max_step=10e-12)
+    chains = offset.SWEEPS[mode]
+    body = offset.bench_body(harness, [SEED], [0, 1, 2, 3], chains, True, level=offset.LEVELS[mode], slicers=slicers,
+                             settle=0.5e-9, max_step=10e-12)
     log = sim.run(sim.compose(body, "tt", "offset bench on a stand-in", netlist=False), tmp_path, "standin")
-    groups = offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3], True)
-    found, rows, open_rows = offset.figures(groups, [SEED])
-    found.update(offset.range_figures(groups))
-    found.update(offset.sweep_figures(groups, 1 if found["trim_side_for_ones"] == 0 else -1))
-    return found, rows, open_rows
+    return offset.mode_figures(offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3], chains, True), [SEED], chains)
 
 
 def test_standin_calibrates_to_the_known_codes(tmp_path):
-    found, rows, open_rows = run_standin(tmp_path, 1)
+    found, rows, open_rows = run_standin(tmp_path, 1, "long")
     assert open_rows == []
     assert [row["code"] for row in rows] == [3, -1, -5, 0]
     # offsets -7.3, 3.1, 12.9 and -0.4 mV less (code + 1/2) steps of 2 mV; the last ends at code 32
     for row, residual in zip(rows, (-0.3, 0.1, 1.9, -1.4)):
-        assert row["residual"] == pytest.approx(residual, abs=row["uncertainty"] + 1e-6)
+        assert row["middle"] == pytest.approx(residual, abs=row["uncertainty"] + 1e-6)
+        assert abs(row["residual"]) == pytest.approx(abs(row["middle"]) + row["uncertainty"])
         assert row["uncertainty"] <= 0.25
         assert row["gain"] == pytest.approx(3.0, rel=0.01)
     for row, untrimmed in zip(rows, (-6.3, 4.1, 13.9, 0.6)):
@@ -529,10 +713,14 @@ def test_standin_calibrates_to_the_known_codes(tmp_path):
     assert found["trim_side_for_ones"] == 0
     assert found["failed_slicers"] == 0
     assert found["calibrations_unfinished"] == 0
+    assert found["cal_path_error_mv"] < 0.01
 
 
-def test_standin_with_the_other_side_convention_fails_every_slicer(tmp_path):
-    found, rows, open_rows = run_standin(tmp_path, -1)
+def test_standin_with_the_other_side_convention_and_a_tied_shift(tmp_path):
+    # a tied input 0.4 mV above the pad's level puts the driven threshold 0.4 mV above the tied one
+    found, rows, open_rows = run_standin(tmp_path, -1, "short", cal_shift="0.4m")
+    assert found["cal_path_error_mv"] == pytest.approx(0.4, abs=0.01)
+    assert found["cal_path_signed_mv"] == pytest.approx(0.4, abs=0.01)
     assert found["failed_slicers"] == 4
     assert found["residual_mv"] > 15
     assert found["trim_side_for_ones"] == 1
