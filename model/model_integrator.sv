@@ -24,14 +24,18 @@ module model_integrator #(
     done = 1'b0;
   end
 
-  // with rx_cal both inputs are tied to vref, so only the offsets and the trim remain
+  // With rx_cal both inputs are tied to vref, so only the offsets and the trim remain, and the tie's own
+  // measured difference from a driven zero input.
   always @(ready) begin
     int mode;
     real input_level;
+    real tied;
     mode = mode_long ? LONG : SHORT;
     if ($isunknown(trim)) $error("model_integrator %0d: trim code %b is unknown", SLICER, trim);
     input_level = (cal ? 0.0 : average) + extra_offset;
-    difference = trim_value(mode, trim, 1) * transfer(mode, SLICER, input_level) + trim_value(mode, trim, 0);
+    tied = cal ? cal_difference[mode][SLICER] : 0.0;
+    difference = trim_value(mode, trim, 1) * (transfer(mode, SLICER, input_level) + tied)
+                 + trim_value(mode, trim, 0);
     balance = input_balance(mode, SLICER,
                             (threshold[mode][SLICER] - trim_value(mode, trim, 0)) / trim_value(mode, trim, 1))
               - extra_offset;

@@ -35,6 +35,7 @@ package model_parameters;
   real clock_delay [2][4];
   real gain [2];
   real threshold [2][4];
+  real cal_difference [2][4];
   real density [2];
   int  transfer_count [2];
   int  transfer_outputs [2];
@@ -54,7 +55,7 @@ package model_parameters;
   int    loaded = 0;
   real   numbers [TABLE_POINTS];
 
-  localparam int NAMES = 53;            // names that the model reads; the file may hold more
+  localparam int NAMES = 55;            // names that the model reads; the file may hold more
 
   // Reading: each name the model needs must be there, once
   task automatic load(input string path);
@@ -158,6 +159,7 @@ package model_parameters;
     else if (name == "high") high[mode] = numbers[0];
     else if (name == "gain") gain[mode] = numbers[0];
     else if (name == "threshold") for (int k = 0; k < 4; k++) threshold[mode][k] = numbers[k];
+    else if (name == "cal_difference") for (int k = 0; k < 4; k++) cal_difference[mode][k] = numbers[k];
     else if (name == "aperture_density") density[mode] = 1e-12 * numbers[0];
     else if (name == "receiver") for (int s = 0; s < 2; s++) receiver[mode][s] = 1e12 * numbers[s];
     else if (name == "clock_delay") for (int k = 0; k < 4; k++) clock_delay[mode][k] = 1e12 * numbers[k];

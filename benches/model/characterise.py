@@ -104,23 +104,24 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
         steps = [s for s in segments if s.kind == "aperture"]
         times = extract.step_times(time_axis, waves["v(pad)"], waves["v(vref)"],
                                    [(s.begin + slicer_deck.PAD_EDGE / 2, s.before, s.level) for s in steps])
-        points = extract.aperture_points(found, [(t, s.before, s.level) for t, s in zip(times, steps)],
-                                         extract.slicer_inverses(curves))
+        points = extract.aperture_points(found, [(t, s.before, s.level) for t, s in zip(times, steps)], curves)
         grid = tables.APERTURE_REACH[0] + np.arange(0, tables.APERTURE_REACH[1] - tables.APERTURE_REACH[0]
                                                     + tables.GRID / 2, tables.GRID)
         aperture = extract.aperture_table(points, grid)
         fit, fit_rms = extract.aperture_fit(points)
 
-        # each slicer's input offset, and the small-signal gain of the mean slicer
-        small_step = max(slicer_deck.SMALL_LEVELS)
-        mean = np.mean([transfers[k] for k in range(4)], axis=0)
-        gain = float(np.diff(np.interp([-small_step, small_step], inputs, mean))[0] / (2 * small_step))
+        # each slicer's input offset, and the slicers' mean small-signal gain, each about its own balance
         offsets = [-extract.balance(inputs, transfers[k]) for k in range(4)]
+        gain = float(np.mean([extract.balance_gain(inputs, transfers[k], max(slicer_deck.SMALL_LEVELS))
+                              for k in range(4)]))
+        tied = extract.held_samples(found, time_axis, difference, [s for s in segments if s.kind == "cal"])
+        cal = extract.cal_differences(tied, curves)
         ends = [(k, end) for k, start, end, value in found if any(s.begin < start and end < s.end for s in held)]
         common = [0.5 * (np.interp(end, time_axis, plus[k]) + np.interp(end, time_axis, minus[k])) for k, end in ends]
         result[mode] = {"transfer_input": inputs, "transfer_output": transfers, "offset": offsets, "gain": gain,
                         "aperture": aperture, "aperture_fit": fit, "aperture_fit_rms": fit_rms,
-                        "common_mode": float(np.mean(common)), "vref": vrefs[mode]}
+                        "common_mode": float(np.mean(common)), "vref": vrefs[mode],
+                        "cal_difference": [cal[k] for k in range(4)]}
 
         trims = [s for s in segments if s.kind == "trim"]
         if trims:
@@ -421,6 +422,7 @@ def parameter_set(corner_name, transmit, slicers, thresholds, rscale):
         values[f"{mode}_gain"] = found["gain"]
         values[f"{mode}_common_mode"] = found["common_mode"]
         values[f"{mode}_threshold"] = thresholds[mode]
+        values[f"{mode}_cal_difference"] = found["cal_difference"]
         # the trim adds a charge at one output, so its shift there carries over between modes
         values[f"{mode}_trim_code"] = codes
         values[f"{mode}_trim_output"] = [trim[code][0] for code in codes]
@@ -505,6 +507,8 @@ def characterise(args):
         "long_gain": slicers["long"]["gain"], "short_gain": slicers["short"]["gain"],
         "line_range_ps": (values["line_rise_delay"][-1] - values["line_rise_delay"][0]) * 1e12,
         "decision_delay_ps": slicers["decision_delay"] * 1e12,
+        "long_cal_difference_mv": max(abs(value) for value in slicers["long"]["cal_difference"]) * 1e3,
+        "short_cal_difference_mv": max(abs(value) for value in slicers["short"]["cal_difference"]) * 1e3,
         "cpu_s": time.process_time() - began + children_seconds(),
     }
     return path, figures

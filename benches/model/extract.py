@@ -119,8 +119,41 @@ def balance(inputs, outputs):
     """The input at which a rising transfer gives zero difference."""
     if not outputs[0] < 0 < outputs[-1]:
         raise ExtractionError(f"a transfer does not cross zero between {inputs[0] * 1e3:.0f} and "
-                              f"{inputs[-1] * 1e3:.0f} mV")
+                              f"{inputs[-1] * 1e3:.0f} mV, which no mismatch draw reaches")
     return float(np.interp(0.0, outputs, inputs))
+
+
+def balance_gain(inputs, outputs, step):
+    """Slope of a rising transfer over step either side of its balance, in V/V."""
+    middle = balance(inputs, outputs)
+    if middle - step < inputs[0] or middle + step > inputs[-1]:
+        raise ExtractionError(f"a balance at {middle * 1e3:.1f} mV leaves no {step * 1e3:.0f} mV either side "
+                              "within the held levels")
+    low, high = np.interp([middle - step, middle + step], inputs, outputs)
+    return float((high - low) / (2 * step))
+
+
+def cal_differences(samples, curves):
+    """Each slicer's window-end difference with calibration's tie asserted, less its driven transfer at zero
+    input: {slicer: V}.
+
+    samples are (slicer, mean input, output) of the tied windows, whose pad input the tie has cut off,
+    and curves each slicer's driven transfer (inputs, outputs), read at zero input on the same monotone
+    cubic as slicer_tables."""
+    from scipy.interpolate import PchipInterpolator
+
+    found = {}
+    for k, (inputs, outputs) in curves.items():
+        if not inputs[0] < 0.0 < inputs[-1]:
+            raise ExtractionError(f"slicer {k}'s transfer does not reach both sides of zero input")
+        tied = [y for slicer, _, y in samples if slicer == k]
+        if not tied:
+            raise ExtractionError(f"no window of slicer {k} ran with calibration asserted")
+        found[k] = float(np.mean(tied) - PchipInterpolator(inputs, outputs)(0.0))
+    strays = {slicer for slicer, _, _ in samples} - set(curves)
+    if strays:
+        raise ExtractionError(f"tied windows of slicers {sorted(strays)} have no transfer")
+    return found
 
 
 def slicer_lines(samples, low, high, slicers=4):
@@ -142,6 +175,10 @@ def slicer_lines(samples, low, high, slicers=4):
 
 # Aperture
 
+# Without mismatch the fit leaves 0.6 mV rms at every corner, and 2.0 mV with every pair of every
+# slicer at 4 sigma at ss, where each slicer works on the flat part of its transfer.
+APERTURE_RMS = 3e-3
+
 def step_times(time, pad, reference, changes, window=0.5 * UI):
     """Time at which the pad crosses halfway between its levels around each scheduled step."""
     difference = np.asarray(pad) - np.asarray(reference)
@@ -156,11 +193,17 @@ def step_times(time, pad, reference, changes, window=0.5 * UI):
     return np.array(found)
 
 
-def aperture_points(found, steps, inverses, reach=(-0.5 * UI, 1.5 * UI)):
-    """Fraction of each window's weight that lies before the step it saw, against the step's time.
+def aperture_points(found, steps, curves, reach=(-0.5 * UI, 1.5 * UI)):
+    """Fraction of each window's weight that lies before the step it saw, against the step's time, with
+    the swing that the step moved its slicer's output by: sorted (time, fraction, swing).
 
     steps are (time, level before, level after); a window takes the one step whose time from its
-    start lies in reach. inverses[k] turns slicer k's output back into the held input that gives it."""
+    start lies in reach. curves[k] is slicer k's held transfer (inputs, outputs), through which its
+    output is turned back into the held input that gives it."""
+    from scipy.interpolate import PchipInterpolator
+
+    inverses = slicer_inverses(curves)
+    transfers = {k: PchipInterpolator(inputs, outputs) for k, (inputs, outputs) in curves.items()}
     points = []
     for k, start, end, value in found:
         seen = [(t, before, after) for t, before, after in steps if reach[0] <= t - start < reach[1]]
@@ -168,22 +211,27 @@ def aperture_points(found, steps, inverses, reach=(-0.5 * UI, 1.5 * UI)):
             continue
         t, before, after = seen[0]
         level = inverses[k](value)
-        points.append((t - start, (after - level) / (after - before)))
+        swing = abs(float(transfers[k](after) - transfers[k](before)))
+        points.append((t - start, (after - level) / (after - before), swing))
     if len(points) < 8:
         raise ExtractionError(f"only {len(points)} windows saw a single aperture step")
     return sorted(points)
 
 
-def aperture_fit(points):
-    """Opening and closing edge of the aperture, fitted to its points (time from the window start, fraction).
+def aperture_fit(points, largest_rms=APERTURE_RMS):
+    """Opening and closing edge of the aperture, fitted to its points (time from the window start,
+    fraction, swing).
 
     The weight is flat between the edges, each edge a normal step: the fraction before t is
     (I(t - opening) - I(t - closing)) / (closing - opening), I being the integral of a normal step of
-    the edge's width. Returns ((opening, opening width, closing, closing width) in s, rms residual)."""
+    the edge's width. Each point's residual is weighed by its swing, so that it counts in volts at the
+    integrator output, where every window carries about the same error, and a slicer that mismatch has
+    moved onto the flat part of its transfer counts for less. Returns ((opening, opening width,
+    closing, closing width) in s, rms residual in V)."""
     from scipy.optimize import least_squares
     from scipy.stats import norm
 
-    times, values = np.array(points).T
+    times, values, swings = np.array(points).T
 
     def integral(t, width):
         z = t / width
@@ -192,16 +240,18 @@ def aperture_fit(points):
     def residual(guess):
         opening, opening_width, closing, closing_width = guess
         model = (integral(times - opening, opening_width) - integral(times - closing, closing_width)) / (closing - opening)
-        return model - values
+        return swings * (model - values)
 
+    if not np.all(swings > 0):
+        raise ExtractionError("an aperture step moved a slicer's output by nothing")
     start = np.array([0.0, 3e-12, UI, 3e-12])
     fitted = least_squares(residual, start, bounds=([-UI / 2, 0.2e-12, UI / 2, 0.2e-12], [UI / 2, UI / 4, 1.5 * UI, UI / 4]),
                            x_scale=[1e-12, 1e-12, 1e-12, 1e-12])
     if not fitted.success:
         raise ExtractionError(f"the aperture fit did not converge: {fitted.message}")
     rms = float(np.sqrt(np.mean(fitted.fun ** 2)))
-    if rms > 0.03:
-        raise ExtractionError(f"the aperture fit leaves {rms:.3f} rms of the weight")
+    if rms > largest_rms:
+        raise ExtractionError(f"the aperture fit leaves {rms * 1e3:.2f} mV rms at the integrator output")
     return tuple(float(value) for value in fitted.x), rms
 
 
@@ -210,7 +260,7 @@ def aperture_table(points, grid, width=UI):
 
     The points are made monotonic from both ends and clipped to 0..1, and the table is held at 0
     before its first point and at 1 after its last."""
-    times, values = np.array(points).T
+    times, values = np.array(points)[:, :2].T
     if np.any(np.diff(times) < 0):
         raise ExtractionError("aperture points must be sorted by time")
     values = np.clip(values, 0.0, 1.0)

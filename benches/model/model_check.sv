@@ -9,6 +9,7 @@ module model_check;
   real        stretch;
   int         trim_value;
   logic       mode_long = 1'b1;
+  logic       cal = 1'b0;
   logic       victim = 1'b0;
   logic       quiet = 1'b0;
   logic       open_edge = 1'b0;
@@ -28,7 +29,7 @@ module model_check;
   model_channel channel (.victim, .left(quiet), .right(quiet), .mode_long, .skew(0.0),
                          .window_open(open_edge), .window_close(close_edge), .average, .crosstalk, .slope_open,
                          .slope_close, .crosstalk_bound(bound), .ready);
-  model_integrator #(.SLICER(1)) integrator (.average, .ready, .mode_long, .cal(1'b0), .trim,
+  model_integrator #(.SLICER(1)) integrator (.average, .ready, .mode_long, .cal, .trim,
                                              .extra_offset(0.0), .difference, .balance, .done);
   model_strongarm #(.SLICER(1)) strongarm (.difference, .done, .mode_long, .q);
 
@@ -51,6 +52,7 @@ module model_check;
     else if ($value$plusargs("pins=%d", trim_value)) trim = trim_of_pins(trim_value[5:0]);
     else trim = 6'd0;
     if ($test$plusargs("short")) mode_long = 1'b0;
+    if ($test$plusargs("cal")) cal = 1'b1;
     load(params_path);
     #1000.0;
     victim = 1'b1;

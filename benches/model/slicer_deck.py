@@ -21,6 +21,11 @@ SMALL_LEVELS = (-0.01, 0.0, 0.01)
 # logical codes: bit 5 is the side, bits 4:0 the magnitude, and magnitude 0 is half a step on its side
 TRIM_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 TRIM_LEVELS = (-0.01, 0.01)
+# Windows from a change of the trim codes to the first held level. The trim's currents settle more
+# slowly than the pad: at tt a window that began 1.5 UI after the change read up to 3 mV off the
+# settled value, and from 4.5 UI on within 0.4 mV.
+TRIM_SETTLE = 4
+CAL_WINDOWS = 4               # read with calibration asserted, one a slicer, ahead of the driven zero level
 # Pad and trim changes keep clear of the phase sources' breakpoints: where two fell within a rounding
 # error of each other, ngspice stopped with 'timestep too small' at ff.
 NUDGE = 0.37e-12
@@ -30,7 +35,7 @@ NUDGE = 0.37e-12
 @dataclass
 class Segment:
     """One held pad level (or a step) and the windows that judge it."""
-    kind: str               # transfer, aperture or trim
+    kind: str               # transfer, aperture, trim or cal
     mode: str
     begin: float            # time of the pad change that opens the segment
     end: float
@@ -47,6 +52,7 @@ class Plan:
     pad: list = field(default_factory=list)          # (time, offset from vref)
     reference: list = field(default_factory=list)    # (time, vref)
     trims: list = field(default_factory=list)        # (time, (code of slicer 0..3))
+    cal: list = field(default_factory=list)          # (time, 1 asserted or 0)
     segments: list = field(default_factory=list)
     stop: float = 0.0
 
@@ -77,19 +83,33 @@ def plan(vrefs, trim=True):
             result.reference.append((0.0, vref))
         window = first_window_after(now)
 
-        def change(level, window, kind, hold, **extra):
-            # the pad moves in the middle of a window, so the hold-1 windows after it are clean
+        def change(level, window, kind, hold, settle=0, **extra):
+            # the pad moves in the middle of a window, so the hold-1 windows after it are clean, and
+            # the first settle of them are left out
             at = window_start(window) + UI / 2 + NUDGE
             result.pad.append((at, level))
-            result.segments.append(Segment(kind, mode, at, at + hold * UI, level=level, **extra))
+            result.segments.append(Segment(kind, mode, at + settle * UI, at + hold * UI, level=level, **extra))
             return window + hold
 
         # Every slicer meets every level, because with mismatch their balances lie tens of mV apart. The
         # small levels come first: after +150 mV one slicer read -10 mV 2 mV low for several windows.
+        # Calibration ties the integrators' inputs to vref just before the driven zero level, so that
+        # both are read in the same state of the bias. The windows just after its edges are left out:
+        # at tt the first read up to 2.5 mV off the next ones, while vref recovered from the switches'
+        # charge.
         for level in SMALL_LEVELS + BIG_LEVELS:
-            window = change(level, window, "transfer", 5)
+            if level == 0.0:
+                result.cal.append((window_start(window) + UI / 2 + NUDGE, 1))
+                window = change(0.0, window, "cal", CAL_WINDOWS + 3, settle=2)
+                result.cal.append((window_start(window) + UI / 2 + NUDGE, 0))
+                window = change(level, window, "transfer", 6, settle=1)
+            else:
+                window = change(level, window, "transfer", 5)
 
-        # aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT
+        # Aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT. The tie and the trims'
+        # settling each add whole cycles of four windows ahead of it, so that its steps still meet the
+        # same slicers at the same points of their windows. Seven windows more moved its edges by 1.6 ps
+        # at tt.
         at = window_start(window) + UI / 2 + NUDGE
         level = -STEP_AMPLITUDE
         result.pad.append((at, level))
@@ -102,15 +122,15 @@ def plan(vrefs, trim=True):
             at += 2 * UI + APERTURE_SHIFT
         window = first_window_after(at) + 1
 
+        # trims four codes at a time, back to code 0 as the next mode's reference starts to move
         if trim and mode == modes[0]:
             for group in range(0, len(TRIM_CODES), 4):
                 trial = tuple(TRIM_CODES[group:group + 4])
                 result.trims.append((window_start(window) + UI / 2 + NUDGE, trial))
-                window += 1
+                window += TRIM_SETTLE
                 for level in TRIM_LEVELS:
                     window = change(level, window, "trim", 5, codes=trial)
             result.trims.append((window_start(window) + UI / 2 + NUDGE, (0, 0, 0, 0)))
-            window += 1
         now = window_start(window)
     result.stop = now + UI
     return result
@@ -180,7 +200,8 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines.append("cpad pad 0 150f")
     lines.append("rvref reference vref 200")
     lines.append("cvref vref 0 1p")
-    lines.append("vcal cal 0 0")
+    lines.append(f"vcal cal_source 0 {pwl([(time, level * vdd) for time, level in schedule.cal], 10e-12, 0.0)}")
+    lines.append("rcal cal_source cal 1k")
     lines.append(f"vrequest request 0 pwl(0 0 50p {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 20e-12:.4e} 0)")
     lines.append("rrequest request rst 1k")
 

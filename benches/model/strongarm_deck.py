@@ -11,10 +11,12 @@ HOLD_CAPACITANCE = 5e-15
 # 10.4 mV (NMOS latch) and at most 1.3 mV (each other pair), 72 mV if all of them add.
 SEARCH = 0.128
 STEPS = 13
-# The held inputs settle through HOLD_OHMS with a 25 ps time constant, and a trial still carries 0.7 %
-# of its jump when it is decided. Steps 1 to SETTLE_STEPS, whose trials jump by 8 to 64 mV, wait one
-# more period, so that no trial is off by more than 27 uV.
-SETTLE_STEPS = 4
+# The held inputs settle through HOLD_OHMS with a 25 ps time constant, so a trial would still carry
+# 0.7 % of its jump when it is decided. Each new trial is therefore charged through CHARGE_OHMS for
+# CHARGE_TIME early in the reset, and the StrongARM decides on HOLD_OHMS again. At tt this read every
+# threshold within one step of a search that waits a second period after each of its large jumps.
+CHARGE_OHMS = 50
+CHARGE_TIME = 30e-12
 INSTANCE = "xstrongarm{}"
 
 
@@ -30,7 +32,8 @@ def deck(common_modes, mismatch=()):
     if not count:
         raise ValueError("the StrongARM deck needs at least one common mode")
     levels = [common_modes[j // 4] for j in range(count)]
-    lines = [".option rshunt=1e10", "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})",
+    # KLU and the lane's Newton tolerances: the same thresholds at tt in 15 % less CPU
+    lines = [".option rshunt=1e10", ".options klu vntol=1e-3 abstol=1e-9", "vsupply vdd 0 dc {vdd} pwl(0 0 50p {vdd})",
              "* the closing phase, complement first: each StrongARM fires as its clock_bar falls",
              ".subckt bench_inverter a y vdd vss",
              "Np y a vdd vdd pmos_lvt l=21n nfin=12 asej=10.8e-15 adej=10.8e-15 psej=390e-9 pdej=390e-9",
@@ -52,7 +55,7 @@ def deck(common_modes, mismatch=()):
                   f"cplus{j} inp{j} 0 {HOLD_CAPACITANCE:.3e}", f"cminus{j} inm{j} 0 {HOLD_CAPACITANCE:.3e}",
                   f"X{INSTANCE.format(j)[1:]} inp{j} inm{j} clock_bar{j} q{j} vdd 0 rx_strongarm",
                   f"Xload{j} q{j} vdd 0 bench_sample"]
-    stop = FIRST_DECISION + (STEPS + SETTLE_STEPS + 2) * PERIOD
+    stop = FIRST_DECISION + (STEPS + 2) * PERIOD
     lines += [".control", "let half = @vsupply[dc] / 2", f"let period = {PERIOD:.6e}",
               f"let now = {FIRST_DECISION - PERIOD / 2:.6e}", "save " + " ".join(f"q{j}" for j in range(count))]
     lines += list(mismatch)
@@ -63,9 +66,10 @@ def deck(common_modes, mismatch=()):
         lines += [f"  let trial = (low{j} + high{j}) / 2",
                   f"  let up = {levels[j]:.6g} - trial / 2", f"  let down = {levels[j]:.6g} + trial / 2",
                   f"  alter vplus{j} dc = $&up", f"  alter vminus{j} dc = $&down"]
-    lines += ["  if step > 0", f"    if step <= {SETTLE_STEPS}", "      let now = now + period",
-              "      stop when time > $&now", "      resume", "      delete all", "    end", "  end"]
-    lines += ["  let now = now + period", "  stop when time > $&now", "  resume", "  delete all",
+    lines += [f"  alter {side}{j} = {CHARGE_OHMS:g}" for j in range(count) for side in ("rplus", "rminus")]
+    lines += [f"  let now = now + {CHARGE_TIME:.3e}", "  stop when time > $&now", "  resume", "  delete all"]
+    lines += [f"  alter {side}{j} = {HOLD_OHMS:g}" for j in range(count) for side in ("rplus", "rminus")]
+    lines += [f"  let now = now + period - {CHARGE_TIME:.3e}", "  stop when time > $&now", "  resume", "  delete all",
               "  let last = length(time) - 1"]
     for j in range(count):
         lines += [f"  let trial = (low{j} + high{j}) / 2",

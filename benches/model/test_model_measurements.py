@@ -217,6 +217,43 @@ def test_slicer_tables_follow_a_compressing_curve():
         extract.slicer_tables({0: (levels, curve(levels)), 1: (levels + 0.4, curve(levels))})
 
 
+@pytest.mark.parametrize("offset", [0.04, -0.04])
+def test_gain_about_the_balance_of_an_offset_slicer(offset):
+    inputs = np.linspace(-0.15, 0.15, 61)
+    outputs = 0.3 * np.tanh((inputs + offset) / 0.08)
+    # 3.75 V/V at the balance, whichever side the offset lies; at zero input the slope reads 3.0
+    assert extract.balance_gain(inputs, outputs, 0.01) == pytest.approx(3.75, rel=0.01)
+    assert np.diff(np.interp([-0.01, 0.01], inputs, outputs))[0] / 0.02 < 3.1
+    with pytest.raises(extract.ExtractionError):
+        extract.balance_gain(inputs, 0.3 * np.tanh((inputs + 0.145) / 0.08), 0.01)
+
+
+def test_cal_difference_against_the_driven_zero_of_each_slicer():
+    def curve(x):
+        return 0.3 * np.tanh(x / 0.08)
+
+    # the held zero level's mean input sits 0.3 mV off zero, on a transfer that compresses
+    levels = np.array([-0.05, -0.01, 0.0003, 0.01, 0.05])
+    offsets = {0: 0.0, 1: -0.02, 2: 0.03, 3: 0.005}
+    curves = {k: (levels, curve(levels + offsets[k])) for k in range(4)}
+    tied = {0: 0.0005, 1: -0.0015, 2: 0.002, 3: -0.0001}
+    samples = [(k, 1e-4 * n, curve(offsets[k]) + tied[k] + 1e-4 * (n - 1)) for k in range(4) for n in range(3)]
+    found = extract.cal_differences(samples, curves)
+    for k in range(4):
+        assert found[k] == pytest.approx(tied[k], abs=2e-5)
+
+
+def test_cal_difference_refuses_what_it_cannot_read():
+    levels = np.array([-0.05, 0.0, 0.05])
+    curves = {k: (levels, 3.0 * levels) for k in range(2)}
+    with pytest.raises(extract.ExtractionError, match="slicer 1"):
+        extract.cal_differences([(0, 0.0, 0.001)], curves)
+    with pytest.raises(extract.ExtractionError, match="no transfer"):
+        extract.cal_differences([(0, 0.0, 0.001), (1, 0.0, 0.0), (2, 0.0, 0.0)], curves)
+    with pytest.raises(extract.ExtractionError, match="zero input"):
+        extract.cal_differences([(0, 0.0, 0.001)], {0: (levels + 0.06, 3.0 * levels)})
+
+
 def aperture_fraction(times, opening=-5e-12, opening_width=4e-12, closing=58e-12, closing_width=6e-12):
     from scipy.stats import norm
 
@@ -228,20 +265,39 @@ def aperture_fraction(times, opening=-5e-12, opening_width=4e-12, closing=58e-12
 
 def test_aperture_fit_finds_its_edges():
     times = np.linspace(-30e-12, 90e-12, 40)
-    fit, rms = extract.aperture_fit(list(zip(times, aperture_fraction(times))))
+    fit, rms = extract.aperture_fit(list(zip(times, aperture_fraction(times), np.full(times.size, 0.07))))
     assert np.array(fit) * 1e12 == pytest.approx([-5.0, 4.0, 58.0, 6.0], abs=0.05)
-    assert rms < 1e-3
-    noisy = list(zip(times, np.random.default_rng(1).uniform(0, 1, times.size)))
+    assert rms < 1e-5
+    noisy = list(zip(times, np.random.default_rng(1).uniform(0, 1, times.size), np.full(times.size, 0.07)))
     with pytest.raises(extract.ExtractionError):
         extract.aperture_fit(noisy)
+    with pytest.raises(extract.ExtractionError):
+        extract.aperture_fit(list(zip(times, aperture_fraction(times), np.zeros(times.size))))
+
+
+@pytest.mark.parametrize("bias", [0.05, -0.05])
+def test_aperture_fit_leans_on_the_slicers_that_swing(bias):
+    # every other window comes from a slicer on the flat of its transfer, whose fractions read 0.05 off
+    times = np.linspace(-30e-12, 90e-12, 40)
+    flat = np.arange(times.size) % 2 == 1
+    fractions = aperture_fraction(times) + bias * flat
+    swings = np.where(flat, 0.005, 0.07)
+    fit, rms = extract.aperture_fit(list(zip(times, fractions, swings)))
+    assert np.array(fit) * 1e12 == pytest.approx([-5.0, 4.0, 58.0, 6.0], abs=0.5)
+    # the same windows counted alike move the closing edge by over a picosecond
+    even, _ = extract.aperture_fit(list(zip(times, fractions, np.full(times.size, 0.07))), largest_rms=1.0)
+    assert abs(even[2] - 58e-12) > 1e-12
 
 
 def test_aperture_points_from_steps():
-    inverses = [lambda y: y / 2.0] * 4
+    inputs = np.linspace(-0.05, 0.05, 11)
+    curves = {k: (inputs, 2.0 * inputs) for k in range(4)}
     # a step from -10 to +10 mV 20 ps after the window opened; the output shows a quarter of the weight before
     found = [(0, 1e-9, 1e-9 + UI, 2.0 * (0.25 * -0.01 + 0.75 * 0.01))] * 8
-    points = extract.aperture_points(found, [(1e-9 + 20e-12, -0.01, 0.01)], inverses)
-    assert points[0] == pytest.approx((20e-12, 0.25))
+    points = extract.aperture_points(found, [(1e-9 + 20e-12, -0.01, 0.01)], curves)
+    assert points[0] == pytest.approx((20e-12, 0.25, 0.04))
+    with pytest.raises(extract.ExtractionError):
+        extract.aperture_points(found[:7], [(1e-9 + 20e-12, -0.01, 0.01)], curves)
 
 
 def test_slicer_inverses_undo_a_curved_transfer():
@@ -475,16 +531,17 @@ def test_trace_clock_follows_each_edge_to_its_phase():
 MODEL = HERE.parents[1] / "model"
 
 
-def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, thresholds=None):
+def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, thresholds=None, tied=None):
     """A parameter set whose every table is flat, so each window has a known answer."""
     points = 8
     thresholds = thresholds or {"long": [0.0] * 4, "short": [0.0] * 4}
+    tied = tied or {"long": [0.0] * 4, "short": [0.0] * 4}
     values = {"ui": UI, "grid": 1e-12, "tau_first": -200e-12, "decision_delay": 30e-12, "swing": [13, 8], "divider": [50e-12] * 4, "phase_sense": [1, 0, 1, 0],
               "line_rise_code": [0, 127], "line_fall_code": [0, 127], "line_rise_delay": [170e-12, 330e-12],
               "line_fall_delay": [170e-12, 330e-12]}
     for mode in ("long", "short"):
         values |= {f"{mode}_vref": 0.08, f"{mode}_low": 0.0, f"{mode}_high": 0.16, f"{mode}_gain": 3.0,
-                   f"{mode}_threshold": thresholds[mode],
+                   f"{mode}_threshold": thresholds[mode], f"{mode}_cal_difference": tied[mode],
                    f"{mode}_aperture_density": 1 / UI, f"{mode}_receiver": [20e-12, 20e-12],
                    f"{mode}_clock_delay": [80e-12] * 4,
                    f"{mode}_transfer_input": [-0.2, 0.2],
@@ -545,6 +602,24 @@ def test_model_strongarm_takes_the_threshold_of_its_mode(tmp_path, mode, thresho
     assert windows[1]["balance"] == pytest.approx(threshold / 3 - 0.002, abs=1e-6)
 
 
+@pytest.mark.parametrize("mode", ["long", "short"])
+def test_model_calibration_adds_the_tied_difference_of_its_mode(tmp_path, mode):
+    tied = {"long": [0.0, 0.004, 0.0, 0.0], "short": [0.0, -0.007, 0.0, 0.0]}
+    path = synthetic_parameters(tmp_path / "p.txt", tied=tied)
+    short = ["+short"] if mode == "short" else []
+    # with the tie the line's 80 mV is gone: slicer 1's 2 mV offset and its tied difference remain
+    done, windows = run_check(tmp_path, path, "+cal", *short)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert windows[1]["difference"] == pytest.approx(3 * 0.002 + tied[mode][1], abs=1e-6)
+    assert windows[1]["decision"] == int(3 * 0.002 + tied[mode][1] > 0)
+    # code 1 scales the tied difference with the rest and moves the output by -3 mV
+    done, windows = run_check(tmp_path, path, "+cal", "+trim=1", *short)
+    assert windows[1]["difference"] == pytest.approx(0.9 * (3 * 0.002 + tied[mode][1]) - 0.003, abs=1e-6)
+    # driven, the tie plays no part
+    done, windows = run_check(tmp_path, path, *short)
+    assert windows[1]["difference"] == pytest.approx(3 * (0.08 + 0.002), abs=1e-6)
+
+
 def test_model_trim_between_codes_and_from_pins(tmp_path):
     path = synthetic_parameters(tmp_path / "p.txt")
     # magnitude 16 lies halfway between the measured magnitudes 1 and 31 of side 0
@@ -579,7 +654,7 @@ def test_model_refuses_an_incomplete_parameter_file(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("long_gain")))
     done, windows = run_check(tmp_path, path)
     assert not windows
-    assert "holds 52 of the 53 names" in done.stdout + done.stderr
+    assert "holds 54 of the 55 names" in done.stdout + done.stderr
 
 
 def test_budget_error_rate_and_loss():
@@ -726,6 +801,41 @@ def test_slicer_plan_holds_the_small_levels_first():
         assert sorted(levels[3:]) == sorted(slicer_deck.BIG_LEVELS)
         assert all(s.end - s.begin == pytest.approx(5 * UI) for s in plan.segments
                    if s.mode == mode and s.kind == "transfer")
+        # the driven zero after the tie is one window longer and leaves that window out
+        zero = [s for s in plan.segments if s.mode == mode and s.kind == "transfer" and s.level == 0.0]
+        assert plan.pad.count((zero[0].begin - UI, 0.0)) == 1
+
+
+def test_slicer_plan_ties_the_inputs_just_before_the_driven_zero():
+    import slicer_deck
+    plan = slicer_deck.plan({"long": 0.08, "short": 0.23})
+    assert [level for _, level in plan.cal] == [1, 0, 1, 0]
+    for mode in ("long", "short"):
+        mine = [s for s in plan.segments if s.mode == mode and s.kind in ("transfer", "cal")]
+        index = next(n for n, s in enumerate(mine) if s.kind == "cal")
+        tie = mine[index]
+        assert mine[index + 1].kind == "transfer" and mine[index + 1].level == 0.0 and tie.level == 0.0
+        assert mine[index + 1].begin == pytest.approx(tie.end + UI)
+        assert tie.end - tie.begin == pytest.approx((slicer_deck.CAL_WINDOWS + 1) * UI)
+        assert sum(1 for s in mine if s.kind == "cal") == 1
+        assert (tie.begin - 2 * UI, 1) in plan.cal and (tie.end, 0) in plan.cal
+    text = slicer_deck.deck(plan, 0.7, 3e-12)
+    source = text.split("vcal cal_source 0 ", 1)[1].split("\n")[0]
+    assert source.startswith("pwl(0 0 ") and source.endswith(" 0)") and source.count(" 0.7 ") == 4
+
+
+def test_slicer_plan_keeps_each_modes_aperture_on_the_same_slicers():
+    import slicer_deck
+    plan = slicer_deck.plan({"long": 0.08, "short": 0.23})
+    # the first step of each mode's aperture falls mid-window of slicer 2, as it did before the tie and
+    # the trims' settling windows were added
+    for mode in ("long", "short"):
+        first = next(s for s in plan.segments if s.mode == mode and s.kind == "aperture")
+        assert (first.begin - slicer_deck.window_start(0)) / UI % 4 == pytest.approx(2.5 + slicer_deck.NUDGE / UI)
+    # the trim codes settle TRIM_SETTLE windows before their first held level
+    for (time, codes), segment in zip(plan.trims, [s for s in plan.segments if s.kind == "trim"][::2]):
+        assert segment.begin - time == pytest.approx(slicer_deck.TRIM_SETTLE * UI)
+        assert segment.codes == codes
 
 
 def lane_ports():

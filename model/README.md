@@ -19,12 +19,14 @@ where d is the aperture's weight per ps between its two edges, and O and C are t
 integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
 The integrator's window-end difference is
 
-    y_k = r(trim) * F_k(a + s(trim))
+    y_k = r(trim) * (F_k(a) + c_k) + s(trim)
 
 with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and s and r the
-trim's input shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
+trim's output shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
 inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
-side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero. The StrongARM
+side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero and c_k
+is the slicer's measured tied-to-driven difference in the mode (the window-end difference with its
+inputs tied to vref, less its driven transfer at zero input); otherwise c_k is zero. The StrongARM
 decides y_k above its threshold in the mode and shows it after the measured decision time. Window k opens at
 
     t_o = t_pad + receiver(mode, sense) + line(sense, code) + divider(k)
@@ -63,8 +65,9 @@ crossing delay.
 | `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
 | `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
 | `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid of 25 inputs over the range every slicer met, -150 to +150 mV without mismatch; the outputs of slicers 0 to 3 follow each other |
-| `MODE_gain` | slicer deck | small-signal gain of the mean slicer |
-| `MODE_trim_code`, `MODE_trim_shift`, `MODE_trim_ratio` | slicer deck, long mode | the trim's input shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
+| `MODE_gain` | slicer deck | the slicers' mean small-signal gain, each about its own balance |
+| `MODE_trim_code`, `MODE_trim_output`, `MODE_trim_ratio` | slicer deck, long mode | the trim's output shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
+| `MODE_cal_difference` | slicer deck | each slicer's window-end difference with calibration asserted, less its driven transfer at zero input |
 | `MODE_data_crossing` | transmit deck | the data pad's mean crossing of vref after its TX window |
 | `MODE_threshold` | StrongARM deck | each StrongARM's threshold in the difference, at the mode's window-end common mode |
 | `decision_delay` | slicer deck | output delay |
@@ -77,7 +80,7 @@ Each corner runs four decks in series, in one ngspice at a time:
 
 | Deck | Circuit | Measures |
 |---|---|---|
-| slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, trim, input load, in both modes after one settle each |
+| slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, calibration's tie, trim, input load, in both modes after one settle each |
 | StrongARM | eight `rx_strongarm` on held capacitors, four at each mode's window-end common mode | each threshold, by bisection over ±128 mV |
 | transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's receiver with stand-ins for its bit's retimer and word divider (`lane_rx_clock`): the clock spine, the bit's delay line, divider2, phase buffer and slicers | levels, steps, pad skew, the clock path at six codes on both edges |
 | transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
