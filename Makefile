@@ -114,6 +114,12 @@ trim: all
 startup: all
 	$(PYTHON) -m trolleylink.sim benches/rx/rx_startup.sp --corner $(CORNER)
 
+# the model characterised and trained at ss on the offset bench's 16 mismatch seeds, both traces, and the
+# transistor lane on two of them, outside CI; results in build/runs/seeds/summary.txt
+.PHONY: seeds
+seeds: all
+	$(PYTHON) benches/model/seeds.py --corner ss --jobs 3 | tee build/seeds.log; test $${PIPESTATUS[0]} -eq 0
+
 # margins at 1x, slicer nets 2x and all nets 2x wire load, outside CI; several CPU hours on 3 cores
 .PHONY: wireload
 wireload: all
