@@ -3,6 +3,7 @@ the transistor lane on two of them."""
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import subprocess
@@ -196,6 +197,7 @@ def main(argv=None):
     with concurrent.futures.ProcessPoolExecutor(arguments.jobs) as pool:
         jobs = [pool.submit(train_seed, seed, arguments.corner, folder / seed) for seed in seeds]
         records = [job.result() for job in jobs]
+    (folder / "records.json").write_text(json.dumps(records, indent=1))
 
     lanes = []
     if not arguments.no_lane:
@@ -208,6 +210,7 @@ def main(argv=None):
             jobs = [pool.submit(run_lane, trace, seed, arguments.corner, folder / f"lane_{trace}_{seed}")
                     for trace, seed in chosen.items()]
             lanes = [job.result() for job in jobs]
+        (folder / "lanes.json").write_text(json.dumps(lanes, indent=1))
 
     lines = summary(records, lanes, names)
     (folder / "summary.txt").write_text("\n".join(lines) + "\n")
