@@ -10,7 +10,7 @@ Xreplica vref vref vss bias ph0 ph1 ph2 ph3 replica_a replica_b copy_a copy_b vd
 Xreplica_trim vss vss vss vss vss vss trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse
 + replica_a replica_b vdd vss rx_trim
 Xbias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse
-+ vdd vss rx_bias
++ vref vdd vss rx_bias
 
 * A StrongARM is clocked by the complement of the phase that ends its window,
 * so it fires as that phase rises, with no inverter between them.

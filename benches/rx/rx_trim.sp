@@ -49,7 +49,7 @@ vtrim5 trim5 0 dc 0
 * one slicer on window 0 with the bias and replica of rx_slicers
 Xreplica vref vref 0 bias ph0 ph1 ph2 ph3 replica_a replica_b copy_a copy_b vdd 0 rx_integrator
 Xreplica_trim 0 0 0 0 0 0 trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse replica_a replica_b vdd 0 rx_trim
-Xbias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse vdd 0 rx_bias
+Xbias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse vref vdd 0 rx_bias
 Xintegrator pad vref cal bias ph0 ph1 ph2 ph3 drain_a drain_b outp outm vdd 0 rx_integrator
 Xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse drain_a drain_b vdd 0 rx_trim
 Xstrongarm outp outm ph3 q vdd 0 rx_strongarm

@@ -112,7 +112,7 @@ def comparator(offset_mv, step_mv, gain=2.5, droop=(0.01, 0.02), raised=None, lo
 
     code = "(v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / v(vdd)"
     return f"""
-.subckt rx_bias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse vdd vss
+.subckt rx_bias ph0 ph1 rst copy_a copy_b bias trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse vref vdd vss
 Rbias bias vss 1k
 Rfine_p trim_p_fine vss 1k
 Rfine_n trim_n_fine vss 1k
