@@ -7,8 +7,9 @@ FIRST_DECISION = 6 * UI       # first rising edge of the closing phase, after th
 HOLD_OHMS = 5e3               # integrator capacitor as the StrongARM sees it once the window has closed
 HOLD_CAPACITANCE = 5e-15
 # Bisection from -SEARCH to +SEARCH in the difference outm - outp, to a 31 uV bracket. At tt a 4-sigma
-# draw (40 mV) on one pair alone moved the threshold by 40.1 mV (input pair), 19.7 mV (PMOS latch),
-# 10.4 mV (NMOS latch) and at most 1.3 mV (each other pair), 72 mV if all of them add.
+# draw (40 mV) on one pair alone moved the threshold by 40.2 mV (input pair), 19.8 mV (PMOS latch),
+# 10.3 mV (NMOS latch) and at most 1.2 mV (each other pair), 72 mV if all of them add. With every pair
+# at 40 mV and adding, the thresholds read 67 mV at ff and 82 mV at ss.
 SEARCH = 0.128
 STEPS = 13
 # The held inputs settle through HOLD_OHMS with a 25 ps time constant, so a trial would still carry

@@ -93,12 +93,45 @@ inputs in their place. Tests in `benches/model` check both against the built net
 in the long deck, because the data pad needs their switching load: with a fixed capacitor in their place
 the long pad's step tables moved by 0.7 % and the long window width by 0.04 UI at tt.
 
-Run side by side with the decks as they were, on the shared 8-core machine, the characterisation
-took 278.5, 237.3 and 219.4 CPU s at tt, ss and ff against 300.0, 273.7 and 247.7, so it still misses
-its 180 s (`signoff/pending`). The
-slicers' figures did not move, and the clock path's delays moved by at most 0.23 ps (the old deck moved
-by up to 1.5 ps between a 2 ps and a 1 ps step). The cuts that were tried and left out are in
+When the transmit decks' stand-ins went in, run side by side with the decks as they were, the
+characterisation took 278.5, 237.3 and 219.4 CPU s at tt, ss and ff against 300.0, 273.7 and 247.7.
+The slicers' figures did not move, and the clock path's delays moved by at most 0.23 ps (the old deck
+moved by up to 1.5 ps between a 2 ps and a 1 ps step). The cuts that were tried and left out are in
 `doc/failures.rst`.
+
+Each mode's StrongARM thresholds and their wider search add four StrongARMs and three steps to the
+StrongARM deck, and calibration's tie and the trims' settling add 24 windows to the slicers deck
+(8266 time points against 7604 at every corner). The StrongARM deck runs KLU and charges each trial
+through 50 ohm, so its search need not wait for the held inputs to settle. The saved decks of the
+characterisation before (commit 14529ce) and after (b45dd01), rerun side by side at each corner twice
+on the shared machine with the same schematics, took these CPU seconds (the lower of the two runs).
+The transmit decks did not change, and theirs show how far a run moves with the machine's load.
+
+| Deck | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| slicers | 51.1 | 57.3 | 56.9 | 57.5 | 54.6 | 56.9 |
+| StrongARM | 1.8 | 3.7 | 1.6 | 3.7 | 1.5 | 3.6 |
+| transmit, long | 56.6 | 54.9 | 49.5 | 52.3 | 56.0 | 54.7 |
+| transmit, short | 8.8 | 7.0 | 7.1 | 6.7 | 6.9 | 8.4 |
+| characterisation | 118.3 | 122.8 | 115.0 | 120.3 | 118.8 | 123.6 |
+
+So the characterisation costs about 5 CPU s (4 %) more a corner, within its 180 s, and about a CPU
+minute more in a whole CI run, which characterises 13 times.
+
+The model bench, before and after, run side by side at each corner on the same schematics (no
+mismatch, `model_bench.py --corner C`):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| window, long trace (UI) | 0.648 | 0.656 | 0.608 | 0.608 | 0.696 | 0.688 |
+| window, short trace (UI) | 0.648 | 0.640 | 0.576 | 0.576 | 0.712 | 0.704 |
+| eye, long trace (mV) | 334.8 | 327.7 | 189.8 | 180.7 | 437.8 | 432.7 |
+| eye, short trace (mV) | 558.4 | 548.4 | 299.8 | 284.0 | 660.5 | 653.9 |
+| training, long and short (word clocks) | 901, 901 | 901, 901 | 903, 902 | 903, 902 | 897, 899 | 897, 899 |
+
+The eyes fell mostly with the trim's gain ratio at code 32, which the settled trims read 2 % lower at
+tt and 3 % lower at ss. The windows at tt and ff moved by one 0.5 ps step of the sweep with the
+aperture's edges, which moved by up to 0.9 ps when the aperture ran later in the deck.
 
 The slicers run at a 3 ps largest step, where their transfer lies within 1.3 mV of a 1.5 ps run at tt
 and 0.9 mV at ff. At 4 ps the run stopped at ff with 'timestep too small' on a phase edge. The transmit
@@ -108,7 +141,49 @@ benches each pay for the characterisation of their corner.
 The slicers' reset request is released at 0.6 ns as in the lane, and their bias
 has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
 it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
-the trim in magnitude between the measured codes of a side.
+the trim in magnitude between the measured codes of a side. Each group of trim codes settles for four
+windows before its first held level, because the trim's currents settle more slowly than the pad: at
+tt a window that began 1.5 UI after a change read up to 3 mV off its settled value. With one window,
+as the deck had it before, the trim's gain ratio at codes 0 and 32 read 1.03 at ss, where the settled
+run reads 0.99, and the model's eyes at ss came out 5 % high.
+
+### Calibration's tie
+
+In each mode `rx_cal` is asserted for seven windows just before the driven zero level, with the pad at
+vref. The last four, one a slicer, give each slicer's window-end difference with its inputs tied, and
+that less the slicer's driven transfer at zero input is `MODE_cal_difference`, which the model adds
+while `rx_cal` is asserted. The first two windows after `rx_cal` rises and the first after it falls
+are left out, because vref needs about a window to recover from the switches' charge (at tt the first
+read up to 2.5 mV off the next). The tie and the trims' settling each add whole cycles of four windows,
+so the aperture's steps meet the same slicers at the same points of their windows as before.
+
+| Tied-to-driven difference, worst slicer and mode (mV at the integrator output) | tt | ss | ff |
+|---|---|---|---|
+| no mismatch | 0.11 | 0.08 | 0.13 |
+| the lane's seed | 0.12 | 0.52 | 0.34 |
+
+Referred to the pad through the slicers' gain, that is at most 0.03 mV without mismatch and 0.22 mV
+with the lane's seed (slicer 2, long mode, ss). The figures come from `characterise.py --corner C`
+(no seed) and `characterise.py --corner C --mismatch-seed lane`, run on the schematics at commit b45dd01.
+
+### Any mismatch draw
+
+Every search of the characterisation covers a draw of 4 sigma (40 mV) on every matched pair of the
+integrator and the StrongARM at once. At tt such a draw on one pair alone moved a slicer's offset at
+the pad by 39.9 mV (the input pair) and at most 0.5 mV (each other pair), and its StrongARM's
+threshold by 40.2, 19.8 and 10.3 mV (the input pair and the two latches) and at most 1.2 mV (each
+other pair). The StrongARM is searched over ±128 mV, and the held levels reach ±150 mV. The aperture
+fit weighs each window by the swing that its step gave the slicer's output, so that a slicer which
+mismatch has moved onto the flat part of its transfer counts for less, and it judges the fit in
+volts at the integrator output. The gain (`MODE_gain`, read by the budget alone) is taken about each
+slicer's own balance.
+
+With every pair of every slicer at 40 mV and signs that add (alter lines given to the decks from
+outside the benches), the characterisation ran through at ss and ff: offsets of -41.4 to +39.1 mV,
+StrongARM thresholds of -82.3 to +77.9 mV at ss, and an aperture fit that left 2.0 mV rms against its
+limit of 3 mV. Such a draw lies beyond the trim, and training on the model then ends with calibration
+flagged as failed on both dies and both traces. Before the aperture's weights, that characterisation
+stopped at ss on the fit (0.048 of the weight rms against 0.03).
 
 ## Benches
 
