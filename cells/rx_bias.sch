@@ -9,13 +9,13 @@ T {The replica is an rx_integrator with its rx_trim at code 0, both inputs at vr
 T {of its outputs at the window end is sampled in UI 1 to 2 and held against the target, and the amplifier} -420 -170 0 0 0.2 0.2 {}
 T {moves the tail bias until they agree, so the four integrators' window-end common mode follows the target.} -420 -150 0 0 0.2 0.2 {}
 T {While rst is high, control is preset from a copy of the sink and held is tied to the target, so the} -420 -130 0 0 0.2 0.2 {}
-T {loop starts near its operating point. Each drain carries every trim sink and, on average, half of the} -420 -110 0 0 0.2 0.2 {}
-T {steered sources, which run at two thirds of a sink's current a fin, because a sink on a drain that starts} -420 -90 0 0 0.2 0.2 {}
-T {the window at 0 V delivers only about a third of its current. The coarse lines run at four times the} -420 -70 0 0 0.2 0.2 {}
-T {current a fin of the fine ones and carry twice the fine line's current, because the drains of slicer 0 and} -420 -50 0 0 0.2 0.2 {}
-T {the replica are dumped together as window 2 opens and kick it through the sinks' gate-drain capacitance,} -420 -30 0 0 0.2 0.2 {}
-T {and a stiffer line recovers sooner. Each trim line's copy of the tail passes a device like the pair's, gate at} -420 -10 0 0 0.2 0.2 {}
-T {vref, so the copy loses the headroom that the tail loses in short mode and the range holds in both modes.} -420 10 0 0 0.2 0.2 {}
+T {loop starts near its operating point. The trim sinks run at three times the current of the trim} -420 -110 0 0 0.2 0.2 {}
+T {sources, because a sink on a drain that starts the window at 0 V delivers only about a third of it,} -420 -90 0 0 0.2 0.2 {}
+T {and the coarse lines at four times the fine ones. The coarse line carries twice the fine line's current,} -420 -70 0 0 0.2 0.2 {}
+T {because the drains of slicer 0 and the replica are dumped together as window 2 opens and kick it through} -420 -50 0 0 0.2 0.2 {}
+T {the sinks' gate-drain capacitance, and a stiffer line recovers sooner. Each trim line's copy of the tail} -420 -30 0 0 0.2 0.2 {}
+T {passes a device like the pair's, gate at vref, so the copy loses the headroom that the tail loses in short} -420 -10 0 0 0.2 0.2 {}
+T {mode and the trim's range and steps hold in both modes.} -420 10 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=ph0}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=ph1}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=rst}
@@ -176,66 +176,66 @@ C {lab_pin.sym} 540 1620 0 1 {name=l89 lab=target}
 C {lab_pin.sym} 540 1680 0 1 {name=l90 lab=vss}
 T {5f: target settled in 50 ps} 480 1700 0 0 0.15 0.15 {}
 T {trim bias} 0 1810 0 0 0.3 0.3 {}
-C {symbols/pfet.sym} 100 1910 0 0 {name=Ntrim_fine model=pmos_slvt nfin=25}
+C {symbols/pfet.sym} 100 1910 0 0 {name=Ntrim_fine model=pmos_slvt nfin=17}
 C {lab_pin.sym} 120 1940 0 1 {name=l91 lab=fine_top}
 C {lab_pin.sym} 80 1910 0 0 {name=l92 lab=bias}
 C {lab_pin.sym} 120 1880 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 120 1910 0 1 {name=l94 lab=vdd}
-T {25 fins: a trim range over 50 mV at ff with every step under 4 mV at ss} 40 1960 0 0 0.15 0.15 {}
+T {17 fins: a trim range over 50 mV at ff, behind Ncopy_fine's drop} 40 1960 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 540 1910 0 0 {name=Ntrim_n_fine model=nmos_slvt nfin=32}
 C {lab_pin.sym} 560 1880 0 1 {name=l95 lab=trim_n_fine}
 C {lab_pin.sym} 520 1910 0 0 {name=l96 lab=trim_n_fine}
 C {lab_pin.sym} 560 1940 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 560 1910 0 1 {name=l98 lab=vss}
 T {32 fins: fine sinks at 15/32 of the tail density} 480 1960 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 980 1910 0 0 {name=Nmirror_fine model=nmos_slvt nfin=42}
+C {symbols/nfet.sym} 980 1910 0 0 {name=Nmirror_fine model=nmos_slvt nfin=21}
 C {lab_pin.sym} 1000 1880 0 1 {name=l99 lab=trim_p_fine}
 C {lab_pin.sym} 960 1910 0 0 {name=l100 lab=trim_n_fine}
 C {lab_pin.sym} 1000 1940 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1000 1910 0 1 {name=l102 lab=vss}
-T {42 fins: the steered sources balance the fixed sinks} 920 1960 0 0 0.15 0.15 {}
+T {21 fins: sources at a third of the sink current} 920 1960 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 1420 1910 0 0 {name=Ntrim_p_fine model=pmos_slvt nfin=64}
 C {lab_pin.sym} 1440 1940 0 1 {name=l103 lab=trim_p_fine}
 C {lab_pin.sym} 1400 1910 0 0 {name=l104 lab=trim_p_fine}
 C {lab_pin.sym} 1440 1880 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1440 1910 0 1 {name=l106 lab=vdd}
 T {64 fins: fine sources at 0.154 of the tail density} 1360 1960 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1860 1910 0 0 {name=Ntrim_coarse model=pmos_slvt nfin=50}
+C {symbols/pfet.sym} 1860 1910 0 0 {name=Ntrim_coarse model=pmos_slvt nfin=34}
 C {lab_pin.sym} 1880 1940 0 1 {name=l107 lab=coarse_top}
 C {lab_pin.sym} 1840 1910 0 0 {name=l108 lab=bias}
 C {lab_pin.sym} 1880 1880 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1880 1910 0 1 {name=l110 lab=vdd}
-T {50 fins: twice the fine current, a stiffer line} 1800 1960 0 0 0.15 0.15 {}
+T {34 fins: twice the fine current, a stiffer line} 1800 1960 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 100 2170 0 0 {name=Ntrim_n_coarse model=nmos_slvt nfin=16}
 C {lab_pin.sym} 120 2140 0 1 {name=l111 lab=trim_n_coarse}
 C {lab_pin.sym} 80 2170 0 0 {name=l112 lab=trim_n_coarse}
 C {lab_pin.sym} 120 2200 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 120 2170 0 1 {name=l114 lab=vss}
 T {16 fins: four times the fine density} 40 2220 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 540 2170 0 0 {name=Nmirror_coarse model=nmos_slvt nfin=20}
+C {symbols/nfet.sym} 540 2170 0 0 {name=Nmirror_coarse model=nmos_slvt nfin=10}
 C {lab_pin.sym} 560 2140 0 1 {name=l115 lab=trim_p_coarse}
 C {lab_pin.sym} 520 2170 0 0 {name=l116 lab=trim_n_coarse}
 C {lab_pin.sym} 560 2200 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 560 2170 0 1 {name=l118 lab=vss}
-T {20 fins: the steered sources balance the fixed sinks} 480 2220 0 0 0.15 0.15 {}
+T {10 fins: sources at a third of the sink current} 480 2220 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 980 2170 0 0 {name=Ntrim_p_coarse model=pmos_slvt nfin=30}
 C {lab_pin.sym} 1000 2200 0 1 {name=l119 lab=trim_p_coarse}
 C {lab_pin.sym} 960 2170 0 0 {name=l120 lab=trim_p_coarse}
 C {lab_pin.sym} 1000 2140 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1000 2170 0 1 {name=l122 lab=vdd}
 T {30 fins: four times the fine density} 920 2220 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1420 2170 0 0 {name=Ncopy_fine model=pmos_rvt nfin=40}
+C {symbols/pfet.sym} 1420 2170 0 0 {name=Ncopy_fine model=pmos_rvt nfin=27}
 C {lab_pin.sym} 1440 2140 0 1 {name=l301 lab=fine_top}
 C {lab_pin.sym} 1400 2170 0 0 {name=l302 lab=vref}
 C {lab_pin.sym} 1440 2200 0 1 {name=l303 lab=trim_n_fine}
 C {lab_pin.sym} 1440 2170 0 1 {name=l304 lab=vdd}
-T {40 fins rvt: the pair's density, gate at vref, so the copy has the tail's drop in each mode} 1360 2220 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1860 2170 0 0 {name=Ncopy_coarse model=pmos_rvt nfin=80}
+T {27 fins rvt: the pair's density, gate at vref, the tail's drop in each mode} 1360 2220 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 1860 2170 0 0 {name=Ncopy_coarse model=pmos_rvt nfin=54}
 C {lab_pin.sym} 1880 2140 0 1 {name=l305 lab=coarse_top}
 C {lab_pin.sym} 1840 2170 0 0 {name=l306 lab=vref}
 C {lab_pin.sym} 1880 2200 0 1 {name=l307 lab=trim_n_coarse}
 C {lab_pin.sym} 1880 2170 0 1 {name=l308 lab=vdd}
-T {80 fins rvt: twice Ncopy_fine} 1800 2220 0 0 0.15 0.15 {}
+T {54 fins rvt: twice Ncopy_fine} 1800 2220 0 0 0.15 0.15 {}
 T {start-up preset} 0 2330 0 0 0.3 0.3 {}
 C {symbols/pfet.sym} 100 2430 0 0 {name=Nreset_inv_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 120 2460 0 1 {name=l123 lab=rst_bar}

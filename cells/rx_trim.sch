@@ -6,12 +6,11 @@ S {}
 E {}
 T {offset trim of one integrator} -420 -200 0 0 0.4 0.4 {}
 T {Every unit sits on a drain with its gate at a trim bias and is switched in its source, so no switched} -420 -150 0 0 0.2 0.2 {}
-T {node moves with the drains. Bits 0 and 1 run on the fine lines, the rest at four times the current a fin on} -420 -130 0 0 0.2 0.2 {}
-T {the coarse lines, which keeps the drains light. A set bit steers its source to drain_a and a clear one to} -420 -110 0 0 0.2 0.2 {}
-T {drain_b, and trim5 steers the sign unit, worth 32 fine fins, to drain_b. The code is the side in trim5 and} -420 -90 0 0 0.2 0.2 {}
-T {the magnitude, inverted when the side is set, in trim4 to trim0: plus or minus (magnitude + 1/2) steps.} -420 -70 0 0 0.2 0.2 {}
-T {Every sink stays on, on both drains at every code. A sink's current follows its drain's voltage, so sinks} -420 -50 0 0 0.2 0.2 {}
-T {steered with the code pulled on each drain by the data and moved a trimmed slicer's eye off its threshold.} -420 -30 0 0 0.2 0.2 {}
+T {node moves with the drains and each bit's share of charge is in proportion to its current. Bits 0 and 1} -420 -130 0 0 0.2 0.2 {}
+T {run on the fine lines, the rest at four times the current a fin on the coarse lines, which keeps the} -420 -110 0 0 0.2 0.2 {}
+T {drains light. A set bit sends its current toward drain_a (source into it, sink on drain_b), and trim5} -420 -90 0 0 0.2 0.2 {}
+T {sends the sign unit, worth 32 fine fins, toward drain_b. The code is the side in trim5 and the magnitude,} -420 -70 0 0 0.2 0.2 {}
+T {inverted when the side is set, in trim4 to trim0: plus or minus (magnitude + 1/2) steps.} -420 -50 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=trim0}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=trim1}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=trim2}
@@ -84,10 +83,10 @@ C {lab_pin.sym} 560 610 0 1 {name=l36 lab=vss}
 T {1 fin fine: bit 0 of the sink} 480 660 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 980 610 0 0 {name=Nfoot0_a model=nmos_slvt nfin=1}
 C {lab_pin.sym} 1000 580 0 1 {name=l37 lab=foot0_a}
-C {lab_pin.sym} 960 610 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 960 610 0 0 {name=l38 lab=bit0_bar}
 C {lab_pin.sym} 1000 640 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1000 610 0 1 {name=l40 lab=vss}
-T {1 fin: always on, the same drop in every unit} 920 660 0 0 0.15 0.15 {}
+T {1 fin: the same drop in every unit} 920 660 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1420 610 0 0 {name=Nsink0_b model=nmos_slvt nfin=1}
 C {lab_pin.sym} 1440 580 0 1 {name=l41 lab=drain_b}
 C {lab_pin.sym} 1400 610 0 0 {name=l42 lab=trim_n_fine}
@@ -96,10 +95,10 @@ C {lab_pin.sym} 1440 610 0 1 {name=l44 lab=vss}
 T {1 fin fine: bit 0 of the sink} 1360 660 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1860 610 0 0 {name=Nfoot0_b model=nmos_slvt nfin=1}
 C {lab_pin.sym} 1880 580 0 1 {name=l45 lab=foot0_b}
-C {lab_pin.sym} 1840 610 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 1840 610 0 0 {name=l46 lab=trim0}
 C {lab_pin.sym} 1880 640 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1880 610 0 1 {name=l48 lab=vss}
-T {1 fin: always on, the same drop in every unit} 1800 660 0 0 0.15 0.15 {}
+T {1 fin: the same drop in every unit} 1800 660 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 100 870 0 0 {name=Nbit1_inv_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 120 900 0 1 {name=l49 lab=bit1_bar}
 C {lab_pin.sym} 80 870 0 0 {name=l50 lab=trim1}
@@ -144,10 +143,10 @@ C {lab_pin.sym} 560 1130 0 1 {name=l76 lab=vss}
 T {2 fins fine: bit 1 of the sink} 480 1180 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 980 1130 0 0 {name=Nfoot1_a model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1000 1100 0 1 {name=l77 lab=foot1_a}
-C {lab_pin.sym} 960 1130 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 960 1130 0 0 {name=l78 lab=bit1_bar}
 C {lab_pin.sym} 1000 1160 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1000 1130 0 1 {name=l80 lab=vss}
-T {2 fins: always on, the same drop in every unit} 920 1180 0 0 0.15 0.15 {}
+T {2 fins: the same drop in every unit} 920 1180 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1420 1130 0 0 {name=Nsink1_b model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1440 1100 0 1 {name=l81 lab=drain_b}
 C {lab_pin.sym} 1400 1130 0 0 {name=l82 lab=trim_n_fine}
@@ -156,10 +155,10 @@ C {lab_pin.sym} 1440 1130 0 1 {name=l84 lab=vss}
 T {2 fins fine: bit 1 of the sink} 1360 1180 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1860 1130 0 0 {name=Nfoot1_b model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1880 1100 0 1 {name=l85 lab=foot1_b}
-C {lab_pin.sym} 1840 1130 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 1840 1130 0 0 {name=l86 lab=trim1}
 C {lab_pin.sym} 1880 1160 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1880 1130 0 1 {name=l88 lab=vss}
-T {2 fins: always on, the same drop in every unit} 1800 1180 0 0 0.15 0.15 {}
+T {2 fins: the same drop in every unit} 1800 1180 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 100 1390 0 0 {name=Nbit2_inv_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 120 1420 0 1 {name=l89 lab=bit2_bar}
 C {lab_pin.sym} 80 1390 0 0 {name=l90 lab=trim2}
@@ -204,10 +203,10 @@ C {lab_pin.sym} 560 1650 0 1 {name=l116 lab=vss}
 T {1 fin coarse: bit 2 of the sink} 480 1700 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 980 1650 0 0 {name=Nfoot2_a model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1000 1620 0 1 {name=l117 lab=foot2_a}
-C {lab_pin.sym} 960 1650 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 960 1650 0 0 {name=l118 lab=bit2_bar}
 C {lab_pin.sym} 1000 1680 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1000 1650 0 1 {name=l120 lab=vss}
-T {4 fins: always on, the same drop in every unit} 920 1700 0 0 0.15 0.15 {}
+T {4 fins: the same drop in every unit} 920 1700 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1420 1650 0 0 {name=Nsink2_b model=nmos_slvt nfin=1}
 C {lab_pin.sym} 1440 1620 0 1 {name=l121 lab=drain_b}
 C {lab_pin.sym} 1400 1650 0 0 {name=l122 lab=trim_n_coarse}
@@ -216,10 +215,10 @@ C {lab_pin.sym} 1440 1650 0 1 {name=l124 lab=vss}
 T {1 fin coarse: bit 2 of the sink} 1360 1700 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1860 1650 0 0 {name=Nfoot2_b model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1880 1620 0 1 {name=l125 lab=foot2_b}
-C {lab_pin.sym} 1840 1650 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 1840 1650 0 0 {name=l126 lab=trim2}
 C {lab_pin.sym} 1880 1680 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1880 1650 0 1 {name=l128 lab=vss}
-T {4 fins: always on, the same drop in every unit} 1800 1700 0 0 0.15 0.15 {}
+T {4 fins: the same drop in every unit} 1800 1700 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 100 1910 0 0 {name=Nbit3_inv_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 120 1940 0 1 {name=l129 lab=bit3_bar}
 C {lab_pin.sym} 80 1910 0 0 {name=l130 lab=trim3}
@@ -264,10 +263,10 @@ C {lab_pin.sym} 560 2170 0 1 {name=l156 lab=vss}
 T {2 fins coarse: bit 3 of the sink} 480 2220 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 980 2170 0 0 {name=Nfoot3_a model=nmos_slvt nfin=8}
 C {lab_pin.sym} 1000 2140 0 1 {name=l157 lab=foot3_a}
-C {lab_pin.sym} 960 2170 0 0 {name=l158 lab=vdd}
+C {lab_pin.sym} 960 2170 0 0 {name=l158 lab=bit3_bar}
 C {lab_pin.sym} 1000 2200 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1000 2170 0 1 {name=l160 lab=vss}
-T {8 fins: always on, the same drop in every unit} 920 2220 0 0 0.15 0.15 {}
+T {8 fins: the same drop in every unit} 920 2220 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1420 2170 0 0 {name=Nsink3_b model=nmos_slvt nfin=2}
 C {lab_pin.sym} 1440 2140 0 1 {name=l161 lab=drain_b}
 C {lab_pin.sym} 1400 2170 0 0 {name=l162 lab=trim_n_coarse}
@@ -276,10 +275,10 @@ C {lab_pin.sym} 1440 2170 0 1 {name=l164 lab=vss}
 T {2 fins coarse: bit 3 of the sink} 1360 2220 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1860 2170 0 0 {name=Nfoot3_b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 1880 2140 0 1 {name=l165 lab=foot3_b}
-C {lab_pin.sym} 1840 2170 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 1840 2170 0 0 {name=l166 lab=trim3}
 C {lab_pin.sym} 1880 2200 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1880 2170 0 1 {name=l168 lab=vss}
-T {8 fins: always on, the same drop in every unit} 1800 2220 0 0 0.15 0.15 {}
+T {8 fins: the same drop in every unit} 1800 2220 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 100 2430 0 0 {name=Nbit4_inv_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 120 2460 0 1 {name=l169 lab=bit4_bar}
 C {lab_pin.sym} 80 2430 0 0 {name=l170 lab=trim4}
@@ -324,10 +323,10 @@ C {lab_pin.sym} 560 2690 0 1 {name=l196 lab=vss}
 T {4 fins coarse: bit 4 of the sink} 480 2740 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 980 2690 0 0 {name=Nfoot4_a model=nmos_slvt nfin=16}
 C {lab_pin.sym} 1000 2660 0 1 {name=l197 lab=foot4_a}
-C {lab_pin.sym} 960 2690 0 0 {name=l198 lab=vdd}
+C {lab_pin.sym} 960 2690 0 0 {name=l198 lab=bit4_bar}
 C {lab_pin.sym} 1000 2720 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 1000 2690 0 1 {name=l200 lab=vss}
-T {16 fins: always on, the same drop in every unit} 920 2740 0 0 0.15 0.15 {}
+T {16 fins: the same drop in every unit} 920 2740 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1420 2690 0 0 {name=Nsink4_b model=nmos_slvt nfin=4}
 C {lab_pin.sym} 1440 2660 0 1 {name=l201 lab=drain_b}
 C {lab_pin.sym} 1400 2690 0 0 {name=l202 lab=trim_n_coarse}
@@ -336,10 +335,10 @@ C {lab_pin.sym} 1440 2690 0 1 {name=l204 lab=vss}
 T {4 fins coarse: bit 4 of the sink} 1360 2740 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1860 2690 0 0 {name=Nfoot4_b model=nmos_slvt nfin=16}
 C {lab_pin.sym} 1880 2660 0 1 {name=l205 lab=foot4_b}
-C {lab_pin.sym} 1840 2690 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 1840 2690 0 0 {name=l206 lab=trim4}
 C {lab_pin.sym} 1880 2720 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1880 2690 0 1 {name=l208 lab=vss}
-T {16 fins: always on, the same drop in every unit} 1800 2740 0 0 0.15 0.15 {}
+T {16 fins: the same drop in every unit} 1800 2740 0 0 0.15 0.15 {}
 T {sign unit} 0 2850 0 0 0.3 0.3 {}
 C {symbols/pfet.sym} 100 2950 0 0 {name=Nsource_sign_a model=pmos_slvt nfin=8}
 C {lab_pin.sym} 120 2980 0 1 {name=l209 lab=drain_a}
@@ -373,10 +372,10 @@ C {lab_pin.sym} 1880 2950 0 1 {name=l228 lab=vss}
 T {8 fins coarse: the sign unit of the sink} 1800 3000 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 100 3210 0 0 {name=Nfoot_sign_a model=nmos_slvt nfin=32}
 C {lab_pin.sym} 120 3180 0 1 {name=l229 lab=foot_sign_a}
-C {lab_pin.sym} 80 3210 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} 80 3210 0 0 {name=l230 lab=trim5}
 C {lab_pin.sym} 120 3240 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 120 3210 0 1 {name=l232 lab=vss}
-T {32 fins: always on, the same drop in every unit} 40 3260 0 0 0.15 0.15 {}
+T {32 fins: the same drop in every unit} 40 3260 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 540 3210 0 0 {name=Nsink_sign_b model=nmos_slvt nfin=8}
 C {lab_pin.sym} 560 3180 0 1 {name=l233 lab=drain_b}
 C {lab_pin.sym} 520 3210 0 0 {name=l234 lab=trim_n_coarse}
@@ -385,10 +384,10 @@ C {lab_pin.sym} 560 3210 0 1 {name=l236 lab=vss}
 T {8 fins coarse: the sign unit of the sink} 480 3260 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 980 3210 0 0 {name=Nfoot_sign_b model=nmos_slvt nfin=32}
 C {lab_pin.sym} 1000 3180 0 1 {name=l237 lab=foot_sign_b}
-C {lab_pin.sym} 960 3210 0 0 {name=l238 lab=vdd}
+C {lab_pin.sym} 960 3210 0 0 {name=l238 lab=sign_bar}
 C {lab_pin.sym} 1000 3240 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 1000 3210 0 1 {name=l240 lab=vss}
-T {32 fins: always on, the same drop in every unit} 920 3260 0 0 0.15 0.15 {}
+T {32 fins: the same drop in every unit} 920 3260 0 0 0.15 0.15 {}
 T {wire loads} 0 3370 0 0 0.3 0.3 {}
 T {one cwire on every local net} 0 3400 0 0 0.15 0.15 {}
 C {symbols/wire.sym} 100 3440 0 0 {name=CW1}
