@@ -407,10 +407,24 @@ def slicer_lines(prefix, heights, worst, residuals, worst_residual):
     lines = [f"{prefix}{name} = {value}" if name == "eye_slicer" else f"{prefix}{name} = {value:.3f}"
              for name, value in worst.items()]
     lines += [f"{prefix}eye{k}_mv = {value:.3f}" for k, value in heights.items()]
+    if worst_residual is None:
+        return lines
     lines += [f"{prefix}residual{k}_mv = {value:.3f}" for k, value in residuals.items()]
     lines.append(f"{prefix}residual_mv = {worst_residual['residual_mv']:.3f}")
     lines.append(f"{prefix}residual_slicer = {worst_residual['residual_slicer']}")
     return lines
+
+
+def referred(levels, slicers, name):
+    """Each slicer's residual and the worst, or none when a level lies beyond a slicer's measured transfer.
+
+    Then the residual is not printed and the row that judges it fails on the missing figure, while the
+    lane's other figures stand."""
+    try:
+        return lane_figures.residual_figures(levels, slicers)
+    except ValueError as error:
+        print(f"lane: the {name} residuals could not be referred to the pad: {error}", file=sys.stderr)
+        return {}, None
 
 
 def main():
@@ -483,11 +497,7 @@ def main():
     print(f"errors = {found['errors']}")
     print(f"bits = {found['bits']}")
     print(f"prbs_positions = {len(found['positions'])}")
-    try:
-        residuals, worst_residual = lane_figures.residual_figures(found["levels"], slicers)
-    except ValueError as error:
-        print(f"lane: the residuals could not be referred to the pad: {error}", file=sys.stderr)
-        return 1
+    residuals, worst_residual = referred(found["levels"], slicers, "transistor")
     print("\n".join(slicer_lines("", heights, worst, residuals, worst_residual)))
     print(f"slicer_errors = {found['slicer_errors']}")
     print(f"pad_errors = {found['pad_errors']}")
@@ -502,11 +512,11 @@ def main():
         levels, offset = model_levels(parameter_file, args.trace, settings, lane, found["slicer_bits"],
                                       folder / "model" / "lane_model", rscale)
         model_heights, model_worst = lane_figures.eye_figures(levels, thresholds)
-        model_residuals, model_worst_residual = lane_figures.residual_figures(levels, slicers)
         agreement = lane_model.eye_error_pct(model_worst["eye_mv"], worst["eye_mv"])
     except (sv.ModelRunError, ValueError) as error:
         print(f"lane: the model's eye could not be taken: {error}", file=sys.stderr)
         return 1
+    model_residuals, model_worst_residual = referred(levels, slicers, "model's")
     print("\n".join(slicer_lines("model_", model_heights, model_worst, model_residuals, model_worst_residual)))
     print(f"eye_error_pct = {abs(agreement):.2f}")
     print(f"eye_error_signed_pct = {agreement:.2f}")
