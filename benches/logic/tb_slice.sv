@@ -135,7 +135,8 @@ module tb_slice;
           for (int k = 0; k < 4; k++) begin
             if (analog.receive[b].decided[k] != seen[k]) begin
               real distance;
-              distance = analog.receive[b].difference[k] - model_parameters::threshold[k];
+              distance = analog.receive[b].difference[k]
+                         - model_parameters::threshold[mode_long[d] ? model_parameters::LONG : model_parameters::SHORT][k];
               if (distance < 0.0) distance = -distance;
               if (distance < margin[d][b]) margin[d][b] = distance;
             end
@@ -439,7 +440,7 @@ module tb_slice;
 
   // The input at which a slicer of the model decides either way at a trim code, less its bench offset
   function automatic real trimmed_balance(input int mode, input int k, input logic [5:0] code);
-    return model_parameters::input_balance(mode, k, (model_parameters::threshold[k]
+    return model_parameters::input_balance(mode, k, (model_parameters::threshold[mode][k]
            - model_parameters::trim_value(mode, code, 0)) / model_parameters::trim_value(mode, code, 1));
   endfunction
 
