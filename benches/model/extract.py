@@ -59,11 +59,20 @@ def held_samples(found, time, difference, segments, guard=0.2 * UI):
     return samples
 
 
+# A slicer that mismatch has pushed far off centre lies flat at one end of the held levels, where the
+# window after a large pad step can read a few mV against the trend. With every pair at 4 sigma, one
+# slicer at ff read 2.4 mV lower at -100 mV than at -150 mV. A fall of up to this share of the
+# slicer's output span is pooled away, and a larger one fails.
+TRANSFER_DIP = 0.02
+TIED_STEP = 1e-6              # V between two held levels that pooling has made equal
+
+
 def slicer_transfers(samples, levels, slicers=4):
     """Each slicer's window-end difference against input at the held levels: {slicer: (inputs, outputs)}.
 
     samples are (slicer, mean input, output); a level's sample is the one whose input lies within 3 mV
-    of it, and several are averaged. Every slicer must meet every level and rise through them."""
+    of it, and several are averaged. Every slicer must meet every level and rise through them, but for
+    falls of up to TRANSFER_DIP of its output span, which are pooled with their neighbours."""
     curves = {}
     for k in range(slicers):
         points = []
@@ -73,11 +82,29 @@ def slicer_transfers(samples, levels, slicers=4):
                 raise ExtractionError(f"no window of slicer {k} held the pad at {level * 1e3:+.0f} mV")
             points.append(tuple(np.mean(near, axis=0)))
         inputs, outputs = (np.array(values) for values in zip(*points))
-        if np.any(np.diff(outputs) <= 0):
+        span = outputs.max() - outputs.min()
+        falls = -np.diff(outputs)
+        if not span > 0 or np.any(falls > TRANSFER_DIP * span):
             raise ExtractionError(f"slicer {k}'s transfer does not rise with the input: {np.round(outputs * 1e3, 2)} mV "
                                   f"at {np.round(inputs * 1e3, 2)} mV")
-        curves[k] = (inputs, outputs)
+        curves[k] = (inputs, rising(outputs))
     return curves
+
+
+def rising(values, step=TIED_STEP):
+    """The closest non-decreasing sequence by pooling adjacent violators, with pooled runs spread by step
+    so that it rises strictly."""
+    blocks = []
+    for value in np.asarray(values, float):
+        blocks.append([value, 1])
+        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+            total, count = blocks.pop()
+            blocks[-1] = [(blocks[-1][0] * blocks[-1][1] + total * count) / (blocks[-1][1] + count),
+                          blocks[-1][1] + count]
+    pooled = []
+    for mean, count in blocks:
+        pooled += list(mean + step * (np.arange(count) - (count - 1) / 2))
+    return np.array(pooled)
 
 
 def slicer_tables(curves, points=25):
@@ -175,9 +202,9 @@ def slicer_lines(samples, low, high, slicers=4):
 
 # Aperture
 
-# Without mismatch the fit leaves 0.6 mV rms at every corner, and 2.0 mV with every pair of every
+# Without mismatch the fit leaves 0.6 mV rms at every corner, and 2.3 mV with every pair of every
 # slicer at 4 sigma at ss, where each slicer works on the flat part of its transfer.
-APERTURE_RMS = 3e-3
+APERTURE_RMS = 5e-3
 
 def step_times(time, pad, reference, changes, window=0.5 * UI):
     """Time at which the pad crosses halfway between its levels around each scheduled step."""

@@ -196,6 +196,36 @@ def test_slicer_transfers_and_lines():
         extract.slicer_transfers([sample for sample in samples if sample[:2] != (2, 0.05)], levels)
 
 
+@pytest.mark.parametrize("end", [0, -1])
+def test_slicer_transfers_pool_a_small_fall_at_a_flat_end(end):
+    levels = (-0.15, -0.1, -0.05, -0.01, 0.0, 0.01, 0.05, 0.1, 0.15)
+    # slicer 0 sits 40 mV off centre and lies flat at one end, where its outer level reads 2.4 mV
+    # against the trend; the others are straight
+    sign = 1.0 if end == 0 else -1.0
+    flat = 0.3 * np.tanh((np.array(levels) + sign * 0.04) / 0.02)
+    flat[end] += sign * 0.0024
+    samples = [(0, x, y) for x, y in zip(levels, flat)]
+    samples += [(k, x, 2.0 * x) for k in range(1, 4) for x in levels]
+    inputs, outputs = extract.slicer_transfers(samples, levels)[0]
+    assert np.all(np.diff(outputs) > 0)
+    pair = slice(0, 2) if end == 0 else slice(-2, None)
+    # the two outer levels are pooled to their mean, a microvolt apart, and the rest is untouched
+    assert outputs[pair] == pytest.approx([np.mean(flat[pair]) - 0.5e-6, np.mean(flat[pair]) + 0.5e-6], abs=1e-9)
+    rest = slice(2, None) if end == 0 else slice(None, -2)
+    assert list(outputs[rest]) == pytest.approx(list(flat[rest]))
+    # a fall of a tenth of the span is no flat end
+    flat[end] += sign * 0.06
+    with pytest.raises(extract.ExtractionError, match="does not rise"):
+        extract.slicer_transfers([(0, x, y) for x, y in zip(levels, flat)] + samples[len(levels):], levels)
+
+
+def test_rising_pools_adjacent_violators():
+    assert list(extract.rising([1.0, 3.0, 2.0, 4.0], step=0.0)) == [1.0, 2.5, 2.5, 4.0]
+    assert list(extract.rising([3.0, 1.0, 2.0], step=0.0)) == [2.0, 2.0, 2.0]
+    assert list(extract.rising([1.0, 2.0], step=0.0)) == [1.0, 2.0]
+    assert list(extract.rising([2.0, 1.0], step=0.2)) == pytest.approx([1.4, 1.6])
+
+
 def test_slicer_tables_follow_a_compressing_curve():
     def curve(x):
         return 0.3 * np.tanh(x / 0.08)

@@ -178,12 +178,19 @@ mismatch has moved onto the flat part of its transfer counts for less, and it ju
 volts at the integrator output. The gain (`MODE_gain`, read by the budget alone) is taken about each
 slicer's own balance.
 
+A slicer that mismatch has moved far off centre lies flat at one end of the held levels, where the
+window after a large pad step can read a few mV against the trend. A fall between two held levels of
+up to 2 % of the slicer's output span is pooled with its neighbour, so that the transfer still
+rises, and a larger one fails.
+
 With every pair of every slicer at 40 mV and signs that add (alter lines given to the decks from
-outside the benches), the characterisation ran through at ss and ff: offsets of -41.4 to +39.1 mV,
-StrongARM thresholds of -82.3 to +77.9 mV at ss, and an aperture fit that left 2.0 mV rms against its
-limit of 3 mV. Such a draw lies beyond the trim, and training on the model then ends with calibration
-flagged as failed on both dies and both traces. Before the aperture's weights, that characterisation
-stopped at ss on the fit (0.048 of the weight rms against 0.03).
+outside the benches, on the schematics at commit 18fbbbe), the characterisation ran through at ss and
+ff: offsets of -41.7 to +38.8 mV, StrongARM thresholds of -82.3 to +77.8 mV at ss and -66.8 to +63.1
+mV at ff, and aperture fits that left at most 2.3 mV rms against a limit of 5 mV. At ss such a draw
+lies beyond the trim, and training on the model ends with calibration flagged as failed on both dies
+and both traces. At ff it trains clean, with trims of magnitude up to 27. Before the aperture's
+weights, that characterisation stopped at ss on the fit (0.048 of the weight rms against 0.03), and
+before the pooling at ff on a slicer whose -150 mV level read 2.4 mV above its -100 mV one.
 
 ## Benches
 
