@@ -381,13 +381,16 @@ module tb_slice;
   endtask
 
   // Every slicer that is not flagged must be left within one trim step of balance, as the model finds it
-  // at the trained code, and only the slicer set beyond trim may be flagged, at full trim.
+  // at the trained code, and only the slicer set beyond trim may be flagged, at full trim. The search
+  // leaves the balance between the chosen code and one of its neighbours, and the neighbour of a
+  // magnitude of 0 is the other side's 0, so the larger of the two steps bounds the residual.
   task automatic check_trims(input int d, input string label, input int flagged_slicer);
     logic [31:0] word;
     logic [63:0] failed;
     logic [63:0] expected;
     logic [5:0]  trim;
     logic [5:0]  next;
+    logic [5:0]  previous;
     int          mode;
     int          wrong;
     real         step;
@@ -415,10 +418,11 @@ module tb_slice;
           end
         end else begin
           next = trim[4:0] == 5'd31 ? {trim[5], 5'd30} : trim + 6'd1;
+          previous = trim[4:0] == 5'd0 ? {~trim[5], 5'd0} : trim - 6'd1;
           // The trim moves the output, so its step at the input follows the slicer's own transfer there,
           // which a large offset puts on the compressed part.
-          step = trimmed_balance(mode, k, next) - trimmed_balance(mode, k, trim);
-          if (step < 0.0) step = -step;
+          step = larger(gap(trimmed_balance(mode, k, next), trimmed_balance(mode, k, trim)),
+                        gap(trimmed_balance(mode, k, previous), trimmed_balance(mode, k, trim)));
           if (residual > step + 0.2e-3) begin
             wrong++;
             $display("  die %s slicer %0d trim %b leaves %0.2f mV, step %0.2f mV", die_name(d), b*4 + k,
@@ -437,6 +441,14 @@ module tb_slice;
       check($sformatf("%s: die %s flags slicer %0d alone beyond trim", label, die_name(d), flagged_slicer),
             failed == expected);
   endtask
+
+  function automatic real gap(input real first, input real second);
+    return first > second ? first - second : second - first;
+  endfunction
+
+  function automatic real larger(input real first, input real second);
+    return first > second ? first : second;
+  endfunction
 
   // The input at which a slicer of the model decides either way at a trim code, less its bench offset
   function automatic real trimmed_balance(input int mode, input int k, input logic [5:0] code);
