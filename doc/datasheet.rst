@@ -332,25 +332,25 @@ From bench ``rx_integrator`` (schematic, one slicer row with its bias, phases fr
      - ss
      - ff
    * - integrator gain, long and short (V/V per UI)
-     - 3.92, 3.94
-     - 2.49, 2.49
-     - 5.07, 5.10
+     - 3.86, 3.87
+     - 2.45, 2.46
+     - 4.97, 4.96
    * - window-end common mode, long and short (mV)
-     - 147.3, 145.9
-     - 128.0, 124.7
-     - 159.3, 158.4
+     - 147.3, 146.2
+     - 127.5, 124.9
+     - 159.4, 158.7
    * - pair headroom at 10 mV input, long and short (mV)
-     - 110.6, 209.5
-     - 66.1, 166.7
-     - 126.8, 224.9
+     - 111.5, 209.9
+     - 67.5, 167.3
+     - 127.7, 225.5
    * - slowest StrongARM output after its clock, long (UI)
-     - 0.51
-     - 0.69
+     - 0.52
+     - 0.70
      - 0.41
    * - input load per slicer (fF)
-     - 2.55
-     - 2.24
-     - 2.99
+     - 4.21
+     - 3.75
+     - 4.77
 
 The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV in the long mode, bench
 ``rx_integrator``, schematic), a crossing that the locked corners leave out
@@ -368,10 +368,12 @@ Offset trim and calibration
 
 The offset trim of each slicer moves its threshold by plus or minus (magnitude + 1/2) steps. With the
 inputs tied (cal high), a slicer that decides 1 is moved toward 0 by codes with trimK_5 low. The logic
-searches the code with the integrator inputs tied to Vref (``rtl/offset_calibration.sv``). From bench
-``offset`` (schematic, 16 named mismatch seeds of 10 mV sigma on one device of every matched pair,
-four slicers each, the trim found by the logic's calibration module, the residual measured at the
-chosen code):
+searches the code with the integrator's pad-side input tied to Vref ahead of the pad's pass gate, so
+calibration sees the gate that data passes (``rtl/offset_calibration.sv``, ``cells/rx_integrator.sch``).
+From bench ``offset`` (schematic, 16 named mismatch seeds of 10 mV sigma on one device of every matched
+pair, four slicers each, the trim found by the logic's calibration module, the residual measured at
+the chosen code and judged at the far end of its bracket), run at each mode's own Vref. Each cell gives
+the long mode (0.08 V), then the short mode (0.23 V):
 
 .. list-table::
    :header-rows: 1
@@ -381,29 +383,39 @@ chosen code):
      - ss
      - ff
    * - residual offset after trim, worst (mV)
-     - 4.53
-     - 7.00
-     - 3.53
+     - 6.17, 4.75
+     - 4.17, 3.97
+     - 6.01, 5.97
    * - offset before trim, worst (mV)
-     - 34.8
-     - 34.2
-     - 31.0
+     - 35.1, 35.1
+     - 34.6, 34.5
+     - 30.1, 30.1
    * - trim range, smaller side, worst slicer (mV)
-     - 59.4
-     - 65.8
-     - 57.3
+     - 60.1, 58.9
+     - 69.9, 66.6
+     - 54.5, 54.2
    * - largest step between neighbouring codes (mV)
-     - 2.94
-     - 3.04
-     - 3.32
+     - 2.91, 3.00
+     - 3.21, 3.34
+     - 2.93, 3.11
    * - steps against the code's order
-     - 0
-     - 0
-     - 0
-   * - gain untrimmed and at the largest trim used (V/V per UI)
-     - 3.81, 3.24
-     - 2.43, 2.15
-     - 4.80, 3.81
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - tied against driven threshold with no mismatch, worst slicer (mV)
+     - 0.10, 0.14
+     - 0.07, 0.11
+     - 0.12, 0.13
+   * - gain untrimmed and at the largest trim used, long mode (V/V per UI)
+     - 3.74, 3.20
+     - 2.37, 2.13
+     - 4.70, 3.82
+
+Each trim line's copy of the tail current passes a device like the input pair's with its gate at
+Vref (``cells/rx_bias.sch``), so the trim loses the same headroom as the tail in short mode and its
+range and steps hold in both modes. The tied-against-driven figure is each slicer's threshold with
+its inputs tied for calibration less its threshold with the pad driven, with no mismatch, referred to
+the pad (project row ``review_m2_cal_path``, at most 0.5 mV).
 
 Clock path
 ----------
@@ -449,7 +461,13 @@ Lane on the long trace
 ----------------------
 
 From bench ``lane_long`` (schematic, PRBS7 over the long trace with both neighbours switching,
-mismatch seed ``lane``, on the codes that the logic chose on the model at the same corner):
+mismatch seed ``lane``, on the codes that the logic chose on the model at the same corner). Each
+slicer's eye is taken about its own StrongARM threshold, measured at the corner with the lane's seed
+and the mode's window-end common mode, and eye height is twice the smaller half-eye of the worst
+slicer. Each slicer's residual is the middle of its lowest one and highest zero at the integrator
+output against that threshold, referred to the pad through the slicer's own measured transfer and
+its trim's ratio and shift (project rows ``review_m6_residual_long`` and ``review_m6_residual_short``,
+at most 8 mV):
 
 .. list-table::
    :header-rows: 1
@@ -463,29 +481,41 @@ mismatch seed ``lane``, on the codes that the logic chose on the model at the sa
      - 0
      - 0
    * - bits compared, PRBS7 positions
-     - 128, 127
+     - 136, 127
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 224.868
-     - 113.652
-     - 285.048
+     - 259.208
+     - 145.026
+     - 298.601
+   * - eye opening and half-eyes of the same slicer (mV)
+     - 293.8; 129.6, 164.2
+     - 160.2; 72.5, 87.7
+     - 389.9; 149.3, 240.6
+   * - worst slicer's residual at the pad, transistors (mV)
+     - 3.91 (slicer 1)
+     - 3.04 (slicer 2)
+     - 2.51 (slicer 2)
+   * - the same in the model (mV)
+     - 4.09
+     - 3.60
+     - 3.39
    * - energy (pJ/bit)
-     - 0.2792
-     - 0.2354
-     - 0.3488
+     - 0.2876
+     - 0.2308
+     - 0.3486
    * - pad-to-decision latency (UI)
-     - 1.602
-     - 1.798
-     - 1.446
+     - 1.616
+     - 1.814
+     - 1.462
    * - model eye against the transistors' (%)
-     - 10.44
-     - 15.82
-     - 8.43
+     - 6.55
+     - 11.63
+     - 6.88
    * - delay code, trim codes
-     - 39; 0, 33, 16, 3
-     - 86; 32, 33, 15, 2
-     - 44; 0, 33, 16, 3
+     - 88; 0, 33, 15, 2
+     - 50; 0, 33, 14, 2
+     - 45; 0, 33, 17, 3
 
 
 Lane on the short trace
@@ -507,29 +537,41 @@ on the codes that the logic chose on the model for the short trace at the same c
      - 0
      - 0
    * - bits compared, PRBS7 positions
-     - 136, 127
-     - 136, 127
      - 128, 127
+     - 136, 127
+     - 136, 127
    * - eye height, worst slicer (mV)
-     - 286.109
-     - 165.764
-     - 296.853
+     - 305.188
+     - 170.252
+     - 310.048
+   * - eye opening and half-eyes of the same slicer (mV)
+     - 434.2; 152.6, 281.6
+     - 212.3; 85.1, 127.2
+     - 529.8; 155.0, 374.8
+   * - worst slicer's residual at the pad, transistors (mV)
+     - 10.15 (slicer 2)
+     - 4.94 (slicer 2)
+     - 20.57 (slicer 2)
+   * - the same in the model (mV)
+     - 11.21
+     - 9.11
+     - not referred, beyond the transfer
    * - energy (pJ/bit)
-     - 0.2270
-     - 0.1852
-     - 0.2640
+     - 0.2190
+     - 0.1803
+     - 0.2632
    * - pad-to-decision latency (UI)
-     - 1.602
-     - 1.868
-     - 1.474
+     - 1.684
+     - 1.892
+     - 1.539
    * - model eye against the transistors' (%)
-     - 28.21
-     - 49.16
-     - 36.31
+     - 31.21
+     - 59.67
+     - 33.42
    * - delay code, trim codes
-     - 91; 0, 33, 16, 3
-     - 56; 32, 33, 15, 2
-     - 48; 0, 33, 16, 3
+     - 47; 0, 33, 15, 2
+     - 21; 0, 33, 14, 2
+     - 52; 0, 33, 17, 3
 
 A test (``tests/test_lane_modes.py``) builds both lane decks without simulating them and checks that
 they include the same netlist files and differ only in the mode register, the swing code, the
@@ -553,39 +595,39 @@ counted whole against the one bit (benches ``lane_long`` and ``lane_short``, sch
    * - long, tt
      - 0.0883
      - 0.0950
-     - 0.0283
-     - 0.0676
-     - 0.2792
+     - 0.0286
+     - 0.0756
+     - 0.2876
    * - long, ss
      - 0.0693
      - 0.0747
-     - 0.0232
-     - 0.0682
-     - 0.2354
+     - 0.0236
+     - 0.0632
+     - 0.2308
    * - long, ff
      - 0.1147
      - 0.1222
-     - 0.0328
-     - 0.0792
-     - 0.3488
+     - 0.0324
+     - 0.0794
+     - 0.3486
    * - short, tt
-     - 0.0471
+     - 0.0475
      - 0.0745
-     - 0.0293
-     - 0.0761
-     - 0.2270
+     - 0.0281
+     - 0.0689
+     - 0.2190
    * - short, ss
-     - 0.0393
+     - 0.0396
      - 0.0586
-     - 0.0234
-     - 0.0639
-     - 0.1852
+     - 0.0231
+     - 0.0591
+     - 0.1803
    * - short, ff
-     - 0.0573
+     - 0.0579
      - 0.0921
-     - 0.0344
-     - 0.0801
-     - 0.2640
+     - 0.0323
+     - 0.0809
+     - 0.2632
 
 Short trace at the top swing code
 ---------------------------------
@@ -605,22 +647,22 @@ into the receiver with its termination off and four slicers on the pad, long run
      - ss at -20 C
    * - overshoot over the settled high level (%)
      - at most 10
-     - 1.487
-     - 1.508
-     - 1.421
-     - 1.656
+     - 1.46
+     - 1.484
+     - 1.394
+     - 1.615
    * - highest point above vdd (mV)
      - at most 100
-     - -241.2
-     - -218.1
-     - -253.7
-     - -262
+     - -240.7
+     - -217.7
+     - -252.9
+     - -261.5
    * - lowest point below ground (mV)
      - at most 100
-     - 48.67
-     - 38.34
-     - 55.23
-     - 42.94
+     - 65.47
+     - 51.68
+     - 74.46
+     - 59.07
    * - settled high level at the TX pad (mV)
      - 
      - 451.8
@@ -632,13 +674,13 @@ into the receiver with its termination off and four slicers on the pad, long run
      - 451.7
      - 440.2
      - 474.3
-     - 396.3
+     - 396.4
    * - CPU s
      - 
-     - 41.0
-     - 35.6
-     - 42.3
-     - 41.5
+     - 29.5
+     - 28.8
+     - 31.4
+     - 31.2
 
 The lowest point is always the input pair's gate, which the sampling switch kicks below the pad's own
 low level. Both pads stay within a few millivolts of ground.
@@ -658,18 +700,18 @@ runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter o
      - ff
    * - window width at 1e-12, long trace (UI)
      - 0.6560
-     - 0.6160
-     - 0.6960
+     - 0.6080
+     - 0.6880
    * - window width at 1e-12, short trace (UI)
-     - 0.6960
-     - 0.6160
-     - 0.7120
+     - 0.6320
+     - 0.5680
+     - 0.7040
    * - training, long trace (word clocks)
      - 901
-     - 902
+     - 903
      - 897
    * - training, short trace (word clocks)
-     - 901
+     - 900
      - 903
      - 899
 
@@ -704,7 +746,7 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_long_bits_typical``
      - bits (``lane_long``)
      - at least 127
-     - 128
+     - 136
      - 136 (reported)
      - 136 (reported)
    * - ``prbs_long``
@@ -716,7 +758,7 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_long_bits``
      - bits (``lane_long``)
      - at least 127
-     - 128
+     - 136
      - 136
      - 136
    * - ``prbs_short``
@@ -728,33 +770,33 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_short_bits``
      - bits (``lane_short``)
      - at least 127
-     - 136
-     - 136
      - 128
+     - 136
+     - 136
    * - ``eye_height``
      - eye_mv (``lane_long``)
      - at least 30
-     - 224.868
-     - 113.652
-     - 285.048
+     - 259.208
+     - 145.026
+     - 298.601
    * - ``window_long``
      - window_long_ui (``model``)
      - at least 0.35
      - 0.6560
-     - 0.6160
-     - 0.6960
+     - 0.6080
+     - 0.6880
    * - ``window_short``
      - window_short_ui (``model``)
      - at least 0.35
-     - 0.6960
-     - 0.6160
-     - 0.7120
+     - 0.6320
+     - 0.5680
+     - 0.7040
    * - ``offset_residual``
      - residual_mv (``offset``)
      - at most 8
-     - 4.529
-     - 7.000
-     - 3.528
+     - 6.171
+     - 4.169
+     - 6.009
    * - ``offset_samples``
      - samples (``offset``)
      - at least 16
@@ -764,9 +806,9 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``offset_untrimmed``
      - untrimmed_mv (``offset``)
      - (stretch)
-     - 34.849
-     - 34.193
-     - 31.045
+     - 35.145
+     - 34.551
+     - 30.142
    * - ``delay_step``
      - step_ps (``delay``)
      - at most 3
@@ -788,39 +830,39 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``energy_long``
      - energy_pj (``lane_long``)
      - at most 0.9
-     - 0.2792
-     - 0.2354 (reported)
-     - 0.3488 (reported)
+     - 0.2876
+     - 0.2308 (reported)
+     - 0.3486 (reported)
    * - ``energy_short``
      - energy_pj (``lane_short``)
      - at most 0.9
-     - 0.2270
-     - 0.1852 (reported)
-     - 0.2640 (reported)
+     - 0.2190
+     - 0.1803 (reported)
+     - 0.2632 (reported)
    * - ``training_long``
      - training_long_cycles (``model``)
      - at most 2000
      - 901
-     - 902
+     - 903
      - 897
    * - ``training_short``
      - training_short_cycles (``model``)
      - at most 2000
-     - 901
+     - 900
      - 903
      - 899
    * - ``model_agreement``
      - eye_error_pct (``lane_long``)
      - at most 20
-     - 10.44
-     - 15.82
-     - 8.43
+     - 6.55
+     - 11.63
+     - 6.88
    * - ``latency``
      - latency_ui (``lane_long``)
      - at most 1.8 (stretch)
-     - 1.602
-     - 1.798
-     - 1.446
+     - 1.616
+     - 1.814
+     - 1.462
    * - ``logic_failures``
      - failures (``logic``)
      - at most 0
@@ -923,8 +965,9 @@ Planted faults
 --------------
 
 Three slips that a designer could make are kept as patches in ``tests/faults/``, and sign-off applies
-each to a copy of the project and reruns the row that must catch it (``doc/faults.rst``). The fourth,
-in the layout, waits for the logic's layout.
+each to a copy of the project and reruns the row that must catch it (``doc/faults.rst``). Each circuit
+fault is aimed at a row of its own at the one corner where it shows. The fourth, in the layout,
+waits for the logic's layout.
 
 .. list-table::
    :header-rows: 1
@@ -934,10 +977,10 @@ in the layout, waits for the logic's layout.
      - Caught by
    * - ``tx_bleed_unconnected``
      - the pad bleed's lower pin carries the pad's label
-     - ``window_short`` (model bench), which falls at ss
+     - ``fault_window_short_slow``, ``window_short`` at ss alone (model bench)
    * - ``retimer_align_on_ph0``
      - the retimer's second rank left on ph0
-     - ``review_r1_words`` (retimer bench) at every corner
+     - ``fault_retimer_words_typical``, ``review_r1_words`` at tt alone (retimer bench)
    * - ``calibration_never_fails``
      - ``begin`` and ``end`` left out around a branch of ``offset_calibration``
      - ``logic_failures`` (logic bench)
@@ -949,13 +992,19 @@ Everything that is not met stands in ``signoff/pending`` with its reason. In sho
 
 - The logic has not been through the ASAP7 OpenROAD flow, so the six ``flow_*`` rows and the layout
   fault are open.
-- The model reads the short trace's eye 28.21, 49.16
-  and 36.31 % away from the transistors' at tt, ss and ff (project row
-  ``model_agreement_short``, at most 20 %), because it compresses the pad's window average where the
-  integrator pair compresses the pad as it arrives (``doc/failures.rst``). The long trace's agreement,
-  the locked row, is met.
-- The short trace's pad-to-decision latency is 1.868 UI at ss. The locked
-  latency row (a stretch row of at most 1.8 UI) holds the long trace only.
+- The model reads the short trace's eye 31.21, 59.67 and 33.42 % away from the transistors' at tt,
+  ss and ff (project row ``model_agreement_short``, at most 20 %), because it applies the slicer's
+  transfer, measured to +-150 mV, to the pad's window average, while the short pad swings about
+  220 mV either side of Vref. The long trace's agreement, the locked row, is met.
+- The short trace's worst slicer residual reads 10.15, 4.94 and 20.57 mV at tt, ss and ff (project row
+  ``review_m6_residual_short``, at most 8 mV). Its eye edges lie where the slicer's held transfer is
+  nearly flat, so the referral to the pad is ill-conditioned (``doc/attempts/lane_residual_short.rst``).
+  The long trace's residual is met at every corner.
+- The short trace's pad-to-decision latency is 1.892 UI at ss, and the long trace's 1.814 UI. The
+  latency row is a stretch row of at most 1.8 UI on the long trace and gates nothing.
+- The short mode's forwarded clock (duty and quadrature at the short mode's own swing code), the
+  done-and-clean rule of the logic and the short lane at ss and -20 C are not covered yet
+  (``doc/design_review.rst``).
 - With one long swing code at every corner the driver's pull-up resistance is 41.8, 56.5 and 31.3 ohm
   at tt, ss and ff (``benches/tx/tx_driver_bench.sp``, schematic, design-time runs outside CI),
   outside the plan's 50 ohm within 15 % at tt and ff, while every lane row is met.

@@ -3,10 +3,11 @@ Design review
 
 Before design work the plan was reviewed against the specification, the locked limits and the kit
 notes. Each fault was shown with a concrete case worked through the plan by arithmetic. A second
-reading of the plan, again without simulation, added the cases S1 to S3. Every fault was taken into
-the design with no limit eased. Each one is covered by a bench, or stands in ``signoff/pending`` as not
-covered yet. The rows named ``review_*`` in ``signoff/trolleylink.toml`` run the covering benches at
-every corner in CI.
+reading of the plan, again without simulation, added the cases S1 to S3. The landed lane was then
+reviewed (L1 to L7), and so was the landed slice in both modes with its trained lane (M1 to M6 and
+the held-out runs H1 and H2). Every fault was taken into the design with no limit eased. Each one is
+covered by a bench, or stands in ``signoff/pending`` as not covered yet. The rows named ``review_*``
+in ``signoff/trolleylink.toml`` run the covering benches at every corner in CI.
 
 Findings
 --------
@@ -217,6 +218,64 @@ Findings
        runs its own characterisation (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``). The old
        lane's single run at its own code 53 at tt moved the eye by
        +1.1 %, the energy by +0.7 % and the latency by -0.2 %, with no error.
+   * - M1
+     - The offset bench held pad and vref at 0.1 V, neither mode's level. At 0.23 V the largest trim
+       step was 4.61 mV at ff, because the trim lines copy the tail's gate while in short mode the
+       tail keeps only 0.19 V across it (0.33 V in long mode), so the trim carried about 8 % more
+       current per unit of tail current.
+     - offset_residual and the trim rows in short mode
+     - Each trim line's copy of the tail passes a pmos_rvt device like the pair's, gate at vref
+       (``Ncopy_fine`` and ``Ncopy_coarse`` in ``cells/rx_bias.sch``), so the copy loses the headroom
+       that the tail loses, with the lines at 17 and 34 tail fins.
+     - The ``offset`` bench runs the 16 seeds at 0.08 V and at 0.23 V, prints each mode's figures and
+       judges the worse one, with the residual at the far end of its bracket
+       (``benches/offset/offset.py``). In the clean-clone CI run the worst residual is 6.17, 4.17
+       and 6.01 mV, the smallest range 58.9, 66.6 and 54.2 mV and the largest step 3.00, 3.34 and
+       3.11 mV at tt, ss and ff (schematic), every one in the short mode but the residuals.
+   * - M2
+     - In calibration the pad side of the pair reached vref through a 2-fin NMOS behind the pass gate,
+       while data passed the pass gate. With no mismatch the tied threshold sat 1.5 to 2.0 mV off the
+       driven one at ss, the same sign on every slicer.
+     - offset_residual, every trained eye, model agreement
+     - Calibration ties the pad's pass gate to vref ahead of it, through a gate matched to the one
+       that now isolates the pad (``Ntie`` and ``Nisolate`` in ``cells/rx_integrator.sch``), and vref
+       passes a matched pair of always-on gates. The model carries the tied-to-driven difference
+       that remains as a parameter of each mode and slicer.
+     - Row ``review_m2_cal_path`` (at most 0.5 mV): the offset bench's largest tied-to-driven
+       difference with no mismatch over both modes and four slicers: 0.14, 0.11 and 0.13 mV at tt, ss
+       and ff in the clean-clone CI run (schematic).
+   * - M6
+     - In the lane the most-trimmed slicer's window-end eye sat 44.5 mV off zero at the integrator
+       output at tt, and eye_mv, taken about zero, hid which part was offset.
+     - eye height margin, offset_residual in the lane, model agreement
+     - The lane takes each slicer's eye about its own StrongARM threshold and refers each slicer's
+       eye centre to the pad through its own measured transfer and trim. Referred so, the 44.5 mV
+       was 2.8 mV at the pad: the pair's offset sits at its input and the trim at its output, so a
+       compressive pair's large-signal eye sits off its threshold at the output while the slicer is
+       centred at the pad. The model's slicers had integrated bits two UI away from the lane's; the
+       model now restarts its divider onto the lane's bits and takes its eye slicer by slicer, as
+       the transistors.
+     - Rows ``review_m6_residual_long`` and ``review_m6_residual_short`` (at most 8 mV), printed in
+       transistors and in the model. In the clean-clone CI run the long trace reads 3.91, 3.04 and
+       2.51 mV at tt, ss and ff (schematic). The short row is open at 10.15 and 20.57 mV at tt and
+       ff, because its eye edges lie where the held transfer is nearly flat
+       (``doc/attempts/lane_residual_short.rst``).
+   * - H1
+     - With a mismatch seed other than the lane's, the lane stopped at ss before training, because
+       the StrongARM threshold search spanned only plus and minus 16 mV.
+     - every lane row under another draw
+     - Every search of the characterisation covers a 4-sigma draw of 10 mV on every matched pair or
+       searches until it brackets (``benches/model/characterise.py``, ``strongarm_deck.py``).
+     - ``make seeds`` (outside CI, ``doc/mismatch_seeds.rst``): the model characterised and trained at
+       ss on the offset bench's 16 seeds, both traces clean in 902 to 903 word clocks, and the
+       transistor lane with no error on offset13 (long) and offset08 (short).
+   * - M3, M4, M5, H2
+     - The short mode's forwarded clock duty, the done-and-clean rule of the logic, the model's
+       short-trace eye and the short lane at ss and -20 C, with the smaller items of the same review.
+     - see the review
+     - Not mended yet.
+     - ``signoff/pending`` (``review_m3_short_clock``, ``review_m4_done_clean``,
+       ``model_agreement_short``, ``review_h2_short_cold``, ``review_small_items``).
 
 Bench times
 -----------

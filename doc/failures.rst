@@ -251,6 +251,32 @@ against 0.35 at 6 ps), so the deck's 3 ps stays. The trim deck gives its transie
 ngspice takes the 1 ps print step as its largest. Its tests on the comparator stand-in run with a 4 ps
 print step, which took 6246 time points and 2.4 CPU s against 24196 and 7.6, with every figure the same.
 
+**Calibration saw another path than the data.** Calibration tied the pair's pad-side gate to vref
+through a 2-fin NMOS behind the pad's transmission gate, so with no mismatch the tied threshold sat
+1.5 to 2.0 mV off the driven one at ss, the same sign on every slicer. The tie now sits ahead of the
+pass gate, through a transmission gate matched to a new one that isolates the pad, and vref passes a
+matched pair of always-on gates. The offset bench reads 0.08 to 0.14 mV with no mismatch in both
+modes at tt, ss and ff (``benches/offset/offset.py``, schematic).
+
+**Largest trim step 4.61 mV at ff in short mode.** The trim lines copy the tail's gate voltage, but at
+vref 0.23 V the tail keeps only 0.19 V across it against 0.33 V at 0.08 V, so the copies carried
+about 8 % more current for each unit of tail current, and the top codes pushed the pair further into
+compression. Each copy now passes a pmos_rvt device like the pair's with its gate at vref, so it
+loses the same headroom as the tail. That alone cut the range at ff to 46.7 mV, so the lines run at
+17 and 34 tail fins instead of 15 and 30. The offset bench then gives ranges of 54.5 and 54.2 mV and
+largest steps of 2.93 and 3.11 mV at ff in long and short mode.
+
+**Steered trim sinks made a trimmed slicer's eye depend on its data.** Each trim unit steered a source
+to one drain and a sink to the other, and a sink delivers a current that follows its drain's
+voltage. In a replay of the short lane at tt (``rx_slicers`` alone on the lane's recorded pad, vref and
+phases, within 1 mV of the lane's window-end values) code 16 moved a one by -101 mV and a zero by -58
+to -106 mV. With every sink on both drains and the sources alone steering, the spread fell to -47 to
+-71 mV and the model's short eye came within 1 % of the transistors' at tt. But those trims spread
+more over temperature, because a tail-ratioed current is worth more at the pad when the pair runs
+hot (ranges of 54.6 mV at ff and 73.7 mV at ss at one line current), and the offset bench then left
+one slicer at code 0 with 8.28 mV at tt. The cell keeps its steered sinks, and the fixed-sink trims
+are recorded in ``doc/attempts/lane_residual_short.rst``.
+
 Receiver clock path
 -------------------
 
@@ -467,6 +493,18 @@ ends at 0.3 ns so that the pattern is read from 1.6 ns, and the pattern is 66 bi
 saved another fifth at ff but read the pair gate's dip below ground 2.8 mV short, so the bench keeps
 2 ps. A corner now takes 40 to 57 CPU s on the shared machine.
 
+**The model's slicers integrated other bits than the lane's.** The model's divider started on the
+other edge from the lane's, so its slicer k integrated bits two UI away from the lane's slicer k,
+and slicer-by-slicer comparisons compared different bits. The lane now finds the shift from the
+two runs' windows and restarts the model's divider to match (it fails on an odd or mixed shift). The
+model's eye was also pooled over every slicer about zero. It is now taken slicer by slicer about
+each slicer's own threshold, as the transistors' eye is.
+
+**A residual beyond the measured transfer stopped the lane.** At ff on the short trace the model's
+window-end levels lay beyond the slicer's transfer measured to +-150 mV, and the lane exited before
+printing its other figures. The lane now leaves out only the residual that it can't refer to the pad,
+with its reason, so that row fails on its missing figure while the PRBS, eye and energy rows stand.
+
 Logic
 -----
 
@@ -520,6 +558,10 @@ comment lines, blank lines and trailing blanks, which ngspice ignores. Run throu
 after the model bench at tt, the logic bench copied the characterisation, its parameter file was
 identical to the model bench's, and it took 330 CPU s against 530 with its own characterisation.
 The other 330 s are the Verilator build (about 110 s) and the slice runs (150 to 210 s).
+
+**The slice bench stopped compiling.** The model's thresholds became one set a mode, and the slice
+bench still read one set, which Verilator refused in its C++ (a difference of an unpacked array and
+a real). The bench takes the threshold of the receiving die's mode.
 
 Offset bench
 ------------
@@ -618,6 +660,20 @@ README prints. At tt the figures were:
 One of the 64 codes moved (seed offset08, slicer 1, from -10 to -9), and that slicer's residual
 went from 1.37 to 3.43 mV. Its integrator output at the last calibration step lay 0.3 mV from its
 StrongARM's threshold (13.8 mV against 13.5 mV), within the step error of the 3 ps runs.
+
+**The offset bench held both inputs at 0.1 V.** That is neither mode's level (0.08 V long, 0.23 V
+short), and at 0.23 V the largest step read 4.61 mV at ff. The bench now runs the 16 seeds in both
+modes as two runs side by side and judges the worse mode, with the residual at the far end of its
+bracket instead of its middle.
+
+**Wrong side after a sign change.** With one vote a step and no spent window, the first window of a
+seed that followed one ending on side 1 read 15 to 18 mV high at the integrator output, and that
+slicer picked the wrong side. The start pulse is now held through the first window of each seed, as
+the logic drops the decisions that follow a code change.
+
+**Trial slopes from the trials alone.** Fitting the gain to the three trials gave 0.24 to 1.7 times
+the true gain and a residual of 9.0 mV at ss on one slicer. The trials now take the range searches'
+gain at the chosen code, and the first trial only bounds the bracket.
 
 Model
 -----

@@ -5,7 +5,9 @@ A planted fault is a slip that a designer could make, kept as a patch in ``tests
 ``[[fault]]`` entry of ``signoff/trolleylink.toml`` names its patch, the build that remakes what the
 patch touches, and the row that must fail. Sign-off applies the patch to a copy of the project and
 its build, reruns the row's bench at every corner of the row, and counts the fault as caught when
-the row fails at one corner or more. The product never carries a switch for a fault. A copy that
+the row fails at one corner or more. Each circuit fault is aimed at a row of its own at the one corner
+where it shows, so that its copy runs one bench once: the pad bleed's fault closes the short window
+at ss alone, and the retimer's fault puts the same word errors at every corner. The product never carries a switch for a fault. A copy that
 stops in its build or its simulation catches nothing, so every planted copy must still build,
 simulate and print the row's figure.
 
@@ -19,13 +21,13 @@ simulate and print the row's figure.
    * - ``tx_bleed_unconnected``
      - the lower pin of the pad bleed ``R9`` in ``cells/tx_driver.sch`` labelled ``pad`` like its upper
        pin, so the resistor is shorted out
-     - ``window_short`` (``model``)
+     - ``fault_window_short_slow`` (``model``), ``window_short`` at ss alone
      - ss
    * - ``retimer_align_on_ph0``
      - ``Xalign0`` and ``Xalign1`` in ``cells/rx_retimer.sch`` left on ``ph0_buf`` and ``ph0_inv``, the
        clock pins of the first rank they were copied from
-     - ``review_r1_words`` (``retimer``)
-     - tt, ss, ff
+     - ``fault_retimer_words_typical`` (``retimer``), ``review_r1_words`` at tt alone
+     - tt
    * - ``calibration_never_fails``
      - ``begin`` and ``end`` left out around the kept-bit branch of ``rtl/offset_calibration.sv``
      - ``logic_failures`` (``logic``)

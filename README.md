@@ -45,24 +45,28 @@ swing code. It feeds PRBS7 through pads and the long trace with both neighbours 
 compares the received bits with those sent. A transient run is silent, so the bit count is a count of
 bits simulated, not an error rate.
 
-Lane on the long trace, both neighbours switching, mismatch on (bench `lane_long`, schematic):
+Lane on the long trace, both neighbours switching, mismatch on (bench `lane_long`, schematic). Each
+slicer's eye is taken about its own StrongARM threshold, and each slicer's residual is the centre of
+its window-end eye against that threshold, referred to the pad through the slicer's own measured
+transfer and trim:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
-| bits compared | at least 127 | 128 | 136 | 136 |
+| bits compared | at least 127 | 136 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 224.9 | 113.7 | 285.0 |
-| eye opening of the same slicer (mV) | | 313.8 | 164.5 | 399.2 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.279 | 0.235 | 0.349 |
-| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.602 | 1.798 | 1.446 |
-| model eye against the transistors' (%) | at most 20 | 10.44 | 15.82 | 8.43 |
-| delay code from deskew on the model | | 39 | 86 | 44 |
-| trim codes from calibration on the model | | 0, 33, 16, 3 | 32, 33, 15, 2 | 0, 33, 16, 3 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 259.2 | 145.0 | 298.6 |
+| eye opening of the same slicer (mV) | | 293.8 | 160.2 | 389.9 |
+| worst slicer's residual at the pad (mV) | at most 8 (own row) | 3.91 | 3.04 | 2.51 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.288 | 0.231 | 0.349 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.616 | 1.814 | 1.462 |
+| model eye against the transistors' (%) | at most 20 | 6.55 | 11.63 | 6.88 |
+| delay code from deskew on the model | | 88 | 50 | 45 |
+| trim codes from calibration on the model | | 0, 33, 15, 2 | 0, 33, 14, 2 | 0, 33, 17, 3 |
 | TX swing code (register default) | | 13 | 13 | 13 |
 
 The energy at tt splits into 0.088 pJ for the data TX, 0.095 pJ for the forwarded clock's TX,
-0.028 pJ for the slicers, retimer and word divider, and 0.068 pJ for the receive clock path (clock
+0.029 pJ for the slicers, retimer and word divider, and 0.076 pJ for the receive clock path (clock
 receiver with its spine, delay line, divider2 and phase buffers).
 
 Lane on the short trace, unterminated, the same netlist and script with the mode register cleared,
@@ -71,44 +75,49 @@ the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`,
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
-| bits compared | at least 127 | 136 | 136 | 128 |
+| bits compared | at least 127 | 128 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | | 286.109 | 165.764 | 296.853 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.2270 | 0.1852 | 0.2640 |
-| pad-to-decision latency (UI) | | 1.602 | 1.868 | 1.474 |
-| model eye against the transistors' (%) | at most 20 (own row, open) | 28.21 | 49.16 | 36.31 |
-| delay code from deskew on the model | | 91 | 56 | 48 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | | 305.2 | 170.3 | 310.0 |
+| worst slicer's residual at the pad (mV) | at most 8 (own row, open) | 10.15 | 4.94 | 20.57 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.219 | 0.180 | 0.263 |
+| pad-to-decision latency (UI) | | 1.684 | 1.892 | 1.539 |
+| model eye against the transistors' (%) | at most 20 (own row, open) | 31.21 | 59.67 | 33.42 |
+| delay code from deskew on the model | | 47 | 21 | 52 |
 
-At the short mode's top swing code the unterminated line rings by at most 1.487,
-1.508 and 1.421 % over its settled level at tt, ss and
-ff, and 1.656 % at ss and -20 C. The furthest that the pads or the
-pair's gates go below ground is 48.67, 38.34 and
-55.23 mV, and their highest point stays more than 200 mV under vdd (bench
-`pad_short`, schematic; rows at most 10 % and 100 mV).
+The short trace's residual is open: its eye edges lie where the slicer's held transfer is nearly
+flat, so their referral to the pad is ill-conditioned (`doc/attempts/lane_residual_short.rst`).
+
+At the short mode's top swing code the unterminated line rings by at most 1.46, 1.48 and 1.39 % over
+its settled level at tt, ss and ff, and 1.62 % at ss and -20 C. The furthest that the pads or the
+pair's gates go below ground is 65.5, 51.7 and 74.5 mV, and their highest point stays more than
+200 mV under vdd (bench `pad_short`, schematic; rows at most 10 % and 100 mV).
 
 Model of the slice (bench `model`, model on parameters from schematic runs at the same corner, no
 mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window width at 1e-12, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
-| window width at 1e-12, short trace (UI) | at least 0.35 | 0.696 | 0.616 | 0.712 |
-| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
-| training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
+| window width at 1e-12, long trace (UI) | at least 0.35 | 0.656 | 0.608 | 0.688 |
+| window width at 1e-12, short trace (UI) | at least 0.35 | 0.632 | 0.568 | 0.704 |
+| training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
 
 The unterminated short-trace pad settled too slowly at ss for its window (0.280 UI on the model) until the
 driver got a 1.5 kohm pad bleed, which holds the pull-up's source followers in conduction. The
 attempts that led there are in `doc/attempts/window_short.rst`.
 
 Offset calibration (bench `offset`, schematic, 16 mismatch seeds of 10 mV sigma, each with all four
-slicers, the trim found by the logic's calibration module):
+slicers, the trim found by the logic's calibration module, at each mode's own Vref: 0.08 V long,
+0.23 V short). The residual is judged at the far end of its measured bracket; each cell gives the long
+mode, then the short:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| residual offset after trim, worst (mV) | at most 8 | 4.53 | 7.00 | 3.53 |
-| offset before trim, worst (mV) | | 34.8 | 34.2 | 31.0 |
-| trim range, smaller side (mV) | at least 50 | 59.4 | 65.8 | 57.3 |
-| largest trim step (mV) | at most 4 | 2.94 | 3.04 | 3.32 |
+| residual offset after trim, worst (mV) | at most 8 | 6.17, 4.75 | 4.17, 3.97 | 6.01, 5.97 |
+| offset before trim, worst (mV) | | 35.1, 35.1 | 34.6, 34.5 | 30.1, 30.1 |
+| trim range, smaller side (mV) | at least 50 | 60.1, 58.9 | 69.9, 66.6 | 54.5, 54.2 |
+| largest trim step (mV) | at most 4 | 2.91, 3.00 | 3.21, 3.34 | 2.93, 3.11 |
+| tied against driven threshold, no mismatch (mV) | at most 0.5 (own row) | 0.10, 0.14 | 0.07, 0.11 | 0.12, 0.13 |
 
 Logic (bench `logic`, on the model at tt): 0 failures over 34 cases, with the long and short traces
 trained, the clock-to-data phase swept over a UI, staggered resets, unequal word-clock phases,
@@ -131,14 +140,20 @@ Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 |---|---|---|---|---|
 | retimer, worst setup or hold of any rank (ps) | at least 20 | 64.2 | 58.5 | 68.0 |
 | tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.4 |
-| integrator window-end common mode, long (mV) | 100 to 250 | 147.3 | 128.0 | 159.3 |
-| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 110.6 | 66.1 | 126.8 |
-| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 209.5 | 166.7 | 224.9 |
+| integrator window-end common mode, long (mV) | 100 to 250 | 147.3 | 127.5 | 159.4 |
+| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 111.5 | 67.5 | 127.7 |
+| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 209.9 | 167.3 | 225.5 |
 
 With the slicer's nets at twice their wire load every binding row holds, and with every net doubled
 the delay line's step, duty and quadrature and the serialiser's bit order miss at ss (`make wireload`,
-schematic, outside CI; `doc/wire_loads.rst`). Three planted faults, two in circuits and one in the
-logic, are each caught by a row of the same sign-off run (`doc/faults.rst`).
+schematic, outside CI; `doc/wire_loads.rst`). That study ran before calibration's tie moved ahead of
+the pad's pass gate and before the trim lines got their copies of the pair, and has not been rerun.
+Three planted faults, two in circuits and one in the logic, are each caught by a row of the same
+sign-off run, each circuit fault at the one corner where it shows (`doc/faults.rst`).
+
+With a mismatch seed other than the lane's, the model trains clean at ss on all 16 seeds of the
+offset bench on both traces, and the transistor lane carries PRBS7 with no error on the two with
+the largest offsets (`make seeds`, `doc/mismatch_seeds.rst`).
 
 The eye below is from `make lane` (schematic, long trace, tt).
 
@@ -214,5 +229,6 @@ Other runs:
 - `doc/crossed_corners.rst`: the block benches at the crossings of supply, temperature and R and C that the corners leave out
 - `doc/wire_loads.rst`: every margin with the slicer nets' and then every net's wire load doubled
 - `doc/faults.rst`: the planted faults and the rows that catch them
+- `doc/mismatch_seeds.rst`: the model trained on the offset bench's 16 mismatch seeds, and the lane on two of them
 - `doc/attempts/`: the recorded attempts on rows that stay open
 - `signoff/pending`: everything not met or not built yet
