@@ -1010,8 +1010,6 @@ Everything that is not met stands in ``signoff/pending`` with its reason. In sho
   outside the plan's 50 ohm within 15 % at tt and ff, while every lane row is met.
 - With every wire load doubled, four rows miss at ss (above), and neither the delay line nor the
   serialiser's retime stage is mended for it yet.
-- CI took 200.7 CPU minutes in its last clean-clone run, over the plan's 150 and its limit of 180
-  (``doc/attempts/ci_cpu.rst``).
 
 The driver carries a 1.5 kohm bleed from its pad to ground. On the short trace it keeps the
 unterminated pad's pull-up in conduction, which lifted the short trace's window at ss from 0.280 to

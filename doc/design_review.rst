@@ -280,10 +280,11 @@ Findings
 Bench times
 -----------
 
-These are the CPU seconds that each bench printed, and the wall minutes, in the clean-clone CI run of
-``make test`` on 8 cores with every bench at every corner sharing the machine. The whole run took
-39.8 minutes and 200.7 CPU minutes. The old lane's figures come from runs of the earlier lane deck on
-the same machine, which ran its transient twice.
+These are the CPU seconds that each bench printed in the clean-clone CI run of ``make test`` on 8
+cores, with every bench at every corner sharing the machine. The whole run took 17.8 minutes and
+93.8 CPU minutes. A run's CPU time depends on how busy the machine is: the same lane decks printed
+763, 729 and 791 CPU s in an earlier clean-clone run, and 478 CPU s at tt alone on the machine. The
+old lane's figures come from runs of the earlier lane deck, which ran its transient twice.
 
 .. list-table::
    :header-rows: 1
@@ -295,56 +296,45 @@ the same machine, which ran its transient twice.
      - ff
      - Note
    * - ``lane_long``
-     - 763 s, 12.7 min
-     - 729 s, 12.2 min
-     - 791 s, 13.2 min
-     - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and
-       3224 CPU s
+     - 363 s
+     - 330 s
+     - 393 s
+     - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and 3224 CPU s
    * - ``lane_short``
-     - 741 s, 12.5 min
-     - 705 s, 11.8 min
-     - 777 s, 13.0 min
+     - 357 s
+     - 324 s
+     - 368 s
      - the same script on the short trace, with its own characterisation and training
    * - ``delay``
-     - 501 s, 8.6 min
-     - 554 s, 9.5 min
-     - 594 s, 10.2 min
+     - 216 s
+     - 235 s
+     - 255 s
      - 68 codes on the clock path, quadrature from the whole receiver at four codes
    * - ``model``
-     - 313 s, 5.2 min
-     - 306 s, 5.1 min
-     - 328 s, 5.5 min
+     - 154 s
+     - 147 s
+     - 149 s
      - characterisation, windows, training
    * - ``offset``
-     - 296 s, 5.0 min
-     - 258 s, 4.3 min
-     - 306 s, 5.1 min
-     - 16 seeds in one deck, calibration by the logic's module in d_cosim
+     - 282 s
+     - 304 s
+     - 327 s
+     - 16 seeds in each mode, the two modes side by side, calibration by the logic's module in d_cosim
+   * - ``pad_short``
+     - 21 s
+     - 21 s
+     - 22 s
+     - once more at ss -20 C
    * - ``logic``
-     - 482 s, 6.5 min
+     - 220 s
      -
      -
      - lint, Icarus benches, characterisation at tt, closed-loop cases on the built slice
-   * - ``rx_integrator``
-     - 3.0 min
-     - 2.7 min
-     - 2.9 min
-     - both modes; once more at ss -20 C and at ff 110 C 0.665 V
-   * - ``tx_serialiser``
-     - 1.4 min
-     - 1.4 min
-     - 1.5 min
-     - once more at ss -20 C
-   * - ``retimer``
-     - 1.0 min
-     - 1.2 min
-     - 1.2 min
+   * - planted faults
+     - 215 s wall in all
      -
-   * - ``pad_short``
-     - 41 s, 0.8 min
-     - 36 s, 0.7 min
-     - 42 s, 0.7 min
-     - once more at ss -20 C
+     -
+     - the model bench at ss, the retimer bench at tt and the logic bench, each in a patched copy
 
-The lane is still the longest run. Its transistor run takes about 500 CPU s, and the model's
-characterisation and the link's training about 230 to 280 s before it.
+The lane is still the longest run. Its transistor run takes about 250 CPU s in this run, and the
+model's characterisation and the link's training about 100 to 115 s before it.

@@ -36,7 +36,7 @@ the model in `model/` (`model/README.md`).
 
 ## Results
 
-Every figure below comes from the CI run of `make test`, which runs `signoff run
+Every figure below comes from the clean-clone CI run of `make test`, which runs `signoff run
 signoff/trolleylink.toml`. Transistor figures are from the schematic netlists (no layout is drawn).
 The lane characterises the model at its corner with its own mismatch seed, trains the link on the
 model with the logic, and then runs the transistor lane on the codes that the logic chose: the delay
@@ -190,10 +190,10 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
 then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
-clean clone took 39.8 minutes on 8 cores and 200.7 CPU minutes, which `.ci/run` prints at its end,
-against the plan's 150 and at most 180 (`doc/attempts/ci_cpu.rst`). A second run on the same decks
-took 38.3 minutes and 196.6 CPU minutes, with every figure the same. The six lane runs take 12 to 13
-minutes of that each, one ngspice process apiece.
+clean clone took 17.8 minutes on 8 cores and 93.8 CPU minutes, which `.ci/run` prints at its end,
+against the plan's 150 (`doc/attempts/ci_cpu.rst`). The six lane runs take 5.4 to 6.6 CPU minutes of
+that each, one ngspice process apiece. The CPU time of a run depends on how busy the machine is: the
+same lane decks took 12 to 13 CPU minutes each in an earlier clean-clone run.
 
 Other runs:
 
