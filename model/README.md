@@ -227,42 +227,44 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Results
 
-The model bench ran once at each corner in the clean-clone CI run, on parameters from its own
-schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The short
-trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at `SWING_LONG` 13
-with vref 0.08 V.
+The model bench ran once at each corner in the clean-clone CI run (commit 47137fd), on parameters from
+its own schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The
+short trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at
+`SWING_LONG` 13 with vref 0.08 V.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.656 | 0.616 | 0.696 |
-| window, short trace (UI) | at least 0.35 | 0.696 | 0.616 | 0.712 |
-| eye, long trace (mV) | | 342.4 | 202.1 | 450.0 |
-| half-eyes of ones and zeros, long (mV) | | 171.2, 177.0 | 101.1, 114.6 | 225.0, 227.9 |
-| eye, short trace (mV) | | 562.2 | 316.0 | 660.9 |
-| training, long trace (word clocks) | at most 2000 | 901 | 902 | 897 |
-| training, short trace (word clocks) | at most 2000 | 901 | 903 | 899 |
-| delay code of die 1 bit 4, long and short | | 39, 91 | 50, 20 | 44, 48 |
-| characterisation (CPU s) | 180 | 220 | 207 | 243 |
-| whole model bench (CPU s) | | 313 | 306 | 328 |
+| window, long trace (UI) | at least 0.35 | 0.656 | 0.608 | 0.688 |
+| window, short trace (UI) | at least 0.35 | 0.632 | 0.568 | 0.704 |
+| eye, long trace (mV) | | 327.0 | 181.4 | 431.4 |
+| half-eyes of ones and zeros, long (mV) | | 163.5, 168.1 | 90.7, 104.1 | 215.7, 218.8 |
+| eye, short trace (mV) | | 546.9 | 283.8 | 646.4 |
+| training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
+| delay code of die 1 bit 4, long and short | | 40, 47 | 53, 93 | 47, 52 |
+| characterisation (CPU s) | 180 | 109 | 101 | 106 |
+| whole model bench (CPU s) | | 154 | 147 | 149 |
 
-Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. The
-characterisation misses its 180 CPU s at every corner, mostly in the slicers deck and the long
-transmit deck. Benches share no results, so the model bench, both lane benches and the logic bench
-each run it. At ss the short trace trains to delay code 20, one UI from the code 56 of the run before
-the transmit decks' stand-ins, in the same 903 word clocks, because deskew picks between two runs of
-nearly equal width there.
+Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. Benches share no
+results, so the model bench, both lane benches and the logic bench each run the characterisation. At
+ss the short trace trains to delay code 93, about one UI from the long trace's, because deskew picks
+between two runs of nearly equal width there.
 
 The lane (`lane_long` at tt in the same CI run) characterised the corner with its mismatch seed,
-trained the link on the model and ran the transistor lane at the trained codes (delay 39, trims 0, 33,
-16 and 3). The model then ran the lane's own pattern and neighbours at the same codes.
+trained the link on the model and ran the transistor lane at the trained codes (delay 88, trims 0, 33,
+15 and 2). The model then ran the lane's own pattern and neighbours at the same codes and on the same
+bits, and both eyes are taken about each slicer's own threshold.
 
 | Figure | Transistors | Model | Error |
 |---|---|---|---|
-| eye, worst slicer (mV) | 224.9 (slicer 2) | 248.3 | 10.4 % |
-| half-eyes of ones and zeros (mV) | 112.4, 201.4 | 124.2, 156.2 | |
-| window offset after the pad crossing (ps) | 10.3 | 10.3 | 0.0 ps |
+| eye, worst slicer (mV) | 259.2 (slicer 2) | 276.2 | 6.55 % |
+| half-eyes of ones and zeros (mV) | 129.6, 164.2 | 138.1, 158.0 | |
+| window offset after the pad crossing (ps) | 11.5 | 11.3 | 0.1 ps |
 
-At ss and ff the same comparison gave 15.8 % and 8.4 %, with the window offsets within 0.3 ps.
+At ss and ff the same comparison gave 11.63 % and 6.88 %, with the window offsets within 0.4 ps. On
+the short trace it gave 31.21, 59.67 and 33.42 % (row `model_agreement_short`, open in
+`signoff/pending`).
+
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
 up as the pull-up's source followers cut off, and at ss the budget (`model/budget.py`) found 189 mV
