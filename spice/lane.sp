@@ -14,7 +14,8 @@ Xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 clock_pad vdd_txck vss tx
 + dl_t27 dl_t28 dl_t29 dl_t30 dl_t31 d0 d1 d2 d3 d4 d5 d6 d7 c2 w500 vdd_rx vdd_ck vss
 
 * forwarded clock, shared by the slice's bits
-Xclock_term clock_pad mode_long vss rx_termination
+* Terminated in both modes, because the open short-mode line's slow rise near the top skewed ck8 by 1.7 ps
+Xclock_term clock_pad vdd_ck vss rx_termination
 Xspine clock_pad ck8 vdd_ck vss clock_spine
 
 Xbit data_pad ck8 vref cal rst mode_long trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
