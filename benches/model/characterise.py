@@ -81,7 +81,7 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
     schedule = slicer_deck.plan(vrefs)
     paths = [(f"{slicer_deck.SLICERS}.xintegrator{k}", f"{slicer_deck.SLICERS}.xstrongarm{k}") for k in range(4)]
     lines = mismatch_lines(seed, paths)
-    log = run_slicers(schedule, vdd, SLICER_STEP, lines, corner, folder)
+    run_slicers(schedule, vdd, SLICER_STEP, lines, corner, folder)
     waves = measure.read_wrdata(folder / "slicers.dat", slicer_deck.probes())
     time_axis = waves["time"]
     plus = [waves[f"v({slicer_deck.SLICERS}.outp{k})"] for k in range(4)]
@@ -89,7 +89,9 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
     found = extract.windows(time_axis, [waves[f"v(ph{k})"] for k in range(4)], plus, minus, vdd)
     difference = waves["v(pad)"] - waves["v(vref)"]
 
-    result = {"load": log_value(log, "slicer_load_f")}
+    load = extract.input_load(time_axis, waves["v(level)"], waves["v(pad)"], schedule.steps, slicer_deck.PAD_OHMS,
+                              slicer_deck.PAD_FARADS)
+    result = {"load": load}
     if not 1e-15 < result["load"] < 100e-15:
         raise CharacterisationError(f"the slicers' input load reads {result['load'] * 1e15:.3g} fF")
     for mode in schedule.modes:

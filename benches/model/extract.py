@@ -200,6 +200,52 @@ def slicer_lines(samples, low, high, slicers=4):
     return lines
 
 
+# Input load
+
+# Each pad step is read from 5 ps before to 25 ps after it starts. The phases' edges lie about 31 ps
+# either side of a mid-window step, and their kickback would count as load.
+LOAD_SPAN = (-5e-12, 25e-12)
+LOAD_STEP = 0.02
+
+
+def input_load(time, source, pad, steps, ohms, farads, span=LOAD_SPAN, smallest=LOAD_STEP, ui=UI):
+    """Capacitance that the slicers add to the pad, from the charge that each held-level step draws, in F.
+
+    The pad is driven from source through ohms and carries farads of its own. Over span around each step
+    (time, level before, level after) the charge through the resistor, less the charge over the same span
+    a UI earlier, is what the pad and the slicers took for the pad's move. The currents that the
+    integrators draw at the same point of every window cancel in that difference. Steps smaller than
+    smallest are left out, and the median over the rest, less farads, is returned."""
+    time, source, pad = (np.asarray(values, float) for values in (time, source, pad))
+    if time.ndim != 1 or source.shape != time.shape or pad.shape != time.shape or time.size < 2:
+        raise ExtractionError("the time, source and pad vectors must be equal and one-dimensional")
+    if not (np.all(np.isfinite(source)) and np.all(np.isfinite(pad))):
+        raise ExtractionError("the source or the pad holds a value that is not finite")
+    current = (source - pad) / ohms
+
+    def charge(start, end):
+        if start < time[0] or end > time[-1]:
+            raise ExtractionError(f"a step's span {start:.4e} to {end:.4e} s lies outside the run")
+        return window_mean(time, current, start, end) * (end - start)
+
+    def move(start, end):
+        return float(np.interp(end, time, pad) - np.interp(start, time, pad))
+
+    loads = []
+    for at, before, after in steps:
+        if abs(after - before) < smallest:
+            continue
+        start, end = at + span[0], at + span[1]
+        moved = move(start, end) - move(start - ui, end - ui)
+        if abs(moved) < abs(after - before) / 2 or np.sign(moved) != np.sign(after - before):
+            raise ExtractionError(f"the pad moved {moved * 1e3:.1f} mV for a step of {(after - before) * 1e3:.1f} mV "
+                                  f"at {at:.4e} s")
+        loads.append((charge(start, end) - charge(start - ui, end - ui)) / moved - farads)
+    if len(loads) < 4:
+        raise ExtractionError(f"only {len(loads)} pad steps of at least {smallest * 1e3:.0f} mV to read the load from")
+    return float(np.median(loads))
+
+
 # Aperture
 
 # Without mismatch the fit leaves 0.6 mV rms at every corner, and 2.3 mV with every pair of every

@@ -12,6 +12,7 @@ RESET_END = 0.6e-9            # reset request released, as the lane sends it
 SLICER_SETTLE = 2.2e-9        # rx_bias settled from the supply ramp, 1.9 ns at ss
 MODE_SETTLE = 2.0e-9          # rx_bias settled again after vref moves to the next mode
 PAD_OHMS = 25                 # terminated line seen from the pad
+PAD_FARADS = 150e-15          # pad and ESD
 PAD_EDGE = 10e-12
 STEP_AMPLITUDE = 0.01         # aperture steps, inside the pair's linear range
 APERTURE_SHIFT = 6.25e-12      # step period is two UI plus this, so the steps walk across the windows
@@ -53,6 +54,7 @@ class Plan:
     reference: list = field(default_factory=list)    # (time, vref)
     trims: list = field(default_factory=list)        # (time, (code of slicer 0..3))
     cal: list = field(default_factory=list)          # (time, 1 asserted or 0)
+    steps: list = field(default_factory=list)        # (time, level before, level after) of the held levels
     segments: list = field(default_factory=list)
     stop: float = 0.0
 
@@ -87,6 +89,8 @@ def plan(vrefs, trim=True):
             # the pad moves in the middle of a window, so the hold-1 windows after it are clean, and
             # the first settle of them are left out
             at = window_start(window) + UI / 2 + NUDGE
+            if kind == "transfer":
+                result.steps.append((at, result.pad[-1][1] if result.pad else 0.0, level))
             result.pad.append((at, level))
             result.segments.append(Segment(kind, mode, at + settle * UI, at + hold * UI, level=level, **extra))
             return window + hold
@@ -172,7 +176,7 @@ SLICERS = "xslicers"
 
 
 def probes():
-    names = ["v(pad)", "v(vref)"] + [f"v(ph{k})" for k in range(4)] + [f"v(q{k})" for k in range(4)]
+    names = ["v(level)", "v(pad)", "v(vref)"] + [f"v(ph{k})" for k in range(4)] + [f"v(q{k})" for k in range(4)]
     names += [f"v({SLICERS}.outp{k})" for k in range(4)] + [f"v({SLICERS}.outm{k})" for k in range(4)]
     return names
 
@@ -195,9 +199,9 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines.append("* pad: vref plus the held levels and steps, through the terminated line's impedance")
     first = schedule.reference[0][1]
     lines.append(f"vreference reference 0 {pwl(schedule.reference, 200e-12, first)}")
-    lines.append("vlevel level reference dc 0 ac 1 " + pwl(schedule.pad, PAD_EDGE, 0.0))
+    lines.append("vlevel level reference dc 0 " + pwl(schedule.pad, PAD_EDGE, 0.0))
     lines.append(f"rpad level pad {PAD_OHMS}")
-    lines.append("cpad pad 0 150f")
+    lines.append(f"cpad pad 0 {PAD_FARADS:.4g}")
     lines.append("rvref reference vref 200")
     lines.append("cvref vref 0 1p")
     lines.append(f"vcal cal_source 0 {pwl([(time, level * vdd) for time, level in schedule.cal], 10e-12, 0.0)}")
@@ -218,12 +222,7 @@ def deck(schedule, vdd, time_step, mismatch=()):
     lines += [f"Xload{k} q{k} bench 0 bench_sample" for k in range(4)]
 
     lines += [f".tran 1p {schedule.stop:.6e} 0 {time_step:.3e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8", "save level " + " ".join(name[2:-1] for name in probes())]
+              "set wr_vecnames", "option numdgt=8", "save " + " ".join(name[2:-1] for name in probes())]
     lines += list(mismatch)
-    lines += ["run", f"wrdata slicers.dat {' '.join(probes())}",
-              "* the four slicers' input load at 8 GHz, at the operating point of t=0",
-              "ac lin 1 8e9 8e9",
-              f"let admittance = (v(level) - v(pad)) / {PAD_OHMS} / v(pad) - j(2 * pi * 8e9 * 150e-15)",
-              "let load = imag(admittance) / (2 * pi * 8e9)",
-              'echo "slicer_load_f = $&load"', ".endc"]
+    lines += ["run", f"wrdata slicers.dat {' '.join(probes())}", ".endc"]
     return "\n".join(lines)

@@ -397,6 +397,63 @@ def test_crossing_delay_goes_round_the_ui():
         extract.crossing_delay(time, pad, 0.5, first, first + len(bits) * UI, first, 60e-12)
 
 
+# Input load
+
+def driven_pad(levels, load, ohms=25.0, farads=150e-15, kick=0.0, seed=3):
+    """Source and pad of a held-level schedule through ohms into farads plus load, on an uneven grid, with
+    a current of kick amperes at the windows' rate drawn from the pad. Returns (time, source, pad, steps)."""
+    generator = np.random.default_rng(seed)
+    time = np.cumsum(np.concatenate([[0.0], generator.uniform(0.05e-12, 0.25e-12, 40000)]))
+    steps, before = [], 0.0
+    source = np.zeros(time.size)
+    for number, level in enumerate(levels):
+        at = (5 * number + 1.5) * UI
+        steps.append((at, before, level))
+        source += (level - before) * np.clip((time - at) / 10e-12, 0.0, 1.0)
+        before = level
+    injected = kick * np.sin(2 * np.pi * time / UI)
+    pad = np.zeros(time.size)
+    total = farads + load
+    for n in range(1, time.size):
+        step = time[n] - time[n - 1]
+        flow = (source[n - 1] - pad[n - 1]) / ohms - injected[n - 1] + source[n] / ohms - injected[n]
+        pad[n] = (total * pad[n - 1] + step / 2 * flow) / (total + step / (2 * ohms))
+    return time, source, pad, steps
+
+
+@pytest.mark.parametrize("levels", [(-0.15, -0.1, 0.05, 0.1, 0.15), (0.15, 0.1, -0.05, -0.1, -0.15)])
+def test_input_load_of_a_known_capacitor(levels):
+    time, source, pad, steps = driven_pad(levels, 15e-15)
+    assert extract.input_load(time, source, pad, steps, 25.0, 150e-15) == pytest.approx(15e-15, rel=0.01)
+    time, source, pad, steps = driven_pad(levels, 30e-15)
+    assert extract.input_load(time, source, pad, steps, 25.0, 150e-15) == pytest.approx(30e-15, rel=0.01)
+
+
+def test_input_load_cancels_what_the_windows_draw():
+    time, source, pad, steps = driven_pad((-0.15, -0.1, 0.05, 0.1, 0.15), 15e-15, kick=20e-6)
+    assert extract.input_load(time, source, pad, steps, 25.0, 150e-15) == pytest.approx(15e-15, rel=0.01)
+    # against a reference half a UI away the same current reads several fF off
+    assert abs(extract.input_load(time, source, pad, steps, 25.0, 150e-15, ui=UI / 2) - 15e-15) > 2e-15
+
+
+def test_input_load_refuses_what_it_cannot_read():
+    time, source, pad, steps = driven_pad((-0.15, -0.1, 0.05, 0.1, 0.15), 15e-15)
+    with pytest.raises(extract.ExtractionError):
+        extract.input_load(time, source, pad, steps[:3], 25.0, 150e-15)
+    with pytest.raises(extract.ExtractionError):
+        extract.input_load(time, source, pad, [(at, before, before + 0.01) for at, before, _ in steps], 25.0, 150e-15)
+    with pytest.raises(extract.ExtractionError):
+        extract.input_load(time, source, np.zeros(pad.size), steps, 25.0, 150e-15)
+    garbled = pad.copy()
+    garbled[100] = np.nan
+    with pytest.raises(extract.ExtractionError):
+        extract.input_load(time, source, garbled, steps, 25.0, 150e-15)
+    with pytest.raises(extract.ExtractionError):
+        extract.input_load(time, source, pad, steps + [(time[-1], 0.15, 0.0)], 25.0, 150e-15)
+    with pytest.raises(extract.ExtractionError):
+        extract.input_load(time, source[:-1], pad, steps, 25.0, 150e-15)
+
+
 # Transmit extraction
 
 def test_levels_and_steps_of_a_pad():
@@ -834,6 +891,19 @@ def test_slicer_plan_holds_the_small_levels_first():
         # the driven zero after the tie is one window longer and leaves that window out
         zero = [s for s in plan.segments if s.mode == mode and s.kind == "transfer" and s.level == 0.0]
         assert plan.pad.count((zero[0].begin - UI, 0.0)) == 1
+
+
+def test_slicer_plan_lists_the_held_level_steps():
+    import slicer_deck
+    plan = slicer_deck.plan({"long": 0.08, "short": 0.23})
+    held = [s for s in plan.segments if s.kind == "transfer"]
+    assert len(plan.steps) == len(held)
+    for (at, before, after), segment in zip(plan.steps, held):
+        assert (at, after) in plan.pad and segment.level == after
+        index = plan.pad.index((at, after))
+        assert (plan.pad[index - 1][1] if index else 0.0) == before
+        assert (at - slicer_deck.window_start(0)) % UI == pytest.approx(UI / 2 + slicer_deck.NUDGE)
+    assert "ac " not in slicer_deck.deck(plan, 0.7, 3e-12)
 
 
 def test_slicer_plan_ties_the_inputs_just_before_the_driven_zero():

@@ -80,7 +80,7 @@ Each corner runs four decks in series, in one ngspice at a time:
 
 | Deck | Circuit | Measures |
 |---|---|---|
-| slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, calibration's tie, trim, input load, in both modes after one settle each |
+| slicers | `rx_slicers` with its bias, phases from inverters sized like the phase buffer | transfer, aperture, offsets, calibration's tie, trim, input load from the held-level steps, in both modes after one settle each |
 | StrongARM | eight `rx_strongarm` on held capacitors, four at each mode's window-end common mode | each threshold, by bisection over ±128 mV |
 | transmit, long | `tx_mux4` and `tx_driver` behind the retiming flops' timing, `tx_clock`, the long ladder and the lane's receiver with stand-ins for its bit's retimer and word divider (`lane_rx_clock`): the clock spine, the bit's delay line, divider2, phase buffer and slicers | levels, steps, pad skew, the clock path at six codes on both edges |
 | transmit, short | the same TX on the short ladder, the pads' loads, and the clock spine driving the first two cells of a delay line | levels, steps, pad skew, the receiver |
@@ -146,6 +146,39 @@ windows before its first held level, because the trim's currents settle more slo
 tt a window that began 1.5 UI after a change read up to 3 mV off its settled value. With one window,
 as the deck had it before, the trim's gain ratio at codes 0 and 32 read 1.03 at ss, where the settled
 run reads 0.99, and the model's eyes at ss came out 5 % high.
+
+### The slicers' input load
+
+The short transmit deck and the coupling tables take the four slicers as one capacitor at the pad
+(`slicer_load`). It is read from the slicers deck's own transient: over 5 ps before to 25 ps after each
+held-level step of 20 mV or more, the charge through the pad's 25 ohm, less the charge over the same span
+one UI earlier, is what the pad and the slicers took for the step, and the median over the steps less the
+pad's 150 fF is the load. The phases' edges lie about 31 ps either side of a mid-window step, so none
+falls in the span, and the current that the integrating pairs draw at that point of every window cancels
+against the UI before.
+
+The load used to come from an 8 GHz AC analysis after the transient. Its operating point has every phase
+low, so the tails' current has nowhere to go, and at tt each pair's drains and common node sat at 0.66 V
+with its gates at vref, deep in triode, a state the slicers never reach in operation. ngspice needed gmin
+stepping to find it. At ss and -20 C with the lane's mismatch seed, on the
+schematics of commit 14529ce, gmin and source stepping and the transient operating point all failed
+('timestep too small' at ph0) and the characterisation stopped. The same run reads the load from the
+steps. Run side by side (`signoff sim signoff/trolleylink.toml model --corner C`, no mismatch, commit
+ef2d97f before and after):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| input load (fF) | 19.44 | 15.88 | 16.73 | 14.64 | 23.10 | 17.19 |
+| window, long trace (UI) | 0.656 | 0.656 | 0.600 | 0.600 | 0.688 | 0.688 |
+| window, short trace (UI) | 0.632 | 0.640 | 0.568 | 0.576 | 0.704 | 0.704 |
+| eye, short trace (mV) | 546.9 | 547.7 | 283.8 | 285.2 | 646.4 | 646.4 |
+| training, long and short (word clocks) | 901, 900 | 901, 900 | 903, 903 | 903, 903 | 897, 899 | 897, 899 |
+| characterisation (CPU s) | 116 | 110 | 104 | 111 | 116 | 120 |
+
+The AC figure read 12 to 26 % above the steps', as a pair in triode shows its whole channel's
+capacitance at the gate. The steps' figure moves the short pad's total capacitance (about 0.4 pF) by 1 to
+1.5 %, and the windows by at most one 0.5 ps step of the sweep. At ss and -20 C the model bench gave 0.536 and 0.584 UI against
+0.544 and 0.576, with the load at 14.78 fF against 17.43.
 
 ### Calibration's tie
 
