@@ -68,6 +68,7 @@ def tx_phases():
         lines.append(f"Vc4_{k} c4_{k}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
                      f"{2 * UI - CLOCK_EDGE:.4e} {4 * UI:.4e})")
         lines.append(f"Rc4_{k} c4_{k}_src c4_{k} 100")
+        lines.append(f"Cwire_c4_{k} c4_{k} 0 {{cwire}}")
     return lines
 
 
@@ -115,6 +116,9 @@ class Lane:
         lines = ["* supplies, one a block for energy"]
         lines += supplies(("vdd_tx", "vdd_txck", "vdd_rx", "vdd_ck", "vctl"))
 
+        # The TX's inputs carry a local net's wire load like every other net. With none, at ss and
+        # -20 C the current of an idle data input's source chattered at a few nA as the 2 GHz clock
+        # fell, and ngspice stopped with 'timestep too small' 0.855 ns into the run.
         lines.append("* TX clocks: 2 GHz and quarter-rate phases from the bench")
         lines += tx_phases()
         period2 = 8 * UI
@@ -123,6 +127,7 @@ class Lane:
             lines.append(f"V{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE} "
                          f"{4 * UI - CLOCK_EDGE:.4e} {period2:.4e})")
             lines.append(f"R{name} {name}_src {name} 100")
+            lines.append(f"Cwire_{name} {name} 0 {{cwire}}")
 
         lines.append("* TX data from the RTL: frame n on d0..d7 after the rising 2 GHz edge")
         frames = stimulus.word_frames(self.sent[: len(self.sent) // 8 * 8])
@@ -131,6 +136,7 @@ class Lane:
             points = stimulus.pwl_points(levels, FRAME, START + DATA_LAUNCH, DATA_EDGE, 0.0, self.vdd)
             lines.append(stimulus.pwl_source(f"d{bit}", f"d{bit}_src", "0", points))
             lines.append(f"Rd{bit} d{bit}_src d{bit} 100")
+            lines.append(f"Cwire_d{bit} d{bit} 0 {{cwire}}")
 
         lines.append("* aggressors on both neighbours, PRBS7 from other seeds, driver-like 50 ohm source")
         for name, seed in zip(("agl", "agr"), AGGRESSOR_SEEDS):
