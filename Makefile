@@ -96,6 +96,12 @@ crossed: all
 delay: all
 	$(PYTHON) benches/delay/delay.py --corner $(CORNER)
 
+# the delay bench with the line also swept in the short mode, whose half periods it holds against those
+# decomposed from the long sweep, outside CI: make delay-decomposition CORNER=ss
+.PHONY: delay-decomposition
+delay-decomposition: all
+	$(PYTHON) benches/delay/delay.py --corner $(CORNER) --workers 2 --check-decomposition --folder build/runs/delay_decomposition/$(CORNER)
+
 offset: all
 	$(PYTHON) benches/offset/offset.py --corner $(CORNER)
 

@@ -261,16 +261,20 @@ def test_analyse_known_clock_path():
     assert sorted({round(d / PS, 3) for _, s, d in records if s == "fall"}) == [5.0]
     assert delay.pair_errors(delay.every_code_paired(duty, [5])) == pytest.approx(1.5, abs=0.01)
     assert delay.quadrature_error(rising, falling, [5]) == pytest.approx(1.5, abs=0.01)
+    assert {code for code, _, _, _ in duty} == {5}
+    for kind, expected in (("high", 61), ("low", 64)):
+        times = [(later - earlier) / PS for _, earlier, later, which in duty if which == kind]
+        assert times and times == [pytest.approx(expected, abs=0.01)] * len(times)
 
     # ph1 late lengthens the spacing after ph0 and shortens the one after ph1
     spacing = {k: later - earlier for _, k, earlier, later in rising}
     assert (spacing[0] - UI) / PS == pytest.approx(1.5, abs=0.01)
     assert (spacing[1] - UI) / PS == pytest.approx(-1.5, abs=0.01)
 
-    # settle leaves out the spacings launched by a code's first clean edges, and only those
+    # settle leaves out the half periods and spacings of a code's first clean edges, and only those
     _, later_duty, later_rising, later_falling = delay.analyse(time_axis, waves + phases, cells, owners, changes,
                                                                90 * PS, 700 * PS, VDD, settle=2)
-    assert later_duty == duty
+    assert later_duty == duty[2:]
     assert later_rising == rising[2:] and later_falling == falling[2:]
     assert len(rising) >= 4
 
@@ -309,21 +313,6 @@ def spacings(codes, errors):
             for n, (code, k) in enumerate((code, k) for code in codes for k in range(4))]
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_quadrature_codes_add_the_worst_half_period(sign):
-    """A long high time and a short one count alike, whichever comes first."""
-    duty = [(3, 0.0, UI + 0.4 * PS), (124, 1000 * PS, 1000 * PS + UI + sign * 0.6 * PS), (64, 0.0, UI - 0.5 * PS)]
-    assert delay.quadrature_codes(duty) == [0, 64, 124, 127]
-    assert delay.quadrature_codes(list(reversed(duty))) == [0, 64, 124, 127]
-    assert delay.quadrature_codes(duty[:1]) == [0, 3, 64, 127]
-    assert delay.quadrature_codes([(127, 0.0, UI + PS), (5, 0.0, UI - 0.1 * PS)]) == [0, 64, 127]
-
-
-def test_quadrature_codes_need_half_periods():
-    with pytest.raises(delay.MeasurementError):
-        delay.quadrature_codes([])
-
-
 @pytest.mark.parametrize("worse", ["rising", "falling"])
 def test_quadrature_error_worst_of_both_edges(worse):
     big = spacings([0, 64], {(64, 3): -1.25 * PS, (0, 1): 0.5 * PS})
@@ -340,6 +329,175 @@ def test_quadrature_error_needs_all_four_spacings_at_every_code():
         delay.quadrature_error(full, missing, [0, 64])
     with pytest.raises(delay.MeasurementError):
         delay.quadrature_error(full, full, [0, 64, 127])
+
+
+# Each mode's levels
+
+def package(tmp_path, long="4'd9", short="4'd6", extra=""):
+    path = tmp_path / "pkg.sv"
+    path.write_text("package p;\n"
+                    f"  localparam logic [3:0] SWING_LONG = {long};\n"
+                    f"  localparam logic [3:0] SWING_SHORT = {short};\n{extra}endpackage\n")
+    return path
+
+
+def test_mode_levels_take_the_register_defaults(tmp_path):
+    long, short = delay.mode_levels("long", package(tmp_path)), delay.mode_levels("short", package(tmp_path))
+    assert (long["swing"], long["mode_long"], long["vref"], long["channel"].name) == (9, 1, 0.08, "channel_long.sp")
+    assert (short["swing"], short["mode_long"], short["vref"], short["channel"].name) == (6, 0, 0.23, "channel_short.sp")
+    chip = {mode: delay.mode_levels(mode)["swing"] for mode in delay.MODES}
+    assert chip == {"long": delay.codes.register_default("SWING_LONG"), "short": delay.codes.register_default("SWING_SHORT")}
+
+
+@pytest.mark.parametrize("change", [
+    {"short": "6"},                                                  # not a 4-bit literal
+    {"extra": "  localparam logic [3:0] SWING_SHORT = 4'd2;\n"},     # set twice
+])
+def test_mode_levels_refuse_a_garbled_package(tmp_path, change):
+    with pytest.raises(ValueError):
+        delay.mode_levels("short", package(tmp_path, **change))
+    with pytest.raises(ValueError):
+        delay.mode_levels("medium", package(tmp_path))
+
+
+def test_deck_of_each_mode(tmp_path):
+    cells = delay.line_cells(delay.LINE.read_text())
+    changes = delay.static_changes(0, [])
+    decks = {mode: delay.deck_body(cells, changes, 1e-9, "w.txt", delay.TIME_STEP,
+                                   delay.mode_levels(mode, package(tmp_path, "4'd9", "4'd6")), receiver="whole")
+             for mode in delay.MODES}
+    ties = {mode: [line for line in deck.split("\n") if line.startswith(("rswing", "rmode", "vvref"))]
+            for mode, deck in decks.items()}
+    assert ties["long"] == ["rswing0 swing0 vctl 1k", "rswing1 swing1 0 1k", "rswing2 swing2 0 1k",
+                            "rswing3 swing3 vctl 1k", "rmode mode_long vctl 1k", "vvref vref_source 0 0.08"]
+    assert ties["short"] == ["rswing0 swing0 0 1k", "rswing1 swing1 vctl 1k", "rswing2 swing2 vctl 1k",
+                             "rswing3 swing3 0 1k", "rmode mode_long 0 1k", "vvref vref_source 0 0.23"]
+    assert decks["long"].count("\nLclk") == 20 and decks["short"].count("\nLclk") == 3
+
+    missing = dict(delay.mode_levels("short"), channel=tmp_path / "channel_short.sp")
+    with pytest.raises(delay.MeasurementError):
+        delay.deck_body(cells, changes, 1e-9, "w.txt", delay.TIME_STEP, missing, receiver="whole")
+
+
+# Half periods of the receiver and of a mode that the sweep did not run
+
+def test_half_periods_known_clock():
+    time_axis = np.arange(0, 2000 * PS, 0.25 * PS)
+    wave = square(time_axis, 100 * PS, 60 * PS, 2 * UI)
+    high, low = delay.half_periods(time_axis, wave, VDD, 50 * PS, 1500 * PS)
+    assert (high / PS, low / PS) == (pytest.approx(60, abs=0.01), pytest.approx(65, abs=0.01))
+    high, low = delay.half_periods(time_axis, VDD - wave, VDD, 50 * PS, 1500 * PS)
+    assert (high / PS, low / PS) == (pytest.approx(65, abs=0.01), pytest.approx(60, abs=0.01))
+
+
+def test_half_periods_refuse_a_dead_or_missing_clock():
+    time_axis = np.arange(0, 2000 * PS, 0.25 * PS)
+    wave = square(time_axis, 100 * PS, 60 * PS, 2 * UI)
+    with pytest.raises(delay.MeasurementError):
+        delay.half_periods(time_axis, np.zeros_like(wave), VDD, 0, 1500 * PS)
+    with pytest.raises(delay.MeasurementError):
+        delay.half_periods(time_axis, wave, VDD, 50 * PS, 200 * PS)
+    skipped = wave.copy()
+    skipped[(time_axis > 400 * PS) & (time_axis < 560 * PS)] = VDD
+    with pytest.raises(delay.MeasurementError):
+        delay.half_periods(time_axis, skipped, VDD, 50 * PS, 1500 * PS)
+
+
+def test_line_half_periods_known_line():
+    """A line whose falling delay is longer lengthens the high time and shortens the low time by as much."""
+    entries = delay.line_half_periods(63 * PS, 62 * PS, [0, 127], np.array([10, 200]) * PS, np.array([10.5, 199.6]) * PS)
+    assert [code for code, _, _ in entries] == [0, 127]
+    assert [(high / PS, low / PS) for _, high, low in entries] == [
+        (pytest.approx(63.5), pytest.approx(61.5)), (pytest.approx(62.6), pytest.approx(62.4))]
+    assert delay.half_period_error(entries) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: delay.line_half_periods(63 * PS, 62 * PS, [0, 1], np.array([10]) * PS, np.array([10, 11]) * PS),
+    lambda: delay.line_half_periods(63 * PS, 62 * PS, [0], np.array([np.nan]), np.array([10 * PS])),
+    lambda: delay.line_half_periods(0.0, 62 * PS, [0], np.array([10 * PS]), np.array([10 * PS])),
+    lambda: delay.line_half_periods(63 * PS, 3 * UI, [0], np.array([10 * PS]), np.array([10 * PS])),
+    lambda: delay.line_half_periods(63 * PS, 62 * PS, [], np.array([]), np.array([])),
+])
+def test_line_half_periods_refuse_garbled_input(call):
+    with pytest.raises(delay.MeasurementError):
+        call()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_half_period_error_worst_either_side(order):
+    entries = [(0, UI + 0.3 * PS, UI - 0.3 * PS), (64, UI - 0.8 * PS, UI + 0.8 * PS), (127, UI + 0.5 * PS, UI - 0.5 * PS)]
+    assert delay.half_period_error(entries[::order]) == pytest.approx(0.8)
+    assert delay.half_period_error([(3, UI, UI + 1.2 * PS), (4, UI - 0.2 * PS, UI)][::order]) == pytest.approx(1.2)
+    with pytest.raises(delay.MeasurementError):
+        delay.half_period_error([])
+    with pytest.raises(delay.MeasurementError):
+        delay.half_period_error([(0, float("nan"), UI)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decomposition_error_worst_of_high_and_low(order):
+    decomposed = [(0, 63.0 * PS, 62.0 * PS), (64, 62.5 * PS, 62.5 * PS), (127, 62.0 * PS, 63.0 * PS)]
+    duty = [(0, 0.0, 63.1 * PS, "high"), (0, 100 * PS, 161.95 * PS, "low"), (127, 0.0, 63.25 * PS, "low"),
+            (127, 200 * PS, 262.0 * PS, "high")]
+    assert delay.decomposition_error(decomposed[::order], duty[::order]) == pytest.approx(0.25)
+
+    # a high time held against the low time would read 1.25 ps
+    swapped = [(code, earlier, later, "low" if kind == "high" else "high") for code, earlier, later, kind in duty]
+    assert delay.decomposition_error(decomposed, swapped) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("duty", [
+    [],
+    [(3, 0.0, 62.5 * PS, "high")],                  # a code that was not decomposed
+    [(0, 0.0, 62.5 * PS, "rise")],
+    [(0, 0.0, float("nan"), "high")],
+])
+def test_decomposition_error_refuses_missing_or_garbled_half_periods(duty):
+    with pytest.raises(delay.MeasurementError):
+        delay.decomposition_error([(0, 63.0 * PS, 62.0 * PS)], duty)
+
+
+def test_mean_half_periods_by_kind():
+    duty = [(0, 0.0, 63 * PS, "high"), (0, 100 * PS, 162 * PS, "low"), (0, 300 * PS, 363.4 * PS, "high"),
+            (3, 0.0, 61 * PS, "high")]
+    assert delay.mean_half_periods(duty) == {0: (pytest.approx(63.2 * PS), pytest.approx(62 * PS))}
+    assert delay.mean_half_periods(duty[3:]) == {}
+    with pytest.raises(delay.MeasurementError):
+        delay.mean_half_periods(duty + [(0, 0.0, 60 * PS, "rise")])
+
+
+def anchored(receiver_high, anchors):
+    """A mode's ck8 (high, low) and its settled (high, low) after the line at the anchor codes, from high times in ps."""
+    return ((receiver_high * PS, (125 - receiver_high) * PS),
+            {code: (high * PS, (125 - high) * PS) for code, high in anchors.items()})
+
+
+def test_decomposed_half_periods_carry_the_anchors_excess():
+    """ck8 0.5 ps longer high, and after the line 0.5 ps longer at code 0 but 0.7 ps at 100: an excess of
+    0 at code 0 growing by 0.002 ps a code, so 0.254 ps at 127 over the line's own change."""
+    codes, rise, fall = [0, 100, 127], np.array([10, 110, 137]) * PS, np.array([9.5, 109.6, 136.8]) * PS
+    swept = anchored(62.8, {0: 62.3, 100: 62.4})
+    other = anchored(63.3, {0: 62.8, 100: 63.1})
+    entries = delay.decomposed_half_periods(codes, rise, fall, swept, other)
+    assert [code for code, _, _ in entries] == codes
+    assert [high / PS for _, high, _ in entries] == pytest.approx([62.8, 63.1, 63.3 - 0.2 + 0.254])
+    assert [low / PS for _, _, low in entries] == pytest.approx([62.2, 61.9, 61.7 + 0.2 - 0.254])
+
+    # with itself as the swept mode a mode gets the line's own change alone
+    itself = delay.decomposed_half_periods(codes, rise, fall, other, other)
+    assert np.array(itself) == pytest.approx(np.array(delay.line_half_periods(*other[0], codes, rise, fall)))
+
+
+@pytest.mark.parametrize("other", [
+    anchored(63.3, {0: 62.8}),                              # one anchor
+    anchored(63.3, {0: 62.8, 64: 63.0}),                    # anchors the swept mode does not share
+    anchored(63.3, {0: 62.8, 100: float("nan")}),
+])
+def test_decomposed_half_periods_refuse_missing_anchors(other):
+    codes, rise, fall = [0, 100], np.array([10, 110]) * PS, np.array([9.5, 109.6]) * PS
+    with pytest.raises(delay.MeasurementError):
+        delay.decomposed_half_periods(codes, rise, fall, anchored(62.8, {0: 62.3, 100: 62.4}), other)
 
 
 def ss_like_delays(cells):
@@ -376,7 +534,7 @@ def test_schedule_gives_every_code_two_clean_edges():
     assert min(seen.values()) >= 2
 
 
-@pytest.mark.parametrize("order", [[0, 64, 127], [0, 64, 124, 127], [0, 3, 64, 127]])
+@pytest.mark.parametrize("order", [[0, 124], [0, 3], [0, 64, 124, 127]])
 def test_schedule_of_the_quadrature_codes(order):
     """Steps across many cells still leave every code its clean edges, and each bit moves behind the last old edge."""
     cells = delay.line_cells(delay.LINE.read_text())
@@ -412,15 +570,50 @@ def test_main_fails_when_a_figure_is_missing(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["delay.py"])
 
-    def broken(folder, corner, workers):
+    def broken(folder, corner, workers, check):
         raise delay.MeasurementError("codes without a clean rising and falling edge: [17]")
 
     monkeypatch.setattr(delay, "sweep", broken)
     assert delay.main() == 1
-    figures = {"step_ps": 2.0, "range_ps": 130.0, "reversals": 0, "duty_error_ps": float("nan"),
-               "quadrature_error_ps": 1.0, "rise_fall_step_mismatch_pct": 5.0}
-    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers: (figures, {"sweep": 1.0}))
+    figures = dict(MAIN_FIGURES, duty_error_ps=float("nan"))
+    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers, check: (figures, {"sweep": 1.0}))
     assert delay.main() == 1
+
+
+MAIN_FIGURES = {"step_ps": 2.0, "range_ps": 130.0, "reversals": 0, "duty_error_ps": 0.6, "quadrature_error_ps": 1.0,
+                "rise_fall_step_mismatch_pct": 5.0, "duty_error_long_ps": 0.4, "duty_error_short_ps": 0.6,
+                "quadrature_error_long_ps": 1.0, "quadrature_error_short_ps": 0.9, "receiver_high_long_ps": 62.8,
+                "receiver_low_long_ps": 62.2, "receiver_high_short_ps": 63.3, "receiver_low_short_ps": 61.7}
+
+
+def test_main_prints_each_mode_and_fails_without_one(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["delay.py"])
+    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers, check: (MAIN_FIGURES, {"sweep": 1.0}))
+    assert delay.main() == 0
+    printed = capsys.readouterr().out
+    assert "duty_error_ps = 0.6\n" in printed and "duty_error_short_ps = 0.6\n" in printed
+    assert "quadrature_error_long_ps = 1\n" in printed and "decomposition_error" not in printed
+    for name in ("duty_error_short_ps", "quadrature_error_long_ps", "receiver_low_short_ps"):
+        figures = {key: value for key, value in MAIN_FIGURES.items() if key != name}
+        monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers, check: (figures, {"sweep": 1.0}))
+        assert delay.main() == 1
+
+    # the decomposition's check needs the other mode's swept figures as well
+    monkeypatch.setattr("sys.argv", ["delay.py", "--check-decomposition"])
+    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers, check: (MAIN_FIGURES, {"sweep": 1.0}))
+    assert delay.main() == 1
+    checked = dict(MAIN_FIGURES, duty_error_short_swept_ps=0.58, decomposition_error_short_ps=0.03,
+                   decomposition_error_long_ps=0.02)
+    monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers, check: (checked, {"sweep": 1.0}))
+    assert delay.main() == 0
+    assert "decomposition_error_short_ps = 0.03\n" in capsys.readouterr().out
+
+    # a decomposition that misses either sweep by more than 0.05 ps fails the check
+    for mode in ("long", "short"):
+        missed = dict(checked, **{f"decomposition_error_{mode}_ps": 0.06})
+        monkeypatch.setattr(delay, "sweep", lambda folder, corner, workers, check: (missed, {"sweep": 1.0}))
+        assert delay.main() == 1
 
 
 # Loads of the clock path in the lane's netlist
@@ -526,11 +719,13 @@ def test_clock_trace_refuses_a_coupled_or_missing_clock_line(change):
         delay.clock_trace(CHANNEL.replace(*change))
 
 
-def test_clock_trace_of_the_built_channel():
-    if not delay.CHANNEL.exists():
+@pytest.mark.parametrize("mode, sections", [("long", 20), ("short", 3)])
+def test_clock_trace_of_each_built_channel(mode, sections):
+    channel = delay.mode_levels(mode)["channel"]
+    if not channel.exists():
         pytest.fail("run 'make channel' first")
-    text = delay.clock_trace(delay.CHANNEL.read_text())
-    assert text.count("\nLclk") == 20
+    text = delay.clock_trace(channel.read_text())
+    assert text.count("\nLclk") == sections
 
 
 # The clock path without the data side
@@ -755,3 +950,123 @@ def test_with_gate_loads_refuses_what_gates_cannot_stand_in_for(kinds):
         blocks["rx_bit"][1].append(["Rtap", "ph0", "0", "1k"])
     with pytest.raises(delay.MeasurementError):
         delay.with_gate_loads(blocks, "rx_bit", kinds, ("vdd_ck", "vss"), "rx_bit_light")
+
+
+# The bench's figures from both modes, on made-up runs
+
+def fake_runs(monkeypatch, receivers, spacing_errors, swept_offset=0.0, settled_extra=None, excess=0.0):
+    """Runs of a line whose falling delay exceeds its rising delay by -0.5 ps at code 0 to -0.2 ps at 127,
+    behind each mode's receiver high time (its low time makes up the period). Behind the short mode's
+    receiver the line's high time grows by excess ps more at code 127, in proportion to the code."""
+    calls = []
+
+    def change(code, mode="long"):
+        return (-0.5 + 0.3 * code / 127 + (excess * code / 127 if mode == "short" else 0.0)) * PS
+
+    def calibrate(cells, folder, corner, vdd, mode):
+        high = receivers[mode] * PS
+        return {}, {"half_periods": (high, 2 * UI - high)}, 0.0
+
+    def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, levels, clean=2,
+                   full=False, settle=0, receiver=None):
+        mode = "long" if levels["mode_long"] else "short"
+        calls.append((name, mode, list(order), full))
+        high = receivers[mode] * PS + (swept_offset if mode == "short" and not full else 0.0)
+        records, duty, rising, falling = [], [], [], []
+        for n, code in enumerate(order):
+            shift = change(code, mode)
+            records += [(code, "rise", 100 * PS + code * PS), (code, "fall", 100 * PS + code * PS + shift)]
+            start = n * 1000 * PS
+            duty += [(code, start, start + high + shift, "high"),
+                     (code, start + 200 * PS, start + 200 * PS + 2 * UI - high - shift, "low")]
+            if full:
+                # a pair either side of the settled high time, which leaves its mean alone
+                extra = (settled_extra or {}).get(mode, 0.0) if code == order[-1] else 0.0
+                duty += [(code, start + 400 * PS, start + 400 * PS + high + shift + sign * extra, "high")
+                         for sign in (1, -1)]
+                for k in range(4):
+                    error = spacing_errors[mode] * PS * (1 if k % 2 else -1)
+                    rising.append((code, k, start, start + UI + error / 2))
+                    falling.append((code, k, start, start + UI + error))
+        return records, duty, rising, falling, (high, 2 * UI - high)
+
+    monkeypatch.setattr(delay, "calibrate", calibrate)
+    monkeypatch.setattr(delay, "sweep_part", sweep_part)
+    return calls
+
+
+@pytest.mark.parametrize("worse", ["short", "long"])
+def test_sweep_judges_the_worse_mode(monkeypatch, tmp_path, worse):
+    """The short receiver 0.6 ps longer high (or shorter) than the long one, and its spacings 0.2 ps worse (or better)."""
+    receivers = {"long": 63.0, "short": 63.6} if worse == "short" else {"long": 63.6, "short": 63.0}
+    spacing_errors = {"long": 0.7, "short": 0.9} if worse == "short" else {"long": 0.9, "short": 0.7}
+    calls = fake_runs(monkeypatch, receivers, spacing_errors)
+    figures, seconds = delay.sweep(tmp_path, "tt", 1)
+    better = "long" if worse == "short" else "short"
+
+    # high times 62.5 + (receiver - 63.0) at code 0 and 0.3 ps more at 127
+    assert figures[f"duty_error_{worse}_ps"] == pytest.approx(0.9, abs=1e-6)
+    assert figures[f"duty_error_{better}_ps"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["duty_error_ps"] == pytest.approx(0.9, abs=1e-6)
+    assert figures[f"quadrature_error_{worse}_ps"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["quadrature_error_ps"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["receiver_high_short_ps"] == pytest.approx(receivers["short"])
+    assert figures["receiver_low_long_ps"] == pytest.approx(125 - receivers["long"])
+    assert "decomposition_error_long_ps" not in figures
+    assert figures["range_ps"] == pytest.approx(127.0, abs=1e-6) and figures["reversals"] == 0
+    assert set(seconds) == {"calibration", "sweep", "quadrature"}
+
+    # the line is swept in the long mode alone, and both modes run the whole receiver at two codes
+    assert [(name, mode, full) for name, mode, _, full in calls] == [
+        ("sweep_long0", "long", False), ("quadrature_long", "long", True), ("quadrature_short", "short", True)]
+    assert all(order == [0, 124] for _, _, order, full in calls if full)
+    table = (tmp_path / "half_periods.csv").read_text().split("\n")
+    assert table[0] == "mode,code,high_ps,low_ps" and len([row for row in table if row.startswith("short,")]) == 68
+
+
+@pytest.mark.parametrize("mode", ["long", "short"])
+def test_sweep_counts_the_settled_half_periods_of_the_whole_receiver(monkeypatch, tmp_path, mode):
+    """A settled half period of a mode's quadrature run beyond every swept or decomposed one sets that mode's figure.
+
+    At code 124 the high time is 0.2929 ps over a UI, and the run holds one 1.1 ps longer than that."""
+    fake_runs(monkeypatch, {"long": 63.0, "short": 63.0}, {"long": 0.7, "short": 0.7}, settled_extra={mode: 1.1 * PS})
+    figures, _ = delay.sweep(tmp_path, "tt", 1)
+    other = "short" if mode == "long" else "long"
+    assert figures[f"duty_error_{mode}_ps"] == pytest.approx(0.3 * 124 / 127 + 1.1, abs=1e-6)
+    assert figures[f"duty_error_{other}_ps"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["duty_error_ps"] == pytest.approx(0.3 * 124 / 127 + 1.1, abs=1e-6)
+
+
+def test_sweep_decomposes_the_excess_of_the_other_mode(monkeypatch, tmp_path):
+    """The short mode's line reads 0.2 ps longer high at 127 than the long sweep's change gives, and the anchors
+    at 0 and 124 carry that excess to every code."""
+    fake_runs(monkeypatch, {"long": 63.0, "short": 63.6}, {"long": 0.7, "short": 0.9}, excess=0.2)
+    figures, _ = delay.sweep(tmp_path, "tt", 1)
+    assert figures["duty_error_short_ps"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["duty_error_long_ps"] == pytest.approx(0.3, abs=1e-6)
+    rows = [row.split(",") for row in (tmp_path / "half_periods.csv").read_text().split("\n")[1:] if row]
+    short = {int(code): float(high) for mode, code, high, _ in rows if mode == "short"}
+    assert short[127] == pytest.approx(63.6 - 0.2 + 0.2, abs=1e-3) and short[64] == pytest.approx(63.6 - 0.5 + 0.5 * 64 / 127, abs=1e-3)
+
+
+def test_sweep_checks_the_decomposition_against_a_short_sweep(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {"long": 63.0, "short": 63.6}, {"long": 0.7, "short": 0.9}, swept_offset=0.04 * PS,
+                      excess=0.2)
+    figures, _ = delay.sweep(tmp_path, "tt", 2, check=True)
+    assert [name for name, _, _, full in calls if not full] == ["sweep_long0", "sweep_long1", "sweep_short0", "sweep_short1"]
+    assert figures["decomposition_error_short_ps"] == pytest.approx(0.04, abs=1e-6)
+    assert figures["decomposition_error_long_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["duty_error_short_swept_ps"] == pytest.approx(1.14, abs=1e-6)
+    assert figures["duty_error_short_ps"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_code_source_known_points():
+    """A B source that holds its last level, split over continuation lines."""
+    text = delay.code_source("t3", [(0.0, "0"), (50e-12, "{vdd}"), (1e-9, "{vdd}"), (1.005e-9, "0")], width=60)
+    lines = text.split("\n")
+    assert lines[0].startswith("bt3 t3_source 0 v = pwl(time,") and all(line.startswith("+") for line in lines[1:])
+    assert "".join(line.lstrip("+") for line in lines).split("pwl(time,")[1] == (
+        " 0, 0, 5e-11, {vdd}, 1e-09, {vdd}, 1.005e-09, 0, 1, 0)")
+    for points in ([], [(1e-12, "0")], [(0.0, "0"), (2e-12, "0"), (2e-12, "{vdd}")], [(0.0, "0"), (1.5, "0")]):
+        with pytest.raises(delay.MeasurementError):
+            delay.code_source("t3", points)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay bench: the lane's receive clock path, fed by the TX clock copy through the long trace."""
+"""Delay bench: the lane's receive clock path, fed by the TX clock copy through each mode's trace."""
 
 import argparse
 import concurrent.futures
@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from trolleylink import sim  # noqa: E402
+from trolleylink import codes, sim  # noqa: E402
 from trolleylink.measure import crossings, read_wrdata  # noqa: E402
 
 UI = 62.5e-12
@@ -48,9 +48,11 @@ CALIBRATION_END = 2.55e-9
 TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
 # The phases' spacing is the line's half period, which the clock-path runs take at every code, plus
 # the divider's and phase buffers' own skew, which the code hardly moves. So the whole receiver runs
-# only at the two ends and the middle of the line and at the code with the worst half period, in
-# rising order.
-QUADRATURE_CODES = (0, 64, 127)
+# only at the shortest line and at the top of the thermometer with the binary cell idle. Against
+# runs that also took codes 3 or 4, 64, 119 and 127, these two gave the worst spacing to 0.002 ps in
+# both modes at tt, ss and ff. Their settled half periods in both modes also anchor the other mode's
+# decomposition.
+QUADRATURE_CODES = (0, 124)
 # A large step stretches one half period by about 105 ps at ss, and the first phase spacing after
 # it read about 0.3 ps further from a UI than at a steady code. So the spacings start at a code's
 # third clean edge, and seven clean edges still give all four.
@@ -58,15 +60,22 @@ QUADRATURE_EDGES = 7
 QUADRATURE_SETTLE = 2
 LINE = ROOT / "spice" / "delay_line.sp"
 LEVELS = [ROOT / "spice" / name for name in ("tx_clock.sp", "delay_line.sp", "rx_slicers.sp", "rx_bit.sp", "lane.sp")]
-CHANNEL = ROOT / "build" / "channel" / "channel_long.sp"
+CHANNELS = ROOT / "build" / "channel"
 RECEIVER = "xrx"
 BIT = "xrx.xbit"
 
-# TX clock copy and long-trace receiver as the lane runs them
+# TX clock copy and receiver as the lane runs them, at each mode's register levels
 TX_START = 100e-12
 TX_EDGE = 10e-12
-SWING_CODE = 11            # one code at every corner, as a chip that does not know its corner
-VREF = 0.08
+MODES = {
+    "long": {"channel": "channel_long.sp", "swing": "SWING_LONG", "mode_long": 1, "vref": 0.08},
+    "short": {"channel": "channel_short.sp", "swing": "SWING_SHORT", "mode_long": 0, "vref": 0.23},
+}
+# The line sits behind the receiver, so its sweep runs in one mode. The other mode's half periods
+# at every code are that mode's receiver high and low times plus the line's own change per code.
+SWEEP_MODE = "long"
+# the worst miss of the decomposed half periods against a mode's own sweep that --check-decomposition accepts
+DECOMPOSITION_TOLERANCE_PS = 0.05
 PAD_CAPACITANCE = 150e-15
 BITS = ["b0", "b1"] + [f"t{j}" for j in range(1, 32)]
 BINARY_LEVELS = (0, 31)
@@ -287,6 +296,22 @@ def step_figures(codes, rise, fall):
         "reversals": int(np.count_nonzero((rise_steps < 0) | (fall_steps < 0))),
         "rise_fall_step_mismatch_pct": mismatch,
     }
+
+
+def half_periods(time_axis, wave, vdd, start, stop):
+    """Mean high and low times of a clock over its whole high and low phases between start and stop."""
+    level = vdd / 2
+    rises = crossings(time_axis, wave, level, "rise")
+    falls = crossings(time_axis, wave, level, "fall")
+    rises, falls = rises[(rises >= start) & (rises <= stop)], falls[(falls >= start) & (falls <= stop)]
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    lows = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
+    if len(highs) < 2 or len(lows) < 2:
+        raise MeasurementError(f"the clock has fewer than two high and two low times between {start:.4e} and {stop:.4e} s")
+    highs, lows = np.array(highs), np.array(lows)
+    if np.any(highs > PERIOD) or np.any(lows > PERIOD):
+        raise MeasurementError("the clock missed an edge: a high or low time is over a period")
+    return float(np.mean(highs)), float(np.mean(lows))
 
 
 def pair_errors(pairs):
@@ -585,8 +610,23 @@ def logic_level(value):
     return "{vdd}" if value else "0"
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+def code_source(bit, points, width=100):
+    """A code line's source as a B source through (time, level) points, held at its last level.
+
+    A PWL source puts a breakpoint at each corner, where ngspice cuts its step. On a step that moved
+    every line those cuts moved the edges then in the line by up to 0.28 ps at ff."""
+    times = [time for time, _ in points]
+    if not points or times[0] != 0 or any(later <= earlier for earlier, later in zip(times, times[1:])) or times[-1] >= 1:
+        raise MeasurementError(f"the points of {bit} must start at 0 and rise strictly within a second")
+    pairs = [f"{time:.9g}, {level}" for time, level in points] + [f"1, {points[-1][1]}"]
+    lines, line = [], f"b{bit} {bit}_source 0 v = pwl(time,"
+    for pair in pairs:
+        if len(line) + len(pair) + 2 > width and line != "+":
+            lines.append(line)
+            line = "+"
+        line += " " + pair + ","
+    lines.append(line[:-1] + ")")
+    return "\n".join(lines)
 
 
 RECEIVERS = ("whole", "clock", "line")
@@ -616,14 +656,25 @@ def receiver_levels(full=False, receiver=None):
     return "lane_rx_line", text + "\n" + line_text, line_ports
 
 
-def deck_body(cells, changes, stop, wave_name, step, full=False, receiver=None):
-    """The lane's receiver fed by the TX clock copy through the long trace, with its code and reset sources."""
+def mode_levels(mode, package=codes.PACKAGE):
+    """Swing code, mode_long tie, vref and channel file of a mode, the swing code being the register's default."""
+    if mode not in MODES:
+        raise ValueError(f"mode {mode!r} is not one of {', '.join(MODES)}")
+    entry = MODES[mode]
+    return {"swing": codes.register_default(entry["swing"], package), "mode_long": entry["mode_long"],
+            "vref": entry["vref"], "channel": CHANNELS / entry["channel"]}
+
+
+def deck_body(cells, changes, stop, wave_name, step, levels, full=False, receiver=None):
+    """The lane's receiver fed by the TX clock copy through a mode's trace, with its code and reset sources."""
     receiver = receiver_kind(full, receiver)
     subckt, definition, ports = receiver_levels(receiver=receiver)
     lines = [f".include {path}" for path in LEVELS]
     if definition:
         lines.append(definition)
-    lines.append(clock_trace(CHANNEL.read_text()))
+    if not levels["channel"].exists():
+        raise MeasurementError(f"{levels['channel']} is missing; run 'make channel' first")
+    lines.append(clock_trace(levels["channel"].read_text()))
     lines.append("* supplies")
     lines += [f"v{name} {name} 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})" for name in ("vdd_txck", "vdd_ck", "vdd_rx", "vctl")]
 
@@ -633,16 +684,16 @@ def deck_body(cells, changes, stop, wave_name, step, full=False, receiver=None):
         lines.append(f"vc4_{k} c4_{k}_source 0 pulse(0 {{vdd}} {delay:.4e} {TX_EDGE:g} {TX_EDGE:g} "
                      f"{2 * UI - TX_EDGE:.4e} {4 * UI:.4e})")
         lines.append(f"rc4_{k} c4_{k}_source c4_{k} 100")
-    lines += [f"rswing{k} swing{k} {'vctl' if SWING_CODE >> k & 1 else '0'} 1k" for k in range(4)]
-    lines.append("rmode mode_long vctl 1k")
+    lines += [f"rswing{k} swing{k} {'vctl' if levels['swing'] >> k & 1 else '0'} 1k" for k in range(4)]
+    lines.append(f"rmode mode_long {'vctl' if levels['mode_long'] else '0'} 1k")
 
-    lines.append("* forwarded clock on the long trace; the data pad is quiet, behind its driver's 50 ohm")
+    lines.append("* forwarded clock on the trace; the data pad is quiet, behind its driver's 50 ohm")
     lines.append("xclock c4_0 c4_1 c4_2 c4_3 swing0 swing1 swing2 swing3 txck_pad vdd_txck 0 tx_clock")
     lines.append("xtrace txck_pad clock_pad clock_trace")
     lines += ["rquiet data_pad 0 50", f"cquiet data_pad 0 {PAD_CAPACITANCE:g}"]
 
     lines.append("* reference, calibration off, trims at zero, reset request")
-    lines += [f"vvref vref_source 0 {VREF:g}", "rvref vref_source vref 200", "cvref vref 0 1p", "rcal cal 0 1k"]
+    lines += [f"vvref vref_source 0 {levels['vref']:g}", "rvref vref_source vref 200", "cvref vref 0 1p", "rcal cal 0 1k"]
     trims = [f"trim{k}_{j}" for k in range(4) for j in range(6)]
     lines += [f"r{trim} {trim} 0 1k" for trim in trims]
     lines.append(f"vrequest request 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}} {RESET_END:.4e} {{vdd}} "
@@ -654,7 +705,7 @@ def deck_body(cells, changes, stop, wave_name, step, full=False, receiver=None):
         points = [(0.0, "0"), (SUPPLY_RAMP, logic_level(changes[(bit, "initial")]))]
         for start, new in changes[bit]:
             points += [(start, points[-1][1]), (start + CODE_RAMP, logic_level(new))]
-        lines.append(f"v{bit} {bit}_source 0 {pwl(points)}")
+        lines.append(code_source(bit, points))
         lines.append(f"r{bit} {bit}_source {bit} {CODE_RESISTANCE:g}")
 
     outputs = [f"d{k}" for k in range(8)] + ["c2", "w500"]
@@ -685,9 +736,9 @@ def deck_body(cells, changes, stop, wave_name, step, full=False, receiver=None):
     return "\n".join(lines)
 
 
-def simulate(cells, changes, stop, folder, name, corner, step=TIME_STEP, full=False, receiver=None):
+def simulate(cells, changes, stop, folder, name, corner, levels, step=TIME_STEP, full=False, receiver=None):
     receiver = receiver_kind(full, receiver)
-    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, receiver=receiver), corner,
+    text = sim.compose(deck_body(cells, changes, stop, f"{name}.txt", step, levels, receiver=receiver), corner,
                        f"delay bench, {name}")
     sim.run(text, folder, name)
     names = probe_names(cells, receiver)
@@ -711,10 +762,10 @@ def static_changes(initial_code, switches):
 
 # Cell delays with every load off and every load on
 
-def calibrate(cells, folder, corner, vdd):
+def calibrate(cells, folder, corner, vdd, mode):
     changes = static_changes(0, [(CALIBRATION_SWITCH, CODES - 1)])
-    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, "calibration", corner, CALIBRATION_STEP,
-                                receiver="clock")
+    time_axis, waves = simulate(cells, changes, CALIBRATION_END, folder, f"calibration_{mode}", corner,
+                                mode_levels(mode), CALIBRATION_STEP, receiver="clock")
     nodes, release = waves[:len(cells) + 1], crossings(time_axis, waves[-1], vdd / 2, "fall")
     if release.size == 0:
         raise MeasurementError("rst_sync never fell in the calibration run")
@@ -827,10 +878,10 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
 
     waves holds the nodes of the line from input to output, then ph0 to ph3 if the run has a
     divider. Two neighbouring clean edges of one code give a high or a low time of ck, (code,
-    earlier, later), and the spacing of the rising and of the falling phases that they launch,
-    (code, k, earlier, later) with k the earlier phase, once the earlier edge has at least settle
-    clean edges of its code before it. Under a steady code ck repeats every period, so a low time is as far from a UI as
-    the high time is."""
+    earlier, later, 'high' or 'low'), and the spacing of the rising and of the falling phases that they launch,
+    (code, k, earlier, later) with k the earlier phase. Both are kept once the earlier edge has at least
+    settle clean edges of its code before it. Under a steady code ck repeats every period, so a low time is as
+    far from a UI as the high time is."""
     nodes, phases = waves[:len(cells) + 1], waves[len(cells) + 1:len(cells) + 5]
     edges = [edge for edge in trace_edges(time_axis, nodes, vdd, start, stop) if edge[1][-1] < stop - PERIOD]
     if phases:
@@ -846,7 +897,8 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
             continue
         records.append((code, sense, times[-1] - times[0]))
         if previous is not None and previous[0] == code and times[-1] - previous[1] < PERIOD * 0.75:
-            duty.append((code, previous[1], times[-1]))
+            if index >= settle:
+                duty.append((code, previous[1], times[-1], "low" if sense == "rise" else "high"))
             if event is not None and event[0] == (previous[2][0] + 1) % 4 and index >= settle:
                 k = previous[2][0]
                 rising.append((code, k, previous[2][1], event[1]))
@@ -860,18 +912,10 @@ def analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle=0
 
 def every_code_paired(duty, codes):
     """Duty pairs as (earlier, later), once every code has at least one."""
-    missing = sorted(set(codes) - {code for code, _, _ in duty})
+    missing = sorted(set(codes) - {entry[0] for entry in duty})
     if missing:
         raise MeasurementError(f"codes without two neighbouring clean edges: {missing[:12]}")
-    return [(earlier, later) for _, earlier, later in duty]
-
-
-def quadrature_codes(duty):
-    """QUADRATURE_CODES and the code whose half period is furthest from a UI, in rising order."""
-    if not duty:
-        raise MeasurementError("no half period to choose the quadrature codes by")
-    worst = max(duty, key=lambda entry: abs(entry[2] - entry[1] - UI))[0]
-    return sorted(set(QUADRATURE_CODES) | {worst})
+    return [(entry[1], entry[2]) for entry in duty]
 
 
 def quadrature_error(rising, falling, codes):
@@ -884,54 +928,177 @@ def quadrature_error(rising, falling, codes):
     return max(pair_errors([(earlier, later) for _, _, earlier, later in spacings]) for spacings in (rising, falling))
 
 
-def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, clean=2, full=False, settle=0,
-               receiver=None):
+def sweep_part(cells, owners, delays, inputs, release, order, folder, name, corner, vdd, levels, clean=2, full=False,
+               settle=0, receiver=None):
+    """analyse's records, half periods and spacings of one run, and the mean high and low times of its ck8."""
     changes, start, stop = schedule(cells, owners, delays, inputs, release, order, clean)
-    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, full=full, receiver=receiver)
-    return analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle)
+    time_axis, waves = simulate(cells, changes, stop, folder, name, corner, levels, full=full, receiver=receiver)
+    found = analyse(time_axis, waves, cells, owners, changes, start, stop, vdd, settle)
+    return found + (half_periods(time_axis, waves[0], vdd, start, stop),)
 
 
-def sweep(folder, corner, workers):
+# Half periods of a mode that the line's sweep did not run
+
+def line_half_periods(high, low, codes, rise, fall):
+    """(code, high, low) of ck after the line at each code, behind a receiver whose ck8 is high for high
+    and low for low. The line adds its falling delay less its rising delay to the high time and takes
+    as much from the low time."""
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    if len(codes) == 0 or rise.shape != (len(codes),) or fall.shape != (len(codes),):
+        raise MeasurementError(f"delays of {len(codes)} codes are needed, not {rise.shape} and {fall.shape}")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasurementError("a line delay is not a finite number")
+    if not (np.isfinite(high) and np.isfinite(low) and 0 < high < PERIOD and 0 < low < PERIOD):
+        raise MeasurementError(f"the receiver's high and low times, {high!r} and {low!r} s, are not half periods")
+    return [(int(code), high + change, low - change) for code, change in zip(codes, fall - rise)]
+
+
+def half_period_error(entries):
+    """Worst distance from a UI of the high and low times of (code, high, low) entries, in ps."""
+    if not entries:
+        raise MeasurementError("no half period to judge")
+    values = np.array([(high, low) for _, high, low in entries], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("a half period is not a positive finite time")
+    return float(np.max(np.abs(values - UI))) * 1e12
+
+
+def mean_half_periods(duty):
+    """{code: (mean high, mean low)} of analyse's half periods, for every code that has both."""
+    found = {}
+    for code, earlier, later, kind in duty:
+        if kind not in ("high", "low"):
+            raise MeasurementError(f"a half period of code {code} is neither high nor low: {kind!r}")
+        found.setdefault(code, {"high": [], "low": []})[kind].append(later - earlier)
+    return {code: (float(np.mean(times["high"])), float(np.mean(times["low"])))
+            for code, times in found.items() if times["high"] and times["low"]}
+
+
+def decomposed_half_periods(codes, rise, fall, swept, other):
+    """(code, high, low) after the line at each code, in a mode whose line the sweep did not run.
+
+    rise and fall are the line's delays in the swept mode. swept and other each give a mode's ck8
+    (high, low) and {code: (high, low)} of its settled half periods after the line at two anchor
+    codes. Besides its own change, the line passes a change of ck8's high time amplified by up to
+    1.3 at the longest codes at ss. The other mode's high and low times carry that excess over the
+    change of its ck8, as found at the anchors and drawn linearly with the code."""
+    (high, low), anchors = other
+    (swept_high, swept_low), swept_anchors = swept
+    shared = sorted(set(anchors) & set(swept_anchors))
+    if len(shared) != 2:
+        raise MeasurementError(f"the decomposition needs two anchor codes settled in both modes, not {shared}")
+    excess = {}
+    for code in shared:
+        difference = np.subtract(anchors[code], swept_anchors[code]) - (high - swept_high, low - swept_low)
+        if not np.all(np.isfinite(difference)):
+            raise MeasurementError(f"an anchor's half period at code {code} is not a finite time")
+        excess[code] = difference
+    first, last = shared
+    decomposed = []
+    for code, line_high, line_low in line_half_periods(high, low, codes, rise, fall):
+        extra = excess[first] + (excess[last] - excess[first]) * (code - first) / (last - first)
+        decomposed.append((code, line_high + float(extra[0]), line_low + float(extra[1])))
+    return decomposed
+
+
+def decomposition_error(decomposed, duty):
+    """Worst difference in ps between analyse's half periods (code, earlier, later, 'high' or 'low') and the
+    high or low time that the (code, high, low) entries give at the same code."""
+    if not duty:
+        raise MeasurementError("no measured half period to compare")
+    by_code = {code: {"high": high, "low": low} for code, high, low in decomposed}
+    differences = []
+    for code, earlier, later, kind in duty:
+        if code not in by_code:
+            raise MeasurementError(f"code {code} was measured but not decomposed")
+        if kind not in ("high", "low"):
+            raise MeasurementError(f"a half period of code {code} is neither high nor low: {kind!r}")
+        differences.append(later - earlier - by_code[code][kind])
+    if not np.all(np.isfinite(differences)):
+        raise MeasurementError("a half period is not a finite time")
+    return float(np.max(np.abs(differences))) * 1e12
+
+
+def sweep(folder, corner, workers, check=False):
     cells = line_cells(LINE.read_text())
     owners = bit_cells(cells)
-    header = sim.header_text(corner)
-    vdd = sim.header_vdd(header)
-    seconds = {}
-    started = simulator_seconds()
-    delays, inputs, release = calibrate(cells, folder, corner, vdd)
+    vdd = sim.header_vdd(sim.header_text(corner))
+    levels = {mode: mode_levels(mode) for mode in MODES}
+    others = [mode for mode in MODES if mode != SWEEP_MODE]
+    seconds, started = {}, simulator_seconds()
+
+    def run_all(jobs):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(*job) for job in jobs]
+            return [future.result() for future in futures]
+
+    # each mode's receiver, for the cell delays, the line's input edges and the divider's release
+    calibrations = dict(zip(MODES, run_all([(calibrate, cells, folder, corner, vdd, mode) for mode in MODES])))
     seconds["calibration"], started = simulator_seconds() - started, simulator_seconds()
 
-    # every code on the clock path
+    # every code on the line, in one mode
     order = sweep_order()
     parts = [order[k * len(order) // workers:(k + 1) * len(order) // workers] for k in range(workers)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(sweep_part, cells, owners, delays, inputs, release, part, folder, f"sweep{k}", corner, vdd,
-                               receiver="line")
-                   for k, part in enumerate(parts)]
-        results = [future.result() for future in futures]
+    swept = [SWEEP_MODE] + (others if check else [])
+    jobs = [(sweep_part, cells, owners, *calibrations[mode], part, folder, f"sweep_{mode}{k}", corner, vdd, levels[mode],
+             2, False, 0, "line") for mode in swept for k, part in enumerate(parts)]
+    results = run_all(jobs)
     seconds["sweep"], started = simulator_seconds() - started, simulator_seconds()
-    records = [r for result in results for r in result[0]]
-    duty = [d for result in results for d in result[1]]
+    sweeps = {mode: ([r for result in results[n * workers:(n + 1) * workers] for r in result[0]],
+                     [d for result in results[n * workers:(n + 1) * workers] for d in result[1]])
+              for n, mode in enumerate(swept)}
     codes = sorted(order)
+    records, duty = sweeps[SWEEP_MODE]
     rise, fall = code_table(records, codes)
     figures = step_figures(codes, rise, fall)
-    figures["duty_error_ps"] = pair_errors(every_code_paired(duty, codes))
 
-    # a few codes on the whole receiver for the phases' spacing
-    chosen = quadrature_codes(duty)
-    quadrature = sweep_part(cells, owners, delays, inputs, release, chosen, folder, "quadrature", corner, vdd,
-                            QUADRATURE_EDGES, full=True, settle=QUADRATURE_SETTLE)
+    # two codes on the whole receiver in each mode, for the phases' spacing
+    quadratures = dict(zip(MODES, run_all([
+        (sweep_part, cells, owners, *calibrations[mode], list(QUADRATURE_CODES), folder, f"quadrature_{mode}", corner,
+         vdd, levels[mode], QUADRATURE_EDGES, True, QUADRATURE_SETTLE) for mode in MODES])))
     seconds["quadrature"] = simulator_seconds() - started
-    figures["quadrature_error_ps"] = quadrature_error(quadrature[2], quadrature[3], chosen)
+    anchors = {mode: (quadratures[mode][4], mean_half_periods(quadratures[mode][1])) for mode in MODES}
+    decomposed = {}
+    for mode in MODES:
+        _, settled, rising, falling, receiver = quadratures[mode]
+        figures[f"quadrature_error_{mode}_ps"] = quadrature_error(rising, falling, QUADRATURE_CODES)
+        figures[f"receiver_high_{mode}_ps"], figures[f"receiver_low_{mode}_ps"] = (value * 1e12 for value in receiver)
+        decomposed[mode] = decomposed_half_periods(codes, rise, fall, anchors[SWEEP_MODE], anchors[mode])
+
+        # Every code from the sweep, or in the other modes from the decomposition, and the settled
+        # half periods of the whole receiver at its codes. The sweep takes one half period a code
+        # just after its step, and after a step in the first coded cell that read up to 0.17 ps
+        # nearer a UI than the settled one at ss.
+        if mode == SWEEP_MODE:
+            every = pair_errors(every_code_paired(duty, codes))
+        else:
+            every = half_period_error(decomposed[mode])
+        figures[f"duty_error_{mode}_ps"] = max(every, pair_errors(every_code_paired(settled, QUADRATURE_CODES)))
+
+    # the decomposition held against each sweep's own half periods
+    if check:
+        for mode in swept:
+            figures[f"decomposition_error_{mode}_ps"] = decomposition_error(decomposed[mode], sweeps[mode][1])
+        for mode in others:
+            figures[f"duty_error_{mode}_swept_ps"] = pair_errors(every_code_paired(sweeps[mode][1], codes))
+    figures["duty_error_ps"] = max(figures[f"duty_error_{mode}_ps"] for mode in MODES)
+    figures["quadrature_error_ps"] = max(figures[f"quadrature_error_{mode}_ps"] for mode in MODES)
+
     with open(Path(folder) / "codes.csv", "w") as table:
         table.write("code,rise_ps,fall_ps\n")
         for code, rise_delay, fall_delay in zip(codes, rise, fall):
             table.write(f"{code},{rise_delay * 1e12:.3f},{fall_delay * 1e12:.3f}\n")
+    with open(Path(folder) / "half_periods.csv", "w") as table:
+        table.write("mode,code,high_ps,low_ps\n")
+        for mode in MODES:
+            for code, high, low in decomposed[mode]:
+                table.write(f"{mode},{code},{high * 1e12:.3f},{low * 1e12:.3f}\n")
     with open(Path(folder) / "spacings.csv", "w") as table:
-        table.write("code,after,edge,error_ps\n")
-        for edge, spacings in (("rise", quadrature[2]), ("fall", quadrature[3])):
-            for code, k, earlier, later in spacings:
-                table.write(f"{code},ph{k},{edge},{(later - earlier - UI) * 1e12:.3f}\n")
+        table.write("mode,code,after,edge,error_ps\n")
+        for mode in MODES:
+            for edge, spacings in (("rise", quadratures[mode][2]), ("fall", quadratures[mode][3])):
+                for code, k, earlier, later in spacings:
+                    table.write(f"{mode},{code},ph{k},{edge},{(later - earlier - UI) * 1e12:.3f}\n")
     return figures, seconds
 
 
@@ -944,25 +1111,42 @@ def main():
     parser = argparse.ArgumentParser(description="Sweep the lane's clock path over the delay codes that matter, at one corner.")
     parser.add_argument("--corner", default="tt", help="corner while designing; signoff gives its own header")
     parser.add_argument("--workers", type=int, default=1, choices=range(1, 5), help="ngspice processes, one thread each")
+    parser.add_argument("--folder", default=None, help="run folder while designing (default build/runs/delay/CORNER)")
+    parser.add_argument("--check-decomposition", action="store_true",
+                        help="sweep the line in every mode too, and hold the half periods against the decomposition")
     args = parser.parse_args()
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     corner = None if signoff else args.corner
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / "delay" / args.corner
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = Path(args.folder) if args.folder else ROOT / "build" / "runs" / "delay" / args.corner
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        figures, seconds = sweep(folder, corner, args.workers)
+        figures, seconds = sweep(folder, corner, args.workers, args.check_decomposition)
     except (sim.SimulationError, MeasurementError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
-    for name in ("step_ps", "range_ps", "reversals", "duty_error_ps", "quadrature_error_ps", "rise_fall_step_mismatch_pct"):
-        value = figures[name]
-        if not np.isfinite(value):
+    names = ["step_ps", "range_ps", "reversals", "duty_error_ps", "quadrature_error_ps", "rise_fall_step_mismatch_pct"]
+    names += [f"{figure}_{mode}_ps" for figure in ("duty_error", "quadrature_error", "receiver_high", "receiver_low")
+              for mode in MODES]
+    if args.check_decomposition:
+        names += [f"decomposition_error_{mode}_ps" for mode in MODES]
+        names += [f"duty_error_{mode}_swept_ps" for mode in MODES if mode != SWEEP_MODE]
+    for name in names:
+        value = figures.get(name)
+        if value is None or not np.isfinite(value):
             print(f"delay bench failed: {name} is {value}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.4g}")
     print("note: ngspice CPU s of the runs: " + ", ".join(f"{name} {value:.0f}" for name, value in seconds.items()))
     used = os.times()
     print(f"cpu_s = {used.children_user + used.children_system + used.user + used.system:.0f}")
+    missed = [mode for mode in MODES if figures.get(f"decomposition_error_{mode}_ps", 0) > DECOMPOSITION_TOLERANCE_PS]
+    if args.check_decomposition and missed:
+        print(f"delay bench failed: the decomposition misses the sweep by more than {DECOMPOSITION_TOLERANCE_PS} ps "
+              f"in {', '.join(missed)} mode", file=sys.stderr)
+        return 1
     return 0
 
 
