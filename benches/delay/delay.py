@@ -48,10 +48,10 @@ CALIBRATION_END = 2.55e-9
 TAIL = 100e-12             # after the next edge, so that the last clean edge has launched its phases
 # The phases' spacing is the line's half period, which the clock-path runs take at every code, plus
 # the divider's and phase buffers' own skew, which the code hardly moves. So the whole receiver runs
-# only at the shortest line and at the top of the thermometer with the binary cell idle. Against
-# runs that also took codes 3 or 4, 64, 119 and 127, these two gave the worst spacing to 0.002 ps in
-# both modes at tt, ss and ff. Their settled half periods in both modes also anchor the other mode's
-# decomposition.
+# only at the shortest line and at the top of the thermometer with the binary cell idle. Runs that
+# also took codes 3 or 4, 64, 119 and 127 found their worst spacing at one of these two, or 0.002 ps
+# above it, in both modes at tt, ss and ff. Their settled half periods in both modes also anchor the
+# other mode's decomposition.
 QUADRATURE_CODES = (0, 124)
 # A large step stretches one half period by about 105 ps at ss, and the first phase spacing after
 # it read about 0.3 ps further from a UI than at a steady code. So the spacings start at a code's
@@ -72,7 +72,8 @@ MODES = {
     "short": {"channel": "channel_short.sp", "swing": "SWING_SHORT", "mode_long": 0, "vref": 0.23},
 }
 # The line sits behind the receiver, so its sweep runs in one mode. The other mode's half periods
-# at every code are that mode's receiver high and low times plus the line's own change per code.
+# at every code are that mode's receiver high and low times plus the line's own change per code,
+# and the excess that the line adds to the change of its input, found in both modes' whole receivers.
 SWEEP_MODE = "long"
 # the worst miss of the decomposed half periods against a mode's own sweep that --check-decomposition accepts
 DECOMPOSITION_TOLERANCE_PS = 0.05
