@@ -221,7 +221,7 @@ def deck(schedule, channel, vdd, time_step, slicer_load, receiver, cells=()):
         lines.append("* receive pads: termination, and the four slicers' input load on the data pad")
         lines.append("Xdata_term rx_pad mode_long 0 rx_termination")
         lines.append(f"Cslicers rx_pad 0 {slicer_load:.4e}")
-        lines.append("Xclock_term rxck_pad mode_long 0 rx_termination")
+        lines.append("Xclock_term rxck_pad vdd_ck 0 rx_termination")
         lines.append("Xspine rxck_pad ck8 vdd_ck 0 clock_spine_gates")
         lines.append("* the bit's delay line: its idle input cell and the first coded cell, as the spine's load")
         lines += ["Xfirst ck8 first 0 0 0 0 vdd_ck 0 delay_cell", "Xsecond first second 0 0 0 0 vdd_ck 0 delay_cell"]
