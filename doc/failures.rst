@@ -422,6 +422,40 @@ from 0.839, 0.772 and 0.901 ps to 0.850, 0.770 and 0.881 ps for quadrature, and 
 - Judging the settled input by the coupling capacitor's voltage, which moves about 1 ps of high time
   per mV at ss. At ff its period average carries 0.05 mV of noise at a 4 ps step.
 
+**Short mode's clock duty 1.7 ps off at ss.** In short mode the forwarded clock's line was left open
+like the data line. Its source-follower rise slows near the top, and the AC-coupled clock receiver
+switches at the waveform's mean, not its middle, so ck8 read 64.18 ps high and 60.82 ps low at ss
+(1.16 ps of duty error after the line at code 0) and windows 0 and 2 ran longer than 1 and 3. The
+clock pad's termination is now on in both modes (``spice/lane.sp``), which gives 63.30 and 61.70 ps
+at ss and 0.25 ps after the line, for 0.041 pJ/bit more in ``energy_short`` at tt (0.219 to 0.260,
+``signoff sim`` of ``lane_short`` at tt, schematic). The delay bench ran only the long trace at
+swing code 11, so it never saw the short mode. It now runs its receiver and quadrature runs in both
+modes at each mode's register swing code, vref and trace.
+
+**Duty read off the settled value after a large code step.** The first two-mode run at ss read the
+short mode's duty error as 0.574 ps. It came from half periods just after a large code step, where
+the settled figure was 0.466 ps. The half periods now skip a code's first clean edges, as the phase
+spacings already did.
+
+**Code sources' breakpoints moved the line's edges.** At ff in short mode the step from code 0 to
+127 moved the previous code's last half periods by -0.49 and -0.07 ps. On the line alone the same
+step read -0.24 and -0.28 ps at a 1.5 ps largest step and -0.01 and -0.02 ps at 0.5 ps, so ngspice's
+step cut at the PWL corners moved them, not the circuit. The delay code's lines are B sources with no
+breakpoints.
+
+**Short mode's duty decomposed from the long sweep missed by 0.17 ps.** The line sweeps every code in
+the long mode only, and the short mode's half periods were first taken as the long sweep's plus the
+difference of the two receivers' ck8 high times. Against a sweep in the short mode at ss that missed
+by 0.168 ps (0.459 against 0.591 ps), because the line passes a change of its input duty on with a
+gain that grows with the code (0.97 at code 0, 1.11 at 64, 1.30 at 127 on the line alone at ss). That
+excess is now measured at codes 0 and 124 from both modes' whole-receiver runs and drawn linearly
+with the code, which meets the short sweep within 0.043 ps at ss (``make delay-decomposition``).
+
+**The worst code for quadrature chosen from the sweep.** The quadrature run took the code with the
+sweep's worst half period, which picked code 119 for the short mode at ss, while 124 is worse (0.789
+against 0.754 ps). Runs with more codes put the worst spacing at code 0 or 124 at every corner, within
+0.002 ps, so the quadrature runs take those two codes in each mode.
+
 Receiver retimer
 ----------------
 
@@ -504,6 +538,13 @@ each slicer's own threshold, as the transistors' eye is.
 window-end levels lay beyond the slicer's transfer measured to +-150 mV, and the lane exited before
 printing its other figures. The lane now leaves out only the residual that it can't refer to the pad,
 with its reason, so that row fails on its missing figure while the PRBS, eye and energy rows stand.
+
+**The short lane stopped 0.855 ns into its run at ss and -20 C.** Once the characterisation ran there,
+the transistor lane stopped with 'timestep too small' on the source of an idle TX data input, whose
+current chattered at a few nA as the 2 GHz clock fell and the quarter-rate phase rose. Neither gear
+integration, rshunt, a 1 ps largest step nor 50 Newton iterations a step got past it. The bench's
+nets into the TX carried no wire load, unlike every other net. With a local net's 0.15 fF on each of
+them the short lane at ss and -20 C ran error-free (136 bits, 402 CPU s, ``signoff sim``, schematic).
 
 Logic
 -----
