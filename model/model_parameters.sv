@@ -5,7 +5,7 @@
 package model_parameters;
 
   localparam int TABLE_POINTS = 4096;
-  localparam int LIST_POINTS = 32;
+  localparam int LIST_POINTS = 64;
   localparam int HISTORY = 24;           // transitions kept on each line
   localparam int LATENCY_UI = 16;        // RTL frame at tx_clk2g to its first bit's TX window
 
@@ -27,6 +27,9 @@ package model_parameters;
 
   // windowed pad tables by mode, line, sense and window boundary, one after another
   real pad_table [16 * TABLE_POINTS];
+  // unsettled pad of a line's own transition by mode and sense, one after another
+  real pad_wave [4 * TABLE_POINTS];
+  int  wave_count;
 
   real vref [2];
   real low [2];
@@ -37,6 +40,7 @@ package model_parameters;
   real threshold [2][4];
   real cal_difference [2][4];
   real density [2];
+  real aperture_fit [2][4];
   int  transfer_count [2];
   int  transfer_outputs [2];
   real transfer_input [2][LIST_POINTS];
@@ -55,7 +59,25 @@ package model_parameters;
   int    loaded = 0;
   real   numbers [TABLE_POINTS];
 
-  localparam int NAMES = 55;            // names that the model reads; the file may hold more
+  localparam int NAMES = 61;            // names that the model reads; the file may hold more
+  localparam int EDGE_POINTS = 1025;    // a normal edge tabulated from -8 to +8 widths
+  localparam real EDGE_STEP = 1.0 / 64.0;
+
+  // A window's pad is sampled from EDGE_WIDTHS opening widths before its opening edge to as many closing
+  // widths after its closing edge, every SAMPLE_PS or every edge width where an edge is narrower, but no
+  // closer than 1 ps. On the lanes' patterns at tt, 6 ps samples read every window within 0.48 mV (short)
+  // and 0.13 mV (long) of 1 ps samples, and 8 ps within 2.3 mV.
+  localparam real SAMPLE_PS = 6.0;
+  localparam int  SAMPLES = 256;
+  localparam real EDGE_WIDTHS = 3.0;
+
+  real edge_below [EDGE_POINTS];
+  real edge_bell [EDGE_POINTS];
+  real sample_step [2];
+  real opening_below [2][SAMPLES];
+  real opening_bell [2][SAMPLES];
+  real transfer_rise [2][4][LIST_POINTS];
+  real transfer_scale [2];
 
   // Reading: each name the model needs must be there, once
   task automatic load(input string path);
@@ -92,8 +114,47 @@ package model_parameters;
       if (transfer_outputs[mode] != 4 * transfer_count[mode] || transfer_count[mode] > LIST_POINTS)
         $fatal(1, "model parameters: %0s gives %0d transfer outputs for four slicers on %0d inputs", path,
                transfer_outputs[mode], transfer_count[mode]);
+    tabulate();
     loaded_path = path;
     loaded = 1;
+  endtask
+
+  // The normal edge and each transfer piece's slope, worked out once after the file is read
+  task automatic tabulate();
+    for (int i = 0; i < EDGE_POINTS; i++) begin
+      real x;
+      real z;
+      real t;
+      real tail;
+      x = -8.0 + i * EDGE_STEP;
+      edge_bell[i] = 0.3989422804014327 * $exp(-0.5 * x * x);
+      // error function's rational fit (Abramowitz and Stegun 7.1.26, good to 1e-7), as neither simulator
+      // offers erf
+      z = (x < 0.0 ? -x : x) / 1.4142135623730951;
+      t = 1.0 / (1.0 + 0.3275911 * z);
+      tail = 0.5 * t * (0.254829592 + t * (-0.284496736 + t * (1.421413741 + t * (-1.453152027 + t * 1.061405429))))
+             * $exp(-z * z);
+      edge_below[i] = x < 0.0 ? tail : 1.0 - tail;
+    end
+    for (int mode = 0; mode < 2; mode++) begin
+      sample_step[mode] = SAMPLE_PS;
+      if (aperture_fit[mode][1] < sample_step[mode]) sample_step[mode] = aperture_fit[mode][1];
+      if (aperture_fit[mode][3] < sample_step[mode]) sample_step[mode] = aperture_fit[mode][3];
+      if (sample_step[mode] < 1.0) sample_step[mode] = 1.0;
+      for (int i = 0; i < SAMPLES; i++) begin
+        real below;
+        real bell;
+        normal_edge(-EDGE_WIDTHS + (i + 0.5) * sample_step[mode] / aperture_fit[mode][1], below, bell);
+        opening_below[mode][i] = below;
+        opening_bell[mode][i] = bell;
+      end
+      transfer_scale[mode] = (transfer_count[mode] - 1) /
+                             (transfer_input[mode][transfer_count[mode] - 1] - transfer_input[mode][0]);
+      for (int k = 0; k < 4; k++)
+        for (int i = 0; i < transfer_count[mode] - 1; i++)
+          transfer_rise[mode][k][i] = (transfer_output[mode][k][i + 1] - transfer_output[mode][k][i]) /
+                                      (transfer_input[mode][i + 1] - transfer_input[mode][i]);
+    end
   endtask
 
   // Each side's trim table must reach from magnitude 0 to 31, in rising order.
@@ -161,6 +222,12 @@ package model_parameters;
     else if (name == "threshold") for (int k = 0; k < 4; k++) threshold[mode][k] = numbers[k];
     else if (name == "cal_difference") for (int k = 0; k < 4; k++) cal_difference[mode][k] = numbers[k];
     else if (name == "aperture_density") density[mode] = 1e-12 * numbers[0];
+    else if (name == "aperture_fit") for (int i = 0; i < 4; i++) aperture_fit[mode][i] = 1e12 * numbers[i];
+    else if (name == "victim_rise_pad" || name == "victim_fall_pad") begin
+      wave_count = count;
+      for (int i = 0; i < count; i++)
+        pad_wave[(mode * 2 + (name == "victim_rise_pad" ? RISE : FALL)) * TABLE_POINTS + i] = numbers[i];
+    end
     else if (name == "receiver") for (int s = 0; s < 2; s++) receiver[mode][s] = 1e12 * numbers[s];
     else if (name == "clock_delay") for (int k = 0; k < 4; k++) clock_delay[mode][k] = 1e12 * numbers[k];
     else if (name == "transfer_input") begin
@@ -214,20 +281,77 @@ package model_parameters;
     end
   endtask
 
-  // Large-signal transfer of one slicer: window-end difference against the aperture-weighted input, held at
-  // its ends.
-  function automatic real transfer(input int mode, input int slicer, input real x);
-    int last;
-    last = transfer_count[mode] - 1;
-    if (x <= transfer_input[mode][0]) return transfer_output[mode][slicer][0];
-    if (x >= transfer_input[mode][last]) return transfer_output[mode][slicer][last];
-    for (int i = 0; i < last; i++)
-      if (x < transfer_input[mode][i + 1])
-        return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) *
-               (transfer_output[mode][slicer][i + 1] - transfer_output[mode][slicer][i]) /
-               (transfer_input[mode][i + 1] - transfer_input[mode][i]);
-    return transfer_output[mode][slicer][last];
+  // Unsettled pad tau ps after a line's own launch, linear between points. Before the table's start the
+  // transition has not reached the pad, so its first value (the whole step still to come) holds there, as
+  // a bench's skew can put a window well ahead of a launch. After the end it holds its last value, zero.
+  function automatic real pad_remainder(input int mode, input int sense, input real tau);
+    real position;
+    int start;
+    int index;
+    start = (mode * 2 + sense) * TABLE_POINTS;
+    position = (tau - tau_first) / grid;
+    if (position <= 0.0) return pad_wave[start];
+    index = int'($floor(position));
+    if (index >= wave_count - 1) return pad_wave[start + wave_count - 1];
+    return pad_wave[start + index] + (position - index) * (pad_wave[start + index + 1] - pad_wave[start + index]);
   endfunction
+
+  // Normal distribution up to x and its density there, from the table
+  task automatic normal_edge(input real x, output real below, output real density_at);
+    real position;
+    int index;
+    position = (x + 8.0) / EDGE_STEP;
+    if (position <= 0.0 || position >= EDGE_POINTS - 1) begin
+      below = position <= 0.0 ? 0.0 : 1.0;
+      density_at = 0.0;
+      return;
+    end
+    index = int'($floor(position));
+    position -= index;
+    below = edge_below[index] + position * (edge_below[index + 1] - edge_below[index]);
+    density_at = edge_bell[index] + position * (edge_bell[index + 1] - edge_bell[index]);
+  endtask
+
+  // Large-signal transfer of one slicer: window-end difference against a held input, linear between the
+  // measured inputs and held, with no slope, beyond them. transfer_piece gives the piece that holds x, -1
+  // below the inputs and the last index above them.
+  function automatic int transfer_piece(input int mode, input real x);
+    int last;
+    int i;
+    last = transfer_count[mode] - 1;
+    if (x <= transfer_input[mode][0]) return -1;
+    if (x >= transfer_input[mode][last]) return last;
+
+    // start where an even grid would put x, then step to the piece that holds it
+    i = int'($floor((x - transfer_input[mode][0]) * transfer_scale[mode]));
+    if (i > last - 1) i = last - 1;
+    if (i < 0) i = 0;
+    while (i > 0 && x < transfer_input[mode][i]) i--;
+    while (i < last - 1 && x >= transfer_input[mode][i + 1]) i++;
+    return i;
+  endfunction
+
+  function automatic real piece_slope(input int mode, input int slicer, input int i);
+    if (i < 0 || i >= transfer_count[mode] - 1) return 0.0;
+    return transfer_rise[mode][slicer][i];
+  endfunction
+
+  function automatic real piece_value(input int mode, input int slicer, input int i, input real x);
+    if (i < 0) return transfer_output[mode][slicer][0];
+    if (i >= transfer_count[mode] - 1) return transfer_output[mode][slicer][transfer_count[mode] - 1];
+    return transfer_output[mode][slicer][i] + (x - transfer_input[mode][i]) * piece_slope(mode, slicer, i);
+  endfunction
+
+  function automatic real transfer(input int mode, input int slicer, input real x);
+    return piece_value(mode, slicer, transfer_piece(mode, x), x);
+  endfunction
+
+  task automatic transfer_slope(input int mode, input int slicer, input real x, output real value, output real slope);
+    int i;
+    i = transfer_piece(mode, x);
+    value = piece_value(mode, slicer, i, x);
+    slope = piece_slope(mode, slicer, i);
+  endtask
 
   // The input at which a slicer's transfer gives a difference, found on the same straight pieces.
   function automatic real input_balance(input int mode, input int slicer, input real difference);

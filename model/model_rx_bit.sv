@@ -35,6 +35,13 @@ module model_rx_bit (
   real        slope_open [4];
   real        slope_close [4];
   real        crosstalk_bound [4];
+  real        response [4];
+  real        response_gain [4];
+  real        response_open [4];
+  real        response_close [4];
+  real        gain [4];
+  real        difference_open [4];
+  real        difference_close [4];
   real        balance [4];
   logic [3:0] ready;
   real        difference [4];
@@ -53,15 +60,18 @@ module model_rx_bit (
 
   // slicer k integrates from ph_k rising to ph_k+1 rising
   for (genvar k = 0; k < 4; k++) begin : slicer
-    model_channel channel (
-      .victim(line), .left, .right, .mode_long, .skew,
+    model_channel #(.SLICER(k)) channel (
+      .victim(line), .left, .right, .mode_long, .cal, .offset(offsets[k]), .skew,
       .window_open(phase[k]), .window_close(phase[(k + 1) % 4]),
       .average(average[k]), .crosstalk(crosstalk[k]), .slope_open(slope_open[k]), .slope_close(slope_close[k]),
-      .crosstalk_bound(crosstalk_bound[k]), .ready(ready[k])
+      .crosstalk_bound(crosstalk_bound[k]), .response(response[k]), .response_gain(response_gain[k]),
+      .response_open(response_open[k]), .response_close(response_close[k]), .ready(ready[k])
     );
     model_integrator #(.SLICER(k)) integrator (
-      .average(average[k]), .ready(ready[k]), .mode_long, .cal, .trim(trim[k * 6 +: 6]),
-      .extra_offset(offsets[k]), .difference(difference[k]), .balance(balance[k]), .done(decided[k])
+      .response(response[k]), .response_gain(response_gain[k]), .response_open(response_open[k]),
+      .response_close(response_close[k]), .ready(ready[k]), .mode_long, .cal, .trim(trim[k * 6 +: 6]),
+      .extra_offset(offsets[k]), .difference(difference[k]), .gain(gain[k]), .difference_open(difference_open[k]),
+      .difference_close(difference_close[k]), .balance(balance[k]), .done(decided[k])
     );
     model_strongarm #(.SLICER(k)) strongarm (.difference(difference[k]), .done(decided[k]), .mode_long,
                                           .q(q[k]));

@@ -101,7 +101,7 @@ def characterise_slicers(folder, corner, vdd, vrefs, seed):
         small = [s for s in held if abs(s.level) <= max(slicer_deck.SMALL_LEVELS) + 1e-6]
         lines = extract.slicer_lines(extract.held_samples(found, time_axis, difference, small),
                                      min(slicer_deck.SMALL_LEVELS), max(slicer_deck.SMALL_LEVELS))
-        curves = extract.slicer_transfers(samples, slicer_deck.BIG_LEVELS + slicer_deck.SMALL_LEVELS)
+        curves = extract.slicer_transfers(samples, slicer_deck.HELD_LEVELS[mode] + slicer_deck.SMALL_LEVELS)
         inputs, transfers = extract.slicer_tables(curves)
         steps = [s for s in segments if s.kind == "aperture"]
         times = extract.step_times(time_axis, waves["v(pad)"], waves["v(vref)"],
@@ -394,6 +394,7 @@ def pad_tables(mode, transmit, slicers, rscale):
                 step * swing, swing, shape, start, density)
             values[f"{mode}_fext_{sense}_{edge}"] = sign * edge_sign * tables.edge_table(
                 coupled, 0.0, shape, start, density)
+        values[f"{mode}_victim_{sense}_pad"] = sign * tables.remainder_table(step * swing, swing)
     return values
 
 

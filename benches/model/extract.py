@@ -107,19 +107,19 @@ def rising(values, step=TIED_STEP):
     return np.array(pooled)
 
 
-def slicer_tables(curves, points=25):
+def slicer_tables(curves, step=12.5e-3):
     """Each slicer's transfer on one input grid: (inputs, {slicer: outputs}).
 
     Between the held levels each curve follows a monotone cubic, because the levels lie 25 to 50 mV
     apart where the pair compresses, and straight pieces there read 5 to 10 mV short of the curve. The
-    grid spans the inputs that every slicer met."""
+    grid spans the inputs that every slicer met, in even steps of about step."""
     from scipy.interpolate import PchipInterpolator
 
     low = max(float(inputs[0]) for inputs, _ in curves.values())
     high = min(float(inputs[-1]) for inputs, _ in curves.values())
     if not high > low:
         raise ExtractionError("the slicers' held inputs share no range")
-    grid = np.linspace(low, high, points)
+    grid = np.linspace(low, high, max(2, int(round((high - low) / step))) + 1)
     return grid, {k: PchipInterpolator(inputs, outputs)(grid) for k, (inputs, outputs) in curves.items()}
 
 

@@ -19,6 +19,11 @@ APERTURE_SHIFT = 6.25e-12      # step period is two UI plus this, so the steps w
 APERTURE_WINDOWS = 20
 BIG_LEVELS = (-0.15, -0.1, -0.05, -0.025, 0.025, 0.05, 0.1, 0.15)
 SMALL_LEVELS = (-0.01, 0.0, 0.01)
+# The short pad swings about 230 mV either side of vref, and the model takes every pad sample through the
+# transfer, so the short mode's levels reach past it. Beyond 150 mV the transfer is nearly flat: at tt a
+# level at 200 mV read within 5 mV of the straight line between its neighbours, so none is held there.
+WIDE_LEVELS = (-0.25,) + BIG_LEVELS + (0.25,)
+HELD_LEVELS = {"long": BIG_LEVELS, "short": WIDE_LEVELS}
 # logical codes: bit 5 is the side, bits 4:0 the magnitude, and magnitude 0 is half a step on its side
 TRIM_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 TRIM_LEVELS = (-0.01, 0.01)
@@ -101,17 +106,20 @@ def plan(vrefs, trim=True):
         # both are read in the same state of the bias. The windows just after its edges are left out:
         # at tt the first read up to 2.5 mV off the next ones, while vref recovered from the switches'
         # charge.
-        for level in SMALL_LEVELS + BIG_LEVELS:
+        for level in SMALL_LEVELS + HELD_LEVELS[mode]:
             if level == 0.0:
                 result.cal.append((window_start(window) + UI / 2 + NUDGE, 1))
                 window = change(0.0, window, "cal", CAL_WINDOWS + 3, settle=2)
                 result.cal.append((window_start(window) + UI / 2 + NUDGE, 0))
                 window = change(level, window, "transfer", 6, settle=1)
+            elif abs(level) > max(BIG_LEVELS):
+                # a wide level takes a sixth window, left out, so that both add a whole cycle of four
+                window = change(level, window, "transfer", 6, settle=1)
             else:
                 window = change(level, window, "transfer", 5)
 
-        # Aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT. The tie and the trims'
-        # settling each add whole cycles of four windows ahead of it, so that its steps still meet the
+        # Aperture: steps of +-STEP_AMPLITUDE every two UI plus APERTURE_SHIFT. The tie, the wide levels and
+        # the trims' settling each add whole cycles of four windows ahead of it, so that its steps still meet the
         # same slicers at the same points of their windows. Seven windows more moved its edges by 1.6 ps
         # at tt.
         at = window_start(window) + UI / 2 + NUDGE

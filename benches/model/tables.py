@@ -94,6 +94,18 @@ def edge_table(response, settled, shape, start, density, grid=GRID, span=SPAN):
     return table
 
 
+def remainder_table(response, settled, grid=GRID, span=SPAN):
+    """Unsettled part of a pad response (response less settled) at each table time after a launch.
+
+    response is on grid from the launch and zero before it, so the table holds the whole step, -settled,
+    before the launch, and zero from span on, where the model forgets the transition."""
+    taus = table_taus(grid, span)
+    response = np.asarray(response, float)
+    remainder = np.interp(taus, np.arange(response.size) * grid, response, left=0.0, right=settled) - settled
+    remainder[taus >= span] = 0.0
+    return remainder
+
+
 def table_taus(grid=GRID, span=SPAN):
     """The window-edge times after a launch at which every table is given.
 

@@ -23,27 +23,42 @@ def window_rows(rows):
     return {name: columns[:, index] for index, name in enumerate(window.COLUMNS)}
 
 
-def one_window(average=0.05, crosstalk=0.01, bound=0.005, slope_open=0.0, slope_close=0.0, balance=0.0, skew=0.0,
-               slicer=0, difference=0.1):
-    return [0, skew, slicer, 0.0, 62.5, average, crosstalk, bound, slope_open, slope_close, balance, difference]
+def one_window(difference=0.15, crosstalk=0.01, bound=0.005, gain=3.0, slope_open=0.0, slope_close=0.0, threshold=0.0,
+               skew=0.0, slicer=0, average=0.05):
+    return [0, skew, slicer, 0.0, 62.5, average, crosstalk, bound, gain, slope_open, slope_close, threshold, difference]
 
 
 def test_margin_over_noise_has_a_known_answer():
-    found = window_rows([one_window(), one_window(slope_open=2e-3), one_window()])
+    found = window_rows([one_window(), one_window(slope_open=6e-3), one_window()])
     quality = window.margins(found, [1, 1, 0], noise=1e-3, jitter=1.0)
-    # own part 0.04 less the 0.005 bound, over 1 mV, and over sqrt(1 + 4) mV with a 2 mV/ps slope
+    # at the output: 0.15 less 3 x 0.01 of crosstalk and 3 x 0.005 of bound, over 3 mV, and over sqrt(9 + 36)
+    # mV with a 6 mV/ps slope
     assert quality[0] == pytest.approx(35.0)
-    assert quality[1] == pytest.approx(35.0 / np.sqrt(5.0))
+    assert quality[1] == pytest.approx(105.0 / np.sqrt(45.0))
     # a zero sent where the victim's part is positive is a wrong decision
     assert quality[2] == pytest.approx(-45.0)
 
 
-def test_margin_counts_both_edges_and_the_balance():
-    found = window_rows([one_window(slope_open=1e-3, slope_close=-1e-3, balance=0.02, crosstalk=0.0, bound=0.0)])
+def test_margin_counts_both_edges_and_the_threshold():
+    found = window_rows([one_window(slope_open=3e-3, slope_close=-3e-3, threshold=0.06, crosstalk=0.0, bound=0.0)])
     quality = window.margins(found, [1], noise=1e-3, jitter=2.0)
-    assert quality[0] == pytest.approx(0.03 / np.sqrt(1e-6 + 2 * 4e-6))
+    assert quality[0] == pytest.approx(0.09 / np.sqrt(9e-6 + 2 * 36e-6))
+    # a threshold above the difference turns the margin over
+    found = window_rows([one_window(threshold=0.2, crosstalk=0.0, bound=0.0)])
+    assert window.margins(found, [1], noise=1e-3, jitter=1.0)[0] == pytest.approx(-50.0 / 3.0)
     with pytest.raises(ValueError):
         window.margins(found, [1], noise=0.0, jitter=1.0)
+
+
+def test_margin_of_a_window_with_no_gain():
+    # no gain and no slope: decided with no noise, either way
+    found = window_rows([one_window(gain=0.0), one_window(gain=0.0, slope_close=3e-3), one_window(gain=0.0)])
+    quality = window.margins(found, [1, 1, 0], noise=1e-3, jitter=1.0)
+    assert quality[0] == np.inf and quality[2] == -np.inf
+    assert quality[1] == pytest.approx(50.0)
+    for gain in (-3.0, np.nan):
+        with pytest.raises(ValueError):
+            window.margins(window_rows([one_window(), one_window(gain=gain)]), [1, 1], noise=1e-3, jitter=1.0)
 
 
 def test_widest_run_goes_round_the_end():
@@ -61,7 +76,7 @@ def test_window_width_counts_the_passing_steps():
     for step in range(10):
         good = step in (2, 3, 4, 5)
         for slicer in range(2):
-            rows.append(one_window(skew=step * 6.25, slicer=slicer, average=0.05 if good else 0.0))
+            rows.append(one_window(skew=step * 6.25, slicer=slicer, difference=0.15 if good else 0.0))
     found = window_rows(rows)
     width, centre = window.window_width(found, [1] * len(rows), 1e-3, 1.0, 6.25, 62.5, expected=2)
     assert width == pytest.approx(0.4)
@@ -69,14 +84,14 @@ def test_window_width_counts_the_passing_steps():
     with pytest.raises(ValueError):
         window.window_width(found, [1] * len(rows), 1e-3, 1.0, 5.0, 62.5)
     # none passes: the step whose worst window comes nearest
-    rows = [one_window(skew=step * 31.25, average=0.01 * step - 0.05) for step in range(2)]
+    rows = [one_window(skew=step * 31.25, difference=0.03 * step - 0.15) for step in range(2)]
     assert window.window_width(window_rows(rows), [1, 1], 1e-3, 1.0, 31.25, 62.5) == (0.0, 31.25)
     with pytest.raises(ValueError):
         window.window_width(found, [1] * len(rows), 1e-3, 1.0, 6.25, 62.5, expected=3)
 
 
 def test_one_failing_window_fails_its_step():
-    rows = [one_window(skew=0.0), one_window(skew=0.0, slicer=1, average=0.0), one_window(skew=31.25)]
+    rows = [one_window(skew=0.0), one_window(skew=0.0, slicer=1, difference=0.0), one_window(skew=31.25)]
     found = window_rows(rows)
     _, passed = window.passing_steps(found, window.margins(found, [1, 1, 1], 1e-3, 1.0))
     assert list(passed) == [False, True]
@@ -118,7 +133,7 @@ def test_window_file_must_be_whole(tmp_path):
     good.write_text(" ".join(window.COLUMNS) + "\n" + " ".join(str(v) for v in one_window()) + "\n")
     assert window.read_windows(good)["average"][0] == pytest.approx(0.05)
     for name, text in (("header", "segment skew\n1 2\n"), ("short", " ".join(window.COLUMNS) + "\n1 2 3\n"),
-                       ("garbled", " ".join(window.COLUMNS) + "\n" + "x " * 12 + "\n"),
+                       ("garbled", " ".join(window.COLUMNS) + "\n" + "x " * 13 + "\n"),
                        ("empty", " ".join(window.COLUMNS) + "\n")):
         path = tmp_path / f"{name}.txt"
         path.write_text(text)
@@ -234,7 +249,8 @@ def test_slicer_tables_follow_a_compressing_curve():
     # slicer 3 sits 30 mV high at the input and its held levels read 1 mV low
     offsets = {0: 0.0, 1: -0.004, 2: 0.002, 3: 0.03}
     curves = {k: (levels - 0.001 * (k == 3), curve(levels - 0.001 * (k == 3) + offsets[k])) for k in range(4)}
-    inputs, transfers = extract.slicer_tables(curves, points=31)
+    inputs, transfers = extract.slicer_tables(curves, step=0.01)
+    assert inputs.size == 31
     assert inputs[0] == pytest.approx(-0.15) and inputs[-1] == pytest.approx(0.149)
     # between the levels the cubic stays within 2 mV of the curve, where straight pieces miss by 5 mV
     for k in range(4):
@@ -618,11 +634,16 @@ def test_trace_clock_follows_each_edge_to_its_phase():
 MODEL = HERE.parents[1] / "model"
 
 
-def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, thresholds=None, tied=None):
-    """A parameter set whose every table is flat, so each window has a known answer."""
-    points = 8
+def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, thresholds=None, tied=None, transfer=None, step=False):
+    """A parameter set whose every table is flat, so each window has a known answer.
+
+    transfer is (inputs, outputs) shared by the four slicers. With step the line's rise is a sharp step of
+    its whole swing at its launch, with an aperture of sharp edges, and its tables follow from that."""
+    points = 400 if step else 8
     thresholds = thresholds or {"long": [0.0] * 4, "short": [0.0] * 4}
     tied = tied or {"long": [0.0] * 4, "short": [0.0] * 4}
+    taus = -200e-12 + np.arange(points) * 1e-12
+    before = np.maximum(-taus, 0.0) / UI
     values = {"ui": UI, "grid": 1e-12, "tau_first": -200e-12, "decision_delay": 30e-12, "swing": [13, 8], "divider": [50e-12] * 4, "phase_sense": [1, 0, 1, 0],
               "line_rise_code": [0, 127], "line_fall_code": [0, 127], "line_rise_delay": [170e-12, 330e-12],
               "line_fall_delay": [170e-12, 330e-12]}
@@ -634,11 +655,21 @@ def synthetic_parameters(path, rise_open=0.0, rise_close=0.0, thresholds=None, t
                    f"{mode}_transfer_input": [-0.2, 0.2],
                    f"{mode}_transfer_output": [3.0 * (x + offset) for offset in (0.0, 0.002, 0.0, 0.0) for x in (-0.2, 0.2)],
                    f"{mode}_trim_code": [0, 1, 31, 32, 63], f"{mode}_trim_output": [0.0, -0.003, -0.093, 0.003, 0.096],
-                   f"{mode}_trim_ratio": [1.0, 0.9, 0.9, 1.0, 0.8]}
+                   f"{mode}_trim_ratio": [1.0, 0.9, 0.9, 1.0, 0.8],
+                   f"{mode}_aperture_fit": [0.0, 2e-12, UI, 2e-12] if step else [0.0, 0.1e-12, UI, 0.1e-12],
+                   f"{mode}_victim_rise_pad": np.where(taus < 0, -0.16, 0.0) if step else [0.0] * points,
+                   f"{mode}_victim_fall_pad": [0.0] * points}
+        if transfer is not None:
+            values[f"{mode}_transfer_input"] = transfer[0]
+            values[f"{mode}_transfer_output"] = list(transfer[1]) * 4
         for line in ("victim", "fext"):
             for sense in ("rise", "fall"):
                 values[f"{mode}_{line}_{sense}_open"] = [rise_open if line == "victim" else 0.0] * points
                 values[f"{mode}_{line}_{sense}_close"] = [rise_close if line == "victim" else 0.0] * points
+        if step:
+            # the rise's pad still to come, integrated from each edge on
+            values[f"{mode}_victim_rise_open"] = -0.16 * before
+            values[f"{mode}_victim_rise_close"] = 0.16 * before
     params.write(path, values, "# made by test_model_measurements.py")
     return path
 
@@ -736,12 +767,56 @@ def test_model_refuses_a_trim_table_without_both_ends(tmp_path):
     assert "not 0 to 31" in done.stdout + done.stderr
 
 
+def test_model_takes_the_transfer_sample_by_sample(tmp_path):
+    # A rise 18 ps into the window, between two samples: the pad sits at -80 mV for 0.288 of the window and
+    # at +80 mV after. The transfer has a gain of 3 up to 50 mV and 0.0667 beyond, so it reads +-0.152 V at
+    # +-80 mV, and the response is 0.152 x (1 - 2 x 0.288) = 0.0644 V, where the transfer of the 34 mV
+    # average reads 0.1017 V.
+    transfer = ([-0.2, -0.05, 0.05, 0.2], [-0.16, -0.15, 0.15, 0.16])
+    path = synthetic_parameters(tmp_path / "p.txt", transfer=transfer, step=True)
+    done, windows = run_check(tmp_path, path, "+rise=5018")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert windows[0]["average"] == pytest.approx(0.08 * (1 - 2 * 0.288), abs=1e-6)
+    assert windows[0]["difference"] == pytest.approx(0.0644, abs=1e-3)
+    assert windows[0]["gain"] == pytest.approx(0.01 / 0.15, rel=0.01)
+    # either edge moved later trades its UI's share of the pad there: -80 mV at the opening, +80 at the close
+    assert windows[0]["difference_open"] == pytest.approx(0.152 / 62.5, rel=0.02)
+    assert windows[0]["difference_close"] == pytest.approx(0.152 / 62.5, rel=0.02)
+    # the next window holds the settled +80 mV
+    assert windows[1]["difference"] == pytest.approx(0.152, abs=1e-6)
+    assert windows[1]["difference_open"] == pytest.approx(-0.152 / 62.5, rel=1e-3)
+
+
+def test_model_response_of_a_straight_transfer_is_the_linear_sum(tmp_path):
+    path = synthetic_parameters(tmp_path / "p.txt", step=True)
+    done, windows = run_check(tmp_path, path, f"+rise={5000.0 + UI * 1e12 / 4}", "+trim=32")
+    assert done.returncode == 0, done.stdout + done.stderr
+    # code 32 keeps the gain of 3 and adds 3 mV; slicer 1's 2 mV offset is taken over the whole window
+    assert windows[0]["difference"] == pytest.approx(3 * (0.04 + 0.002) + 0.003, abs=2e-4)
+    assert windows[0]["gain"] == pytest.approx(3.0, rel=1e-3)
+    # a bench offset at the input adds to every sample
+    done, windows = run_check(tmp_path, path, f"+rise={5000.0 + UI * 1e12 / 4}", "+trim=32", "+offset=0.01")
+    assert windows[0]["difference"] == pytest.approx(3 * (0.05 + 0.002) + 0.003, abs=2e-4)
+    assert windows[0]["balance"] == pytest.approx(-0.001 - 0.002 - 0.01, abs=1e-6)
+
+
+def test_model_samples_a_window_that_closes_before_a_skewed_launch(tmp_path):
+    # the rise is sent 50 ps before the window but launched with a skew of 245 ps, so the window opens 195 ps
+    # before the launch and its first samples lie before the tables' start at -200 ps
+    transfer = ([-0.2, -0.05, 0.05, 0.2], [-0.16, -0.15, 0.15, 0.16])
+    path = synthetic_parameters(tmp_path / "p.txt", transfer=transfer, step=True)
+    done, windows = run_check(tmp_path, path, "+rise=4950", "+skew=245")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert windows[0]["average"] == pytest.approx(-0.08, abs=1e-6)
+    assert windows[0]["difference"] == pytest.approx(-0.152, abs=1e-3)
+
+
 def test_model_refuses_an_incomplete_parameter_file(tmp_path):
     path = synthetic_parameters(tmp_path / "p.txt")
     path.write_text("\n".join(line for line in path.read_text().split("\n") if not line.startswith("long_gain")))
     done, windows = run_check(tmp_path, path)
     assert not windows
-    assert "holds 54 of the 55 names" in done.stdout + done.stderr
+    assert "holds 60 of the 61 names" in done.stdout + done.stderr
 
 
 def test_budget_error_rate_and_loss():
@@ -885,7 +960,7 @@ def test_slicer_plan_holds_the_small_levels_first():
     for mode in ("long", "short"):
         levels = [s.level for s in plan.segments if s.mode == mode and s.kind == "transfer"]
         assert levels[:3] == list(slicer_deck.SMALL_LEVELS)
-        assert sorted(levels[3:]) == sorted(slicer_deck.BIG_LEVELS)
+        assert sorted(levels[3:]) == sorted(slicer_deck.HELD_LEVELS[mode])
         assert all(s.end - s.begin == pytest.approx(5 * UI) for s in plan.segments
                    if s.mode == mode and s.kind == "transfer")
         # the driven zero after the tie is one window longer and leaves that window out
@@ -938,6 +1013,20 @@ def test_slicer_plan_keeps_each_modes_aperture_on_the_same_slicers():
         assert segment.codes == codes
 
 
+def test_slicer_plan_holds_the_short_pads_whole_swing():
+    import slicer_deck
+    plan = slicer_deck.plan({"long": 0.08, "short": 0.23})
+    for mode, reach in (("long", 0.15), ("short", 0.25)):
+        levels = [s.level for s in plan.segments if s.mode == mode and s.kind == "transfer"]
+        assert min(levels) == pytest.approx(-reach) and max(levels) == pytest.approx(reach)
+    # each wide level leaves out the window after its step, so the two add a whole cycle of four
+    wide = [s for s in plan.segments if s.kind == "transfer" and abs(s.level) > max(slicer_deck.BIG_LEVELS)]
+    assert len(wide) == 2
+    for segment in wide:
+        assert any(abs(at - (segment.begin - UI)) < 1e-15 and level == segment.level for at, level in plan.pad)
+        assert segment.end - segment.begin == pytest.approx(5 * UI)
+
+
 def lane_ports():
     import transmit_deck
     trims = [f"t{k}_{bit}" for k in range(4) for bit in range(6)]
@@ -968,6 +1057,21 @@ def test_receiver_nets_refuse_a_receiver_without_its_slicers(drop, ports):
         transmit_deck.receiver_nets(("", kept, ports))
     with pytest.raises(ValueError):
         transmit_deck.receiver_nets(("", kept + ["spare"], lane_ports()))
+
+
+def test_short_deck_terminates_the_forwarded_clock_as_the_lane_does():
+    import delay
+    import transmit_deck
+    ports, elements = delay.netlist_blocks((HERE.parents[1] / "spice" / "lane.sp").read_text())["lane_rx"]
+    lane = [words for words in elements if words[-1] == "rx_termination" and "clock_pad" in words[1:2]]
+    assert len(lane) == 1
+    schedule = transmit_deck.plan("short", 15, 0.23, full_path=False)
+    text = transmit_deck.deck(schedule, "channel_short", 0.7, 2e-12, 16e-15, ("* receiver", [], None))
+    deck = [line.split() for line in text.split("\n") if line.split()[-1:] == ["rx_termination"]
+            and line.split()[1] == "rxck_pad"]
+    assert len(deck) == 1
+    # the lane's enable is one of its ports, which the deck names alike
+    assert lane[0][2] in ports and deck[0][2] == lane[0][2]
 
 
 def test_clock_receiver_of_the_built_lane_reaches_the_deck():

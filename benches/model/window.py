@@ -3,13 +3,14 @@
 Method. The window bench moves the data against the four windows of one bit in fine steps (the skew)
 and, at each step, runs a whole PRBS7 period on the victim and both neighbours. For every window it
 writes the aperture-weighted pad minus vref (the average), the part of it that the neighbours gave,
-a bound on what any neighbour pattern could give, the slopes of the average against each window edge,
-and the input at which the slicer turns over (its balance). The decision margin of a window is the
-distance of the victim's own part from the balance, less the crosstalk bound, with the sign of the bit
-sent. Its noise is the input noise and each edge's jitter times that edge's slope, added in power, as
-the edges jitter independently. A step passes when every window of every slicer has a margin of at
-least Q noise sigmas, Q being 7.03 for 1e-12. The width is the longest run of passing steps, with the
-steps taken round one UI, since the windows meet the same data again one UI later.
+a bound on what any neighbour pattern could give, and, at the integrator's output, the window's
+difference, its gain to an input held over the window, its slopes against each window edge and the
+StrongARM's threshold. The decision margin of a window is the distance of the difference from the
+threshold, less the neighbours' part and their bound carried through the gain, with the sign of the bit
+sent. Its noise is the input noise through the gain and each edge's jitter times that edge's slope,
+added in power, as the edges jitter independently. A step passes when every window of every slicer has
+a margin of at least Q noise sigmas, Q being 7.03 for 1e-12. The width is the longest run of passing
+steps, with the steps taken round one UI, since the windows meet the same data again one UI later.
 """
 
 import math
@@ -19,8 +20,8 @@ import numpy as np
 from trolleylink import measure
 
 Q_1E12 = 7.03
-COLUMNS = ("segment", "skew", "slicer", "opened", "closed", "average", "crosstalk", "bound", "slope_open",
-           "slope_close", "balance", "difference")
+COLUMNS = ("segment", "skew", "slicer", "opened", "closed", "average", "crosstalk", "bound", "gain", "slope_open",
+           "slope_close", "threshold", "difference")
 
 
 def read_windows(path):
@@ -62,14 +63,21 @@ def labels(windows, bits, start, ui, delay):
 def margins(windows, sent, noise, jitter):
     """Decision margin over its noise sigma, for every window.
 
-    noise is the input noise (V rms) and jitter each edge's jitter (ps rms); the slopes are in V/ps."""
+    noise is the input noise (V rms) and jitter each edge's jitter (ps rms); the slopes are in V/ps at the
+    integrator's output and the gain in V/V from the input to there. A window whose pad lies beyond the
+    measured transfer throughout has no gain, and with no slope either it is decided with no noise, so its
+    margin is infinite in its own sign."""
     if noise <= 0 or jitter < 0:
         raise ValueError("the noise must be positive and the jitter not negative")
+    gain = windows["gain"]
+    if not np.all(gain >= 0):
+        raise ValueError("a window's gain from the input to the integrator's output is negative or not a number")
     sign = 2 * np.asarray(sent) - 1
-    own = windows["average"] - windows["crosstalk"] - windows["balance"]
-    margin = sign * own - windows["bound"]
-    sigma = np.sqrt(noise ** 2 + (jitter * windows["slope_open"]) ** 2 + (jitter * windows["slope_close"]) ** 2)
-    return margin / sigma
+    own = windows["difference"] - windows["threshold"] - gain * windows["crosstalk"]
+    margin = sign * own - gain * windows["bound"]
+    sigma = np.sqrt((gain * noise) ** 2 + (jitter * windows["slope_open"]) ** 2 + (jitter * windows["slope_close"]) ** 2)
+    noiseless = np.where(margin > 0, np.inf, -np.inf)
+    return np.where(sigma > 0, margin / np.where(sigma > 0, sigma, 1.0), noiseless)
 
 
 def passing_steps(windows, quality, q_limit=Q_1E12, expected=None):

@@ -68,7 +68,8 @@ module window_bench;
     load(params_path);
     file = $fopen(out_path, "w");
     if (file == 0) $fatal(1, "window_bench: cannot write %0s", out_path);
-    $fwrite(file, "segment skew slicer opened closed average crosstalk bound slope_open slope_close balance difference\n");
+    $fwrite(file, "segment skew slicer opened closed average crosstalk bound gain slope_open slope_close threshold ",
+            "difference\n");
 
     // launches on the TX window grid from start_ps; the clock line is high in windows 0 and 2
     start_ps = 16.0 * ui;
@@ -100,12 +101,12 @@ module window_bench;
   for (genvar k = 0; k < 4; k++) begin : record
     always @(decided[k]) begin
       if (recording != 0)
-        $fwrite(file, "%0d %.6f %0d %.6f %.6f %.9g %.9g %.9g %.9g %.9g %.9g %.9g\n", segment, skew, k,
+        $fwrite(file, "%0d %.6f %0d %.6f %.6f %.9g %.9g %.9g %.9g %.9g %.9g %.9g %.9g\n", segment, skew, k,
                 bit_slice.slicer[k].channel.opened, bit_slice.slicer[k].channel.closed,
                 bit_slice.slicer[k].channel.average, bit_slice.slicer[k].channel.crosstalk,
-                bit_slice.slicer[k].channel.crosstalk_bound, bit_slice.slicer[k].channel.slope_open,
-                bit_slice.slicer[k].channel.slope_close, bit_slice.slicer[k].integrator.balance,
-                bit_slice.slicer[k].integrator.difference);
+                bit_slice.slicer[k].channel.crosstalk_bound, bit_slice.slicer[k].integrator.gain,
+                bit_slice.slicer[k].integrator.difference_open, bit_slice.slicer[k].integrator.difference_close,
+                threshold[mode_long ? LONG : SHORT][k], bit_slice.slicer[k].integrator.difference);
     end
   end
 

@@ -17,15 +17,34 @@ t_c, and its input is
 
 where d is the aperture's weight per ps between its two edges, and O and C are the unsettled step
 integrated against the opening and the closing edge. A nominal window held at a volt gives a = 1 V.
-The integrator's window-end difference is
 
-    y_k = r(trim) * (F_k(a) + c_k) + s(trim)
+The integrator's pair compresses the pad as it arrives, so the slicer responds to the pad sample by
+sample, not to its window average. On the short trace the pad swings from about -230 to +210 mV about
+vref and settles within the window, well past the pair's linear range, and a window that holds an edge
+would read its average on the steep middle of the transfer. Slicer k's response to a window is
 
-with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and s and r the
-trim's output shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
+    R_k = sum over samples i of w_i * F_k(v_i + e_k)
+
+with F_k slicer k's own large-signal transfer in the mode, which carries its offset, and e_k a bench
+offset at its input (zero in the chip). The samples lie every 6 ps, or every edge width where an edge
+of the aperture is narrower, from three opening widths before the opening edge to three closing widths
+after the closing edge. w_i is the aperture's weight there (a normal step at each edge, with the fitted
+centres and widths, and d between them), so the weights add up to the window's length in UI. v_i is
+the level of the last bit less vref plus the unsettled pad P of each of the line's own transitions of
+the last 4 UI, and an even shift (a - sum of w_i * v_i) / (sum of w_i), which spreads what the tables
+hold beyond the samples (the neighbours and older tails) over the window. P holds the whole step before
+its launch, so a window that a bench's skew puts well ahead of a launch is sampled too. A window with no
+transition in the last 4 UI sees a held pad, a / W over a window of length W, and R_k = W * F_k(a / W +
+e_k). For a straight transfer R_k is the gain times a. For example, with a gain of 3 up to 50 mV and
+0.0667 beyond, a rise from -80 to +80 mV 18 ps into a window gives a = 34 mV, F_k(a) = 102 mV, and R_k
+= 64 mV. The integrator's window-end difference is
+
+    y_k = r(trim) * (R_k + c_k) + s(trim)
+
+with s and r the trim's output shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
 inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
-side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted a is zero and c_k
-is the slicer's measured tied-to-driven difference in the mode (the window-end difference with its
+side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted the pad plays no
+part, R_k = F_k(e_k), and c_k is the slicer's measured tied-to-driven difference in the mode (the window-end difference with its
 inputs tied to vref, less its driven transfer at zero input); otherwise c_k is zero. The StrongARM
 decides y_k above its threshold in the mode and shows it after the measured decision time. Window k opens at
 
@@ -41,8 +60,8 @@ the ph0 edge that launches the word.
 | `model_serialiser` | `model_serialiser.sv` | RTL frame to the line, bit j in TX window 16 + j after the 2 GHz edge |
 | `model_clock_receiver` | `model_clock_receiver.sv` | forwarded clock to the receiver's output |
 | `model_delay_line` | `model_delay_line.sv` | delay line, divider2 and phase buffer, reset and restart |
-| `model_channel` | `model_channel.sv` | pad of one line and its neighbours, integrated over a window |
-| `model_integrator` | `model_integrator.sv` | the slicer's own large-signal transfer and the trim |
+| `model_channel` | `model_channel.sv` | pad of one line and its neighbours over a window, and the slicer's response to it sample by sample |
+| `model_integrator` | `model_integrator.sv` | the trim and calibration's tie |
 | `model_strongarm` | `model_strongarm.sv` | decision against the threshold of the mode |
 | `model_retimer` | `model_retimer.sv` | the four ranks, the 2 GHz clock and the word clock |
 | `model_rx_bit` | `model_rx_bit.sv` | one receive bit |
@@ -53,8 +72,8 @@ the ph0 edge that launches the word.
 
 `benches/model/characterise.py` writes the parameter file into the run folder at the corner being
 run. Its first line says what made it; each further line is a name, a count and the numbers, in SI
-units. The model reads the names below and ignores the others (the aperture table and its fit, the
-common mode, the slicers' offsets and load, the supply). The lane's entry point also reads the data
+units. The model reads the names below and ignores the others (the aperture table, the common mode, the
+slicers' offsets and load, the supply). The lane's entry point also reads the data
 crossing delay.
 
 | Names | Measured in | Meaning |
@@ -62,9 +81,11 @@ crossing delay.
 | `ui`, `grid`, `tau_first`, `swing` | | UI, table step and start, swing codes of the long and short mode |
 | `MODE_low`, `MODE_high`, `MODE_vref` | transmit deck | settled pad levels at the register default swing, and vref |
 | `MODE_victim_SENSE_EDGE` | transmit deck | a line's own step, integrated against the opening or closing edge |
+| `MODE_victim_SENSE_pad` | transmit deck | a line's own unsettled pad after a launch, in V on the table grid, the whole step before the launch |
 | `MODE_fext_SENSE_EDGE` | transmit deck and ladder | the same for a neighbour's step, from the line's step and the ladder's coupling |
 | `MODE_aperture_density` | slicer deck | weight per s between the aperture's edges |
-| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid of 25 inputs over the range every slicer met, -150 to +150 mV without mismatch; the outputs of slicers 0 to 3 follow each other |
+| `MODE_aperture_fit` | slicer deck | centre and width of the opening and the closing edge, from the window's start |
+| `MODE_transfer_input`, `MODE_transfer_output` | slicer deck | each slicer's window-end difference against a held input on one grid in steps of about 12.5 mV over the range every slicer met, -150 to +150 mV (long, 25 inputs) and -250 to +250 mV (short, 41 inputs) without mismatch; the outputs of slicers 0 to 3 follow each other |
 | `MODE_gain` | slicer deck | the slicers' mean small-signal gain, each about its own balance |
 | `MODE_trim_code`, `MODE_trim_output`, `MODE_trim_ratio` | slicer deck, long mode | the trim's output shift and gain ratio at logical codes 0, 1, 8, 16, 24 and 31 of each side |
 | `MODE_cal_difference` | slicer deck | each slicer's window-end difference with calibration asserted, less its driven transfer at zero input |
@@ -118,6 +139,12 @@ The transmit decks did not change, and theirs show how far a run moves with the 
 So the characterisation costs about 5 CPU s (4 %) more a corner, within its 180 s, and about a CPU
 minute more in a whole CI run, which characterises 13 times.
 
+The short mode's held levels at -250 and +250 mV add 12 windows to the slicers deck (8605 time points
+against 8267 at tt, 4 %), about 2 CPU s a characterisation. The sampled model costs about 6 % more
+instructions in the training bench (Valgrind's count over the first 150 word clocks of the short
+trace's training at tt). Run side by side on the shared machine, the model bench at tt took 151.6 CPU s
+against 147.8 s, and the short lane at tt 419 against 430 s.
+
 The model bench, before and after, run side by side at each corner on the same schematics (no
 mismatch, `model_bench.py --corner C`):
 
@@ -140,7 +167,11 @@ own decks in its own run folder and keeps nothing for another bench, so the mode
 benches each pay for the characterisation of their corner.
 The slicers' reset request is released at 0.6 ns as in the lane, and their bias
 has settled by `SLICER_SETTLE` (2.2 ns). Each held level lasts five windows, so that every slicer meets
-it in a clean window, and the trim codes run four at a time, one code a slicer. The model interpolates
+it in a clean window, and the trim codes run four at a time, one code a slicer. The short mode also
+holds -250 and +250 mV, which its pad reaches, each for six windows with the first left out, so that
+the two add a whole cycle of four windows and the aperture's steps still meet the same slicers. Beyond
+150 mV the transfer is nearly flat (at tt a level at 200 mV read within 5 mV of the straight line
+between 150 and 250 mV), so no level is held between them. The model interpolates
 the trim in magnitude between the measured codes of a side. Each group of trim codes settles for four
 windows before its first held level, because the trim's currents settle more slowly than the pad: at
 tt a window that began 1.5 UI after a change read up to 3 mV off its settled value. With one window,
@@ -230,6 +261,11 @@ before the pooling at ff on a slicer whose -150 mV level read 2.4 mV above its -
 `benches/model/model_bench.py` is the model bench: it characterises the corner, sweeps the data
 against one bit's windows in 0.5 ps steps over a UI with each slicer meeting every PRBS7 position,
 and trains the link on both traces. The method of the window width is in `benches/model/window.py`.
+Each window's margin is judged at the integrator's output, where the StrongARM decides: the model gives
+the window's difference, its gain to an input held over the window (the sum of w_i times the transfer's
+slope at v_i, times the trim's ratio), through which the 1 mV rms input noise and the neighbours' bound
+pass, and its slopes against each edge, which the 1 ps rms jitter meets. A sample on the flat part of
+the transfer passes little noise and carries its compressed level to each edge.
 Its benches are one Verilator binary (`benches/model/model_benches.sv`), and `+bench=` names the
 one that runs. `make verilator` builds it, and the logic's `tb_slice`, before any bench runs, each into
 `build/verilator/KEY/`, where KEY is a hash of Verilator's version, its options and the text of every
@@ -251,6 +287,11 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 - The short trace's driver pulls up through source followers and its pad settles through the driver's
   bleed, not linearly. The model adds the measured rising and falling steps.
+- The transfer is applied to each pad sample as if the pair answered at once, and it is held flat
+  beyond the held levels (±150 mV long, ±250 mV short). A window whose pad lies beyond them throughout
+  has no gain.
+- Only the line's own transitions are sampled. The neighbours' coupling and the tails of transitions
+  older than 4 UI enter as an even shift over the window.
 - Every neighbour is driven like the victim; the lane's entry point puts in the lane's own sources.
   Bits 0 and 15 have one neighbour.
 - The pad tables hold the mode's register default swing; another swing code gives a warning.
@@ -297,6 +338,46 @@ bits, and both eyes are taken about each slicer's own threshold.
 At ss and ff the same comparison gave 11.63 % and 6.88 %, with the window offsets within 0.4 ps. On
 the short trace it gave 31.21, 59.67 and 33.42 % (row `model_agreement_short`, open in
 `signoff/pending`).
+
+The figures above are those of the model before it took the transfer sample by sample. The sampled
+model ran in design-time runs on the schematics of commit 1f7a633, with the short transmit deck's clock
+pad terminated as in commit 091f478. The model bench (`signoff sim signoff/trolleylink.toml model
+--corner C`, no mismatch) gave these figures on commit 1f7a633 as it stood (before) and with both
+changes (after):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| window, long trace (UI) | 0.656 | 0.688 | 0.600 | 0.632 | 0.688 | 0.744 |
+| window, short trace (UI) | 0.640 | 0.736 | 0.576 | 0.648 | 0.704 | 0.768 |
+| eye, long trace (mV) | 326.1 | 302.1 | 180.2 | 176.1 | 430.1 | 382.6 |
+| eye, short trace (mV) | 547.7 | 407.4 | 285.2 | 239.0 | 646.4 | 489.9 |
+| training, long and short (word clocks) | 901, 900 | 901, 900 | 903, 903 | 903, 901 | 897, 899 | 897, 899 |
+
+The windows widened because each window's margin is now judged at the integrator's output, where a
+sample on the flat part of the transfer passes little of the noise and carries its compressed level to
+the edges' jitter. With the planted `tx_bleed_unconnected` the short window at ss read 0.224 UI.
+
+The lanes characterised each corner with the lane's seed, trained on the model and ran the transistor
+lane at the trained codes; the short trace through `benches/lane/lane.py --trace short --corner C`,
+the long trace through `signoff sim signoff/trolleylink.toml lane_long --corner C`. Every run had 0
+errors over 127 PRBS7 positions.
+
+| Trace, corner | Delay, trims | Transistor eye (mV) | Model eye (mV) | Error | Worst residual (mV) | Window centre, model less lane (ps) |
+|---|---|---|---|---|---|---|
+| short, tt | 47; 0, 33, 15, 2 | 357.6 | 337.0 | 5.74 % | 4.48 | -0.4 |
+| short, ss | 24; 0, 33, 14, 2 | 192.1 | 225.3 | 17.32 % | 4.15 | -1.2 |
+| short, ff | 55; 0, 33, 17, 3 | 355.2 | 341.1 | 3.99 % | 14.74 | -0.4 |
+| long, tt | 39; 0, 33, 15, 2 | 263.9 | 243.9 | 7.59 % | 0.99 | 0.0 |
+| long, ss | 86; 0, 33, 14, 2 | 146.9 | 146.6 | 0.20 % | 6.23 | -0.2 |
+| long, ff | 46; 0, 33, 17, 3 | 295.7 | 269.5 | 8.86 % | 2.54 | 0.1 |
+
+At ss the short trace's worst one is a one after a run of zeros, 96.0 mV above its threshold in the
+transistors against 118.7 mV in the model. The model's pad sums the measured steps, and a lone one's
+fall there comes about 25 mV later than the lane's pad, as the driver pulls down from a level that has
+not settled. The lane's own pad through the same sampled transfer reads that window at 104.0 mV and the
+eye 8 % above the transistors' rather than 17 %. At ff the short trace's residual of 14.7 mV is common
+to all four slicers (-2.1 to -14.7 mV): its lowest one lies 177.6 mV above the threshold and its highest
+zero 396.7 mV below, so the eye's centre sits below the threshold because of the lone ones.
 
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
