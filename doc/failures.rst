@@ -850,9 +850,38 @@ short trace's error to 0.4, 17.3 and 13.6 % at tt, ss and ff, and in one sign-of
 at ss read 13.3 %. In the clean-clone CI run, though, the logic bench's ``short`` case stopped on
 that model's assertion that a pad sample lay 189 ps before its launch, because the bench gives each
 bit its own skew of up to a UI and the pad tables start at the launch. That model was taken back
-out, so the short trace's agreement is open again (``signoff/pending``). The pad tables must cover a
-sample that comes before its launch (the whole step still to come) before the sampled model can
-return.
+out. The sampled model came back with tables of the line's own unsettled pad that hold the whole step
+before its launch, so a window that a skew puts ahead of a launch is sampled too, and the logic
+bench's 34 cases pass on it.
+
+**The slicers' load read at an operating point the slicers never reach.** The characterisation took
+the slicers' input load from an AC analysis at the operating point of the run's start, where every
+phase is low and the pairs' drains and common node sit at 0.66 V, deep in triode. With the lane's
+mismatch seed at ss and -20 C, ngspice found no operating point there at all (gmin stepping, source
+stepping and the transient start failed, 'timestep too small' at ph0). The load is now the charge that
+each held-level step of at least 20 mV draws through the pad's 25 ohm, less the charge over the same
+span a UI before, as the median over the steps. It reads 15.9, 14.6 and 17.2 fF at tt, ss and ff
+against 19.4, 16.7 and 23.1 fF from the AC, and moved the model's windows by at most one 0.5 ps step.
+
+**Wide held levels broke the aperture's alignment.** Held for five windows like the others, the short
+mode's levels at -250 and +250 mV moved the aperture's steps onto other slicers, and the first window
+after the -250 mV step read 15 mV off. Each wide level lasts six windows with the first left out, so
+the two add a whole cycle of four windows.
+
+**A window beyond the held levels had no gain.** With the planted pad-bleed fault the short pad lay
+beyond the transfer's held levels throughout some windows, where the table is flat, and the window
+bench stopped on a zero gain through which to pass the noise. Such a window is taken as noiseless in
+its own sign.
+
+**The first sampled model cost a fifth more in training.** Sampling every edge width with the normal
+edge computed at each sample cost about 20 % more instructions in the training bench. The normal edge
+is tabulated, the weights and slopes are computed once, the samples lie every 6 ps, and only the
+line's own transitions of the last 4 UI are sampled, for about 6 %.
+
+**The short transmit deck left the clock pad open.** When the lane's clock line was terminated in both
+modes, the characterisation's transmit deck, which writes its own pads, still switched the clock
+pad's termination with the mode, and the model's short windows sat 4.6 to 6.9 ps off the lane's. The
+deck's clock pad is terminated in both modes, as ``lane_rx``'s.
 
 **Characterisation still over its CPU budget after trimming its decks.** At tt the slicers deck spent
 7604 time points on 16.7 ns, 4359 of them at its 3 ps largest step, and the long transmit deck 2087
