@@ -420,10 +420,14 @@ the pad (project row ``review_m2_cal_path``, at most 0.5 mV).
 Clock path
 ----------
 
-From bench ``delay`` (schematic, clock pad from ``tx_clock`` through the long clock trace, clock
-receiver with its spine and fifteen more delay-line inputs, delay line, and the gates of divider2 on
-its output; 68 codes that see every carry, and quadrature from a run of the whole receiver at four
-codes):
+From bench ``delay`` (schematic, clock pad from ``tx_clock`` through each mode's clock trace at the
+mode's register swing code, 13 long and 15 short, clock receiver with its spine and fifteen more
+delay-line inputs, delay line, and the gates of divider2 on its output). The line is swept over 68
+codes that see every carry in the long mode. The receiver runs and the quadrature runs of the whole
+receiver, at codes 0 and 124, are made in both modes, and the short mode's half periods over every
+code are the long sweep's, moved by the difference of the two modes' receivers and the line's gain
+on it (``make delay-decomposition`` holds them within 0.043 ps of a sweep in the short mode at ss).
+The forwarded clock's line is terminated in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +438,8 @@ codes):
      - ff
    * - largest step (ps)
      - 1.44
-     - 2.05
-     - 1.27
+     - 2.06
+     - 1.24
    * - range (ps)
      - 164.5
      - 217.1
@@ -444,18 +448,26 @@ codes):
      - 0
      - 0
      - 0
-   * - 8 GHz duty error over the swept codes (ps)
-     - 0.51
-     - 0.52
-     - 0.56
-   * - quadrature error (ps)
-     - 0.85
-     - 0.77
-     - 0.88
+   * - 8 GHz duty error over the codes, long and short (ps)
+     - 0.59, 0.51
+     - 0.34, 0.61
+     - 0.64, 0.25
+   * - quadrature error, long and short (ps)
+     - 0.93, 0.89
+     - 0.58, 0.78
+     - 0.95, 0.55
+   * - receiver's ck8 high and low, long (ps)
+     - 63.12, 61.88
+     - 62.77, 62.23
+     - 63.29, 61.71
+   * - receiver's ck8 high and low, short (ps)
+     - 63.03, 61.96
+     - 63.29, 61.71
+     - 62.81, 62.19
    * - rising against falling step (%)
-     - 4.4
-     - 8.0
-     - 5.8
+     - 4.6
+     - 7.5
+     - 4.2
 
 Lane on the long trace
 ----------------------
@@ -481,41 +493,41 @@ at most 8 mV):
      - 0
      - 0
    * - bits compared, PRBS7 positions
-     - 136, 127
+     - 128, 127
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 259.208
-     - 145.026
-     - 298.601
+     - 263.936
+     - 146.881
+     - 295.659
    * - eye opening and half-eyes of the same slicer (mV)
-     - 293.8; 129.6, 164.2
-     - 160.2; 72.5, 87.7
-     - 389.9; 149.3, 240.6
+     - 312.3; 132.0, 180.4
+     - 161.7; 73.4, 88.3
+     - 386.0; 147.8, 238.1
    * - worst slicer's residual at the pad, transistors (mV)
-     - 3.91 (slicer 1)
-     - 3.04 (slicer 2)
-     - 2.51 (slicer 2)
+     - 1.00 (slicer 2)
+     - 6.23 (slicer 1)
+     - 2.54 (slicer 2)
    * - the same in the model (mV)
-     - 4.09
-     - 3.60
+     - 3.61
+     - 2.28
      - 3.39
    * - energy (pJ/bit)
-     - 0.2876
-     - 0.2308
-     - 0.3486
+     - 0.2795
+     - 0.2358
+     - 0.3488
    * - pad-to-decision latency (UI)
-     - 1.616
-     - 1.814
-     - 1.462
+     - 1.601
+     - 1.797
+     - 1.476
    * - model eye against the transistors' (%)
-     - 6.55
-     - 11.63
-     - 6.88
+     - 7.59
+     - 0.20
+     - 8.86
    * - delay code, trim codes
-     - 88; 0, 33, 15, 2
-     - 50; 0, 33, 14, 2
-     - 45; 0, 33, 17, 3
+     - 39; 0, 33, 15, 2
+     - 86; 0, 33, 14, 2
+     - 46; 0, 33, 17, 3
 
 
 Lane on the short trace
@@ -541,37 +553,44 @@ on the codes that the logic chose on the model for the short trace at the same c
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 305.188
-     - 170.252
-     - 310.048
+     - 357.575
+     - 192.072
+     - 355.240
    * - eye opening and half-eyes of the same slicer (mV)
-     - 434.2; 152.6, 281.6
-     - 212.3; 85.1, 127.2
-     - 529.8; 155.0, 374.8
+     - 487.1; 178.8, 308.3
+     - 229.7; 96.0, 133.7
+     - 574.3; 177.6, 396.7
    * - worst slicer's residual at the pad, transistors (mV)
-     - 10.15 (slicer 2)
-     - 4.94 (slicer 2)
-     - 20.57 (slicer 2)
+     - 4.48 (slicer 2)
+     - 4.15 (slicer 1)
+     - 14.74 (slicer 2)
    * - the same in the model (mV)
-     - 11.21
-     - 9.11
-     - not referred, beyond the transfer
+     - 12.55
+     - 6.62
+     - 14.04
    * - energy (pJ/bit)
-     - 0.2190
-     - 0.1803
-     - 0.2632
+     - 0.2604
+     - 0.2108
+     - 0.3272
    * - pad-to-decision latency (UI)
-     - 1.684
-     - 1.892
-     - 1.539
+     - 1.574
+     - 1.855
+     - 1.494
    * - model eye against the transistors' (%)
-     - 31.21
-     - 59.67
-     - 33.42
+     - 5.74
+     - 17.32
+     - 3.99
    * - delay code, trim codes
      - 47; 0, 33, 15, 2
-     - 21; 0, 33, 14, 2
-     - 52; 0, 33, 17, 3
+     - 24; 0, 33, 14, 2
+     - 55; 0, 33, 17, 3
+
+The short lane also runs at ss with -20 C, where the pad's input switch is weakest (project rows
+``review_h2_errors_short_cold`` and ``review_h2_positions_short_cold``). In the clean-clone CI run it
+carried 136 bits over 127 PRBS7 positions with no error, on delay code 88 and trims 0, 33, 17 and 3
+trained on the model at that crossing, with an eye of 238.9 mV (opening 390.2 mV, half-eyes 119.5 and
+270.8 mV), 0.2095 pJ/bit and the model's eye 11.36 % from the transistors' (bench ``lane_short``,
+schematic, 286 CPU s).
 
 A test (``tests/test_lane_modes.py``) builds both lane decks without simulating them and checks that
 they include the same netlist files and differ only in the mode register, the swing code, the
@@ -581,7 +600,9 @@ Energy
 ------
 
 Energy is charged to one bit of the lane, with the forwarded clock's TX and the receive clock path
-counted whole against the one bit (benches ``lane_long`` and ``lane_short``, schematic, pJ/bit):
+counted whole against the one bit (benches ``lane_long`` and ``lane_short``, schematic, pJ/bit). The
+forwarded clock's line is terminated in both modes, so the short trace's clock TX draws the
+termination's current too, 0.041 pJ/bit more at tt than with the line open:
 
 .. list-table::
    :header-rows: 1
@@ -595,39 +616,39 @@ counted whole against the one bit (benches ``lane_long`` and ``lane_short``, sch
    * - long, tt
      - 0.0883
      - 0.0950
-     - 0.0286
-     - 0.0756
-     - 0.2876
+     - 0.0285
+     - 0.0676
+     - 0.2795
    * - long, ss
      - 0.0693
      - 0.0747
      - 0.0236
-     - 0.0632
-     - 0.2308
+     - 0.0682
+     - 0.2358
    * - long, ff
      - 0.1147
      - 0.1222
      - 0.0324
-     - 0.0794
-     - 0.3486
+     - 0.0795
+     - 0.3488
    * - short, tt
      - 0.0475
-     - 0.0745
-     - 0.0281
-     - 0.0689
-     - 0.2190
+     - 0.1153
+     - 0.0287
+     - 0.0688
+     - 0.2604
    * - short, ss
      - 0.0396
-     - 0.0586
-     - 0.0231
-     - 0.0591
-     - 0.1803
+     - 0.0885
+     - 0.0232
+     - 0.0595
+     - 0.2108
    * - short, ff
      - 0.0579
-     - 0.0921
-     - 0.0323
-     - 0.0809
-     - 0.2632
+     - 0.1547
+     - 0.0332
+     - 0.0813
+     - 0.3272
 
 Short trace at the top swing code
 ---------------------------------
@@ -677,10 +698,10 @@ into the receiver with its termination off and four slicers on the pad, long run
      - 396.4
    * - CPU s
      - 
-     - 29.5
-     - 28.8
-     - 31.4
-     - 31.2
+     - 16.6
+     - 16.8
+     - 17.2
+     - 16.9
 
 The lowest point is always the input pair's gate, which the sampling switch kicks below the pad's own
 low level. Both pads stay within a few millivolts of ground.
@@ -689,7 +710,10 @@ Training and windows
 --------------------
 
 From bench ``model`` (model of the 16-bit slice, two dies with their logic, parameters from schematic
-runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
+runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge).
+The model applies each slicer's transfer, held from -150 to +150 mV in the long mode and from -250 to
++250 mV in the short mode, to the pad sample by sample over the aperture, and judges each window at
+the integrator's output (``model/README.md``):
 
 .. list-table::
    :header-rows: 1
@@ -699,20 +723,20 @@ runs at the same corner, no mismatch, 1 mV rms input noise and 1 ps rms jitter o
      - ss
      - ff
    * - window width at 1e-12, long trace (UI)
-     - 0.6560
-     - 0.6080
      - 0.6880
-   * - window width at 1e-12, short trace (UI)
      - 0.6320
-     - 0.5680
-     - 0.7040
+     - 0.7440
+   * - window width at 1e-12, short trace (UI)
+     - 0.7360
+     - 0.6480
+     - 0.7680
    * - training, long trace (word clocks)
      - 901
      - 903
      - 897
    * - training, short trace (word clocks)
      - 900
-     - 903
+     - 901
      - 899
 
 The logic bench (``logic``, on the model at tt) ran 34 cases with 0 failures
@@ -746,7 +770,7 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_long_bits_typical``
      - bits (``lane_long``)
      - at least 127
-     - 136
+     - 128
      - 136 (reported)
      - 136 (reported)
    * - ``prbs_long``
@@ -758,7 +782,7 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_long_bits``
      - bits (``lane_long``)
      - at least 127
-     - 136
+     - 128
      - 136
      - 136
    * - ``prbs_short``
@@ -776,21 +800,21 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``eye_height``
      - eye_mv (``lane_long``)
      - at least 30
-     - 259.208
-     - 145.026
-     - 298.601
+     - 263.936
+     - 146.881
+     - 295.659
    * - ``window_long``
      - window_long_ui (``model``)
      - at least 0.35
-     - 0.6560
-     - 0.6080
      - 0.6880
+     - 0.6320
+     - 0.7440
    * - ``window_short``
      - window_short_ui (``model``)
      - at least 0.35
-     - 0.6320
-     - 0.5680
-     - 0.7040
+     - 0.7360
+     - 0.6480
+     - 0.7680
    * - ``offset_residual``
      - residual_mv (``offset``)
      - at most 8
@@ -812,9 +836,9 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``delay_step``
      - step_ps (``delay``)
      - at most 3
-     - 1.436 (reported)
-     - 2.054
-     - 1.268 (reported)
+     - 1.439 (reported)
+     - 2.055
+     - 1.238 (reported)
    * - ``delay_reversals``
      - reversals (``delay``)
      - at most 0
@@ -830,15 +854,15 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``energy_long``
      - energy_pj (``lane_long``)
      - at most 0.9
-     - 0.2876
-     - 0.2308 (reported)
-     - 0.3486 (reported)
+     - 0.2795
+     - 0.2358 (reported)
+     - 0.3488 (reported)
    * - ``energy_short``
      - energy_pj (``lane_short``)
      - at most 0.9
-     - 0.2190
-     - 0.1803 (reported)
-     - 0.2632 (reported)
+     - 0.2604
+     - 0.2108 (reported)
+     - 0.3272 (reported)
    * - ``training_long``
      - training_long_cycles (``model``)
      - at most 2000
@@ -849,20 +873,20 @@ from schematic runs, and the ``flow`` rows are not built yet.
      - training_short_cycles (``model``)
      - at most 2000
      - 900
-     - 903
+     - 901
      - 899
    * - ``model_agreement``
      - eye_error_pct (``lane_long``)
      - at most 20
-     - 6.55
-     - 11.63
-     - 6.88
+     - 7.59
+     - 0.20
+     - 8.86
    * - ``latency``
      - latency_ui (``lane_long``)
      - at most 1.8 (stretch)
-     - 1.616
-     - 1.814
-     - 1.462
+     - 1.601
+     - 1.797
+     - 1.476
    * - ``logic_failures``
      - failures (``logic``)
      - at most 0
@@ -992,19 +1016,15 @@ Everything that is not met stands in ``signoff/pending`` with its reason. In sho
 
 - The logic has not been through the ASAP7 OpenROAD flow, so the six ``flow_*`` rows and the layout
   fault are open.
-- The model reads the short trace's eye 31.21, 59.67 and 33.42 % away from the transistors' at tt,
-  ss and ff (project row ``model_agreement_short``, at most 20 %), because it applies the slicer's
-  transfer, measured to +-150 mV, to the pad's window average, while the short pad swings about
-  220 mV either side of Vref. The long trace's agreement, the locked row, is met.
-- The short trace's worst slicer residual reads 10.15, 4.94 and 20.57 mV at tt, ss and ff (project row
-  ``review_m6_residual_short``, at most 8 mV). Its eye edges lie where the slicer's held transfer is
-  nearly flat, so the referral to the pad is ill-conditioned (``doc/attempts/lane_residual_short.rst``).
+- The short trace's worst slicer residual reads 4.48, 4.15 and 14.74 mV at tt, ss and ff (project row
+  ``review_m6_residual_short``, at most 8 mV). At ff every slicer reads -2.1 to -14.7 mV: the weak
+  lone ones pull the eye's centre below the threshold (half-eyes 177.6 and 396.7 mV), which is the
+  short pad's intersymbol interference rather than an offset (``doc/attempts/lane_residual_short.rst``).
   The long trace's residual is met at every corner.
-- The short trace's pad-to-decision latency is 1.892 UI at ss, and the long trace's 1.814 UI. The
-  latency row is a stretch row of at most 1.8 UI on the long trace and gates nothing.
-- The short mode's forwarded clock (duty and quadrature at the short mode's own swing code), the
-  done-and-clean rule of the logic and the short lane at ss and -20 C are not covered yet
-  (``doc/design_review.rst``).
+- The short trace's pad-to-decision latency is 1.855 UI at ss. The latency row, a stretch row of at
+  most 1.8 UI that gates nothing, judges the long trace, which reads 1.797 UI at ss.
+- The done-and-clean rule of the logic has no case of its own yet, and the short trace's training
+  count starts at the start-bit write (``doc/design_review.rst``).
 - With one long swing code at every corner the driver's pull-up resistance is 41.8, 56.5 and 31.3 ohm
   at tt, ss and ff (``benches/tx/tx_driver_bench.sp``, schematic, design-time runs outside CI),
   outside the plan's 50 ohm within 15 % at tt and ff, while every lane row is met.
