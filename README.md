@@ -5,7 +5,7 @@ trolleylink is a die-to-die data slice for ASAP7 at 0.7 V. Each bit runs single-
 receiver is a clocked integrating receiver: for one UI it integrates the pad voltage minus a
 reference onto a reset capacitor pair, and a StrongARM decides at the end of the window. The
 window averages noise, crosstalk and ISI, and its position is set per bit by a trained delay line,
-so the 4 mm trace needs no equaliser. One netlist serves a short placement (0.5 mm, unterminated)
+so the 4 mm trace needs no equaliser. One netlist serves a short placement (0.5 mm, data unterminated)
 and a long one (4 mm, terminated by the receiver).
 
 This repository holds one bit lane in transistors with its whole receive clock path, the channel
@@ -53,20 +53,20 @@ transfer and trim:
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
-| bits compared | at least 127 | 136 | 136 | 136 |
+| bits compared | at least 127 | 128 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 259.2 | 145.0 | 298.6 |
-| eye opening of the same slicer (mV) | | 293.8 | 160.2 | 389.9 |
-| worst slicer's residual at the pad (mV) | at most 8 (own row) | 3.91 | 3.04 | 2.51 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.288 | 0.231 | 0.349 |
-| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.616 | 1.814 | 1.462 |
-| model eye against the transistors' (%) | at most 20 | 6.55 | 11.63 | 6.88 |
-| delay code from deskew on the model | | 88 | 50 | 45 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 263.9 | 146.9 | 295.7 |
+| eye opening of the same slicer (mV) | | 312.3 | 161.7 | 386.0 |
+| worst slicer's residual at the pad (mV) | at most 8 (own row) | 1.00 | 6.23 | 2.54 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.280 | 0.236 | 0.349 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.601 | 1.797 | 1.476 |
+| model eye against the transistors' (%) | at most 20 | 7.59 | 0.20 | 8.86 |
+| delay code from deskew on the model | | 39 | 86 | 46 |
 | trim codes from calibration on the model | | 0, 33, 15, 2 | 0, 33, 14, 2 | 0, 33, 17, 3 |
 | TX swing code (register default) | | 13 | 13 | 13 |
 
 The energy at tt splits into 0.088 pJ for the data TX, 0.095 pJ for the forwarded clock's TX,
-0.029 pJ for the slicers, retimer and word divider, and 0.076 pJ for the receive clock path (clock
+0.029 pJ for the slicers, retimer and word divider, and 0.068 pJ for the receive clock path (clock
 receiver with its spine, delay line, divider2 and phase buffers).
 
 Lane on the short trace, unterminated, the same netlist and script with the mode register cleared,
@@ -77,15 +77,23 @@ the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`,
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
 | bits compared | at least 127 | 128 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | | 305.2 | 170.3 | 310.0 |
-| worst slicer's residual at the pad (mV) | at most 8 (own row, open) | 10.15 | 4.94 | 20.57 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.219 | 0.180 | 0.263 |
-| pad-to-decision latency (UI) | | 1.684 | 1.892 | 1.539 |
-| model eye against the transistors' (%) | at most 20 (own row, open) | 31.21 | 59.67 | 33.42 |
-| delay code from deskew on the model | | 47 | 21 | 52 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | | 357.6 | 192.1 | 355.2 |
+| worst slicer's residual at the pad (mV) | at most 8 (own row, open) | 4.48 | 4.15 | 14.74 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.260 | 0.211 | 0.327 |
+| pad-to-decision latency (UI) | | 1.574 | 1.855 | 1.494 |
+| model eye against the transistors' (%) | at most 20 (own row) | 5.74 | 17.32 | 3.99 |
+| delay code from deskew on the model | | 47 | 24 | 55 |
 
-The short trace's residual is open: its eye edges lie where the slicer's held transfer is nearly
-flat, so their referral to the pad is ill-conditioned (`doc/attempts/lane_residual_short.rst`).
+The forwarded clock's line is terminated in both modes, which costs the short trace 0.041 pJ/bit at
+tt against an open line and keeps its clock's duty within the limit (below). The short trace's
+residual is open at ff: every slicer reads -2.1 to -14.7 mV there, because the weak lone ones pull
+the eye's centre below the threshold, which is the short pad's intersymbol interference rather than
+an offset (`doc/attempts/lane_residual_short.rst`).
+
+At ss and -20 C, where the pad's input switch is weakest, the short lane carries 136 bits over 127
+PRBS7 positions with no error on the codes trained on the model there, with an eye of 238.9 mV (own
+rows `review_h2_errors_short_cold` and `review_h2_positions_short_cold`, bench `lane_short`,
+schematic).
 
 At the short mode's top swing code the unterminated line rings by at most 1.46, 1.48 and 1.39 % over
 its settled level at tt, ss and ff, and 1.62 % at ss and -20 C. The furthest that the pads or the
@@ -97,10 +105,14 @@ mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window width at 1e-12, long trace (UI) | at least 0.35 | 0.656 | 0.608 | 0.688 |
-| window width at 1e-12, short trace (UI) | at least 0.35 | 0.632 | 0.568 | 0.704 |
+| window width at 1e-12, long trace (UI) | at least 0.35 | 0.688 | 0.632 | 0.744 |
+| window width at 1e-12, short trace (UI) | at least 0.35 | 0.736 | 0.648 | 0.768 |
 | training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
-| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
+| training, short trace (word clocks) | at most 2000 | 900 | 901 | 899 |
+
+The model applies each slicer's transfer, held to +-150 mV in the long mode and +-250 mV in the
+short, to the pad sample by sample over the aperture, and judges each window at the integrator's
+output (`model/README.md`).
 
 The unterminated short-trace pad settled too slowly at ss for its window (0.280 UI on the model) until the
 driver got a 1.5 kohm pad bleed, which holds the pull-up's source followers in conduction. The
@@ -123,16 +135,19 @@ Logic (bench `logic`, on the model at tt): 0 failures over 34 cases, with the lo
 trained, the clock-to-data phase swept over a UI, staggered resets, unequal word-clock phases,
 calibration beyond the trim and every time-out (`doc/logic.rst`).
 
-Clock path (bench `delay`, schematic, the receiver loaded by the spine and fifteen more delay lines):
+Clock path (bench `delay`, schematic, the receiver loaded by the spine and fifteen more delay lines,
+each mode at its own register swing code and trace; the line swept in the long mode, the short mode's
+half periods decomposed from that sweep and its own receiver runs; each cell of the duty and
+quadrature rows gives the long mode, then the short):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| largest delay-line step (ps) | at most 3 at ss | 1.44 | 2.05 | 1.27 |
+| largest delay-line step (ps) | at most 3 at ss | 1.44 | 2.06 | 1.24 |
 | delay-line range (ps) | at least 70 at ff | 164.5 | 217.1 | 131.5 |
 | reversals, both edges | 0 | 0 | 0 | 0 |
-| 8 GHz duty error over the swept codes (ps) | at most 1 | 0.51 | 0.52 | 0.56 |
-| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.85 | 0.77 | 0.88 |
-| rising against falling step (%) | at most 10 (stretch) | 4.4 | 8.0 | 5.8 |
+| 8 GHz duty error over the codes (ps) | at most 1 | 0.59, 0.51 | 0.34, 0.61 | 0.64, 0.25 |
+| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.93, 0.89 | 0.58, 0.78 | 0.95, 0.55 |
+| rising against falling step (%) | at most 10 (stretch) | 4.6 | 7.5 | 4.2 |
 
 Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 
@@ -190,9 +205,9 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
 then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
-clean clone took 17.8 minutes on 8 cores and 93.8 CPU minutes, which `.ci/run` prints at its end,
-against the plan's 150 (`doc/attempts/ci_cpu.rst`). The six lane runs take 5.4 to 6.6 CPU minutes of
-that each, one ngspice process apiece. The CPU time of a run depends on how busy the machine is: the
+clean clone took 19.7 minutes on 8 cores and 88.8 CPU minutes, which `.ci/run` prints at its end,
+against the plan's 150 (`doc/attempts/ci_cpu.rst`). The seven lane runs take 4.8 to 5.9 CPU minutes
+of that each, one ngspice process apiece. The CPU time of a run depends on how busy the machine is: the
 same lane decks took 12 to 13 CPU minutes each in an earlier clean-clone run.
 
 Other runs:
