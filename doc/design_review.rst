@@ -244,6 +244,36 @@ Findings
      - Row ``review_m2_cal_path`` (at most 0.5 mV): the offset bench's largest tied-to-driven
        difference with no mismatch over both modes and four slicers: 0.14, 0.11 and 0.13 mV at tt, ss
        and ff in the clean-clone CI run (schematic).
+   * - M3
+     - In short mode the forwarded clock's line was open, its source-follower rise slowed near the top
+       and the AC-coupled clock receiver switched at the mean: ck8 read 64.18 and 60.82 ps high and
+       low at ss. The delay bench ran the long trace alone, at swing code 11.
+     - review_r4_duty and review_r4_quadrature in short mode, the short window
+     - The clock pad's termination is on in both modes (``spice/lane.sp``, and the characterisation's
+       transmit deck), for 0.041 pJ/bit more in ``energy_short`` at tt (0.219 to 0.260). The delay
+       bench runs its receiver and quadrature runs in both modes at each mode's register swing code
+       (13 long, 15 short), vref and trace, and judges the worse mode. The line's sweep runs in the
+       long mode, and the short mode's half periods are decomposed from it and the two receivers'
+       runs, held within 0.043 ps of a short sweep at ss by ``make delay-decomposition``.
+     - Rows ``review_r4_duty`` and ``review_r4_quadrature`` over both modes: in the clean-clone CI run
+       the duty error is 0.59 and 0.51 ps at tt, 0.34 and 0.61 ps at ss and 0.64 and 0.25 ps at ff
+       (long, short), and the quadrature error 0.93 and 0.89, 0.58 and 0.78, 0.95 and 0.55 ps
+       (``delay``, schematic). The short mode's ck8 reads 63.29 and 61.71 ps at ss.
+   * - M5
+     - The model applied the slicer's transfer, measured from -150 to +150 mV, to the window average,
+       while the short pad swings about -230 to +210 mV about vref and settles within the window. The
+       model's short eye read 31.2, 59.7 and 33.4 % above the transistors'.
+     - model agreement on the short trace, window_short
+     - The model applies each slicer's own transfer to the line's pad sample by sample over the
+       aperture, the short mode's held levels run to -250 and +250 mV, and the tables of the line's
+       own unsettled pad hold the whole step before its launch, so a window that a bit's skew puts
+       ahead of a launch is sampled too. Each window is judged at the integrator's output
+       (``model/README.md``).
+     - Row ``model_agreement_short`` (at most 20 %): 5.74, 17.32 and 3.99 % at tt, ss and ff in the
+       clean-clone CI run, with ``model_agreement`` at 7.59, 0.20 and 8.86 % (``lane_short`` and
+       ``lane_long``, schematic). On the mended model ``window_short`` reads 0.736, 0.648 and
+       0.768 UI and ``training_short`` 900, 901 and 899 word clocks (``model``), and the logic bench
+       passes its 34 cases.
    * - M6
      - In the lane the most-trimmed slicer's window-end eye sat 44.5 mV off zero at the integrator
        output at tt, and eye_mv, taken about zero, hid which part was offset.
@@ -256,10 +286,11 @@ Findings
        model now restarts its divider onto the lane's bits and takes its eye slicer by slicer, as
        the transistors.
      - Rows ``review_m6_residual_long`` and ``review_m6_residual_short`` (at most 8 mV), printed in
-       transistors and in the model. In the clean-clone CI run the long trace reads 3.91, 3.04 and
-       2.51 mV at tt, ss and ff (schematic). The short row is open at 10.15 and 20.57 mV at tt and
-       ff, because its eye edges lie where the held transfer is nearly flat
-       (``doc/attempts/lane_residual_short.rst``).
+       transistors and in the model. In the clean-clone CI run the long trace reads 1.00, 6.23 and
+       2.54 mV at tt, ss and ff, and the short trace 4.48, 4.15 and 14.74 mV (schematic), on the
+       sampled model with the short transfer held to +-250 mV. The short row is open at ff, where
+       every slicer reads -2.1 to -14.7 mV because the weak lone ones pull the eye's centre below
+       the threshold (``doc/attempts/lane_residual_short.rst``).
    * - H1
      - With a mismatch seed other than the lane's, the lane stopped at ss before training, because
        the StrongARM threshold search spanned only plus and minus 16 mV.
@@ -269,22 +300,34 @@ Findings
      - ``make seeds`` (outside CI, ``doc/mismatch_seeds.rst``): the model characterised and trained at
        ss on the offset bench's 16 seeds, both traces clean in 902 to 903 word clocks, and the
        transistor lane with no error on offset13 (long) and offset08 (short).
-   * - M3, M4, M5, H2
-     - The short mode's forwarded clock duty, the done-and-clean rule of the logic, the model's
-       short-trace eye and the short lane at ss and -20 C, with the smaller items of the same review.
+   * - H2
+     - The short lane at ss and -20 C stopped in the characterisation, whose slicers deck found no
+       operating point for the AC analysis of the slicers' load ('timestep too small' at ph0).
+     - every short lane row at the crossing where the pad's input switch is weakest
+     - The load is read from the charge that the deck's own held-level steps draw through the pad's
+       resistance, with no AC analysis (``benches/model/extract.py``). The transistor lane then
+       stopped 0.855 ns into its run on the chattering source of an idle TX data input, and the TX's
+       bench inputs now carry a local net's wire load like every other net (``benches/lane/lane.py``).
+     - Rows ``review_h2_errors_short_cold`` and ``review_h2_positions_short_cold``, ``lane_short`` at
+       ss with -20 C: 0 errors over 136 bits and 127 PRBS7 positions in the clean-clone CI run, eye
+       238.9 mV, 286 CPU s (schematic).
+   * - M4
+     - The done-and-clean rule of the logic and the short trace's training count, with the smaller
+       items of the same review.
      - see the review
      - Not mended yet.
-     - ``signoff/pending`` (``review_m3_short_clock``, ``review_m4_done_clean``,
-       ``model_agreement_short``, ``review_h2_short_cold``, ``review_small_items``).
+     - ``signoff/pending`` (``review_m4_done_clean``, ``review_small_items``).
 
 Bench times
 -----------
 
 These are the CPU seconds that each bench printed in the clean-clone CI run of ``make test`` on 8
-cores, with every bench at every corner sharing the machine. The whole run took 17.8 minutes and
-93.8 CPU minutes. A run's CPU time depends on how busy the machine is: the same lane decks printed
-763, 729 and 791 CPU s in an earlier clean-clone run, and 478 CPU s at tt alone on the machine. The
-old lane's figures come from runs of the earlier lane deck, which ran its transient twice.
+cores, with every bench at every corner sharing the machine. The whole run took 19.7 minutes and
+88.8 CPU minutes, against 93.8 in the run before the short mode's clock, the sampled model and the
+short lane at ss and -20 C came in, on the same machine. A run's CPU time depends on how busy the
+machine is: the same lane decks printed 763, 729 and 791 CPU s in an earlier clean-clone run, and 478
+CPU s at tt alone on the machine. The old lane's figures come from runs of the earlier lane deck,
+which ran its transient twice.
 
 .. list-table::
    :header-rows: 1
@@ -296,45 +339,47 @@ old lane's figures come from runs of the earlier lane deck, which ran its transi
      - ff
      - Note
    * - ``lane_long``
-     - 363 s
-     - 330 s
-     - 393 s
+     - 339 s
+     - 313 s
+     - 355 s
      - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and 3224 CPU s
    * - ``lane_short``
-     - 357 s
-     - 324 s
-     - 368 s
-     - the same script on the short trace, with its own characterisation and training
+     - 323 s
+     - 295 s
+     - 334 s
+     - the same script on the short trace, with its own characterisation and training; 286 s more at
+       ss and -20 C
    * - ``delay``
-     - 216 s
-     - 235 s
-     - 255 s
-     - 68 codes on the clock path, quadrature from the whole receiver at four codes
+     - 203 s
+     - 230 s
+     - 227 s
+     - 68 codes on the clock path in the long mode, receiver runs and quadrature at two codes in each
+       mode; at ss on one load the bench took 323 CPU s against 275 s for the one-mode bench
    * - ``model``
-     - 154 s
-     - 147 s
-     - 149 s
+     - 135 s
+     - 132 s
+     - 143 s
      - characterisation, windows, training
    * - ``offset``
-     - 282 s
-     - 304 s
-     - 327 s
+     - 251 s
+     - 241 s
+     - 264 s
      - 16 seeds in each mode, the two modes side by side, calibration by the logic's module in d_cosim
    * - ``pad_short``
-     - 21 s
-     - 21 s
-     - 22 s
+     - 17 s
+     - 17 s
+     - 17 s
      - once more at ss -20 C
    * - ``logic``
-     - 220 s
+     - 193 s
      -
      -
      - lint, Icarus benches, characterisation at tt, closed-loop cases on the built slice
    * - planted faults
-     - 215 s wall in all
+     - 203 s wall in all
      -
      -
      - the model bench at ss, the retimer bench at tt and the logic bench, each in a patched copy
 
-The lane is still the longest run. Its transistor run takes about 250 CPU s in this run, and the
-model's characterisation and the link's training about 100 to 115 s before it.
+The lane is still the longest run. Its transistor run takes about 180 to 240 CPU s in this run, and
+the model's characterisation and the link's training about 100 to 117 s before it.
