@@ -1017,9 +1017,10 @@ Everything that is not met stands in ``signoff/pending`` with its reason. In sho
 - The logic has not been through the ASAP7 OpenROAD flow, so the six ``flow_*`` rows and the layout
   fault are open.
 - The short trace's worst slicer residual reads 4.48, 4.15 and 14.74 mV at tt, ss and ff (project row
-  ``review_m6_residual_short``, at most 8 mV). At ff every slicer reads -2.1 to -14.7 mV: the weak
-  lone ones pull the eye's centre below the threshold (half-eyes 177.6 and 396.7 mV), which is the
-  short pad's intersymbol interference rather than an offset (``doc/attempts/lane_residual_short.rst``).
+  ``review_m6_residual_short``, at most 8 mV). At ff every slicer reads -2.1 to -14.7 mV, the
+  untrimmed one too, and the short pad's lone ones arrive much weaker than its lone zeros (half-eyes
+  177.6 and 396.7 mV), which points to the pad rather than to a slicer's offset; the runs have not
+  separated the two (``doc/attempts/lane_residual_short.rst``).
   The long trace's residual is met at every corner.
 - The short trace's pad-to-decision latency is 1.855 UI at ss. The latency row, a stretch row of at
   most 1.8 UI that gates nothing, judges the long trace, which reads 1.797 UI at ss.

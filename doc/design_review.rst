@@ -289,8 +289,8 @@ Findings
        transistors and in the model. In the clean-clone CI run the long trace reads 1.00, 6.23 and
        2.54 mV at tt, ss and ff, and the short trace 4.48, 4.15 and 14.74 mV (schematic), on the
        sampled model with the short transfer held to +-250 mV. The short row is open at ff, where
-       every slicer reads -2.1 to -14.7 mV because the weak lone ones pull the eye's centre below
-       the threshold (``doc/attempts/lane_residual_short.rst``).
+       every slicer reads -2.1 to -14.7 mV, the untrimmed one too, while the short pad's lone ones
+       arrive much weaker than its lone zeros (``doc/attempts/lane_residual_short.rst``).
    * - H1
      - With a mismatch seed other than the lane's, the lane stopped at ss before training, because
        the StrongARM threshold search spanned only plus and minus 16 mV.

@@ -4,9 +4,10 @@ Short trace: each slicer's residual in the lane
 The lane prints, for each slicer, the centre of its window-end eye against its own StrongARM
 threshold, referred to the pad through that slicer's measured transfer with its trim's ratio and
 shift (``residual_mv``, the worst slicer). The project rows ``review_m6_residual_long`` and
-``review_m6_residual_short`` hold it at 8 mV at every corner. In the clean-clone CI run the long
-trace reads 3.91, 3.04 and 2.51 mV at tt, ss and ff, and the short trace 10.15, 4.94 and 20.57 mV
-(benches ``lane_long`` and ``lane_short``, schematic), so the short row misses at tt and ff.
+``review_m6_residual_short`` hold it at 8 mV at every corner. In the clean-clone CI run before the
+sampled model the long trace read 3.91, 3.04 and 2.51 mV at tt, ss and ff, and the short trace
+10.15, 4.94 and 20.57 mV (benches ``lane_long`` and ``lane_short``, schematic), so the short row
+missed at tt and ff. Attempt 5 below gives the present figures.
 
 How the figure is made, and why it fails on the short trace
 -----------------------------------------------------------
@@ -70,3 +71,42 @@ is what keeps the offset bench's residual, range and steps within their rows in 
 stays open with the landed design's figures above until the characterisation holds levels to
 +-250 mV and the model integrates the transfer over the aperture sample by sample, which the short
 mode's model needs as well.
+
+Attempt 5: the transfer held to +-250 mV and the sampled model
+---------------------------------------------------------------
+
+The characterisation now holds the short mode's pad at -250 and +250 mV as well, so every window-end
+level of the lane lies within the measured transfer, and the model applies each slicer's transfer to
+the pad sample by sample over the aperture (``model/README.md``). The forwarded clock's line is also
+terminated in both modes. With the landed trim, in the clean-clone CI run (``lane_short``,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst residual, transistors (mV)
+     - The same in the model (mV)
+     - Half-eyes of slicer 2, ones and zeros (mV)
+   * - tt
+     - 4.48 (slicer 2)
+     - 12.55
+     - 178.8, 308.3
+   * - ss
+     - 4.15 (slicer 1)
+     - 6.62
+     - 96.0, 133.7
+   * - ff
+     - 14.74 (slicer 2)
+     - 14.04
+     - 177.6, 396.7
+
+At tt and ss the row is met. At ff the transistors' four slicers read -8.07, -3.21, -14.74 and
+-2.13 mV, all below their thresholds, the untrimmed slicer 0 among them, while the model reads
++12.23, +14.04, -7.19 and +8.74 mV. So the model's worst figure lies near the transistors' only in
+size. The eye's centre is the middle of the lowest one and the highest zero, and at ff the short
+pad's lone ones arrive much weaker than its lone zeros (slicer 2's half-eyes 177.6 and 396.7 mV). A
+shift of the same sign on every slicer points to that asymmetry of the pad rather than to any one
+slicer's offset or trim, but the runs have not separated the two. At ss and -20 C, outside the row's
+corners, the worst slicer reads 18.9 mV in the same run. The row stays open with the ff figure after
+five attempts.

@@ -86,9 +86,9 @@ the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`,
 
 The forwarded clock's line is terminated in both modes, which costs the short trace 0.041 pJ/bit at
 tt against an open line and keeps its clock's duty within the limit (below). The short trace's
-residual is open at ff: every slicer reads -2.1 to -14.7 mV there, because the weak lone ones pull
-the eye's centre below the threshold, which is the short pad's intersymbol interference rather than
-an offset (`doc/attempts/lane_residual_short.rst`).
+residual is open at ff: every slicer reads -2.1 to -14.7 mV there, the untrimmed one too, and the
+short pad's lone ones arrive much weaker than its lone zeros, which points to the pad rather than to
+a slicer's offset (`doc/attempts/lane_residual_short.rst`).
 
 At ss and -20 C, where the pad's input switch is weakest, the short lane carries 136 bits over 127
 PRBS7 positions with no error on the codes trained on the model there, with an eye of 238.9 mV (own
