@@ -377,7 +377,15 @@ fall there comes about 25 mV later than the lane's pad, as the driver pulls down
 not settled. The lane's own pad through the same sampled transfer reads that window at 104.0 mV and the
 eye 8 % above the transistors' rather than 17 %. At ff the short trace's residual of 14.7 mV is common
 to all four slicers (-2.1 to -14.7 mV): its lowest one lies 177.6 mV above the threshold and its highest
-zero 396.7 mV below, so the eye's centre sits below the threshold because of the lone ones.
+zero 396.7 mV below, which points to the lone ones rather than to any slicer's offset, though the runs
+have not separated the two. The model's residuals at ff have the other sign on three slicers (+8.7 to
++14.0 mV, and -7.2 mV on slicer 2), so its worst figure lies near the transistors' only in size.
+
+The clean-clone CI run of commit df217f2 (`make test`, schematic parameters) gave every figure of the
+two tables above to the digit: the model bench's windows and training times after the change, and
+each lane's codes, eyes, errors and residuals. In that run the short lane at ss and -20 C trained to
+delay code 88 and trims 0, 33, 17 and 3, read 0 errors over 136 bits, and its eye was 238.9 mV in the
+transistors and 11.36 % from the model's.
 
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
