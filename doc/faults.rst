@@ -105,6 +105,11 @@ No fault is aimed at the training rows. A trim or calibration slip that keeps th
 ending sets a status bit, and the model bench then exits with an error and prints no training time,
 which counts as a crash rather than a catch.
 
+The table comes from the model before it applied the transfer sample by sample and judged each
+window at the integrator's output. On the present model the planted copy reads ``window_short`` of
+0.224 UI at ss against 0.648 UI clean (``fault_window_short_slow``, the model bench at ss in the
+planted copy, 126 CPU s, in the clean-clone CI run of commit df217f2).
+
 Second retimer rank on ph0
 --------------------------
 
