@@ -188,5 +188,6 @@ The clean-clone CI run of commit df217f2 took 19.7 minutes wall and 88.8 CPU min
 seventh lane run (the short lane at ss and -20 C, 286 CPU s) and the delay bench's second mode, which
 took 323 CPU s at ss against 275 s for the one-mode bench when the two ran side by side on one load.
 The sampled model and the short transfer's wider held levels cost about 4 % more in the slicers deck
-and about 6 % more instructions in training. On the same machine's load the whole run still came in
-5 CPU minutes under the run before it, so the load, not the decks, moved the total most.
+and about 6 % more instructions in training. The whole run still came in 5 CPU minutes under the
+run before it, because the CPU time of each run follows the machine's load, which moved the total
+more than the added decks did.
