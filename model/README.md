@@ -277,7 +277,10 @@ that trace and the bathtubs of both traces into DIR.
 `window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
 one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
 difference, slicer, bit and offset from the bit's pad crossing. `model/budget.py PARAMS` prints the
-link budget of both traces beside the model's figures and draws the bathtubs.
+link budget of both traces beside the model's figures and draws the bathtubs. On the parameters of
+`make bathtub` at tt (schematic runs, the sampled model) the budget gives a window of 0.640 UI on the
+long trace and 0.672 UI on the short one, with half-eyes of 50.2 and 111.5 mV at the input, against
+the model's 0.688 and 0.736 UI.
 
 `die_analog` takes bench settings from `SETTINGS`, lines of name, index and value: `restart` (a bit's
 8 GHz cycles before its divider restarts), `offset` (V added at slicer 4b + k's input), `skew` (s added
