@@ -427,7 +427,11 @@ codes that see every carry in the long mode. The receiver runs and the quadratur
 receiver, at codes 0 and 124, are made in both modes, and the short mode's half periods over every
 code are the long sweep's, moved by the difference of the two modes' receivers and the line's gain
 on it (``make delay-decomposition`` holds them within 0.043 ps of a sweep in the short mode at ss).
-The forwarded clock's line is terminated in both modes.
+The forwarded clock's line is terminated in both modes. The sweep reads each code's half periods
+just after its step, and at ss in the long mode, from code 123 to 127, the first low time read
+62.585 ps against 62.750 ps settled, 0.17 ps nearer a UI. The settled runs at codes 0 and 124 bound
+the ends of the line, and the codes between are not rerun settled, since one more clean edge a code
+costs about 45 CPU s a corner.
 
 .. list-table::
    :header-rows: 1
