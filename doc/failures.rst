@@ -878,6 +878,18 @@ edge computed at each sample cost about 20 % more instructions in the training b
 is tabulated, the weights and slopes are computed once, the samples lie every 6 ps, and only the
 line's own transitions of the last 4 UI are sampled, for about 6 %.
 
+**The window-average model was marginal on the long trace.** On the schematics of commit 1f7a633,
+before the sampled model came in, the logic bench's long case failed 47 to 52 times: bit 0 of one die
+found no window, with 0.2 mV of margin. Its parameters differed from those of commit 429f620, where it
+passed, by about 1 % in the long crosstalk tables, so that model sat on the edge there. On the sampled
+model, whose windows are judged at the integrator's output, the same case passes with at least 104 mV
+of margin.
+
+**Icarus would not take the sampled model's lookups.** A function with output arguments, or one that
+called a task, was refused, and vvp crashed when elements of a two-dimensional array were passed as a
+task's outputs. The lookups are functions with one result and a task, and the array elements pass
+through temporaries.
+
 **The short transmit deck left the clock pad open.** When the lane's clock line was terminated in both
 modes, the characterisation's transmit deck, which writes its own pads, still switched the clock
 pad's termination with the mode, and the model's short windows sat 4.6 to 6.9 ps off the lane's. The
