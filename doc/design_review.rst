@@ -7,7 +7,8 @@ reading of the plan, again without simulation, added the cases S1 to S3. The lan
 reviewed (L1 to L7), and so was the landed slice in both modes with its trained lane (M1 to M6 and
 the held-out runs H1 and H2). Every fault was taken into the design with no limit eased. Each one is
 covered by a bench, or stands in ``signoff/pending`` as not covered yet. The rows named ``review_*``
-in ``signoff/trolleylink.toml`` run the covering benches at every corner in CI.
+in ``signoff/trolleylink.toml`` run the covering benches in CI, at every corner or at the crossing
+that the row names.
 
 Findings
 --------
