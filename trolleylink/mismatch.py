@@ -3,6 +3,7 @@
 import hashlib
 import math
 import re
+import tomllib
 from pathlib import Path
 
 # Threshold offset between the two devices of a matched pair (V, one sigma)
@@ -60,6 +61,11 @@ UNMATCHED = {
 OFFSET_SEEDS = tuple(f"offset{n:02d}" for n in range(16))
 LANE_SEED = "lane"
 
+# Named cases: draws typed in whole, each from tests/cases/mismatch_<name>.toml, in mV by slicer, cell and
+# device. Every device that a case does not list is at 0. The offset bench runs them after its seeds.
+CASES = ("side_gap",)
+CASE_FOLDER = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
 SLICERS = 4
 
 
@@ -72,11 +78,48 @@ def gaussian(key, sigma=SIGMA):
 
 
 def offsets(seed, slicer, sigma=SIGMA):
-    """delvtrand of the offset device of every pair of one slicer, by cell and device."""
+    """delvtrand of the offset device of every pair of one slicer, by cell and device: a named case's
+    values where the seed is one of CASES, else a draw of the stated sigma."""
     if not seed or not isinstance(seed, str):
         raise ValueError(f"a seed is a non-empty name, not {seed!r}")
+    if seed in CASES:
+        drawn = case_values(seed).get(slicer, {})
+        return {cell: {first: drawn.get(cell, {}).get(first, 0.0) for first, _ in pairs}
+                for cell, pairs in PAIRS.items()}
     return {cell: {first: gaussian(f"{seed}/{slicer}/{cell}/{first}", sigma) for first, _ in pairs}
             for cell, pairs in PAIRS.items()}
+
+
+def case_values(name, folder=None):
+    """A named case's values (V) by slicer, cell and device, as its file lists them."""
+    path = Path(folder or CASE_FOLDER) / f"mismatch_{name}.toml"
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    values = {}
+    for key, cells in table.items():
+        found = re.fullmatch(r"slicer([0-3])", key)
+        if not found or not isinstance(cells, dict):
+            raise ValueError(f"{path.name}: {key!r} is not a slicer 0 to 3")
+        slicer = int(found.group(1))
+        for cell, devices_of_cell in cells.items():
+            if cell not in PAIRS or not isinstance(devices_of_cell, dict):
+                raise ValueError(f"{path.name}: {cell!r} of {key} is not a slicer cell")
+            for device, value in devices_of_cell.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ValueError(f"{path.name}: {key}.{cell}.{device} is not a number of mV")
+                values.setdefault(slicer, {}).setdefault(cell, {})[device] = value * 1e-3
+    return values
+
+
+def case_devices_absent(name, folder=None):
+    """Devices of a named case that are the offset device of no listed pair, as cell.device by slicer;
+    the cells as drawn now take no value from them."""
+    absent = []
+    for slicer, cells in sorted(case_values(name, folder).items()):
+        for cell, values in cells.items():
+            firsts = {first for first, _ in PAIRS[cell]}
+            absent += [f"slicer {slicer} {cell}.{device}" for device in values if device not in firsts]
+    return absent
 
 
 def slicer_paths(instance, trims=False):

@@ -31,6 +31,8 @@ CLOCK_LAG = 0.1            # UI from a slicer's read to its logic clock edge
 CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
 SEED_SPENT = 1             # windows spent at the start of each seed, before the logic's first step
 TRIALS = 3                 # pad trials at the chosen code
+SIDE_CODES = (0, 32)       # codes whose thresholds each seed reads after its trials, the side change
+SIDE_READS = 3             # windows of each of those searches: one spent after the code change, then two
 PATH_READS = 4             # windows of each block of the calibration path check
 RANGE_CODES = (31, 0, 63, 32)
 RANGE_GUESS = {31: 60.0, 0: 1.4, 63: -60.0, 32: -1.4}   # mV, a clear side bit raising the threshold
@@ -64,7 +66,7 @@ HARNESS = ROOT / "benches" / "offset" / "offset_harness.sv"
 CALIBRATION = ROOT / "rtl" / "offset_calibration.sv"
 ENCODER = ROOT / "rtl" / "trim_encoder.sv"
 SLICERS = ROOT / "spice" / "rx_slicers.sp"
-READ = re.compile(r"^read (\S+) (cal|trial|range|sweep|tied|driven) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+READ = re.compile(r"^read (\S+) (cal|trial|range|sweep|tied|driven|side) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 # Each slicer gets its own pad and cal pins, so that its trials and calibration follow its own
@@ -368,7 +370,36 @@ def seed_schedule(schedule, seed, cycle, paths):
             if trial < TRIALS - 1:
                 lines += trial_lines(k, False)
             schedule.at(when, *lines)
-    return cycle + SEED_SPENT + CALIBRATION_STEPS + TRIALS
+    return side_schedule(schedule, seed, cycle + 1 + SEED_SPENT + CALIBRATION_STEPS + TRIALS - 1)
+
+
+def side_tag(seed, code):
+    return f"{seed}@{code}"
+
+
+def side_schedule(schedule, seed, cycle):
+    """Threshold searches at each of SIDE_CODES under the seed's mismatch, after its trials, which read
+    last at cycle. The codes are held through the override, switched on after slicer 3's last trial, so
+    every slicer spends its next window. Each search starts at the pad level of the last trial, takes a
+    secant step on the gain at code 0 and reads once more RANGE_SPREAD beyond its estimate; the threshold
+    is the zero of the line through its two later reads. The override is released after slicer 3's last
+    read, and the next seed starts a cycle later, so that its first calibration read comes at least
+    6.5 UI after the code change, as after the logic's own reset to code 0."""
+    schedule.at(read_time(3, cycle), "alter voverride dc = $&supply")
+    start = cycle
+    for number, code in enumerate(SIDE_CODES):
+        for k in range(4):
+            change = read_time(3, cycle) if number == 0 else read_time(k, start)
+            schedule.at(change, *code_lines(k, code), f"let range_slope{k} = slope{k}_0")
+            for read in range(1, SIDE_READS + 1):
+                when = read_time(k, start + read)
+                lines = read_lines(k, when, side_tag(seed, code), "side")
+                if read == SIDE_READS - 1:
+                    lines += [f"let x{k} = x{k} - d{k} / range_slope{k} + {RANGE_SPREAD}", *set_pad(k)]
+                schedule.at(when, *lines)
+        start += SIDE_READS
+    schedule.at(read_time(3, start), "alter voverride dc = 0")
+    return start + 1
 
 
 def bench_body(harness, seeds, rounds, sweep=(), path=False, level=LEVELS["long"], slicers=SLICERS, settle=SETTLE,
@@ -545,6 +576,10 @@ def grouped(reads, seeds, rounds, sweep=(), path=False):
             kinds = [read.kind for read in groups.get((seed, k), [])]
             if kinds != ["cal"] * CALIBRATION_STEPS + ["trial"] * TRIALS:
                 missing.append(f"{seed} slicer {k}")
+            for code in SIDE_CODES:
+                reads = groups.get((side_tag(seed, code), k), [])
+                if [read.kind for read in reads] != ["side"] * SIDE_READS or any(read.code != code for read in reads):
+                    missing.append(f"{seed} slicer {k} at code {code}")
     for round_index in rounds:
         for k in range(4):
             kinds = [read.kind for read in groups.get((f"range{round_index}", k), [])]
@@ -604,7 +639,7 @@ def signed_code(code):
     return -(code & 31) if code & 32 else code & 31
 
 
-def slicer_row(seed, slicer, reads, slopes, edges=None):
+def slicer_row(seed, slicer, reads, slopes, sides=None):
     """One slicer's figures for one seed (mV and V/V).
 
     The trials after the first give the integrator output with the pad at vref, on the gain that the
@@ -612,8 +647,10 @@ def slicer_row(seed, slicer, reads, slopes, edges=None):
     code change and the release of cal, which moved its output by 0.2 mV at the pad on average and by up
     to 0.6 mV at ss, so it only bounds the bracket. The residual is the pad level at which the output reaches the end of the
     bracket farther from zero, the middle the level at its middle, and the uncertainty half the bracket.
-    The offset at code 0 takes off the trim's shift from code 0 to the chosen code from the middle, on
-    the line between the slicer's own range thresholds (edges, by slicer and code) on that side."""
+    The offset before trim is the pad level at which the output at code 0 reaches the middle of the
+    bracket, on the line of the search at code 0 under the seed's mismatch, and the side change that
+    level less the one at code 32 (sides, lines by code, from side_lines). Both take the StrongARM's own
+    threshold from the bracket, so they need a closed one."""
     calibration = [read for read in reads if read.kind == "cal"]
     trials = [read for read in reads if read.kind == "trial"]
     if not calibration or len(trials) < 2:
@@ -630,15 +667,31 @@ def slicer_row(seed, slicer, reads, slopes, edges=None):
     low, high, conflicts = bracket(reads)
     row = {"seed": seed, "slicer": slicer, "trim": chosen, "code": signed_code(chosen), "gain": gain,
            "failed": trials[-1].failed, "done": trials[0].done, "conflicts": conflicts,
-           "residual": None, "middle": None, "uncertainty": None, "untrimmed": None}
+           "residual": None, "middle": None, "uncertainty": None, "untrimmed": None, "side_change": None}
     if not (math.isfinite(low) and math.isfinite(high)):
         return row
     row["residual"] = max(((low - intercept) / gain, (high - intercept) / gain), key=abs)
     row["middle"] = ((low + high) / 2 - intercept) / gain
     row["uncertainty"] = (high - low) / (2 * gain)
-    if edges:
-        row["untrimmed"] = row["middle"] - along_side(edges, slicer, chosen) + along_side(edges, slicer, 0)
+    if sides:
+        level = {code: ((low + high) / 2 - intercept_code) / slope for code, (intercept_code, slope) in sides.items()}
+        row["untrimmed"] = level[0]
+        row["side_change"] = level[0] - level[32]
     return row
+
+
+def side_lines(groups, seed, slicer):
+    """Intercept (mV at the output) and slope (V/V) of a slicer's output against the pad at each of
+    SIDE_CODES under a seed's mismatch, each through its search's reads after the spent one, which must
+    have settled near the output's zero."""
+    found = {}
+    for code in SIDE_CODES:
+        reads = groups.get((side_tag(seed, code), slicer))
+        if not reads or len(reads) < 3:
+            raise ValueError(f"{seed} slicer {slicer} has too few reads at code {code}")
+        range_threshold(reads)
+        found[code] = (line_fit([(read.x, read.d) for read in reads[1:]])[0], range_slope(reads))
+    return found
 
 
 def along_side(values, slicer, code):
@@ -650,8 +703,8 @@ def along_side(values, slicer, code):
 
 
 def range_threshold(reads):
-    """Code and threshold (mV) of one range search: the zero of the line through every read but the
-    first. Successive windows scatter by about 1 mV at the output, so reads a fraction of a mV apart
+    """Code and threshold (mV) of one threshold search at a held code: the zero of the line through every
+    read but the first. Successive windows scatter by about 1 mV at the output, so reads a fraction of a mV apart
     give no slope of their own."""
     code = reads[0].code
     if any(read.code != code for read in reads):
@@ -660,7 +713,7 @@ def range_threshold(reads):
     threshold = -intercept / range_slope(reads)
     nearest = min(abs(threshold - read.x) for read in reads[1:])
     if nearest > SETTLED:
-        raise ValueError(f"the range search at code {code} did not settle ({threshold:.2f} mV, {nearest:.2f} mV "
+        raise ValueError(f"the search at code {code} did not settle ({threshold:.2f} mV, {nearest:.2f} mV "
                          "from its nearest read)")
     return code, threshold
 
@@ -782,16 +835,18 @@ def figures(groups, seeds):
     """The bench's figures and one row a slicer and seed. Every gain comes from the range searches, which
     run before any mismatch."""
     ranges = range_reads(groups)
-    edges = {key: range_threshold(reads)[1] for key, reads in ranges.items()}
     slopes = {key: range_slope(reads) for key, reads in ranges.items()}
-    rows = [slicer_row(seed, k, groups[(seed, k)], slopes, edges) for seed in seeds for k in range(4)]
+    rows = [slicer_row(seed, k, groups[(seed, k)], slopes, side_lines(groups, seed, k))
+            for seed in seeds for k in range(4)]
     if not rows:
         raise ValueError("no seed was run")
     open_rows = [f"{row['seed']} slicer {row['slicer']}" for row in rows if row["residual"] is None]
     measured = [row for row in rows if row["residual"] is not None]
     untrimmed = [abs(row["untrimmed"]) for row in rows if row["untrimmed"] is not None]
+    side_changes = [abs(row["side_change"]) for row in rows if row["side_change"] is not None]
     found = {"residual_mv": max(abs(row["residual"]) for row in measured) if measured else None,
              "untrimmed_mv": max(untrimmed) if untrimmed else None,
+             "side_change_mv": max(side_changes) if side_changes else None,
              "samples": len(rows) // 4,
              "failed_slicers": sum(row["failed"] for row in rows),
              "calibrations_unfinished": sum(1 - row["done"] for row in rows),
@@ -844,7 +899,7 @@ def mode_figures(groups, seeds, chains):
 
 
 # The figures judged in both modes, each with the choice that gives the worse mode
-WORSE = {"residual_mv": max, "untrimmed_mv": max, "trim_step_max_mv": max, "trim_range_mv": min, "samples": min,
+WORSE = {"residual_mv": max, "untrimmed_mv": max, "side_change_mv": max, "trim_step_max_mv": max, "trim_range_mv": min, "samples": min,
          "cal_path_error_mv": max}
 
 
@@ -870,7 +925,8 @@ def mode_name(name, mode):
 
 
 def table(rows):
-    columns = ("seed", "slicer", "untrimmed", "code", "residual", "middle", "uncertainty", "gain", "failed", "conflicts")
+    columns = ("seed", "slicer", "untrimmed", "side_change", "code", "residual", "middle", "uncertainty", "gain",
+               "failed", "conflicts")
     text = " ".join(columns) + "\n"
     for row in rows:
         text += " ".join("-" if row[name] is None else f"{row[name]:.3f}" if isinstance(row[name], float)
@@ -903,7 +959,7 @@ def main():
 
     began = time.process_time()
     harness = build_harness(folder, Path(args.calibration))
-    seeds = list(mismatch.OFFSET_SEEDS[:args.seeds])
+    seeds = list(mismatch.OFFSET_SEEDS[:args.seeds]) + list(mismatch.CASES)
     modes = MODES if args.mode == "both" else (args.mode,)
 
     # one ngspice run a mode, side by side
@@ -924,6 +980,16 @@ def main():
     print(f"note: {slicers} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair of the "
           f"integrator, trim and StrongARM; {' and '.join(f'{mode} mode at {LEVELS[mode]} V' for mode in modes)}; "
           f"calibration by {Path(args.calibration).name} with one vote a step")
+    for name in mismatch.CASES:
+        for mode, (_, rows, _) in results.items():
+            case_rows = [row for row in rows if row["seed"] == name and row["residual"] is not None]
+            if case_rows:
+                worst = max(case_rows, key=lambda row: abs(row["residual"]))
+                print(f"note: named case {name}, {mode} mode: worst residual {worst['residual']:+.2f} mV on slicer "
+                      f"{worst['slicer']} at code {worst['trim']}")
+        absent = mismatch.case_devices_absent(name)
+        if absent:
+            print(f"note: named case {name} lists {', '.join(absent)}, which the cells do not hold")
     worst_path = by_mode[worse_modes["cal_path_error_mv"]]
     print(f"note: the largest calibration path error is {worst_path['cal_path_signed_mv']:+.3f} mV, "
           f"{worse_modes['cal_path_error_mv']} mode, slicer {worst_path['cal_path_slicer']}")
