@@ -103,19 +103,13 @@ module die_analog #(
     end
   end
 
-  // rx_trim carries the trim cells' pins
-  logic [BITS*24-1:0] decoded_trim;
-  for (genvar s = 0; s < BITS * 4; s++) begin : trim_decode
-    assign decoded_trim[s * 6 +: 6] = trim_of_pins(rx_trim[s * 6 +: 6]);
-  end
-
   for (genvar b = 0; b < BITS; b++) begin : receive
     localparam int POSITION = b < BITS / 2 ? b + 1 : b + 2;
     real difference [4];
     logic [3:0] decided;
     model_rx_bit bit_slice (
       .line(across[POSITION]), .left(across[POSITION - 1]), .right(across[POSITION + 1]), .ck8, .mode_long,
-      .cal(rx_cal), .reset(rx_reset), .trim(decoded_trim[b * 24 +: 24]), .code(rx_delay[b * 7 +: 7]),
+      .cal(rx_cal), .reset(rx_reset), .trim(rx_trim[b * 24 +: 24]), .code(rx_delay[b * 7 +: 7]),
       .restart(restart[b]), .skew(skew[b]),
       .offset0(extra_offset[b * 4]), .offset1(extra_offset[b * 4 + 1]), .offset2(extra_offset[b * 4 + 2]),
       .offset3(extra_offset[b * 4 + 3]),

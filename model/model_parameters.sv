@@ -367,12 +367,7 @@ package model_parameters;
     return transfer_input[mode][last];
   endfunction
 
-  // A slicer's trim code from its cell's pins, which carry the magnitude inverted while the side bit is set.
-  function automatic logic [5:0] trim_of_pins(input logic [5:0] pins);
-    return {pins[5], pins[4:0] ^ {5{pins[5]}}};
-  endfunction
-
-  // Trim: bit 5 is the side and bits 4:0 the magnitude, and magnitude 0 is half a step on its side. Between
+  // Trim: bit 5 is the side and bits 4:0 the magnitude, and magnitude 0 of either side is no trim. Between
   // the measured codes of a side the shift and the gain ratio are interpolated in magnitude.
   function automatic real trim_value(input int mode, input logic [5:0] code, input bit ratio);
     real below_magnitude;

@@ -68,7 +68,7 @@ module trolleylink_logic
   );
 
   assign trim_code = trim_override ? trim_value : cal_trim;
-  trim_encoder #(.SLICERS(BITS * 4)) trim_pins (.code(trim_code), .pins(rx_trim));
+  assign rx_trim = trim_code;
   assign rx_delay = delay_override ? delay_value : deskew_code;
 
   // transmit

@@ -26,12 +26,10 @@ def delay_lines(code):
 def trim_pins(code):
     """The six trim pins of a slicer for a trim code, pin 0 first.
 
-    Bit 5 of the code is the side and bits 4:0 the magnitude; rx_trim takes the magnitude inverted
-    while the side bit is set, as the logic's trim_encoder drives it."""
+    Bit 5 of the code is the side and bits 4:0 the magnitude, and rx_trim takes both as they are, as the
+    logic drives them."""
     _code("trim", code, TRIM_CODES)
-    side = code >> 5 & 1
-    pins = (code & 31) ^ (31 if side else 0) | side << 5
-    return [pins >> bit & 1 for bit in range(6)]
+    return [code >> bit & 1 for bit in range(6)]
 
 
 def register_default(name, package=PACKAGE):

@@ -21,7 +21,7 @@ SIGMA = 0.010
 # pass gate on the pad side are matched by the always-on pair in series with
 # vref, and every trim unit has a twin on the other drain. The calibration tie
 # has no twin: it is off whenever data is sampled.
-TRIM_UNITS = ("0", "1", "2", "3", "4", "_sign")
+TRIM_UNITS = ("0", "1", "2", "3", "4")
 
 PAIRS = {
     "rx_integrator": (
@@ -53,7 +53,7 @@ PAIRS = {
 # only switches the logic levels behind a decision already made.
 UNMATCHED = {
     "rx_integrator": re.compile(r"^n(cal_inv_[pn]|tie_[pn]|tail)$"),
-    "rx_trim": re.compile(r"^n(sign|bit\d)_inv_[pn]$"),
+    "rx_trim": re.compile(r"^n((sign|bit\d)_inv_[pn]|enable\d_[pn])$"),
     "rx_strongarm": re.compile(r"^n(tail|hold(_bar)?_[pn]\d)$"),
 }
 

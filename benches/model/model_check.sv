@@ -68,7 +68,6 @@ module model_check;
     if (!$value$plusargs("skew=%f", skew)) skew = 0.0;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
     if ($value$plusargs("trim=%d", trim_value)) trim = trim_value[5:0];
-    else if ($value$plusargs("pins=%d", trim_value)) trim = trim_of_pins(trim_value[5:0]);
     else trim = 6'd0;
     if ($test$plusargs("short")) mode_long = 1'b0;
     if ($test$plusargs("cal")) cal = 1'b1;

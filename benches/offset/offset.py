@@ -35,7 +35,7 @@ SIDE_CODES = (0, 32)       # codes whose thresholds each seed reads after its tr
 SIDE_READS = 3             # windows of each of those searches: one spent after the code change, then two
 PATH_READS = 4             # windows of each block of the calibration path check
 RANGE_CODES = (31, 0, 63, 32)
-RANGE_GUESS = {31: 60.0, 0: 1.4, 63: -60.0, 32: -1.4}   # mV, a clear side bit raising the threshold
+RANGE_GUESS = {31: 60.0, 0: 0.0, 63: -60.0, 32: 0.0}   # mV, a clear side bit raising the threshold
 RANGE_READS = 4
 RANGE_SPREAD = 3.0         # mV at the pad from the threshold estimate to a range search's last read
 GAIN_GUESS = 3.0           # V/V, first slope of every search, and of the trials without range searches
@@ -44,27 +44,26 @@ BALANCED = 0.01            # mV at the integrator output, a range search that st
 SETTLED = 5.0              # mV at the pad, the longest last secant step of a range search
 UNKNOWN = 1e6
 
-# Codes whose thresholds the sweep reads, a chain a slicer: the side change, the carries into bits 3 and
-# 4 of the magnitude on both sides, and the steps near the top, where the pair's compression makes them
-# largest. The short mode's chains keep the side change, the carries into bit 4 and the top steps, and
-# take 12 windows fewer.
+# Codes whose thresholds the sweep reads, a chain a slicer: the first step of each side, the carries into
+# bits 3 and 4 of the magnitude on both sides, and the steps near the top, where the pair's compression
+# makes them largest. The short mode's chains keep the first steps, the carries into bit 4 and the top
+# steps, and take 4 windows fewer.
 SWEEP_CODES = (
     (0, 1, 7, 8, 15, 16),
     (23, 24, 28, 29, 30, 31),
-    (0, 32, 33, 39, 40, 47, 48),
+    (32, 33, 39, 40, 47, 48),
     (55, 56, 60, 61, 62, 63),
 )
 SHORT_SWEEP_CODES = (
     (28, 29, 30, 31),
     (60, 61, 62, 63),
-    (0, 32),
+    (0, 1, 32, 33),
     (15, 16, 47, 48),
 )
 SWEEPS = {"long": SWEEP_CODES, "short": SHORT_SWEEP_CODES}
 
 HARNESS = ROOT / "benches" / "offset" / "offset_harness.sv"
 CALIBRATION = ROOT / "rtl" / "offset_calibration.sv"
-ENCODER = ROOT / "rtl" / "trim_encoder.sv"
 SLICERS = ROOT / "spice" / "rx_slicers.sp"
 READ = re.compile(r"^read (\S+) (cal|trial|range|sweep|tied|driven|side) ([0-3]) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
@@ -527,18 +526,17 @@ class Read:
 
 
 def pins_code(pins):
-    """The trim code that a pin pattern encodes, the inverse of codes.trim_pins."""
+    """The trim code that a pin pattern carries, the inverse of codes.trim_pins."""
     pins = int(round(pins))
     if not 0 <= pins < 64:
         raise ValueError(f"trim pins {pins} out of range")
-    side = pins >> 5 & 1
-    return side << 5 | (pins & 31) ^ (31 if side else 0)
+    return pins
 
 
 def position(code):
-    """A code's place in the trim's order, in half steps: +1 for code 0 and -1 for code 32."""
-    magnitude = 2 * (code & 31) + 1
-    return -magnitude if code & 32 else magnitude
+    """A code's place in the trim's order, in steps: the magnitude, negative on side 1, so that codes 0
+    and 32 share place 0."""
+    return -(code & 31) if code & 32 else code & 31
 
 
 def parse(log):
@@ -757,7 +755,7 @@ def sweep_figures(groups, direction, chains=SWEEP_CODES):
         spent_shifts += [abs(spent - settled) for spent, settled in zip(thresholds["spent"][1:], thresholds["sweep"][1:])]
         for (first, low), (second, high) in zip(zip(chain, thresholds["sweep"]), zip(chain[1:], thresholds["sweep"][1:])):
             apart = position(second) - position(first)
-            if abs(apart) == 2:
+            if abs(apart) == 1:
                 steps.append((direction * (high - low) * (1 if apart > 0 else -1), first, second))
     if not steps:
         raise ValueError("the sweep gives no step")
@@ -866,15 +864,14 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def build_harness(folder, calibration, encoder=ENCODER):
+def build_harness(folder, calibration):
     if not shutil.which("iverilog"):
         raise SystemExit("iverilog is not on the PATH; the offset bench needs Icarus Verilog for the calibration logic")
-    for source in (calibration, encoder):
-        if not Path(source).exists():
-            raise SystemExit(f"{source} is missing")
+    if not Path(calibration).exists():
+        raise SystemExit(f"{calibration} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     target = (folder / "offset_harness.vvp").resolve()
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(HARNESS), str(calibration), str(encoder)],
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(HARNESS), str(calibration)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not target.exists():
         raise SystemExit(f"iverilog failed on the offset harness:\n{done.stdout}{done.stderr}")

@@ -37,10 +37,7 @@ module offset_harness (
     );
   end
 
-  trim_encoder #(.SLICERS(4)) encoder (
-    .code (override ? code : trim),
-    .pins (pins)
-  );
+  assign pins = override ? code : trim;
 
   assign slicers = {pins, done, failed};
 
