@@ -1,7 +1,6 @@
 * Stand-in of rx_slicers for the offset bench's tests: known offsets, a linear trim of 2 mV a step
-* with the trim pins' encoding, and an integrator gain of 3. With trim_direction = 1 a clear side bit
-* raises the threshold by (magnitude + 1/2) steps, the side convention of the calibration logic; -1
-* reverses it. With cal asserted the input is cal_shift instead of the pad less vref.
+* on the code as the pins carry it, and an integrator gain of 3. With trim_direction = 1 a clear side bit
+* raises the threshold by magnitude steps, the side convention of the calibration logic; -1 reverses it. With cal asserted the input is cal_shift instead of the pad less vref.
 .param trim_step=2m trim_gain=3 trim_direction=1
 .param cal_shift=0
 .param offset0=-7.3m offset1=3.1m offset2=12.9m offset3=-0.4m
@@ -40,10 +39,6 @@ Nsource4_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nhead4_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsink4_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nfoot4_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nsource_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nhead_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nsink_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nfoot_sign_a vss vss vss vss nmos_rvt l=21n nfin=1
 .ends
 .subckt standin_strongarm vss
 Ninput_a vss vss vss vss nmos_rvt l=21n nfin=1
@@ -69,7 +64,7 @@ Xintegrator0 vss standin_integrator
 Xtrim0 vss standin_trim
 Xstrongarm0 vss standin_strongarm
 Bside0 side0 vss v=(v(t0_5)>v(vdd)/2)
-Bcode0 code0 vss v=(v(side0) > 0.5 ? -(31-(1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2))+0.5) : (1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2))+0.5)
+Bcode0 code0 vss v=(v(side0) > 0.5 ? -(1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2)) : (1*(v(t0_0)>v(vdd)/2)+2*(v(t0_1)>v(vdd)/2)+4*(v(t0_2)>v(vdd)/2)+8*(v(t0_3)>v(vdd)/2)+16*(v(t0_4)>v(vdd)/2)))
 Binput0 input0 vss v=(v(cal)>v(vdd)/2 ? cal_shift : v(pad)-v(vref))-offset0-trim_direction*trim_step*v(code0)
 Boutp0 outp0 vss v=0.15-trim_gain*v(input0)/2
 Boutm0 outm0 vss v=0.15+trim_gain*v(input0)/2
@@ -85,7 +80,7 @@ Xintegrator1 vss standin_integrator
 Xtrim1 vss standin_trim
 Xstrongarm1 vss standin_strongarm
 Bside1 side1 vss v=(v(t1_5)>v(vdd)/2)
-Bcode1 code1 vss v=(v(side1) > 0.5 ? -(31-(1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2))+0.5) : (1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2))+0.5)
+Bcode1 code1 vss v=(v(side1) > 0.5 ? -(1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2)) : (1*(v(t1_0)>v(vdd)/2)+2*(v(t1_1)>v(vdd)/2)+4*(v(t1_2)>v(vdd)/2)+8*(v(t1_3)>v(vdd)/2)+16*(v(t1_4)>v(vdd)/2)))
 Binput1 input1 vss v=(v(cal)>v(vdd)/2 ? cal_shift : v(pad)-v(vref))-offset1-trim_direction*trim_step*v(code1)
 Boutp1 outp1 vss v=0.15-trim_gain*v(input1)/2
 Boutm1 outm1 vss v=0.15+trim_gain*v(input1)/2
@@ -101,7 +96,7 @@ Xintegrator2 vss standin_integrator
 Xtrim2 vss standin_trim
 Xstrongarm2 vss standin_strongarm
 Bside2 side2 vss v=(v(t2_5)>v(vdd)/2)
-Bcode2 code2 vss v=(v(side2) > 0.5 ? -(31-(1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2))+0.5) : (1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2))+0.5)
+Bcode2 code2 vss v=(v(side2) > 0.5 ? -(1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2)) : (1*(v(t2_0)>v(vdd)/2)+2*(v(t2_1)>v(vdd)/2)+4*(v(t2_2)>v(vdd)/2)+8*(v(t2_3)>v(vdd)/2)+16*(v(t2_4)>v(vdd)/2)))
 Binput2 input2 vss v=(v(cal)>v(vdd)/2 ? cal_shift : v(pad)-v(vref))-offset2-trim_direction*trim_step*v(code2)
 Boutp2 outp2 vss v=0.15-trim_gain*v(input2)/2
 Boutm2 outm2 vss v=0.15+trim_gain*v(input2)/2
@@ -117,7 +112,7 @@ Xintegrator3 vss standin_integrator
 Xtrim3 vss standin_trim
 Xstrongarm3 vss standin_strongarm
 Bside3 side3 vss v=(v(t3_5)>v(vdd)/2)
-Bcode3 code3 vss v=(v(side3) > 0.5 ? -(31-(1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2))+0.5) : (1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2))+0.5)
+Bcode3 code3 vss v=(v(side3) > 0.5 ? -(1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2)) : (1*(v(t3_0)>v(vdd)/2)+2*(v(t3_1)>v(vdd)/2)+4*(v(t3_2)>v(vdd)/2)+8*(v(t3_3)>v(vdd)/2)+16*(v(t3_4)>v(vdd)/2)))
 Binput3 input3 vss v=(v(cal)>v(vdd)/2 ? cal_shift : v(pad)-v(vref))-offset3-trim_direction*trim_step*v(code3)
 Boutp3 outp3 vss v=0.15-trim_gain*v(input3)/2
 Boutm3 outm3 vss v=0.15+trim_gain*v(input3)/2
