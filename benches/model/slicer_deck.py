@@ -24,7 +24,7 @@ SMALL_LEVELS = (-0.01, 0.0, 0.01)
 # level at 200 mV read within 5 mV of the straight line between its neighbours, so none is held there.
 WIDE_LEVELS = (-0.25,) + BIG_LEVELS + (0.25,)
 HELD_LEVELS = {"long": BIG_LEVELS, "short": WIDE_LEVELS}
-# logical codes: bit 5 is the side, bits 4:0 the magnitude, and magnitude 0 is half a step on its side
+# codes: bit 5 is the side and bits 4:0 the magnitude, and codes 0 and 32 are both untrimmed
 TRIM_CODES = (0, 1, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 TRIM_LEVELS = (-0.01, 0.01)
 # Windows from a change of the trim codes to the first held level. The trim's currents settle more

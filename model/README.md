@@ -41,9 +41,8 @@ e_k). For a straight transfer R_k is the gain times a. For example, with a gain 
 
     y_k = r(trim) * (R_k + c_k) + s(trim)
 
-with s and r the trim's output shift and gain ratio. The logic drives the trim cells' pins, which hold the magnitude
-inverted while the side bit is set, and `die_analog` turns them back into the logical code (bit 5 the
-side, bits 4:0 the magnitude) before the integrators see them. With `rx_cal` asserted the pad plays no
+with s and r the trim's output shift and gain ratio, taken from the trim code that the logic drives onto
+the cells' pins (bit 5 the side, bits 4:0 the magnitude). With `rx_cal` asserted the pad plays no
 part, R_k = F_k(e_k), and c_k is the slicer's measured tied-to-driven difference in the mode (the window-end difference with its
 inputs tied to vref, less its driven transfer at zero input); otherwise c_k is zero. The StrongARM
 decides y_k above its threshold in the mode and shows it after the measured decision time. Window k opens at
