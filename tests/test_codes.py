@@ -14,12 +14,12 @@ def test_delay_lines_binary_and_thermometer():
     assert sum(codes.delay_lines(41).values()) == 1 + 0 + 10
 
 
-def test_trim_pins_invert_the_magnitude_on_side_one():
+def test_trim_pins_carry_the_code_as_it_is():
     assert codes.trim_pins(0) == [0, 0, 0, 0, 0, 0]
     assert codes.trim_pins(5) == [1, 0, 1, 0, 0, 0]
-    assert codes.trim_pins(32) == [1, 1, 1, 1, 1, 1]
-    assert codes.trim_pins(32 + 5) == [0, 1, 0, 1, 1, 1]
-    assert codes.trim_pins(63) == [0, 0, 0, 0, 0, 1]
+    assert codes.trim_pins(32) == [0, 0, 0, 0, 0, 1]
+    assert codes.trim_pins(37) == [1, 0, 1, 0, 0, 1]
+    assert codes.trim_pins(63) == [1, 1, 1, 1, 1, 1]
 
 
 @pytest.mark.parametrize("call, value", [(codes.delay_lines, 128), (codes.delay_lines, -1), (codes.delay_lines, 3.0),

@@ -27,16 +27,30 @@ def test_every_device_of_the_slicer_cells_is_paired_or_known_unpaired():
     assert mismatch.unpaired_devices(NETLIST) == []
 
 
-def test_a_missing_device_is_found():
-    assert mismatch.missing_devices(CASES / "slicer_cells_missing.spice") == ["rx_strongarm.ninput_b"]
+@pytest.fixture
+def broken_cells(tmp_path):
+    """The faulty integrator and StrongARM of the case file with the trim as built."""
+    assert NETLIST.exists(), "run 'make netlists' first"
+    trim = re.search(r"^\.subckt rx_trim\b.*?^\.ends", NETLIST.read_text(), re.M | re.S)
+    assert trim, "the built netlist holds no rx_trim"
+    case = (CASES / "slicer_cells_missing.spice").read_text()
+    case, count = re.subn(r"^\.subckt rx_trim\b.*?^\.ends", lambda _: trim.group(0), case, flags=re.M | re.S)
+    assert count == 1
+    path = tmp_path / "slicer_cells_missing.spice"
+    path.write_text(case)
+    return path
 
 
-def test_an_unlisted_pair_is_found():
-    assert mismatch.unlisted_pairs(CASES / "slicer_cells_missing.spice") == ["rx_integrator.nload_a"]
+def test_a_missing_device_is_found(broken_cells):
+    assert mismatch.missing_devices(broken_cells) == ["rx_strongarm.ninput_b"]
 
 
-def test_an_unpaired_device_is_found():
-    assert mismatch.unpaired_devices(CASES / "slicer_cells_missing.spice") == [
+def test_an_unlisted_pair_is_found(broken_cells):
+    assert mismatch.unlisted_pairs(broken_cells) == ["rx_integrator.nload_a"]
+
+
+def test_an_unpaired_device_is_found(broken_cells):
+    assert mismatch.unpaired_devices(broken_cells) == [
         "rx_integrator.nkeeper", "rx_integrator.nload_a", "rx_integrator.nload_b"]
 
 
@@ -44,7 +58,12 @@ def test_the_pad_switch_is_paired_with_the_reference_switch():
     pairs = mismatch.PAIRS["rx_integrator"]
     assert ("npass_n", "nreference_n") in pairs and ("npass_p", "nreference_p") in pairs
     assert ("nisolate_n", "nfollow_n") in pairs and ("nisolate_p", "nfollow_p") in pairs
-    assert len(mismatch.PAIRS["rx_trim"]) == 24
+    # four devices a magnitude unit on each drain, and no sign unit
+    trim = mismatch.PAIRS["rx_trim"]
+    assert len(trim) == 20 and ("nsink4_a", "nsink4_b") in trim
+    assert not any("sign" in device for pair in trim for device in pair)
+    assert all(mismatch.UNMATCHED["rx_trim"].match(f"nenable{unit}_{side}") for unit in range(5) for side in "pn")
+    assert not mismatch.UNMATCHED["rx_trim"].match("nsource0_a")
 
 
 def test_a_missing_cell_or_file_fails(tmp_path):
@@ -88,6 +107,53 @@ def test_seed_names():
     assert mismatch.LANE_SEED not in mismatch.OFFSET_SEEDS
 
 
+# named cases
+
+def test_the_side_gap_case_has_its_values_and_zero_elsewhere():
+    assert mismatch.CASES == ("side_gap",)
+    values = mismatch.offsets("side_gap", 2)
+    assert values["rx_trim"]["nsink1_a"] == pytest.approx(12.55e-3, abs=1e-9)
+    assert values["rx_trim"]["nsource2_a"] == pytest.approx(-17.59e-3, abs=1e-9)
+    assert values["rx_strongarm"]["ninput_a"] == pytest.approx(14.56e-3, abs=1e-9)
+    # devices the file does not list are at 0
+    assert values["rx_strongarm"]["nset_inv_p"] == 0.0 and values["rx_trim"]["nhead1_a"] == 0.0
+    assert set(values["rx_trim"]) == {first for first, _ in mismatch.PAIRS["rx_trim"]}
+    for slicer in (0, 1, 3):
+        assert all(value == 0.0 for cell in mismatch.offsets("side_gap", slicer).values() for value in cell.values())
+    lines = mismatch.alter_lines("side_gap", mismatch.slicer_paths("xslicers", trims=True))
+    assert "alter @n.xslicers.xtrim2.nsink1_a[delvtrand] = 1.255000e-02" in lines
+    assert "alter @n.xslicers.xtrim0.nsink1_a[delvtrand] = 0.000000e+00" in lines
+
+
+def test_the_side_gap_case_lists_exactly_the_sign_unit_as_absent():
+    assert mismatch.case_devices_absent("side_gap") == ["slicer 2 rx_trim.nsource_sign_a",
+                                                        "slicer 2 rx_trim.nsink_sign_a"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[slicer4.rx_trim]\nnsink1_a = 1.0\n", "not a slicer"),
+    ("slicer1 = 2.0\n", "not a slicer"),
+    ("[slicer1.rx_clock]\nnsink1_a = 1.0\n", "not a slicer cell"),
+    ("[slicer1.rx_trim]\nnsink1_a = \"12\"\n", "not a number"),
+    ("[slicer1.rx_trim]\nnsink1_a = true\n", "not a number"),
+    ("[slicer1.rx_trim]\nnsink1_a = inf\n", "not a number"),
+])
+def test_a_garbled_case_fails(tmp_path, text, message):
+    (tmp_path / "mismatch_garbled.toml").write_text(text)
+    with pytest.raises(ValueError, match=message):
+        mismatch.case_values("garbled", tmp_path)
+    with pytest.raises(ValueError, match=message):
+        mismatch.case_devices_absent("garbled", tmp_path)
+
+
+def test_a_case_file_in_a_folder_known_answer_and_missing(tmp_path):
+    (tmp_path / "mismatch_small.toml").write_text("[slicer3.rx_strongarm]\nninput_a = -2.5\nnwrong_a = 1\n")
+    assert mismatch.case_values("small", tmp_path) == {3: {"rx_strongarm": {"ninput_a": -2.5e-3, "nwrong_a": 1e-3}}}
+    assert mismatch.case_devices_absent("small", tmp_path) == ["slicer 3 rx_strongarm.nwrong_a"]
+    with pytest.raises(FileNotFoundError):
+        mismatch.case_values("none", tmp_path)
+
+
 # deck lines
 
 def test_alter_lines_cover_every_pair_of_every_slicer():
@@ -95,7 +161,8 @@ def test_alter_lines_cover_every_pair_of_every_slicer():
     lines = mismatch.alter_lines("lane", paths)
     pairs = sum(len(pairs) for pairs in mismatch.PAIRS.values())
     assert len(lines) == 4 * pairs
-    assert sum(".xtrim3.nsource_sign_a[" in line for line in lines) == 1
+    assert sum(".xtrim3.nsource4_a[" in line for line in lines) == 1
+    assert not any("sign" in line for line in lines)
     without = mismatch.alter_lines("lane", mismatch.slicer_paths("XRX.xslicers"))
     assert len(without) == 4 * (pairs - len(mismatch.PAIRS["rx_trim"]))
     value = mismatch.offsets("lane", 2)["rx_integrator"]["ninput_a"]

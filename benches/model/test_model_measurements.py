@@ -738,14 +738,14 @@ def test_model_calibration_adds_the_tied_difference_of_its_mode(tmp_path, mode):
     assert windows[1]["difference"] == pytest.approx(3 * (0.08 + 0.002), abs=1e-6)
 
 
-def test_model_trim_between_codes_and_from_pins(tmp_path):
+def test_model_trim_between_codes_on_both_sides(tmp_path):
     path = synthetic_parameters(tmp_path / "p.txt")
     # magnitude 16 lies halfway between the measured magnitudes 1 and 31 of side 0
     done, windows = run_check(tmp_path, path, "+trim=16")
     assert done.returncode == 0, done.stdout + done.stderr
     assert windows[1]["balance"] == pytest.approx(0.048 / 0.9 / 3 - 0.002, abs=1e-6)
-    # side 1, magnitude 15, as its pins carry it: 1 01111 inverted to 1 10000
-    done, windows = run_check(tmp_path, path, "+pins=48")
+    # side 1, magnitude 15, taken as the code is
+    done, windows = run_check(tmp_path, path, "+trim=47")
     assert done.returncode == 0, done.stdout + done.stderr
     shift, ratio = 0.003 + 15 / 31 * 0.093, 1.0 - 15 / 31 * 0.2
     assert windows[1]["difference"] == pytest.approx(ratio * 3 * (0.08 + 0.002) + shift, abs=1e-6)

@@ -1,5 +1,6 @@
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -49,10 +50,11 @@ def events(schedule, pattern):
 def test_each_slicer_is_read_once_a_cycle_after_its_own_window():
     schedule = offset.Schedule()
     cycle = offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
-    assert cycle == 20 + offset.SEED_SPENT + offset.CALIBRATION_STEPS + offset.TRIALS
+    side_reads = len(offset.SIDE_CODES) * offset.SIDE_READS
+    assert cycle == 20 + offset.SEED_SPENT + offset.CALIBRATION_STEPS + offset.TRIALS + side_reads + 1
     for k in range(4):
         reads = events(schedule, rf"^meas tran close{k} ")
-        assert len(reads) == offset.CALIBRATION_STEPS + offset.TRIALS
+        assert len(reads) == offset.CALIBRATION_STEPS + offset.TRIALS + side_reads
         assert all(when % 4 == pytest.approx(k) for when in reads)
         assert [b - a for a, b in zip(reads, reads[1:])] == [4] * (len(reads) - 1)
         # the window read closes 1.5 UI before its read, the same slicer's next one opens 1.5 UI after
@@ -88,6 +90,55 @@ def test_mismatch_moves_each_slicer_at_its_own_start_only():
         lines = [line for line in schedule.events[times[0]] if line.startswith("alter @n")]
         assert len(lines) == sum(len(pairs) for pairs in mismatch.PAIRS.values())
         assert all(f"{k}." in line.split("xslicers.")[1][:14] for line in lines)
+
+
+def test_side_searches_follow_the_trials_under_the_override():
+    schedule = offset.Schedule()
+    last_trial = 30
+    end = offset.side_schedule(schedule, SEED, last_trial)
+    assert offset.side_tag(SEED, 32) == f"{SEED}@32"
+    release = offset.read_time(3, last_trial + 6)
+    assert end == last_trial + 7
+    assert events(schedule, r"alter voverride dc = \$&supply") == [offset.read_time(3, last_trial)]
+    assert events(schedule, r"alter voverride dc = 0") == [release]
+    # the release follows slicer 3's last read in the same pause
+    lines = schedule.events[release]
+    assert lines.index("alter voverride dc = 0") > max(index for index, line in enumerate(lines)
+                                                      if line.startswith(f'echo "read {SEED}@32 side 3 '))
+    for k in range(4):
+        zero = events(schedule, rf'^echo "read {SEED}@0 side {k} ')
+        other = events(schedule, rf'^echo "read {SEED}@32 side {k} ')
+        assert zero == [offset.read_time(k, last_trial + read) for read in (1, 2, 3)]
+        assert other == [offset.read_time(k, last_trial + read) for read in (4, 5, 6)]
+        # code 0 with the override, code 32 at the last read of code 0, after that read
+        assert events(schedule, rf"alter vcode{k}_5 dc = 0") == [offset.read_time(3, last_trial)]
+        assert events(schedule, rf"alter vcode{k}_0 dc = 0") == [offset.read_time(3, last_trial), zero[-1]]
+        assert events(schedule, rf"alter vcode{k}_5 dc = \$&supply") == [zero[-1]]
+        lines = schedule.events[zero[-1]]
+        assert lines.index(f"alter vcode{k}_5 dc = $&supply") > lines.index(
+            next(line for line in lines if line.startswith(f'echo "read {SEED}@0 side {k} ')))
+        # the secant step with the spread comes after each search's second read
+        step = rf"^let x{k} = x{k} - d{k} / range_slope{k} \+ {offset.RANGE_SPREAD}$"
+        assert events(schedule, step) == [zero[1], other[1]]
+        assert len(events(schedule, rf"^let range_slope{k} = slope{k}_0$")) == 2
+
+
+def test_the_next_seed_calibrates_well_after_the_release():
+    schedule = offset.Schedule()
+    paths = mismatch.slicer_paths("xslicers", trims=True)
+    cycle = offset.seed_schedule(schedule, SEED, 20, paths)
+    offset.seed_schedule(schedule, "offset01", cycle, paths)
+    releases = events(schedule, r"alter voverride dc = 0")
+    assert len(releases) == 2
+    for k in range(4):
+        trials = events(schedule, rf'^echo "read {SEED} trial {k} ')
+        sides = events(schedule, rf'^echo "read {SEED}@(0|32) side {k} ')
+        assert len(sides) == 2 * offset.SIDE_READS and min(sides) > max(trials)
+        assert max(sides) <= releases[0]
+        # the next seed's first calibration window opens 2.5 UI before its read
+        first = events(schedule, rf'^echo "read offset01 cal {k} ')[0]
+        assert first - 2.5 - releases[0] >= 6
+        assert events(schedule, rf"alter vstart{k} dc = \$&supply")[1] > releases[0]
 
 
 def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after():
@@ -176,17 +227,21 @@ def test_bench_body_runs_at_the_mode_level_and_checks_the_path_before_the_seeds(
 
 # codes
 
-def test_pins_decode_to_every_code():
+def test_pins_carry_every_code_as_it_is():
     for code in range(64):
         pins = codes.trim_pins(code)
         assert offset.pins_code(sum(level << bit for bit, level in enumerate(pins))) == code
-    with pytest.raises(ValueError):
-        offset.pins_code(64)
+    assert offset.pins_code(37) == 37 and offset.pins_code(32.2) == 32
+    for pins in (64, -1):
+        with pytest.raises(ValueError):
+            offset.pins_code(pins)
 
 
 def test_positions_follow_the_trim_order():
-    assert offset.position(0) == 1 and offset.position(32) == -1
-    assert offset.position(31) == 63 and offset.position(63) == -63
+    assert offset.position(0) == 0 and offset.position(32) == 0
+    assert offset.position(1) == 1 and offset.position(33) == -1
+    assert offset.position(31) == 31 and offset.position(63) == -31
+    assert offset.position(37) == -5
     assert offset.signed_code(37) == -5 and offset.signed_code(5) == 5
 
 
@@ -196,17 +251,18 @@ def read(kind, code, d, q, x=0.0, tag=SEED, slicer=0, done=0, failed=0):
     return offset.Read(tag, kind, slicer, code, x, d, q, done, failed)
 
 
-def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=(-0.5, 0.25, 1.5)):
+def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=None):
     """Reads of a linear slicer through the logic's search: the tied output at a code is
-    gain * (-(offset) - step * place / 2), a driven pad adds gain * x plus shift, and the StrongARM
-    decides 1 above threshold (all mV)."""
+    gain * (-offset - step * place), a driven pad adds gain * x plus shift, and the StrongARM decides 1
+    above threshold (all mV). Unless given, the trials stand 0.6 and 0.2 mV below the pad's threshold
+    at the chosen code and 0.3 mV above it."""
     reads = []
     side, magnitude = 0, 0
     for step_index in range(offset.CALIBRATION_STEPS):
         if step_index == 1:
             magnitude = 16
         code = side << 5 | magnitude
-        d = gain * (-offset_mv - step * offset.position(code) / 2)
+        d = gain * (-offset_mv - step * offset.position(code))
         reads.append(read("cal", code, d, int(d > threshold)))
         if step_index == 0:
             zero = d > threshold
@@ -218,16 +274,26 @@ def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=(
         if bit:
             magnitude |= 1 << (bit - 1)
     final = side << 5 | magnitude
-    for x in trials:
-        d = gain * (-offset_mv - step * offset.position(final) / 2 + x) + shift
+    level = offset_mv + step * offset.position(final) + (threshold - shift) / gain
+    for x in trials or (level - 0.6, level - 0.2, level + 0.3):
+        d = gain * (-offset_mv - step * offset.position(final) + x) + shift
         reads.append(read("trial", final, d, int(d > threshold), x=x, done=1))
     return reads
 
 
-def edges_of(step=2.0, slicers=range(4), bend=0.0):
-    """Range thresholds of a trim of step mV, by slicer and code; bend lifts both top codes."""
-    return {(k, code): step * offset.position(code) / 2 + (bend if code & 31 == 31 else 0.0) * (1 if code < 32 else -1)
-            for k in slicers for code in offset.RANGE_CODES}
+def side_searches(offset_mv, side_change=0.0, gain=3.0, shift=0.0, tag=SEED, slicer=0):
+    """Searches at codes 0 and 32 of the slicer of seed_reads, whose threshold at code 32 lies side_change
+    below the one at code 0: a spent read that fits no line, then reads 1 mV below and RANGE_SPREAD above
+    the zero of each code's output."""
+    groups = {}
+    for code, level in ((0, offset_mv), (32, offset_mv - side_change)):
+        name = offset.side_tag(tag, code)
+        reads = [offset.Read(name, "side", slicer, code, level + 20.0, 0.0, 0, 1, 0)]
+        for x in (level - 1.0, level + offset.RANGE_SPREAD):
+            d = gain * (x - level) + shift
+            reads.append(offset.Read(name, "side", slicer, code, x, d, int(d > 0), 1, 0))
+        groups[(name, slicer)] = reads
+    return groups
 
 
 def slopes_of(gain=3.0, slicers=range(4)):
@@ -237,16 +303,19 @@ def slopes_of(gain=3.0, slicers=range(4)):
 
 def test_slicer_row_known_answer():
     reads = seed_reads(-7.3)
-    row = offset.slicer_row(SEED, 0, reads, slopes_of(), edges_of())
-    # 7.3 mV above zero is trimmed by three and a half steps of 2 mV
+    sides = offset.side_lines(side_searches(-7.3, 0.4), SEED, 0)
+    row = offset.slicer_row(SEED, 0, reads, slopes_of(), sides)
+    # 7.3 mV above zero is trimmed by three steps of 2 mV
     assert row["code"] == 3
     assert row["gain"] == pytest.approx(3.0)
-    assert row["middle"] == pytest.approx(-0.3, abs=row["uncertainty"] + 1e-9)
+    assert row["middle"] == pytest.approx(-1.3, abs=row["uncertainty"] + 1e-9)
     assert row["residual"] == pytest.approx(row["middle"] - row["uncertainty"])
-    assert row["uncertainty"] < 0.5
-    assert row["untrimmed"] == pytest.approx(-7.3 + 1.0, abs=row["uncertainty"] + 1e-9)
+    assert row["uncertainty"] == pytest.approx(0.25)
+    assert row["untrimmed"] == pytest.approx(-7.3, abs=row["uncertainty"] + 1e-9)
+    assert row["side_change"] == pytest.approx(0.4)
     assert row["conflicts"] == 0
-    assert offset.slicer_row(SEED, 0, reads, slopes_of())["untrimmed"] is None
+    plain = offset.slicer_row(SEED, 0, reads, slopes_of())
+    assert plain["untrimmed"] is None and plain["side_change"] is None
 
 
 def far_end_reads(intercept, xs, contamination=1.5, flip=1):
@@ -287,28 +356,59 @@ def test_the_gain_is_the_range_gain_at_the_chosen_code():
         offset.slicer_row(SEED, 0, [r for r in seed_reads(-7.3) if r.kind == "cal"], slopes)
 
 
-def test_untrimmed_takes_off_the_trim_shift_of_its_own_side():
-    row = offset.slicer_row(SEED, 1, seed_reads(3.1), slopes_of(), edges_of())
-    assert row["code"] == -1
-    assert row["untrimmed"] == pytest.approx(3.1 + 1.0, abs=row["uncertainty"] + 1e-9)
-    # edges 3.1 mV further out at the top shift a code of magnitude 1 by a tenth of a mV
-    bent = offset.slicer_row(SEED, 1, seed_reads(3.1), slopes_of(), edges_of(bend=3.1))
-    assert bent["untrimmed"] - row["untrimmed"] == pytest.approx(0.1)
-    with pytest.raises(ValueError, match="no range search"):
-        offset.slicer_row(SEED, 1, seed_reads(3.1), slopes_of(), edges_of(slicers=[0]))
+@pytest.mark.parametrize("offset_mv, threshold, side_change", [(-7.3, 3.0, 0.8), (3.1, -3.0, -1.7)])
+def test_untrimmed_and_side_change_of_a_known_slicer(offset_mv, threshold, side_change):
+    sides = offset.side_lines(side_searches(offset_mv, side_change, slicer=1), SEED, 1)
+    assert sides[0] == pytest.approx((-3.0 * offset_mv, 3.0))
+    assert sides[32] == pytest.approx((-3.0 * (offset_mv - side_change), 3.0))
+    row = offset.slicer_row(SEED, 1, seed_reads(offset_mv, threshold=threshold), slopes_of(), sides)
+    # the StrongARM's threshold, referred to the pad, is part of the offset before trim
+    assert row["untrimmed"] == pytest.approx(offset_mv + threshold / 3.0, abs=row["uncertainty"] + 1e-9)
+    assert row["side_change"] == pytest.approx(side_change)
+
+
+def test_side_lines_missing_too_few_or_unsettled_fail():
+    groups = side_searches(-7.3, 0.4)
+    for code in (0, 32):
+        key = (offset.side_tag(SEED, code), 0)
+        short = dict(groups)
+        short[key] = groups[key][:2]
+        with pytest.raises(ValueError, match=f"too few reads at code {code}"):
+            offset.side_lines(short, SEED, 0)
+        del short[key]
+        with pytest.raises(ValueError, match=f"too few reads at code {code}"):
+            offset.side_lines(short, SEED, 0)
+    with pytest.raises(ValueError, match="too few"):
+        offset.side_lines(groups, SEED, 1)
+    # reads on the right line, but 19 mV and more from its zero
+    far = {key: [offset.Read(r.tag, r.kind, r.slicer, r.code, r.x + 20.0, r.d + 60.0, 1, 1, 0) for r in reads]
+           for key, reads in groups.items()}
+    with pytest.raises(ValueError, match="did not settle"):
+        offset.side_lines(far, SEED, 0)
+    # two reads at one pad level give no line
+    key = (offset.side_tag(SEED, 32), 0)
+    flat = dict(groups)
+    flat[key] = groups[key][:2] + [replace(groups[key][1], d=groups[key][1].d + 0.5)]
+    with pytest.raises(ValueError, match="slope"):
+        offset.side_lines(flat, SEED, 0)
 
 
 def test_slicer_row_other_side_and_the_pad_shift():
-    row = offset.slicer_row(SEED, 1, seed_reads(3.1, shift=-3.0, trials=(0.5, 1.0, 1.75)), slopes_of())
+    row = offset.slicer_row(SEED, 1, seed_reads(3.1, shift=-3.0, trials=(1.5, 2.0, 2.5)), slopes_of())
     assert row["code"] == -1
     # the pad's shift moves the residual by shift / gain
-    assert row["middle"] == pytest.approx(3.1 - 3.0 + 1.0, abs=row["uncertainty"] + 1e-9)
+    assert row["middle"] == pytest.approx(3.1 - 2.0 + 1.0, abs=row["uncertainty"] + 1e-9)
+    assert row["uncertainty"] == pytest.approx(0.25)
 
 
 def test_a_strongarm_threshold_moves_the_residual():
-    plain = offset.slicer_row(SEED, 0, seed_reads(5.0, trials=(-3.0, -1.0, 1.0)), slopes_of())
-    moved = offset.slicer_row(SEED, 0, seed_reads(5.0, threshold=3.0, trials=(-3.0, -1.0, 1.0)), slopes_of())
-    assert moved["middle"] - plain["middle"] == pytest.approx(1.0, abs=plain["uncertainty"] + moved["uncertainty"])
+    # both keep code 34, whose threshold at the pad is 0.5 mV
+    plain = offset.slicer_row(SEED, 0, seed_reads(4.5, trials=(0.0, 0.25, 0.75)), slopes_of())
+    moved = offset.slicer_row(SEED, 0, seed_reads(4.5, threshold=3.0, trials=(1.0, 1.25, 1.75)), slopes_of())
+    assert plain["code"] == moved["code"] == -2
+    assert plain["middle"] == pytest.approx(0.5, abs=plain["uncertainty"] + 1e-9)
+    assert moved["middle"] == pytest.approx(1.5, abs=moved["uncertainty"] + 1e-9)
+    assert max(plain["uncertainty"], moved["uncertainty"]) == pytest.approx(0.25)
 
 
 def test_bracket_of_the_strongarm_threshold():
@@ -333,15 +433,19 @@ def test_an_open_bracket_gives_no_residual():
     reads = [r for r in seed_reads(-7.3) if r.kind == "cal"]
     reads += [read("trial", 3, 5.0 + x, 1, x=x, done=1) for x in (0.0, 1.0, 2.0)]
     reads = [r if r.kind == "trial" else offset.Read(r.tag, r.kind, r.slicer, r.code, r.x, r.d, 1, 0, 0) for r in reads]
-    row = offset.slicer_row(SEED, 0, reads, slopes_of())
+    row = offset.slicer_row(SEED, 0, reads, slopes_of(), offset.side_lines(side_searches(-7.3, 0.4), SEED, 0))
     assert row["residual"] is None
+    assert row["untrimmed"] is None and row["side_change"] is None
 
 
-def group(offsets, **kwargs):
+def group(offsets, side_changes=None, **kwargs):
+    """Seed reads and side searches of four slicers, by (tag, slicer)."""
+    side_changes = side_changes or [0.0] * len(offsets)
     groups = {}
-    for k, value in enumerate(offsets):
+    for k, (value, change) in enumerate(zip(offsets, side_changes)):
         groups[(SEED, k)] = [offset.Read(r.tag, r.kind, k, r.code, r.x, r.d, r.q, r.done, r.failed)
                              for r in seed_reads(value, **kwargs)]
+        groups.update(side_searches(value, change, kwargs.get("gain", 3.0), kwargs.get("shift", 0.0), slicer=k))
     return groups
 
 
@@ -351,32 +455,42 @@ def ranged(groups, step=2.0):
     for k in range(4):
         for number, code in enumerate(offset.RANGE_CODES):
             gain = (3.0 if code & 31 == 0 else 2.0) + k / 10
-            groups[(f"range{number}", k)] = range_reads(k, code, step * offset.position(code) / 2, gain=gain,
+            groups[(f"range{number}", k)] = range_reads(k, code, step * offset.position(code), gain=gain,
                                                         tag=f"range{number}")
     return groups
 
 
 def test_figures_pick_the_worst_in_either_order():
-    for offsets, wide in (((-7.3, 3.1, 12.9, -0.4), 2), ((-0.4, 12.9, 3.1, -7.3), 1)):
-        found, rows, open_rows = offset.figures(ranged(group(offsets)), [SEED])
+    offsets, changes = (3.1, -12.9, 7.3, -0.4), (0.3, -1.2, 0.7, 0.1)
+    for order in ([0, 1, 2, 3], [3, 2, 1, 0]):
+        groups = ranged(group([offsets[i] for i in order], [changes[i] for i in order]))
+        found, rows, open_rows = offset.figures(groups, [SEED])
         assert open_rows == []
         assert found["samples"] == 1
-        worst = rows[wide]
+        # 7.3 mV less three steps of 2 mV, in a bracket from 0.2 mV below to 0.3 mV above
+        worst = rows[order.index(2)]
         assert found["residual_mv"] == pytest.approx(abs(worst["residual"]))
         assert all(abs(row["residual"]) < found["residual_mv"] for row in rows if row is not worst)
-        assert worst["middle"] == pytest.approx(1.9, abs=worst["uncertainty"] + 0.02)
-        assert found["residual_mv"] == pytest.approx(abs(worst["middle"]) + worst["uncertainty"])
-        assert found["untrimmed_mv"] == pytest.approx(12.9 + 1.0, abs=found["residual_uncertainty_mv"] + 0.02)
-        assert found["largest_trim"] == 5
-        # the gain of the slicer that took magnitude 5, a sixth of the way to its top
-        assert found["gain_largest_trim_v_per_v"] == pytest.approx(3.0 + wide / 10 - 5 / 31)
+        assert worst["middle"] == pytest.approx(1.3, abs=worst["uncertainty"] + 0.02)
+        assert found["residual_mv"] == pytest.approx(1.6, abs=0.02)
+        # the largest offset before trim and the largest side change are both negative
+        assert found["untrimmed_mv"] == pytest.approx(12.9, abs=found["residual_uncertainty_mv"] + 0.02)
+        assert found["side_change_mv"] == pytest.approx(1.2)
+        assert [row["side_change"] for row in rows] == pytest.approx([changes[i] for i in order])
+        assert found["largest_trim"] == 6
+        # the gain of the slicer that took magnitude 6, on the line to its top
+        assert found["gain_largest_trim_v_per_v"] == pytest.approx(3.0 + order.index(1) / 10 - 6 / 31)
         assert found["gain_untrimmed_v_per_v"] == pytest.approx(3.0)
         assert found["failed_slicers"] == 0
 
 
-def test_figures_without_range_searches_fail():
+def test_figures_without_range_searches_or_side_searches_fail():
     with pytest.raises(ValueError, match="no range search"):
         offset.figures(group((-7.3, 3.1, 12.9, -0.4)), [SEED])
+    groups = ranged(group((-7.3, 3.1, 12.9, -0.4)))
+    del groups[(offset.side_tag(SEED, 32), 3)]
+    with pytest.raises(ValueError, match="slicer 3 has too few reads at code 32"):
+        offset.figures(groups, [SEED])
 
 
 def test_figures_count_failed_and_unfinished_slicers():
@@ -426,14 +540,14 @@ def sweep_groups(thresholds, gain=3.0, miss=lambda code: 0.8, spent_shift=0.0, c
 
 
 def linear(step=2.0, direction=1):
-    return lambda code: direction * step * offset.position(code) / 2
+    return lambda code: direction * step * offset.position(code)
 
 
 def test_sweep_known_answer():
     found = offset.sweep_figures(sweep_groups(linear()), 1)
     assert found["trim_step_max_mv"] == pytest.approx(2.0)
     assert found["trim_reversals"] == 0
-    assert found["trim_steps_swept"] == 15
+    assert found["trim_steps_swept"] == 14
     assert found["trim_spent_shift_max_mv"] == pytest.approx(0.0)
     shifted = offset.sweep_figures(sweep_groups(linear(), spent_shift=1.5), 1)
     assert shifted["trim_spent_shift_max_mv"] == pytest.approx(1.5)
@@ -443,13 +557,21 @@ def test_sweep_known_answer():
     assert offset.sweep_figures(groups, 1)["trim_spent_shift_max_mv"] == pytest.approx(0.0)
     # the other side convention
     assert offset.sweep_figures(sweep_groups(linear(direction=-1)), -1)["trim_reversals"] == 0
-    assert offset.sweep_figures(sweep_groups(linear()), -1)["trim_reversals"] == 15
+    assert offset.sweep_figures(sweep_groups(linear()), -1)["trim_reversals"] == 14
 
 
-def test_short_sweep_keeps_the_side_change_the_carries_into_bit_4_and_the_top():
+def test_short_sweep_keeps_the_first_steps_the_carries_into_bit_4_and_the_top():
     found = offset.sweep_figures(sweep_groups(linear(), chains=offset.SHORT_SWEEP_CODES), 1, offset.SHORT_SWEEP_CODES)
-    assert found["trim_steps_swept"] == 9
+    assert found["trim_steps_swept"] == 11
     assert found["trim_step_max_mv"] == pytest.approx(2.0)
+
+    # code 32 0.8 mV above code 0: side 1's first step is taken from code 32's own threshold
+    def lifted(code):
+        return linear()(code) + (0.8 if code == 32 else 0.0)
+
+    found = offset.sweep_figures(sweep_groups(lifted, chains=offset.SHORT_SWEEP_CODES), 1, offset.SHORT_SWEEP_CODES)
+    assert found["trim_step_max_mv"] == pytest.approx(2.8)
+    assert found["trim_step_max_codes"] == "32-33"
 
     # code 48 a millivolt and a half further out than a linear trim puts it
     def thresholds(code):
@@ -467,7 +589,7 @@ def test_sweep_picks_the_largest_step_in_either_chain():
         def thresholds(code, wide=wide):
             place, edge = offset.position(code), offset.position(wide)
             extra = 1.6 if place * edge > 0 and abs(place) >= abs(edge) else 0.0
-            return place + (extra if place > 0 else -extra)
+            return 2.0 * place + (extra if place > 0 else -extra)
         found = offset.sweep_figures(sweep_groups(thresholds), 1)
         assert found["trim_step_max_mv"] == pytest.approx(3.6)
         assert found["trim_step_max_codes"] == ("15-16" if wide == 16 else "62-63")
@@ -488,9 +610,10 @@ def test_sweep_finds_a_reversal_and_corrects_each_read_by_the_gain():
 
 
 def test_sweep_missing_or_garbled_fails():
+    # code 32 of slicer 2, whose chain runs on side 1
     groups = sweep_groups(linear())
-    del groups[("range1", 2)]
-    with pytest.raises(ValueError, match="no range search"):
+    del groups[("range3", 2)]
+    with pytest.raises(ValueError, match="slicer 2 has no range search"):
         offset.sweep_figures(groups, 1)
     groups = sweep_groups(linear())
     groups[("sweep", 1)] = groups[("sweep", 1)][:-1]
@@ -563,6 +686,15 @@ def test_missing_or_garbled_reads_fail():
         offset.grouped(offset.parse(text), [SEED, "offset01"], [])
     with pytest.raises(ValueError, match="incomplete"):
         offset.grouped(offset.parse(text), [SEED], [0])
+    # every seed's side searches, each whole and at its own code
+    side = [index for index, line in enumerate(lines) if line.startswith(f"read {SEED}@32 side 1 ")]
+    assert len(side) == offset.SIDE_READS
+    with pytest.raises(ValueError, match=f"incomplete for {SEED} slicer 1 at code 32"):
+        offset.grouped(offset.parse("\n".join(lines[:side[-1]] + lines[side[-1] + 1:])), [SEED], [])
+    moved = [line.replace(f"read {SEED}@0 side 2 0 ", f"read {SEED}@0 side 2 32 ") for line in lines]
+    assert moved != lines
+    with pytest.raises(ValueError, match=f"incomplete for {SEED} slicer 2 at code 0"):
+        offset.grouped(offset.parse("\n".join(moved)), [SEED], [])
     with pytest.raises(ValueError, match="garbled"):
         offset.parse(lines[0].replace(" cal ", " calibration ") + "\n")
     with pytest.raises(ValueError, match="garbled"):
@@ -592,7 +724,7 @@ def path_groups(errors, gain=3.0, scatter=(0.3, -0.3)):
     groups = {}
     for k in range(4):
         for number, code in enumerate(offset.RANGE_CODES):
-            groups[(f"range{number}", k)] = range_reads(k, code, 2.0 * offset.position(code) / 2, gain=gain,
+            groups[(f"range{number}", k)] = range_reads(k, code, 2.0 * offset.position(code), gain=gain,
                                                         tag=f"range{number}")
         driven = -gain * 1.0
         groups[("path", k)] = (
@@ -640,30 +772,36 @@ def test_path_check_missing_or_moved_fails():
 
 # both modes
 
-def figure_set(residual, untrimmed, step, trim_range, samples, path):
-    return {"residual_mv": residual, "untrimmed_mv": untrimmed, "trim_step_max_mv": step, "trim_range_mv": trim_range,
-            "samples": samples, "cal_path_error_mv": path, "failed_slicers": 0}
+def figure_set(residual, untrimmed, side_change, step, trim_range, samples, path):
+    return {"residual_mv": residual, "untrimmed_mv": untrimmed, "side_change_mv": side_change,
+            "trim_step_max_mv": step, "trim_range_mv": trim_range, "samples": samples, "cal_path_error_mv": path,
+            "failed_slicers": 0}
 
 
 def test_worse_mode_in_either_order():
-    long = figure_set(4.0, 30.0, 3.0, 60.0, 16, 0.1)
-    short = figure_set(6.0, 20.0, 3.5, 55.0, 15, 0.2)
+    long = figure_set(4.0, 30.0, 0.9, 3.0, 60.0, 16, 0.1)
+    short = figure_set(6.0, 20.0, 0.5, 3.5, 55.0, 15, 0.2)
     for by_mode in ({"long": long, "short": short}, {"short": short, "long": long}):
         found, modes = offset.worse_mode(by_mode)
-        assert found == {"residual_mv": 6.0, "untrimmed_mv": 30.0, "trim_step_max_mv": 3.5, "trim_range_mv": 55.0,
-                         "samples": 15, "cal_path_error_mv": 0.2}
+        assert found == {"residual_mv": 6.0, "untrimmed_mv": 30.0, "side_change_mv": 0.9, "trim_step_max_mv": 3.5,
+                         "trim_range_mv": 55.0, "samples": 15, "cal_path_error_mv": 0.2}
         assert modes["residual_mv"] == "short" and modes["untrimmed_mv"] == "long"
+        assert modes["side_change_mv"] == "long"
         assert modes["trim_range_mv"] == "short" and modes["trim_step_max_mv"] == "short"
     # the same figures the other way round
     found, modes = offset.worse_mode({"long": short, "short": long})
-    assert modes == {"residual_mv": "long", "untrimmed_mv": "short", "trim_step_max_mv": "long", "trim_range_mv": "long",
-                     "samples": "long", "cal_path_error_mv": "long"}
+    assert modes == {"residual_mv": "long", "untrimmed_mv": "short", "side_change_mv": "short",
+                     "trim_step_max_mv": "long", "trim_range_mv": "long", "samples": "long",
+                     "cal_path_error_mv": "long"}
 
 
 def test_worse_mode_of_a_missing_figure_fails():
-    long = figure_set(4.0, 30.0, 3.0, 60.0, 16, 0.1)
-    short = dict(figure_set(6.0, 20.0, 3.5, 55.0, 16, 0.2), residual_mv=None)
+    long = figure_set(4.0, 30.0, 0.9, 3.0, 60.0, 16, 0.1)
+    short = dict(figure_set(6.0, 20.0, 0.5, 3.5, 55.0, 16, 0.2), residual_mv=None)
     with pytest.raises(ValueError, match="residual_mv is missing in the short mode"):
+        offset.worse_mode({"long": long, "short": short})
+    short = dict(figure_set(6.0, 20.0, 0.5, 3.5, 55.0, 16, 0.2), side_change_mv=None)
+    with pytest.raises(ValueError, match="side_change_mv is missing in the short mode"):
         offset.worse_mode({"long": long, "short": short})
     del long["trim_range_mv"]
     with pytest.raises(ValueError, match="trim_range_mv is missing in the long mode"):
@@ -697,18 +835,22 @@ def run_standin(tmp_path, direction, mode, cal_shift="0"):
 def test_standin_calibrates_to_the_known_codes(tmp_path):
     found, rows, open_rows = run_standin(tmp_path, 1, "long")
     assert open_rows == []
-    assert [row["code"] for row in rows] == [3, -1, -5, 0]
-    # offsets -7.3, 3.1, 12.9 and -0.4 mV less (code + 1/2) steps of 2 mV; the last ends at code 32
-    for row, residual in zip(rows, (-0.3, 0.1, 1.9, -1.4)):
+    assert [row["code"] for row in rows] == [3, -1, -6, 0]
+    # offsets -7.3, 3.1, 12.9 and -0.4 mV less their codes' steps of 2 mV; the last stays at code 0
+    for row, residual in zip(rows, (-1.3, 1.1, 0.9, -0.4)):
         assert row["middle"] == pytest.approx(residual, abs=row["uncertainty"] + 1e-6)
         assert abs(row["residual"]) == pytest.approx(abs(row["middle"]) + row["uncertainty"])
         assert row["uncertainty"] <= 0.25
         assert row["gain"] == pytest.approx(3.0, rel=0.01)
-    for row, untrimmed in zip(rows, (-6.3, 4.1, 13.9, 0.6)):
+    # codes 0 and 32 share their threshold
+    for row, untrimmed in zip(rows, (-7.3, 3.1, 12.9, -0.4)):
         assert row["untrimmed"] == pytest.approx(untrimmed, abs=row["uncertainty"] + 0.02)
-    assert found["trim_range_mv"] == pytest.approx(63.0, abs=0.1)
+        assert row["side_change"] == pytest.approx(0.0, abs=0.02)
+    assert found["untrimmed_mv"] == pytest.approx(12.9, abs=0.25)
+    assert found["trim_range_mv"] == pytest.approx(62.0, abs=0.1)
     assert found["trim_step_max_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["trim_reversals"] == 0
+    assert found["trim_steps_swept"] == 14
     assert found["gain_largest_trim_v_per_v"] == pytest.approx(3.0, rel=0.01)
     assert found["trim_side_for_ones"] == 0
     assert found["failed_slicers"] == 0
@@ -724,3 +866,7 @@ def test_standin_with_the_other_side_convention_and_a_tied_shift(tmp_path):
     assert found["failed_slicers"] == 4
     assert found["residual_mv"] > 15
     assert found["trim_side_for_ones"] == 1
+    # the side searches do not depend on the trim's direction
+    for row, untrimmed in zip(rows, (-7.3, 3.1, 12.9, -0.4)):
+        assert row["untrimmed"] == pytest.approx(untrimmed, abs=row["uncertainty"] + 0.02)
+    assert found["side_change_mv"] < 0.02
