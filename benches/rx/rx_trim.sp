@@ -80,9 +80,9 @@ tran 1p 80n
 delete all
 
 * Magnitudes searched on each side: both ends, every carry of every bit and
-* the steps near the top, where the pair's tanh makes them largest. The cell
-* takes the side in trim5 and the magnitude, inverted when the side is set,
-* in trim4 to trim0.
+* the steps near the top, where the pair's tanh makes them largest. The pins
+* carry the code as it is, the side in trim5 and the magnitude in trim4 to
+* trim0, so codes 0 and 32 are the same untrimmed state.
 compose magnitudes values 0 1 2 3 4 5 6 7 8 15 16 23 24 27 28 29 30 31
 let count = length(magnitudes)
 let threshold = 0 * vector(2 * count)
@@ -98,11 +98,7 @@ while sign < 2
   while index < count
     let magnitude = magnitudes[index]
     let position = sign * count + index
-    if index = 0
-      let estimate = 0
-    else
-      let estimate = latest
-    end
+    let estimate = latest
     if index > 1
       let spacing = magnitudes[index - 1] - magnitudes[index - 2]
       let estimate = latest + (latest - before) * (magnitude - magnitudes[index - 1]) / spacing
@@ -110,9 +106,6 @@ while sign < 2
 
     * port bits of the code
     let rest = magnitude
-    if sign = 1
-      let rest = 31 - magnitude
-    end
     let bit = 0
     while bit < 5
       let level = supply * (rest - 2 * floor(rest / 2))
@@ -190,7 +183,7 @@ alter vcal dc = $&supply
 alter voffset dc = 0
 let side = 0
 while side < 2
-  let level = supply * (1 - side)
+  let level = supply
   let bit = 0
   while bit < 5
     alter vtrim$&bit dc = $&level
@@ -212,10 +205,13 @@ while side < 2
 end
 
 * figures: thresholds in mV along the trim's order, from side 1 at magnitude
-* 31 through the untrimmed point to side 0 at magnitude 31; only neighbouring
-* magnitudes count as a step, and every pair in the order for a reversal
+* 31 through the untrimmed point to side 0 at magnitude 31. Only neighbouring
+* magnitudes of one side count as a step, from magnitude 0 up, and every pair
+* of one side for a reversal. Codes 0 and 32 are the same state, so their
+* difference is no step and goes out on its own as side_change_mv.
 let millivolts = 1000 * threshold
 let untrimmed = (millivolts[0] + millivolts[count]) / 2
+let side_change = millivolts[0] - millivolts[count]
 let range_high = millivolts[count - 1] - untrimmed
 let range_low = untrimmed - millivolts[2 * count - 1]
 let direction = 1
@@ -223,12 +219,9 @@ if range_high < 0
   let direction = -1
 end
 let range = min(direction * range_high, direction * range_low)
-let largest = direction * (millivolts[0] - millivolts[count])
+let largest = -1
 let largest_code = 0
 let reversals = 0
-if largest < 0
-  let reversals = 1
-end
 let sign = 0
 while sign < 2
   let side = 1 - 2 * sign
@@ -269,6 +262,7 @@ echo "trim_range_low_mv = $&range_low"
 echo "trim_step_max_mv = $&largest"
 echo "trim_step_max_code = $&largest_code"
 echo "trim_reversals = $&reversals"
+echo "side_change_mv = $&side_change"
 echo "trim_gain_untrimmed_v_per_v = $&gain_untrimmed"
 echo "trim_gain_v_per_v = $&gain_trimmed"
 echo "trim_sign_toward_zero = $&toward_zero"

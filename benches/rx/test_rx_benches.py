@@ -97,13 +97,14 @@ def test_termination_missing_node_fails(tmp_path):
         run_deck("rx_termination.sp", broken, tmp_path)
 
 
-# trim search: an integrator whose threshold is offset + step * (magnitude + 1/2) on the
-# code's side, with steps planted where a case needs them, and a gain that falls with the
-# magnitude at its own rate on each side
+# trim search: an integrator whose threshold is offset + step * magnitude on the code's side,
+# with steps planted where a case needs them, and a gain that falls with the magnitude at its
+# own rate on each side
 
-def comparator(offset_mv, step_mv, gain=2.5, droop=(0.01, 0.02), raised=None, lowered=None):
+def comparator(offset_mv, step_mv, gain=2.5, droop=(0.01, 0.02), raised=None, lowered=None, side_gap_mv=0.0):
     """raised = (side, magnitude, mV): that much more threshold from that magnitude up on that
-    side; lowered is the same with the opposite sign."""
+    side; lowered is the same with the opposite sign. side_gap_mv is added to every code of side 1,
+    magnitude 0 too, so that codes 0 and 32 part by that much."""
     def planted(extra, sign):
         if extra is None:
             return "0"
@@ -121,8 +122,8 @@ Rcoarse_n trim_n_coarse vss 1k
 .ends
 .subckt rx_trim trim0 trim1 trim2 trim3 trim4 trim5 trim_p_fine trim_n_fine trim_p_coarse trim_n_coarse drain_a drain_b vdd vss
 Bside side vss v = v(trim5) > v(vdd) / 2 ? 1 : 0
-Bmagnitude magnitude vss v = v(side) > 0.5 ? 31 - {code} : {code}
-Bthreshold drain_a vss v = {offset_mv}e-3 + {step_mv}e-3 * (v(side) > 0.5 ? -1 : 1) * (v(magnitude) + 0.5) + {planted(raised, 1)} + {planted(lowered, -1)}
+Bmagnitude magnitude vss v = {code}
+Bthreshold drain_a vss v = {offset_mv}e-3 + {step_mv}e-3 * (v(side) > 0.5 ? -1 : 1) * v(magnitude) + (v(side) > 0.5 ? {side_gap_mv}e-3 : 0) + {planted(raised, 1)} + {planted(lowered, -1)}
 Bgain drain_b vss v = {gain} * (1 - (v(side) > 0.5 ? {droop[1]} : {droop[0]}) * v(magnitude))
 .ends
 .subckt rx_integrator pad vref cal bias phase0 phase1 phase2 phase3 drain_a drain_b outp outm vdd vss
@@ -143,7 +144,10 @@ TRIM_STEP = "4p"
 def test_trim_linear(tmp_path):
     found = run_deck("rx_trim.sp", comparator(0.5, 2.0), tmp_path, TRIM_STEP)
     assert figure(found, "offset_untrimmed_mv") == pytest.approx(0.5, abs=0.05)
-    assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
+    assert figure(found, "side_change_mv") == pytest.approx(0, abs=0.05)
+    assert figure(found, "trim_range_high_mv") == pytest.approx(62, abs=0.1)
+    assert figure(found, "trim_range_low_mv") == pytest.approx(62, abs=0.1)
+    assert figure(found, "trim_range_mv") == pytest.approx(62, abs=0.1)
     assert figure(found, "trim_step_max_mv") == pytest.approx(2.0, abs=0.05)
     assert figure(found, "trim_reversals") == 0
     assert figure(found, "trim_gain_untrimmed_v_per_v") == pytest.approx(2.5, rel=0.02)
@@ -151,29 +155,44 @@ def test_trim_linear(tmp_path):
     assert figure(found, "trim_sign_toward_zero") == 0
 
 
-@pytest.mark.parametrize("side, code, high, low", [(0, 28, 66, 63), (1, 60, 63, 66)])
-def test_trim_largest_step_and_smaller_side(tmp_path, side, code, high, low):
-    raised = (side, 28, 3) if side == 0 else None
-    lowered = (side, 28, 3) if side == 1 else None
+@pytest.mark.parametrize("side, magnitude, code, high, low", [(0, 28, 28, 65, 62), (1, 28, 60, 62, 65),
+                                                              (0, 1, 1, 65, 62), (1, 1, 33, 62, 65)])
+def test_trim_largest_step_and_smaller_side(tmp_path, side, magnitude, code, high, low):
+    raised = (side, magnitude, 3) if side == 0 else None
+    lowered = (side, magnitude, 3) if side == 1 else None
     found = run_deck("rx_trim.sp", comparator(0.5, 2.0, droop=(0.02, 0.01), raised=raised, lowered=lowered),
                      tmp_path, TRIM_STEP)
     assert figure(found, "trim_step_max_mv") == pytest.approx(5.0, abs=0.05)
     assert figure(found, "trim_step_max_code") == code
     assert figure(found, "trim_range_high_mv") == pytest.approx(high, abs=0.1)
     assert figure(found, "trim_range_low_mv") == pytest.approx(low, abs=0.1)
-    assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
+    assert figure(found, "trim_range_mv") == pytest.approx(62, abs=0.1)
+    assert figure(found, "trim_reversals") == 0
     assert figure(found, "trim_gain_v_per_v") == pytest.approx(2.5 * (1 - 0.02 * 31), rel=0.02)
 
 
-def test_trim_counts_a_reversal_at_a_carry(tmp_path):
-    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, raised=(1, 16, 3)), tmp_path, TRIM_STEP)
+@pytest.mark.parametrize("raised, lowered", [((1, 16, 3), None), ((1, 1, 3), None), (None, (0, 1, 3))])
+def test_trim_counts_a_reversal(tmp_path, raised, lowered):
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, raised=raised, lowered=lowered), tmp_path, TRIM_STEP)
     assert figure(found, "trim_reversals") == 1
+
+
+@pytest.mark.parametrize("gap", [5.0, -5.0])
+def test_trim_side_change_is_no_step(tmp_path, gap):
+    found = run_deck("rx_trim.sp", comparator(0.5, 2.0, side_gap_mv=gap), tmp_path, TRIM_STEP)
+    assert figure(found, "side_change_mv") == pytest.approx(-gap, abs=0.05)
+    assert figure(found, "offset_untrimmed_mv") == pytest.approx(0.5 + gap / 2, abs=0.05)
+    assert figure(found, "trim_range_mv") == pytest.approx(62 - gap / 2, abs=0.1)
+    assert figure(found, "trim_step_max_mv") == pytest.approx(2.0, abs=0.05)
+    assert figure(found, "trim_reversals") == 0
 
 
 def test_trim_reversed_side_convention(tmp_path):
     found = run_deck("rx_trim.sp", comparator(-0.5, -2.0), tmp_path, TRIM_STEP)
     assert figure(found, "trim_sign_toward_zero") == 1
-    assert figure(found, "trim_range_mv") == pytest.approx(63, abs=0.1)
+    assert figure(found, "trim_range_high_mv") == pytest.approx(-62, abs=0.1)
+    assert figure(found, "trim_range_mv") == pytest.approx(62, abs=0.1)
+    assert figure(found, "trim_step_max_mv") == pytest.approx(2.0, abs=0.05)
     assert figure(found, "trim_reversals") == 0
 
 
