@@ -32,7 +32,7 @@ CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
 SEED_SPENT = 1             # windows spent at the start of each seed, before the logic's first step
 TRIALS = 3                 # pad trials at the chosen code
 SIDE_CODES = (0, 32)       # codes whose thresholds each seed reads after its trials, the side change
-SIDE_READS = 3             # windows of each of those searches: one spent after the code change, then two
+SIDE_READS = 4             # windows of each of those searches: one spent after the code change, then three
 PATH_READS = 4             # windows of each block of the calibration path check
 RANGE_CODES = (31, 0, 63, 32)
 RANGE_GUESS = {31: 60.0, 0: 0.0, 63: -60.0, 32: 0.0}   # mV, a clear side bit raising the threshold
@@ -378,27 +378,68 @@ def side_tag(seed, code):
 
 def side_schedule(schedule, seed, cycle):
     """Threshold searches at each of SIDE_CODES under the seed's mismatch, after its trials, which read
-    last at cycle. The codes are held through the override, switched on after slicer 3's last trial, so
-    every slicer spends its next window. Each search starts at the pad level of the last trial, takes a
-    secant step on the gain at code 0 and reads once more RANGE_SPREAD beyond its estimate; the threshold
-    is the zero of the line through its two later reads. The override is released after slicer 3's last
-    read, and the next seed starts a cycle later, so that its first calibration read comes at least
-    6.5 UI after the code change, as after the logic's own reset to code 0."""
-    schedule.at(read_time(3, cycle), "alter voverride dc = $&supply")
+    last at cycle. The override goes on at slicer 0's last trial with every slicer's code lines at the
+    code it has, and each slicer moves to code 0 after its own last trial, so every search starts as a
+    range search does. The search at code 0 starts at the last trial's pad level moved by the trim's
+    shift from the chosen code, the one at code 32 where the one at code 0 ended. Each spends its first
+    window, takes a secant step on the gain at code 0, a second on the slope of its own two reads,
+    and reads once more RANGE_SPREAD beyond that estimate on the far side from its last read. The
+    threshold comes from the line through its last two reads. The override is released after slicer 3's
+    last read, and the next seed starts a cycle later, so that its first calibration read comes at least
+    6.5 UI after the release."""
+    schedule.at(read_time(0, cycle), *[line for k in range(4) for line in held_code_lines(k)],
+                "alter voverride dc = $&supply")
     start = cycle
     for number, code in enumerate(SIDE_CODES):
         for k in range(4):
-            change = read_time(3, cycle) if number == 0 else read_time(k, start)
-            schedule.at(change, *code_lines(k, code), f"let range_slope{k} = slope{k}_0")
+            guess = side_guess_lines(k) if number == 0 else [f"let x{k} = x{k} + edge{k}_32 - edge{k}_0", *set_pad(k)]
+            schedule.at(read_time(k, start), *code_lines(k, code), f"let range_slope{k} = slope{k}_0", *guess)
             for read in range(1, SIDE_READS + 1):
                 when = read_time(k, start + read)
-                lines = read_lines(k, when, side_tag(seed, code), "side")
-                if read == SIDE_READS - 1:
-                    lines += [f"let x{k} = x{k} - d{k} / range_slope{k} + {RANGE_SPREAD}", *set_pad(k)]
-                schedule.at(when, *lines)
+                schedule.at(when, *read_lines(k, when, side_tag(seed, code), "side"), *side_step_lines(k, read))
         start += SIDE_READS
     schedule.at(read_time(3, start), "alter voverride dc = 0")
     return start + 1
+
+
+def side_guess_lines(slicer):
+    """Pad level for the search at code 0: the last trial's, moved by the trim's shift from the chosen code
+    to code 0 on the line between the slicer's range thresholds of that side."""
+    k = slicer
+    return ["let chosen_side = floor(pins{k} / 32)".format(k=k),
+            f"let chosen_magnitude = pins{k} - 32 * chosen_side",
+            f"let chosen_edge = edge{k}_0 + (edge{k}_31 - edge{k}_0) * chosen_magnitude / 31",
+            "if chosen_side > 0.5",
+            f"  let chosen_edge = edge{k}_32 + (edge{k}_63 - edge{k}_32) * chosen_magnitude / 31",
+            "end",
+            f"let x{k} = x{k} + edge{k}_0 - chosen_edge", *set_pad(k)]
+
+
+def held_code_lines(slicer):
+    """The override's code lines of a slicer at the pins of its last read."""
+    k = slicer
+    lines = [f"let rest = pins{k}"]
+    for bit in range(6):
+        lines += ["let level = supply * (rest - 2 * floor(rest / 2))", f"alter vcode{k}_{bit} dc = $&level",
+                  "let rest = floor(rest / 2)"]
+    return lines
+
+
+def side_step_lines(slicer, read):
+    """The pad's next level after read number read (1 to SIDE_READS) of a side search."""
+    k = slicer
+    if read == 2:
+        return [f"let previous_x{k} = x{k}", f"let previous_d{k} = d{k}", f"let x{k} = x{k} - d{k} / range_slope{k}",
+                *set_pad(k)]
+    if read == 3:
+        return [f"if abs(x{k} - previous_x{k}) > 0.01",
+                f"  let slope = (d{k} - previous_d{k}) / (x{k} - previous_x{k})",
+                "  if slope > 0.3 & slope < 30", f"    let range_slope{k} = slope", "  end",
+                "end",
+                f"let estimate = x{k} - d{k} / range_slope{k}",
+                f"if x{k} < estimate", f"  let x{k} = estimate + {RANGE_SPREAD}", "else",
+                f"  let x{k} = estimate - {RANGE_SPREAD}", "end", *set_pad(k)]
+    return []
 
 
 def bench_body(harness, seeds, rounds, sweep=(), path=False, level=LEVELS["long"], slicers=SLICERS, settle=SETTLE,
@@ -680,15 +721,16 @@ def slicer_row(seed, slicer, reads, slopes, sides=None):
 
 def side_lines(groups, seed, slicer):
     """Intercept (mV at the output) and slope (V/V) of a slicer's output against the pad at each of
-    SIDE_CODES under a seed's mismatch, each through its search's reads after the spent one, which must
-    have settled near the output's zero."""
+    SIDE_CODES under a seed's mismatch, each through its search's last two reads, which must have
+    settled near the output's zero."""
     found = {}
     for code in SIDE_CODES:
         reads = groups.get((side_tag(seed, code), slicer))
-        if not reads or len(reads) < 3:
+        if not reads or len(reads) < SIDE_READS:
             raise ValueError(f"{seed} slicer {slicer} has too few reads at code {code}")
-        range_threshold(reads)
-        found[code] = (line_fit([(read.x, read.d) for read in reads[1:]])[0], range_slope(reads))
+        last = reads[-3:]
+        range_threshold(last)
+        found[code] = (line_fit([(read.x, read.d) for read in last[1:]])[0], range_slope(last))
     return found
 
 
