@@ -92,35 +92,91 @@ def test_mismatch_moves_each_slicer_at_its_own_start_only():
         assert all(f"{k}." in line.split("xslicers.")[1][:14] for line in lines)
 
 
+def index_of(lines, prefix):
+    return next(index for index, line in enumerate(lines) if line.startswith(prefix))
+
+
+def block_at(lines, block):
+    """Index at which block stands whole in lines."""
+    for index in range(len(lines) - len(block) + 1):
+        if lines[index:index + len(block)] == block:
+            return index
+    raise AssertionError(f"{block[0]!r} and the {len(block) - 1} lines after it are not in the pause")
+
+
 def test_side_searches_follow_the_trials_under_the_override():
     schedule = offset.Schedule()
     last_trial = 30
     end = offset.side_schedule(schedule, SEED, last_trial)
     assert offset.side_tag(SEED, 32) == f"{SEED}@32"
-    release = offset.read_time(3, last_trial + 6)
-    assert end == last_trial + 7
-    assert events(schedule, r"alter voverride dc = \$&supply") == [offset.read_time(3, last_trial)]
+    held = offset.read_time(0, last_trial)
+    release = offset.read_time(3, last_trial + 8)
+    assert end == last_trial + 9
+    assert events(schedule, r"alter voverride dc = \$&supply") == [held]
     assert events(schedule, r"alter voverride dc = 0") == [release]
     # the release follows slicer 3's last read in the same pause
     lines = schedule.events[release]
     assert lines.index("alter voverride dc = 0") > max(index for index, line in enumerate(lines)
                                                       if line.startswith(f'echo "read {SEED}@32 side 3 '))
+    # every slicer's code lines take its pins before the override goes on
+    lines = schedule.events[held]
+    switch = lines.index("alter voverride dc = $&supply")
+    for k in range(4):
+        assert block_at(lines, offset.held_code_lines(k)) + len(offset.held_code_lines(k)) <= switch
+        assert events(schedule, rf"^alter vcode{k}_\d dc = \$&level$") == [held]
     for k in range(4):
         zero = events(schedule, rf'^echo "read {SEED}@0 side {k} ')
         other = events(schedule, rf'^echo "read {SEED}@32 side {k} ')
-        assert zero == [offset.read_time(k, last_trial + read) for read in (1, 2, 3)]
-        assert other == [offset.read_time(k, last_trial + read) for read in (4, 5, 6)]
-        # code 0 with the override, code 32 at the last read of code 0, after that read
-        assert events(schedule, rf"alter vcode{k}_5 dc = 0") == [offset.read_time(3, last_trial)]
-        assert events(schedule, rf"alter vcode{k}_0 dc = 0") == [offset.read_time(3, last_trial), zero[-1]]
+        assert zero == [offset.read_time(k, last_trial + read) for read in (1, 2, 3, 4)]
+        assert other == [offset.read_time(k, last_trial + read) for read in (5, 6, 7, 8)]
+        # code 0 at the slicer's own last trial, code 32 at the last read of code 0, after that read
+        own = offset.read_time(k, last_trial)
+        assert events(schedule, rf"alter vcode{k}_5 dc = 0") == [own]
+        assert events(schedule, rf"alter vcode{k}_0 dc = 0") == [own, zero[-1]]
         assert events(schedule, rf"alter vcode{k}_5 dc = \$&supply") == [zero[-1]]
+        if own == held:
+            lines = schedule.events[own]
+            assert lines.index(f"alter vcode{k}_0 dc = 0") > lines.index(f"alter vcode{k}_5 dc = $&level")
         lines = schedule.events[zero[-1]]
-        assert lines.index(f"alter vcode{k}_5 dc = $&supply") > lines.index(
-            next(line for line in lines if line.startswith(f'echo "read {SEED}@0 side {k} ')))
-        # the secant step with the spread comes after each search's second read
-        step = rf"^let x{k} = x{k} - d{k} / range_slope{k} \+ {offset.RANGE_SPREAD}$"
-        assert events(schedule, step) == [zero[1], other[1]]
-        assert len(events(schedule, rf"^let range_slope{k} = slope{k}_0$")) == 2
+        read_index = index_of(lines, f'echo "read {SEED}@0 side {k} ')
+        assert lines.index(f"alter vcode{k}_5 dc = $&supply") > read_index
+        # each search starts from its guess on the gain at code 0
+        assert events(schedule, rf"^let chosen_side = floor\(pins{k} / 32\)$") == [own]
+        assert events(schedule, rf"^let x{k} = x{k} \+ edge{k}_32 - edge{k}_0$") == [zero[-1]]
+        assert lines.index(f"let x{k} = x{k} + edge{k}_32 - edge{k}_0") > read_index
+        assert events(schedule, rf"^let range_slope{k} = slope{k}_0$") == [own, zero[-1]]
+        # the pad moves at each start and after the second and third reads, never after the first or last
+        assert events(schedule, rf"^alter voffset{k} ") == [own, zero[1], zero[2], zero[-1], other[1], other[2]]
+        assert events(schedule, rf"^let x{k} = x{k} - d{k} / range_slope{k}$") == [zero[1], other[1]]
+        assert events(schedule, rf"^let estimate = x{k} - d{k} / range_slope{k}$") == [zero[2], other[2]]
+        for when in (zero[1], zero[2], other[1], other[2]):
+            lines = schedule.events[when]
+            first_step = index_of(lines, f"let previous_x{k}" if when in (zero[1], other[1]) else f"if abs(x{k} - ")
+            assert first_step > index_of(lines, f'echo "read {SEED}@')
+
+
+def test_each_slicer_leaves_its_code_after_its_own_last_trial():
+    schedule = offset.Schedule()
+    offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
+    last_trial = 20 + 1 + offset.SEED_SPENT + offset.CALIBRATION_STEPS + offset.TRIALS - 1
+    held = offset.read_time(0, last_trial)
+    lines = schedule.events[held]
+    switch = lines.index("alter voverride dc = $&supply")
+    for k in range(4):
+        trials = events(schedule, rf'^echo "read {SEED} trial {k} ')
+        assert trials[-1] == offset.read_time(k, last_trial)
+        # the held pins are those of the slicer's last read, a trial at its chosen code
+        before = [when for when in events(schedule, rf'^echo "read \S+ \w+ {k} ') if when <= held]
+        assert before[-1] == trials[-1 if k == 0 else -2]
+        start = block_at(lines, offset.held_code_lines(k))
+        assert index_of(lines, f'echo "read {SEED} trial 0 ') < start < switch
+        # code 0 and the guess after the slicer's own last trial, in that pause
+        pause = schedule.events[trials[-1]]
+        read_index = index_of(pause, f'echo "read {SEED} trial {k} ')
+        assert pause.index(f"alter vcode{k}_5 dc = 0") > read_index
+        assert pause.index(f"let chosen_side = floor(pins{k} / 32)") > read_index
+        if k == 0:
+            assert pause.index("alter vcode0_5 dc = 0") > start
 
 
 def test_the_next_seed_calibrates_well_after_the_release():
@@ -130,15 +186,158 @@ def test_the_next_seed_calibrates_well_after_the_release():
     offset.seed_schedule(schedule, "offset01", cycle, paths)
     releases = events(schedule, r"alter voverride dc = 0")
     assert len(releases) == 2
+    gaps = []
     for k in range(4):
         trials = events(schedule, rf'^echo "read {SEED} trial {k} ')
         sides = events(schedule, rf'^echo "read {SEED}@(0|32) side {k} ')
         assert len(sides) == 2 * offset.SIDE_READS and min(sides) > max(trials)
         assert max(sides) <= releases[0]
-        # the next seed's first calibration window opens 2.5 UI before its read
+        # the next seed's first calibration window opens 2.5 UI before its read, 6.5 UI after the release at least
         first = events(schedule, rf'^echo "read offset01 cal {k} ')[0]
-        assert first - 2.5 - releases[0] >= 6
+        gaps.append(first - 2.5 - releases[0])
         assert events(schedule, rf"alter vstart{k} dc = \$&supply")[1] > releases[0]
+    assert gaps == [6.5, 7.5, 8.5, 9.5]
+
+
+# the side searches' nutmeg lines, run in ngspice
+
+SUPPLY = 0.7
+EDGES = {0: 1.0, 31: 63.0, 32: -1.5, 63: -58.5}   # mV, range thresholds of every slicer
+
+
+def run_control(tmp_path, lines, name):
+    """Run .control lines on the bench's code, pad and override sources alone, and return the log and
+    every 'value <name> <number>' line that they echo."""
+    nets = [f"code{k}_{bit}" for k in range(4) for bit in range(6)] + [f"offset{k}" for k in range(4)] + ["override"]
+    deck = "\n".join(f"v{net} {net} 0 dc 0\nr{net} {net} 0 1k" for net in nets)
+    deck += "\n.control\nop\n" + "\n".join([f"let supply = {SUPPLY}", "let half = supply / 2", *lines]) + "\n.endc\n"
+    log = sim.run(sim.compose(deck, "tt", "side search lines", netlist=False), tmp_path, name)
+    values = {name: float(number) for name, number in re.findall(r"^value (\S+) (\S+)$", log, re.M)}
+    return log, values
+
+
+def value_lines(name, expression):
+    return [f"let shown = {expression}", f'echo "value {name} $&shown"']
+
+
+def test_held_code_lines_carry_each_slicers_pins(tmp_path):
+    pins = {0: 37, 1: 26, 2: 32, 3: 63}
+    lines = [f"let pins{k} = {code}" for k, code in pins.items()]
+    lines += [line for k in range(4) for line in offset.held_code_lines(k)]
+    lines += [line for k in range(4) for bit in range(6)
+              for line in value_lines(f"code{k}_{bit}", f"@vcode{k}_{bit}[dc]")]
+    _, values = run_control(tmp_path, lines, "held")
+    for k, code in pins.items():
+        assert [values[f"code{k}_{bit}"] for bit in range(6)] == pytest.approx(
+            [SUPPLY * level for level in codes.trim_pins(code)], abs=1e-9)
+    # pin 0 first: 37 sets pins 0, 2 and 5, and 26 pins 1, 3 and 4
+    assert [values[f"code0_{bit}"] > 0 for bit in range(6)] == [True, False, True, False, False, True]
+    assert [values[f"code1_{bit}"] > 0 for bit in range(6)] == [False, True, False, True, True, False]
+
+
+def test_side_guess_moves_the_trial_by_the_trims_shift_to_code_0(tmp_path):
+    # trials at 4 mV with codes 5, 37, 32 and 0
+    chosen = {0: 5, 1: 37, 2: 32, 3: 0}
+    lines = [f"let edge{k}_{code} = {edge}" for k in range(4) for code, edge in EDGES.items()]
+    for k, code in chosen.items():
+        lines += [f"let pins{k} = {code}", f"let x{k} = 4.0", *offset.side_guess_lines(k),
+                  *value_lines(f"x{k}", f"x{k}"), *value_lines(f"pad{k}", f"@voffset{k}[dc]")]
+    _, values = run_control(tmp_path, lines, "guess")
+    # code 5 lies 5/31 of the way from 1 to 63 mV, code 37 as far from -1.5 to -58.5 mV
+    expected = {0: 4.0 + 1.0 - 11.0, 1: 4.0 + 1.0 + 1.5 + 57.0 * 5 / 31, 2: 4.0 + 1.0 + 1.5, 3: 4.0}
+    for k, x in expected.items():
+        assert values[f"x{k}"] == pytest.approx(x, abs=1e-4)
+        assert values[f"pad{k}"] == pytest.approx(x / 1000, abs=1e-7)
+
+
+def test_side_steps_end_beyond_the_estimate_on_the_far_side_from_the_read(tmp_path):
+    # each slicer's output is 2.5 * (x - 10) mV, and the second read stands at x
+    starts = {0: 4.0, 1: 16.0, 2: 4.0}
+    lines = []
+    for k, start in starts.items():
+        lines += [f"let range_slope{k} = 3.0", f"let x{k} = {start}", f"let d{k} = 2.5 * (x{k} - 10)",
+                  *offset.side_step_lines(k, 2), *value_lines(f"third{k}", f"x{k}")]
+        # slicer 2's third read comes out 0.1 V/V from the second, too flat a slope to take
+        third = f"let d{k} = 2.5 * (x{k} - 10)" if k < 2 else f"let d{k} = d{k} + 0.1 * (x{k} - previous_x{k})"
+        lines += [third, *offset.side_step_lines(k, 3), *value_lines(f"last{k}", f"x{k}"),
+                  *value_lines(f"pad{k}", f"@voffset{k}[dc]")]
+    _, values = run_control(tmp_path, lines, "steps")
+    # the second read steps on the gain at code 0, 15 mV / 3 from either side
+    assert [values[f"third{k}"] for k in range(3)] == pytest.approx([9.0, 11.0, 9.0], abs=1e-4)
+    # its own slope puts the estimate at 10 mV: a third read below ends above, one above ends below
+    assert values["last0"] == pytest.approx(10.0 + offset.RANGE_SPREAD, abs=1e-4)
+    assert values["last1"] == pytest.approx(10.0 - offset.RANGE_SPREAD, abs=1e-4)
+    # on the gain at code 0, the estimate from 9 mV at -14.5 mV is 13.83 mV
+    assert values["last2"] == pytest.approx(9.0 + 14.5 / 3 + offset.RANGE_SPREAD, abs=1e-4)
+    for k in range(3):
+        assert values[f"pad{k}"] == pytest.approx(values[f"last{k}"] / 1000, abs=1e-7)
+    assert offset.side_step_lines(0, 1) == [] and offset.side_step_lines(0, 4) == []
+
+
+def linear_read(slicer, tag):
+    """A read line of a slicer whose output is gain{k} * (pad - threshold) mV, the threshold that of the
+    side its code lines set, and 9 mV higher in the first window after a code change. The done field
+    carries the override."""
+    k = slicer
+    lines = [f"let pins{k} = 0"]
+    for bit in range(6):
+        lines += [f"let level = @vcode{k}_{bit}[dc]", "if level > half", f"  let pins{k} = pins{k} + {2 ** bit}", "end"]
+    lines += [f"let threshold = threshold{k}_0", f"if pins{k} > 31.5", f"  let threshold = threshold{k}_32", "end",
+              f"let d{k} = gain{k} * (1000 * @voffset{k}[dc] - threshold)",
+              f"if abs(pins{k} - last_pins{k}) > 0.5", f"  let d{k} = d{k} + 9", "end", f"let last_pins{k} = pins{k}",
+              "let override = 0", "if @voverride[dc] > half", "  let override = 1", "end",
+              f'echo "read {tag} side {k} $&pins{k} $&x{k} $&d{k} 0 $&override 0"']
+    return lines
+
+
+def test_side_searches_find_both_thresholds_of_a_linear_slicer(tmp_path):
+    # chosen code, last trial, thresholds at codes 0 and 32, and gain of each slicer
+    slicers = {0: (5, 11.2, 3.0, 2.2, 2.5), 1: (37, -8.0, 2.0, -0.5, 2.5), 2: (32, 1.0, 1.0, 1.6, 4.0),
+               3: (0, -0.6, -0.4, -1.0, 3.3)}
+    lines = []
+    for k, (code, trial, zero, side, gain) in slicers.items():
+        lines += [*(f"let edge{k}_{range_code} = {edge}" for range_code, edge in EDGES.items()),
+                  f"let slope{k}_0 = 3.0", f"let pins{k} = {code}", f"let last_pins{k} = {code}", f"let x{k} = {trial}",
+                  *offset.set_pad(k), f"let threshold{k}_0 = {zero}", f"let threshold{k}_32 = {side}",
+                  f"let gain{k} = {gain}"]
+    schedule = offset.Schedule()
+    offset.side_schedule(schedule, SEED, 30)
+    for when in sorted(schedule.events):
+        pause = list(schedule.events[when])
+        for k in range(4):
+            for code in offset.SIDE_CODES:
+                block = offset.read_lines(k, when, offset.side_tag(SEED, code), "side")
+                if block[-1] in pause:
+                    start = block_at(pause, block)
+                    pause[start:start + len(block)] = linear_read(k, offset.side_tag(SEED, code))
+        lines += pause
+    lines += value_lines("override", "@voverride[dc]")
+    log, values = run_control(tmp_path, lines, "searches")
+    groups = {}
+    for read in offset.parse(log):
+        groups.setdefault((read.tag, read.slicer), []).append(read)
+    assert values["override"] == 0
+    for k, (code, trial, zero, side, gain) in slicers.items():
+        first, second = groups[(offset.side_tag(SEED, 0), k)], groups[(offset.side_tag(SEED, 32), k)]
+        assert [read.code for read in first] == [0] * 4 and [read.code for read in second] == [32] * 4
+        assert all(read.done == 1 for read in first + second)
+        # code 0 starts at the trial moved by its code's edge, code 32 from the end of code 0 moved by theirs
+        magnitude = code & 31
+        edge = EDGES[32] + (EDGES[63] - EDGES[32]) * magnitude / 31 if code & 32 else EDGES[0] + 62.0 * magnitude / 31
+        assert first[0].x == first[1].x == pytest.approx(trial + EDGES[0] - edge, abs=1e-4)
+        assert second[0].x == second[1].x == pytest.approx(first[3].x + EDGES[32] - EDGES[0], abs=1e-4)
+        for reads, threshold in ((first, zero), (second, side)):
+            assert reads[2].x == pytest.approx(reads[1].x - reads[1].d / 3.0, abs=1e-4)
+            far = 1 if reads[2].x < threshold else -1
+            assert reads[3].x == pytest.approx(threshold + far * offset.RANGE_SPREAD, abs=1e-4)
+        lines_found = offset.side_lines(groups, SEED, k)
+        assert lines_found[0] == pytest.approx((-gain * zero, gain), abs=1e-3)
+        assert lines_found[32] == pytest.approx((-gain * side, gain), abs=1e-3)
+    # slicers 0 and 1 read below and above their threshold at code 0, slicer 2 overshoots it on a gain of 4
+    assert [groups[(offset.side_tag(SEED, 0), k)][3].x for k in range(4)] == pytest.approx([6.0, -1.0, 4.0, -3.4],
+                                                                                          abs=1e-4)
+    assert [groups[(offset.side_tag(SEED, 32), k)][3].x for k in range(4)] == pytest.approx([-0.8, 2.5, -1.4, -4.0],
+                                                                                           abs=1e-4)
 
 
 def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after():
@@ -281,16 +480,17 @@ def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=N
     return reads
 
 
-def side_searches(offset_mv, side_change=0.0, gain=3.0, shift=0.0, tag=SEED, slicer=0):
+def side_searches(offset_mv, side_change=0.0, gain=3.0, shift=0.0, tag=SEED, slicer=0, contamination=5.0):
     """Searches at codes 0 and 32 of the slicer of seed_reads, whose threshold at code 32 lies side_change
-    below the one at code 0: a spent read that fits no line, then reads 1 mV below and RANGE_SPREAD above
-    the zero of each code's output."""
+    below the one at code 0: a spent read that fits no line, a read 4 mV above the zero of each code's
+    output whose output stands contamination mV off the line, then reads 1 mV below and RANGE_SPREAD above
+    that zero."""
     groups = {}
     for code, level in ((0, offset_mv), (32, offset_mv - side_change)):
         name = offset.side_tag(tag, code)
         reads = [offset.Read(name, "side", slicer, code, level + 20.0, 0.0, 0, 1, 0)]
-        for x in (level - 1.0, level + offset.RANGE_SPREAD):
-            d = gain * (x - level) + shift
+        for x, off in ((level + 4.0, contamination), (level - 1.0, 0.0), (level + offset.RANGE_SPREAD, 0.0)):
+            d = gain * (x - level) + shift + off
             reads.append(offset.Read(name, "side", slicer, code, x, d, int(d > 0), 1, 0))
         groups[(name, slicer)] = reads
     return groups
@@ -367,12 +567,30 @@ def test_untrimmed_and_side_change_of_a_known_slicer(offset_mv, threshold, side_
     assert row["side_change"] == pytest.approx(side_change)
 
 
+def test_side_lines_fit_the_last_two_reads():
+    groups = side_searches(-7.3, 0.4, gain=2.5)
+    sides = offset.side_lines(groups, SEED, 0)
+    assert sides[0] == pytest.approx((2.5 * 7.3, 2.5))
+    assert sides[32] == pytest.approx((2.5 * 7.7, 2.5))
+    # a fit of all three later reads would take in the second read's 5 mV
+    reads = groups[(offset.side_tag(SEED, 0), 0)]
+    spoiled = offset.line_fit([(read.x, read.d) for read in reads[1:]])
+    assert abs(spoiled[1] - 2.5) > 0.5
+    clean = offset.side_lines(side_searches(-7.3, 0.4, gain=2.5, contamination=0.0), SEED, 0)
+    assert clean[0] == pytest.approx(sides[0]) and clean[32] == pytest.approx(sides[32])
+    # the last read counts: 1 mV more there turns the line about the read before it
+    key = (offset.side_tag(SEED, 32), 0)
+    moved = dict(groups)
+    moved[key] = groups[key][:3] + [replace(groups[key][3], d=groups[key][3].d + 1.0)]
+    assert offset.side_lines(moved, SEED, 0)[32] == pytest.approx((2.75 * 7.7 + 0.25, 2.75))
+
+
 def test_side_lines_missing_too_few_or_unsettled_fail():
     groups = side_searches(-7.3, 0.4)
     for code in (0, 32):
         key = (offset.side_tag(SEED, code), 0)
         short = dict(groups)
-        short[key] = groups[key][:2]
+        short[key] = groups[key][:offset.SIDE_READS - 1]
         with pytest.raises(ValueError, match=f"too few reads at code {code}"):
             offset.side_lines(short, SEED, 0)
         del short[key]
@@ -385,10 +603,10 @@ def test_side_lines_missing_too_few_or_unsettled_fail():
            for key, reads in groups.items()}
     with pytest.raises(ValueError, match="did not settle"):
         offset.side_lines(far, SEED, 0)
-    # two reads at one pad level give no line
+    # the last two reads at one pad level give no line
     key = (offset.side_tag(SEED, 32), 0)
     flat = dict(groups)
-    flat[key] = groups[key][:2] + [replace(groups[key][1], d=groups[key][1].d + 0.5)]
+    flat[key] = groups[key][:3] + [replace(groups[key][2], d=groups[key][2].d + 0.5)]
     with pytest.raises(ValueError, match="slope"):
         offset.side_lines(flat, SEED, 0)
 
