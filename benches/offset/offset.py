@@ -35,8 +35,9 @@ SIDE_CODES = (0, 32)       # codes whose thresholds each seed reads after its tr
 SIDE_READS = 4             # windows of each of those searches: one spent after the code change, then three
 PATH_READS = 4             # windows of each block of the calibration path check
 RANGE_CODES = (31, 0, 63, 32)
-RANGE_GUESS = {31: 60.0, 0: 0.0, 63: -60.0, 32: 0.0}   # mV, a clear side bit raising the threshold
-RANGE_READS = 4
+RANGE_GUESS = {31: 66.0, 0: 0.0, 63: -66.0, 32: 0.0}   # mV, a clear side bit raising the threshold
+RANGE_READS = 5
+FITTED = 3                 # last reads of a threshold search that its line goes through
 RANGE_SPREAD = 3.0         # mV at the pad from the threshold estimate to a range search's last read
 GAIN_GUESS = 3.0           # V/V, first slope of every search, and of the trials without range searches
 WIDEN = 8.0                # mV at the integrator output, first widening of a one-sided bracket
@@ -384,7 +385,7 @@ def side_schedule(schedule, seed, cycle):
     shift from the chosen code, the one at code 32 where the one at code 0 ended. Each spends its first
     window, takes a secant step on the gain at code 0, a second on the slope of its own two reads,
     and reads once more RANGE_SPREAD beyond that estimate on the far side from its last read. The
-    threshold comes from the line through its last two reads. The override is released after slicer 3's
+    threshold comes from the line through its last FITTED reads. The override is released after slicer 3's
     last read, and the next seed starts a cycle later, so that its first calibration read comes at least
     6.5 UI after the release."""
     schedule.at(read_time(0, cycle), *[line for k in range(4) for line in held_code_lines(k)],
@@ -721,16 +722,15 @@ def slicer_row(seed, slicer, reads, slopes, sides=None):
 
 def side_lines(groups, seed, slicer):
     """Intercept (mV at the output) and slope (V/V) of a slicer's output against the pad at each of
-    SIDE_CODES under a seed's mismatch, each through its search's last two reads, which must have
+    SIDE_CODES under a seed's mismatch, each through its search's last FITTED reads, which must have
     settled near the output's zero."""
     found = {}
     for code in SIDE_CODES:
         reads = groups.get((side_tag(seed, code), slicer))
         if not reads or len(reads) < SIDE_READS:
             raise ValueError(f"{seed} slicer {slicer} has too few reads at code {code}")
-        last = reads[-3:]
-        range_threshold(last)
-        found[code] = (line_fit([(read.x, read.d) for read in last[1:]])[0], range_slope(last))
+        range_threshold(reads)
+        found[code] = (line_fit([(read.x, read.d) for read in reads[-FITTED:]])[0], range_slope(reads))
     return found
 
 
@@ -743,15 +743,17 @@ def along_side(values, slicer, code):
 
 
 def range_threshold(reads):
-    """Code and threshold (mV) of one threshold search at a held code: the zero of the line through every
-    read but the first. Successive windows scatter by about 1 mV at the output, so reads a fraction of a mV apart
-    give no slope of their own."""
+    """Code and threshold (mV) of one threshold search at a held code: the zero of the line through its
+    last three reads, which the steps before bring near the threshold. The output bends by half its slope
+    over 20 mV near the top codes, so the reads before only steer the search. Successive windows scatter
+    by about 1 mV at the output, so reads a fraction of a mV apart give no slope of their own."""
     code = reads[0].code
     if any(read.code != code for read in reads):
         raise ValueError("the code moved during a range search")
-    intercept, _ = line_fit([(read.x, read.d) for read in reads[1:]])
+    last = reads[-FITTED:]
+    intercept, _ = line_fit([(read.x, read.d) for read in last])
     threshold = -intercept / range_slope(reads)
-    nearest = min(abs(threshold - read.x) for read in reads[1:])
+    nearest = min(abs(threshold - read.x) for read in last)
     if nearest > SETTLED:
         raise ValueError(f"the search at code {code} did not settle ({threshold:.2f} mV, {nearest:.2f} mV "
                          "from its nearest read)")
@@ -759,10 +761,11 @@ def range_threshold(reads):
 
 
 def range_slope(reads):
-    """Slope of the integrator output against the pad (V/V), fitted to every read of a range search but
-    its first, which follows the change of code."""
+    """Slope of the integrator output against the pad (V/V), fitted to the last FITTED reads of a search."""
+    if len(reads) <= FITTED:
+        raise ValueError(f"the search at code {reads[0].code} has {len(reads)} reads, too few to fit")
     try:
-        slope = line_fit([(read.x, read.d) for read in reads[1:]])[1]
+        slope = line_fit([(read.x, read.d) for read in reads[-FITTED:]])[1]
     except ValueError:
         slope = 0
     if slope <= 0:
