@@ -274,19 +274,24 @@ def test_side_steps_end_beyond_the_estimate_on_the_far_side_from_the_read(tmp_pa
     assert offset.side_step_lines(0, 1) == [] and offset.side_step_lines(0, 4) == []
 
 
-def linear_read(slicer, tag):
-    """A read line of a slicer whose output is gain{k} * (pad - threshold) mV, the threshold that of the
-    side its code lines set, and 9 mV higher in the first window after a code change. The done field
-    carries the override."""
+def linear_read(slicer, tag, kind="side", codes=offset.SIDE_CODES, settling=(9.0,)):
+    """A read line of a slicer whose output is gain{k}_<code> * (pad - threshold{k}_<code>) mV at each of
+    codes, higher by settling[n] in window n after a code change. The done field carries the override."""
     k = slicer
     lines = [f"let pins{k} = 0"]
     for bit in range(6):
         lines += [f"let level = @vcode{k}_{bit}[dc]", "if level > half", f"  let pins{k} = pins{k} + {2 ** bit}", "end"]
-    lines += [f"let threshold = threshold{k}_0", f"if pins{k} > 31.5", f"  let threshold = threshold{k}_32", "end",
-              f"let d{k} = gain{k} * (1000 * @voffset{k}[dc] - threshold)",
-              f"if abs(pins{k} - last_pins{k}) > 0.5", f"  let d{k} = d{k} + 9", "end", f"let last_pins{k} = pins{k}",
-              "let override = 0", "if @voverride[dc] > half", "  let override = 1", "end",
-              f'echo "read {tag} side {k} $&pins{k} $&x{k} $&d{k} 0 $&override 0"']
+    lines += [f"let threshold = threshold{k}_{codes[0]}", f"let gain = gain{k}_{codes[0]}"]
+    for code in codes[1:]:
+        lines += [f"if abs(pins{k} - {code}) < 0.5", f"  let threshold = threshold{k}_{code}",
+                  f"  let gain = gain{k}_{code}", "end"]
+    lines += [f"let d{k} = gain * (1000 * @voffset{k}[dc] - threshold)",
+              f"let since{k} = since{k} + 1", f"if abs(pins{k} - last_pins{k}) > 0.5", f"  let since{k} = 0", "end",
+              f"let last_pins{k} = pins{k}"]
+    for window, extra in enumerate(settling):
+        lines += [f"if since{k} = {window}", f"  let d{k} = d{k} + {extra}", "end"]
+    lines += ["let override = 0", "if @voverride[dc] > half", "  let override = 1", "end",
+              f'echo "read {tag} {kind} {k} $&pins{k} $&x{k} $&d{k} 0 $&override 0"']
     return lines
 
 
@@ -297,9 +302,9 @@ def test_side_searches_find_both_thresholds_of_a_linear_slicer(tmp_path):
     lines = []
     for k, (code, trial, zero, side, gain) in slicers.items():
         lines += [*(f"let edge{k}_{range_code} = {edge}" for range_code, edge in EDGES.items()),
-                  f"let slope{k}_0 = 3.0", f"let pins{k} = {code}", f"let last_pins{k} = {code}", f"let x{k} = {trial}",
-                  *offset.set_pad(k), f"let threshold{k}_0 = {zero}", f"let threshold{k}_32 = {side}",
-                  f"let gain{k} = {gain}"]
+                  f"let slope{k}_0 = 3.0", f"let pins{k} = {code}", f"let last_pins{k} = {code}", f"let since{k} = 9",
+                  f"let x{k} = {trial}", *offset.set_pad(k), f"let threshold{k}_0 = {zero}",
+                  f"let threshold{k}_32 = {side}", f"let gain{k}_0 = {gain}", f"let gain{k}_32 = {gain}"]
     schedule = offset.Schedule()
     offset.side_schedule(schedule, SEED, 30)
     for when in sorted(schedule.events):
@@ -333,6 +338,11 @@ def test_side_searches_find_both_thresholds_of_a_linear_slicer(tmp_path):
         lines_found = offset.side_lines(groups, SEED, k)
         assert lines_found[0] == pytest.approx((-gain * zero, gain), abs=1e-3)
         assert lines_found[32] == pytest.approx((-gain * side, gain), abs=1e-3)
+        # the window after a code change reads 9 mV high, which a fit of all four reads would take in
+        for reads, threshold, changed in ((first, zero, code != 0), (second, side, True)):
+            assert reads[0].d - gain * (reads[0].x - threshold) == pytest.approx(9.0 if changed else 0.0, abs=1e-4)
+            if changed:
+                assert abs(offset.line_fit([(read.x, read.d) for read in reads])[1] - gain) > 0.5
     # slicers 0 and 1 read below and above their threshold at code 0, slicer 2 overshoots it on a gain of 4
     assert [groups[(offset.side_tag(SEED, 0), k)][3].x for k in range(4)] == pytest.approx([6.0, -1.0, 4.0, -3.4],
                                                                                           abs=1e-4)
@@ -355,10 +365,75 @@ def test_range_rounds_hold_codes_through_the_override_and_spend_a_window_after()
         assert not any(line.startswith(f"let previous_x{k}") for line in schedule.events[first])
         aside = events(schedule, rf"^let x{k} = x{k} \+ {offset.RANGE_SPREAD}$")
         assert aside == [offset.read_time(k, 8 + offset.RANGE_READS - 1), offset.read_time(k, 8 + 2 * offset.RANGE_READS - 1)]
+        # each round starts at its code's guess and takes three secant steps, the first on GAIN_GUESS, and
+        # the step after its last read gives its estimate
+        for number in range(2):
+            start = 8 + number * offset.RANGE_READS
+            code = offset.RANGE_CODES[(k + number) % 4]
+            assert offset.read_time(k, start) in events(schedule, rf"^let x{k} = {offset.RANGE_GUESS[code]}$")
+        steps = events(schedule, rf"^let x{k} = x{k} - d{k} / range_slope{k}$")
+        assert steps == [offset.read_time(k, 8 + number * offset.RANGE_READS + read) for number in range(2)
+                         for read in (2, 3, 4, 5)]
+        guessed = events(schedule, rf"^let range_slope{k} = {offset.GAIN_GUESS}$")
+        assert guessed == [offset.read_time(k, 8 + 2), offset.read_time(k, 8 + offset.RANGE_READS + 2)]
         # the end of each round keeps its threshold for the sweep
         code = offset.RANGE_CODES[(k + 1) % 4]
         assert events(schedule, rf"^let edge{k}_{code} = x{k}$") == [offset.read_time(k, last)]
         assert events(schedule, rf"^let slope{k}_{code} = range_slope{k}$") == [offset.read_time(k, last)]
+
+
+def test_range_rounds_find_the_thresholds_of_a_linear_slicer(tmp_path):
+    # threshold and gain at each range code, moved by k / 2 mV and k / 10 V/V on slicer k
+    thresholds = {31: 58.0, 0: 1.0, 63: -61.0, 32: -2.0}
+    gains = {31: 2.0, 0: 3.0, 63: 2.5, 32: 3.5}
+    lines = []
+    for k in range(4):
+        lines += [f"let last_pins{k} = -1", f"let since{k} = 9"]
+        for code in offset.RANGE_CODES:
+            lines += [f"let threshold{k}_{code} = {thresholds[code] + k / 2}",
+                      f"let gain{k}_{code} = {gains[code] + k / 10}"]
+    schedule = offset.Schedule()
+    rounds = [0, 1, 2, 3]
+    offset.range_schedule(schedule, 8, rounds)
+    for when in sorted(schedule.events):
+        pause = list(schedule.events[when])
+        for k in range(4):
+            for number in rounds:
+                block = offset.read_lines(k, when, f"range{number}", "range")
+                if block[-1] in pause:
+                    start = block_at(pause, block)
+                    pause[start:start + len(block)] = linear_read(k, f"range{number}", "range", offset.RANGE_CODES,
+                                                                  (9.0, 4.0))
+        lines += pause
+    for k in range(4):
+        for code in offset.RANGE_CODES:
+            for name in (f"edge{k}_{code}", f"slope{k}_{code}"):
+                lines += value_lines(name, name)
+    log, values = run_control(tmp_path, lines, "ranges")
+    groups = offset.grouped(offset.parse(log), [], rounds)
+    searches = offset.range_reads(groups)
+    assert len(searches) == 16
+    for (k, code), reads in searches.items():
+        threshold, gain = thresholds[code] + k / 2, gains[code] + k / 10
+        assert all(read.done == 1 for read in reads)
+        # two windows at the guess, off by 9 and 4 mV after the code change, then the steps, the third
+        # on the slope of two clean reads and RANGE_SPREAD beyond the threshold
+        assert reads[0].x == reads[1].x == pytest.approx(offset.RANGE_GUESS[code], abs=1e-4)
+        assert [read.d - gain * (read.x - threshold) for read in reads] == pytest.approx([9.0, 4.0, 0.0, 0.0, 0.0],
+                                                                                         abs=1e-4)
+        assert reads[2].x == pytest.approx(reads[1].x - reads[1].d / offset.GAIN_GUESS, abs=1e-4)
+        assert reads[4].x == pytest.approx(threshold + offset.RANGE_SPREAD, abs=1e-4)
+        assert offset.range_threshold(reads) == (code, pytest.approx(threshold, abs=1e-3))
+        assert offset.range_slope(reads) == pytest.approx(gain, abs=1e-3)
+        assert values[f"edge{k}_{code}"] == pytest.approx(threshold, abs=1e-3)
+        assert values[f"slope{k}_{code}"] == pytest.approx(gain, abs=1e-3)
+        # a fit that took in the second read would miss
+        intercept, slope = offset.line_fit([(read.x, read.d) for read in reads[1:]])
+        assert abs(-intercept / slope - threshold) > 0.1
+    # side 0 spans 58 - (1 - 2) / 2 mV from the middle, side 1 61 - 0.5 mV
+    found = offset.range_figures(groups)
+    assert found["trim_range_mv"] == pytest.approx(58.5, abs=1e-3)
+    assert found["trim_side_for_ones"] == 0
 
 
 def test_sweep_reads_each_code_in_the_second_window_after_its_change():
@@ -480,16 +555,17 @@ def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=N
     return reads
 
 
-def side_searches(offset_mv, side_change=0.0, gain=3.0, shift=0.0, tag=SEED, slicer=0, contamination=5.0):
+def side_searches(offset_mv, side_change=0.0, gain=3.0, shift=0.0, tag=SEED, slicer=0, contamination=9.0):
     """Searches at codes 0 and 32 of the slicer of seed_reads, whose threshold at code 32 lies side_change
-    below the one at code 0: a spent read that fits no line, a read 4 mV above the zero of each code's
-    output whose output stands contamination mV off the line, then reads 1 mV below and RANGE_SPREAD above
-    that zero."""
+    below the one at code 0: two reads 4 mV above the zero of each code's output, the first of which
+    follows the code change and stands contamination mV off the line, then reads 1 mV below and
+    RANGE_SPREAD above that zero."""
     groups = {}
     for code, level in ((0, offset_mv), (32, offset_mv - side_change)):
         name = offset.side_tag(tag, code)
-        reads = [offset.Read(name, "side", slicer, code, level + 20.0, 0.0, 0, 1, 0)]
-        for x, off in ((level + 4.0, contamination), (level - 1.0, 0.0), (level + offset.RANGE_SPREAD, 0.0)):
+        reads = []
+        for x, off in ((level + 4.0, contamination), (level + 4.0, 0.0), (level - 1.0, 0.0),
+                       (level + offset.RANGE_SPREAD, 0.0)):
             d = gain * (x - level) + shift + off
             reads.append(offset.Read(name, "side", slicer, code, x, d, int(d > 0), 1, 0))
         groups[(name, slicer)] = reads
@@ -567,22 +643,28 @@ def test_untrimmed_and_side_change_of_a_known_slicer(offset_mv, threshold, side_
     assert row["side_change"] == pytest.approx(side_change)
 
 
-def test_side_lines_fit_the_last_two_reads():
+def test_side_lines_fit_the_last_three_reads():
     groups = side_searches(-7.3, 0.4, gain=2.5)
     sides = offset.side_lines(groups, SEED, 0)
     assert sides[0] == pytest.approx((2.5 * 7.3, 2.5))
     assert sides[32] == pytest.approx((2.5 * 7.7, 2.5))
-    # a fit of all three later reads would take in the second read's 5 mV
+    # a fit of all four reads would take in the first read's 9 mV
     reads = groups[(offset.side_tag(SEED, 0), 0)]
-    spoiled = offset.line_fit([(read.x, read.d) for read in reads[1:]])
-    assert abs(spoiled[1] - 2.5) > 0.5
+    assert offset.FITTED == offset.SIDE_READS - 1
+    spoiled = offset.line_fit([(read.x, read.d) for read in reads])
+    assert abs(spoiled[1] - 2.5) > 0.5 and abs(spoiled[0] - 2.5 * 7.3) > 3.0
     clean = offset.side_lines(side_searches(-7.3, 0.4, gain=2.5, contamination=0.0), SEED, 0)
     assert clean[0] == pytest.approx(sides[0]) and clean[32] == pytest.approx(sides[32])
-    # the last read counts: 1 mV more there turns the line about the read before it
+    # the second read counts: 1 mV more there lifts the line by 1/3 mV at the mean of the fitted reads,
+    # 2 mV above the zero, and turns it by 1/7 V/V
     key = (offset.side_tag(SEED, 32), 0)
     moved = dict(groups)
+    moved[key] = groups[key][:1] + [replace(groups[key][1], d=groups[key][1].d + 1.0)] + groups[key][2:]
+    assert offset.side_lines(moved, SEED, 0)[32] == pytest.approx((2.5 * 7.7 + 1 / 3 + (7.7 - 2.0) / 7, 2.5 + 1 / 7))
+    # and so does the last, 1 mV from the mean of the fitted reads, with half the turn
     moved[key] = groups[key][:3] + [replace(groups[key][3], d=groups[key][3].d + 1.0)]
-    assert offset.side_lines(moved, SEED, 0)[32] == pytest.approx((2.75 * 7.7 + 0.25, 2.75))
+    assert offset.side_lines(moved, SEED, 0)[32] == pytest.approx((2.5 * 7.7 + 1 / 3 + (7.7 - 2.0) / 14,
+                                                                   2.5 + 1 / 14))
 
 
 def test_side_lines_missing_too_few_or_unsettled_fail():
@@ -603,10 +685,15 @@ def test_side_lines_missing_too_few_or_unsettled_fail():
            for key, reads in groups.items()}
     with pytest.raises(ValueError, match="did not settle"):
         offset.side_lines(far, SEED, 0)
-    # the last two reads at one pad level give no line
+    # a first read right at the zero does not settle the search
+    key = (offset.side_tag(SEED, 0), 0)
+    far[key] = [replace(far[key][0], x=-7.3, d=0.0)] + far[key][1:]
+    with pytest.raises(ValueError, match="search at code 0 did not settle"):
+        offset.side_lines(far, SEED, 0)
+    # the last three reads at one pad level give no line, whatever the first read's level
     key = (offset.side_tag(SEED, 32), 0)
     flat = dict(groups)
-    flat[key] = groups[key][:3] + [replace(groups[key][2], d=groups[key][2].d + 0.5)]
+    flat[key] = groups[key][:1] + [replace(groups[key][3], d=groups[key][3].d + change) for change in (-0.5, 0.0, 0.5)]
     with pytest.raises(ValueError, match="slope"):
         offset.side_lines(flat, SEED, 0)
 
@@ -721,7 +808,9 @@ def test_figures_count_failed_and_unfinished_slicers():
 
 
 def range_reads(slicer, code, threshold, gain=3.0, xs=None, tag="range0"):
-    xs = xs or (threshold - 6.0, threshold - 3.0, threshold - 0.5, threshold + 0.25)
+    """A range search on a straight line: two reads at the guess, 6 mV below the threshold, then three
+    secant steps, the last RANGE_SPREAD beyond it."""
+    xs = xs or (threshold - 6.0, threshold - 6.0, threshold - 1.5, threshold - 0.5, threshold + offset.RANGE_SPREAD)
     return [offset.Read(tag, "range", slicer, code, x, gain * (x - threshold), 0, 0, 0) for x in xs]
 
 
@@ -845,25 +934,38 @@ def test_sweep_missing_or_garbled_fails():
 
 
 def test_range_threshold_through_scattered_reads():
-    # the last two reads alone would give a negative slope
+    # the third and fourth reads alone would give a negative slope, and the second stands 4 mV off the line
     reads = [offset.Read("range1", "range", 3, 31, x, 3.0 * (x - 55.0) + noise, 0, 0, 0)
-             for x, noise in ((60.0, 9.0), (60.0, 0.0), (55.63, -1.1), (55.36, 1.0))]
+             for x, noise in ((66.0, 9.0), (66.0, 4.0), (55.63, -1.1), (55.36, 1.0), (58.3, 0.0))]
     code, threshold = offset.range_threshold(reads)
-    assert code == 31 and threshold == pytest.approx(55.0, abs=0.4)
-    assert offset.range_slope(reads) == pytest.approx(3.0, rel=0.1)
+    assert code == 31 and threshold == pytest.approx(55.0, abs=0.1)
+    assert offset.range_slope(reads) == pytest.approx(3.0, rel=0.02)
+    spoiled = offset.line_fit([(read.x, read.d) for read in reads[1:]])
+    assert abs(spoiled[1] - 3.0) > 0.3
 
 
-def test_range_slope_from_the_last_reads_that_moved():
+def test_range_slope_from_the_last_three_reads():
     assert offset.range_slope(range_reads(0, 31, 60.0)) == pytest.approx(3.0)
-    balanced = range_reads(0, 31, 60.0, xs=(50.0, 57.0, 60.0, 60.0))
+    assert offset.range_slope(range_reads(0, 31, 60.0, gain=6.0)) == pytest.approx(6.0)
+    # a search that starts balanced moves 1 mV, then steps back onto the threshold
+    balanced = range_reads(0, 31, 60.0, xs=(60.0, 60.0, 61.0, 60.0, 63.0))
     assert offset.range_slope(balanced) == pytest.approx(3.0)
-    # the first read follows a change of code and is never used
-    spent = [offset.Read("range0", "range", 0, 31, 60.0, 40.0, 0, 0, 0)] + range_reads(0, 31, 60.0)[1:]
-    assert offset.range_slope(spent) == pytest.approx(3.0)
+    # the two windows after the change of code are never used, though a fit through the second would move
+    spoiled = range_reads(0, 31, 60.0)
+    spoiled[:2] = [replace(read, d=read.d + off) for read, off in zip(spoiled, (20.0, -6.0))]
+    assert offset.range_slope(spoiled) == pytest.approx(3.0)
+    assert offset.range_threshold(spoiled) == (31, pytest.approx(60.0))
+    moved = offset.line_fit([(read.x, read.d) for read in spoiled[1:]])
+    assert abs(moved[1] - 3.0) > 0.3 and abs(-moved[0] / moved[1] - 60.0) > 0.1
+    # pad levels that moved before the last three reads give no slope of their own
     with pytest.raises(ValueError, match="no slope"):
-        offset.range_slope(range_reads(0, 31, 60.0, xs=(57.0, 60.0, 60.0, 60.0)))
+        offset.range_slope(range_reads(0, 31, 60.0, xs=(50.0, 57.0, 60.0, 60.0, 60.0)))
     with pytest.raises(ValueError, match="no slope"):
         offset.range_slope(range_reads(0, 31, 60.0, gain=-3.0))
+    # one read ahead of the fitted ones at least
+    assert offset.range_slope(range_reads(0, 31, 60.0)[-offset.FITTED - 1:]) == pytest.approx(3.0)
+    with pytest.raises(ValueError, match="3 reads, too few"):
+        offset.range_slope(range_reads(0, 31, 60.0)[-offset.FITTED:])
 
 
 def test_a_range_search_that_starts_balanced_still_moves():
@@ -872,14 +974,36 @@ def test_a_range_search_that_starts_balanced_still_moves():
     assert not any("x1 + 1" in line for line in offset.range_step_lines(1, False))
 
 
-def test_range_search_that_never_settled_or_is_missing_fails():
+def test_range_search_that_never_settled_is_short_or_missing_fails():
     with pytest.raises(ValueError, match="settle"):
-        offset.range_threshold(range_reads(0, 31, 60.0, xs=(0.0, 1.0, 2.0)))
+        offset.range_threshold(range_reads(0, 31, 60.0, xs=(0.0, 0.0, 1.0, 2.0, 3.0)))
+    # reads at the threshold ahead of the last three do not settle the search
+    with pytest.raises(ValueError, match="search at code 31 did not settle"):
+        offset.range_threshold(range_reads(0, 31, 60.0, xs=(60.0, 60.0, 1.0, 2.0, 3.0)))
     with pytest.raises(ValueError, match="no slope"):
-        offset.range_threshold(range_reads(0, 31, 60.0, xs=(0.0, 2.0, 2.0)))
-    assert offset.range_threshold(range_reads(0, 31, 2.0, xs=(0.0, 1.0, 2.0))) == (31, pytest.approx(2.0))
+        offset.range_threshold(range_reads(0, 31, 60.0, xs=(0.0, 0.0, 2.0, 2.0, 2.0)))
+    # the nearest fitted read may lie up to SETTLED from the threshold, on either side
+    for near, far in ((6.9, 7.1), (-2.9, -3.1)):
+        sign = 1 if near > 0 else -1
+        xs = (20.0 * sign, 20.0 * sign, near, near + sign, near + 2 * sign)
+        assert offset.range_threshold(range_reads(0, 31, 2.0, xs=xs)) == (31, pytest.approx(2.0))
+        with pytest.raises(ValueError, match="settle"):
+            offset.range_threshold(range_reads(0, 31, 2.0, xs=(xs[0], xs[1], far, near + sign, near + 2 * sign)))
+    with pytest.raises(ValueError, match="3 reads, too few"):
+        offset.range_threshold(range_reads(0, 31, 2.0, xs=(0.0, 1.0, 2.0)))
+    moved = range_reads(0, 31, 2.0)
+    moved[-1] = replace(moved[-1], code=30)
+    with pytest.raises(ValueError, match="code moved"):
+        offset.range_threshold(moved)
     with pytest.raises(ValueError, match="missing"):
         offset.range_figures({("range0", 0): range_reads(0, 31, 1.0)})
+    # a round one read short
+    reads = [read for reads in ranged({}).values() for read in reads]
+    assert offset.grouped(reads, [], [0, 1, 2, 3])
+    dropped = [index for index, read in enumerate(reads) if read.tag == "range2" and read.slicer == 1]
+    assert len(dropped) == offset.RANGE_READS
+    with pytest.raises(ValueError, match="incomplete for range2 slicer 1"):
+        offset.grouped(reads[:dropped[2]] + reads[dropped[2] + 1:], [], [0, 1, 2, 3])
 
 
 # the run's log
