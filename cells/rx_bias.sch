@@ -176,12 +176,12 @@ C {lab_pin.sym} 540 1620 0 1 {name=l89 lab=target}
 C {lab_pin.sym} 540 1680 0 1 {name=l90 lab=vss}
 T {5f: target settled in 50 ps} 480 1700 0 0 0.15 0.15 {}
 T {trim bias} 0 1810 0 0 0.3 0.3 {}
-C {symbols/pfet.sym} 100 1910 0 0 {name=Ntrim_fine model=pmos_slvt nfin=20}
+C {symbols/pfet.sym} 100 1910 0 0 {name=Ntrim_fine model=pmos_slvt nfin=17}
 C {lab_pin.sym} 120 1940 0 1 {name=l91 lab=fine_top}
 C {lab_pin.sym} 80 1910 0 0 {name=l92 lab=bias}
 C {lab_pin.sym} 120 1880 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 120 1910 0 1 {name=l94 lab=vdd}
-T {20 fins: a trim range over 50 mV at ff, behind Ncopy_fine's drop and two switches a unit} 40 1960 0 0 0.15 0.15 {}
+T {17 fins: a trim range over 50 mV at ff, behind Ncopy_fine's drop} 40 1960 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 540 1910 0 0 {name=Ntrim_n_fine model=nmos_slvt nfin=32}
 C {lab_pin.sym} 560 1880 0 1 {name=l95 lab=trim_n_fine}
 C {lab_pin.sym} 520 1910 0 0 {name=l96 lab=trim_n_fine}
@@ -200,12 +200,12 @@ C {lab_pin.sym} 1400 1910 0 0 {name=l104 lab=trim_p_fine}
 C {lab_pin.sym} 1440 1880 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1440 1910 0 1 {name=l106 lab=vdd}
 T {64 fins: fine sources at 0.154 of the tail density} 1360 1960 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1860 1910 0 0 {name=Ntrim_coarse model=pmos_slvt nfin=40}
+C {symbols/pfet.sym} 1860 1910 0 0 {name=Ntrim_coarse model=pmos_slvt nfin=34}
 C {lab_pin.sym} 1880 1940 0 1 {name=l107 lab=coarse_top}
 C {lab_pin.sym} 1840 1910 0 0 {name=l108 lab=bias}
 C {lab_pin.sym} 1880 1880 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1880 1910 0 1 {name=l110 lab=vdd}
-T {40 fins: twice the fine current, a stiffer line} 1800 1960 0 0 0.15 0.15 {}
+T {34 fins: twice the fine current, a stiffer line} 1800 1960 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 100 2170 0 0 {name=Ntrim_n_coarse model=nmos_slvt nfin=16}
 C {lab_pin.sym} 120 2140 0 1 {name=l111 lab=trim_n_coarse}
 C {lab_pin.sym} 80 2170 0 0 {name=l112 lab=trim_n_coarse}
@@ -224,18 +224,18 @@ C {lab_pin.sym} 960 2170 0 0 {name=l120 lab=trim_p_coarse}
 C {lab_pin.sym} 1000 2140 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 1000 2170 0 1 {name=l122 lab=vdd}
 T {30 fins: four times the fine density} 920 2220 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1420 2170 0 0 {name=Ncopy_fine model=pmos_rvt nfin=32}
+C {symbols/pfet.sym} 1420 2170 0 0 {name=Ncopy_fine model=pmos_rvt nfin=27}
 C {lab_pin.sym} 1440 2140 0 1 {name=l301 lab=fine_top}
 C {lab_pin.sym} 1400 2170 0 0 {name=l302 lab=vref}
 C {lab_pin.sym} 1440 2200 0 1 {name=l303 lab=trim_n_fine}
 C {lab_pin.sym} 1440 2170 0 1 {name=l304 lab=vdd}
-T {32 fins rvt: the pair's density, gate at vref, the tail's drop in each mode} 1360 2220 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 1860 2170 0 0 {name=Ncopy_coarse model=pmos_rvt nfin=64}
+T {27 fins rvt: the pair's density, gate at vref, the tail's drop in each mode} 1360 2220 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 1860 2170 0 0 {name=Ncopy_coarse model=pmos_rvt nfin=54}
 C {lab_pin.sym} 1880 2140 0 1 {name=l305 lab=coarse_top}
 C {lab_pin.sym} 1840 2170 0 0 {name=l306 lab=vref}
 C {lab_pin.sym} 1880 2200 0 1 {name=l307 lab=trim_n_coarse}
 C {lab_pin.sym} 1880 2170 0 1 {name=l308 lab=vdd}
-T {64 fins rvt: twice Ncopy_fine} 1800 2220 0 0 0.15 0.15 {}
+T {54 fins rvt: twice Ncopy_fine} 1800 2220 0 0 0.15 0.15 {}
 T {start-up preset} 0 2330 0 0 0.3 0.3 {}
 C {symbols/pfet.sym} 100 2430 0 0 {name=Nreset_inv_p model=pmos_lvt nfin=1}
 C {lab_pin.sym} 120 2460 0 1 {name=l123 lab=rst_bar}

@@ -60,30 +60,31 @@ def test_the_pad_switch_is_paired_with_the_reference_switch():
     assert ("nisolate_n", "nfollow_n") in pairs and ("nisolate_p", "nfollow_p") in pairs
 
 
-def test_every_trim_unit_pairs_its_switches_and_only_the_inverters_are_unmatched():
-    # six devices a magnitude unit on each drain, and no sign unit
+def test_every_trim_unit_pairs_its_switches_and_only_the_select_gates_are_unmatched():
+    # four devices a magnitude unit on each drain, and no sign unit
     trim = mismatch.PAIRS["rx_trim"]
-    assert len(trim) == 30 and len(set(trim)) == 30
+    assert len(trim) == 20 and len(set(trim)) == 20
     for unit in range(5):
-        for part in ("source", "head", "side_source", "sink", "foot", "side_sink"):
+        for part in ("source", "head", "sink", "foot"):
             assert (f"n{part}{unit}_a", f"n{part}{unit}_b") in trim
-    assert not any("sign" in device or "enable" in device for pair in trim for device in pair)
+    assert not any("sign" in device or "side" in device for pair in trim for device in pair)
     unmatched = mismatch.UNMATCHED["rx_trim"]
-    assert all(unmatched.match(f"n{name}_inv_{side}") for name in ("sign", "bit0", "bit4") for side in "pn")
-    for device in ("nenable0_p", "nenable4_n", "nside_source0_a", "nside_sink4_b", "nhead2_a", "nfoot3_b",
-                   "nsource0_a", "nbit5_inv", "nsign_inv_p_extra"):
+    assert all(unmatched.match(name) for name in ("nsign_inv_p", "nsign_inv_n", "ndecode0_a_p1", "ndecode4_b_n2",
+                                                 "nselect2_a_p", "nselect3_b_n"))
+    for device in ("nhead2_a", "nfoot3_b", "nsource0_a", "nsink4_b", "ndecode5_a_p1", "ndecode0_c_p1",
+                   "nselect0_a", "nbit0_inv_p", "nsign_inv_p_extra"):
         assert not unmatched.match(device)
 
 
-def test_the_built_trim_holds_the_listed_pairs_and_twelve_inverters():
+def test_the_built_trim_holds_the_listed_pairs_and_its_select_gates():
     assert NETLIST.exists(), "run 'make netlists' first"
     names = mismatch.devices(NETLIST, "rx_trim")
     paired = {device for pair in mismatch.PAIRS["rx_trim"] for device in pair}
     assert paired <= names
-    assert names - paired == {f"n{name}_inv_{side}" for name in ("sign", "bit0", "bit1", "bit2", "bit3", "bit4")
-                              for side in "pn"}
-    assert mismatch.sided_pairs(names) == set(mismatch.PAIRS["rx_trim"])
-    assert not any("enable" in name for name in names)
+    gates = {f"ndecode{unit}_{half}_{kind}" for unit in range(5) for half in "ab" for kind in ("p1", "p2", "n1", "n2")}
+    gates |= {f"nselect{unit}_{half}_{kind}" for unit in range(5) for half in "ab" for kind in "pn"}
+    assert names - paired == gates | {"nsign_inv_p", "nsign_inv_n"}
+    assert mismatch.unlisted_pairs(NETLIST) == []
 
 
 def test_a_missing_cell_or_file_fails(tmp_path):
@@ -137,7 +138,7 @@ def test_the_side_gap_case_has_its_values_and_zero_elsewhere():
     assert values["rx_strongarm"]["ninput_a"] == pytest.approx(14.56e-3, abs=1e-9)
     # devices the file does not list are at 0
     assert values["rx_strongarm"]["nset_inv_p"] == 0.0 and values["rx_trim"]["nhead1_a"] == 0.0
-    assert values["rx_trim"]["nside_source2_a"] == 0.0 and values["rx_trim"]["nside_sink1_a"] == 0.0
+    assert values["rx_trim"]["nfoot2_a"] == 0.0 and values["rx_trim"]["nhead3_a"] == 0.0
     assert set(values["rx_trim"]) == {first for first, _ in mismatch.PAIRS["rx_trim"]}
     for slicer in (0, 1, 3):
         assert all(value == 0.0 for cell in mismatch.offsets("side_gap", slicer).values() for value in cell.values())
@@ -182,9 +183,9 @@ def test_alter_lines_cover_every_pair_of_every_slicer():
     lines = mismatch.alter_lines("lane", paths)
     pairs = sum(len(pairs) for pairs in mismatch.PAIRS.values())
     assert len(lines) == 4 * pairs
-    assert len(mismatch.PAIRS["rx_trim"]) == 30
+    assert len(mismatch.PAIRS["rx_trim"]) == 20
     assert sum(".xtrim3.nsource4_a[" in line for line in lines) == 1
-    assert sum(".xtrim3.nside_sink4_a[" in line for line in lines) == 1
+    assert sum(".xtrim3.nfoot4_a[" in line for line in lines) == 1
     assert not any("_b[" in line for line in lines if ".xtrim" in line)
     assert not any("sign" in line for line in lines)
     without = mismatch.alter_lines("lane", mismatch.slicer_paths("XRX.xslicers"))

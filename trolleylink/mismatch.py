@@ -37,7 +37,7 @@ PAIRS = {
         ("npass_p", "nreference_p"),
     ),
     "rx_trim": tuple((f"n{part}{unit}_a", f"n{part}{unit}_b")
-                     for unit in TRIM_UNITS for part in ("source", "head", "side_source", "sink", "foot", "side_sink")),
+                     for unit in TRIM_UNITS for part in ("source", "head", "sink", "foot")),
     "rx_strongarm": (
         ("ninput_a", "ninput_b"),
         ("nlatch_p_a", "nlatch_p_b"),
@@ -53,7 +53,7 @@ PAIRS = {
 # only switches the logic levels behind a decision already made.
 UNMATCHED = {
     "rx_integrator": re.compile(r"^n(cal_inv_[pn]|tie_[pn]|tail)$"),
-    "rx_trim": re.compile(r"^n(sign|bit\d)_inv_[pn]$"),
+    "rx_trim": re.compile(r"^n(sign_inv_[pn]|decode[0-4]_[ab]_[pn][12]|select[0-4]_[ab]_[pn])$"),
     "rx_strongarm": re.compile(r"^n(tail|hold(_bar)?_[pn]\d)$"),
 }
 

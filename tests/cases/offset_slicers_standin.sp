@@ -23,32 +23,22 @@ Nsource0_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nhead0_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsink0_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nfoot0_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_source0_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_sink0_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsource1_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nhead1_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsink1_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nfoot1_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_source1_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_sink1_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsource2_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nhead2_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsink2_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nfoot2_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_source2_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_sink2_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsource3_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nhead3_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsink3_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nfoot3_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_source3_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_sink3_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsource4_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nhead4_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nsink4_a vss vss vss vss nmos_rvt l=21n nfin=1
 Nfoot4_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_source4_a vss vss vss vss nmos_rvt l=21n nfin=1
-Nside_sink4_a vss vss vss vss nmos_rvt l=21n nfin=1
 .ends
 .subckt standin_strongarm vss
 Ninput_a vss vss vss vss nmos_rvt l=21n nfin=1
