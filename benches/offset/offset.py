@@ -29,6 +29,8 @@ RESET_END = 0.6e-9         # the reset request falls here, as the lane drives it
 SETTLE = 2.0e-9            # first read; the bias settles within 1.3 ns of the request at ss
 CLOCK_LAG = 0.1            # UI from a slicer's read to its logic clock edge
 CALIBRATION_STEPS = 6      # side, then five magnitude bits, one vote each
+CALIBRATION_SETTLE = 1     # windows the logic drops after its start and after every code change
+CALIBRATION_WINDOWS = CALIBRATION_STEPS * (1 + CALIBRATION_SETTLE)
 SEED_SPENT = 1             # windows spent at the start of each seed, before the logic's first step
 TRIALS = 3                 # pad trials at the chosen code
 SIDE_CODES = (0, 32)       # codes whose thresholds each seed reads after its trials, the side change
@@ -341,10 +343,12 @@ def seed_schedule(schedule, seed, cycle, paths):
     """One seed from cycle on: mismatch, calibration with cal asserted, then the pad trials at the chosen
     code. Returns the cycle of the last read, where the next seed starts.
 
-    Start stays asserted through the first SEED_SPENT windows, so that the logic's first step reads a
-    later one, as the logic's own settle count drops decisions after a code change. Where the seed
-    before ended on side 1, the first window read 15 to 18 mV higher at the integrator output than the
-    settled one at ss, which is enough to choose the side."""
+    Start stays asserted through the first SEED_SPENT windows. Where the seed before ended on side 1,
+    the first window read 15 to 18 mV higher at the integrator output than the settled one at ss, which
+    is enough to choose the side. The logic then drops CALIBRATION_SETTLE windows after its start and
+    after every code change, as its settle count does on the chip (8 word clocks there), so each step
+    votes on the second window at its code, 5.4 UI after the change. A trim unit that goes off leaves
+    its sink's source node floating, which draws on the drain for a few windows."""
     first = cycle + 1 + SEED_SPENT
     for k in range(4):
         own = [(None, None, None)] * 4
@@ -354,23 +358,25 @@ def seed_schedule(schedule, seed, cycle, paths):
                     f"alter vstart{k} dc = $&supply", f"let x{k} = 0", *set_pad(k), f"let g{k} = slope{k}_0",
                     f"let lo{k} = -{UNKNOWN}", f"let hi{k} = {UNKNOWN}", f"let w{k} = {WIDEN}",
                     f"let lo_pins{k} = -1", f"let hi_pins{k} = -1")
-        for step in range(CALIBRATION_STEPS):
-            when = read_time(k, first + step)
+        for window in range(CALIBRATION_WINDOWS):
+            when = read_time(k, first + window)
             lines = read_lines(k, when, seed, "cal") + bound_lines(k)
-            if step == 0:
-                lines += [f"alter vstart{k} dc = 0", f"let zero{k} = decision{k}"]
-            if step == CALIBRATION_STEPS - 1:
+            if window == 0:
+                lines.append(f"alter vstart{k} dc = 0")
+            if window == CALIBRATION_SETTLE:
+                lines.append(f"let zero{k} = decision{k}")
+            if window == CALIBRATION_WINDOWS - 1:
                 lines += [f"alter vcal{k} dc = 0", *trial_lines(k, True)]
             schedule.at(when, *lines)
         for trial in range(TRIALS):
-            when = read_time(k, first + CALIBRATION_STEPS + trial)
+            when = read_time(k, first + CALIBRATION_WINDOWS + trial)
             lines = read_lines(k, when, seed, "trial") + bound_lines(k)
             if trial == 0:
                 lines += shift_lines(k)
             if trial < TRIALS - 1:
                 lines += trial_lines(k, False)
             schedule.at(when, *lines)
-    return side_schedule(schedule, seed, cycle + 1 + SEED_SPENT + CALIBRATION_STEPS + TRIALS - 1)
+    return side_schedule(schedule, seed, cycle + 1 + SEED_SPENT + CALIBRATION_WINDOWS + TRIALS - 1)
 
 
 def side_tag(seed, code):
@@ -604,7 +610,7 @@ def parse(log):
 
 
 def grouped(reads, seeds, rounds, sweep=(), path=False):
-    """Reads by (tag, slicer), checked complete: CALIBRATION_STEPS calibration reads and TRIALS trials
+    """Reads by (tag, slicer), checked complete: CALIBRATION_WINDOWS calibration reads and TRIALS trials
     a seed, RANGE_READS a range round, a read of every code of the slicer's sweep, and PATH_READS tied
     and then PATH_READS driven reads of the calibration path check."""
     groups = {}
@@ -614,7 +620,7 @@ def grouped(reads, seeds, rounds, sweep=(), path=False):
     for seed in seeds:
         for k in range(4):
             kinds = [read.kind for read in groups.get((seed, k), [])]
-            if kinds != ["cal"] * CALIBRATION_STEPS + ["trial"] * TRIALS:
+            if kinds != ["cal"] * CALIBRATION_WINDOWS + ["trial"] * TRIALS:
                 missing.append(f"{seed} slicer {k}")
             for code in SIDE_CODES:
                 reads = groups.get((side_tag(seed, code), k), [])
@@ -916,7 +922,8 @@ def build_harness(folder, calibration):
         raise SystemExit(f"{calibration} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     target = (folder / "offset_harness.vvp").resolve()
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(HARNESS), str(calibration)],
+    done = subprocess.run(["iverilog", "-g2012", f"-Poffset_harness.SETTLE={CALIBRATION_SETTLE}", "-o", str(target),
+                           str(HARNESS), str(calibration)],
                           capture_output=True, text=True)
     if done.returncode != 0 or not target.exists():
         raise SystemExit(f"iverilog failed on the offset harness:\n{done.stdout}{done.stderr}")
@@ -1021,7 +1028,8 @@ def main():
     slicers = sum(len(rows) for _, rows, _ in results.values())
     print(f"note: {slicers} slicers, {mismatch.SIGMA * 1e3:.0f} mV sigma on one device of every matched pair of the "
           f"integrator, trim and StrongARM; {' and '.join(f'{mode} mode at {LEVELS[mode]} V' for mode in modes)}; "
-          f"calibration by {Path(args.calibration).name} with one vote a step")
+          f"calibration by {Path(args.calibration).name} with one vote a step, {CALIBRATION_SETTLE} window dropped "
+          "after each code change")
     for name in mismatch.CASES:
         for mode, (_, rows, _) in results.items():
             case_rows = [row for row in rows if row["seed"] == name and row["residual"] is not None]

@@ -3,7 +3,9 @@
 // 32-bit word, so no port is wider.
 `timescale 1ps / 1ps
 
-module offset_harness (
+module offset_harness #(
+  parameter int SETTLE = 1      // decisions dropped after start and after every code change
+) (
   input  logic [14:0] control,  // clock[3:0], start[3:0], decision[3:0], rst_n, valid, override
   input  logic [23:0] code,     // override codes, slicer k at [k*6 +: 6]
   output logic [31:0] slicers   // pins[23:0], done[3:0], failed[3:0]
@@ -24,7 +26,7 @@ module offset_harness (
   assign {clock, start, decision, rst_n, valid, override} = control;
 
   for (genvar k = 0; k < 4; k++) begin : slicer
-    offset_calibration #(.SLICERS(1), .VOTES(1)) calibration (
+    offset_calibration #(.SLICERS(1), .VOTES(1), .SETTLE(SETTLE)) calibration (
       .clk            (clock[k]),
       .rst_n          (rst_n),
       .start          (start[k]),
