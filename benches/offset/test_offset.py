@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -51,10 +52,12 @@ def test_each_slicer_is_read_once_a_cycle_after_its_own_window():
     schedule = offset.Schedule()
     cycle = offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
     side_reads = len(offset.SIDE_CODES) * offset.SIDE_READS
-    assert cycle == 20 + offset.SEED_SPENT + offset.CALIBRATION_STEPS + offset.TRIALS + side_reads + 1
+    # six steps of one vote, each after a dropped window
+    assert offset.CALIBRATION_WINDOWS == 12
+    assert cycle == 20 + offset.SEED_SPENT + 12 + offset.TRIALS + side_reads + 1
     for k in range(4):
         reads = events(schedule, rf"^meas tran close{k} ")
-        assert len(reads) == offset.CALIBRATION_STEPS + offset.TRIALS + side_reads
+        assert len(reads) == 12 + offset.TRIALS + side_reads
         assert all(when % 4 == pytest.approx(k) for when in reads)
         assert [b - a for a, b in zip(reads, reads[1:])] == [4] * (len(reads) - 1)
         # the window read closes 1.5 UI before its read, the same slicer's next one opens 1.5 UI after
@@ -72,11 +75,22 @@ def test_start_cal_and_trials_follow_the_logic_steps():
         first = begin + 4 * (1 + offset.SEED_SPENT)
         assert events(schedule, rf"alter vstart{k} dc = \$&supply") == [begin]
         assert events(schedule, rf"alter vcal{k} dc = \$&supply") == [begin]
-        # start falls at the first step's read, after the logic clock of the spent window and before its own
+        # start falls at the first calibration read, after the logic clock of the spent window and before
+        # its own, which the logic drops
         assert events(schedule, rf"alter vstart{k} dc = 0") == [first]
-        assert events(schedule, rf"^echo \"read {SEED} cal {k} ")[0] == first
-        assert events(schedule, rf"alter vcal{k} dc = 0") == [first + 4 * (offset.CALIBRATION_STEPS - 1)]
-        assert len(events(schedule, rf"^echo \"read {SEED} trial {k} ")) == offset.TRIALS
+        calibration = events(schedule, rf"^echo \"read {SEED} cal {k} ")
+        assert calibration == [first + 4 * window for window in range(offset.CALIBRATION_WINDOWS)]
+        # one window dropped a step: the side vote comes a window later, and the last step's vote, 11
+        # windows on, releases cal and places the first trial
+        assert offset.CALIBRATION_SETTLE == 1
+        assert events(schedule, rf"^let zero{k} = decision{k}$") == [first + 4]
+        assert events(schedule, rf"alter vcal{k} dc = 0") == [first + 44]
+        assert events(schedule, rf"^let tied{k} = d{k}$") == [first + 44]
+        for when, action in ((first + 4, f"let zero{k} = decision{k}"), (first + 44, f"alter vcal{k} dc = 0")):
+            pause = schedule.events[when]
+            assert pause.index(action) > index_of(pause, f'echo "read {SEED} cal {k} ')
+        trials = events(schedule, rf"^echo \"read {SEED} trial {k} ")
+        assert trials == [first + 48 + 4 * trial for trial in range(offset.TRIALS)]
         # every seed aims its trials on the slope that the range search found at code 0
         assert events(schedule, rf"^let g{k} = slope{k}_0$") == [begin]
 
@@ -158,7 +172,7 @@ def test_side_searches_follow_the_trials_under_the_override():
 def test_each_slicer_leaves_its_code_after_its_own_last_trial():
     schedule = offset.Schedule()
     offset.seed_schedule(schedule, SEED, 20, mismatch.slicer_paths("xslicers", trims=True))
-    last_trial = 20 + 1 + offset.SEED_SPENT + offset.CALIBRATION_STEPS + offset.TRIALS - 1
+    last_trial = 20 + 1 + offset.SEED_SPENT + offset.CALIBRATION_WINDOWS + offset.TRIALS - 1
     held = offset.read_time(0, last_trial)
     lines = schedule.events[held]
     switch = lines.index("alter voverride dc = $&supply")
@@ -528,8 +542,9 @@ def read(kind, code, d, q, x=0.0, tag=SEED, slicer=0, done=0, failed=0):
 def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=None):
     """Reads of a linear slicer through the logic's search: the tied output at a code is
     gain * (-offset - step * place), a driven pad adds gain * x plus shift, and the StrongARM decides 1
-    above threshold (all mV). Unless given, the trials stand 0.6 and 0.2 mV below the pad's threshold
-    at the chosen code and 0.3 mV above it."""
+    above threshold (all mV). Each step holds its code for CALIBRATION_SETTLE dropped windows and then
+    the one it votes on. Unless given, the trials stand 0.6 and 0.2 mV below the pad's threshold at the
+    chosen code and 0.3 mV above it."""
     reads = []
     side, magnitude = 0, 0
     for step_index in range(offset.CALIBRATION_STEPS):
@@ -537,7 +552,7 @@ def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=N
             magnitude = 16
         code = side << 5 | magnitude
         d = gain * (-offset_mv - step * offset.position(code))
-        reads.append(read("cal", code, d, int(d > threshold)))
+        reads += [read("cal", code, d, int(d > threshold)) for _ in range(1 + offset.CALIBRATION_SETTLE)]
         if step_index == 0:
             zero = d > threshold
             side = 0 if zero else 1
@@ -553,6 +568,18 @@ def seed_reads(offset_mv, step=2.0, gain=3.0, threshold=0.0, shift=0.0, trials=N
         d = gain * (-offset_mv - step * offset.position(final) + x) + shift
         reads.append(read("trial", final, d, int(d > threshold), x=x, done=1))
     return reads
+
+
+def test_seed_reads_hold_each_code_for_its_dropped_window_and_vote():
+    # 7.3 mV above zero: side 0, then 16, 8 and 4 flip the slicer, 2 and 3 do not
+    reads = seed_reads(-7.3)
+    assert [r.code for r in reads if r.kind == "cal"] == [0, 0, 16, 16, 8, 8, 4, 4, 2, 2, 3, 3]
+    assert [r.q for r in reads if r.kind == "cal"] == [1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1]
+    assert [r.code for r in reads if r.kind == "trial"] == [3] * offset.TRIALS
+    # 3.1 mV below zero: side 1, where 48, 40, 36 and 34 flip the slicer and 33 does not
+    reads = seed_reads(3.1)
+    assert [r.code for r in reads if r.kind == "cal"] == [0, 0, 48, 48, 40, 40, 36, 36, 34, 34, 33, 33]
+    assert [r.q for r in reads if r.kind == "cal"] == [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0]
 
 
 def side_searches(offset_mv, side_change=0.0, gain=3.0, shift=0.0, tag=SEED, slicer=0, contamination=9.0):
@@ -1028,6 +1055,15 @@ def test_missing_or_garbled_reads_fail():
         offset.grouped(offset.parse(text), [SEED, "offset01"], [])
     with pytest.raises(ValueError, match="incomplete"):
         offset.grouped(offset.parse(text), [SEED], [0])
+    # a calibration of one window a step, or one window more, is not the logic's
+    calibration = [index for index, line in enumerate(lines) if line.startswith(f"read {SEED} cal 2 ")]
+    assert len(calibration) == offset.CALIBRATION_WINDOWS
+    voted = [line for index, line in enumerate(lines) if index not in calibration[::2]]
+    with pytest.raises(ValueError, match=f"incomplete for {SEED} slicer 2$"):
+        offset.grouped(offset.parse("\n".join(voted)), [SEED], [])
+    longer = lines[:calibration[-1]] + [lines[calibration[-1]]] + lines[calibration[-1]:]
+    with pytest.raises(ValueError, match=f"incomplete for {SEED} slicer 2$"):
+        offset.grouped(offset.parse("\n".join(longer)), [SEED], [])
     # every seed's side searches, each whole and at its own code
     side = [index for index, line in enumerate(lines) if line.startswith(f"read {SEED}@32 side 1 ")]
     assert len(side) == offset.SIDE_READS
@@ -1158,6 +1194,65 @@ def test_mode_names_keep_the_unit_last():
     assert offset.mode_name("samples", "short") == "samples_short"
 
 
+# the calibration logic as the bench builds it
+
+# Drives the harness from a second root module, every slicer on one clock with valid held high, and
+# prints the harness output after start and after each valid.
+DRIVE = """`timescale 1ps / 1ps
+module drive;
+  logic [3:0] clock = '0;
+  logic [3:0] start = '0;
+  logic       rst_n = 1'b0;
+  wire [14:0] control = {clock, start, 4'b0101, rst_n, 1'b1, 1'b0};
+
+  // Icarus evaluates a forced expression once, so the force takes a net
+  initial begin
+    force offset_harness.control = control;
+    force offset_harness.code = '0;
+    #100 rst_n = 1'b1;
+    start = 4'hf;
+    #100 clock = 4'hf;
+    #100 clock = 4'h0;
+    start = 4'h0;
+    $display("slicers start %0d", offset_harness.slicers);
+    repeat (VALIDS) begin
+      #100 clock = 4'hf;
+      #100 clock = 4'h0;
+      $display("slicers valid %0d", offset_harness.slicers);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("settle", [offset.CALIBRATION_SETTLE, offset.CALIBRATION_SETTLE + 1])
+def test_the_harness_drops_the_bench_settle_count(tmp_path, monkeypatch, settle):
+    valids = 2 * (settle + 1)
+    drive = tmp_path / "drive.sv"
+    drive.write_text(DRIVE.replace("VALIDS", str(valids)))
+    commands = []
+    compile_run = subprocess.run
+
+    def with_drive(command, **kwargs):
+        commands.append(command)
+        return compile_run([*command, str(drive)], **kwargs)
+
+    monkeypatch.setattr(offset, "CALIBRATION_SETTLE", settle)
+    monkeypatch.setattr(subprocess, "run", with_drive)
+    target = offset.build_harness(tmp_path / "build", offset.CALIBRATION)
+    monkeypatch.undo()
+    assert len(commands) == 1 and commands[0].count(f"-Poffset_harness.SETTLE={settle}") == 1
+    done = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = [(kind, int(value)) for kind, value in re.findall(r"^slicers (start|valid) (\d+)$", done.stdout, re.M)]
+    assert [kind for kind, _ in found] == ["start"] + ["valid"] * valids
+    # codes of slicers 0 to 3; slicers 0 and 2 decide 1 at code 0 and keep deciding 1
+    trims = [tuple(value >> 8 + 6 * k & 63 for k in range(4)) for _, value in found]
+    assert trims == [(0,) * 4] * (settle + 1) + [(16, 48, 16, 48)] * (settle + 1) + [(24, 56, 24, 56)]
+    assert all(value & 0xff == 0 for _, value in found)
+
+
 # the whole bench on a stand-in with known offsets, trim and gain
 
 def run_standin(tmp_path, direction, mode, cal_shift="0"):
@@ -1171,13 +1266,23 @@ def run_standin(tmp_path, direction, mode, cal_shift="0"):
     body = offset.bench_body(harness, [SEED], [0, 1, 2, 3], chains, True, level=offset.LEVELS[mode], slicers=slicers,
                              settle=0.5e-9, max_step=10e-12)
     log = sim.run(sim.compose(body, "tt", "offset bench on a stand-in", netlist=False), tmp_path, "standin")
-    return offset.mode_figures(offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3], chains, True), [SEED], chains)
+    groups = offset.grouped(offset.parse(log), [SEED], [0, 1, 2, 3], chains, True)
+    return groups, *offset.mode_figures(groups, [SEED], chains)
+
+
+def assert_calibration_follows_the_logic(groups, tied, step):
+    """Each slicer's calibration reads carry the codes and decisions of seed_reads for its tied input
+    (mV at the pad, by slicer) on a trim of step mV, window by window."""
+    for k, level in enumerate(tied):
+        expected = [(r.code, r.q) for r in seed_reads(-level, step=step) if r.kind == "cal"]
+        assert [(r.code, r.q) for r in groups[(SEED, k)] if r.kind == "cal"] == expected, f"slicer {k}"
 
 
 def test_standin_calibrates_to_the_known_codes(tmp_path):
-    found, rows, open_rows = run_standin(tmp_path, 1, "long")
+    groups, found, rows, open_rows = run_standin(tmp_path, 1, "long")
     assert open_rows == []
     assert [row["code"] for row in rows] == [3, -1, -6, 0]
+    assert_calibration_follows_the_logic(groups, (7.3, -3.1, -12.9, 0.4), 2.0)
     # offsets -7.3, 3.1, 12.9 and -0.4 mV less their codes' steps of 2 mV; the last stays at code 0
     for row, residual in zip(rows, (-1.3, 1.1, 0.9, -0.4)):
         assert row["middle"] == pytest.approx(residual, abs=row["uncertainty"] + 1e-6)
@@ -1202,7 +1307,10 @@ def test_standin_calibrates_to_the_known_codes(tmp_path):
 
 def test_standin_with_the_other_side_convention_and_a_tied_shift(tmp_path):
     # a tied input 0.4 mV above the pad's level puts the driven threshold 0.4 mV above the tied one
-    found, rows, open_rows = run_standin(tmp_path, -1, "short", cal_shift="0.4m")
+    groups, found, rows, open_rows = run_standin(tmp_path, -1, "short", cal_shift="0.4m")
+    # every slicer runs away from its threshold to magnitude 31
+    assert_calibration_follows_the_logic(groups, (7.7, -2.7, -12.5, 0.8), -2.0)
+    assert [row["trim"] for row in rows] == [31, 63, 63, 31]
     assert found["cal_path_error_mv"] == pytest.approx(0.4, abs=0.01)
     assert found["cal_path_signed_mv"] == pytest.approx(0.4, abs=0.01)
     assert found["failed_slicers"] == 4
