@@ -60,7 +60,7 @@ def test_the_pad_switch_is_paired_with_the_reference_switch():
     assert ("nisolate_n", "nfollow_n") in pairs and ("nisolate_p", "nfollow_p") in pairs
 
 
-def test_every_trim_unit_pairs_its_switches_and_only_gates_and_clamps_are_unmatched():
+def test_every_trim_unit_pairs_its_switches_and_only_the_select_gates_are_unmatched():
     # four devices a magnitude unit on each drain, and no sign unit
     trim = mismatch.PAIRS["rx_trim"]
     assert len(trim) == 20 and len(set(trim)) == 20
@@ -70,9 +70,9 @@ def test_every_trim_unit_pairs_its_switches_and_only_gates_and_clamps_are_unmatc
     assert not any("sign" in device or "side" in device for pair in trim for device in pair)
     unmatched = mismatch.UNMATCHED["rx_trim"]
     assert all(unmatched.match(name) for name in ("nsign_inv_p", "nsign_inv_n", "ndecode0_a_p1", "ndecode4_b_n2",
-                                                 "nselect2_a_p", "nselect3_b_n", "nclamp_head4_a", "nclamp_head0_b"))
+                                                 "nselect2_a_p", "nselect3_b_n"))
     for device in ("nhead2_a", "nfoot3_b", "nsource0_a", "nsink4_b", "ndecode5_a_p1", "ndecode0_c_p1",
-                   "nselect0_a", "nbit0_inv_p", "nsign_inv_p_extra", "nclamp_head5_a", "nclamp_foot0_a"):
+                   "nselect0_a", "nbit0_inv_p", "nsign_inv_p_extra", "nclamp_head0_a"):
         assert not unmatched.match(device)
 
 
@@ -83,7 +83,6 @@ def test_the_built_trim_holds_the_listed_pairs_and_its_select_gates():
     assert paired <= names
     gates = {f"ndecode{unit}_{half}_{kind}" for unit in range(5) for half in "ab" for kind in ("p1", "p2", "n1", "n2")}
     gates |= {f"nselect{unit}_{half}_{kind}" for unit in range(5) for half in "ab" for kind in "pn"}
-    gates |= {f"nclamp_head{unit}_{half}" for unit in range(5) for half in "ab"}
     assert names - paired == gates | {"nsign_inv_p", "nsign_inv_n"}
     assert mismatch.unlisted_pairs(NETLIST) == []
 

@@ -51,12 +51,10 @@ PAIRS = {
 
 # Devices of the slicer cells that belong to no pair. Each has no twin, or
 # only switches the logic levels behind a decision already made. The trim's
-# select gates only switch its heads and feet, and a clamp is off whenever
-# its unit conducts.
+# select gates only switch its heads and feet.
 UNMATCHED = {
     "rx_integrator": re.compile(r"^n(cal_inv_[pn]|tie_[pn]|tail)$"),
-    "rx_trim": re.compile(r"^n(sign_inv_[pn]|decode[0-4]_[ab]_[pn][12]|select[0-4]_[ab]_[pn]"
-                          r"|clamp_head[0-4]_[ab])$"),
+    "rx_trim": re.compile(r"^n(sign_inv_[pn]|decode[0-4]_[ab]_[pn][12]|select[0-4]_[ab]_[pn])$"),
     "rx_strongarm": re.compile(r"^n(tail|hold(_bar)?_[pn]\d)$"),
 }
 

@@ -754,6 +754,20 @@ def test_bracket_of_the_strongarm_threshold():
     assert low == -float("inf") and high == 2.0
 
 
+def test_reads_that_cross_within_a_tie_bracket_the_threshold_between_them():
+    # an untrimmed slicer at balance: 0 at +0.0008 mV, 1 at -0.0221 mV, trials below both
+    reads = [read("cal", 0, 0.0008, 0), read("cal", 0, -0.0221, 1), read("trial", 0, -3.16, 0),
+             read("trial", 0, -0.91, 0)]
+    assert offset.bracket(reads) == (-0.0221, 0.0008, 0)
+    assert offset.bracket(list(reversed(reads))) == (-0.0221, 0.0008, 0)
+    # a crossing wider than the tie is a contradiction, so the trials alone bracket, and the calibration
+    # read beyond them is counted
+    wide = [read("cal", 0, offset.TIE + 0.05, 0), read("cal", 0, 0.0, 1), read("trial", 0, -3.0, 0),
+            read("trial", 0, 2.0, 1), read("cal", 16, 5.0, 0)]
+    assert offset.bracket(wide) == (-3.0, 2.0, 1)
+    assert offset.TIE == pytest.approx(0.1)
+
+
 def test_line_fit_known_answer_and_no_slope():
     assert offset.line_fit([(0.0, 1.0), (2.0, 7.0), (1.0, 4.0)]) == pytest.approx((1.0, 3.0))
     assert offset.line_fit([(2.0, -5.0), (0.0, 1.0)]) == pytest.approx((1.0, -3.0))
