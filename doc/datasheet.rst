@@ -366,8 +366,11 @@ word clock that would sample it is stopped as well. The word divider's three flo
 Offset trim and calibration
 ---------------------------
 
-The offset trim of each slicer moves its threshold by plus or minus (magnitude + 1/2) steps. With the
-inputs tied (cal high), a slicer that decides 1 is moved toward 0 by codes with trimK_5 low. The logic
+The offset trim of each slicer moves its threshold by plus or minus magnitude steps. Each magnitude bit
+switches a source into one integrator drain and a sink from the other, and the side bit (trimK_5) chooses
+the drains. A clear bit draws nothing, so codes 0 and 32 are both untrimmed and the two sides meet there
+under any mismatch of the units. With the inputs tied (cal high), a slicer that decides 1 is moved toward
+0 by codes with trimK_5 low. The logic
 searches the code with the integrator's pad-side input tied to Vref ahead of the pad's pass gate, so
 calibration sees the gate that data passes (``rtl/offset_calibration.sv``, ``cells/rx_integrator.sch``).
 From bench ``offset`` (schematic, 16 named mismatch seeds of 10 mV sigma on one device of every matched

@@ -277,6 +277,38 @@ hot (ranges of 54.6 mV at ff and 73.7 mV at ss at one line current), and the off
 one slicer at code 0 with 8.28 mV at tt. The cell keeps its steered sinks, and the fixed-sink trims
 are recorded in ``doc/attempts/lane_residual_short.rst``.
 
+**A slicer left 10.7 mV off by the trim's side change under mismatch.** The trim's sign unit (32
+fine fins) was set against the sum of the five magnitude units, so codes 0 and 32 were one step apart
+with no mismatch. The units run in weak inversion, where 1 mV on a gate moves a unit by about 3 %, and
+under the stated mismatch the threshold at code 0 less the one at code 32 read -6.5 to 14.3 mV over
+the offset bench's seeds at ss. Calibration chooses the side from the decision at code 0, so a slicer
+whose threshold fell inside that gap was left up to its width off. The named case ``side_gap`` ended
+at code 32 with 10.67 mV at ss (long mode). The sign unit is gone. The side bit now chooses the drains
+of the magnitude units and a clear bit draws nothing, so codes 0 and 32 are the same state under any
+mismatch of the units.
+
+**Codes 0 and 32 4.7 mV apart with no mismatch.** In the first sign-magnitude trim each unit had an
+enable on its bit toward the rail and a head on the side next to it. With the bit clear, the side's
+head hung the enable's node on one drain through the unit, and the side bit alone moved the threshold
+by 2.7 steps at tt (``make trim``). rvt enables changed it by 0.1 mV, so leakage was not the cause.
+
+**Calibration kept bit 4 on seven slicers at ss.** With the bit's switch next to each unit and a side
+switch toward the rail, a bit that came on also joined the other side's floating rail node to its idle
+unit, which carried that node's charge into the other drain for several windows. The calibration's
+one-window vote at magnitude 16 saw too little trim and kept bit 4, and seven slicers ended at
+magnitude 16 of side 1 with 12.4 to 13.7 mV left. Each unit now has one head or foot, driven by a gate
+on its bit and the side, so a unit that is off floats only its own small source node.
+
+**Calibration dropped bit 3 on six slicers at ss.** A unit that goes off leaves its head or foot node
+floating, and bit 4's nodes, 32 fins of switch, drew on the drain for a few windows while they settled.
+The offset bench voted on the first window after each code change, so the vote at magnitude 8 still saw
+part of bit 4, and the slicers ended at magnitude 7 with up to 10.6 mV left. Clamping the nodes to the
+far rail stopped the tail but let idle units conduct backward into a drain that starts the window at
+0 V. PMOS clamps to the supply on the sinks cut the untrimmed gain from 4.66 to 3.56 V/V at tt, and NMOS
+clamps to ground on the sources raised the step from code 62 to 63 to 4.27 mV at ss, over the 4 mV row.
+On the chip the logic drops 8 word clocks of decisions after each code change. The offset bench now
+drops one window (5.4 UI) where it dropped none, and the trim has no clamps.
+
 Receiver clock path
 -------------------
 
@@ -715,6 +747,26 @@ the logic drops the decisions that follow a code change.
 **Trial slopes from the trials alone.** Fitting the gain to the three trials gave 0.24 to 1.7 times
 the true gain and a residual of 9.0 mV at ss on one slicer. The trials now take the range searches'
 gain at the chosen code, and the first trial only bounds the bracket.
+
+**Side searches under mismatch did not settle.** The searches at codes 0 and 32 after each seed's
+trials first moved every slicer to code 0 after slicer 3's last trial, so slicer 0's first counted
+window opened 2.5 UI after the change and read up to 20 mV off at the output. Starting at the trial's
+pad level, one secant step could also land 10 mV away, because the output bends over 40 mV. Each
+slicer now holds its code until its own last trial, starts at the trial level moved by the trim's
+shift on its range thresholds, and takes two secant steps.
+
+**Range search at code 31 did not settle at ss.** With the trim lines at 18 % more current the top
+codes reached 72 to 78 mV at ss against a first guess of 60 mV, and near them the output's slope bends
+from 1.2 to 1.8 V/V over 20 mV, so a line through every read missed the threshold by over 5 mV. A range
+search now takes a third secant step and every threshold search fits only its last three reads. The
+guess is 66 mV.
+
+**Bracket left open on a slicer at balance.** With the trim's codes 0 and 32 both untrimmed, a slicer
+with no mismatch sits within 0.03 mV of balance with its inputs tied. Two clean slicers of the named
+case decided 0 at +0.0008 mV and 1 at -0.0221 mV at the output, which the bracket took for a
+contradiction, and the trials, all below, left it open. At ss two slicers of the seeds decided both
+ways at their chosen code on reads 0.11 mV apart. Decisions that cross within 0.5 mV at the output,
+half a window's scatter, now bracket the threshold between them.
 
 Model
 -----

@@ -46,7 +46,7 @@ WIDEN = 8.0                # mV at the integrator output, first widening of a on
 BALANCED = 0.01            # mV at the integrator output, a range search that starts balanced
 SETTLED = 5.0              # mV at the pad, the longest last secant step of a range search
 UNKNOWN = 1e6
-TIE = 0.1                  # mV at the integrator output, a fraction of one window's scatter
+TIE = 0.5                  # mV at the integrator output, half of one window's scatter
 
 # Codes whose thresholds the sweep reads, a chain a slicer: the first step of each side, the carries into
 # bits 3 and 4 of the magnitude on both sides, and the steps near the top, where the pair's compression
@@ -652,7 +652,7 @@ def bracket(reads):
     """The StrongARM's threshold at the integrator output lies between the highest read that decided 0
     and the lowest that decided 1. Reads that cross by no more than TIE decided on one threshold, which
     lies between them: an untrimmed slicer with no mismatch sits within 0.03 mV of balance with its
-    inputs tied. Otherwise trials come first; a calibration read that contradicts them is left out and
+    inputs tied, and at ss two slicers decided both ways on reads 0.11 mV apart at the output. Otherwise trials come first; a calibration read that contradicts them is left out and
     counted."""
     def bounds(chosen):
         low = max((read.d for read in chosen if not read.q), default=-math.inf)

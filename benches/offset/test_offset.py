@@ -765,7 +765,7 @@ def test_reads_that_cross_within_a_tie_bracket_the_threshold_between_them():
     wide = [read("cal", 0, offset.TIE + 0.05, 0), read("cal", 0, 0.0, 1), read("trial", 0, -3.0, 0),
             read("trial", 0, 2.0, 1), read("cal", 16, 5.0, 0)]
     assert offset.bracket(wide) == (-3.0, 2.0, 1)
-    assert offset.TIE == pytest.approx(0.1)
+    assert offset.TIE == pytest.approx(0.5)
 
 
 def test_line_fit_known_answer_and_no_slope():
