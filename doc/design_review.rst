@@ -180,8 +180,8 @@ Findings
        at code 31.
      - offset residual, eye of a trimmed slicer, model agreement
      - rx_trim adds a source current to one drain and a sink current to the other, every unit on a
-       drain and switched in its source, so the pair keeps its tail at every code. Bit 5 is the side,
-       bits 4 to 0 the magnitude, inverted while bit 5 is set.
+       drain and switched in its source, so the pair keeps its tail at every code. Bit 5 chooses the
+       drains and bits 4 to 0 the magnitude.
      - The ``offset`` bench at every corner, four slicers with 16 mismatch seeds, rows
        ``review_l4_trim_range`` (at least 50 mV) and ``review_l4_trim_step`` (at most 4 mV): range
        59.3, 65.8 and 57.3 mV and largest step 2.95, 3.04 and 3.31 mV at tt, ss and ff, with no
