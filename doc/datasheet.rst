@@ -129,8 +129,7 @@ Ports
        high it also presets the slicers' bias loop
    * - trimK_0 to trimK_5
      - in
-     - offset trim code of slicer K: trimK_5 is the side, trimK_4 to trimK_0 the magnitude, inverted
-       while trimK_5 is set
+     - offset trim code of slicer K: trimK_5 is the side, trimK_4 to trimK_0 the magnitude
    * - dl_b0, dl_b1, dl_t1 to dl_t31
      - in
      - delay code, two binary bits and a 31-step thermometer above them
@@ -370,13 +369,17 @@ The offset trim of each slicer moves its threshold by plus or minus magnitude st
 switches a source into one integrator drain and a sink from the other, and the side bit (trimK_5) chooses
 the drains. A clear bit draws nothing, so codes 0 and 32 are both untrimmed and the two sides meet there
 under any mismatch of the units. With the inputs tied (cal high), a slicer that decides 1 is moved toward
-0 by codes with trimK_5 low. The logic
-searches the code with the integrator's pad-side input tied to Vref ahead of the pad's pass gate, so
-calibration sees the gate that data passes (``rtl/offset_calibration.sv``, ``cells/rx_integrator.sch``).
+0 by codes with trimK_5 low. The logic searches the code with the integrator's pad-side input tied to
+Vref ahead of the pad's pass gate, so calibration sees the gate that data passes
+(``rtl/offset_calibration.sv``, ``cells/rx_integrator.sch``).
+
 From bench ``offset`` (schematic, 16 named mismatch seeds of 10 mV sigma on one device of every matched
-pair, four slicers each, the trim found by the logic's calibration module, the residual measured at
-the chosen code and judged at the far end of its bracket), run at each mode's own Vref. Each cell gives
-the long mode (0.08 V), then the short mode (0.23 V):
+pair and the named case ``side_gap``, four slicers each, the trim found by the logic's calibration
+module with one vote a step and one window dropped after each code change), run at each mode's own
+Vref. The residual is measured at the chosen code and judged at the far end of its bracket. The offset
+before trim is each slicer's threshold at code 0 under its mismatch, and the side change its threshold
+at code 0 less that at code 32. The range, step and order rows come from searches and a sweep that run
+before any mismatch is applied. Each cell gives the long mode (0.08 V), then the short mode (0.23 V):
 
 .. list-table::
    :header-rows: 1
@@ -386,33 +389,41 @@ the long mode (0.08 V), then the short mode (0.23 V):
      - ss
      - ff
    * - residual offset after trim, worst (mV)
-     - 6.17, 4.75
-     - 4.17, 3.97
-     - 6.01, 5.97
+     - 3.97, 3.98
+     - 3.13, 3.73
+     - 3.32, 3.35
    * - offset before trim, worst (mV)
-     - 35.1, 35.1
-     - 34.6, 34.5
-     - 30.1, 30.1
-   * - trim range, smaller side, worst slicer (mV)
-     - 60.1, 58.9
-     - 69.9, 66.6
-     - 54.5, 54.2
-   * - largest step between neighbouring codes (mV)
-     - 2.91, 3.00
-     - 3.21, 3.34
-     - 2.93, 3.11
-   * - steps against the code's order
+     - 26.3, 26.5
+     - 30.0, 29.9
+     - 25.4, 25.4
+   * - side change under mismatch, worst (mV)
+     - 0.18, 0.18
+     - 0.16, 0.14
+     - 0.10, 0.10
+   * - trim range, smaller side, worst slicer, no mismatch (mV)
+     - 56.4, 55.7
+     - 66.2, 63.6
+     - 51.8, 51.7
+   * - largest step between neighbouring codes, no mismatch (mV)
+     - 2.86, 3.12
+     - 3.15, 3.48
+     - 2.93, 3.04
+   * - steps against the code's order, no mismatch
      - 0, 0
      - 0, 0
      - 0, 0
    * - tied against driven threshold with no mismatch, worst slicer (mV)
-     - 0.10, 0.14
-     - 0.07, 0.11
-     - 0.12, 0.13
+     - 0.16, 0.21
+     - 0.10, 0.15
+     - 0.12, 0.15
    * - gain untrimmed and at the largest trim used, long mode (V/V per UI)
-     - 3.74, 3.20
-     - 2.37, 2.13
-     - 4.70, 3.82
+     - 3.83, 3.12
+     - 2.56, 2.15
+     - 4.71, 3.84
+
+The named case ``side_gap`` is a draw whose slicer 2 the earlier trim, with a sign unit of 32 fine fins
+set against the five magnitude units, left 10.67 mV off at ss. Its slicer 2 now ends within 1.7 mV at
+every corner. The case's two values on the sign unit have no device in the cell as drawn now.
 
 Each trim line's copy of the tail current passes a device like the input pair's with its gate at
 Vref (``cells/rx_bias.sch``), so the trim loses the same headroom as the tail in short mode and its

@@ -182,11 +182,12 @@ Findings
      - rx_trim adds a source current to one drain and a sink current to the other, every unit on a
        drain and switched in its source, so the pair keeps its tail at every code. Bit 5 chooses the
        drains and bits 4 to 0 the magnitude.
-     - The ``offset`` bench at every corner, four slicers with 16 mismatch seeds, rows
-       ``review_l4_trim_range`` (at least 50 mV) and ``review_l4_trim_step`` (at most 4 mV): range
-       59.3, 65.8 and 57.3 mV and largest step 2.95, 3.04 and 3.31 mV at tt, ss and ff, with no
-       step against the code's order, in the bench's design runs on the schematic. The model
-       carries each slicer's gain and shift against trim code (``benches/model/characterise.py``).
+     - The ``offset`` bench at every corner, four slicers with 16 mismatch seeds and a named case,
+       rows ``review_l4_trim_range`` (at least 50 mV) and ``review_l4_trim_step`` (at most 4 mV):
+       range 55.7, 63.6 and 51.7 mV and largest step 3.12, 3.48 and 3.04 mV at tt, ss and ff before
+       mismatch, with no step against the code's order, in the clean-clone CI run on the schematic.
+       The model carries each slicer's gain and shift against trim code
+       (``benches/model/characterise.py``).
    * - L5
      - The pad input passed a 4-fin NMOS at cal_bar and the vref input had none, so at ss and -20 C
        the pad side saw 1.4 kohm at 0 V and 5.3 kohm at 0.4 V.
@@ -312,6 +313,11 @@ Findings
      - Rows ``review_h2_errors_short_cold`` and ``review_h2_positions_short_cold``, ``lane_short`` at
        ss with -20 C: 0 errors over 136 bits and 127 PRBS7 positions in the clean-clone CI run, eye
        238.9 mV, 286 CPU s (schematic).
+   * - H3
+     - A stated-mismatch draw left a slicer 10.7 mV off at ss, as the sign unit's step reached 14.3 mV.
+     - offset residual
+     - Sign-magnitude trim, so codes 0 and 32 are one state.
+     - ``offset`` bench, case ``side_gap``, 1.6 mV at ss.
    * - M4
      - The done-and-clean rule of the logic and the short trace's training count, with the smaller
        items of the same review.

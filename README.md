@@ -118,18 +118,20 @@ The unterminated short-trace pad settled too slowly at ss for its window (0.280 
 driver got a 1.5 kohm pad bleed, which holds the pull-up's source followers in conduction. The
 attempts that led there are in `doc/attempts/window_short.rst`.
 
-Offset calibration (bench `offset`, schematic, 16 mismatch seeds of 10 mV sigma, each with all four
-slicers, the trim found by the logic's calibration module, at each mode's own Vref: 0.08 V long,
-0.23 V short). The residual is judged at the far end of its measured bracket; each cell gives the long
-mode, then the short:
+Offset calibration (bench `offset`, schematic, 16 mismatch seeds of 10 mV sigma and the named case
+`side_gap`, each with all four slicers, the trim found by the logic's calibration module, at each mode's
+own Vref: 0.08 V long, 0.23 V short). The residual is judged at the far end of its measured bracket.
+The range and step rows come from runs before any mismatch is applied. Each cell gives the long mode,
+then the short:
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| residual offset after trim, worst (mV) | at most 8 | 6.17, 4.75 | 4.17, 3.97 | 6.01, 5.97 |
-| offset before trim, worst (mV) | | 35.1, 35.1 | 34.6, 34.5 | 30.1, 30.1 |
-| trim range, smaller side (mV) | at least 50 | 60.1, 58.9 | 69.9, 66.6 | 54.5, 54.2 |
-| largest trim step (mV) | at most 4 | 2.91, 3.00 | 3.21, 3.34 | 2.93, 3.11 |
-| tied against driven threshold, no mismatch (mV) | at most 0.5 (own row) | 0.10, 0.14 | 0.07, 0.11 | 0.12, 0.13 |
+| residual offset after trim, worst (mV) | at most 8 | 3.97, 3.98 | 3.13, 3.73 | 3.32, 3.35 |
+| offset before trim, worst (mV) | | 26.3, 26.5 | 30.0, 29.9 | 25.4, 25.4 |
+| threshold at code 0 less code 32 under mismatch, worst (mV) | | 0.18, 0.18 | 0.16, 0.14 | 0.10, 0.10 |
+| trim range, smaller side, no mismatch (mV) | at least 50 | 56.4, 55.7 | 66.2, 63.6 | 51.8, 51.7 |
+| largest trim step, no mismatch (mV) | at most 4 | 2.86, 3.12 | 3.15, 3.48 | 2.93, 3.04 |
+| tied against driven threshold, no mismatch (mV) | at most 0.5 (own row) | 0.16, 0.21 | 0.10, 0.15 | 0.12, 0.15 |
 
 Logic (bench `logic`, on the model at tt): 0 failures over 34 cases, with the long and short traces
 trained, the clock-to-data phase swept over a UI, staggered resets, unequal word-clock phases,
