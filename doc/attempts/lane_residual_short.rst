@@ -110,3 +110,34 @@ shift of the same sign on every slicer points to that asymmetry of the pad rathe
 slicer's offset or trim, but the runs have not separated the two. At ss and -20 C, outside the row's
 corners, the worst slicer reads 18.9 mV in the same run. The row stays open with the ff figure after
 five attempts.
+
+Attempt 6: the sign-magnitude trim
+----------------------------------
+
+The trim's sign unit gave way to a side bit that steers the magnitude units, and a clear bit now draws
+nothing (``doc/failures.rst``, receiver slicers). In the clean-clone CI run on that trim the short
+trace's worst slicer is slicer 2 at every corner, on its trained codes 17, 16 and 18:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slicers 0 to 3, transistors (mV)
+     - The same in the model (mV)
+   * - tt
+     - -4.05, -0.03, -12.38, -4.34
+     - +13.65, +13.86, -5.30, +8.70
+   * - ss
+     - +5.68, -4.41, -5.70, +3.99
+     - +9.06, +4.90, -2.16, +7.59
+   * - ff
+     - -9.02, -6.01, -25.82, -7.68
+     - +12.71, +13.72, -10.24, +7.57
+
+The row was met at tt before this change (4.48 mV) and now misses there as well. Slicer 2 carries the
+largest code, and on the transistors it sits 8 to 19 mV below the others at tt and ff. The model's trim
+table is one set a mode, and each of its codes is measured on one slicer only, so slicer 2's own
+weight of bit 4 under the lane's mismatch is not in it, and the logic trains slicer 2 on another
+slicer's bit 4. The shift of every slicer below its threshold at ff, the untrimmed slicer 0 among them,
+is the one seen in attempt 5. The row stays open with these figures after six attempts. A model that
+measures every code on every slicer is the next step.

@@ -53,21 +53,24 @@ transfer and trim:
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
-| bits compared | at least 127 | 128 | 136 | 136 |
+| bits compared | at least 127 | 136 | 128 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 263.9 | 146.9 | 295.7 |
-| eye opening of the same slicer (mV) | | 312.3 | 161.7 | 386.0 |
-| worst slicer's residual at the pad (mV) | at most 8 (own row) | 1.00 | 6.23 | 2.54 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.280 | 0.236 | 0.349 |
-| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.601 | 1.797 | 1.476 |
-| model eye against the transistors' (%) | at most 20 | 7.59 | 0.20 | 8.86 |
-| delay code from deskew on the model | | 39 | 86 | 46 |
-| trim codes from calibration on the model | | 0, 33, 15, 2 | 0, 33, 14, 2 | 0, 33, 17, 3 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | at least 30 | 210.4 | 130.2 | 242.0 |
+| eye opening of the same slicer (mV) | | 256.3 | 141.7 | 339.4 |
+| worst slicer's residual at the pad (mV) | at most 8 (own row) | 2.42 | 3.44 | 6.24 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.282 | 0.222 | 0.343 |
+| pad-to-decision latency (UI) | at most 1.8 (stretch) | 1.657 | 1.887 | 1.493 |
+| model eye against the transistors' (%) | at most 20 | 7.52 | 7.19 | 3.54 |
+| delay code from deskew on the model | | 90 | 16 | 47 |
+| trim codes from calibration on the model | | 0, 34, 17, 3 | 0, 33, 16, 2 | 0, 34, 18, 4 |
 | TX swing code (register default) | | 13 | 13 | 13 |
 
 The energy at tt splits into 0.088 pJ for the data TX, 0.095 pJ for the forwarded clock's TX,
-0.029 pJ for the slicers, retimer and word divider, and 0.068 pJ for the receive clock path (clock
+0.023 pJ for the slicers, retimer and word divider, and 0.076 pJ for the receive clock path (clock
 receiver with its spine, delay line, divider2 and phase buffers).
+
+The latency stretch row, which gates nothing, reads 1.887 UI at ss, over its 1.8 UI. It read 1.797 UI
+on the trim with a sign unit, where deskew chose delay code 86 at ss against 16 now.
 
 Lane on the short trace, unterminated, the same netlist and script with the mode register cleared,
 the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`, schematic):
@@ -77,18 +80,20 @@ the short mode's swing code 15 and Vref 0.23 V, mismatch on (bench `lane_short`,
 | PRBS7 bit errors | 0 | 0 | 0 | 0 |
 | bits compared | at least 127 | 128 | 136 | 136 |
 | PRBS7 positions compared | at least 127 | 127 | 127 | 127 |
-| eye height, twice the smaller half-eye of the worst slicer (mV) | | 357.6 | 192.1 | 355.2 |
-| worst slicer's residual at the pad (mV) | at most 8 (own row, open) | 4.48 | 4.15 | 14.74 |
-| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.260 | 0.211 | 0.327 |
-| pad-to-decision latency (UI) | | 1.574 | 1.855 | 1.494 |
-| model eye against the transistors' (%) | at most 20 (own row) | 5.74 | 17.32 | 3.99 |
-| delay code from deskew on the model | | 47 | 24 | 55 |
+| eye height, twice the smaller half-eye of the worst slicer (mV) | | 283.5 | 173.0 | 265.8 |
+| worst slicer's residual at the pad (mV) | at most 8 (own row, open) | 12.38 | 5.70 | 25.82 |
+| energy, TX, RX and clock path (pJ/bit) | at most 0.9 at tt | 0.255 | 0.207 | 0.321 |
+| pad-to-decision latency (UI) | | 1.635 | 1.856 | 1.510 |
+| model eye against the transistors' (%) | at most 20 (own row) | 1.49 | 14.89 | 9.72 |
+| delay code from deskew on the model | | 50 | 24 | 56 |
 
 The forwarded clock's line is terminated in both modes, which costs the short trace 0.041 pJ/bit at
 tt against an open line and keeps its clock's duty within the limit (below). The short trace's
-residual is open at ff: every slicer reads -2.1 to -14.7 mV there, the untrimmed one too, and the
-short pad's lone ones arrive much weaker than its lone zeros, which points to the pad rather than to
-a slicer's offset (`doc/attempts/lane_residual_short.rst`).
+residual is open at tt and ff. Slicer 2, on the largest trim code, is the worst at every corner, and
+the model's trim table is one set a mode with each code measured on one slicer, so the logic trains
+slicer 2 on another slicer's bit 4. At ff every slicer reads below its threshold, the untrimmed one
+too, as the short pad's lone ones arrive much weaker than its lone zeros
+(`doc/attempts/lane_residual_short.rst`).
 
 At ss and -20 C, where the pad's input switch is weakest, the short lane carries 136 bits over 127
 PRBS7 positions with no error on the codes trained on the model there, with an eye of 238.9 mV (own
