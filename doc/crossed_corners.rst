@@ -45,17 +45,17 @@ worst step pair at ff differs by 6.2 %. The cause has not been looked into.
 The transmitter's runs came before the driver's pad bleed and before its bench took the long mode's
 register default, code 13, at every corner, and the integrator's before the trim's lines were
 stiffened. Three crossings are kept as rows of the project's configuration and run in CI on the
-present cells. In the clean-clone CI run they gave 83.52 ps for ``review_r2_window_cold`` (ss_cold),
-37.3 mV for ``review_r3_saturation_long_hot`` (ff_hot_low_supply) and 1.08 for
-``review_l5_pass_delay`` (ss_cold).
+present cells. In the clean-clone CI run of commit 039600e they gave 83.56 ps for
+``review_r2_window_cold`` (ss_cold), 33.17 mV for ``review_r3_saturation_long_hot``
+(ff_hot_low_supply) and 1.11 for ``review_l5_pass_delay`` (ss_cold).
 
 The short trace's lane also runs at ss_cold in CI (rows ``review_h2_errors_short_cold`` and
 ``review_h2_positions_short_cold``), where the pad's input switch is weakest. It first stopped in
 the characterisation, whose AC analysis of the slicers' load found no operating point, and then in
 the transistor run on an idle TX input's source with no wire load (``doc/failures.rst``). In the
-clean-clone CI run of commit df217f2 it carried 136 bits over 127 PRBS7 positions with no error on
-the codes trained on the model at that crossing, with an eye of 238.9 mV (``lane_short``,
-schematic, 286 CPU s).
+clean-clone CI run of commit 039600e it carried 136 bits over 127 PRBS7 positions with no error on
+the codes trained on the model at that crossing, with an eye of 178.5 mV (``lane_short``,
+schematic, 652 CPU s).
 
 .. list-table::
    :header-rows: 1

@@ -17,9 +17,10 @@ real-number model of the slice (``model/README.md``) is what the logic trains on
 its parameters measured on the schematic at the same corner.
 
 Transistor figures here are from the schematic netlists (nothing analog is drawn), and model figures
-from the model. The run that made each one is named with its table. The tables come from one
-clean-clone CI run of ``make test`` (``signoff run signoff/trolleylink.toml``), and the few figures
-from design-time runs outside CI say so where they stand.
+from the model. The run that made each one is named with its table. The tables come from the
+clean-clone CI run of commit 039600e (``make test``, which runs ``signoff run
+signoff/trolleylink.toml``), and the few figures from design-time runs outside CI say so where they
+stand.
 
 Operating conditions
 --------------------
@@ -282,8 +283,9 @@ the sequence has ended with every status bit clear (``doc/logic.rst``).
 
 The whole training must end within 2000 word clocks (4 us at 500 MHz) on either trace. The model
 bench's training times at each corner are in the table of locked figures below. In the ``long``
-case of the logic bench at tt, die A took 10 word clocks to see its clocks, 10 for the divider reset,
-79 for calibration, 704 for deskew, 28 for lock, 5 waiting for the far die and 77 for word alignment.
+case of the logic bench at tt, die A reached lock after 831 word clocks and was done after 914, and
+die B after 916 (``logic``, the same CI run). ``doc/logic.rst`` splits such a training into its
+stages.
 
 Transmitter
 -----------
@@ -300,19 +302,19 @@ From bench ``tx_serialiser`` (schematic, the long mode's swing code 13 at every 
    * - pad high level (mV)
      - 219.5
      - 181.5
-     - 264.1
+     - 264.2
    * - pad rise and fall, 20 to 80 % (ps)
      - 7.6, 9.9
      - 9.8, 11.9
-     - 6.2, 8.4
+     - 6.3, 8.5
    * - clock pad duty error (ps)
-     - -0.36
-     - -0.01
-     - -0.08
+     - -0.35
+     - 0.00
+     - -0.10
    * - worst data-to-clock skew (ps)
      - -0.41
-     - 0.26
-     - -0.12
+     - 0.27
+     - -0.18
    * - worst tx_mux4 input margin to its window (ps)
      - 79.6
      - 84.1
@@ -331,27 +333,27 @@ From bench ``rx_integrator`` (schematic, one slicer row with its bias, phases fr
      - ss
      - ff
    * - integrator gain, long and short (V/V per UI)
-     - 3.86, 3.87
-     - 2.45, 2.46
-     - 4.97, 4.96
+     - 3.93, 3.94
+     - 2.63, 2.65
+     - 5.01, 5.00
    * - window-end common mode, long and short (mV)
-     - 147.3, 146.2
-     - 127.5, 124.9
-     - 159.4, 158.7
+     - 149.3, 148.5
+     - 132.9, 130.8
+     - 160.5, 159.8
    * - pair headroom at 10 mV input, long and short (mV)
-     - 111.5, 209.9
-     - 67.5, 167.3
-     - 127.7, 225.5
+     - 107.5, 205.8
+     - 57.7, 156.9
+     - 125.8, 223.5
    * - slowest StrongARM output after its clock, long (UI)
-     - 0.52
-     - 0.70
-     - 0.41
+     - 0.53
+     - 0.73
+     - 0.42
    * - input load per slicer (fF)
-     - 4.21
-     - 3.75
-     - 4.77
+     - 4.20
+     - 3.91
+     - 4.76
 
-The input pair's headroom also holds at ff with 110 C and 0.665 V (37.3 mV in the long mode, bench
+The input pair's headroom also holds at ff with 110 C and 0.665 V (33.2 mV in the long mode, bench
 ``rx_integrator``, schematic), a crossing that the locked corners leave out
 (``doc/crossed_corners.rst``).
 
@@ -442,8 +444,8 @@ receiver, at codes 0 and 124, are made in both modes, and the short mode's half 
 code are the long sweep's, moved by the difference of the two modes' receivers and the line's gain
 on it (``make delay-decomposition`` holds them within 0.043 ps of a sweep in the short mode at ss).
 The forwarded clock's line is terminated in both modes. The sweep reads each code's half periods
-just after its step, and at ss in the long mode, from code 123 to 127, the first low time read
-62.585 ps against 62.750 ps settled, 0.17 ps nearer a UI. The settled runs at codes 0 and 124 bound
+just after its step. In a design-time run at ss in the long mode, from code 123 to 127, the first low
+time read 62.585 ps against 62.750 ps settled, 0.17 ps nearer a UI. The settled runs at codes 0 and 124 bound
 the ends of the line, and the codes between are not rerun settled, since one more clean edge a code
 costs about 45 CPU s a corner.
 
@@ -471,9 +473,9 @@ costs about 45 CPU s a corner.
      - 0.34, 0.61
      - 0.64, 0.25
    * - quadrature error, long and short (ps)
-     - 0.93, 0.89
-     - 0.58, 0.78
-     - 0.95, 0.55
+     - 0.97, 0.94
+     - 0.56, 0.85
+     - 0.98, 0.58
    * - receiver's ck8 high and low, long (ps)
      - 63.12, 61.88
      - 62.77, 62.23
@@ -511,41 +513,41 @@ at most 8 mV):
      - 0
      - 0
    * - bits compared, PRBS7 positions
+     - 136, 127
      - 128, 127
      - 136, 127
-     - 136, 127
    * - eye height, worst slicer (mV)
-     - 263.936
-     - 146.881
-     - 295.659
+     - 210.444
+     - 130.249
+     - 241.969
    * - eye opening and half-eyes of the same slicer (mV)
-     - 312.3; 132.0, 180.4
-     - 161.7; 73.4, 88.3
-     - 386.0; 147.8, 238.1
+     - 256.3; 105.2, 151.1
+     - 141.7; 65.1, 76.5
+     - 339.4; 121.0, 218.4
    * - worst slicer's residual at the pad, transistors (mV)
-     - 1.00 (slicer 2)
-     - 6.23 (slicer 1)
-     - 2.54 (slicer 2)
+     - 2.42 (slicer 1)
+     - 3.44 (slicer 3)
+     - 6.24 (slicer 2)
    * - the same in the model (mV)
-     - 3.61
-     - 2.28
-     - 3.39
+     - 3.87
+     - 5.41
+     - 4.23
    * - energy (pJ/bit)
-     - 0.2795
-     - 0.2358
-     - 0.3488
+     - 0.2822
+     - 0.2223
+     - 0.3427
    * - pad-to-decision latency (UI)
-     - 1.601
-     - 1.797
-     - 1.476
+     - 1.657
+     - 1.887
+     - 1.493
    * - model eye against the transistors' (%)
-     - 7.59
-     - 0.20
-     - 8.86
+     - 7.52
+     - 7.19
+     - 3.54
    * - delay code, trim codes
-     - 39; 0, 33, 15, 2
-     - 86; 0, 33, 14, 2
-     - 46; 0, 33, 17, 3
+     - 90; 0, 34, 17, 3
+     - 16; 0, 33, 16, 2
+     - 47; 0, 34, 18, 4
 
 
 Lane on the short trace
@@ -571,44 +573,44 @@ on the codes that the logic chose on the model for the short trace at the same c
      - 136, 127
      - 136, 127
    * - eye height, worst slicer (mV)
-     - 357.575
-     - 192.072
-     - 355.240
+     - 283.487
+     - 173.028
+     - 265.796
    * - eye opening and half-eyes of the same slicer (mV)
-     - 487.1; 178.8, 308.3
-     - 229.7; 96.0, 133.7
-     - 574.3; 177.6, 396.7
+     - 422.5; 141.7, 280.8
+     - 219.3; 86.5, 132.8
+     - 502.3; 132.9, 369.4
    * - worst slicer's residual at the pad, transistors (mV)
-     - 4.48 (slicer 2)
-     - 4.15 (slicer 1)
-     - 14.74 (slicer 2)
+     - 12.38 (slicer 2)
+     - 5.70 (slicer 2)
+     - 25.82 (slicer 2)
    * - the same in the model (mV)
-     - 12.55
-     - 6.62
-     - 14.04
+     - 13.86
+     - 9.06
+     - 13.72
    * - energy (pJ/bit)
-     - 0.2604
-     - 0.2108
-     - 0.3272
+     - 0.2554
+     - 0.2072
+     - 0.3211
    * - pad-to-decision latency (UI)
-     - 1.574
-     - 1.855
-     - 1.494
+     - 1.635
+     - 1.856
+     - 1.510
    * - model eye against the transistors' (%)
-     - 5.74
-     - 17.32
-     - 3.99
+     - 1.49
+     - 14.89
+     - 9.72
    * - delay code, trim codes
-     - 47; 0, 33, 15, 2
-     - 24; 0, 33, 14, 2
-     - 55; 0, 33, 17, 3
+     - 50; 0, 34, 17, 3
+     - 24; 0, 33, 16, 2
+     - 56; 0, 34, 18, 4
 
 The short lane also runs at ss with -20 C, where the pad's input switch is weakest (project rows
-``review_h2_errors_short_cold`` and ``review_h2_positions_short_cold``). In the clean-clone CI run it
-carried 136 bits over 127 PRBS7 positions with no error, on delay code 88 and trims 0, 33, 17 and 3
-trained on the model at that crossing, with an eye of 238.9 mV (opening 390.2 mV, half-eyes 119.5 and
-270.8 mV), 0.2095 pJ/bit and the model's eye 11.36 % from the transistors' (bench ``lane_short``,
-schematic, 286 CPU s).
+``review_h2_errors_short_cold`` and ``review_h2_positions_short_cold``). In the same CI run it
+carried 136 bits over 127 PRBS7 positions with no error, on delay code 48 and trims 0, 34, 19 and 3
+trained on the model at that crossing, with an eye of 178.5 mV (opening 340.8 mV, half-eyes 89.3 and
+251.5 mV), 0.1995 pJ/bit and the model's eye 1.99 % from the transistors' (bench ``lane_short``,
+schematic, 652 CPU s).
 
 A test (``tests/test_lane_modes.py``) builds both lane decks without simulating them and checks that
 they include the same netlist files and differ only in the mode register, the swing code, the
@@ -634,39 +636,39 @@ termination's current too, 0.041 pJ/bit more at tt than with the line open:
    * - long, tt
      - 0.0883
      - 0.0950
-     - 0.0285
-     - 0.0676
-     - 0.2795
+     - 0.0230
+     - 0.0759
+     - 0.2822
    * - long, ss
      - 0.0693
      - 0.0747
-     - 0.0236
-     - 0.0682
-     - 0.2358
+     - 0.0198
+     - 0.0585
+     - 0.2223
    * - long, ff
      - 0.1147
      - 0.1222
-     - 0.0324
-     - 0.0795
-     - 0.3488
+     - 0.0261
+     - 0.0798
+     - 0.3427
    * - short, tt
      - 0.0475
      - 0.1153
-     - 0.0287
-     - 0.0688
-     - 0.2604
+     - 0.0232
+     - 0.0693
+     - 0.2554
    * - short, ss
      - 0.0396
      - 0.0885
-     - 0.0232
+     - 0.0196
      - 0.0595
-     - 0.2108
+     - 0.2072
    * - short, ff
      - 0.0579
      - 0.1547
-     - 0.0332
-     - 0.0813
-     - 0.3272
+     - 0.0269
+     - 0.0816
+     - 0.3211
 
 Short trace at the top swing code
 ---------------------------------
@@ -686,22 +688,22 @@ into the receiver with its termination off and four slicers on the pad, long run
      - ss at -20 C
    * - overshoot over the settled high level (%)
      - at most 10
-     - 1.46
-     - 1.484
-     - 1.394
+     - 1.461
+     - 1.486
+     - 1.393
      - 1.615
    * - highest point above vdd (mV)
      - at most 100
-     - -240.7
-     - -217.7
-     - -252.9
+     - -240.8
+     - -217.3
+     - -253.0
      - -261.5
    * - lowest point below ground (mV)
      - at most 100
-     - 65.47
-     - 51.68
-     - 74.46
-     - 59.07
+     - 66.85
+     - 53.50
+     - 77.58
+     - 59.83
    * - settled high level at the TX pad (mV)
      - 
      - 451.8
@@ -716,10 +718,10 @@ into the receiver with its termination off and four slicers on the pad, long run
      - 396.4
    * - CPU s
      - 
-     - 16.6
-     - 16.8
-     - 17.2
-     - 16.9
+     - 52.6
+     - 49.9
+     - 50.9
+     - 48.1
 
 The lowest point is always the input pair's gate, which the sampling switch kicks below the pad's own
 low level. Both pads stay within a few millivolts of ground.
@@ -741,20 +743,20 @@ the integrator's output (``model/README.md``):
      - ss
      - ff
    * - window width at 1e-12, long trace (UI)
-     - 0.6880
-     - 0.6320
-     - 0.7440
+     - 0.6400
+     - 0.5840
+     - 0.7200
    * - window width at 1e-12, short trace (UI)
+     - 0.6800
+     - 0.5840
      - 0.7360
-     - 0.6480
-     - 0.7680
    * - training, long trace (word clocks)
-     - 901
+     - 900
      - 903
      - 897
    * - training, short trace (word clocks)
      - 900
-     - 901
+     - 902
      - 899
 
 The logic bench (``logic``, on the model at tt) ran 34 cases with 0 failures
@@ -788,8 +790,8 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_long_bits_typical``
      - bits (``lane_long``)
      - at least 127
-     - 128
-     - 136 (reported)
+     - 136
+     - 128 (reported)
      - 136 (reported)
    * - ``prbs_long``
      - errors (``lane_long``)
@@ -800,8 +802,8 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``prbs_long_bits``
      - bits (``lane_long``)
      - at least 127
-     - 128
      - 136
+     - 128
      - 136
    * - ``prbs_short``
      - errors (``lane_short``)
@@ -818,39 +820,39 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``eye_height``
      - eye_mv (``lane_long``)
      - at least 30
-     - 263.936
-     - 146.881
-     - 295.659
+     - 210.444
+     - 130.249
+     - 241.969
    * - ``window_long``
      - window_long_ui (``model``)
      - at least 0.35
-     - 0.6880
-     - 0.6320
-     - 0.7440
+     - 0.6400
+     - 0.5840
+     - 0.7200
    * - ``window_short``
      - window_short_ui (``model``)
      - at least 0.35
+     - 0.6800
+     - 0.5840
      - 0.7360
-     - 0.6480
-     - 0.7680
    * - ``offset_residual``
      - residual_mv (``offset``)
      - at most 8
-     - 6.171
-     - 4.169
-     - 6.009
+     - 3.984
+     - 3.730
+     - 3.354
    * - ``offset_samples``
      - samples (``offset``)
      - at least 16
-     - 16
-     - 16
-     - 16
+     - 17
+     - 17
+     - 17
    * - ``offset_untrimmed``
      - untrimmed_mv (``offset``)
      - (stretch)
-     - 35.145
-     - 34.551
-     - 30.142
+     - 26.534
+     - 29.978
+     - 25.422
    * - ``delay_step``
      - step_ps (``delay``)
      - at most 3
@@ -872,39 +874,39 @@ from schematic runs, and the ``flow`` rows are not built yet.
    * - ``energy_long``
      - energy_pj (``lane_long``)
      - at most 0.9
-     - 0.2795
-     - 0.2358 (reported)
-     - 0.3488 (reported)
+     - 0.2822
+     - 0.2223 (reported)
+     - 0.3427 (reported)
    * - ``energy_short``
      - energy_pj (``lane_short``)
      - at most 0.9
-     - 0.2604
-     - 0.2108 (reported)
-     - 0.3272 (reported)
+     - 0.2554
+     - 0.2072 (reported)
+     - 0.3211 (reported)
    * - ``training_long``
      - training_long_cycles (``model``)
      - at most 2000
-     - 901
+     - 900
      - 903
      - 897
    * - ``training_short``
      - training_short_cycles (``model``)
      - at most 2000
      - 900
-     - 901
+     - 902
      - 899
    * - ``model_agreement``
      - eye_error_pct (``lane_long``)
      - at most 20
-     - 7.59
-     - 0.20
-     - 8.86
+     - 7.52
+     - 7.19
+     - 3.54
    * - ``latency``
      - latency_ui (``lane_long``)
      - at most 1.8 (stretch)
-     - 1.601
-     - 1.797
-     - 1.476
+     - 1.657
+     - 1.887 (missed)
+     - 1.493
    * - ``logic_failures``
      - failures (``logic``)
      - at most 0
@@ -965,9 +967,10 @@ rms input noise and 1 ps rms jitter on each window edge.
 
 The wire loads of the schematic stand in for routing, at 0.15 fF on each local net.
 ``doc/wire_loads.rst`` has every margin at tt, ss and ff with the slicer's nets and then every net at
-twice that load (``make wireload``, schematic and the model on parameters from those runs). With the
-slicer's nets doubled every binding row holds, and only the latency stretch row misses at ss (1.884
-UI). With every net doubled the rows below miss, and none of them is set by the slicer's cells:
+twice that load (``make wireload``, schematic and the model on parameters from those runs). The study
+ran on the trim with a sign unit and has not been rerun. With the slicer's nets doubled every binding
+row held, and only the latency stretch row missed at ss (1.884 UI). With every net doubled the rows
+below miss, and none of them is set by the slicer's cells:
 
 .. list-table::
    :header-rows: 1
@@ -1034,19 +1037,23 @@ Everything that is not met stands in ``signoff/pending`` with its reason. In sho
 
 - The logic has not been through the ASAP7 OpenROAD flow, so the six ``flow_*`` rows and the layout
   fault are open.
-- The short trace's worst slicer residual reads 4.48, 4.15 and 14.74 mV at tt, ss and ff (project row
-  ``review_m6_residual_short``, at most 8 mV). At ff every slicer reads -2.1 to -14.7 mV, the
-  untrimmed one too, and the short pad's lone ones arrive much weaker than its lone zeros (half-eyes
-  177.6 and 396.7 mV), which points to the pad rather than to a slicer's offset; the runs have not
-  separated the two (``doc/attempts/lane_residual_short.rst``).
+- The short trace's worst slicer residual reads 12.38, 5.70 and 25.82 mV at tt, ss and ff (project
+  row ``review_m6_residual_short``, at most 8 mV), so the row misses at tt and ff. Slicer 2, on the
+  largest trim magnitude, is the worst at every corner. The model's trim table is one set a mode with
+  each code measured on one slicer, so the logic trains slicer 2 on another slicer's bit 4. At ff every
+  slicer reads -6.0 to -25.8 mV, the untrimmed one too, and the short pad's lone ones arrive much
+  weaker than its lone zeros, with half-eyes of 132.9 and 369.4 mV
+  (``doc/attempts/lane_residual_short.rst``).
   The long trace's residual is met at every corner.
-- The short trace's pad-to-decision latency is 1.855 UI at ss. The latency row, a stretch row of at
-  most 1.8 UI that gates nothing, judges the long trace, which reads 1.797 UI at ss.
+- The latency row, a stretch row of at most 1.8 UI that gates nothing, judges the long trace, which
+  reads 1.887 UI at ss, where deskew chose delay code 16. On the trim with a sign unit it read
+  1.797 UI at ss on delay code 86. The short trace reads 1.856 UI at ss.
 - The done-and-clean rule of the logic has no case of its own yet, and the short trace's training
   count starts at the start-bit write (``doc/design_review.rst``).
 - With one long swing code at every corner the driver's pull-up resistance is 41.8, 56.5 and 31.3 ohm
   at tt, ss and ff (``benches/tx/tx_driver_bench.sp``, schematic, design-time runs outside CI),
-  outside the plan's 50 ohm within 15 % at tt and ff, while every lane row is met.
+  outside the plan's 50 ohm within 15 % at tt and ff, while both lanes carry PRBS7 with no error at
+  every corner.
 - With every wire load doubled, four rows miss at ss (above), and neither the delay line nor the
   serialiser's retime stage is mended for it yet.
 

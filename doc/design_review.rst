@@ -30,7 +30,7 @@ Findings
        the last rank 2 UI, so q0 and q1 are captured again on ph2 and the earlier group is held on
        c2b: four ranks in all.
      - Rows ``review_r1_*`` run ``benches/retimer/retimer.py`` at tt, ss and ff, with the slicer
-       outputs at both ends of their timing range. Worst margin 58.6 ps at ss (rank 1 hold), no
+       outputs at both ends of their timing range. Worst margin 58.5 ps at ss (rank 1 hold), no
        capture or word errors, in the bench's own runs with the dynamic ``rx_flop``. The same rows
        hold at the four crossed corners (``doc/crossed_corners.rst``).
    * - R2
@@ -40,7 +40,7 @@ Findings
      - Each tx_mux4 input is retimed by a flop on the phase two UI from its window, so it changes
        2 UI before the window opens and 1 UI after it closes.
      - Rows ``review_r2_*`` run ``benches/tx/tx_serialiser_bench.py`` at every corner. The worst input
-       margin to its window is 76.3 ps at ff, and the pad bits come out in order.
+       margin to its window is 76.4 ps at ff, and the pad bits come out in order.
    * - R3
      - With the tail switched by the window alone, the window-end common mode grows 2.5 to 4.6 times
        from ss short to ff long, so the pair leaves saturation and the StrongARM's PMOS inputs cut off.
@@ -48,9 +48,9 @@ Findings
      - rx_bias sets the tail current from a replica integrator clocked by the same phases, so the
        window-end common mode holds over corners and modes. The trim current comes from the same bias.
      - Rows ``review_r3_*`` run ``benches/rx/rx_integrator.sp`` at every corner. The window-end common
-       mode stays within 125 to 160 mV over corners and modes, and the pair keeps 65.1 mV of headroom
+       mode stays within 130 to 161 mV over corners and modes, and the pair keeps 57.7 mV of headroom
        at ss (long trace, 10 mV input). Row ``review_r3_saturation_long_hot`` holds the headroom at
-       ff with 110 C and 0.665 V, where the earlier lvt pair left saturation (36.7 mV now, from
+       ff with 110 C and 0.665 V, where the earlier lvt pair left saturation (33.2 mV now, from
        -8.1 mV). At the largest steps of the same run's sweep (150 mV) the pair leaves saturation,
        which the model follows through the measured transfer (R10).
    * - R4
@@ -61,8 +61,8 @@ Findings
      - Every load unit is a transmission gate with its capacitance split over both outputs of its
        stage, so both edges see it. Two binary bits, thermometer above them.
      - The ``delay`` bench at every corner, with the locked delay rows and rows ``review_r4_*``. Step
-       2.058 ps at ss, range 131.5 ps at ff, no reversals, duty error at most 0.652 ps and quadrature
-       error at most 0.968 ps. The rising and falling steps differ by at most 8.1 % at the corners.
+       2.055 ps at ss, range 131.5 ps at ff, no reversals, duty error at most 0.637 ps and quadrature
+       error at most 0.982 ps. The rising and falling steps differ by at most 7.5 % at the corners.
        At ff with R and C 20 % high, a crossing outside CI, they differ by 15.2 % at one binary step,
        over the delay cell's 10 % (``delay_edge_steps`` in ``signoff/pending``).
    * - R5
@@ -122,7 +122,7 @@ Findings
      - The delay line is designed for at least 130 ps at ff (two UI plus margin) with a step of at
        most 3 ps at ss. Load capacitance is gate capacitance, which does not follow the IP capacitor
        spread, so the unit moves only 1.65 times from ff to ss.
-     - Row ``review_s1_range`` holds the ``delay`` bench's range at ff to 130 ps (131.3 ps), and the
+     - Row ``review_s1_range`` holds the ``delay`` bench's range at ff to 130 ps (131.5 ps), and the
        locked step row holds the step at ss. The ``logic`` bench's case ``phase_sweep`` trains 30
        bits whose clock-to-data phases sweep 29/32 UI in steps of 2 ps, each with a window, no lock
        error, its margin and its words.
@@ -152,8 +152,8 @@ Findings
        written in ``spice/lane.sp``) with fifteen idle delay-line input stages (``delay_input``)
        beside this bit's line. Their whole energy is charged to the one bit.
      - The ``delay`` bench and ``lane_long`` at every corner run the receiver with the sixteen loads
-       and the spine. The delay bench's duty error is at most 0.541, 0.492 and 0.652 ps at tt, ss and
-       ff over 68 codes (row at most 1 ps), with the step and range rows met.
+       and the spine. The delay bench's duty error is at most 0.593, 0.612 and 0.637 ps at tt, ss and
+       ff over 68 codes and both modes (row at most 1 ps), with the step and range rows met.
    * - L2
      - The delay bench loaded each phase with 8 fF, but ph0 drives about 124 fins and ph1 about 92.
      - quadrature row, window width
@@ -161,9 +161,9 @@ Findings
        ``tx_clock`` through the long clock trace, as the lane does.
      - The ``delay`` bench judges quadrature on a run of the whole receiver, slicers, retimer and word
        divider in transistors, at codes 0, 64 and 127 and the code with the worst half period:
-       0.886, 0.719 and 0.968 ps at tt, ss and ff (row at most 2 ps). Its sweep of 68 codes runs the
-       delay line with the data side, divider and phase buffer replaced by gates of the same fins,
-       models and lengths, which a test checks against the netlist.
+       0.966, 0.848 and 0.982 ps at tt, ss and ff over both modes (row at most 2 ps). Its sweep of
+       68 codes runs the delay line with the data side, divider and phase buffer replaced by gates of
+       the same fins, models and lengths, which a test checks against the netlist.
    * - L3
      - eye_mv was the lowest one minus the highest zero of the integrator difference, but the
        StrongARM decides at zero.
@@ -195,9 +195,10 @@ Findings
      - A transmission gate on the pad input and an equal one, always on, in series with vref: 1.4 to
        2.1 kohm.
      - ``rx_integrator`` prints the switch's delay into the gate at 20 GHz with the pad at vref and at
-       the short mode's high level, and their ratio (``pass_delay_ratio``). At ss and -20 C
-       (``signoff sim ... --at temp=-20``) the ratio is 1.08, against 2.18 with the NMOS alone; with a
-       25 ohm source the NMOS alone moved no other integrator figure by more than 0.5 mV.
+       the short mode's high level, and their ratio (``pass_delay_ratio``). At ss and -20 C (row
+       ``review_l5_pass_delay``) the ratio is 1.11 in the clean-clone CI run, against 2.18 with the
+       NMOS alone. With a 25 ohm source the NMOS alone moved no other integrator figure by more than
+       0.5 mV.
    * - L6
      - The lane picked swing code 11, 15 or 9 by corner, which a chip can't do.
      - every lane row, energy
@@ -213,13 +214,15 @@ Findings
        block), so the measures moved into the control block after one run. The slicers' bias starts
        from a preset, so the lane settles in 2.2 ns instead of 5.5 ns. Step and tolerance settings
        were checked (``doc/failures.rst``). The block benches take fewer codes and one settle.
-     - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. A clean-clone
-       CI run took 200.7 CPU minutes with both lanes and the three planted faults (266 before the cuts),
-       and ``lane_long`` 763, 729 and 791 CPU s at tt, ss and ff against the old 2562, 2159 and
-       3224 s (table below). ``doc/attempts/ci_cpu.rst`` has the attempts on the whole run's time. The lane also characterises the model and trains the link, and every bench
-       runs its own characterisation (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``). The old
-       lane's single run at its own code 53 at tt moved the eye by
-       +1.1 %, the energy by +0.7 % and the latency by -0.2 %, with no error.
+     - Every bench prints cpu_s, and ``.ci/run`` prints the run's CPU minutes at its end. Before the
+       cuts a run with ``lane_long`` alone and no planted fault took 266. The clean-clone CI run of
+       commit 039600e took 262.1 CPU minutes with both lanes and the three planted faults, over the
+       plan's 150, and ``lane_long`` 780, 747 and 831 CPU s at tt, ss and ff against the old 2562,
+       2159 and 3224 s (table below). ``doc/attempts/ci_cpu.rst`` has the attempts on the whole
+       run's time. The lane also characterises the model and trains the link, and every bench runs
+       its own characterisation (``lane_cpu`` and ``ci_cpu`` in ``signoff/pending``). The old lane's
+       single run at its own code 53 at tt moved the eye by +1.1 %, the energy by +0.7 % and the
+       latency by -0.2 %, with no error.
    * - M1
      - The offset bench held pad and vref at 0.1 V, neither mode's level. At 0.23 V the largest trim
        step was 4.61 mV at ff, because the trim lines copy the tail's gate while in short mode the
@@ -231,9 +234,9 @@ Findings
        that the tail loses, with the lines at 17 and 34 tail fins.
      - The ``offset`` bench runs the 16 seeds at 0.08 V and at 0.23 V, prints each mode's figures and
        judges the worse one, with the residual at the far end of its bracket
-       (``benches/offset/offset.py``). In the clean-clone CI run the worst residual is 6.17, 4.17
-       and 6.01 mV, the smallest range 58.9, 66.6 and 54.2 mV and the largest step 3.00, 3.34 and
-       3.11 mV at tt, ss and ff (schematic), every one in the short mode but the residuals.
+       (``benches/offset/offset.py``). In the clean-clone CI run the worst residual is 3.98, 3.73
+       and 3.35 mV, the smallest range 55.7, 63.6 and 51.7 mV and the largest step 3.12, 3.48 and
+       3.04 mV at tt, ss and ff (schematic), every one in the short mode.
    * - M2
      - In calibration the pad side of the pair reached vref through a 2-fin NMOS behind the pass gate,
        while data passed the pass gate. With no mismatch the tied threshold sat 1.5 to 2.0 mV off the
@@ -244,7 +247,7 @@ Findings
        passes a matched pair of always-on gates. The model carries the tied-to-driven difference
        that remains as a parameter of each mode and slicer.
      - Row ``review_m2_cal_path`` (at most 0.5 mV): the offset bench's largest tied-to-driven
-       difference with no mismatch over both modes and four slicers: 0.14, 0.11 and 0.13 mV at tt, ss
+       difference with no mismatch over both modes and four slicers: 0.21, 0.15 and 0.15 mV at tt, ss
        and ff in the clean-clone CI run (schematic).
    * - M3
      - In short mode the forwarded clock's line was open, its source-follower rise slowed near the top
@@ -252,14 +255,15 @@ Findings
        low at ss. The delay bench ran the long trace alone, at swing code 11.
      - review_r4_duty and review_r4_quadrature in short mode, the short window
      - The clock pad's termination is on in both modes (``spice/lane.sp``, and the characterisation's
-       transmit deck), for 0.041 pJ/bit more in ``energy_short`` at tt (0.219 to 0.260). The delay
-       bench runs its receiver and quadrature runs in both modes at each mode's register swing code
-       (13 long, 15 short), vref and trace, and judges the worse mode. The line's sweep runs in the
-       long mode, and the short mode's half periods are decomposed from it and the two receivers'
-       runs, held within 0.043 ps of a short sweep at ss by ``make delay-decomposition``.
+       transmit deck), for 0.041 pJ/bit more in ``energy_short`` at tt (0.219 to 0.260 when the
+       termination went in). The delay bench runs its receiver and quadrature runs in both modes at
+       each mode's register swing code (13 long, 15 short), vref and trace, and judges the worse
+       mode. The line's sweep runs in the long mode, and the short mode's half periods are decomposed
+       from it and the two receivers' runs, held within 0.043 ps of a short sweep at ss by
+       ``make delay-decomposition``.
      - Rows ``review_r4_duty`` and ``review_r4_quadrature`` over both modes: in the clean-clone CI run
        the duty error is 0.59 and 0.51 ps at tt, 0.34 and 0.61 ps at ss and 0.64 and 0.25 ps at ff
-       (long, short), and the quadrature error 0.93 and 0.89, 0.58 and 0.78, 0.95 and 0.55 ps
+       (long, short), and the quadrature error 0.97 and 0.94, 0.56 and 0.85, 0.98 and 0.58 ps
        (``delay``, schematic). The short mode's ck8 reads 63.29 and 61.71 ps at ss.
    * - M5
      - The model applied the slicer's transfer, measured from -150 to +150 mV, to the window average,
@@ -271,10 +275,10 @@ Findings
        own unsettled pad hold the whole step before its launch, so a window that a bit's skew puts
        ahead of a launch is sampled too. Each window is judged at the integrator's output
        (``model/README.md``).
-     - Row ``model_agreement_short`` (at most 20 %): 5.74, 17.32 and 3.99 % at tt, ss and ff in the
-       clean-clone CI run, with ``model_agreement`` at 7.59, 0.20 and 8.86 % (``lane_short`` and
-       ``lane_long``, schematic). On the mended model ``window_short`` reads 0.736, 0.648 and
-       0.768 UI and ``training_short`` 900, 901 and 899 word clocks (``model``), and the logic bench
+     - Row ``model_agreement_short`` (at most 20 %): 1.49, 14.89 and 9.72 % at tt, ss and ff in the
+       clean-clone CI run, with ``model_agreement`` at 7.52, 7.19 and 3.54 % (``lane_short`` and
+       ``lane_long``, schematic). On the mended model ``window_short`` reads 0.680, 0.584 and
+       0.736 UI and ``training_short`` 900, 902 and 899 word clocks (``model``), and the logic bench
        passes its 34 cases.
    * - M6
      - In the lane the most-trimmed slicer's window-end eye sat 44.5 mV off zero at the integrator
@@ -288,11 +292,12 @@ Findings
        model now restarts its divider onto the lane's bits and takes its eye slicer by slicer, as
        the transistors.
      - Rows ``review_m6_residual_long`` and ``review_m6_residual_short`` (at most 8 mV), printed in
-       transistors and in the model. In the clean-clone CI run the long trace reads 1.00, 6.23 and
-       2.54 mV at tt, ss and ff, and the short trace 4.48, 4.15 and 14.74 mV (schematic), on the
-       sampled model with the short transfer held to +-250 mV. The short row is open at ff, where
-       every slicer reads -2.1 to -14.7 mV, the untrimmed one too, while the short pad's lone ones
-       arrive much weaker than its lone zeros (``doc/attempts/lane_residual_short.rst``).
+       transistors and in the model. In the clean-clone CI run the long trace reads 2.42, 3.44 and
+       6.24 mV at tt, ss and ff, and the short trace 12.38, 5.70 and 25.82 mV (schematic), on the
+       sampled model with the short transfer held to +-250 mV. The short row is open at tt and ff,
+       with slicer 2 the worst at every corner. At ff every slicer reads -6.0 to -25.8 mV, the
+       untrimmed one too, while the short pad's lone ones arrive much weaker than its lone zeros
+       (``doc/attempts/lane_residual_short.rst``).
    * - H1
      - With a mismatch seed other than the lane's, the lane stopped at ss before training, because
        the StrongARM threshold search spanned only plus and minus 16 mV.
@@ -312,7 +317,7 @@ Findings
        bench inputs now carry a local net's wire load like every other net (``benches/lane/lane.py``).
      - Rows ``review_h2_errors_short_cold`` and ``review_h2_positions_short_cold``, ``lane_short`` at
        ss with -20 C: 0 errors over 136 bits and 127 PRBS7 positions in the clean-clone CI run, eye
-       238.9 mV, 286 CPU s (schematic).
+       178.5 mV, 652 CPU s (schematic).
    * - H3
      - A stated-mismatch draw left a slicer 10.7 mV off at ss, as the sign unit's step reached 14.3 mV.
      - offset residual
@@ -328,13 +333,13 @@ Findings
 Bench times
 -----------
 
-These are the CPU seconds that each bench printed in the clean-clone CI run of ``make test`` on 8
-cores, with every bench at every corner sharing the machine. The whole run took 19.7 minutes and
-88.8 CPU minutes, against 93.8 in the run before the short mode's clock, the sampled model and the
-short lane at ss and -20 C came in, on the same machine. A run's CPU time depends on how busy the
-machine is: the same lane decks printed 763, 729 and 791 CPU s in an earlier clean-clone run, and 478
-CPU s at tt alone on the machine. The old lane's figures come from runs of the earlier lane deck,
-which ran its transient twice.
+These are the CPU seconds that each bench printed in the clean-clone CI run of commit 039600e
+(``make test``) on 8 cores, with every bench at every corner sharing the machine. The whole run took
+50.4 minutes and 262.1 CPU minutes, over the plan's 150, against 88.8 CPU minutes in the run of
+commit df217f2. A run's CPU time depends on how busy the machine is: alone on it, ``lane_long`` at ss
+took 635 CPU s on the trim with a sign unit and 650 s on the sign-magnitude trim, against 313 s in the
+run of commit df217f2 (``doc/attempts/ci_cpu.rst``). The old lane's figures come from runs of the
+earlier lane deck, which ran its transient twice.
 
 .. list-table::
    :header-rows: 1
@@ -346,47 +351,50 @@ which ran its transient twice.
      - ff
      - Note
    * - ``lane_long``
-     - 339 s
-     - 313 s
-     - 355 s
+     - 780 s
+     - 747 s
+     - 831 s
      - characterisation, training on the model, one transistor run; the old lane took 2562, 2159 and 3224 CPU s
    * - ``lane_short``
-     - 323 s
-     - 295 s
-     - 334 s
-     - the same script on the short trace, with its own characterisation and training; 286 s more at
+     - 777 s
+     - 727 s
+     - 813 s
+     - the same script on the short trace, with its own characterisation and training; 652 s more at
        ss and -20 C
    * - ``delay``
-     - 203 s
-     - 230 s
-     - 227 s
+     - 446 s
+     - 510 s
+     - 520 s
      - 68 codes on the clock path in the long mode, receiver runs and quadrature at two codes in each
        mode; at ss on one load the bench took 323 CPU s against 275 s for the one-mode bench
    * - ``model``
-     - 135 s
-     - 132 s
-     - 143 s
+     - 368 s
+     - 338 s
+     - 369 s
      - characterisation, windows, training
    * - ``offset``
-     - 251 s
-     - 241 s
-     - 264 s
-     - 16 seeds in each mode, the two modes side by side, calibration by the logic's module in d_cosim
+     - 1683 s
+     - 1494 s
+     - 1594 s
+     - 16 seeds and the case ``side_gap`` in each mode, the two modes side by side, calibration by the
+       logic's module in d_cosim with a window dropped after each code change, and the thresholds at
+       codes 0 and 32 on every case
    * - ``pad_short``
-     - 17 s
-     - 17 s
-     - 17 s
+     - 53 s
+     - 50 s
+     - 51 s
      - once more at ss -20 C
    * - ``logic``
-     - 193 s
+     - 450 s
      -
      -
      - lint, Icarus benches, characterisation at tt, closed-loop cases on the built slice
    * - planted faults
-     - 203 s wall in all
+     - 463 s wall in all
      -
      -
      - the model bench at ss, the retimer bench at tt and the logic bench, each in a patched copy
 
-The lane is still the longest run. Its transistor run takes about 180 to 240 CPU s in this run, and
-the model's characterisation and the link's training about 100 to 117 s before it.
+The offset bench is now the longest run, at 25 to 28 CPU minutes a corner. The lane's transistor run
+takes about 440 to 540 CPU s in this run, and the model's characterisation and the link's training
+about 290 to 315 s before it.

@@ -191,3 +191,113 @@ The sampled model and the short transfer's wider held levels cost about 4 % more
 and about 6 % more instructions in training. The whole run still came in 5 CPU minutes under the
 run before it, because the CPU time of each run follows the machine's load, which moved the total
 more than the added decks did.
+
+Run of commit 039600e
+---------------------
+
+The clean-clone CI run of commit 039600e, on the sign-magnitude trim, took 50.4 minutes wall on 8
+cores and 262.1 CPU minutes. That is over the plan's 150 CPU minutes and over its 180 as well. The run of commit df217f2 took 19.7 minutes wall and 88.8 CPU minutes.
+
+Each bench's CPU s by corner, as the bench printed them (for ``rx_integrator``, ``tx_serialiser`` and
+``retimer``, which print none, the wall time of each run under ``signoff run`` from the times of its
+log files):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (runs)
+     - tt
+     - ss
+     - ff
+     - Crossings
+     - All runs
+     - All runs, df217f2
+   * - ``offset`` (3)
+     - 1683
+     - 1494
+     - 1594
+     -
+     - 4771
+     - 756
+   * - ``lane_short`` (4)
+     - 777
+     - 727
+     - 813
+     - 652 at ss and -20 C
+     - 2969
+     - 1238
+   * - ``lane_long`` (3)
+     - 780
+     - 747
+     - 831
+     -
+     - 2358
+     - 1007
+   * - ``delay`` (3)
+     - 446
+     - 510
+     - 520
+     -
+     - 1476
+     - 660
+   * - ``model`` (3)
+     - 368
+     - 338
+     - 369
+     -
+     - 1075
+     - 410
+   * - ``logic`` (1)
+     - 450
+     -
+     -
+     -
+     - 450
+     - 193
+   * - ``pad_short`` (4)
+     - 52.6
+     - 49.9
+     - 50.9
+     - 48.1 at ss and -20 C
+     - 201
+     - about 68
+   * - ``rx_integrator`` (5, wall s)
+     - 207
+     - 207
+     - 199
+     - 187 at ss and -20 C, 179 at ff, 110 C and 0.665 V
+     - 978
+     -
+   * - ``tx_serialiser`` (4, wall s)
+     - 66
+     - 56
+     - 59
+     - 55 at ss and -20 C
+     - 235
+     -
+   * - ``retimer`` (3, wall s)
+     - 64
+     - 59
+     - 55
+     -
+     - 178
+     -
+   * - planted faults (wall s of the stage)
+     -
+     -
+     -
+     -
+     - 463
+     - 203
+
+The offset bench takes 79.5 of the 262.1 CPU minutes. It went from 241 to 264 CPU s a corner in the
+run of commit df217f2 to 1494 to 1683 s here, because each mode does much more work on the new trim.
+It runs 17 cases (the 16 seeds and ``side_gap``), and each case's calibration takes 12 windows where it
+took 6, as the logic now drops one window after each code change. After its trials every case
+searches its thresholds at codes 0 and 32 (8 windows more), and each range search takes a fifth read.
+
+The lanes rose to 652 to 831 CPU s a run, against 286 to 355 s in the run of commit df217f2. On this
+machine, alone, ``lane_long`` at ss took 635 CPU s on the trim with a sign unit (commit 4eabee1) and
+650 s on the sign-magnitude trim (commit 9325bf4), so most of the lanes' rise is the machine, not the
+decks. The delay, model and logic benches also took 2.2 to 2.6 times their CPU s of the run of commit
+df217f2.

@@ -36,14 +36,14 @@ the model in `model/` (`model/README.md`).
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `make test`, which runs `signoff run
-signoff/trolleylink.toml`. Transistor figures are from the schematic netlists (no layout is drawn).
-The lane characterises the model at its corner with its own mismatch seed, trains the link on the
-model with the logic, and then runs the transistor lane on the codes that the logic chose: the delay
-code from deskew, the four trim codes from offset calibration, and the long mode's register default
-swing code. It feeds PRBS7 through pads and the long trace with both neighbours switching, and
-compares the received bits with those sent. A transient run is silent, so the bit count is a count of
-bits simulated, not an error rate.
+Every figure below comes from the clean-clone CI run of commit 039600e (`make test`, which runs
+`signoff run signoff/trolleylink.toml`), unless its sentence names another run. Transistor figures
+are from the schematic netlists (no layout is drawn). The lane characterises the model at its corner
+with its own mismatch seed, trains the link on the model with the logic, and then runs the transistor
+lane on the codes that the logic chose: the delay code from deskew, the four trim codes from offset
+calibration, and the long mode's register default swing code. It feeds PRBS7 through pads and the
+long trace with both neighbours switching, and compares the received bits with those sent. A
+transient run is silent, so the bit count is a count of bits simulated, not an error rate.
 
 Lane on the long trace, both neighbours switching, mismatch on (bench `lane_long`, schematic). Each
 slicer's eye is taken about its own StrongARM threshold, and each slicer's residual is the centre of
@@ -96,13 +96,13 @@ too, as the short pad's lone ones arrive much weaker than its lone zeros
 (`doc/attempts/lane_residual_short.rst`).
 
 At ss and -20 C, where the pad's input switch is weakest, the short lane carries 136 bits over 127
-PRBS7 positions with no error on the codes trained on the model there, with an eye of 238.9 mV (own
+PRBS7 positions with no error on the codes trained on the model there, with an eye of 178.5 mV (own
 rows `review_h2_errors_short_cold` and `review_h2_positions_short_cold`, bench `lane_short`,
 schematic).
 
-At the short mode's top swing code the unterminated line rings by at most 1.46, 1.48 and 1.39 % over
+At the short mode's top swing code the unterminated line rings by at most 1.46, 1.49 and 1.39 % over
 its settled level at tt, ss and ff, and 1.62 % at ss and -20 C. The furthest that the pads or the
-pair's gates go below ground is 65.5, 51.7 and 74.5 mV, and their highest point stays more than
+pair's gates go below ground is 66.9, 53.5 and 77.6 mV, and their highest point stays more than
 200 mV under vdd (bench `pad_short`, schematic; rows at most 10 % and 100 mV).
 
 Model of the slice (bench `model`, model on parameters from schematic runs at the same corner, no
@@ -110,10 +110,10 @@ mismatch, 1 mV rms input noise and 1 ps rms jitter on each window edge):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window width at 1e-12, long trace (UI) | at least 0.35 | 0.688 | 0.632 | 0.744 |
-| window width at 1e-12, short trace (UI) | at least 0.35 | 0.736 | 0.648 | 0.768 |
-| training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
-| training, short trace (word clocks) | at most 2000 | 900 | 901 | 899 |
+| window width at 1e-12, long trace (UI) | at least 0.35 | 0.640 | 0.584 | 0.720 |
+| window width at 1e-12, short trace (UI) | at least 0.35 | 0.680 | 0.584 | 0.736 |
+| training, long trace (word clocks) | at most 2000 | 900 | 903 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 902 | 899 |
 
 The model applies each slicer's transfer, held to +-150 mV in the long mode and +-250 mV in the
 short, to the pad sample by sample over the aperture, and judges each window at the integrator's
@@ -153,7 +153,7 @@ quadrature rows gives the long mode, then the short):
 | delay-line range (ps) | at least 70 at ff | 164.5 | 217.1 | 131.5 |
 | reversals, both edges | 0 | 0 | 0 | 0 |
 | 8 GHz duty error over the codes (ps) | at most 1 | 0.59, 0.51 | 0.34, 0.61 | 0.64, 0.25 |
-| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.93, 0.89 | 0.58, 0.78 | 0.95, 0.55 |
+| quadrature error of the 4 GHz phases (ps) | at most 2 | 0.97, 0.94 | 0.56, 0.85 | 0.98, 0.58 |
 | rising against falling step (%) | at most 10 (stretch) | 4.6 | 7.5 | 4.2 |
 
 Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
@@ -162,14 +162,15 @@ Blocks (benches `retimer`, `tx_serialiser` and `rx_integrator`, schematic):
 |---|---|---|---|---|
 | retimer, worst setup or hold of any rank (ps) | at least 20 | 64.2 | 58.5 | 68.0 |
 | tx_mux4, worst input margin to its window (ps) | at least 20 | 79.6 | 84.1 | 76.4 |
-| integrator window-end common mode, long (mV) | 100 to 250 | 147.3 | 127.5 | 159.4 |
-| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 111.5 | 67.5 | 127.7 |
-| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 209.9 | 167.3 | 225.5 |
+| integrator window-end common mode, long (mV) | 100 to 250 | 149.3 | 132.9 | 160.5 |
+| integrator pair headroom at 10 mV input, long (mV) | at least 0 | 107.5 | 57.7 | 125.8 |
+| integrator pair headroom at 10 mV input, short (mV) | at least 0 | 205.8 | 156.9 | 223.5 |
 
 With the slicer's nets at twice their wire load every binding row holds, and with every net doubled
 the delay line's step, duty and quadrature and the serialiser's bit order miss at ss (`make wireload`,
 schematic, outside CI; `doc/wire_loads.rst`). That study ran before calibration's tie moved ahead of
-the pad's pass gate and before the trim lines got their copies of the pair, and has not been rerun.
+the pad's pass gate, before the trim lines got their copies of the pair and before the sign-magnitude
+trim, and has not been rerun.
 Three planted faults, two in circuits and one in the logic, are each caught by a row of the same
 sign-off run, each circuit fault at the one corner where it shows (`doc/faults.rst`).
 
@@ -211,11 +212,13 @@ make lane             # the lane at tt on the long trace: prints its figures, wr
 ```
 
 The test command is `make test`. It runs the project's tests (`pytest` on `tests/` and `benches/`),
-then `signoff run signoff/trolleylink.toml` whole, and prints the open items. A whole CI run on a
-clean clone took 19.7 minutes on 8 cores and 88.8 CPU minutes, which `.ci/run` prints at its end,
-against the plan's 150 (`doc/attempts/ci_cpu.rst`). The seven lane runs take 4.8 to 5.9 CPU minutes
-of that each, one ngspice process apiece. The CPU time of a run depends on how busy the machine is: the
-same lane decks took 12 to 13 CPU minutes each in an earlier clean-clone run.
+then `signoff run signoff/trolleylink.toml` whole, and prints the open items. The clean-clone CI run
+of commit 039600e took 50.4 minutes on 8 cores and 262.1 CPU minutes, which `.ci/run` prints at its
+end. That is over the plan's 150 CPU minutes (`doc/attempts/ci_cpu.rst`). The offset bench takes 25
+to 28 CPU minutes a corner of that, and the seven lane runs 10.9 to 13.9 CPU minutes each, one ngspice
+process apiece. The CPU time of a run depends on how busy the machine is. The lane runs took 4.8 to
+5.9 CPU minutes each in the clean-clone run of commit df217f2, while `lane_long` at ss took 10.6 CPU
+minutes alone on the machine on the old trim and 10.8 on the new one.
 
 Other runs:
 

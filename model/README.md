@@ -276,10 +276,10 @@ that trace and the bathtubs of both traces into DIR.
 `window_ends(parameter_file, trace, delay_code, trims, sent, neighbours, start, folder, rscale)`, which runs
 one bit with the lane's own pattern, neighbour sources and codes, and returns each window's
 difference, slicer, bit and offset from the bit's pad crossing. `model/budget.py PARAMS` prints the
-link budget of both traces beside the model's figures and draws the bathtubs. On the parameters of
-`make bathtub` at tt (schematic runs, the sampled model) the budget gives a window of 0.640 UI on the
-long trace and 0.672 UI on the short one, with half-eyes of 50.2 and 111.5 mV at the input, against
-the model's 0.688 and 0.736 UI.
+link budget of both traces beside the model's figures and draws the bathtubs. On the model bench's
+parameters at tt in the clean-clone CI run of commit 039600e the budget gives a window of 0.620 UI on
+both traces, with half-eyes of 46.4 mV (long) and 99.6 mV (short) at the input, against the model's
+0.640 and 0.680 UI.
 
 `die_analog` takes bench settings from `SETTINGS`, lines of name, index and value: `restart` (a bit's
 8 GHz cycles before its divider restarts), `offset` (V added at slicer 4b + k's input), `skew` (s added
@@ -303,49 +303,78 @@ to a bit's lines, at most 1.5 UI), `clock_start` (s) and `clock_absent`.
 
 ## Results
 
-The model bench ran once at each corner in the clean-clone CI run (commit 47137fd), on parameters from
-its own schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge. The
-short trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at
+The model bench ran once at each corner in the clean-clone CI run of commit 039600e, on parameters
+from its own schematic runs, with no mismatch, 1 mV rms input noise and 1 ps rms on each window edge.
+The short trace ran at the register default `SWING_SHORT` 15 with vref 0.23 V, the long one at
 `SWING_LONG` 13 with vref 0.08 V.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| window, long trace (UI) | at least 0.35 | 0.656 | 0.608 | 0.688 |
-| window, short trace (UI) | at least 0.35 | 0.632 | 0.568 | 0.704 |
-| eye, long trace (mV) | | 327.0 | 181.4 | 431.4 |
-| half-eyes of ones and zeros, long (mV) | | 163.5, 168.1 | 90.7, 104.1 | 215.7, 218.8 |
-| eye, short trace (mV) | | 546.9 | 283.8 | 646.4 |
-| training, long trace (word clocks) | at most 2000 | 901 | 903 | 897 |
-| training, short trace (word clocks) | at most 2000 | 900 | 903 | 899 |
-| delay code of die 1 bit 4, long and short | | 40, 47 | 53, 93 | 47, 52 |
-| characterisation (CPU s) | 180 | 109 | 101 | 106 |
-| whole model bench (CPU s) | | 154 | 147 | 149 |
+| window, long trace (UI) | at least 0.35 | 0.640 | 0.584 | 0.720 |
+| window, short trace (UI) | at least 0.35 | 0.680 | 0.584 | 0.736 |
+| eye, long trace (mV) | | 272.4 | 165.9 | 347.9 |
+| half-eyes of ones and zeros, long (mV) | | 144.3, 136.2 | 82.9, 85.3 | 186.2, 174.0 |
+| eye, short trace (mV) | | 342.0 | 214.4 | 420.6 |
+| training, long trace (word clocks) | at most 2000 | 900 | 903 | 897 |
+| training, short trace (word clocks) | at most 2000 | 900 | 902 | 899 |
+| delay code of die 1 bit 4, long and short | | 43, 51 | 54, 26 | 49, 57 |
+| characterisation (CPU s) | 180 | 277 | 251 | 283 |
+| whole model bench (CPU s) | | 368 | 338 | 369 |
 
-Every trained trim is code 32 (side 1, magnitude 0), since no mismatch is applied. Benches share no
-results, so the model bench, both lane benches and the logic bench each run the characterisation. At
-ss the short trace trains to delay code 93, about one UI from the long trace's, because deskew picks
-between two runs of nearly equal width there.
+The characterisation took more than its planned 180 CPU s at every corner in this run. Its slicers
+deck took 150 to 155 CPU s and its long transmit deck 82 to 108 s, with every other bench of the run
+sharing the machine, and the CPU time of a run grows with the machine's load
+(`doc/attempts/ci_cpu.rst`).
 
-The lane (`lane_long` at tt in the same CI run) characterised the corner with its mismatch seed,
-trained the link on the model and ran the transistor lane at the trained codes (delay 88, trims 0, 33,
-15 and 2). The model then ran the lane's own pattern and neighbours at the same codes and on the same
-bits, and both eyes are taken about each slicer's own threshold.
+Every trained trim is code 0, since no mismatch is applied (code 32 is the same state). Benches share
+no results, so the model bench, both lane benches and the logic bench each run the characterisation.
+At ss the short trace trains to delay code 26 and the long one to 54, while at tt and ff the short
+trace's code lies 8 above the long one's. The 36 codes between are about one UI at ss, since deskew
+takes the centre of the widest error-free run and the line's range there holds more than three UI.
+In the same run's fault stage the planted `tx_bleed_unconnected` brought the short window at ss to
+0.216 UI.
 
-| Figure | Transistors | Model | Error |
-|---|---|---|---|
-| eye, worst slicer (mV) | 259.2 (slicer 2) | 276.2 | 6.55 % |
-| half-eyes of ones and zeros (mV) | 129.6, 164.2 | 138.1, 158.0 | |
-| window offset after the pad crossing (ps) | 11.5 | 11.3 | 0.1 ps |
+Each lane bench characterised its corner with the lane's mismatch seed, trained the link on the model
+and ran the transistor lane at the trained codes. The model then ran the lane's own pattern and
+neighbours at the same codes and on the same bits, and both eyes are taken about each slicer's own
+threshold. Every lane run had 0 errors over 127 PRBS7 positions (`lane_long` and `lane_short`, the
+same CI run):
 
-At ss and ff the same comparison gave 11.63 % and 6.88 %, with the window offsets within 0.4 ps. On
-the short trace it gave 31.21, 59.67 and 33.42 % (row `model_agreement_short`, open in
-`signoff/pending`).
+| Trace, corner | Delay, trims | Transistor eye (mV) | Model eye (mV) | Error | Worst residual, transistors and model (mV) | Window centre, model less lane (ps) |
+|---|---|---|---|---|---|---|
+| long, tt | 90; 0, 34, 17, 3 | 210.4 | 194.6 | 7.52 % | 2.42, 3.87 | 0.0 |
+| long, ss | 16; 0, 33, 16, 2 | 130.2 | 120.9 | 7.19 % | 3.44, 5.41 | -0.4 |
+| long, ff | 47; 0, 34, 18, 4 | 242.0 | 233.4 | 3.54 % | 6.24, 4.23 | 0.0 |
+| short, tt | 50; 0, 34, 17, 3 | 283.5 | 279.3 | 1.49 % | 12.38, 13.86 | -0.2 |
+| short, ss | 24; 0, 33, 16, 2 | 173.0 | 198.8 | 14.89 % | 5.70, 9.06 | -1.2 |
+| short, ff | 56; 0, 34, 18, 4 | 265.8 | 291.6 | 9.72 % | 25.82, 13.72 | -0.4 |
+| short, ss and -20 C | 48; 0, 34, 19, 3 | 178.5 | 175.0 | 1.99 % | 21.81, 16.55 | -0.9 |
 
-The figures above are those of the model before it took the transfer sample by sample. The sampled
-model ran in design-time runs on the schematics of commit 1f7a633, with the short transmit deck's clock
-pad terminated as in commit 091f478. The model bench (`signoff sim signoff/trolleylink.toml model
---corner C`, no mismatch) gave these figures on commit 1f7a633 as it stood (before) and with both
-changes (after):
+The model's long eye lies below the transistors' at every corner, and its short eye above them at ss
+and ff. At ss the short trace's worst slicer is set by its ones, whose lowest lies 86.5 mV above the
+threshold in the transistors against 99.4 mV in the model. In design-time runs on the schematics of
+commit 1f7a633, where the model's short eye lay 17 % above the transistors' at ss, that window was a
+one after a run of zeros. The model's pad sums the measured steps, and a lone one's fall there came
+about 25 mV later than the lane's pad, as the driver pulls down from a level that has not settled.
+The lane's own pad through the same sampled transfer read that window at 104.0 mV and the eye 8 %
+above the transistors'.
+
+On the short trace slicer 2, on the largest trim magnitude, is the worst at every corner. The model's
+trim table is one set a mode with each code measured on one slicer, so its shift for slicer 2 comes
+from another slicer (`doc/attempts/lane_residual_short.rst`). At ff every slicer reads below its
+threshold in the transistors (-6.0 to -9.0 mV, and -25.8 mV on slicer 2), the untrimmed slicer 0 among
+them, and the worst slicer's lowest one lies 132.9 mV above its threshold where its highest zero lies
+369.4 mV below. The model's residuals at ff have the other sign on three slicers (+7.6 to +13.7 mV,
+and -10.2 mV on slicer 2), so the model does not follow the transistors' residuals there.
+
+### Before the sampled model
+
+Before the model took the transfer sample by sample, its short eye lay 31.21, 59.67 and 33.42 % from
+the transistors' at tt, ss and ff in the clean-clone CI run of commit 47137fd (row
+`model_agreement_short`). The sampled model ran first in design-time runs on the schematics of commit
+1f7a633, with the short transmit deck's clock pad terminated as in commit 091f478. The model bench
+(`signoff sim signoff/trolleylink.toml model --corner C`, no mismatch) gave these figures on commit
+1f7a633 as it stood (before) and with both changes (after):
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -357,38 +386,7 @@ changes (after):
 
 The windows widened because each window's margin is now judged at the integrator's output, where a
 sample on the flat part of the transfer passes little of the noise and carries its compressed level to
-the edges' jitter. With the planted `tx_bleed_unconnected` the short window at ss read 0.224 UI.
-
-The lanes characterised each corner with the lane's seed, trained on the model and ran the transistor
-lane at the trained codes; the short trace through `benches/lane/lane.py --trace short --corner C`,
-the long trace through `signoff sim signoff/trolleylink.toml lane_long --corner C`. Every run had 0
-errors over 127 PRBS7 positions.
-
-| Trace, corner | Delay, trims | Transistor eye (mV) | Model eye (mV) | Error | Worst residual (mV) | Window centre, model less lane (ps) |
-|---|---|---|---|---|---|---|
-| short, tt | 47; 0, 33, 15, 2 | 357.6 | 337.0 | 5.74 % | 4.48 | -0.4 |
-| short, ss | 24; 0, 33, 14, 2 | 192.1 | 225.3 | 17.32 % | 4.15 | -1.2 |
-| short, ff | 55; 0, 33, 17, 3 | 355.2 | 341.1 | 3.99 % | 14.74 | -0.4 |
-| long, tt | 39; 0, 33, 15, 2 | 263.9 | 243.9 | 7.59 % | 1.00 | 0.0 |
-| long, ss | 86; 0, 33, 14, 2 | 146.9 | 146.6 | 0.20 % | 6.23 | -0.2 |
-| long, ff | 46; 0, 33, 17, 3 | 295.7 | 269.5 | 8.86 % | 2.54 | 0.1 |
-
-At ss the short trace's worst one is a one after a run of zeros, 96.0 mV above its threshold in the
-transistors against 118.7 mV in the model. The model's pad sums the measured steps, and a lone one's
-fall there comes about 25 mV later than the lane's pad, as the driver pulls down from a level that has
-not settled. The lane's own pad through the same sampled transfer reads that window at 104.0 mV and the
-eye 8 % above the transistors' rather than 17 %. At ff the short trace's residual of 14.7 mV is common
-to all four slicers (-2.1 to -14.7 mV): its lowest one lies 177.6 mV above the threshold and its highest
-zero 396.7 mV below, which points to the lone ones rather than to any slicer's offset, though the runs
-have not separated the two. The model's residuals at ff have the other sign on three slicers (+8.7 to
-+14.0 mV, and -7.2 mV on slicer 2), so its worst figure lies near the transistors' only in size.
-
-The clean-clone CI run of commit df217f2 (`make test`, schematic parameters) gave every figure of the
-two tables above to the digit: the model bench's windows and training times after the change, and
-each lane's codes, eyes, errors and residuals. In that run the short lane at ss and -20 C trained to
-delay code 88 and trims 0, 33, 17 and 3, read 0 errors over 136 bits, and its eye was 238.9 mV in the
-transistors and 11.36 % from the model's.
-
+the edges' jitter.
 
 Before the driver's pad bleed, the short trace missed its window at ss (0.280 UI). Its open pad crept
 up as the pull-up's source followers cut off, and at ss the budget (`model/budget.py`) found 189 mV
