@@ -379,9 +379,9 @@ From bench ``offset`` (schematic, 16 named mismatch seeds of 10 mV sigma on one 
 pair and the named case ``side_gap``, four slicers each, the trim found by the logic's calibration
 module with one vote a step and one window dropped after each code change, clean-clone CI run of
 commit 039600e), run at each mode's own Vref. The residual is measured at the chosen code and judged
-at the far end of its bracket. The offset before trim is each slicer's threshold at code 0 under its mismatch, and the side change its threshold
-at code 0 less that at code 32. The range, step and order rows come from searches and a sweep that run
-before any mismatch is applied. Each cell gives the long mode (0.08 V), then the short mode (0.23 V):
+at the far end of its bracket. The offset before trim is each slicer's threshold at code 0 under its
+mismatch, and the side change its threshold at code 0 less that at code 32. The range, step and order
+rows come from searches and a sweep that run before any mismatch is applied. Each cell gives the long mode (0.08 V), then the short mode (0.23 V):
 
 .. list-table::
    :header-rows: 1
