@@ -309,6 +309,14 @@ clamps to ground on the sources raised the step from code 62 to 63 to 4.27 mV at
 On the chip the logic drops 8 word clocks of decisions after each code change. The offset bench now
 drops one window (5.4 UI) where it dropped none, and the trim has no clamps.
 
+**Offset bench inside 10 % of its time-out.** The named case, the searches at codes 0 and 32 on every
+seed and the dropped window after each calibration step raised a corner to 1494 to 1683 CPU s in two
+ngspice runs, one a mode. Beside the other benches a corner then took 1027 to 1128 s of wall time in
+the clean-clone CI run of commit 448c849 on 8 cores, against the bench's 20 minutes. A clean-clone CI
+run of commit 2874f33 on a slower machine took 56.6 minutes and failed its spec check; of the benches
+only this one had run within 10 % of its time-out here. The time-out is now 60 minutes, as for each of
+its ngspice runs, and the cost stands in ``signoff/pending`` under ``ci_cpu``.
+
 Receiver clock path
 -------------------
 
