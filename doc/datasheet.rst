@@ -240,6 +240,11 @@ Training starts when power-on reset is released, and again when 1 is written to 
 stages run in order, each with its own budget and status bit, and training counts as done only when
 the sequence has ended with every status bit clear (``doc/logic.rst``).
 
+The delay and trim codes hold at the temperature and supply at which training ran. The receive clock
+path's insertion delay moves each bit's windows against its data as the die's temperature and supply
+move, so codes held across the temperature range give bit errors and a word slip. Repeat training, by
+writing 1 to the start bit, after the die's temperature or supply has moved.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 48 15 15

@@ -4,8 +4,8 @@ Design review
 Before design work the plan was reviewed against the specification, the locked limits and the kit
 notes. Each fault was shown with a concrete case worked through the plan by arithmetic. A second
 reading of the plan, again without simulation, added the cases S1 to S3. The landed lane was then
-reviewed (L1 to L7), and so was the landed slice in both modes with its trained lane (M1 to M6 and
-the held-out runs H1 and H2). Every fault was taken into the design with no limit eased. Each one is
+reviewed (L1 to L7), and so was the landed slice in both modes with its trained lane (M1 to M6, the
+held-out runs H1 and H2, and the later findings H3 and H4). Every fault was taken into the design with no limit eased. Each one is
 covered by a bench, or stands in ``signoff/pending`` as not covered yet. The rows named ``review_*``
 in ``signoff/trolleylink.toml`` run the covering benches in CI, at every corner or at the crossing
 that the row names.
@@ -323,6 +323,11 @@ Findings
      - offset residual
      - Sign-magnitude trim, so codes 0 and 32 are one state.
      - ``offset`` bench, case ``side_gap``, 1.6 mV at ss.
+   * - H4
+     - Trim rows read as if under mismatch; no word on how long codes hold or on the dies' clocks.
+     - documents
+     - Rows say "no mismatch"; retrain after temperature or supply moves; one reference for both dies.
+     - ``doc/datasheet.rst``, ``doc/logic.rst``.
    * - M4
      - The done-and-clean rule of the logic and the short trace's training count, with the smaller
        items of the same review.

@@ -19,9 +19,11 @@ Clocks and resets
 The control clock ``ctl_clk`` runs at 500 MHz from the die's own TX clocking, so it never stops when
 the receive dividers are reset. It is ``tx_clk2g`` divided by four, and the serialiser takes each
 word on the second 2 GHz edge after a toggle from the control side changes. The receive clocks of the
-sixteen bits are asynchronous to the control clock, and every crossing goes through a two-flop
-synchroniser, a Gray-coded FIFO pointer, or a toggle with a value that has been stable for two
-cycles (the bit slip).
+sixteen bits come from the far die and have no fixed phase to the control clock, and every crossing
+goes through a two-flop synchroniser, a Gray-coded FIFO pointer, or a toggle with a value that has
+been stable for two cycles (the bit slip). Each bit's FIFO is written on the far die's word clock and
+read one word every control clock, with no rate matching, so the two dies' TX clocks must come from
+one reference frequency: clocks from separate oscillators fill or empty the FIFO and set status bit 11.
 
 ``por_n`` resets the control logic asynchronously and is released through a two-flop synchroniser.
 The deserialisers and FIFOs are held in reset from the start of training until the word clocks are
