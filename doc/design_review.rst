@@ -5,10 +5,10 @@ Before design work the plan was reviewed against the specification, the locked l
 notes. Each fault was shown with a concrete case worked through the plan by arithmetic. A second
 reading of the plan, again without simulation, added the cases S1 to S3. The landed lane was then
 reviewed (L1 to L7), and so was the landed slice in both modes with its trained lane (M1 to M6, the
-held-out runs H1 and H2, and the later findings H3 and H4). Every fault was taken into the design with no limit eased. Each one is
-covered by a bench, or stands in ``signoff/pending`` as not covered yet. The rows named ``review_*``
-in ``signoff/trolleylink.toml`` run the covering benches in CI, at every corner or at the crossing
-that the row names.
+held-out runs H1 and H2, and the later findings H3 and H4). Every fault was taken into the design
+with no limit eased. Each one is covered by a bench, or stands in ``signoff/pending`` as not covered
+yet. The rows named ``review_*`` in ``signoff/trolleylink.toml`` run the covering benches in CI, at
+every corner or at the crossing that the row names.
 
 Findings
 --------
